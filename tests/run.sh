@@ -15,9 +15,10 @@ failed=0
 listed=0
 mkdir -p build/tests
 
+index=0
 for test in "$@"; do
-    name=${test//\//_}
-    log=build/tests/$name.log
+    index=$((index + 1))
+    log=build/tests/$(printf '%03d' "$index").log
     if bash -c "$test" >"$log" 2>&1; then
         echo "PASS  $test"
         passed=$((passed + 1))
