@@ -19,7 +19,7 @@ index=0
 for test in "$@"; do
     index=$((index + 1))
     log=build/tests/$(printf '%03d' "$index").log
-    if bash -c "$test" >"$log" 2>&1; then
+    if { echo "# $test"; bash -c "$test"; } >"$log" 2>&1; then
         echo "PASS  $test"
         passed=$((passed + 1))
     elif [ -f "$misses" ] && grep -qxF "$test" "$misses"; then
