@@ -1,0 +1,226 @@
+# ======================================================================
+# driver.py : driver impedance, swing and de-emphasis after ZQ
+# ======================================================================
+
+import math
+import os
+import subprocess
+import sys
+
+import sim
+import zq
+
+IMPEDANCE = os.path.join(sim.ROOT, "build", "bin", "impedance")
+INCLUDES = ["spice/drv.sp", "spice/odt.sp"]
+OPTIONS = ".options abstol=1e-10\n"
+
+FORCE_LIMIT = 2e-3
+CHECK_OFFSET = 0.030
+CHECK_POINTS = {("ss", 105.0), ("ff", -40.0)}
+
+
+def bus(prefix, width=6):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def code_sources(prefix, code, vdd, width=6):
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0}"
+            for bit in range(width)]
+
+
+# ----------------------------------------------------------------------
+# Driver into the ODT
+# ----------------------------------------------------------------------
+# Codes and data are static rail levels here, so they are held by DC
+# sources. The operating point of driver and ODT takes minutes of gmin
+# stepping, so each state is a short transient from zero instead (uic).
+# The level is read once the pad has settled with no forced current.
+# The forced current then ramps slowly from -2 mA to +2 mA, and the
+# driver's own current is read through Vsense. Along a linear ramp the
+# pad capacitance adds a constant current, which leaves the slope alone.
+
+SETTLE = 150e-12
+RAMP_START = 250e-12
+RAMP_STOP = 450e-12
+MAX_STEP = 2e-12
+
+
+def driver_deck(corner, pu, pd, dm, main, post, wave=None):
+    vdd = corner.vdd
+    lines = [f"Vdd vdd 0 {vdd}",
+             f"Vmain main 0 {vdd * main}",
+             f"Vpost post 0 {vdd * post}"]
+    lines += code_sources("dm", dm, vdd, 2)
+    lines += code_sources("pu", pu, vdd) + code_sources("pd", pd, vdd)
+    lines += [f"Xdrv main post dm0 dm1 {bus('pu')} {bus('pd')} drvpad vdd 0 drv",
+              "Vsense drvpad pad 0",
+              f"Xodt {bus('pu')} pad vdd 0 odt",
+              "Vforce force pad 0"]
+    stop = SETTLE + 10e-12
+    if wave:
+        stop = RAMP_STOP
+        lines.append(f"Iforce 0 force PWL(0 0 {SETTLE:g} 0 {SETTLE + 50e-12:g} {-FORCE_LIMIT:g} "
+                     f"{RAMP_START:g} {-FORCE_LIMIT:g} {RAMP_STOP:g} {FORCE_LIMIT:g})")
+    else:
+        lines.append("Iforce 0 force 0")
+    lines += [".options klu",
+              f".tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g} uic",
+              f".meas tran level FIND v(pad) AT={SETTLE:g}",
+              f".meas tran settled FIND v(pad) AT={SETTLE - 50e-12:g}"]
+    if wave:
+        lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {wave} i(vforce) v(pad) i(vsense)", ".endc"]
+    lines += [".end"]
+    title = f"driver dm={dm} main={main} post={post}"
+    return sim.preamble(corner, title, INCLUDES) + OPTIONS + "\n".join(lines) + "\n"
+
+
+def sweep_table(wave, table):
+    """The ramp alone, with the forced current as the first column."""
+    columns = sim.read_columns(wave)
+    rows = [index for index, time in enumerate(columns["time"]) if time >= RAMP_START]
+    if len(rows) < 10:
+        raise sim.SimError(f"{wave}: {len(rows)} points on the ramp")
+    with open(table, "w") as handle:
+        handle.write("i(vforce) v(pad) i(vsense)\n")
+        for index in rows:
+            handle.write(f"{columns['i(vforce)'][index]:.9e} {columns['v(pad)'][index]:.9e} "
+                         f"{columns['i(vsense)'][index]:.9e}\n")
+
+
+def impedance(table):
+    if not os.path.exists(IMPEDANCE):
+        raise sim.SimError(f"{IMPEDANCE} is missing, run make tools")
+    result = subprocess.run([IMPEDANCE, "--wave", table, "--voltage", "v(pad)",
+                             "--current", "i(vsense)"],
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if result.returncode != 0:
+        raise sim.SimError(f"impedance {table}: {result.stderr.strip()}")
+    return sim.measures(result.stdout, ["z_ohm"])["z_ohm"]
+
+
+def driver_states(corner, pu, pd):
+    """DC level of every (dm, main, post), and the impedance where main = post."""
+    levels = {}
+    impedances = {}
+    for dm in range(4):
+        for main in (1, 0):
+            for post in (1, 0):
+                name = f"drv_dm{dm}_{main}{post}"
+                wave = corner.path(name + ".txt") if main == post else None
+                log = sim.run(corner, name, driver_deck(corner, pu, pd, dm, main, post, wave))
+                values = sim.measures(log, ["level", "settled"])
+                if abs(values["level"] - values["settled"]) > 1e-3:
+                    raise sim.SimError(f"{name}: pad still moving at {SETTLE:g} s")
+                levels[dm, main, post] = values["level"]
+                if wave:
+                    table = corner.path(name + ".sweep")
+                    sweep_table(wave, table)
+                    impedances[dm, main] = impedance(table)
+    return levels, impedances
+
+
+# ----------------------------------------------------------------------
+# Swing and de-emphasis
+# ----------------------------------------------------------------------
+# A transition bit (main != post) has every leg on one side, a repeated
+# bit (main = post) has k legs on the other side.
+
+def deemphasis_db(levels, dm):
+    full = levels[dm, 1, 0] - levels[dm, 0, 1]
+    repeated = levels[dm, 1, 1] - levels[dm, 0, 0]
+    if not (full > 0 and repeated > 0):
+        raise sim.SimError(f"dm={dm}: swings {full:.4g} V and {repeated:.4g} V, both must be positive")
+    return 20 * math.log10(full / repeated)
+
+
+def largest_step(settings):
+    ordered = sorted(settings)
+    return max(high - low for low, high in zip([0.0] + ordered, ordered))
+
+
+# ----------------------------------------------------------------------
+# One leg at the calibration point and the operating point
+# ----------------------------------------------------------------------
+# The chord V/I at VDDQ/2 is what ZQ calibrates. The slope at the
+# driver's own level is what the line sees. ngspice has no DERIV in a DC
+# measure, so the slope is taken over +-5 mV.
+
+SLOPE_STEP = 5e-3
+
+
+def leg_deck(corner, pu, pd, side, level):
+    vdd = corner.vdd
+    data = vdd if side == "pullup" else 0.0
+    low, high = sorted((vdd / 2, level))
+    lines = [f"Vdd vdd 0 {vdd}", f"Vdata data 0 {data}"]
+    lines += code_sources("pu", pu, vdd) + code_sources("pd", pd, vdd)
+    lines += [f"Xleg data 0 0 {bus('pu')} {bus('pd')} pad vdd 0 drv_leg",
+              f"Vpad pad 0 {vdd / 2}",
+              f".dc Vpad {low - 0.05:.4f} {high + 0.05:.4f} 0.005",
+              f".meas dc chord_current FIND i(vpad) AT={vdd / 2:.5f}",
+              f".meas dc slope_below FIND i(vpad) AT={level - SLOPE_STEP:.5f}",
+              f".meas dc slope_above FIND i(vpad) AT={level + SLOPE_STEP:.5f}",
+              ".end"]
+    return sim.preamble(corner, f"leg {side}") + OPTIONS + "\n".join(lines) + "\n"
+
+
+def leg_resistance(corner, pu, pd, side, level):
+    log = sim.run(corner, f"leg_{side}", leg_deck(corner, pu, pd, side, level))
+    values = sim.measures(log, ["chord_current", "slope_below", "slope_above"])
+    chord = (corner.vdd / 2) / abs(values["chord_current"])
+    slope = 2 * SLOPE_STEP / abs(values["slope_above"] - values["slope_below"])
+    return chord, slope
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+
+def main():
+    try:
+        corner = sim.Corner()
+        vos = zq.comparator_offset(corner)
+        checked = (corner.name, corner.temp) in CHECK_POINTS
+        offsets = [CHECK_OFFSET, -CHECK_OFFSET] if checked else []
+        (pu, pd, pu_trips, pd_trips), outside, messages = zq.calibrate_checked(corner, vos, offsets)
+        for message in messages:
+            print(f"note: {message}", file=sys.stderr)
+
+        levels, impedances = driver_states(corner, pu, pd)
+        settings = [deemphasis_db(levels, dm) for dm in range(4)]
+        high, low = levels[0, 1, 1], levels[0, 0, 0]
+        pullup = leg_resistance(corner, pu, pd, "pullup", high)
+        pulldown = leg_resistance(corner, pu, pd, "pulldown", low)
+    except sim.SimError as error:
+        sim.fail(str(error))
+
+    for dm in range(4):
+        sim.figure("zout_pullup_ohm", impedances[dm, 1])
+    for dm in range(4):
+        sim.figure("zout_pulldown_ohm", impedances[dm, 0])
+    sim.figure("swing_mv", 1e3 * (high - low))
+    sim.figure("deemph_max_db", max(settings))
+    sim.figure("deemph_step_db", largest_step(settings))
+
+    for dm in range(1, 4):
+        sim.figure(f"deemph_dm{dm}_db", settings[dm])
+    sim.figure("level_high_v", high)
+    sim.figure("level_low_v", low)
+    sim.figure("zq_comparator_offset_mv", 1e3 * vos)
+    sim.figure("zq_pu_code", pu)
+    sim.figure("zq_pd_code", pd)
+    sim.figure("zq_pu_trip_normal", pu_trips[0])
+    sim.figure("zq_pu_trip_swapped", pu_trips[1])
+    sim.figure("zq_pd_trip_normal", pd_trips[0])
+    sim.figure("zq_pd_trip_swapped", pd_trips[1])
+    sim.figure("leg_pullup_chord_ohm", pullup[0])
+    sim.figure("leg_pullup_slope_ohm", pullup[1])
+    sim.figure("leg_pulldown_chord_ohm", pulldown[0])
+    sim.figure("leg_pulldown_slope_ohm", pulldown[1])
+    if checked:
+        sim.figure("zq_trips_outside_range", outside)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,7 @@
+# ======================================================================
+# rules.mk : self-tests of the bench measuring functions
+# ======================================================================
+
+TESTS += "python3 bench/capture.py --self-test" \
+         "python3 bench/ser4to1.py --self-test" \
+         "python3 bench/strobe.py --self-test"
