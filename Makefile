@@ -10,7 +10,7 @@ CONFIG   := signoff/huadq.toml
 TOOLS :=
 TESTS :=
 
-.PHONY: all tools test lane signoff clean
+.PHONY: all tools test lane signoff serialiser capture clean
 
 all: tools
 
@@ -39,6 +39,22 @@ lane: tools
 
 signoff: tools
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------
+# Block runs outside the sign-off rows
+# ----------------------------------------------------------------------
+# The serialiser retiming and the slicer capture order are checked at
+# both temperature ends of the slow and fast corners. Each point is one
+# ngspice run of about 5 to 15 CPU minutes.
+
+POINTS := "--corner tt" "--corner ss --at temp=-40" "--corner ss --at temp=105" \
+          "--corner ff --at temp=-40" "--corner ff --at temp=105"
+
+serialiser: tools
+	for point in $(POINTS); do signoff sim $(CONFIG) ser4to1 $$point || exit 1; done
+
+capture: tools
+	for point in $(POINTS); do signoff sim $(CONFIG) capture $$point || exit 1; done
 
 clean:
 	rm -rf build

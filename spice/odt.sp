@@ -1,8 +1,8 @@
 * ======================================================================
 * odt.sp : on-die termination to vdd from driver legs
 * ======================================================================
-* The legs are held high and take the pull-up code, so with R_B the
-* termination matches the calibrated driver.
+* The legs are the driver leg's finger bank held high and take the pull-up
+* code, so with R_B the termination matches the calibrated driver.
 
 .subckt odt pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss
 
@@ -10,18 +10,18 @@
 * Legs held high
 * ----------------------------------------------------------------------
 
-Xleg0   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg1   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg2   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg3   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg4   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg5   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg6   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg7   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg8   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg9   vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg10  vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
-Xleg11  vdd vss vss pu0 pu1 pu2 pu3 pu4 pu5 vss vss vss vss vss vss pad vdd vss drv_leg
+Xleg0   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg1   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg2   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg3   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg4   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg5   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg6   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg7   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg8   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg9   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg10  pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xleg11  pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
 
 * ----------------------------------------------------------------------
 * Shunt to vdd

@@ -1,0 +1,472 @@
+#!/usr/bin/env python3
+# ======================================================================
+# lane.py : transistor lane carrying PRBS-7 through the channel
+# ======================================================================
+
+import bisect
+import os
+import random
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import prbs
+import sim
+import strobe
+import zq
+
+# ----------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------
+
+UI           = sim.UI
+CYCLE        = 4 * UI
+EDGE         = 20e-12
+CLOCK_START  = 250e-12
+RAMP         = 50e-12
+MAX_STEP     = 3e-12
+
+LEAD_BITS     = 32
+COMPARED_BITS = 132
+PRERUN_LEAD   = 16
+PRERUN_BITS   = 32
+
+SEED     = 20261
+START_DL = 64
+START_V  = 30
+
+TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+
+TOOLS    = os.path.join(sim.ROOT, "build", "bin")
+INCLUDES = ("spice/drv.sp", "spice/odt.sp", "spice/lane.sp")
+SUPPLIES = (("vser", 1.0), ("vdrv", 1.0), ("vodt", 1.0), ("vrx", 1.0),
+            ("vstb", 0.125))
+
+
+# ----------------------------------------------------------------------
+# Offsets and channel
+# ----------------------------------------------------------------------
+
+def offsets(corner):
+    sigma = corner.param("offset_sigma")
+    draw = random.Random(SEED)
+    slicers = [draw.gauss(0.0, sigma) for _ in range(4)]
+    receiver = draw.gauss(0.0, sigma)
+    return slicers, receiver
+
+
+def channel(corner):
+    folder = corner.path("channel")
+    figures = tool([os.path.join(TOOLS, "channel_gen"),
+                    "--params", os.path.join(sim.ROOT, "model", "channel", "board.params"),
+                    "--loss-db", f"{corner.param('channel_loss_db'):g}",
+                    "--out", folder], ("flight_time_s",))
+    flight = figures["flight_time_s"]
+    if not 0 < flight < 10e-9:
+        raise sim.SimError(f"channel flight time {flight:g} s is out of range")
+    path = os.path.join(folder, "channel.sp")
+    if not os.path.isfile(path):
+        raise sim.SimError(f"channel_gen wrote no {path}")
+    return path, flight
+
+
+# ----------------------------------------------------------------------
+# Measurement tools
+# ----------------------------------------------------------------------
+
+_figure = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def tool(command, expected):
+    name = os.path.basename(command[0])
+    if not os.path.isfile(command[0]):
+        raise sim.SimError(f"{command[0]} is missing, run make tools")
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True)
+    if result.returncode != 0:
+        raise sim.SimError(f"{name} exit {result.returncode}: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = _figure.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise sim.SimError(f"{name}: unreadable figure '{line.strip()}'")
+    missing = [key for key in expected if key not in figures]
+    if missing:
+        raise sim.SimError(f"{name} printed no " + ", ".join(missing))
+    return figures
+
+
+def eye(wave, column, bits_file, window, lags):
+    return tool([os.path.join(TOOLS, "eye"), "--wave", wave, "--signal", column,
+                 "--bits", bits_file, "--ui", f"{UI:g}",
+                 "--t-bit0", f"{launch_time():.6g}",
+                 "--from", f"{window[0]:.9g}", "--to", f"{window[1]:.9g}",
+                 "--lag-min", str(lags[0]), "--lag-max", str(lags[1])],
+                ("eye_height_mv", "eye_width_ui", "eye_phase_ui", "eye_threshold_mv",
+                 "eye_bits"))
+
+
+# bitcmp takes its bits file as one repeating period, so it gets the
+# 127-bit PRBS-7 period, while eye gets the whole sent sequence.
+def compare(corner, period_file, wave, window):
+    command = [os.path.join(TOOLS, "bitcmp"), "--wave", wave]
+    for phase in range(4):
+        command += ["--clock", f"v(ph{phase})", "--data", f"v(q{phase})"]
+    command += ["--capture", f"{2 * UI:g}", "--threshold", f"{corner.vdd / 2:g}",
+                "--bits", period_file,
+                "--from", f"{window[0]:.9g}", "--to", f"{window[1]:.9g}"]
+    return tool(command, ("bits_checked", "bit_errors", "latency_bits", "first_bit_time_s"))
+
+
+def energy(corner, wave, window):
+    bits = round((window[1] - window[0]) / UI)
+    command = [os.path.join(TOOLS, "energy"), "--wave", wave, "--vdd", f"{corner.vdd:g}",
+               "--from", f"{window[0]:.9g}", "--to", f"{window[1]:.9g}",
+               "--bits", str(bits)]
+    for name, weight in SUPPLIES:
+        command += ["--supply", f"i({name}):{weight:g}"]
+    return tool(command, ["energy_pj_per_bit"] +
+                [f"energy_{name}_pj_per_bit" for name, _ in SUPPLIES])
+
+
+# ----------------------------------------------------------------------
+# Timing of the pattern
+# ----------------------------------------------------------------------
+# Bits 4j to 4j+3 are launched by the PRBS flip-flops on ck0 edge j and
+# leave the serialiser one cycle later, bit n in the UI from
+# launch_time() + n UI. The eye tool finds the path delay itself.
+
+def launch_time():
+    return CLOCK_START + CYCLE
+
+
+def arrival_time(flight):
+    return launch_time() + flight + 2 * UI
+
+
+def lag_range(flight):
+    lag = round(flight / UI)
+    return lag - 2, lag + 8
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+def bus(name, code, width):
+    if not 0 <= code < (1 << width):
+        raise sim.SimError(f"{name} code {code} is out of range")
+    return ["vdd_bench" if code >> bit & 1 else "0" for bit in range(width)]
+
+
+def sources(corner, bits):
+    vdd = corner.vdd
+    ramp = f"PWL(0 0 {RAMP:g} {vdd})"
+    lines = ["* Supplies, ramped from zero",
+             f"Vser    vdd_ser   0 {ramp}",
+             f"Vdrv    vdd_drv   0 {ramp}",
+             f"Vodt    vdd_odt   0 {ramp}",
+             f"Vrx     vdd_rx    0 {ramp}",
+             f"Vstb    vdd_stb   0 {ramp}",
+             f"Vbench  vdd_bench 0 {ramp}",
+             "",
+             "* Quarter-rate clocks"]
+    for phase in range(4):
+        delay = CLOCK_START + phase * UI
+        lines.append(f"Vck{phase}    ck{phase} 0 PULSE(0 {vdd} {delay:.6g} {EDGE:g} {EDGE:g} "
+                     f"{CYCLE / 2 - EDGE:.6g} {CYCLE:.6g})")
+
+    lines += ["", "* PRBS flip-flops, fed inverted because only QN is out",
+              "Xckf    0 vdd_bench ck0 ckf BUFx4_ASAP7_75t_L",
+              "Cckf    ckf 0 {wire_cap}"]
+    padded = bits + [0] * (-len(bits) % 4)
+    for way, stream in enumerate(prbs.lanes(padded)):
+        wave = prbs.pwl([1 - bit for bit in stream], CLOCK_START - CYCLE / 2, CYCLE, EDGE, vdd)
+        lines.append(f"Vdn{way}    dn{way} 0 PWL({wave})")
+        lines.append(f"Xffd{way}   0 vdd_bench ckf dn{way} d{way} DFFHQNx1_ASAP7_75t_L")
+
+    lines += ["", "* Strobe flip-flops, 1010"]
+    for way in range(4):
+        level = "0" if way % 2 == 0 else "vdd_bench"
+        lines.append(f"Xffs{way}   0 vdd_bench ckf {level} s{way} DFFHQNx1_ASAP7_75t_L")
+
+    lines += ["", "* Reference current into the strobe receiver",
+              f"Iref    0 iref PWL(0 0 {RAMP:g} 20u)",
+              "Rref    0 iref 100Meg"]
+    return lines
+
+
+def lane_line(codes, slicers, receiver):
+    nets = ["d0", "d1", "d2", "d3", "s0", "s1", "s2", "s3",
+            "ck0", "ck1", "ck2", "ck3", "iref"]
+    nets += bus("pu", codes["pu"], 6) + bus("pd", codes["pd"], 6) + bus("dm", codes["dm"], 2)
+    nets += bus("dl", codes["dl"], 7) + bus("v", codes["v"], 6)
+    nets += ["dq_tx", "dq_rx", "vref", "ph0", "ph1", "ph2", "ph3",
+             "q0", "q1", "q2", "q3", "dqs_t_rx", "dqs_c_rx",
+             "vdd_ser", "vdd_drv", "vdd_odt", "vdd_rx", "vdd_stb", "0", "lane"]
+    words = ["Xlane"] + nets
+    words += [f"vos{index}={value:.6g}" for index, value in enumerate(slicers)]
+    words.append(f"vos_strobe={receiver:.6g}")
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) > 76:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    lines.append(line)
+    return lines
+
+
+# The lane's operating point fails (gmin and source stepping both give
+# up), so the run starts from zero with uic while the supplies ramp up,
+# long before the first clock edge. KLU is set because Sparse 1.3 is
+# several times slower on this matrix. abstol is lowered because the kit
+# flip-flops otherwise take many Newton iterations a time point. The kit
+# models abort with "timestep too small" from 5 ps steps, and 3 ps runs
+# 1.3 times faster than 2 ps, so the step is capped at 3 ps.
+def deck(corner, title, channel_file, body, stop, wave, vectors):
+    text = sim.preamble(corner, title, INCLUDES)
+    text += f".include {channel_file}\n"
+    text += ".options klu abstol=1e-10\n"
+    text += f".temp {corner.temp:g}\n\n"
+    text += "\n".join(body) + "\n\n"
+    text += ".save " + " ".join(vectors) + "\n"
+    text += f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g} uic\n"
+    text += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    text += f"wrdata {wave} " + " ".join(vectors) + "\n"
+    text += "rusage everything\n.endc\n.end\n"
+    return text
+
+
+_cpu = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+
+
+def cpu_seconds(log):
+    match = _cpu.search(log)
+    if not match:
+        raise sim.SimError("ngspice reported no analysis time")
+    return float(match.group(1))
+
+
+# The Vref DAC's decoupling capacitor would take tens of nanoseconds to
+# charge from zero, so it starts at the level of its code.
+def simulate(corner, name, title, channel_file, bits, codes, slicers, receiver, stop,
+             vectors):
+    body = sources(corner, bits) + [""] + lane_line(codes, slicers, receiver)
+    body += ["", f".ic v(vref)={vref_level(corner.vdd, codes['v']):.6g}"]
+    wave = corner.path(name + ".txt")
+    log = sim.run(corner, name, deck(corner, title, channel_file, body, stop, wave, vectors))
+    return wave, cpu_seconds(log)
+
+
+# ----------------------------------------------------------------------
+# Pre-run: sampling phase, Vref and de-emphasis
+# ----------------------------------------------------------------------
+# A short lane at de-emphasis 0 and the starting delay and Vref codes.
+# It shows where each slicer clock rises against the DQ eye, and the
+# Vref DAC level at the starting code. The eyes of de-emphasis 1 to 3 are
+# built from its slicer input by superposition, because the driver is
+# resistive with constant impedance: k of the twelve legs carry the
+# inverted bit one UI late, which turns the deviation d(t) from VDDQ into
+# (1 - k/12) d(t) - (k/12) (S + d(t - UI)), with S the DC swing. Three
+# more driver and ODT copies would cost as much as the lane.
+
+def prerun(corner, channel_file, flight, codes, slicers, receiver):
+    bits = prbs.prbs7(PRERUN_LEAD + PRERUN_BITS + 8)
+    bits_file = corner.path("prerun_bits.txt")
+    prbs.write_bits(bits_file, bits)
+    window = (arrival_time(flight) + PRERUN_LEAD * UI,
+              arrival_time(flight) + (PRERUN_LEAD + PRERUN_BITS) * UI)
+    vectors = ["v(dq_rx)", "v(vref)"] + [f"v(ph{phase})" for phase in range(4)]
+    wave, cpu = simulate(corner, "prerun", "huadq lane pre-run", channel_file, bits, codes,
+                         slicers, receiver, window[1], vectors)
+    columns = sim.read_columns(wave)
+
+    lags = lag_range(flight)
+    eyes = {0: eye(wave, "v(dq_rx)", bits_file, window, lags)}
+    deemphasis = corner.path("prerun_deemphasis.txt")
+    swing = 2 * (corner.vdd - eyes[0]["eye_threshold_mv"] / 1e3)
+    write_deemphasis(columns, corner.vdd, swing, deemphasis)
+    for setting in (1, 2, 3):
+        eyes[setting] = eye(deemphasis, f"v(dm{setting})", bits_file, window, lags)
+    return eyes, columns, window, cpu
+
+
+# The DC swing is taken as twice the distance of the eye threshold from
+# VDDQ, because the run starts from zero and its minimum is no level.
+def write_deemphasis(columns, vdd, swing, path):
+    time = columns["time"]
+    deviation = [value - vdd for value in columns["v(dq_rx)"]]
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(f"v(dm{k})" for k in (1, 2, 3)) + "\n")
+        for index, now in enumerate(time):
+            late = interpolate(time, deviation, now - UI)
+            levels = [vdd + (1 - k / 12) * deviation[index] - (k / 12) * (swing + late)
+                      for k in (1, 2, 3)]
+            handle.write(f"{now:.9e} " + " ".join(f"{level:.6e}" for level in levels) + "\n")
+
+
+def interpolate(time, values, at):
+    if at <= time[0]:
+        return values[0]
+    index = bisect.bisect_left(time, at)
+    if index >= len(time):
+        return values[-1]
+    fraction = (at - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def rising_edges(time, values, level, window):
+    edges = []
+    for index in range(1, len(time)):
+        if values[index - 1] < level <= values[index]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            edge = time[index - 1] + fraction * (time[index] - time[index - 1])
+            if window[0] <= edge <= window[1]:
+                edges.append(edge)
+    return edges
+
+
+def fold(phase):
+    return (phase + 0.5) % 1.0 - 0.5
+
+
+def sampling_error(columns, centre, vdd, window):
+    """Mean distance in UI from the slicer clock edges to the eye centre."""
+    errors = []
+    for phase in range(4):
+        edges = rising_edges(columns["time"], columns[f"v(ph{phase})"], vdd / 2, window)
+        if len(edges) < 2:
+            raise sim.SimError(f"ph{phase} rose {len(edges)} times in the pre-run window")
+        errors += [fold(centre - (edge - launch_time()) / UI) for edge in edges]
+    reference = errors[0]
+    return sum(reference + fold(error - reference) for error in errors) / len(errors)
+
+
+# Nine codes are simulated and the rest interpolated, because binary
+# switched loads make the delay nearly linear in the code and the whole
+# table would cost 128 runs.
+def delay_table(corner):
+    rows = strobe.delay_rows(corner, TABLE_CODES)
+    measured = [(code, (rise + fall) / 2) for code, rise, fall in rows]
+    table = []
+    for code in range(128):
+        for (low, low_delay), (high, high_delay) in zip(measured, measured[1:]):
+            if low <= code <= high:
+                table.append(low_delay + (high_delay - low_delay) * (code - low) / (high - low))
+                break
+    return checked_table(table)
+
+
+def checked_table(table):
+    delays = [float(delay) for delay in table]
+    if len(delays) != 128 or not all(0 < delay < 2e-9 for delay in delays):
+        raise sim.SimError("the strobe delay table is not 128 delays in seconds")
+    return delays
+
+
+def delay_code(table, current, shift):
+    """Code nearest the current delay plus shift, whole UIs either way allowed."""
+    best = None
+    for turns in (-1, 0, 1):
+        target = table[current] + shift + turns * UI
+        for code, delay in enumerate(table):
+            miss = abs(delay - target)
+            if best is None or miss < best[0]:
+                best = (miss, code)
+    return best[1]
+
+
+def vref_level(vdd, code):
+    return vdd * (0.70 + 0.25 * code / 63)
+
+
+def vref_code(vdd, measured_start, threshold, slicers):
+    """Code whose level, less the mean slicer offset, is nearest the eye threshold."""
+    target = threshold - sum(slicers) / len(slicers) - (measured_start - vref_level(vdd, START_V))
+    return min(63, max(0, round((target / vdd - 0.70) / 0.25 * 63)))
+
+
+def mean_between(columns, name, window):
+    values = [value for time, value in zip(columns["time"], columns[name])
+              if window[0] <= time <= window[1]]
+    if not values:
+        raise sim.SimError(f"no {name} samples in the pre-run window")
+    return sum(values) / len(values)
+
+
+# ----------------------------------------------------------------------
+# Lane
+# ----------------------------------------------------------------------
+
+def main():
+    corner = sim.Corner()
+    slicers, receiver = offsets(corner)
+    channel_file, flight = channel(corner)
+
+    # ZQ with the comparator's own seed
+    pu, pd = zq.calibrate(corner, zq.comparator_offset(corner))[:2]
+    codes = {"pu": pu, "pd": pd, "dm": 0, "dl": START_DL, "v": START_V}
+
+    # Codes from the pre-run
+    eyes, columns, window, prerun_cpu = prerun(corner, channel_file, flight, codes,
+                                               slicers, receiver)
+    codes["dm"] = max(sorted(eyes), key=lambda setting: eyes[setting]["eye_height_mv"])
+    chosen = eyes[codes["dm"]]
+    shift = sampling_error(columns, chosen["eye_phase_ui"], corner.vdd, window) * UI
+    codes["dl"] = delay_code(delay_table(corner), START_DL, shift)
+    codes["v"] = vref_code(corner.vdd, mean_between(columns, "v(vref)", window),
+                           chosen["eye_threshold_mv"] / 1e3, slicers)
+
+    # Main run
+    bits = prbs.prbs7(LEAD_BITS + COMPARED_BITS + 8)
+    bits_file = corner.path("lane_bits.txt")
+    period_file = corner.path("prbs7.txt")
+    prbs.write_bits(bits_file, bits)
+    prbs.write_bits(period_file, prbs.prbs7(prbs.PERIOD))
+    window = (arrival_time(flight) + LEAD_BITS * UI,
+              arrival_time(flight) + (LEAD_BITS + COMPARED_BITS) * UI)
+    stop = window[1] + 3 * UI
+    vectors = ["v(dq_tx)", "v(dq_rx)", "v(vref)", "v(dqs_t_rx)", "v(dqs_c_rx)"]
+    vectors += [f"v(ph{phase})" for phase in range(4)]
+    vectors += [f"v(q{phase})" for phase in range(4)]
+    vectors += [f"i({name})" for name, _ in SUPPLIES]
+    wave, cpu = simulate(corner, "lane", "huadq lane", channel_file, bits, codes, slicers,
+                         receiver, stop, vectors)
+
+    compared = compare(corner, period_file, wave, window)
+    final = eye(wave, "v(dq_rx)", bits_file, window, lag_range(flight))
+    power = energy(corner, wave, window)
+
+    # Figures
+    sim.figure("bit_errors", compared["bit_errors"])
+    sim.figure("bits_checked", compared["bits_checked"])
+    sim.figure("latency_bits", compared["latency_bits"])
+    sim.figure("first_bit_time_s", compared["first_bit_time_s"])
+    sim.figure("eye_height_mv", final["eye_height_mv"])
+    sim.figure("eye_width_ui", final["eye_width_ui"])
+    sim.figure("eye_threshold_mv", final["eye_threshold_mv"])
+    for name in sorted(power):
+        sim.figure(name, power[name])
+    for setting in sorted(eyes):
+        sim.figure(f"prerun_eye_height_dm{setting}_mv", eyes[setting]["eye_height_mv"])
+    sim.figure("prerun_sampling_error_ui", shift / UI)
+    for key, name in (("pu", "pu_code"), ("pd", "pd_code"), ("dm", "dm_code"),
+                      ("dl", "dl_code"), ("v", "vref_code")):
+        sim.figure(name, codes[key])
+    sim.figure("prerun_cpu_s", prerun_cpu)
+    sim.figure("sim_cpu_s", cpu)
+    sim.figure("sim_ui", stop / UI)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, OSError, ValueError, KeyError, IndexError) as error:
+        sim.fail(str(error))

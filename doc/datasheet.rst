@@ -1,0 +1,286 @@
+======================
+huadq write data slice
+======================
+
+1 Description
+=============
+
+huadq carries one DQ bit and its forwarded differential strobe at 8 Gb/s (UI = 125 ps)
+from the memory controller to DRAM-side samplers. It is built at transistor level on
+ASAP7 low-threshold FinFETs from one supply, VDD = VDDQ = 0.70 V within 5%, over -40 to
+105 °C. The design is pre-layout on predictive models, so every figure here is from the
+schematic netlists with 0.15 fF of estimated wire load on every driven net.
+
+The driver is a reduced-swing voltage-mode driver with an extra current path (Song, Kim
+and Jeong, "A Reduced-Swing Voltage-Mode Driver for Low-Power Multi-Gb/s Transmitters",
+section III). Twelve legs of 840 ohm switch the pad to either rail and a shunt R_B of
+175 ohm holds it towards VDDQ, so the output is 50 ohm in both states and the swing into
+a 50 ohm termination to VDDQ is VDDQ·(R_B∥R_L)/(R_A + R_B∥R_L) = 250 mV. The current
+flows only while the line is low, which is where the energy per bit is saved. De-emphasis
+moves k = 1, 2 or 3 legs to the inverted one-UI-late data, giving 20·log10(12/(12-2k)) =
+1.6, 3.5 and 6.0 dB with the impedance unchanged.
+
+2 Blocks
+========
+
+Each block is a hand-written subcircuit in ``spice/``. The leaf cells are listed to the
+sign-off command, and ``drv``, ``odt`` and the lane top are included by the benches.
+The cells are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Cell
+     - Ports
+     - Function
+   * - ser4to1
+     - d0..d3 ck0..ck3 main post vdd vss
+     - samples the four 2 Gb/s inputs on ck2, re-latches each on the phase before its
+       window, and merges them on quarter-rate windows; ``post`` is ``main`` one UI later
+   * - drv_leg
+     - main postb sel pu0..pu5 pd0..pd5 pad vdd vss
+     - one of twelve legs: data select, pre-driver, base finger and six binary-weighted
+       fingers, each a resistor in series with a switch of at most 15% of the finger
+   * - drv
+     - main post dm0 dm1 pu0..pu5 pd0..pd5 pad vdd vss
+     - twelve legs, R_B and the de-emphasis decode
+   * - odt_leg
+     - pu0..pu5 pad vdd vss
+     - the leg's finger bank held high, without data select and pre-driver
+   * - odt
+     - pu0..pu5 pad vdd vss
+     - twelve termination legs and R_B
+   * - zq_replica
+     - pu0..pu5 pd0..pd5 zq mid vdd vss
+     - pull-up leg beside 12·R_B against the 600 ohm ZQ resistor, and a pull-up leg over a
+       pull-down leg
+   * - strongarm
+     - inp inn clk q qb vdd vss
+     - StrongARM latch with an SR output latch, used as slicer and ZQ comparator
+   * - vref_dac
+     - v0..v5 vref vdd vss
+     - 64-tap resistor ladder over 70 to 95% of VDDQ with a transmission-gate tree
+   * - dly_line
+     - in out dl0..dl6 vdd vss
+     - 16-stage switched-load delay line, 128 codes, each stage carrying q or q+1 unit
+       loads so that no code can reverse
+   * - strobe_rx
+     - dqs_t dqs_c iref out outb vdd vss
+     - NMOS pair biased from the reference current, AC-coupled into self-biased inverters
+   * - div2
+     - ck ckb ph0..ph3 vdd vss
+     - two latches on ck and ckb giving four 2 GHz phases one UI apart
+
+3 Driver
+========
+
+The driver bench calibrates the codes at its own corner with the ZQ replica and the
+comparator's own fixed-seed offset, then measures the driver with the ODT in place. The
+impedance is ΔV/ΔI of the driver's own current through a 0 V source between driver and
+pad, over ±1 mA about each state's level. The results of bench ``driver`` (transistors)
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 °C
+     - ss 105 °C
+     - ff -40 °C
+     - Limit
+   * - Pull-up impedance, dm 0 to 3 (ohm)
+     - 48.88 to 48.90
+     - 47.96 to 48.15
+     - 47.85 to 47.93
+     - 45 to 55
+   * - Pull-down impedance, dm 0 to 3 (ohm)
+     - 48.89 to 48.92
+     - 48.40 to 48.46
+     - 48.13 to 48.21
+     - 45 to 55
+   * - DC swing at the ODT (mV)
+     - 252.2
+     - 254.5
+     - 239.7
+     - 200 to 300
+   * - De-emphasis, dm 1, 2, 3 (dB)
+     - 1.58, 3.52, 6.02
+     - 1.58, 3.52, 6.02
+     - 1.58, 3.52, 6.02
+     - largest at least 5.5
+   * - Largest de-emphasis step (dB)
+     - 2.50
+     - 2.50
+     - 2.50
+     - at most 3.0
+   * - Pull-up and pull-down codes
+     - 27, 26
+     - 45, 42
+     - 13, 12
+     -
+   * - ZQ trip codes outside 0..63 at ±30 mV offset
+     - not run
+     - 0
+     - 0
+     - 0
+
+The other six temperature points of the driver rows run in ``signoff run``. The chord
+resistance of a calibrated leg at VDDQ/2 and its slope at the low level agree within
+0.5% at all three points, so the fingers' switches keep the leg linear. At the slow
+corner with a comparator offset of +30 mV the pull-up trip code reaches 62 of 63, which
+leaves one code of range.
+
+4 Strobe path
+=============
+
+The delay line is measured on all 128 codes with a 125 ps pulse of a 1010 train, loaded
+by two inverters standing in for the two strobe drivers. The receiver and divider are
+driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF. The
+results of bench ``strobe`` (transistors) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 °C
+     - ss -40 °C
+     - ss 105 °C
+     - ff -40 °C
+     - ff 105 °C
+     - Limit
+   * - Reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest step (ps)
+     - 3.07
+     - 3.52
+     - 4.05
+     - 2.32
+     - 2.66
+     - at most 5 at ss
+   * - Range (ps)
+     - 355.5
+     - 420.3
+     - 474.3
+     - 268.6
+     - 306.2
+     - at least 125 at ff
+   * - Code 0 delay (ps)
+     - 114.6
+     - 133.9
+     - 152.8
+     - 87.1
+     - 99.1
+     -
+   * - Phase spacing error of div2 (ps)
+     - 0.09
+     - 0.05
+     - 0.07
+     - 0.07
+     - 0.01
+     -
+   * - Receiver duty-cycle error (ps)
+     - 0.32
+     - 0.98
+     - 0.31
+     - 2.53
+     - 0.81
+     -
+
+The range at ff is more than 2 UI, so a whole passing window lies inside the range at
+every strobe-to-data skew.
+
+5 Serialiser and slicer capture
+===============================
+
+The serialiser bench drives d0..d3 from kit flip-flops on ck0 with PRBS-7 and loads
+``main`` and ``post`` with a real driver and ODT. It checks both outputs at the centre of
+64 windows. The capture bench clocks four slicers on four phases one UI apart, drives
+their input at ±2 mV about a Vref from the DAC through 25 ohm and 200 fF, and captures
+each slicer in a kit flip-flop 2 UI after its decision. The results of benches
+``ser4to1`` and ``capture`` (transistors, ``make serialiser`` and ``make capture``) are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 °C
+     - ss -40 °C
+     - ss 105 °C
+     - ff -40 °C
+     - ff 105 °C
+   * - Serialiser errors, main and post (of 128)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Clock to ``main`` (ps)
+     - 28.4
+     - 32.5
+     - 39.5
+     - 21.1
+     - 25.2
+   * - Capture errors at 2 mV overdrive (of 40)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Slicer clock to q at 2 mV (ps)
+     - 40.8
+     - 48.3
+     - 54.8
+     - 30.9
+     - 36.4
+   * - Trip shift for vos = 10 mV (mV)
+     - 9.74
+     - 10.24
+     - 10.24
+     - 9.74
+     - 9.74
+
+The Vref DAC spans 490.0 to 665.0 mV at tt with a largest step of 2.78 mV and no
+reversal. Slicer kickback moves Vref by at most 0.5 mV at the sampling instants.
+
+6 Channel
+=========
+
+The channel is the project's own model of a memory-down path: controller package, 50 ohm
+stripline and DRAM package, with 9.0 dB of loss at 4 GHz between 50 ohm ports. A 200 fF
+pad and ESD capacitance is placed at each end by the lane. The stripline is an RLGC
+ladder whose length is solved from the loss. No compliance with a standard is claimed.
+The figures of the channel tests (``make test``) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 9 dB
+     - 12 dB
+   * - Stripline length (mm)
+     - 378.9
+     - 506.6
+   * - Flight time (ns)
+     - 2.554
+     - 3.400
+   * - Ladder segments
+     - 170
+     - 226
+   * - Ladder loss at 4 GHz (dB)
+     - 8.97
+     - 11.94
+   * - Largest ``.ac`` error to 12 GHz (dB)
+     - 0.13
+     - 0.17
+   * - Pulse response rms error (% of peak)
+     - 1.11
+     - 1.38
+
+.. image:: img/channel_loss.png
