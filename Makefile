@@ -10,7 +10,7 @@ CONFIG   := signoff/huadq.toml
 TOOLS :=
 TESTS :=
 
-.PHONY: all tools test lane signoff serialiser capture clean
+.PHONY: all tools test lane lane-cpu signoff serialiser capture clean
 
 all: tools
 
@@ -36,6 +36,15 @@ test: tools
 
 lane: tools
 	signoff sim $(CONFIG) lane --corner tt
+
+# CPU seconds of the main lane transient for each simulated UI, from the
+# figures sim_cpu_s and sim_ui that the lane prints at tt.
+lane-cpu: tools
+	signoff sim $(CONFIG) lane --corner tt | tee build/lane_cpu.log
+	python3 -c "import re, sys; text = open('build/lane_cpu.log').read(); \
+	  cpu = re.search(r'sim_cpu_s=([0-9.eE+-]+)', text); ui = re.search(r'sim_ui=([0-9.eE+-]+)', text); \
+	  sys.exit('no sim_cpu_s or sim_ui figure') if not (cpu and ui) else \
+	  print(f'CPU seconds a simulated UI: {float(cpu.group(1)) / float(ui.group(1)):.1f}')"
 
 signoff: tools
 	signoff run $(CONFIG)

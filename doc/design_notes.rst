@@ -41,3 +41,106 @@ Each note gives a design failure met while building the slice, its cause and its
    A window centred on the forced current's midpoint selected no point in pull-down,
    because the driver carries about 7 mA there. The window is centred on the driver
    current's own range.
+
+3 Driver and ZQ
+===============
+
+3.1 Operating point with kit cells
+   The operating point of a kit buffer, and of the driver with its ODT at -40 °C, failed
+   gmin and source stepping or took minutes. The ZQ and driver decks start from zero
+   with ``uic`` and KLU, and the impedance comes from a slow current ramp rewritten as a
+   current-first sweep table.
+
+3.2 Reference under uic
+   The 1 pF on the VDDQ/2 reference charged for nanoseconds after a ``uic`` start, so
+   every early comparator decision came out on one side. The reference gets an initial
+   condition at VDDQ/2.
+
+3.3 Slow code edges
+   BUFx2 cells on the code pins slowed each code edge about sixfold in the stepped ZQ
+   transient. BUFx4 cells drive them.
+
+3.4 Cost of the ZQ transient
+   Stepping 64 codes with the comparator clocked once per code took 5 to 12 CPU minutes
+   a step at ff -40 °C, which the driver and lane benches pay at every corner. The codes
+   now come from DC sweeps of the replica and the comparator's own trip point in each
+   input order, measured once, and the two-polarity search runs on those decisions.
+
+3.5 ZQ range at the slow corner
+   With a comparator offset of +30 mV the pull-up trip code at ss 105 °C reaches 62 of
+   63, one code from the end of the range. The finger bank is left as it is for now and
+   the margin is listed as open.
+
+4 Receiver
+==========
+
+4.1 Latch hysteresis
+   Driving the NAND output latch straight from the StrongARM nodes gave more than 20 mV of
+   hysteresis, because the gate charge of the NAND inputs depends on the state held. Two
+   inverters a side now isolate the latch, and the hysteresis is below 0.1 mV.
+
+4.2 Kickback on Vref
+   The first capture run failed everywhere because each slicer edge pulled Vref down by
+   about 50 mV through the tree's 10 kohm. A 500 fF decoupling capacitor on Vref holds the
+   kickback to 0.5 mV at the sampling instants, and wider tree switches keep the output
+   fast enough behind it.
+
+4.3 Sign of the threshold offset
+   The kit's BSIM-CMG shifts the threshold the other way round from the offset's meaning
+   at the input, so a ``delvtrand`` of +10 mV on the inp device moved the trip point by
+   -10 mV. The slicer applies ``delvtrand={-vos}``, and vos = +10 mV moves its trip point
+   by +9.7 to +10.2 mV.
+
+5 Strobe path
+=============
+
+5.1 Swallowed pulse
+   The first delay line, with 1 fF unit loads, swallowed the 125 ps pulse at ss 105 °C
+   on code 127. The unit load is now mostly the switch itself plus 0.05 to 0.08 fF.
+
+5.2 Uneven steps
+   With 1-fin switches the step grew with code, because the switch resistance hid the
+   capacitor on fast edges. Two fins a unit give steps of 2.9 to 4.1 ps over all codes at
+   ss 105 °C.
+
+5.3 Receiver duty cycle
+   A DC-coupled receiver stuck at ss with strong keepers, and with weak ones still gave
+   22 ps of duty-cycle error at ff 105 °C, because its output level missed the
+   inverter's threshold. The receiver now AC-couples into self-biased inverters, and the
+   error is below 2.6 ps.
+
+5.4 Time step
+   A 5 ps maximum time step put 7 ps of error on the delay line's delay. Its bench uses a
+   2 ps maximum step with reltol 1e-4, which agrees with a 1 ps step within 0.2 ps.
+
+6 Serialiser
+============
+
+6.1 Stack position in the merge
+   With one NAND4 pull-down stack, the window whose branch sat at the bottom of the stack
+   was up to 8 ps slower, because it charged the nodes above it. The pull-down is now
+   four 1-fin stacks with the inputs rotated one place each, which brings the spread of
+   the four windows from 12 ps to 4.7 ps at ss.
+
+7 Lane
+======
+
+7.1 Cost of a transistor lane
+   The plan assumed one CPU second a simulated bit. The first whole lane cost about 25 CPU
+   seconds a UI, because each BSIM-CMG evaluation takes about 11 us and the 72 driver
+   and ODT legs held 6,192 of about 7,500 devices, at 3.5 to 5 Newton iterations a 2 ps
+   step. The ODT legs were reduced to the leg's finger bank held high (``odt_leg``),
+   which draws the same current within 1e-6 and removes 2,160 devices, and ``abstol`` was
+   lowered to 1e-10, which cuts the kit flip-flops' Newton iterations. Together these
+   gave 1.7 times, and a 3 ps maximum step 1.3 times more, so a lane run is now about 50
+   CPU minutes. The driver leg's per-finger gates remain the largest cost.
+
+7.2 Lane operating point
+   The whole lane's operating point fails in gmin and source stepping. The lane starts
+   from zero with ``uic`` and ramped supplies, and the Vref node starts at its code's
+   level because its decoupling capacitor would take tens of nanoseconds to charge.
+
+7.3 Swing for the de-emphasis estimate
+   The de-emphasis comparison first took the swing from the waveform's minimum, which is
+   0 V after a ``uic`` start, and put the thresholds 110 mV low. The swing is now twice
+   the distance of the eye threshold from VDDQ.

@@ -13,4 +13,5 @@ ZQ_CASES := centred offset_positive offset_negative rounding range_ends \
             no_such_file
 
 TESTS += $(foreach case,$(ZQ_CASES),"bash model/zq/test_zq_search.sh $(case)")
+TESTS += "python3 model/zq/test_zq_tables.py"
 TESTS += "python3 model/zq/test_driver_figures.py"

@@ -8,11 +8,26 @@ The replica (`spice/zq_replica.sp`) is compared with VDDQ/2 by the StrongARM com
 
 A comparator with offset trips early in one input order and late in the other. Each step therefore runs two searches, one with the inputs in normal order and one with them swapped, and takes the rounded mean of the two trip codes. The offset then cancels to within one code.
 
-## 2 Decision table
+## 2 Decisions from DC sweeps
+
+`bench/zq.py` builds the decisions from two results, a sweep of the replica and the comparator's trip points, instead of clocking the comparator at every code. A calibration then takes about two CPU minutes.
+
+The replica is swept once for each step. The codes are stepped through 0 to 63 in one transient from zero, each held for 200 ps, and V(zq) - V(half) or V(mid) - V(half) is read at the end of each slot. A code whose reading still moves by more than 0.05 mV over the last 40% of its slot fails the run. The ZQ resistor is the precise external 600 ohm part and is not scaled with `res_scale`.
+
+The comparator's trip point is measured once per corner in each orientation, with its own fixed-seed `vos`. A staircase of 0.5 mV steps over vos +-8 mV is applied through 300 ohm against VDDQ/2 from the same 10 kohm divider with 1 pF, and the comparator is clocked at 4 GHz. The trip is the midpoint between the last 0 and the first 1. A staircase that does not start at 0, does not end at 1, or changes its decision more than once fails the run.
+
+The decision for each code then follows from the sweep and the trips as listed in the following table, where d is the swept node minus V(half). The comparator trips at d > `trip_normal` with the node on `inp`, and at -d > `trip_swapped` with the node on `inn`. On the pull-down step the normal search has the node on `inn`.
+
+| Step      | Normal decision   | Swapped decision  |
+|-----------|-------------------|-------------------|
+| pull-up   | d > trip_normal   | -d > trip_swapped |
+| pull-down | -d > trip_swapped | d > trip_normal   |
+
+## 3 Decision table
 
 The table holds one row for each code from 0 to 63 in order, with three fields separated by blanks: the code, the decision with normal inputs and the decision with swapped inputs. Each decision is 0 or 1. Lines that start with `#` are comments. The bench orders the inputs so that the normal decision is 0 and the swapped decision is 1 at the weak end of the code range.
 
-## 3 Search
+## 4 Search
 
 Each search starts at code 0 and steps up one code a comparison. It stops at the first decision that differs from its start value, and that code is its trip code. The chosen code is (normal + swapped + 1) / 2 in integer arithmetic, so halves are rounded up.
 
@@ -24,7 +39,7 @@ The results are printed on stdout as listed in the following table.
 | `trip_swapped` | trip code with swapped inputs    |
 | `code`         | chosen code                      |
 
-## 4 Errors
+## 5 Errors
 
 No figure is printed when a search fails. The exit status gives the cause, as shown in the following table, and a message that starts with `error:` names the failing search.
 
@@ -36,7 +51,7 @@ No figure is printed when a search fails. The exit status gives the cause, as sh
 
 A missing or shorted ZQ resistor gives status 3 or 4.
 
-## 5 Tests
+## 6 Tests
 
 `make test` runs every case in `tests/cases/zq/` through `model/zq/test_zq_search.sh`. Each `CASE.table` has a `CASE.expected` that holds either the three printed lines or `exit N`. The cases with a known answer are listed in the following table. The garbled cases (`bad_decision`, `missing_row`, `swapped_rows`, `short_row`, `fraction`, `empty`, `no_such_file`) must exit with status 2.
 
@@ -51,5 +66,7 @@ A missing or shorted ZQ resistor gives status 3 or 4.
 | `never_trips`         | normal never trips      | status 4            |
 | `swapped_never_trips` | swapped never trips     | status 4            |
 | `below_range`         | normal trips at 0       | status 3            |
+
+The trip point and the decision tables are checked by `model/zq/test_zq_tables.py`. Trips of +1.2 mV and -3.1 mV must read as the 0.5 mV midpoints beside them, a staircase that never trips, falls or changes twice must fail, and sweeps of 1 mV a code with trips of 4.5 and -2.5 mV in both orders must give known trip codes in both steps.
 
 The driver bench's own arithmetic is checked by `model/zq/test_driver_figures.py`. Levels of twelve ideal legs must give 1.58, 3.52 and 6.02 dB of de-emphasis and a largest step of 2.50 dB, in either order of the settings, and swapped or missing levels must fail.
