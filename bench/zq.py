@@ -20,7 +20,7 @@ STAIR_SPAN = 8e-3
 PERIOD = 0.25e-9
 LEAD = 1e-9
 EDGE = 20e-12
-MAX_STEP = 5e-12
+MAX_STEP = 2e-12
 
 SWEEP_SLOT = 200e-12
 SWEEP_LEAD = 200e-12
@@ -157,7 +157,8 @@ def _trip_deck(corner, vos):
 
     # The latches defeat the operating point, so the run starts from zero
     # with uic. The 1 pF on each reference would take nanoseconds to
-    # charge, so it starts at VDDQ/2.
+    # charge, so it starts at VDDQ/2. A 5 ps step limit stopped the run at
+    # -40 C with a time step too small in the clock buffer.
     lines += ["", f".ic v(half_n)={vdd / 2:.6g} v(half_s)={vdd / 2:.6g}",
               ".options klu",
               f".tran {MAX_STEP:g} {stop:.4g} 0 {MAX_STEP:g} uic"]
