@@ -63,13 +63,20 @@ Each note gives a design failure met while building the slice, its cause and its
 3.4 Cost of the ZQ transient
    Stepping 64 codes with the comparator clocked once per code took 5 to 12 CPU minutes
    a step at ff -40 °C, which the driver and lane benches pay at every corner. The codes
-   now come from DC sweeps of the replica and the comparator's own trip point in each
-   input order, measured once, and the two-polarity search runs on those decisions.
+   now come from sweeps of the replica alone and the comparator's own trip point in each
+   input order, measured once by a 0.5 mV staircase, and the two-polarity search runs on
+   those decisions. A point of the driver bench takes 4 to 5 CPU minutes instead of 12
+   to 25. An operating point of the replica at each code needed gmin and source stepping
+   and 2.3 s a code, so the codes are stepped in one transient, 200 ps each, which
+   settles to under 1 uV.
 
-3.5 ZQ range at the slow corner
-   With a comparator offset of +30 mV the pull-up trip code at ss 105 °C reaches 62 of
-   63, one code from the end of the range. The finger bank is left as it is for now and
-   the margin is listed as open.
+3.5 ZQ range at both ends
+   With comparator offsets of plus and minus 30 mV the pull-up trip codes span 28 to 61
+   at ss 105 °C and 3 to 15 at ff -40 °C, so both ends of the 6-bit range are within a
+   few codes. Moving the range would not help. A wider range needs a seventh code bit or
+   a weaker base finger with binary fingers spanning about 1.3 times more conductance,
+   which changes ``drv_leg``, ``odt_leg`` and the port table, so it is left for a later
+   change.
 
 4 Receiver
 ==========

@@ -139,8 +139,9 @@ section 4 and as pending rows.
        with a range of one UI plus the window.
      - blocks training at ff on some skews
      - The delay line aims at 2 UI of range at ff with the ss step still at most 5 ps.
-     - Built: the ``strobe`` bench prints the range at ff at both temperature ends.
-       Pending: the model trained at several strobe-to-data skews across one UI.
+     - Built: the project row ``strobe_range_2ui`` holds the range at ff to 250 ps at
+       both temperature ends. Pending: the model trained at several strobe-to-data skews
+       across one UI.
    * - S2
      - The crossing from the word clock to ck0 in the 16:4 stage has no defined phase, so
        a load edge near the word's own transition mixes two words.
@@ -172,9 +173,10 @@ section 4 and as pending rows.
      - blocks ``zq_timeout`` on a good part
      - The finger bank is sized so that both trip codes at plus and minus 30 mV of
        comparator offset lie inside the code range at every corner.
-     - Built: the ``driver`` bench runs both offsets and prints
-       ``zq_trips_outside_range``. Pending: calibration in the logic bench with offsets
-       of +30 and -30 mV.
+     - Built: the ``driver`` bench runs both offsets at ss 105 °C and ff -40 °C, held to
+       no trip code outside the range by the project rows ``zq_range_ss`` and
+       ``zq_range_ff``. Pending: calibration in the logic bench with offsets of +30 and
+       -30 mV.
 
 4 Rules for blocks not yet built
 ================================
