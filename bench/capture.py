@@ -39,26 +39,13 @@ OPTIONS = ".options abstol=1e-10\n"
 OPERATING_POINT = "optran 0 0 0 50p 100n 0\n"
 
 
-class BenchError(RuntimeError):
+class BenchError(sim.SimError):
     pass
 
 
 # ----------------------------------------------------------------------
 # Waveform helpers
 # ----------------------------------------------------------------------
-
-def crossings(times, values, level, rising):
-    """Interpolated times where values cross level in one direction."""
-    if len(times) != len(values) or len(times) < 2:
-        raise BenchError("waveform too short or columns of unequal length")
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if rising and before < level <= after or not rising and before > level >= after:
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
 
 def value_at(times, values, instant):
     """Linear interpolation of values at instant, which must lie inside the record."""
@@ -87,7 +74,7 @@ def logic_level(value, vdd):
 
 def decision_edges(times, clock, vdd, first, count, spacing, window):
     """Rising clock crossings, one expected every spacing from first, within window."""
-    edges = crossings(times, clock, vdd / 2, True)
+    edges = sim.crossings(times, clock, vdd / 2, True)
     if len(edges) < count:
         raise BenchError(f"{len(edges)} clock edges, expected {count}")
     for index, edge in enumerate(edges[:count]):
@@ -241,8 +228,8 @@ def run_capture(corner, vref):
                                count, PERIOD, 0.5 * UI)
         q_column = wave[f"v(q{slicer})"]
         qn_column = wave[f"v(qn{slicer})"]
-        q_rising = crossings(times, q_column, vdd / 2, True)
-        q_falling = crossings(times, q_column, vdd / 2, False)
+        q_rising = sim.crossings(times, q_column, vdd / 2, True)
+        q_falling = sim.crossings(times, q_column, vdd / 2, False)
         previous = None
         for index, edge in enumerate(edges):
             bit_index = 4 * index + slicer
@@ -328,19 +315,19 @@ def self_test():
     def raises(name, action):
         try:
             action()
-        except BenchError:
+        except sim.SimError:
             return
         failures.append(name)
 
     times = [index * 1e-12 for index in range(101)]
     ramp = [0.7 * time / 100e-12 for time in times]
     fall = [0.7 - value for value in ramp]
-    check("rising crossing of a ramp", abs(crossings(times, ramp, 0.35, True)[0] - 50e-12) < 1e-15)
-    check("a ramp has no falling crossing", crossings(times, ramp, 0.35, False) == [])
-    check("falling crossing of a falling ramp", abs(crossings(times, fall, 0.175, False)[0] - 75e-12) < 1e-15)
+    check("rising crossing of a ramp", abs(sim.crossings(times, ramp, 0.35, True)[0] - 50e-12) < 1e-15)
+    check("a ramp has no falling crossing", sim.crossings(times, ramp, 0.35, False) == [])
+    check("falling crossing of a falling ramp", abs(sim.crossings(times, fall, 0.175, False)[0] - 75e-12) < 1e-15)
     check("interpolated value", abs(value_at(times, ramp, 20.5e-12) - 0.1435) < 1e-9)
     raises("value outside the record", lambda: value_at(times, ramp, 200e-12))
-    raises("unequal columns", lambda: crossings(times, ramp[:-1], 0.35, True))
+    raises("unequal columns", lambda: sim.crossings(times, ramp[:-1], 0.35, True))
 
     check("level one", logic_level(0.69, 0.7) == 1)
     check("level zero", logic_level(0.01, 0.7) == 0)

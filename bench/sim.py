@@ -144,5 +144,22 @@ def read_columns(path):
     return dict(zip(names, columns))
 
 
+# ----------------------------------------------------------------------
+# Waveform crossings
+# ----------------------------------------------------------------------
+
+def crossings(time, values, level, rising):
+    """Times where values cross level in the given direction, interpolated."""
+    if len(time) != len(values) or len(time) < 2:
+        raise SimError("waveform has fewer than two points or unequal columns")
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")

@@ -46,19 +46,6 @@ class MeasureError(sim.SimError):
 # Waveform arithmetic
 # ----------------------------------------------------------------------
 
-def crossings(time, values, level, rising):
-    """Times where values cross level in the given direction, interpolated."""
-    if len(time) != len(values) or len(time) < 2:
-        raise MeasureError("waveform has fewer than two points or unequal columns")
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if rising and before < level <= after or not rising and before > level >= after:
-            share = (level - before) / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
-
-
 def nth_after(times, start, number):
     later = [time for time in times if time > start]
     if len(later) <= number:
@@ -72,13 +59,13 @@ def pulse_delays(time, source, line, level, start, number):
     The line is a pipeline, so the n-th output edge belongs to the n-th
     input edge even when several pulses are inside the line at once.
     """
-    rises_in = crossings(time, source, level, True)
-    falls_in = crossings(time, source, level, False)
+    rises_in = sim.crossings(time, source, level, True)
+    falls_in = sim.crossings(time, source, level, False)
     first = nth_after(rises_in, start, 0)
     rise_in = nth_after(rises_in, start, number)
     fall_in = nth_after(falls_in, first, number)
-    rise_out = nth_after(crossings(time, line, level, True), first, number)
-    fall_out = nth_after(crossings(time, line, level, False), first, number)
+    rise_out = nth_after(sim.crossings(time, line, level, True), first, number)
+    fall_out = nth_after(sim.crossings(time, line, level, False), first, number)
     if not rise_in < fall_in or not rise_out < fall_out:
         raise MeasureError("pulse edges out of order")
     return rise_out - rise_in, fall_out - fall_in
@@ -98,8 +85,8 @@ def delay_figures(delays):
 
 def duty_error(time, values, level, period, start):
     """Largest distance of a high time from half the period."""
-    rises = [moment for moment in crossings(time, values, level, True) if moment >= start]
-    falls = crossings(time, values, level, False)
+    rises = [moment for moment in sim.crossings(time, values, level, True) if moment >= start]
+    falls = sim.crossings(time, values, level, False)
     highs = []
     for rise in rises:
         later = [fall for fall in falls if fall > rise]
@@ -116,7 +103,7 @@ def phase_error(time, phases, level, start, spacing):
     """Largest distance of a rise of ph_k+1 from one spacing after ph_k."""
     events = []
     for index, values in enumerate(phases):
-        events += [(moment, index) for moment in crossings(time, values, level, True)
+        events += [(moment, index) for moment in sim.crossings(time, values, level, True)
                    if moment >= start]
     events.sort()
     if len(events) < len(phases) + 1:
@@ -286,7 +273,7 @@ def self_test():
     def expect_error(name, action):
         try:
             action()
-        except MeasureError:
+        except sim.SimError:
             return
         failures.append(name)
 
@@ -324,11 +311,11 @@ def self_test():
                  lambda: pulse_delays(time, source, [0.0] * len(time), 0.5, 0, 0))
     expect_error("short waveform",
                  lambda: pulse_delays(time[:1], source[:1], line[:1], 0.5, 0, 0))
-    expect_error("unequal columns", lambda: crossings(time, source[:-1], 0.5, True))
+    expect_error("unequal columns", lambda: sim.crossings(time, source[:-1], 0.5, True))
 
     ramp = [0.0, 1.0]
-    check("interpolation", abs(crossings([0.0, 10e-12], ramp, 0.25, True)[0] - 2.5e-12) < 1e-18)
-    check("falling only", crossings([0.0, 10e-12], ramp, 0.25, False) == [])
+    check("interpolation", abs(sim.crossings([0.0, 10e-12], ramp, 0.25, True)[0] - 2.5e-12) < 1e-18)
+    check("falling only", sim.crossings([0.0, 10e-12], ramp, 0.25, False) == [])
 
     figures = delay_figures([10e-12, 12e-12, 16e-12, 17e-12])
     check("steps", abs(figures["delay_step"] - 4e-12) < 1e-18
