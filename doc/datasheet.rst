@@ -78,31 +78,32 @@ The cells are given in the following table.
 The driver bench calibrates the codes at its own corner with the ZQ replica and the
 comparator's own fixed-seed offset, then measures the driver with the ODT in place. The
 impedance is ΔV/ΔI of the driver's own current through a 0 V source between driver and
-pad, over ±1 mA about each state's level. The results of bench ``driver`` (transistors)
-are given in the following table.
+pad, over ±1 mA about each state's level, at every de-emphasis setting. The results of
+bench ``driver`` (transistors) from ``signoff run`` on a clean clone of commit 3b7c10e
+are given in the following table, as ranges over -40, 25 and 105 °C.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt 25 °C
-     - ss 105 °C
-     - ff -40 °C
+     - tt
+     - ss
+     - ff
      - Limit
    * - Pull-up impedance, dm 0 to 3 (ohm)
-     - 48.88 to 48.90
-     - 47.96 to 48.15
-     - 47.85 to 47.93
+     - 48.76 to 49.19
+     - 49.01 to 49.22
+     - 48.11 to 48.85
      - 45 to 55
    * - Pull-down impedance, dm 0 to 3 (ohm)
-     - 48.89 to 48.92
-     - 48.40 to 48.46
-     - 48.13 to 48.21
+     - 48.29 to 48.87
+     - 48.79 to 49.14
+     - 47.88 to 48.58
      - 45 to 55
    * - DC swing at the ODT (mV)
-     - 252.2
-     - 254.5
-     - 239.7
+     - 254.0 to 255.3
+     - 255.0 to 256.4
+     - 241.4 to 242.8
      - 200 to 300
    * - De-emphasis, dm 1, 2, 3 (dB)
      - 1.58, 3.52, 6.02
@@ -115,21 +116,20 @@ are given in the following table.
      - 2.50
      - at most 3.0
    * - Pull-up and pull-down codes
-     - 27, 26
-     - 45, 42
-     - 13, 12
+     - 26 to 27, 26 to 27
+     - 41 to 43, 40 to 41
+     - 12 to 13, 12 to 13
      -
    * - ZQ trip codes outside 0..63 at ±30 mV offset
      - not run
-     - 0
-     - 0
+     - 0 (at 105 °C)
+     - 0 (at -40 °C)
      - 0
 
-The other six temperature points of the driver rows run in ``signoff run``. The chord
-resistance of a calibrated leg at VDDQ/2 and its slope at the low level agree within
-0.5% at all three points, so the fingers' switches keep the leg linear. At the slow
-corner with a comparator offset of +30 mV the pull-up trip code reaches 62 of 63, which
-leaves one code of range.
+The chord resistance of a calibrated leg at VDDQ/2 and its slope at the low level agree
+within 0.5%, so the fingers' switches keep the leg linear. With comparator offsets of
+plus and minus 30 mV the pull-up trip codes span 28 to 61 at ss 105 °C and 3 to 15 at
+ff -40 °C, which leaves a few codes of range at each end.
 
 4 Strobe path
 =============
@@ -137,13 +137,15 @@ leaves one code of range.
 The delay line is measured on all 128 codes with a 125 ps pulse of a 1010 train, loaded
 by two inverters standing in for the two strobe drivers. The receiver and divider are
 driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF. The
-results of bench ``strobe`` (transistors) are given in the following table.
+results of bench ``strobe`` (transistors) from the same ``signoff run`` are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt 25 °C
+     - tt -40 °C
+     - tt 105 °C
      - ss -40 °C
      - ss 105 °C
      - ff -40 °C
@@ -156,28 +158,33 @@ results of bench ``strobe`` (transistors) are given in the following table.
      - 0
      - 0
      - 0
+     - 0
    * - Largest step (ps)
-     - 3.07
+     - 2.82
+     - 3.30
      - 3.52
      - 4.05
      - 2.32
      - 2.66
      - at most 5 at ss
    * - Range (ps)
-     - 355.5
+     - 330.9
+     - 377.9
      - 420.3
      - 474.3
      - 268.6
      - 306.2
-     - at least 125 at ff
+     - at least 125 at ff, 250 by the project row
    * - Code 0 delay (ps)
-     - 114.6
+     - 106.7
+     - 121.6
      - 133.9
      - 152.8
      - 87.1
      - 99.1
      -
    * - Phase spacing error of div2 (ps)
+     - 0.06
      - 0.09
      - 0.05
      - 0.07
@@ -185,7 +192,8 @@ results of bench ``strobe`` (transistors) are given in the following table.
      - 0.01
      -
    * - Receiver duty-cycle error (ps)
-     - 0.32
+     - 0.96
+     - 0.11
      - 0.98
      - 0.31
      - 2.53

@@ -14,21 +14,22 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-Every figure below comes from the transistors (schematic netlists with 0.15 fF of wire load on every driven net), run through `signoff sim` on one ngspice thread. No layout exists, so no figure is from an extracted layout.
+Every figure below comes from the transistors (schematic netlists with 0.15 fF of wire load on every driven net), each run on one ngspice thread. The driver and strobe figures are from `signoff run signoff/huadq.toml` on a clean clone of commit 3b7c10e, as ranges over -40, 25 and 105 °C (strobe: -40 and 105 °C). The serialiser and capture figures are from `signoff sim` runs of benches `ser4to1` and `capture` at tt 25 °C and at both temperature ends of ss and ff, the runs that `make serialiser` and `make capture` repeat. No layout exists, so no figure is from an extracted layout.
 
-| Figure | tt 25 °C | ss 105 °C | ff -40 °C | Limit | Run |
+| Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Pull-up impedance, dm 0 to 3 (ohm) | 48.9 | 48.0 to 48.2 | 47.9 | 45 to 55 | bench `driver` |
-| Pull-down impedance, dm 0 to 3 (ohm) | 48.9 | 48.4 to 48.5 | 48.1 to 48.2 | 45 to 55 | bench `driver` |
-| DC swing at the ODT (mV) | 252.2 | 254.5 | 239.7 | 200 to 300 | bench `driver` |
-| De-emphasis dm 1, 2, 3 (dB) | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | max at least 5.5, step at most 3.0 | bench `driver` |
-| Strobe delay range (ps) | 355.5 | 474.3 | 268.6 | at least 125 at ff | bench `strobe` |
-| Strobe delay step, largest (ps) | 3.07 | 4.05 | 2.32 | at most 5 at ss | bench `strobe` |
+| Pull-up impedance, dm 0 to 3 (ohm) | 48.8 to 49.2 | 49.0 to 49.2 | 48.1 to 48.9 | 45 to 55 | bench `driver` |
+| Pull-down impedance, dm 0 to 3 (ohm) | 48.3 to 48.9 | 48.8 to 49.1 | 47.9 to 48.6 | 45 to 55 | bench `driver` |
+| DC swing at the ODT (mV) | 254.0 to 255.3 | 255.0 to 256.4 | 241.4 to 242.8 | 200 to 300 | bench `driver` |
+| De-emphasis dm 1, 2, 3 (dB) | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | largest at least 5.5 | bench `driver` |
+| Largest de-emphasis step (dB) | 2.50 | 2.50 | 2.50 | at most 3.0 | bench `driver` |
+| Strobe delay range (ps) | 330.9 to 377.9 | 420.3 to 474.3 | 268.6 to 306.2 | at least 125 at ff | bench `strobe` |
+| Largest strobe delay step (ps) | 2.82 to 3.30 | 3.52 to 4.05 | 2.32 to 2.66 | at most 5 at ss | bench `strobe` |
 | Strobe delay reversals | 0 | 0 | 0 | 0 | bench `strobe` |
 | Serialiser errors, main and post (of 128) | 0 | 0 | 0 | | bench `ser4to1` |
 | Slicer capture errors at 2 mV overdrive (of 40) | 0 | 0 | 0 | | bench `capture` |
 
-The lane figures are in the datasheet, `doc/datasheet.rst`, with the run that made each. The figures still open are listed in `signoff/pending`.
+The transistor lane, its eye, its energy and its CPU cost are given in `doc/datasheet.rst`, with the run that made each figure. The rows still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
