@@ -10,7 +10,7 @@ CONFIG   := signoff/huadq.toml
 TOOLS :=
 TESTS :=
 
-.PHONY: all tools test lane lane-cpu signoff serialiser capture clean
+.PHONY: all tools test lane lane-cpu signoff serialiser capture plots clean
 
 all: tools
 
@@ -64,6 +64,18 @@ serialiser: tools
 
 capture: tools
 	for point in $(POINTS); do signoff sim $(CONFIG) capture $$point || exit 1; done
+
+# ----------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------
+# They need matplotlib. The eye is drawn from a finished lane run folder.
+
+LANE_RUN := build/signoff/huadq.sim.lane/spec/lane/tt
+
+plots: tools
+	$(BIN)/channel_gen --params model/channel/board.params --loss-db 9.0 --out build/plots/channel
+	python3 plots/channel_loss.py build/plots/channel
+	python3 plots/eye.py $(LANE_RUN)
 
 clean:
 	rm -rf build

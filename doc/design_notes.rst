@@ -151,3 +151,15 @@ Each note gives a design failure met while building the slice, its cause and its
    The de-emphasis comparison first took the swing from the waveform's minimum, which is
    0 V after a ``uic`` start, and put the thresholds 110 mV low. The swing is now twice
    the distance of the eye threshold from VDDQ.
+
+7.4 Lane start at ff -40 °C
+   At ff -40 °C the lane's pre-run stopped with a time step too small at 0.3 ns on the
+   strobe serialiser's output, while the clocks start under the 3 ps step limit. The tt
+   lane starts cleanly at the same limit. The fix still to be tried is the 2 ps limit
+   during the first nanosecond, or a later clock start, and the rows at ff stay open.
+
+7.5 ZQ sweep settling with doubled wire loads
+   With every wire load doubled, the pull-down sweep at ss failed its own settling
+   check: code 4 was still moving by 0.057 mV at the end of its 200 ps slot against a
+   limit of 0.05 mV. The slot must grow with the wire load, and the rows with doubled
+   wire loads stay open until it does.
