@@ -292,3 +292,63 @@ The figures of the channel tests (``make test``) are given in the following tabl
      - 1.38
 
 .. image:: img/channel_loss.png
+
+7 Transistor lane
+=================
+
+The lane carries PRBS-7 through every block of the data path as transistors: kit
+flip-flops on ck0 feed the serialiser, which drives the twelve-leg driver, a 200 fF pad,
+the 9 dB channel, a 200 fF pad, the ODT and four StrongARM slicers against the Vref DAC.
+The strobe path has its own serialiser, the delay line, two drivers, two channels, two
+ODTs, the receiver and the divider that clocks the slicers. Each slicer and the receiver
+carry a fixed-seed threshold offset of sigma 10 mV. The codes come from the lane's own
+steps at its corner: the ZQ search, then a 76 UI pre-run at de-emphasis 0 that gives the
+sampling error and the eye threshold. The eyes of de-emphasis 1 to 3 are estimated from
+that pre-run by superposition, because the driver keeps its impedance, and the largest
+is taken. The main run simulates 195 UI and compares 132 bits, each slicer output taken
+2 UI after its decision. The results of ``signoff sim signoff/huadq.toml lane --corner
+tt`` (transistors), run from the tree of commit a33e3dc, are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 °C
+     - Limit
+   * - Bit errors
+     - 0
+     - 0
+   * - Bits compared
+     - 132
+     - at least 127
+   * - Eye height at the slicer input (mV)
+     - 97.8
+     - at least 60 at ss
+   * - Eye width at the slicer input (UI)
+     - 0.93
+     - at least 0.50 at ss
+   * - Energy (pJ/bit)
+     - 0.477
+     - at most 1.2
+   * - Driver, ODT, receiver, serialiser, strobe path/8 (pJ/bit)
+     - 0.144, 0.220, 0.008, 0.005, 0.100
+     -
+   * - Codes pu, pd, dm, dl, v
+     - 27, 27, 3, 89, 31
+     -
+   * - Pre-run eye height at dm 0, 1, 2, 3 (mV)
+     - 72.6, 82.3, 92.3, 99.7
+     -
+   * - ngspice CPU: pre-run, main run (s)
+     - 1207, 2739
+     -
+
+A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
+The main run costs 14.0 CPU seconds a simulated UI, against one second in the plan,
+because each BSIM-CMG evaluation takes about 11 us and the lane holds about 5,000
+devices. ``make lane-cpu`` measures it. The lane at ss and ff and with doubled wire
+loads had not completed a run when this datasheet was written, and its rows stand in
+``signoff/pending``.
+
+.. image:: img/eye_tt.png

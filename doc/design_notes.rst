@@ -139,8 +139,9 @@ Each note gives a design failure met while building the slice, its cause and its
    step. The ODT legs were reduced to the leg's finger bank held high (``odt_leg``),
    which draws the same current within 1e-6 and removes 2,160 devices, and ``abstol`` was
    lowered to 1e-10, which cuts the kit flip-flops' Newton iterations. Together these
-   gave 1.7 times, and a 3 ps maximum step 1.3 times more, so a lane run is now about 50
-   CPU minutes. The driver leg's per-finger gates remain the largest cost.
+   gave 1.7 times, and a 3 ps maximum step 1.3 times more. The main run at tt now costs
+   14.0 CPU seconds a UI, and a whole lane run with its pre-run about 66 CPU minutes. The
+   driver leg's per-finger gates remain the largest cost.
 
 7.2 Lane operating point
    The whole lane's operating point fails in gmin and source stepping. The lane starts

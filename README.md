@@ -28,8 +28,11 @@ Every figure below comes from the transistors (schematic netlists with 0.15 fF o
 | Strobe delay reversals | 0 | 0 | 0 | 0 | bench `strobe` |
 | Serialiser errors, main and post (of 128) | 0 | 0 | 0 | | bench `ser4to1` |
 | Slicer capture errors at 2 mV overdrive (of 40) | 0 | 0 | 0 | | bench `capture` |
+| Lane bit errors (of 132 compared) | 0 | open | open | 0 | bench `lane` |
+| Lane eye at the slicer input (mV, UI) | 97.8, 0.93 | open | open | 60, 0.50 at ss | bench `lane` |
+| Lane energy (pJ/bit) | 0.477 | | | at most 1.2 at tt | bench `lane` |
 
-The transistor lane, its eye, its energy and its CPU cost are given in `doc/datasheet.rst`, with the run that made each figure. The rows still open are listed in `signoff/pending`, which CI prints.
+The lane figures are from `signoff sim signoff/huadq.toml lane --corner tt` on the tree of commit a33e3dc, with every data-path block as transistors. The main lane transient costs 14.0 CPU seconds a simulated UI (`make lane-cpu`), and a whole lane run at tt about 66 CPU minutes. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
