@@ -89,7 +89,7 @@ def deck(corner, bits, stop, wave):
     text += "\n".join(body(corner.vdd, bits)) + "\n\n"
     # uic skips an operating point of several thousand Newton steps on the
     # latch loops. The supply is up from the first step and the cells
-    # settle well inside the lead word, which is not checked.
+    # settle well inside the first word, which is not checked.
     text += f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g} uic\n"
     text += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     text += f"wrdata {wave} " + " ".join(VECTORS) + "\n"
