@@ -27,6 +27,7 @@ EDGE         = 20e-12
 CLOCK_START  = 250e-12
 RAMP         = 50e-12
 MAX_STEP     = 3e-12
+FAST_STEP    = 2e-12
 
 LEAD_BITS     = 32
 COMPARED_BITS = 132
@@ -36,6 +37,8 @@ PRERUN_BITS   = 32
 SEED     = 20261
 START_DL = 64
 START_V  = 30
+
+CODE_WIDTHS = {"pu": 6, "pd": 6, "dm": 2, "dl": 7, "v": 6}
 
 TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 
@@ -102,10 +105,11 @@ def tool(command, expected):
     return figures
 
 
-def eye(wave, column, bits_file, window, lags):
+def eye(wave, column, bits_file, window, lags, t_bit0=None):
+    start = launch_time() if t_bit0 is None else t_bit0
     return tool([os.path.join(TOOLS, "eye"), "--wave", wave, "--signal", column,
                  "--bits", bits_file, "--ui", f"{UI:g}",
-                 "--t-bit0", f"{launch_time():.6g}",
+                 "--t-bit0", f"{start:.6g}",
                  "--from", f"{window[0]:.9g}", "--to", f"{window[1]:.9g}",
                  "--lag-min", str(lags[0]), "--lag-max", str(lags[1])],
                 ("eye_height_mv", "eye_width_ui", "eye_phase_ui", "eye_threshold_mv",
@@ -191,10 +195,12 @@ def sources(corner, bits):
         lines.append(f"Vdn{way}    dn{way} 0 PWL({wave})")
         lines.append(f"Xffd{way}   0 vdd_bench ckf dn{way} d{way} DFFHQNx1_ASAP7_75t_L")
 
-    lines += ["", "* Strobe flip-flops, 1010"]
+    # The strobe words never change, so inverters hold them in place of
+    # flip-flops, which would cost 24 devices each for a static level.
+    lines += ["", "* Strobe word, 1010"]
     for way in range(4):
         level = "0" if way % 2 == 0 else "vdd_bench"
-        lines.append(f"Xffs{way}   0 vdd_bench ckf {level} s{way} DFFHQNx1_ASAP7_75t_L")
+        lines.append(f"Xinvs{way}  0 vdd_bench {level} s{way} INVx2_ASAP7_75t_L")
 
     lines += ["", "* Reference current into the strobe receiver",
               f"Iref    0 iref PWL(0 0 {RAMP:g} 20u)",
@@ -205,8 +211,8 @@ def sources(corner, bits):
 def lane_line(codes, slicers, receiver):
     nets = ["d0", "d1", "d2", "d3", "s0", "s1", "s2", "s3",
             "ck0", "ck1", "ck2", "ck3", "iref"]
-    nets += bus("pu", codes["pu"], 6) + bus("pd", codes["pd"], 6) + bus("dm", codes["dm"], 2)
-    nets += bus("dl", codes["dl"], 7) + bus("v", codes["v"], 6)
+    for name in ("pu", "pd", "dm", "dl", "v"):
+        nets += bus(name, codes[name], CODE_WIDTHS[name])
     nets += ["dq_tx", "dq_rx", "vref", "ph0", "ph1", "ph2", "ph3",
              "q0", "q1", "q2", "q3", "dqs_t_rx", "dqs_c_rx",
              "vdd_ser", "vdd_drv", "vdd_odt", "vdd_rx", "vdd_stb", "0", "lane"]
@@ -226,18 +232,21 @@ def lane_line(codes, slicers, receiver):
 # The lane's operating point fails (gmin and source stepping both give
 # up), so the run starts from zero with uic while the supplies ramp up,
 # long before the first clock edge. KLU is set because Sparse 1.3 is
-# several times slower on this matrix. abstol is lowered because the kit
-# flip-flops otherwise take many Newton iterations a time point. The kit
-# models abort with "timestep too small" from 5 ps steps, and 3 ps runs
-# 1.3 times faster than 2 ps, so the step is capped at 3 ps.
+# several times slower on this matrix. abstol is raised to 1e-10 because
+# the kit flip-flops otherwise take many Newton iterations a time point.
+# The step is capped at 3 ps, and at 2 ps at the fast corner. At 3 ps the
+# fast corner at -40 C stopped with "timestep too small" within 0.3 ns of
+# the start, after a run of rejected steps, while 2 ps takes no rejected
+# step there. 3 ps runs 1.3 times faster and starts cleanly at typical.
 def deck(corner, title, channel_file, body, stop, wave, vectors):
+    step = FAST_STEP if corner.process == "ff" else MAX_STEP
     text = sim.preamble(corner, title, INCLUDES)
     text += f".include {channel_file}\n"
     text += ".options klu abstol=1e-10\n"
     text += f".temp {corner.temp:g}\n\n"
     text += "\n".join(body) + "\n\n"
     text += ".save " + " ".join(vectors) + "\n"
-    text += f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g} uic\n"
+    text += f".tran {step:g} {stop:.6g} 0 {step:g} uic\n"
     text += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     text += f"wrdata {wave} " + " ".join(vectors) + "\n"
     text += "rusage everything\n.endc\n.end\n"
@@ -402,30 +411,48 @@ def mean_between(columns, name, window):
 
 
 # ----------------------------------------------------------------------
+# Slicer clock instants
+# ----------------------------------------------------------------------
+# Each phase's rising crossings at VDD/2 in the compared window, taken
+# from launch_time() and folded into one UI. The mean is circular so
+# that instants on both sides of a UI boundary average correctly.
+
+def phase_instants(columns, vdd, window):
+    instants = []
+    for phase in range(4):
+        name = f"v(ph{phase})"
+        if name not in columns:
+            raise sim.SimError(f"no {name} in the lane waveform")
+        edges = [edge for edge in sim.crossings(columns["time"], columns[name], vdd / 2, True)
+                 if window[0] <= edge <= window[1]]
+        if len(edges) < 2:
+            raise sim.SimError(f"ph{phase} rose {len(edges)} times in the compared window")
+        folded = [((edge - launch_time()) / UI) % 1.0 for edge in edges]
+        reference = folded[0]
+        mean = sum(reference + fold(value - reference) for value in folded) / len(folded)
+        instants.append(mean % 1.0)
+    return instants
+
+
+# ----------------------------------------------------------------------
 # Lane
 # ----------------------------------------------------------------------
 
-def main():
-    corner = sim.Corner()
-    slicers, receiver = offsets(corner)
+def lane_bits():
+    return prbs.prbs7(LEAD_BITS + COMPARED_BITS + 8)
+
+
+def run_lane(corner, codes, slicers, receiver):
+    """Main lane run at the given codes: its figures, waveform, window and lags."""
+    if sorted(codes) != sorted(CODE_WIDTHS):
+        raise sim.SimError("lane codes must be exactly " + ", ".join(sorted(CODE_WIDTHS)))
+    if not all(isinstance(code, int) for code in codes.values()):
+        raise sim.SimError("lane codes must be whole numbers")
+    if len(slicers) != 4:
+        raise sim.SimError(f"{len(slicers)} slicer offsets, expected 4")
     channel_file, flight = channel(corner)
 
-    # ZQ with the comparator's own seed
-    pu, pd = zq.calibrate(corner, zq.comparator_offset(corner))[:2]
-    codes = {"pu": pu, "pd": pd, "dm": 0, "dl": START_DL, "v": START_V}
-
-    # Codes from the pre-run
-    eyes, columns, window, prerun_cpu = prerun(corner, channel_file, flight, codes,
-                                               slicers, receiver)
-    codes["dm"] = max(sorted(eyes), key=lambda setting: eyes[setting]["eye_height_mv"])
-    chosen = eyes[codes["dm"]]
-    shift = sampling_error(columns, chosen["eye_phase_ui"], corner.vdd, window) * UI
-    codes["dl"] = delay_code(delay_table(corner), START_DL, shift)
-    codes["v"] = vref_code(corner.vdd, mean_between(columns, "v(vref)", window),
-                           chosen["eye_threshold_mv"] / 1e3, slicers)
-
-    # Main run
-    bits = prbs.prbs7(LEAD_BITS + COMPARED_BITS + 8)
+    bits = lane_bits()
     bits_file = corner.path("lane_bits.txt")
     period_file = corner.path("prbs7.txt")
     prbs.write_bits(bits_file, bits)
@@ -440,29 +467,69 @@ def main():
     wave, cpu = simulate(corner, "lane", "huadq lane", channel_file, bits, codes, slicers,
                          receiver, stop, vectors)
 
+    lags = lag_range(flight)
     compared = compare(corner, period_file, wave, window)
-    final = eye(wave, "v(dq_rx)", bits_file, window, lag_range(flight))
+    final = eye(wave, "v(dq_rx)", bits_file, window, lags)
     power = energy(corner, wave, window)
+    instants = phase_instants(sim.read_columns(wave), corner.vdd, window)
 
-    # Figures
-    sim.figure("bit_errors", compared["bit_errors"])
-    sim.figure("bits_checked", compared["bits_checked"])
-    sim.figure("latency_bits", compared["latency_bits"])
-    sim.figure("first_bit_time_s", compared["first_bit_time_s"])
-    sim.figure("eye_height_mv", final["eye_height_mv"])
-    sim.figure("eye_width_ui", final["eye_width_ui"])
-    sim.figure("eye_threshold_mv", final["eye_threshold_mv"])
-    for name in sorted(power):
-        sim.figure(name, power[name])
-    for setting in sorted(eyes):
-        sim.figure(f"prerun_eye_height_dm{setting}_mv", eyes[setting]["eye_height_mv"])
-    sim.figure("prerun_sampling_error_ui", shift / UI)
+    result = {name: compared[name] for name in
+              ("bit_errors", "bits_checked", "latency_bits", "first_bit_time_s")}
+    result.update({name: final[name] for name in
+                   ("eye_height_mv", "eye_width_ui", "eye_phase_ui", "eye_threshold_mv")})
+    result.update(power)
+    for phase, instant in enumerate(instants):
+        result[f"phase_instant_ui_s{phase}"] = instant
+    result["sim_cpu_s"] = cpu
+    result["sim_ui"] = stop / UI
+    result.update(wave=wave, window=window, lags=lags)
+    return result
+
+
+def prerun_codes(corner, slicers, receiver):
+    """Codes from ZQ and the pre-run, with the pre-run's own figures."""
+    channel_file, flight = channel(corner)
+    pu, pd = zq.calibrate(corner, zq.comparator_offset(corner))[:2]
+    codes = {"pu": pu, "pd": pd, "dm": 0, "dl": START_DL, "v": START_V}
+
+    eyes, columns, window, cpu = prerun(corner, channel_file, flight, codes, slicers, receiver)
+    codes["dm"] = max(sorted(eyes), key=lambda setting: eyes[setting]["eye_height_mv"])
+    chosen = eyes[codes["dm"]]
+    shift = sampling_error(columns, chosen["eye_phase_ui"], corner.vdd, window) * UI
+    codes["dl"] = delay_code(delay_table(corner), START_DL, shift)
+    codes["v"] = vref_code(corner.vdd, mean_between(columns, "v(vref)", window),
+                           chosen["eye_threshold_mv"] / 1e3, slicers)
+
+    figures = {f"prerun_eye_height_dm{setting}_mv": eyes[setting]["eye_height_mv"]
+               for setting in sorted(eyes)}
+    figures["prerun_sampling_error_ui"] = shift / UI
+    figures["prerun_cpu_s"] = cpu
+    return codes, figures
+
+
+# Until the link model supplies the codes, they come from the pre-run.
+def main():
+    corner = sim.Corner()
+    slicers, receiver = offsets(corner)
+    codes, prerun_figures = prerun_codes(corner, slicers, receiver)
+    figures = run_lane(corner, codes, slicers, receiver)
+
+    for name in ("bit_errors", "bits_checked", "latency_bits", "first_bit_time_s",
+                 "eye_height_mv", "eye_width_ui", "eye_threshold_mv"):
+        sim.figure(name, figures[name])
+    for name in sorted(name for name in figures if name.startswith("energy_")):
+        sim.figure(name, figures[name])
+    for phase in range(4):
+        sim.figure(f"phase_instant_ui_s{phase}", figures[f"phase_instant_ui_s{phase}"])
+    for name in sorted(name for name in prerun_figures if name.startswith("prerun_eye")):
+        sim.figure(name, prerun_figures[name])
+    sim.figure("prerun_sampling_error_ui", prerun_figures["prerun_sampling_error_ui"])
     for key, name in (("pu", "pu_code"), ("pd", "pd_code"), ("dm", "dm_code"),
                       ("dl", "dl_code"), ("v", "vref_code")):
         sim.figure(name, codes[key])
-    sim.figure("prerun_cpu_s", prerun_cpu)
-    sim.figure("sim_cpu_s", cpu)
-    sim.figure("sim_ui", stop / UI)
+    sim.figure("prerun_cpu_s", prerun_figures["prerun_cpu_s"])
+    sim.figure("sim_cpu_s", figures["sim_cpu_s"])
+    sim.figure("sim_ui", figures["sim_ui"])
 
 
 if __name__ == "__main__":

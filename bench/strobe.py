@@ -5,6 +5,7 @@
 
 import os
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -32,6 +33,9 @@ PAD_CAP    = 200e-15
 IREF       = 20e-6
 RX_STOP    = 4.0e-9
 RX_WINDOW  = 1.5e-9
+IDLE_STOP  = 9.0e-9
+IDLE_START = 1.0e-9
+IDLE_BAND  = 0.3                # a still output must stay this share of VDD from VDD/2
 
 # Each driver's main input is a 2-fin inverter. A kit INVx2 (6 fins a
 # side) stands in for it until the driver is listed in this bench.
@@ -210,13 +214,16 @@ def write_table(path, rows):
 # Receiver and divider
 # ----------------------------------------------------------------------
 
+def slicer_loads(suffix=""):
+    return "\n".join(f"Xslicer{phase}{suffix} 0 vdd ph{phase}{suffix} clk{phase}{suffix} INVx2_ASAP7_75t_L\n"
+                     f"Xflop{phase}{suffix}   0 vdd ph{phase}{suffix} 0 q{phase}{suffix} DFFHQNx1_ASAP7_75t_L\n"
+                     f"Cclk{phase}{suffix}    clk{phase}{suffix} 0 {{wire_cap}}\n"
+                     f"Cq{phase}{suffix}      q{phase}{suffix} 0 {{wire_cap}}" for phase in range(4))
+
+
 def receiver_deck(corner, wave):
     vdd = corner.vdd
     hertz = 1 / CLOCK
-    phases = "\n".join(f"Xslicer{phase} 0 vdd ph{phase} clk{phase} INVx2_ASAP7_75t_L\n"
-                       f"Xflop{phase}   0 vdd ph{phase} 0 q{phase} DFFHQNx1_ASAP7_75t_L\n"
-                       f"Cclk{phase}    clk{phase} 0 {{wire_cap}}\n"
-                       f"Cq{phase}      q{phase} 0 {{wire_cap}}" for phase in range(4))
     return (sim.preamble(corner, "huadq strobe receiver and divider")
             + settings(corner) + f"""
 * Supply and reference current
@@ -234,7 +241,7 @@ Cpadc    dqs_c 0 {PAD_CAP:g}
 * Receiver, divider and slicer clock loads
 Xrx      dqs_t dqs_c iref ck ckb vdd 0 strobe_rx
 Xdiv     ck ckb ph0 ph1 ph2 ph3 vdd 0 div2
-{phases}
+{slicer_loads()}
 
 .tran {MAX_STEP:g} {RX_STOP:g} 0 {MAX_STEP:g} uic
 .control
@@ -257,6 +264,103 @@ def receiver_figures(corner):
     phases = [columns[f"v(ph{phase})"] for phase in range(4)]
     return {"phase_error": phase_error(time, phases, level, start, UI),
             "rx_duty_error": duty}
+
+
+# ----------------------------------------------------------------------
+# Idle strobe
+# ----------------------------------------------------------------------
+# Both lines sit at VDDQ through the ODT between bursts, here through the
+# running case's source resistance and pads. Each case is a receiver with
+# its own offset, pads and divider, all in one deck.
+
+def idle_cases(corner):
+    sigma = corner.param("offset_sigma")
+    return [("pos", sigma), ("neg", -sigma)]
+
+
+def idle_outputs(suffix):
+    return [f"v(ck{suffix})", f"v(ckb{suffix})"] + [f"v(ph{phase}{suffix})" for phase in range(4)]
+
+
+def idle_deck(corner, wave, cases):
+    vdd = corner.vdd
+    blocks = []
+    for suffix, offset in cases:
+        blocks.append(f"""* Case {suffix}: {offset * 1e3:+.2f} mV of receiver offset
+Rt_{suffix}    vdd dqs_t_{suffix} {{{SOURCE_OHM}*res_scale}}
+Rc_{suffix}    vdd dqs_c_{suffix} {{{SOURCE_OHM}*res_scale}}
+Cpadt_{suffix} dqs_t_{suffix} 0 {PAD_CAP:g}
+Cpadc_{suffix} dqs_c_{suffix} 0 {PAD_CAP:g}
+Iref_{suffix}  0 iref_{suffix} {IREF:g}
+Xrx_{suffix}   dqs_t_{suffix} dqs_c_{suffix} iref_{suffix} ck_{suffix} ckb_{suffix} vdd 0 strobe_rx vos={offset:.6g}
+Xdiv_{suffix}  ck_{suffix} ckb_{suffix} ph0_{suffix} ph1_{suffix} ph2_{suffix} ph3_{suffix} vdd 0 div2
+{slicer_loads("_" + suffix)}
+""")
+    vectors = " ".join(name for suffix, _ in cases for name in idle_outputs("_" + suffix))
+    return (sim.preamble(corner, "huadq strobe receiver with an idle strobe")
+            + settings(corner) + f"""
+Vdd      vdd 0 {vdd:g}
+
+{chr(10).join(blocks)}
+.tran {MAX_STEP:g} {IDLE_STOP:g} 0 {MAX_STEP:g} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {wave} {vectors}
+.endc
+.end
+""")
+
+
+def edge_count(time, values, level, start, band):
+    """Crossings of level after start, either way.
+
+    An output with no crossing must also stay band away from the level,
+    because one resting near VDD/2 is undefined and crosses nothing.
+    """
+    count = len([moment for moment in sim.crossings(time, values, level, True)
+                 + sim.crossings(time, values, level, False) if moment > start])
+    if count == 0:
+        still = [value for moment, value in zip(time, values) if moment > start]
+        if not still:
+            raise MeasureError("no samples after the start of the count")
+        if min(abs(value - level) for value in still) < band:
+            raise MeasureError(f"output rests at {still[-1]:.3f} V, between the logic levels")
+    return count
+
+
+def idle_edges(columns, cases, level, start, band):
+    """Output and phase edges of the worst case."""
+    if "time" not in columns:
+        raise MeasureError("idle waveform has no time column")
+    worst = 0
+    for suffix in cases:
+        total = 0
+        for name in idle_outputs("_" + suffix):
+            if name not in columns:
+                raise MeasureError(f"idle waveform has no column {name}")
+            total += edge_count(columns["time"], columns[name], level, start, band)
+        worst = max(worst, total)
+    return worst
+
+
+def read_wave(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} was not written")
+    try:
+        return sim.read_columns(path)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+
+
+def idle_figures(corner):
+    wave = corner.path("rx_idle.txt")
+    cases = idle_cases(corner)
+    sim.run(corner, "rx_idle", idle_deck(corner, wave, cases))
+    columns = read_wave(wave)
+    return {"rx_idle_edges": idle_edges(columns, [suffix for suffix, _ in cases], corner.vdd / 2,
+                                        IDLE_START, IDLE_BAND * corner.vdd)}
 
 
 # ----------------------------------------------------------------------
@@ -353,6 +457,39 @@ def self_test():
     expect_error("dead phase", lambda: phase_error(time, ideal[:3] + [[0.0] * len(time)],
                                                    0.5, 0, UI))
 
+    # Idle edge count
+    square = [1.0 if (moment % period) < 125e-12 else 0.0 for moment in time]
+    check("idle edges of a clock", edge_count(time, square, 0.5, 1e-9, 0.3) == 8)
+    check("idle, still high", edge_count(time, [0.9] * len(time), 0.5, 1e-9, 0.3) == 0)
+    check("idle, still low", edge_count(time, [0.05] * len(time), 0.5, 1e-9, 0.3) == 0)
+    check("idle, one late edge", edge_count(time, pulse(1.5e-9, 3e-9), 0.5, 1e-9, 0.3) == 1)
+    check("idle, edges before the start", edge_count(time, pulse(0.2e-9, 0.6e-9), 0.5, 1e-9, 0.3) == 0)
+    expect_error("idle, resting mid-rail", lambda: edge_count(time, [0.55] * len(time), 0.5, 1e-9, 0.3))
+    expect_error("idle, no samples", lambda: edge_count(time, square, 0.5, 3e-9, 0.3))
+    expect_error("idle, garbled", lambda: edge_count(time, square[:-7], 0.5, 1e-9, 0.3))
+
+    quiet = {name: [0.0] * len(time) for name in idle_outputs("_a")}
+    noisy = {name: list(square) for name in idle_outputs("_b")}
+    both = dict(quiet, time=time, **noisy)
+    check("worst case last", idle_edges(both, ["a", "b"], 0.5, 1e-9, 0.3) == 48)
+    check("worst case first", idle_edges(both, ["b", "a"], 0.5, 1e-9, 0.3) == 48)
+    check("quiet case", idle_edges(both, ["a"], 0.5, 1e-9, 0.3) == 0)
+    expect_error("idle, missing column", lambda: idle_edges(dict(both), ["a", "c"], 0.5, 1e-9, 0.3))
+    expect_error("idle, no time", lambda: idle_edges(quiet, ["a"], 0.5, 1e-9, 0.3))
+
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "wave.txt")
+        expect_error("missing waveform", lambda: read_wave(path))
+        with open(path, "w") as handle:
+            handle.write("time v(ck_a)\n0 0.7\n1e-12 0.7\n")
+        check("readable waveform", read_wave(path)["v(ck_a)"] == [0.7, 0.7])
+        with open(path, "w") as handle:
+            handle.write("time v(ck_a)\n0 0.7\n1e-12 nan?\n")
+        expect_error("garbled waveform", lambda: read_wave(path))
+        with open(path, "w") as handle:
+            handle.write("time v(ck_a)\n0 0.7\n1e-12\n")
+        expect_error("short row", lambda: read_wave(path))
+
     for name in failures:
         print(f"FAIL {name}", file=sys.stderr)
     print(f"self-test: {len(failures)} failed", file=sys.stderr)
@@ -372,6 +509,7 @@ def main():
         write_table(corner.path("dly_table.txt"), rows)
         figures = delay_figures([(rise + fall) / 2 for _, rise, fall in rows])
         figures.update(receiver_figures(corner))
+        figures.update(idle_figures(corner))
     except sim.SimError as error:
         sim.fail(str(error))
     sim.figure("delay_reversals", figures["delay_reversals"])
@@ -381,6 +519,7 @@ def main():
     sim.figure("delay_step_min_ps", figures["delay_step_min"] * 1e12)
     sim.figure("phase_error_ps", figures["phase_error"] * 1e12)
     sim.figure("rx_duty_error_ps", figures["rx_duty_error"] * 1e12)
+    sim.figure("rx_idle_edges", figures["rx_idle_edges"])
     return 0
 
 

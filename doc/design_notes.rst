@@ -114,11 +114,27 @@ Each note gives a design failure met while building the slice, its cause and its
    A DC-coupled receiver stuck at ss with strong keepers, and with weak ones still gave
    22 ps of duty-cycle error at ff 105 °C, because its output level missed the
    inverter's threshold. The receiver now AC-couples into self-biased inverters, and the
-   error is below 2.6 ps.
+   error is below 1.0 ps at every point of the ``strobe`` bench.
 
 5.4 Time step
    A 5 ps maximum time step put 7 ps of error on the delay line's delay. Its bench uses a
    2 ps maximum step with reltol 1e-4, which agrees with a 1 ps step within 0.2 ps.
+
+5.5 Idle strobe
+   With both strobe lines idle at VDDQ the receiver toggled every 485 ps at tt, and the
+   divider ran (97 to 172 edges in 8 ns over the corners). The cross-coupled keepers on
+   the self-biased inverters' outputs made a latch while the coupling capacitors held
+   the gates, and each 200 kohm bias resistor pulled its gate across until the latch
+   flipped back. The latch now sits one stage later, outside the bias loops, so an idle
+   strobe leaves both sides at the inverters' threshold and the latch holds the last
+   level. The idle run of the ``strobe`` bench counts no edge at any corner. With 4-fin
+   output pull-ups the latch made ck and ckb overlap by 1 to 2 ps, so they have 2 fins.
+
+5.6 Idle level after power-up
+   The latch holds the level of the last strobe edge. After a ``uic`` start it takes the
+   sign of the pair's offset. A level forced at zero input would need a static offset
+   after the coupling, about 0.4 ps of phase spacing a millivolt, or a reset port, so
+   the held level is kept. The phases are quiet between bursts either way.
 
 6 Serialiser
 ============
@@ -154,13 +170,114 @@ Each note gives a design failure met while building the slice, its cause and its
    the distance of the eye threshold from VDDQ.
 
 7.4 Lane start at ff -40 °C
-   At ff -40 °C the lane's pre-run stopped with a time step too small at 0.3 ns on the
-   strobe serialiser's output, while the clocks start under the 3 ps step limit. The tt
-   lane starts cleanly at the same limit. The fix still to be tried is the 2 ps limit
-   during the first nanosecond, or a later clock start, and the rows at ff stay open.
+   At ff -40 °C the lane stopped with a time step too small within 0.3 ns of the start,
+   after 14 or 15 rejected steps at one time point. Removing any one of four parts of
+   the lane, or changing the supply ramp, the reference source or the Newton settings,
+   only moved the failure in time, while the same deck at a 2 ps or 1 ps limit took no
+   rejected step. Just before the stop the trapezoidal rule rang point to point on the
+   stiffest nodes (the driver's ``postb`` swung above the supply), the mark of a step far
+   longer than a node's own time constant at the fast corner and -40 °C. The lane's
+   step is now held to 2 ps at every corner, and the whole ff -40 °C lane gives 0
+   errors in 132 bits. Gear integration at 3 ps only delayed the stop to 0.93 ns.
 
 7.5 ZQ sweep settling with doubled wire loads
    With every wire load doubled, the pull-down sweep at ss failed its own settling
    check: code 4 was still moving by 0.057 mV at the end of its 200 ps slot against a
    limit of 0.05 mV. The slot must grow with the wire load, and the rows with doubled
    wire loads stay open until it does.
+
+7.6 Leg groups
+   Legs with the same connections are one instance with ``mult`` passed to ``m=`` on
+   each device, resistors divided and wire loads multiplied by it, because ngspice's
+   ``m=`` on a subcircuit call does not reach the kit's FinFETs. DQ driver legs 3 to 11,
+   each ODT's twelve legs and each strobe driver's twelve legs (``drv_strobe``, with no
+   de-emphasis decode) are grouped, and the strobe word 1010 comes from four kit
+   inverters instead of flip-flops that only held static levels. The deck fell from
+   5,568 to 2,014 FinFETs. The grouped driver gives the ungrouped one's impedance,
+   swing and de-emphasis within 0.001% at tt 25 °C, and the main lane transient at tt
+   costs 6.1 CPU s a simulated UI at the 2 ps step (14 to 17 before).
+
+8 Block runs
+============
+
+8.1 Serialiser latches at start
+   Started from zero, each retime latch of ``ser4to1`` comes up holding a 1, so the
+   first pulse run sent three stray ones ahead of the test bit. The latches start
+   holding 0, and the run fails if ``main`` carries any one but the test bit.
+
+8.2 Start-up waves on the channel
+   With a supply ramp at both ends, start-up waves reached the far end at the flight
+   time (24 mV at tt) and came back at twice the flight time, inside the pulse table.
+   The pulse run now starts at full supply in the DC state of a long run of zeros, with
+   every driver, ODT, pad and channel node and every inductor current preset from an
+   operating point. The baseline ahead of the pulse is within 0.3 mV of the low level.
+
+8.3 Operating points with .nodeset
+   A plain operating point of the DQ deck took 19 s and warned of a singular matrix,
+   and 64 DAC operating points took 155 s, each falling back to gmin stepping. Every
+   node is now preset by ``.nodeset`` from its logic level or the tap it reaches, which
+   converges in under a second. The ones state at ff -40 °C needs ``rshunt`` of 1 Gohm,
+   which moves ``high_v`` by 15 uV.
+
+8.4 Breakpoints of PWL sources
+   The aperture and strobe decks first cost 162 s and 40 s, because every corner of 32
+   PWL sources is a time step breakpoint. The edge is given every 10 ps only around its
+   crossing and the strobe every 6 ps, which costs 49 s and 18 s at tt.
+
+8.5 Pulse tail
+   The pulse table ends at the flight time plus 15 UI, where the skin-effect tail still
+   carries about 0.8 mV a UI. Its sum is 12 mV short of the swing at tt
+   (``pulse_sum_v``), so the model's long runs sit slightly below ``high_v``.
+
+9 Logic
+=======
+
+9.1 ZQ decision read early
+   ``zq_cal`` raised ``zq_strobe`` one state late and read ``zq_decision`` in the
+   strobe's own clock, which is the previous decision, so a good comparator ended in
+   ``zq_timeout``. The strobe is raised as the decision state is entered and the
+   decision read one clock later. The ZQ bench drives garbage on ``zq_decision`` during
+   the strobe to catch a relapse.
+
+9.2 Error counts after training
+   The switch from PRBS-15 back to PRBS-7 at ``train_done`` left about 10 words in error
+   on each DQ's count. The counts start 31 word clocks after ``train_done``.
+
+9.3 FIFO check blind in RTL simulation
+   A ``des4to16`` that read its newest FIFO entry passed the data compare at every phase,
+   because RTL simulation has no setup time. The ``serdes`` bench now records the age of
+   every entry at its read and requires half a word to the write and to the overwrite.
+
+9.4 ZQ mean biased high
+   The replica node bends with code (concave for the pull-up, convex for the pull-down),
+   so the code-domain mean of two trips equally far from the reference in volts lies
+   above the offset-free code. At ss with 30 mV of comparator offset the pull-up trips
+   at 27 and 60 against an offset-free 42, and the rounded mean 44 failed the
+   ``logic`` bench cases ``zq_offset_ss_*``. The mean is now rounded down, in the logic
+   and in ``zq_search`` alike, which gives 43.
+
+9.5 Vref DAC wait
+   The block runs measured a DAC time constant of 6.8 ns at ss against the 5.4 ns of the
+   plan. With a wait of 5 word clocks after a one-code step, and then 8, the ``logic``
+   bench case ``dac_settling`` ended one code away from an instant DAC on one DQ. The
+   wait is 12 word clocks (3.5 time constants at ss), which adds about 440 word clocks
+   to training, and the Vref sweep's time-out is 1,280. The time-outs still sum to under
+   4,096 word clocks with both retries.
+
+10 Link model
+=============
+
+10.1 Capture order
+   The model first gave each slicer's latest decision at a ``clk_rx`` edge, a word
+   rotated in time, and every strobe code failed. Slicer s now gets the decision of the
+   4 UI window ending 3 - s UI before the edge, as the lane's capture flip-flops do.
+
+10.2 Register writes in reset
+   The model wrote its registers while the logic's reset synchronisers still held the
+   register block, so every de-emphasis setting trained at 0. The writes wait 4 word
+   clocks after the release and are read back.
+
+10.3 Skew of whole UIs
+   A per-DQ skew first moved the sampling instants, which wrap every 4 UI, so a skew of
+   17 UI came back as one bit. The skew now delays the data.
+

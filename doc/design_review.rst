@@ -33,18 +33,20 @@ the test or run that covers it, with its state.
      - blocks ``zout_pulldown``
      - Each ZQ step runs a normal and a swapped search, each to its own trip code, and
        takes the rounded mean.
-     - Built: ``zq_search`` tests with offset tables, and the ``driver`` bench with the
-       comparator's own seed at every corner. Pending: logic-bench cases with offsets of
-       -15, 0 and +15 mV from both ends of the code range.
+     - Built: ``zq_search`` tests with offset tables, the ``driver`` bench with the
+       comparator's own seed at every corner, and the ``logic`` bench cases
+       ``zq_offset_low_*`` and ``zq_offset_high_*`` (-15, 0 and +15 mV near both ends of
+       the code range, codes within one code of the offset-free codes).
    * - R2
      - A delay range of 1 UI at ff is 1.6 to 2 UI at ss, so the passing window appears
        twice and the centre of all passing codes is the data crossing.
      - blocks ``training_time`` and the lane rows
      - Centre on the longest run of passing codes whose two edges lie inside the range.
        The delay code has 7 bits.
-     - Built: 128-code ``dly_line``. Pending: logic-bench cases with two windows and with
-       a window cut by a range end, channel delay stepped through one UI in eighths, and
-       the model at ss and ff with measured delay tables.
+     - Built: 128-code ``dly_line``, the ``logic`` bench cases ``two_windows_K_8`` and
+       ``window_cut_K_8`` (channel delay in eighths of a UI, delay within 0.1 UI of a
+       window centre), and the ``model`` bench at ss and ff on the delay tables measured
+       at the corner.
    * - R3
      - The 16:4 stage launches on ck0, the edge that opens window 0, so d0 and ``post``
        change inside their own window. Capturing every slicer on ph0 catches slicer 0 at
@@ -66,9 +68,11 @@ the test or run that covers it, with its state.
      - The model knew the delay against code and the relative phase errors, but not the
        strobe path's absolute latency nor the divider's start state.
      - blocks ``lane_errors``
-     - A block run per corner from the DQS pad crossing to each slicer's decision,
-       against the DQ path. The lane starts the divider in the model's state.
-     - Pending: the model, and the lane's ``model_phase_error_ui`` held to 0.1 UI.
+     - A block run per corner of the strobe path from the same launch as the data to
+       each phase crossing, and each slicer's aperture against its own clock. The
+       divider's start state only relabels bits, which the bit compare absorbs.
+     - Built: ``bench/blocks.py`` (strobe run and aperture search), and the lane's
+       ``model_phase_error_ui`` held to 0.1 UI by ``model_phase`` at every corner.
    * - R6
      - The middle of a Vref range centred on 80% lies 26 to 31 mV below the eye centre at
        ff, so with a slicer at -2 sigma no delay code passes.
@@ -76,23 +80,26 @@ the test or run that covers it, with its state.
      - The DAC spans 70 to 95% of VDDQ. The first sweep starts at the code nearest VDDQ
        minus half the swing and retries 6 codes each side. The model always prints its
        figures.
-     - Built: ``vref_dac`` over 70 to 95%. Pending: the model at ff with 32 seeds and at
-       12 dB, and logic-bench cases starting 29 mV low.
+     - Built: ``vref_dac`` over 70 to 95%, the ``model`` bench at ff with 32 seeds and
+       at 12 dB (``ber_12db``), and the ``logic`` bench cases ``vref_start_low_ff``,
+       ``vref_start_low_ss`` and ``eye_60mv``.
    * - R7
      - One Vref for the byte, an eye aim above what 9 dB gives, and sampling errors
        counted twice made the margin rows fail on the plan's own numbers.
      - blocks ``margin_time``, ``margin_voltage``
      - Vref is trained for each DQ. Margin is the passing window through the trained
        point at 1e-12 for the worst DQ.
-     - Pending: the model at ss printing each slicer's offset, threshold and window, and
-       the margin tool's test on a known eye with a known offset.
+     - Built: the ``model`` bench prints each slicer's offset, threshold and window, and
+       the margin tool's tests in ``model/link/tests.sh`` run a known eye with known
+       offsets.
    * - R8
      - The self-synchronising PRBS checker passes an all-zero stream, so codes above the
        high level and a stopped strobe pass.
      - blocks ``margin_voltage`` and training
      - A word of all zeros or all ones counts as an error. A stopped strobe ends in its
        own time-out flag.
-     - Pending: logic-bench cases.
+     - Built: the ``logic`` bench cases ``vref_above_high``, ``vref_centre``,
+       ``strobe_stopped_start`` and ``strobe_stopped_sweep``.
    * - R9
      - With R_B uncalibrated, a fixed resistor in series with coded switches leaves the
        switches 44% of the leg at ff, and the leg's slope at the low level differs from
@@ -113,15 +120,15 @@ the test or run that covers it, with its state.
        sweep moves by up to 2 UI.
      - blocks training
      - ``des4to16`` writes a 4-entry FIFO with Gray pointers, read two entries behind.
-     - Pending: logic bench sweeping the RX clock phase over 2 UI against the word
-       clock.
+     - Built: the ``logic`` bench cases ``rx_phase_P_ui`` (3.8 UI at ss, the whole
+       delay range) and ``fifo_delay_sweep_ss``, and the Icarus ``serdes`` bench with the
+       age of every FIFO entry at its read.
 
 3 Findings of the second review
 ===============================
 
 The second review found the cases in the following table. Each was checked against the
-plan by arithmetic. The ones that touch blocks not yet built are carried as rules in
-section 4 and as pending rows.
+plan by arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -140,23 +147,24 @@ section 4 and as pending rows.
      - blocks training at ff on some skews
      - The delay line aims at 2 UI of range at ff with the ss step still at most 5 ps.
      - Built: the project row ``strobe_range_2ui`` holds the range at ff to 250 ps at
-       both temperature ends. Pending: the model trained at several strobe-to-data skews
-       across one UI.
+       both temperature ends, and the ``logic`` bench cases ``skew_ss_K_8`` and
+       ``skew_ff_K_8`` train at eight skews across one UI.
    * - S2
      - The crossing from the word clock to ck0 in the 16:4 stage has no defined phase, so
        a load edge near the word's own transition mixes two words.
      - blocks data at some clock phases
      - The 16:4 load counter is set once from a synchronised word-clock toggle, so that
        it loads mid-word.
-     - Pending: ``ser16to4`` simulated over all word-clock phases.
+     - Built: the ``logic`` bench case ``ser16to4_phases`` (80 word-clock phases against
+       ck0) and the Icarus ``serdes`` bench.
    * - S3
      - Bit slip corrects the boundary inside a word but not a whole-word latency, which
        differs after a reset or with more channel delay.
      - blocks training and byte assembly
      - Word alignment searches word delay as well as bit slip, then equalises the word
        delay over all eight DQ.
-     - Pending: logic-bench cases with FIFO starts and flight times that differ by more
-       than one word.
+     - Built: the ``logic`` bench cases ``word_skew_rising``, ``word_skew_mixed`` and
+       ``word_skew_late_fifo`` (flight times spread over 21 UI).
    * - S4
      - The strobe receiver's offset moves rising and falling edges in opposite
        directions, so even and odd slicers separate by twice the 3.6 ps shift for each
@@ -164,8 +172,8 @@ section 4 and as pending rows.
      - blocks ``margin_time``
      - The four phase errors are measured with the fixed-seed offset applied to the
        strobe receiver, and the phase term counts twice the edge shift.
-     - Built: the lane applies the receiver's fixed-seed offset. Pending: the model's
-       phase errors taken with that offset.
+     - Built: the lane applies the receiver's fixed-seed offset, and the block run of the
+       strobe path applies the same offset, so the model's four instants carry it.
    * - S5
      - With a 2.5% step and the typical code near 40, the slow corner needs code 51, and
        a comparator offset of 30 mV pushes one trip code past 63, so a good part times
@@ -175,19 +183,108 @@ section 4 and as pending rows.
        comparator offset lie inside the code range at every corner.
      - Built: the ``driver`` bench runs both offsets at ss 105 °C and ff -40 °C, held to
        no trip code outside the range by the project rows ``zq_range_ss`` and
-       ``zq_range_ff``. Pending: calibration in the logic bench with offsets of +30 and
-       -30 mV.
+       ``zq_range_ff``, and the ``logic`` bench cases ``zq_offset_ss_*`` and
+       ``zq_offset_ff_*`` calibrate within one code at plus and minus 30 mV.
 
-4 Rules for blocks not yet built
-================================
+4 Findings of the first lane's review
+======================================
 
-The following rules are part of the description of blocks that are not built yet.
+The first transistor lane was read cell by cell, its waveforms at tt and ss were read,
+and blocks were run alone where a waveform raised a question. The following table gives
+what was found.
 
-* ``ser16to4`` loads its four outputs mid-word: its load counter is set once from the
-  word clock's toggle after a two-flop synchroniser on ck0.
-* ``word_align`` searches a whole-word delay of 0 to 3 words as well as the bit slip 0 to
-  15, and the sequencer then equalises the word delay over the eight DQ, so that every DQ
-  returns the same sent word after every reset.
-* The model takes the four phase errors from a block run with the strobe receiver's
-  fixed-seed offset applied.
-* Training is run in the model at eight strobe-to-data skews across one UI at ss and ff.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - ``strobe_rx`` with both inputs idle at VDDQ and 20 uA of reference current
+       toggled every 485 ps at tt, 587 ps at ss and 379 ps at ff, with and without
+       10 mV of offset, and ``div2`` divided it. The strobe bench's idle run counted 97
+       to 172 receiver and divider edges in 8 ns. At each burst start the divider's
+       state and every slicer clock before it were random.
+     - blocks a defined divider state and the stopped-strobe case
+     - The cross-coupled keepers on the self-biased inverters' outputs formed a
+       relaxation oscillator with the 200 kohm bias loops. They were removed, and a
+       latch of equal inverters and keepers one stage later, outside the loops, holds
+       the last strobe level while both sides rest at their threshold.
+     - Built: the ``strobe`` bench's idle run (two receivers at plus and minus
+       ``offset_sigma``, 9 ns, edges of the receiver and the four phases after 1 ns),
+       held to 0 by the project row ``strobe_idle`` at every corner and both
+       temperature ends.
+   * - L2
+     - The lane cost 14 to 17 CPU s a simulated UI and 66 to 71 CPU minutes a run, and
+       the whole CI 87 minutes before any model or logic bench existed.
+     - blocks every landing
+     - Legs with the same connections are one instance with ``mult`` passed to every
+       device's ``m=`` (DQ driver legs 3 to 11, each ODT's twelve, each strobe driver's
+       twelve), and the static strobe word comes from inverters, not flip-flops. The
+       deck fell from 5,568 to 2,014 FinFETs. The codes come from training, so the
+       pre-run is gone.
+     - Built: ``make lane-cpu`` at tt, and the ``.ci/run`` wall time in the README.
+   * - L3
+     - ``vref_dac`` at ss settles with a time constant of about 5.4 ns, so a sweep that
+       checks the next code at once reads the window edge at the previous threshold.
+     - blocks ``training_time`` and the trained point
+     - The sequencer waits after each Vref change (12 word clocks for a one-code step,
+       17 after a jump), and the model carries the measured time constant.
+     - Built: the block run of a one-code DAC step at every corner feeds ``dac_tau_s``
+       to the model, and the ``logic`` bench case ``dac_settling`` must end on the codes
+       of an instant DAC.
+
+5 Findings of the review of the training work
+=============================================
+
+The plan of the training work was read again by arithmetic before it was built. The
+following table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L4
+     - A ZQ search one code a decision needs about 90 decisions for both polarities at
+       ss, and a sweep that waits from the code write checks words sliced under the old
+       code. Counted properly, code-by-code sweeps cost about 5,500 word clocks.
+     - blocks ``training_time``
+     - Successive approximation for each ZQ polarity, pipelined sweeps that book each
+       checked word to its code by the fixed receive latency, a coarse strobe sweep
+       with code-by-code edges, and phase time-outs that sum to at most 4096.
+     - Built: the ``logic`` bench prints ``training_clocks_nominal``,
+       ``training_clocks_retry`` and ``training_clocks_two_windows``, and a case over
+       4096 word clocks fails.
+   * - L5
+     - Block runs costed as FinFETs times simulated UI came to about 54 CPU minutes a
+       corner, paid by both the ``model`` and the ``lane`` bench at every corner.
+     - blocks every landing
+     - One DQ pulse run with the de-emphasis settings by superposition, all 32 slicers
+       in one deck by bisection, a one-code DAC step, nine delay codes, and the strobe
+       path once for the phase crossings.
+     - Built: ``bench/blocks.py`` prints ``cpu_s`` and each run's CPU seconds.
+   * - L6
+     - The model's only eye was the statistical one at 1e-12, which reads about 31%
+       below the noiseless transistor eye however good the model is.
+     - blocks ``model_eye_height``, ``model_eye_width``
+     - The model also writes a noiseless waveform over the lane's exact bits, codes
+       and de-emphasis, measured by the lane's own eye tool.
+     - Built: the ``lane`` bench prints ``model_height_error_pct`` and
+       ``model_width_error_pct`` from the two eyes of the same bits.
+   * - L7
+     - The strobe latency was defined at the decision in one place, at the clock in
+       another and at the phase crossing in the lane, up to 0.44 UI apart at ss.
+     - blocks ``model_phase``
+     - One measured instant: a DQ edge is swept against each slicer's clock, and the
+       edge time at which the decision flips is the aperture. The model's instants and
+       the lane's phase figure both use it.
+     - Built: the aperture search's self-test with a known aperture in
+       ``bench/blocks.py``, and ``model_phase`` at every corner.

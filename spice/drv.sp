@@ -1,5 +1,5 @@
 * ======================================================================
-* drv.sp : segmented reduced-swing voltage-mode DQ driver
+* drv.sp : segmented reduced-swing voltage-mode DQ and strobe drivers
 * ======================================================================
 * Twelve equal legs and the shunt R_B to vdd, after "A Reduced-Swing
 * Voltage-Mode Driver for Low-Power Multi-Gb/s Transmitters" (Song, Kim
@@ -51,15 +51,9 @@ Nsel2p  sel2   sel2b  vdd  vdd pmos_lvt l=20n nfin=1  $ static code, minimum
 Xleg0   mainf postb sel0 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
 Xleg1   mainf postb dm1  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
 Xleg2   mainf postb sel2 pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg3   mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg4   mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg5   mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg6   mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg7   mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg8   mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg9   mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg10  mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
-Xleg11  mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
+* Legs 3 to 11 carry main alone, so they share one instance.
+Xlegs   mainf vss   vss  pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
++       mult=9
 
 * ----------------------------------------------------------------------
 * Shunt to vdd
@@ -85,3 +79,43 @@ Csel2   sel2   vss {wire_cap}
 Cpad    pad    vss {wire_cap}
 
 .ends drv
+
+* ----------------------------------------------------------------------
+* Strobe driver, de-emphasis off
+* ----------------------------------------------------------------------
+* The strobe never uses de-emphasis, so the post path and its decode are
+* left out and the twelve legs carry main alone in one instance.
+
+.subckt drv_strobe main pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss
+
+* ----------------------------------------------------------------------
+* Data buffer
+* ----------------------------------------------------------------------
+
+Nm1n    mainb  main   vss  vss nmos_lvt l=20n nfin=2  $ as drv
+Nm1p    mainb  main   vdd  vdd pmos_lvt l=20n nfin=2  $ as drv
+Nm2n    mainf  mainb  vss  vss nmos_lvt l=20n nfin=8  $ as drv
+Nm2p    mainf  mainb  vdd  vdd pmos_lvt l=20n nfin=9  $ as drv
+
+* ----------------------------------------------------------------------
+* Legs
+* ----------------------------------------------------------------------
+
+Xlegs   mainf vss vss pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vdd vss drv_leg
++       mult=12
+
+* ----------------------------------------------------------------------
+* Shunt to vdd
+* ----------------------------------------------------------------------
+
+Rb      pad    vdd    {175*res_scale}
+
+* ----------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------
+
+Cmainb  mainb  vss {wire_cap}
+Cmainf  mainf  vss {wire_cap}
+Cpad    pad    vss {wire_cap}
+
+.ends drv_strobe

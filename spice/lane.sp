@@ -108,12 +108,10 @@ Cscomp  scomp vss {wire_cap}
 * ----------------------------------------------------------------------
 * Strobe drivers and lines
 * ----------------------------------------------------------------------
-* De-emphasis is off on the strobe, so post is tied low.
-
-Xdrvt   strue vss vss vss pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
-+       dqs_t_tx vdd_stb vss drv
-Xdrvc   scomp vss vss vss pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
-+       dqs_c_tx vdd_stb vss drv
+Xdrvt   strue pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++       dqs_t_tx vdd_stb vss drv_strobe
+Xdrvc   scomp pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
++       dqs_c_tx vdd_stb vss drv_strobe
 
 Cpadtt  dqs_t_tx vss 200f
 Cpadct  dqs_c_tx vss 200f

@@ -7,21 +7,10 @@
 .subckt odt pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss
 
 * ----------------------------------------------------------------------
-* Legs held high
+* Twelve legs held high
 * ----------------------------------------------------------------------
 
-Xleg0   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg1   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg2   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg3   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg4   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg5   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg6   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg7   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg8   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg9   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg10  pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
-Xleg11  pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg
+Xlegs   pu0 pu1 pu2 pu3 pu4 pu5 pad vdd vss odt_leg mult=12
 
 * ----------------------------------------------------------------------
 * Shunt to vdd

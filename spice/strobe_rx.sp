@@ -31,6 +31,9 @@ Ncrossp   xp     xn     vdd    vdd  pmos_lvt l=20n nfin=4   $ matches Ncrossn
 * by a feedback resistor. The pair's output level then moves with the
 * corner without moving the edges, so rising and falling delays stay
 * equal. The coupling needs about 1.5 ns of strobe to settle.
+* Do not cross-couple yn and yp. Keepers there latch while the gates
+* are held, each resistor then drags its gate across, and the pair
+* oscillates at zero input.
 
 Ccoupn    xp     gp     5f
 Ccoupp    xn     gn     5f
@@ -42,20 +45,28 @@ Nselfn2   yp     gn     vss    vss  nmos_lvt l=20n nfin=4   $ matches Nselfn
 Nselfp2   yp     gn     vdd    vdd  pmos_lvt l=20n nfin=4   $ matches Nselfp
 
 * ----------------------------------------------------------------------
-* Cross-coupled keepers and outputs
+* Latch and outputs
 * ----------------------------------------------------------------------
-* The keepers hold yn and yp complementary and pull their crossings
-* together. At a quarter of the inverters' size they cannot hold a
-* state against them.
+* The latch sits outside the self-bias loops, so an idle strobe leaves
+* yn and yp at the same level and the latch holds the last state. Its
+* keepers are as strong as its inverters, which hold a state against an
+* input at mid-rail, and the rail-to-rail edges of yn and yp still flip
+* it. Each output is driven from the opposite latch node to keep the
+* polarity. The output pull-ups are half the pull-downs because the
+* latch brings the rising edges of out and outb early.
 
-Nkeepn    yn     yp     vss    vss  nmos_lvt l=20n nfin=1   $ weak, a quarter of Nselfn
-Nkeepp    yn     yp     vdd    vdd  pmos_lvt l=20n nfin=1   $ weak, a quarter of Nselfp
-Nkeepn2   yp     yn     vss    vss  nmos_lvt l=20n nfin=1   $ matches Nkeepn
-Nkeepp2   yp     yn     vdd    vdd  pmos_lvt l=20n nfin=1   $ matches Nkeepp
-Noutn     out    yn     vss    vss  nmos_lvt l=20n nfin=4   $ drives the divider's clock pairs
-Noutp     out    yn     vdd    vdd  pmos_lvt l=20n nfin=4   $ as Noutn
-Noutbn    outb   yp     vss    vss  nmos_lvt l=20n nfin=4   $ matches Noutn
-Noutbp    outb   yp     vdd    vdd  pmos_lvt l=20n nfin=4   $ matches Noutp
+Nlatn     za     yn     vss    vss  nmos_lvt l=20n nfin=2   $ light load on yn
+Nlatp     za     yn     vdd    vdd  pmos_lvt l=20n nfin=2   $ as Nlatn
+Nlatbn    zb     yp     vss    vss  nmos_lvt l=20n nfin=2   $ matches Nlatn
+Nlatbp    zb     yp     vdd    vdd  pmos_lvt l=20n nfin=2   $ matches Nlatp
+Nkeepn    za     zb     vss    vss  nmos_lvt l=20n nfin=2   $ equal to Nlatn, holds at idle
+Nkeepp    za     zb     vdd    vdd  pmos_lvt l=20n nfin=2   $ equal to Nlatp, holds at idle
+Nkeepn2   zb     za     vss    vss  nmos_lvt l=20n nfin=2   $ matches Nkeepn
+Nkeepp2   zb     za     vdd    vdd  pmos_lvt l=20n nfin=2   $ matches Nkeepp
+Noutn     out    zb     vss    vss  nmos_lvt l=20n nfin=4   $ drives the divider's clock pairs
+Noutp     out    zb     vdd    vdd  pmos_lvt l=20n nfin=2   $ half of Noutn, sets the duty cycle
+Noutbn    outb   za     vss    vss  nmos_lvt l=20n nfin=4   $ matches Noutn
+Noutbp    outb   za     vdd    vdd  pmos_lvt l=20n nfin=2   $ matches Noutp
 
 * ----------------------------------------------------------------------
 * Wire loads
@@ -69,6 +80,8 @@ Cwgp      gp     vss    {wire_cap}
 Cwgn      gn     vss    {wire_cap}
 Cwyn      yn     vss    {wire_cap}
 Cwyp      yp     vss    {wire_cap}
+Cwza      za     vss    {wire_cap}
+Cwzb      zb     vss    {wire_cap}
 Cwout     out    vss    {wire_cap}
 Cwoutb    outb   vss    {wire_cap}
 

@@ -131,8 +131,10 @@ int main(int argc, char** argv)
     if (swapped != found)
         return swapped;
 
-    // Rounded mean, halves rounded up
-    const int code = (trip_normal + trip_swapped + 1) / 2;
+    // Mean rounded down. The replica node bends away from the reference
+    // with code, so the plain mean of the two trips always lies above the
+    // offset-free code.
+    const int code = (trip_normal + trip_swapped) / 2;
     std::printf("trip_normal = %d\ntrip_swapped = %d\ncode = %d\n", trip_normal, trip_swapped, code);
     return 0;
 }

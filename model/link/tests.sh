@@ -1,0 +1,224 @@
+#!/usr/bin/env bash
+# ======================================================================
+# tests.sh : known-answer cases of the link model
+# ======================================================================
+
+set -u
+cd "$(dirname "$0")/../.."
+
+bin=build/bin
+cases=tests/cases/link
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+# figures FILE NAME=VALUE[:TOLERANCE] ... checks each figure in FILE,
+# which must be printed exactly once.
+
+figures() {
+    local file=$1 failed=0 item name target value tolerance got
+    shift
+    for item in "$@"; do
+        name=${item%%=*}
+        target=${item#*=}
+        value=${target%%:*}
+        tolerance=0
+        [ "$target" != "$value" ] && tolerance=${target#*:}
+        if [ "$(grep -c "^$name = " "$file")" -ne 1 ]; then
+            echo "FAIL: $name not printed exactly once"
+            failed=1
+            continue
+        fi
+        got=$(sed -n "s/^$name = //p" "$file")
+        if ! awk -v got="$got" -v want="$value" -v tolerance="$tolerance" \
+                'BEGIN { d = got - want; if (d < 0) d = -d; exit !(got ~ /^[-+0-9.eE]+$/ && d <= tolerance) }'; then
+            echo "FAIL: $name = $got, expected $value within $tolerance"
+            failed=1
+        fi
+    done
+    return $failed
+}
+
+# run OUTPUT COMMAND... runs a command that must succeed
+run() {
+    local output=$1
+    shift
+    echo "$*"
+    if ! "$@" >"$output" 2>"$scratch/stderr"; then
+        cat "$output" "$scratch/stderr"
+        echo "FAIL: exit status not 0"
+        return 1
+    fi
+    cat "$output"
+}
+
+# refused TEXT COMMAND... runs a command that must fail, naming TEXT
+refused() {
+    local text=$1
+    shift
+    echo "$*"
+    if "$@" >"$scratch/stdout" 2>"$scratch/stderr"; then
+        echo "FAIL: exit status 0"
+        return 1
+    fi
+    cat "$scratch/stderr"
+    if ! grep -qF -- "$text" "$scratch/stderr"; then
+        echo "FAIL: no '$text' on stderr"
+        return 1
+    fi
+    if grep -qE '^[a-z_0-9]+ = ' "$scratch/stdout"; then
+        echo "FAIL: figures printed by a failing run"
+        return 1
+    fi
+}
+
+margins() {
+    run "$scratch/out" "$bin/link_check" margins --blocks "$cases/$1" --dl 0 --vref "${vref:-50}" "${@:2}"
+}
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
+# Eye tables: a single 200 mV cursor with 0.5 UI edges, sampled at the
+# centre (vref code 50) unless a slicer's instant is moved. A slicer d
+# off centre sees 1 - |d| / 200 mV UI and the full 200 mV. DQ 1 has a
+# slicer 0.15 UI late and one 40 mV low and 0.10 UI early, so its
+# window is (0.5 - 0.15) + (0.4 - 0.10) = 0.65 UI and 160 mV.
+# Q^-1(2e-12) = 6.937, so 2 mV of noise takes 27.75 mV and 2 ps of
+# jitter 27.75 ps (0.222 UI) off a window.
+
+case "${1:-}" in
+case_files)
+    python3 model/link/cases.py "$scratch/cases" && diff -r "$scratch/cases" "$cases" \
+        || { echo "FAIL: rerun make link-cases"; exit 1; }
+    ;;
+
+# Hand sum for bits 1011, sample at 7.5 UI (flat cursors 3.5..8.5 UI:
+# -4, 150, 40, 12, -6, 2 mV, low 450 mV, swing 194 mV). dm 0 is
+# 450 - 6 + 40 + 150 = 634 mV. dm 2 adds 194 * 2/12 = 32.333 to the
+# base and, with q = (10/12) p(t) - (2/12) p(t - UI), gives
+# -7 + 8.3333 + 125.6667 = 127 mV: 609.333 mV.
+superposition)
+    run "$scratch/out" "$bin/link_check" level --blocks "$cases/known" --dm 2 --bits 1011 --time 9.375e-10 &&
+        figures "$scratch/out" level_v=0.6093333:1e-6 &&
+    run "$scratch/out" "$bin/link_check" level --blocks "$cases/known" --dm 0 --bits 1011 --time 9.375e-10 &&
+        figures "$scratch/out" level_v=0.634:1e-6
+    ;;
+
+# 500 to 600 mV with tau 5.4 ns: 563.212 mV after tau, 586.466 after
+# 2 tau. A step to 550 mV at tau gives 550 + 13.212 / e = 554.860 at
+# 2 tau. tau 0 is an instant DAC.
+dac_settling)
+    run "$scratch/out" "$bin/link_check" dac --tau 5.4e-9 --from 0.5 --to 0.6 --time 5.4e-9 &&
+        figures "$scratch/out" level_v=0.5632121:1e-6 &&
+    run "$scratch/out" "$bin/link_check" dac --tau 5.4e-9 --from 0.5 --to 0.6 --time 10.8e-9 &&
+        figures "$scratch/out" level_v=0.5864665:1e-6 &&
+    run "$scratch/out" "$bin/link_check" dac --tau 5.4e-9 --from 0.5 --to 0.6 --time 10.8e-9 \
+        --again 5.4e-9 --to-again 0.55 &&
+        figures "$scratch/out" level_v=0.5548604:1e-6 &&
+    run "$scratch/out" "$bin/link_check" dac --tau 0 --from 0.5 --to 0.6 --time 1e-12 &&
+        figures "$scratch/out" level_v=0.6:1e-9
+    ;;
+
+eye_noiseless)
+    margins eye_a && figures "$scratch/out" \
+        window_ui_dq0_s0=0.90:0.01 window_ui_dq0_s1=0.95:0.01 window_ui_dq0_s3=0.975:0.01 \
+        window_ui_dq1_s3=0.80:0.01 window_ui_dq0=0.90:0.01 window_ui_dq1=0.65:0.01 \
+        window_mv_dq0_s0=200:0.5 window_mv_dq1_s3=200:0.5 \
+        window_mv_dq0=170:0.5 window_mv_dq1=160:0.5 window_mv_dq2=200:0.5
+    ;;
+# Vref 10 mV above centre: offsets of +20, -10, +5 and -40 mV put the
+# thresholds 30, 0, 15 and -30 mV off centre
+eye_offset_sign)
+    vref=55 margins eye_a && figures "$scratch/out" \
+        threshold_mv_dq0_s0=580:0.01 threshold_mv_dq1_s3=520:0.01 \
+        window_ui_dq0_s0=0.85:0.01 window_ui_dq0_s1=1.0:0.01 window_ui_dq0_s3=0.925:0.01 \
+        window_ui_dq1_s3=0.85:0.01 window_mv_dq0_s0=200:0.5
+    ;;
+eye_noise)
+    margins eye_a --noise-rms 2e-3 && figures "$scratch/out" \
+        window_mv_dq0_s0=172.25:0.5 window_mv_dq2=172.25:0.5 margin_mv=132.25:0.5
+    ;;
+eye_jitter)
+    margins eye_a --jitter-rms 2e-12 && figures "$scratch/out" \
+        window_ui_dq2_s0=0.778:0.01 window_ui_dq0_s0=0.678:0.01 margin_ui=0.428:0.01 \
+        window_mv_dq2=200:0.5
+    ;;
+
+# 20 mV of noise: a slicer d off centre errs at (Q((100 + d)/20) +
+# Q((100 - d)/20)) / 2. DQ 1 averages three of Q(5) and one of
+# (Q(3) + Q(7)) / 2: 1.6895e-4.
+eye_ber)
+    margins eye_a --noise-rms 20e-3 && figures "$scratch/out" ber_log10=-3.7722:0.005 worst_dq_ber=1
+    ;;
+
+# The same DQ in the other place must give the same margins
+worst_order_a)
+    margins eye_a && figures "$scratch/out" \
+        margin_ui=0.65:0.01 margin_mv=160:0.5 worst_dq_time=1 worst_dq_voltage=1
+    ;;
+worst_order_b)
+    margins eye_b && figures "$scratch/out" \
+        margin_ui=0.65:0.01 margin_mv=160:0.5 worst_dq_time=0 worst_dq_voltage=0
+    ;;
+
+# The bit-by-bit run must err at the rate of the statistical eye, with
+# noise alone (about 5,000 errors) and with jitter alone (about 1,700)
+crosscheck_noise)
+    run "$scratch/out" "$bin/link_check" crosscheck --blocks "$cases/known" --clocks 2000 --noise-rms 0.03 &&
+        figures "$scratch/out" rate_ratio=1.0:0.1
+    ;;
+crosscheck_jitter)
+    run "$scratch/out" "$bin/link_check" crosscheck --blocks "$cases/eye_a" --clocks 4000 --jitter-rms 20e-12 &&
+        figures "$scratch/out" rate_ratio=1.0:0.15
+    ;;
+
+table_missing)
+    refused "zq.txt: cannot be read" "$bin/huadq_model" --blocks "$cases/bad_missing"
+    ;;
+table_garbled)
+    refused "'0.5x3' is not a finite number" "$bin/huadq_model" --blocks "$cases/bad_garbled"
+    ;;
+table_short)
+    refused "delay.txt: 127 rows, 128 expected" "$bin/huadq_model" --blocks "$cases/bad_short"
+    ;;
+table_order)
+    refused "slicer 1 out of order" "$bin/huadq_model" --blocks "$cases/bad_order"
+    ;;
+table_no_summary_value)
+    refused "no value of dac_tau_s" "$bin/huadq_model" --blocks "$cases/bad_summary"
+    ;;
+table_no_folder)
+    refused "summary.txt: cannot be read" "$bin/huadq_model" --blocks "$cases/none"
+    ;;
+
+# Training through the Verilated logic on the staircase tables
+model_run)
+    run "$scratch/out" "$bin/huadq_model" --blocks "$cases/known" --noise-rms 2e-3 --jitter-rms 1e-12 &&
+        figures "$scratch/out" train_done=1 train_flags=0 trained_point=1 &&
+        for name in training_clocks margin_ui margin_mv ber_log10 pu_code pd_code dm_code dl_code \
+                    vref_code_dq0 vref_code_dq7 offset_mv_dq7_s3 threshold_mv_dq7_s3 \
+                    window_ui_dq7_s3 window_mv_dq7_s3 bits_per_cpu_s; do
+            [ "$(grep -c "^$name = " "$scratch/out")" -eq 1 ] || { echo "FAIL: no $name"; exit 1; }
+        done &&
+        awk '/^margin_ui = / { exit !($3 > 0.3) }' "$scratch/out" || { echo "FAIL: margin_ui"; exit 1; }
+    ;;
+
+# Bits 1011 at dm 0: 634 mV on the flat part of bit 3's main cursor
+# (7.2 to 7.8 UI), 2501 rows of 1 ps to the end of the last pulse
+wave_writer)
+    run "$scratch/out" "$bin/huadq_model" --blocks "$cases/known" --dm 0 \
+        --wave-bits "$cases/wave.bits" --wave-out "$scratch/wave.txt" &&
+        [ "$(head -n 1 "$scratch/wave.txt")" = "time v(dq_rx)" ] &&
+        [ "$(tail -n +2 "$scratch/wave.txt" | wc -l)" -eq 2501 ] &&
+        awk 'NR > 1 && $1 > 9.379e-10 && $1 < 9.381e-10 { found = 1; d = $2 - 0.634; if (d < 0) d = -d; exit !(d < 1e-6) }
+             END { if (!found) exit 1 }' "$scratch/wave.txt" || { echo "FAIL: waveform"; exit 1; }
+    ;;
+
+*)
+    echo "unknown case '${1:-}'"
+    exit 1
+    ;;
+esac

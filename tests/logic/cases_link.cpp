@@ -1,0 +1,601 @@
+// ======================================================================
+// cases_link.cpp : training cases around the link model
+// ======================================================================
+
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <map>
+#include <tuple>
+
+#include "bench.h"
+#include "eye_check.h"
+#include "link.h"
+
+using namespace huadq;
+
+namespace {
+
+// ----------------------------------------------------------------------
+// Registers of the logic
+// ----------------------------------------------------------------------
+
+constexpr int REG_CONTROL    = 0x00;
+constexpr int REG_PRBS       = 0x01;
+constexpr int REG_VREF       = 0x08;
+constexpr int REG_VREF_START = 0x10;
+constexpr int REG_ALIGN      = 0x18;
+constexpr int REG_ERRORS     = 0x20;
+
+constexpr int CONTROL_START        = 0x0001;
+constexpr int CONTROL_CLEAR_ERRORS = 0x0002;
+constexpr int OVERRIDE             = 0x8000;
+
+constexpr long   CLOCK_LIMIT = 8192;
+constexpr double UI_S        = 125e-12;
+
+// ----------------------------------------------------------------------
+// Tables and training
+// ----------------------------------------------------------------------
+
+std::map<std::string, Tables> table_cache;
+
+const Tables &corner(const Figures &figures, const std::string &name)
+{
+    auto found = table_cache.find(name);
+    if (found == table_cache.end())
+        found = table_cache.emplace(name, Tables::read(figures.tables + "/" + name)).first;
+    return found->second;
+}
+
+std::string text(const char *format, ...) __attribute__((format(printf, 1, 2)));
+
+std::string text(const char *format, ...)
+{
+    char buffer[512];
+    va_list arguments;
+    va_start(arguments, format);
+    std::vsnprintf(buffer, sizeof buffer, format, arguments);
+    va_end(arguments);
+    return buffer;
+}
+
+// empty when training ended cleanly inside the clock limit
+std::string training_fault(const TrainResult &result)
+{
+    if (!result.done) return text("not done after %ld clocks", result.clocks);
+    if (result.flags) return "flags " + flag_names(result.flags);
+    if (result.training_clocks > TRAINING_CLOCK_LIMIT)
+        return text("%ld training clocks, limit %ld", result.training_clocks, TRAINING_CLOCK_LIMIT);
+    return "";
+}
+
+// Training again from a Vref start code. The write waits until the
+// logic's own reset synchroniser has released the register block, since
+// a write at reset release is lost.
+constexpr long REGISTER_READY_CLOCKS = 8;
+
+TrainResult train_from(Link &link, int vref_start)
+{
+    link.clock(link.knobs().reset_length + REGISTER_READY_CLOCKS);
+    link.write_register(REG_VREF_START, vref_start);
+    link.write_register(REG_CONTROL, CONTROL_START);
+    return link.train(CLOCK_LIMIT);
+}
+
+// Code at which the node first passes the reference with no comparator
+// offset. Step 0 rises with the code, step 1 falls.
+int offset_free_code(const Tables &tables, int step)
+{
+    double reference = tables.summary.zq_ref_v;
+    for (int code = 0; code < zq_codes; ++code) {
+        double node = tables.zq_node_v[step][code];
+        if (step == 0 ? node > reference : node < reference) return code;
+    }
+    return zq_codes - 1;
+}
+
+std::string zq_fault(const Tables &tables, const Codes &codes)
+{
+    int pu = offset_free_code(tables, 0);
+    int pd = offset_free_code(tables, 1);
+    if (std::abs(codes.pu - pu) > 1 || std::abs(codes.pd - pd) > 1)
+        return text("pu %d pd %d, offset-free %d %d", codes.pu, codes.pd, pu, pd);
+    return "";
+}
+
+// Error counts of the eight DQ over a number of word clocks. Words still
+// in flight from an earlier pattern are let through first.
+constexpr long FLUSH_CLOCKS = 32;
+
+std::array<int, dq_count> read_errors(Link &link)
+{
+    std::array<int, dq_count> errors{};
+    for (int dq = 0; dq < dq_count; ++dq) errors[dq] = link.read_register(REG_ERRORS + dq);
+    return errors;
+}
+
+std::array<int, dq_count> count_errors(Link &link, long clocks)
+{
+    link.clock(FLUSH_CLOCKS);
+    link.write_register(REG_CONTROL, CONTROL_CLEAR_ERRORS);
+    link.clock(clocks);
+    return read_errors(link);
+}
+
+std::string error_fault(const std::array<int, dq_count> &errors)
+{
+    for (int dq = 0; dq < dq_count; ++dq)
+        if (errors[dq]) return text("DQ%d counts %d word errors", dq, errors[dq]);
+    return "";
+}
+
+Knobs quiet_knobs()
+{
+    Knobs knobs;
+    knobs.divider_state = 0;
+    return knobs;
+}
+
+// ----------------------------------------------------------------------
+// Window checks
+// ----------------------------------------------------------------------
+// The chosen delay code must sit within 0.1 UI of the centre of a
+// passing window whose two edges both lie inside the range.
+
+std::string window_fault(const Tables &tables, const Knobs &knobs, const Codes &codes)
+{
+    PassMap map(tables, knobs, codes.dm);
+    auto runs = passing_runs(map.delay_map(codes.vref));
+    double chosen = tables.delay_s[codes.dl];
+    double nearest = 1e9;
+    int whole = 0;
+    for (const Run &run : runs) {
+        if (run.first == 0 || run.last == delay_codes - 1) continue;
+        ++whole;
+        double centre = 0.5 * (tables.delay_s[run.first] + tables.delay_s[run.last]);
+        nearest = std::min(nearest, std::fabs(chosen - centre));
+    }
+    if (!whole) return text("no whole window at the trained Vrefs (%zu runs)", runs.size());
+    if (nearest > 0.1 * UI_S)
+        return text("dl %d is %.3f UI from the nearest window centre", codes.dl, nearest / UI_S);
+    return "";
+}
+
+// Trained Vref of every DQ within 2 codes of the centre of its longest
+// passing run at the trained delay
+std::string vref_centre_fault(const Tables &tables, const Knobs &knobs, const Codes &codes)
+{
+    PassMap map(tables, knobs, codes.dm);
+    for (int dq = 0; dq < dq_count; ++dq) {
+        auto runs = passing_runs(map.vref_map(dq, codes.dl));
+        if (runs.empty()) return text("DQ%d has no passing Vref at dl %d", dq, codes.dl);
+        Run longest = *std::max_element(runs.begin(), runs.end(),
+                                        [](const Run &a, const Run &b) { return a.length() < b.length(); });
+        double centre = 0.5 * (longest.first + longest.last);
+        if (std::fabs(codes.vref[dq] - centre) > 2.0)
+            return text("DQ%d Vref %d, passing %d to %d", dq, codes.vref[dq], longest.first, longest.last);
+    }
+    return "";
+}
+
+// ----------------------------------------------------------------------
+// Case bodies
+// ----------------------------------------------------------------------
+
+Outcome train_corner(Figures &figures, const std::string &name)
+{
+    const Tables &tables = corner(figures, name);
+    Knobs knobs = quiet_knobs();
+    Link link(tables, knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    if (name == "tt") figures.training_clocks_nominal = result.training_clocks;
+
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = zq_fault(tables, result.codes);
+    if (fault.empty()) fault = window_fault(tables, knobs, result.codes);
+    if (fault.empty()) fault = error_fault(count_errors(link, 64));
+    return fault.empty() ? pass() : fail(fault);
+}
+
+// The logic restarts its counts when training completes, so they must
+// read zero from then on without a clear.
+Outcome errors_after_done(Figures &figures)
+{
+    Link link(corner(figures, "tt"), quiet_knobs());
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (!fault.empty()) return fail(fault);
+    link.clock(64);
+    fault = error_fault(read_errors(link));
+    return fault.empty() ? pass() : fail(fault + " since train_done");
+}
+
+Outcome zq_resistor(Figures &figures, ZqResistor resistor)
+{
+    Knobs knobs = quiet_knobs();
+    knobs.zq_resistor = resistor;
+    Link link(corner(figures, "tt"), knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    bool flagged = result.done && (result.flags & FLAG_ZQ_TIMEOUT);
+    if (resistor == ZqResistor::missing) figures.zq_timeout_flagged = flagged ? 1 : 0;
+    if (!flagged)
+        return fail(text("done %d flags %s after %ld clocks", result.done,
+                         flag_names(result.flags).c_str(), result.clocks));
+    return pass();
+}
+
+// Replica nodes with the offset-free codes at a chosen place in the
+// range, 2.5% of leg resistance a code
+Tables zq_tables_at(const Tables &base, int pu_centre, int pd_centre)
+{
+    Tables tables = base;
+    const double vddq = tables.summary.vdd_v;
+    for (int code = 0; code < zq_codes; ++code) {
+        double pull_up = std::exp(-0.025 * (code - pu_centre - 0.3));
+        tables.zq_node_v[0][code] = vddq / (1.0 + pull_up);
+        double pull_down = std::exp(-0.025 * (code - pd_centre - 0.3));
+        tables.zq_node_v[1][code] = vddq * pull_down / (1.0 + pull_down);
+    }
+    tables.summary.zq_pu_code = pu_centre;
+    return tables;
+}
+
+// ZQ only: clocks until the strobe is enabled
+Outcome zq_offset(Figures &figures, const std::string &name, int pu_centre, int pd_centre,
+                  double offset_v)
+{
+    const Tables &base = corner(figures, name);
+    Tables tables = pu_centre < 0 ? base : zq_tables_at(base, pu_centre, pd_centre);
+    Knobs knobs = quiet_knobs();
+    knobs.zq_offset_v = offset_v;
+    Link link(tables, knobs);
+    while (!link.dqs_enable() && !link.train_done() && link.clocks() < 2048) link.clock();
+
+    if (link.train_flags() & FLAG_ZQ_TIMEOUT) return fail("zq_timeout");
+    if (!link.dqs_enable()) return fail(text("ZQ not finished after %ld clocks", link.clocks()));
+    std::string fault = zq_fault(tables, link.codes());
+    return fault.empty() ? pass() : fail(fault);
+}
+
+// Delay line whose range holds the passing window a chosen number of
+// times
+Tables delay_span(const Tables &base, double span_ui)
+{
+    Tables tables = base;
+    double first = tables.delay_s[0];
+    for (int code = 0; code < delay_codes; ++code)
+        tables.delay_s[code] = first + span_ui * UI_S * code / (delay_codes - 1);
+    return tables;
+}
+
+Outcome window_case(Figures &figures, double span_ui, int eighths, bool record)
+{
+    Tables tables = delay_span(corner(figures, "tt"), span_ui);
+    Knobs knobs = quiet_knobs();
+    knobs.skew_s = eighths * UI_S / 8.0;
+    Link link(tables, knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    if (record) figures.training_clocks_two_windows = result.training_clocks;
+
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = window_fault(tables, knobs, result.codes);
+    return fault.empty() ? pass() : fail(fault);
+}
+
+Outcome skew_case(Figures &figures, const std::string &name, int eighths)
+{
+    const Tables &tables = corner(figures, name);
+    Knobs knobs = quiet_knobs();
+    knobs.skew_s = eighths * UI_S / 8.0;
+    Link link(tables, knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = window_fault(tables, knobs, result.codes);
+    return fault.empty() ? pass() : fail(fault);
+}
+
+// Vref code nearest a level
+int vref_code_at(const Tables &tables, double level)
+{
+    int best = 0;
+    for (int code = 1; code < vref_codes; ++code)
+        if (std::fabs(tables.vref_v[code] - level) < std::fabs(tables.vref_v[best] - level)) best = code;
+    return best;
+}
+
+// Peak-distortion eye height of the pulse at its best instant, dm 0
+double eye_height(const Tables &tables)
+{
+    Pulse pulse(tables);
+    double best = 0.0;
+    for (double t = pulse.first_s(); t < pulse.last_s() - pulse.ui(); t += 1e-12) {
+        double cursor = pulse.p(t);
+        double spread = 0.0;
+        for (double other = t - pulse.ui(); other > pulse.first_s(); other -= pulse.ui())
+            spread += std::fabs(pulse.p(other));
+        for (double other = t + pulse.ui(); other < pulse.last_s(); other += pulse.ui())
+            spread += std::fabs(pulse.p(other));
+        best = std::max(best, cursor - spread);
+    }
+    return best;
+}
+
+// Start 29 mV below the middle of the eye with DQ0 slicer 0 at -2 sigma
+Outcome start_low(Figures &figures, const std::string &name, bool record)
+{
+    const Tables &tables = corner(figures, name);
+    Knobs knobs = quiet_knobs();
+    Link reference(tables, knobs);
+    TrainResult undisturbed = reference.train(CLOCK_LIMIT);
+
+    double middle = 0.5 * (tables.summary.high_v + tables.summary.low_v);
+    knobs.extra_offset_v[0][0] = -0.020 - tables.slicers[0][0].offset_v;
+    Link link(tables, knobs);
+    TrainResult result = train_from(link, vref_code_at(tables, middle - 0.029));
+    if (record) figures.training_clocks_retry = result.training_clocks;
+
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = window_fault(tables, knobs, result.codes);
+    if (fault.empty()) fault = error_fault(count_errors(link, 64));
+    if (fault.empty() && record && result.training_clocks < undisturbed.training_clocks + 100)
+        fault = text("no retry was needed (%ld clocks against %ld)", result.training_clocks,
+                     undisturbed.training_clocks);
+    return fault.empty() ? pass() : fail(fault);
+}
+
+Outcome small_eye(Figures &figures)
+{
+    const Tables &tables = corner(figures, "ss");
+    double height = eye_height(tables);
+    if (height <= 0.0) return fail(text("nominal eye is closed, %.1f mV", 1e3 * height));
+    Knobs knobs = quiet_knobs();
+    knobs.pulse_scale = 0.060 / height;
+    Link link(tables, knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = window_fault(tables, knobs, result.codes);
+    return fault.empty() ? pass() : fail(fault);
+}
+
+Outcome vref_centre(Figures &figures)
+{
+    const Tables &tables = corner(figures, "tt");
+    Knobs knobs = quiet_knobs();
+    Link link(tables, knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = vref_centre_fault(tables, knobs, result.codes);
+    return fault.empty() ? pass() : fail(fault);
+}
+
+// A DAC that reaches well above the high level, so its top codes leave
+// every slicer at zero. Those codes give a run longer than the eye's, so
+// a sweep that passed them would centre there, and set by override they
+// must count errors.
+Outcome codes_above_high(Figures &figures)
+{
+    Tables tables = corner(figures, "tt");
+    const double vddq = tables.summary.vdd_v;
+    for (int code = 0; code < vref_codes; ++code)
+        tables.vref_v[code] = vddq * (0.70 + 0.60 * code / (vref_codes - 1));
+
+    Knobs knobs = quiet_knobs();
+    Link link(tables, knobs);
+    double middle = 0.5 * (tables.summary.high_v + tables.summary.low_v);
+    TrainResult result = train_from(link, vref_code_at(tables, middle));
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = vref_centre_fault(tables, knobs, result.codes);
+    if (!fault.empty()) return fail(fault);
+
+    double lowest_offset = 1.0;
+    for (const auto &dq : tables.slicers)
+        for (const auto &slicer : dq) lowest_offset = std::min(lowest_offset, slicer.offset_v);
+    int above = vref_code_at(tables, tables.summary.high_v - lowest_offset + 0.010);
+    if (tables.vref_v[above] + lowest_offset < tables.summary.high_v + 0.005)
+        return fail("no Vref code lies above the high level");
+
+    for (int dq = 0; dq < dq_count; ++dq) link.write_register(REG_VREF + dq, OVERRIDE | above);
+    auto errors = count_errors(link, 32);
+    for (int dq = 0; dq < dq_count; ++dq)
+        if (errors[dq] == 0) return fail(text("DQ%d passes at Vref code %d above the high level", dq, above));
+    return pass();
+}
+
+Outcome strobe_stopped(Figures &figures, long stop_clock)
+{
+    Knobs knobs = quiet_knobs();
+    knobs.strobe_stop_clock = stop_clock;
+    Link link(corner(figures, "tt"), knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    if (!result.done) return fail(text("not done after %ld clocks", result.clocks));
+    if (!(result.flags & FLAG_STROBE_STOPPED)) return fail("flags " + flag_names(result.flags));
+    if (result.training_clocks > TRAINING_CLOCK_LIMIT)
+        return fail(text("%ld training clocks", result.training_clocks));
+    return pass();
+}
+
+// The RX side is moved against the word clock while the data keep their
+// place in the eye, so a lost or doubled word shows as checker errors.
+Outcome rx_phase(Figures &figures, double phase_ui)
+{
+    Knobs knobs = quiet_knobs();
+    knobs.rx_phase_s = phase_ui * UI_S;
+    Link link(corner(figures, "ss"), knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = error_fault(count_errors(link, 128));
+    return fault.empty() ? pass() : fail(fault);
+}
+
+// Flight times that differ by whole UI keep every DQ at the same place in
+// the eye. Each DQ's latency, 16 words plus slip, must follow its skew.
+Outcome word_skew(Figures &figures, const std::array<int, dq_count> &skew_ui, int divider,
+                  double rx_phase_ui)
+{
+    Knobs knobs = quiet_knobs();
+    knobs.divider_state = divider;
+    knobs.rx_phase_s = rx_phase_ui * UI_S;
+    for (int dq = 0; dq < dq_count; ++dq) knobs.dq_skew_s[dq] = skew_ui[dq] * UI_S;
+    Link link(corner(figures, "tt"), knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (fault.empty()) fault = error_fault(count_errors(link, 64));
+    if (!fault.empty()) return fail(fault);
+
+    std::array<int, dq_count> latency{};
+    for (int dq = 0; dq < dq_count; ++dq) {
+        int align = link.read_register(REG_ALIGN + dq);
+        int slip = align & 15;
+        int delay = (align >> 4) & 3;
+        latency[dq] = slip - 16 * delay;
+    }
+    for (int dq = 1; dq < dq_count; ++dq) {
+        int expected = skew_ui[dq] - skew_ui[0];
+        int seen = latency[dq] - latency[0];
+        if (seen != expected)
+            return fail(text("DQ%d returns a word %d bits from DQ0, skew %d", dq, seen, expected));
+    }
+    return pass();
+}
+
+Outcome reset_in_training(Figures &figures, long reset_clock)
+{
+    const Tables &tables = corner(figures, "tt");
+    Knobs knobs = quiet_knobs();
+    Link reference(tables, knobs);
+    TrainResult expected = reference.train(CLOCK_LIMIT);
+
+    knobs.reset_clock = reset_clock;
+    Link link(tables, knobs);
+    link.clock(reset_clock + knobs.reset_length);
+    if (link.train_done()) return fail(text("training was done before clock %ld", reset_clock));
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (fault.empty()) {
+        const Codes &a = expected.codes, &b = result.codes;
+        if (a.pu != b.pu || a.pd != b.pd || a.dl != b.dl || a.vref != b.vref)
+            fault = text("codes differ from an undisturbed run (dl %d against %d)", b.dl, a.dl);
+    }
+    if (fault.empty()) fault = error_fault(count_errors(link, 64));
+    return fault.empty() ? pass() : fail(fault);
+}
+
+// PRBS-7 to PRBS-15 and back. The old sequence still in flight is let
+// through before the count starts.
+Outcome prbs_switch(Figures &figures)
+{
+    Link link(corner(figures, "tt"), quiet_knobs());
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (!fault.empty()) return fail(fault);
+
+    for (int select : {1, 0, 1, 0}) {
+        link.write_register(REG_PRBS, select);
+        fault = error_fault(count_errors(link, 128));
+        if (!fault.empty()) return fail(text("PRBS-%d: ", select ? 15 : 7) + fault);
+    }
+    return pass();
+}
+
+Outcome dac_settling(Figures &figures)
+{
+    const Tables &tables = corner(figures, "ss");
+    Knobs slow = quiet_knobs();
+    Knobs instant = quiet_knobs();
+    instant.dac_tau_s = 0.0;
+
+    Link settling(tables, slow);
+    TrainResult measured = settling.train(CLOCK_LIMIT);
+    Link ideal(tables, instant);
+    TrainResult reference = ideal.train(CLOCK_LIMIT);
+
+    std::string fault = training_fault(measured);
+    if (!fault.empty()) return fail("settling DAC: " + fault);
+    fault = training_fault(reference);
+    if (!fault.empty()) return fail("instant DAC: " + fault);
+    for (int dq = 0; dq < dq_count; ++dq)
+        if (measured.codes.vref[dq] != reference.codes.vref[dq])
+            return fail(text("DQ%d Vref %d against %d with an instant DAC", dq,
+                             measured.codes.vref[dq], reference.codes.vref[dq]));
+    if (measured.codes.dl != reference.codes.dl)
+        return fail(text("dl %d against %d with an instant DAC", measured.codes.dl, reference.codes.dl));
+    return pass();
+}
+
+}
+
+// ----------------------------------------------------------------------
+// Case list
+// ----------------------------------------------------------------------
+
+void add_link_cases(std::vector<Case> &cases)
+{
+    // nominal training
+    for (const char *name : {"tt", "ss", "ff"})
+        cases.push_back({std::string("train_") + name,
+                         [name](Figures &f) { return train_corner(f, name); }});
+
+    cases.push_back({"errors_after_done", errors_after_done});
+
+    // ZQ resistor faults
+    cases.push_back({"zq_missing", [](Figures &f) { return zq_resistor(f, ZqResistor::missing); }});
+    cases.push_back({"zq_shorted", [](Figures &f) { return zq_resistor(f, ZqResistor::shorted); }});
+
+    // ZQ comparator offset, R1 at both ends of the range
+    for (auto [end, pu, pd] : {std::tuple{"low", 6, 8}, std::tuple{"high", 57, 55}})
+        for (int millivolts : {-15, 0, 15}) {
+            std::string name = text("zq_offset_%s_%+d", end, millivolts);
+            cases.push_back({name, [=](Figures &f) { return zq_offset(f, "tt", pu, pd, 1e-3 * millivolts); }});
+        }
+
+    // ZQ comparator offset, S5 at the slow and fast corners
+    for (const char *name : {"ss", "ff"})
+        for (int millivolts : {-30, 30})
+            cases.push_back({text("zq_offset_%s_%+d", name, millivolts),
+                             [=](Figures &f) { return zq_offset(f, name, -1, -1, 1e-3 * millivolts); }});
+
+    // R2 windows, channel delay in eighths of a UI
+    for (int eighths = 0; eighths < 8; ++eighths)
+        cases.push_back({text("two_windows_%d_8", eighths),
+                         [=](Figures &f) { return window_case(f, 2.4, eighths, eighths == 0); }});
+    for (int eighths = 0; eighths < 8; ++eighths)
+        cases.push_back({text("window_cut_%d_8", eighths),
+                         [=](Figures &f) { return window_case(f, 1.7, eighths, false); }});
+
+    // S1 strobe-to-data skew
+    for (const char *name : {"ss", "ff"})
+        for (int eighths = 0; eighths < 8; ++eighths)
+            cases.push_back({text("skew_%s_%d_8", name, eighths),
+                             [=](Figures &f) { return skew_case(f, name, eighths); }});
+
+    // R6 and R8
+    cases.push_back({"vref_start_low_ff", [](Figures &f) { return start_low(f, "ff", false); }});
+    cases.push_back({"vref_start_low_ss", [](Figures &f) { return start_low(f, "ss", true); }});
+    cases.push_back({"eye_60mv", small_eye});
+    cases.push_back({"vref_centre", vref_centre});
+    cases.push_back({"vref_above_high", codes_above_high});
+    cases.push_back({"strobe_stopped_start", [](Figures &f) { return strobe_stopped(f, 0); }});
+    cases.push_back({"strobe_stopped_sweep", [](Figures &f) { return strobe_stopped(f, 300); }});
+
+    // R11 RX phase over the delay range at ss
+    for (int step = 0; step < 20; ++step) {
+        double phase = 3.8 * step / 19.0;
+        cases.push_back({text("rx_phase_%.2f_ui", phase), [=](Figures &f) { return rx_phase(f, phase); }});
+    }
+
+    // S3 word skew and FIFO start
+    std::array<int, dq_count> spread = {0, 3, 6, 9, 12, 15, 18, 21};
+    std::array<int, dq_count> mixed = {17, 0, 21, 5, 9, 13, 2, 19};
+    cases.push_back({"word_skew_rising", [=](Figures &f) { return word_skew(f, spread, 0, 0.0); }});
+    cases.push_back({"word_skew_mixed", [=](Figures &f) { return word_skew(f, mixed, 1, 1.7); }});
+    cases.push_back({"word_skew_late_fifo", [=](Figures &f) { return word_skew(f, mixed, 0, 3.1); }});
+
+    // reset in mid-training
+    for (long clock : {60L, 400L, 900L})
+        cases.push_back({text("reset_at_%ld", clock), [=](Figures &f) { return reset_in_training(f, clock); }});
+
+    cases.push_back({"prbs_switch", prbs_switch});
+    cases.push_back({"dac_settling", dac_settling});
+}

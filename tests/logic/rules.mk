@@ -1,0 +1,27 @@
+# ======================================================================
+# rules.mk : self-checking logic bench
+# ======================================================================
+
+LOGIC_DIR     := tests/logic
+LOGIC_SOURCES := $(wildcard $(LOGIC_DIR)/*.cpp)
+LOGIC_HEADERS := $(wildcard $(LOGIC_DIR)/*.h)
+LOGIC_TABLES  := tests/cases/logic/synthetic
+
+TOOLS += $(BIN)/logic_bench
+
+# The bench shares the model's Verilated logic, because two Verilated
+# copies of huadq_logic cannot be linked into one program.
+$(BIN)/logic_bench: $(LOGIC_SOURCES) $(LOGIC_HEADERS) $(LINK_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(LINK_INCLUDE) -isystem $(VERILATED_DIR) \
+	    -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd \
+	    -o $@ $(LOGIC_SOURCES) $(LINK_LIBS) $(LINK_LDFLAGS)
+
+# ----------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------
+# The bench's own failures are figures of the sign-off row, so these
+# tests only check that it runs, prints and fails without its tables.
+
+LOGIC_TESTS := runs missing_tables tables
+
+TESTS += $(foreach name,$(LOGIC_TESTS),"bash $(LOGIC_DIR)/test.sh $(name)")

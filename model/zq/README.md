@@ -6,7 +6,7 @@
 
 The replica (`spice/zq_replica.sp`) is compared with VDDQ/2 by the StrongARM comparator at each code. The pull-up step sets the code at which the ZQ pin, one pull-up leg beside 12·R_B against the precise 600 ohm resistor, reaches VDDQ/2. The pull-down step then holds that pull-up code and sets the code at which the midpoint of a pull-up leg over a pull-down leg reaches VDDQ/2.
 
-A comparator with offset trips early in one input order and late in the other. Each step therefore runs two searches, one with the inputs in normal order and one with them swapped, and takes the rounded mean of the two trip codes. The offset then cancels to within one code.
+A comparator with offset trips early in one input order and late in the other. Each step therefore runs two searches, one with the inputs in normal order and one with them swapped, and takes the mean of the two trip codes rounded down. The offset then cancels to within one code.
 
 ## 2 Decisions from DC sweeps
 
@@ -29,7 +29,7 @@ The table holds one row for each code from 0 to 63 in order, with three fields s
 
 ## 4 Search
 
-Each search starts at code 0 and steps up one code a comparison. It stops at the first decision that differs from its start value, and that code is its trip code. The chosen code is (normal + swapped + 1) / 2 in integer arithmetic, so halves are rounded up.
+Each search starts at code 0 and steps up one code a comparison. It stops at the first decision that differs from its start value, and that code is its trip code. The chosen code is (normal + swapped) / 2 in integer arithmetic, rounded down, because the node voltage bends with code (concave for the pull-up, convex for the pull-down), so the code-domain mean of two trips equally far from the reference in volts always lies above the offset-free code. At ss with 30 mV of comparator offset the trips are 27 and 60 against an offset-free 42.
 
 The results are printed on stdout as listed in the following table.
 
@@ -60,9 +60,9 @@ A missing or shorted ZQ resistor gives status 3 or 4.
 | `centred`             | 30, 30                  | code 30             |
 | `offset_positive`     | 33, 27                  | code 30             |
 | `offset_negative`     | 27, 33                  | code 30             |
-| `rounding`            | 27, 30                  | code 29             |
+| `rounding`            | 27, 30                  | code 28             |
 | `range_ends`          | 1, 63                   | code 32             |
-| `first_flip`          | blips at 21 and 34      | 21, 34, code 28     |
+| `first_flip`          | blips at 21 and 34      | 21, 34, code 27     |
 | `never_trips`         | normal never trips      | status 4            |
 | `swapped_never_trips` | swapped never trips     | status 4            |
 | `below_range`         | normal trips at 0       | status 3            |

@@ -1,0 +1,169 @@
+# Link model
+
+The link model runs the Verilated `huadq_logic` against a bit-by-bit model of the eight DQ and the strobe, built from the block tables of one corner. The logic trains on it exactly as on silicon (ZQ, strobe and Vref sweeps, alignment), and the trained point is then judged by a statistical eye at 1e-12. The library (`link.h`, `build/link/liblink.a`) serves `build/bin/huadq_model` and the logic bench. Both are built by `make tools`, the Verilated logic into `build/verilated/`.
+
+## 1 Timing frame
+
+All times are in the pulse frame of the block tables, in which bit n of a DQ is launched at t = n UI. The clocks of the logic are placed in that frame as follows.
+
+| Clock | Period | Rising edges |
+|---|---|---|
+| `clk_tx` | 500 ps | t = 4m UI. The word on `tx_bits` after edge m is launched as bits 4(m+1) to 4(m+1)+3, bit 4i of the word first |
+| `clk_word` | 2 ns | t = k·2 ns plus the word phase knob |
+| `clk_rx` | 500 ps | at the instant of DQ 0 slicer 1, shifted by the strobe delay, the divider state and the RX phase knob |
+
+Edges that fall together are applied before one evaluation of the logic. Reset is changed in the middle of a word clock, away from every edge.
+
+## 2 Data path
+
+### 2.1 Slicer input
+
+The driver is linear, so the slicer input of a DQ is the superposition of the pulse table p(t) at the de-emphasis k (`dm_code`) in use:
+
+    v(t) = low + (k/12)(high - low) + sum_n b_n q_k(t - n UI)
+    q_k(t) = ((12 - k)/12) p(t) - (k/12) p(t - UI)
+
+Every cursor inside the table's span is summed. A change of `dm_code` applies to all bits at once, which only matters for the few UI after training writes it.
+
+### 2.2 Slicers
+
+Slicer s of DQ i samples every 4 UI at its own instant and decides 1 when v is above its own threshold.
+
+    instant   = instant_s + delay(dl_code) - delay(0) + 2 UI · divider + jitter
+    threshold = vref_dac(t) + offset_v + noise
+
+The divider state is drawn from the seed, so slicer 0 sees bit 0 or bit 2. Jitter and noise are seeded Gaussian draws, one each a decision. No decision is taken while the strobe is stopped or while `dqs_enable` was low one flight time earlier, and the slicer then holds its last output.
+
+### 2.3 Capture
+
+At each `clk_rx` edge, slicer s of every DQ presents the decision it took in the 4 UI window that ends (3 - s) UI before the edge. The four bits of a capture are then in time order with slicer 0 first, each at least 2 UI old, which is what the capture flip-flops of the lane give. Every nominal instant lies 2 UI from the ends of its window, so the strobe sweep and the RX phase knob never make a decision land twice or not at all.
+
+### 2.4 Vref DAC
+
+Each DQ's Vref follows its code with the measured time constant `dac_tau_s`. A code change at t0 starts a new exponential from the level reached so far:
+
+    vref_dac(t) = level(code) + (vref_dac(t0) - level(code)) exp(-(t - t0) / dac_tau_s)
+
+A time constant of 0 gives an instant DAC.
+
+### 2.5 ZQ comparator
+
+On every word clock with `zq_strobe` high the comparator decides on the codes present, and `zq_decision` holds the result from then on. The node voltage is read from the zq table (step 0 against `pu_code`, step 1 against `pd_code`). With `zq_swap` low it decides 1 when the node lies above `zq_ref_v + zq_offset_v`. With `zq_swap` high it decides 1 when `zq_ref_v` lies above the node plus the offset. The offset is the trip point of (positive input - negative input), the same sense as the slicers' `offset_v`.
+
+## 3 Training and de-emphasis
+
+With `--dm auto` the logic is trained four times, once at each de-emphasis setting. The setting is written to the DM register (address 0x06) after reset and training is started again (CONTROL, address 0x00, bit 0). The Vref start code, when given, goes to address 0x10 in the same way. A training that ends with `train_done` and no flag gives the trained point. Otherwise the model takes the best point it can find, which is the delay code and per-DQ Vref codes of the lowest worst-DQ error rate at that setting (the centre of the longest run where several are equal), and prints `trained_point = 0`.
+
+The setting with the largest score is chosen, where the score is the smaller of `margin_ui / 0.25` and `margin_mv / 12`, the two margins over their limits in the specification. A trained setting always wins over one that was not trained, and the lower setting wins a tie.
+
+After training, 1024 more word clocks are run and the logic's per-DQ error counts are read back (`word_errors`).
+
+## 4 Margins at 1e-12
+
+The statistical eye holds, for every instant on a grid of 1/256 UI, the distribution of the sum of all cursors but the decided one over independent random bits. Cursors are summed on a 0.01 mV grid, so twenty of them round off at most 0.1 mV, and the result is binned on 0.1 mV. Gaussian noise is convolved into it. The decided bit of a slicer is the one with the largest cursor at its trained instant, and it stays the same while the instant is moved. A slicer's error probability is
+
+    P(t, threshold) = (P(one below threshold) + P(zero above threshold)) / 2
+
+Jitter moves the instant of the whole waveform, so the error probability with jitter is P averaged over a Gaussian of instants (±8.5 sigma, in bins of the grid).
+
+A point passes when each of a DQ's four slicers, at its own threshold and its own instant, errs with probability 1e-12 or less. The figures are defined as follows.
+
+| Figure | Definition |
+|---|---|
+| `margin_ui` | passing window in time through the trained point, all four instants moved together at the trained Vref, worst DQ |
+| `margin_mv` | passing window in volts through the trained point, all four thresholds moved together at the trained delay, worst DQ |
+| `ber_log10` | log10 of the mean error probability of the four slicers at the trained point, worst DQ, floored at -300 |
+| `window_ui_dqI_sS`, `window_mv_dqI_sS` | the same windows for one slicer alone |
+
+A window edge is placed where log10 of the error probability crosses -12 between the last passing and the first failing step. Where the passing step has no error at all (a noiseless eye) the edge is placed halfway between them. A trained point that fails gives windows of 0. The scans stop at ±2 UI and ±400 mV.
+
+## 5 Command
+
+```
+huadq_model --blocks DIR [--noise-rms V] [--jitter-rms S] [--seed N]
+            [--dm auto|0|1|2|3] [--skew S] [--zq-offset V]
+            [--wave-bits FILE --wave-out FILE]
+```
+
+The options are listed in the following table.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--blocks` | | folder of the block tables of one corner |
+| `--noise-rms` | 0 | Gaussian noise at each slicer, V rms |
+| `--jitter-rms` | 0 | Gaussian jitter of each sampling instant, s rms |
+| `--seed` | 1 | seed of the divider state, noise and jitter |
+| `--dm` | auto | de-emphasis setting, or the best of the four |
+| `--skew` | 0 | extra channel delay of the data against the strobe, s |
+| `--zq-offset` | summary's | ZQ comparator offset, replacing `zq_offset_v` |
+| `--wave-bits`, `--wave-out` | | bit file in, waveform table out |
+
+The waveform is the noiseless slicer input of DQ 0 for exactly the given bits (bit n launched at t = n UI, zeros outside), at the chosen de-emphasis, every 1 ps from t = 0 to the end of the last bit's pulse. It has the header `time v(dq_rx)` and is read by `build/bin/eye`.
+
+The figures are printed as `name = number` lines and are listed in the following table.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `training_clocks` | | word clocks of the last training, read from the logic (address 0x03) |
+| `train_done`, `train_flags` | | the logic's outputs at the end of training |
+| `trained_point` | | 1 when the margins are at the trained point, 0 at the best point found |
+| `checked_words`, `word_errors` | | words checked by the logic after training, and words in error |
+| `margin_ui`, `margin_mv`, `ber_log10` | UI, mV | section 4 |
+| `worst_dq_time`, `worst_dq_voltage` | | DQ of the two margins |
+| `pu_code`, `pd_code`, `dm_code`, `dl_code` | | codes of the chosen setting |
+| `vref_code_dq0` to `vref_code_dq7` | | Vref codes of the chosen point |
+| `score_dm0` to `score_dm3` | | score of each setting tried |
+| `window_ui_dqI`, `window_mv_dqI` | UI, mV | windows of each DQ |
+| `offset_mv_dqI_sS`, `threshold_mv_dqI_sS` | mV | offset and absolute threshold of each slicer |
+| `window_ui_dqI_sS`, `window_mv_dqI_sS` | UI, mV | windows of each slicer alone |
+| `bits_simulated`, `bits_per_cpu_s` | | DQ bits sent in all runs, and per CPU second of the bit-by-bit runs |
+
+A wrong option or table ends the command with exit status 1, a message on stderr and no figure. A figure that is not finite is printed with the others, and the exit status is then 1 as well.
+
+## 6 Tables
+
+The reader refuses a missing file, a field that is not a finite number, a row with the wrong number of columns, a table with the wrong number of rows, a code, DQ, slicer or step out of order, a pulse time that does not increase or steps by more than 1 ps, a pulse span short of -1 UI to flight time + 12 UI, a delay that decreases, a slicer instant outside [0, 4 UI) and a summary without one of its values. Every message names the file and line.
+
+## 7 Library
+
+A bench builds a `Link` from `Tables` and `Knobs`, and calls `train()` or steps it with `clock()`. It compiles with `$(LINK_INCLUDE)` and links `$(LINK_LIBS) $(LINK_LDFLAGS)`, all set in `model/link/rules.mk`. The knobs are listed in the following table.
+
+| Knob | Default | Effect |
+|---|---|---|
+| `noise_rms_v`, `jitter_rms_s`, `seed` | 0, 0, 1 | as the options |
+| `zq_offset_v` | summary's | ZQ comparator offset |
+| `zq_resistor` | present | `missing` holds node zq at VDDQ, `shorted` at ground, so step 0 never trips |
+| `pulse_scale` | 1 | pulse and swing scaled about the middle of high and low |
+| `skew_s`, `dq_skew_s` | 0 | data delay of every DQ, and of one DQ, against the strobe |
+| `extra_offset_v` | 0 | added to a slicer's offset |
+| `dac_tau_s` | summary's | Vref DAC time constant, 0 for an instant DAC |
+| `divider_state` | seeded | 0 or 1 |
+| `rx_phase_s` | 0 | whole receive side (decisions and `clk_rx`) against the word clock |
+| `word_phase_s` | 0 | `clk_word` against `clk_tx` |
+| `strobe_stop_clock` | never | `clk_rx` held low from this word clock on |
+| `reset_clock`, `reset_length` | never, 4 | reset asserted again at a word clock, for a number of clocks |
+| `dm_code`, `vref_start_code` | logic's | written after reset, and training started again |
+
+A bench may edit the tables before it builds a `Link`, for example a delay table with two windows or one cut by a range end. `Link::on_clock` is called after every word clock. `set_noise()` changes noise and jitter after a quiet training, and `bit_errors()` counts decisions against the bit of their largest cursor inside the model.
+
+## 8 Tests
+
+The test tables in `tests/cases/link/` are written by `cases.py` (`make link-cases`). `make test` runs each case of `tests.sh`, which are listed in the following table.
+
+| Case | Input | Expected |
+|---|---|---|
+| `superposition` | staircase pulse, bits 1011 at 7.5 UI | 634.000 mV at dm 0, 609.333 mV at dm 2 |
+| `dac_settling` | 500 to 600 mV, tau 5.4 ns, a second step at tau | 563.212, 586.466, 554.860 mV, and instant at tau 0 |
+| `eye_noiseless` | 200 mV eye with 0.5 UI edges, offsets and instant errors | windows 1 - abs(d)/200 mV UI, DQ 1 at 0.65 UI and 160 mV |
+| `eye_offset_sign` | the same, Vref 10 mV above centre | 0.85 UI for +20 mV, 0.925 UI for +5 mV |
+| `eye_noise`, `eye_jitter` | 2 mV rms, 2 ps rms | 27.75 mV or 0.222 UI off a window |
+| `eye_ber` | 20 mV rms | `ber_log10` = -3.772 on DQ 1 |
+| `worst_order_a`, `worst_order_b` | DQ 0 and 1 exchanged | same margins, worst DQ 1 then 0 |
+| `crosscheck_noise`, `crosscheck_jitter` | bit-by-bit run at an error rate near 1e-2 | bit errors within 10% and 15% of the statistical rate |
+| `table_*` | missing, garbled, short, out of order tables, missing value | exit 1 naming the fault |
+| `model_run` | staircase tables through the logic | trained with no flag, every figure printed |
+| `wave_writer` | bits 1011 | header, 2501 rows, 634 mV on bit 3 |
+
+## 9 What the model leaves out
+
+The model leaves out the following. The step-1 ZQ table is taken at the summary's `zq_pu_code`, and a different pull-up code does not move it. The pulse is the same on every DQ, so crosstalk and DQ-to-DQ channel differences other than the skew knobs are absent. Slicer decisions have no metastability, no aperture beyond the instant, and no hysteresis or memory. The strobe has no jitter of its own beyond the per-decision jitter, and its delay line switches without settling. Supply noise is not modelled. The driver's codes `pu_code` and `pd_code` do not change the pulse, whose swing is that of the block runs.

@@ -1,0 +1,194 @@
+# huadq word-clock logic
+
+## 1 Design
+
+The logic serialises, receives and trains one byte of eight DQ. It runs on three clocks
+of one source: the 500 MHz word clock, the 2 GHz transmit clock `clk_tx` (ck0) and the
+2 GHz receive clock `clk_rx` (ph1 of the strobe divider). Only the two serial stages run
+on the 2 GHz clocks. A single PRBS generator drives the same sequence on all eight DQ,
+and each DQ has its own self-synchronising checker. Every flip-flop has an asynchronous
+reset, and the release of `rst_n` is synchronised by two flip-flops in each clock
+domain.
+
+The modules are listed in the following table, one module a file.
+
+| Module | Clock | Function |
+|---|---|---|
+| huadq_logic | all | top, whose ports the link model and the logic bench use |
+| ser16to4 | clk_tx | word to four 2 Gb/s streams a DQ, loaded mid-word |
+| des4to16 | clk_rx, word | four slicer streams to a raw word, 4-entry FIFO with Gray pointers |
+| word_align | word | bit slip 0 to 15 over two raw words, whole-word delay 0 to 3 |
+| prbs | word | PRBS-7 and PRBS-15 generator, 16 bits a clock, eight checkers |
+| zq_cal | word | pull-up then pull-down code, two searches a code |
+| train_seq | word | ZQ, strobe sweep, Vref sweep, strobe re-centre, alignment, time-outs |
+| longest_run | word | longest run of passing codes in a sweep, streamed |
+| regs | word | register port, overrides, error counts |
+| reset_sync | any | asynchronous assert, synchronised release |
+
+## 2 Ports
+
+The ports of `huadq_logic` are given in the following table. Bit 0 of a word is the
+first bit in time on the line.
+
+| Port | Dir | Width | Clock | Description |
+|---|---|---|---|---|
+| clk_word | in | 1 | | 500 MHz word clock |
+| clk_tx | in | 1 | | 2 GHz ck0 |
+| clk_rx | in | 1 | | 2 GHz ph1 from the strobe divider |
+| rst_n | in | 1 | async | reset, low active |
+| reg_write | in | 1 | word | write strobe of the register port |
+| reg_addr | in | 6 | word | register address, read and write |
+| reg_wdata | in | 16 | word | write data |
+| reg_rdata | out | 16 | word | read data of `reg_addr`, one word clock later |
+| tx_bits | out | 32 | clk_tx | DQ i at [4i+3:4i], bit 4i first in time |
+| dqs_enable | out | 1 | word | strobe runs while high, from the end of ZQ on |
+| rx_bits | in | 32 | clk_rx | slicer s of DQ i at [4i+s], slicer s one UI after slicer s-1 |
+| pu_code | out | 6 | word | pull-up code of driver, ODT and replica |
+| pd_code | out | 6 | word | pull-down code |
+| dm_code | out | 2 | word | de-emphasis legs, from the DM register |
+| dl_code | out | 7 | word | strobe delay code |
+| vref_code | out | 48 | word | Vref code of DQ i at [6i+5:6i] |
+| zq_step | out | 1 | word | 0 pull-up (node zq), 1 pull-down (node mid) |
+| zq_swap | out | 1 | word | comparator inputs exchanged |
+| zq_strobe | out | 1 | word | one word clock high, the comparator decides |
+| zq_decision | in | 1 | word | comparator output, valid from the word clock after `zq_strobe` |
+| train_done | out | 1 | word | training finished, with or without a flag |
+| train_flags | out | 5 | word | [0] zq_timeout, [1] strobe_timeout, [2] vref_timeout, [3] align_timeout, [4] strobe_stopped |
+
+## 3 Registers
+
+The registers are 16 bits wide and are listed in the following table. Writes take
+effect on the word clock edge that samples `reg_write`. Bits not named read as 0.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | CONTROL | W | | [0] start training, [1] clear error counts |
+| 0x01 | PRBS | RW | 0 | [0] 1 selects PRBS-15 once training is done |
+| 0x02 | STATUS | R | | [0] train_done, [5:1] train_flags, [11:8] sequencer phase, [12] RX FIFO locked |
+| 0x03 | TRAIN_CLOCKS | R | 0 | training_clocks, word clocks from the reset release (or the start write) to train_done, saturating |
+| 0x04 | PU | RW | 0 | [15] override, [5:0] override value, reads the code at the port |
+| 0x05 | PD | RW | 0 | as PU |
+| 0x06 | DM | RW | 0 | [1:0] de-emphasis legs |
+| 0x07 | DL | RW | 0 | [15] override, [6:0] override value, reads the code at the port |
+| 0x08 to 0x0F | VREF0 to VREF7 | RW | 0 | [15] override, [5:0] override value of DQ 0 to 7, reads the code at the port |
+| 0x10 | VREF_START | RW | 31 | [5:0] Vref code of the first strobe sweep |
+| 0x11 | RX_LATENCY | RW | 5 | [3:0] word clocks from a code change to the checker result it is booked to |
+| 0x12 | DAC_WAIT | RW | 0x110C | [4:0] wait after a one-code Vref step (12), [12:8] wait after a Vref jump (17) |
+| 0x13 | WINDOW | R | 0 | [6:0] left and [14:8] right delay edge of the last strobe sweep |
+| 0x14 | ZQ_TRIPS | R | 0 | [5:0] normal and [13:8] swapped trip code of the last ZQ step |
+| 0x18 to 0x1F | ALIGN0 to ALIGN7 | R | 0 | [3:0] bit slip, [5:4] word delay of DQ 0 to 7 |
+| 0x20 to 0x27 | ERRORS0 to ERRORS7 | R | 0 | words in error on DQ 0 to 7 after training, saturating |
+
+Training starts by itself one word clock after the reset release and again on every
+write of CONTROL with bit 0 set. An override of PU or PD holds the driver code except
+while the ZQ search runs, so the trip codes remain readable. Overrides of DL and VREF
+hold during the sweeps too. The error counts start 31 word clocks after `train_done`
+rises, because the change from the alignment pattern back to PRBS-7 is still in the
+receive path until then.
+
+## 4 Training sequence
+
+The sequencer runs the phases of the following table in order. The word clocks were
+measured in the behavioural loopback bench with the default registers.
+
+| Phase | Work | Word clocks | Time-out | Flag |
+|---|---|---|---|---|
+| ZQ | pull-up then pull-down, two searches of eight decisions each | 98 | 512 a step | zq_timeout |
+| RX start | strobe enabled, FIFO pointer locked | 1 | 64 | strobe_stopped |
+| Strobe sweep | 32 coarse codes, then 3 fine codes at each edge | 255 | 320 | strobe_timeout |
+| Vref sweep | 64 codes on every DQ at once | 1,035 | 1,280 | vref_timeout |
+| Strobe re-centre | as the strobe sweep, at the chosen Vrefs | 255 | 320 | strobe_timeout |
+| Alignment | PRBS-15 flush, 16 slips, word delay equalised | 98 | 200 | align_timeout |
+| Total, counted from the reset release | | 1,744 | | |
+| Each Vref retry | DAC jump and one strobe sweep | 213 | 320 | |
+
+With both retries and every phase at its time-out, training ends within 3,960 word
+clocks. A time-out ends training with `train_done` and its flag, except a ZQ time-out,
+after which the step keeps code 31 and training goes on.
+
+A code passes when every checked word of every DQ is free of errors. Each code is held
+for a guard time and then four checked words. The guard is 2 word clocks for a delay
+code, DAC_WAIT[4:0] for a one-code Vref step, and DAC_WAIT[12:8] for the first code of a
+coarse or Vref sweep, since both follow a Vref jump. The sweep is pipelined. A tag
+travels with each word clock of the sweep and reaches the checker RX_LATENCY word
+clocks later, together with the words sliced under that code. The first word affected
+by a delay change reaches the checker 6 word clocks after the change, so the default of
+5 books the four checked words with one word of margin at either end.
+
+The coarse sweep visits every fourth delay code. The longest run of passing codes with
+a failing code on both sides is chosen, or the longest run of all if every run touches
+an end of the range. Three codes beyond each end of that run are then swept one by one,
+and the delay is set to the midpoint of the two edges found. If no coarse code passes,
+the sweep is repeated with Vref 6 codes above the start code and then 6 codes below it.
+After the third failure, training ends with `strobe_stopped` if every checked word was
+all zeros and with `strobe_timeout` otherwise. The Vref sweep books each DQ on its own
+and sets each DQ to the midpoint of its own longest run. A DQ without a passing Vref
+keeps the start code and raises `vref_timeout`. The re-centre follows the strobe sweep
+rule, and if it finds no window the earlier delay is kept with `strobe_timeout`.
+
+For alignment the generator switches to PRBS-15, whose period leaves a single match in
+the 12 word latencies searched (2 to 13 word clocks). Every slip is compared against the
+sent history for two consecutive words on every DQ. The largest word latency found sets
+the common latency, and each DQ gets the word delay that makes up the difference. A DQ
+without a match, or one that would need more than 3 words, raises `align_timeout`.
+
+## 5 Serial stages
+
+`ser16to4` loads a word into its shift register every fourth ck0 edge. Its load counter
+is set once, three ck0 edges after a word-clock toggle has passed a two-flop
+synchroniser, which puts the load between 0.5 ns and 1.5 ns into the 2 ns word at every
+phase of the word clock against ck0. The four bits of a DQ leave on the load edge and the
+three edges after it.
+
+`des4to16` assembles four captures of `rx_bits` into a 16-bit word for each DQ and
+writes it into a 4-entry FIFO with a Gray-coded write pointer. The word clock
+synchronises that pointer with two flip-flops and sets its read pointer once from it,
+which reads the word written between one and two word clocks earlier at any RX phase.
+The read pointer then steps every word clock. The FIFO thus tolerates the 3.8 UI that
+the strobe sweep moves the RX clock at ss. When the write pointer stops for 8 word
+clocks, the FIFO reports the RX clock as stopped and locks again on its return.
+
+## 6 ZQ calibration
+
+Each ZQ step runs a search with the comparator inputs normal and one with them swapped.
+A search is six decisions of successive approximation to the largest code that has not
+tripped, followed by two decisions that confirm a trip between that code and the next.
+The step takes the mean of the two trip codes rounded down, because the node bends with code, so the plain mean lies above the offset-free code. A search whose trip lies outside
+codes 1 to 63, as with a missing or shorted ZQ resistor, is repeated until the step has
+run 512 word clocks and then sets `zq_timeout`. A decision takes three word clocks: the
+code is applied, `zq_strobe` is high for one clock, and `zq_decision` is read in the
+next.
+
+## 7 Verification
+
+The tests of `tests/rtl/` run under `make test` and are listed in the following table.
+
+| Test | Tool | Checks |
+|---|---|---|
+| lint.sh | Verilator | `--lint-only -Wall` on the whole logic, no warning |
+| synth.sh | Yosys | `read_slang`, `synth`, mapping to the ASAP7 LVT cells, cell count |
+| reset_test.sh | Icarus | outputs still unknown 300 word clocks after reset release, must be 0 |
+| bench.sh prbs | Icarus | PRBS-7 start and period against a reference register, PRBS-15, switching both ways, errors and all-zero and all-one words flagged |
+| bench.sh zq | Icarus | ideal comparator with offsets of -15, 0 and +15 mV, codes within 1 of the offset-free code, time-out for a missing or shorted resistor and for a trip outside the range |
+| bench.sh serdes | Icarus | round trip at 16 RX and 6 TX phases, RX clock swept 3.8 UI and jumped, no word mixed, lost or repeated, FIFO entry age at read |
+| bench.sh train | Icarus | whole training through a behavioural loopback: delay within 0.1 UI of a bit centre with four or two windows in range, Vref exactly at each DQ's window centre with an instant DAC and with a 5.4 ns DAC, both retries, every DQ returning the same sent word, flags for a missing ZQ resistor, a stopped strobe and no window |
+
+The RTL simulation cannot see a read that comes too close to a FIFO write, so the
+serdes bench records the age of every entry at its read and requires half a word of
+margin to the write and to the next overwrite.
+
+## 8 Synthesis
+
+The logic maps to 15,161 ASAP7 LVT cells (2,973 flip-flops, 2,092 um2) at the top. The
+modules, mapped alone with their default parameters, are given in the following table.
+
+| Module | Cells | Flip-flops |
+|---|---|---|
+| ser16to4 | 400 | 134 |
+| des4to16 | 2,922 | 755 |
+| word_align | 3,067 | 768 |
+| prbs | 986 | 168 |
+| zq_cal | 404 | 58 |
+| train_seq (with nine longest_run) | 6,760 | 942 |
+| longest_run | 233 | 49 |
+| regs | 1,407 | 253 |

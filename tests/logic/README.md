@@ -1,0 +1,57 @@
+# Logic bench
+
+`logic_bench` runs the training logic of `rtl/` (Verilated, shared with the link model) through a set of planted cases and checks each stated outcome. It is built by `make tools` and run as
+
+```
+build/bin/logic_bench --tables tests/cases/blocks
+```
+
+where the folder holds the block tables of the `tt`, `ss` and `ff` corners. `--case NAME` runs one case. Most cases train on the link model of `model/link` with the tables as read, or with one table or knob changed in memory. The serialiser and FIFO cases run on an ideal digital loopback (`loopback.cpp`) in which the bench owns every clock edge and every slicer decision.
+
+## 1 Output
+
+The bench prints one line for each case, `case NAME pass` or `case NAME FAIL reason`, and then the figures listed in the following table. It exits 0 whenever it ran. A case that cannot run, for example because a table is missing, is a failure.
+
+| Figure                        | Meaning                                                         |
+|-------------------------------|-----------------------------------------------------------------|
+| `failures`                    | cases that failed                                               |
+| `zq_timeout_flagged`          | 1 when the missing ZQ resistor case ended in `zq_timeout`       |
+| `training_clocks_nominal`     | word clocks of training at tt (`train_tt`)                      |
+| `training_clocks_retry`       | word clocks of training with one Vref retry (`vref_start_low_ss`) |
+| `training_clocks_two_windows` | word clocks of training with two windows (`two_windows_0_8`)    |
+
+A training figure reads -1 when its case could not run.
+
+## 2 Pass rules
+
+Training passes when `train_done` is set with no flag within 4096 word clocks. The other rules are given in the following table.
+
+| Cases                      | Planted                                                      | Passes when                                                       |
+|----------------------------|--------------------------------------------------------------|-------------------------------------------------------------------|
+| `train_tt`, `_ss`, `_ff`   | tables as read                                               | trains, pu and pd within 1 code of the offset-free codes, delay within 0.1 UI of a window centre, no word error in 64 clocks |
+| `errors_after_done`        | tt                                                           | error counts read 0 64 clocks after `train_done`, with no clear   |
+| `zq_missing`, `zq_shorted` | ZQ node at VDDQ or ground                                    | training ends with `zq_timeout`                                   |
+| `zq_offset_low_*`, `_high_*` | replica trip codes near the low end (7, 9) or the high end (58, 56), offset -15, 0, +15 mV | pu and pd within 1 code of the offset-free codes                  |
+| `zq_offset_ss_*`, `_ff_*`  | offset -30 and +30 mV                                        | as above, and no `zq_timeout`                                     |
+| `two_windows_K_8`          | delay range 2.4 UI, data delayed by K/8 UI                   | trains, delay within 0.1 UI of the centre of a whole window       |
+| `window_cut_K_8`           | delay range 1.7 UI, data delayed by K/8 UI                   | as above                                                          |
+| `skew_ss_K_8`, `skew_ff_K_8` | data delayed by K/8 UI                                     | as above                                                          |
+| `vref_start_low_ff`, `_ss` | start 29 mV below the eye middle, DQ0 slicer 0 at -20 mV     | trains, and at ss the start needs a retry                         |
+| `eye_60mv`                 | ss pulse scaled to a 60 mV peak-distortion eye               | trains                                                            |
+| `vref_centre`              | tt                                                           | every DQ's Vref within 2 codes of the centre of its passing run   |
+| `vref_above_high`          | DAC over 70 to 130% of VDDQ                                  | Vref centred as above, and a code above the high level counts errors on every DQ |
+| `strobe_stopped_*`         | strobe stopped from clock 0 or 300                           | training ends with `strobe_stopped`                               |
+| `rx_phase_P_ui`            | ss, RX side moved by P UI against the word clock             | trains, no word error in 128 clocks                               |
+| `word_skew_*`              | DQ flight times spread over 21 UI (model knob `dq_skew_s`)   | trains, each DQ's latency (slip less 16 word delays) follows its skew |
+| `reset_at_N`               | reset at word clock N                                        | trains again to the codes of an undisturbed run                   |
+| `prbs_switch`              | PRBS-7 to 15 and back, twice                                 | no word error in 128 clocks after each switch                     |
+| `dac_settling`             | ss, measured DAC time constant against an instant DAC        | same Vref and delay codes                                         |
+| `ser16to4_phases`          | loopback, word clock at 80 phases against ck0                | every DQ carries one unbroken PRBS-7 stream                       |
+| `fifo_delay_sweep_ss`      | loopback, strobe arriving at 8 times over the word, data following the strobe | no word error while the delay walks over the ss range and back |
+| `loopback_word_skew_*`     | loopback, DQ flight times spread over 21 UI                  | as `word_skew_*`                                                  |
+
+The window and Vref centres come from a noiseless PRBS-7 eye of each slicer built from the pulse table (`eye_check.cpp`). A code passes there when every slicer's threshold lies between the highest zero and the lowest one at its instant, which is the rule the sweeps apply with the checker.
+
+## 3 Limits
+
+The loopback is cycle based, so `ser16to4_phases` shows a mixed, lost or repeated word at any phase, including coincident edges, but cannot show a metastable load. The synthetic tables in `tests/cases/logic/synthetic` are written by `tests/cases/logic/make_tables.py` and serve the tests of the bench itself.
