@@ -109,3 +109,35 @@ block-tables: tools
 	      cat $$source; } > tests/cases/blocks/$$corner/$$table.txt || exit 1; \
 	  done; \
 	done
+
+# ----------------------------------------------------------------------
+# Link model plots and speed
+# ----------------------------------------------------------------------
+# Both run the model on the committed block tables. The speed is set
+# against the transistor lane through its CPU seconds a UI (make
+# lane-cpu at tt), since a lane bit is one UI.
+
+MODEL_OPTIONS   := --noise-rms 0.002 --jitter-rms 1e-12 --seed 7 --dm auto
+MODEL_PLOTS     := build/plots
+LANE_CPU_PER_UI ?= 6.08
+
+.PHONY: plots-model model-speed
+
+plots-model: $(BIN)/huadq_model
+	mkdir -p $(MODEL_PLOTS) doc/img
+	$(BIN)/huadq_model --blocks tests/cases/blocks/ss $(MODEL_OPTIONS) \
+	    --trace $(MODEL_PLOTS)/training_ss.txt --bathtub $(MODEL_PLOTS)/bathtub_ss.txt \
+	    > $(MODEL_PLOTS)/model_ss.txt
+	python3 plots/training.py $(MODEL_PLOTS)/training_ss.txt --out doc/img/training_ss.png
+	python3 plots/bathtub.py $(MODEL_PLOTS)/bathtub_ss.txt --out doc/img/bathtub_ss.png
+
+model-speed: $(BIN)/huadq_model
+	mkdir -p build
+	$(BIN)/huadq_model --blocks tests/cases/blocks/tt $(MODEL_OPTIONS) > build/model_speed_tt.txt
+	awk -v lane=$(LANE_CPU_PER_UI) ' \
+	    $$1 == "bits_per_cpu_s" { model = $$3 } \
+	    END { \
+	        if (model <= 0 || lane <= 0) { print "no bits_per_cpu_s figure or LANE_CPU_PER_UI" > "/dev/stderr"; exit 1 } \
+	        printf "bits_per_cpu_s      = %.4g\n", model; \
+	        printf "lane_bits_per_cpu_s = %.4g\n", 1 / lane; \
+	        printf "model_to_lane       = %.4g\n", model * lane }' build/model_speed_tt.txt

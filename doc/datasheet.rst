@@ -44,7 +44,8 @@ The cells are given in the following table.
        fingers, each a resistor in series with a switch of at most 15% of the finger
    * - drv
      - main post dm0 dm1 pu0..pu5 pd0..pd5 pad vdd vss
-     - twelve legs, R_B and the de-emphasis decode
+     - twelve legs, R_B and the de-emphasis decode (legs 3 to 11 as one instance with
+       ``mult=9``); ``drv_strobe`` is the same without de-emphasis, for the strobe
    * - odt_leg
      - pu0..pu5 pad vdd vss
      - the leg's finger bank held high, without data select and pre-driver
@@ -67,7 +68,8 @@ The cells are given in the following table.
        loads so that no code can reverse
    * - strobe_rx
      - dqs_t dqs_c iref out outb vdd vss
-     - NMOS pair biased from the reference current, AC-coupled into self-biased inverters
+     - NMOS pair biased from the reference current, AC-coupled into self-biased inverters,
+       and a latch that holds the last level while the strobe is idle
    * - div2
      - ck ckb ph0..ph3 vdd vss
      - two latches on ck and ckb giving four 2 GHz phases one UI apart
@@ -136,9 +138,12 @@ ff -40 °C, which leaves a few codes of range at each end.
 
 The delay line is measured on all 128 codes with a 125 ps pulse of a 1010 train, loaded
 by two inverters standing in for the two strobe drivers. The receiver and divider are
-driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF. The
-results of bench ``strobe`` (transistors) from the same ``signoff run`` are given in the
-following table.
+driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF. An
+idle run holds both inputs of two receivers, at plus and minus ``offset_sigma``, at VDDQ
+through 25 ohm for 9 ns and counts the edges of each receiver and its divider after the
+first nanosecond. The results of ``signoff sim signoff/huadq.toml strobe`` at each point
+(transistors), with the receiver of commit f946b4d, are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -184,21 +189,29 @@ following table.
      - 99.1
      -
    * - Phase spacing error of div2 (ps)
-     - 0.06
+     - 0.08
+     - 0.03
+     - 0.04
+     - 0.07
      - 0.09
-     - 0.05
-     - 0.07
-     - 0.07
-     - 0.01
+     - 0.06
      -
    * - Receiver duty-cycle error (ps)
-     - 0.96
-     - 0.11
+     - 0.14
+     - 0.87
+     - 0.61
      - 0.98
-     - 0.31
-     - 2.53
-     - 0.81
+     - 0.60
+     - 0.56
      -
+   * - Edges with an idle strobe
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 by the project row ``strobe_idle``
 
 The range at ff is more than 2 UI, so a whole passing window lies inside the range at
 every strobe-to-data skew.

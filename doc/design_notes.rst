@@ -177,7 +177,8 @@ Each note gives a design failure met while building the slice, its cause and its
    rejected step. Just before the stop the trapezoidal rule rang point to point on the
    stiffest nodes (the driver's ``postb`` swung above the supply), the mark of a step far
    longer than a node's own time constant at the fast corner and -40 °C. The lane's
-   step is now held to 2 ps at every corner, and the whole ff -40 °C lane gives 0
+   step is now held to 2 ps at the fast corner (3 ps at tt and ss), and the whole
+   ff -40 °C lane gives 0
    errors in 132 bits. Gear integration at 3 ps only delayed the stop to 0.93 ns.
 
 7.5 ZQ sweep settling with doubled wire loads

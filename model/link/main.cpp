@@ -142,7 +142,8 @@ std::ofstream open_output(const std::string& path)
 // which names the sweep of every word clock, while the codes at the
 // ports give the checked pairs in order. After training each pair is
 // set once more by override and judged by the logic's own error counts
-// over four words, as the sweep judged it.
+// over four words, as the sweep judged it. Noise, jitter and the data
+// pattern are drawn again, so a code at a window edge can differ.
 
 // Registers of the logic
 constexpr int register_control         = 0x00;
@@ -405,13 +406,14 @@ void write_trace(const std::string& path, const std::string& header,
     file << "# training trace of DQ 0\n" << header
          << "# Pairs in the order the sequencer checked them. Each pair was judged\n"
          << "# again after training by the logic's error counts over four words,\n"
-         << "# on DQ 0 alone in the Vref sweep and on all eight DQ otherwise.\n"
+         << "# on DQ 0 alone in the Vref sweep and on all eight DQ otherwise, so a\n"
+         << "# code at a window edge can differ from the sequencer's own decision.\n"
          << "# A code of -1 below means that the sweep was incomplete or found no window.\n"
-         << "# logic_strobe_dl    = " << logic_strobe_dl << "\n"
-         << "# recheck_strobe_dl  = " << strobe_centre(checks, "strobe") << "\n"
-         << "# logic_vref_dq0     = " << logic_vref << "\n"
-         << "# recheck_vref_dq0   = " << vref_centre(checks) << "\n"
-         << "# logic_recentre_dl  = " << logic_recentre_dl << "\n"
+         << "# logic_strobe_dl     = " << logic_strobe_dl << "\n"
+         << "# recheck_strobe_dl   = " << strobe_centre(checks, "strobe") << "\n"
+         << "# logic_vref_dq0      = " << logic_vref << "\n"
+         << "# recheck_vref_dq0    = " << vref_centre(checks) << "\n"
+         << "# logic_recentre_dl   = " << logic_recentre_dl << "\n"
          << "# recheck_recentre_dl = " << strobe_centre(checks, "recentre") << "\n"
          << "phase dl_code vref_code pass\n";
     for (const Check& check : checks)

@@ -83,6 +83,7 @@ A window edge is placed where log10 of the error probability crosses -12 between
 huadq_model --blocks DIR [--noise-rms V] [--jitter-rms S] [--seed N]
             [--dm auto|0|1|2|3] [--skew S] [--zq-offset V]
             [--wave-bits FILE --wave-out FILE]
+            [--trace FILE] [--bathtub FILE]
 ```
 
 The options are listed in the following table.
@@ -97,6 +98,8 @@ The options are listed in the following table.
 | `--skew` | 0 | extra channel delay of the data against the strobe, s |
 | `--zq-offset` | summary's | ZQ comparator offset, replacing `zq_offset_v` |
 | `--wave-bits`, `--wave-out` | | bit file in, waveform table out |
+| `--trace` | | training trace of DQ 0 at the chosen setting (section 5.1) |
+| `--bathtub` | | bathtub curves at the chosen point (section 5.2) |
 
 The waveform is the noiseless slicer input of DQ 0 for exactly the given bits (bit n launched at t = n UI, zeros outside), at the chosen de-emphasis, every 1 ps from t = 0 to the end of the last bit's pulse. It has the header `time v(dq_rx)` and is read by `build/bin/eye`.
 
@@ -119,6 +122,31 @@ The figures are printed as `name = number` lines and are listed in the following
 | `bits_simulated`, `bits_per_cpu_s` | | DQ bits sent in all runs, and per CPU second of the bit-by-bit runs |
 
 A wrong option or table ends the command with exit status 1, a message on stderr and no figure. A figure that is not finite is printed with the others, and the exit status is then 1 as well.
+
+### 5.1 Training trace
+
+The sequencer keeps its pass decisions inside the logic, so the trace is rebuilt from what the logic shows. The chosen setting is trained a second time with the same seed, which repeats the first training exactly, and STATUS (address 0x02) is read on every word clock of it. Its phase field names the sweep (3 coarse, 5 fine, 7 Vref) one word clock late, and `dl_code` and `vref_code` give the codes. A checked pair starts at every change of code or sweep. The three fine codes below code 0 are all held at 0, so a fine sweep that shows four codes from code 0 on gets its first pair three times. The replay must end with the codes and training clocks of the chosen run, or the command fails.
+
+After training, the pairs are set again in order through the DL and VREF overrides (addresses 0x07 to 0x0F). After 24 word clocks at each pair, the logic's error counts (0x20 to 0x27) are read at the start and at the end of a window of four words on every DQ. A pair passes as the sequencer books it, with no word in error on DQ 0 in the Vref sweep and on all eight DQ in the strobe sweeps. Note that the pass marks are therefore a second draw of noise, jitter and data pattern at the same codes and not the sequencer's own decisions, so a code at the edge of a window can differ. To show how close they come, the logic's rules for the longest run and the fine edges are applied to the re-checked passes, and the codes they give are written beside those the logic chose.
+
+The trace holds the columns and comment values of the following table.
+
+| Item | Meaning |
+|---|---|
+| `phase` | `strobe`, `vref` or `recentre`, and `trained` in the last row |
+| `dl_code`, `vref_code` | codes of the pair, the Vref code being that of DQ 0 |
+| `pass` | 1 when the re-check found no word in error, on DQ 0 alone in the `trained` row |
+| `logic_strobe_dl`, `recheck_strobe_dl` | delay after the first strobe sweep, as chosen and as given by the re-checked passes |
+| `logic_vref_dq0`, `recheck_vref_dq0` | Vref code of DQ 0 after the Vref sweep, in the same way |
+| `logic_recentre_dl`, `recheck_recentre_dl` | delay after the re-centre, in the same way |
+
+Comment lines of the form `# name = value` give these codes and the run (`blocks`, `seed`, `noise_rms_v`, `jitter_rms_s`, `dm_code`). A code of -1 stands for a sweep that was cut short or found no window.
+
+### 5.2 Bathtub curves
+
+The bathtub file holds two tables from the statistical eye of section 4 at the chosen point, each under its own header. The time table moves all four instants of the DQ of `margin_ui` (`worst_dq_time`) together at the trained Vref, in steps of 1/256 UI out to 2 UI. The voltage table moves all four thresholds of the DQ of `margin_mv` (`worst_dq_voltage`) together at the trained delay, in steps of 0.1 mV out to 400 mV. A row gives the offset (`offset_ui` or `offset_mv`) and log10 of the error probability of the worst of the four slicers and of their mean, floored at -300. The window edges at 1e-12 are placed as in section 4 and written as comments (`left_ui`, `right_ui`, `left_mv`, `right_mv`). Their widths must equal `margin_ui` and `margin_mv` within 1e-6 UI and 1e-6 mV, or the command fails.
+
+Neither file changes a printed figure, and the bits of the replay are not counted in `bits_per_cpu_s`. `make plots-model` writes both at ss and draws them into `doc/img/training_ss.png` and `doc/img/bathtub_ss.png`.
 
 ## 6 Tables
 
