@@ -35,18 +35,21 @@ test: tools
 # ----------------------------------------------------------------------
 
 lane: tools
-	signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) lane --corner tt --at wire_cap=1.5e-16
 
 # CPU seconds of the main lane transient for each simulated UI, from the
-# figures sim_cpu_s and sim_ui that the lane prints, one line a point.
+# figures sim_cpu_s and sim_ui that the lane prints, and the CPU minutes
+# of the whole lane bench with its block runs and model (bench_cpu_s).
 lane-cpu: tools
-	signoff sim $(CONFIG) lane --corner tt | tee build/lane_cpu.log
+	mkdir -p build
+	signoff sim $(CONFIG) lane --corner tt --at wire_cap=1.5e-16 | tee build/lane_cpu.log
 	python3 -c "import re, sys; \
-	  points = [(line.split(':')[0], re.search(r'sim_cpu_s=([0-9.eE+-]+)', line), re.search(r'sim_ui=([0-9.eE+-]+)', line)) \
-	            for line in open('build/lane_cpu.log') if 'sim_cpu_s=' in line]; \
-	  found = [(name, float(cpu.group(1)) / float(ui.group(1))) for name, cpu, ui in points if cpu and ui]; \
-	  sys.exit('no sim_cpu_s and sim_ui figures') if not found or len(found) != len(points) else \
-	  [print(f'{name}: CPU seconds a simulated UI: {value:.1f}') for name, value in found]"
+	  text = open('build/lane_cpu.log').read(); \
+	  figures = {name: float(re.search(name + r'=([0-9.eE+-]+)', text).group(1)) \
+	             for name in ('sim_cpu_s', 'sim_ui', 'bench_cpu_s') if re.search(name + r'=([0-9.eE+-]+)', text)}; \
+	  sys.exit('no sim_cpu_s, sim_ui or bench_cpu_s figure') if len(figures) != 3 else None; \
+	  print(f'CPU seconds a simulated UI: {figures[\"sim_cpu_s\"] / figures[\"sim_ui\"]:.2f}'); \
+	  print(f'CPU minutes of the lane bench: {figures[\"bench_cpu_s\"] / 60:.1f}')"
 
 signoff: tools
 	signoff run $(CONFIG)
@@ -70,9 +73,10 @@ capture: tools
 # ----------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------
-# They need matplotlib. The eye is drawn from a finished lane run folder.
+# They need matplotlib. The eye is drawn from a finished lane run folder
+# at ss (signoff sim $(CONFIG) lane --corner ss --at wire_cap=1.5e-16).
 
-LANE_RUN := build/signoff/huadq.sim.lane/spec/lane/tt
+LANE_RUN := build/signoff/huadq.sim.lane/spec/lane/ss_wire_cap_1.5e-16
 
 plots: tools
 	$(BIN)/channel_gen --params model/channel/board.params --loss-db 9.0 --out build/plots/channel

@@ -314,54 +314,587 @@ flip-flops on ck0 feed the serialiser, which drives the twelve-leg driver, a 200
 the 9 dB channel, a 200 fF pad, the ODT and four StrongARM slicers against the Vref DAC.
 The strobe path has its own serialiser, the delay line, two drivers, two channels, two
 ODTs, the receiver and the divider that clocks the slicers. Each slicer and the receiver
-carry a fixed-seed threshold offset of sigma 10 mV. The codes come from the lane's own
-steps at its corner: the ZQ search, then a 76 UI pre-run at de-emphasis 0 that gives the
-sampling error and the eye threshold. The eyes of de-emphasis 1 to 3 are estimated from
-that pre-run by superposition, because the driver keeps its impedance, and the largest
-is taken. The main run simulates 195 UI and compares 132 bits, each slicer output taken
-2 UI after its decision. The results of ``signoff sim signoff/huadq.toml lane --corner
-tt`` (transistors), run from the tree of commit a33e3dc, are given in the following
-table.
+carry a fixed-seed threshold offset of sigma 10 mV, the same draws as DQ 0 and the
+receiver of the block runs. The codes come from training: the ``lane`` bench runs the
+block runs of its corner, trains the logic on the link model, and simulates the lane at
+the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run simulates
+195 UI and compares 132 bits, each slicer output taken 2 UI after its decision, and the
+model writes its own noiseless slicer input over the same bits. The results of
+``signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16`` (transistors,
+and model for the agreement rows), run on the tree of commit f946b4d, are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt 25 °C
+     - ss 105 °C
+     - ff -40 °C
      - Limit
    * - Bit errors
      - 0
      - 0
+     - FF_ERRORS
+     - 0
    * - Bits compared
      - 132
+     - 132
+     - FF_BITS
      - at least 127
    * - Eye height at the slicer input (mV)
-     - 97.8
+     - 89.4
+     - 96.5
+     - FF_HEIGHT
      - at least 60 at ss
    * - Eye width at the slicer input (UI)
-     - 0.93
+     - 0.906
+     - 0.918
+     - FF_WIDTH
      - at least 0.50 at ss
    * - Energy (pJ/bit)
-     - 0.477
-     - at most 1.2
+     - 0.460
+     - 0.435
+     - FF_ENERGY
+     - at most 1.2 at tt
    * - Driver, ODT, receiver, serialiser, strobe path/8 (pJ/bit)
-     - 0.144, 0.220, 0.008, 0.005, 0.100
+     - 0.134, 0.216, 0.008, 0.005, 0.098
+     - 0.129, 0.204, 0.006, 0.004, 0.091
+     - FF_SPLIT
      -
-   * - Codes pu, pd, dm, dl, v
-     - 27, 27, 3, 89, 31
+   * - Model eye height and width (mV, UI)
+     - 90.3, 0.902
+     - 98.4, 0.918
+     - FF_MODEL_EYE
      -
-   * - Pre-run eye height at dm 0, 1, 2, 3 (mV)
-     - 72.6, 82.3, 92.3, 99.7
+   * - Model eye height and width error (%)
+     - 1.1, 0.4
+     - 1.9, 0.0
+     - FF_AGREE
+     - at most 20
+   * - Trained instant from the eye centre, mean and worst slicer (UI)
+     - 0.021, 0.024
+     - 0.037, 0.041
+     - FF_PHASE
+     - mean at most 0.10
+   * - Codes pu, pd, dm, dl, Vref
+     - 26, 26, 2, 45, 31
+     - 42, 40, 3, 16, 28
+     - FF_CODES
      -
-   * - ngspice CPU: pre-run, main run (s)
-     - 1207, 2739
+   * - Main run CPU (s), and CPU s a simulated UI
+     - 983, 5.0
+     - 922, 4.7
+     - FF_CPU
      -
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
-The main run costs 14.0 CPU seconds a simulated UI, against one second in the plan,
-because each BSIM-CMG evaluation takes about 11 us and the lane holds about 5,000
-devices. ``make lane-cpu`` measures it. The lane at ss and ff and with doubled wire
-loads had not completed a run when this datasheet was written, and its rows stand in
-``signoff/pending``.
+Driver and ODT legs with the same connections are simulated as one instance with a
+multiplier passed to every device (design note 7.6), so the deck holds 2,014 FinFETs
+against 5,568 before. The lane's step is held to 3 ps at tt and ss and to 2 ps at ff
+(design note 7.4). The whole lane bench at tt, block runs and model included, cost 24.2
+CPU minutes. The eye of the ss lane at its trained codes follows.
 
-.. image:: img/eye_tt.png
+.. image:: img/eye_ss.png
+
+8 Logic
+=======
+
+The word-clock logic (``rtl/``, synthesisable SystemVerilog) serialises, receives and
+trains one byte of eight DQ. Only ``ser16to4`` and ``des4to16`` run on the 2 GHz clocks,
+and every other module runs on the 500 MHz word clock. One PRBS generator drives all
+eight DQ and each DQ has its own self-synchronising checker, in which a word of all
+zeros or all ones counts as an error. ``des4to16`` writes a 4-entry FIFO with Gray
+pointers that the word clock reads two entries behind, so every RX clock phase that the
+strobe sweep gives is safe.
+
+8.1 Ports
+---------
+
+The ports of ``huadq_logic`` are given in the following table. Bit 0 of a word is the
+first bit in time on the line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Width
+     - Clock
+     - Description
+   * - clk_word
+     - in
+     - 1
+     - 
+     - 500 MHz word clock
+   * - clk_tx
+     - in
+     - 1
+     - 
+     - 2 GHz ck0
+   * - clk_rx
+     - in
+     - 1
+     - 
+     - 2 GHz ph1 from the strobe divider
+   * - rst_n
+     - in
+     - 1
+     - async
+     - reset, low active
+   * - reg_write
+     - in
+     - 1
+     - word
+     - write strobe of the register port
+   * - reg_addr
+     - in
+     - 6
+     - word
+     - register address, read and write
+   * - reg_wdata
+     - in
+     - 16
+     - word
+     - write data
+   * - reg_rdata
+     - out
+     - 16
+     - word
+     - read data of ``reg_addr``, one word clock later
+   * - tx_bits
+     - out
+     - 32
+     - clk_tx
+     - DQ i at [4i+3:4i], bit 4i first in time
+   * - dqs_enable
+     - out
+     - 1
+     - word
+     - strobe runs while high, from the end of ZQ on
+   * - rx_bits
+     - in
+     - 32
+     - clk_rx
+     - slicer s of DQ i at [4i+s], slicer s one UI after slicer s-1
+   * - pu_code
+     - out
+     - 6
+     - word
+     - pull-up code of driver, ODT and replica
+   * - pd_code
+     - out
+     - 6
+     - word
+     - pull-down code
+   * - dm_code
+     - out
+     - 2
+     - word
+     - de-emphasis legs, from the DM register
+   * - dl_code
+     - out
+     - 7
+     - word
+     - strobe delay code
+   * - vref_code
+     - out
+     - 48
+     - word
+     - Vref code of DQ i at [6i+5:6i]
+   * - zq_step
+     - out
+     - 1
+     - word
+     - 0 pull-up (node zq), 1 pull-down (node mid)
+   * - zq_swap
+     - out
+     - 1
+     - word
+     - comparator inputs exchanged
+   * - zq_strobe
+     - out
+     - 1
+     - word
+     - one word clock high, the comparator decides
+   * - zq_decision
+     - in
+     - 1
+     - word
+     - comparator output, valid from the word clock after ``zq_strobe``
+   * - train_done
+     - out
+     - 1
+     - word
+     - training finished, with or without a flag
+   * - train_flags
+     - out
+     - 5
+     - word
+     - [0] zq_timeout, [1] strobe_timeout, [2] vref_timeout, [3] align_timeout, [4] strobe_stopped
+
+8.2 Registers
+-------------
+
+The registers are 16 bits wide and are given in the following table. Bits not named
+read as 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - W
+     - 
+     - [0] start training, [1] clear error counts
+   * - 0x01
+     - PRBS
+     - RW
+     - 0
+     - [0] 1 selects PRBS-15 once training is done
+   * - 0x02
+     - STATUS
+     - R
+     - 
+     - [0] train_done, [5:1] train_flags, [11:8] sequencer phase, [12] RX FIFO locked
+   * - 0x03
+     - TRAIN_CLOCKS
+     - R
+     - 0
+     - training_clocks, word clocks from the reset release (or the start write) to train_done, saturating
+   * - 0x04
+     - PU
+     - RW
+     - 0
+     - [15] override, [5:0] override value, reads the code at the port
+   * - 0x05
+     - PD
+     - RW
+     - 0
+     - as PU
+   * - 0x06
+     - DM
+     - RW
+     - 0
+     - [1:0] de-emphasis legs
+   * - 0x07
+     - DL
+     - RW
+     - 0
+     - [15] override, [6:0] override value, reads the code at the port
+   * - 0x08 to 0x0F
+     - VREF0 to VREF7
+     - RW
+     - 0
+     - [15] override, [5:0] override value of DQ 0 to 7, reads the code at the port
+   * - 0x10
+     - VREF_START
+     - RW
+     - 31
+     - [5:0] Vref code of the first strobe sweep
+   * - 0x11
+     - RX_LATENCY
+     - RW
+     - 5
+     - [3:0] word clocks from a code change to the checker result it is booked to
+   * - 0x12
+     - DAC_WAIT
+     - RW
+     - 0x110C
+     - [4:0] wait after a one-code Vref step (12), [12:8] wait after a Vref jump (17)
+   * - 0x13
+     - WINDOW
+     - R
+     - 0
+     - [6:0] left and [14:8] right delay edge of the last strobe sweep
+   * - 0x14
+     - ZQ_TRIPS
+     - R
+     - 0
+     - [5:0] normal and [13:8] swapped trip code of the last ZQ step
+   * - 0x18 to 0x1F
+     - ALIGN0 to ALIGN7
+     - R
+     - 0
+     - [3:0] bit slip, [5:4] word delay of DQ 0 to 7
+   * - 0x20 to 0x27
+     - ERRORS0 to ERRORS7
+     - R
+     - 0
+     - words in error on DQ 0 to 7 after training, saturating
+
+8.3 Training sequence
+---------------------
+
+Training starts one word clock after the reset release and again on a write of CONTROL
+bit 0. ZQ comes first: each code is found by two searches, with the comparator inputs
+normal and swapped, each six decisions of successive approximation and two that confirm
+the trip, and the mean of the two trip codes is taken rounded down (design note 9.4).
+With PRBS-7 on all eight DQ the strobe delay is then swept at the Vref start code, every
+fourth code and then code by code at the two edges, and set to the centre of the
+longest run of passing codes whose edges both lie inside the range. If no code passes,
+the sweep is repeated 6 Vref codes above and then 6 below. The 64 Vref codes of every DQ
+are swept at that delay, each DQ taking the centre of its own longest run, the delay is
+re-centred, and last each word is aligned by bit slip and word delay. The sweeps are
+pipelined, and each checked word is booked to its code by the receive latency. Each
+phase has its own time-out, and with both retries the time-outs sum to at most 3,960
+word clocks. The phases are given in the following table, with the word clocks measured
+in the Icarus training bench (``tests/rtl/bench.sh train``) with the default registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Work
+     - Word clocks
+     - Time-out
+     - Flag
+   * - ZQ
+     - pull-up then pull-down, two searches of eight decisions each
+     - 98
+     - 512 a step
+     - zq_timeout
+   * - RX start
+     - strobe enabled, FIFO pointer locked
+     - 1
+     - 64
+     - strobe_stopped
+   * - Strobe sweep
+     - 32 coarse codes, then 3 fine codes at each edge
+     - 255
+     - 320
+     - strobe_timeout
+   * - Vref sweep
+     - 64 codes on every DQ at once
+     - 1,035
+     - 1,280
+     - vref_timeout
+   * - Strobe re-centre
+     - as the strobe sweep, at the chosen Vrefs
+     - 255
+     - 320
+     - strobe_timeout
+   * - Alignment
+     - PRBS-15 flush, 16 slips, word delay equalised
+     - 98
+     - 200
+     - align_timeout
+   * - Total, counted from the reset release
+     - 
+     - 1,744
+     - 
+     - 
+   * - Each Vref retry
+     - DAC jump and one strobe sweep
+     - 213
+     - 320
+     - 
+
+8.4 Verification
+----------------
+
+The ``logic`` bench (``bash bench/logic.sh``) runs ``build/bin/logic_bench`` on the
+block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 87
+cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3 and L4 of
+``doc/design_review.rst``, and each is listed with its pass rule in
+``tests/logic/README.md``. Its figures on the tables of commit b97625a are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Failed cases
+     - 0 of 87
+     - 0
+   * - Missing ZQ resistor ends in ``zq_timeout``
+     - 1
+     - 1
+   * - Training at tt, word clocks
+     - 1,751
+     - at most 4,096
+   * - Training with one Vref retry, word clocks
+     - 1,955
+     - at most 4,096
+   * - Training with two windows in the delay range, word clocks
+     - 1,751
+     - at most 4,096
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - 0
+
+Verilator lints the logic with ``-Wall`` and no warning, and Yosys reads it with
+``read_slang`` and maps it to the kit's LVT cells (15,161 cells with 2,973 flip-flops
+before the latest time-out change), both under ``make test``. The OpenROAD flow of the
+logic is not built yet.
+
+9 Link model
+============
+
+The link model (``model/link``, C++) is bit by bit around the Verilated logic, for eight
+DQ and the strobe. The slicer input of each DQ is the superposition of the pulse
+response measured at the corner, with k of the twelve legs on the inverted one-UI-late
+data, which is exact for the linear driver. Each of the 32 slicers samples at its own
+instant, the measured strobe path latency plus its own aperture, moved by the delay
+table, and compares against its DQ's Vref level plus its own measured offset. Seeded
+Gaussian noise and jitter are added, the divider starts in either state, the Vref DAC
+settles with its measured time constant after every code change, and the ZQ comparator
+answers from the replica tables. The model trains at each de-emphasis setting and keeps
+the one with the best margin.
+
+9.1 Parameters at each corner
+-----------------------------
+
+The block runs of ``bench/blocks.py`` (transistors) give the model its parameters. The
+tables committed in ``tests/cases/blocks`` come from ``make block-tables``, which runs
+``signoff sim signoff/huadq.toml model`` at each corner with the nominal channel. Their
+main figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Supply (V), temperature (°C)
+     - 0.700, 25
+     - 0.665, 105
+     - 0.735, -40
+   * - Channel flight time (ps)
+     - 2554
+     - 2554
+     - 2554
+   * - Slicer input low and high level, dm 0 (mV)
+     - 454.9, 700.0
+     - 418.0, 664.8
+     - 506.5, 735.0
+   * - Pulse peak (mV)
+     - 145.5
+     - 147.8
+     - 135.0
+   * - ZQ codes of the block run, pu and pd
+     - 27, 26
+     - 42, 40
+     - 11, 10
+   * - ZQ comparator offset (mV)
+     - -11.8
+     - -11.8
+     - -11.8
+   * - Strobe receiver offset (mV)
+     - 11.0
+     - 11.0
+     - 11.0
+   * - Delay at code 0 and range (ps)
+     - 361, 355
+     - 398, 474
+     - 335, 268
+   * - Slicer offsets, 32 slicers (mV)
+     - -18.9 to 6.0
+     - -18.7 to 6.3
+     - -19.2 to 5.7
+   * - Slicer apertures after the phase crossing (ps)
+     - 1.7 to 1.7
+     - 3.2 to 3.2
+     - 1.9 to 1.9
+   * - Vref DAC time constant (ns)
+     - 4.67
+     - 6.82
+     - 3.27
+   * - CPU of the block runs (s)
+     - 364
+     - 402
+     - 475
+
+The pulse table ends 15 UI after the flight time, where the skin-effect tail still
+carries under 1 mV a UI, so the model's long runs of ones sit about 12 mV below the high
+level (design note 8.5). The apertures are found with rising DQ edges only.
+
+9.2 Agreement with the transistors
+----------------------------------
+
+The ``lane`` bench compares the model with the transistor lane on the same bits. The
+model writes its slicer input with no noise, jitter or offset over the lane's exact bits
+at the trained codes and de-emphasis, and the lane's own eye tool measures both. The
+lane's sampling instant is taken from its phase crossings plus the apertures of the
+block run, and its distance from the transistor eye's centre is ``model_phase``. The
+figures are in section 7.
+
+10 Margins
+==========
+
+Margin is the width and height of the passing window through the trained point at an
+error rate of 1e-12, for the worst DQ of the byte. A point passes when each of the DQ's
+four slicers, at its own threshold and its own instant, is at or below 1e-12. The
+estimate comes from a statistical eye of each slicer over random data of every cursor
+of the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter.
+The error rate is an estimate from the model, not a count: no low error rate is shown
+by a simulation of this length. The results of ``build/bin/huadq_model --blocks
+tests/cases/blocks/CORNER --noise-rms 0.002 --jitter-rms 1e-12 --seed 7 --dm auto`` on
+the tables of commit b97625a (model) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Training, word clocks
+     - 1,745
+     - 1,745
+     - 1,745
+     - at most 4,096
+   * - Flags
+     - 0
+     - 0
+     - 0
+     -
+   * - De-emphasis chosen
+     - 2
+     - 3
+     - 3
+     -
+   * - Codes pu, pd, dl, Vref of DQ 0
+     - 26, 26, 45, 31
+     - 42, 40, 16, 28
+     - 11, 11, 77, 36
+     -
+   * - Timing margin at 1e-12, worst DQ (UI)
+     - 0.571 (DQ 4)
+     - 0.588 (DQ 7)
+     - 0.559 (DQ 3)
+     - at least 0.25 at ss
+   * - Voltage margin at 1e-12, worst DQ (mV)
+     - 40.2 (DQ 3)
+     - 52.0 (DQ 4)
+     - 44.6 (DQ 3)
+     - at least 12 at ss
+   * - Error rate at the trained point, log10
+     - below -300
+     - below -300
+     - below -300
+     -
+   * - Words checked after training, in error
+     - 8,192, 0
+     - 8,192, 0
+     - 8,192, 0
+     -
+
+The error rate at the trained point lies below the floor of the calculation (1e-300),
+because the trained point sits well inside both windows. Each run simulated 1.43 million
+DQ bits, at about one million bits a CPU second (``make model-speed``), some seven
+million times the transistor lane's rate. The training trace and the bathtub curves at
+ss follow.
+
+.. image:: img/training_ss.png
+
+.. image:: img/bathtub_ss.png

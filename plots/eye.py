@@ -31,8 +31,8 @@ def flight_time(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="folder of a lane run (its SIGNOFF_DIR)")
-    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "img", "eye_tt.png"))
-    parser.add_argument("--title", default="Slicer input, tt 25 °C, PRBS-7")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "img", "eye_ss.png"))
+    parser.add_argument("--title", default="Slicer input, ss 105 °C, PRBS-7, trained codes")
     options = parser.parse_args()
 
     wave = os.path.join(options.run, "lane.txt")

@@ -1,6 +1,6 @@
 # huadq
 
-huadq is a DDR5-style write data slice for the memory controller of an accelerator SoC. It carries one DQ bit and its forwarded differential strobe at 8 Gb/s (UI = 125 ps), from a 16-bit word at 500 MHz through a memory-down board channel to DRAM-side StrongARM samplers and back. It is built at transistor level on ASAP7 low-threshold FinFETs from one 0.7 V supply, is simulated in ngspice, and is a pre-layout design on predictive models.
+huadq is a DDR5-style write data slice for the memory controller of an accelerator SoC. It carries one DQ bit and its forwarded differential strobe at 8 Gb/s (UI = 125 ps), from a 16-bit word at 500 MHz through a memory-down board channel to DRAM-side StrongARM samplers and back. It is built at transistor level on ASAP7 low-threshold FinFETs from one 0.7 V supply, is simulated in ngspice, and is a pre-layout design on predictive models. It trains itself: word-clock logic in SystemVerilog calibrates ZQ and searches the strobe delay and each DQ's Vref, and a bit-by-bit C++ link model around the Verilated logic, fed by transistor block runs at the same corner, gives the codes that the transistor lane then uses.
 
 The driver is a reduced-swing voltage-mode driver with an extra current path, after Song, Kim and Jeong, "A Reduced-Swing Voltage-Mode Driver for Low-Power Multi-Gb/s Transmitters", section III. Twelve equal legs of 70 ohm in all switch the pad to either rail, and a shunt R_B of 175 ohm to VDDQ sits beside them, so the driver is 50 ohm in both states and swings 250 mV into a 50 ohm ODT to VDDQ. De-emphasis moves one, two or three legs to the inverted one-UI-late data, which gives 1.6, 3.5 and 6.0 dB at unchanged impedance.
 
@@ -10,35 +10,42 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
                         │                                                ▲      ▲ vref_dac
  ZQ 600 ohm ─► zq_replica + strongarm (two-polarity search)             │      │
  1010 ─► ser4to1 ─► dly_line ─► drv x2 ─► pads ─► channel x2 ─► pads ─► odt x2, strobe_rx ─► div2 ─► ph0..ph3
+
+ word[15:0] ─► huadq_logic: ser16to4 ─► d0..d3            q0..q3 ─► des4to16 ─► FIFO ─► word_align ─► prbs check
+               zq_cal, train_seq, regs ─► pu, pd, dm, dl, v (per DQ) ◄── zq comparator, checker results
 ```
 
 ## Results
 
-Every figure below comes from the transistors (schematic netlists with 0.15 fF of wire load on every driven net), each run on one ngspice thread. The driver and strobe figures are from `signoff run signoff/huadq.toml` on a clean clone of commit 3b7c10e, as ranges over -40, 25 and 105 °C (strobe: -40 and 105 °C). The serialiser and capture figures are from `signoff sim` runs of benches `ser4to1` and `capture` at tt 25 °C and at both temperature ends of ss and ff, the runs that `make serialiser` and `make capture` repeat. No layout exists, so no figure is from an extracted layout.
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run) or from the link model, as the last column says. No layout exists, so no figure is from an extracted layout. The lane figures are from `signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16` on the tree of commit f946b4d, each a whole lane bench: block runs, training on the model, then the transistor lane at the trained codes. The model figures are from `build/bin/huadq_model` on the block tables committed in `tests/cases/blocks` (seed 7, 2 mV rms noise, 1 ps rms jitter). The driver figures are from the clean-clone sign-off run of commit 3b7c10e, and the grouped driver of this release gives the same figures within 0.001% at tt 25 °C. The strobe figures are from `signoff sim` at -40 and 105 °C of each corner with the receiver of commit f946b4d.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Pull-up impedance, dm 0 to 3 (ohm) | 48.8 to 49.2 | 49.0 to 49.2 | 48.1 to 48.9 | 45 to 55 | bench `driver` |
-| Pull-down impedance, dm 0 to 3 (ohm) | 48.3 to 48.9 | 48.8 to 49.1 | 47.9 to 48.6 | 45 to 55 | bench `driver` |
-| DC swing at the ODT (mV) | 254.0 to 255.3 | 255.0 to 256.4 | 241.4 to 242.8 | 200 to 300 | bench `driver` |
-| De-emphasis dm 1, 2, 3 (dB) | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | largest at least 5.5 | bench `driver` |
-| Largest de-emphasis step (dB) | 2.50 | 2.50 | 2.50 | at most 3.0 | bench `driver` |
-| Strobe delay range (ps) | 330.9 to 377.9 | 420.3 to 474.3 | 268.6 to 306.2 | at least 125 at ff | bench `strobe` |
-| Largest strobe delay step (ps) | 2.82 to 3.30 | 3.52 to 4.05 | 2.32 to 2.66 | at most 5 at ss | bench `strobe` |
-| Strobe delay reversals | 0 | 0 | 0 | 0 | bench `strobe` |
-| Serialiser errors, main and post (of 128) | 0 | 0 | 0 | | bench `ser4to1` |
-| Slicer capture errors at 2 mV overdrive (of 40) | 0 | 0 | 0 | | bench `capture` |
-| Lane bit errors (of 132 compared) | 0 | open | open | 0 | bench `lane` |
-| Lane eye at the slicer input (mV, UI) | 97.8, 0.93 | open | open | 60, 0.50 at ss | bench `lane` |
-| Lane energy (pJ/bit) | 0.477 | | | at most 1.2 at tt | bench `lane` |
+| Pull-up impedance, dm 0 to 3 (ohm) | 48.8 to 49.2 | 49.0 to 49.2 | 48.1 to 48.9 | 45 to 55 | transistors, bench `driver` |
+| Pull-down impedance, dm 0 to 3 (ohm) | 48.3 to 48.9 | 48.8 to 49.1 | 47.9 to 48.6 | 45 to 55 | transistors, bench `driver` |
+| DC swing at the ODT (mV) | 254.0 to 255.3 | 255.0 to 256.4 | 241.4 to 242.8 | 200 to 300 | transistors, bench `driver` |
+| De-emphasis dm 1, 2, 3 (dB) | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | largest at least 5.5, step at most 3.0 | transistors, bench `driver` |
+| Strobe delay range (ps) | 330.9 to 377.9 | 420.3 to 474.3 | 268.6 to 306.2 | at least 125 at ff | transistors, bench `strobe` |
+| Largest strobe delay step (ps) | 2.82 to 3.30 | 3.52 to 4.05 | 2.32 to 2.66 | at most 5 at ss | transistors, bench `strobe` |
+| Strobe receiver edges with an idle strobe | 0 | 0 | 0 | 0 | transistors, bench `strobe` |
+| Training, word clocks | 1,745 | 1,745 | 1,745 | at most 4,096 | model |
+| Timing margin at 1e-12, worst DQ (UI) | 0.571 | 0.588 | 0.559 | at least 0.25 at ss | model |
+| Voltage margin at 1e-12, worst DQ (mV) | 40.2 | 52.0 | 44.6 | at least 12 at ss | model |
+| Logic bench failures, of 87 cases | 0 | | | 0 | logic bench on the model |
+| Lane bit errors, of 132 compared | 0 | 0 | FF_ERRORS | 0 | transistors, bench `lane` |
+| Lane eye at the slicer input (mV, UI) | 89.4, 0.906 | 96.5, 0.918 | FF_EYE | 60, 0.50 at ss | transistors, bench `lane` |
+| Lane energy (pJ/bit) | 0.460 | 0.435 | FF_ENERGY | at most 1.2 at tt | transistors, bench `lane` |
+| Model against lane, eye height and width (%) | 1.1, 0.4 | 1.9, 0.0 | FF_AGREE | at most 20 | model and transistors |
+| Trained instant from the lane eye centre (UI) | 0.021 | 0.037 | FF_PHASE | at most 0.10 | model and transistors |
+| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 2, 45, 31 | 42, 40, 3, 16, 28 | 11, 11, 3, 77, 36 | | model |
 
-The lane figures are from `signoff sim signoff/huadq.toml lane --corner tt` on the tree of commit a33e3dc, with every data-path block as transistors. The main lane transient costs 14.0 CPU seconds a simulated UI (`make lane-cpu`), and a whole lane run at tt about 66 CPU minutes. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with the noise and jitter above. The main lane transient costs 5.0 CPU seconds a simulated UI at tt and the whole lane bench 24.2 CPU minutes (the figures that `make lane-cpu` reads, from the tt run above). The link model simulates about one million DQ bits a CPU second, about seven million times the lane's rate (`make model-speed`). A whole `.ci/run` on a clean clone took CI_TIME on 8 cores. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-The project needs ngspice with OSDI, the ASAP7 PDK under `$PDK_ROOT`, g++, GNU make, Python 3 and the sign-off command `signoff`. These are on a machine of the chip kind. `.ci/run` installs the Debian packages it needs and runs everything from a fresh clone.
+The project needs ngspice with OSDI, the ASAP7 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME` (for its ASAP7 Liberty files), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3 and the sign-off command `signoff`. These are on a machine of the chip kind. `.ci/run` installs the Debian packages it needs and runs everything from a fresh clone. The plots need matplotlib (`pip install matplotlib`).
 
-To run the main job, the transistor lane at the typical corner:
+To run the main job, the transistor lane at the typical corner with its block runs and training on the link model (about 25 CPU minutes):
 
 ```
 make lane
@@ -59,8 +66,10 @@ The project is judged by `signoff run signoff/huadq.toml`, which runs the benche
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file |
-| `bench/` | command benches in Python that write and run ngspice decks |
-| `model/` | C++: channel generator, measurement tools, ZQ code search |
+| `rtl/` | word-clock logic in SystemVerilog, one module a file |
+| `bench/` | command benches in Python that write and run ngspice decks, and the logic bench script |
+| `model/` | C++: channel generator, measurement tools, ZQ code search, link model |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | test runner, self-made cases and fixtures |
+| `tests/` | test runner, logic bench, RTL tests, self-made cases and fixtures |
+| `plots/` | plot scripts for the datasheet |
 | `doc/` | datasheet, design review, design notes, plots |

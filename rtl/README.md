@@ -25,59 +25,10 @@ The modules are listed in the following table, one module a file.
 | regs | word | register port, overrides, error counts |
 | reset_sync | any | asynchronous assert, synchronised release |
 
-## 2 Ports
+## 2 Ports and registers
 
-The ports of `huadq_logic` are given in the following table. Bit 0 of a word is the
-first bit in time on the line.
-
-| Port | Dir | Width | Clock | Description |
-|---|---|---|---|---|
-| clk_word | in | 1 | | 500 MHz word clock |
-| clk_tx | in | 1 | | 2 GHz ck0 |
-| clk_rx | in | 1 | | 2 GHz ph1 from the strobe divider |
-| rst_n | in | 1 | async | reset, low active |
-| reg_write | in | 1 | word | write strobe of the register port |
-| reg_addr | in | 6 | word | register address, read and write |
-| reg_wdata | in | 16 | word | write data |
-| reg_rdata | out | 16 | word | read data of `reg_addr`, one word clock later |
-| tx_bits | out | 32 | clk_tx | DQ i at [4i+3:4i], bit 4i first in time |
-| dqs_enable | out | 1 | word | strobe runs while high, from the end of ZQ on |
-| rx_bits | in | 32 | clk_rx | slicer s of DQ i at [4i+s], slicer s one UI after slicer s-1 |
-| pu_code | out | 6 | word | pull-up code of driver, ODT and replica |
-| pd_code | out | 6 | word | pull-down code |
-| dm_code | out | 2 | word | de-emphasis legs, from the DM register |
-| dl_code | out | 7 | word | strobe delay code |
-| vref_code | out | 48 | word | Vref code of DQ i at [6i+5:6i] |
-| zq_step | out | 1 | word | 0 pull-up (node zq), 1 pull-down (node mid) |
-| zq_swap | out | 1 | word | comparator inputs exchanged |
-| zq_strobe | out | 1 | word | one word clock high, the comparator decides |
-| zq_decision | in | 1 | word | comparator output, valid from the word clock after `zq_strobe` |
-| train_done | out | 1 | word | training finished, with or without a flag |
-| train_flags | out | 5 | word | [0] zq_timeout, [1] strobe_timeout, [2] vref_timeout, [3] align_timeout, [4] strobe_stopped |
-
-## 3 Registers
-
-The registers are 16 bits wide and are listed in the following table. Writes take
-effect on the word clock edge that samples `reg_write`. Bits not named read as 0.
-
-| Address | Name | Access | Reset | Fields |
-|---|---|---|---|---|
-| 0x00 | CONTROL | W | | [0] start training, [1] clear error counts |
-| 0x01 | PRBS | RW | 0 | [0] 1 selects PRBS-15 once training is done |
-| 0x02 | STATUS | R | | [0] train_done, [5:1] train_flags, [11:8] sequencer phase, [12] RX FIFO locked |
-| 0x03 | TRAIN_CLOCKS | R | 0 | training_clocks, word clocks from the reset release (or the start write) to train_done, saturating |
-| 0x04 | PU | RW | 0 | [15] override, [5:0] override value, reads the code at the port |
-| 0x05 | PD | RW | 0 | as PU |
-| 0x06 | DM | RW | 0 | [1:0] de-emphasis legs |
-| 0x07 | DL | RW | 0 | [15] override, [6:0] override value, reads the code at the port |
-| 0x08 to 0x0F | VREF0 to VREF7 | RW | 0 | [15] override, [5:0] override value of DQ 0 to 7, reads the code at the port |
-| 0x10 | VREF_START | RW | 31 | [5:0] Vref code of the first strobe sweep |
-| 0x11 | RX_LATENCY | RW | 5 | [3:0] word clocks from a code change to the checker result it is booked to |
-| 0x12 | DAC_WAIT | RW | 0x110C | [4:0] wait after a one-code Vref step (12), [12:8] wait after a Vref jump (17) |
-| 0x13 | WINDOW | R | 0 | [6:0] left and [14:8] right delay edge of the last strobe sweep |
-| 0x14 | ZQ_TRIPS | R | 0 | [5:0] normal and [13:8] swapped trip code of the last ZQ step |
-| 0x18 to 0x1F | ALIGN0 to ALIGN7 | R | 0 | [3:0] bit slip, [5:4] word delay of DQ 0 to 7 |
-| 0x20 to 0x27 | ERRORS0 to ERRORS7 | R | 0 | words in error on DQ 0 to 7 after training, saturating |
+The ports of `huadq_logic`, its registers and the word clocks of each training phase are
+given as tables in the datasheet, sections 8.1 to 8.3.
 
 Training starts by itself one word clock after the reset release and again on every
 write of CONTROL with bit 0 set. An override of PU or PD holds the driver code except
@@ -86,23 +37,9 @@ hold during the sweeps too. The error counts start 31 word clocks after `train_d
 rises, because the change from the alignment pattern back to PRBS-7 is still in the
 receive path until then.
 
-## 4 Training sequence
+## 3 Training sequence
 
-The sequencer runs the phases of the following table in order. The word clocks were
-measured in the behavioural loopback bench with the default registers.
-
-| Phase | Work | Word clocks | Time-out | Flag |
-|---|---|---|---|---|
-| ZQ | pull-up then pull-down, two searches of eight decisions each | 98 | 512 a step | zq_timeout |
-| RX start | strobe enabled, FIFO pointer locked | 1 | 64 | strobe_stopped |
-| Strobe sweep | 32 coarse codes, then 3 fine codes at each edge | 255 | 320 | strobe_timeout |
-| Vref sweep | 64 codes on every DQ at once | 1,035 | 1,280 | vref_timeout |
-| Strobe re-centre | as the strobe sweep, at the chosen Vrefs | 255 | 320 | strobe_timeout |
-| Alignment | PRBS-15 flush, 16 slips, word delay equalised | 98 | 200 | align_timeout |
-| Total, counted from the reset release | | 1,744 | | |
-| Each Vref retry | DAC jump and one strobe sweep | 213 | 320 | |
-
-With both retries and every phase at its time-out, training ends within 3,960 word
+The sequencer runs its phases in order, each with its own time-out. With both retries and every phase at its time-out, training ends within 3,960 word
 clocks. A time-out ends training with `train_done` and its flag, except a ZQ time-out,
 after which the step keeps code 31 and training goes on.
 
@@ -132,7 +69,7 @@ sent history for two consecutive words on every DQ. The largest word latency fou
 the common latency, and each DQ gets the word delay that makes up the difference. A DQ
 without a match, or one that would need more than 3 words, raises `align_timeout`.
 
-## 5 Serial stages
+## 4 Serial stages
 
 `ser16to4` loads a word into its shift register every fourth ck0 edge. Its load counter
 is set once, three ck0 edges after a word-clock toggle has passed a two-flop
@@ -148,7 +85,7 @@ The read pointer then steps every word clock. The FIFO thus tolerates the 3.8 UI
 the strobe sweep moves the RX clock at ss. When the write pointer stops for 8 word
 clocks, the FIFO reports the RX clock as stopped and locks again on its return.
 
-## 6 ZQ calibration
+## 5 ZQ calibration
 
 Each ZQ step runs a search with the comparator inputs normal and one with them swapped.
 A search is six decisions of successive approximation to the largest code that has not
@@ -159,7 +96,7 @@ run 512 word clocks and then sets `zq_timeout`. A decision takes three word cloc
 code is applied, `zq_strobe` is high for one clock, and `zq_decision` is read in the
 next.
 
-## 7 Verification
+## 6 Verification
 
 The tests of `tests/rtl/` run under `make test` and are listed in the following table.
 
@@ -177,7 +114,7 @@ The RTL simulation cannot see a read that comes too close to a FIFO write, so th
 serdes bench records the age of every entry at its read and requires half a word of
 margin to the write and to the next overwrite.
 
-## 8 Synthesis
+## 7 Synthesis
 
 The logic maps to 15,161 ASAP7 LVT cells (2,973 flip-flops, 2,092 um2) at the top. The
 modules, mapped alone with their default parameters, are given in the following table.
