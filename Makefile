@@ -145,3 +145,21 @@ model-speed: $(BIN)/huadq_model
 	        printf "bits_per_cpu_s      = %.4g\n", model; \
 	        printf "lane_bits_per_cpu_s = %.4g\n", 1 / lane; \
 	        printf "model_to_lane       = %.4g\n", model * lane }' build/model_speed_tt.txt
+
+# ----------------------------------------------------------------------
+# CI wall time
+# ----------------------------------------------------------------------
+# A benchmark, not a test: clones the committed tree into a scratch
+# folder beside this one and times the whole of .ci/run there.
+
+CI_CLONE := ../huadq-ci-time
+
+.PHONY: ci-time
+
+ci-time:
+	rm -rf $(CI_CLONE)
+	git clone -q . $(CI_CLONE)
+	cd $(CI_CLONE) && start=$$(date +%s) && CI=true bash .ci/run < /dev/null > ci.log 2>&1; \
+	  status=$$?; end=$$(date +%s); tail -n 1 ci.log; \
+	  echo "ci_wall_minutes = $$(( (end - start) / 60 ))"; \
+	  echo "ci_exit = $$status"; exit $$status

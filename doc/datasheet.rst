@@ -335,57 +335,57 @@ following table.
    * - Bit errors
      - 0
      - 0
-     - FF_ERRORS
+     - 0
      - 0
    * - Bits compared
      - 132
      - 132
-     - FF_BITS
+     - 132
      - at least 127
    * - Eye height at the slicer input (mV)
      - 89.4
      - 96.5
-     - FF_HEIGHT
+     - 93.0
      - at least 60 at ss
    * - Eye width at the slicer input (UI)
      - 0.906
      - 0.918
-     - FF_WIDTH
+     - 0.938
      - at least 0.50 at ss
    * - Energy (pJ/bit)
      - 0.460
      - 0.435
-     - FF_ENERGY
+     - 0.485
      - at most 1.2 at tt
    * - Driver, ODT, receiver, serialiser, strobe path/8 (pJ/bit)
      - 0.134, 0.216, 0.008, 0.005, 0.098
      - 0.129, 0.204, 0.006, 0.004, 0.091
-     - FF_SPLIT
+     - 0.153, 0.215, 0.010, 0.006, 0.102
      -
    * - Model eye height and width (mV, UI)
      - 90.3, 0.902
      - 98.4, 0.918
-     - FF_MODEL_EYE
+     - 90.3, 0.930
      -
    * - Model eye height and width error (%)
      - 1.1, 0.4
      - 1.9, 0.0
-     - FF_AGREE
+     - 3.0, 0.8
      - at most 20
    * - Trained instant from the eye centre, mean and worst slicer (UI)
      - 0.021, 0.024
      - 0.037, 0.041
-     - FF_PHASE
+     - 0.036, 0.037
      - mean at most 0.10
    * - Codes pu, pd, dm, dl, Vref
      - 26, 26, 2, 45, 31
      - 42, 40, 3, 16, 28
-     - FF_CODES
+     - 11, 11, 3, 77, 36
      -
    * - Main run CPU (s), and CPU s a simulated UI
      - 983, 5.0
      - 922, 4.7
-     - FF_CPU
+     - 1276, 6.5
      -
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.

@@ -131,10 +131,12 @@ Each note gives a design failure met while building the slice, its cause and its
    output pull-ups the latch made ck and ckb overlap by 1 to 2 ps, so they have 2 fins.
 
 5.6 Idle level after power-up
-   The latch holds the level of the last strobe edge. After a ``uic`` start it takes the
-   sign of the pair's offset. A level forced at zero input would need a static offset
-   after the coupling, about 0.4 ps of phase spacing a millivolt, or a reset port, so
-   the held level is kept. The phases are quiet between bursts either way.
+   The latch holds the level of the last strobe edge. Its state after power-up is not
+   defined by design, because the coupling capacitors pass no DC from the pair (the
+   ``uic`` starts of the idle run happened to follow the sign of the pair's offset). A
+   level forced at zero input would need a static offset after the coupling, about
+   0.4 ps of phase spacing a millivolt, or a reset port, so the held level is kept. The
+   divider's start state only relabels bits, and the phases are quiet between bursts.
 
 6 Serialiser
 ============

@@ -288,3 +288,62 @@ following table gives the findings.
        the lane's phase figure both use it.
      - Built: the aperture search's self-test with a known aperture in
        ``bench/blocks.py``, and ``model_phase`` at every corner.
+
+6 Review of the changes made in the training work
+=================================================
+
+Four changes to the plan were made while the training work was built: the ZQ mean
+rounded down, a longer Vref DAC wait with a larger Vref time-out, the latch of the strobe
+receiver, and grouped legs in simulation. One fresh reviewer, given only the
+specification, the plan and the changes, worked cases through them by arithmetic. The
+following table gives what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L8
+     - A fit of the replica node puts the ZQ code near 8.5 at ff with switches 1.56 times
+       stronger than typical, so a -30 mV comparator offset would put one trip below
+       code 0 and a good part would end in ``zq_timeout``.
+     - would block ``training_time`` at ff
+     - None taken. The measured trip codes at ff -40 °C with plus and minus 30 mV are 3
+       and 15, inside the range, and the project row ``zq_range_ff`` holds them there.
+     - Built: ``driver`` bench at ff -40 °C with ``zq_range_ff``, and the ``logic``
+       bench cases ``zq_offset_ff_*`` on the ff tables.
+   * - L9
+     - The wait after a Vref jump stayed at 17 word clocks while the one-code wait grew
+       to 12. After a 63-code jump at 6.82 ns, 0.43 LSB is left, and if the ladder's
+       source resistance sets the time constant it is about 9.9 ns at code 0, which
+       leaves 1.45 LSB after a 45-code jump as the re-centre starts.
+     - low, moves the re-centre's first codes
+     - Open: measure the DAC's time constant at codes 0, 31 and 63 at ss, and raise the
+       jump wait to 24 word clocks if it grows (the time-outs then sum to 3,995).
+     - Pending (``review_l9_dac_jump``). The ``logic`` case ``dac_settling`` covers
+       the sweep and re-centre at the one time constant measured, 32 to 33.
+   * - L10
+     - The coupling capacitors pass no DC, so the pair's offset cannot set the
+       receiver's latch at power-up. Its start state is undefined by design, and kT/C
+       noise of about 7.5 mV rms at the latch input at 105 °C needs about 55 mV of
+       hysteresis to hold the latch through a long idle.
+     - low, no row blocked
+     - The start state is stated as undefined (design note 5.6), and the divider's start
+       state only relabels bits. The latch hysteresis is not yet measured.
+     - Pending (``review_l10_rx_hysteresis``): a DC sweep of the latch input in both
+       directions at every corner. The idle run of the ``strobe`` bench shows 0 edges in
+       8 ns at every corner, with noiseless devices.
+   * - L11
+     - Grouped legs are right only if the kit's models honour ``m``.
+     - would void every lane figure
+     - None needed: each device line carries ``m``, and the grouped driver gives the
+       ungrouped one's impedance, swing and de-emphasis within 0.001% at tt 25 °C.
+     - Run: ``driver`` bench at tt 25 °C on both netlists (design note 7.6).
+
+The ZQ rounding, the one-code wait (0.03 LSB left after 24 ns at 6.82 ns), the time-out
+sum of 3,960 word clocks and the absence of a relaxation loop in the new latch were found
+to hold.

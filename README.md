@@ -32,11 +32,11 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Timing margin at 1e-12, worst DQ (UI) | 0.571 | 0.588 | 0.559 | at least 0.25 at ss | model |
 | Voltage margin at 1e-12, worst DQ (mV) | 40.2 | 52.0 | 44.6 | at least 12 at ss | model |
 | Logic bench failures, of 87 cases | 0 | | | 0 | logic bench on the model |
-| Lane bit errors, of 132 compared | 0 | 0 | FF_ERRORS | 0 | transistors, bench `lane` |
-| Lane eye at the slicer input (mV, UI) | 89.4, 0.906 | 96.5, 0.918 | FF_EYE | 60, 0.50 at ss | transistors, bench `lane` |
-| Lane energy (pJ/bit) | 0.460 | 0.435 | FF_ENERGY | at most 1.2 at tt | transistors, bench `lane` |
-| Model against lane, eye height and width (%) | 1.1, 0.4 | 1.9, 0.0 | FF_AGREE | at most 20 | model and transistors |
-| Trained instant from the lane eye centre (UI) | 0.021 | 0.037 | FF_PHASE | at most 0.10 | model and transistors |
+| Lane bit errors, of 132 compared | 0 | 0 | 0 | 0 | transistors, bench `lane` |
+| Lane eye at the slicer input (mV, UI) | 89.4, 0.906 | 96.5, 0.918 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
+| Lane energy (pJ/bit) | 0.460 | 0.435 | 0.485 | at most 1.2 at tt | transistors, bench `lane` |
+| Model against lane, eye height and width (%) | 1.1, 0.4 | 1.9, 0.0 | 3.0, 0.8 | at most 20 | model and transistors |
+| Trained instant from the lane eye centre (UI) | 0.021 | 0.037 | 0.036 | at most 0.10 | model and transistors |
 | Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 2, 45, 31 | 42, 40, 3, 16, 28 | 11, 11, 3, 77, 36 | | model |
 
 A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with the noise and jitter above. The main lane transient costs 5.0 CPU seconds a simulated UI at tt and the whole lane bench 24.2 CPU minutes (the figures that `make lane-cpu` reads, from the tt run above). The link model simulates about one million DQ bits a CPU second, about seven million times the lane's rate (`make model-speed`). A whole `.ci/run` on a clean clone took CI_TIME on 8 cores. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
