@@ -144,20 +144,26 @@ def largest_step(settings):
 # ----------------------------------------------------------------------
 # The chord V/I at VDDQ/2 is what ZQ calibrates. The slope at the
 # driver's own level is what the line sees. ngspice has no DERIV in a DC
-# measure, so the slope is taken over +-5 mV.
+# measure, so the slope is taken over +-5 mV. The pull-up's operating point
+# at the low end of the sweep fell back to source stepping at ff 105 °C,
+# which the log check rejects, so a sweep whose operating point fails is
+# run once more from the other end.
 
 SLOPE_STEP = 5e-3
 
 
-def leg_deck(corner, pu, pd, side, level):
+def leg_deck(corner, pu, pd, side, level, downward=False):
     vdd = corner.vdd
     data = vdd if side == "pullup" else 0.0
     low, high = sorted((vdd / 2, level))
+    start, stop, step = low - 0.05, high + 0.05, 0.005
+    if downward:
+        start, stop, step = stop, start, -step
     lines = [f"Vdd vdd 0 {vdd}", f"Vdata data 0 {data}"]
     lines += code_sources("pu", pu, vdd) + code_sources("pd", pd, vdd)
     lines += [f"Xleg data 0 0 {bus('pu')} {bus('pd')} pad vdd 0 drv_leg",
               f"Vpad pad 0 {vdd / 2}",
-              f".dc Vpad {low - 0.05:.4f} {high + 0.05:.4f} 0.005",
+              f".dc Vpad {start:.4f} {stop:.4f} {step:.4f}",
               f".meas dc chord_current FIND i(vpad) AT={vdd / 2:.5f}",
               f".meas dc slope_below FIND i(vpad) AT={level - SLOPE_STEP:.5f}",
               f".meas dc slope_above FIND i(vpad) AT={level + SLOPE_STEP:.5f}",
@@ -166,7 +172,13 @@ def leg_deck(corner, pu, pd, side, level):
 
 
 def leg_resistance(corner, pu, pd, side, level):
-    log = sim.run(corner, f"leg_{side}", leg_deck(corner, pu, pd, side, level))
+    try:
+        log = sim.run(corner, f"leg_{side}", leg_deck(corner, pu, pd, side, level))
+    except sim.SimError as error:
+        if "gmin stepping failed" not in str(error):
+            raise
+        log = sim.run(corner, f"leg_{side}_down",
+                      leg_deck(corner, pu, pd, side, level, downward=True))
     values = sim.measures(log, ["chord_current", "slope_below", "slope_above"])
     chord = (corner.vdd / 2) / abs(values["chord_current"])
     slope = 2 * SLOPE_STEP / abs(values["slope_above"] - values["slope_below"])

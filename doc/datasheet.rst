@@ -889,7 +889,40 @@ the tables of commit b97625a (model) are given in the following table.
      - 8,192, 0
      -
 
-The error rate at the trained point lies below the floor of the calculation (1e-300),
+The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench of the
+clean-clone run of commit 2baaa11 (model, block runs at 12 dB) gave the figures of the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 12 dB
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Error rate at the trained point, log10
+     - -38.0
+     - below -300
+     - -21.5
+     - at most -12 (stretch)
+   * - Timing margin at 1e-12, worst DQ (UI)
+     - 0.414
+     - 0.423
+     - 0.357
+     -
+   * - Voltage margin at 1e-12, worst DQ (mV)
+     - 18.5
+     - 18.9
+     - 14.7
+     -
+   * - Training, word clocks
+     - 1,746
+     - 1,746
+     - 1,746
+     - at most 4,096
+
+At 9 dB the error rate at the trained point lies below the floor of the calculation (1e-300),
 because the trained point sits well inside both windows. Each run simulated 1.43 million
 DQ bits, at about one million bits a CPU second (``make model-speed``), some seven
 million times the transistor lane's rate. The training trace and the bathtub curves at

@@ -78,6 +78,14 @@ Each note gives a design failure met while building the slice, its cause and its
    which changes ``drv_leg``, ``odt_leg`` and the port table, so it is left for a later
    change.
 
+3.6 Leg operating point at ff 105 °C
+   In the clean-clone run of commit 2baaa11 the pull-up leg's DC sweep at ff 105 °C
+   (pull-up code 12) started from an operating point that needed source stepping, and
+   the log check stopped the driver bench. Reversing every
+   pull-up sweep broke tt and ss -40 °C instead. A sweep whose operating point fails
+   gmin stepping is now run once more from the other end, which converges at ff 105 °C
+   and gives the same chord current within 1e-5.
+
 4 Receiver
 ==========
 

@@ -17,7 +17,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run) or from the link model, as the last column says. No layout exists, so no figure is from an extracted layout. The lane figures are from `signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16` on the tree of commit f946b4d, each a whole lane bench: block runs, training on the model, then the transistor lane at the trained codes. The model figures are from `build/bin/huadq_model` on the block tables committed in `tests/cases/blocks` (seed 7, 2 mV rms noise, 1 ps rms jitter). The driver figures are from the clean-clone sign-off run of commit 3b7c10e, and the grouped driver of this release gives the same figures within 0.001% at tt 25 °C. The strobe figures are from `signoff sim` at -40 and 105 °C of each corner with the receiver of commit f946b4d.
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run) or from the link model, as the last column says. No layout exists, so no figure is from an extracted layout. The lane figures are from `signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16` on the tree of commit f946b4d, each a whole lane bench: block runs, training on the model, then the transistor lane at the trained codes. The model figures are from `build/bin/huadq_model` on the block tables committed in `tests/cases/blocks` (seed 7, 2 mV rms noise, 1 ps rms jitter). The driver figures are from the clean-clone sign-off run of commit 3b7c10e, and the grouped driver of this release gives the same figures within 0.001% at tt 25 °C. The strobe figures are from `signoff sim` at -40 and 105 °C of each corner with the receiver of commit f946b4d. The 12 dB and doubled-wire-load rows are from the clean-clone `.ci/run` of commit 2baaa11, whose other lane and model figures equal those in the table.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -31,6 +31,7 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Training, word clocks | 1,745 | 1,745 | 1,745 | at most 4,096 | model |
 | Timing margin at 1e-12, worst DQ (UI) | 0.571 | 0.588 | 0.559 | at least 0.25 at ss | model |
 | Voltage margin at 1e-12, worst DQ (mV) | 40.2 | 52.0 | 44.6 | at least 12 at ss | model |
+| Error rate at 12 dB channel loss, log10 (stretch) | -38.0 | below -300 | -21.5 | at most -12 | model |
 | Logic bench failures, of 87 cases | 0 | | | 0 | logic bench on the model |
 | Lane bit errors, of 132 compared | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | Lane eye at the slicer input (mV, UI) | 89.4, 0.906 | 96.5, 0.918 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
@@ -38,6 +39,7 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Model against lane, eye height and width (%) | 1.1, 0.4 | 1.9, 0.0 | 3.0, 0.8 | at most 20 | model and transistors |
 | Trained instant from the lane eye centre (UI) | 0.021 | 0.037 | 0.036 | at most 0.10 | model and transistors |
 | Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 2, 45, 31 | 42, 40, 3, 16, 28 | 11, 11, 3, 77, 36 | | model |
+| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 88.7, 0.906 | open | 0, 92.7, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` |
 
 A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with the noise and jitter above. The main lane transient costs 5.0 CPU seconds a simulated UI at tt and the whole lane bench 24.2 CPU minutes (the figures that `make lane-cpu` reads, from the tt run above). The link model simulates about one million DQ bits a CPU second, about seven million times the lane's rate (`make model-speed`). A whole `.ci/run` on a clean clone took CI_TIME on 8 cores. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
 
