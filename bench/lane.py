@@ -1,9 +1,7 @@
-#!/usr/bin/env python3
 # ======================================================================
 # lane.py : transistor lane carrying PRBS-7 through the channel
 # ======================================================================
 
-import bisect
 import os
 import random
 import re
@@ -14,8 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import prbs
 import sim
-import strobe
-import zq
+
 
 # ----------------------------------------------------------------------
 # Settings
@@ -31,16 +28,10 @@ FAST_STEP    = 2e-12
 
 LEAD_BITS     = 32
 COMPARED_BITS = 132
-PRERUN_LEAD   = 16
-PRERUN_BITS   = 32
 
 SEED     = 20261
-START_DL = 64
-START_V  = 30
 
 CODE_WIDTHS = {"pu": 6, "pd": 6, "dm": 2, "dl": 7, "v": 6}
-
-TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 
 TOOLS    = os.path.join(sim.ROOT, "build", "bin")
 INCLUDES = ("spice/drv.sp", "spice/odt.sp", "spice/lane.sp")
@@ -274,140 +265,12 @@ def simulate(corner, name, title, channel_file, bits, codes, slicers, receiver, 
     return wave, cpu_seconds(log)
 
 
-# ----------------------------------------------------------------------
-# Pre-run: sampling phase, Vref and de-emphasis
-# ----------------------------------------------------------------------
-# A short lane at de-emphasis 0 and the starting delay and Vref codes.
-# It shows where each slicer clock rises against the DQ eye, and the
-# Vref DAC level at the starting code. The eyes of de-emphasis 1 to 3 are
-# built from its slicer input by superposition, because the driver is
-# resistive with constant impedance: k of the twelve legs carry the
-# inverted bit one UI late, which turns the deviation d(t) from VDDQ into
-# (1 - k/12) d(t) - (k/12) (S + d(t - UI)), with S the DC swing. Three
-# more driver and ODT copies would cost as much as the lane.
-
-def prerun(corner, channel_file, flight, codes, slicers, receiver):
-    bits = prbs.prbs7(PRERUN_LEAD + PRERUN_BITS + 8)
-    bits_file = corner.path("prerun_bits.txt")
-    prbs.write_bits(bits_file, bits)
-    window = (arrival_time(flight) + PRERUN_LEAD * UI,
-              arrival_time(flight) + (PRERUN_LEAD + PRERUN_BITS) * UI)
-    vectors = ["v(dq_rx)", "v(vref)"] + [f"v(ph{phase})" for phase in range(4)]
-    wave, cpu = simulate(corner, "prerun", "huadq lane pre-run", channel_file, bits, codes,
-                         slicers, receiver, window[1], vectors)
-    columns = sim.read_columns(wave)
-
-    lags = lag_range(flight)
-    eyes = {0: eye(wave, "v(dq_rx)", bits_file, window, lags)}
-    deemphasis = corner.path("prerun_deemphasis.txt")
-    swing = 2 * (corner.vdd - eyes[0]["eye_threshold_mv"] / 1e3)
-    write_deemphasis(columns, corner.vdd, swing, deemphasis)
-    for setting in (1, 2, 3):
-        eyes[setting] = eye(deemphasis, f"v(dm{setting})", bits_file, window, lags)
-    return eyes, columns, window, cpu
-
-
-# The DC swing is taken as twice the distance of the eye threshold from
-# VDDQ, because the run starts from zero and its minimum is no level.
-def write_deemphasis(columns, vdd, swing, path):
-    time = columns["time"]
-    deviation = [value - vdd for value in columns["v(dq_rx)"]]
-    with open(path, "w") as handle:
-        handle.write("time " + " ".join(f"v(dm{k})" for k in (1, 2, 3)) + "\n")
-        for index, now in enumerate(time):
-            late = interpolate(time, deviation, now - UI)
-            levels = [vdd + (1 - k / 12) * deviation[index] - (k / 12) * (swing + late)
-                      for k in (1, 2, 3)]
-            handle.write(f"{now:.9e} " + " ".join(f"{level:.6e}" for level in levels) + "\n")
-
-
-def interpolate(time, values, at):
-    if at <= time[0]:
-        return values[0]
-    index = bisect.bisect_left(time, at)
-    if index >= len(time):
-        return values[-1]
-    fraction = (at - time[index - 1]) / (time[index] - time[index - 1])
-    return values[index - 1] + fraction * (values[index] - values[index - 1])
-
-
-def rising_edges(time, values, level, window):
-    edges = []
-    for index in range(1, len(time)):
-        if values[index - 1] < level <= values[index]:
-            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-            edge = time[index - 1] + fraction * (time[index] - time[index - 1])
-            if window[0] <= edge <= window[1]:
-                edges.append(edge)
-    return edges
-
-
 def fold(phase):
     return (phase + 0.5) % 1.0 - 0.5
 
 
-def sampling_error(columns, centre, vdd, window):
-    """Mean distance in UI from the slicer clock edges to the eye centre."""
-    errors = []
-    for phase in range(4):
-        edges = rising_edges(columns["time"], columns[f"v(ph{phase})"], vdd / 2, window)
-        if len(edges) < 2:
-            raise sim.SimError(f"ph{phase} rose {len(edges)} times in the pre-run window")
-        errors += [fold(centre - (edge - launch_time()) / UI) for edge in edges]
-    reference = errors[0]
-    return sum(reference + fold(error - reference) for error in errors) / len(errors)
-
-
-# Nine codes are simulated and the rest interpolated, because binary
-# switched loads make the delay nearly linear in the code and the whole
-# table would cost 128 runs.
-def delay_table(corner):
-    rows = strobe.delay_rows(corner, TABLE_CODES)
-    measured = [(code, (rise + fall) / 2) for code, rise, fall in rows]
-    table = []
-    for code in range(128):
-        for (low, low_delay), (high, high_delay) in zip(measured, measured[1:]):
-            if low <= code <= high:
-                table.append(low_delay + (high_delay - low_delay) * (code - low) / (high - low))
-                break
-    return checked_table(table)
-
-
-def checked_table(table):
-    delays = [float(delay) for delay in table]
-    if len(delays) != 128 or not all(0 < delay < 2e-9 for delay in delays):
-        raise sim.SimError("the strobe delay table is not 128 delays in seconds")
-    return delays
-
-
-def delay_code(table, current, shift):
-    """Code nearest the current delay plus shift, whole UIs either way allowed."""
-    best = None
-    for turns in (-1, 0, 1):
-        target = table[current] + shift + turns * UI
-        for code, delay in enumerate(table):
-            miss = abs(delay - target)
-            if best is None or miss < best[0]:
-                best = (miss, code)
-    return best[1]
-
-
 def vref_level(vdd, code):
     return vdd * (0.70 + 0.25 * code / 63)
-
-
-def vref_code(vdd, measured_start, threshold, slicers):
-    """Code whose level, less the mean slicer offset, is nearest the eye threshold."""
-    target = threshold - sum(slicers) / len(slicers) - (measured_start - vref_level(vdd, START_V))
-    return min(63, max(0, round((target / vdd - 0.70) / 0.25 * 63)))
-
-
-def mean_between(columns, name, window):
-    values = [value for time, value in zip(columns["time"], columns[name])
-              if window[0] <= time <= window[1]]
-    if not values:
-        raise sim.SimError(f"no {name} samples in the pre-run window")
-    return sum(values) / len(values)
 
 
 # ----------------------------------------------------------------------
@@ -484,56 +347,3 @@ def run_lane(corner, codes, slicers, receiver):
     result["sim_ui"] = stop / UI
     result.update(wave=wave, window=window, lags=lags)
     return result
-
-
-def prerun_codes(corner, slicers, receiver):
-    """Codes from ZQ and the pre-run, with the pre-run's own figures."""
-    channel_file, flight = channel(corner)
-    pu, pd = zq.calibrate(corner, zq.comparator_offset(corner))[:2]
-    codes = {"pu": pu, "pd": pd, "dm": 0, "dl": START_DL, "v": START_V}
-
-    eyes, columns, window, cpu = prerun(corner, channel_file, flight, codes, slicers, receiver)
-    codes["dm"] = max(sorted(eyes), key=lambda setting: eyes[setting]["eye_height_mv"])
-    chosen = eyes[codes["dm"]]
-    shift = sampling_error(columns, chosen["eye_phase_ui"], corner.vdd, window) * UI
-    codes["dl"] = delay_code(delay_table(corner), START_DL, shift)
-    codes["v"] = vref_code(corner.vdd, mean_between(columns, "v(vref)", window),
-                           chosen["eye_threshold_mv"] / 1e3, slicers)
-
-    figures = {f"prerun_eye_height_dm{setting}_mv": eyes[setting]["eye_height_mv"]
-               for setting in sorted(eyes)}
-    figures["prerun_sampling_error_ui"] = shift / UI
-    figures["prerun_cpu_s"] = cpu
-    return codes, figures
-
-
-# Until the link model supplies the codes, they come from the pre-run.
-def main():
-    corner = sim.Corner()
-    slicers, receiver = offsets(corner)
-    codes, prerun_figures = prerun_codes(corner, slicers, receiver)
-    figures = run_lane(corner, codes, slicers, receiver)
-
-    for name in ("bit_errors", "bits_checked", "latency_bits", "first_bit_time_s",
-                 "eye_height_mv", "eye_width_ui", "eye_threshold_mv"):
-        sim.figure(name, figures[name])
-    for name in sorted(name for name in figures if name.startswith("energy_")):
-        sim.figure(name, figures[name])
-    for phase in range(4):
-        sim.figure(f"phase_instant_ui_s{phase}", figures[f"phase_instant_ui_s{phase}"])
-    for name in sorted(name for name in prerun_figures if name.startswith("prerun_eye")):
-        sim.figure(name, prerun_figures[name])
-    sim.figure("prerun_sampling_error_ui", prerun_figures["prerun_sampling_error_ui"])
-    for key, name in (("pu", "pu_code"), ("pd", "pd_code"), ("dm", "dm_code"),
-                      ("dl", "dl_code"), ("v", "vref_code")):
-        sim.figure(name, codes[key])
-    sim.figure("prerun_cpu_s", prerun_figures["prerun_cpu_s"])
-    sim.figure("sim_cpu_s", figures["sim_cpu_s"])
-    sim.figure("sim_ui", figures["sim_ui"])
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimError, OSError, ValueError, KeyError, IndexError) as error:
-        sim.fail(str(error))

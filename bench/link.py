@@ -19,8 +19,8 @@ MODEL = os.path.join(sim.ROOT, "build", "bin", "huadq_model")
 SEED  = 7
 
 MODEL_FIGURES = ("training_clocks", "margin_ui", "margin_mv", "ber_log10", "pu_code",
-                 "pd_code", "dm_code", "dl_code", "vref_code_dq0", "train_flags",
-                 "bits_per_cpu_s")
+                 "pd_code", "dm_code", "dl_code", "vref_code_dq0", "train_done",
+                 "train_flags", "bits_per_cpu_s")
 
 
 # ----------------------------------------------------------------------
@@ -49,6 +49,16 @@ def codes_of(figures):
             raise sim.SimError(f"model gave {name} code {value:g}, not a {width}-bit code")
         codes[name] = int(value)
     return codes
+
+
+# A training that ends with a flag still prints its clocks, which could
+# meet the training row on their own, so the bench fails once its figures
+# are out.
+def training_fault(figures):
+    if figures["train_done"] != 1 or figures["train_flags"] != 0:
+        return (f"training ended with train_done {figures['train_done']:g} and "
+                f"train_flags {figures['train_flags']:g}")
+    return None
 
 
 def child_cpu():
@@ -114,6 +124,9 @@ def run_model(corner):
     print_model(figures)
     sim.figure("blocks_cpu_s", summary["cpu_s"])
     sim.figure("bench_cpu_s", child_cpu())
+    fault = training_fault(figures)
+    if fault:
+        raise sim.SimError(fault)
 
 
 def run_lane(corner):
@@ -151,8 +164,12 @@ def run_lane(corner):
     for name, value in sorted(codes.items()):
         sim.figure(f"{name}_code", value)
     sim.figure("training_clocks", figures["training_clocks"])
+    sim.figure("train_flags", figures["train_flags"])
     sim.figure("blocks_cpu_s", summary["cpu_s"])
     sim.figure("bench_cpu_s", child_cpu())
+    fault = training_fault(figures)
+    if fault:
+        raise sim.SimError(fault)
 
 
 def main():

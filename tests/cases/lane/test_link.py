@@ -6,16 +6,10 @@
 import os
 import sys
 import tempfile
-import types
 import unittest
 
 BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "bench")
 sys.path.insert(0, os.path.abspath(BENCH))
-
-# The benches behind link.py need signoff's environment, so plain modules
-# stand in for the ZQ and strobe benches here.
-sys.modules.setdefault("zq", types.ModuleType("zq"))
-sys.modules.setdefault("strobe", types.ModuleType("strobe"))
 
 import link  # noqa: E402
 import sim   # noqa: E402
@@ -151,6 +145,19 @@ class Codes(unittest.TestCase):
             link.codes_of(dict(self.figures, vref_code_dq0=64.0))
         with self.assertRaises(sim.SimError):
             link.codes_of(dict(self.figures, dm_code=-1.0))
+
+
+class Training(unittest.TestCase):
+    def test_clean_training(self):
+        self.assertIsNone(link.training_fault({"train_done": 1.0, "train_flags": 0.0}))
+
+    def test_flag_fails(self):
+        self.assertIn("train_flags 2",
+                      link.training_fault({"train_done": 1.0, "train_flags": 2.0}))
+
+    def test_unfinished_fails(self):
+        self.assertIn("train_done 0",
+                      link.training_fault({"train_done": 0.0, "train_flags": 0.0}))
 
 
 if __name__ == "__main__":

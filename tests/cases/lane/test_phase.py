@@ -5,16 +5,10 @@
 
 import os
 import sys
-import types
 import unittest
 
 BENCH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "bench")
 sys.path.insert(0, os.path.abspath(BENCH))
-
-# The lane imports the ZQ and strobe benches, which need signoff's
-# environment, so plain modules stand in for them here.
-sys.modules.setdefault("zq", types.ModuleType("zq"))
-sys.modules.setdefault("strobe", types.ModuleType("strobe"))
 
 import lane  # noqa: E402
 import sim   # noqa: E402
