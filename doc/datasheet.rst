@@ -81,8 +81,9 @@ The driver bench calibrates the codes at its own corner with the ZQ replica and 
 comparator's own fixed-seed offset, then measures the driver with the ODT in place. The
 impedance is ΔV/ΔI of the driver's own current through a 0 V source between driver and
 pad, over ±1 mA about each state's level, at every de-emphasis setting. The results of
-bench ``driver`` (transistors) from ``signoff run`` on a clean clone of commit 3b7c10e
-are given in the following table, as ranges over -40, 25 and 105 °C.
+bench ``driver`` (transistors) from ``signoff run`` on a clean clone of commit 9405e3e
+are given in the following table, as ranges over -40, 25 and 105 °C. The ZQ code is the
+mean of the two trip codes rounded down (design note 9.4).
 
 .. list-table::
    :header-rows: 1
@@ -93,19 +94,19 @@ are given in the following table, as ranges over -40, 25 and 105 °C.
      - ff
      - Limit
    * - Pull-up impedance, dm 0 to 3 (ohm)
-     - 48.76 to 49.19
-     - 49.01 to 49.22
-     - 48.11 to 48.85
+     - 48.87 to 49.25
+     - 49.20 to 49.74
+     - 48.85 to 49.57
      - 45 to 55
    * - Pull-down impedance, dm 0 to 3 (ohm)
-     - 48.29 to 48.87
-     - 48.79 to 49.14
-     - 47.88 to 48.58
+     - 48.89 to 49.33
+     - 49.10 to 49.88
+     - 49.15 to 49.89
      - 45 to 55
    * - DC swing at the ODT (mV)
-     - 254.0 to 255.3
-     - 255.0 to 256.4
-     - 241.4 to 242.8
+     - 250.9 to 252.2
+     - 253.1 to 255.2
+     - 235.1 to 237.2
      - 200 to 300
    * - De-emphasis, dm 1, 2, 3 (dB)
      - 1.58, 3.52, 6.02
@@ -118,9 +119,9 @@ are given in the following table, as ranges over -40, 25 and 105 °C.
      - 2.50
      - at most 3.0
    * - Pull-up and pull-down codes
-     - 26 to 27, 26 to 27
-     - 41 to 43, 40 to 41
-     - 12 to 13, 12 to 13
+     - 26 to 27, 25 to 26
+     - 41 to 42, 39 to 40
+     - 11 to 12, 10 to 11
      -
    * - ZQ trip codes outside 0..63 at ±30 mV offset
      - not run
@@ -130,8 +131,9 @@ are given in the following table, as ranges over -40, 25 and 105 °C.
 
 The chord resistance of a calibrated leg at VDDQ/2 and its slope at the low level agree
 within 0.5%, so the fingers' switches keep the leg linear. With comparator offsets of
-plus and minus 30 mV the pull-up trip codes span 28 to 61 at ss 105 °C and 3 to 15 at
-ff -40 °C, which leaves a few codes of range at each end.
+plus and minus 30 mV every trip code stays inside 0..63 at ss 105 °C and ff -40 °C, held
+by the project rows ``zq_range_ss`` and ``zq_range_ff``, with a few codes of range left
+at each end.
 
 4 Strobe path
 =============
@@ -890,7 +892,7 @@ the tables of commit b97625a (model) are given in the following table.
      -
 
 The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench of the
-clean-clone run of commit 2baaa11 (model, block runs at 12 dB) gave the figures of the
+clean-clone run of commit 9405e3e (model, block runs at 12 dB) gave the figures of the
 following table.
 
 .. list-table::

@@ -17,13 +17,13 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run) or from the link model, as the last column says. No layout exists, so no figure is from an extracted layout. The lane figures are from `signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16` on the tree of commit f946b4d, each a whole lane bench: block runs, training on the model, then the transistor lane at the trained codes. The model figures are from `build/bin/huadq_model` on the block tables committed in `tests/cases/blocks` (seed 7, 2 mV rms noise, 1 ps rms jitter). The driver figures are from the clean-clone sign-off run of commit 3b7c10e, and the grouped driver of this release gives the same figures within 0.001% at tt 25 °C. The strobe figures are from `signoff sim` at -40 and 105 °C of each corner with the receiver of commit f946b4d. The 12 dB and doubled-wire-load rows are from the clean-clone `.ci/run` of commit 2baaa11, whose other lane and model figures equal those in the table.
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run) or from the link model, as the last column says. No layout exists, so no figure is from an extracted layout. The lane figures are from `signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16` on the tree of commit f946b4d, each a whole lane bench: block runs, training on the model, then the transistor lane at the trained codes. The model figures are from `build/bin/huadq_model` on the block tables committed in `tests/cases/blocks` (seed 7, 2 mV rms noise, 1 ps rms jitter). The driver and strobe figures are from the clean-clone `.ci/run` of commit 9405e3e, as ranges over -40, 25 and 105 °C (strobe: -40 and 105 °C). The 12 dB and doubled-wire-load rows are from the same run, whose lane and model figures equal those in the table.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Pull-up impedance, dm 0 to 3 (ohm) | 48.8 to 49.2 | 49.0 to 49.2 | 48.1 to 48.9 | 45 to 55 | transistors, bench `driver` |
-| Pull-down impedance, dm 0 to 3 (ohm) | 48.3 to 48.9 | 48.8 to 49.1 | 47.9 to 48.6 | 45 to 55 | transistors, bench `driver` |
-| DC swing at the ODT (mV) | 254.0 to 255.3 | 255.0 to 256.4 | 241.4 to 242.8 | 200 to 300 | transistors, bench `driver` |
+| Pull-up impedance, dm 0 to 3 (ohm) | 48.9 to 49.2 | 49.2 to 49.7 | 48.8 to 49.6 | 45 to 55 | transistors, bench `driver` |
+| Pull-down impedance, dm 0 to 3 (ohm) | 48.9 to 49.3 | 49.1 to 49.9 | 49.1 to 49.9 | 45 to 55 | transistors, bench `driver` |
+| DC swing at the ODT (mV) | 250.9 to 252.2 | 253.1 to 255.2 | 235.1 to 237.2 | 200 to 300 | transistors, bench `driver` |
 | De-emphasis dm 1, 2, 3 (dB) | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | largest at least 5.5, step at most 3.0 | transistors, bench `driver` |
 | Strobe delay range (ps) | 330.9 to 377.9 | 420.3 to 474.3 | 268.6 to 306.2 | at least 125 at ff | transistors, bench `strobe` |
 | Largest strobe delay step (ps) | 2.82 to 3.30 | 3.52 to 4.05 | 2.32 to 2.66 | at most 5 at ss | transistors, bench `strobe` |
@@ -41,7 +41,7 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 2, 45, 31 | 42, 40, 3, 16, 28 | 11, 11, 3, 77, 36 | | model |
 | Lane with doubled wire loads: errors, eye (mV, UI) | 0, 88.7, 0.906 | open | 0, 92.7, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with the noise and jitter above. The main lane transient costs 5.0 CPU seconds a simulated UI at tt and the whole lane bench 24.2 CPU minutes (the figures that `make lane-cpu` reads, from the tt run above). The link model simulates about one million DQ bits a CPU second, about seven million times the lane's rate (`make model-speed`). A whole `.ci/run` on a clean clone took CI_TIME on 8 cores. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with the noise and jitter above. The main lane transient costs 5.0 CPU seconds a simulated UI at tt and the whole lane bench 24.2 CPU minutes (the figures that `make lane-cpu` reads, from the tt run above), and 5.8 and 24.8 in the CI run, where all eight cores were busy. The link model simulates about one million DQ bits a CPU second, about seven million times the lane's rate (`make model-speed`). A whole `.ci/run` on a clean clone of commit 9405e3e took 45 minutes of wall time on 8 cores (245 CPU minutes), ending SIGNOFF OPEN with only the rows of `signoff/pending` open; `make ci-time` repeats that measurement. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
