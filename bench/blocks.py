@@ -46,7 +46,8 @@ DELAY_PULSE   = 1                 # the second pulse, after one whole 1010 perio
 DELAY_LAUNCH  = 60e-12
 DELAY_STOP    = 12 * UI
 
-DAC_STEP      = (32, 33)
+DAC_MID_STEP  = (32, 33)
+DAC_TAU_STEPS = ((0, 1), DAC_MID_STEP, (62, 63))
 DAC_LEAD      = 0.5e-9
 DAC_SPAN      = 15e-9
 DAC_STEPS     = (10e-12, 3e-12, 2e-12)
@@ -94,6 +95,13 @@ class Ledger:
         start = self._now()
         try:
             return sim.run(self.corner, name, deck)
+        finally:
+            self.add(name, self._now() - start)
+
+    def run_file(self, name, deck_path, folder, log_path):
+        start = self._now()
+        try:
+            return sim.run_file(name, deck_path, folder, log_path)
         finally:
             self.add(name, self._now() - start)
 
@@ -313,61 +321,129 @@ def decision(value, vdd, label):
 # ----------------------------------------------------------------------
 # ZQ codes and replica table
 # ----------------------------------------------------------------------
+# bench/zq_sweep.sp steps the replica through its codes and reads the
+# swept node three times in each slot, and the early and final reads
+# must agree within zq.SETTLED. After each code edge the node settles
+# with a time constant that grows with the wire load, so a sweep with a
+# code still moving is run again with a slot found from that code's
+# three reads. The reads are equally spaced, which the fit needs.
 
-# The replica is swept as in the driver bench, but each node is returned
-# as read and the run's CPU time is booked.
+SWEEP_DECK    = os.path.join(sim.ROOT, "bench", "zq_sweep.sp")
+SWEEP_SLOT    = 200e-12
+SWEEP_LONGEST = 1e-9
+SWEEP_LEAD    = 200e-12
+SWEEP_STEP    = 2e-12
+SWEEP_READS   = (0.6, 0.775, 0.95)
+SWEEP_TRIES   = 3
+SLOT_GRID     = 50e-12
+READ_FLOOR    = 0.5e-6            # five steps of a printed read
 
-SWEEP_SLOT = 200e-12
-SWEEP_LEAD = 200e-12
-SWEEP_STEP = 2e-12
+
+def sweep_params(corner, step, held_code, slot):
+    values = [("sweep_pd", int(step == "pd")),
+              ("held_code", held_code),
+              ("slot", slot),
+              ("lead", SWEEP_LEAD),
+              ("ramp", RAMP),
+              ("edge", EDGE),
+              ("tstep", SWEEP_STEP),
+              ("zq_ohm", zq.ZQ_RESISTOR),
+              ("read_early", SWEEP_READS[0]),
+              ("read_middle", SWEEP_READS[1]),
+              ("read_final", SWEEP_READS[2])]
+    text = sim.preamble(corner, "zq_sweep.param, written by bench/blocks.py for bench/zq_sweep.sp")
+    return text + "".join(f".param {name:<12} = {value:g}\n" for name, value in values)
+
+
+def sweep_reads(log, node):
+    """(early, middle, final) read of node at each code."""
+    kinds = "emf"
+    values = sim.measures(log, [f"{node}_{kind}{code}" for code in range(64) for kind in kinds])
+    reads = []
+    for code in range(64):
+        read = tuple(values[f"{node}_{kind}{code}"] for kind in kinds)
+        if not all(math.isfinite(value) for value in read):
+            raise MeasureError(f"a read of {node} at code {code} is not a number")
+        reads.append(read)
+    return reads
+
+
+def moving_codes(reads):
+    return [code for code, (early, _, final) in enumerate(reads)
+            if abs(final - early) > zq.SETTLED]
+
+
+def settling_tau(read, slot):
+    """Time constant of one exponential through the three reads, or None."""
+    early, middle, final = read
+    first, second = middle - early, final - middle
+    if abs(second) < READ_FLOOR or first * second <= 0 or abs(second) >= abs(first):
+        return None
+    return (SWEEP_READS[1] - SWEEP_READS[0]) * slot / math.log(first / second)
+
+
+def longer_slot(reads, slot):
+    """Slot at which every moving code is expected to move half of zq.SETTLED."""
+    early, _, final = SWEEP_READS
+    span = final - early
+    length = slot
+    for code in moving_codes(reads):
+        tau = settling_tau(reads[code], slot)
+        if tau is None:
+            length = max(length, 2 * slot)
+            continue
+        change = abs(reads[code][2] - reads[code][0])
+
+        # The code edge sits at a fixed time into the slot, so the early
+        # read gains early * (trial - slot) of settling.
+        def expected(trial):
+            return (change * math.exp(-early * (trial - slot) / tau)
+                    * (1 - math.exp(-span * trial / tau)) / (1 - math.exp(-span * slot / tau)))
+
+        trial = slot
+        while expected(trial) > zq.SETTLED / 2 and trial < SWEEP_LONGEST:
+            trial += SLOT_GRID
+        length = max(length, trial)
+    return SLOT_GRID * math.ceil(length / SLOT_GRID - 1e-6)
 
 
 def replica_sweep(ledger, corner, step, held_code=0):
-    vdd = corner.vdd
-    node = "zq" if step == "pu" else "mid"
-    ramp = f"PWL(0 0 {RAMP:g} {vdd:g})"
-    lines = [f"Vdd     vdd 0 {ramp}"]
-    for bit in range(6):
-        width = SWEEP_SLOT * (1 << bit)
-        stepped = (f"PULSE(0 {vdd:g} {SWEEP_LEAD + width:.4g} {EDGE:g} {EDGE:g} "
-                   f"{width - EDGE:.4g} {2 * width:.4g})")
-        held = f"PWL(0 0 {RAMP:g} {vdd if held_code >> bit & 1 else 0:g})"
-        if step == "pu":
-            lines += [f"Vpu{bit}    pu{bit} 0 {stepped}", f"Vpd{bit}    pd{bit} 0 0"]
-        else:
-            lines += [f"Vpu{bit}    pu{bit} 0 {held}", f"Vpd{bit}    pd{bit} 0 {stepped}"]
-    lines += ["Xreplica pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 zq mid vdd 0 zq_replica",
-              f"Rzq     zq 0 {zq.ZQ_RESISTOR:g}"]
-    stop = SWEEP_LEAD + 64 * SWEEP_SLOT
-    measures = []
-    for code in range(64):
-        begin = SWEEP_LEAD + code * SWEEP_SLOT
-        for kind, fraction in (("d", 0.95), ("e", 0.6)):
-            measures.append(f".meas tran {kind}{code} FIND v({node}) "
-                            f"AT={begin + fraction * SWEEP_SLOT:.5g}")
+    """Final read of the swept node at each code, and the slot used."""
     name = f"blk_zq_{step}_sweep"
-    text = sim.preamble(corner, f"huadq ZQ replica {step} sweep")
-    text += ".options klu\n" + "\n".join(lines) + "\n"
-    text += f".tran {SWEEP_STEP:g} {stop:.4g} 0 {SWEEP_STEP:g} uic\n"
-    text += "\n".join(measures) + "\n.end\n"
-    log = ledger.run(name, text)
-    values = sim.measures(log, [f"{kind}{code}" for kind in "de" for code in range(64)])
-    nodes = []
-    for code in range(64):
-        if abs(values[f"d{code}"] - values[f"e{code}"]) > zq.SETTLED:
-            raise MeasureError(f"{name}: code {code} still moving")
-        nodes.append(values[f"d{code}"])
-    return nodes
+    node = "zq" if step == "pu" else "mid"
+    folder = corner.path(name)
+    os.makedirs(folder, exist_ok=True)
+    slot = SWEEP_SLOT
+    for attempt in range(SWEEP_TRIES):
+        with open(os.path.join(folder, "zq_sweep.param"), "w") as handle:
+            handle.write(sweep_params(corner, step, held_code, slot))
+        log = ledger.run_file(name, SWEEP_DECK, folder,
+                              os.path.join(folder, f"slot_{1e12 * slot:.0f}ps.log"))
+        reads = sweep_reads(log, node)
+        moving = moving_codes(reads)
+        if not moving:
+            return [final for _, _, final in reads], slot
+
+        worst = max(moving, key=lambda code: abs(reads[code][2] - reads[code][0]))
+        change = reads[worst][2] - reads[worst][0]
+        tau = settling_tau(reads[worst], slot)
+        settling = "no single time constant" if tau is None else f"time constant {1e12 * tau:.1f} ps"
+        message = (f"{name}: code {worst} still moving ({1e3 * change:.3f} mV) in a "
+                   f"{1e12 * slot:.0f} ps slot, {settling}")
+        if attempt + 1 == SWEEP_TRIES:
+            raise MeasureError(f"{message}, after {SWEEP_TRIES} runs")
+        slot = longer_slot(reads, slot)
+        print(f"{message}, run again at {1e12 * slot:.0f} ps", file=sys.stderr)
 
 
 def zq_tables(ledger, corner):
     vos = zq.comparator_offset(corner)
     trips = ledger.call("zq_trips", zq.comparator_trips, corner, [vos])[0]
-    pu_nodes = replica_sweep(ledger, corner, "pu")
+    pu_nodes, pu_slot = replica_sweep(ledger, corner, "pu")
     pu_sweep = [node - corner.vdd / 2 for node in pu_nodes]
     pu = zq.search(zq.write_table(corner.path("blk_zq_pu.table"),
                                   zq.decisions("pu", pu_sweep, trips)))[1]
-    pd_nodes = replica_sweep(ledger, corner, "pd", pu)
+    pd_nodes, pd_slot = replica_sweep(ledger, corner, "pd", pu)
     pd_sweep = [node - corner.vdd / 2 for node in pd_nodes]
     pd = zq.search(zq.write_table(corner.path("blk_zq_pd.table"),
                                   zq.decisions("pd", pd_sweep, trips)))[1]
@@ -375,7 +451,8 @@ def zq_tables(ledger, corner):
     # The comparator reference is an unloaded divider at exactly VDDQ/2.
     rows = [(0, code, value) for code, value in enumerate(pu_nodes)]
     rows += [(1, code, value) for code, value in enumerate(pd_nodes)]
-    return {"pu": pu, "pd": pd, "vos": vos, "trips": trips, "rows": rows}
+    return {"pu": pu, "pd": pd, "vos": vos, "trips": trips, "rows": rows,
+            "slots": (pu_slot, pd_slot)}
 
 
 # ----------------------------------------------------------------------
@@ -726,10 +803,11 @@ def dac_levels(ledger, corner):
 # take 10 ps steps while the output settles. The device nodes behind vref
 # start from zero and pull it about 10 mV low at first. That error decays
 # through the same RC as the step, so the sum is still one exponential
-# towards the new level and the fit is unchanged.
-def dac_step(ledger, corner, levels):
+# towards the new level and the fit is unchanged. The ladder's source
+# resistance differs along the range, so the step is run at both ends
+# and in the middle, and the model is given the slowest.
+def dac_step(ledger, corner, levels, before, after):
     vdd = corner.vdd
-    before, after = DAC_STEP
     if before ^ after != 1:
         raise sim.SimError("the DAC step must change bit 0 alone")
     start, end = (vdd if before & 1 else 0.0), (vdd if after & 1 else 0.0)
@@ -748,16 +826,27 @@ def dac_step(ledger, corner, levels):
     for slicer in range(SLICERS):
         settings += slicer_rest(vdd, f"xsl{slicer}", f"q{slicer}", f"qb{slicer}",
                                 levels[before])
-    wave = corner.path("blk_dac_step.txt")
+    name = f"blk_dac_step_{before}"
+    wave = corner.path(name + ".txt")
     text = sim.preamble(corner, f"huadq Vref DAC step, code {before} to {after}")
     text += ".options klu\n" + "\n".join(lines) + "\n"
     text += "\n".join(wrapped(".ic", settings)) + "\n"
     text += f".tran {EDGE / 4:g} {DAC_LEAD + DAC_SPAN:.6g} 0 {STEP_MARK} uic\n"
     text += wave_control(wave, ["v(vref)"]) + ".end\n"
-    ledger.transient("dac_step", "blk_dac_step", text, DAC_STEPS)
+    ledger.transient("dac_step", name, text, DAC_STEPS)
     columns = sim.read_columns(wave)
     return exponential_tau(columns["time"], columns["v(vref)"], levels[after],
                            DAC_LEAD + 0.2e-9)
+
+
+def dac_figures(taus):
+    """Summary entries: the slowest step as dac_tau_s, then each step's own."""
+    if not taus:
+        raise MeasureError("no DAC step was measured")
+    figures = {"dac_tau_s": max(taus.values())}
+    for (before, after), tau in sorted(taus.items()):
+        figures[f"dac_tau_{before}_{after}_s"] = tau
+    return figures
 
 
 # ----------------------------------------------------------------------
@@ -1179,8 +1268,12 @@ def run(corner, folder):
 
     # Vref DAC
     levels = dac_levels(ledger, corner)
-    dac_tau = dac_step(ledger, corner, levels)
-    dac_ohm = dac_tau / DECOUPLE
+    dac_taus = {pair: dac_step(ledger, corner, levels, *pair) for pair in DAC_TAU_STEPS}
+    dac_summary = dac_figures(dac_taus)
+
+    # The slicer decks hold vref at the eye middle, near code 32, so they
+    # take the output resistance of the mid-range step.
+    dac_ohm = dac_taus[DAC_MID_STEP] / DECOUPLE
 
     # Delay line and strobe lags
     delay_table, _, lags = delays(ledger, corner)
@@ -1204,13 +1297,15 @@ def run(corner, folder):
         "flight_time_s": flight,
         "high_v": pulse["high"],
         "low_v": pulse["low"],
-        "dac_tau_s": dac_tau,
+        **dac_summary,
         "zq_ref_v": corner.vdd / 2,
         "zq_offset_v": zq_result["vos"],
         "zq_pu_code": zq_result["pu"],
         "zq_pd_code": zq_result["pd"],
         "zq_trip_normal_v": zq_result["trips"][0],
         "zq_trip_swapped_v": zq_result["trips"][1],
+        "zq_pu_slot_s": zq_result["slots"][0],
+        "zq_pd_slot_s": zq_result["slots"][1],
         "strobe_offset_v": receiver,
         "pulse_peak_v": pulse["peak_v"],
         "pulse_peak_time_s": pulse["peak"],
@@ -1298,6 +1393,75 @@ def self_test():
     expect_error("no settling", lambda: exponential_tau(time, [0.5] * 1000, 0.51, 0.0))
     expect_error("settling away", lambda: exponential_tau(
         time, [0.5 + 1e-3 * math.exp(moment / 5e-9) for moment in time], 0.5, 0.0))
+
+    # Replica sweep reads: one code settling after its edge at 40 ps with
+    # a known time constant, the rest settled
+    def sweep(slot, settling):
+        reads = [(0.45, 0.45, 0.45)] * 64
+        for code, (amplitude, tau) in settling.items():
+            reads[code] = tuple(0.45 + amplitude * math.exp(-(fraction * slot - 40e-12) / tau)
+                                for fraction in SWEEP_READS)
+        return reads
+
+    for amplitude in (12e-3, -12e-3):
+        reads = sweep(200e-12, {4: (amplitude, 16.4e-12)})
+        check(f"moving code {amplitude:g}", moving_codes(reads) == [4])
+        check(f"settling tau {amplitude:g}",
+              abs(settling_tau(reads[4], 200e-12) / 16.4e-12 - 1) < 1e-6)
+        check(f"slot {amplitude:g}", abs(longer_slot(reads, 200e-12) - 250e-12) < 1e-15)
+        check(f"slot settles {amplitude:g}",
+              not moving_codes(sweep(250e-12, {4: (amplitude, 16.4e-12)})))
+    reads = sweep(200e-12, {4: (12e-3, 32.8e-12)})
+    check("slot at twice the tau", abs(longer_slot(reads, 200e-12) - 450e-12) < 1e-15)
+    for first, second in ((4, 8), (8, 4)):
+        reads = sweep(200e-12, {first: (12e-3, 16.4e-12), second: (12e-3, 32.8e-12)})
+        check(f"slowest code {first}, {second}",
+              abs(longer_slot(reads, 200e-12) - 450e-12) < 1e-15)
+    reads = sweep(200e-12, {})
+    check("settled sweep", not moving_codes(reads) and longer_slot(reads, 200e-12) == 200e-12)
+    reads[9] = (0.4500, 0.4504, 0.4502)
+    check("ringing doubles the slot", settling_tau(reads[9], 200e-12) is None
+          and abs(longer_slot(reads, 200e-12) - 400e-12) < 1e-15)
+    check("growing move", settling_tau((0.4500, 0.4501, 0.4504), 200e-12) is None)
+    reads[9] = (0.4500, 0.4501, 0.4502)
+    check("steady ramp", longer_slot(reads, 200e-12) <= SWEEP_LONGEST + 1e-15)
+
+    # Reads from a log, in early, middle, final order, and broken logs
+    lines = [f"{node}_{kind}{code} = {0.4 + code * 1e-3 + index * 1e-5:.6e}"
+             for node in ("zq", "mid") for code in range(64)
+             for index, kind in enumerate("emf")]
+    reads = sweep_reads("\n".join(lines), "mid")
+    check("sweep reads", len(reads) == 64
+          and all(abs(read[1] - read[0] - 1e-5) < 1e-9 and abs(read[2] - read[1] - 1e-5) < 1e-9
+                  for read in reads))
+    expect_error("missing read", lambda: sweep_reads("\n".join(lines[:-1]), "mid"))
+    garbled = [line if not line.startswith("mid_m17 ") else "mid_m17 = nonsense" for line in lines]
+    expect_error("garbled read", lambda: sweep_reads("\n".join(garbled), "mid"))
+    infinite = [line if not line.startswith("zq_f3 ") else "zq_f3 = 1e999" for line in lines]
+    expect_error("infinite read", lambda: sweep_reads("\n".join(infinite), "zq"))
+
+    # Every parameter of the sweep deck comes from the parameter file,
+    # the corner header or the deck itself
+    class Stand:
+        header, netlist = "header.spice", "cells.spice"
+
+    given = set(re.findall(r"^\.param\s+(\w+)", sweep_params(Stand, "pd", 27, 250e-12), re.M))
+    deck = open(SWEEP_DECK).read()
+    own = set(re.findall(r"^\.param\s+(\w+)", deck, re.M)) | {"weight", "bit"}
+    used = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
+    unknown = used - given - own - {"vdd", "wire_cap", "res_scale", "floor"}
+    check(f"sweep deck parameters {sorted(unknown)}", not unknown)
+    check("sweep parameter values", ".param slot         = 2.5e-10" in
+          sweep_params(Stand, "pd", 27, 250e-12).splitlines()
+          and ".param sweep_pd     = 1" in sweep_params(Stand, "pd", 27, 250e-12).splitlines())
+
+    # Slowest DAC step, in both orders
+    for taus in ({(0, 1): 9.9e-9, (32, 33): 6.8e-9}, {(0, 1): 6.8e-9, (32, 33): 9.9e-9}):
+        figures = dac_figures(taus)
+        check("slowest DAC step", figures["dac_tau_s"] == 9.9e-9
+              and figures["dac_tau_0_1_s"] == taus[(0, 1)]
+              and figures["dac_tau_32_33_s"] == taus[(32, 33)])
+    expect_error("no DAC step", lambda: dac_figures({}))
 
     # Pulse figures from a known pulse: triangle of 0.1 V over 2 UI
     flight = 10 * UI

@@ -89,10 +89,15 @@ _measure = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 def run(corner, name, deck, timeout_steps=None):
     deck_path = corner.path(name + ".sp")
-    log_path = corner.path(name + ".log")
     with open(deck_path, "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", deck_path], cwd=corner.dir,
+    return run_file(name, deck_path, corner.dir, corner.path(name + ".log"))
+
+
+# A deck kept in the tree runs unchanged from a folder that holds the
+# files it includes by a relative name.
+def run_file(name, deck_path, folder, log_path):
+    result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             text=True)
     with open(log_path, "w") as handle:

@@ -96,7 +96,7 @@ module regs #(
             vref_start    <= 6'd31;
             rx_latency    <= 4'd5;
             dac_wait_step <= 5'd12;
-            dac_wait_jump <= 5'd17;
+            dac_wait_jump <= 5'd24;
             dm_code       <= 2'd0;
             pu_override   <= 1'b0;
             pu_value      <= '0;
