@@ -938,8 +938,11 @@ def delays(ledger, corner):
     measured = []
     for index, code in enumerate(TABLE_CODES):
         source, line = columns[f"v(in{index})"], columns[f"v(out{index})"]
-        rise = edge_delay(time, source, line, level, DELAY_PULSE, True)
-        fall = edge_delay(time, source, line, level, DELAY_PULSE, False)
+        try:
+            rise = edge_delay(time, source, line, level, DELAY_PULSE, True)
+            fall = edge_delay(time, source, line, level, DELAY_PULSE, False)
+        except MeasureError as error:
+            raise MeasureError(f"delay line at code {code}: {error}") from None
         measured.append((code, (rise + fall) / 2))
     table = []
     for code in range(128):
