@@ -146,6 +146,19 @@ Each note gives a design failure met while building the slice, its cause and its
    0.4 ps of phase spacing a millivolt, or a reset port, so the held level is kept. The
    divider's start state only relabels bits, and the phases are quiet between bursts.
 
+5.7 Swallowed pulse with doubled wire loads
+   With every wire load doubled, the delay line at ss 105 °C loses the 125 ps pulse at
+   the top of its range. The pulse leaves the line 127 ps wide at code 0, 114 ps at
+   code 80 and 108 ps at code 96, with the delay at code 96 grown to 936 ps. At codes 112
+   and 127 each loaded stage narrows the pulse and cuts its swing until it dies inside
+   the line. In a 4 ns rerun of the same deck with the stage nodes saved, stage 12 at
+   code 112 still swings from 0.16 to 0.67 V and stage 16 stays within 3 mV of the
+   supply. The delay run of the block tables then stops, so neither the ``model`` nor
+   the ``lane`` bench runs at ss with doubled wire loads, and the training's coarse
+   sweep would reach these codes in the lane. The line is not changed yet. The figures
+   are from the schematic, in ``signoff sim signoff/huadq.toml model --corner ss --at
+   wire_cap=3e-16`` on commit 2bd56c7.
+
 6 Serialiser
 ============
 
@@ -192,10 +205,20 @@ Each note gives a design failure met while building the slice, its cause and its
    errors in 132 bits. Gear integration at 3 ps only delayed the stop to 0.93 ns.
 
 7.5 ZQ sweep settling with doubled wire loads
-   With every wire load doubled, the pull-down sweep at ss failed its own settling
-   check: code 4 was still moving by 0.057 mV at the end of its 200 ps slot against a
-   limit of 0.05 mV. The slot must grow with the wire load, and the rows with doubled
-   wire loads stay open until it does.
+   With every wire load doubled, the pull-down sweep of the block runs at ss failed its
+   own settling check. Code 4 was still moving by 0.057 mV at the end of its 200 ps
+   slot against a limit of 0.05 mV, and codes 8, 16 and 32 by up to 0.089 mV. At each
+   code edge where a larger finger takes over from smaller ones, mid overshoots by
+   several millivolts and then settles as one exponential. Its time constant grows
+   with the wire load and is 16.4 ps with doubled loads, while the slot was fixed at
+   200 ps. The sweep now runs from its own deck (``bench/zq_sweep.sp``) and reads each
+   code three times. A sweep with a code still moving is run again, at most three
+   times in all, with a slot long enough by that code's own time constant for half
+   the limit. The limit is unchanged. The pull-down sweep at ss with doubled loads now
+   runs again at 250 ps and settles to 0.015 mV, with the same codes as at nominal
+   loads (pull-up 42, pull-down 40). The figures are from the schematic, in
+   ``signoff sim signoff/huadq.toml model --corner ss --at wire_cap=3e-16`` on commits
+   537e5cd (the failure) and 2bd56c7.
 
 7.6 Leg groups
    Legs with the same connections are one instance with ``mult`` passed to ``m=`` on
@@ -274,6 +297,46 @@ Each note gives a design failure met while building the slice, its cause and its
    wait is 12 word clocks (3.5 time constants at ss), which adds about 440 word clocks
    to training, and the Vref sweep's time-out is 1,280. The time-outs still sum to under
    4,096 word clocks with both retries.
+
+9.6 Vref DAC jump wait
+   The DAC's time constant was measured for the step from code 32 to 33 only, although
+   the ladder's source resistance changes along the range. The block runs now also step
+   it from code 0 to 1 and from 62 to 63. The time constants are given in the following
+   table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0 to 1 (ns)
+        - 32 to 33 (ns)
+        - 62 to 63 (ns)
+      * - tt
+        - 5.72
+        - 4.67
+        - 3.57
+      * - ss
+        - 8.03
+        - 6.82
+        - 5.30
+      * - ff
+        - 4.03
+        - 3.27
+        - 2.51
+
+   The wait after a jump must leave under 0.5 LSB after the largest jump of training,
+   63 codes. At 8.03 ns the jump wait of 17 word clocks (34 ns) left 0.91 LSB. The jump
+   wait is now 24 word clocks (DAC_WAIT resets to 0x180C), which leaves 0.16 LSB, and
+   the one-code wait of 12 word clocks leaves 0.05 LSB after a step. Each of the three
+   jumps of a training without retries takes 7 word clocks more, and the Icarus training
+   bench (``bash tests/rtl/bench.sh train +expect_flags=0``) gives 1,765 word clocks in
+   all, against 1,744 before. The time-outs count the waits
+   inside their phases, so their sum does not change. The block tables give the
+   slowest step as ``dac_tau_s``, which the model applies to every code change, and
+   each step as its own figure (``dac_tau_0_1_s`` and so on). The slicer decks keep the
+   output resistance of the middle step, because they hold Vref near code 32. The
+   figures are from the schematic, in ``make block-tables`` (``signoff sim
+   signoff/huadq.toml model --corner C --at channel_loss_db=9.0``) on commit 861b2d5.
 
 10 Link model
 =============

@@ -322,10 +322,15 @@ following table gives what was found.
        source resistance sets the time constant it is about 9.9 ns at code 0, which
        leaves 1.45 LSB after a 45-code jump as the re-centre starts.
      - low, moves the re-centre's first codes
-     - Open: measure the DAC's time constant at codes 0, 31 and 63 at ss, and raise the
-       jump wait to 24 word clocks if it grows (the time-outs then sum to 3,995).
-     - Pending (``review_l9_dac_jump``). The ``logic`` case ``dac_settling`` covers
-       the sweep and re-centre at the one time constant measured, 32 to 33.
+     - The block runs step the DAC from 0 to 1, 32 to 33 and 62 to 63. At ss the time
+       constants are 8.03, 6.82 and 5.30 ns, so a 17-clock wait leaves 0.91 LSB after a
+       63-code jump. The jump wait was raised to 24 word clocks, which leaves 0.16 LSB.
+       The time-outs count the waits inside their phases, so their sum is unchanged
+       (design note 9.6).
+     - Run: ``make block-tables`` on commit 861b2d5 at tt, ss and ff, with the slowest
+       step in ``dac_tau_s``. The ``logic`` case ``dac_settling`` runs at 8.03 ns on the
+       ss tables, and the Icarus training cases ``dac_tau=8030`` with and without a
+       Vref retry.
    * - L10
      - The coupling capacitors pass no DC, so the pair's offset cannot set the
        receiver's latch at power-up. Its start state is undefined by design, and kT/C

@@ -36,7 +36,8 @@ TESTS += $(foreach point,$(SERDES_POINTS),"bash $(RTL_TEST)/bench.sh serdes +$(s
 # ----------------------------------------------------------------------
 # The delay codes step 4 ps (about four bit windows in range) or 2 ps
 # (two windows, one of them cut by a range end at some phases). The
-# DAC cases settle Vref with the 5.4 ns time constant of the ss DAC.
+# DAC cases settle Vref with the 5.4 ns of the plan and with 8.03 ns,
+# the slowest step measured at ss (code 0 to 1).
 
 TRAIN_CASES := expect_flags=0 \
                rx_phase=130+flight=2600 \
@@ -45,6 +46,8 @@ TRAIN_CASES := expect_flags=0 \
                vref_shift=-16 \
                dac_tau=5400 \
                dac_tau=5400+vref_shift=14 \
+               dac_tau=8030 \
+               dac_tau=8030+vref_shift=14 \
                delay_step=2+rx_phase=200 \
                delay_step=2+rx_phase=330+flight=2700 \
                zq_offset=0.015 \

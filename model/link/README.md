@@ -40,7 +40,7 @@ At each `clk_rx` edge, slicer s of every DQ presents the decision it took in the
 
 ### 2.4 Vref DAC
 
-Each DQ's Vref follows its code with the measured time constant `dac_tau_s`. A code change at t0 starts a new exponential from the level reached so far:
+Each DQ's Vref follows its code with the time constant `dac_tau_s`, the slowest of the one-code DAC steps that the block runs measure at the ends and the middle of the range (each also in the summary, as `dac_tau_0_1_s`, `dac_tau_32_33_s` and `dac_tau_62_63_s`). A code change at t0 starts a new exponential from the level reached so far:
 
     vref_dac(t) = level(code) + (vref_dac(t0) - level(code)) exp(-(t - t0) / dac_tau_s)
 

@@ -45,7 +45,7 @@ Training passes when `train_done` is set with no flag within 4096 word clocks. T
 | `word_skew_*`              | DQ flight times spread over 21 UI (model knob `dq_skew_s`)   | trains, each DQ's latency (slip less 16 word delays) follows its skew |
 | `reset_at_N`               | reset at word clock N                                        | trains again to the codes of an undisturbed run                   |
 | `prbs_switch`              | PRBS-7 to 15 and back, twice                                 | no word error in 128 clocks after each switch                     |
-| `dac_settling`             | ss, measured DAC time constant against an instant DAC        | same Vref and delay codes                                         |
+| `dac_settling`             | ss, slowest measured DAC time constant against an instant DAC | same Vref and delay codes                                         |
 | `ser16to4_phases`          | loopback, word clock at 80 phases against ck0                | every DQ carries one unbroken PRBS-7 stream                       |
 | `fifo_delay_sweep_ss`      | loopback, strobe arriving at 8 times over the word, data following the strobe | no word error while the delay walks over the ss range and back |
 | `loopback_word_skew_*`     | loopback, DQ flight times spread over 21 UI                  | as `word_skew_*`                                                  |
