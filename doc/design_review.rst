@@ -232,7 +232,8 @@ what was found.
        checks the next code at once reads the window edge at the previous threshold.
      - blocks ``training_time`` and the trained point
      - The sequencer waits after each Vref change (12 word clocks for a one-code step,
-       17 after a jump), and the model carries the measured time constant.
+       17 after a jump, since raised to 24 by L9), and the model carries the measured
+       time constant.
      - Built: the block run of a one-code DAC step at every corner feeds ``dac_tau_s``
        to the model, and the ``logic`` bench case ``dac_settling`` must end on the codes
        of an instant DAC.
