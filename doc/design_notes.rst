@@ -292,3 +292,15 @@ Each note gives a design failure met while building the slice, its cause and its
    A per-DQ skew first moved the sampling instants, which wrap every 4 UI, so a skew of
    17 UI came back as one bit. The skew now delays the data.
 
+11 Faults
+=========
+
+11.1 Clean run of the faults check
+   In ``signoff run signoff/huadq.toml --only faults -j 2`` at commit fb4ab30 both
+   patched copies failed their rows on the schematic: ``zq_range_ss`` gave 2 with the
+   replica shunt fault (0 clean, ``signoff sim`` of ``driver`` at ss 105 °C) and
+   ``logic_bench`` gave 13 failed cases with the stale trip fault (0 clean). The check
+   still ended in error, because its clean reference run is started with an empty
+   ``--items=`` and simulates every row of the specification on one core, which had not
+   finished at the 60 minute time-out (the driver and five strobe points were done).
+   The faults stay open until that run fits its time-out.
