@@ -363,7 +363,10 @@ Each note gives a design failure met while building the slice, its cause and its
    patched copies failed their rows on the schematic: ``zq_range_ss`` gave 2 with the
    replica shunt fault (0 clean, ``signoff sim`` of ``driver`` at ss 105 °C) and
    ``logic_bench`` gave 13 failed cases with the stale trip fault (0 clean). The check
-   still ended in error, because its clean reference run is started with an empty
-   ``--items=`` and simulates every row of the specification on one core, which had not
-   finished at the 60 minute time-out (the driver and five strobe points were done).
-   The faults stay open until that run fits its time-out.
+   still ended in error, because with ``--only faults`` it starts its own clean
+   reference run with an empty ``--items=``, which simulates every row of the
+   specification on one core and had not finished at the 60 minute time-out. When the
+   ``spec`` check runs in the same call, as in a whole run, no clean reference run is
+   started: ``--only spec,faults`` on a copy holding only the ``logic`` bench and the
+   stale trip fault listed the fault as caught in 136 s. Faults are therefore judged
+   in whole runs only.
