@@ -292,3 +292,172 @@ Each note gives a design failure met while building the slice, its cause and its
    A per-DQ skew first moved the sampling instants, which wrap every 4 UI, so a skew of
    17 UI came back as one bit. The skew now delays the data.
 
+
+11 Crossed corners
+==================
+
+11.1 Runs at the crossings
+   The locked corners pair the slow process with the low supply and high resistors and
+   the fast process with the high supply and low resistors, at 105 °C and -40 °C unless a
+   row sweeps the temperature. The shortest bench of each block was also run
+   where the specification's ranges cross: ss at -40 °C, ff at 105 °C and 0.665 V, ff
+   with res_scale 1.2 and ss with res_scale 0.8, each otherwise at its corner's own
+   values. The ``driver`` and ``strobe`` rows already run ss at -40 °C through their
+   temperatures, so those two benches were not run there again, and their figures stand
+   in sections 3 and 4 of the datasheet. The ``ser4to1`` and ``capture`` benches have no
+   rows. Neither exits non-zero on a bit error, so their runs are judged on zero errors
+   read from the output, and ``capture`` fails itself below 1 mV of overdrive. Every run
+   is ``signoff sim signoff/huadq.toml BENCH -j 1`` with the arguments of the table, on
+   the tree of commit 537e5cd (schematic, transistors). A run costs about 2.5 to 3 CPU
+   minutes for ``driver``, 4 to 5 for ``capture`` and ``ser4to1`` and 8 to 10 for
+   ``strobe``.
+
+   The figures of each run against the limits of its rows are given in the following
+   table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Bench
+        - Arguments
+        - Figures (limit)
+        - Result
+      * - ss -40 °C
+        - ser4to1
+        - ``--corner ss --at temp=-40``
+        - 0 errors in 128, clock to ``main`` 32.50 ps, edge 3.34 ps
+        - pass
+      * - ss -40 °C
+        - capture
+        - ``--corner ss --at temp=-40``
+        - 0 errors in 40, overdrive 1.68 mV (at least 1), clock to q 48.25 ps, trip shift
+          10.24 mV, Vref 465.5 to 631.8 mV with no reversal
+        - pass
+      * - ff 105 °C 0.665 V
+        - driver
+        - ``--corner ff --at temp=105 --at vdd=0.665``
+        - impedance 49.13 to 49.55 ohm (45 to 55), swing 213.9 mV (200 to 300),
+          de-emphasis 6.01 dB (at least 5.5), step 2.50 dB (at most 3.0), ZQ range not
+          measured (note 11.4)
+        - pass, exit 1 on the ZQ range rows
+      * - ff 105 °C 0.665 V
+        - strobe
+        - ``--corner ff --at temp=105 --at vdd=0.665``
+        - range 336.8 ps (at least 250), step 2.91 ps (at most 5), 0 reversals (0), 0 idle
+          edges (0)
+        - pass
+      * - ff 105 °C 0.665 V
+        - ser4to1
+        - ``--corner ff --at temp=105 --at vdd=0.665``
+        - 0 errors in 128, clock to ``main`` 28.13 ps, edge 3.34 ps
+        - pass
+      * - ff 105 °C 0.665 V
+        - capture
+        - ``--corner ff --at temp=105 --at vdd=0.665``
+        - 0 errors in 40, overdrive 1.60 mV (at least 1), clock to q 40.18 ps, trip shift
+          9.74 mV, Vref 465.5 to 631.6 mV with no reversal
+        - pass
+      * - ff res_scale 1.2
+        - driver
+        - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - impedance 49.23 to 49.44 ohm (45 to 55), swing 280.1 mV (200 to 300),
+          de-emphasis 6.02 dB (at least 5.5), step 2.50 dB (at most 3.0), 0 ZQ trips
+          outside 0..63 (0), codes 39 and 38
+        - pass
+      * - ff res_scale 1.2
+        - strobe
+        - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - range 268.6 ps (at least 250), step 2.32 ps (at most 5), 0 reversals (0), 0 idle
+          edges (0)
+        - pass
+      * - ff res_scale 1.2
+        - ser4to1
+        - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - none, ngspice stopped at 44.3 ps (note 11.2)
+        - fail
+      * - ff res_scale 1.2
+        - capture
+        - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - 0 errors in 40, overdrive 1.54 mV (at least 1), clock to q 30.92 ps, trip shift
+          9.73 mV, Vref 514.5 to 698.3 mV with no reversal
+        - pass
+      * - ss res_scale 0.8
+        - driver
+        - ``--corner ss --at temp=105 --at res_scale=0.8``
+        - impedance 49.35 to 49.88 ohm (45 to 55), swing 213.5 mV (200 to 300),
+          de-emphasis 6.01 dB (at least 5.5), step 2.50 dB (at most 3.0), 0 ZQ trips
+          outside 0..63 (0), codes 14 and 12
+        - pass
+      * - ss res_scale 0.8
+        - strobe
+        - ``--corner ss --at temp=105 --at res_scale=0.8``
+        - range 474.3 ps (at least 250), step 4.05 ps (at most 5), 0 reversals (0), 0 idle
+          edges (0)
+        - pass
+      * - ss res_scale 0.8
+        - ser4to1
+        - ``--corner ss --at temp=105 --at res_scale=0.8``
+        - 0 errors in 128, clock to ``main`` 39.49 ps, edge 4.21 ps
+        - pass
+      * - ss res_scale 0.8
+        - capture
+        - ``--corner ss --at temp=105 --at res_scale=0.8``
+        - none, DAC operating point rejected at code 27 (note 11.3)
+        - fail
+
+   The ss -40 °C figures of ``ser4to1`` and ``capture`` agree with the datasheet's
+   section 5 to the digits given there. The strobe delay line holds no resistor, so its
+   delay figures with res_scale 1.2 at ff equal those of ff -40 °C in section 4.
+
+11.2 Serialiser start at ff with res_scale 1.2
+   At ff -40 °C with res_scale 1.2 the ``ser4to1`` deck stopped 44.3 ps after its ``uic``
+   start with a time step too small, reported on ``xck0.n_m0_g``, and the bench gave no
+   figure. The stop falls on the first transition of the driver that loads the
+   serialiser. Between 36 and 44 ps the leg data nodes rise, the code finger node
+   ``xdrv.xlegs.fn5`` goes from 0.675 V to 0.762 V, above the 0.735 V supply, and to
+   0.347 V one 2 ps step later, and the gate of finger 5 drops 0.21 V in that step. The
+   overshoot above the supply, and the clean run under Gear integration below, point to
+   the ringing of the trapezoidal rule of note 7.4. Copies of the deck stop at the
+   same instant with res_scale 1.19, 1.21 and 1.3, and run through the first 1.5 ns with
+   0.8, 1.0 and 1.1. A 1 ps step passed 44 ps but fell to steps of about 2 fs near 149 ps.
+
+   With Gear integration the whole deck runs, and the bench's own analysis gives 0 errors
+   in 128, 21.15 ps from clock to ``main`` and a 2.98 ps edge at res_scale 1.2 and 0.8
+   alike. The trapezoidal run at ff -40 °C with res_scale 0.8 (``--corner ff --at
+   temp=-40``, same commit) gives 21.08 ps and 2.72 ps, so the serialiser works at this
+   point. Gear in the ``ser4to1`` deck would mend the run at 1.7 times the CPU time (495 s
+   against 294 s a point), reads the edge 0.25 ps slower, and needs the ``make
+   serialiser`` points run again. A start from preset driver levels, as in note 8.2, was
+   not tried. The bench is unchanged.
+
+11.3 Vref DAC operating point at ss with res_scale 0.8
+   The ``capture`` bench takes the DAC levels from 64 plain operating points, and every one
+   of them needed dynamic gmin stepping in all four ``capture`` runs. At ss 105 °C with
+   res_scale 0.8, code 27 failed dynamic and true gmin stepping and converged by source
+   stepping. The bench's log check stops on the warning before the capture and trip runs.
+   The level found (536.797 mV) lies between those of codes 26 and 28 at 2.64 mV steps,
+   so the DAC itself is sound.
+
+   The bench's own capture and trip functions, run outside ``signoff`` on that table,
+   give 0 errors in 40, 54.81 ps from clock to q, 1.68 mV of overdrive, 0.33 mV of
+   kickback and a trip shift of 10.25 mV. The levels of ``dac_levels`` in
+   ``bench/blocks.py``, which presets the tree by ``.nodeset`` (note 8.3), converge with
+   no stepping in 9 CPU s for all 64 codes and agree with the table within 0.1 uV, without
+   the four slicer loads, which draw only gate leakage at DC. Taking the ``capture`` table
+   the same way would mend the run and shorten it (the DAC loop took most of the 93 CPU s
+   of the failed run), and needs the five ``make capture`` points run again. The bench is
+   unchanged.
+
+11.4 ZQ range and swing at the crossings
+   The driver bench checks the ZQ range with comparator offsets of plus and minus 30 mV
+   only at ss 105 °C and ff -40 °C. At ff 105 °C and 0.665 V the rows ``zq_range_ss``
+   and ``zq_range_ff`` therefore got no value, and ``signoff sim`` exited 1 on them
+   alone. ``calibrate_checked`` of ``bench/zq.py``, run at that point outside
+   ``signoff``, gives pull-up trip codes 2 to 24 and pull-down trip codes 5 to 19. They
+   are inside 0..63, but one code nearer the bottom than the 3 given for ff -40 °C in
+   note 3.5.
+   With res_scale 1.2 at ff the pull-up trips span 26 to 55, and with res_scale 0.8 at ss
+   4 to 27. The swing is lowest where res_scale 0.8 meets the 0.665 V supply (213.5 mV at
+   ss and 213.9 mV at ff), 14 mV above its limit, and highest with res_scale 1.2 at
+   0.735 V (280.1 mV).
