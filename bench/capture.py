@@ -9,34 +9,21 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import prbs
 import sim
-from sim import UI
 
+SLICERS       = sim.deck_params("capture_slicers.sp")
+OFFSET        = sim.deck_params("capture_offset.sp")
+
+UI            = SLICERS["ui"]
 PERIOD        = 4 * UI
-START         = 300e-12     # first ph0 edge at the buffer input
 BUFFER_DELAY  = 20e-12      # expected BUFx4 delay, centres the data on the decision
 DATA_EDGE     = 40e-12
 OVERDRIVE     = 2e-3
-SOURCE_OHM    = 25.0
-PAD_CAP       = 200e-15
 CODE_MID      = 32
 CODES         = 64
 BITS          = 40
-VOS_TEST      = 10e-3
 RAMP_FROM     = -5e-3
 RAMP_TO       = 15e-3
 RAMP_STEPS    = 40
-TIME_STEP     = 1e-12
-
-# A relaxed current tolerance keeps the extracted kit flip-flop from taking
-# 25 Newton iterations a time point at ff -40 C. The slicer currents are
-# tens of microamperes, so 100 pA costs no accuracy.
-OPTIONS = ".options abstol=1e-10\n"
-
-# Gmin and source stepping both fail on the capture deck at ff -40 C, and
-# their warnings void the run, so that deck finds its operating point by a
-# 100 ns transient instead, over ten time constants of vref. The smaller
-# decks keep the ordinary operating point, which this transient can fail on.
-OPERATING_POINT = "optran 0 0 0 50p 100n 0\n"
 
 
 class BenchError(sim.SimError):
@@ -107,74 +94,13 @@ def dac_figures(levels):
 
 
 # ----------------------------------------------------------------------
-# Deck pieces
-# ----------------------------------------------------------------------
-
-def supplies(corner):
-    return (f"Vdd  vdd 0 {corner.vdd}\n"
-            "Vss  vss 0 0\n")
-
-
-def code_sources(corner, code):
-    lines = []
-    for bit in range(6):
-        level = corner.vdd if code >> bit & 1 else 0.0
-        lines.append(f"Vcode{bit} v{bit} 0 {level}")
-    return "\n".join(lines) + "\n"
-
-
-def clock_phase(corner, phase, net):
-    """Ideal pulse into a kit BUFx4, so the clock pin sees a real edge."""
-    delay = START + phase * UI
-    return (f"Vclk{phase} clock_source{phase} 0 PULSE(0 {corner.vdd} {delay:.6g} 20p 20p "
-            f"{PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})\n"
-            f"Xclk{phase} vss vdd clock_source{phase} {net} BUFx4_ASAP7_75t_L\n"
-            f"C{net} {net} vss {{wire_cap}}\n")
-
-
-def data_source(name, node, points):
-    return (f"V{name} {name}_source 0 PWL({points})\n"
-            f"R{name} {name}_source {node} {{{SOURCE_OHM}*res_scale}}\n"
-            f"C{name} {node} vss {PAD_CAP:.6g}\n")
-
-
-def save_block(path, vectors, stop, operating_point=""):
-    return (".control\n"
-            "set wr_singlescale\n"
-            "set wr_vecnames\n"
-            + operating_point +
-            f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g}\n"
-            f"wrdata {path} {' '.join(f'v({name})' for name in vectors)}\n"
-            ".endc\n"
-            ".end\n")
-
-
-# ----------------------------------------------------------------------
 # Vref DAC transfer
 # ----------------------------------------------------------------------
-# The DAC is loaded by four slicer inn gates, as in the lane.
 
 def run_dac(corner):
-    deck = sim.preamble(corner, "vref_dac transfer, four slicer loads") + OPTIONS
-    deck += supplies(corner) + code_sources(corner, 0)
-    deck += "Xdac v0 v1 v2 v3 v4 v5 vref vdd vss vref_dac\n"
-    deck += "Vinp inp 0 {0.8*vdd}\nVclk clk 0 0\n"
-    for slicer in range(4):
-        deck += f"Xslicer{slicer} inp vref clk q{slicer} qb{slicer} vdd vss strongarm\n"
-    deck += ".control\nset appendwrite\nset wr_singlescale\nlet code = 0\n"
-    deck += f"while code < {CODES}\n"
-    for bit in range(6):
-        deck += f"  let level = (floor(code / {1 << bit}) % 2) * {corner.vdd}\n"
-        deck += f"  alter Vcode{bit} dc = level\n"
-    deck += "  op\n  let tap = code\n  wrdata dac.txt tap v(vref)\n  let code = code + 1\nend\n.endc\n.end\n"
-
-    # wrdata appends here, so a table left by an earlier run must go first
-    table = corner.path("dac.txt")
-    if os.path.exists(table):
-        os.remove(table)
-    sim.run(corner, "dac", deck)
+    sim.run_deck(corner, "dac", "capture_dac.sp", {}, outputs=["capture_dac.txt"])
     levels = {}
-    with open(table) as handle:
+    with open(corner.path("capture_dac.txt")) as handle:
         for line in handle:
             fields = line.split()
             if len(fields) < 2:
@@ -188,34 +114,20 @@ def run_dac(corner):
 # ----------------------------------------------------------------------
 # Four-slicer capture
 # ----------------------------------------------------------------------
-# Slicer k decides bit n = 4j + k on its j-th ph_k edge. Its flip-flop is
-# clocked by ph_(k+2), two UI after that decision, and the flip-flop output
-# is read two UI later again, halfway to its next edge.
 
 def run_capture(corner, vref):
+    start = SLICERS["start"]
     bits = prbs.prbs7(BITS)
     streams = prbs.lanes(bits)
     if len(set(map(tuple, streams))) != 4:
         raise BenchError("two slicers get the same bits, so the bit order is not checked")
-    centre = START + BUFFER_DELAY
+    centre = start + BUFFER_DELAY
     points = prbs.pwl(bits, centre - UI / 2, UI, DATA_EDGE, vref + OVERDRIVE, vref - OVERDRIVE)
-    stop = START + (BITS + 6) * UI
+    stop = start + (BITS + 6) * UI
+    sim.run_deck(corner, "capture", "capture_slicers.sp", {"code": CODE_MID, "stop": stop},
+                 [f"Vpad pad_source 0 PWL({points})"], outputs=["capture_slicers.txt"])
 
-    deck = sim.preamble(corner, "slicer capture at 2 mV overdrive") + OPTIONS
-    deck += supplies(corner) + code_sources(corner, CODE_MID)
-    deck += "Xdac v0 v1 v2 v3 v4 v5 vref vdd vss vref_dac\n"
-    deck += data_source("pad", "pad", points)
-    for slicer in range(4):
-        deck += clock_phase(corner, slicer, f"ph{slicer}")
-        deck += f"Xslicer{slicer} pad vref ph{slicer} q{slicer} qb{slicer} vdd vss strongarm\n"
-        capture_clock = f"ph{(slicer + 2) % 4}"
-        deck += f"Xcapture{slicer} vss vdd {capture_clock} q{slicer} qn{slicer} DFFHQNx1_ASAP7_75t_L\n"
-        deck += f"Cqn{slicer} qn{slicer} vss {{wire_cap}}\n"
-    vectors = ["pad", "vref"] + [f"{kind}{slicer}" for kind in ("ph", "q", "qn") for slicer in range(4)]
-    deck += save_block("capture.txt", vectors, stop, OPERATING_POINT)
-    sim.run(corner, "capture", deck)
-
-    wave = sim.read_columns(corner.path("capture.txt"))
+    wave = sim.read_wave(corner.path("capture_slicers.txt"))
     times = wave["time"]
     vdd = corner.vdd
     errors = 0
@@ -224,7 +136,7 @@ def run_capture(corner, vref):
     delay_worst = None
     for slicer in range(4):
         count = len(range(slicer, BITS, 4))
-        edges = decision_edges(times, wave[f"v(ph{slicer})"], vdd, START + slicer * UI,
+        edges = decision_edges(times, wave[f"v(ph{slicer})"], vdd, start + slicer * UI,
                                count, PERIOD, 0.5 * UI)
         q_column = wave[f"v(q{slicer})"]
         qn_column = wave[f"v(qn{slicer})"]
@@ -266,31 +178,25 @@ def run_capture(corner, vref):
 # each vos. inn sits at the mid-code Vref behind a source resistor.
 
 def run_offset(corner, vref):
+    start = OFFSET["start"]
+    period = 4 * OFFSET["ui"]
     step = (RAMP_TO - RAMP_FROM) / (RAMP_STEPS - 1)
-    centre = START + BUFFER_DELAY
+    centre = start + BUFFER_DELAY
     levels = [vref + RAMP_FROM + index * step for index in range(RAMP_STEPS)]
     points = [(0.0, levels[0])]
     for index in range(1, RAMP_STEPS):
-        boundary = centre + (index - 0.5) * PERIOD
+        boundary = centre + (index - 0.5) * period
         points.append((boundary - DATA_EDGE / 2, levels[index - 1]))
         points.append((boundary + DATA_EDGE / 2, levels[index]))
     text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-    stop = START + (RAMP_STEPS + 1) * PERIOD
+    stop = start + (RAMP_STEPS + 1) * period
+    sources = [f"Vin_{name} in_{name}_source 0 PWL({text})" for name in ("plain", "shifted")]
+    sim.run_deck(corner, "offset", "capture_offset.sp", {"vref": vref, "stop": stop}, sources,
+                 outputs=["capture_offset.txt"])
 
-    deck = sim.preamble(corner, "slicer trip point against vos") + OPTIONS
-    deck += supplies(corner)
-    deck += f"Vref ref_source 0 {vref:.6g}\nRref ref_source ref {{2000*res_scale}}\nCref ref vss 1p\n"
-    deck += clock_phase(corner, 0, "clk")
-    for name, vos in (("plain", 0.0), ("shifted", VOS_TEST)):
-        deck += data_source(f"in_{name}", f"in_{name}", text)
-        deck += f"X{name} in_{name} ref clk q_{name} qb_{name} vdd vss strongarm vos={vos:.6g}\n"
-    vectors = ["clk", "ref", "in_plain", "in_shifted", "q_plain", "q_shifted"]
-    deck += save_block("offset.txt", vectors, stop)
-    sim.run(corner, "offset", deck)
-
-    wave = sim.read_columns(corner.path("offset.txt"))
+    wave = sim.read_wave(corner.path("capture_offset.txt"))
     times = wave["time"]
-    edges = decision_edges(times, wave["v(clk)"], corner.vdd, START, RAMP_STEPS, PERIOD, 0.5 * UI)
+    edges = decision_edges(times, wave["v(clk)"], corner.vdd, start, RAMP_STEPS, period, 0.5 * UI)
     trips = {}
     for name in ("plain", "shifted"):
         differences = [value_at(times, wave[f"v(in_{name})"], edge) - value_at(times, wave["v(ref)"], edge)
@@ -306,18 +212,8 @@ def run_offset(corner, vref):
 # ----------------------------------------------------------------------
 
 def self_test():
-    failures = []
-
-    def check(name, condition):
-        if not condition:
-            failures.append(name)
-
-    def raises(name, action):
-        try:
-            action()
-        except sim.SimError:
-            return
-        failures.append(name)
+    test = sim.SelfTest()
+    check, raises = test.check, test.expect_error
 
     times = [index * 1e-12 for index in range(101)]
     ramp = [0.7 * time / 100e-12 for time in times]
@@ -360,45 +256,34 @@ def self_test():
     raises("clock edge late", lambda: decision_edges(clock_times, clock, 0.7, 200e-12, 3, 500e-12, 60e-12))
     raises("clock edge missing", lambda: decision_edges(clock_times, clock, 0.7, 290e-12, 4, 500e-12, 60e-12))
 
-    for name in failures:
-        print(f"self-test failed: {name}", file=sys.stderr)
-    return 1 if failures else 0
+    return test.report()
 
 
 # ----------------------------------------------------------------------
-# Main
+# Bench
 # ----------------------------------------------------------------------
 
-def main():
-    if sys.argv[1:] == ["--self-test"]:
-        return self_test()
-    try:
-        corner = sim.Corner()
-        levels = run_dac(corner)
-        vref = levels[CODE_MID]
-        capture = run_capture(corner, vref)
-        trips = run_offset(corner, vref)
-    except (sim.SimError, BenchError, OSError, ValueError, KeyError) as problem:
-        sim.fail(str(problem))
-
-    low, high, step, reversals = dac_figures(levels)
-    sim.figure("capture_errors", capture["errors"])
-    sim.figure("capture_bits", capture["bits"])
-    sim.figure("slicer_delay_ps", capture["delay"] * 1e12)
-    sim.figure("capture_overdrive_mv", capture["overdrive"] * 1e3)
-    sim.figure("vref_kickback_mv", capture["kickback"] * 1e3)
-    sim.figure("slicer_trip_mv", trips["plain"] * 1e3)
-    sim.figure("vos_shift_mv", (trips["shifted"] - trips["plain"]) * 1e3)
-    sim.figure("vref_min_mv", low * 1e3)
-    sim.figure("vref_max_mv", high * 1e3)
-    sim.figure("vref_step_max_mv", step * 1e3)
-    sim.figure("vref_reversals", reversals)
+def bench(corner):
+    levels = run_dac(corner)
+    vref = levels[CODE_MID]
+    capture = run_capture(corner, vref)
+    trips = run_offset(corner, vref)
     if capture["overdrive"] < 0.5 * OVERDRIVE:
-        print(f"error: the data reached the slicers {capture['overdrive'] * 1e3:.2f} mV beyond vref, "
-              f"not {OVERDRIVE * 1e3:.0f} mV", file=sys.stderr)
-        return 1
-    return 0
+        raise BenchError(f"the data reached the slicers {capture['overdrive'] * 1e3:.2f} mV beyond "
+                         f"vref, not {OVERDRIVE * 1e3:.0f} mV")
+    low, high, step, reversals = dac_figures(levels)
+    return {"capture_errors": capture["errors"],
+            "capture_bits": capture["bits"],
+            "slicer_delay_ps": capture["delay"] * 1e12,
+            "capture_overdrive_mv": capture["overdrive"] * 1e3,
+            "vref_kickback_mv": capture["kickback"] * 1e3,
+            "slicer_trip_mv": trips["plain"] * 1e3,
+            "vos_shift_mv": (trips["shifted"] - trips["plain"]) * 1e3,
+            "vref_min_mv": low * 1e3,
+            "vref_max_mv": high * 1e3,
+            "vref_step_max_mv": step * 1e3,
+            "vref_reversals": reversals}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sim.main(bench, self_test))

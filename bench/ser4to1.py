@@ -3,7 +3,6 @@
 # ser4to1.py : serialiser retiming bench, PRBS-7 from kit flip-flops
 # ======================================================================
 
-import math
 import os
 import sys
 import tempfile
@@ -13,88 +12,47 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import prbs
 import sim
 
-UI = sim.UI
-CYCLE = 4 * UI
-EDGE = 20e-12
-CLOCK_START = 200e-12
+RETIME = sim.deck_params("ser4to1_retime.sp")
 
-LEAD_WORDS = 1
-CHECKED_WORDS = 16
-TAIL = 150e-12
-MAX_STEP = 2e-12
+UI             = RETIME["ui"]
+CYCLE          = 4 * UI
+EDGE           = RETIME["edge"]
+CLOCK_START    = RETIME["clock_start"]
 
-PU_CODE = 32
-PD_CODE = 32
-DM_CODE = 3
+LEAD_WORDS     = 1
+CHECKED_WORDS  = 16
+TAIL           = 150e-12
+
+PU_CODE        = 32
+PD_CODE        = 32
+DM_CODE        = 3
 
 # A sample must clear these shares of vdd
-LOW = 0.2
-HIGH = 0.8
+LOW            = 0.2
+HIGH           = 0.8
 
-INCLUDES = ("spice/drv.sp", "spice/odt.sp")
 VECTORS = ("v(ck0)", "v(ck1)", "v(ck2)", "v(ck3)", "v(main)", "v(post)")
 
-
-# ----------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------
 
 def window_open(bit):
     """Nominal rise of the phase that opens the window of serial bit `bit`."""
     return CLOCK_START + CYCLE + bit * UI
 
 
-def bus(code, width):
-    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(width))
+# ----------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------
 
-
-def body(vdd, bits):
-    lines = ["* Supply",
-             f"Vdd     vdd 0 {vdd:g}",
-             "",
-             "* Quarter-rate clocks through kit buffers"]
-    high = CYCLE / 2 - EDGE
-    for phase in range(4):
-        delay = CLOCK_START + phase * UI
-        lines += [f"Vck{phase}    ck{phase}_src 0 PULSE(0 {vdd:g} {delay:.6g} {EDGE:g} "
-                  f"{EDGE:g} {high:.6g} {CYCLE:.6g})",
-                  f"Xck{phase}    0 vdd ck{phase}_src ck{phase} BUFx4_ASAP7_75t_L",
-                  f"Cck{phase}    ck{phase} 0 {{wire_cap}}"]
-
-    # The flip-flops take their own ck0 buffer so that the serialiser's
-    # four phases carry equal loads.
-    lines += ["", "* PRBS-7 flip-flops, fed inverted because only QN is out",
-              "Xckf    0 vdd ck0_src ckf BUFx4_ASAP7_75t_L",
-              "Cckf    ckf 0 {wire_cap}"]
+def run_retime(corner, bits, stop):
+    sources = []
     for way, stream in enumerate(prbs.lanes(bits)):
         levels = [1 - bit for bit in stream]
-        wave = prbs.pwl(levels, CLOCK_START - CYCLE / 2, CYCLE, EDGE, vdd)
-        lines += [f"Vdn{way}    dn{way} 0 PWL({wave})",
-                  f"Xff{way}    0 vdd ckf dn{way} d{way} DFFHQNx1_ASAP7_75t_L",
-                  f"Cd{way}     d{way} 0 {{wire_cap}}"]
-
-    lines += ["", "* Serialiser",
-              "Xser    d0 d1 d2 d3 ck0 ck1 ck2 ck3 main post vdd 0 ser4to1",
-              "",
-              "* Driver into the termination",
-              f"Xdrv    main post {bus(DM_CODE, 2)} {bus(PU_CODE, 6)}",
-              f"+       {bus(PD_CODE, 6)} pad vdd 0 drv",
-              f"Xodt    {bus(PU_CODE, 6)} pad vdd 0 odt"]
-    return lines
-
-
-def deck(corner, bits, stop, wave):
-    text = sim.preamble(corner, "ser4to1 retiming bench", INCLUDES)
-    text += f".temp {corner.temp:g}\n\n"
-    text += "\n".join(body(corner.vdd, bits)) + "\n\n"
-    # uic skips an operating point of several thousand Newton steps on the
-    # latch loops. The supply is up from the first step and the cells
-    # settle well inside the first word, which is not checked.
-    text += f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g} uic\n"
-    text += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-    text += f"wrdata {wave} " + " ".join(VECTORS) + "\n"
-    text += ".endc\n.end\n"
-    return text
+        wave = prbs.pwl(levels, CLOCK_START - CYCLE / 2, CYCLE, EDGE, corner.vdd)
+        sources.append(f"Vdn{way}    dn{way} 0 PWL({wave})")
+    params = {"pu_code": PU_CODE, "pd_code": PD_CODE, "dm_code": DM_CODE, "stop": stop}
+    sim.run_deck(corner, "ser4to1", "ser4to1_retime.sp", params, sources,
+                 outputs=["ser4to1_retime.txt"])
+    return sim.read_wave(corner.path("ser4to1_retime.txt"))
 
 
 # ----------------------------------------------------------------------
@@ -244,12 +202,8 @@ def synthetic(bits, vdd, delay, rise, fall, post_lag=UI, flip=False, step=0.5e-1
 def self_test():
     bits = prbs.prbs7(4 * (LEAD_WORDS + 4))
     vdd, first, count = 0.7, 4 * LEAD_WORDS, 16
-    failures = []
-
-    def expect(name, condition):
-        if not condition:
-            failures.append(name)
-        print(("pass  " if condition else "FAIL  ") + name)
+    test = sim.SelfTest()
+    expect = test.check
 
     good = analyse(synthetic(bits, vdd, 30e-12, 8e-12, 8e-12), bits, vdd, first, count)
     expect("clean pattern has no error", good["errors"] == 0 and good["checked"] == 32)
@@ -279,52 +233,35 @@ def self_test():
 
     missing = synthetic(bits, vdd, 30e-12, 8e-12, 8e-12)
     del missing["v(post)"]
-    try:
-        analyse(missing, bits, vdd, first, count)
-        expect("missing post column fails", False)
-    except sim.SimError:
-        expect("missing post column fails", True)
+    test.expect_error("missing post column fails", lambda: analyse(missing, bits, vdd, first, count))
 
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "garbled.txt")
         with open(path, "w") as handle:
             handle.write("time v(main)\n0 0.1\n1e-12 0.2 0.3\n")
-        try:
-            sim.read_columns(path)
-            expect("garbled waveform fails", False)
-        except sim.SimError:
-            expect("garbled waveform fails", True)
+        test.expect_error("garbled waveform fails", lambda: sim.read_wave(path))
+        with open(path, "w") as handle:
+            handle.write("time v(main)\n0 0.1\n1e-12 high\n")
+        test.expect_error("garbled number fails", lambda: sim.read_wave(path))
 
-    return 1 if failures else 0
+    return test.report()
 
 
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
 
-def main():
-    if sys.argv[1:] == ["--self-test"]:
-        return self_test()
-
-    try:
-        corner = sim.Corner()
-        words = LEAD_WORDS + CHECKED_WORDS
-        bits = prbs.prbs7(4 * words)
-        first, count = 4 * LEAD_WORDS, 4 * CHECKED_WORDS
-        stop = window_open(4 * words) + TAIL
-
-        wave = corner.path("ser4to1.txt")
-        sim.run(corner, "ser4to1", deck(corner, bits, stop, wave))
-        result = analyse(sim.read_columns(wave), bits, corner.vdd, first, count)
-    except (sim.SimError, OSError) as problem:
-        sim.fail(str(problem))
-
-    sim.figure("ser_errors", result["errors"])
-    sim.figure("ser_bits", result["checked"])
-    sim.figure("ser_delay_ps", result["delay"] * 1e12)
-    sim.figure("ser_edge_ps", result["edge"] * 1e12)
-    return 0
+def bench(corner):
+    words = LEAD_WORDS + CHECKED_WORDS
+    bits = prbs.prbs7(4 * words)
+    first, count = 4 * LEAD_WORDS, 4 * CHECKED_WORDS
+    columns = run_retime(corner, bits, window_open(4 * words) + TAIL)
+    result = analyse(columns, bits, corner.vdd, first, count)
+    return {"ser_errors": result["errors"],
+            "ser_bits": result["checked"],
+            "ser_delay_ps": result["delay"] * 1e12,
+            "ser_edge_ps": result["edge"] * 1e12}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sim.main(bench, self_test))

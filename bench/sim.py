@@ -89,9 +89,13 @@ _measure = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 def run(corner, name, deck, timeout_steps=None):
     deck_path = corner.path(name + ".sp")
-    log_path = corner.path(name + ".log")
     with open(deck_path, "w") as handle:
         handle.write(deck)
+    return _ngspice(corner, name, deck_path)
+
+
+def _ngspice(corner, name, deck_path):
+    log_path = corner.path(name + ".log")
     result = subprocess.run(["ngspice", "-b", deck_path], cwd=corner.dir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             text=True)
@@ -104,6 +108,70 @@ def run(corner, name, deck, timeout_steps=None):
             if pattern.search(line):
                 raise SimError(f"{name}: '{line.strip()}' in {log_path}")
     return result.stdout
+
+
+# ----------------------------------------------------------------------
+# Bench decks
+# ----------------------------------------------------------------------
+# A deck in bench/ includes NAME.param, which the bench script writes into
+# the run folder before each run with the corner, the codes and any data
+# pattern. ngspice started on the deck from that folder repeats the run.
+
+BENCH = os.path.join(ROOT, "bench")
+
+_scales = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
+_number = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+))(e[-+]?\d+)?(meg|[fpnumkg])?$", re.IGNORECASE)
+_param = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def spice_number(text):
+    match = _number.match(text)
+    if not match:
+        raise SimError(f"'{text}' is not a plain SPICE number")
+    mantissa, exponent, scale = match.groups()
+    power = int(exponent[1:]) if exponent else 0
+    if scale:
+        power += _scales[scale.lower()]
+    return float(f"{mantissa}e{power}")
+
+
+def deck_params(deck):
+    """Plain numbers given by .param lines of a bench deck."""
+    values = {}
+    with open(os.path.join(BENCH, deck)) as handle:
+        for line in handle:
+            match = _param.match(line.split("$")[0].strip())
+            if match and not match.group(2).startswith("{"):
+                values[match.group(1).lower()] = spice_number(match.group(2))
+    return values
+
+
+def write_params(corner, deck, params, lines=()):
+    stem = os.path.splitext(deck)[0]
+    width = max((len(name) for name in params), default=0)
+    text = [f"* {stem}.param : written by {os.path.basename(sys.argv[0])} for the last run",
+            f".include {corner.header}",
+            f".include {corner.netlist}",
+            ".control",
+            f"pre_osdi {OSDI}",
+            ".endc"]
+    text += [f".param {name:<{width}} = {value:.6g}" for name, value in params.items()]
+    text += list(lines)
+    with open(corner.path(stem + ".param"), "w") as handle:
+        handle.write("\n".join(text) + "\n")
+
+
+def run_deck(corner, name, deck, params, lines=(), outputs=()):
+    """Run a bench deck, with the tables it must write removed first."""
+    for output in outputs:
+        if os.path.exists(corner.path(output)):
+            os.remove(corner.path(output))
+    write_params(corner, deck, params, lines)
+    log = _ngspice(corner, name, os.path.join(BENCH, deck))
+    for output in outputs:
+        if not os.path.isfile(corner.path(output)):
+            raise SimError(f"{name}: {output} was not written")
+    return log
 
 
 def measures(log, expected=()):
@@ -144,6 +212,16 @@ def read_columns(path):
     return dict(zip(names, columns))
 
 
+def read_wave(path):
+    """read_columns, with a missing file or a bad number as a SimError."""
+    if not os.path.isfile(path):
+        raise SimError(f"{path} was not written")
+    try:
+        return read_columns(path)
+    except ValueError as error:
+        raise SimError(f"{path}: {error}") from error
+
+
 # ----------------------------------------------------------------------
 # Waveform crossings
 # ----------------------------------------------------------------------
@@ -163,3 +241,50 @@ def crossings(time, values, level, rising):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------
+# Self-test
+# ----------------------------------------------------------------------
+
+class SelfTest:
+    def __init__(self):
+        self.failures = []
+
+    def check(self, name, condition):
+        if not condition:
+            self.failures.append(name)
+
+    def expect_error(self, name, action):
+        try:
+            action()
+        except SimError:
+            return
+        self.failures.append(name)
+
+    def report(self):
+        for name in self.failures:
+            print(f"FAIL {name}", file=sys.stderr)
+        print(f"self-test: {len(self.failures)} failed", file=sys.stderr)
+        return 1 if self.failures else 0
+
+
+# ----------------------------------------------------------------------
+# Bench entry
+# ----------------------------------------------------------------------
+# The figures are printed only once every run and measure of the corner
+# has succeeded, so a failed bench never leaves a partial set behind.
+
+def main(bench, self_test):
+    arguments = sys.argv[1:]
+    if arguments == ["--self-test"]:
+        return self_test()
+    if arguments:
+        fail(f"usage: {os.path.basename(sys.argv[0])} [--self-test]")
+    try:
+        figures = bench(Corner())
+    except (SimError, OSError, ValueError, KeyError) as error:
+        fail(str(error))
+    for name, value in figures.items():
+        figure(name, value)
+    return 0

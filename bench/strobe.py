@@ -15,31 +15,29 @@ import sim
 # Settings
 # ----------------------------------------------------------------------
 
-UI         = sim.UI
-CODES      = 128
-CODE_BITS  = 7
-EDGE       = 10e-12
-LAUNCH     = 60e-12
-PULSE      = 1                  # the second pulse, after one whole 1010 period
-MAX_STEP   = 2e-12
-SLACK      = 80e-12
-FIRST_STOP = 2.0e-9
+DELAY        = sim.deck_params("strobe_delay.sp")
+RECEIVER     = sim.deck_params("strobe_receiver.sp")
 
-CLOCK      = 2 * UI
-COMMON     = 0.575
-SWING      = 0.050              # each line, so dqs_t - dqs_c peaks at 100 mV
-SOURCE_OHM = 25
-PAD_CAP    = 200e-15
-IREF       = 20e-6
-RX_STOP    = 4.0e-9
-RX_WINDOW  = 1.5e-9
-IDLE_STOP  = 9.0e-9
-IDLE_START = 1.0e-9
-IDLE_BAND  = 0.3                # a still output must stay this share of VDD from VDD/2
+UI           = DELAY["ui"]
+LAUNCH       = DELAY["launch"]
+CODES        = 128
+PULSE        = 1                # the second pulse, after one whole 1010 period
+SLACK        = 80e-12
+FIRST_STOP   = 2.0e-9
 
-# Each driver's main input is a 2-fin inverter. A kit INVx2 (6 fins a
-# side) stands in for it until the driver is listed in this bench.
-LINE_LOADS = 2
+CLOCK        = 1 / RECEIVER["strobe_hz"]
+RX_STOP      = RECEIVER["stop"]
+RX_WINDOW    = 1.5e-9
+IDLE_CASES   = ("pos", "neg")
+IDLE_START   = 1.0e-9
+IDLE_BAND    = 0.3              # a still output must stay this share of VDD from VDD/2
+
+LATCH_STEP   = 1e-3             # gate level step, 1 to 16 mV at the latch input
+LATCH_HOLD   = 0.5e-9
+LATCH_EDGE   = 10e-12
+LATCH_LEAD   = 20               # periods at the first level, for the start from zero
+LATCH_LIMITS = (5e-12, 2e-12, 1e-12)
+LATCH_BAND   = 0.4              # a settled output must stay this share of VDD from VDD/2
 
 
 class MeasureError(sim.SimError):
@@ -124,60 +122,10 @@ def phase_error(time, phases, level, start, spacing):
 # Delay line sweep
 # ----------------------------------------------------------------------
 
-# KLU, because Sparse 1.3 spends half a minute on the operating point of
-# a single kit cell. The 1 Gohm shunts let the kit flip-flops settle at
-# ss and -40 C, and the tighter reltol holds the crossings to 0.2 ps at
-# a 2 ps step.
-def settings(corner):
-    return (".options klu rshunt=1e9 reltol=1e-4\n"
-            f".temp {corner.temp:g}\n")
-
-
-def line_deck(corner, code, stop, wave):
-    vdd = corner.vdd
-    high = (UI - EDGE) / 1e-12
-    bits = "\n".join(f"Vdl{bit}    dl{bit} 0 {vdd if code >> bit & 1 else 0:g}"
-                     for bit in range(CODE_BITS))
-    loads = "\n".join(f"Xload{index}  0 vdd out load{index} INVx2_ASAP7_75t_L\n"
-                      f"Cload{index}  load{index} 0 {{wire_cap}}" for index in range(LINE_LOADS))
-    # The operating point of the kit buffer into the line does not
-    # converge at every corner, so the run starts from these levels. The
-    # code complements must start settled too, or every load is switched
-    # in while they charge.
-    levels = [f"v(xline.x{stage})={vdd if stage % 2 == 0 else 0:g}" for stage in range(17)]
-    levels += [f"v(xline.dlb{bit})={0 if code >> bit & 1 else vdd:g}" for bit in range(CODE_BITS)]
-    return (sim.preamble(corner, f"huadq strobe delay line, code {code}")
-            + settings(corner) + f"""
-* Supply and 1010 source through a kit buffer
-Vdd      vdd 0 {vdd:g}
-Vsrc     src 0 PULSE(0 {vdd:g} {LAUNCH / 1e-12:g}p {EDGE / 1e-12:g}p {EDGE / 1e-12:g}p {high:g}p {2 * UI / 1e-12:g}p)
-Xsrc     0 vdd src in BUFx2_ASAP7_75t_L
-Cin      in 0 {{wire_cap}}
-
-* Code
-{bits}
-
-* Line and its load
-Xline    in out dl0 dl1 dl2 dl3 dl4 dl5 dl6 vdd 0 dly_line
-{loads}
-
-.ic v(out)=0 {' '.join(levels)}
-.tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {wave} v(in) v(out)
-.endc
-.end
-""")
-
-
 def measure_code(corner, code, stop):
-    name = f"dly_code{code:03d}"
-    wave = corner.path(name + ".txt")
-    sim.run(corner, name, line_deck(corner, code, stop, wave))
-    columns = sim.read_columns(wave)
+    sim.run_deck(corner, f"dly_code{code:03d}", "strobe_delay.sp", {"code": code, "stop": stop},
+                 outputs=["strobe_delay.txt"])
+    columns = sim.read_wave(corner.path("strobe_delay.txt"))
     return pulse_delays(columns["time"], columns["v(in)"], columns["v(out)"], corner.vdd / 2,
                         LAUNCH, PULSE)
 
@@ -197,11 +145,6 @@ def delay_rows(corner, codes=range(CODES)):
     return rows
 
 
-def delay_table(corner):
-    """Mean of rising and falling delay for codes 0 to 127, in seconds."""
-    return [(rise + fall) / 2 for _, rise, fall in delay_rows(corner)]
-
-
 def write_table(path, rows):
     with open(path, "w") as handle:
         handle.write("code rise_ps fall_ps mean_ps\n")
@@ -214,50 +157,9 @@ def write_table(path, rows):
 # Receiver and divider
 # ----------------------------------------------------------------------
 
-def slicer_loads(suffix=""):
-    return "\n".join(f"Xslicer{phase}{suffix} 0 vdd ph{phase}{suffix} clk{phase}{suffix} INVx2_ASAP7_75t_L\n"
-                     f"Xflop{phase}{suffix}   0 vdd ph{phase}{suffix} 0 q{phase}{suffix} DFFHQNx1_ASAP7_75t_L\n"
-                     f"Cclk{phase}{suffix}    clk{phase}{suffix} 0 {{wire_cap}}\n"
-                     f"Cq{phase}{suffix}      q{phase}{suffix} 0 {{wire_cap}}" for phase in range(4))
-
-
-def receiver_deck(corner, wave):
-    vdd = corner.vdd
-    hertz = 1 / CLOCK
-    return (sim.preamble(corner, "huadq strobe receiver and divider")
-            + settings(corner) + f"""
-* Supply and reference current
-Vdd      vdd 0 {vdd:g}
-Iref     0 iref {IREF:g}
-
-* Far-end strobe: 25 ohm is the line in parallel with the ODT
-Vt       tsrc 0 SIN({COMMON:g} {SWING:g} {hertz:g} 0 0 0)
-Vc       csrc 0 SIN({COMMON:g} {-SWING:g} {hertz:g} 0 0 0)
-Rt       tsrc dqs_t {{{SOURCE_OHM}*res_scale}}
-Rc       csrc dqs_c {{{SOURCE_OHM}*res_scale}}
-Cpadt    dqs_t 0 {PAD_CAP:g}
-Cpadc    dqs_c 0 {PAD_CAP:g}
-
-* Receiver, divider and slicer clock loads
-Xrx      dqs_t dqs_c iref ck ckb vdd 0 strobe_rx
-Xdiv     ck ckb ph0 ph1 ph2 ph3 vdd 0 div2
-{slicer_loads()}
-
-.tran {MAX_STEP:g} {RX_STOP:g} 0 {MAX_STEP:g} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {wave} v(ck) v(ckb) v(ph0) v(ph1) v(ph2) v(ph3)
-.endc
-.end
-""")
-
-
 def receiver_figures(corner):
-    wave = corner.path("rx_div2.txt")
-    sim.run(corner, "rx_div2", receiver_deck(corner, wave))
-    columns = sim.read_columns(wave)
+    sim.run_deck(corner, "rx_div2", "strobe_receiver.sp", {}, outputs=["strobe_receiver.txt"])
+    columns = sim.read_wave(corner.path("strobe_receiver.txt"))
     time, level, start = columns["time"], corner.vdd / 2, RX_STOP - RX_WINDOW
     duty = max(duty_error(time, columns[name], level, CLOCK, start)
                for name in ("v(ck)", "v(ckb)"))
@@ -269,48 +171,9 @@ def receiver_figures(corner):
 # ----------------------------------------------------------------------
 # Idle strobe
 # ----------------------------------------------------------------------
-# Both lines sit at VDDQ through the ODT between bursts, here through the
-# running case's source resistance and pads. Each case is a receiver with
-# its own offset, pads and divider, all in one deck.
-
-def idle_cases(corner):
-    sigma = corner.param("offset_sigma")
-    return [("pos", sigma), ("neg", -sigma)]
-
 
 def idle_outputs(suffix):
     return [f"v(ck{suffix})", f"v(ckb{suffix})"] + [f"v(ph{phase}{suffix})" for phase in range(4)]
-
-
-def idle_deck(corner, wave, cases):
-    vdd = corner.vdd
-    blocks = []
-    for suffix, offset in cases:
-        blocks.append(f"""* Case {suffix}: {offset * 1e3:+.2f} mV of receiver offset
-Rt_{suffix}    vdd dqs_t_{suffix} {{{SOURCE_OHM}*res_scale}}
-Rc_{suffix}    vdd dqs_c_{suffix} {{{SOURCE_OHM}*res_scale}}
-Cpadt_{suffix} dqs_t_{suffix} 0 {PAD_CAP:g}
-Cpadc_{suffix} dqs_c_{suffix} 0 {PAD_CAP:g}
-Iref_{suffix}  0 iref_{suffix} {IREF:g}
-Xrx_{suffix}   dqs_t_{suffix} dqs_c_{suffix} iref_{suffix} ck_{suffix} ckb_{suffix} vdd 0 strobe_rx vos={offset:.6g}
-Xdiv_{suffix}  ck_{suffix} ckb_{suffix} ph0_{suffix} ph1_{suffix} ph2_{suffix} ph3_{suffix} vdd 0 div2
-{slicer_loads("_" + suffix)}
-""")
-    vectors = " ".join(name for suffix, _ in cases for name in idle_outputs("_" + suffix))
-    return (sim.preamble(corner, "huadq strobe receiver with an idle strobe")
-            + settings(corner) + f"""
-Vdd      vdd 0 {vdd:g}
-
-{chr(10).join(blocks)}
-.tran {MAX_STEP:g} {IDLE_STOP:g} 0 {MAX_STEP:g} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {wave} {vectors}
-.endc
-.end
-""")
 
 
 def edge_count(time, values, level, start, band):
@@ -345,22 +208,119 @@ def idle_edges(columns, cases, level, start, band):
     return worst
 
 
-def read_wave(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path} was not written")
-    try:
-        return sim.read_columns(path)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-
-
 def idle_figures(corner):
-    wave = corner.path("rx_idle.txt")
-    cases = idle_cases(corner)
-    sim.run(corner, "rx_idle", idle_deck(corner, wave, cases))
-    columns = read_wave(wave)
-    return {"rx_idle_edges": idle_edges(columns, [suffix for suffix, _ in cases], corner.vdd / 2,
+    sim.run_deck(corner, "rx_idle", "strobe_idle.sp", {}, outputs=["strobe_idle.txt"])
+    columns = sim.read_wave(corner.path("strobe_idle.txt"))
+    return {"rx_idle_edges": idle_edges(columns, IDLE_CASES, corner.vdd / 2,
                                         IDLE_START, IDLE_BAND * corner.vdd)}
+
+
+# ----------------------------------------------------------------------
+# Receiver latch
+# ----------------------------------------------------------------------
+# The latch input is given as v(yn) - v(yp), which is zero at idle. The
+# gate staircase runs from vdd to 0 and back, so the inverter takes the
+# latch input up first and then down.
+
+def staircase(vdd, step, hold, edge, lead):
+    """Gate levels and their PWL points. Level k is held for one period up
+    to (lead + k + 1) periods, and level 0 for lead periods more."""
+    count = int(round(vdd / step))
+    levels = [vdd * (count - index) / count for index in range(count + 1)]
+    levels += levels[-2::-1]
+    period = hold + edge
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        moment = (lead + index) * period
+        points += [(moment, levels[index - 1]), (moment + edge, levels[index])]
+    return levels, points
+
+
+def pwl_lines(name, nodes, points, per_line=6):
+    pairs = [f"{time:.6g} {value:.6g}" for time, value in points]
+    lines = [f"{name} {nodes} PWL("]
+    for first in range(0, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[first:first + per_line]))
+    lines.append("+ )")
+    return lines
+
+
+def latch_samples(columns, period, count, lead):
+    """(latch input, output) at the end of each level of the staircase."""
+    for name in ("time", "v(xrx.yn)", "v(xrx.yp)", "v(ck)"):
+        if name not in columns:
+            raise MeasureError(f"latch waveform has no column {name}")
+    samples = {}
+    for row, moment in enumerate(columns["time"]):
+        index = round(moment / period) - lead - 1
+        if index < 0:
+            continue
+        if abs(moment - (lead + index + 1) * period) > 1e-3 * period or index in samples:
+            raise MeasureError(f"latch sample at {moment:.6g} s is off the level grid")
+        samples[index] = (columns["v(xrx.yn)"][row] - columns["v(xrx.yp)"][row],
+                          columns["v(ck)"][row])
+    if sorted(samples) != list(range(count)):
+        raise MeasureError(f"{len(samples)} latch samples for {count} levels")
+    return [samples[index] for index in range(count)]
+
+
+def latch_trip(samples, level, band):
+    """Way the latch input moves (+1 or -1) and the input where the output flips."""
+    if len(samples) < 2:
+        raise MeasureError("a latch sweep needs two levels at least")
+    inputs = [value for value, _ in samples]
+    outputs = [value for _, value in samples]
+    if inputs[-1] == inputs[0]:
+        raise MeasureError("the latch input does not move")
+    direction = 1 if inputs[-1] > inputs[0] else -1
+    for end in (outputs[0], outputs[-1]):
+        if abs(end - level) < band:
+            raise MeasureError(f"latch output at {end:.3f} V is between the logic levels")
+    flips = [index for index in range(1, len(samples))
+             if (outputs[index - 1] - level) * (outputs[index] - level) <= 0]
+    if len(flips) != 1:
+        raise MeasureError(f"the latch output crosses {level:.3f} V {len(flips)} times in one sweep")
+    index = flips[0]
+    share = (level - outputs[index - 1]) / (outputs[index] - outputs[index - 1])
+    return direction, inputs[index - 1] + share * (inputs[index] - inputs[index - 1])
+
+
+def latch_hysteresis(first, second, level, band):
+    """Trip points of an up and a down sweep given in either order, in volts."""
+    trips = {}
+    for samples in (first, second):
+        direction, trip = latch_trip(samples, level, band)
+        if direction in trips:
+            raise MeasureError("both latch sweeps move the input the same way")
+        trips[direction] = trip
+    up, down = trips[1], trips[-1]
+    return {"rx_latch_trip_up": up, "rx_latch_trip_down": down,
+            "rx_latch_hysteresis": up - down, "rx_latch_hold": min(up, -down)}
+
+
+# The kit's BSIM-CMG can return NaN when the latch starts to flip inside
+# a long time step, and every shorter step after that fails as well, so
+# the run is repeated at the next smaller step limit.
+def latch_figures(corner):
+    levels, points = staircase(corner.vdd, LATCH_STEP, LATCH_HOLD, LATCH_EDGE, LATCH_LEAD)
+    period = LATCH_HOLD + LATCH_EDGE
+    params = {"period": period, "stop": (LATCH_LEAD + len(levels)) * period}
+    source = pwl_lines("Vsweep", "sweep 0", points)
+    for limit in LATCH_LIMITS:
+        try:
+            sim.run_deck(corner, "rx_latch", "strobe_latch.sp", dict(params, max_step=limit),
+                         source, outputs=["strobe_latch.txt"])
+            break
+        except sim.SimError:
+            with open(corner.path("rx_latch.log")) as handle:
+                stopped = "timestep too small" in handle.read().lower()
+            if not stopped or limit == LATCH_LIMITS[-1]:
+                raise
+    samples = latch_samples(sim.read_wave(corner.path("strobe_latch.txt")), period, len(levels),
+                            LATCH_LEAD)
+    turn = levels.index(0.0) + 1
+    return latch_hysteresis(samples[:turn], samples[turn - 1:], corner.vdd / 2,
+                            LATCH_BAND * corner.vdd)
 
 
 # ----------------------------------------------------------------------
@@ -368,18 +328,8 @@ def idle_figures(corner):
 # ----------------------------------------------------------------------
 
 def self_test():
-    failures = []
-
-    def check(name, condition):
-        if not condition:
-            failures.append(name)
-
-    def expect_error(name, action):
-        try:
-            action()
-        except sim.SimError:
-            return
-        failures.append(name)
+    test = sim.SelfTest()
+    check, expect_error = test.check, test.expect_error
 
     step = 1e-12
     time = [index * step for index in range(2001)]
@@ -479,49 +429,109 @@ def self_test():
 
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "wave.txt")
-        expect_error("missing waveform", lambda: read_wave(path))
+        expect_error("missing waveform", lambda: sim.read_wave(path))
         with open(path, "w") as handle:
             handle.write("time v(ck_a)\n0 0.7\n1e-12 0.7\n")
-        check("readable waveform", read_wave(path)["v(ck_a)"] == [0.7, 0.7])
+        check("readable waveform", sim.read_wave(path)["v(ck_a)"] == [0.7, 0.7])
         with open(path, "w") as handle:
             handle.write("time v(ck_a)\n0 0.7\n1e-12 nan?\n")
-        expect_error("garbled waveform", lambda: read_wave(path))
+        expect_error("garbled waveform", lambda: sim.read_wave(path))
         with open(path, "w") as handle:
             handle.write("time v(ck_a)\n0 0.7\n1e-12\n")
-        expect_error("short row", lambda: read_wave(path))
+        expect_error("short row", lambda: sim.read_wave(path))
 
-    for name in failures:
-        print(f"FAIL {name}", file=sys.stderr)
-    print(f"self-test: {len(failures)} failed", file=sys.stderr)
-    return 1 if failures else 0
+    # Latch sweeps with trips at +177.5 and -273.5 mV on a 1 mV grid
+    def sweep(first, last, trip, start_high):
+        step = 1e-3 if last > first else -1e-3
+        inputs = [first + index * step for index in range(round((last - first) / step) + 1)]
+        passed = [value > trip if step > 0 else value < trip for value in inputs]
+        return [(value, 0.7 if flipped != start_high else 0.0)
+                for value, flipped in zip(inputs, passed)]
+
+    up = sweep(-0.35, 0.30, 0.1775, False)
+    down = sweep(0.30, -0.35, -0.2735, True)
+    figures = latch_hysteresis(up, down, 0.35, 0.28)
+    check("latch trip up", abs(figures["rx_latch_trip_up"] - 0.1775) < 1e-6)
+    check("latch trip down", abs(figures["rx_latch_trip_down"] + 0.2735) < 1e-6)
+    check("latch hysteresis", abs(figures["rx_latch_hysteresis"] - 0.451) < 1e-6)
+    check("latch hold", abs(figures["rx_latch_hold"] - 0.1775) < 1e-6)
+    check("latch, down sweep first", latch_hysteresis(down, up, 0.35, 0.28) == figures)
+    inverted = [(value, 0.7 - output) for value, output in up]
+    check("latch, inverted output",
+          abs(latch_hysteresis(inverted, down, 0.35, 0.28)["rx_latch_trip_up"] - 0.1775) < 1e-6)
+    narrow = latch_hysteresis(sweep(-0.35, 0.30, 0.0205, False), sweep(0.30, -0.35, -0.0305, True),
+                              0.35, 0.28)
+    check("latch hold on the narrow side",
+          abs(narrow["rx_latch_hold"] - 0.0205) < 1e-6
+          and abs(narrow["rx_latch_hysteresis"] - 0.051) < 1e-6)
+    narrow = latch_hysteresis(sweep(-0.35, 0.30, 0.0305, False), sweep(0.30, -0.35, -0.0205, True),
+                              0.35, 0.28)
+    check("latch hold on the narrow side, other way", abs(narrow["rx_latch_hold"] - 0.0205) < 1e-6)
+    partial = up[:]
+    partial[528] = (partial[528][0], 0.525)
+    check("latch trip interpolated",
+          abs(latch_trip(partial, 0.35, 0.28)[1] - 0.17766667) < 1e-6)
+    expect_error("latch, never flips", lambda: latch_hysteresis(
+        [(value, 0.0) for value, _ in up], down, 0.35, 0.28))
+    expect_error("latch, same way twice", lambda: latch_hysteresis(up, up, 0.35, 0.28))
+    bounce = up[:]
+    bounce[600] = (bounce[600][0], 0.0)
+    expect_error("latch, two flips", lambda: latch_trip(bounce, 0.35, 0.28))
+    resting = up[:-1] + [(up[-1][0], 0.4)]
+    expect_error("latch, output between levels", lambda: latch_trip(resting, 0.35, 0.28))
+    expect_error("latch, one level", lambda: latch_trip(up[:1], 0.35, 0.28))
+
+    levels, points = staircase(0.7, 0.1, 0.5e-9, 10e-12, 3)
+    check("staircase levels", len(levels) == 15 and levels[0] == 0.7 and levels[7] == 0.0
+          and abs(levels[8] - 0.1) < 1e-12 and levels[-1] == 0.7)
+    check("staircase edges", points[1] == (4 * 0.51e-9, 0.7)
+          and abs(points[2][0] - 2.05e-9) < 1e-21 and abs(points[2][1] - 0.6) < 1e-12)
+    period = 0.51e-9
+    grid = {"time": [index * period for index in range(19)],
+            "v(xrx.yn)": [0.1 * index - 0.3 for index in range(19)],
+            "v(xrx.yp)": [0.3] * 19, "v(ck)": [0.7] * 19}
+    samples = latch_samples(grid, period, 15, 3)
+    check("latch samples", len(samples) == 15 and abs(samples[0][0] + 0.2) < 1e-12
+          and abs(samples[-1][0] - 1.2) < 1e-12)
+    expect_error("latch samples short", lambda: latch_samples(grid, period, 16, 3))
+    skewed = dict(grid, time=[moment + 0.2 * period for moment in grid["time"]])
+    expect_error("latch samples off the grid", lambda: latch_samples(skewed, period, 15, 3))
+    expect_error("latch samples, no yp", lambda: latch_samples(
+        {name: column for name, column in grid.items() if name != "v(xrx.yp)"}, period, 15, 3))
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "strobe_latch.txt")
+        with open(path, "w") as handle:
+            handle.write("time v(xrx.yn) v(xrx.yp) v(ck)\n0 0.1 0.3 0.7\n5.1e-10 0.2 0.3\n")
+        expect_error("latch, garbled file",
+                     lambda: latch_samples(sim.read_wave(path), period, 1, 0))
+
+    return test.report()
 
 
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
 
-def main():
-    if sys.argv[1:] == ["--self-test"]:
-        return self_test()
-    try:
-        corner = sim.Corner()
-        rows = delay_rows(corner)
-        write_table(corner.path("dly_table.txt"), rows)
-        figures = delay_figures([(rise + fall) / 2 for _, rise, fall in rows])
-        figures.update(receiver_figures(corner))
-        figures.update(idle_figures(corner))
-    except sim.SimError as error:
-        sim.fail(str(error))
-    sim.figure("delay_reversals", figures["delay_reversals"])
-    sim.figure("delay_step_ps", figures["delay_step"] * 1e12)
-    sim.figure("delay_range_ps", figures["delay_range"] * 1e12)
-    sim.figure("delay_code0_ps", figures["delay_code0"] * 1e12)
-    sim.figure("delay_step_min_ps", figures["delay_step_min"] * 1e12)
-    sim.figure("phase_error_ps", figures["phase_error"] * 1e12)
-    sim.figure("rx_duty_error_ps", figures["rx_duty_error"] * 1e12)
-    sim.figure("rx_idle_edges", figures["rx_idle_edges"])
-    return 0
+def bench(corner):
+    rows = delay_rows(corner)
+    write_table(corner.path("dly_table.txt"), rows)
+    figures = delay_figures([(rise + fall) / 2 for _, rise, fall in rows])
+    figures.update(receiver_figures(corner))
+    figures.update(idle_figures(corner))
+    figures.update(latch_figures(corner))
+    return {"delay_reversals": figures["delay_reversals"],
+            "delay_step_ps": figures["delay_step"] * 1e12,
+            "delay_range_ps": figures["delay_range"] * 1e12,
+            "delay_code0_ps": figures["delay_code0"] * 1e12,
+            "delay_step_min_ps": figures["delay_step_min"] * 1e12,
+            "phase_error_ps": figures["phase_error"] * 1e12,
+            "rx_duty_error_ps": figures["rx_duty_error"] * 1e12,
+            "rx_idle_edges": figures["rx_idle_edges"],
+            "rx_latch_trip_up_mv": figures["rx_latch_trip_up"] * 1e3,
+            "rx_latch_trip_down_mv": figures["rx_latch_trip_down"] * 1e3,
+            "rx_latch_hysteresis_mv": figures["rx_latch_hysteresis"] * 1e3,
+            "rx_latch_hold_mv": figures["rx_latch_hold"] * 1e3}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sim.main(bench, self_test))
