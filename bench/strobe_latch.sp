@@ -6,9 +6,9 @@
 .include strobe_latch.param
 .options num_threads=1
 
-* The 100 Mohm shunts keep an internal node of an off keeper from
-* floating while the latch flips (singular matrix with 1 Gohm). No node
-* is loaded by more than 7 nA.
+* 100 Mohm shunts, because with 1 Gohm a DC sweep of this latch found a
+* singular matrix on an internal node of an off keeper. No node is
+* loaded by more than 7 nA.
 .options klu rshunt=1e8 reltol=1e-4
 
 * ----------------------------------------------------------------------

@@ -146,6 +146,72 @@ Each note gives a design failure met while building the slice, its cause and its
    0.4 ps of phase spacing a millivolt, or a reset port, so the held level is kept. The
    divider's start state only relabels bits, and the phases are quiet between bursts.
 
+5.7 Latch trip points
+   A DC sweep of the latch input, run by hand in ngspice, stopped at the trip points.
+   The Newton step onto the other branch diverged to NaN node voltages, and gmin
+   stepping, source stepping and the transient operating point failed after it at tt
+   25 °C, at both ss points and at ff 105 °C. A transient staircase at a 50 ps step
+   limit stopped with a time step too small where the latch began to flip, and its
+   operating point warned of a singular matrix at tt -40 °C. The ``strobe`` bench now
+   steps the gate of the yn inverter through 8 kohm from vdd to 0 and back in 1 mV
+   steps, each held for 0.5 ns, and samples the settled level at the end of each step.
+   It starts from zero with ``uic`` and holds the first level for 10 ns, at a 5 ps step
+   limit (2 ps, then 1 ps, if that stops). Where the DC sweep did converge (tt 105 °C,
+   tt -40 °C and ff -40 °C), its trip points agree with the staircase within about 2 mV.
+   With 1 Gohm shunts that sweep reported a singular matrix on an off keeper's internal
+   node, so the latch deck uses 100 Mohm.
+
+   The following table gives the trip points as v(yn) - v(yp), with yp at its idle
+   level. The hold figure is the nearer trip point's distance from idle. The resolution
+   is one gate step at the latch input, 1 to 16 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Trip up (mV)
+        - Trip down (mV)
+        - Hysteresis (mV)
+        - Hold (mV)
+      * - tt 105 °C
+        - 178.9
+        - -274.6
+        - 453.5
+        - 178.9
+      * - tt -40 °C
+        - 229.1
+        - -302.2
+        - 531.2
+        - 229.1
+      * - ss 105 °C
+        - 168.2
+        - -291.7
+        - 459.9
+        - 168.2
+      * - ss -40 °C
+        - 225.3
+        - -315.0
+        - 540.3
+        - 225.3
+      * - ff 105 °C
+        - 186.0
+        - -256.0
+        - 442.0
+        - 186.0
+      * - ff -40 °C
+        - 233.7
+        - -286.3
+        - 520.1
+        - 233.7
+
+   kT/C noise of 7.5 mV rms on each latch input at 105 °C gives 10.6 mV rms in
+   v(yn) - v(yp). The smallest hold, 168 mV at ss 105 °C, is 16 times that, so the
+   latch holds its level through a long idle and the receiver needs no change. The
+   figures are from the schematic (transistors), in the runs ``signoff sim
+   signoff/huadq.toml strobe --corner tt -j 1`` (105 and -40 °C) and ``signoff sim
+   signoff/huadq.toml strobe --corner C --at temp=T -j 1`` for ss and ff, at commit
+   15f8d5d.
+
 6 Serialiser
 ============
 

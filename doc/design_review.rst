@@ -332,11 +332,15 @@ following table gives what was found.
        noise of about 7.5 mV rms at the latch input at 105 °C needs about 55 mV of
        hysteresis to hold the latch through a long idle.
      - low, no row blocked
-     - The start state is stated as undefined (design note 5.6), and the divider's start
-       state only relabels bits. The latch hysteresis is not yet measured.
-     - Pending (``review_l10_rx_hysteresis``): a DC sweep of the latch input in both
-       directions at every corner. The idle run of the ``strobe`` bench shows 0 edges in
-       8 ns at every corner, with noiseless devices.
+     - None needed. The start state is stated as undefined (design note 5.6), and the
+       divider's start state only relabels bits. The latch input must move at least
+       168 mV from its idle level to flip the latch, and the hysteresis is 442 to
+       540 mV at the six points (design note 5.7).
+     - Built: the latch staircase of the ``strobe`` bench with its self-test
+       (``rx_latch_trip_up_mv``, ``rx_latch_trip_down_mv``, ``rx_latch_hysteresis_mv``,
+       ``rx_latch_hold_mv``), run at tt, ss and ff at 105 and -40 °C (transistors,
+       commit 15f8d5d). No project row holds these figures yet. The idle run shows 0
+       edges in 8 ns at every corner, with noiseless devices.
    * - L11
      - Grouped legs are right only if the kit's models honour ``m``.
      - would void every lane figure
