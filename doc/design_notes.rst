@@ -292,3 +292,17 @@ Each note gives a design failure met while building the slice, its cause and its
    A per-DQ skew first moved the sampling instants, which wrap every 4 UI, so a skew of
    17 UI came back as one bit. The skew now delays the data.
 
+
+11 Sign-off
+===========
+
+11.1 Clean copy of a row fault
+   The fault ``wide_phase_buffer`` draws the first-stage PMOS of the ph1 and ph3 buffers
+   of ``div2`` with 20 fins, which loads latch 2 and makes ph1 and ph3 rise 62 ps late
+   at ss. Its copy gave ``margin_time`` 0.109 UI against 0.588 UI without it (model,
+   ``signoff run signoff/huadq.toml --only faults -j 2`` at commit d6e5c19, and
+   ``signoff sim signoff/huadq.toml model --corner ss`` at 537e5cd). The check ran its
+   clean copy on every row of the specification instead of ``margin_time`` alone, and
+   on two cores that copy did not finish within signoff's 60-minute time-out, so the
+   check reports an error and not a catch. The fault counts as caught only once the
+   clean copy runs the fault's row alone or finishes in time.
