@@ -605,4 +605,7 @@ Each note gives a design failure met while building the slice, its cause and its
    ``spec`` check runs in the same call, as in a whole run, no clean reference run is
    started: ``--only spec,faults`` on a copy holding only the ``logic`` bench and the
    stale trip fault listed the fault as caught in 136 s. Faults are therefore judged
-   in whole runs only.
+   in whole runs only. The wide phase buffer fault met the same time-out under
+   ``--only faults`` at commit d6e5c19, while its own copy failed ``margin_time`` with
+   0.109 UI at ss (0.588 UI clean, ``signoff sim signoff/huadq.toml model --corner ss``,
+   model on schematic block runs).
