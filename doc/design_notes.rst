@@ -147,17 +147,107 @@ Each note gives a design failure met while building the slice, its cause and its
    divider's start state only relabels bits, and the phases are quiet between bursts.
 
 5.7 Swallowed pulse with doubled wire loads
-   With every wire load doubled, the delay line at ss 105 °C loses the 125 ps pulse at
-   the top of its range. The pulse leaves the line 127 ps wide at code 0, 114 ps at
-   code 80 and 108 ps at code 96, with the delay at code 96 grown to 936 ps. At codes 112
-   and 127 each loaded stage narrows the pulse and cuts its swing until it dies inside
-   the line. In a 4 ns rerun of the same deck with the stage nodes saved, stage 12 at
-   code 112 still swings from 0.16 to 0.67 V and stage 16 stays within 3 mV of the
-   supply. The delay run of the block tables then stops, so neither the ``model`` nor
-   the ``lane`` bench runs at ss with doubled wire loads, and the training's coarse
-   sweep would reach these codes in the lane. The line is not changed yet. The figures
+   With every wire load doubled, the 16-stage delay line at ss 105 °C lost the 125 ps
+   pulse at the top of its range. The pulse left the line 127 ps wide at code 0, 114 ps
+   at code 80 and 108 ps at code 96, with the delay at code 96 grown to 936 ps, and it
+   died inside the line at codes 112 and 127. In a 4 ns rerun of the same deck with the
+   stage nodes saved, stage 12 at code 112 still swung from 0.16 to 0.67 V and stage 16
+   stayed within 3 mV of the supply. A stage carried up to eight units, each a
+   transmission gate with 0.08 fF and one wire load, and with doubled loads at ss its
+   time constant came close to the 125 ps half period, so every stage narrowed the
+   pulse and cut its swing. The delay run of the block tables stopped, and neither the
+   ``model`` nor the ``lane`` bench ran at ss with doubled wire loads. These figures
    are from the schematic, in ``signoff sim signoff/huadq.toml model --corner ss --at
    wire_cap=3e-16`` on commit 2bd56c7.
+
+   The same 127 units are now spread over 32 loaded stages. Bits 0 to 4 put one unit
+   on 1, 2, 4, 8 and 16 stages, and bits 5 and 6 put one and two units on every stage.
+   Every stage still carries the same number of units or one more for every code, and
+   no stage carries more than four units, which halves its time constant at the top
+   code. The unit step and the range stay close to those of the 16-stage line, while
+   the 16 added stages lengthen the delay at code 0 by 46 to 77 ps. The line holds 272
+   FinFETs (662 fins) against 176 (598 fins), so the lane deck gains 96 FinFETs.
+
+   The delay benches set initial levels on the stage nodes x0 to x16 only. The later
+   nodes x17 to x32 therefore start at their settled levels through ``ic`` on their
+   wire loads. Left at zero, they lifted the output of a code 0 run at ss 105 °C to
+   0.329 V at the start, 4 mV under the threshold, against 0.20 V with the levels set.
+
+   The delay figures of the ``strobe`` bench's sweep of all 128 codes (transistors) on
+   commit 40f08ae are given in the following table, with the 16-stage line's figures
+   (commit f946b4d) in parentheses. The narrowest output pulse is the width of the
+   second pulse at VDD/2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Reversals
+        - Largest step (ps)
+        - Range (ps)
+        - Code 0 delay (ps)
+        - Narrowest pulse (ps)
+      * - ss -40 °C
+        - 0 (0)
+        - 3.54 (3.52)
+        - 418.6 (420.3)
+        - 201.4 (133.9)
+        - 125.2
+      * - ss 105 °C
+        - 0 (0)
+        - 4.08 (4.05)
+        - 479.9 (474.3)
+        - 230.1 (152.8)
+        - 125.8
+      * - ss 105 °C, doubled wire loads
+        - 0 (lost at code 112)
+        - 5.73
+        - 676.7
+        - 285.7
+        - 125.4 (108 at code 96)
+      * - ff -40 °C
+        - 0 (0)
+        - 2.37 (2.32)
+        - 266.2 (268.6)
+        - 132.7 (87.1)
+        - 124.7
+      * - ff 105 °C
+        - 0 (0)
+        - 2.64 (2.66)
+        - 304.7 (306.2)
+        - 150.9 (99.1)
+        - 124.9
+      * - tt 25 °C
+        - 0
+        - 3.09
+        - 353.1
+        - 173.3
+        - 125.0
+
+   With doubled wire loads the largest step grows to 5.73 ps, because every unit
+   carries its own wire load. The step row is held at the nominal wire load.
+
+   Each code's run costs about 1.7 times the CPU of the 16-stage line (28.0 against
+   16.5 s for code 100 at ss 105 °C). On the shared machine the whole ``strobe`` bench
+   at ss 105 °C, at ss 105 °C with doubled wire loads and at ff -40 °C stopped at its
+   20-minute limit (``minutes`` in ``signoff/huadq.toml``) after 14.8 CPU minutes. Only
+   the ff -40 °C run finished its sweep and its receiver run. The other figures above
+   come from the bench's own sweep (``delay_rows`` and ``delay_figures`` of
+   ``bench/strobe.py``) run alone with the corner's header and cells, at 11 to 16 CPU
+   minutes a point. The receiver and idle runs do not involve the line and were not
+   repeated.
+
+   With doubled wire loads the model now trains at ss. ``signoff sim
+   signoff/huadq.toml model --corner ss --at wire_cap=3e-16`` on commit 40f08ae
+   (model, block runs on transistors) gives 1,766 word clocks of training, no train
+   flag, strobe delay code 76, and a worst-DQ margin of 0.566 UI and 50.8 mV at 9 dB
+   (0.396 UI and 18.3 mV at 12 dB).
+
+   The committed block tables were regenerated by ``make block-tables`` on the same
+   commit. At nominal wire loads and 9 dB the model trains to strobe delay codes 23, 29
+   and 56 at tt, ss and ff in 1,766 word clocks with no train flag, and the worst-DQ
+   margins are 0.584, 0.568 and 0.560 UI and 51.5, 51.1 and 44.5 mV. The ``lane`` bench
+   was not run on this line.
 
 6 Serialiser
 ============
