@@ -163,3 +163,45 @@ ci-time:
 	  status=$$?; end=$$(date +%s); tail -n 1 ci.log; \
 	  echo "ci_wall_minutes = $$(( (end - start) / 60 ))"; \
 	  echo "ci_exit = $$status"; exit $$status
+
+# ----------------------------------------------------------------------
+# Wire loads doubled
+# ----------------------------------------------------------------------
+# No analog block is drawn, so layout is stood in for by rerunning the
+# benches with every wire load doubled. Each run keeps its folder with
+# its console, commit and CPU time in run.txt, and a run that fails
+# still writes run.txt, so that the table records it as failed. Runs are
+# kept between calls: make wire-clean before running on another tree.
+
+WIRE_BENCHES := lane model driver strobe
+WIRE_CORNERS ?= tt ss ff
+WIRE_LOADS   := 1.5e-16 3e-16
+WIRE_RUNS    := build/wire
+WIRE_TABLE   := doc/wire_loads.rst
+WIRE_DONE    := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS), \
+                  $(foreach load,$(WIRE_LOADS),$(WIRE_RUNS)/$(bench)_$(corner)_$(load)/run.txt)))
+
+.PHONY: wire-loads wire-clean
+
+wire-loads: $(WIRE_DONE)
+	python3 bench/wire_table.py --runs $(WIRE_RUNS) --corners "$(WIRE_CORNERS)" --out $(WIRE_TABLE)
+
+# One simulation a run (-j 1), so make -j N holds N at once. The exit
+# status of signoff sim is kept but not used, since rows restricted to
+# other corners fail on any single corner.
+$(WIRE_RUNS)/%/run.txt: | tools
+	mkdir -p $(WIRE_RUNS)
+	set -- $(subst _, ,$*); \
+	  command="signoff sim $(CONFIG) $$1 --corner $$2 --at wire_cap=$$3 -j 1 --out $(WIRE_RUNS)/$*"; \
+	  commit=$$(git describe --always --dirty); \
+	  /usr/bin/time -f "user_s = %U\nsystem_s = %S" -o $(WIRE_RUNS)/$*.cpu \
+	    $$command > $(WIRE_RUNS)/$*.log 2>&1; \
+	  status=$$?; \
+	  mkdir -p $(WIRE_RUNS)/$* && mv $(WIRE_RUNS)/$*.log $(WIRE_RUNS)/$*/console.log && \
+	  { echo "bench = $$1"; echo "corner = $$2"; echo "wire_cap = $$3"; \
+	    echo "commit = $$commit"; echo "command = $$command"; echo "exit = $$status"; \
+	    grep ' = ' $(WIRE_RUNS)/$*.cpu; } > $@.part && \
+	  rm -f $(WIRE_RUNS)/$*.cpu && mv $@.part $@
+
+wire-clean:
+	rm -rf $(WIRE_RUNS)
