@@ -933,3 +933,32 @@ ss follow.
 .. image:: img/training_ss.png
 
 .. image:: img/bathtub_ss.png
+
+11 Wire loads doubled
+=====================
+
+No block of the slice is drawn on ASAP7, so layout is stood in for by doubling the
+estimated wire load on every driven net, from 0.15 fF to 0.30 fF (corner parameter
+``wire_cap``). ``make wire-loads`` runs the benches ``driver``, ``strobe``, ``model`` and
+``lane`` at each corner and both loads, each as ``signoff sim signoff/huadq.toml BENCH
+--corner C --at wire_cap=W -j 1`` in its own folder under ``build/wire``, and
+``bench/wire_table.py`` writes the table from their ``spec/values.csv``. The model rows
+come from the link model trained on block runs made at the same load, and the agreement
+rows set it against the transistor lane of the same run. A figure with a lower limit is
+given as its least value over the temperatures and settings of the run, and one with an
+upper limit as its greatest. The impedances and the swing are given as their whole
+range, with the change of each end. A run that gave no value is shown as failed, with
+the last lines of its log, and a corner that was not run is shown as such.
+
+.. include:: wire_loads.rst
+
+At tt the doubled loads take 0.7 mV from the eye height and 1.8 mV from the voltage
+margin, and the lane still makes no error in 132 bits. The strobe delay line moves the
+most, because the loads that its codes switch are wire loads themselves
+(``spice/dly_line.sp``), so its largest step grows from 3.30 to 4.46 ps and its range
+from 331 to 459 ps. Training then sets the delay code to 22 in place of 45, and the
+trained instant lies 0.046 UI from the transistor eye's centre against 0.021 UI. The
+step limit of 5 ps applies at ss, where the step at 0.15 fF is already 4.05 ps
+(section 4), so the ss runs will show whether it holds at 0.30 fF. The driver's
+impedance falls by about 0.1 ohm, and the swing, de-emphasis and training time do not
+move. The ss and ff corners have not been run at either load for this table.
