@@ -942,7 +942,8 @@ estimated wire load on every driven net, from 0.15 fF to 0.30 fF (corner paramet
 ``wire_cap``). ``make wire-loads`` runs the benches ``driver``, ``strobe``, ``model`` and
 ``lane`` at each corner and both loads, each as ``signoff sim signoff/huadq.toml BENCH
 --corner C --at wire_cap=W -j 1`` in its own folder under ``build/wire``, and
-``bench/wire_table.py`` writes the table from their ``spec/values.csv``. The model rows
+``bench/wire_table.py`` writes the table from their ``spec/values.csv``. The corners can
+be narrowed with ``WIRE_CORNERS`` (``make -j2 wire-loads WIRE_CORNERS=tt``). The model rows
 come from the link model trained on block runs made at the same load, and the agreement
 rows set it against the transistor lane of the same run. A figure with a lower limit is
 given as its least value over the temperatures and settings of the run, and one with an
@@ -952,13 +953,14 @@ the last lines of its log, and a corner that was not run is shown as such.
 
 .. include:: wire_loads.rst
 
-At tt the doubled loads take 0.7 mV from the eye height and 1.8 mV from the voltage
-margin, and the lane still makes no error in 132 bits. The strobe delay line moves the
-most, because the loads that its codes switch are wire loads themselves
-(``spice/dly_line.sp``), so its largest step grows from 3.30 to 4.46 ps and its range
-from 331 to 459 ps. Training then sets the delay code to 22 in place of 45, and the
-trained instant lies 0.046 UI from the transistor eye's centre against 0.021 UI. The
-step limit of 5 ps applies at ss, where the step at 0.15 fF is already 4.05 ps
-(section 4), so the ss runs will show whether it holds at 0.30 fF. The driver's
-impedance falls by about 0.1 ohm, and the swing, de-emphasis and training time do not
-move. The ss and ff corners have not been run at either load for this table.
+At tt and ff the doubled loads take at most 0.7 mV from the eye height and 1.8 mV from
+the voltage margin, and the lane makes no error in 132 bits at either load. The strobe
+delay line moves the most, because the loads that its codes switch are wire loads
+themselves (``spice/dly_line.sp``), so its largest step and its range both grow by 35 to
+39%. Training then sets the delay code to 22 in place of 45 at tt and to 47 in place
+of 77 at ff, and the trained instant stays within 0.05 UI of the transistor eye's
+centre. The largest change of a margin is the model's timing margin at ff, which falls
+from 0.559 to 0.502 UI. The step limit of 5 ps applies at ss, where the step at 0.15 fF
+is already 4.05 ps (section 4), so the ss runs will show whether it holds at 0.30 fF.
+The driver's impedance falls by about 0.1 ohm, and the swing, de-emphasis and training
+time do not move. The ss corner has not been run at either load for this table.
