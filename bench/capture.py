@@ -2,11 +2,16 @@
 # capture.py : slicer capture, trip point and Vref DAC bench
 # ======================================================================
 
+import contextlib
+import io
 import os
+import re
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import blocks
 import prbs
 import sim
 
@@ -20,6 +25,7 @@ DATA_EDGE     = 40e-12
 OVERDRIVE     = 2e-3
 CODE_MID      = 32
 CODES         = 64
+DAC_GROUP     = 8
 BITS          = 40
 RAMP_FROM     = -5e-3
 RAMP_TO       = 15e-3
@@ -97,17 +103,49 @@ def dac_figures(levels):
 # Vref DAC transfer
 # ----------------------------------------------------------------------
 
-def run_dac(corner):
-    sim.run_deck(corner, "dac", "capture_dac.sp", {}, outputs=["capture_dac.txt"])
+_level = re.compile(r"^\s*v\(vref(\d+)\)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+
+
+def dac_settings(vdd, first):
+    """.nodeset levels of the eight DACs and their slicers from code first."""
+    settings = []
+    for slot in range(DAC_GROUP):
+        nodes, level = blocks.dac_nodes(vdd, first + slot, f"xload{slot}.xdac")
+        settings += [f"v({name})={value:.6g}" for name, value in nodes.items()]
+        settings.append(f"v(vref{slot})={level:.6g}")
+        for slicer in range(4):
+            settings += blocks.slicer_rest(vdd, f"xload{slot}.xslicer{slicer}",
+                                           f"xload{slot}.q{slicer}", f"xload{slot}.qb{slicer}",
+                                           level)
+    return settings
+
+
+def read_levels(path, first):
+    """Levels of codes first to first+7 from the deck's print listing."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} was not written")
     levels = {}
-    with open(corner.path("capture_dac.txt")) as handle:
+    with open(path) as handle:
         for line in handle:
-            fields = line.split()
-            if len(fields) < 2:
-                raise BenchError(f"dac: short line '{line.strip()}'")
-            levels[int(round(float(fields[-2])))] = float(fields[-1])
-    if sorted(levels) != list(range(CODES)):
-        raise BenchError(f"dac: {len(levels)} codes read, expected {CODES}")
+            if not line.strip():
+                continue
+            match = _level.match(line)
+            if not match:
+                raise BenchError(f"{path}: unparsed line '{line.strip()}'")
+            levels[first + int(match.group(1))] = float(match.group(2))
+    if sorted(levels) != list(range(first, first + DAC_GROUP)):
+        raise BenchError(f"{path}: codes {sorted(levels)} read, expected {first} to "
+                         f"{first + DAC_GROUP - 1}")
+    return levels
+
+
+def run_dac(corner):
+    levels = {}
+    for first in range(0, CODES, DAC_GROUP):
+        sim.run_deck(corner, f"dac_{first}", "capture_dac.sp", {"first": first},
+                     blocks.wrapped(".nodeset", dac_settings(corner.vdd, first)),
+                     outputs=["capture_dac.txt"])
+        levels.update(read_levels(corner.path("capture_dac.txt"), first))
     return [levels[code] for code in range(CODES)]
 
 
@@ -256,6 +294,42 @@ def self_test():
     raises("clock edge late", lambda: decision_edges(clock_times, clock, 0.7, 200e-12, 3, 500e-12, 60e-12))
     raises("clock edge missing", lambda: decision_edges(clock_times, clock, 0.7, 290e-12, 4, 500e-12, 60e-12))
 
+    # DAC presets and levels
+    settings = dac_settings(0.7, 40)
+    check("slot 7 is preset to tap 47", "v(vref7)=0.620556" in settings)
+    check("slot 1 takes tap 41 at the first stage", "v(xload1.xdac.node1_20)=0.603889" in settings)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "levels.txt")
+        listing = [f"v(vref{slot}) = {0.6 + 0.001 * slot:.10e}" for slot in range(DAC_GROUP)]
+        with open(path, "w") as handle:
+            handle.write("\n".join(listing) + "\n\n")
+        levels = read_levels(path, 16)
+        check("levels land on their codes", abs(levels[16] - 0.6) < 1e-12
+              and abs(levels[23] - 0.607) < 1e-12)
+        with open(path, "w") as handle:
+            handle.write("\n".join(listing[:-1]) + "\n")
+        raises("missing code", lambda: read_levels(path, 16))
+        with open(path, "w") as handle:
+            handle.write("\n".join(listing + ["v(vref7) = nan"]) + "\n")
+        raises("garbled level", lambda: read_levels(path, 16))
+        raises("missing listing", lambda: read_levels(os.path.join(folder, "none.txt"), 16))
+
+    # Exit status on capture errors and DAC reversals
+    capture = {"errors": 0, "bits": BITS, "delay": 40e-12, "overdrive": 1.6e-3,
+               "kickback": 0.4e-3}
+    trips = {"plain": 0.3e-3, "shifted": 10.0e-3}
+    printed, warned = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(warned):
+        clean = sim.report(figures_of(ladder, capture, trips), failures)
+        errors = sim.report(figures_of(ladder, dict(capture, errors=3), trips), failures)
+        reversed_ = sim.report(figures_of(swapped, capture, trips), failures)
+    check("a clean block exits 0", clean == 0)
+    check("capture errors exit 1", errors == 1)
+    check("a DAC reversal exits 1", reversed_ == 1)
+    check("figures are printed with capture errors",
+          "capture_errors = 3" in printed.getvalue() and "slicer_delay_ps = 40" in printed.getvalue())
+    check("the failure gives the error count", f"3 of {BITS}" in warned.getvalue())
+
     return test.report()
 
 
@@ -271,6 +345,10 @@ def bench(corner):
     if capture["overdrive"] < 0.5 * OVERDRIVE:
         raise BenchError(f"the data reached the slicers {capture['overdrive'] * 1e3:.2f} mV beyond "
                          f"vref, not {OVERDRIVE * 1e3:.0f} mV")
+    return figures_of(levels, capture, trips)
+
+
+def figures_of(levels, capture, trips):
     low, high, step, reversals = dac_figures(levels)
     return {"capture_errors": capture["errors"],
             "capture_bits": capture["bits"],
@@ -285,5 +363,15 @@ def bench(corner):
             "vref_reversals": reversals}
 
 
+def failures(figures):
+    problems = []
+    if figures["capture_errors"]:
+        problems.append(f"{figures['capture_errors']} of {figures['capture_bits']} bits "
+                        "captured in error")
+    if figures["vref_reversals"]:
+        problems.append(f"the Vref DAC falls {figures['vref_reversals']} times with rising code")
+    return problems
+
+
 if __name__ == "__main__":
-    sys.exit(sim.main(bench, self_test))
+    sys.exit(sim.main(bench, self_test, failures))

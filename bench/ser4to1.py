@@ -3,12 +3,16 @@
 # ser4to1.py : serialiser retiming bench, PRBS-7 from kit flip-flops
 # ======================================================================
 
+import contextlib
+import io
 import os
+import re
 import sys
 import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import blocks
 import prbs
 import sim
 
@@ -26,6 +30,7 @@ TAIL           = 150e-12
 PU_CODE        = 32
 PD_CODE        = 32
 DM_CODE        = 3
+CODES          = {"pu_code": PU_CODE, "pd_code": PD_CODE, "dm_code": DM_CODE}
 
 # A sample must clear these shares of vdd
 LOW            = 0.2
@@ -44,15 +49,78 @@ def window_open(bit):
 # ----------------------------------------------------------------------
 
 def run_retime(corner, bits, stop):
+    start = start_settings(corner)
     sources = []
     for way, stream in enumerate(prbs.lanes(bits)):
         levels = [1 - bit for bit in stream]
         wave = prbs.pwl(levels, CLOCK_START - CYCLE / 2, CYCLE, EDGE, corner.vdd)
         sources.append(f"Vdn{way}    dn{way} 0 PWL({wave})")
-    params = {"pu_code": PU_CODE, "pd_code": PD_CODE, "dm_code": DM_CODE, "stop": stop}
-    sim.run_deck(corner, "ser4to1", "ser4to1_retime.sp", params, sources,
-                 outputs=["ser4to1_retime.txt"])
+    params = dict(CODES, stop=stop)
+    sim.run_deck(corner, "ser4to1", "ser4to1_retime.sp", params,
+                 sources + blocks.wrapped(".ic", start), outputs=["ser4to1_retime.txt"])
     return sim.read_wave(corner.path("ser4to1_retime.txt"))
+
+
+# ----------------------------------------------------------------------
+# Start state
+# ----------------------------------------------------------------------
+# The driver and ODT are preset to their DC state with main and post low,
+# so that the first transition of the driver carries data.
+
+STATE_PREFIXES = ("xdrv.", "xodt.")
+STATE_CHECKED  = ("pad", "xdrv.mainf", "xdrv.postb", "xodt.xlegs.fpb")
+_print_all = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def driver_guess(vdd, pu_code, pd_code, dm_code):
+    """Logic levels of driver and ODT nodes with main and post low."""
+    codes = {"pu": pu_code, "pd": pd_code}
+    dm0, dm1 = dm_code & 1, dm_code >> 1 & 1
+    selects = {"xleg0": dm0 | dm1, "xleg1": dm1, "xleg2": dm0 & dm1, "xlegs": 0}
+    pad = vdd * (1 + sum(selects.values()) / 12) / 2
+    guess = {"pad": pad, "xdrv.mainb": vdd, "xdrv.mainf": 0.0, "xdrv.posta": vdd,
+             "xdrv.postf": 0.0, "xdrv.postb": vdd, "xdrv.or12": vdd, "xdrv.and12": 0.0,
+             "xdrv.sel0": vdd * selects["xleg0"], "xdrv.sel0b": vdd * (1 - selects["xleg0"]),
+             "xdrv.sel2": vdd * selects["xleg2"], "xdrv.sel2b": vdd * (1 - selects["xleg2"])}
+
+    # A selected leg passes postb, which is high
+    for leg, selected in selects.items():
+        guess.update(blocks.leg_levels(f"xdrv.{leg}", codes, pad, vdd, bool(selected)))
+        guess[f"xdrv.{leg}.selb"] = vdd * (1 - selected)
+    guess.update(blocks.odt_levels("xodt.xlegs", codes, pad, vdd))
+    return guess
+
+
+def read_state(path):
+    """Node voltages of driver, ODT and pad from a print all listing."""
+    if not os.path.isfile(path):
+        raise sim.SimError(f"{path} was not written")
+    voltages = {}
+    with open(path) as handle:
+        for line in handle:
+            match = _print_all.match(line)
+            if not match:
+                continue
+            name = match.group(1).lower()
+            if "#" not in name and (name == "pad" or name.startswith(STATE_PREFIXES)):
+                voltages[name] = float(match.group(2))
+    missing = [node for node in STATE_CHECKED if node not in voltages]
+    if missing:
+        raise sim.SimError(f"{path}: no DC state of {', '.join(missing)}")
+    return voltages
+
+
+def start_settings(corner):
+    vdd = corner.vdd
+    guess = driver_guess(vdd, PU_CODE, PD_CODE, DM_CODE)
+    settings = [f"v({node})={value:.6g}" for node, value in sorted(guess.items())]
+    sim.run_deck(corner, "ser4to1_state", "ser4to1_state.sp", CODES,
+                 blocks.wrapped(".nodeset", settings), outputs=["ser4to1_state.txt"])
+    state = read_state(corner.path("ser4to1_state.txt"))
+    if abs(state["xdrv.mainf"]) > LOW * vdd or state["xdrv.postb"] < HIGH * vdd:
+        raise sim.SimError("the driver's DC state does not hold main and post low")
+    start = [f"v({node})={value:.6g}" for node, value in sorted(state.items())]
+    return start + blocks.serialiser_rest(vdd, "xser")
 
 
 # ----------------------------------------------------------------------
@@ -244,6 +312,48 @@ def self_test():
             handle.write("time v(main)\n0 0.1\n1e-12 high\n")
         test.expect_error("garbled number fails", lambda: sim.read_wave(path))
 
+    # Exit status on bit errors
+    printed, warned = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(warned):
+        status = sim.report(figures_of(flipped), failures)
+        clean = sim.report(figures_of(good), failures)
+    expect("bit errors exit 1", status == 1)
+    expect("a clean block exits 0", clean == 0)
+    expect("figures are printed with bit errors",
+           f"ser_errors = {2 * count}" in printed.getvalue()
+           and "ser_delay_ps = 30" in printed.getvalue())
+    expect("the failure gives the error count", f"{2 * count} of {2 * count}" in warned.getvalue())
+
+    # Start state
+    guess = driver_guess(vdd, 32, 32, 3)
+    expect("three legs carry postb high at dm 3",
+           all(guess[f"xdrv.{leg}.data"] == vdd for leg in ("xleg0", "xleg1", "xleg2"))
+           and guess["xdrv.xlegs.data"] == 0.0 and abs(guess["pad"] - 0.625 * vdd) < 1e-12)
+    guess = driver_guess(vdd, 32, 32, 1)
+    expect("one leg carries postb at dm 1",
+           guess["xdrv.xleg0.data"] == vdd and guess["xdrv.xleg1.data"] == 0.0
+           and guess["xdrv.xleg2.data"] == 0.0 and guess["xdrv.xleg0.selb"] == 0.0)
+
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "state.txt")
+        listing = ["pad = 5.285122e-01", "xdrv.mainf = 4.442678e-08",
+                   "xdrv.postb = 7.35e-01", "xodt.xlegs.fpb = 7.24e-01",
+                   "n.xdrv.nand1n#di = 3.9e-08", "vdd#branch = -1.2e-03", "main = 0.0"]
+        with open(path, "w") as handle:
+            handle.write("\n".join(listing) + "\n")
+        state = read_state(path)
+        expect("state reads pad", abs(state.get("pad", 0.0) - 0.5285122) < 1e-12)
+        expect("state keeps driver and ODT nodes alone", sorted(state) ==
+               ["pad", "xdrv.mainf", "xdrv.postb", "xodt.xlegs.fpb"])
+        with open(path, "w") as handle:
+            handle.write("\n".join(listing[1:]) + "\n")
+        test.expect_error("state without pad fails", lambda: read_state(path))
+        with open(path, "w") as handle:
+            handle.write("\n".join(["pad = high"] + listing[1:]) + "\n")
+        test.expect_error("garbled state fails", lambda: read_state(path))
+        test.expect_error("missing state fails",
+                          lambda: read_state(os.path.join(folder, "none.txt")))
+
     return test.report()
 
 
@@ -251,17 +361,27 @@ def self_test():
 # Bench
 # ----------------------------------------------------------------------
 
-def bench(corner):
-    words = LEAD_WORDS + CHECKED_WORDS
-    bits = prbs.prbs7(4 * words)
-    first, count = 4 * LEAD_WORDS, 4 * CHECKED_WORDS
-    columns = run_retime(corner, bits, window_open(4 * words) + TAIL)
-    result = analyse(columns, bits, corner.vdd, first, count)
+def figures_of(result):
     return {"ser_errors": result["errors"],
             "ser_bits": result["checked"],
             "ser_delay_ps": result["delay"] * 1e12,
             "ser_edge_ps": result["edge"] * 1e12}
 
 
+def failures(figures):
+    if figures["ser_errors"]:
+        return [f"{figures['ser_errors']} of {figures['ser_bits']} samples of main and "
+                "post in error"]
+    return []
+
+
+def bench(corner):
+    words = LEAD_WORDS + CHECKED_WORDS
+    bits = prbs.prbs7(4 * words)
+    first, count = 4 * LEAD_WORDS, 4 * CHECKED_WORDS
+    columns = run_retime(corner, bits, window_open(4 * words) + TAIL)
+    return figures_of(analyse(columns, bits, corner.vdd, first, count))
+
+
 if __name__ == "__main__":
-    sys.exit(sim.main(bench, self_test))
+    sys.exit(sim.main(bench, self_test, failures))

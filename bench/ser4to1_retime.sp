@@ -4,15 +4,15 @@
 * ======================================================================
 
 .include ser4to1_retime.param
-.include ../spice/drv.sp
-.include ../spice/odt.sp
+.include ser4to1_driver.sp
 .options num_threads=1
 
 * ----------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------
-* ser4to1_retime.param holds the driver codes, the stop time and the
-* PRBS-7 sources Vdn0 to Vdn3, inverted because only QN is out.
+* ser4to1_retime.param holds the driver codes, the stop time, the
+* PRBS-7 sources Vdn0 to Vdn3, inverted because only QN is out, and the
+* start state of the driver, ODT and serialiser.
 
 .param ui          = 125p
 .param edge        = 20p
@@ -50,38 +50,22 @@ Xff3    0 vdd ckf dn3 d3 DFFHQNx1_ASAP7_75t_L
 Cd3     d3 0 {wire_cap}
 
 * ----------------------------------------------------------------------
-* Serialiser and driver
+* Serialiser
 * ----------------------------------------------------------------------
+* The driver and ODT of ser4to1_driver.sp load main and post.
 
 Xser    d0 d1 d2 d3 ck0 ck1 ck2 ck3 main post vdd 0 ser4to1
-
-* Codes
-Vdm0    dm0 0 {vdd*(floor(dm_code/1)%2)}
-Vdm1    dm1 0 {vdd*(floor(dm_code/2)%2)}
-Vpu0    pu0 0 {vdd*(floor(pu_code/1)%2)}
-Vpu1    pu1 0 {vdd*(floor(pu_code/2)%2)}
-Vpu2    pu2 0 {vdd*(floor(pu_code/4)%2)}
-Vpu3    pu3 0 {vdd*(floor(pu_code/8)%2)}
-Vpu4    pu4 0 {vdd*(floor(pu_code/16)%2)}
-Vpu5    pu5 0 {vdd*(floor(pu_code/32)%2)}
-Vpd0    pd0 0 {vdd*(floor(pd_code/1)%2)}
-Vpd1    pd1 0 {vdd*(floor(pd_code/2)%2)}
-Vpd2    pd2 0 {vdd*(floor(pd_code/4)%2)}
-Vpd3    pd3 0 {vdd*(floor(pd_code/8)%2)}
-Vpd4    pd4 0 {vdd*(floor(pd_code/16)%2)}
-Vpd5    pd5 0 {vdd*(floor(pd_code/32)%2)}
-
-* Driver into the termination
-Xdrv    main post dm0 dm1 pu0 pu1 pu2 pu3 pu4 pu5
-+       pd0 pd1 pd2 pd3 pd4 pd5 pad vdd 0 drv
-Xodt    pu0 pu1 pu2 pu3 pu4 pu5 pad vdd 0 odt
 
 * ----------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------
 * uic skips an operating point of several thousand Newton steps on the
-* latch loops. The supply is up from the first step and the cells settle
-* well inside the first word, which is not checked.
+* latch loops. The driver and ODT start from their DC state with main and
+* post low (ser4to1_state.sp) and the serialiser latches start holding 0.
+* Started from zero instead, the driver rang under the trapezoidal rule at
+* ff -40 C with res_scale 1.2 and stopped the run at 44 ps. The kit
+* buffers and flip-flops still start from zero and settle inside the
+* first word, which is not checked.
 
 .tran {max_step} {stop} 0 {max_step} uic
 

@@ -275,9 +275,21 @@ class SelfTest:
 # Bench entry
 # ----------------------------------------------------------------------
 # The figures are printed only once every run and measure of the corner
-# has succeeded, so a failed bench never leaves a partial set behind.
+# has succeeded, so a failed bench never leaves a partial set behind. A
+# block that ran but failed, such as one with bit errors, still prints
+# its figures and then exits 1.
 
-def main(bench, self_test):
+def report(figures, verdict=None):
+    """Print the figures and any failure verdict finds in them; 1 on a failure."""
+    for name, value in figures.items():
+        figure(name, value)
+    problems = verdict(figures) if verdict else []
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def main(bench, self_test, verdict=None):
     arguments = sys.argv[1:]
     if arguments == ["--self-test"]:
         return self_test()
@@ -287,6 +299,4 @@ def main(bench, self_test):
         figures = bench(Corner())
     except (SimError, OSError, ValueError, KeyError) as error:
         fail(str(error))
-    for name, value in figures.items():
-        figure(name, value)
-    return 0
+    return report(figures, verdict)
