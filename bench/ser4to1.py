@@ -56,9 +56,27 @@ def run_retime(corner, bits, stop):
         wave = prbs.pwl(levels, CLOCK_START - CYCLE / 2, CYCLE, EDGE, corner.vdd)
         sources.append(f"Vdn{way}    dn{way} 0 PWL({wave})")
     params = dict(CODES, stop=stop)
-    sim.run_deck(corner, "ser4to1", "ser4to1_retime.sp", params,
-                 sources + blocks.wrapped(".ic", start), outputs=["ser4to1_retime.txt"])
+    lines = sources + blocks.wrapped(".ic", start)
+    try:
+        sim.run_deck(corner, "ser4to1", "ser4to1_retime.sp", params, lines,
+                     outputs=["ser4to1_retime.txt"])
+    except sim.SimError:
+        if not stopped(corner.path("ser4to1.log")):
+            raise
+        # At ff -40 C with res_scale 1.2 the driver rings under the trapezoidal
+        # rule on data edges too, so such a run is repeated with Gear.
+        print("ser4to1: time step too small, run again with Gear integration",
+              file=sys.stderr)
+        sim.run_deck(corner, "ser4to1_gear", "ser4to1_retime.sp", params,
+                     lines + [".options method=gear"], outputs=["ser4to1_retime.txt"])
     return sim.read_wave(corner.path("ser4to1_retime.txt"))
+
+
+def stopped(log):
+    if not os.path.isfile(log):
+        return False
+    with open(log) as handle:
+        return "timestep too small" in handle.read().lower()
 
 
 # ----------------------------------------------------------------------
@@ -323,6 +341,18 @@ def self_test():
            f"ser_errors = {2 * count}" in printed.getvalue()
            and "ser_delay_ps = 30" in printed.getvalue())
     expect("the failure gives the error count", f"{2 * count} of {2 * count}" in warned.getvalue())
+
+    # Gear retry
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "run.log")
+        with open(path, "w") as handle:
+            handle.write('doAnalyses: TRAN:  Timestep too small; time = 6.65635e-09, '
+                         'timestep = 2.5e-24: trouble with node "xdrv.mainb"\n')
+        expect("a stopped transient is run again", stopped(path))
+        with open(path, "w") as handle:
+            handle.write("Error: unknown subckt: xser\n")
+        expect("another error is not run again", not stopped(path))
+        expect("a missing log is not run again", not stopped(os.path.join(folder, "none.log")))
 
     # Start state
     guess = driver_guess(vdd, 32, 32, 3)
