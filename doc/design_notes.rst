@@ -434,12 +434,14 @@ Each note gives a design failure met while building the slice, its cause and its
    values. The ``driver`` and ``strobe`` rows already run ss at -40 °C through their
    temperatures, so those two benches were not run there again, and their figures stand
    in sections 3 and 4 of the datasheet. The ``ser4to1`` and ``capture`` benches have no
-   rows. Neither exits non-zero on a bit error, so their runs are judged on zero errors
-   read from the output, and ``capture`` fails itself below 1 mV of overdrive. Every run
-   is ``signoff sim signoff/huadq.toml BENCH -j 1`` with the arguments of the table, on
-   the tree of commit 537e5cd (schematic, transistors). A run costs about 2.5 to 3 CPU
-   minutes for ``driver``, 4 to 5 for ``capture`` and ``ser4to1`` and 8 to 10 for
-   ``strobe``.
+   rows. At commit 537e5cd neither exited non-zero on a bit error, so their runs were
+   judged on zero errors read from the output, and ``capture`` failed itself below 1 mV of
+   overdrive. Since commit b546a54 both print their figures and then exit 1 on any bit
+   error, and ``capture`` also on a DAC reversal, so ``make serialiser`` and ``make
+   capture`` stop on a failed block. Every run is ``signoff sim signoff/huadq.toml BENCH
+   -j 1`` with the arguments of the table, on the tree of commit 537e5cd (schematic,
+   transistors). A run costs about 2.5 to 3 CPU minutes for ``driver``, 4 to 5 for
+   ``capture`` and ``ser4to1`` and 8 to 10 for ``strobe``.
 
    The figures of each run against the limits of its rows are given in the following
    table.
@@ -541,42 +543,116 @@ Each note gives a design failure met while building the slice, its cause and its
 
 11.2 Serialiser start at ff with res_scale 1.2
    At ff -40 °C with res_scale 1.2 the ``ser4to1`` deck stopped 44.3 ps after its ``uic``
-   start with a time step too small, reported on ``xck0.n_m0_g``, and the bench gave no
-   figure. The stop falls on the first transition of the driver that loads the
-   serialiser. Between 36 and 44 ps the leg data nodes rise, the code finger node
-   ``xdrv.xlegs.fn5`` goes from 0.675 V to 0.762 V, above the 0.735 V supply, and to
-   0.347 V one 2 ps step later, and the gate of finger 5 drops 0.21 V in that step. The
-   overshoot above the supply, and the clean run under Gear integration below, point to
-   the ringing of the trapezoidal rule of note 7.4. Copies of the deck stop at the
-   same instant with res_scale 1.19, 1.21 and 1.3, and run through the first 1.5 ns with
-   0.8, 1.0 and 1.1. A 1 ps step passed 44 ps but fell to steps of about 2 fs near 149 ps.
+   start with a time step too small (reported on ``xck0.n_m0_g``), on commit 537e5cd and
+   again on cacb8e1, and the bench gave no figure. Every node started from zero, and the
+   stop fell on the start-up of the driver that loads the serialiser. The code finger
+   node ``xdrv.xlegs.fn5`` rose from 0.675 V to 0.762 V, above the 0.735 V supply, and
+   fell to 0.347 V one 2 ps step later, which is the trapezoidal ringing of note 7.4. Its
+   DC level with ``main`` low is 21 mV.
 
-   With Gear integration the whole deck runs, and the bench's own analysis gives 0 errors
-   in 128, 21.15 ps from clock to ``main`` and a 2.98 ps edge at res_scale 1.2 and 0.8
-   alike. The trapezoidal run at ff -40 °C with res_scale 0.8 (``--corner ff --at
-   temp=-40``, same commit) gives 21.08 ps and 2.72 ps, so the serialiser works at this
-   point. Gear in the ``ser4to1`` deck would mend the run at 1.7 times the CPU time (495 s
-   against 294 s a point), reads the edge 0.25 ps slower, and needs the ``make
-   serialiser`` points run again. A start from preset driver levels, as in note 8.2, was
-   not tried. The bench is unchanged.
+   The driver and ODT now start from their DC state with ``main`` and ``post`` low. An
+   operating point of ``bench/ser4to1_state.sp`` gives it, and the transient starts from
+   it by ``.ic``, with the serialiser latches holding 0 as in note 8.1. The operating
+   point needs every node preset by ``.nodeset`` and the 1 Gohm shunts, because without
+   the shunts it failed gmin and source stepping at this point. It costs under a second.
+   The kit buffers and flip-flops still start from zero and settle within 20 ps, inside
+   the first word, which is not checked.
+
+   The preset start passed the first transitions, but the trapezoidal run still stopped
+   at 6.66 ns, on ``xdrv.mainb`` at a data edge. A retiming run that stops with a time
+   step too small is therefore repeated with Gear integration (``.options method=gear``
+   in ``ser4to1_retime.param``), and the bench reports the repeat on its error output.
+   The runs with ``signoff sim signoff/huadq.toml ser4to1 -j 1`` and the arguments given
+   (schematic, transistors) are given in the following table. The tt run needed no
+   repeat and gives the figures of cacb8e1 to 0.005 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Arguments
+        - Commit
+        - Errors (of 128)
+        - Clock to ``main`` (ps)
+        - Edge (ps)
+        - CPU (s)
+      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - cacb8e1
+        - none, stopped at 44.3 ps
+        -
+        -
+        - 16
+      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - 2aea91f
+        - 0
+        - 21.19
+        - 2.94
+        - 1,227
+      * - ``--corner tt``
+        - cacb8e1
+        - 0
+        - 28.41
+        - 3.234
+        - 200
+      * - ``--corner tt``
+        - 2aea91f
+        - 0
+        - 28.41
+        - 3.239
+        - 238
+
+   At ff -40 °C with res_scale 1.2 the figures agree with the 21.15 ps and 2.98 ps of the
+   Gear run from zero outside ``signoff``. The 1,227 CPU s hold about 650 s of the
+   stopped trapezoidal run and about 580 s of the Gear run. The five ``make serialiser``
+   points have not been run again on 2aea91f.
 
 11.3 Vref DAC operating point at ss with res_scale 0.8
-   The ``capture`` bench takes the DAC levels from 64 plain operating points, and every one
-   of them needed dynamic gmin stepping in all four ``capture`` runs. At ss 105 °C with
-   res_scale 0.8, code 27 failed dynamic and true gmin stepping and converged by source
-   stepping. The bench's log check stops on the warning before the capture and trip runs.
-   The level found (536.797 mV) lies between those of codes 26 and 28 at 2.64 mV steps,
-   so the DAC itself is sound.
+   The ``capture`` bench took the DAC levels from 64 plain operating points, one a code,
+   and every one of them needed dynamic gmin stepping. At ss 105 °C with res_scale 0.8
+   code 27 failed dynamic and true gmin stepping and converged only by source stepping,
+   and the bench's log check stopped on the warning before the capture and trip runs.
 
-   The bench's own capture and trip functions, run outside ``signoff`` on that table,
-   give 0 errors in 40, 54.81 ps from clock to q, 1.68 mV of overdrive, 0.33 mV of
-   kickback and a trip shift of 10.25 mV. The levels of ``dac_levels`` in
-   ``bench/blocks.py``, which presets the tree by ``.nodeset`` (note 8.3), converge with
-   no stepping in 9 CPU s for all 64 codes and agree with the table within 0.1 uV, without
-   the four slicer loads, which draw only gate leakage at DC. Taking the ``capture`` table
-   the same way would mend the run and shorten it (the DAC loop took most of the 93 CPU s
-   of the failed run), and needs the five ``make capture`` points run again. The bench is
-   unchanged.
+   ``bench/capture_dac.sp`` now holds eight DACs, each with its own four slicer loads,
+   and runs once for each eighth of the codes. ``capture_dac.param`` presets every tree
+   node to the tap it reaches and every slicer to its reset state by ``.nodeset``, as
+   ``dac_levels`` of ``bench/blocks.py`` does (note 8.3). No code needs any stepping at
+   either corner below, and the 64 levels cost 18 CPU s at tt and at ss with res_scale
+   0.8. The relaxed ``abstol`` of the old deck was dropped, and the tt levels move by at
+   most 0.64 uV. Code 27 at ss with res_scale 0.8 gives 536.797 mV, the level that
+   source stepping found.
+
+   The runs with ``signoff sim signoff/huadq.toml capture -j 1`` and the arguments given
+   (schematic, transistors) are given in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Arguments
+        - Commit
+        - Figures
+        - CPU (s)
+      * - ``--corner ss --at res_scale=0.8``
+        - cacb8e1
+        - none, DAC operating point rejected at code 27
+        - 85
+      * - ``--corner ss --at res_scale=0.8``
+        - b546a54
+        - 0 errors in 40, clock to q 54.81 ps, overdrive 1.68 mV, kickback 0.33 mV, trip
+          shift 10.25 mV, Vref 465.5 to 631.6 mV, largest step 2.64 mV, no reversal
+        - 271
+      * - ``--corner tt``
+        - cacb8e1
+        - 0 errors in 40, clock to q 40.78 ps, overdrive 1.62 mV, kickback 0.395 mV, trip
+          shift 9.74 mV, Vref 490.0 to 665.0 mV, largest step 2.7785 mV, no reversal
+        - 229
+      * - ``--corner tt``
+        - b546a54
+        - 0 errors in 40, clock to q 40.78 ps, overdrive 1.62 mV, kickback 0.395 mV, trip
+          shift 9.74 mV, Vref 490.0 to 665.0 mV, largest step 2.7780 mV, no reversal
+        - 160
+
+   At ss with res_scale 0.8 the figures equal those that the bench's own functions gave
+   outside ``signoff`` on the source-stepped table. The five ``make capture`` points have
+   not been run again on b546a54.
 
 11.4 ZQ range and swing at the crossings
    The driver bench checks the ZQ range with comparator offsets of plus and minus 30 mV
