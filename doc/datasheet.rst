@@ -64,7 +64,7 @@ The cells are given in the following table.
      - 64-tap resistor ladder over 70 to 95% of VDDQ with a transmission-gate tree
    * - dly_line
      - in out dl0..dl6 vdd vss
-     - 16-stage switched-load delay line, 128 codes, each stage carrying q or q+1 unit
+     - 32-stage switched-load delay line, 128 codes, each stage carrying q or q+1 unit
        loads so that no code can reverse
    * - strobe_rx
      - dqs_t dqs_c iref out outb vdd vss
@@ -392,8 +392,8 @@ following table.
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
 Driver and ODT legs with the same connections are simulated as one instance with a
-multiplier passed to every device (design note 7.6), so the deck holds 2,014 FinFETs
-against 5,568 before. The lane's step is held to 3 ps at tt and ss and to 2 ps at ff
+multiplier passed to every device (design note 7.6), so the deck held 2,014 FinFETs
+against 5,568 before, and 2,110 with the 32-stage delay line. The lane's step is held to 3 ps at tt and ss and to 2 ps at ff
 (design note 7.4). The whole lane bench at tt, block runs and model included, cost 24.2
 CPU minutes. The eye of the ss lane at its trained codes follows.
 
@@ -607,8 +607,8 @@ read as 0.
    * - 0x12
      - DAC_WAIT
      - RW
-     - 0x110C
-     - [4:0] wait after a one-code Vref step (12), [12:8] wait after a Vref jump (17)
+     - 0x180C
+     - [4:0] wait after a one-code Vref step (12), [12:8] wait after a Vref jump (24)
    * - 0x13
      - WINDOW
      - R
@@ -668,17 +668,17 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
      - strobe_stopped
    * - Strobe sweep
      - 32 coarse codes, then 3 fine codes at each edge
-     - 255
+     - 262
      - 320
      - strobe_timeout
    * - Vref sweep
      - 64 codes on every DQ at once
-     - 1,035
+     - 1,042
      - 1,280
      - vref_timeout
    * - Strobe re-centre
      - as the strobe sweep, at the chosen Vrefs
-     - 255
+     - 262
      - 320
      - strobe_timeout
    * - Alignment
@@ -688,12 +688,12 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
      - align_timeout
    * - Total, counted from the reset release
      - 
-     - 1,744
+     - 1,765
      - 
      - 
    * - Each Vref retry
      - DAC jump and one strobe sweep
-     - 213
+     - 220
      - 320
      - 
 
@@ -704,7 +704,7 @@ The ``logic`` bench (``bash bench/logic.sh``) runs ``build/bin/logic_bench`` on 
 block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 87
 cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3 and L4 of
 ``doc/design_review.rst``, and each is listed with its pass rule in
-``tests/logic/README.md``. Its figures on the tables of commit b97625a are given in the
+``tests/logic/README.md``. Its figures on the tables of commit ec8b93b are given in the
 following table.
 
 .. list-table::
@@ -720,13 +720,13 @@ following table.
      - 1
      - 1
    * - Training at tt, word clocks
-     - 1,751
+     - 1,772
      - at most 4,096
    * - Training with one Vref retry, word clocks
-     - 1,955
+     - 1,983
      - at most 4,096
    * - Training with two windows in the delay range, word clocks
-     - 1,751
+     - 1,772
      - at most 4,096
    * - Outputs unknown after reset in Icarus
      - 0
@@ -840,7 +840,8 @@ of the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jit
 The error rate is an estimate from the model, not a count: no low error rate is shown
 by a simulation of this length. The results of ``build/bin/huadq_model --blocks
 tests/cases/blocks/CORNER --noise-rms 0.002 --jitter-rms 1e-12 --seed 7 --dm auto`` on
-the tables of commit b97625a (model) are given in the following table.
+the tables of commit ec8b93b (model, on block runs of the 32-stage delay line) are given in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -851,9 +852,9 @@ the tables of commit b97625a (model) are given in the following table.
      - ff
      - Limit
    * - Training, word clocks
-     - 1,745
-     - 1,745
-     - 1,745
+     - 1,766
+     - 1,766
+     - 1,766
      - at most 4,096
    * - Flags
      - 0
@@ -861,24 +862,24 @@ the tables of commit b97625a (model) are given in the following table.
      - 0
      -
    * - De-emphasis chosen
-     - 2
+     - 3
      - 3
      - 3
      -
    * - Codes pu, pd, dl, Vref of DQ 0
-     - 26, 26, 45, 31
-     - 42, 40, 16, 28
-     - 11, 11, 77, 36
+     - 26, 26, 23, 31
+     - 42, 40, 29, 27
+     - 11, 11, 56, 36
      -
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.571 (DQ 4)
-     - 0.588 (DQ 7)
-     - 0.559 (DQ 3)
+     - 0.584 (DQ 4)
+     - 0.568 (DQ 3)
+     - 0.560 (DQ 4)
      - at least 0.25 at ss
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 40.2 (DQ 3)
-     - 52.0 (DQ 4)
-     - 44.6 (DQ 3)
+     - 51.5 (DQ 3)
+     - 51.1 (DQ 4)
+     - 44.5 (DQ 3)
      - at least 12 at ss
    * - Error rate at the trained point, log10
      - below -300

@@ -69,7 +69,7 @@ The project is judged by `signoff run signoff/huadq.toml`, which runs the benche
 |---|---|
 | `spice/` | one hand-written subcircuit a file |
 | `rtl/` | word-clock logic in SystemVerilog, one module a file |
-| `bench/` | command benches in Python that write and run ngspice decks, and the logic bench script |
+| `bench/` | ngspice bench decks, the Python command benches that choose their codes and read their results, and the logic bench script |
 | `model/` | C++: channel generator, measurement tools, ZQ code search, link model |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | test runner, logic bench, RTL tests, self-made cases and fixtures |
