@@ -17,7 +17,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run) or from the link model, as the last column says. No layout exists, so no figure is from an extracted layout. The lane figures are from `signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16` on the tree of commit f946b4d, each a whole lane bench: block runs, training on the model, then the transistor lane at the trained codes. The model figures are from `build/bin/huadq_model` on the block tables committed in `tests/cases/blocks` (seed 7, 2 mV rms noise, 1 ps rms jitter). The driver and strobe figures are from the clean-clone `.ci/run` of commit 9405e3e, as ranges over -40, 25 and 105 °C (strobe: -40 and 105 °C). The 12 dB and doubled-wire-load rows are from the same run, whose lane and model figures equal those in the table.
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run) or from the link model, as the last column says. No layout exists, so no figure is from an extracted layout. Unless a row says otherwise they are from the clean-clone `.ci/run` of commit 928ef9b (`signoff run signoff/huadq.toml`): strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes). The driver figures are from the clean-clone run of commit 9405e3e, as ranges over -40, 25 and 105 °C; the driver has not changed since, and the 928ef9b run gave 48.8 to 49.9 ohm and 235.1 to 255.3 mV over all nine points.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -25,23 +25,25 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Pull-down impedance, dm 0 to 3 (ohm) | 48.9 to 49.3 | 49.1 to 49.9 | 49.1 to 49.9 | 45 to 55 | transistors, bench `driver` |
 | DC swing at the ODT (mV) | 250.9 to 252.2 | 253.1 to 255.2 | 235.1 to 237.2 | 200 to 300 | transistors, bench `driver` |
 | De-emphasis dm 1, 2, 3 (dB) | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | largest at least 5.5, step at most 3.0 | transistors, bench `driver` |
-| Strobe delay range (ps) | 330.9 to 377.9 | 420.3 to 474.3 | 268.6 to 306.2 | at least 125 at ff | transistors, bench `strobe` |
-| Largest strobe delay step (ps) | 2.82 to 3.30 | 3.52 to 4.05 | 2.32 to 2.66 | at most 5 at ss | transistors, bench `strobe` |
+| Strobe delay range (ps) | 328.1 to 376.2 | 418.6 to 479.9 | 266.2 to 304.7 | at least 125 at ff (250 by a project row) | transistors, bench `strobe` |
+| Largest strobe delay step (ps) | 2.85 to 3.20 | 3.54 to 4.08 | 2.37 to 2.64 | at most 5 at ss | transistors, bench `strobe` |
 | Strobe receiver edges with an idle strobe | 0 | 0 | 0 | 0 | transistors, bench `strobe` |
-| Training, word clocks | 1,745 | 1,745 | 1,745 | at most 4,096 | model |
-| Timing margin at 1e-12, worst DQ (UI) | 0.571 | 0.588 | 0.559 | at least 0.25 at ss | model |
-| Voltage margin at 1e-12, worst DQ (mV) | 40.2 | 52.0 | 44.6 | at least 12 at ss | model |
-| Error rate at 12 dB channel loss, log10 (stretch) | -38.0 | below -300 | -21.5 | at most -12 | model |
+| Strobe latch input from idle to its nearer trip (mV) | 178.9 to 229.1 | 168.2 to 225.3 | 186.0 to 233.7 | at least 55 (project row) | transistors, bench `strobe` |
+| Training, word clocks | 1,766 | 1,766 | 1,766 | at most 4,096 | model |
+| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.568 | 0.560 | at least 0.25 at ss | model |
+| Voltage margin at 1e-12, worst DQ (mV) | 51.5 | 51.1 | 44.5 | at least 12 at ss | model |
+| Error rate at 12 dB channel loss, log10 (stretch) | -33.0 | -29.6 | -16.7 | at most -12 | model |
 | Logic bench failures, of 87 cases | 0 | | | 0 | logic bench on the model |
 | Lane bit errors, of 132 compared | 0 | 0 | 0 | 0 | transistors, bench `lane` |
-| Lane eye at the slicer input (mV, UI) | 89.4, 0.906 | 96.5, 0.918 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
-| Lane energy (pJ/bit) | 0.460 | 0.435 | 0.485 | at most 1.2 at tt | transistors, bench `lane` |
-| Model against lane, eye height and width (%) | 1.1, 0.4 | 1.9, 0.0 | 3.0, 0.8 | at most 20 | model and transistors |
-| Trained instant from the lane eye centre (UI) | 0.021 | 0.037 | 0.036 | at most 0.10 | model and transistors |
-| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 2, 45, 31 | 42, 40, 3, 16, 28 | 11, 11, 3, 77, 36 | | model |
-| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 88.7, 0.906 | open | 0, 92.7, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` |
+| Lane eye at the slicer input (mV, UI) | 97.3, 0.930 | 96.6, 0.918 | 93.1, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
+| Lane energy (pJ/bit) | 0.468 | 0.435 | 0.485 | at most 1.2 at tt | transistors, bench `lane` |
+| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.8, 0.0 | 3.0, 0.8 | at most 20 | model and transistors |
+| Trained instant from the lane eye centre (UI) | 0.056 | 0.028 | 0.021 | at most 0.10 | model and transistors |
+| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 23, 31 | 42, 40, 3, 29, 27 | 11, 11, 3, 56, 36 | | model |
+| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.9, 0.934 | 0, 96.5, 0.926 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` |
+| Faults caught (two circuit, one logic) | 3 of 3 | | | all | `signoff run`, faults check |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with the noise and jitter above. The main lane transient costs 5.0 CPU seconds a simulated UI at tt and the whole lane bench 24.2 CPU minutes (the figures that `make lane-cpu` reads, from the tt run above), and 5.8 and 24.8 in the CI run, where all eight cores were busy. The link model simulates about one million DQ bits a CPU second, about seven million times the lane's rate (`make model-speed`). A whole `.ci/run` on a clean clone of commit 9405e3e took 45 minutes of wall time on 8 cores (245 CPU minutes), ending SIGNOFF OPEN with only the rows of `signoff/pending` open; `make ci-time` repeats that measurement. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter. The whole lane bench cost 27.8, 27.2 and 33.2 CPU minutes at tt, ss and ff in that run, block runs and model included. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 928ef9b took 66.7 minutes of wall time on 8 cores, with niced wire-load runs sharing the machine, and ended SIGNOFF FAIL: every row with a bench passed and the three faults were caught, but the three pending rows of the doubled-wire-load lanes, met in that run, were still listed, which the sign-off fails; the next commit removes them. CI aims at 30 minutes and is 37 minutes over. `make ci-time` repeats the measurement. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
