@@ -952,6 +952,14 @@ upper limit as its greatest. The impedances and the swing are given as their who
 range, with the change of each end. A run that gave no value is shown as failed, with
 the last lines of its log, and a corner that was not run is shown as such.
 
+The table below is from runs made before the 32-stage delay line: tt on commit a4c2e22 and
+ff on commit 2d93d26, with the 16-stage line, and ss not run, because the 16-stage line
+lost the strobe pulse at ss with doubled wire loads (design note 5.7). Its strobe, model
+and lane rows therefore describe the earlier line. The whole table has not yet been run
+on the 32-stage line. For that line, the clean-clone run of commit 928ef9b gave the lanes
+with doubled wire loads 0 errors in 132 bits at tt, ss and ff, and at ss an eye of
+96.5 mV and 0.926 UI against 96.6 mV and 0.918 UI at the nominal load (transistors).
+
 .. include:: wire_loads.rst
 
 At tt and ff the doubled loads take at most 0.7 mV from the eye height and 1.8 mV from
