@@ -124,8 +124,24 @@ block-tables: tools
 MODEL_OPTIONS   := --noise-rms 0.002 --jitter-rms 1e-12 --seed 7 --dm auto
 MODEL_PLOTS     := build/plots
 LANE_CPU_PER_UI ?= 6.08
+TRAIN_CORNER    ?= tt
+TRAIN_FIGURES   := training_clocks train_done train_flags margin_ui margin_mv ber_log10 \
+                   worst_dq_time worst_dq_voltage pu_code pd_code dm_code dl_code \
+                   $(foreach dq,0 1 2 3 4 5 6 7,vref_code_dq$(dq)) bits_simulated
 
-.PHONY: plots-model model-speed
+.PHONY: train plots-model model-speed
+
+# Training of the byte on the link model, with the headline figures
+# picked from the full list in build/train_CORNER.txt. A figure that the
+# model did not print fails the target.
+train: $(BIN)/huadq_model
+	mkdir -p build
+	$(BIN)/huadq_model --blocks tests/cases/blocks/$(TRAIN_CORNER) $(MODEL_OPTIONS) \
+	    > build/train_$(TRAIN_CORNER).txt
+	@for figure in $(TRAIN_FIGURES); do \
+	  grep -E "^$$figure = " build/train_$(TRAIN_CORNER).txt || \
+	    { echo "train: no figure $$figure" >&2; exit 1; }; \
+	done
 
 plots-model: $(BIN)/huadq_model
 	mkdir -p $(MODEL_PLOTS) doc/img
