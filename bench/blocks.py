@@ -321,134 +321,21 @@ def decision(value, vdd, label):
 # ----------------------------------------------------------------------
 # ZQ codes and replica table
 # ----------------------------------------------------------------------
-# bench/zq_sweep.sp steps the replica through its codes and reads the
-# swept node three times in each slot, and the early and final reads
-# must agree within zq.SETTLED. After each code edge the node settles
-# with a time constant that grows with the wire load, so a sweep with a
-# code still moving is run again with a slot found from that code's
-# three reads. The reads are equally spaced, which the fit needs.
-
-SWEEP_DECK    = os.path.join(sim.ROOT, "bench", "zq_sweep.sp")
-SWEEP_SLOT    = 200e-12
-SWEEP_LONGEST = 1e-9
-SWEEP_LEAD    = 200e-12
-SWEEP_STEP    = 2e-12
-SWEEP_READS   = (0.6, 0.775, 0.95)
-SWEEP_TRIES   = 3
-SLOT_GRID     = 50e-12
-READ_FLOOR    = 0.5e-6            # five steps of a printed read
-
-
-def sweep_params(corner, step, held_code, slot):
-    values = [("sweep_pd", int(step == "pd")),
-              ("held_code", held_code),
-              ("slot", slot),
-              ("lead", SWEEP_LEAD),
-              ("ramp", RAMP),
-              ("edge", EDGE),
-              ("tstep", SWEEP_STEP),
-              ("zq_ohm", zq.ZQ_RESISTOR),
-              ("read_early", SWEEP_READS[0]),
-              ("read_middle", SWEEP_READS[1]),
-              ("read_final", SWEEP_READS[2])]
-    text = sim.preamble(corner, "zq_sweep.param, written by bench/blocks.py for bench/zq_sweep.sp")
-    return text + "".join(f".param {name:<12} = {value:g}\n" for name, value in values)
-
-
-def sweep_reads(log, node):
-    """(early, middle, final) read of node at each code."""
-    kinds = "emf"
-    values = sim.measures(log, [f"{node}_{kind}{code}" for code in range(64) for kind in kinds])
-    reads = []
-    for code in range(64):
-        read = tuple(values[f"{node}_{kind}{code}"] for kind in kinds)
-        if not all(math.isfinite(value) for value in read):
-            raise MeasureError(f"a read of {node} at code {code} is not a number")
-        reads.append(read)
-    return reads
-
-
-def moving_codes(reads):
-    return [code for code, (early, _, final) in enumerate(reads)
-            if abs(final - early) > zq.SETTLED]
-
-
-def settling_tau(read, slot):
-    """Time constant of one exponential through the three reads, or None."""
-    early, middle, final = read
-    first, second = middle - early, final - middle
-    if abs(second) < READ_FLOOR or first * second <= 0 or abs(second) >= abs(first):
-        return None
-    return (SWEEP_READS[1] - SWEEP_READS[0]) * slot / math.log(first / second)
-
-
-def longer_slot(reads, slot):
-    """Slot at which every moving code is expected to move half of zq.SETTLED."""
-    early, _, final = SWEEP_READS
-    span = final - early
-    length = slot
-    for code in moving_codes(reads):
-        tau = settling_tau(reads[code], slot)
-        if tau is None:
-            length = max(length, 2 * slot)
-            continue
-        change = abs(reads[code][2] - reads[code][0])
-
-        # The code edge sits at a fixed time into the slot, so the early
-        # read gains early * (trial - slot) of settling.
-        def expected(trial):
-            return (change * math.exp(-early * (trial - slot) / tau)
-                    * (1 - math.exp(-span * trial / tau)) / (1 - math.exp(-span * slot / tau)))
-
-        trial = slot
-        while expected(trial) > zq.SETTLED / 2 and trial < SWEEP_LONGEST:
-            trial += SLOT_GRID
-        length = max(length, trial)
-    return SLOT_GRID * math.ceil(length / SLOT_GRID - 1e-6)
-
-
-def replica_sweep(ledger, corner, step, held_code=0):
-    """Final read of the swept node at each code, and the slot used."""
-    name = f"blk_zq_{step}_sweep"
-    node = "zq" if step == "pu" else "mid"
-    folder = corner.path(name)
-    os.makedirs(folder, exist_ok=True)
-    slot = SWEEP_SLOT
-    for attempt in range(SWEEP_TRIES):
-        with open(os.path.join(folder, "zq_sweep.param"), "w") as handle:
-            handle.write(sweep_params(corner, step, held_code, slot))
-        log = ledger.run_file(name, SWEEP_DECK, folder,
-                              os.path.join(folder, f"slot_{1e12 * slot:.0f}ps.log"))
-        reads = sweep_reads(log, node)
-        moving = moving_codes(reads)
-        if not moving:
-            return [final for _, _, final in reads], slot
-
-        worst = max(moving, key=lambda code: abs(reads[code][2] - reads[code][0]))
-        change = reads[worst][2] - reads[worst][0]
-        tau = settling_tau(reads[worst], slot)
-        settling = "no single time constant" if tau is None else f"time constant {1e12 * tau:.1f} ps"
-        message = (f"{name}: code {worst} still moving ({1e3 * change:.3f} mV) in a "
-                   f"{1e12 * slot:.0f} ps slot, {settling}")
-        if attempt + 1 == SWEEP_TRIES:
-            raise MeasureError(f"{message}, after {SWEEP_TRIES} runs")
-        slot = longer_slot(reads, slot)
-        print(f"{message}, run again at {1e12 * slot:.0f} ps", file=sys.stderr)
-
 
 def zq_tables(ledger, corner):
     vos = zq.comparator_offset(corner)
     trips = ledger.call("zq_trips", zq.comparator_trips, corner, [vos])[0]
-    pu_nodes, pu_slot = replica_sweep(ledger, corner, "pu")
-    pu_sweep = [node - corner.vdd / 2 for node in pu_nodes]
+    pu_nodes, pu_slot = zq.replica_sweep(corner, "blk_zq_pu_sweep", "pu",
+                                         run_file=ledger.run_file)
+    pu_sweep = zq.from_reference(corner, pu_nodes)
     pu = zq.search(zq.write_table(corner.path("blk_zq_pu.table"),
                                   zq.decisions("pu", pu_sweep, trips)))[1]
-    pd_nodes, pd_slot = replica_sweep(ledger, corner, "pd", pu)
-    pd_sweep = [node - corner.vdd / 2 for node in pd_nodes]
+    pd_nodes, pd_slot = zq.replica_sweep(corner, "blk_zq_pd_sweep", "pd", pu,
+                                         run_file=ledger.run_file)
+    pd_sweep = zq.from_reference(corner, pd_nodes)
     pd = zq.search(zq.write_table(corner.path("blk_zq_pd.table"),
                                   zq.decisions("pd", pd_sweep, trips)))[1]
 
-    # The comparator reference is an unloaded divider at exactly VDDQ/2.
     rows = [(0, code, value) for code, value in enumerate(pu_nodes)]
     rows += [(1, code, value) for code, value in enumerate(pd_nodes)]
     return {"pu": pu, "pd": pd, "vos": vos, "trips": trips, "rows": rows,
@@ -1396,67 +1283,6 @@ def self_test():
     expect_error("no settling", lambda: exponential_tau(time, [0.5] * 1000, 0.51, 0.0))
     expect_error("settling away", lambda: exponential_tau(
         time, [0.5 + 1e-3 * math.exp(moment / 5e-9) for moment in time], 0.5, 0.0))
-
-    # Replica sweep reads: one code settling after its edge at 40 ps with
-    # a known time constant, the rest settled
-    def sweep(slot, settling):
-        reads = [(0.45, 0.45, 0.45)] * 64
-        for code, (amplitude, tau) in settling.items():
-            reads[code] = tuple(0.45 + amplitude * math.exp(-(fraction * slot - 40e-12) / tau)
-                                for fraction in SWEEP_READS)
-        return reads
-
-    for amplitude in (12e-3, -12e-3):
-        reads = sweep(200e-12, {4: (amplitude, 16.4e-12)})
-        check(f"moving code {amplitude:g}", moving_codes(reads) == [4])
-        check(f"settling tau {amplitude:g}",
-              abs(settling_tau(reads[4], 200e-12) / 16.4e-12 - 1) < 1e-6)
-        check(f"slot {amplitude:g}", abs(longer_slot(reads, 200e-12) - 250e-12) < 1e-15)
-        check(f"slot settles {amplitude:g}",
-              not moving_codes(sweep(250e-12, {4: (amplitude, 16.4e-12)})))
-    reads = sweep(200e-12, {4: (12e-3, 32.8e-12)})
-    check("slot at twice the tau", abs(longer_slot(reads, 200e-12) - 450e-12) < 1e-15)
-    for first, second in ((4, 8), (8, 4)):
-        reads = sweep(200e-12, {first: (12e-3, 16.4e-12), second: (12e-3, 32.8e-12)})
-        check(f"slowest code {first}, {second}",
-              abs(longer_slot(reads, 200e-12) - 450e-12) < 1e-15)
-    reads = sweep(200e-12, {})
-    check("settled sweep", not moving_codes(reads) and longer_slot(reads, 200e-12) == 200e-12)
-    reads[9] = (0.4500, 0.4504, 0.4502)
-    check("ringing doubles the slot", settling_tau(reads[9], 200e-12) is None
-          and abs(longer_slot(reads, 200e-12) - 400e-12) < 1e-15)
-    check("growing move", settling_tau((0.4500, 0.4501, 0.4504), 200e-12) is None)
-    reads[9] = (0.4500, 0.4501, 0.4502)
-    check("steady ramp", longer_slot(reads, 200e-12) <= SWEEP_LONGEST + 1e-15)
-
-    # Reads from a log, in early, middle, final order, and broken logs
-    lines = [f"{node}_{kind}{code} = {0.4 + code * 1e-3 + index * 1e-5:.6e}"
-             for node in ("zq", "mid") for code in range(64)
-             for index, kind in enumerate("emf")]
-    reads = sweep_reads("\n".join(lines), "mid")
-    check("sweep reads", len(reads) == 64
-          and all(abs(read[1] - read[0] - 1e-5) < 1e-9 and abs(read[2] - read[1] - 1e-5) < 1e-9
-                  for read in reads))
-    expect_error("missing read", lambda: sweep_reads("\n".join(lines[:-1]), "mid"))
-    garbled = [line if not line.startswith("mid_m17 ") else "mid_m17 = nonsense" for line in lines]
-    expect_error("garbled read", lambda: sweep_reads("\n".join(garbled), "mid"))
-    infinite = [line if not line.startswith("zq_f3 ") else "zq_f3 = 1e999" for line in lines]
-    expect_error("infinite read", lambda: sweep_reads("\n".join(infinite), "zq"))
-
-    # Every parameter of the sweep deck comes from the parameter file,
-    # the corner header or the deck itself
-    class Stand:
-        header, netlist = "header.spice", "cells.spice"
-
-    given = set(re.findall(r"^\.param\s+(\w+)", sweep_params(Stand, "pd", 27, 250e-12), re.M))
-    deck = open(SWEEP_DECK).read()
-    own = set(re.findall(r"^\.param\s+(\w+)", deck, re.M)) | {"weight", "bit"}
-    used = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
-    unknown = used - given - own - {"vdd", "wire_cap", "res_scale", "floor"}
-    check(f"sweep deck parameters {sorted(unknown)}", not unknown)
-    check("sweep parameter values", ".param slot         = 2.5e-10" in
-          sweep_params(Stand, "pd", 27, 250e-12).splitlines()
-          and ".param sweep_pd     = 1" in sweep_params(Stand, "pd", 27, 250e-12).splitlines())
 
     # Slowest DAC step, in both orders
     for taus in ({(0, 1): 9.9e-9, (32, 33): 6.8e-9}, {(0, 1): 6.8e-9, (32, 33): 9.9e-9}):

@@ -2,9 +2,11 @@
 # zq.py : ZQ calibration from DC sweeps and comparator trips
 # ======================================================================
 
+import math
 import os
 import random
 import subprocess
+import sys
 
 import sim
 
@@ -22,10 +24,6 @@ LEAD = 1e-9
 EDGE = 20e-12
 MAX_STEP = 2e-12
 
-SWEEP_SLOT = 200e-12
-SWEEP_LEAD = 200e-12
-SWEEP_MAX_STEP = 2e-12
-SWEEP_RAMP = 50e-12
 SETTLED = 0.05e-3
 
 
@@ -40,70 +38,125 @@ class SearchError(sim.SimError):
 # ----------------------------------------------------------------------
 # Replica sweeps
 # ----------------------------------------------------------------------
-# The code pins are static register outputs, so rail-level sources hold
-# them. An operating point of the replica takes seconds of gmin and
-# source stepping at each code and often fails, so the codes are stepped
-# instead in one transient from zero (uic). Each code is held long enough
-# for zq and mid to settle, and the level is read twice to prove it. At a
-# 5 ps step limit the run stopped near a code edge with a time step too
-# small, so the limit is 2 ps. The precise ZQ resistor is the external
-# part and is never scaled.
+# bench/zq_sweep.sp steps the replica through its codes and reads the
+# swept node three times in each slot, and the early and final reads
+# must agree within SETTLED. After each code edge the node settles with
+# a time constant that grows with the wire load, so a sweep with a code
+# still moving is run again with a slot found from that code's three
+# reads. The reads are equally spaced, which the fit needs.
 
-def _ramp(level):
-    return f"PWL(0 0 {SWEEP_RAMP:g} {level:g})"
-
-
-def _held(prefix, code, vdd):
-    return [f"V{prefix}{bit} {prefix}{bit} 0 {_ramp(vdd if (code >> bit) & 1 else 0)}" for bit in range(6)]
-
-
-def _stepped(prefix, vdd):
-    lines = []
-    for bit in range(6):
-        width = SWEEP_SLOT * (1 << bit)
-        lines.append(f"V{prefix}{bit} {prefix}{bit} 0 PULSE(0 {vdd} {SWEEP_LEAD + width:.4g} 20p 20p "
-                     f"{width - 20e-12:.4g} {2 * width:.4g})")
-    return lines
+SWEEP_DECK    = os.path.join(sim.ROOT, "bench", "zq_sweep.sp")
+SWEEP_SLOT    = 200e-12
+SWEEP_LONGEST = 1e-9
+SWEEP_LEAD    = 200e-12
+SWEEP_RAMP    = 50e-12
+SWEEP_EDGE    = 20e-12
+SWEEP_STEP    = 2e-12
+SWEEP_READS   = (0.6, 0.775, 0.95)
+SWEEP_TRIES   = 3
+SLOT_GRID     = 50e-12
+READ_FLOOR    = 0.5e-6            # five steps of a printed read
 
 
-def _sweep_deck(corner, step, held_code):
-    vdd = corner.vdd
+def sweep_params(corner, step, held_code, slot):
+    values = [("sweep_pd", int(step == "pd")),
+              ("held_code", held_code),
+              ("slot", slot),
+              ("lead", SWEEP_LEAD),
+              ("ramp", SWEEP_RAMP),
+              ("edge", SWEEP_EDGE),
+              ("tstep", SWEEP_STEP),
+              ("zq_ohm", ZQ_RESISTOR),
+              ("read_early", SWEEP_READS[0]),
+              ("read_middle", SWEEP_READS[1]),
+              ("read_final", SWEEP_READS[2])]
+    text = sim.preamble(corner, "zq_sweep.param, written by bench/zq.py for bench/zq_sweep.sp")
+    return text + "".join(f".param {name:<12} = {value:g}\n" for name, value in values)
+
+
+def sweep_reads(log, node):
+    """(early, middle, final) read of node at each code."""
+    kinds = "emf"
+    values = sim.measures(log, [f"{node}_{kind}{code}" for code in range(CODES) for kind in kinds])
+    reads = []
+    for code in range(CODES):
+        read = tuple(values[f"{node}_{kind}{code}"] for kind in kinds)
+        if not all(math.isfinite(value) for value in read):
+            raise sim.SimError(f"a read of {node} at code {code} is not a number")
+        reads.append(read)
+    return reads
+
+
+def moving_codes(reads):
+    return [code for code, (early, _, final) in enumerate(reads)
+            if abs(final - early) > SETTLED]
+
+
+def settling_tau(read, slot):
+    """Time constant of one exponential through the three reads, or None."""
+    early, middle, final = read
+    first, second = middle - early, final - middle
+    if abs(second) < READ_FLOOR or first * second <= 0 or abs(second) >= abs(first):
+        return None
+    return (SWEEP_READS[1] - SWEEP_READS[0]) * slot / math.log(first / second)
+
+
+def longer_slot(reads, slot):
+    """Slot at which every moving code is expected to move half of SETTLED."""
+    early, _, final = SWEEP_READS
+    span = final - early
+    length = slot
+    for code in moving_codes(reads):
+        tau = settling_tau(reads[code], slot)
+        if tau is None:
+            length = max(length, 2 * slot)
+            continue
+        change = abs(reads[code][2] - reads[code][0])
+
+        # The code edge sits at a fixed time into the slot, so the early
+        # read gains early * (trial - slot) of settling.
+        def expected(trial):
+            return (change * math.exp(-early * (trial - slot) / tau)
+                    * (1 - math.exp(-span * trial / tau)) / (1 - math.exp(-span * slot / tau)))
+
+        trial = slot
+        while expected(trial) > SETTLED / 2 and trial < SWEEP_LONGEST:
+            trial += SLOT_GRID
+        length = max(length, trial)
+    return SLOT_GRID * math.ceil(length / SLOT_GRID - 1e-6)
+
+
+def replica_sweep(corner, name, step, held_code=0, run_file=sim.run_file):
+    """Final read of the swept node at each code, and the slot used."""
     node = "zq" if step == "pu" else "mid"
-    lines = [f"Vdd vdd 0 {_ramp(vdd)}"]
-    if step == "pu":
-        lines += _stepped("pu", vdd) + _held("pd", 0, vdd)
-    else:
-        lines += _held("pu", held_code, vdd) + _stepped("pd", vdd)
-    lines += ["Xreplica pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 zq mid vdd 0 zq_replica",
-              f"Rzq zq 0 {ZQ_RESISTOR:g}",
-              "Rhalfhi vdd half {10000*res_scale}",
-              "Rhalflo half 0 {10000*res_scale}",
-              ".options klu",
-              f".tran {SWEEP_MAX_STEP:g} {SWEEP_LEAD + CODES * SWEEP_SLOT:.4g} 0 {SWEEP_MAX_STEP:g} uic"]
-    for code in range(CODES):
-        start = SWEEP_LEAD + code * SWEEP_SLOT
-        for kind, fraction in (("d", 0.95), ("e", 0.6)):
-            at = start + fraction * SWEEP_SLOT
-            lines.append(f".meas tran {kind}{step}_{code} FIND v({node}) AT={at:.5g}")
-            lines.append(f".meas tran {kind}half_{code} FIND v(half) AT={at:.5g}")
-    return "\n".join(lines) + "\n.end\n"
+    folder = corner.path(name)
+    os.makedirs(folder, exist_ok=True)
+    slot = SWEEP_SLOT
+    for attempt in range(SWEEP_TRIES):
+        with open(os.path.join(folder, "zq_sweep.param"), "w") as handle:
+            handle.write(sweep_params(corner, step, held_code, slot))
+        log = run_file(name, SWEEP_DECK, folder,
+                       os.path.join(folder, f"slot_{1e12 * slot:.0f}ps.log"))
+        reads = sweep_reads(log, node)
+        moving = moving_codes(reads)
+        if not moving:
+            return [final for _, _, final in reads], slot
+
+        worst = max(moving, key=lambda code: abs(reads[code][2] - reads[code][0]))
+        change = reads[worst][2] - reads[worst][0]
+        tau = settling_tau(reads[worst], slot)
+        settling = "no single time constant" if tau is None else f"time constant {1e12 * tau:.1f} ps"
+        message = (f"{name}: code {worst} still moving ({1e3 * change:.3f} mV) in a "
+                   f"{1e12 * slot:.0f} ps slot, {settling}")
+        if attempt + 1 == SWEEP_TRIES:
+            raise sim.SimError(f"{message}, after {SWEEP_TRIES} runs")
+        slot = longer_slot(reads, slot)
+        print(f"{message}, run again at {1e12 * slot:.0f} ps", file=sys.stderr)
 
 
-def replica_sweep(corner, step, held_code=0):
-    """V(zq) - V(half) against pu, or V(mid) - V(half) against pd at held_code."""
-    name = f"zq_{step}_sweep" + ("" if step == "pu" else f"_pu{held_code}")
-    deck = sim.preamble(corner, f"ZQ replica {step} sweep") + _sweep_deck(corner, step, held_code)
-    log = sim.run(corner, name, deck)
-    expected = [f"{kind}{signal}_{code}" for kind in "de" for signal in (step, "half") for code in range(CODES)]
-    values = sim.measures(log, expected)
-    differences = []
-    for code in range(CODES):
-        final = values[f"d{step}_{code}"] - values[f"dhalf_{code}"]
-        early = values[f"e{step}_{code}"] - values[f"ehalf_{code}"]
-        if abs(final - early) > SETTLED:
-            raise sim.SimError(f"{name}: code {code} still moving ({1e3 * (final - early):.3f} mV)")
-        differences.append(final)
-    return differences
+# The comparator reference is an unloaded divider at exactly VDDQ/2.
+def from_reference(corner, nodes):
+    return [node - corner.vdd / 2 for node in nodes]
 
 
 # ----------------------------------------------------------------------
@@ -250,14 +303,6 @@ def _step(corner, step, differences, trips, index):
     return write_table(corner.path(name), decisions(step, differences, trips))
 
 
-def calibrate(corner, vos):
-    """Pull-up and pull-down codes, and the trip codes of each search."""
-    trips = comparator_trips(corner, [vos])[0]
-    pu_trips, pu = search(_step(corner, "pu", replica_sweep(corner, "pu"), trips, 0))
-    pd_trips, pd = search(_step(corner, "pd", replica_sweep(corner, "pd", pu), trips, 0))
-    return pu, pd, pu_trips, pd_trips
-
-
 def _outside(table):
     try:
         search(table)
@@ -276,10 +321,12 @@ def calibrate_checked(corner, vos, check_offsets):
     offsets = [vos] + list(check_offsets)
     trips = comparator_trips(corner, offsets)
 
-    pu_sweep = replica_sweep(corner, "pu")
+    pu_nodes, _ = replica_sweep(corner, "zq_pu_sweep", "pu")
+    pu_sweep = from_reference(corner, pu_nodes)
     pu_tables = [_step(corner, "pu", pu_sweep, pair, index) for index, pair in enumerate(trips)]
     pu_trips, pu = search(pu_tables[0])
-    pd_sweep = replica_sweep(corner, "pd", pu)
+    pd_nodes, _ = replica_sweep(corner, "zq_pd_sweep", "pd", pu)
+    pd_sweep = from_reference(corner, pd_nodes)
     pd_tables = [_step(corner, "pd", pd_sweep, pair, index) for index, pair in enumerate(trips)]
     pd_trips, pd = search(pd_tables[0])
 

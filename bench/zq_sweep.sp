@@ -3,9 +3,10 @@ huadq ZQ replica code sweep
 * zq_sweep.sp : ZQ replica stepped through its 64 codes
 * ======================================================================
 * ngspice looks for zq_sweep.param in the working folder first. The
-* block runs write one into each sweep's folder (blk_zq_pu_sweep and
-* blk_zq_pd_sweep) with the corner, the OSDI load and the sweep values,
-* so the deck can be run by hand with ngspice -b from either folder.
+* driver bench and the block runs write one into each sweep's folder
+* (zq_pu_sweep and zq_pd_sweep, or blk_zq_pu_sweep and blk_zq_pd_sweep)
+* with the corner, the OSDI load and the sweep values, so the deck can
+* be run by hand with ngspice -b from any of them.
 
 .include zq_sweep.param
 

@@ -14,4 +14,5 @@ ZQ_CASES := centred offset_positive offset_negative rounding range_ends \
 
 TESTS += $(foreach case,$(ZQ_CASES),"bash model/zq/test_zq_search.sh $(case)")
 TESTS += "python3 model/zq/test_zq_tables.py"
+TESTS += "python3 model/zq/test_zq_sweep.py"
 TESTS += "python3 model/zq/test_driver_figures.py"

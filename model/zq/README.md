@@ -12,11 +12,11 @@ A comparator with offset trips early in one input order and late in the other. E
 
 `bench/zq.py` builds the decisions from two results, a sweep of the replica and the comparator's trip points, instead of clocking the comparator at every code. A calibration then takes about two CPU minutes.
 
-The replica is swept once for each step. The codes are stepped through 0 to 63 in one transient from zero, each held for 200 ps, and V(zq) - V(half) or V(mid) - V(half) is read at the end of each slot. A code whose reading still moves by more than 0.05 mV over the last 40% of its slot fails the run. The ZQ resistor is the precise external 600 ohm part and is not scaled with `res_scale`.
+The replica is swept once for each step by `bench/zq_sweep.sp`, the one sweep deck of the driver bench and the block runs. The codes are stepped through 0 to 63 in one transient from zero, each held for a slot of 200 ps, and the swept node (zq or mid) is read at 60%, 77.5% and 95% of each slot. The last read less VDDQ/2 is the code's d. A code whose first and last reads differ by more than 0.05 mV is still moving, and the sweep is then run again with a longer slot. The slot is chosen in 50 ps steps, up to 1 ns, so that one exponential through that code's three reads moves by half the limit. A code still moving in the third run fails the bench. The ZQ resistor is the precise external 600 ohm part and is not scaled with `res_scale`.
 
 The comparator's trip point is measured once per corner in each orientation, with its own fixed-seed `vos`. A staircase of 0.5 mV steps over vos +-8 mV is applied through 300 ohm against VDDQ/2 from the same 10 kohm divider with 1 pF, and the comparator is clocked at 4 GHz. The trip is the midpoint between the last 0 and the first 1. A staircase that does not start at 0, does not end at 1, or changes its decision more than once fails the run.
 
-The decision for each code then follows from the sweep and the trips as listed in the following table, where d is the swept node minus V(half). The comparator trips at d > `trip_normal` with the node on `inp`, and at -d > `trip_swapped` with the node on `inn`. On the pull-down step the normal search has the node on `inn`.
+The decision for each code then follows from the sweep and the trips as listed in the following table, where d is the swept node minus VDDQ/2. The comparator trips at d > `trip_normal` with the node on `inp`, and at -d > `trip_swapped` with the node on `inn`. On the pull-down step the normal search has the node on `inn`.
 
 | Step      | Normal decision   | Swapped decision  |
 |-----------|-------------------|-------------------|
@@ -68,5 +68,7 @@ A missing or shorted ZQ resistor gives status 3 or 4.
 | `below_range`         | normal trips at 0       | status 3            |
 
 The trip point and the decision tables are checked by `model/zq/test_zq_tables.py`. Trips of +1.2 mV and -3.1 mV must read as the 0.5 mV midpoints beside them, a staircase that never trips, falls or changes twice must fail, and sweeps of 1 mV a code with trips of 4.5 and -2.5 mV in both orders must give known trip codes in both steps.
+
+The slot of the replica sweep is checked by `model/zq/test_zq_sweep.py`. A code settling with a time constant of 16.4 ps must give a 250 ps slot in either sign, one of 32.8 ps must give 450 ps on either of two moving codes, and a ringing code must double the slot. Missing, garbled or infinite reads must fail. With a stand-in for ngspice, a settled sweep must run once, a sweep that settles at 250 ps twice, and one that never settles exactly three times before it fails.
 
 The driver bench's own arithmetic is checked by `model/zq/test_driver_figures.py`. Levels of twelve ideal legs must give 1.58, 3.52 and 6.02 dB of de-emphasis and a largest step of 2.50 dB, in either order of the settings, and swapped or missing levels must fail.
