@@ -38,15 +38,22 @@ def code_sources(prefix, code, vdd, width=6):
 # The forced current then ramps slowly from -2 mA to +2 mA, and the
 # driver's own current is read through Vsense. Along a linear ramp the
 # pad capacitance adds a constant current, which leaves the slope alone.
+# A state whose pad still moves by more than 1 mV between the two reads
+# is run once more with the settle time doubled and the ramp moved with
+# it. At ss 105 C with doubled wire loads the pad is 1.3 mV short of its
+# level 100 ps after the uic start.
 
 SETTLE = 150e-12
+SETTLE_TRIES = 2
+SETTLED = 1e-3
 RAMP_START = 250e-12
 RAMP_STOP = 450e-12
 MAX_STEP = 2e-12
 
 
-def driver_deck(corner, pu, pd, dm, main, post, wave=None):
+def driver_deck(corner, pu, pd, dm, main, post, wave=None, settle=SETTLE):
     vdd = corner.vdd
+    shift = settle - SETTLE
     lines = [f"Vdd vdd 0 {vdd}",
              f"Vmain main 0 {vdd * main}",
              f"Vpost post 0 {vdd * post}"]
@@ -56,17 +63,17 @@ def driver_deck(corner, pu, pd, dm, main, post, wave=None):
               "Vsense drvpad pad 0",
               f"Xodt {bus('pu')} pad vdd 0 odt",
               "Vforce force pad 0"]
-    stop = SETTLE + 10e-12
+    stop = settle + 10e-12
     if wave:
-        stop = RAMP_STOP
-        lines.append(f"Iforce 0 force PWL(0 0 {SETTLE:g} 0 {SETTLE + 50e-12:g} {-FORCE_LIMIT:g} "
-                     f"{RAMP_START:g} {-FORCE_LIMIT:g} {RAMP_STOP:g} {FORCE_LIMIT:g})")
+        stop = RAMP_STOP + shift
+        lines.append(f"Iforce 0 force PWL(0 0 {settle:g} 0 {settle + 50e-12:g} {-FORCE_LIMIT:g} "
+                     f"{RAMP_START + shift:g} {-FORCE_LIMIT:g} {RAMP_STOP + shift:g} {FORCE_LIMIT:g})")
     else:
         lines.append("Iforce 0 force 0")
     lines += [".options klu",
               f".tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g} uic",
-              f".meas tran level FIND v(pad) AT={SETTLE:g}",
-              f".meas tran settled FIND v(pad) AT={SETTLE - 50e-12:g}"]
+              f".meas tran level FIND v(pad) AT={settle:g}",
+              f".meas tran settled FIND v(pad) AT={settle - 50e-12:g}"]
     if wave:
         lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {wave} i(vforce) v(pad) i(vsense)", ".endc"]
@@ -75,10 +82,10 @@ def driver_deck(corner, pu, pd, dm, main, post, wave=None):
     return sim.preamble(corner, title, INCLUDES) + OPTIONS + "\n".join(lines) + "\n"
 
 
-def sweep_table(wave, table):
+def sweep_table(wave, table, start=RAMP_START):
     """The ramp alone, with the forced current as the first column."""
     columns = sim.read_columns(wave)
-    rows = [index for index, time in enumerate(columns["time"]) if time >= RAMP_START]
+    rows = [index for index, time in enumerate(columns["time"]) if time >= start]
     if len(rows) < 10:
         raise sim.SimError(f"{wave}: {len(rows)} points on the ramp")
     with open(table, "w") as handle:
@@ -107,15 +114,24 @@ def driver_states(corner, pu, pd):
         for main in (1, 0):
             for post in (1, 0):
                 name = f"drv_dm{dm}_{main}{post}"
-                wave = corner.path(name + ".txt") if main == post else None
-                log = sim.run(corner, name, driver_deck(corner, pu, pd, dm, main, post, wave))
-                values = sim.measures(log, ["level", "settled"])
-                if abs(values["level"] - values["settled"]) > 1e-3:
-                    raise sim.SimError(f"{name}: pad still moving at {SETTLE:g} s")
+                settle = SETTLE
+                for attempt in range(SETTLE_TRIES):
+                    wave = corner.path(name + ".txt") if main == post else None
+                    deck = driver_deck(corner, pu, pd, dm, main, post, wave, settle)
+                    values = sim.measures(sim.run(corner, name, deck), ["level", "settled"])
+                    moving = values["level"] - values["settled"]
+                    if abs(moving) <= SETTLED:
+                        break
+                    message = f"{name}: pad still moving ({1e3 * moving:.2f} mV) at {settle:g} s"
+                    if attempt + 1 == SETTLE_TRIES:
+                        raise sim.SimError(message)
+                    settle *= 2
+                    name = f"drv_dm{dm}_{main}{post}_settle{1e12 * settle:.0f}ps"
+                    print(f"{message}, run again as {name}", file=sys.stderr)
                 levels[dm, main, post] = values["level"]
                 if wave:
                     table = corner.path(name + ".sweep")
-                    sweep_table(wave, table)
+                    sweep_table(wave, table, RAMP_START + settle - SETTLE)
                     impedances[dm, main] = impedance(table)
     return levels, impedances
 

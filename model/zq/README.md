@@ -71,4 +71,4 @@ The trip point and the decision tables are checked by `model/zq/test_zq_tables.p
 
 The slot of the replica sweep is checked by `model/zq/test_zq_sweep.py`. A code settling with a time constant of 16.4 ps must give a 250 ps slot in either sign, one of 32.8 ps must give 450 ps on either of two moving codes, and a ringing code must double the slot. Missing, garbled or infinite reads must fail. With a stand-in for ngspice, a settled sweep must run once, a sweep that settles at 250 ps twice, and one that never settles exactly three times before it fails.
 
-The driver bench's own arithmetic is checked by `model/zq/test_driver_figures.py`. Levels of twelve ideal legs must give 1.58, 3.52 and 6.02 dB of de-emphasis and a largest step of 2.50 dB, in either order of the settings, and swapped or missing levels must fail.
+The driver bench's own arithmetic is checked by `model/zq/test_driver_figures.py`. Levels of twelve ideal legs must give 1.58, 3.52 and 6.02 dB of de-emphasis and a largest step of 2.50 dB, in either order of the settings, and swapped or missing levels must fail. A driver state run again with its settle time doubled must read the pad at 250 and 300 ps and start its current ramp 150 ps later.
