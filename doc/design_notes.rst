@@ -387,6 +387,67 @@ Each note gives a design failure met while building the slice, its cause and its
    swing and de-emphasis within 0.001% at tt 25 °C, and the main lane transient at tt
    costs 6.1 CPU s a simulated UI at the 2 ps step (14 to 17 before).
 
+7.7 ZQ sweep of the driver bench
+   The driver bench still calibrated with its own replica sweep in ``bench/zq.py``, an
+   inline deck with a fixed 200 ps slot and no second run, while the block runs used
+   the sweep of 7.5. With every wire load doubled it failed at ss -40 °C, because code 8
+   of the pull-down sweep at pull-up code 41 still moved by 0.057 mV against the limit
+   of 0.05 mV. The old sweep is removed, and the driver bench and the block runs now
+   call one sweep in ``bench/zq.py`` on ``bench/zq_sweep.sp``. The limit is unchanged.
+
+   The following table gives the driver bench's pull-down sweep at ss with doubled
+   wire loads. The pull-up sweep settled in its first 200 ps slot at every temperature,
+   to 0.015 mV or less.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Temperature
+        - Worst code
+        - Move in 200 ps (mV)
+        - Time constant (ps)
+        - Slot chosen (ps)
+        - Move in 250 ps (mV)
+        - Codes (pu, pd)
+      * - -40 °C
+        - 8
+        - 0.057
+        - 15.9
+        - 250
+        - 0.009
+        - 41, 40
+      * - 25 °C
+        - 8
+        - 0.067
+        - 16.0
+        - 250
+        - 0.011
+        - 41, 39
+      * - 105 °C
+        - 16
+        - 0.089
+        - 16.4
+        - 250
+        - 0.015
+        - 42, 40
+
+   With doubled loads the driver then gives 49.08 to 49.62 ohm in pull-up, 48.99 to
+   49.78 ohm in pull-down and a swing of 253.1 to 255.2 mV. At nominal loads every sweep
+   settles in 200 ps, and the ss figures equal those of the datasheet to their printed
+   precision. The figures are from the schematic, in ``signoff sim signoff/huadq.toml
+   driver --corner ss --at wire_cap=3e-16`` on commits 535414b (the failure) and
+   57b4703, and in the same command without ``--at`` on 57b4703.
+
+7.8 Driver levels with doubled wire loads
+   Once its ZQ sweep settled, the driver bench stopped at ss 105 °C with doubled wire
+   loads. The pad of state ``drv_dm0_11`` (main and post high, no de-emphasis) moved by
+   1.32 mV between its reads at 100 and 150 ps after the ``uic`` start, against a limit
+   of 1 mV. A state whose pad still moves is now run once more with its settle time
+   doubled to 300 ps and its current ramp moved with it, and ``drv_dm0_11`` then moves
+   by 0.0003 mV. Every other state, and every state at nominal loads, is read at 150 ps
+   as before. The limit is unchanged. The figures are from the schematic, in the runs
+   of 7.7 on commit 57b4703.
+
 8 Block runs
 ============
 
