@@ -81,8 +81,9 @@ The driver bench calibrates the codes at its own corner with the ZQ replica and 
 comparator's own fixed-seed offset, then measures the driver with the ODT in place. The
 impedance is ΔV/ΔI of the driver's own current through a 0 V source between driver and
 pad, over ±1 mA about each state's level, at every de-emphasis setting. The results of
-bench ``driver`` (transistors) from ``signoff run`` on a clean clone of commit 9405e3e
-are given in the following table, as ranges over -40, 25 and 105 °C. The ZQ code is the
+``signoff sim signoff/huadq.toml driver --corner C --at wire_cap=1.5e-16 -j 1`` on
+commit 040d3a8 (transistors, runs of ``make wire-loads``) are given in the following
+table, as ranges over -40, 25 and 105 °C. The ZQ code is the
 mean of the two trip codes rounded down (design note 9.4).
 
 .. list-table::
@@ -143,9 +144,10 @@ by two inverters standing in for the two strobe drivers. The receiver and divide
 driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF. An
 idle run holds both inputs of two receivers, at plus and minus ``offset_sigma``, at VDDQ
 through 25 ohm for 9 ns and counts the edges of each receiver and its divider after the
-first nanosecond. The results of ``signoff sim signoff/huadq.toml strobe`` at each point
-(transistors), with the receiver of commit f946b4d, are given in the following
-table.
+first nanosecond. The latch run ramps the receiver input in steps from idle and finds
+the input at which the held level first flips. The results of ``signoff sim
+signoff/huadq.toml strobe --corner C --at wire_cap=1.5e-16 -j 1`` on commit 535414b
+(transistors, runs of ``make wire-loads``) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -167,28 +169,36 @@ table.
      - 0
      - 0
    * - Largest step (ps)
-     - 2.82
-     - 3.30
-     - 3.52
-     - 4.05
-     - 2.32
-     - 2.66
+     - 2.85
+     - 3.20
+     - 3.54
+     - 4.08
+     - 2.37
+     - 2.64
      - at most 5 at ss
+   * - Smallest step (ps)
+     - 2.20
+     - 2.55
+     - 2.78
+     - 3.26
+     - 1.76
+     - 2.06
+     -
    * - Range (ps)
-     - 330.9
-     - 377.9
-     - 420.3
-     - 474.3
-     - 268.6
-     - 306.2
+     - 328.1
+     - 376.2
+     - 418.6
+     - 479.9
+     - 266.2
+     - 304.7
      - at least 125 at ff, 250 by the project row
    * - Code 0 delay (ps)
-     - 106.7
-     - 121.6
-     - 133.9
-     - 152.8
-     - 87.1
-     - 99.1
+     - 161.1
+     - 183.9
+     - 201.4
+     - 230.1
+     - 132.6
+     - 150.9
      -
    * - Phase spacing error of div2 (ps)
      - 0.08
@@ -214,9 +224,27 @@ table.
      - 0
      - 0
      - 0 by the project row ``strobe_idle``
+   * - Latch input from idle to its nearer trip (mV)
+     - 229.1
+     - 178.9
+     - 225.3
+     - 168.2
+     - 233.7
+     - 186.0
+     - at least 55 by the project row ``strobe_latch_hold``
+   * - Latch hysteresis (mV)
+     - 531.2
+     - 453.5
+     - 540.3
+     - 459.9
+     - 520.1
+     - 442.0
+     -
 
 The range at ff is more than 2 UI, so a whole passing window lies inside the range at
-every strobe-to-data skew.
+every strobe-to-data skew. With every wire load doubled the largest step at ss grows to
+5.08 and 5.73 ps at -40 and 105 °C, past the 5 ps of the step row (section 11 and
+design note 5.9).
 
 5 Serialiser and slicer capture
 ===============================
@@ -226,8 +254,11 @@ The serialiser bench drives d0..d3 from kit flip-flops on ck0 with PRBS-7 and lo
 64 windows. The capture bench clocks four slicers on four phases one UI apart, drives
 their input at ±2 mV about a Vref from the DAC through 25 ohm and 200 fF, and captures
 each slicer in a kit flip-flop 2 UI after its decision. The results of benches
-``ser4to1`` and ``capture`` (transistors, ``make serialiser`` and ``make capture``) are
-given in the following table.
+``ser4to1`` and ``capture`` (transistors, ``make serialiser`` and ``make capture``) on
+the tree of commit 386c4a9 are given in the following table. The two benches have since
+moved their decks into ``bench/`` and gained the start mends of design notes 11.2 and
+11.3, and these points have not been run again on them. Their self-tests run in ``make
+test``.
 
 .. list-table::
    :header-rows: 1
@@ -322,9 +353,9 @@ block runs of its corner, trains the logic on the link model, and simulates the 
 the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run simulates
 195 UI and compares 132 bits, each slicer output taken 2 UI after its decision, and the
 model writes its own noiseless slicer input over the same bits. The results of
-``signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16`` (transistors,
-and model for the agreement rows), run on the tree of commit f946b4d, are given in the
-following table.
+``signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16 -j 1`` on commit
+535414b (transistors, and model for the agreement rows, runs of ``make wire-loads``) are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -345,59 +376,103 @@ following table.
      - 132
      - at least 127
    * - Eye height at the slicer input (mV)
-     - 89.4
-     - 96.5
-     - 93.0
+     - 97.3
+     - 96.6
+     - 93.1
      - at least 60 at ss
    * - Eye width at the slicer input (UI)
-     - 0.906
+     - 0.930
      - 0.918
      - 0.938
      - at least 0.50 at ss
-   * - Energy (pJ/bit)
-     - 0.460
-     - 0.435
-     - 0.485
-     - at most 1.2 at tt
-   * - Driver, ODT, receiver, serialiser, strobe path/8 (pJ/bit)
-     - 0.134, 0.216, 0.008, 0.005, 0.098
-     - 0.129, 0.204, 0.006, 0.004, 0.091
-     - 0.153, 0.215, 0.010, 0.006, 0.102
-     -
    * - Model eye height and width (mV, UI)
-     - 90.3, 0.902
+     - 97.3, 0.926
      - 98.4, 0.918
      - 90.3, 0.930
      -
    * - Model eye height and width error (%)
-     - 1.1, 0.4
-     - 1.9, 0.0
+     - 0.1, 0.4
+     - 1.8, 0.0
      - 3.0, 0.8
      - at most 20
    * - Trained instant from the eye centre, mean and worst slicer (UI)
-     - 0.021, 0.024
-     - 0.037, 0.041
-     - 0.036, 0.037
+     - 0.056, 0.058
+     - 0.028, 0.033
+     - 0.021, 0.022
      - mean at most 0.10
    * - Codes pu, pd, dm, dl, Vref
-     - 26, 26, 2, 45, 31
-     - 42, 40, 3, 16, 28
-     - 11, 11, 3, 77, 36
+     - 26, 26, 3, 23, 31
+     - 42, 40, 3, 29, 27
+     - 11, 11, 3, 56, 36
      -
+   * - Training, word clocks
+     - 1,766
+     - 1,766
+     - 1,766
+     - at most 4,096
    * - Main run CPU (s), and CPU s a simulated UI
-     - 983, 5.0
-     - 922, 4.7
-     - 1276, 6.5
+     - 1,432, 7.3
+     - 1,401, 7.2
+     - 1,919, 9.8
+     -
+   * - Whole bench CPU, block runs and model included (min)
+     - 32.1
+     - 31.9
+     - 40.4
      -
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
 Driver and ODT legs with the same connections are simulated as one instance with a
-multiplier passed to every device (design note 7.6), so the deck held 2,014 FinFETs
-against 5,568 before, and 2,110 with the 32-stage delay line. The lane's step is held to 3 ps at tt and ss and to 2 ps at ff
-(design note 7.4). The whole lane bench at tt, block runs and model included, cost 24.2
-CPU minutes. The eye of the ss lane at its trained codes follows.
+multiplier passed to every device (design note 7.6), so the deck holds 2,110 FinFETs
+with the 32-stage delay line, against 5,568 with every leg drawn. The lane's step is
+held to 3 ps at tt and ss and to 2 ps at ff (design note 7.4). The eye of the ss lane at
+its trained codes follows.
 
 .. image:: img/eye_ss.png
+
+7.1 Energy
+----------
+
+The energy per bit is the charge drawn from each supply source of the lane over the
+compared bits, times its voltage, divided by the bits. The strobe path is shared by the
+eight DQ of a byte, so its share is one eighth of its own draw. The figures of the same
+runs are given in the following table, in pJ/bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt 25 °C
+     - ss 105 °C
+     - ff -40 °C
+   * - Driver and its pre-drivers
+     - 0.141
+     - 0.129
+     - 0.153
+   * - ODT
+     - 0.216
+     - 0.204
+     - 0.215
+   * - Slicers, Vref DAC and capture flip-flops
+     - 0.008
+     - 0.006
+     - 0.010
+   * - Serialiser and its clock buffers
+     - 0.005
+     - 0.004
+     - 0.006
+   * - Strobe path (serialiser, delay line, drivers, ODT, receiver, divider), one eighth
+     - 0.098
+     - 0.091
+     - 0.102
+   * - Total (limit at most 1.2 at tt)
+     - 0.468
+     - 0.435
+     - 0.485
+
+Most of the energy is the DC current of the low level through driver and ODT, which
+flows only while the line is low. With every wire load doubled the total at tt rises to
+0.475 pJ/bit (section 11).
 
 8 Logic
 =======
@@ -892,9 +967,9 @@ the following table.
      - 8,192, 0
      -
 
-The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench of the
-clean-clone run of commit 9405e3e (model, block runs at 12 dB) gave the figures of the
-following table.
+The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench runs of
+``make wire-loads`` on commit 535414b at the nominal wire load (model, block runs at
+12 dB on transistors) gave the figures of the following table.
 
 .. list-table::
    :header-rows: 1
@@ -905,25 +980,35 @@ following table.
      - ff
      - Limit
    * - Error rate at the trained point, log10
-     - -38.0
-     - below -300
-     - -21.5
+     - -33.0
+     - -29.6
+     - -16.7
      - at most -12 (stretch)
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.414
-     - 0.423
-     - 0.357
+     - 0.412
+     - 0.404
+     - 0.260
      -
    * - Voltage margin at 1e-12, worst DQ (mV)
+     - 18.1
      - 18.5
-     - 18.9
-     - 14.7
+     - 14.4
+     -
+   * - Strobe delay code
+     - 22
+     - 29
+     - 58
      -
    * - Training, word clocks
-     - 1,746
-     - 1,746
-     - 1,746
+     - 1,767
+     - 1,767
+     - 1,767
      - at most 4,096
+   * - DQ bits simulated
+     - 1,439,744
+     - 1,439,744
+     - 1,496,064
+     -
 
 At 9 dB the error rate at the trained point lies below the floor of the calculation (1e-300),
 because the trained point sits well inside both windows. Each run simulated 1.43 million
@@ -952,24 +1037,20 @@ upper limit as its greatest. The impedances and the swing are given as their who
 range, with the change of each end. A run that gave no value is shown as failed, with
 the last lines of its log, and a corner that was not run is shown as such.
 
-The table below is from runs made before the 32-stage delay line: tt on commit a4c2e22 and
-ff on commit 2d93d26, with the 16-stage line, and ss not run, because the 16-stage line
-lost the strobe pulse at ss with doubled wire loads (design note 5.7). Its strobe, model
-and lane rows therefore describe the earlier line. The whole table has not yet been run
-on the 32-stage line. For that line, the clean-clone run of commit 928ef9b gave the lanes
-with doubled wire loads 0 errors in 132 bits at tt, ss and ff, and at ss an eye of
-96.5 mV and 0.926 UI against 96.6 mV and 0.918 UI at the nominal load (transistors).
+The table was made by ``make wire-loads``, with the strobe, model and lane runs on
+commit 535414b and the driver runs on commit 040d3a8, which shares the ZQ replica
+sweep of the block runs with the driver bench (design note 7.7). Each row names its
+run's commit.
 
 .. include:: wire_loads.rst
 
-At tt and ff the doubled loads take at most 0.7 mV from the eye height and 1.8 mV from
-the voltage margin, and the lane makes no error in 132 bits at either load. The strobe
-delay line moves the most, because the loads that its codes switch are wire loads
-themselves (``spice/dly_line.sp``), so its largest step and its range both grow by 35 to
-39%. Training then sets the delay code to 22 in place of 45 at tt and to 47 in place
-of 77 at ff, and the trained instant stays within 0.05 UI of the transistor eye's
-centre. The largest change of a margin is the model's timing margin at ff, which falls
-from 0.559 to 0.502 UI. The step limit of 5 ps applies at ss, where the step at 0.15 fF
-is already 4.05 ps (section 4), so the ss runs will show whether it holds at 0.30 fF.
-The driver's impedance falls by about 0.1 ohm, and the swing, de-emphasis and training
-time do not move. The ss corner has not been run at either load for this table.
+Doubling every wire load takes at most 0.5 mV from the lane's eye height and 1.7 mV
+from the model's voltage margin, and the lane makes no error in 132 bits at either
+load at any corner. The strobe delay line moves the most, because the loads that its
+codes switch are largely wire loads themselves (``spice/dly_line.sp``), so its steps
+and its range grow by 34 to 41%. At ss its largest step reaches 5.08 ps at -40 °C and
+5.73 ps at 105 °C, past the 5 ps of the step row, which is therefore not held with
+doubled wire loads (design note 5.9). Training follows the longer line, and the model's
+timing margin moves by less than 0.01 UI. The driver's impedance falls by about 0.1 ohm,
+and the swing, de-emphasis and training time do not move. The energy at tt rises by
+1.5%.
