@@ -315,6 +315,95 @@ Each note gives a design failure met while building the slice, its cause and its
    signoff/huadq.toml strobe --corner C --at temp=T -j 1`` for ss and ff, at commit
    15f8d5d.
 
+5.9 Step with doubled wire loads, attempt 1
+   With every wire load doubled (``wire_cap`` = 0.3 fF) as a stand-in for layout, the
+   largest delay step on commit 535414b rose from 3.54 to 5.08 ps at ss -40 °C and from
+   4.08 to 5.73 ps at ss 105 °C, over the 5 ps of ``strobe_step``. A unit was a 2-fin
+   transmission gate, a 0.08 fF capacitor and one wire load, and the wire load was
+   about 40 % of the unit load. The step therefore grew by about 1.40 when the wire
+   load doubled.
+
+   The ratio of the ss 105 °C step to the ff -40 °C range is set by the shape of the
+   line, at about 4.08/266 = 0.0153. If the wire load is a share f of the unit load,
+   the step at doubled loads is about (1 + f) times the nominal step. Holding it under
+   5 ps while the ff range stays at 250 ps or more at the nominal load needs 1 + f of
+   at most 5 / (250 × 0.0153) = 1.30, and f of about 0.2 or less leaves margin.
+
+   The unit is now set by a drawn capacitor. It is a 6-fin transmission gate and a
+   0.54 fF capacitor with the same single wire load, and a 2-unit cell has 12 fins and
+   1.08 fF. The stage inverters go from 2 to 6 fins, so the load per fin of drive and
+   the nominal step stay close to before. Taking the former transmission gate as the
+   rest of the former unit load, the wire share falls to about 13 %. The 32 stages, the
+   spread of the codes, the input and output stages, the code complements and every
+   wire load are unchanged. The stage polarities are unchanged too, so the ``ic``
+   levels of x17 to x32 still match. The line keeps 272 FinFETs and goes from 662 to
+   1,934 fins.
+
+   The following table gives the delay figures of the ``strobe`` bench's sweep of all
+   128 codes (transistors) on commit f2c47b6, with those of commit 535414b in
+   parentheses. The runs were ``signoff sim signoff/huadq.toml strobe --corner ss --at
+   wire_cap=3e-16 -j 2``, ``signoff sim signoff/huadq.toml strobe --corner ff -j 2`` and
+   ``signoff sim signoff/huadq.toml strobe --corner ss -j 2``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Reversals
+        - Largest step (ps)
+        - Range (ps)
+        - Code 0 delay (ps)
+      * - ss -40 °C, doubled wire loads
+        - 0 (0)
+        - 4.19 (5.08)
+        - 477.8 (595.9)
+        - 188.7 (250.8)
+      * - ss 105 °C, doubled wire loads
+        - 0 (0)
+        - 4.77 (5.73)
+        - 546.3 (676.7)
+        - 215.7 (285.7)
+      * - ss -40 °C
+        - 0 (0)
+        - 3.67 (3.54)
+        - 418.1 (418.6)
+        - 170.9 (201.4)
+      * - ss 105 °C
+        - 0 (0)
+        - 4.33 (4.08)
+        - 479.8 (479.9)
+        - 195.7 (230.1)
+      * - ff -40 °C
+        - 0 (0)
+        - 2.58 (2.37)
+        - 265.9 (266.2)
+        - 116.5 (132.7)
+      * - ff 105 °C
+        - 0 (0)
+        - 2.95 (2.64)
+        - 304.8 (304.7)
+        - 132.5 (150.9)
+
+   The attempt meets. The largest step with doubled wire loads is 4.77 ps at ss 105 °C
+   against at most 5 ps, and the range at the nominal load is 265.9 ps at ff -40 °C
+   against at least 250 ps. No code reverses at any point. The receiver, divider, idle
+   and latch figures of these runs equal those of the same corners before the change,
+   because none of those decks contains the line. The steps are less even than before
+   (the smallest is 1.60 ps at ff -40 °C, against a largest of 2.58 ps), and the
+   largest now falls where bit 4 switches in (code 15 to 16). Doubling the wire
+   loads now lengthens the range by 1.14 at both ss points and the largest step by
+   1.10 and 1.14, which puts the wire share of a unit at about 14 %. At the nominal
+   load the largest step at ss rose from 3.54 to 3.67 ps at -40 °C and from 4.08 to
+   4.33 ps at 105 °C. The delay at code 0 fell by 16 to 34 ps at the nominal load and
+   by 62 to 70 ps with doubled loads.
+
+   Each point of the ``strobe`` bench took about 19 CPU minutes at ss with doubled
+   wire loads and 16 at ss and ff, with two runs in parallel. The loaded stages
+   switch up to about three times the capacitance of the former ones, which raises
+   the strobe path's share of the energy per bit. The ``lane`` bench was not run, so
+   the energy figure is not known for this line. The committed block tables still
+   hold the former line, because ``make block-tables`` was not run on this commit.
+
 6 Serialiser
 ============
 
