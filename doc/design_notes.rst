@@ -404,6 +404,12 @@ Each note gives a design failure met while building the slice, its cause and its
    the energy figure is not known for this line. The committed block tables still
    hold the former line, because ``make block-tables`` was not run on this commit.
 
+   The change was taken back out of the tree in commit 57ee7ab, because the
+   block tables, the ``model`` and ``lane`` benches and the strobe, model and lane rows
+   of the wire-load table have not been run with it. The project row
+   ``strobe_step_wire2x`` in ``signoff/pending`` holds the step with doubled wire loads
+   open until the change is brought back with those runs.
+
 6 Serialiser
 ============
 
