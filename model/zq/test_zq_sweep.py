@@ -15,22 +15,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import sim  # noqa: E402
 import zq   # noqa: E402
 
-failures = []
-
-
-def check(name, condition):
-    print(("PASS  " if condition else "FAIL  ") + name)
-    if not condition:
-        failures.append(name)
-
-
-def fails(name, action):
-    try:
-        action()
-    except sim.SimError:
-        check(name, True)
-        return
-    check(name, False)
+test = sim.SelfTest()
+check = test.check
+fails = test.expect_error
 
 
 # ----------------------------------------------------------------------
@@ -169,4 +156,4 @@ try:
 finally:
     shutil.rmtree(folder)
 
-sys.exit(1 if failures else 0)
+sys.exit(test.report())
