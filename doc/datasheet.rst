@@ -20,6 +20,21 @@ flows only while the line is low, which is where the energy per bit is saved. De
 moves k = 1, 2 or 3 legs to the inverted one-UI-late data, giving 20·log10(12/(12-2k)) =
 1.6, 3.5 and 6.0 dB with the impedance unchanged.
 
+The blocks of the slice and the word-clock logic are connected as in the following
+diagram. The strobe path has its own serialiser and the delay line, and then a driver,
+a channel and an ODT for each of its two wires.
+
+::
+
+    d0..d3 ─► ser4to1 ─► drv (12 legs + R_B) ─► pad ─► channel ─► pad ─┬─► odt ─► VDDQ
+    2 Gb/s    ck0..ck3     ▲ pu, pd, dm                               └─► strongarm x4 ─► q0..q3
+                           │                                                ▲      ▲ vref_dac
+    ZQ 600 ohm ─► zq_replica + strongarm (two-polarity search)             │      │
+    1010 ─► ser4to1 ─► dly_line ─► drv x2 ─► pads ─► channel x2 ─► pads ─► odt x2, strobe_rx ─► div2 ─► ph0..ph3
+
+    word[15:0] ─► huadq_logic: ser16to4 ─► d0..d3            q0..q3 ─► des4to16 ─► FIFO ─► word_align ─► prbs check
+                  zq_cal, train_seq, regs ─► pu, pd, dm, dl, v (per DQ) ◄── zq comparator, checker results
+
 2 Blocks
 ========
 
@@ -810,7 +825,7 @@ following table.
 Verilator lints the logic with ``-Wall`` and no warning, and Yosys reads it with
 ``read_slang`` and maps it to the kit's LVT cells (15,161 cells with 2,973 flip-flops
 before the latest time-out change), both under ``make test``. The OpenROAD flow of the
-logic is not built yet.
+logic is not yet part of the project (section 12).
 
 9 Link model
 ============
@@ -1054,3 +1069,85 @@ doubled wire loads (design note 5.9). Training follows the longer line, and the 
 timing margin moves by less than 0.01 UI. The driver's impedance falls by about 0.1 ohm,
 and the swing, de-emphasis and training time do not move. The energy at tt rises by
 1.5%.
+
+12 Routed logic
+===============
+
+The word-clock logic is meant to go through the kit's stock OpenROAD flow with the slow
+and fast corners, a 5% derate, 500 ps on the two 2 GHz stages and 2 ns on the word
+clock, routed with no violation and no negative slack. That flow script, its bench and
+its layout fault are not yet part of the project, so the rows ``flow_setup``,
+``flow_hold`` and ``flow_violations`` stand in ``signoff/pending``. Trial runs of the
+script routed too slowly for two flows (the clean one and the
+layout fault's) to run in every ``signoff run`` within the CI time. The flow's own
+``make lvs`` fails as installed, so no LVS of the routed logic will be claimed.
+
+13 Faults
+=========
+
+Each fault is a slip that a designer could make, kept as a patch under ``tests/faults``
+whose first lines say that it is a deliberate test bug. ``signoff run`` plants each in
+a copy of the project, reruns the row named in ``signoff/huadq.toml``, and lists the
+fault as caught only if that row turns from passing to failing. The faults are given in
+the following table, with the row's figure in the copy and in the clean tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Faulted
+     - Clean
+     - Run
+   * - ``zq_replica_shunt``
+     - replica shunt left at 12 x 225 ohm after R_B of the driver went to 175 ohm
+     - ``zq_range_ss``
+     - 2 trip codes outside 0..63
+     - 0
+     - ``signoff sim`` of ``driver`` at ss 105 °C, commit fb4ab30 (transistors)
+   * - ``wide_phase_buffer``
+     - PMOS of the ph1 and ph3 phase buffers of ``div2`` drawn with 20 fins for 2
+     - ``margin_time``
+     - 0.109 UI at ss
+     - 0.588 UI
+     - ``signoff sim`` of ``model`` at ss, commit d6e5c19 (model on transistor block runs)
+   * - ``zq_mean_stale_trip``
+     - ZQ mean taken from the swapped trip register before its nonblocking write lands
+     - ``logic_bench``
+     - 13 failed cases
+     - 0
+     - ``bash bench/logic.sh``, commit fb4ab30 (logic on the model)
+
+In the clean-clone CI run of commit 154c76e (``signoff run signoff/huadq.toml``) the faults check listed 3 of 3 faults as caught. The layout fault is not built (section 12).
+
+14 Open items
+=============
+
+The rows and parts that are not met or not built stand in ``signoff/pending`` with
+their reasons. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+     - Reason
+   * - ``flow_setup``, ``flow_hold``, ``flow_violations``
+     - not built
+     - the logic's flow script and bench are not yet in the project (section 12)
+   * - Layout fault
+     - not built
+     - it comes with the flow script
+   * - Strobe step with doubled wire loads
+     - 5.73 ps at ss 105 °C against at most 5 ps
+     - each delay unit is mostly wire load. A unit set by a drawn capacitor gives
+       4.77 ps (design note 5.9) and waits for the block tables, the lane and the
+       wire-load table to be rerun with it
+   * - CI wall time
+     - 101 minutes on a clean clone of commit 154c76e
+     - CI aims at 30 minutes. The strobe bench costs 11 to 16 CPU minutes a point and
+       the lane bench 32 to 40, and the ff lane alone runs for about 40 minutes
+
+The serialiser and capture points of section 5 were not rerun on the mended benches,
+and the crossed corners of design note 11 are runs outside CI, with no row of their own.

@@ -17,7 +17,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run) or from the link model, as the last column says. No layout exists, so no figure is from an extracted layout. Unless a row says otherwise they are from the clean-clone `.ci/run` of commit 928ef9b (`signoff run signoff/huadq.toml`): strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes). The driver figures are from the clean-clone run of commit 9405e3e, as ranges over -40, 25 and 105 °C; the driver has not changed since, and the 928ef9b run gave 48.8 to 49.9 ohm and 235.1 to 255.3 mV over all nine points.
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the transistor and model figures are from the runs of `make wire-loads` on commit 535414b at the nominal wire load (`signoff sim signoff/huadq.toml BENCH --corner C --at wire_cap=1.5e-16 -j 1`): strobe figures as ranges over -40 and 105 °C, driver figures as ranges over -40, 25 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -29,30 +29,32 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Largest strobe delay step (ps) | 2.85 to 3.20 | 3.54 to 4.08 | 2.37 to 2.64 | at most 5 at ss | transistors, bench `strobe` |
 | Strobe receiver edges with an idle strobe | 0 | 0 | 0 | 0 | transistors, bench `strobe` |
 | Strobe latch input from idle to its nearer trip (mV) | 178.9 to 229.1 | 168.2 to 225.3 | 186.0 to 233.7 | at least 55 (project row) | transistors, bench `strobe` |
-| Training, word clocks | 1,766 | 1,766 | 1,766 | at most 4,096 | model |
-| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.568 | 0.560 | at least 0.25 at ss | model |
-| Voltage margin at 1e-12, worst DQ (mV) | 51.5 | 51.1 | 44.5 | at least 12 at ss | model |
-| Error rate at 12 dB channel loss, log10 (stretch) | -33.0 | -29.6 | -16.7 | at most -12 | model |
-| Logic bench failures, of 87 cases | 0 | | | 0 | logic bench on the model |
+| Training, word clocks | 1,766 | 1,766 | 1,766 | at most 4,096 | model, bench `model` |
+| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.568 | 0.560 | at least 0.25 at ss | model, bench `model` |
+| Voltage margin at 1e-12, worst DQ (mV) | 51.5 | 51.1 | 44.5 | at least 12 at ss | model, bench `model` |
+| Error rate at 12 dB channel loss, log10 (stretch) | -33.0 | -29.6 | -16.7 | at most -12 | model, bench `model` |
+| Logic bench failures, of 87 cases | 0 | | | 0 | logic on the model, bench `logic`, CI of 154c76e |
 | Lane bit errors, of 132 compared | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | Lane eye at the slicer input (mV, UI) | 97.3, 0.930 | 96.6, 0.918 | 93.1, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
 | Lane energy (pJ/bit) | 0.468 | 0.435 | 0.485 | at most 1.2 at tt | transistors, bench `lane` |
-| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.8, 0.0 | 3.0, 0.8 | at most 20 | model and transistors |
-| Trained instant from the lane eye centre (UI) | 0.056 | 0.028 | 0.021 | at most 0.10 | model and transistors |
-| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 23, 31 | 42, 40, 3, 29, 27 | 11, 11, 3, 56, 36 | | model |
-| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.9, 0.934 | 0, 96.5, 0.926 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` |
-| Faults caught (two circuit, one logic) | 3 of 3 | | | all | `signoff run`, faults check |
+| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.8, 0.0 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
+| Trained instant from the lane eye centre (UI) | 0.056 | 0.028 | 0.021 | at most 0.10 | model and transistors, bench `lane` |
+| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 23, 31 | 42, 40, 3, 29, 27 | 11, 11, 3, 56, 36 | | model, bench `lane` |
+| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.9, 0.934 | 0, 96.5, 0.926 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
+| Largest strobe delay step with doubled wire loads (ps) | 3.91 to 4.43 | 5.08 to 5.73 | 3.18 to 3.54 | at most 5 at ss | transistors, bench `strobe` at `wire_cap=3e-16` (not met) |
+| Routed logic: worst setup and hold slack (ns), violations | not built | | | at least 0, 0, and 0 | the logic's flow is not yet in the project |
+| Faults caught (two circuit and one logic; the layout fault is not built) | 3 of 3 | | | all | `signoff run`, faults check, CI of 154c76e |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter. The whole lane bench cost 27.8, 27.2 and 33.2 CPU minutes at tt, ss and ff in that run, block runs and model included. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 928ef9b took 66.7 minutes of wall time on 8 cores, with niced wire-load runs sharing the machine, and ended SIGNOFF FAIL: every row with a bench passed and the three faults were caught, but the three pending rows of the doubled-wire-load lanes, met in that run, were still listed, which the sign-off fails; the next commit removes them. CI aims at 30 minutes and is 37 minutes over. `make ci-time` repeats the measurement. More detail is in `doc/datasheet.rst`. The rows still open are listed in `signoff/pending`, which CI prints.
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.44 million simulated DQ bits a run. The whole lane bench cost 32.1, 31.9 and 40.4 CPU minutes at tt, ss and ff in those runs, block runs and model included. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 154c76e (empty HOME, CI=true) took 101 minutes of wall time on 8 cores, with a niced trial flow sharing the machine: `make test` 166 passed, 31 of 34 items of the specification passed (the three flow rows, pending, failed), and it ended SIGNOFF OPEN with exit 0. CI aims at 30 minutes and is over it. `make ci-time` repeats the measurement. More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-The project needs ngspice with OSDI, the ASAP7 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME` (for its ASAP7 Liberty files), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3 and the sign-off command `signoff`. These are on a machine of the chip kind. `.ci/run` installs the Debian packages it needs and runs everything from a fresh clone. The plots need matplotlib (`pip install matplotlib`).
+The project needs ngspice with OSDI, the ASAP7 PDK under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME` (for its ASAP7 Liberty files), Verilator, Icarus Verilog, Yosys, g++, GNU make, Python 3 and the sign-off command `signoff`, which is a tool that the project needs and does not contain. These are on a machine of the chip kind. `.ci/run` installs the Debian packages it needs and runs everything from a fresh clone. The plots need matplotlib (`pip install matplotlib`).
 
-To run the main job, the transistor lane at the typical corner with its block runs and training on the link model (about 25 CPU minutes):
+To run the main job, training the byte on the link model at tt from the block tables committed in `tests/cases/blocks` and printing the trained codes, the margins and the estimated error rate (about a minute on a fresh clone, most of it the build; `TRAIN_CORNER=ss` or `ff` for the other corners):
 
 ```
-make lane
+make train
 ```
 
 To run the tests:
@@ -61,9 +63,11 @@ To run the tests:
 make test
 ```
 
+A `ber_log10` of -300 is the floor of the calculation: the trained point lies so far inside both windows that the estimate is lower still. The transistor lane at tt, with its block runs and training on the model, is a longer job of about 32 CPU minutes (`make lane`).
+
 ## Sign-off
 
-The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until then the rows and parts that are not met or not built stand in `signoff/pending` with their reasons, and the verdict is SIGNOFF OPEN.
+The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until then the rows and parts that are not met or not built stand in `signoff/pending` with their reasons, and the verdict is SIGNOFF OPEN. No release run (`signoff run signoff/huadq.toml --release`) was made, because rows and parts still stand in `signoff/pending`.
 
 ## Layout of the repository
 
