@@ -166,7 +166,9 @@ model-speed: $(BIN)/huadq_model
 # CI wall time
 # ----------------------------------------------------------------------
 # A benchmark, not a test: clones the committed tree into a scratch
-# folder beside this one and times the whole of .ci/run there.
+# folder beside this one and times the whole of .ci/run there. After the
+# wall time it gives the CPU of the whole run and each bench's CPU and
+# wall minutes from the clone's report and run logs (bench/ci_cost.py).
 
 CI_CLONE := ../huadq-ci-time
 
@@ -175,9 +177,13 @@ CI_CLONE := ../huadq-ci-time
 ci-time:
 	rm -rf $(CI_CLONE)
 	git clone -q . $(CI_CLONE)
-	cd $(CI_CLONE) && start=$$(date +%s) && CI=true bash .ci/run < /dev/null > ci.log 2>&1; \
+	cd $(CI_CLONE) && start=$$(date +%s) && \
+	  CI=true /usr/bin/time -o ci.cpu -f '%U %S' bash .ci/run < /dev/null > ci.log 2>&1; \
 	  status=$$?; end=$$(date +%s); tail -n 1 ci.log; \
 	  echo "ci_wall_minutes = $$(( (end - start) / 60 ))"; \
+	  awk 'NF == 2 && $$1 ~ /^[0-9.]+$$/ { printf "ci_cpu_minutes = %.0f\n", ($$1 + $$2) / 60; found = 1 } \
+	       END { if (!found) print "ci_cpu_minutes = not recorded" }' ci.cpu; \
+	  python3 bench/ci_cost.py --run build/signoff/huadq || status=1; \
 	  echo "ci_exit = $$status"; exit $$status
 
 # ----------------------------------------------------------------------

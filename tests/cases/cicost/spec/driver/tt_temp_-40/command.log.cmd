@@ -1,0 +1,1 @@
+cd /work/huadq && bash -e -o pipefail -c 'python3 bench/driver.py'

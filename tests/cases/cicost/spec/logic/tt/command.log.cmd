@@ -1,0 +1,1 @@
+cd /work/huadq && bash -e -o pipefail -c 'bash bench/logic.sh'
