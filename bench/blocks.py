@@ -4,13 +4,15 @@
 # ======================================================================
 
 import bisect
+import concurrent.futures
+import copy
 import math
 import os
 import random
 import re
-import resource
 import subprocess
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -77,8 +79,9 @@ class MeasureError(sim.SimError):
 # ----------------------------------------------------------------------
 # CPU accounting
 # ----------------------------------------------------------------------
-# CPU time of the child processes, so ngspice's parsing and operating
-# points count as well as its transient.
+# CPU time of the ngspice runs that the calling thread waited for, so
+# parsing and operating points count as well as the transient, and runs
+# in other threads do not.
 
 class Ledger:
     def __init__(self, corner):
@@ -86,10 +89,10 @@ class Ledger:
         self.cpu = {}
         self.levels = {}
         self.limits = {}
+        self.lock = threading.Lock()
 
     def _now(self):
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
+        return sim.thread_cpu()
 
     def run(self, name, deck):
         start = self._now()
@@ -133,10 +136,17 @@ class Ledger:
 
     def add(self, name, seconds):
         group = re.sub(r"_\d+$", "", name)
-        self.cpu[group] = self.cpu.get(group, 0.0) + seconds
+        with self.lock:
+            self.cpu[group] = self.cpu.get(group, 0.0) + seconds
 
     def total(self):
         return sum(self.cpu.values())
+
+    def at(self, corner):
+        """The same books, with runs in the folder of corner."""
+        view = copy.copy(self)
+        view.corner = corner
+        return view
 
 
 # ----------------------------------------------------------------------
@@ -322,11 +332,17 @@ def decision(value, vdd, label):
 # ZQ codes and replica table
 # ----------------------------------------------------------------------
 
-def zq_tables(ledger, corner):
+def zq_comparator(ledger, corner):
     vos = zq.comparator_offset(corner)
-    trips = ledger.call("zq_trips", zq.comparator_trips, corner, [vos])[0]
+    return vos, ledger.call("zq_trips", zq.comparator_trips, corner, [vos])[0]
+
+
+# comparator gives (offset, trips) once its own run is done, so that the
+# pull-up sweep need not wait for it.
+def zq_tables(ledger, corner, comparator):
     pu_nodes, pu_slot = zq.replica_sweep(corner, "blk_zq_pu_sweep", "pu",
                                          run_file=ledger.run_file)
+    vos, trips = comparator()
     pu_sweep = zq.from_reference(corner, pu_nodes)
     pu = zq.search(zq.write_table(corner.path("blk_zq_pu.table"),
                                   zq.decisions("pu", pu_sweep, trips)))[1]
@@ -1140,41 +1156,82 @@ def write_tables(folder, summary, pulse, delay_table, levels, slicer_rows, zq_ro
 # ----------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------
+# The runs go side by side, one ngspice a worker and one run folder a
+# job, and a job starts once the runs it takes values from are done.
+# Every deck is the one that a serial run writes, so the tables are the
+# same. The ZQ and pulse chain is the longest, so the comparator, DAC and
+# delay line run beside it, and the slicer and strobe runs follow it.
 
-def run(corner, folder):
+WORKERS = 3
+
+
+def place(corner, name):
+    """A copy of corner whose runs go to their own folder."""
+    job = copy.copy(corner)
+    job.dir = corner.path(f"blk_{name}")
+    os.makedirs(job.dir, exist_ok=True)
+    return job
+
+
+def dq_chain(ledger, corner, channel_file, flight, slicer_offsets, comparator):
+    zq_result = zq_tables(ledger, corner, comparator)
+    codes = {"pu": zq_result["pu"], "pd": zq_result["pd"]}
+    pulse = pulse_response(ledger, corner, channel_file, flight, codes, slicer_offsets)
+    return zq_result, pulse
+
+
+def dac_chain(ledger, corner):
+    levels = dac_levels(ledger, corner)
+    dac_taus = {pair: dac_step(ledger, corner, levels, *pair) for pair in DAC_TAU_STEPS}
+    return levels, dac_taus
+
+
+def slicer_chain(ledger, corner, slicer_offsets, middle, dac_ohm, shape, swing):
+    trips, vref_nodes = trip_points(ledger, corner, slicer_offsets, middle, dac_ohm)
+    aperture = apertures(ledger, corner, slicer_offsets, trips, vref_nodes, middle, dac_ohm,
+                         shape, swing)
+    return trips, aperture
+
+
+def run(corner, folder, workers=WORKERS):
     ledger = Ledger(corner)
     slicer_offsets, receiver = offsets(corner)
     channel_file, flight = channel(corner)
 
-    # ZQ
-    zq_result = zq_tables(ledger, corner)
-    codes = {"pu": zq_result["pu"], "pd": zq_result["pd"]}
+    def job(name):
+        folder = place(corner, name)
+        return ledger.at(folder), folder
 
-    # DQ pulse
-    pulse = pulse_response(ledger, corner, channel_file, flight, codes, slicer_offsets)
-    step = step_response(pulse["grid"], pulse["pulse"])
-    swing = pulse["high"] - pulse["low"]
-    middle = (pulse["high"] + pulse["low"]) / 2
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        # ZQ, DQ pulse, Vref DAC and delay line
+        comparator = pool.submit(zq_comparator, *job("zq_comparator"))
+        pulse_job = pool.submit(dq_chain, *job("dq"), channel_file, flight, slicer_offsets,
+                                comparator.result)
+        delay = pool.submit(delays, *job("delay"))
+        dac = pool.submit(dac_chain, *job("dac"))
 
-    # Vref DAC
-    levels = dac_levels(ledger, corner)
-    dac_taus = {pair: dac_step(ledger, corner, levels, *pair) for pair in DAC_TAU_STEPS}
-    dac_summary = dac_figures(dac_taus)
+        zq_result, pulse = pulse_job.result()
+        step = step_response(pulse["grid"], pulse["pulse"])
+        swing = pulse["high"] - pulse["low"]
+        middle = (pulse["high"] + pulse["low"]) / 2
+        levels, dac_taus = dac.result()
+        dac_summary = dac_figures(dac_taus)
 
-    # The slicer decks hold vref at the eye middle, near code 32, so they
-    # take the output resistance of the mid-range step.
-    dac_ohm = dac_taus[DAC_MID_STEP] / DECOUPLE
+        # The slicer decks hold vref at the eye middle, near code 32, so
+        # they take the output resistance of the mid-range step.
+        dac_ohm = dac_taus[DAC_MID_STEP] / DECOUPLE
 
-    # Delay line and strobe lags
-    delay_table, _, lags = delays(ledger, corner)
+        # Slicers, strobe receiver and phases
+        shape = edge_shape(pulse["grid"], step)
+        slicers = pool.submit(slicer_chain, *job("slicers"), slicer_offsets, middle, dac_ohm,
+                              shape, swing)
+        delay_table, _, lags = delay.result()
+        strobe = pool.submit(strobe_phases, *job("strobe"), receiver, slicer_offsets,
+                             pulse["grid"], step, pulse["low"], pulse["high"], lags, middle,
+                             dac_ohm)
+        trips, aperture = slicers.result()
+        phases = strobe.result()
 
-    # Slicers
-    trips, vref_nodes = trip_points(ledger, corner, slicer_offsets, middle, dac_ohm)
-    shape = edge_shape(pulse["grid"], step)
-    aperture = apertures(ledger, corner, slicer_offsets, trips, vref_nodes, middle, dac_ohm,
-                         shape, swing)
-    phases = strobe_phases(ledger, corner, receiver, slicer_offsets, pulse["grid"], step,
-                           pulse["low"], pulse["high"], lags, middle, dac_ohm)
     slicer_rows = [(dq, slicer, trips[(dq, slicer)],
                     (phases[slicer] + aperture[(dq, slicer)]) % CYCLE)
                    for dq, slicer in slicer_keys()]
@@ -1359,6 +1416,29 @@ def self_test():
         handle.write("time v(dq_rx)\n0 0.45\n1e-12 nonsense\n")
     expect_error("garbled number", lambda: sim.read_columns(path))
     os.remove(path)
+
+    # Job folders and shared books
+    class Folder:
+        def __init__(self, folder):
+            self.dir = folder
+
+        def path(self, name):
+            return os.path.join(self.dir, name)
+
+    base = os.path.join(os.environ.get("TMPDIR", "/tmp"), f"blocks_self_test_{os.getpid()}")
+    outer = Folder(base)
+    ledger = Ledger(outer)
+    first, second = place(outer, "dq"), place(outer, "dac")
+    check("job folders apart", first.dir != second.dir and os.path.isdir(first.dir)
+          and os.path.dirname(first.dir) == base and outer.dir == base)
+    view = ledger.at(first)
+    view.add("blk_trip_3", 2.0)
+    ledger.at(second).add("blk_trip_4", 1.5)
+    view.levels["trip"] = 1
+    check("books shared", ledger.cpu == {"blk_trip": 3.5} and ledger.levels == {"trip": 1}
+          and ledger.corner is outer and view.corner is first)
+    for folder in (first.dir, second.dir, base):
+        os.rmdir(folder)
 
     for name in failures:
         print(f"FAIL {name}", file=sys.stderr)

@@ -10,7 +10,6 @@ import re
 import sys
 
 RUN = os.path.join("build", "signoff", "huadq")
-CPU_FIGURE = "bench_cpu_s"
 
 
 class CostError(RuntimeError):
@@ -55,40 +54,35 @@ def read_report(folder):
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
-# Each run of a bench has its own folder, spec/BENCH/WHERE. signoff writes
-# command.log.cmd as the run starts and command.log as it ends, so their
-# times give the run's wall time.
+# Each run of a bench has its own folder, spec/BENCH/WHERE, whose
+# command.log holds what the bench printed. The benches print their own
+# CPU and wall seconds, because signoff writes every run's command file
+# as the whole call starts, so file times would count a queued run's wait.
 
-_cpu = re.compile(r"^\s*" + CPU_FIGURE + r"\s*=\s*(\S+)\s*$")
+FIGURES = ("bench_cpu_s", "bench_wall_s")
 
-
-def run_cpu(log_path):
-    """The bench's own CPU seconds from its log, or None where it printed none."""
-    found = None
-    with open(log_path, errors="replace") as handle:
-        for line in handle:
-            match = _cpu.match(line)
-            if not match:
-                continue
-            try:
-                found = float(match.group(1))
-            except ValueError:
-                raise CostError(f"{log_path}: unreadable '{line.strip()}'") from None
-            if found < 0:
-                raise CostError(f"{log_path}: negative {CPU_FIGURE}")
-    return found
+_figure = re.compile(r"^\s*(" + "|".join(FIGURES) + r")\s*=\s*(\S+)\s*$")
 
 
 def read_run(folder):
+    """The bench's own CPU and wall seconds, each None where it printed none."""
     log = os.path.join(folder, "command.log")
-    start = os.path.join(folder, "command.log.cmd")
-    for path in (log, start):
-        if not os.path.isfile(path):
-            raise CostError(f"{folder}: no {os.path.basename(path)}")
-    wall = os.path.getmtime(log) - os.path.getmtime(start)
-    if wall < 0:
-        raise CostError(f"{folder}: command.log is older than its command")
-    return {"cpu_s": run_cpu(log), "wall_s": wall}
+    if not os.path.isfile(log):
+        raise CostError(f"{folder}: no command.log")
+    found = dict.fromkeys(FIGURES)
+    with open(log, errors="replace") as handle:
+        for line in handle:
+            match = _figure.match(line)
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise CostError(f"{log}: unreadable '{line.strip()}'") from None
+            if not value >= 0:
+                raise CostError(f"{log}: {match.group(1)} is {value:g}")
+            found[match.group(1)] = value
+    return {"cpu_s": found["bench_cpu_s"], "wall_s": found["bench_wall_s"]}
 
 
 def read_benches(folder):
@@ -114,28 +108,34 @@ def read_benches(folder):
 # ----------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------
-# CPU is the sum of what each run printed. A bench that prints no CPU
-# figure shows a dash, and one where some runs printed none says how
-# many did, so a partial sum never passes for the whole.
+# Each column is the sum of what the runs printed, and the longest run's
+# wall time. A bench that prints no figure shows a dash, and one where
+# some runs printed none says how many did, so a partial sum never
+# passes for the whole.
 
-def summarise(runs):
-    printed = [run["cpu_s"] for run in runs if run["cpu_s"] is not None]
-    return {"runs": len(runs),
-            "cpu_min": sum(printed) / 60 if printed else None,
-            "cpu_runs": len(printed),
-            "wall_min": sum(run["wall_s"] for run in runs) / 60,
-            "longest_min": max(run["wall_s"] for run in runs) / 60}
+def total(runs, key):
+    printed = [run[key] for run in runs if run[key] is not None]
+    return (sum(printed) / 60 if printed else None), len(printed)
+
+
+def cell(value, width):
+    return f"{'-' if value is None else f'{value:.1f}':>{width}}"
 
 
 def table(report, benches):
     lines = [f"{'bench':<10} {'runs':>5} {'cpu_min':>9} {'wall_min':>9} {'longest_min':>12}"]
     for bench, runs in benches.items():
-        row = summarise(runs)
-        cpu = "-" if row["cpu_min"] is None else f"{row['cpu_min']:.1f}"
-        line = (f"{bench:<10} {row['runs']:>5} {cpu:>9} {row['wall_min']:>9.1f} "
-                f"{row['longest_min']:>12.1f}")
-        if row["cpu_min"] is not None and row["cpu_runs"] < row["runs"]:
-            line += f"  cpu of {row['cpu_runs']} of {row['runs']} runs"
+        cpu, cpu_runs = total(runs, "cpu_s")
+        wall, wall_runs = total(runs, "wall_s")
+        longest = max((run["wall_s"] for run in runs if run["wall_s"] is not None),
+                      default=None)
+        line = (f"{bench:<10} {len(runs):>5} {cell(cpu, 9)} {cell(wall, 9)} "
+                f"{cell(None if longest is None else longest / 60, 12)}")
+        partial = [f"{name} of {count} of {len(runs)} runs"
+                   for name, count in (("cpu", cpu_runs), ("wall", wall_runs))
+                   if 0 < count < len(runs)]
+        if partial:
+            line += "  " + ", ".join(partial)
         lines.append(line)
     lines.append(f"spec_check_wall_minutes = {report['spec_s'] / 60:.1f}")
     if report["faults_s"] is not None:

@@ -248,6 +248,8 @@ def main():
     sim.figure("leg_pulldown_slope_ohm", pulldown[1])
     if checked:
         sim.figure("zq_trips_outside_range", outside)
+    sim.figure("bench_cpu_s", sim.child_cpu())
+    sim.figure("bench_wall_s", sim.bench_wall())
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@
 import os
 import resource
 import sys
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -117,13 +118,23 @@ def print_model(figures):
         sim.figure(name, figures[name])
 
 
+def block_runs(corner, tables):
+    """blocks.run, with its wall seconds added to the summary."""
+    start = time.monotonic()
+    summary = blocks.run(corner, tables)
+    summary["wall_s"] = time.monotonic() - start
+    return summary
+
+
 def run_model(corner):
     tables = corner.path("blocks")
-    summary = blocks.run(corner, tables)
+    summary = block_runs(corner, tables)
     figures = model(corner, tables)
     print_model(figures)
     sim.figure("blocks_cpu_s", summary["cpu_s"])
+    sim.figure("blocks_wall_s", summary["wall_s"])
     sim.figure("bench_cpu_s", child_cpu())
+    sim.figure("bench_wall_s", sim.bench_wall())
     fault = training_fault(figures)
     if fault:
         raise sim.SimError(fault)
@@ -131,7 +142,7 @@ def run_model(corner):
 
 def run_lane(corner):
     tables = corner.path("blocks")
-    summary = blocks.run(corner, tables)
+    summary = block_runs(corner, tables)
 
     bits = lane.lane_bits()
     bits_file = corner.path("model_bits.txt")
@@ -166,7 +177,9 @@ def run_lane(corner):
     sim.figure("training_clocks", figures["training_clocks"])
     sim.figure("train_flags", figures["train_flags"])
     sim.figure("blocks_cpu_s", summary["cpu_s"])
+    sim.figure("blocks_wall_s", summary["wall_s"])
     sim.figure("bench_cpu_s", child_cpu())
+    sim.figure("bench_wall_s", sim.bench_wall())
     fault = training_fault(figures)
     if fault:
         raise sim.SimError(fault)

@@ -4,8 +4,11 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
+import time
 
 UI = 125e-12
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -87,6 +90,41 @@ _fatal = [re.compile(pattern, re.IGNORECASE) for pattern in (
 _measure = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 
+# Block runs go side by side in threads, so each run's CPU is read from
+# its own wait4 and summed for the thread that waited for it.
+_thread = threading.local()
+
+
+_started = time.monotonic()
+
+
+def child_cpu():
+    """CPU seconds of every child process that has ended, for bench_cpu_s."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench_wall():
+    """Wall seconds since the bench script started, for bench_wall_s."""
+    return time.monotonic() - _started
+
+
+def thread_cpu():
+    """CPU seconds of the ngspice runs that this thread has waited for."""
+    return getattr(_thread, "cpu", 0.0)
+
+
+def _ngspice(deck_path, folder):
+    process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=folder,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with process.stdout:
+        output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _thread.cpu = thread_cpu() + usage.ru_utime + usage.ru_stime
+    return output, process.returncode
+
+
 def run(corner, name, deck, timeout_steps=None):
     deck_path = corner.path(name + ".sp")
     with open(deck_path, "w") as handle:
@@ -97,18 +135,16 @@ def run(corner, name, deck, timeout_steps=None):
 # A deck kept in the tree runs unchanged from a folder that holds the
 # files it includes by a relative name.
 def run_file(name, deck_path, folder, log_path):
-    result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True)
+    output, status = _ngspice(deck_path, folder)
     with open(log_path, "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise SimError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
-    for line in result.stdout.splitlines():
+        handle.write(output)
+    if status != 0:
+        raise SimError(f"{name}: ngspice exit {status}, see {log_path}")
+    for line in output.splitlines():
         for pattern in _fatal:
             if pattern.search(line):
                 raise SimError(f"{name}: '{line.strip()}' in {log_path}")
-    return result.stdout
+    return output
 
 
 # ----------------------------------------------------------------------

@@ -530,7 +530,9 @@ def bench(corner):
             "rx_latch_trip_up_mv": figures["rx_latch_trip_up"] * 1e3,
             "rx_latch_trip_down_mv": figures["rx_latch_trip_down"] * 1e3,
             "rx_latch_hysteresis_mv": figures["rx_latch_hysteresis"] * 1e3,
-            "rx_latch_hold_mv": figures["rx_latch_hold"] * 1e3}
+            "rx_latch_hold_mv": figures["rx_latch_hold"] * 1e3,
+            "bench_cpu_s": sim.child_cpu(),
+            "bench_wall_s": sim.bench_wall()}
 
 
 if __name__ == "__main__":

@@ -19,15 +19,14 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import ci_cost  # noqa: E402
 
-# Wall seconds of each run, set on the copy because git keeps no times
-WALL = {"lane/ss": 1260, "lane/tt": 960, "driver/tt_temp_-40": 90,
-        "driver/tt_temp_105": 66, "logic/tt": 30}
-
+# Two lane runs of 1176 and 924 CPU s over 1260 and 960 s, one driver run
+# of 78 and 90 s beside one that failed before printing, and a logic run
+# that prints neither figure.
 EXPECTED = """\
 bench       runs   cpu_min  wall_min  longest_min
-driver         2       1.3       2.6          1.5  cpu of 1 of 2 runs
+driver         2       1.3       1.5          1.5  cpu of 1 of 2 runs, wall of 1 of 2 runs
 lane           2      35.0      37.0         21.0
-logic          1         -       0.5          0.5
+logic          1         -         -            -
 spec_check_wall_minutes = 30.5
 faults_check_wall_minutes = 4.1
 verdict = OPEN"""
@@ -38,11 +37,6 @@ class CostTable(unittest.TestCase):
         self.folder = tempfile.mkdtemp()
         self.run = os.path.join(self.folder, "huadq")
         shutil.copytree(CASE, self.run)
-        start = 1.7e9
-        for run, seconds in WALL.items():
-            base = os.path.join(self.run, "spec", run)
-            os.utime(os.path.join(base, "command.log.cmd"), (start, start))
-            os.utime(os.path.join(base, "command.log"), (start + seconds, start + seconds))
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -55,6 +49,10 @@ class CostTable(unittest.TestCase):
 
     def path(self, *parts):
         return os.path.join(self.run, *parts)
+
+    def append(self, text, *parts):
+        with open(self.path(*parts), "a") as handle:
+            handle.write(text)
 
     def test_known_table(self):
         status, text, errors = self.table()
@@ -85,21 +83,17 @@ class CostTable(unittest.TestCase):
         self.assertIn("spec check did not run", errors)
 
     def test_garbled_cpu(self):
-        log = self.path("spec", "lane", "tt", "command.log")
-        with open(log, "a") as handle:
-            handle.write("bench_cpu_s = 9.2e\n")
-        os.utime(log, (1.7e9 + 960, 1.7e9 + 960))
+        self.append("bench_cpu_s = 9.2e\n", "spec", "lane", "tt", "command.log")
         status, _, errors = self.table()
         self.assertEqual(status, 1)
         self.assertIn("unreadable", errors)
 
-    def test_run_without_log(self):
-        os.remove(self.path("spec", "lane", "ss", "command.log"))
+    def test_negative_wall(self):
+        self.append("bench_wall_s = -4\n", "spec", "lane", "ss", "command.log")
         self.assertEqual(self.table()[0], 1)
 
-    def test_log_older_than_command(self):
-        log = self.path("spec", "lane", "ss", "command.log")
-        os.utime(log, (1.7e9 - 5, 1.7e9 - 5))
+    def test_run_without_log(self):
+        os.remove(self.path("spec", "lane", "ss", "command.log"))
         self.assertEqual(self.table()[0], 1)
 
     def test_no_spec_folder(self):

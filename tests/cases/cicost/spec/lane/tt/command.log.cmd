@@ -1,1 +1,0 @@
-cd /work/huadq && bash -e -o pipefail -c 'python3 bench/link.py lane'

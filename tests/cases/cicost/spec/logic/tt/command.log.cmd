@@ -1,1 +1,0 @@
-cd /work/huadq && bash -e -o pipefail -c 'bash bench/logic.sh'
