@@ -1158,9 +1158,9 @@ def write_tables(folder, summary, pulse, delay_table, levels, slicer_rows, zq_ro
 # ----------------------------------------------------------------------
 # The runs go side by side, one ngspice a worker and one run folder a
 # job, and a job starts once the runs it takes values from are done.
-# Every deck is the one that a serial run writes, so the tables are the
-# same. The ZQ and pulse chain is the longest, so the comparator, DAC and
-# delay line run beside it, and the slicer and strobe runs follow it.
+# Every deck is the serial run's but for its folder, so the tables are
+# the same. The ZQ and pulse chain is the longest, so the comparator, DAC
+# and delay line run beside it, and the slicer and strobe runs follow it.
 
 WORKERS = 3
 

@@ -26,7 +26,11 @@ RAMP         = 50e-12
 MAX_STEP     = 3e-12
 FAST_STEP    = 2e-12
 
-LEAD_BITS     = 32
+# The compared window opens 24 UI after the first bit arrives, 0.5 ns
+# after the channel's start-up waves (back at twice the flight time)
+# have left the eye at tt. The strobe phases settle by 16 UI. The Vref
+# DAC settles slowest and is still within 2.1 mV of its level at tt.
+LEAD_BITS     = 24
 COMPARED_BITS = 132
 
 SEED     = 20261

@@ -931,3 +931,273 @@ Each note gives a design failure met while building the slice, its cause and its
    ``--only faults`` at commit d6e5c19, while its own copy failed ``margin_time`` with
    0.109 UI at ss (0.588 UI clean, ``signoff sim signoff/huadq.toml model --corner ss``,
    model on schematic block runs).
+
+13 CI cost
+==========
+
+Every ``model`` and ``lane`` run pays its own block runs, and every lane run then
+simulates about 195 UI of the transistor lane. The figures below are from ``signoff
+sim signoff/huadq.toml BENCH --corner tt -j 1`` on schematic netlists, on a machine
+that other runs loaded to an average of 9 to 13 on its 8 cores. CPU seconds of the same
+decks differ by up to 12% between such runs, and the committed tt block tables record
+463 s for the block runs that cost 566 to 632 s here.
+
+13.1 Where the CPU goes
+   The model and lane benches of commit f8208b8 at tt (9 dB, 0.15 fF) spent their CPU
+   as given in the following table. The block runs are the same in both benches and
+   were run one at a time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - model (CPU s)
+        - lane (CPU s)
+      * - ZQ comparator trips
+        - 23.8
+        - 23.9
+      * - ZQ replica sweeps, pull-up and pull-down
+        - 112.8
+        - 113.6
+      * - DQ operating points and pulse run
+        - 141.5
+        - 142.5
+      * - Vref DAC levels and three steps
+        - 53.2
+        - 51.3
+      * - Delay line, 9 codes
+        - 138.7
+        - 136.7
+      * - Slicer trips and apertures
+        - 125.7
+        - 129.8
+      * - Strobe receiver and phases
+        - 35.3
+        - 34.5
+      * - Block runs in all
+        - 630.9
+        - 632.1
+      * - Link model, and for the lane its 195.4 UI transient and the eye tools
+        - 3.5
+        - 1326.1
+      * - Whole bench (``bench_cpu_s``)
+        - 634.4
+        - 1958.2
+      * - Wall time of the run
+        - 655 s
+        - 2006 s
+
+   ngspice gave the lane transient 1350.8 s of analysis time, which it counts as wall
+   time, so the transient costs about 6.8 CPU s a simulated UI under this load. The
+   driver bench at tt cost 184.8, 159.7 and 154.9 CPU s at -40, 25 and 105 °C
+   (8.5 minutes of wall time for the three, same commit).
+
+13.2 Block runs side by side
+   The block runs now go to three workers, one ngspice each, and each job writes to
+   its own folder under the run (``blk_dq``, ``blk_dac`` and so on). The ZQ sweeps and
+   the pulse run form the longest chain, so the comparator, the DAC and the delay line
+   run beside them, and the slicer and strobe runs start once the pulse, the DAC and
+   the delay line are done. Every deck is the one the serial runs wrote. Each run's
+   CPU is read from its own ``wait4``, so the per-step figures of the summary stay
+   per step.
+   In ``signoff sim signoff/huadq.toml model --corner tt --at channel_loss_db=9.0 -j 1``
+   at commit 5015216 the six tables were byte for byte those of the serial run, the
+   summary differed only in its CPU entries, and every model figure was equal. The
+   block runs took 348 s of wall time for 566 CPU s, against 655 s for 631 CPU s one
+   at a time, and the whole point 352 s against 655 s. In a lane run at 0.3 fF the
+   block runs took 358 s of wall time for 565 CPU s.
+
+13.3 Lane lead-in
+   The compared window of the lane opened 32 UI after the first bit's arrival. Its
+   length was set by what must settle before the window, which was read from the
+   waveform of the tt lane of 13.1 by the bench's own eye, bit compare and energy tools
+   with the window moved to earlier starts, 132 UI long each time. The window at 32 UI
+   gave exactly the bench's figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lead (UI)
+        - Eye height (mV)
+        - Eye width (UI)
+        - Model height error (%)
+        - Model width error (%)
+        - Energy (pJ/bit)
+        - Phase 2 instant (UI)
+        - Largest Vref error (mV)
+      * - 8
+        - 90.10
+        - 0.8867
+        - 7.95
+        - 4.41
+        - 0.4736
+        - 0.7285
+        - 3.15
+      * - 12
+        - 90.10
+        - 0.8867
+        - 7.95
+        - 4.41
+        - 0.4743
+        - 0.7273
+        - 2.82
+      * - 16
+        - 96.88
+        - 0.9297
+        - 0.41
+        - 0.42
+        - 0.4716
+        - 0.7270
+        - 2.55
+      * - 20
+        - 97.32
+        - 0.9297
+        - 0.06
+        - 0.42
+        - 0.4706
+        - 0.7269
+        - 2.28
+      * - 24
+        - 97.32
+        - 0.9297
+        - 0.06
+        - 0.42
+        - 0.4686
+        - 0.7268
+        - 2.05
+      * - 32
+        - 97.32
+        - 0.9297
+        - 0.06
+        - 0.42
+        - 0.4682
+        - 0.7265
+        - 1.66
+
+   Every window had no bit error in 132 bits. The eye is closed by the channel's
+   start-up waves, which come back at twice the flight time (2.55 ns), until 20 UI. The
+   strobe receiver's coupling and the divider have settled by 16 UI, where the four
+   phase instants are within 0.0005 UI of those at 32 UI. The energy moves by up to
+   0.5% with the bits that the window holds. The Vref DAC is slowest: its node starts
+   about 7 mV low and recovers with the DAC's time constant (5.7 ns at tt), so it is
+   2.3 mV low at 20 UI and 1.7 mV at 32 UI, and no lead-in of this length settles it.
+   The lead-in is now 24 UI, 0.5 ns past the last change of the eye, which takes 8 of
+   195.4 simulated UI away.
+
+   The lane bench before (commit f8208b8, ``signoff sim signoff/huadq.toml lane
+   --corner tt -j 1``) and after (lead-in of 24 UI with the block runs of 13.2, ``signoff
+   sim signoff/huadq.toml lane --corner tt --at wire_cap=1.5e-16 -j 1``) gave the figures
+   in the following table. Every figure that a row reads is equal within 0.005 mV,
+   0.0002 UI and 0.005 percentage points, but the energy, which is 0.9% higher
+   because the shorter run takes other time steps through the switching currents that
+   the energy sums.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - ``bit_errors`` in ``bits_checked``
+        - 0 in 132
+        - 0 in 132
+      * - ``eye_height_mv``
+        - 97.3245
+        - 97.3208
+      * - ``eye_width_ui``
+        - 0.929688
+        - 0.929688
+      * - ``energy_pj_per_bit``
+        - 0.468237
+        - 0.472372
+      * - ``model_height_error_pct``
+        - 0.0567
+        - 0.0529
+      * - ``model_width_error_pct``
+        - 0.4202
+        - 0.4202
+      * - ``model_phase_error_ui``
+        - 0.05598
+        - 0.05613
+      * - Simulated UI (``sim_ui``)
+        - 195.4
+        - 187.4
+      * - Block runs, CPU s and wall s
+        - 632.1 and about 650
+        - 581.5 and 356.5
+      * - Whole bench, CPU s (``bench_cpu_s``)
+        - 1958.2
+        - 1912.3
+      * - Wall time of the run
+        - 2006 s
+        - 1714 s
+
+   The load rose between the two runs (the lane transient took 6.8 and then 7.1 CPU s
+   a UI), so the 8 UI saved, about 54 CPU s, is hidden in the spread of the CPU figures.
+   The codes, the training clocks and the model's eye are unchanged. ``latency_bits``
+   and ``first_bit_time_s``, which no row reads, move with the window.
+
+13.4 Points that no row reads
+   Every point that CI runs is read by a row: the lane at every corner and at 0.3 fF by
+   ``lane_errors``, ``lane_errors_wire2x`` and the three comparison rows, the model at
+   12 dB by ``ber_12db`` at every corner, the driver at three temperatures by the
+   impedance, swing and de-emphasis rows, and the strobe at both temperature ends by
+   ``strobe_reversals``, ``strobe_idle`` and ``strobe_latch_hold``. Within the benches,
+   the strobe receiver run gives only the phase and duty-cycle errors, which the
+   datasheet's strobe table uses, and every block table feeds the model. The delay
+   line run stops 1.4 UI after the last edge it measures at ss, so a shorter stop
+   would save little. No point or analysis was removed.
+
+13.5 Estimate of a whole CI
+   The estimate takes each run's CPU, divides the sum by the 8 cores, and adds the
+   build, the tests and the faults. The 35 minute clean-clone CI of about 190 CPU
+   minutes in the plan then leaves about 11 minutes for the build, the tests, the
+   faults and the packing of runs onto cores. The flow adds 12 minutes on all 8 cores
+   among the rows (96 CPU minutes) and 12 more alone for the layout fault after the
+   rows. The following table gives the estimate from the plan's per-run figures,
+   measured on a quiet machine, and from those of 13.1.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Runs (CPU minutes each)
+        - Quiet machine
+        - Loaded machine, 13.1
+      * - 6 lane
+        - 17.5
+        - 32.6
+      * - 6 model
+        - 4.8
+        - 10.6
+      * - 6 strobe points
+        - 7.5
+        - 7.5
+      * - 9 driver points
+        - 1.3
+        - 2.8
+      * - Benches in all, before
+        - 191
+        - 330
+      * - Benches in all, after (lead-in of 24 UI)
+        - 189
+        - 325
+      * - CI wall time with both flows, after
+        - 59 minutes
+        - 76 minutes
+
+   Only the lead-in removes CPU, about 0.4 CPU minutes a lane run on a quiet machine and
+   0.9 under load, and the estimate moves by under a minute. The block runs side by side shorten each model and lane run by
+   about 5 minutes of wall time, which matters only at the end of CI, when the last
+   lanes run on otherwise idle cores. CI therefore meets its 60 minutes with both flows
+   on a quiet machine only, by about a minute, and stays well inside the 120 minute
+   limit under load. The aim of 30 minutes needs the lane's device count cut, as the
+   trial with legs merged by a multiplier (258 against 464 CPU s for the first 4 ns at
+   tt) promises, and the layout fault caught by a short command on the flow's early
+   stages in place of a second whole flow.
+
+13.6 Edits reach a running bench
+   ``signoff sim`` starts the bench command afresh for each point, so a point that
+   starts after an edit to ``bench/`` runs the edited code. The 12 dB model point and
+   the 0.3 fF lane point of the runs in 13.1 started after the block runner was
+   changed, so only the first point of each run is the serial reference. Measure with
+   a frozen copy of the tree when the sources are being edited.
