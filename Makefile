@@ -37,18 +37,32 @@ test: tools
 lane: tools
 	signoff sim $(CONFIG) lane --corner tt --at wire_cap=1.5e-16
 
-# CPU seconds of the main lane transient for each simulated UI, from the
+# Seconds of the main lane transient for each simulated UI, from the
 # figures sim_cpu_s and sim_ui that the lane prints, and the CPU minutes
 # of the whole lane bench with its block runs and model (bench_cpu_s).
+# ngspice's analysis time is wall time, which exceeds the CPU time on a
+# loaded machine, so the CPU a UI is also given from the bench's own CPU
+# less its block runs, which leaves the transient, the model and the
+# eye tools.
+LANE_CPU_FIGURES := sim_cpu_s sim_ui bench_cpu_s blocks_cpu_s
+LANE_CPU_RUN     := build/lane-cpu
+
+# signoff sim prints only the first figures of a run on the console, so
+# they are read from the run's own log.
 lane-cpu: tools
-	mkdir -p build
-	signoff sim $(CONFIG) lane --corner tt --at wire_cap=1.5e-16 | tee build/lane_cpu.log
-	python3 -c "import re, sys; \
-	  text = open('build/lane_cpu.log').read(); \
-	  figures = {name: float(re.search(name + r'=([0-9.eE+-]+)', text).group(1)) \
-	             for name in ('sim_cpu_s', 'sim_ui', 'bench_cpu_s') if re.search(name + r'=([0-9.eE+-]+)', text)}; \
-	  sys.exit('no sim_cpu_s, sim_ui or bench_cpu_s figure') if len(figures) != 3 else None; \
-	  print(f'CPU seconds a simulated UI: {figures[\"sim_cpu_s\"] / figures[\"sim_ui\"]:.2f}'); \
+	rm -rf $(LANE_CPU_RUN)
+	signoff sim $(CONFIG) lane --corner tt --at wire_cap=1.5e-16 --out $(LANE_CPU_RUN)
+	python3 -c "import glob, re, sys; \
+	  logs = glob.glob('$(LANE_CPU_RUN)/spec/lane/*/command.log'); \
+	  sys.exit(f'{len(logs)} lane logs in $(LANE_CPU_RUN), expected 1') if len(logs) != 1 else None; \
+	  text = open(logs[0]).read(); \
+	  names = '$(LANE_CPU_FIGURES)'.split(); \
+	  found = {name: re.search(r'^' + name + r' = ([0-9.eE+-]+)$$', text, re.M) for name in names}; \
+	  missing = [name for name in names if not found[name]]; \
+	  sys.exit('no ' + ', '.join(missing) + ' figure') if missing else None; \
+	  figures = {name: float(found[name].group(1)) for name in names}; \
+	  print(f'ngspice seconds a simulated UI: {figures[\"sim_cpu_s\"] / figures[\"sim_ui\"]:.2f}'); \
+	  print(f'CPU seconds a simulated UI: {(figures[\"bench_cpu_s\"] - figures[\"blocks_cpu_s\"]) / figures[\"sim_ui\"]:.2f}'); \
 	  print(f'CPU minutes of the lane bench: {figures[\"bench_cpu_s\"] / 60:.1f}')"
 
 signoff: tools
