@@ -1083,6 +1083,12 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    2.3 mV low at 20 UI and 1.7 mV at 32 UI, and no lead-in of this length settles it.
    The lead-in is now 24 UI, 0.5 ns past the last change of the eye, which takes 8 of
    195.4 simulated UI away.
+   The same reading of the ss lane (commit f8208b8, ``signoff sim signoff/huadq.toml
+   lane --corner ss --at wire_cap=1.5e-16 -j 1``) showed the eye settled by 16 UI. At
+   24 UI the eye height, eye width and both model errors equal those at 32 UI (96.61
+   mV, 0.9180 UI, 1.81% and 0%), the four phase instants lie within 0.0001 UI of them,
+   no bit fails, and Vref is at most 2.5 mV low against 2.2 mV. The ff corner and the
+   doubled wire loads were not read.
 
    The lane bench before (commit f8208b8, ``signoff sim signoff/huadq.toml lane
    --corner tt -j 1``) and after (lead-in of 24 UI with the block runs of 13.2, ``signoff
