@@ -989,8 +989,11 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
 
    ngspice gave the lane transient 1350.8 s of analysis time, which it counts as wall
    time, so the transient costs about 6.8 CPU s a simulated UI under this load. The
-   driver bench at tt cost 184.8, 159.7 and 154.9 CPU s at -40, 25 and 105 °C
-   (8.5 minutes of wall time for the three, same commit).
+   driver bench of the same commit, with ``bench_cpu_s`` added, cost 184.8, 154.9 and
+   159.7 CPU s at tt and -40, 25 and 105 °C, in 8.5 minutes of wall time for the three.
+   The strobe bench at tt and 105 °C (commit 91b6b5a, ``--at temp=105``) cost 995.7
+   CPU s in 1009 s. Its 128 delay line runs, one code each, took 846 s of it (6.5 s a
+   code), the receiver and divider run 22 s, the idle run 64 s and the latch sweep 77 s.
 
 13.2 Block runs side by side
    The block runs now go to three workers, one ngspice each, and each job writes to
@@ -1177,19 +1180,19 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
         - 10.6
       * - 6 strobe points
         - 7.5
-        - 7.5
+        - 16.6
       * - 9 driver points
         - 1.3
         - 2.8
       * - Benches in all, before
         - 191
-        - 330
+        - 385
       * - Benches in all, after (lead-in of 24 UI)
         - 189
-        - 325
+        - 380
       * - CI wall time with both flows, after
         - 59 minutes
-        - 76 minutes
+        - 83 minutes
 
    Only the lead-in removes CPU, about 0.4 CPU minutes a lane run on a quiet machine and
    0.9 under load, and the estimate moves by under a minute. The block runs side by side shorten each model and lane run by
@@ -1198,8 +1201,9 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    on a quiet machine only, by about a minute, and stays well inside the 120 minute
    limit under load. The aim of 30 minutes needs the lane's device count cut, as the
    trial with legs merged by a multiplier (258 against 464 CPU s for the first 4 ns at
-   tt) promises, and the layout fault caught by a short command on the flow's early
-   stages in place of a second whole flow.
+   tt) promises, fewer ngspice runs in the strobe bench's delay sweep, whose 128 runs
+   of one code each take most of its CPU, and the layout fault caught by a short
+   command on the flow's early stages in place of a second whole flow.
 
 13.6 Edits reach a running bench
    ``signoff sim`` starts the bench command afresh for each point, so a point that
