@@ -37,18 +37,32 @@ test: tools
 lane: tools
 	signoff sim $(CONFIG) lane --corner tt --at wire_cap=1.5e-16
 
-# CPU seconds of the main lane transient for each simulated UI, from the
+# Seconds of the main lane transient for each simulated UI, from the
 # figures sim_cpu_s and sim_ui that the lane prints, and the CPU minutes
 # of the whole lane bench with its block runs and model (bench_cpu_s).
+# ngspice's analysis time is wall time, which exceeds the CPU time on a
+# loaded machine, so the CPU a UI is also given from the bench's own CPU
+# less its block runs, which leaves the transient, the model and the
+# eye tools.
+LANE_CPU_FIGURES := sim_cpu_s sim_ui bench_cpu_s blocks_cpu_s
+LANE_CPU_RUN     := build/lane-cpu
+
+# signoff sim prints only the first figures of a run on the console, so
+# they are read from the run's own log.
 lane-cpu: tools
-	mkdir -p build
-	signoff sim $(CONFIG) lane --corner tt --at wire_cap=1.5e-16 | tee build/lane_cpu.log
-	python3 -c "import re, sys; \
-	  text = open('build/lane_cpu.log').read(); \
-	  figures = {name: float(re.search(name + r'=([0-9.eE+-]+)', text).group(1)) \
-	             for name in ('sim_cpu_s', 'sim_ui', 'bench_cpu_s') if re.search(name + r'=([0-9.eE+-]+)', text)}; \
-	  sys.exit('no sim_cpu_s, sim_ui or bench_cpu_s figure') if len(figures) != 3 else None; \
-	  print(f'CPU seconds a simulated UI: {figures[\"sim_cpu_s\"] / figures[\"sim_ui\"]:.2f}'); \
+	rm -rf $(LANE_CPU_RUN)
+	signoff sim $(CONFIG) lane --corner tt --at wire_cap=1.5e-16 --out $(LANE_CPU_RUN)
+	python3 -c "import glob, re, sys; \
+	  logs = glob.glob('$(LANE_CPU_RUN)/spec/lane/*/command.log'); \
+	  sys.exit(f'{len(logs)} lane logs in $(LANE_CPU_RUN), expected 1') if len(logs) != 1 else None; \
+	  text = open(logs[0]).read(); \
+	  names = '$(LANE_CPU_FIGURES)'.split(); \
+	  found = {name: re.search(r'^' + name + r' = ([0-9.eE+-]+)$$', text, re.M) for name in names}; \
+	  missing = [name for name in names if not found[name]]; \
+	  sys.exit('no ' + ', '.join(missing) + ' figure') if missing else None; \
+	  figures = {name: float(found[name].group(1)) for name in names}; \
+	  print(f'ngspice seconds a simulated UI: {figures[\"sim_cpu_s\"] / figures[\"sim_ui\"]:.2f}'); \
+	  print(f'CPU seconds a simulated UI: {(figures[\"bench_cpu_s\"] - figures[\"blocks_cpu_s\"]) / figures[\"sim_ui\"]:.2f}'); \
 	  print(f'CPU minutes of the lane bench: {figures[\"bench_cpu_s\"] / 60:.1f}')"
 
 signoff: tools
@@ -166,7 +180,9 @@ model-speed: $(BIN)/huadq_model
 # CI wall time
 # ----------------------------------------------------------------------
 # A benchmark, not a test: clones the committed tree into a scratch
-# folder beside this one and times the whole of .ci/run there.
+# folder beside this one and times the whole of .ci/run there. After the
+# wall time it gives the CPU of the whole run and each bench's CPU and
+# wall minutes from the clone's report and run logs (bench/ci_cost.py).
 
 CI_CLONE := ../huadq-ci-time
 
@@ -175,9 +191,13 @@ CI_CLONE := ../huadq-ci-time
 ci-time:
 	rm -rf $(CI_CLONE)
 	git clone -q . $(CI_CLONE)
-	cd $(CI_CLONE) && start=$$(date +%s) && CI=true bash .ci/run < /dev/null > ci.log 2>&1; \
+	cd $(CI_CLONE) && start=$$(date +%s) && \
+	  CI=true /usr/bin/time -o ci.cpu -f '%U %S' bash .ci/run < /dev/null > ci.log 2>&1; \
 	  status=$$?; end=$$(date +%s); tail -n 1 ci.log; \
 	  echo "ci_wall_minutes = $$(( (end - start) / 60 ))"; \
+	  awk 'NF == 2 && $$1 ~ /^[0-9.]+$$/ { printf "ci_cpu_minutes = %.0f\n", ($$1 + $$2) / 60; found = 1 } \
+	       END { if (!found) print "ci_cpu_minutes = not recorded" }' ci.cpu; \
+	  python3 bench/ci_cost.py --run build/signoff/huadq || status=1; \
 	  echo "ci_exit = $$status"; exit $$status
 
 # ----------------------------------------------------------------------
