@@ -1062,12 +1062,17 @@ def strobe_deck(corner, receiver, slicer_offsets, wave_points, static_level, vre
               f"Vvref   vref_src 0 {vref:.6g}",
               f"Rvref   vref_src vref {dac_ohm:.6g}",
               f"Cvref   vref 0 {DECOUPLE:g}"]
+    # Slicers, capture and ph1 retiming, loading the phases as in the lane
     for phase in range(4):
         lines += [f"Xsl{phase}    dq_rx vref ph{phase} q{phase} qb{phase} vdd 0 strongarm "
                   f"vos={slicer_offsets[(0, phase)]:.6g}",
                   f"Xcap{phase}   0 vdd ph{(phase + 2) % 4} q{phase} cap{phase} "
                   "DFFHQNx1_ASAP7_75t_L",
                   f"Ccap{phase}   cap{phase} 0 {{wire_cap}}"]
+    lines += [f"Xret{phase}   0 vdd ph1 cap{phase} rx{phase} DFFHQNx1_ASAP7_75t_L"
+              for phase in range(3)]
+    lines += ["Xret3   0 vdd cap3 rx3 INVx1_ASAP7_75t_L"]
+    lines += [f"Crx{phase}    rx{phase} 0 {{wire_cap}}" for phase in range(4)]
     text = sim.preamble(corner, "huadq strobe receiver and phases")
     text += ".options klu abstol=1e-10\n" + "\n".join(lines) + "\n"
     text += f".ic v(vref)={vref:.6g}\n"

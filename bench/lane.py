@@ -108,12 +108,14 @@ def eye(wave, column, bits_file, window, lags, t_bit0=None):
 
 
 # bitcmp takes its bits file as one repeating period, so it gets the
-# 127-bit PRBS-7 period, while eye gets the whole sent sequence.
-def compare(corner, period_file, wave, window):
+# 127-bit PRBS-7 period, while eye gets the whole sent sequence. The
+# retimed bits are read on every clk_rx (ph3) edge, slicer 0 first, and
+# again a UI either side of it to show that they stand still there.
+def compare(corner, period_file, wave, window, capture=0.0):
     command = [os.path.join(TOOLS, "bitcmp"), "--wave", wave]
-    for phase in range(4):
-        command += ["--clock", f"v(ph{phase})", "--data", f"v(q{phase})"]
-    command += ["--capture", f"{2 * UI:g}", "--threshold", f"{corner.vdd / 2:g}",
+    for slicer in range(4):
+        command += ["--clock", "v(ph3)", "--data", f"v(rx{slicer})"]
+    command += ["--capture", f"{capture:g}", "--threshold", f"{corner.vdd / 2:g}",
                 "--bits", period_file,
                 "--from", f"{window[0]:.9g}", "--to", f"{window[1]:.9g}"]
     return tool(command, ("bits_checked", "bit_errors", "latency_bits", "first_bit_time_s"))
@@ -205,7 +207,7 @@ def lane_line(codes, slicers, receiver):
     for name in ("pu", "pd", "dm", "dl", "v"):
         nets += bus(name, codes[name], CODE_WIDTHS[name])
     nets += ["dq_tx", "dq_rx", "vref", "ph0", "ph1", "ph2", "ph3",
-             "q0", "q1", "q2", "q3", "dqs_t_rx", "dqs_c_rx",
+             "q0", "q1", "q2", "q3", "rx0", "rx1", "rx2", "rx3", "dqs_t_rx", "dqs_c_rx",
              "vdd_ser", "vdd_drv", "vdd_odt", "vdd_rx", "vdd_stb", "0", "lane"]
     words = ["Xlane"] + nets
     words += [f"vos{index}={value:.6g}" for index, value in enumerate(slicers)]
@@ -326,12 +328,15 @@ def run_lane(corner, codes, slicers, receiver):
     vectors = ["v(dq_tx)", "v(dq_rx)", "v(vref)", "v(dqs_t_rx)", "v(dqs_c_rx)"]
     vectors += [f"v(ph{phase})" for phase in range(4)]
     vectors += [f"v(q{phase})" for phase in range(4)]
+    vectors += [f"v(rx{slicer})" for slicer in range(4)]
     vectors += [f"i({name})" for name, _ in SUPPLIES]
     wave, cpu = simulate(corner, "lane", "huadq lane", channel_file, bits, codes, slicers,
                          receiver, stop, vectors)
 
     lags = lag_range(flight)
     compared = compare(corner, period_file, wave, window)
+    early = compare(corner, period_file, wave, window, -UI)
+    late = compare(corner, period_file, wave, window, UI)
     final = eye(wave, "v(dq_rx)", bits_file, window, lags)
     power = energy(corner, wave, window)
     instants = phase_instants(sim.read_columns(wave), corner.vdd, window)
@@ -341,6 +346,8 @@ def run_lane(corner, codes, slicers, receiver):
     result.update({name: final[name] for name in
                    ("eye_height_mv", "eye_width_ui", "eye_phase_ui", "eye_threshold_mv")})
     result.update(power)
+    result["bit_errors_clk_rx_early"] = early["bit_errors"]
+    result["bit_errors_clk_rx_late"] = late["bit_errors"]
     for phase, instant in enumerate(instants):
         result[f"phase_instant_ui_s{phase}"] = instant
     result["sim_cpu_s"] = cpu

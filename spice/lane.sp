@@ -7,7 +7,7 @@
 .subckt lane d0 d1 d2 d3 s0 s1 s2 s3 ck0 ck1 ck2 ck3 iref
 + pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 dm0 dm1
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 v0 v1 v2 v3 v4 v5
-+ dq_tx dq_rx vref ph0 ph1 ph2 ph3 q0 q1 q2 q3 dqs_t_rx dqs_c_rx
++ dq_tx dq_rx vref ph0 ph1 ph2 ph3 q0 q1 q2 q3 rx0 rx1 rx2 rx3 dqs_t_rx dqs_c_rx
 + vdd_ser vdd_drv vdd_odt vdd_rx vdd_stb vss
 + vos0=0 vos1=0 vos2=0 vos3=0 vos_strobe=0
 
@@ -59,8 +59,8 @@ Xsl1    dq_rx vref ph1 q1 qb1 vdd_rx vss strongarm vos={vos1}
 Xsl2    dq_rx vref ph2 q2 qb2 vdd_rx vss strongarm vos={vos2}
 Xsl3    dq_rx vref ph3 q3 qb3 vdd_rx vss strongarm vos={vos3}
 
-* Capture flip-flops of the deserialiser, each two phases after its
-* slicer because a StrongARM resolves late at small overdrive.
+* Capture flip-flops, each two phases after its slicer because a
+* StrongARM resolves late at small overdrive
 Xcap0   vss vdd_rx ph2 q0 cap0 DFFHQNx1_ASAP7_75t_L
 Xcap1   vss vdd_rx ph3 q1 cap1 DFFHQNx1_ASAP7_75t_L
 Xcap2   vss vdd_rx ph0 q2 cap2 DFFHQNx1_ASAP7_75t_L
@@ -70,6 +70,26 @@ Ccap0   cap0 vss {wire_cap}
 Ccap1   cap1 vss {wire_cap}
 Ccap2   cap2 vss {wire_cap}
 Ccap3   cap3 vss {wire_cap}
+
+* Retiming onto ph1, so the four bits change together on ph1 and hold
+* for a whole cycle around clk_rx (ph3). Slicer 3 is already on ph1, so
+* an inverter in place of a flip-flop gives it the same polarity as the
+* other three, which pass two inverting flip-flops.
+Xret0   vss vdd_rx ph1 cap0 rx0 DFFHQNx1_ASAP7_75t_L
+Xret1   vss vdd_rx ph1 cap1 rx1 DFFHQNx1_ASAP7_75t_L
+Xret2   vss vdd_rx ph1 cap2 rx2 DFFHQNx1_ASAP7_75t_L
+Xret3   vss vdd_rx cap3 rx3 INVx1_ASAP7_75t_L
+
+Crx0    rx0 vss {wire_cap}
+Crx1    rx1 vss {wire_cap}
+Crx2    rx2 vss {wire_cap}
+Crx3    rx3 vss {wire_cap}
+
+* Input buffers standing in for the deserialiser's capture in the logic
+Xlog0   vss vdd_rx rx0 log0 BUFx2_ASAP7_75t_L
+Xlog1   vss vdd_rx rx1 log1 BUFx2_ASAP7_75t_L
+Xlog2   vss vdd_rx rx2 log2 BUFx2_ASAP7_75t_L
+Xlog3   vss vdd_rx rx3 log3 BUFx2_ASAP7_75t_L
 
 * ----------------------------------------------------------------------
 * Strobe serialiser and delay line

@@ -62,7 +62,7 @@ def write(path, lines):
     path.write_text(HEADER + "".join(line + "\n" for line in lines))
 
 
-def write_tables(folder, pulse, swing, slicers, vref, delay, zq_offset=0.004):
+def write_tables(folder, pulse, swing, slicers, vref, delay, zq_offset=0.004, aperture=40e-12):
     folder.mkdir(parents=True, exist_ok=True)
     summary = {
         "vdd_v": 0.7, "temp_c": 25, "ui_s": UI, "channel_loss_db": 9.0,
@@ -70,6 +70,10 @@ def write_tables(folder, pulse, swing, slicers, vref, delay, zq_offset=0.004):
         "dac_tau_s": 4e-9, "zq_ref_v": 0.35, "zq_offset_v": zq_offset,
         "zq_pu_code": 36, "strobe_offset_v": 0.0, "cpu_s": 0.0,
     }
+    # Phase edges a fixed aperture ahead of DQ 0's slicer instants
+    instants = {s: instant for dq, s, _, instant in slicers if dq == 0}
+    for phase in range(4):
+        summary[f"phase{phase}_s"] = (instants[phase] - aperture) % (4 * UI)
     write(folder / "summary.txt", [f"{name:<16}= {value:.9g}" for name, value in summary.items()])
 
     points = int(round((FLIGHT + 13 * UI) / STEP)) + 1
@@ -154,6 +158,11 @@ def broken_tables(root):
     lines = (folder / "summary.txt").read_text().splitlines()
     (folder / "summary.txt").write_text(
         "\n".join(line for line in lines if not line.startswith("dac_tau_s")) + "\n")
+
+    folder = copy("bad_phase")
+    lines = (folder / "summary.txt").read_text().splitlines()
+    (folder / "summary.txt").write_text(
+        "\n".join(line for line in lines if not line.startswith("phase1_s")) + "\n")
 
 
 def main():

@@ -21,6 +21,7 @@ const char* usage =
     "                          [--noise-rms V] [--jitter-rms S]\n"
     "       link_check crosscheck --blocks DIR --clocks N [--dm K]\n"
     "                          [--noise-rms V] [--jitter-rms S]\n"
+    "       link_check capture --blocks DIR [--latency S] [--divider 0|1]\n"
     "       link_check tables  --blocks DIR\n";
 
 class Arguments {
@@ -162,6 +163,36 @@ void crosscheck(const Arguments& arguments)
     figure("rate_ratio", measured / expected);
 }
 
+// Receive boundary after a quiet training: the last word's clk_rx and
+// decision instants against the ph1 edge that retimed it, and the words
+// in error over 64 clocks
+void capture(const Arguments& arguments)
+{
+    Tables tables = Tables::read(arguments.text("blocks"));
+    Knobs knobs;
+    knobs.rx_latency_s = arguments.number("latency", 0.0);
+    knobs.divider_state = static_cast<int>(arguments.number("divider", 0.0));
+    Link link(tables, knobs);
+    TrainResult result = link.train();
+
+    constexpr int control_clear_errors = 0x0002;
+    link.clock(16);
+    link.write_register(0x00, control_clear_errors);
+    link.clock(64);
+    int word_errors = 0;
+    for (int dq = 0; dq < dq_count; dq++)
+        word_errors += link.error_count(dq);
+
+    double ui = tables.summary.ui_s;
+    CaptureTiming timing = link.last_capture();
+    figure("train_done", result.done);
+    figure("train_flags", result.flags);
+    figure("word_errors", word_errors);
+    figure("read_after_retime_ui", (timing.read_s - timing.retime_s) / ui);
+    for (int s = 0; s < slicer_count; s++)
+        figure("decision_ui_s" + std::to_string(s), (timing.decision_s[s] - timing.retime_s) / ui);
+}
+
 void tables(const Arguments& arguments)
 {
     Tables tables = Tables::read(arguments.text("blocks"));
@@ -186,6 +217,8 @@ int main(int argc, char** argv)
             margins(arguments);
         else if (probe == "crosscheck")
             crosscheck(arguments);
+        else if (probe == "capture")
+            capture(arguments);
         else if (probe == "tables")
             tables(arguments);
         else

@@ -64,6 +64,7 @@ struct Link::State {
     std::array<std::vector<uint8_t>, dq_count> bits;
     std::array<VrefDac, dq_count> dacs;
     uint32_t slicer_outputs = 0;
+    CaptureTiming timing;
     std::vector<std::pair<double, bool>> enable_history;
     int applied_vref[dq_count];
 
@@ -139,24 +140,32 @@ struct Link::State {
     // ------------------------------------------------------------------
     // Receive timing
     // ------------------------------------------------------------------
+    // Times are in the slicers' frame, the frame of the block tables.
     // The divider's other state moves every phase by two UI. The RX
     // phase knob moves the whole receive side, slicer events and clk_rx,
     // against the word clock while the data are sampled at the same
     // place in the eye.
 
-    double sample_phase(int dq, int slicer) const
+    double phase_edge(int phase) const
     {
         int dl = logic->dl_code;
-        return tables.slicers[dq][slicer].instant_s + tables.delay_shift(dl) + 2.0 * ui * divider;
+        return tables.summary.phase_s[phase] + tables.delay_shift(dl) + 2.0 * ui * divider;
+    }
+
+    // Slicer instant less its own phase edge, within two UI either way
+    double aperture(int dq, int slicer) const
+    {
+        double period = 4.0 * ui;
+        double span = tables.slicers[dq][slicer].instant_s - tables.summary.phase_s[slicer];
+        return span - period * std::floor(span / period + 0.5);
     }
 
     double rx_phase() const
     {
-        int dl = logic->dl_code;
-        return tables.slicers[0][1].instant_s + tables.delay_shift(dl) + 2.0 * ui * divider +
-               knobs.rx_phase_s;
+        return phase_edge(3) + knobs.rx_latency_s + knobs.rx_phase_s;
     }
 
+    // First edge of a period-spaced train strictly after `after`
     static double next_after(double phase, double period, double after)
     {
         double count = std::floor((after - phase) / period) + 1.0;
@@ -169,19 +178,31 @@ struct Link::State {
         return static_cast<int>((codes >> (6 * dq)) & 0x3f);
     }
 
-    // Word presented on a clk_rx edge at `time`. The capture stage
-    // retimes each slicer at least 2 UI after its decision, so slicer s
-    // gives the decision taken in the 4 UI window that ends (3 - s) UI
-    // before the edge. The four bits are then in time order, slicer 0
-    // first, and every instant lies 2 UI from its window's ends.
+    // Word on the retimed outputs at a clk_rx edge at `time`. They change
+    // on ph1, so the word is the one retimed on the last ph1 edge. Slicer
+    // s was captured on ph(s+2), 3 - s UI before that edge, from its own
+    // decision 2 UI earlier again, so the four bits are in time order,
+    // slicer 0 first. Every edge is looked for in a window that puts its
+    // nominal place 2 UI or half a UI from the window's ends.
     void capture(double time)
     {
         const double period = 4.0 * ui;
         int dm = logic->dm_code;
+        double read = time - knobs.rx_phase_s;
+        double retime = next_after(phase_edge(1), period, read - period);
+        std::array<double, slicer_count> clock_edge{};
+        for (int s = 0; s < slicer_count; s++) {
+            double captured = next_after(phase_edge((s + 2) % 4), period, retime - 3.5 * ui);
+            clock_edge[s] = next_after(phase_edge(s), period, captured - period);
+        }
+        timing.read_s = read;
+        timing.retime_s = retime;
+        for (int s = 0; s < slicer_count; s++)
+            timing.decision_s[s] = clock_edge[s] + aperture(0, s);
+
         for (int dq = 0; dq < dq_count; dq++)
             for (int s = 0; s < slicer_count; s++) {
-                double window_start = time - (7 - s) * ui - knobs.rx_phase_s;
-                double signal_time = next_after(sample_phase(dq, s), period, window_start);
+                double signal_time = clock_edge[s] + aperture(dq, s);
                 double event_time = signal_time + knobs.rx_phase_s;
                 if (!strobe_running(event_time))
                     continue;
@@ -426,6 +447,7 @@ bool Link::dqs_enable() const { return state_->logic->dqs_enable; }
 uint32_t Link::tx_bits() const { return state_->logic->tx_bits; }
 uint32_t Link::rx_bits() const { return state_->logic->rx_bits; }
 int Link::divider_state() const { return state_->divider; }
+CaptureTiming Link::last_capture() const { return state_->timing; }
 
 TrainResult Link::train(long limit)
 {

@@ -54,6 +54,7 @@ struct Summary {
     int    zq_pu_code      = 0;
     double strobe_offset_v = 0.0;
     double cpu_s           = 0.0;
+    std::array<double, 4> phase_s{};
     std::map<std::string, double> values;
 };
 
@@ -108,8 +109,11 @@ struct Knobs {
     // divider start state, -1 draws it from the seed
     int divider_state = -1;
 
-    // clock phases and a stopped strobe
+    // clock phases and a stopped strobe. rx_phase_s moves the whole
+    // receive side against the word clock, rx_latency_s moves clk_rx
+    // alone against ph3 (the logic's own clock latency).
     double rx_phase_s        = 0.0;
+    double rx_latency_s      = 0.0;
     double word_phase_s      = 0.0;
     long   strobe_stop_clock = -1;
 
@@ -257,6 +261,15 @@ struct TrainResult {
     Codes codes;
 };
 
+// Times of the last word read by clk_rx, in the slicers' frame: the
+// clk_rx edge, the ph1 edge that retimed the word and each DQ 0 slicer's
+// decision instant
+struct CaptureTiming {
+    double read_s   = 0.0;
+    double retime_s = 0.0;
+    std::array<double, slicer_count> decision_s{};
+};
+
 class Link {
 public:
     Link(const Tables& tables, const Knobs& knobs);
@@ -279,6 +292,7 @@ public:
     uint32_t tx_bits() const;
     uint32_t rx_bits() const;
     int divider_state() const;
+    CaptureTiming last_capture() const;
 
     // from reset to train_done or the clock limit
     TrainResult train(long limit = 16384);

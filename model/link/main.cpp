@@ -20,7 +20,7 @@ namespace {
 
 const char* usage =
     "usage: huadq_model --blocks DIR [--noise-rms V] [--jitter-rms S] [--seed N]\n"
-    "                   [--dm auto|0|1|2|3] [--skew S] [--zq-offset V]\n"
+    "                   [--dm auto|0|1|2|3] [--skew S] [--zq-offset V] [--rx-latency S]\n"
     "                   [--wave-bits FILE --wave-out FILE]\n"
     "                   [--trace FILE] [--bathtub FILE]\n";
 
@@ -45,7 +45,7 @@ std::map<std::string, std::string> parse(int argc, char** argv)
 {
     static const std::vector<std::string> known = {
         "blocks", "noise-rms", "jitter-rms", "seed", "dm", "skew", "zq-offset",
-        "wave-bits", "wave-out", "trace", "bathtub"};
+        "wave-bits", "wave-out", "trace", "bathtub", "rx-latency"};
     std::map<std::string, std::string> options;
     for (int i = 1; i < argc; i++) {
         std::string word = argv[i];
@@ -615,6 +615,7 @@ int main(int argc, char** argv)
         knobs.noise_rms_v = get("noise-rms", 0.0);
         knobs.jitter_rms_s = get("jitter-rms", 0.0);
         knobs.skew_s = get("skew", 0.0);
+        knobs.rx_latency_s = get("rx-latency", 0.0);
         if (options.count("zq-offset"))
             knobs.zq_offset_v = number("zq-offset", options["zq-offset"]);
         double seed = get("seed", 1.0);

@@ -155,6 +155,8 @@ Summary read_summary(const std::string& path)
     summary.strobe_offset_v = need("strobe_offset_v");
     summary.cpu_s           = need("cpu_s");
     double pu_code          = need("zq_pu_code");
+    for (int phase = 0; phase < 4; phase++)
+        summary.phase_s[phase] = need(("phase" + std::to_string(phase) + "_s").c_str());
 
     if (summary.ui_s <= 0.0 || summary.flight_time_s < 0.0 || summary.dac_tau_s < 0.0)
         throw Error(path + ": ui_s, flight_time_s or dac_tau_s out of range");

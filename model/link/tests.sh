@@ -175,6 +175,19 @@ crosscheck_jitter)
         figures "$scratch/out" rate_ratio=1.0:0.15
     ;;
 
+# Known tables: phase edges 40 ps ahead of DQ 0's instants, ph3 1 ps
+# less than 2 UI after ph1. The word read on clk_rx is the one retimed on
+# the last ph1 edge, decided 5 to 2 UI before it, whatever the latency.
+capture_timing)
+    for latency in 0:1.992 125e-12:2.992 -125e-12:0.992 312.5e-12:0.492; do
+        run "$scratch/out" "$bin/link_check" capture --blocks "$cases/known" --latency "${latency%%:*}" &&
+            figures "$scratch/out" train_done=1 train_flags=0 word_errors=0 \
+                read_after_retime_ui="${latency#*:}":0.001 \
+                decision_ui_s0=-4.692:0.001 decision_ui_s1=-3.680:0.001 \
+                decision_ui_s2=-2.708:0.001 decision_ui_s3=-1.688:0.001 || exit 1
+    done
+    ;;
+
 table_missing)
     refused "zq.txt: cannot be read" "$bin/huadq_model" --blocks "$cases/bad_missing"
     ;;
@@ -189,6 +202,9 @@ table_order)
     ;;
 table_no_summary_value)
     refused "no value of dac_tau_s" "$bin/huadq_model" --blocks "$cases/bad_summary"
+    ;;
+table_no_phase)
+    refused "no value of phase1_s" "$bin/huadq_model" --blocks "$cases/bad_phase"
     ;;
 table_no_folder)
     refused "summary.txt: cannot be read" "$bin/huadq_model" --blocks "$cases/none"

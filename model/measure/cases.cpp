@@ -235,6 +235,21 @@ void bitcmp_cases()
          &slicers[3]},
         12220 * ps));
 
+    // Four retimed bits that change together 30 ps after each ph1 rise,
+    // read by one clock two UI later
+    Pwl word_clock(0);
+    std::vector<Pwl> retimed(4, Pwl(0));
+    for (std::size_t m = 0; m < 24; ++m) {
+        double launch = 300 * ps + static_cast<double>(m) * 4 * ui;
+        word_clock.step(launch + 2 * ui, clock_edge, vdd);
+        word_clock.step(launch + 4 * ui, clock_edge, 0);
+        for (std::size_t k = 0; k < 4; ++k)
+            retimed[k].step(launch + 30 * ps, data_edge, long_bits[200 + 4 * m + k] * vdd);
+    }
+    files["bitcmp_word.txt"] = join(transient(
+        {"v(clk)", "v(r0)", "v(r1)", "v(r2)", "v(r3)"},
+        {&word_clock, &retimed[0], &retimed[1], &retimed[2], &retimed[3]}, 12300 * ps));
+
     // Two near matches, one and two errors, in both orders
     std::vector<int> word = random_bits(64, 11);
     files["bitcmp_pick.txt"] = join(full_rate(word, false, 8300 * ps));

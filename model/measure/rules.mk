@@ -30,6 +30,7 @@ measure-cases: $(BIN)/measure_cases
 MEASURE_TESTS := \
     case_files \
     bitcmp_planted bitcmp_falling_edge bitcmp_quarter bitcmp_quarter_mixed bitcmp_window \
+    bitcmp_word bitcmp_word_early bitcmp_word_next bitcmp_word_swapped \
     bitcmp_pick_late bitcmp_pick_early bitcmp_stop_rounded bitcmp_past_stop \
     bitcmp_too_few bitcmp_outside bitcmp_empty_window bitcmp_no_column bitcmp_unpaired \
     bitcmp_garbled_bits bitcmp_no_bits bitcmp_no_capture bitcmp_bad_number \

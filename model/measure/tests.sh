@@ -101,6 +101,10 @@ in_turn=(--clock "v(ph0)" --data "v(q0)" --clock "v(ph1)" --data "v(q1)"
          --clock "v(ph2)" --data "v(q2)" --clock "v(ph3)" --data "v(q3)")
 mixed=(--clock "v(ph2)" --data "v(q2)" --clock "v(ph0)" --data "v(q0)"
        --clock "v(ph3)" --data "v(q3)" --clock "v(ph1)" --data "v(q1)")
+word=("$bin/bitcmp" --wave "$cases/bitcmp_word.txt" --threshold 0.35 --bits "$cases/long.bits"
+      --from 0 --to 1.23e-8)
+word_in_turn=(--clock "v(clk)" --data "v(r0)" --clock "v(clk)" --data "v(r1)"
+              --clock "v(clk)" --data "v(r2)" --clock "v(clk)" --data "v(r3)")
 reader=("$bin/bitcmp" "${clocked[@]}" --bits "$cases/prbs7.bits" --from 0 --to 2e-9)
 
 eye=("$bin/eye" --signal "v(pad)" --ui 125e-12 --t-bit0 100e-12 --from 2.6e-9)
@@ -137,6 +141,21 @@ bitcmp_quarter_mixed)
 bitcmp_window)
     expect bits_checked=64 bit_errors=0 latency_bits=108 first_bit_time_s=1.35e-9:1e-15 \
         -- "${quarter[@]}" "${mixed[@]}" --from 1.25e-9 --to 9.185e-9 ;;
+# Retimed word on one clock: pairs read on the same crossing keep their
+# order, so two swapped pairs cost 26 errors
+bitcmp_word)
+    expect bits_checked=96 bit_errors=0 latency_bits=200 first_bit_time_s=5.5e-10:1e-15 \
+        -- "${word[@]}" "${word_in_turn[@]}" --capture 0 ;;
+bitcmp_word_early)
+    expect bits_checked=96 bit_errors=0 latency_bits=200 first_bit_time_s=4.25e-10:1e-15 \
+        -- "${word[@]}" "${word_in_turn[@]}" --capture -125e-12 ;;
+bitcmp_word_next)
+    expect bits_checked=92 bit_errors=0 latency_bits=204 first_bit_time_s=8.5e-10:1e-15 \
+        -- "${word[@]}" "${word_in_turn[@]}" --capture 300e-12 ;;
+bitcmp_word_swapped)
+    expect bits_checked=96 bit_errors=26 latency_bits=200 \
+        -- "${word[@]}" --clock "v(clk)" --data "v(r1)" --clock "v(clk)" --data "v(r0)" \
+        --clock "v(clk)" --data "v(r2)" --clock "v(clk)" --data "v(r3)" --capture 0 ;;
 bitcmp_pick_late)
     expect bits_checked=64 bit_errors=1 latency_bits=180 \
         -- "$bin/bitcmp" --wave "$cases/bitcmp_pick.txt" "${clocked[@]}" \

@@ -21,7 +21,7 @@ bitcmp --wave F --clock COL --data COL [--clock COL --data COL ...]
        --capture SECONDS --threshold VOLTS --bits FILE --from T0 --to T1
 ```
 
-Each `--clock` is paired with the `--data` in the same position. For each pair the tool finds the rising crossings of the clock through the threshold that fall inside the window, with the crossing time interpolated between samples. A sample on a falling edge is never taken. The data is read at crossing time plus the capture delay by linear interpolation and gives a 1 when it is above the threshold. A capture instant outside the data is dropped rather than extrapolated. The bits of all pairs are merged in order of their crossing times.
+Each `--clock` is paired with the `--data` in the same position. For each pair the tool finds the rising crossings of the clock through the threshold that fall inside the window, with the crossing time interpolated between samples. A sample on a falling edge is never taken. The data is read at crossing time plus the capture delay by linear interpolation and gives a 1 when it is above the threshold. A capture instant outside the data is dropped rather than extrapolated. The bits of all pairs are merged in order of their crossing times, and bits read on the same crossing (several pairs with one clock) keep the order in which their pairs are given.
 
 The sent sequence is treated as repeating. Every offset into the bit file is tried, with the comparison wrapping from the end of the file to its start, and the offset with the fewest errors is kept (the smallest one on a tie). A file that holds one PRBS period is therefore enough for a longer run. Fewer than 16 received bits is an error.
 
@@ -102,6 +102,7 @@ The signals with known answers are listed in the following table. Every tool als
 | `bitcmp_full.txt`                        | full-rate clock, PRBS-7 from bit 40, bit 77 flipped        | 160 bits, 1 error, latency 40              |
 | `bitcmp_falling.txt`                     | data inverted while the clock is low                       | 100 bits, 0 errors, latency 5              |
 | `bitcmp_quarter.txt`                     | four phases and slicers, pairs in and out of turn          | 95 bits (last capture dropped), latency 100 |
+| `bitcmp_word.txt`                        | four bits changing together, one clock 2 UI later          | 96 bits, latency 200 (204 read 300 ps late), 26 errors with two pairs swapped |
 | `bitcmp_pick.txt`, `pick_a/b.bits`       | word planted twice with 1 and 2 flips, both orders         | 1 error, latency 180 or 50                 |
 | `eye_trapezoid.txt`                      | 250 mV NRZ, 0.3 UI edges, rise 0.15 UI late, fall early    | 250 mV, 0.70 UI, 575 mV, 5.55 UI           |
 | `eye_straddle.txt`                       | the same, opening across a UI boundary                     | 0.70 UI at 6.30 UI                         |
