@@ -79,7 +79,6 @@ LINK_TESTS := \
     eye_noiseless eye_offset_sign eye_noise eye_jitter eye_ber worst_order_a worst_order_b \
     crosscheck_noise crosscheck_jitter \
     capture_timing table_missing table_garbled table_short table_order table_no_summary_value \
-    table_no_phase
-    table_no_folder model_run wave_writer
+    table_no_phase table_no_folder model_run wave_writer
 
 TESTS += $(foreach name,$(LINK_TESTS),'bash $(LINK_DIR)/tests.sh $(name)')
