@@ -177,7 +177,6 @@ def run_capture(corner, vref):
         edges = decision_edges(times, wave[f"v(ph{slicer})"], vdd, start + slicer * UI,
                                count, PERIOD, 0.5 * UI)
         q_column = wave[f"v(q{slicer})"]
-        qn_column = wave[f"v(qn{slicer})"]
         q_rising = sim.crossings(times, q_column, vdd / 2, True)
         q_falling = sim.crossings(times, q_column, vdd / 2, False)
         previous = None
@@ -191,9 +190,6 @@ def run_capture(corner, vref):
             kickback_worst = max(kickback_worst, abs(value_at(times, wave["v(vref)"], edge) - vref))
 
             decided = logic_level(value_at(times, q_column, edge + 2 * UI - 10e-12), vdd)
-            captured = 1 - logic_level(value_at(times, qn_column, edge + 4 * UI), vdd)
-            if captured != sent:
-                errors += 1
 
             if previous is not None and decided != previous:
                 changes = q_rising if decided else q_falling
@@ -205,6 +201,15 @@ def run_capture(corner, vref):
             previous = decided
     if delay_worst is None:
         raise BenchError("no slicer output changed, so no delay was measured")
+
+    # Retimed word on each ph3 edge, the four bits decided 7 to 4 UI before it
+    words = BITS // 4
+    reads = decision_edges(times, wave["v(ph3)"], vdd, start + 3 * UI, words + 1, PERIOD,
+                           0.5 * UI)
+    for word, read in enumerate(reads[1:]):
+        for slicer in range(4):
+            received = logic_level(value_at(times, wave[f"v(rx{slicer})"], read), vdd)
+            errors += received != bits[4 * word + slicer]
     return {"errors": errors, "bits": BITS, "delay": delay_worst,
             "overdrive": overdrive_worst, "kickback": kickback_worst}
 

@@ -46,9 +46,10 @@ Cpad     pad vss {pad_cap}
 * Slicers
 * ----------------------------------------------------------------------
 * Slicer k decides bit n = 4j + k on its j-th ph_k edge. Its flip-flop is
-* clocked by ph_(k+2), two UI after that decision, and the flip-flop output
-* is read two UI later again, halfway to its next edge. Each clock is an
-* ideal pulse into a kit BUFx4, so the clock pin sees a real edge.
+* clocked by ph_(k+2), two UI after that decision, and slicers 0 to 2 are
+* retimed onto ph1 beside slicer 3, so rx0 to rx3 change together on ph1
+* and are read on ph3, the RX clock. Each clock is an ideal pulse into a
+* kit BUFx4, so the clock pin sees a real edge.
 
 Vclk0   clock_source0 0 PULSE(0 {vdd} {start} 20p 20p {2*ui-20p} {4*ui})
 Xclk0   vss vdd clock_source0 ph0 BUFx4_ASAP7_75t_L
@@ -75,6 +76,20 @@ Xslicer3 pad vref ph3 q3 qb3 vdd vss strongarm
 Xcapture3 vss vdd ph1 q3 qn3 DFFHQNx1_ASAP7_75t_L
 Cqn3    qn3 vss {wire_cap}
 
+* Retiming on ph1, polarity of q on all four, and the logic's input
+Xretime0 vss vdd ph1 qn0 rx0 DFFHQNx1_ASAP7_75t_L
+Xretime1 vss vdd ph1 qn1 rx1 DFFHQNx1_ASAP7_75t_L
+Xretime2 vss vdd ph1 qn2 rx2 DFFHQNx1_ASAP7_75t_L
+Xretime3 vss vdd qn3 rx3 INVx2_ASAP7_75t_L
+Crx0    rx0 vss {wire_cap}
+Crx1    rx1 vss {wire_cap}
+Crx2    rx2 vss {wire_cap}
+Crx3    rx3 vss {wire_cap}
+Xlogic0 vss vdd rx0 logic0 BUFx2_ASAP7_75t_L
+Xlogic1 vss vdd rx1 logic1 BUFx2_ASAP7_75t_L
+Xlogic2 vss vdd rx2 logic2 BUFx2_ASAP7_75t_L
+Xlogic3 vss vdd rx3 logic3 BUFx2_ASAP7_75t_L
+
 * ----------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------
@@ -87,7 +102,7 @@ set wr_singlescale
 set wr_vecnames
 optran 0 0 0 50p 100n 0
 tran $&step $&stop 0 $&step
-wrdata capture_slicers.txt v(pad) v(vref) v(ph0) v(ph1) v(ph2) v(ph3) v(q0) v(q1) v(q2) v(q3) v(qn0) v(qn1) v(qn2) v(qn3)
+wrdata capture_slicers.txt v(pad) v(vref) v(ph0) v(ph1) v(ph2) v(ph3) v(q0) v(q1) v(q2) v(q3) v(qn0) v(qn1) v(qn2) v(qn3) v(rx0) v(rx1) v(rx2) v(rx3)
 .endc
 
 .end

@@ -49,6 +49,12 @@ Xslicer3_pos  0 vdd ph3_pos clk3_pos INVx2_ASAP7_75t_L
 Xflop3_pos    0 vdd ph3_pos 0 q3_pos DFFHQNx1_ASAP7_75t_L
 Cclk3_pos     clk3_pos 0 {wire_cap}
 Cq3_pos       q3_pos 0 {wire_cap}
+Xretime0_pos 0 vdd ph1_pos 0 r0_pos DFFHQNx1_ASAP7_75t_L
+Xretime1_pos 0 vdd ph1_pos 0 r1_pos DFFHQNx1_ASAP7_75t_L
+Xretime2_pos 0 vdd ph1_pos 0 r2_pos DFFHQNx1_ASAP7_75t_L
+Cr0_pos       r0_pos 0 {wire_cap}
+Cr1_pos       r1_pos 0 {wire_cap}
+Cr2_pos       r2_pos 0 {wire_cap}
 
 * ----------------------------------------------------------------------
 * Case neg: minus one sigma of receiver offset
@@ -77,6 +83,12 @@ Xslicer3_neg  0 vdd ph3_neg clk3_neg INVx2_ASAP7_75t_L
 Xflop3_neg    0 vdd ph3_neg 0 q3_neg DFFHQNx1_ASAP7_75t_L
 Cclk3_neg     clk3_neg 0 {wire_cap}
 Cq3_neg       q3_neg 0 {wire_cap}
+Xretime0_neg 0 vdd ph1_neg 0 r0_neg DFFHQNx1_ASAP7_75t_L
+Xretime1_neg 0 vdd ph1_neg 0 r1_neg DFFHQNx1_ASAP7_75t_L
+Xretime2_neg 0 vdd ph1_neg 0 r2_neg DFFHQNx1_ASAP7_75t_L
+Cr0_neg       r0_neg 0 {wire_cap}
+Cr1_neg       r1_neg 0 {wire_cap}
+Cr2_neg       r2_neg 0 {wire_cap}
 
 * ----------------------------------------------------------------------
 * Transient

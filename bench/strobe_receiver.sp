@@ -56,6 +56,14 @@ Xflop3   0 vdd ph3 0 q3      DFFHQNx1_ASAP7_75t_L
 Cclk3    clk3    0       {wire_cap}
 Cq3      q3      0       {wire_cap}
 
+* ph1 also clocks the retiming flip-flops of slicers 0 to 2
+Xretime0 0 vdd ph1 0 r0      DFFHQNx1_ASAP7_75t_L
+Xretime1 0 vdd ph1 0 r1      DFFHQNx1_ASAP7_75t_L
+Xretime2 0 vdd ph1 0 r2      DFFHQNx1_ASAP7_75t_L
+Cr0      r0      0       {wire_cap}
+Cr1      r1      0       {wire_cap}
+Cr2      r2      0       {wire_cap}
+
 * ----------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------

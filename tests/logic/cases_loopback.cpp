@@ -207,6 +207,29 @@ Outcome word_skew(Figures &figures, const std::array<int, 8> &skew_ui, double rx
     return pass();
 }
 
+// ----------------------------------------------------------------------
+// RX clock against the retimed bits
+// ----------------------------------------------------------------------
+// The logic's own clock latency moves clk_rx against ph3 while the bits
+// stay where ph1 retimed them. A quarter cycle either way must still
+// train with no flag, and then count no word error.
+
+Outcome rx_latency(Figures &figures, double latency_ps)
+{
+    LoopbackSettings settings = ss_settings(figures);
+    settings.rx_phase_ps = 60.0;
+    settings.rx_latency_ps = latency_ps;
+    Loopback loopback(settings);
+    std::string fault = train_fault(loopback);
+    if (fault.empty()) {
+        loopback.run_word_clocks(FIFO_SETTLE_CLOCKS);
+        loopback.write_register(REG_CONTROL, CONTROL_CLEAR_ERRORS);
+        loopback.run_word_clocks(256);
+        fault = error_fault(loopback);
+    }
+    return fault.empty() ? pass() : fail(fault);
+}
+
 }
 
 void add_loopback_cases(std::vector<Case> &cases)
@@ -218,4 +241,6 @@ void add_loopback_cases(std::vector<Case> &cases)
     std::array<int, 8> mixed = {17, 0, 21, 5, 9, 13, 2, 19};
     cases.push_back({"loopback_word_skew_rising", [=](Figures &f) { return word_skew(f, spread, 60.0); }});
     cases.push_back({"loopback_word_skew_mixed", [=](Figures &f) { return word_skew(f, mixed, 310.0); }});
+    cases.push_back({"rx_clock_quarter_early", [](Figures &f) { return rx_latency(f, -125.0); }});
+    cases.push_back({"rx_clock_quarter_late", [](Figures &f) { return rx_latency(f, 125.0); }});
 }

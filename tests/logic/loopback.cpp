@@ -44,7 +44,7 @@ Loopback::Loopback(const LoopbackSettings &link_settings)
     next_word_ps = settings.word_phase_ps;
     next_tx_ps = settings.tx_phase_ps;
     applied_shift_ps = rx_shift_ps();
-    next_rx_ps = settings.rx_phase_ps + applied_shift_ps;
+    next_rx_ps = settings.rx_phase_ps + settings.rx_latency_ps + applied_shift_ps;
     while (next_word_ps < 0) next_word_ps += WORD_PERIOD_PS;
     while (next_tx_ps < 0) next_tx_ps += FAST_PERIOD_PS;
     while (next_rx_ps < 0) next_rx_ps += FAST_PERIOD_PS;
@@ -204,8 +204,10 @@ void Loopback::tx_edge()
 // ----------------------------------------------------------------------
 // RX clock: slicer decisions
 // ----------------------------------------------------------------------
-// Slicer s decides at (6 - s) UI before the ph1 edge that captures it, so
-// every decision is at least 2 UI old when it is captured.
+// The retimed bits change together on ph1, 2 UI before ph3. Slicer s
+// decided (5 - s) UI before the ph1 edge that retimed it, so every decision
+// is at least 2 UI old when its flip-flop captures it. clk_rx reads the
+// word of the last ph1 edge.
 
 int Loopback::sample(int dq, double instant_ps) const
 {
@@ -231,10 +233,12 @@ int Loopback::sample(int dq, double instant_ps) const
 
 void Loopback::rx_edge()
 {
+    double after_ph1 = settings.rx_latency_ps + 2.0 * settings.ui_ps;
+    double retimed = now_ps - after_ph1 + FAST_PERIOD_PS * std::floor(after_ph1 / FAST_PERIOD_PS);
     uint32_t bits = 0;
     for (int dq = 0; dq < 8; ++dq)
         for (int slicer = 0; slicer < 4; ++slicer) {
-            double instant = now_ps - (6 - slicer) * settings.ui_ps;
+            double instant = retimed - (5 - slicer) * settings.ui_ps;
             bits |= static_cast<uint32_t>(sample(dq, instant)) << (4 * dq + slicer);
         }
     top->rx_bits = bits;

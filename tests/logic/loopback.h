@@ -16,13 +16,14 @@ class VerilatedContext;
 // Clocks and link settings
 // ----------------------------------------------------------------------
 // Times are in picoseconds. The RX clock moves with the strobe delay
-// code, as the delayed strobe moves the slicer clocks and ph1 together.
+// code, as the delayed strobe moves the slicer clocks and ph3 together.
 
 struct LoopbackSettings {
     double ui_ps          = 125.0;
     double word_phase_ps  = 0.0;       // first clk_word rising edge
     double tx_phase_ps    = 0.0;       // first clk_tx rising edge
-    double rx_phase_ps    = 0.0;       // clk_rx rising edge at delay code 0
+    double rx_phase_ps    = 0.0;       // ph3 rising edge at delay code 0
+    double rx_latency_ps  = 0.0;       // clk_rx after ph3, the logic's own clock latency
     double rx_start_ps    = 0.0;       // strobe arrival after dqs_enable, clk_rx idle before
     double flight_ps      = 2500.0;
     double dq_flight_ps[8] = {};      // extra flight of each DQ
