@@ -10,7 +10,7 @@ All times are in the pulse frame of the block tables, in which bit n of a DQ is 
 |---|---|---|
 | `clk_tx` | 500 ps | t = 4m UI. The word on `tx_bits` after edge m is launched as bits 4(m+1) to 4(m+1)+3, bit 4i of the word first |
 | `clk_word` | 2 ns | t = k·2 ns plus the word phase knob |
-| `clk_rx` | 500 ps | at the instant of DQ 0 slicer 1, shifted by the strobe delay, the divider state and the RX phase knob |
+| `clk_rx` | 500 ps | at the ph3 edge (`phase3_s` of the summary) plus the RX latency knob, shifted by the strobe delay, the divider state and the RX phase knob |
 
 Edges that fall together are applied before one evaluation of the logic. Reset is changed in the middle of a word clock, away from every edge.
 
@@ -36,7 +36,7 @@ The divider state is drawn from the seed, so slicer 0 sees bit 0 or bit 2. Jitte
 
 ### 2.3 Capture
 
-At each `clk_rx` edge, slicer s of every DQ presents the decision it took in the 4 UI window that ends (3 - s) UI before the edge. The four bits of a capture are then in time order with slicer 0 first, each at least 2 UI old, which is what the capture flip-flops of the lane give. Every nominal instant lies 2 UI from the ends of its window, so the strobe sweep and the RX phase knob never make a decision land twice or not at all.
+Each slicer is captured by its own flip-flop on ph(s+2), 2 UI after its decision, and slicers 0 to 2 are then retimed onto ph1 beside slicer 3, so the four bits of a DQ change together on ph1 and hold until the next ph1 edge. The phase edges are the summary's `phase0_s` to `phase3_s`, moved with the slicer instants by the strobe delay and the divider state, and each slicer decides at its phase edge plus its own aperture (its instant less its phase edge). At a `clk_rx` edge the logic reads the word retimed on the last ph1 edge, whose slicer s decided (5 - s) UI before that edge. The four bits are then in time order with slicer 0 first. With `clk_rx` on ph3 the word stands still 2 UI either side of the edge, so the RX latency knob (`rx_latency_s`, the logic's own clock latency) changes nothing between -2 and +2 UI, and beyond that reads the word one cycle earlier or later. Every edge is looked for in a window that puts its nominal place at least half a UI from the window's ends, so the strobe sweep and the RX phase knob never make a decision land twice or not at all.
 
 ### 2.4 Vref DAC
 
@@ -97,6 +97,7 @@ The options are listed in the following table.
 | `--dm` | auto | de-emphasis setting, or the best of the four |
 | `--skew` | 0 | extra channel delay of the data against the strobe, s |
 | `--zq-offset` | summary's | ZQ comparator offset, replacing `zq_offset_v` |
+| `--rx-latency` | 0 | `clk_rx` after ph3, s (the knob `rx_latency_s`) |
 | `--wave-bits`, `--wave-out` | | bit file in, waveform table out |
 | `--trace` | | training trace of DQ 0 at the chosen setting (section 5.1) |
 | `--bathtub` | | bathtub curves at the chosen point (section 5.2) |
@@ -167,6 +168,7 @@ A bench builds a `Link` from `Tables` and `Knobs`, and calls `train()` or steps 
 | `dac_tau_s` | summary's | Vref DAC time constant, 0 for an instant DAC |
 | `divider_state` | seeded | 0 or 1 |
 | `rx_phase_s` | 0 | whole receive side (decisions and `clk_rx`) against the word clock |
+| `rx_latency_s` | 0 | `clk_rx` alone against ph3, the logic's own clock latency |
 | `word_phase_s` | 0 | `clk_word` against `clk_tx` |
 | `strobe_stop_clock` | never | `clk_rx` held low from this word clock on |
 | `reset_clock`, `reset_length` | never, 4 | reset asserted again at a word clock, for a number of clocks |
@@ -188,10 +190,11 @@ The test tables in `tests/cases/link/` are written by `cases.py` (`make link-cas
 | `eye_ber` | 20 mV rms | `ber_log10` = -3.772 on DQ 1 |
 | `worst_order_a`, `worst_order_b` | DQ 0 and 1 exchanged | same margins, worst DQ 1 then 0 |
 | `crosscheck_noise`, `crosscheck_jitter` | bit-by-bit run at an error rate near 1e-2 | bit errors within 10% and 15% of the statistical rate |
-| `table_*` | missing, garbled, short, out of order tables, missing value | exit 1 naming the fault |
+| `capture_timing` | staircase tables, phase edges 40 ps ahead of DQ 0's instants, RX latency 0, ±125 ps and 312.5 ps | trained with no word error, `clk_rx` 1.992, 2.992, 0.992 and 0.492 UI after the retiming ph1 edge, decisions 4.692, 3.680, 2.708 and 1.688 UI before it |
+| `table_*` | missing, garbled, short, out of order tables, missing value (`dac_tau_s`, `phase1_s`) | exit 1 naming the fault |
 | `model_run` | staircase tables through the logic | trained with no flag, every figure printed |
 | `wave_writer` | bits 1011 | header, 2501 rows, 634 mV on bit 3 |
 
 ## 9 What the model leaves out
 
-The model leaves out the following. The step-1 ZQ table is taken at the summary's `zq_pu_code`, and a different pull-up code does not move it. The pulse is the same on every DQ, so crosstalk and DQ-to-DQ channel differences other than the skew knobs are absent. Slicer decisions have no metastability, no aperture beyond the instant, and no hysteresis or memory. The strobe has no jitter of its own beyond the per-decision jitter, and its delay line switches without settling. Supply noise is not modelled. The driver's codes `pu_code` and `pd_code` do not change the pulse, whose swing is that of the block runs.
+The model leaves out the following. The step-1 ZQ table is taken at the summary's `zq_pu_code`, and a different pull-up code does not move it. The pulse is the same on every DQ, so crosstalk and DQ-to-DQ channel differences other than the skew knobs are absent. Slicer decisions have no metastability, no aperture beyond the instant, and no hysteresis or memory. The retimed bits change exactly on the ph1 edge, with no clock-to-output delay of the flip-flops. The strobe has no jitter of its own beyond the per-decision jitter, and its delay line switches without settling. Supply noise is not modelled. The driver's codes `pu_code` and `pd_code` do not change the pulse, whose swing is that of the block runs.

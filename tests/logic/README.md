@@ -49,6 +49,7 @@ Training passes when `train_done` is set with no flag within 4096 word clocks. T
 | `ser16to4_phases`          | loopback, word clock at 80 phases against ck0                | every DQ carries one unbroken PRBS-7 stream                       |
 | `fifo_delay_sweep_ss`      | loopback, strobe arriving at 8 times over the word, data following the strobe | no word error while the delay walks over the ss range and back |
 | `loopback_word_skew_*`     | loopback, DQ flight times spread over 21 UI                  | as `word_skew_*`                                                  |
+| `rx_clock_quarter_*`       | loopback at ss, `clk_rx` 125 ps before or after ph3 while the retimed bits change on ph1 | trains with no flag, no word error in 256 clocks |
 
 The window and Vref centres come from a noiseless PRBS-7 eye of each slicer built from the pulse table (`eye_check.cpp`). A code passes there when every slicer's threshold lies between the highest zero and the lowest one at its instant, which is the rule the sweeps apply with the checker.
 
