@@ -931,3 +931,56 @@ Each note gives a design failure met while building the slice, its cause and its
    ``--only faults`` at commit d6e5c19, while its own copy failed ``margin_time`` with
    0.109 UI at ss (0.588 UI clean, ``signoff sim signoff/huadq.toml model --corner ss``,
    model on schematic block runs).
+
+13 Receive boundary
+===================
+
+13.1 Slicer 3 read on its own capture edge
+   The capture flip-flops of slicers 0 to 3 ran on ph2, ph3, ph0 and ph1, and
+   ``des4to16`` took all four bits on ``clk_rx`` = ph1, the edge that also clocks slicer
+   3's capture. Slicer 3's new bit reached the logic only when ``clk_rx`` lagged ph1 by
+   more than the flip-flop's clock-to-output delay and less than the next change, 150 to
+   178 ps at ss. With the logic's own clock latency outside that window, slicer 3's bit
+   was one cycle old, each nibble read b1 b2 b3 b0, no bit slip matched, and training
+   failed on every DQ. No row saw it, because the lane compared the slicer outputs and
+   the model gave slicer 3 the new bit at any latency.
+
+   The captures of slicers 0 to 2 are now retimed onto ph1 by kit flip-flops
+   (``DFFHQNx1_ASAP7_75t_L``) beside slicer 3's, and slicer 3's capture passes a kit
+   inverter so that all four outputs (``rx0`` to ``rx3``) have the polarity of the
+   slicer. The four bits of a DQ change together shortly after ph1, and ``clk_rx`` is
+   ph3, so every bit stands still 2 UI either side of the edge that reads it. The
+   following parts changed with it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - Change
+      * - ``spice/lane.sp``
+        - retiming flip-flops and inverter, ``rx0`` to ``rx3`` brought out, each loaded
+          by ``{wire_cap}`` and a kit ``BUFx2`` for the logic's input
+      * - ``bench/lane.py``
+        - ``bitcmp`` reads ``rx0`` to ``rx3`` on every ph3 crossing, and again 1 UI
+          before and after it (``bit_errors_clk_rx_early`` and ``_late``)
+      * - block runs, capture and strobe decks
+        - three more flip-flop clock inputs on ph1, as in the lane
+      * - capture bench
+        - the word is read from ``rx0`` to ``rx3`` on ph3 and checked bit by bit in
+          slicer order
+      * - link model
+        - ``clk_rx`` is ph3 plus the knob ``rx_latency_s``, and reads the word retimed on
+          the last ph1 edge, with phase edges from the summary (``phase0_s`` to
+          ``phase3_s``)
+      * - logic bench loopback
+        - the same timing, with cases ``rx_clock_quarter_early`` and
+          ``rx_clock_quarter_late`` (``clk_rx`` 125 ps before or after ph3)
+
+   The logic bench's loopback with slicer 3's bit taken one cycle old at the early
+   latency, tried on a scratch copy, failed ``rx_clock_quarter_early`` with
+   ``strobe_timeout``.
+
+   The three added clock inputs delay ph1 against the other phases. In the tt block run
+   of the lane bench below, ph0 to ph1 is 128.2 ps and ph1 to ph2 121.8 ps, against
+   125.4 and 124.6 ps in the committed tt block tables, which predate the change. The
+   block runs carry this into the slicer instants, so the model and the lane agree on it.
