@@ -980,7 +980,107 @@ Each note gives a design failure met while building the slice, its cause and its
    latency, tried on a scratch copy, failed ``rx_clock_quarter_early`` with
    ``strobe_timeout``.
 
-   The three added clock inputs delay ph1 against the other phases. In the tt block run
-   of the lane bench below, ph0 to ph1 is 128.2 ps and ph1 to ph2 121.8 ps, against
-   125.4 and 124.6 ps in the committed tt block tables, which predate the change. The
-   block runs carry this into the slicer instants, so the model and the lane agree on it.
+   The three added clock inputs delay ph1 against the other phases. The block runs of
+   the lane benches below give ph0 to ph1 and ph1 to ph2 in the following table, beside
+   the committed block tables, which predate the change. The block runs carry the shift
+   into the slicer instants, so the model and the lane agree on it, but it is a new term
+   of the phase spread in the timing budget. Against the lane runs of the datasheet
+   before the change, the worst slicer's distance from the eye centre grew from 0.058 to
+   0.080 UI at tt, 0.033 to 0.063 UI at ss and 0.022 to 0.054 UI at ff, and the mean
+   (``model_phase``) by 0.006 to 0.020 UI. Clock loads equal to the three flip-flops on
+   ph0, ph2 and ph3 would remove the shift, and a kit buffer between ph1 and the
+   retiming flip-flops would reduce it, but neither has been run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ph0 to ph1, retimed (ps)
+        - ph1 to ph2, retimed (ps)
+        - ph0 to ph1, before (ps)
+        - ph1 to ph2, before (ps)
+      * - tt
+        - 128.2
+        - 121.8
+        - 125.4
+        - 124.6
+      * - ss
+        - 130.0
+        - 119.9
+        - 126.0
+        - 123.9
+      * - ff
+        - 127.2
+        - 122.7
+        - 125.2
+        - 124.7
+
+   The lane was run on the schematic (transistors) at every corner, with the model's
+   codes, by ``signoff sim signoff/huadq.toml lane --corner C --at wire_cap=W -j 1``.
+   The runs at the nominal wire load were started on commit 046a061 (tt) and 345fe58 (ss
+   and ff), and those at the doubled load on c46e660. The benches' sources (the lane
+   and block decks, ``bench/lane.py``, ``bench/link.py`` and the model) are the same in
+   the three commits. The results are listed in the following table, with the bits
+   also read 1 UI before and after ``clk_rx`` (errors early and late).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - wire_cap (fF)
+        - Bit errors (early, late)
+        - Bits
+        - Eye height (mV)
+        - Eye width (UI)
+        - Energy (pJ/bit)
+        - Model height, width error (%)
+        - Model phase (UI)
+        - Bench CPU (min)
+      * - tt
+        - 0.15
+        - 0 (0, 0)
+        - 132
+        - 97.3
+        - 0.930
+        - 0.470
+        - 0.08, 0.42
+        - 0.062
+        - 34.9
+      * - ss
+        - 0.15
+        - 0 (0, 0)
+        - 132
+        - 96.6
+        - 0.918
+        - 0.437
+        - 1.84, 0
+        - 0.035
+        - 32.7
+      * - ff
+        - 0.15
+        - 0 (0, 0)
+        - 132
+        - 93.1
+        - 0.941
+        - 0.487
+        - 3.02, 1.24
+        - 0.041
+        - 41.9
+      * - tt
+        - 0.30
+        - 0 (0, 0)
+        - 132
+        - 97.0
+        - 0.934
+        - 0.477
+        - 0.08, 1.26
+        - 0.026
+        - 35.4
+RUNS_2X
+
+   Every lane trained in 1,766 word clocks with de-emphasis 3. The capture bench at ss
+   and -40 °C (``signoff sim signoff/huadq.toml capture --corner ss --at temp=-40``, on
+   345fe58) read 40 bits at 2 mV overdrive from the retimed outputs on ph3 with no
+   error, with a slicer delay of 48.5 ps. The logic bench (``signoff sim
+   signoff/huadq.toml logic``) passed every case, ``rx_clock_quarter_early`` and
+   ``rx_clock_quarter_late`` among them.
