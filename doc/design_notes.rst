@@ -1076,11 +1076,26 @@ Each note gives a design failure met while building the slice, its cause and its
         - 0.08, 1.26
         - 0.026
         - 35.4
-RUNS_2X
+      * - ss
+        - 0.30
+        - 0 (0, 0)
+        - 132
+        - 96.5
+        - 0.922
+        - 0.444
+        - 1.16, 0.42
+        - 0.041
+        - 33.0
+RUNS_FF
 
-   Every lane trained in 1,766 word clocks with de-emphasis 3. The capture bench at ss
+   Every lane trained in 1,766 word clocks with de-emphasis 3. The retiming adds about
+   0.002 pJ/bit to the receiver's supply (0.0097 against 0.008 pJ/bit at tt). The capture bench at ss
    and -40 °C (``signoff sim signoff/huadq.toml capture --corner ss --at temp=-40``, on
    345fe58) read 40 bits at 2 mV overdrive from the retimed outputs on ph3 with no
    error, with a slicer delay of 48.5 ps. The logic bench (``signoff sim
    signoff/huadq.toml logic``) passed every case, ``rx_clock_quarter_early`` and
-   ``rx_clock_quarter_late`` among them.
+   ``rx_clock_quarter_late`` among them. The model bench at tt (``signoff sim
+   signoff/huadq.toml model --corner tt -j 1`` on 901f6e1, model on transistor block
+   runs) trained in 1,766 word clocks with no flag, with a timing margin of 0.584 UI and
+   a voltage margin of 50.9 mV at 9 dB, and 0.412 UI, 19.1 mV and an error rate below
+   1e-300 at 12 dB.
