@@ -949,7 +949,7 @@ Each note gives a design failure met while building the slice, its cause and its
    (``DFFHQNx1_ASAP7_75t_L``) beside slicer 3's, and slicer 3's capture passes a kit
    inverter so that all four outputs (``rx0`` to ``rx3``) have the polarity of the
    slicer. The four bits of a DQ change together shortly after ph1, and ``clk_rx`` is
-   ph3, so every bit stands still 2 UI either side of the edge that reads it. The
+   ph3, so every bit stands still about 2 UI either side of the edge that reads it. The
    following parts changed with it.
 
    .. list-table::
@@ -1086,14 +1086,23 @@ Each note gives a design failure met while building the slice, its cause and its
         - 1.16, 0.42
         - 0.041
         - 33.0
-RUNS_FF
+      * - ff
+        - 0.30
+        - 0 (0, 0)
+        - 132
+        - 92.6
+        - 0.938
+        - 0.494
+        - 2.76, 1.25
+        - 0.002
+        - 38.6
 
    Every lane trained in 1,766 word clocks with de-emphasis 3. The retiming adds about
    0.002 pJ/bit to the receiver's supply (0.0097 against 0.008 pJ/bit at tt). The capture bench at ss
    and -40 °C (``signoff sim signoff/huadq.toml capture --corner ss --at temp=-40``, on
    345fe58) read 40 bits at 2 mV overdrive from the retimed outputs on ph3 with no
    error, with a slicer delay of 48.5 ps. The logic bench (``signoff sim
-   signoff/huadq.toml logic``) passed every case, ``rx_clock_quarter_early`` and
+   signoff/huadq.toml logic`` on c46e660) passed every case, ``rx_clock_quarter_early`` and
    ``rx_clock_quarter_late`` among them. The model bench at tt (``signoff sim
    signoff/huadq.toml model --corner tt -j 1`` on 901f6e1, model on transistor block
    runs) trained in 1,766 word clocks with no flag, with a timing margin of 0.584 UI and
