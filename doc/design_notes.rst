@@ -1211,3 +1211,180 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    the 0.3 fF lane point of the runs in 13.1 started after the block runner was
    changed, so only the first point of each run is the serial reference. Measure with
    a frozen copy of the tree when the sources are being edited.
+
+14 Receive boundary
+==================
+
+14.1 Slicer 3 read on its own capture edge
+   The capture flip-flops of slicers 0 to 3 ran on ph2, ph3, ph0 and ph1, and
+   ``des4to16`` took all four bits on ``clk_rx`` = ph1, the edge that also clocks slicer
+   3's capture. Slicer 3's new bit reached the logic only when ``clk_rx`` lagged ph1 by
+   more than the flip-flop's clock-to-output delay and less than the next change, 150 to
+   178 ps at ss. With the logic's own clock latency outside that window, slicer 3's bit
+   was one cycle old, each nibble read b1 b2 b3 b0, no bit slip matched, and training
+   failed on every DQ. No row saw it, because the lane compared the slicer outputs and
+   the model gave slicer 3 the new bit at any latency.
+
+   The captures of slicers 0 to 2 are now retimed onto ph1 by kit flip-flops
+   (``DFFHQNx1_ASAP7_75t_L``) beside slicer 3's, and slicer 3's capture passes a kit
+   inverter so that all four outputs (``rx0`` to ``rx3``) have the polarity of the
+   slicer. The four bits of a DQ change together shortly after ph1, and ``clk_rx`` is
+   ph3, so every bit stands still about 2 UI either side of the edge that reads it. The
+   following parts changed with it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - Change
+      * - ``spice/lane.sp``
+        - retiming flip-flops and inverter, ``rx0`` to ``rx3`` brought out, each loaded
+          by ``{wire_cap}`` and a kit ``BUFx2`` for the logic's input
+      * - ``bench/lane.py``
+        - ``bitcmp`` reads ``rx0`` to ``rx3`` on every ph3 crossing, and again 1 UI
+          before and after it (``bit_errors_clk_rx_early`` and ``_late``)
+      * - block runs, capture and strobe decks
+        - three more flip-flop clock inputs on ph1, as in the lane
+      * - capture bench
+        - the word is read from ``rx0`` to ``rx3`` on ph3 and checked bit by bit in
+          slicer order
+      * - link model
+        - ``clk_rx`` is ph3 plus the knob ``rx_latency_s``, and reads the word retimed on
+          the last ph1 edge, with phase edges from the summary (``phase0_s`` to
+          ``phase3_s``)
+      * - logic bench loopback
+        - the same timing, with cases ``rx_clock_quarter_early`` and
+          ``rx_clock_quarter_late`` (``clk_rx`` 125 ps before or after ph3)
+
+   The logic bench's loopback with slicer 3's bit taken one cycle old at the early
+   latency, tried on a scratch copy, failed ``rx_clock_quarter_early`` with
+   ``strobe_timeout``.
+
+   The three added clock inputs delay ph1 against the other phases. The block runs of
+   the lane benches below give ph0 to ph1 and ph1 to ph2 in the following table, beside
+   the committed block tables, which predate the change. The block runs carry the shift
+   into the slicer instants, so the model and the lane agree on it, but it is a new term
+   of the phase spread in the timing budget. Against the lane runs of the datasheet
+   before the change, the worst slicer's distance from the eye centre grew from 0.058 to
+   0.080 UI at tt, 0.033 to 0.063 UI at ss and 0.022 to 0.054 UI at ff, and the mean
+   (``model_phase``) by 0.006 to 0.020 UI. Clock loads equal to the three flip-flops on
+   ph0, ph2 and ph3 would remove the shift, and a kit buffer between ph1 and the
+   retiming flip-flops would reduce it, but neither has been run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ph0 to ph1, retimed (ps)
+        - ph1 to ph2, retimed (ps)
+        - ph0 to ph1, before (ps)
+        - ph1 to ph2, before (ps)
+      * - tt
+        - 128.2
+        - 121.8
+        - 125.4
+        - 124.6
+      * - ss
+        - 130.0
+        - 119.9
+        - 126.0
+        - 123.9
+      * - ff
+        - 127.2
+        - 122.7
+        - 125.2
+        - 124.7
+
+   The lane was run on the schematic (transistors) at every corner, with the model's
+   codes, by ``signoff sim signoff/huadq.toml lane --corner C --at wire_cap=W -j 1``.
+   The runs at the nominal wire load were started on commit 046a061 (tt) and 345fe58 (ss
+   and ff), and those at the doubled load on c46e660. The benches' sources (the lane
+   and block decks, ``bench/lane.py``, ``bench/link.py`` and the model) are the same in
+   the three commits. The results are listed in the following table, with the bits
+   also read 1 UI before and after ``clk_rx`` (errors early and late).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - wire_cap (fF)
+        - Bit errors (early, late)
+        - Bits
+        - Eye height (mV)
+        - Eye width (UI)
+        - Energy (pJ/bit)
+        - Model height, width error (%)
+        - Model phase (UI)
+        - Bench CPU (min)
+      * - tt
+        - 0.15
+        - 0 (0, 0)
+        - 132
+        - 97.3
+        - 0.930
+        - 0.470
+        - 0.08, 0.42
+        - 0.062
+        - 34.9
+      * - ss
+        - 0.15
+        - 0 (0, 0)
+        - 132
+        - 96.6
+        - 0.918
+        - 0.437
+        - 1.84, 0
+        - 0.035
+        - 32.7
+      * - ff
+        - 0.15
+        - 0 (0, 0)
+        - 132
+        - 93.1
+        - 0.941
+        - 0.487
+        - 3.02, 1.24
+        - 0.041
+        - 41.9
+      * - tt
+        - 0.30
+        - 0 (0, 0)
+        - 132
+        - 97.0
+        - 0.934
+        - 0.477
+        - 0.08, 1.26
+        - 0.026
+        - 35.4
+      * - ss
+        - 0.30
+        - 0 (0, 0)
+        - 132
+        - 96.5
+        - 0.922
+        - 0.444
+        - 1.16, 0.42
+        - 0.041
+        - 33.0
+      * - ff
+        - 0.30
+        - 0 (0, 0)
+        - 132
+        - 92.6
+        - 0.938
+        - 0.494
+        - 2.76, 1.25
+        - 0.002
+        - 38.6
+
+   Every lane trained in 1,766 word clocks with de-emphasis 3. The retiming adds about
+   0.002 pJ/bit to the receiver's supply (0.0097 against 0.008 pJ/bit at tt). The capture bench at ss
+   and -40 °C (``signoff sim signoff/huadq.toml capture --corner ss --at temp=-40``, on
+   345fe58) read 40 bits at 2 mV overdrive from the retimed outputs on ph3 with no
+   error, with a slicer delay of 48.5 ps. The logic bench (``signoff sim
+   signoff/huadq.toml logic`` on c46e660) passed every case, ``rx_clock_quarter_early`` and
+   ``rx_clock_quarter_late`` among them. The model bench at tt (``signoff sim
+   signoff/huadq.toml model --corner tt -j 1`` on 901f6e1, model on transistor block
+   runs) trained in 1,766 word clocks with no flag, with a timing margin of 0.584 UI and
+   a voltage margin of 50.9 mV at 9 dB, and 0.412 UI, 19.1 mV and an error rate below
+   1e-300 at 12 dB.
