@@ -1213,7 +1213,7 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    a frozen copy of the tree when the sources are being edited.
 
 14 Receive boundary
-==================
+===================
 
 14.1 Slicer 3 read on its own capture edge
    The capture flip-flops of slicers 0 to 3 ran on ph2, ph3, ph0 and ph1, and
