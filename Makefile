@@ -221,3 +221,28 @@ $(WIRE_RUNS)/%/run.txt: | tools
 
 wire-clean:
 	rm -rf $(WIRE_RUNS)
+
+# ----------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ----------------------------------------------------------------------
+# make flow routes huadq_logic on every core and prints the stage times
+# and the timed figures. flow-check stops after synthesis and reads the
+# SDC on the netlist, which is enough to catch a slip in the periods or
+# an unconstrained endpoint within a few minutes.
+
+FLOW_RUN   := build/flow/make
+FLOW_CHECK := build/flow/check
+
+.PHONY: flow flow-check plot-routed
+
+flow:
+	rm -rf $(FLOW_RUN)
+	python3 bench/flow.py --work $(FLOW_RUN) --cores $$(nproc)
+
+flow-check:
+	rm -rf $(FLOW_CHECK)
+	python3 bench/flow.py --early --work $(FLOW_CHECK) --cores $$(nproc)
+
+plot-routed:
+	$(PYTHON_EXE) plots/routed.py --gds $(FLOW_RUN)/flow/results/asap7/huadq_logic/base/6_final.gds \
+	    --out doc/img/routed_logic.png

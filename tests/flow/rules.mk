@@ -1,0 +1,6 @@
+# ======================================================================
+# rules.mk : tests of the flow bench and the constraint check
+# ======================================================================
+
+TESTS += "python3 tests/flow/test_flow.py" \
+         "make -s flow-check"

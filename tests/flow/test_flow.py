@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# ======================================================================
+# test_flow.py : flow bench figures from written report excerpts
+# ======================================================================
+
+import os
+import sys
+import unittest
+
+HERE  = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "..", "cases", "flow")
+sys.path.insert(0, os.path.abspath(os.path.join(HERE, "..", "..", "bench")))
+
+import flow  # noqa: E402
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+class Corner(unittest.TestCase):
+
+    def test_known_figures(self):
+        found = flow.corner(case("time_slow.log"))
+        self.assertEqual(found["clk_word_period_ps"], 2000.0)
+        self.assertEqual(found["clk_rx_period_ps"], 500.0)
+        self.assertEqual(found["unconstrained_endpoints"], 0)
+        self.assertAlmostEqual(found["setup_slack_ps"], 41.25)
+        self.assertAlmostEqual(found["hold_slack_ps"], 88.4)
+
+    def test_sdc_warning_fails(self):
+        with self.assertRaisesRegex(flow.FlowError, "datapath_only"):
+            flow.corner(case("time_warned.log"))
+
+    def test_cut_log_fails(self):
+        with self.assertRaisesRegex(flow.FlowError, "hold_slack_ps"):
+            flow.corner(case("time_cut.log"))
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaisesRegex(flow.FlowError, "0.5ns"):
+            flow.corner(case("time_garbled.log"))
+
+    def test_no_sdc_read_fails(self):
+        text = case("time_slow.log").replace("sdc_read: end\n", "")
+        with self.assertRaises(flow.FlowError):
+            flow.corner(text)
+
+    def test_nothing_timed_fails(self):
+        text = case("time_slow.log").replace("setup_slack_ps = 41.250", "setup_slack_ps = 1e+42")
+        with self.assertRaisesRegex(flow.FlowError, "infinite"):
+            flow.corner(text)
+
+
+class Worst(unittest.TestCase):
+
+    def setUp(self):
+        self.slow = flow.corner(case("time_slow.log"))
+        self.fast = flow.corner(case("time_fast.log"))
+
+    def test_worse_corner_either_order(self):
+        for corners in ({"slow": self.slow, "fast": self.fast},
+                        {"fast": self.fast, "slow": self.slow}):
+            result = flow.worst(corners)
+            self.assertAlmostEqual(result["setup_slack_ns"], 0.04125)
+            self.assertAlmostEqual(result["hold_slack_ns"], 0.0126)
+            self.assertEqual(result["unconstrained_endpoints"], 2)
+            self.assertEqual(result["clk_tx_period_ps"], 500.0)
+
+    def test_periods_must_agree(self):
+        other = dict(self.fast, clk_rx_period_ps=0.5)
+        with self.assertRaisesRegex(flow.FlowError, "clk_rx"):
+            flow.worst({"slow": self.slow, "fast": other})
+
+    def test_no_corner_fails(self):
+        with self.assertRaises(flow.FlowError):
+            flow.worst({})
+
+
+class Route(unittest.TestCase):
+
+    def test_known_count(self):
+        self.assertEqual(flow.route_violations(case("route_drc.rpt"), case("route.log")), 2)
+
+    def test_clean(self):
+        self.assertEqual(flow.route_violations(case("route_clean.rpt"), case("route_clean.log")), 0)
+
+    def test_missing_report_fails(self):
+        with self.assertRaises(flow.FlowError):
+            flow.route_violations(None, case("route.log"))
+
+    def test_report_and_log_disagree(self):
+        with self.assertRaisesRegex(flow.FlowError, "lists 0"):
+            flow.route_violations(case("route_clean.rpt"), case("route.log"))
+
+    def test_unfinished_route_fails(self):
+        log = case("route.log").replace("Complete detail routing.", "")
+        with self.assertRaises(flow.FlowError):
+            flow.route_violations(case("route_drc.rpt"), log)
+
+
+class Stages(unittest.TestCase):
+
+    def test_elapsed(self):
+        self.assertAlmostEqual(flow.elapsed(case("route.log")), 247.31)
+        self.assertAlmostEqual(flow.elapsed(case("route_clean.log")), 3723.5)
+
+    def test_stage_minutes(self):
+        logs = {"1_2_yosys.log": "Elapsed time: 1:09.56[h:]min:sec.",
+                "1_synth.log": "Elapsed time: 0:10.44[h:]min:sec.",
+                "2_1_floorplan.log": "Elapsed time: 0:30.00[h:]min:sec.",
+                "3_3_place_gp.log": "Elapsed time: 2:00.00[h:]min:sec.",
+                "4_1_cts.log": "Elapsed time: 0:45.00[h:]min:sec.",
+                "5_1_grt.log": "Elapsed time: 1:00.00[h:]min:sec.",
+                "5_2_route.log": case("route.log"),
+                "6_report.log": "Elapsed time: 0:30.00[h:]min:sec."}
+        result = flow.stage_minutes(logs)
+        self.assertAlmostEqual(result["synthesis_minutes"], 80.0 / 60)
+        self.assertAlmostEqual(result["detailed_route_minutes"], 247.31 / 60)
+        self.assertAlmostEqual(result["flow_minutes"], (80.0 + 30 + 120 + 45 + 60 + 247.31 + 30) / 60)
+
+    def test_missing_stage_fails(self):
+        logs = {"1_synth.log": "Elapsed time: 0:10.44[h:]min:sec.",
+                "2_1_floorplan.log": "Elapsed time: 0:30.00[h:]min:sec.",
+                "3_3_place_gp.log": "Elapsed time: 2:00.00[h:]min:sec."}
+        with self.assertRaisesRegex(flow.FlowError, "cts"):
+            flow.stage_minutes(logs)
+
+    def test_log_without_time_fails(self):
+        with self.assertRaises(flow.FlowError):
+            flow.elapsed("[INFO DRT-0198] Complete detail routing.")
+
+
+if __name__ == "__main__":
+    unittest.main()
