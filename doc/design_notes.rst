@@ -931,3 +931,93 @@ Each note gives a design failure met while building the slice, its cause and its
    ``--only faults`` at commit d6e5c19, while its own copy failed ``margin_time`` with
    0.109 UI at ss (0.588 UI clean, ``signoff sim signoff/huadq.toml model --corner ss``,
    model on schematic block runs).
+
+13 Flow of the logic
+====================
+
+The logic goes through the kit's OpenROAD flow (platform asap7, LVT cells) by
+``bench/flow.py``, with its settings in ``flow/config.mk`` and its constraints in
+``flow/constraint.sdc``. ``make flow`` runs it alone on every core and prints the time
+of each stage. Every time in this section is wall time with ``NUM_CORES`` = 8 on a
+machine shared with up to five single-thread ngspice runs, at load averages of 5 to 18,
+so each is an upper bound and not a clean figure. Settings that are not named are the
+flow's defaults.
+
+13.1 Trials
+   The settings tried are given in the following table. Each trial ran
+   ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=8`` with the
+   named settings on the make line.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Settings
+        - Cells in detailed placement
+      * - t1
+        - stock steps, ``CORE_UTILIZATION`` 40, ``PLACE_DENSITY`` 0.55
+        - 20,196
+      * - t2
+        - t1 with utilisation 35, density 0.50, ``REMOVE_ABC_BUFFERS``, ``ABC_AREA``,
+          ``GPL_TIMING_DRIVEN`` and ``GPL_ROUTABILITY_DRIVEN`` 0, ``SKIP_REPORT_METRICS``
+        - not reached
+      * - t3
+        - utilisation 40, density 0.60, ``REMOVE_ABC_BUFFERS``, both GPL modes off,
+          ``SKIP_INCREMENTAL_REPAIR``, ``SKIP_REPORT_METRICS``, ``SKIP_REPAIR_TIE_FANOUT``
+        - 17,440
+      * - t4
+        - t3 with ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and
+          ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` of 1
+        - not reached
+
+   Their stage times in minutes are given in the following table. Pin access is the
+   detailed router's analysis of the cells' pins, which the flow runs at the start of
+   global routing and again at the start of detailed routing.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - t1
+        - t2
+        - t3
+        - t4
+      * - Synthesis
+        - 1.41
+        - 1.22
+        - 1.27
+        - 1.37
+      * - Floorplan
+        - 2.03
+        - 1.58
+        - 0.69
+        - 0.83
+      * - Placement
+        - 7.07
+        - stopped
+        - 3.50
+        - 9.04 before detailed placement, stopped
+      * - Clock tree
+        - 1.78
+        -
+        - 1.08
+        -
+      * - Global routing (pin access)
+        - 6.87 (3.87)
+        -
+        - 7.89 (4.00)
+        -
+      * - Detailed routing (pin access)
+        - over 13.5 (3.87), stopped at 80% of the first pass with 2,194 violations
+        -
+        - T3_ROUTE
+        -
+      * - Finish
+        -
+        -
+        - T3_FINISH
+        -
+
+   t2 was stopped in placement, and t4 after its global placement, so that the trial
+   ahead of them kept the cores. The loads of these runs differ (t2 and t4 ran beside
+   another flow), so their times compare only roughly.

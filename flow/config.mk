@@ -13,15 +13,47 @@ export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
+# ----------------------------------------------------------------------
 # Corners
+# ----------------------------------------------------------------------
+
 export CORNER             = WC
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 
+# ----------------------------------------------------------------------
 # Floorplan and placement
+# ----------------------------------------------------------------------
+
 export CORE_UTILIZATION   ?= 40
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
-export PLACE_DENSITY      ?= 0.55
+export PLACE_DENSITY      ?= 0.60
+
+# ----------------------------------------------------------------------
+# Run time
+# ----------------------------------------------------------------------
+# The word clock leaves over a nanosecond of slack, so the steps that
+# only trade time for timing are left out. The floorplan's repair of
+# the unplaced netlist chased the reset's unbuffered fanout for 75 s,
+# so ABC's buffers are removed instead and placement buffers afresh.
+# The bench times the routed design itself, so the flow's own metric
+# reports add nothing.
+
+export REMOVE_ABC_BUFFERS      ?= 1
+export GPL_TIMING_DRIVEN       ?= 0
+export GPL_ROUTABILITY_DRIVEN  ?= 0
+export SKIP_INCREMENTAL_REPAIR ?= 1
+export SKIP_REPORT_METRICS     ?= 1
+
+# Every flip-flop is the kit's DFFASRHQNx1, whose set input is tied
+# high. One tie cell for each of the 2,978 pins added as many cells and
+# nets to place and route, so one tie net is buffered instead.
+export SKIP_REPAIR_TIE_FANOUT  ?= 1
+
+# The platform has no antenna diode, so the repair after global routing
+# spent minutes without a cell to insert. The antenna check still runs
+# after detailed routing.
+export SKIP_ANTENNA_REPAIR     ?= 1
