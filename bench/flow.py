@@ -182,8 +182,8 @@ def read(work, path):
         return handle.read()
 
 
-def routed(work, cores):
-    status = orfs(work, [], cores, "flow.log")
+def routed(work, cores, rerun=True):
+    status = orfs(work, [], cores, "flow.log") if rerun else 0
     logs = {name: read(work, os.path.join(LOGS, name))
             for name in sorted(os.listdir(os.path.join(work, LOGS)))
             if name.endswith(".log")} if os.path.isdir(os.path.join(work, LOGS)) else {}
@@ -224,6 +224,8 @@ def main():
                         help="synthesis and an STA read of the SDC only")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/flow/run"))
     parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", os.cpu_count())))
+    parser.add_argument("--time-only", action="store_true",
+                        help="time a finished flow in WORK/flow again, without running it")
     options = parser.parse_args()
 
     if not os.environ.get("FLOW_HOME"):
@@ -236,7 +238,7 @@ def main():
         if options.early:
             result, wrong = early(work, options.cores)
         else:
-            result, wrong = routed(work, options.cores), []
+            result, wrong = routed(work, options.cores, not options.time_only), []
     except FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1021,3 +1021,121 @@ flow's defaults.
    t2 was stopped in placement, and t4 after its global placement, so that the trial
    ahead of them kept the cores. The loads of these runs differ (t2 and t4 ran beside
    another flow), so their times compare only roughly.
+
+13.2 Tie cells of the flip-flops
+   Every register of the logic has an asynchronous reset, and the kit's only such
+   flip-flop (``DFFASRHQNx1``) also has an asynchronous set, which is tied high. The
+   floorplan's ``repair_tie_fanout`` gave each of the 2,978 set pins its own
+   ``TIEHIx1`` cell, some 15% of the placed cells, each with a net to route. With
+   ``SKIP_REPAIR_TIE_FANOUT`` the single tie of synthesis is kept, and t3, which also
+   drops ABC's buffers, placed 17,440 cells against the 20,196 of t1. The tie net then has 2,979 pins, and the router warns
+   that so large a net may slow it (DRT-0120). A ``repair_tie_fanout -max_fanout`` of a
+   few tens would keep the nets local with about a hundred cells, but it was not tried.
+
+13.3 Reset fanout at the floorplan
+   The floorplan's setup repair of the unplaced netlist runs on ABC's buffers, and
+   before placement the reset and the tie nets are unbuffered, so it reported a worst
+   slack of -10.1 ns on the recovery of ``pd_code`` and spent 75 s on it. With
+   ``REMOVE_ABC_BUFFERS`` the buffers are removed instead, and placement buffers every
+   net from the start. The floorplan took 0.69 minutes against 2.03.
+
+13.4 Where the cells go
+   Pin access and the first routing pass both follow the number of cells, so the logic
+   itself was counted module by module. Yosys (``read_slang --keep-hierarchy``, ``synth``
+   and ``abc -g AND,NAND,OR,NOR,XOR,XNOR,MUX``, so in generic gates and not kit cells)
+   gives the counts in the following table. They include the flip-flops, and each
+   module is counted without its submodules.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Module
+        - Gates
+        - Flip-flops
+      * - ``train_seq`` without its runs
+        - 7,444
+        - 642
+      * - ``longest_run``, nine instances
+        - 1,971
+        - 441
+      * - ``word_align``
+        - 2,488
+        - 768
+      * - ``regs``
+        - 1,547
+        - 253
+      * - ``des4to16``
+        - 1,504
+        - 755
+      * - ``prbs``
+        - 1,351
+        - 168
+      * - ``zq_cal``
+        - 464
+        - 58
+      * - ``ser16to4``
+        - 270
+        - 134
+
+   The flattened netlist of the flow has 2,974 flip-flops against these 3,226, because
+   the unused inner runs of the eight Vref instances are removed. In ``train_seq`` the
+   alignment search compares the slipped word of every DQ with 12
+   words of the sent history at once, 96 comparisons of 16 bits, which is about 3,000
+   gates by count. Searching the history one word a clock would remove most of them,
+   but it changes the number of word clocks that training takes, which the model, the
+   logic bench and the datasheet hold. That cut was not made, and the RTL is unchanged.
+
+13.5 Constraints
+   The SDC is in ps. The crossings are bounded with ``set_max_delay
+   -ignore_clock_latency`` and their hold checks cut, because OpenSTA has no
+   ``-datapath_only``. The bounds are the time that the RTL leaves each crossing, as
+   given in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Bound (ps)
+        - Reason
+      * - ``clk_word`` to ``clk_tx`` (word and toggle into ``ser16to4``)
+        - 500
+        - the word is loaded 0.5 to 1.5 ns into its 2 ns, and the toggle must reach its
+          first synchroniser within one ck0 cycle
+      * - ``clk_rx`` to ``clk_word`` (FIFO entries)
+        - 2000
+        - an entry is read one to two word clocks after it is written
+      * - ``clk_rx`` to the Gray pointer synchroniser
+        - 500
+        - the pointer must never be seen before its entry settles
+      * - ``rst_n`` to the ``clk_tx`` and ``clk_rx`` synchronisers
+        - 500
+        - the release is synchronised in each domain
+
+   The receive bits are retimed by kit flip-flops on ph1, 2 UI (250 ps) ahead of
+   ``clk_rx`` (ph3), so each bit changes 250 ps after a ``clk_rx`` edge plus the
+   ``DFFHQNx1`` clock-to-Q of 28 ps (ff) to 85 ps (ss). The input delays of ``rx_bits``
+   are therefore 278 ps (min) and 335 ps (max). ``ser4to1`` samples ``tx_bits`` on ck2,
+   the falling edge of ``clk_tx``, so the output delays are taken against that edge. Its
+   input flip-flop has no Liberty view, so the kit ``DFFHQNx1`` stands in with a setup
+   of 25 ps at ss and a hold of 5 ps at ff. The other ports are on the word clock with
+   400 ps of input and output delay. After the clock tree the clocks are propagated, so
+   the logic's own clock latency enters every boundary path.
+
+13.6 Flow bench and early check
+   The ``flow`` bench (``bench/flow.py``) runs the flow in its own folder and then times
+   ``6_final.odb`` with ``6_final.spef`` in one OpenSTA session a corner, each with that
+   corner's Liberty only (``flow/time.tcl``). It prints the worse setup and hold slack of
+   the two corners, the detailed router's violations (its report, checked against its
+   log), each clock's period as timed and the count of unconstrained endpoints. Any
+   warning while the SDC is read fails it, as does a missing report or figure. A false
+   path over the 16:4 load does not leave an endpoint unconstrained in OpenSTA, because
+   the shift registers still time against ``clk_tx`` through their own loops. No row
+   catches that slip yet.
+
+   A second whole flow does not fit in CI, so the layout fault (``clk_rx`` written as
+   0.5, as if in ns) is caught by ``make flow-check``. It synthesises, reads the SDC on
+   the netlist at both corners, and fails on a period other than 2000, 500 and 500 ps or
+   on an unconstrained endpoint. On the clean tree it took 2.0 minutes of wall time
+   (1.8 CPU minutes) and printed the three periods and 0 unconstrained endpoints. On a
+   copy with ``tests/faults/flow_rx_period_ns.patch`` it printed
+   ``flow-check: clk_rx period 0.5 ps, not 500`` and failed.

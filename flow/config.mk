@@ -50,10 +50,5 @@ export SKIP_REPORT_METRICS     ?= 1
 
 # Every flip-flop is the kit's DFFASRHQNx1, whose set input is tied
 # high. One tie cell for each of the 2,978 pins added as many cells and
-# nets to place and route, so one tie net is buffered instead.
+# nets to place and route, so the flow keeps synthesis's single tie.
 export SKIP_REPAIR_TIE_FANOUT  ?= 1
-
-# The platform has no antenna diode, so the repair after global routing
-# spent minutes without a cell to insert. The antenna check still runs
-# after detailed routing.
-export SKIP_ANTENNA_REPAIR     ?= 1

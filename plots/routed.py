@@ -35,6 +35,8 @@ def main():
             return 1
 
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.load_layout(options.gds, True)
     view.load_layer_props(options.layers)
     view.max_hier()
