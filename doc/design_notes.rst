@@ -1010,17 +1010,28 @@ flow's defaults.
       * - Detailed routing (pin access)
         - over 13.5 (3.87), stopped at 80% of the first pass with 2,194 violations
         -
-        - T3_ROUTE
+        - over 31 (6.42), first pass 24.5 minutes (70.7 CPU minutes) with 5,396
+          violations, stopped in the second pass
         -
       * - Finish
+        - not reached
         -
-        -
-        - T3_FINISH
+        - not reached
         -
 
    t2 was stopped in placement, and t4 after its global placement, so that the trial
    ahead of them kept the cores. The loads of these runs differ (t2 and t4 ran beside
-   another flow), so their times compare only roughly.
+   another flow), so their times compare only roughly. The cell padding of t4 slowed
+   global placement threefold, and its effect on pin access was not reached.
+
+   No setting routed the logic within 12 minutes, nor at all within the time given to
+   these trials. Before routing, t3 took 6.5 minutes, and pin access alone took 4.0 and
+   6.4 minutes at its two calls. Pin access found only 231 distinct cell placements but
+   11,655 groups of abutting cells, so its cost follows the cells, not their variety.
+   The first routing pass of t3 cost 70.7 CPU minutes, which is 8.8 minutes on eight free
+   cores at best, and it left more violations (5,396) than the stock flow had at 80% of
+   its pass. The flow therefore stands at three to four times its budget, and the
+   remaining levers are fewer cells (note 13.4) and local tie nets (note 13.2).
 
 13.2 Tie cells of the flip-flops
    Every register of the logic has an asynchronous reset, and the kit's only such
@@ -1139,3 +1150,31 @@ flow's defaults.
    (1.8 CPU minutes) and printed the three periods and 0 unconstrained endpoints. On a
    copy with ``tests/faults/flow_rx_period_ns.patch`` it printed
    ``flow-check: clk_rx period 0.5 ps, not 500`` and failed.
+
+13.7 Timing after the clock tree
+   The routed design was not reached, so no routed slack exists. As an estimate, the
+   clock tree database of t3 (``4_cts.odb``) was timed with ``flow/constraint.sdc``,
+   propagated clocks and placement parasitics, one corner's Liberty a session. The
+   worst slacks are given in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Setup (ps)
+        - Hold (ps)
+        - Worst setup path
+      * - slow
+        - 1.0
+        - 38.6
+        - ``des4to16`` write enable from ``count`` through seven buffers to the 128 bits
+          of an entry (``clk_rx``)
+      * - fast
+        - 90.5
+        - 20.1
+        -
+
+   At the slow corner the FIFO write enable has almost no margin left, so routed wires
+   may well give ``flow_setup`` a negative figure there. ``rx_bits`` arrive with 152 ps
+   to spare and ``tx_bits`` meet ck2 with 52.9 ps at ss. The SDC was read without a warning in every session.
+
