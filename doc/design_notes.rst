@@ -946,7 +946,8 @@ flow's defaults.
 13.1 Trials
    The settings tried are given in the following table. Each trial ran
    ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=8`` with the
-   named settings on the make line.
+   named settings on the make line, on the RTL of commit f8208b8 (unchanged here) and
+   the SDC of commit b32ffb2. The settings of t3 are those of ``flow/config.mk``.
 
    .. list-table::
       :header-rows: 1
@@ -1153,8 +1154,9 @@ flow's defaults.
 
 13.7 Timing after the clock tree
    The routed design was not reached, so no routed slack exists. As an estimate, the
-   clock tree database of t3 (``4_cts.odb``) was timed with ``flow/constraint.sdc``,
-   propagated clocks and placement parasitics, one corner's Liberty a session. The
+   clock tree database of t3 (``4_cts.odb``) was timed in OpenROAD with
+   ``flow/constraint.sdc``, propagated clocks and ``estimate_parasitics -placement``,
+   one corner's Liberty a session, outside the bench. The
    worst slacks are given in the following table.
 
    .. list-table::
