@@ -35,12 +35,12 @@ export PLACE_DENSITY      ?= 0.60
 # ----------------------------------------------------------------------
 # Run time
 # ----------------------------------------------------------------------
-# The word clock leaves over a nanosecond of slack, so the steps that
-# only trade time for timing are left out. The floorplan's repair of
-# the unplaced netlist chased the reset's unbuffered fanout for 75 s,
-# so ABC's buffers are removed instead and placement buffers afresh.
-# The bench times the routed design itself, so the flow's own metric
-# reports add nothing.
+# Timing-driven placement and the repair after global routing are left
+# out for run time. The clock tree stage still repairs setup and hold at
+# both corners, and the bench times the routed design itself, so the
+# flow's own metric reports add nothing. The floorplan's repair of the
+# unplaced netlist chased the reset's unbuffered fanout for 75 s, so
+# ABC's buffers are removed instead and placement buffers afresh.
 
 export REMOVE_ABC_BUFFERS      ?= 1
 export GPL_TIMING_DRIVEN       ?= 0
