@@ -1011,8 +1011,8 @@ flow's defaults.
       * - Detailed routing (pin access)
         - over 13.5 (3.87), stopped at 80% of the first pass with 2,194 violations
         -
-        - over 31 (6.42), first pass 24.5 minutes (70.7 CPU minutes) with 5,396
-          violations, stopped in the second pass
+        - 58.3 (6.42), passes of 24.5, 17.8, 6.4, 2.3 and 0.1 minutes leaving 5,396,
+          399, 202, 11 and 0 violations, 170 CPU minutes in all
         -
       * - Finish
         - not reached
@@ -1025,8 +1025,8 @@ flow's defaults.
    another flow), so their times compare only roughly. The cell padding of t4 slowed
    global placement threefold, and its effect on pin access was not reached.
 
-   No setting routed the logic within 12 minutes, nor at all within the time given to
-   these trials. Before routing, t3 took 6.5 minutes, and pin access alone took 4.0 and
+   No setting routed the logic within 12 minutes. t3 routed it to zero violations, and
+   its router alone took 58 minutes of wall time. Before routing, t3 took 6.5 minutes, and pin access alone took 4.0 and
    6.4 minutes at its two calls. Pin access found only 231 distinct cell placements but
    11,655 groups of abutting cells, so its cost follows the cells, not their variety.
    The first routing pass of t3 cost 70.7 CPU minutes, which is 8.8 minutes on eight free
