@@ -1153,7 +1153,9 @@ flow's defaults.
    ``flow-check: clk_rx period 0.5 ps, not 500`` and failed.
 
 13.7 Timing after the clock tree
-   The routed design was not reached, so no routed slack exists. As an estimate, the
+   The router of t3 reached zero violations, but the run was stopped in the antenna
+   check after routing, before filling, extraction and the final database, so no routed
+   slack and no routed plot exist. As an estimate, the
    clock tree database of t3 (``4_cts.odb``) was timed in OpenROAD with
    ``flow/constraint.sdc``, propagated clocks and ``estimate_parasitics -placement``,
    one corner's Liberty a session, outside the bench. The
