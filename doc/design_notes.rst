@@ -1011,14 +1011,19 @@ flow's defaults.
       * - Detailed routing (pin access)
         - over 13.5 (3.87), stopped at 80% of the first pass with 2,194 violations
         -
-        - 58.3 (6.42), passes of 24.5, 17.8, 6.4, 2.3 and 0.1 minutes leaving 5,396,
-          399, 202, 11 and 0 violations, 170 CPU minutes in all
+        - 72.0 (6.42), of which the router 58.3 in passes of 24.5, 17.8, 6.4, 2.3 and
+          0.1 minutes leaving 5,396, 399, 202, 11 and 0 violations (170 CPU minutes)
         -
       * - Finish
         - not reached
         -
-        - not reached
+        - 2.10
         -
+      * - Whole flow
+        - stopped
+        - stopped
+        - 88.5
+        - stopped
 
    t2 was stopped in placement, and t4 after its global placement, so that the trial
    ahead of them kept the cores. The loads of these runs differ (t2 and t4 ran beside
@@ -1031,7 +1036,7 @@ flow's defaults.
    11,655 groups of abutting cells, so its cost follows the cells, not their variety.
    The first routing pass of t3 cost 70.7 CPU minutes, which is 8.8 minutes on eight free
    cores at best, and it left more violations (5,396) than the stock flow had at 80% of
-   its pass. The flow therefore stands at three to four times its budget, and the
+   its pass. The flow therefore stands at about six times its budget on this machine, and the
    remaining levers are fewer cells (note 13.4) and local tie nets (note 13.2).
 
 13.2 Tie cells of the flip-flops
@@ -1152,33 +1157,36 @@ flow's defaults.
    copy with ``tests/faults/flow_rx_period_ns.patch`` it printed
    ``flow-check: clk_rx period 0.5 ps, not 500`` and failed.
 
-13.7 Timing after the clock tree
-   The router of t3 reached zero violations, but the run was stopped in the antenna
-   check after routing, before filling, extraction and the final database, so no routed
-   slack and no routed plot exist. As an estimate, the
-   clock tree database of t3 (``4_cts.odb``) was timed in OpenROAD with
-   ``flow/constraint.sdc``, propagated clocks and ``estimate_parasitics -placement``,
-   one corner's Liberty a session, outside the bench. The
-   worst slacks are given in the following table.
+13.7 Routed timing
+   The routed database of t3 (``6_final.odb`` with the flow's extracted
+   ``6_final.spef``) was timed by the functions of ``bench/flow.py`` on commit 4e1cb01,
+   one OpenSTA session a corner with that corner's Liberty only, before the flow had
+   written its GDS. The plot ``doc/img/routed_logic.png`` (M2 to M7 and their vias) is
+   drawn from its ``6_final.gds`` by ``plots/routed.py``. The figures are given in the following table (routed logic).
 
    .. list-table::
       :header-rows: 1
 
-      * - Corner
-        - Setup (ps)
-        - Hold (ps)
-        - Worst setup path
-      * - slow
-        - 1.0
-        - 38.6
-        - ``des4to16`` write enable from ``count`` through seven buffers to the 128 bits
-          of an entry (``clk_rx``)
-      * - fast
-        - 90.5
-        - 20.1
-        -
+      * - Figure
+        - slow
+        - fast
+      * - Setup slack (ns)
+        - -0.0154
+        - 0.0923
+      * - Hold slack (ns)
+        - 0.0375
+        - 0.0172
+      * - Periods of ``clk_word``, ``clk_tx``, ``clk_rx`` (ps)
+        - 2000, 500, 500
+        - 2000, 500, 500
+      * - Unconstrained endpoints
+        - 0
+        - 0
 
-   At the slow corner the FIFO write enable has almost no margin left, so routed wires
-   may well give ``flow_setup`` a negative figure there. ``rx_bits`` arrive with 152 ps
-   to spare and ``tx_bits`` meet ck2 with 52.9 ps at ss. The SDC was read without a warning in every session.
-
+   The router left 0 violations, and the SDC was read without a warning. The setup miss
+   is the ``des4to16`` write enable, from ``count`` through a chain of buffers to the
+   128 bits of an entry on ``clk_rx`` (``entry[248]``, -15.4 ps). The clock tree
+   database had given it 1.0 ps with placement parasitics. ``rx_bits`` and ``tx_bits``
+   meet their boundary delays (``tx_bits`` with 56.4 ps at ss), and the word clock's
+   worst path has 12.2 ps. The write enable must be registered or decoded a cycle
+   early in ``des4to16`` before ``flow_setup`` can pass.

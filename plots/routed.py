@@ -35,7 +35,7 @@ def main():
             return 1
 
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.load_layout(options.gds, True)
     view.load_layer_props(options.layers)
