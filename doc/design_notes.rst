@@ -1388,3 +1388,262 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    runs) trained in 1,766 word clocks with no flag, with a timing margin of 0.584 UI and
    a voltage margin of 50.9 mV at 9 dB, and 0.412 UI, 19.1 mV and an error rate below
    1e-300 at 12 dB.
+
+15 Flow of the logic
+====================
+
+The logic goes through the kit's OpenROAD flow (platform asap7, LVT cells) by
+``bench/flow.py``, with its settings in ``flow/config.mk`` and its constraints in
+``flow/constraint.sdc``. ``make flow`` runs it alone on every core and prints the time
+of each stage. Every time in this section is wall time with ``NUM_CORES`` = 8 on a
+machine shared with up to five single-thread ngspice runs, at load averages of 5 to 18,
+so each is an upper bound and not a clean figure. Settings that are not named are the
+flow's defaults.
+
+15.1 Trials
+   The settings tried are given in the following table. Each trial ran
+   ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=8`` with the
+   named settings on the make line, on the RTL of commit f8208b8 (unchanged here) and
+   the SDC of commit b32ffb2. The settings of t3 are those of ``flow/config.mk``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Settings
+        - Cells in detailed placement
+      * - t1
+        - stock steps, ``CORE_UTILIZATION`` 40, ``PLACE_DENSITY`` 0.55
+        - 20,196
+      * - t2
+        - t1 with utilisation 35, density 0.50, ``REMOVE_ABC_BUFFERS``, ``ABC_AREA``,
+          ``GPL_TIMING_DRIVEN`` and ``GPL_ROUTABILITY_DRIVEN`` 0, ``SKIP_REPORT_METRICS``
+        - not reached
+      * - t3
+        - utilisation 40, density 0.60, ``REMOVE_ABC_BUFFERS``, both GPL modes off,
+          ``SKIP_INCREMENTAL_REPAIR``, ``SKIP_REPORT_METRICS``, ``SKIP_REPAIR_TIE_FANOUT``
+        - 17,440
+      * - t4
+        - t3 with ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and
+          ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` of 1
+        - not reached
+
+   Their stage times in minutes are given in the following table. Pin access is the
+   detailed router's analysis of the cells' pins, which the flow runs at the start of
+   global routing and again at the start of detailed routing.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - t1
+        - t2
+        - t3
+        - t4
+      * - Synthesis
+        - 1.41
+        - 1.22
+        - 1.27
+        - 1.37
+      * - Floorplan
+        - 2.03
+        - 1.58
+        - 0.69
+        - 0.83
+      * - Placement
+        - 7.07
+        - stopped
+        - 3.50
+        - 9.04 before detailed placement, stopped
+      * - Clock tree
+        - 1.78
+        -
+        - 1.08
+        -
+      * - Global routing (pin access)
+        - 6.87 (3.87)
+        -
+        - 7.89 (4.00)
+        -
+      * - Detailed routing (pin access)
+        - over 13.5 (3.87), stopped at 80% of the first pass with 2,194 violations
+        -
+        - 72.0 (6.42), of which the router 58.3 in passes of 24.5, 17.8, 6.4, 2.3 and
+          0.1 minutes leaving 5,396, 399, 202, 11 and 0 violations (170 CPU minutes)
+        -
+      * - Finish
+        - not reached
+        -
+        - 2.10
+        -
+      * - Whole flow
+        - stopped
+        - stopped
+        - 88.5
+        - stopped
+
+   t2 was stopped in placement, and t4 after its global placement, so that the trial
+   ahead of them kept the cores. The loads of these runs differ (t2 and t4 ran beside
+   another flow), so their times compare only roughly. The cell padding of t4 slowed
+   global placement threefold, and its effect on pin access was not reached.
+
+   No setting routed the logic within 12 minutes. t3 routed it to zero violations, and
+   its router alone took 58 minutes of wall time. Before routing, t3 took 6.5 minutes, and pin access alone took 4.0 and
+   6.4 minutes at its two calls. Pin access found only 231 distinct cell placements but
+   11,655 groups of abutting cells, so its cost follows the cells, not their variety.
+   The first routing pass of t3 cost 70.7 CPU minutes, which is 8.8 minutes on eight free
+   cores at best, and it left more violations (5,396) than the stock flow had at 80% of
+   its pass. The flow therefore stands at about six times its budget on this machine, and the
+   remaining levers are fewer cells (note 13.4) and local tie nets (note 13.2).
+
+15.2 Tie cells of the flip-flops
+   Every register of the logic has an asynchronous reset, and the kit's only such
+   flip-flop (``DFFASRHQNx1``) also has an asynchronous set, which is tied high. The
+   floorplan's ``repair_tie_fanout`` gave each of the 2,978 set pins its own
+   ``TIEHIx1`` cell, some 15% of the placed cells, each with a net to route. With
+   ``SKIP_REPAIR_TIE_FANOUT`` the single tie of synthesis is kept, and t3, which also
+   drops ABC's buffers, placed 17,440 cells against the 20,196 of t1. The tie net then has 2,979 pins, and the router warns
+   that so large a net may slow it (DRT-0120). A ``repair_tie_fanout -max_fanout`` of a
+   few tens would keep the nets local with about a hundred cells, but it was not tried.
+
+15.3 Reset fanout at the floorplan
+   The floorplan's setup repair of the unplaced netlist runs on ABC's buffers, and
+   before placement the reset and the tie nets are unbuffered, so it reported a worst
+   slack of -10.1 ns on the recovery of ``pd_code`` and spent 75 s on it. With
+   ``REMOVE_ABC_BUFFERS`` the buffers are removed instead, and placement buffers every
+   net from the start. The floorplan took 0.69 minutes against 2.03.
+
+15.4 Where the cells go
+   Pin access and the first routing pass both follow the number of cells, so the logic
+   itself was counted module by module. Yosys (``read_slang --keep-hierarchy``, ``synth``
+   and ``abc -g AND,NAND,OR,NOR,XOR,XNOR,MUX``, so in generic gates and not kit cells)
+   gives the counts in the following table. They include the flip-flops, and each
+   module is counted without its submodules.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Module
+        - Gates
+        - Flip-flops
+      * - ``train_seq`` without its runs
+        - 7,444
+        - 642
+      * - ``longest_run``, nine instances
+        - 1,971
+        - 441
+      * - ``word_align``
+        - 2,488
+        - 768
+      * - ``regs``
+        - 1,547
+        - 253
+      * - ``des4to16``
+        - 1,504
+        - 755
+      * - ``prbs``
+        - 1,351
+        - 168
+      * - ``zq_cal``
+        - 464
+        - 58
+      * - ``ser16to4``
+        - 270
+        - 134
+
+   The flattened netlist of the flow has 2,974 flip-flops against these 3,226, because
+   the unused inner runs of the eight Vref instances are removed. In ``train_seq`` the
+   alignment search compares the slipped word of every DQ with 12
+   words of the sent history at once, 96 comparisons of 16 bits, which is about 3,000
+   gates by count. Searching the history one word a clock would remove most of them,
+   but it changes the number of word clocks that training takes, which the model, the
+   logic bench and the datasheet hold. That cut was not made, and the RTL is unchanged.
+
+15.5 Constraints
+   The SDC is in ps. The crossings are bounded with ``set_max_delay
+   -ignore_clock_latency`` and their hold checks cut, because OpenSTA has no
+   ``-datapath_only``. The bounds are the time that the RTL leaves each crossing, as
+   given in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Bound (ps)
+        - Reason
+      * - ``clk_word`` to ``clk_tx`` (word and toggle into ``ser16to4``)
+        - 500
+        - the word is loaded 0.5 to 1.5 ns into its 2 ns, and the toggle must reach its
+          first synchroniser within one ck0 cycle
+      * - ``clk_rx`` to ``clk_word`` (FIFO entries)
+        - 2000
+        - an entry is read one to two word clocks after it is written
+      * - ``clk_rx`` to the Gray pointer synchroniser
+        - 500
+        - the pointer must never be seen before its entry settles
+      * - ``rst_n`` to the ``clk_tx`` and ``clk_rx`` synchronisers
+        - 500
+        - the release is synchronised in each domain
+
+   The receive bits are retimed by kit flip-flops on ph1, 2 UI (250 ps) ahead of
+   ``clk_rx`` (ph3), so each bit changes 250 ps after a ``clk_rx`` edge plus the
+   ``DFFHQNx1`` clock-to-Q of 28 ps (ff) to 85 ps (ss). The input delays of ``rx_bits``
+   are therefore 278 ps (min) and 335 ps (max). ``ser4to1`` samples ``tx_bits`` on ck2,
+   the falling edge of ``clk_tx``, so the output delays are taken against that edge. Its
+   input flip-flop has no Liberty view, so the kit ``DFFHQNx1`` stands in with a setup
+   of 25 ps at ss and a hold of 5 ps at ff. The other ports are on the word clock with
+   400 ps of input and output delay. After the clock tree the clocks are propagated, so
+   the logic's own clock latency enters every boundary path.
+
+15.6 Flow bench and early check
+   The ``flow`` bench (``bench/flow.py``) runs the flow in its own folder and then times
+   ``6_final.odb`` with ``6_final.spef`` in one OpenSTA session a corner, each with that
+   corner's Liberty only (``flow/time.tcl``). It prints the worse setup and hold slack of
+   the two corners, the detailed router's violations (its report, checked against its
+   log), each clock's period as timed and the count of unconstrained endpoints. Any
+   warning while the SDC is read fails it, as does a missing report or figure. A false
+   path over the 16:4 load does not leave an endpoint unconstrained in OpenSTA, because
+   the shift registers still time against ``clk_tx`` through their own loops. No row
+   catches that slip yet.
+
+   A second whole flow does not fit in CI, so the layout fault (``clk_rx`` written as
+   0.5, as if in ns) is caught by ``make flow-check``. It synthesises, reads the SDC on
+   the netlist at both corners, and fails on a period other than 2000, 500 and 500 ps or
+   on an unconstrained endpoint. On the clean tree it took 2.0 minutes of wall time
+   (1.8 CPU minutes) and printed the three periods and 0 unconstrained endpoints. On a
+   copy with ``tests/faults/flow_rx_period_ns.patch`` it printed
+   ``flow-check: clk_rx period 0.5 ps, not 500`` and failed.
+
+15.7 Routed timing
+   The routed database of t3 (``6_final.odb`` with the flow's extracted
+   ``6_final.spef``) was timed by the functions of ``bench/flow.py`` on commit 4e1cb01,
+   one OpenSTA session a corner with that corner's Liberty only, before the flow had
+   written its GDS. The plot ``doc/img/routed_logic.png`` (M2 to M7 and their vias) is
+   drawn from its ``6_final.gds`` by ``plots/routed.py``. The figures are given in the following table (routed logic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - slow
+        - fast
+      * - Setup slack (ns)
+        - -0.0154
+        - 0.0923
+      * - Hold slack (ns)
+        - 0.0375
+        - 0.0172
+      * - Periods of ``clk_word``, ``clk_tx``, ``clk_rx`` (ps)
+        - 2000, 500, 500
+        - 2000, 500, 500
+      * - Unconstrained endpoints
+        - 0
+        - 0
+
+   The router left 0 violations, and the SDC was read without a warning. The setup miss
+   is the ``des4to16`` write enable, from ``count`` through a chain of buffers to the
+   128 bits of an entry on ``clk_rx`` (``entry[248]``, -15.4 ps). The clock tree
+   database had given it 1.0 ps with placement parasitics. ``rx_bits`` and ``tx_bits``
+   meet their boundary delays (``tx_bits`` with 56.4 ps at ss), and the word clock's
+   worst path has 12.2 ps. The write enable must be registered or decoded a cycle
+   early in ``des4to16`` before ``flow_setup`` can pass.
