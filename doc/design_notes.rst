@@ -1494,7 +1494,7 @@ flow's defaults.
    The first routing pass of t3 cost 70.7 CPU minutes, which is 8.8 minutes on eight free
    cores at best, and it left more violations (5,396) than the stock flow had at 80% of
    its pass. The flow therefore stands at about six times its budget on this machine, and the
-   remaining levers are fewer cells (note 13.4) and local tie nets (note 13.2).
+   remaining levers are fewer cells (note 15.4) and local tie nets (note 15.2).
 
 15.2 Tie cells of the flip-flops
    Every register of the logic has an asynchronous reset, and the kit's only such
