@@ -25,23 +25,24 @@ module des4to16 #(
     logic [1:0]           write_pointer;
     logic [1:0]           write_gray;
 
+    // No reset on the partial words and entries, because the read pointer
+    // locks only after three entries are written and then trails the writes
+    always_ff @(posedge clk_rx)
+        for (int lane = 0; lane < LANES; lane++)
+            case (count)
+                2'd0: partial[12*lane +: 4] <= rx_bits[4*lane +: 4];
+                2'd1: partial[12*lane + 4 +: 4] <= rx_bits[4*lane +: 4];
+                2'd2: partial[12*lane + 8 +: 4] <= rx_bits[4*lane +: 4];
+                default: entry[write_pointer][16*lane +: 16] <= {rx_bits[4*lane +: 4], partial[12*lane +: 12]};
+            endcase
+
     always_ff @(posedge clk_rx or negedge rx_rst_n)
         if (!rx_rst_n) begin
             count         <= '0;
-            partial       <= '0;
             write_pointer <= '0;
             write_gray    <= '0;
-            for (int index = 0; index < 4; index++)
-                entry[index] <= '0;
         end else begin
             count <= count + 2'd1;
-            for (int lane = 0; lane < LANES; lane++)
-                case (count)
-                    2'd0: partial[12*lane +: 4] <= rx_bits[4*lane +: 4];
-                    2'd1: partial[12*lane + 4 +: 4] <= rx_bits[4*lane +: 4];
-                    2'd2: partial[12*lane + 8 +: 4] <= rx_bits[4*lane +: 4];
-                    default: entry[write_pointer][16*lane +: 16] <= {rx_bits[4*lane +: 4], partial[12*lane +: 12]};
-                endcase
             if (count == 2'd3) begin
                 write_pointer <= write_pointer + 2'd1;
                 write_gray    <= (write_pointer + 2'd1) ^ ((write_pointer + 2'd1) >> 1);
@@ -94,7 +95,6 @@ module des4to16 #(
             changes      <= '0;
             idle         <= '1;
             read_pointer <= '0;
-            raw_word     <= '0;
         end else begin
             idle <= moved ? 3'd0 : (idle == 3'd7 ? idle : idle + 3'd1);
 
@@ -108,9 +108,11 @@ module des4to16 #(
 
             if (!locked) read_pointer <= write_seen + 2'd1;
             else         read_pointer <= read_pointer + 2'd1;
-
-            raw_word <= locked ? entry[read_pointer] : '0;
         end
+
+    // No reset, because the word is cleared on every clock before the lock
+    always_ff @(posedge clk_word)
+        raw_word <= locked ? entry[read_pointer] : '0;
 
     assign rx_active = locked;
 

@@ -223,7 +223,6 @@ module huadq_logic (
 
     word_align #(.LANES(LANES)) alignment (
         .clk          (clk_word),
-        .rst_n        (word_rst_n),
         .raw_word     (raw_word),
         .slip         (slip),
         .delay        (delay),

@@ -72,13 +72,15 @@ module prbs #(
                 syndrome[n] = select_15 ? received[n + 15] ^ received[n + 1] ^ received[n]
                                         : received[n + 15] ^ received[n + 9] ^ received[n + 8];
 
+        // No reset on the history, because it is refilled by the next word
+        always_ff @(posedge clk)
+            history <= word[15:1];
+
         always_ff @(posedge clk or negedge rst_n)
             if (!rst_n) begin
-                history          <= '0;
                 word_error[lane] <= 1'b1;
                 word_zero[lane]  <= 1'b1;
             end else begin
-                history          <= word[15:1];
                 word_error[lane] <= (|syndrome) || (word == 16'h0000) || (word == 16'hFFFF);
                 word_zero[lane]  <= word == 16'h0000;
             end

@@ -46,19 +46,23 @@ module ser16to4 #(
 
     logic [16*LANES-1:0] shift;
 
+    // No reset on the shift register, because it shifts in zeros until
+    // the first load and so is clear four ck0 edges after the release
+    always_ff @(posedge clk_tx)
+        if (locked && count == 2'd3) shift <= word;
+        else
+            for (int lane = 0; lane < LANES; lane++)
+                shift[16*lane +: 16] <= {4'd0, shift[16*lane + 4 +: 12]};
+
     always_ff @(posedge clk_tx or negedge rst_n)
         if (!rst_n) begin
-            shift   <= '0;
             tx_bits <= '0;
         end else if (locked && count == 2'd3) begin
-            shift <= word;
             for (int lane = 0; lane < LANES; lane++)
                 tx_bits[4*lane +: 4] <= word[16*lane +: 4];
         end else begin
-            for (int lane = 0; lane < LANES; lane++) begin
-                shift[16*lane +: 16] <= {4'd0, shift[16*lane + 4 +: 12]};
+            for (int lane = 0; lane < LANES; lane++)
                 tx_bits[4*lane +: 4] <= shift[16*lane + 4 +: 4];
-            end
         end
 
 endmodule

@@ -243,21 +243,40 @@ module train_seq #(
     // Alignment search
     // ------------------------------------------------------------------
 
+    // Four latencies are compared a word clock, two clocks each, so a
+    // slip takes eight word clocks. All twelve at once cost 96 comparators.
+    localparam int SEARCH_WORDS  = 4;
+    localparam int SEARCH_GROUPS = (HISTORY - NEAREST) / SEARCH_WORDS;
+
     logic [15:0]                 sent [HISTORY];
-    logic [HISTORY-NEAREST-1:0]  match_now   [LANES];
-    logic [HISTORY-NEAREST-1:0]  match_first [LANES];
+    logic [1:0]                  search_group;
+    logic [15:0]                 search_word [SEARCH_WORDS];
+    logic [SEARCH_WORDS-1:0]     match_now   [LANES];
+    logic [SEARCH_WORDS-1:0]     match_first [LANES];
     logic [LANES-1:0]            found;
     logic [3:0]                  found_slip  [LANES];
     logic [3:0]                  found_words [LANES];
     logic [3:0]                  slip_trial;
-    logic [1:0]                  slip_clock;
+    logic [2:0]                  slip_clock;
     logic [3:0]                  latest_words;
     logic                        delays_fit;
 
+    // Clocks 0 and 1 of a slip let the new slip through, then each group
+    // takes a first and a confirming word
+    assign search_group = 2'(slip_clock[2:1] - 2'd1);
+
+    always_comb
+        for (int index = 0; index < SEARCH_WORDS; index++) begin
+            search_word[index] = sent[NEAREST + index];
+            for (int group = 1; group < SEARCH_GROUPS; group++)
+                if (search_group == 2'(group))
+                    search_word[index] = sent[NEAREST + SEARCH_WORDS * group + index];
+        end
+
     always_comb
         for (int lane = 0; lane < LANES; lane++)
-            for (int words = NEAREST; words < HISTORY; words++)
-                match_now[lane][words - NEAREST] = slipped_word[16*lane +: 16] == sent[words];
+            for (int index = 0; index < SEARCH_WORDS; index++)
+                match_now[lane][index] = slipped_word[16*lane +: 16] == search_word[index];
 
     always_comb begin
         latest_words = '0;
@@ -268,15 +287,17 @@ module train_seq #(
             if (latest_words - found_words[lane] > 4'd3) delays_fit = 1'b0;
     end
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            for (int words = 0; words < HISTORY; words++)
-                sent[words] <= '0;
-        end else begin
-            sent[0] <= tx_word;
-            for (int words = 1; words < HISTORY; words++)
-                sent[words] <= sent[words - 1];
-        end
+    // No reset on the sent words and first matches, because the PRBS-15
+    // flush refills the history and every first match is written before
+    // it is read.
+    always_ff @(posedge clk) begin
+        sent[0] <= tx_word;
+        for (int words = 1; words < HISTORY; words++)
+            sent[words] <= sent[words - 1];
+        if (state == ALIGN_SEARCH && !slip_clock[0])
+            for (int lane = 0; lane < LANES; lane++)
+                match_first[lane] <= match_now[lane];
+    end
 
     // ------------------------------------------------------------------
     // Sequence
@@ -316,7 +337,6 @@ module train_seq #(
             slip_trial      <= '0;
             slip_clock      <= '0;
             for (int lane = 0; lane < LANES; lane++) begin
-                match_first[lane] <= '0;
                 found_slip[lane]  <= '0;
                 found_words[lane] <= '0;
             end
@@ -449,20 +469,19 @@ module train_seq #(
 
                     // Every slip against the sent history
                     ALIGN_SEARCH: begin
-                        slip_clock <= slip_clock + 2'd1;
-                        if (slip_clock == 2'd2) begin
-                            for (int lane = 0; lane < LANES; lane++)
-                                match_first[lane] <= match_now[lane];
-                        end
-                        if (slip_clock == 2'd3) begin
+                        slip_clock <= slip_clock + 3'd1;
+                        if (slip_clock != 3'd1 && slip_clock[0]) begin
                             for (int lane = 0; lane < LANES; lane++)
                                 if (!found[lane])
-                                    for (int words = HISTORY - NEAREST - 1; words >= 0; words--)
-                                        if (match_first[lane][words] && match_now[lane][words]) begin
+                                    for (int index = SEARCH_WORDS - 1; index >= 0; index--)
+                                        if (match_first[lane][index] && match_now[lane][index]) begin
                                             found[lane]       <= 1'b1;
                                             found_slip[lane]  <= slip_trial;
-                                            found_words[lane] <= 4'(words);
+                                            found_words[lane] <= 4'(SEARCH_WORDS) * 4'(search_group)
+                                                               + 4'(index);
                                         end
+                        end
+                        if (slip_clock == 3'd7) begin
                             slip_trial <= slip_trial + 4'd1;
                             slip       <= {LANES{slip_trial + 4'd1}};
                             if (slip_trial == 4'd15) state <= EQUALISE;

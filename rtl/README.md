@@ -6,9 +6,14 @@ The logic serialises, receives and trains one byte of eight DQ. It runs on three
 of one source: the 500 MHz word clock, the 2 GHz transmit clock `clk_tx` (ck0) and the
 2 GHz receive clock `clk_rx` (ph1 of the strobe divider). Only the two serial stages run
 on the 2 GHz clocks. A single PRBS generator drives the same sequence on all eight DQ,
-and each DQ has its own self-synchronising checker. Every flip-flop has an asynchronous
-reset, and the release of `rst_n` is synchronised by two flip-flops in each clock
-domain.
+and each DQ has its own self-synchronising checker. Control state (state machines,
+counters, pointers, flags, codes, the PRBS state and the register block) has an
+asynchronous reset, and the release of `rst_n` is synchronised by two flip-flops in each
+clock domain. The data pipelines that flush before they are read have no reset, so they
+map to the kit's plain flip-flop with no tied set. These are the partial words, FIFO
+entries and read word of `des4to16`, every word of `word_align`, the shift register of
+`ser16to4`, the checker histories of `prbs` and the sent words and first matches of the
+alignment search.
 
 The modules are listed in the following table, one module a file.
 
@@ -65,7 +70,9 @@ rule, and if it finds no window the earlier delay is kept with `strobe_timeout`.
 
 For alignment the generator switches to PRBS-15, whose period leaves a single match in
 the 12 word latencies searched (2 to 13 word clocks). Every slip is compared against the
-sent history for two consecutive words on every DQ. The largest word latency found sets
+sent history for two consecutive words on every DQ, four latencies at a time, so each
+slip takes 8 word clocks and the 16 slips take 128. The shortest latency that matches
+both words wins. The largest word latency found sets
 the common latency, and each DQ gets the word delay that makes up the difference. A DQ
 without a match, or one that would need more than 3 words, raises `align_timeout`.
 
