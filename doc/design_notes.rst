@@ -1180,3 +1180,129 @@ flow's defaults.
    may well give ``flow_setup`` a negative figure there. ``rx_bits`` arrive with 152 ps
    to spare and ``tx_bits`` meet ck2 with 52.9 ps at ss. The SDC was read without a warning in every session.
 
+
+13.8 Cells cut at their cause
+   Two parts of the logic cost cells without a function. Every register had an
+   asynchronous reset, so every flip-flop was the kit's ``DFFASRHQNx1`` with its set pin
+   tied high (note 13.2), and the reset and tie nets each reached some 3,000 pins. Most
+   of those registers carry data that is replaced before anything reads it. The
+   alignment search compared the slipped word of every DQ with all 12 searched words of
+   the sent history at once, which is 96 comparators of 16 bits used for 64 word clocks
+   of a training.
+
+   The data pipelines now have no reset and map to the kit's plain flip-flop. They are
+   the partial words, FIFO entries and read word of ``des4to16`` (the read pointer locks
+   only after three entries are written), every word of ``word_align``, the shift
+   register of ``ser16to4`` (it shifts in zeros until its first load), the checker
+   histories of ``prbs`` and the sent words and first matches of the alignment search.
+   State machines, counters, pointers, flags, codes, the PRBS state, the register block
+   and the transmit bits keep their reset. The search now compares four latencies a
+   word clock, each for a first and a confirming word, so a slip takes 8 word clocks
+   instead of 4 and the search 128 instead of 64. Within a slip the groups run from the
+   shortest latency up, and a DQ stops at its first match, so the shortest latency that
+   matches both words still wins. The search ends 161 word clocks after the alignment
+   starts, inside its time-out of 200, so the time-out sum of 3,960 word clocks stands.
+
+   The cell counts by module are given in the following table, from
+   ``bash tests/rtl/synth.sh MODULE`` (Yosys, mapped to the kit's LVT cells, each module
+   with its default parameters and its submodules flattened in) at commit 910209e
+   (before) and commit 52fbcc5 (after). ``train_seq`` includes its nine runs. The last
+   columns count the flip-flops with a reset, each of which has a tied set pin.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Module
+        - Cells before
+        - Cells after
+        - Flip-flops
+        - With reset before
+        - With reset after
+      * - ``huadq_logic``
+        - 15,252
+        - 13,388
+        - 2,974 / 2,911
+        - 2,974
+        - 1,019
+      * - ``train_seq``
+        - 7,001
+        - 4,820
+        - 943 / 880
+        - 943
+        - 624
+      * - ``des4to16``
+        - 2,922
+        - 3,077
+        - 755
+        - 755
+        - 19
+      * - ``word_align``
+        - 3,067
+        - 2,636
+        - 768
+        - 768
+        - 0
+      * - ``regs``
+        - 1,407
+        - 1,407
+        - 253
+        - 253
+        - 253
+      * - ``prbs``
+        - 986
+        - 942
+        - 168
+        - 168
+        - 48
+      * - ``ser16to4``
+        - 400
+        - 496
+        - 134
+        - 134
+        - 38
+      * - ``zq_cal``
+        - 409
+        - 409
+        - 58
+        - 58
+        - 58
+      * - ``longest_run``, one instance
+        - 233
+        - 233
+        - 49
+        - 49
+        - 49
+
+   The search cut removed 2,181 cells from ``train_seq``. The plain flip-flops cost a
+   few more gates in ``des4to16`` and ``ser16to4``, because the kit's plain flip-flop
+   maps with an output inverter that the reset flip-flop's logic had absorbed, but they
+   leave 1,019 set pins to tie instead of 2,974.
+
+   The logic bench (``signoff sim signoff/huadq.toml logic --out build/logic-run`` at
+   commit 52fbcc5, routed logic not involved) passes every case with the following
+   training times, in word clocks. The Icarus reset test gives 0 unknown outputs, and
+   ``make test`` passes all 167 tests.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Before (910209e)
+        - After (52fbcc5)
+      * - Nominal
+        - 1,772
+        - 1,836
+      * - Retry
+        - 1,983
+        - 2,047
+      * - Two windows
+        - 1,772
+        - 1,836
+
+   Verilator's random initial values were tried outside the tree, with the logic
+   bench built on a copy of the link model that sets ``randReset(2)`` and seeds 11, 12
+   and 13 before the logic is built. At both commits the same 13 or 14 cases fail at
+   each seed (the ZQ offset cases, ``vref_start_low_ss`` and the ``reset_at`` cases),
+   with the same figures apart from the 64 word clocks of the search. The failures are
+   there at commit 910209e, where every register has a reset, so they do not come from
+   the registers changed here. Their cause was not traced.

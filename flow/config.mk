@@ -48,7 +48,17 @@ export GPL_ROUTABILITY_DRIVEN  ?= 0
 export SKIP_INCREMENTAL_REPAIR ?= 1
 export SKIP_REPORT_METRICS     ?= 1
 
-# Every flip-flop is the kit's DFFASRHQNx1, whose set input is tied
-# high. One tie cell for each of the 2,978 pins added as many cells and
-# nets to place and route, so the flow keeps synthesis's single tie.
+# Every register with a reset is the kit's DFFASRHQNx1, whose set input
+# is tied high. One tie cell for each of its 1,019 set pins would add as
+# many cells and nets to place and route, so the flow keeps synthesis's
+# single tie.
 export SKIP_REPAIR_TIE_FANOUT  ?= 1
+
+# Global routing already finds the pin access points and keeps them in
+# its database, so detailed routing reuses them instead of spending a
+# second pin access on the same placement.
+export DETAILED_ROUTE_ARGS     ?= -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# One free site on each side of every cell at detailed placement leaves
+# the router room for M2 pin access between neighbours.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT ?= 1
