@@ -278,13 +278,27 @@ module train_seq #(
             for (int index = 0; index < SEARCH_WORDS; index++)
                 match_now[lane][index] = slipped_word[16*lane +: 16] == search_word[index];
 
+    // Latest and earliest match by a tree, because a chain over the eight
+    // DQ into the align_timeout flag missed the word clock at the slow
+    // corner. LANES must be a power of two.
     always_comb begin
-        latest_words = '0;
-        delays_fit   = &found;
-        for (int lane = 0; lane < LANES; lane++)
-            if (found_words[lane] > latest_words) latest_words = found_words[lane];
-        for (int lane = 0; lane < LANES; lane++)
-            if (latest_words - found_words[lane] > 4'd3) delays_fit = 1'b0;
+        logic [3:0] latest   [LANES];
+        logic [3:0] earliest [LANES];
+
+        for (int lane = 0; lane < LANES; lane++) begin
+            latest[lane]   = found_words[lane];
+            earliest[lane] = found_words[lane];
+        end
+
+        for (int level = 1; level <= $clog2(LANES); level++)
+            for (int node = 0; node < (LANES >> level); node++) begin
+                latest[node]   = (latest[2*node] > latest[2*node + 1]) ? latest[2*node] : latest[2*node + 1];
+                earliest[node] = (earliest[2*node] < earliest[2*node + 1]) ? earliest[2*node]
+                                                                           : earliest[2*node + 1];
+            end
+
+        latest_words = latest[0];
+        delays_fit   = &found && (latest[0] - earliest[0] <= 4'd3);
     end
 
     // No reset on the sent words and first matches, because the PRBS-15
