@@ -1273,14 +1273,15 @@ flow's defaults.
         - 49
         - 49
 
-   The search cut removed 2,181 cells from ``train_seq``. The plain flip-flops cost a
-   few more gates in ``des4to16`` and ``ser16to4``, because the kit's plain flip-flop
-   maps with an output inverter that the reset flip-flop's logic had absorbed, but they
-   leave 1,019 set pins to tie instead of 2,974.
+   The search cut removed 2,181 cells from ``train_seq``. The tree of note 13.9
+   (commit 7173d64) leaves 13,366 cells in ``huadq_logic`` and 4,808 in ``train_seq``.
+   The plain flip-flops cost a few more cells in ``des4to16`` and ``ser16to4`` (the
+   shift register of ``ser16to4`` gains 96 inverters in the mapping), but they leave
+   1,019 set pins to tie instead of 2,974.
 
    The logic bench (``signoff sim signoff/huadq.toml logic --out build/logic-run`` at
-   commit 52fbcc5, routed logic not involved) passes every case with the following
-   training times, in word clocks. The Icarus reset test gives 0 unknown outputs, and
+   commits 52fbcc5 and 7173d64, routed logic not involved) passes every case with the
+   following training times, in word clocks, the same at both commits. The Icarus reset test gives 0 unknown outputs, and
    ``make test`` passes all 167 tests.
 
    .. list-table::
