@@ -1748,8 +1748,8 @@ flow's defaults.
 
    The logic bench (``signoff sim signoff/huadq.toml logic --out build/logic-run`` at
    commits 52fbcc5 and 7173d64, routed logic not involved) passes every case with the
-   following training times, in word clocks, the same at both commits. The Icarus reset test gives 0 unknown outputs, and
-   ``make test`` passes all 167 tests.
+   following training times, in word clocks, the same at both commits. The Icarus reset
+   test gives 0 unknown outputs, and ``make test`` passes all 167 tests.
 
    .. list-table::
       :header-rows: 1
@@ -1774,3 +1774,125 @@ flow's defaults.
    with the same figures apart from the 64 word clocks of the search. The failures are
    there at commit 910209e, where every register has a reset, so they do not come from
    the registers changed here. Their cause was not traced.
+
+   The flow was run on the cut logic with ``make flow`` (``NUM_CORES`` = 8), which
+   removes its folder first. In t5 the settings were those of t3 (note 15.1). In t6 two
+   settings were added, which ``flow/config.mk`` now holds: ``DETAILED_ROUTE_ARGS``
+   with ``-no_pin_access``, so that detailed routing reuses the access points that
+   global routing's pin access keeps in ``5_1_grt.odb`` (54,394 on the t5 database),
+   and ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` of 1. t7 was t6 with ``PLACE_DENSITY``
+   0.45 in the environment. t5 and t6 placed 15,083 cells and 1,170 tap cells in
+   detailed placement (t7 15,111), against 17,440 cells in t3, and the largest net had
+   1,024 pins (DRT-0120). Their stage times in minutes are given in the following
+   table, from the flow's logs (t6 and t7 as printed by ``bench/flow.py``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - t5
+        - t6
+        - t7
+      * - Synthesis
+        - 1.17
+        - 1.08
+        - 0.96
+      * - Floorplan
+        - 0.67
+        - 0.63
+        - 0.60
+      * - Placement
+        - 3.16
+        - 2.60
+        - 2.20
+      * - Clock tree
+        - 1.09
+        - 0.74
+        - 0.96
+      * - Global routing (pin access)
+        - 4.04 (3.15)
+        - 0.95 (0.13)
+        - 1.01 (0.15)
+      * - Detailed routing
+        - stopped in the second pass, after a pin access of 2.73 and a first pass
+          of 7.63
+        - 18.54
+        - 15.88
+      * - Finish
+        - not reached
+        - 1.45
+        - 1.68
+      * - Whole flow
+        - not reached
+        - 25.98
+        - 23.29
+
+   The detailed router's violations after each pass, and each pass's wall and CPU
+   minutes, are given in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pass
+        - t5
+        - t6
+        - t7
+      * - 0
+        - 3,869 (7.63, 43.6)
+        - 3,492 (6.53, 37.6)
+        - 3,967 (5.67, 37.5)
+      * - 1
+        - stopped at 10%
+        - 265 (6.67, 46.0)
+        - 298 (5.33, 38.0)
+      * - 2
+        -
+        - 93 (2.17, 13.7)
+        - 129 (1.88, 11.9)
+      * - 3
+        -
+        - 1 (0.70, 2.3)
+        - 1 (0.78, 3.8)
+      * - 4
+        -
+        - 1 (0.08, 0.1)
+        - 0 (0.08, 0.1)
+      * - 5
+        -
+        - 0 (0.72, 5.1)
+        -
+
+   t5 ran beside another flow's detailed router on eight threads and three or four
+   ngspice runs, at load averages of 10 to 12, and was stopped to give t6 the cores.
+   t6 ran at loads of 5 in placement and 7 to 9 in routing (its own eight threads and one
+   to three ngspice runs), and t7 at loads of 3 in placement and 6 to 8 in routing (its
+   own threads, ngspice runs and ``make test``). The padding cut global routing's pin
+   access from 14.8 CPU minutes to 52 CPU seconds, because fewer cells abut, and the
+   reuse of its access points removed the second pin access. The first two routing
+   passes of t6 still cost 84 CPU minutes, which is 13 of its 26 minutes, so the logic
+   routes cleanly but at about twice the 12 minutes aimed for. The lower
+   density of t7 left more violations after the first pass but fewer after the second,
+   and saved 2.7 minutes, within the spread that the load alone can give.
+
+   ``bench/flow.py`` timed the routed t6 design (RTL of commit 52fbcc5, settings of
+   commit 67e454a) with a worst setup slack of -17.7 ps at the slow corner and 86.7 ps
+   at the fast corner, a worst hold slack of 18.7 ps (fast), 0 unconstrained endpoints
+   and 0 route violations. The failing path is note 15.9. t7 (the same RTL) gave
+   -27.6 ps at the same path, 84.7 ps at the fast corner, a worst hold slack of 17.7 ps and 0
+   route violations.
+
+15.9 Alignment flag at the slow corner
+   The routed t6 design of note 15.8 missed the word clock by 17.7 ps at the slow corner,
+   at the ``align_timeout`` flag of ``train_seq``. Its input came through a chain over
+   the eight DQ, in which the latest match was found one DQ after another and then each
+   DQ's distance from it was compared with 3. The chain was in the RTL before the cut,
+   unchanged. On the synthesised netlist of t7 (``1_synth.odb``, ideal clocks, slow
+   Liberty, one OpenSTA session outside the bench) it arrived at 2,067 ps against
+   1,993 ps required.
+
+   The latest and earliest matches are now found by trees of three levels, and the
+   flag is raised when they differ by more than 3, which gives the same delays and flag
+   as before. The logic bench gives the same figures as at commit 52fbcc5. On the
+   synthesised netlist of commit 7173d64 (``make flow-check``, read in the same way) the
+   path arrives at 707 ps, and the worst word-clock setup slack is 1,014 ps, at the strobe
+   run's length. No routed design of commit 7173d64 was timed.
