@@ -268,7 +268,10 @@ The serialiser bench drives d0..d3 from kit flip-flops on ck0 with PRBS-7 and lo
 ``main`` and ``post`` with a real driver and ODT. It checks both outputs at the centre of
 64 windows. The capture bench clocks four slicers on four phases one UI apart, drives
 their input at ±2 mV about a Vref from the DAC through 25 ohm and 200 fF, and captures
-each slicer in a kit flip-flop 2 UI after its decision. The results of benches
+each slicer in a kit flip-flop 2 UI after its decision. The captures of slicers 0 to 2
+are retimed onto ph1 beside slicer 3's, and the word is read on ph3, as in the lane. On
+the retimed capture (commit 345fe58) the ``capture`` bench at ss -40 °C gave 0 errors in
+40 bits at 1.68 mV of overdrive, with 48.5 ps from clock to decision. The results of benches
 ``ser4to1`` and ``capture`` (transistors, ``make serialiser`` and ``make capture``) on
 the tree of commit 386c4a9 are given in the following table. The two benches have since
 moved their decks into ``bench/`` and gained the start mends of design notes 11.2 and
@@ -366,7 +369,9 @@ carry a fixed-seed threshold offset of sigma 10 mV, the same draws as DQ 0 and t
 receiver of the block runs. The codes come from training: the ``lane`` bench runs the
 block runs of its corner, trains the logic on the link model, and simulates the lane at
 the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run simulates
-195 UI and compares 132 bits, each slicer output taken 2 UI after its decision, and the
+195 UI and compares 132 bits, each slicer output captured 2 UI after its decision,
+retimed onto ph1 by kit flip-flops and read on every ph3 edge as the logic's ``clk_rx``
+takes it, and the
 model writes its own noiseless slicer input over the same bits. The results of
 ``signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16 -j 1`` on commit
 535414b (transistors, and model for the agreement rows, runs of ``make wire-loads``) are
@@ -528,7 +533,7 @@ first bit in time on the line.
      - in
      - 1
      - 
-     - 2 GHz ph1 from the strobe divider
+     - 2 GHz ph3 from the strobe divider
    * - rst_n
      - in
      - 1
@@ -568,7 +573,7 @@ first bit in time on the line.
      - in
      - 32
      - clk_rx
-     - slicer s of DQ i at [4i+s], slicer s one UI after slicer s-1
+     - slicer s of DQ i at [4i+s], slicer s one UI after slicer s-1, all four retimed on ph1
    * - pu_code
      - out
      - 6
@@ -772,13 +777,13 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
      - 320
      - strobe_timeout
    * - Alignment
-     - PRBS-15 flush, 16 slips, word delay equalised
-     - 98
+     - PRBS-15 flush, 16 slips of four latencies a word clock, word delay equalised
+     - 162
      - 200
      - align_timeout
    * - Total, counted from the reset release
      - 
-     - 1,765
+     - 1,829
      - 
      - 
    * - Each Vref retry

@@ -357,3 +357,111 @@ following table gives what was found.
 The ZQ rounding, the one-code wait (0.03 LSB left after 24 ns at 6.82 ns), the time-out
 sum of 3,960 word clocks and the absence of a relaxation loop in the new latch were found
 to hold.
+
+7 Findings of the review of the wire-load work
+==============================================
+
+The tree with the doubled-wire-load runs was read cell by cell where it had changed
+(strobe receiver, divider, slicer, lane top, capture and link model). Its driver was run
+at one crossed point (ff devices, 105 °C, 0.665 V, resistors 20% high) and its model at
+6 dB. One fresh reviewer then read the specification and the plan with two new parts,
+the byte's phase tree and the flow of the logic, and worked cases through by
+arithmetic. Each finding was checked against the plan or the code before it was taken.
+The following table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L12
+     - In every block run and in the lane the divider's 4-fin output inverters drive one
+       DQ's four slicer clocks and four capture flip-flops, about 17 fins a phase. In the
+       byte each phase reaches eight DQ along a row of 450 µm. An equal-length tree is
+       700 µm of M6 a phase (about 123 fF, 140 fF with the clock inputs). Unrepeated it
+       is about 110 ps from root to leaf with a 250 ps leaf edge at ss, so the apertures,
+       the phase spread and the strobe energy are one DQ's, not the byte's.
+     - the model's instants, the margins and ``energy`` are not the byte's
+     - A ``phase_tree`` cell, a one-dimensional H-tree of equal M6 wire as RC ladders,
+       with repeaters at the root and at the group and pair centres, each stage driving
+       at most about 45 fF, a leaf edge of at most 30 ps at ss, and a first stage no
+       larger a load than the divider drives today. The block runs and the lane drive the
+       DQ under test through its own branch, and the other seven branches end in grouped
+       loads equal to their clock inputs.
+     - Not built. The cell stands in ``signoff/pending`` as ``phase_tree``. Its test is
+       the strobe-path block run printing the tree delay and the leaf edge at each
+       corner, with ``model_phase``, the margins and ``energy`` rerun on it.
+   * - L13
+     - The capture flip-flops of slicers 0 to 3 ran on ph2, ph3, ph0 and ph1, and
+       ``des4to16`` took all four on ``clk_rx`` = ph1, the edge that launches slicer 3's
+       capture. The model gave slicer 3 the bit launched on that edge, which needs the
+       logic's clock to lag ph1 by 150 to 178 ps at ss, a 30 ps window. With the logic's
+       own clock latency outside it, slicer 3's bit is a cycle old, every nibble reads
+       b1 b2 b3 b0, no bit slip matches and training fails on every DQ. No row saw it.
+     - breaks the receive path, and the model's validity
+     - The captures of slicers 0 to 2 are retimed onto ph1 by kit flip-flops beside
+       slicer 3's, and ``clk_rx`` is ph3, so every bit stands still 2 UI either side of
+       the edge that takes it. The SDC sets input delays on ``rx_bits`` against
+       ``clk_rx`` and output delays on ``tx_bits`` against ``clk_tx``. The model's
+       capture follows the same timing.
+     - Built: the lane at tt, ss and ff at 0.15 and 0.3 fF compares the retimed bits
+       ``rx0`` to ``rx3`` at every ph3 crossing, and also 1 UI early and late, with 0
+       errors in 132 bits in each of the six runs (transistors, commit c46e660 and
+       before, design note 14.1). The ``logic`` bench cases ``rx_clock_quarter_early``
+       and ``rx_clock_quarter_late`` train with no flag and count no word error. The
+       model's test ``capture_timing`` and the ``capture`` bench at ss -40 °C (0 errors
+       in 40 bits). The SDC's boundary delays are timed by the ``flow`` bench.
+   * - L14
+     - The plan bounded the clock crossings with ``set_max_delay -datapath_only``, which
+       OpenSTA does not have. ``read_sdc`` either stops on it or drops it, which leaves
+       clock latency and a hold check on every crossing.
+     - all three flow rows
+     - ``set_max_delay -ignore_clock_latency`` with ``set_false_path -hold`` on the same
+       crossings.
+     - Built: ``flow/constraint.sdc`` bounds every crossing this way. The ``flow`` bench
+       fails when its timing log shows a warning or an error while the SDC is read, and
+       its log of the clean-clone CI run shows none.
+   * - L15
+     - Doubling ``wire_cap`` doubles the lane's local loads, about 80 fF in all, but would
+       leave the phase tree's estimated 490 fF of wire unchanged, so the stand-in for
+       layout would miss the strobe path's largest parasitic.
+     - the doubled-wire-load rows and table
+     - The tree's wire capacitance scales with ``{wire_cap}``/0.15 fF, and the
+       repeaters' local nets carry ``{wire_cap}``.
+     - Not built, with the tree (``phase_tree`` in ``signoff/pending``). Its run is the
+       wire-load table rerun with the tree.
+   * - L16
+     - A clean-clone CI of the tree before the flow took 35 minutes on 8 cores, about 190
+       CPU minutes, and 67 to 101 minutes when other runs shared the machine. A flow
+       trial's first routing iteration alone took 11 to 40 minutes on a loaded machine.
+       Two flows, the clean one and the layout fault's after every row, under the default
+       30-minute time-out fail whenever the router shares the cores with the lanes.
+     - every landing
+     - The flow is measured alone first and held to 12 minutes of wall time on 8 cores,
+       and the ``flow`` bench sets its own time-out. The layout fault is caught by a short
+       own check on the flow's early stages. CPU is cut where it goes.
+     - Run: the flow trials of design note 15 (88.5 minutes for the first routed trial on a
+       shared machine, 58 of them in the router), the logic cut of note 15.8, the ``flow``
+       bench with ``minutes`` of 90, the layout fault caught by ``make flow-check`` in
+       about 2 minutes, and ``make ci-time`` on a clean clone (README). The 12-minute
+       flow was not reached: the best whole flow of the cut logic took 23.3 minutes on 8
+       cores with other jobs beside it (design note 15.8).
+   * - L17
+     - The flow bench times the routed design against the project's own SDC, so a slip
+       that loosens it (a period written in ns in the ps SDC, or a false path over the
+       16:4 load) is routed and timed against itself, and every flow row passes.
+     - the flow rows can't catch a constraint slip
+     - The flow bench also prints each clock's period as timed and the count of
+       unconstrained endpoints, and project rows hold them to 500, 500 and 2000 ps and
+       to zero.
+     - Built: the project rows ``flow_word_period``, ``flow_tx_period``, ``flow_rx_period``
+       and ``flow_unconstrained`` on the ``flow`` bench, and the layout fault
+       ``flow_rx_period_ns`` (the ``clk_rx`` period written as 0.5), caught by ``make
+       flow-check``, which synthesises the logic, reads the SDC and stops on a period
+       other than the specified one or on an unconstrained endpoint. A false path over the
+       16:4 load leaves no endpoint unconstrained in OpenSTA, so neither check catches
+       that slip.
