@@ -796,8 +796,8 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
 ----------------
 
 The ``logic`` bench (``bash bench/logic.sh``) runs ``build/bin/logic_bench`` on the
-block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 87
-cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3 and L4 of
+block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 89
+cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4 and L13 of
 ``doc/design_review.rst``, and each is listed with its pass rule in
 ``tests/logic/README.md``. Its figures on the tables of commit ec8b93b are given in the
 following table.
@@ -1078,14 +1078,91 @@ and the swing, de-emphasis and training time do not move. The energy at tt rises
 12 Routed logic
 ===============
 
-The word-clock logic is meant to go through the kit's stock OpenROAD flow with the slow
-and fast corners, a 5% derate, 500 ps on the two 2 GHz stages and 2 ns on the word
-clock, routed with no violation and no negative slack. That flow script, its bench and
-its layout fault are not yet part of the project, so the rows ``flow_setup``,
-``flow_hold`` and ``flow_violations`` stand in ``signoff/pending``. Trial runs of the
-script routed too slowly for two flows (the clean one and the
-layout fault's) to run in every ``signoff run`` within the CI time. The flow's own
-``make lvs`` fails as installed, so no LVS of the routed logic will be claimed.
+The word-clock logic goes through the kit's stock OpenROAD flow (platform asap7) by one
+short script, ``flow/config.mk`` with ``flow/constraint.sdc``. Synthesis is at the slow
+corner, and the flow repairs the slow and fast corners from the WC and BC NLDM lists
+with a hold margin of 20 ps. The core is at 40% utilisation with a placement density of
+0.60, and the settings that trade run time for timing are left out (design note 15.1).
+The SDC is in ps: ``clk_word`` at 2000, ``clk_tx`` and ``clk_rx`` at 500, and a 5%
+derate on early and late paths. Its constraints are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Constraint (ps)
+     - Reason
+   * - ``clk_word`` to ``clk_tx`` (word and toggle into ``ser16to4``)
+     - max delay 500, hold cut
+     - the word is loaded 0.5 to 1.5 ns into its word clock
+   * - ``clk_rx`` to ``clk_word`` (FIFO entries)
+     - max delay 2000, hold cut
+     - an entry is read one to two word clocks after it is written
+   * - ``clk_rx`` to the Gray pointer synchroniser
+     - max delay 500, hold cut
+     - the pointer is never seen before its entry settles
+   * - ``rst_n`` into the ``clk_tx`` and ``clk_rx`` synchronisers
+     - max delay 500, hold cut
+     - the release is synchronised in each domain
+   * - ``rx_bits`` against ``clk_rx``
+     - input delay 278 min, 335 max
+     - retimed on ph1, 250 ps after the ph3 edge, plus the kit flip-flop's clock to
+       output of 28 (ff) to 85 ps (ss)
+   * - ``tx_bits`` against the falling edge of ``clk_tx``
+     - output delay 25 max, -5 min
+     - ``ser4to1`` samples on ck2 (setup and hold of a kit ``DFFHQNx1``)
+   * - other ports, against ``clk_word``
+     - input and output delay 400
+     - register port, codes and the ZQ comparator
+
+The crossings are bounded with ``set_max_delay -ignore_clock_latency`` and their hold
+checks cut with ``set_false_path -hold``, because OpenSTA has no ``-datapath_only``.
+After the clock tree the clocks are propagated, so the logic's own clock latency enters
+every boundary path. The ``flow`` bench (``bench/flow.py``) runs the flow and then times
+``6_final.odb`` with its extracted ``6_final.spef`` in one OpenSTA session a corner,
+each with that corner's Liberty only. It fails on a missing or unparsed report, and on a
+warning while the SDC is read. The figures of the flow bench in the clean-clone CI run
+of commit 9bfecdb (``make ci-time``, routed logic) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Limit
+   * - Setup slack (ns)
+     - 0.0045
+     - 0.0874
+     - at least 0
+   * - Hold slack (ns)
+     - 0.0368
+     - 0.0174
+     - at least 0
+   * - Router violations
+     - 0
+     -
+     - 0
+   * - Clock periods as timed, ``clk_word``, ``clk_tx``, ``clk_rx`` (ps)
+     - 2000, 500, 500
+     - 2000, 500, 500
+     - 2000, 500, 500 (project rows)
+   * - Unconstrained endpoints
+     - 0
+     - 0
+     - 0 (project row)
+
+The flow took 29.9 minutes of wall time in that run, beside the lane and model benches
+(synthesis 1.4, floorplan 0.7, placement 3.4, clock tree 0.7, global route 1.1,
+detailed route 21.0, finish 1.6). With only a few simulations beside it, the best flow on
+8 cores took 23.3 minutes
+(design note 15.8), against an aim of 12. The logic maps to 13,366 kit cells, 2,911 of
+them flip-flops, of which 1,019 have a reset (``tests/rtl/synth.sh``).
+
+The flow's ``make lvs`` fails as installed, so no LVS of the routed logic is claimed.
+The routed logic follows (``make plot-routed``, drawn from ``6_final.gds`` of that run).
+
+.. image:: img/routed_logic.png
 
 13 Faults
 =========
@@ -1123,14 +1200,23 @@ the following table, with the row's figure in the copy and in the clean tree.
      - 13 failed cases
      - 0
      - ``bash bench/logic.sh``, commit fb4ab30 (logic on the model)
+   * - ``flow_rx_period_ns``
+     - ``clk_rx`` period written as 0.5, as if in ns, in the ps SDC
+     - own check ``make flow-check`` (synthesis and the SDC read on its netlist)
+     - ``clk_rx`` period 0.5 ps, not 500
+     - 500 ps
+     - ``make flow-check`` on commit b32ffb2 and on a patched copy (routed logic's
+       synthesis)
 
-In the clean-clone CI run of commit 154c76e (``signoff run signoff/huadq.toml``) the faults check listed 3 of 3 faults as caught. The layout fault is not built (section 12).
+A second whole flow does not fit in CI, so the layout fault is caught by an own command
+on the flow's early stages, which passes on the clean tree and fails on the patched copy.
+FAULTS_CI
 
 14 Open items
 =============
 
 The rows and parts that are not met or not built stand in ``signoff/pending`` with
-their reasons. They are given in the following table.
+their reasons. They and the other open points are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1138,21 +1224,35 @@ their reasons. They are given in the following table.
    * - Item
      - State
      - Reason
-   * - ``flow_setup``, ``flow_hold``, ``flow_violations``
+   * - Phase tree of the byte (review L12 and L15)
      - not built
-     - the logic's flow script and bench are not yet in the project (section 12)
-   * - Layout fault
-     - not built
-     - it comes with the flow script
+     - every block run and the lane drive one DQ's clock loads from the divider
+   * - Phase load balance
+     - ph1 is 2.0 to 3.9 ps late against the other phases
+     - the three retiming flip-flops load ph1 only (design note 14.1). Equal loads on
+       every phase come with the phase tree
    * - Strobe step with doubled wire loads
      - 5.73 ps at ss 105 °C against at most 5 ps
      - each delay unit is mostly wire load. A unit set by a drawn capacitor gives
        4.77 ps (design note 5.9) and waits for the block tables, the lane and the
        wire-load table to be rerun with it
+   * - Crossed corners
+     - runs outside CI (design note 11)
+     - not yet one make target rerun on the final tree
+   * - Flow time
+     - 23.3 minutes for the best whole flow on 8 cores, against an aim of 12
+     - the first two routing passes cost about 84 CPU minutes (design note 15.8)
    * - CI wall time
-     - 101 minutes on a clean clone of commit 154c76e
-     - CI aims at 30 minutes. The strobe bench costs 11 to 16 CPU minutes a point and
-       the lane bench 32 to 40, and the ff lane alone runs for about 40 minutes
+     - CI_WALL
+     - CI aims at 30 minutes and the issue's bound is 60. The lane bench costs about
+       35 CPU minutes a run and a strobe point about 16
+   * - A false path over the 16:4 load
+     - not caught
+     - it leaves no endpoint unconstrained in OpenSTA, so neither the period rows nor
+       ``make flow-check`` see it
+   * - Random initial values in the logic bench
+     - 13 or 14 cases fail with Verilator's random initial values (seeds 11 to 13)
+     - they fail in the same way on the logic before the reset cut, and the cause was
+       not traced (design note 15.8)
 
-The serialiser and capture points of section 5 were not rerun on the mended benches,
-and the crossed corners of design note 11 are runs outside CI, with no row of their own.
+The serialiser points of section 5 were not rerun on the mended benches.

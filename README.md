@@ -17,7 +17,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the transistor and model figures are from the runs of `make wire-loads` on commit 535414b at the nominal wire load (`signoff sim signoff/huadq.toml BENCH --corner C --at wire_cap=1.5e-16 -j 1`): strobe figures as ranges over -40 and 105 °C, driver figures as ranges over -40, 25 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 9bfecdb (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes). The driver rows and the strobe step with doubled wire loads are from the runs of `make wire-loads` on commit 535414b (`signoff sim signoff/huadq.toml BENCH --corner C --at wire_cap=W -j 1`), driver figures as ranges over -40, 25 and 105 °C.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -29,20 +29,20 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Largest strobe delay step (ps) | 2.85 to 3.20 | 3.54 to 4.08 | 2.37 to 2.64 | at most 5 at ss | transistors, bench `strobe` |
 | Strobe receiver edges with an idle strobe | 0 | 0 | 0 | 0 | transistors, bench `strobe` |
 | Strobe latch input from idle to its nearer trip (mV) | 178.9 to 229.1 | 168.2 to 225.3 | 186.0 to 233.7 | at least 55 (project row) | transistors, bench `strobe` |
-| Training, word clocks | 1,766 | 1,766 | 1,766 | at most 4,096 | model, bench `model` |
-| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.568 | 0.560 | at least 0.25 at ss | model, bench `model` |
-| Voltage margin at 1e-12, worst DQ (mV) | 51.5 | 51.1 | 44.5 | at least 12 at ss | model, bench `model` |
-| Error rate at 12 dB channel loss, log10 (stretch) | -33.0 | -29.6 | -16.7 | at most -12 | model, bench `model` |
-| Logic bench failures, of 87 cases | 0 | | | 0 | logic on the model, bench `logic`, CI of 154c76e |
-| Lane bit errors, of 132 compared | 0 | 0 | 0 | 0 | transistors, bench `lane` |
-| Lane eye at the slicer input (mV, UI) | 97.3, 0.930 | 96.6, 0.918 | 93.1, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
-| Lane energy (pJ/bit) | 0.468 | 0.435 | 0.485 | at most 1.2 at tt | transistors, bench `lane` |
-| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.8, 0.0 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
-| Trained instant from the lane eye centre (UI) | 0.056 | 0.028 | 0.021 | at most 0.10 | model and transistors, bench `lane` |
-| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 23, 31 | 42, 40, 3, 29, 27 | 11, 11, 3, 56, 36 | | model, bench `lane` |
-| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.9, 0.934 | 0, 96.5, 0.926 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
+| Training, word clocks | 1,830 | 1,830 | 1,830 | at most 4,096 | model, bench `model` |
+| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.568 | 0.559 | at least 0.25 at ss | model, bench `model` |
+| Voltage margin at 1e-12, worst DQ (mV) | 50.9 | 51.1 | 43.9 | at least 12 at ss | model, bench `model` |
+| Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -23.7 | -18.2 | at most -12 | model, bench `model` |
+| Logic bench failures, of 89 cases | 0 | | | 0 | logic on the model, bench `logic` |
+| Lane bit errors, of 132 compared (also read 1 UI early and late) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 | transistors, bench `lane` |
+| Lane eye at the slicer input (mV, UI) | 97.3, 0.930 | 96.6, 0.918 | 93.1, 0.941 | 60, 0.50 at ss | transistors, bench `lane` |
+| Lane energy (pJ/bit) | 0.474 | 0.440 | 0.492 | at most 1.2 at tt | transistors, bench `lane` |
+| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.9, 0.0 | 3.0, 1.2 | at most 20 | model and transistors, bench `lane` |
+| Trained instant from the lane eye centre, mean and worst slicer (UI) | 0.062, 0.080 | 0.035, 0.063 | 0.041, 0.054 | mean at most 0.10 | model and transistors, bench `lane` |
+| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 23, 30 | 42, 40, 3, 29, 28 | 11, 11, 3, 57, 36 | | model, bench `lane` |
+| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 97.0, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
 | Largest strobe delay step with doubled wire loads (ps) | 3.91 to 4.43 | 5.08 to 5.73 | 3.18 to 3.54 | at most 5 at ss | transistors, bench `strobe` at `wire_cap=3e-16` (not met) |
-| Routed logic: worst setup and hold slack (ns), violations | not built | | | at least 0, 0, and 0 | the logic's flow is not yet in the project |
+| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0045, 0.0174, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
 | Faults caught (two circuit and one logic; the layout fault is not built) | 3 of 3 | | | all | `signoff run`, faults check, CI of 154c76e |
 
 A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.44 million simulated DQ bits a run. The whole lane bench cost 32.1, 31.9 and 40.4 CPU minutes at tt, ss and ff in those runs, block runs and model included. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 154c76e (empty HOME, CI=true) took 101 minutes of wall time on 8 cores, with a niced trial flow sharing the machine: `make test` 166 passed, 31 of 34 items of the specification passed (the three flow rows, pending, failed), and it ended SIGNOFF OPEN with exit 0. CI aims at 30 minutes and is over it. `make ci-time` repeats the measurement. More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
