@@ -1210,7 +1210,11 @@ the following table, with the row's figure in the copy and in the clean tree.
 
 A second whole flow does not fit in CI, so the layout fault is caught by an own command
 on the flow's early stages, which passes on the clean tree and fails on the patched copy.
-FAULTS_CI
+In the clean-clone CI run of commit 9bfecdb (``make ci-time``) the faults check caught
+3 of the 4 faults. ``wide_phase_buffer`` was not caught: with the captures retimed on
+ph1, its late ph1 and ph3 stop training at ss (``train_flags`` 2 after 768 word
+clocks), so the ``model`` bench exits without a ``margin_time`` figure, which counts as
+no catch. It stands in ``signoff/pending`` until its severity is set again.
 
 14 Open items
 =============
@@ -1243,13 +1247,16 @@ their reasons. They and the other open points are given in the following table.
      - 23.3 minutes for the best whole flow on 8 cores, against an aim of 12
      - the first two routing passes cost about 84 CPU minutes (design note 15.8)
    * - CI wall time
-     - CI_WALL
+     - 81 minutes on a clean clone of commit 9bfecdb (527 CPU minutes)
      - CI aims at 30 minutes and the issue's bound is 60. The lane bench costs about
        35 CPU minutes a run and a strobe point about 16
    * - A false path over the 16:4 load
      - not caught
      - it leaves no endpoint unconstrained in OpenSTA, so neither the period rows nor
        ``make flow-check`` see it
+   * - Fault ``wide_phase_buffer``
+     - not caught in CI
+     - training stops under it since the retimed capture (section 13)
    * - Random initial values in the logic bench
      - 13 or 14 cases fail with Verilator's random initial values (seeds 11 to 13)
      - they fail in the same way on the logic before the reset cut, and the cause was

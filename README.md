@@ -43,9 +43,20 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Lane with doubled wire loads: errors, eye (mV, UI) | 0, 97.0, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
 | Largest strobe delay step with doubled wire loads (ps) | 3.91 to 4.43 | 5.08 to 5.73 | 3.18 to 3.54 | at most 5 at ss | transistors, bench `strobe` at `wire_cap=3e-16` (not met) |
 | Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0045, 0.0174, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
-| Faults caught (two circuit and one logic; the layout fault is not built) | 3 of 3 | | | all | `signoff run`, faults check, CI of 154c76e |
+| Faults caught (two circuit, one logic, one layout) | 3 of 4 (`wide_phase_buffer` not caught, listed in `signoff/pending`) | | | all | `signoff run`, faults check |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.44 million simulated DQ bits a run. The whole lane bench cost 32.1, 31.9 and 40.4 CPU minutes at tt, ss and ff in those runs, block runs and model included. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 154c76e (empty HOME, CI=true) took 101 minutes of wall time on 8 cores, with a niced trial flow sharing the machine: `make test` 166 passed, 31 of 34 items of the specification passed (the three flow rows, pending, failed), and it ended SIGNOFF OPEN with exit 0. CI aims at 30 minutes and is over it. `make ci-time` repeats the measurement. More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.44 million simulated DQ bits a run. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 9bfecdb (`make ci-time`, CI=true, nothing else on the machine) took 81 minutes of wall time and 527 CPU minutes on 8 cores: `make test` 174 passed and 0 failed, 38 of 38 items of the specification passed in 68.4 minutes, and the faults check caught 3 of 4 in 5.9 minutes. It ended SIGNOFF FAIL on the uncaught fault `wide_phase_buffer`, which now stands in `signoff/pending`, so the same tree with that row ends SIGNOFF OPEN. CI aims at 30 minutes, and the bound of this work, 60 minutes, is not met. Each bench's CPU in that run is given in the following table (`make ci-time`).
+
+| Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
+|---|---|---|---|---|
+| lane | 6 | 202.1 | 223.0 | 44.9 |
+| strobe | 6 | 97.0 | 106.6 | 20.1 |
+| model | 6 | 59.2 | 43.4 | 7.8 |
+| driver | 9 | 26.0 | 26.5 | 3.6 |
+| flow | 1 | not printed | 29.9 (flow stages) | 29.9 |
+| logic | 1 | not printed | | |
+
+The flow bench prints its stage times but not its CPU, and the logic bench prints neither. More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
