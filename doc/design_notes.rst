@@ -938,8 +938,8 @@ Each note gives a design failure met while building the slice, its cause and its
    ``train_flags`` 2 after 768 word clocks and 7,816 word errors, and the bench exits
    with an error when training ends with a flag, so ``margin_time`` gave no figure, which
    is no catch. Before the captures were retimed on ph1 the same fault trained and gave
-   0.109 UI. The cause is that the late ph1 now also clocks the retiming of every
-   slicer, so the fault moves the whole word and not only two instants. The fault's
+   0.109 UI. A likely cause, not yet run alone, is that the late ph1 now also clocks the
+   retiming of every slicer, so the fault moves the whole word. The fault's
    severity is to be set again, on a model run at ss, so that training ends and the
    margin falls under its row. Until then the item stands in ``signoff/pending``.
 
