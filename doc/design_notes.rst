@@ -943,6 +943,33 @@ Each note gives a design failure met while building the slice, its cause and its
    severity is to be set again, on a model run at ss, so that training ends and the
    margin falls under its row. Until then the item stands in ``signoff/pending``.
 
+   Patched copies of commit 0d2a238 with other widths of the two PMOS were run with
+   ``signoff sim signoff/huadq.toml model --corner ss`` (model on transistor block
+   runs). They give the following figures, against 0.568 UI clean.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - PMOS fins
+        - Training
+        - ``margin_time`` (UI)
+      * - 6
+        - done, no flag
+        - 0.468
+      * - 10
+        - done, no flag
+        - 0.354
+      * - 20 (the patch)
+        - ``train_flags`` 2
+        - none
+      * - 15
+        - done, no flag
+        - 0.215
+
+   At 15 fins training ends and ``margin_time`` falls under its 0.25 UI, so that width
+   would turn the row from passing to failing. The patch was not changed in this tree,
+   and the item stays in ``signoff/pending`` until a faults check has run on it.
+
 13 CI cost
 ==========
 
