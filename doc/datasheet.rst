@@ -369,7 +369,7 @@ carry a fixed-seed threshold offset of sigma 10 mV, the same draws as DQ 0 and t
 receiver of the block runs. The codes come from training: the ``lane`` bench runs the
 block runs of its corner, trains the logic on the link model, and simulates the lane at
 the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run simulates
-195 UI and compares 132 bits, each slicer output captured 2 UI after its decision,
+187 UI (24 UI of lead-in) and compares 132 bits, each slicer output captured 2 UI after its decision,
 retimed onto ph1 by kit flip-flops and read on every ph3 edge as the logic's ``clk_rx``
 takes it, and the
 model writes its own noiseless slicer input over the same bits. The results of
