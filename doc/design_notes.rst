@@ -1122,7 +1122,7 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    0.5% with the bits that the window holds. The Vref DAC is slowest: its node starts
    about 7 mV low and recovers with the DAC's time constant (5.7 ns at tt), so it is
    2.3 mV low at 20 UI and 1.7 mV at 32 UI, and no lead-in of this length settles it.
-   The lead-in is now 24 UI, 0.5 ns past the last change of the eye, which takes 8 of
+   The lane's lead-in is now 24 UI, 0.5 ns past the last change of the eye, which takes 8 of
    195.4 simulated UI away.
    The same reading of the ss lane (commit f8208b8, ``signoff sim signoff/huadq.toml
    lane --corner ss --at wire_cap=1.5e-16 -j 1``) showed the eye settled by 16 UI. At
@@ -1232,7 +1232,7 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
         - 59 minutes
         - 83 minutes
 
-   Only the lead-in removes CPU, about 0.4 CPU minutes a lane run on a quiet machine and
+   Only the shorter lead-in removes CPU, about 0.4 CPU minutes a lane run on a quiet machine and
    0.9 under load, and the estimate moves by under a minute. The block runs side by side shorten each model and lane run by
    about 5 minutes of wall time, which matters only at the end of CI, when the last
    lanes run on otherwise idle cores. CI therefore meets its 60 minutes with both flows
