@@ -966,9 +966,12 @@ Each note gives a design failure met while building the slice, its cause and its
         - done, no flag
         - 0.215
 
-   At 15 fins training ends and ``margin_time`` falls under its 0.25 UI, so that width
-   would turn the row from passing to failing. The patch was not changed in this tree,
-   and the item stays in ``signoff/pending`` until a faults check has run on it.
+   At 15 fins training ends and ``margin_time`` falls under its 0.25 UI, so the patch
+   now draws the two PMOS with 15 fins. With it, ``signoff run signoff/huadq.toml
+   --only faults`` on commit 77efc6c ran the fault's copy of the ``model`` bench at ss,
+   which trained in 1,830 word clocks with no flag and failed ``margin_time`` at
+   0.215 UI, so the fault is caught. The other three faults and the clean copy were not
+   run to their end in that check.
 
 13 CI cost
 ==========

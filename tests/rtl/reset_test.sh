@@ -6,7 +6,9 @@
 set -u
 cd "$(dirname "$0")/../.."
 
-work=build/rtl/reset
+# Inside a sign-off run the test keeps to that run's folder, because
+# make test may run the same test beside it.
+work=${SIGNOFF_DIR:-build/rtl}/reset
 mkdir -p "$work"
 
 fail() {
