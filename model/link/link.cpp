@@ -79,6 +79,10 @@ struct Link::State {
           context(std::make_unique<VerilatedContext>()), random(knobs_.seed)
     {
         context->commandArgs(0, static_cast<const char**>(nullptr));
+        if (knobs.random_init_seed) {
+            context->randReset(2);
+            context->randSeed(*knobs.random_init_seed);
+        }
         logic = std::make_unique<Vhuadq_logic>(context.get());
 
         divider = knobs.divider_state >= 0 ? (knobs.divider_state & 1) : static_cast<int>(random() & 1);

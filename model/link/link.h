@@ -125,6 +125,9 @@ struct Knobs {
     // registers written after reset release, -1 leaves the logic's own
     int dm_code         = -1;
     int vref_start_code = -1;
+
+    // Verilator's initial values: zero, or random from this seed
+    std::optional<int> random_init_seed;
 };
 
 // ======================================================================

@@ -25,9 +25,14 @@ TOOLS += $(BIN)/huadq_model $(BIN)/link_check
 # ----------------------------------------------------------------------
 # Verilator's own warnings are printed but do not stop the build, so
 # that a lint finding in the RTL shows up in its own lint run instead.
+#
+# --x-initial-edge fires every edge once at the first evaluation. Without
+# it Verilator applies an asynchronous reset only on a falling edge, so a
+# reset that is low from the start never acts, and the receive side,
+# which has no clock during reset, keeps its power-up pointers.
 
-$(VERILATED_DIR)/Vhuadq_logic__ALL.a $(VERILATED_DIR)/libverilated.a &: $(RTL_SOURCES)
-	$(VERILATOR) --cc --build -O2 -Wno-fatal -Mdir $(VERILATED_DIR) \
+$(VERILATED_DIR)/Vhuadq_logic__ALL.a $(VERILATED_DIR)/libverilated.a &: $(RTL_SOURCES) $(LINK_DIR)/rules.mk
+	$(VERILATOR) --cc --build -O2 -Wno-fatal --x-initial-edge -Mdir $(VERILATED_DIR) \
 	    --top-module huadq_logic -CFLAGS "-O2 -std=c++17" $(RTL_SOURCES)
 
 # ----------------------------------------------------------------------

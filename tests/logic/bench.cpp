@@ -5,6 +5,7 @@
 #include "bench.h"
 
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <exception>
 
@@ -55,7 +56,7 @@ bool is_constant(const std::deque<uint8_t> &bits, long start, long count)
 
 static int usage()
 {
-    std::fprintf(stderr, "usage: logic_bench --tables DIR [--case NAME]\n");
+    std::fprintf(stderr, "usage: logic_bench --tables DIR [--case NAME] [--random-init SEED]\n");
     return 2;
 }
 
@@ -66,6 +67,12 @@ int main(int argc, char **argv)
     for (int index = 1; index < argc; ++index) {
         if (!std::strcmp(argv[index], "--tables") && index + 1 < argc) figures.tables = argv[++index];
         else if (!std::strcmp(argv[index], "--case") && index + 1 < argc) only = argv[++index];
+        else if (!std::strcmp(argv[index], "--random-init") && index + 1 < argc) {
+            char *end = nullptr;
+            long seed = std::strtol(argv[++index], &end, 10);
+            if (*end || end == argv[index] || seed < 1 || seed > 2147483647L) return usage();
+            figures.random_init_seed = static_cast<int>(seed);
+        }
         else return usage();
     }
     if (figures.tables.empty()) return usage();

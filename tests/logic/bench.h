@@ -7,6 +7,7 @@
 #include <cstdint>
 #include <deque>
 #include <functional>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -24,6 +25,7 @@ inline Outcome fail(const std::string &reason) { return {false, reason}; }
 
 struct Figures {
     std::string tables;
+    std::optional<int> random_init_seed;
     int  zq_timeout_flagged = 0;
     long training_clocks_nominal = -1;
     long training_clocks_retry = -1;

@@ -131,10 +131,11 @@ std::string error_fault(const std::array<int, dq_count> &errors)
     return "";
 }
 
-Knobs quiet_knobs()
+Knobs quiet_knobs(const Figures &figures)
 {
     Knobs knobs;
     knobs.divider_state = 0;
+    knobs.random_init_seed = figures.random_init_seed;
     return knobs;
 }
 
@@ -187,7 +188,7 @@ std::string vref_centre_fault(const Tables &tables, const Knobs &knobs, const Co
 Outcome train_corner(Figures &figures, const std::string &name)
 {
     const Tables &tables = corner(figures, name);
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     Link link(tables, knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
     if (name == "tt") figures.training_clocks_nominal = result.training_clocks;
@@ -203,7 +204,7 @@ Outcome train_corner(Figures &figures, const std::string &name)
 // read zero from then on without a clear.
 Outcome errors_after_done(Figures &figures)
 {
-    Link link(corner(figures, "tt"), quiet_knobs());
+    Link link(corner(figures, "tt"), quiet_knobs(figures));
     TrainResult result = link.train(CLOCK_LIMIT);
     std::string fault = training_fault(result);
     if (!fault.empty()) return fail(fault);
@@ -214,7 +215,7 @@ Outcome errors_after_done(Figures &figures)
 
 Outcome zq_resistor(Figures &figures, ZqResistor resistor)
 {
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     knobs.zq_resistor = resistor;
     Link link(corner(figures, "tt"), knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
@@ -248,7 +249,7 @@ Outcome zq_offset(Figures &figures, const std::string &name, int pu_centre, int 
 {
     const Tables &base = corner(figures, name);
     Tables tables = pu_centre < 0 ? base : zq_tables_at(base, pu_centre, pd_centre);
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     knobs.zq_offset_v = offset_v;
     Link link(tables, knobs);
     while (!link.dqs_enable() && !link.train_done() && link.clocks() < 2048) link.clock();
@@ -273,7 +274,7 @@ Tables delay_span(const Tables &base, double span_ui)
 Outcome window_case(Figures &figures, double span_ui, int eighths, bool record)
 {
     Tables tables = delay_span(corner(figures, "tt"), span_ui);
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     knobs.skew_s = eighths * UI_S / 8.0;
     Link link(tables, knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
@@ -287,7 +288,7 @@ Outcome window_case(Figures &figures, double span_ui, int eighths, bool record)
 Outcome skew_case(Figures &figures, const std::string &name, int eighths)
 {
     const Tables &tables = corner(figures, name);
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     knobs.skew_s = eighths * UI_S / 8.0;
     Link link(tables, knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
@@ -326,7 +327,7 @@ double eye_height(const Tables &tables)
 Outcome start_low(Figures &figures, const std::string &name, bool record)
 {
     const Tables &tables = corner(figures, name);
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     Link reference(tables, knobs);
     TrainResult undisturbed = reference.train(CLOCK_LIMIT);
 
@@ -350,7 +351,7 @@ Outcome small_eye(Figures &figures)
     const Tables &tables = corner(figures, "ss");
     double height = eye_height(tables);
     if (height <= 0.0) return fail(text("nominal eye is closed, %.1f mV", 1e3 * height));
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     knobs.pulse_scale = 0.060 / height;
     Link link(tables, knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
@@ -362,7 +363,7 @@ Outcome small_eye(Figures &figures)
 Outcome vref_centre(Figures &figures)
 {
     const Tables &tables = corner(figures, "tt");
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     Link link(tables, knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
     std::string fault = training_fault(result);
@@ -381,7 +382,7 @@ Outcome codes_above_high(Figures &figures)
     for (int code = 0; code < vref_codes; ++code)
         tables.vref_v[code] = vddq * (0.70 + 0.60 * code / (vref_codes - 1));
 
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     Link link(tables, knobs);
     double middle = 0.5 * (tables.summary.high_v + tables.summary.low_v);
     TrainResult result = train_from(link, vref_code_at(tables, middle));
@@ -405,7 +406,7 @@ Outcome codes_above_high(Figures &figures)
 
 Outcome strobe_stopped(Figures &figures, long stop_clock)
 {
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     knobs.strobe_stop_clock = stop_clock;
     Link link(corner(figures, "tt"), knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
@@ -420,7 +421,7 @@ Outcome strobe_stopped(Figures &figures, long stop_clock)
 // place in the eye, so a lost or doubled word shows as checker errors.
 Outcome rx_phase(Figures &figures, double phase_ui)
 {
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     knobs.rx_phase_s = phase_ui * UI_S;
     Link link(corner(figures, "ss"), knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
@@ -434,7 +435,7 @@ Outcome rx_phase(Figures &figures, double phase_ui)
 Outcome word_skew(Figures &figures, const std::array<int, dq_count> &skew_ui, int divider,
                   double rx_phase_ui)
 {
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     knobs.divider_state = divider;
     knobs.rx_phase_s = rx_phase_ui * UI_S;
     for (int dq = 0; dq < dq_count; ++dq) knobs.dq_skew_s[dq] = skew_ui[dq] * UI_S;
@@ -463,7 +464,7 @@ Outcome word_skew(Figures &figures, const std::array<int, dq_count> &skew_ui, in
 Outcome reset_in_training(Figures &figures, long reset_clock)
 {
     const Tables &tables = corner(figures, "tt");
-    Knobs knobs = quiet_knobs();
+    Knobs knobs = quiet_knobs(figures);
     Link reference(tables, knobs);
     TrainResult expected = reference.train(CLOCK_LIMIT);
 
@@ -486,7 +487,7 @@ Outcome reset_in_training(Figures &figures, long reset_clock)
 // through before the count starts.
 Outcome prbs_switch(Figures &figures)
 {
-    Link link(corner(figures, "tt"), quiet_knobs());
+    Link link(corner(figures, "tt"), quiet_knobs(figures));
     TrainResult result = link.train(CLOCK_LIMIT);
     std::string fault = training_fault(result);
     if (!fault.empty()) return fail(fault);
@@ -502,8 +503,8 @@ Outcome prbs_switch(Figures &figures)
 Outcome dac_settling(Figures &figures)
 {
     const Tables &tables = corner(figures, "ss");
-    Knobs slow = quiet_knobs();
-    Knobs instant = quiet_knobs();
+    Knobs slow = quiet_knobs(figures);
+    Knobs instant = quiet_knobs(figures);
     instant.dac_tau_s = 0.0;
 
     Link settling(tables, slow);

@@ -32,9 +32,10 @@ constexpr int  PHASE_STEPS      = 80;
 constexpr int  SERIAL_CLOCKS    = 400;
 constexpr long SERIAL_MIN_BITS  = 4000;
 
-std::string serial_fault(double word_phase_ps)
+std::string serial_fault(const Figures &figures, double word_phase_ps)
 {
     LoopbackSettings settings;
+    settings.random_init_seed = figures.random_init_seed;
     settings.word_phase_ps = word_phase_ps;
     Loopback loopback(settings);
     loopback.reset();
@@ -66,13 +67,13 @@ std::string serial_fault(double word_phase_ps)
     return "";
 }
 
-Outcome serialiser_phases(Figures &)
+Outcome serialiser_phases(Figures &figures)
 {
     int failed = 0;
     std::string first;
     for (int step = 0; step < PHASE_STEPS; ++step) {
         double phase = 2000.0 * step / PHASE_STEPS;
-        std::string fault = serial_fault(phase);
+        std::string fault = serial_fault(figures, phase);
         if (fault.empty()) continue;
         if (!failed) first = "word phase " + std::to_string(static_cast<int>(phase)) + " ps: " + fault;
         ++failed;
@@ -90,6 +91,7 @@ LoopbackSettings ss_settings(const Figures &figures)
 {
     huadq::Tables tables = huadq::Tables::read(figures.tables + "/ss");
     LoopbackSettings settings;
+    settings.random_init_seed = figures.random_init_seed;
     settings.flight_ps = tables.summary.flight_time_s * 1e12;
     settings.delay_ps.clear();
     for (double delay : tables.delay_s) settings.delay_ps.push_back(delay * 1e12);

@@ -23,9 +23,14 @@ constexpr double SERIALISER_LATENCY_PS = 500.0;
 
 Loopback::Loopback(const LoopbackSettings &link_settings)
     : settings(link_settings),
-      context(std::make_unique<VerilatedContext>()),
-      top(std::make_unique<Vhuadq_logic>(context.get()))
+      context(std::make_unique<VerilatedContext>())
 {
+    if (settings.random_init_seed) {
+        context->randReset(2);
+        context->randSeed(*settings.random_init_seed);
+    }
+    top = std::make_unique<Vhuadq_logic>(context.get());
+
     if (settings.delay_ps.empty())
         for (int code = 0; code < 128; ++code)
             settings.delay_ps.push_back(3.7 * code);

@@ -7,6 +7,7 @@
 #include <cstdint>
 #include <deque>
 #include <memory>
+#include <optional>
 #include <vector>
 
 class Vhuadq_logic;
@@ -40,6 +41,9 @@ struct LoopbackSettings {
     std::vector<double> zq_node[2];
     double zq_ref_v    = 0.35;
     double zq_offset_v = 0.0;
+
+    // Verilator's initial values: zero, or random from this seed
+    std::optional<int> random_init_seed;
 };
 
 // ----------------------------------------------------------------------

@@ -21,7 +21,12 @@ $(BIN)/logic_bench: $(LOGIC_SOURCES) $(LOGIC_HEADERS) $(LINK_LIBS) | $(BIN)
 # ----------------------------------------------------------------------
 # The bench's own failures are figures of the sign-off row, so these
 # tests only check that it runs, prints and fails without its tables.
+# The sign-off row starts every register at zero, so the whole bench is
+# run here again from random initial values at two fixed seeds, and
+# every case must pass.
 
-LOGIC_TESTS := runs missing_tables tables
+LOGIC_TESTS       := runs missing_tables tables random_init_seed
+LOGIC_RANDOM_SEED := 11 12
 
 TESTS += $(foreach name,$(LOGIC_TESTS),"bash $(LOGIC_DIR)/test.sh $(name)")
+TESTS += $(foreach seed,$(LOGIC_RANDOM_SEED),"bash $(LOGIC_DIR)/test.sh random_init $(seed)")

@@ -34,6 +34,23 @@ case "$1" in
         echo "$output" | grep -q '^zq_timeout_flagged = 0$' || { echo "ZQ flag set without tables"; exit 1; }
         ;;
 
+    # every case passes on the block tables from random initial values
+    random_init)
+        seed=${2:?seed}
+        output=$($bench --tables tests/cases/blocks --random-init "$seed") || exit 1
+        echo "$output" | grep -q '^failures = 0$' || { echo "$output" | grep -v ' pass$'; exit 1; }
+        cases=$(echo "$output" | grep -c ' pass$')
+        [ "$cases" -ge 60 ] || { echo "only $cases cases"; exit 1; }
+        ;;
+
+    # a seed of 0 would draw one from the clock, so it is refused
+    random_init_seed)
+        for seed in 0 -3 12x ''; do
+            $bench --tables $tables --random-init "$seed" >/dev/null 2>&1
+            [ $? -eq 2 ] || { echo "seed '$seed' was taken"; exit 1; }
+        done
+        ;;
+
     # the synthetic tables are those the generator writes
     tables)
         scratch=$(mktemp -d)

@@ -12,7 +12,7 @@ All times are in the pulse frame of the block tables, in which bit n of a DQ is 
 | `clk_word` | 2 ns | t = k·2 ns plus the word phase knob |
 | `clk_rx` | 500 ps | at the ph3 edge (`phase3_s` of the summary) plus the RX latency knob, shifted by the strobe delay, the divider state and the RX phase knob |
 
-Edges that fall together are applied before one evaluation of the logic. Reset is changed in the middle of a word clock, away from every edge.
+Edges that fall together are applied before one evaluation of the logic. Reset is changed in the middle of a word clock, away from every edge. Reset is low from the first evaluation, and the logic is Verilated with `--x-initial-edge`, so every asynchronous reset acts at that evaluation as it would on silicon, including those of the receive side, whose clock stops during reset. Every register starts at zero, or random with the knob `random_init_seed`.
 
 ## 2 Data path
 
@@ -173,6 +173,7 @@ A bench builds a `Link` from `Tables` and `Knobs`, and calls `train()` or steps 
 | `strobe_stop_clock` | never | `clk_rx` held low from this word clock on |
 | `reset_clock`, `reset_length` | never, 4 | reset asserted again at a word clock, for a number of clocks |
 | `dm_code`, `vref_start_code` | logic's | written after reset, and training started again |
+| `random_init_seed` | none | every Verilated variable starts random from this seed instead of zero |
 
 A bench may edit the tables before it builds a `Link`, for example a delay table with two windows or one cut by a range end. `Link::on_clock` is called after every word clock. `set_noise()` changes noise and jitter after a quiet training, and `bit_errors()` counts decisions against the bit of their largest cursor inside the model.
 

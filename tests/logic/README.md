@@ -6,7 +6,7 @@
 build/bin/logic_bench --tables tests/cases/blocks
 ```
 
-where the folder holds the block tables of the `tt`, `ss` and `ff` corners. `--case NAME` runs one case. Most cases train on the link model of `model/link` with the tables as read, or with one table or knob changed in memory. The serialiser and FIFO cases run on an ideal digital loopback (`loopback.cpp`) in which the bench owns every clock edge and every slicer decision.
+where the folder holds the block tables of the `tt`, `ss` and `ff` corners. `--case NAME` runs one case, and `--random-init SEED` starts every variable of the Verilated logic at a random value drawn from SEED (a positive integer) instead of zero, as flip-flops power up on silicon. `make test` runs the whole bench in that way at seeds 11 and 12, and every case must pass. Most cases train on the link model of `model/link` with the tables as read, or with one table or knob changed in memory. The serialiser and FIFO cases run on an ideal digital loopback (`loopback.cpp`) in which the bench owns every clock edge and every slicer decision.
 
 ## 1 Output
 
