@@ -30,10 +30,14 @@ TOOLS += $(BIN)/huadq_model $(BIN)/link_check
 # it Verilator applies an asynchronous reset only on a falling edge, so a
 # reset that is low from the start never acts, and the receive side,
 # which has no clock during reset, keeps its power-up pointers.
+#
+# Verilator leaves an archive alone when its objects are unchanged, so
+# both are touched to keep them newer than the sources and this file.
 
 $(VERILATED_DIR)/Vhuadq_logic__ALL.a $(VERILATED_DIR)/libverilated.a &: $(RTL_SOURCES) $(LINK_DIR)/rules.mk
 	$(VERILATOR) --cc --build -O2 -Wno-fatal --x-initial-edge -Mdir $(VERILATED_DIR) \
 	    --top-module huadq_logic -CFLAGS "-O2 -std=c++17" $(RTL_SOURCES)
+	touch $(VERILATED_DIR)/Vhuadq_logic__ALL.a $(VERILATED_DIR)/libverilated.a
 
 # ----------------------------------------------------------------------
 # Library
