@@ -1814,7 +1814,7 @@ flow's defaults.
    each seed (the ZQ offset cases, ``vref_start_low_ss`` and the ``reset_at`` cases),
    with the same figures apart from the 64 word clocks of the search. The failures are
    there at commit 910209e, where every register has a reset, so they do not come from
-   the registers changed here. Their cause was not traced.
+   the registers changed here. Their cause is note 15.10.
 
    The flow was run on the cut logic with ``make flow`` (``NUM_CORES`` = 8), which
    removes its folder first. In t5 the settings were those of t3 (note 15.1). In t6 two
@@ -1937,3 +1937,97 @@ flow's defaults.
    synthesised netlist of commit 7173d64 (``make flow-check``, read in the same way) the
    path arrives at 707 ps, and the worst word-clock setup slack is 1,014 ps, at the strobe
    run's length. No routed design of commit 7173d64 was timed.
+
+15.10 Reset at the first evaluation
+   The logic bench now takes ``--random-init SEED``, which sets Verilator's random
+   initial values (``randReset(2)`` and the seed) on the context of every logic instance
+   before it is built, so that every register, input and internal net of the Verilated
+   logic starts random. On the tree of commit fb42ef4 with ``--x-initial-edge`` removed
+   from ``model/link/rules.mk`` (the model as it was at commit 0e60c2f), the bench
+   failed 13 cases at seed 11 and 13 at seed 12. The causes are given in the following
+   table, with the power-up values that Verilator drew. They were read before the first
+   evaluation by a scratch program outside the tree, which also clocked the logic with
+   a running strobe to follow the FIFO lock.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Seed
+        - Power-up values
+        - Failed cases
+      * - 11
+        - ``word_rst_n`` 1, ``rx_rst_n`` 0, ``write_gray`` 1, ``dqs_enable`` 1,
+          ``train_flags`` with ``zq_timeout``
+        - the ten ZQ offset cases (``zq_timeout``), ``vref_start_low_ss`` (no retry,
+          1,826 clocks against 1,835), ``reset_at_400`` and ``reset_at_900`` (dl 27
+          against 26)
+      * - 12
+        - ``word_rst_n`` 0, ``rx_rst_n`` 1, ``write_pointer`` 2, ``write_gray`` 2,
+          ``dqs_enable`` 1
+        - the ten ZQ offset cases (pu 56, pd 47), ``reset_at_60``, ``_400`` and ``_900``
+          (codes differ at the same dl 27)
+
+   The model drives ``rst_n`` low before its first evaluation. Verilator takes the last
+   value of each edge trigger from that evaluation, so a net that is low from the start
+   has no falling edge, and a register with an asynchronous reset is reset only at its
+   next clock edge. The word and transmit clocks run during reset, so their domains are
+   reset at the first edge, but until then the outputs hold their power-up values. The
+   ZQ offset cases read ``dqs_enable`` from word clock 0 and so ended at once. The
+   receive clock stops during reset, so the ``clk_rx`` reset synchroniser and the FIFO
+   write pointer of ``des4to16`` kept their power-up values until the first strobe edge.
+   At seed 11 the word clock synchroniser saw ``write_gray`` go from 1 to 0 at that edge
+   and counted it as a written entry, so the FIFO locked one word clock early (in the
+   scratch program at word clock 25 against 26) and the nominal training took 1,835
+   clocks. At seed 12 the synchroniser output powered up
+   high, the receive side was never reset, and training took 1,837 clocks. The
+   ``reset_at`` cases are reset again by a real falling edge, so they restarted from
+   clean pointers and ended at codes other than those of their undisturbed reference.
+
+   On silicon the reset is a level. While ``rst_n`` is low every synchroniser output is
+   low and holds its domain in reset, whether its clock runs or not. The logic therefore
+   does not depend on zero initial values. The model did, because zero is the reset
+   value of every register involved. This also explains the same failures at commit
+   910209e (note 15.8), where every register had a reset.
+
+   The model's logic is now Verilated with ``--x-initial-edge``, with which every edge
+   trigger fires once at the first evaluation, as an event-driven simulator fires one
+   for a change from X. Reset is low there, so every synchroniser and every register
+   with an asynchronous reset takes its reset value in all three domains. The registers
+   without reset (note 15.8) run one clock on their power-up content and stay random,
+   so the bench now also runs those data pipelines from random content. The RTL
+   is unchanged, and the cell counts of note 15.8 stand. Driving ``rst_n`` high at the
+   first evaluation and low after it was tried first, on an uncommitted copy of the
+   model, and is not enough. It clears the synchronisers, but one whose output powered
+   up low gives no edge, and its domain still keeps its state (seed 11 failed
+   ``vref_start_low_ss``, ``reset_at_400`` and ``reset_at_900``, seed 12 the ten ZQ
+   offset cases).
+
+   The runs are given in the following table, all of ``build/bin/logic_bench --tables
+   tests/cases/blocks`` at commit fb42ef4 (model, routed logic not involved). The
+   figures are the training clocks of the nominal, retry and two-window cases.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Initial values
+        - Failures
+        - Training clocks
+      * - zero
+        - 0
+        - 1,836, 2,047, 1,836
+      * - random, seeds 11 to 20
+        - 0 at every seed
+        - 1,836, 2,047, 1,836 at every seed
+      * - random, seeds 11 and 12, without ``--x-initial-edge``
+        - 13 and 13
+        - 1,835, 1,826, 1,835 and 1,837, 2,048, 1,837
+
+   With zero values every case line is the same as at commit 0e60c2f. ``make test`` now
+   runs the whole bench from random values at seeds 11 and 12 (``tests/logic/rules.mk``)
+   and fails on any failed case, which costs about 25 CPU seconds a seed. At commit
+   2405ea0 (the same model, with a build rule that keeps the Verilated archives newer
+   than ``model/link/rules.mk``) ``make test`` passed all 177 tests, three of them new,
+   with no listed miss, in 6.6 minutes of wall time and 7.4 CPU minutes.
+   ``signoff sim signoff/huadq.toml logic --out build/randinit-logic`` at commit fb42ef4
+   gave 0 failures, ``zq_timeout_flagged`` 1, training clocks 1,836, 2,047 and 1,836,
+   and 0 unknown outputs in the Icarus reset test.
