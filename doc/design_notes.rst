@@ -1934,3 +1934,228 @@ flow's defaults.
    synthesised netlist of commit 7173d64 (``make flow-check``, read in the same way) the
    path arrives at 707 ps, and the worst word-clock setup slack is 1,014 ps, at the strobe
    run's length. No routed design of commit 7173d64 was timed.
+
+15.10 Router run time
+   In the CI run of commit 9bfecdb (the RTL and flow settings of commit 77efc6c, with
+   ``NUM_CORES`` = 8) the flow took 115.1 CPU minutes, of which the detailed router took
+   100.5 and its four passes 97.4. The trials of the following table looked for settings
+   that halve the router's CPU time with no constraint eased. Each ran
+   ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=3`` on commit
+   77efc6c in its own folder, with the named settings on the make line, two trials side
+   by side beside five to seven ngspice runs (load averages of 5 to 8). t8 ran the
+   settings of ``flow/config.mk`` to the clock tree. t10, t12, t13 and t15 started global
+   routing from the clock tree database of t8, t11 started detailed placement from its
+   resized placement, and t14 started global routing from the clock tree database of
+   t11. The layer settings of those trials reached global routing by
+   ``PRE_GLOBAL_ROUTE_TCL``, and a layer adjustment names the share of a layer's tracks
+   that global routing leaves unused (0.25 on every layer in the kit's setting).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Settings beyond ``flow/config.mk``
+        - Outcome
+      * - CI
+        - none
+        - routed to 0 violations in four passes
+      * - t8
+        - none, run to the clock tree only
+        - base of the later trials
+      * - t9
+        - ``SKIP_REPAIR_TIE_FANOUT`` 0, so each set pin has a tie cell near it (17,369
+          components against 16,261, no net of 1,024 pins)
+        - stopped after pass 0
+      * - t10
+        - ``MAX_ROUTING_LAYER`` M5 (signals on M2 to M5, clocks on M4 and M5)
+        - stopped after pass 0
+      * - t11
+        - ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` 2
+        - stopped at 50% of pass 0
+      * - t12
+        - ``MIN_ROUTING_LAYER`` M3 (signals on M3 to M7)
+        - failed in pass 0
+      * - t13
+        - M2 adjustment 0.9
+        - routed to 0 violations in four passes
+      * - t14
+        - t11 with M2 adjustment 0.95
+        - stopped after pass 0
+      * - t15
+        - M2 adjustment 0.9 and M3 adjustment 0.8
+        - stopped after pass 0
+
+   The CPU and wall minutes of each stage are given in the following table. Where a trial
+   started from an earlier trial's database, the stages before it are those of that
+   trial's logs. The router's figure is the sum of its passes, and the whole flow is not
+   summed where the router did not finish.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage (CPU / wall minutes)
+        - CI
+        - t8
+        - t9
+        - t10
+        - t11
+        - t12
+        - t13
+        - t14
+        - t15
+      * - Synthesis
+        - 1.13 / 1.37
+        - 1.13 / 1.13
+        - 1.16 / 1.17
+        - 1.13 / 1.13
+        - 1.13 / 1.13
+        - 1.13 / 1.13
+        - 1.13 / 1.13
+        - 1.13 / 1.13
+        - 1.13 / 1.13
+      * - Floorplan
+        - 0.73 / 0.71
+        - 0.76 / 0.73
+        - 0.73 / 0.69
+        - 0.76 / 0.73
+        - 0.76 / 0.73
+        - 0.76 / 0.73
+        - 0.76 / 0.73
+        - 0.76 / 0.73
+        - 0.76 / 0.73
+      * - Placement
+        - 7.77 / 3.44
+        - 2.25 / 1.78
+        - 2.27 / 1.80
+        - 2.25 / 1.78
+        - 2.27 / 1.80
+        - 2.25 / 1.78
+        - 2.25 / 1.78
+        - 2.27 / 1.80
+        - 2.25 / 1.78
+      * - Clock tree
+        - 0.89 / 0.67
+        - 1.12 / 0.85
+        - 1.30 / 0.94
+        - 1.12 / 0.85
+        - 1.14 / 0.84
+        - 1.12 / 0.85
+        - 1.12 / 0.85
+        - 1.14 / 0.84
+        - 1.12 / 0.85
+      * - Global routing
+        - 2.28 / 1.12
+        -
+        - 1.82 / 0.88
+        - 2.27 / 1.29
+        - 2.34 / 1.35
+        - 2.50 / 1.82
+        - 2.49 / 1.48
+        - 2.50 / 1.46
+        - 2.53 / 1.48
+      * - Detailed routing
+        - 100.5 / 21.0 (passes 97.4)
+        -
+        - stopped
+        - stopped
+        - stopped
+        - failed
+        - 88.9 / 32.2 (passes 86.0)
+        - stopped
+        - stopped
+      * - Finish
+        - 1.80 / 1.65
+        -
+        -
+        -
+        -
+        -
+        - 2.01 / 1.88
+        -
+        -
+      * - Whole flow
+        - 115.1 / 29.9
+        -
+        -
+        -
+        -
+        -
+        - 98.7 / 40.1
+        -
+        -
+
+   The router's violations after each pass, with the pass's CPU and wall minutes in
+   parentheses, are given in the following table. t11 was stopped at 50% of pass 0 after
+   6.0 wall minutes, with 557 violations counted so far. t12 reported 26 nets for which
+   the maze router found no path (DRT-0255) within the first minute of pass 0 and was
+   stopped there.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pass
+        - CI
+        - t9
+        - t10
+        - t13
+        - t14
+        - t15
+      * - 0
+        - 3,569 (39.7, 8.2)
+        - 3,366 (38.3, 13.3)
+        - 3,467 (38.4, 13.4)
+        - 2,478 (33.3, 11.7)
+        - 2,608 (32.9, 11.5)
+        - 2,693 (31.3, 10.8)
+      * - 1
+        - 245 (40.0, 7.3)
+        - stopped
+        - stopped
+        - 184 (39.1, 13.5)
+        - stopped
+        - stopped
+      * - 2
+        - 115 (13.4, 2.6)
+        -
+        -
+        - 52 (12.0, 4.2)
+        -
+        -
+      * - 3
+        - 0 (4.3, 0.8)
+        -
+        -
+        - 0 (1.7, 0.7)
+        -
+        -
+
+   No setting halved the router's CPU time, so ``flow/config.mk`` is unchanged. Pass 0
+   cost 31 to 38 CPU minutes in every trial, at three threads as at eight. The router
+   works in tiles of 7 by 7 global routing cells (about 4 µm square, some 400 a pass),
+   and its first three passes reroute every net of a tile. From pass 1 on a tile is
+   skipped only if it holds no violation, and every trial left 2,400 to 3,600 violations
+   spread over the die after pass 0, so pass 1 cost as much as pass 0 (39.1 CPU minutes
+   in t13 against 33.3). With pass 0 at 31 CPU minutes or more, the passes together stay
+   above some 65 CPU minutes.
+
+   Moving the horizontal wires from M2 to M4 in global routing (t13) left 29% fewer
+   violations after pass 0 than t10 (mostly fewer M2 end-of-line keep-out errors, 711
+   against 1,176 in CI) and cut pass 0 by 13%. Routed in full, t13 needed 86.0 CPU
+   minutes of router passes against 97.4. ``bench/flow.py --time-only`` on its database
+   gave a setup slack of 12.2 ps (slow) and 91.2 ps (fast), a hold slack of 17.7 ps
+   (fast) and 36.7 ps (slow), 0 unconstrained endpoints and 0 route violations, with
+   54.6 mm of wire and 139,091 vias (routed logic). Global routing derated M2 to the same
+   resource at an adjustment of 0.95 (t14, 19,181) as at 0.9 (t13, 19,319). A wider cell
+   padding (t11, t14) or moving the verticals from M3 to M5 as well (t15) gained 1 to 6%
+   more in pass 0, and the tie cells (t9) and the lower top layer (t10) changed nothing.
+   With no signal wire on M2 (t12) the router could not reach the cells' M1 pins.
+
+   A 30 s ``perf record`` of the router of t10 in pass 0 put about a quarter of the time
+   in the maze search and another quarter in memory allocation and the set-up of each
+   tile's grid graph. Both grow with the nets and pins of the logic, so the lever left is
+   fewer cells and nets (note 15.4).
+
+   Global placement costs more with more threads on the shared machine. In CI (eight
+   threads) its two runs took 6.7 CPU minutes and 2.5 wall minutes, and in t8 (three
+   threads) 1.1 CPU minutes and 0.8 wall minutes, for the same placement settings. The
+   router's CPU time a pass hardly changed between three and eight threads.
