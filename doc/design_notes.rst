@@ -1963,7 +1963,7 @@ flow's defaults.
         - none, run to the clock tree only
         - base of the later trials
       * - t9
-        - ``SKIP_REPAIR_TIE_FANOUT`` 0, so each set pin has a tie cell near it (17,369
+        - ``SKIP_REPAIR_TIE_FANOUT`` 0, so each tied pin has its own tie cell (17,369
           components against 16,261, no net of 1,024 pins)
         - stopped after pass 0
       * - t10
@@ -1987,8 +1987,8 @@ flow's defaults.
 
    The CPU and wall minutes of each stage are given in the following table. Where a trial
    started from an earlier trial's database, the stages before it are those of that
-   trial's logs. The router's figure is the sum of its passes, and the whole flow is not
-   summed where the router did not finish.
+   trial's logs. The sum of the router's passes is given in parentheses, and the whole
+   flow is not summed where the router did not finish.
 
    .. list-table::
       :header-rows: 1
@@ -2085,7 +2085,8 @@ flow's defaults.
         -
 
    The router's violations after each pass, with the pass's CPU and wall minutes in
-   parentheses, are given in the following table. t11 was stopped at 50% of pass 0 after
+   parentheses, are given in the following table. Trials were stopped once pass 0 had
+   shown its cost, to give the cores to the next trial. t11 was stopped at 50% of pass 0 after
    6.0 wall minutes, with 557 violations counted so far. t12 reported 26 nets for which
    the maze router found no path (DRT-0255) within the first minute of pass 0 and was
    stopped there.
@@ -2159,3 +2160,30 @@ flow's defaults.
    threads) its two runs took 6.7 CPU minutes and 2.5 wall minutes, and in t8 (three
    threads) 1.1 CPU minutes and 0.8 wall minutes, for the same placement settings. The
    router's CPU time a pass hardly changed between three and eight threads.
+
+   The unchanged settings were run once more through the whole bench with
+   ``NUM_CORES=6 signoff sim signoff/huadq.toml flow --out build/route-final`` on commit
+   77efc6c, at load averages of 2 to 5. The router left the same violations after each
+   pass as in CI (3,569, 245, 115 and 0), in passes of 41.1, 39.0, 13.0 and 4.1 CPU
+   minutes. The bench's figures and the flow's CPU minutes are given in the following
+   table (routed logic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Value
+      * - Setup slack, slow and fast (ns)
+        - 0.0045, 0.0874
+      * - Hold slack, fast and slow (ns)
+        - 0.0174, 0.0368
+      * - Route violations
+        - 0
+      * - Unconstrained endpoints
+        - 0
+      * - Periods of ``clk_word``, ``clk_tx``, ``clk_rx`` (ps)
+        - 2000, 500, 500
+      * - Router, CPU and wall minutes
+        - 100.3, 20.2 (passes 97.2)
+      * - Whole flow, CPU and wall minutes
+        - 109.9, 27.1
