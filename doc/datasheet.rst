@@ -1255,9 +1255,5 @@ their reasons. They and the other open points are given in the following table.
      - not caught
      - it leaves no endpoint unconstrained in OpenSTA, so neither the period rows nor
        ``make flow-check`` see it
-   * - Random initial values in the logic bench
-     - 13 or 14 cases fail with Verilator's random initial values (seeds 11 to 13)
-     - they fail in the same way on the logic before the reset cut, and the cause was
-       not traced (design note 15.8)
 
 The serialiser points of section 5 were not rerun on the mended benches.

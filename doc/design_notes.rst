@@ -2284,3 +2284,7 @@ flow's defaults.
         - 100.3, 20.2 (passes 97.2)
       * - Whole flow, CPU and wall minutes
         - 109.9, 27.1
+
+   ``flow/config.mk`` takes the M2 adjustment of t13 (``flow/global_route.tcl``,
+   sourced before global routing). It cut the router by 11 CPU minutes in t13 and left
+   the slow corner's setup slack at 12.2 ps against 4.5 ps.

@@ -54,6 +54,9 @@ export SKIP_REPORT_METRICS     ?= 1
 # single tie.
 export SKIP_REPAIR_TIE_FANOUT  ?= 1
 
+# Global routing leaves most of M2 to the cells' pins (design note 15.11).
+export PRE_GLOBAL_ROUTE_TCL    ?= $(FLOW_DIR)/global_route.tcl
+
 # Global routing already finds the pin access points and keeps them in
 # its database, so detailed routing reuses them instead of spending a
 # second pin access on the same placement.
