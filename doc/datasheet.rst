@@ -799,8 +799,8 @@ The ``logic`` bench (``bash bench/logic.sh``) runs ``build/bin/logic_bench`` on 
 block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 89
 cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4 and L13 of
 ``doc/design_review.rst``, and each is listed with its pass rule in
-``tests/logic/README.md``. Its figures on the tables of commit ec8b93b are given in the
-following table.
+``tests/logic/README.md``. Its figures in the clean-clone CI run of commit 4d8dd51
+(``make ci-time``, logic on the model) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -809,28 +809,30 @@ following table.
      - Value
      - Limit
    * - Failed cases
-     - 0 of 87
+     - 0 of 89
      - 0
    * - Missing ZQ resistor ends in ``zq_timeout``
      - 1
      - 1
    * - Training at tt, word clocks
-     - 1,772
+     - 1,836
      - at most 4,096
    * - Training with one Vref retry, word clocks
-     - 1,983
+     - 2,047
      - at most 4,096
    * - Training with two windows in the delay range, word clocks
-     - 1,772
+     - 1,836
      - at most 4,096
    * - Outputs unknown after reset in Icarus
      - 0
      - 0
 
-Verilator lints the logic with ``-Wall`` and no warning, and Yosys reads it with
-``read_slang`` and maps it to the kit's LVT cells (15,161 cells with 2,973 flip-flops
-before the latest time-out change), both under ``make test``. The OpenROAD flow of the
-logic is not yet part of the project (section 12).
+The logic must train from any power-up state once reset is applied, so ``make test``
+also runs the whole bench with Verilator's random initial values at seeds 11 and 12
+(``--random-init``), and every case passes there too (design note 15.10). Verilator
+lints the logic with ``-Wall`` and no warning, and Yosys reads it with ``read_slang``
+and maps it to the kit's LVT cells (13,366 cells with 2,911 flip-flops), both under
+``make test``. The routed logic is described in section 12.
 
 9 Link model
 ============
@@ -1082,7 +1084,8 @@ The word-clock logic goes through the kit's stock OpenROAD flow (platform asap7)
 short script, ``flow/config.mk`` with ``flow/constraint.sdc``. Synthesis is at the slow
 corner, and the flow repairs the slow and fast corners from the WC and BC NLDM lists
 with a hold margin of 20 ps. The core is at 40% utilisation with a placement density of
-0.60, and the settings that trade run time for timing are left out (design note 15.1).
+0.60, global routing keeps 90% of M2's tracks free for the cells' pins (design note
+15.11), and the settings that trade run time for timing are left out (design note 15.1).
 The SDC is in ps: ``clk_word`` at 2000, ``clk_tx`` and ``clk_rx`` at 500, and a 5%
 derate on early and late paths. Its constraints are given in the following table.
 
@@ -1122,7 +1125,7 @@ every boundary path. The ``flow`` bench (``bench/flow.py``) runs the flow and th
 ``6_final.odb`` with its extracted ``6_final.spef`` in one OpenSTA session a corner,
 each with that corner's Liberty only. It fails on a missing or unparsed report, and on a
 warning while the SDC is read. The figures of the flow bench in the clean-clone CI run
-of commit 9bfecdb (``make ci-time``, routed logic) are given in the following table.
+of commit 4d8dd51 (``make ci-time``, routed logic) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1132,12 +1135,12 @@ of commit 9bfecdb (``make ci-time``, routed logic) are given in the following ta
      - Fast
      - Limit
    * - Setup slack (ns)
-     - 0.0045
-     - 0.0874
+     - 0.0122
+     - 0.0912
      - at least 0
    * - Hold slack (ns)
-     - 0.0368
-     - 0.0174
+     - 0.0367
+     - 0.0177
      - at least 0
    * - Router violations
      - 0
@@ -1152,15 +1155,16 @@ of commit 9bfecdb (``make ci-time``, routed logic) are given in the following ta
      - 0
      - 0 (project row)
 
-The flow took 29.9 minutes of wall time in that run, beside the lane and model benches
-(synthesis 1.4, floorplan 0.7, placement 3.4, clock tree 0.7, global route 1.1,
-detailed route 21.0, finish 1.6). With only a few simulations beside it, the best flow on
-8 cores took 23.3 minutes
-(design note 15.8), against an aim of 12. The logic maps to 13,366 kit cells, 2,911 of
+The flow took 31.0 minutes of wall time and 107.2 CPU minutes in that run, beside the
+lane and model benches (synthesis 2.2, floorplan 0.9, placement 4.9, clock tree 0.8,
+global route 1.2, detailed route 19.5, finish 1.6). With nothing else on the machine,
+``signoff sim signoff/huadq.toml flow`` on commit 4d8dd51 ran the flow in 22.2 minutes
+on 8 cores, against an aim of 12 (design note 15.11). The logic maps to 13,366 kit cells, 2,911 of
 them flip-flops, of which 1,019 have a reset (``tests/rtl/synth.sh``).
 
 The flow's ``make lvs`` fails as installed, so no LVS of the routed logic is claimed.
-The routed logic follows (``make plot-routed``, drawn from ``6_final.gds`` of that run).
+The routed logic follows (``plots/routed.py``, as ``make plot-routed`` runs it, drawn
+from ``6_final.gds`` of the CI run of commit 4d8dd51).
 
 .. image:: img/routed_logic.png
 
@@ -1211,8 +1215,9 @@ the following table, with the row's figure in the copy and in the clean tree.
 
 A second whole flow does not fit in CI, so the layout fault is caught by an own command
 on the flow's early stages, which passes on the clean tree and fails on the patched copy.
-In the clean-clone CI run of commit 9bfecdb (``make ci-time``) the faults check caught
-3 of the 4 faults. ``wide_phase_buffer`` then drew 20 fins, and with the captures
+In the clean-clone CI run of commit 4d8dd51 (``make ci-time``) the faults check caught
+all 4 faults in 5.2 minutes. In the CI run of commit 9bfecdb it caught 3 of them:
+``wide_phase_buffer`` then drew 20 fins, and with the captures
 retimed on ph1 its late ph1 and ph3 stopped training at ss (``train_flags`` 2 after 768
 word clocks), so the ``model`` bench gave no ``margin_time`` figure, which counts as no
 catch. At 15 fins training ends and the margin falls to 0.215 UI (design note 12.2).
@@ -1245,12 +1250,14 @@ their reasons. They and the other open points are given in the following table.
      - runs outside CI (design note 11)
      - not yet one make target rerun on the final tree
    * - Flow time
-     - 23.3 minutes for the best whole flow on 8 cores, against an aim of 12
-     - the first two routing passes cost about 84 CPU minutes (design note 15.8)
+     - 22.2 minutes for the flow bench alone on 8 cores, against an aim of 12
+     - the router's first two passes cost 75 CPU minutes in the CI run of commit
+       4d8dd51, and over 65 under every setting tried (design note 15.11)
    * - CI wall time
-     - 81 minutes on a clean clone of commit 9bfecdb (527 CPU minutes)
-     - CI aims at 30 minutes and is bounded at 60 here. The lane bench costs about
-       35 CPU minutes a run and a strobe point about 16
+     - 78 minutes on a clean clone of commit 4d8dd51 (532 CPU minutes)
+     - CI aims at 30 minutes and is bounded at 60 here. With all 8 processors busy the
+       runs take about twice their CPU time on a quiet machine, and the work of the
+       benches alone fills the 8 processors for about 63 minutes (design note 13.7)
    * - A false path over the 16:4 load
      - not caught
      - it leaves no endpoint unconstrained in OpenSTA, so neither the period rows nor

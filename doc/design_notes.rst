@@ -1253,6 +1253,83 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    changed, so only the first point of each run is the serial reference. Measure with
    a frozen copy of the tree when the sources are being edited.
 
+13.7 CPU under load and the bound of CI
+   The CPU time of a run grows with the load of the machine. A driver point took 1.3
+   CPU minutes in the CI run of commit f8208b8, which kept about five of the 8
+   processors busy, and 2.9 and 3.3 in the CI runs of commits 9bfecdb and 4d8dd51, which
+   kept all of them busy. The strobe, model and lane runs grew by the same factor of
+   about 2 (13.5). With every processor busy the machine therefore does the work of
+   about four quiet ones, and runs put side by side gain little once it is full.
+
+   The clean-clone CI run of commit 4d8dd51 (``make ci-time``) took 78 minutes of wall
+   time and 532 CPU minutes, and ended SIGNOFF PASS. Its CPU is given by bench in the
+   following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - Runs
+        - CPU minutes
+        - Dispatched (minute of the sign-off)
+      * - lane
+        - 6
+        - 201.6
+        - 4.4 to 23.9
+      * - strobe
+        - 6
+        - 108.9
+        - 3.5 to 4.3
+      * - flow
+        - 1
+        - 107.2
+        - 38.7
+      * - model
+        - 6
+        - 57.8
+        - 24.6 to 38.2
+      * - driver
+        - 9
+        - 29.6
+        - 0 to 3.4
+      * - build, tests, logic bench, faults and the flow's own timing
+        -
+        - about 27
+        -
+
+   The benches alone fill the 8 processors for 63 minutes, so CI can't end within 60
+   minutes with this work, however the runs are packed. The sign-off starts its runs in
+   the order of the rows, so the flow starts only when the last model run has started,
+   and the fast lanes start when the strobe points end. The runs of the following table
+   were tried to cut the work itself.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Result
+      * - Lane transient at tt from the deck of the 9bfecdb run, 6 ns, step limit 4 and
+          8 ps against 3 ps, also with ``rshunt=1e9``
+        - stopped with "timestep too small" at 0.22 and 0.04 ns
+      * - Lane transient at ff, step limit 2.5 and 3 ps against 2 ps, also with a
+          supply ramp of 150 ps, ``rshunt``, ``gear``, ``gmin=1e-11`` or ``itl4=50``
+        - every run stopped with "timestep too small" between 0.08 and 0.34 ns
+      * - Strobe delay runs at ss 105 °C, step limit 5 ps against 2 ps
+        - delays 2.0 to 6.7 ps longer (code 0 at 236.8 ps against 230.1), too coarse
+          for a 5 ps step limit; at 10 ps the crossings were lost
+      * - Router settings (note 15.11)
+        - the router's CPU 11 minutes lower, now in ``flow/config.mk``
+      * - ``make test`` beside the sign-off in ``.ci/run``
+        - the tests ended within the first 10 minutes of the sign-off, which saves their
+          7 minutes of wall time
+
+   A lane run simulates 187 UI of 2,090 transistors, and ngspice counts about 80% of
+   its CPU as the loading of the devices into the matrix. A strobe point runs 128
+   delay-line transients of about 1 ns at a 2 ps step. CI within 60 minutes needs about a fifth of the benches' work
+   removed: fewer transistors or simulated UI in the lane, or fewer delay-line
+   transients in the strobe bench. Neither was done, because the lane's devices are the
+   design's own and the strobe rows judge every code.
+
 14 Receive boundary
 ===================
 

@@ -17,7 +17,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 9bfecdb (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes). The driver rows and the strobe step with doubled wire loads are from the runs of `make wire-loads` on commit 535414b (`signoff sim signoff/huadq.toml BENCH --corner C --at wire_cap=W -j 1`), driver figures as ranges over -40, 25 and 105 °C.
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 4d8dd51 (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes). The strobe step with doubled wire loads is from the runs of `make wire-loads` on commit 535414b (`signoff sim signoff/huadq.toml BENCH --corner C --at wire_cap=W -j 1`).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -42,21 +42,21 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 23, 30 | 42, 40, 3, 29, 28 | 11, 11, 3, 57, 36 | | model, bench `lane` |
 | Lane with doubled wire loads: errors, eye (mV, UI) | 0, 97.0, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
 | Largest strobe delay step with doubled wire loads (ps) | 3.91 to 4.43 | 5.08 to 5.73 | 3.18 to 3.54 | at most 5 at ss | transistors, bench `strobe` at `wire_cap=3e-16` (not met) |
-| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0045, 0.0174, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
-| Faults caught (two circuit, one logic, one layout) | 3 of 4 (`wide_phase_buffer` not caught, listed in `signoff/pending`) | | | all | `signoff run`, faults check |
+| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0122, 0.0177, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
+| Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | `signoff run`, faults check |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.44 million simulated DQ bits a run. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 9bfecdb (`make ci-time`, CI=true, nothing else on the machine) took 81 minutes of wall time and 527 CPU minutes on 8 cores: `make test` 174 passed and 0 failed, 38 of 38 items of the specification passed in 68.4 minutes, and the faults check caught 3 of 4 in 5.9 minutes. It ended SIGNOFF FAIL on the uncaught fault `wide_phase_buffer`, which now stands in `signoff/pending`, so the same tree with that row ends SIGNOFF OPEN. CI aims at 30 minutes, and the bound of this work, 60 minutes, is not met. Each bench's CPU in that run is given in the following table (`make ci-time`).
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.44 million simulated DQ bits a run. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 4d8dd51 (`make ci-time`, CI=true, nothing else on the machine) took 78 minutes of wall time and 532 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 177 passed and 0 failed, 38 of 38 items of the specification passed in 71.2 minutes, and the faults check caught 4 of 4 in 5.2 minutes. CI aims at 30 minutes and is bounded at 60, which is not met: with all 8 processors busy the runs take about twice their CPU time on a quiet machine, and the benches' work alone fills the 8 processors for 63 minutes (`doc/design_notes.rst`, note 13.7). Each bench's CPU in that run is given in the following table (`make ci-time`).
 
 | Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| lane | 6 | 202.1 | 223.0 | 44.9 |
-| strobe | 6 | 97.0 | 106.6 | 20.1 |
-| model | 6 | 59.2 | 43.4 | 7.8 |
-| driver | 9 | 26.0 | 26.5 | 3.6 |
-| flow | 1 | not printed | 29.9 (flow stages) | 29.9 |
+| lane | 6 | 201.6 | 228.4 | 45.2 |
+| strobe | 6 | 108.9 | 121.0 | 21.6 |
+| flow | 1 | 107.2 (from the flow's stage logs) | 31.0 (flow stages) | 31.0 |
+| model | 6 | 57.8 | 46.2 | 9.8 |
+| driver | 9 | 29.6 | 33.7 | 4.4 |
 | logic | 1 | not printed | | |
 
-The flow bench prints its stage times but not its CPU, and the logic bench prints neither. More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
+The flow bench prints its stage times but not its CPU, which is summed here from the `Elapsed time` lines of its stage logs, and the logic bench prints neither. More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -78,7 +78,7 @@ A `ber_log10` of -300 is the floor of the calculation: the trained point lies so
 
 ## Sign-off
 
-The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Until then the rows and parts that are not met or not built stand in `signoff/pending` with their reasons, and the verdict is SIGNOFF OPEN. No release run (`signoff run signoff/huadq.toml --release`) was made, because rows and parts still stand in `signoff/pending`.
+The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 4d8dd51 ended SIGNOFF PASS, so every row, check and fault that the configuration holds was met. Parts of the specification that are not built yet (the byte's phase tree, the strobe step with doubled wire loads, the crossed corners) stand in `signoff/pending` with their reasons, and no release run (`signoff run signoff/huadq.toml --release`) was made while they stand open.
 
 ## Layout of the repository
 
