@@ -448,8 +448,9 @@ The following table gives the findings.
        shared machine, 58 of them in the router), the logic cut of note 15.8, the ``flow``
        bench with ``minutes`` of 90, the layout fault caught by ``make flow-check`` in
        about 2 minutes, and ``make ci-time`` on a clean clone (README). The 12-minute
-       flow was not reached: the best whole flow of the cut logic took 23.3 minutes on 8
-       cores with other jobs beside it (design note 15.8).
+       flow was not reached: the flow bench alone took 22.2 minutes on 8 cores at commit
+       4d8dd51, after the router trials of note 15.11. CI took 78 minutes on a clean
+       clone of that commit, over its bound of 60 (note 13.7).
    * - L17
      - The flow bench times the routed design against the project's own SDC, so a slip
        that loosens it (a period written in ns in the ps SDC, or a false path over the
