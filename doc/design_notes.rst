@@ -1330,6 +1330,386 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    transients in the strobe bench. Neither was done, because the lane's devices are the
    design's own and the strobe rows judge every code.
 
+13.9 Step limit of the delay sweep
+   The delay sweep of the ``strobe`` bench runs each of its 128 codes as one transient
+   of ``bench/strobe_delay.sp`` at a step limit of 2 ps and ``reltol=1e-4``. A trial
+   looked for a coarser setting that keeps every delay within 0.25 ps and every step
+   within 0.15 ps of a 1 ps reference at ss 105 °C and ff -40 °C. Codes 0, 1, 63, 64,
+   126 and 127 were run one at a time with ``ngspice -b`` on copies of the deck, from
+   copies of the run folders of ``signoff sim signoff/huadq.toml strobe --corner ss --at
+   temp=105 -j 1`` and ``signoff sim signoff/huadq.toml strobe --corner ff --at temp=-40
+   -j 1`` at commit fbd286f (transistors, schematic netlists). Each run took the stop
+   time that the bench derives from the code before, with that code's delay from the
+   tables of the CI run of commit 4d8dd51 (2 ns for code 0). Its delay is the mean of
+   the rising and falling delay from ``pulse_delays`` of ``bench/strobe.py``, as the
+   bench takes it. The step limit was set in the copy's own ``.param max_step`` line, because
+   that line comes after the include of ``strobe_delay.param`` and overrides a value
+   given there. Other runs loaded the machine to an average of 2 to 8 on its 8 cores.
+
+   The following table gives the results at ss 105 °C. Delay off and step off are the
+   largest distances from the row at 1 ps and 1e-4, and the CPU is that of the six runs
+   together.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step limit (ps)
+        - reltol
+        - Code 0 (ps)
+        - Code 1 (ps)
+        - Code 63 (ps)
+        - Code 64 (ps)
+        - Code 126 (ps)
+        - Code 127 (ps)
+        - Step 0 to 1 (ps)
+        - Step 63 to 64 (ps)
+        - Step 126 to 127 (ps)
+        - Delay off (ps)
+        - Step off (ps)
+        - CPU (s)
+      * - 0.5
+        - 1e-4
+        - 228.74
+        - 232.05
+        - 462.60
+        - 466.44
+        - 705.74
+        - 709.60
+        - 3.317
+        - 3.839
+        - 3.860
+        - 0.28
+        - 0.005
+        - 100.4
+      * - 1
+        - 1e-4
+        - 229.02
+        - 232.33
+        - 462.72
+        - 466.56
+        - 705.83
+        - 709.69
+        - 3.317
+        - 3.839
+        - 3.855
+        - 0.00
+        - 0.000
+        - 71.5
+      * - 1
+        - 1e-3
+        - 229.02
+        - 232.33
+        - 462.72
+        - 466.56
+        - 705.83
+        - 709.69
+        - 3.317
+        - 3.839
+        - 3.855
+        - 0.00
+        - 0.000
+        - 74.3
+      * - 2
+        - 1e-4
+        - 230.12
+        - 233.45
+        - 463.21
+        - 467.06
+        - 706.18
+        - 710.05
+        - 3.334
+        - 3.847
+        - 3.866
+        - 1.12
+        - 0.016
+        - 42.9
+      * - 2
+        - 1e-3
+        - 230.11
+        - 233.45
+        - 463.21
+        - 467.06
+        - 706.18
+        - 710.05
+        - 3.334
+        - 3.847
+        - 3.866
+        - 1.12
+        - 0.017
+        - 47.2
+      * - 3
+        - 1e-4
+        - 231.94
+        - 235.25
+        - 464.09
+        - 467.92
+        - 706.79
+        - 710.64
+        - 3.311
+        - 3.826
+        - 3.846
+        - 2.92
+        - 0.013
+        - 42.1
+      * - 3
+        - 1e-3
+        - 231.94
+        - 235.25
+        - 464.09
+        - 467.92
+        - 706.79
+        - 710.63
+        - 3.311
+        - 3.825
+        - 3.845
+        - 2.92
+        - 0.013
+        - 36.7
+      * - 4
+        - 1e-4
+        - 234.44
+        - 237.53
+        - 465.21
+        - 469.06
+        - 707.48
+        - 711.37
+        - 3.093
+        - 3.853
+        - 3.893
+        - 5.42
+        - 0.225
+        - 33.2
+      * - 4
+        - 1e-3
+        - 234.43
+        - 237.53
+        - 465.21
+        - 469.06
+        - 707.48
+        - 711.37
+        - 3.094
+        - 3.852
+        - 3.892
+        - 5.42
+        - 0.224
+        - 33.0
+
+   The following table gives the results at ff -40 °C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step limit (ps)
+        - reltol
+        - Code 0 (ps)
+        - Code 1 (ps)
+        - Code 63 (ps)
+        - Code 64 (ps)
+        - Code 126 (ps)
+        - Code 127 (ps)
+        - Step 0 to 1 (ps)
+        - Step 63 to 64 (ps)
+        - Step 126 to 127 (ps)
+        - Delay off (ps)
+        - Step off (ps)
+        - CPU (s)
+      * - 0.5
+        - 1e-4
+        - 130.12
+        - 131.97
+        - 260.65
+        - 262.86
+        - 395.98
+        - 398.12
+        - 1.843
+        - 2.210
+        - 2.146
+        - 0.53
+        - 0.017
+        - 91.6
+      * - 1
+        - 1e-4
+        - 130.65
+        - 132.48
+        - 260.91
+        - 263.10
+        - 396.14
+        - 398.28
+        - 1.826
+        - 2.197
+        - 2.138
+        - 0.00
+        - 0.000
+        - 66.7
+      * - 1
+        - 1e-3
+        - 130.65
+        - 132.48
+        - 260.91
+        - 263.10
+        - 396.14
+        - 398.28
+        - 1.827
+        - 2.199
+        - 2.138
+        - 0.00
+        - 0.001
+        - 74.0
+      * - 2
+        - 1e-4
+        - 132.65
+        - 134.45
+        - 261.76
+        - 263.98
+        - 396.70
+        - 398.85
+        - 1.809
+        - 2.225
+        - 2.151
+        - 1.99
+        - 0.028
+        - 49.8
+      * - 2
+        - 1e-3
+        - 132.64
+        - 134.45
+        - 261.76
+        - 263.98
+        - 396.70
+        - 398.85
+        - 1.809
+        - 2.225
+        - 2.153
+        - 1.99
+        - 0.028
+        - 51.1
+      * - 3
+        - 1e-4
+        - 135.68
+        - 137.52
+        - 263.34
+        - 265.57
+        - 397.73
+        - 400.02
+        - 1.839
+        - 2.225
+        - 2.287
+        - 5.04
+        - 0.149
+        - 38.4
+      * - 3
+        - 1e-3
+        - 135.67
+        - 137.51
+        - 263.34
+        - 265.57
+        - 397.73
+        - 400.02
+        - 1.840
+        - 2.225
+        - 2.286
+        - 5.03
+        - 0.148
+        - 33.8
+      * - 4
+        - 1e-4
+        - 137.06
+        - 141.21
+        - 265.61
+        - 267.61
+        - 399.19
+        - 401.64
+        - 4.144
+        - 1.999
+        - 2.448
+        - 8.73
+        - 2.318
+        - 27.8
+      * - 4
+        - 1e-3
+        - 137.06
+        - 141.21
+        - 265.61
+        - 267.61
+        - 399.19
+        - 401.64
+        - 4.144
+        - 1.999
+        - 2.449
+        - 8.73
+        - 2.318
+        - 27.4
+
+   Only the rows at 1 ps meet the bounds, at about 1.5 times the CPU of the rows at
+   2 ps, so no setting cheaper than the present one was found and the deck stays at
+   2 ps and 1e-4. At 3 ps every delay is 0.95 to 5.04 ps longer than at 1 ps, and at 4 ps
+   the step from code 0 to 1 at ff grows from 1.83 to 4.14 ps. The reltol of 1e-3
+   moves no delay by more than 0.006 ps and saves no CPU, because the step limit and not
+   the truncation error sets the time step.
+
+   The present setting is itself 1.1 ps (ss) and 2.0 ps (ff) long at code 0 against
+   1 ps, and the run at 0.5 ps puts the reference 0.28 and 0.53 ps long. The
+   differences fall about with the square of the step limit. The error shrinks towards
+   code 127, so the range at 2 ps is 0.7 ps (ss) and 1.4 ps (ff) shorter than at 1 ps,
+   which errs on the safe side of ``strobe_range`` and ``strobe_range_2ui``. The steps
+   at 2 ps are within 0.03 ps of the reference, so ``strobe_step`` and
+   ``strobe_reversals`` read converged figures. The deck's comment, which gives the
+   tighter reltol as what holds the crossings to 0.2 ps at a 2 ps step, does not match
+   these runs.
+
+   The same two ``signoff sim`` runs of the whole bench, at the present setting, wrote
+   delay tables equal byte for byte to those of the CI run of commit 4d8dd51. The
+   following table gives every figure that they printed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss 105 °C
+        - ff -40 °C
+      * - ``delay_reversals``
+        - 0
+        - 0
+      * - ``delay_step_ps``
+        - 4.07939
+        - 2.37161
+      * - ``delay_range_ps``
+        - 479.926
+        - 266.207
+      * - ``delay_code0_ps``
+        - 230.12
+        - 132.646
+      * - ``delay_step_min_ps``
+        - 3.25702
+        - 1.76166
+      * - ``phase_error_ps``
+        - 3.97881
+        - 2.18454
+      * - ``rx_duty_error_ps``
+        - 0.981401
+        - 0.596261
+      * - ``rx_idle_edges``
+        - 0
+        - 0
+      * - ``rx_latch_trip_up_mv``
+        - 168.194
+        - 233.717
+      * - ``rx_latch_trip_down_mv``
+        - -291.662
+        - -286.337
+      * - ``rx_latch_hysteresis_mv``
+        - 459.855
+        - 520.054
+      * - ``rx_latch_hold_mv``
+        - 168.194
+        - 233.717
+      * - ``bench_cpu_s``
+        - 1027.01
+        - 990.947
+      * - ``bench_wall_s``
+        - 1033.68
+        - 996.875
+
 14 Receive boundary
 ===================
 
