@@ -3,6 +3,8 @@
 # strobe.py : strobe delay line, receiver and divider bench
 # ======================================================================
 
+import concurrent.futures
+import copy
 import os
 import sys
 import tempfile
@@ -24,6 +26,7 @@ CODES        = 128
 PULSE        = 1                # the second pulse, after one whole 1010 period
 SLACK        = 80e-12
 FIRST_STOP   = 2.0e-9
+WORKERS      = 3                # delay sweep ranges side by side
 
 CLOCK        = 1 / RECEIVER["strobe_hz"]
 RX_STOP      = RECEIVER["stop"]
@@ -130,7 +133,7 @@ def measure_code(corner, code, stop):
                         LAUNCH, PULSE)
 
 
-def delay_rows(corner, codes=range(CODES)):
+def delay_chain(corner, codes):
     """(code, rising delay, falling delay) for each code, in seconds."""
     rows = []
     stop = FIRST_STOP
@@ -143,6 +146,32 @@ def delay_rows(corner, codes=range(CODES)):
         rows.append((code, rise, fall))
         stop = LAUNCH + (2 * PULSE + 1) * UI + max(rise, fall) + SLACK + 20e-12
     return rows
+
+
+def split_codes(codes, workers):
+    """Contiguous ranges of codes, in order, one a worker."""
+    codes = list(codes)
+    if not codes or workers < 1:
+        raise MeasureError("no codes or no worker for the delay sweep")
+    size = -(-len(codes) // workers)
+    return [codes[first:first + size] for first in range(0, len(codes), size)]
+
+
+# Each range runs its own stop-time chain in its own folder, so no two
+# ngspice runs share a param, log or waveform file. The first code of a
+# range starts from FIRST_STOP, as code 0 does.
+def delay_rows(corner, codes=range(CODES), workers=WORKERS):
+    ranges = split_codes(codes, workers)
+
+    def chain(index, part):
+        folder = copy.copy(corner)
+        folder.dir = corner.path(f"dly_part{index}")
+        os.makedirs(folder.dir, exist_ok=True)
+        return delay_chain(folder, part)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(ranges)) as pool:
+        parts = [pool.submit(chain, index, part) for index, part in enumerate(ranges)]
+        return [row for part in parts for row in part.result()]
 
 
 def write_table(path, rows):
@@ -383,6 +412,15 @@ def self_test():
           abs(delay_figures([10e-12, 14e-12, 15e-12, 17e-12])["delay_step"] - 4e-12) < 1e-18)
     check("falling table", delay_figures([20e-12, 10e-12])["delay_range"] < 0)
     expect_error("one code", lambda: delay_figures([10e-12]))
+
+    # Code ranges
+    ranges = split_codes(range(128), 3)
+    check("ranges of 128 codes", [len(part) for part in ranges] == [43, 43, 42])
+    check("ranges in order", [code for part in ranges for code in part] == list(range(128)))
+    check("one worker", split_codes(range(5), 1) == [[0, 1, 2, 3, 4]])
+    check("more workers than codes", split_codes([7, 8], 3) == [[7], [8]])
+    expect_error("no codes", lambda: split_codes([], 3))
+    expect_error("no worker", lambda: split_codes(range(4), 0))
 
     period = 250e-12
     clock = [1.0 if (moment % period) < 130e-12 else 0.0 for moment in time]

@@ -8,8 +8,8 @@
 
 * KLU, because Sparse 1.3 spends half a minute on the operating point of
 * a single kit cell. The 1 Gohm shunts let the kit flip-flops settle at
-* ss and -40 C, and the tighter reltol holds the crossings to 0.2 ps at
-* a 2 ps step.
+* ss and -40 C. At the 2 ps step each delay reads 1 to 2 ps longer than
+* at 1 ps, but the steps between codes agree within 0.03 ps.
 .options klu rshunt=1e9 reltol=1e-4
 
 * ----------------------------------------------------------------------
