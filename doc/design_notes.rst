@@ -1653,9 +1653,9 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    code 127, so the range at 2 ps is 0.7 ps (ss) and 1.4 ps (ff) shorter than at 1 ps,
    which errs on the safe side of ``strobe_range`` and ``strobe_range_2ui``. The steps
    at 2 ps are within 0.03 ps of the reference, so ``strobe_step`` and
-   ``strobe_reversals`` read converged figures. The deck's comment, which gives the
-   tighter reltol as what holds the crossings to 0.2 ps at a 2 ps step, does not match
-   these runs.
+   ``strobe_reversals`` read converged figures. The deck's comment gave the tighter
+   reltol as what holds the crossings to 0.2 ps at a 2 ps step, which these runs do not
+   bear out, and it now gives the figures above instead.
 
    The same two ``signoff sim`` runs of the whole bench, at the present setting, wrote
    delay tables equal byte for byte to those of the CI run of commit 4d8dd51. The
@@ -1709,6 +1709,14 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
       * - ``bench_wall_s``
         - 1033.68
         - 996.875
+
+   The step limit therefore stays at 2 ps. The sweep now runs in three workers
+   instead, each a contiguous range of codes with its own stop-time chain in its own
+   folder (``dly_part0`` to ``dly_part2``), so a strobe point leaves its place in the
+   sign-off sooner and the lane runs queued behind it start earlier. This cuts no CPU.
+   ``signoff sim signoff/huadq.toml strobe --corner ff --at temp=-40 -j 1`` at commit
+   daee834 wrote a delay table equal byte for byte to that of the CI run of commit
+   4d8dd51, and every figure of the table above, in 503 s of wall time for 998 CPU s.
 
 14 Receive boundary
 ===================
