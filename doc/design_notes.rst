@@ -1254,12 +1254,16 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    a frozen copy of the tree when the sources are being edited.
 
 13.7 CPU under load and the bound of CI
-   The CPU time of a run grows with the load of the machine. A driver point took 1.3
-   CPU minutes in the CI run of commit f8208b8, which kept about five of the 8
-   processors busy, and 2.9 and 3.3 in the CI runs of commits 9bfecdb and 4d8dd51, which
-   kept all of them busy. The strobe, model and lane runs grew by the same factor of
-   about 2 (13.5). With every processor busy the machine therefore does the work of
-   about four quiet ones, and runs put side by side gain little once it is full.
+   The CPU time of a run grows only a little with the load of the machine. The same
+   runs at load averages of 2 to 8 and in the full CI run of commit 4d8dd51 cost
+   156 and 181 CPU s for the driver point at tt and 25 °C (``signoff sim
+   signoff/huadq.toml driver --corner tt --at temp=25 -j 1`` at commit fbd286f), 991 and
+   1037 CPU s for the strobe point at ff and -40 °C (note 13.9). The 1.3 CPU minutes a driver point of the CI run of commit f8208b8
+   and the quiet column of 13.5 were not ``bench_cpu_s`` figures, because the benches
+   did not print their CPU before commit 5015216, so the factor of about 2 between them
+   and the loaded runs is not borne out. The CPU minutes of a whole CI run are therefore
+   close to the work itself, and runs put side by side gain nothing once the 8
+   processors are full.
 
    The clean-clone CI run of commit 4d8dd51 (``make ci-time``) took 78 minutes of wall
    time and 532 CPU minutes, and ended SIGNOFF PASS. Its CPU is given by bench in the
