@@ -243,6 +243,54 @@ wire-clean:
 	rm -rf $(WIRE_RUNS)
 
 # ----------------------------------------------------------------------
+# Crossed corners
+# ----------------------------------------------------------------------
+# The locked corners pair process, supply, resistors and temperature one
+# way. Each block's shortest bench also runs once where the ranges cross,
+# outside CI. The lane runs where the driver's swing is lowest. Runs are
+# kept between calls: make crossed-clean before running on another tree.
+
+CROSS_RUNS  := build/crossed
+CROSS_TABLE := doc/crossed_corners.rst
+
+CROSS_ARGS_ss_cold     := --corner ss --at temp=-40
+CROSS_ARGS_ff_hot_low  := --corner ff --at temp=105 --at vdd=0.665
+CROSS_ARGS_ff_res_high := --corner ff --at temp=-40 --at res_scale=1.2
+CROSS_ARGS_ss_res_low  := --corner ss --at temp=105 --at res_scale=0.8
+CROSS_ARGS_lane        := --at wire_cap=1.5e-16
+
+CROSS_PLAN := ss_cold-ser4to1 ss_cold-capture ss_cold-strobe \
+              ff_hot_low-driver ff_hot_low-strobe ff_hot_low-ser4to1 ff_hot_low-capture \
+              ff_res_high-driver ff_res_high-strobe ff_res_high-ser4to1 ff_res_high-capture \
+              ss_res_low-driver ss_res_low-strobe ss_res_low-ser4to1 ss_res_low-capture \
+              ss_res_low-lane
+
+.PHONY: crossed-corners crossed-clean
+
+crossed-corners: $(foreach run,$(CROSS_PLAN),$(CROSS_RUNS)/$(run)/run.txt)
+	python3 bench/crossed_table.py --runs $(CROSS_RUNS) --plan "$(CROSS_PLAN)" --out $(CROSS_TABLE)
+
+# A failed run still writes run.txt with its exit status, so the table
+# records it. make -j N holds N runs at once.
+$(CROSS_RUNS)/%/run.txt: | tools
+	mkdir -p $(CROSS_RUNS)
+	set -- $(subst -, ,$*); \
+	  arguments="$(CROSS_ARGS_$(word 1,$(subst -, ,$*))) $(CROSS_ARGS_$(word 2,$(subst -, ,$*)))"; \
+	  command="signoff sim $(CONFIG) $$2 $$arguments -j 1 --out $(CROSS_RUNS)/$*"; \
+	  commit=$$(git describe --always --dirty); \
+	  /usr/bin/time -f "user_s = %U\nsystem_s = %S" -o $(CROSS_RUNS)/$*.cpu \
+	    $$command > $(CROSS_RUNS)/$*.log 2>&1; \
+	  status=$$?; \
+	  mkdir -p $(CROSS_RUNS)/$* && mv $(CROSS_RUNS)/$*.log $(CROSS_RUNS)/$*/console.log && \
+	  { echo "point = $$1"; echo "bench = $$2"; echo "arguments = $$arguments"; \
+	    echo "commit = $$commit"; echo "command = $$command"; echo "exit = $$status"; \
+	    grep ' = ' $(CROSS_RUNS)/$*.cpu; } > $@.part && \
+	  rm -f $(CROSS_RUNS)/$*.cpu && mv $@.part $@
+
+crossed-clean:
+	rm -rf $(CROSS_RUNS)
+
+# ----------------------------------------------------------------------
 # OpenROAD flow of the logic
 # ----------------------------------------------------------------------
 # make flow routes huadq_logic on every core and prints the stage times
