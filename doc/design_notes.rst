@@ -1330,6 +1330,413 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    transients in the strobe bench. Neither was done, because the lane's devices are the
    design's own and the strobe rows judge every code.
 
+13.10 Solver settings of the lane transient
+   ngspice loads every BSIM-CMG device once a Newton iteration, so the CPU of the lane
+   transient follows its iteration count. The transients of the CI run of commit
+   4d8dd51 (``make ci-time``, transistors) took the points and iterations of the
+   following table, with ngspice's default tolerances but ``abstol``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Step limit
+        - Accepted points
+        - Rejected points
+        - Iterations
+        - Iterations a point
+        - Analysis time (s)
+      * - ff, -40 °C
+        - 2 ps
+        - 13,158
+        - 53
+        - 53,857
+        - 4.09
+        - 2258.3
+      * - tt, 25 °C
+        - 3 ps
+        - 9,555
+        - 614
+        - 42,021
+        - 4.40
+        - 1547.1
+      * - ss, 105 °C
+        - 3 ps
+        - 9,413
+        - 370
+        - 38,781
+        - 4.12
+        - 1453.6
+
+   The step limits stay, because larger ones stop with "timestep too small" (13.7), so
+   the trials changed only the tolerances and the integration. Each trial ran
+   ``ngspice -b lane.sp`` (ngspice-45) in its own folder on a copy of the lane deck of
+   that CI run, with the includes taken from commit fbd286f (whose ``spice/`` is that of
+   4d8dd51), ``.tran`` cut to the first 4 ns and one ``.options`` line added after
+   ``.options klu abstol=1e-10``, whose ``abstol`` the added line overrides where it sets
+   one. Three trials ran side by side beside other runs at load averages of 2 to 8. The
+   unchanged tt deck took 224.2 and 236.7 CPU s in two runs, and the runs with
+   ``itl4`` of 6 and 4, which took exactly its iterations, 183.4 and 205.2 CPU s. The
+   iterations are therefore the measure of a trial, and its CPU (user and system time
+   from ``/usr/bin/time``) is given only as measured. No trial stopped before 4 ns. The changes of the waveforms
+   are the largest differences from the unchanged deck over the 4 ns on a common time
+   grid, and for the phases also the largest shift of a crossing of 0.35 V.
+
+   The tt trials gave the figures of the following table, with ngspice's analysis time
+   in parentheses. Settings A and B are named for the later tables.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options added
+        - Iterations
+        - Points accepted / rejected
+        - CPU (analysis) s
+        - Largest change of v(dq_rx) (mV)
+        - Largest change of v(vref) (mV)
+        - Largest phase edge shift (ps)
+      * - none (two runs)
+        - 6,484
+        - 1,584 / 16
+        - 224.2 and 236.7 (224.2 and 238.5)
+        - 0
+        - 0
+        - 0
+      * - ``vntol=1e-4``
+        - 6,173
+        - 1,583 / 16
+        - 229.7 (232.7)
+        - 0.011
+        - 0.005
+        - 0.046
+      * - ``vntol=1e-3``
+        - 5,989
+        - 1,582 / 17
+        - 159.6 (159.9)
+        - 0.020
+        - 0.004
+        - 0.076
+      * - ``reltol=2e-3``
+        - 6,265
+        - 1,573 / 0
+        - 234.8 (238.0)
+        - 0.035
+        - 0.011
+        - 0.102
+      * - ``abstol=1e-8``
+        - 6,458
+        - 1,582 / 17
+        - 216.9 (217.8)
+        - 0.005
+        - 0.004
+        - 0.030
+      * - ``itl4=6``
+        - 6,484
+        - 1,584 / 16
+        - 183.4 (184.0)
+        - 0
+        - 0
+        - 0
+      * - ``itl4=4``
+        - 6,484
+        - 1,584 / 16
+        - 205.2 (205.1)
+        - 0
+        - 0
+        - 0
+      * - ``chgtol=1e-12``
+        - 6,412
+        - 1,573 / 0
+        - 168.8 (168.9)
+        - 0.035
+        - 0.011
+        - 0.102
+      * - ``xmu=0.3``
+        - 6,474
+        - 1,573 / 1
+        - 165.2 (164.9)
+        - 19.548
+        - 0.160
+        - 46.618
+      * - ``method=gear maxord=2``
+        - 7,136
+        - 1,633 / 124
+        - 237.0 (238.1)
+        - 5.162
+        - 0.170
+        - 8.713
+      * - A: ``vntol=1e-4 reltol=2e-3 abstol=1e-9``
+        - 5,941
+        - 1,573 / 0
+        - 209.1 (210.3)
+        - 0.036
+        - 0.011
+        - 0.109
+      * - A with ``trtol=20``
+        - 5,940
+        - 1,573 / 0
+        - 181.7 (181.7)
+        - 0.036
+        - 0.011
+        - 0.109
+      * - B: ``vntol=1e-3 reltol=5e-3 abstol=1e-9`` (two runs)
+        - 5,573
+        - 1,573 / 0
+        - 152.3 and 173.9 (152.0 and 173.8)
+        - 0.068
+        - 0.013
+        - 0.156
+      * - ``vntol=1e-3 reltol=1e-2 abstol=1e-8``
+        - 5,376
+        - 1,573 / 0
+        - 170.6 (170.3)
+        - 0.048
+        - 0.016
+        - 0.198
+
+   Every time point converged within 4 iterations, because ``itl4=4`` gave exactly the
+   iterations of the default of 10, and ngspice takes at least two. A looser tolerance
+   therefore saves only part of the third and fourth iteration, and even ``reltol=1e-2``
+   took 3.4 iterations a point. ``trtol`` and ``itl4`` changed nothing, and ``chgtol=1e-12``
+   only removed the 16 rejected points, because the points are set by the step limit
+   and by the breakpoints of the sources.
+   ``method=gear maxord=2`` took 10% more iterations and moved the phase edges by up to
+   8.7 ps, and ``xmu=0.3`` moved them by up to 47 ps, so both change the answer and were
+   dropped. The ff trials, on the deck of the ff lane of the same CI run, gave the
+   figures of the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options added
+        - Iterations
+        - Points accepted / rejected
+        - CPU (analysis) s
+        - Largest change of v(dq_rx) (mV)
+        - Largest change of v(vref) (mV)
+        - Largest phase edge shift (ps)
+      * - none
+        - 8,699
+        - 2,228 / 0
+        - 245.3 (245.3)
+        - 0
+        - 0
+        - 0
+      * - A
+        - 7,936
+        - 2,222 / 0
+        - 204.8 (204.6)
+        - 0.004
+        - 0.001
+        - 0.008
+      * - ``vntol=1e-3 reltol=2e-3 abstol=1e-9``
+        - 7,739
+        - 2,222 / 0
+        - 199.1 (198.9)
+        - 0.029
+        - 0.005
+        - 0.018
+      * - B
+        - 7,507
+        - 2,222 / 0
+        - 261.2 (270.9)
+        - 0.072
+        - 0.007
+        - 0.041
+
+   Setting B takes 14.1% fewer iterations at tt and 13.7% fewer at ff over the first
+   4 ns, and setting A 8.4% and 8.8%. Run beside the unchanged deck, B took 173.9 CPU s
+   against 224.2, 22% less, but the spread of the CPU between runs is as large as the
+   saving. Over the 4 ns the waveforms of A and B differed from those of the unchanged
+   deck of the same corner by the amounts of the following table. A phase is given by
+   its largest difference, with its largest edge shift in parentheses, and a supply by
+   the change of its mean current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Waveform
+        - A at tt
+        - B at tt
+        - A at ff
+        - B at ff
+      * - v(dq_rx)
+        - 0.036 mV
+        - 0.068 mV
+        - 0.004 mV
+        - 0.072 mV
+      * - v(vref)
+        - 0.011 mV
+        - 0.013 mV
+        - 0.001 mV
+        - 0.007 mV
+      * - v(ph0)
+        - 11.0 mV (0.052 ps)
+        - 13.0 mV (0.150 ps)
+        - 0.9 mV (0.008 ps)
+        - 4.3 mV (0.041 ps)
+      * - v(ph1)
+        - 10.7 mV (0.072 ps)
+        - 10.4 mV (0.137 ps)
+        - 0.4 mV (0.006 ps)
+        - 2.0 mV (0.030 ps)
+      * - v(ph2)
+        - 9.1 mV (0.021 ps)
+        - 11.8 mV (0.096 ps)
+        - 0.8 mV (0.007 ps)
+        - 4.5 mV (0.036 ps)
+      * - v(ph3)
+        - 17.8 mV (0.109 ps)
+        - 19.5 mV (0.156 ps)
+        - 0.9 mV (0.007 ps)
+        - 3.2 mV (0.026 ps)
+      * - i(vser), i(vdrv), i(vodt), i(vrx), i(vstb)
+        - within 0.022%
+        - within 0.023%
+        - within 0.002%
+        - within 0.007%
+
+   The phase differences come from edges that moved by a fraction of a picosecond.
+
+   Setting B was then run over the whole window. ``signoff sim signoff/huadq.toml lane
+   --corner tt --at wire_cap=1.5e-16 --out build/lane_tt_tol3`` on commit 5177026 ran
+   the whole tt bench with B in ``bench/lane.py``, and its deck differed from that of the
+   CI run only in the added line. The ss and ff transients were run as the trials but
+   over the whole 23.4 ns, and their figures were read from the waveforms by the bench's
+   own eye, bit compare and energy tools and its phase and model comparison code, with
+   the block tables and the model waveform of the CI run. Read the same way, the CI
+   waveforms gave exactly the figures of the CI logs. The figures of the transistor lane
+   are given in the following table against those of the CI run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, CI
+        - tt, B
+        - ss, CI
+        - ss, B
+        - ff, CI
+        - ff, B
+      * - ``bit_errors`` in ``bits_checked``
+        - 0 in 132
+        - 0 in 132
+        - 0 in 132
+        - 0 in 132
+        - 0 in 132
+        - 0 in 132
+      * - ``bit_errors_clk_rx_early`` and ``_late``
+        - 0 and 0
+        - 0 and 0
+        - 0 and 0
+        - 0 and 0
+        - 0 and 0
+        - 0 and 0
+      * - ``eye_height_mv``
+        - 97.3352
+        - 97.0524
+        - 96.5563
+        - 96.4875
+        - 93.0754
+        - 92.9857
+      * - ``eye_width_ui``
+        - 0.929688
+        - 0.933594
+        - 0.917969
+        - 0.917969
+        - 0.941406
+        - 0.937500
+      * - ``eye_threshold_mv``
+        - 576.296
+        - 576.215
+        - 541.688
+        - 541.683
+        - 618.243
+        - 618.177
+      * - ``energy_pj_per_bit``
+        - 0.474125
+        - 0.474508
+        - 0.440372
+        - 0.440402
+        - 0.491779
+        - 0.491841
+      * - Largest change of a ``phase_instant_ui``
+        -
+        - 0.0016
+        -
+        - 0.0007
+        -
+        - 0.0003
+      * - ``model_height_error_pct``
+        - 0.0677
+        - 0.2235
+        - 1.8679
+        - 1.9405
+        - 3.0272
+        - 2.9337
+      * - ``model_width_error_pct``
+        - 0.4202
+        - 0.8368
+        - 0
+        - 0
+        - 1.2448
+        - 0.8333
+      * - ``model_phase_error_ui``
+        - 0.06173
+        - 0.06307
+        - 0.03546
+        - 0.03596
+        - 0.04120
+        - 0.04119
+      * - ``model_phase_error_worst_ui``
+        - 0.08012
+        - 0.08154
+        - 0.06344
+        - 0.06386
+        - 0.05387
+        - 0.05366
+      * - Iterations
+        - 42,021
+        - 34,223
+        - 38,781
+        - 32,458
+        - 53,857
+        - 46,315
+      * - Points accepted / rejected
+        - 9,555 / 614
+        - 9,192 / 0
+        - 9,413 / 370
+        - 9,192 / 0
+        - 13,158 / 53
+        - 12,981 / 0
+      * - Analysis time (s)
+        - 1547.1
+        - 1121.7
+        - 1453.6
+        - 879.4
+        - 2258.3
+        - 1562.3
+
+   Every figure is within 0.3 mV, 0.004 UI, 0.42 percentage points and 0.1% of energy of
+   the CI run, and no bit fails. The eye width moved by one step of the eye tool
+   (1/256 UI) at tt and ff, and the model width error with it by 0.42 points, so a
+   second step would pass 0.005 UI and 0.5 points. Over the whole window v(dq_rx)
+   differed from the CI waveform by at most 0.69, 0.24 and 0.52 mV at tt, ss and ff,
+   v(vref) by at most 0.04 mV, the phase edges by at most 0.57 ps, and the mean supply
+   currents by at most 0.071%. B took 18.6%, 16.3% and 14.0% fewer iterations at tt, ss
+   and ff, more than over the first 4 ns because the points that the CI runs rejected
+   are gone. The analysis times are not comparable, because the CI run kept all 8
+   processors busy and these runs about half of them (13.7). The tt bench took
+   1,687.2 CPU s (``bench_cpu_s``) in 1,466 s of wall time, of which its block runs took
+   570.0 CPU s.
+
+   Setting B is therefore in ``bench/lane.py`` for every lane run. If the CPU follows
+   the iterations, the six lane runs of CI lose about 16% of their transient CPU, about
+   25 of 201.6 CPU minutes, or about 3 minutes of CI wall time on 8 processors. This
+   is an estimate, because CI was not run with B, and the runs at 0.3 fF were not
+   checked. The largest cut in reach of the options is about a sixth, so the lane's
+   share of CI falls only with fewer devices or fewer simulated UI.
+
 14 Receive boundary
 ===================
 
