@@ -1728,7 +1728,10 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    are gone. The analysis times are not comparable, because the CI run kept all 8
    processors busy and these runs about half of them (13.7). The tt bench took
    1,687.2 CPU s (``bench_cpu_s``) in 1,466 s of wall time, of which its block runs took
-   570.0 CPU s.
+   570.0 CPU s. The whole ff bench, ``signoff sim signoff/huadq.toml lane --corner ff
+   --at wire_cap=1.5e-16 --out build/lane_ff_tol3`` on commit 77a56e2, trained to the
+   codes of the CI run, gave exactly the ff figures of the table and met its 12 rows,
+   and took 1,773.6 CPU s in 1,584 s of wall time.
 
    Setting B is therefore in ``bench/lane.py`` for every lane run. If the CPU follows
    the iterations, the six lane runs of CI lose about 16% of their transient CPU, about
