@@ -240,9 +240,6 @@ def deck(corner, title, channel_file, body, stop, wave, vectors):
     text = sim.preamble(corner, title, INCLUDES)
     text += f".include {channel_file}\n"
     text += ".options klu abstol=1e-10\n"
-    # Looser tolerances, overriding the abstol above, take 14 to 19% fewer
-    # Newton iterations with every lane figure held (design note 13.10).
-    text += ".options vntol=1e-3 reltol=5e-3 abstol=1e-9\n"
     text += f".temp {corner.temp:g}\n\n"
     text += "\n".join(body) + "\n\n"
     text += ".save " + " ".join(vectors) + "\n"

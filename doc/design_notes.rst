@@ -1733,12 +1733,14 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    codes of the CI run, gave exactly the ff figures of the table and met its 12 rows,
    and took 1,773.6 CPU s in 1,584 s of wall time.
 
-   Setting B is therefore in ``bench/lane.py`` for every lane run. If the CPU follows
-   the iterations, the six lane runs of CI lose about 16% of their transient CPU, about
-   25 of 201.6 CPU minutes, or about 3 minutes of CI wall time on 8 processors. This
-   is an estimate, because CI was not run with B, and the runs at 0.3 fF were not
-   checked. The largest cut in reach of the options is about a sixth, so the lane's
-   share of CI falls only with fewer devices or fewer simulated UI.
+   Setting B was not kept, and the lane runs with the options it had before. If the CPU
+   follows the iterations, B would take about 16% from the six lane transients of CI,
+   about 25 of 201.6 CPU minutes or about 3 minutes of wall time on 8 processors, which
+   leaves CI well over its bound. Its node tolerance of 1 mV is coarse beside eye
+   figures read to a tenth of that, and the eye width already moved by one step of the
+   eye tool. The runs at 0.3 fF were not checked. The largest cut in reach of the
+   options is about a sixth, so the lane's share of CI falls only with fewer devices
+   or fewer simulated UI.
 
 14 Receive boundary
 ===================
