@@ -1258,7 +1258,7 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    runs at load averages of 2 to 8 and in the full CI run of commit 4d8dd51 cost
    156 and 181 CPU s for the driver point at tt and 25 °C (``signoff sim
    signoff/huadq.toml driver --corner tt --at temp=25 -j 1`` at commit fbd286f), 991 and
-   1037 CPU s for the strobe point at ff and -40 °C (note 13.9). The 1.3 CPU minutes a driver point of the CI run of commit f8208b8
+   1037 CPU s for the strobe point at ff and -40 °C (note 13.8). The 1.3 CPU minutes a driver point of the CI run of commit f8208b8
    and the quiet column of 13.5 were not ``bench_cpu_s`` figures, because the benches
    did not print their CPU before commit 5015216, so the factor of about 2 between them
    and the loaded runs is not borne out. The CPU minutes of a whole CI run are therefore
@@ -1334,7 +1334,7 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    transients in the strobe bench. Neither was done, because the lane's devices are the
    design's own and the strobe rows judge every code.
 
-13.9 Step limit of the delay sweep
+13.8 Step limit of the delay sweep
    The delay sweep of the ``strobe`` bench runs each of its 128 codes as one transient
    of ``bench/strobe_delay.sp`` at a step limit of 2 ps and ``reltol=1e-4``. A trial
    looked for a coarser setting that keeps every delay within 0.25 ps and every step
@@ -1722,7 +1722,7 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    daee834 wrote a delay table equal byte for byte to that of the CI run of commit
    4d8dd51, and every figure of the table above, in 503 s of wall time for 998 CPU s.
 
-13.10 Solver settings of the lane transient
+13.9 Solver settings of the lane transient
    ngspice loads every BSIM-CMG device once a Newton iteration, so the CPU of the lane
    transient follows its iteration count. The transients of the CI run of commit
    4d8dd51 (``make ci-time``, transistors) took the points and iterations of the
