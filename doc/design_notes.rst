@@ -1258,10 +1258,10 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    runs at load averages of 2 to 8 and in the full CI run of commit 4d8dd51 cost
    156 and 181 CPU s for the driver point at tt and 25 °C (``signoff sim
    signoff/huadq.toml driver --corner tt --at temp=25 -j 1`` at commit fbd286f), 991 and
-   1037 CPU s for the strobe point at ff and -40 °C (note 13.8). The 1.3 CPU minutes a driver point of the CI run of commit f8208b8
-   and the quiet column of 13.5 were not ``bench_cpu_s`` figures, because the benches
-   did not print their CPU before commit 5015216, so the factor of about 2 between them
-   and the loaded runs is not borne out. The CPU minutes of a whole CI run are therefore
+   1037 CPU s for the strobe point at ff and -40 °C (note 13.8). The 1.3 CPU minutes a
+   driver point of the CI run of commit f8208b8 and the quiet column of 13.5 were not
+   ``bench_cpu_s`` figures, because the benches did not print their CPU before commit
+   5015216, so the factor of about 2 between them and the loaded runs is not borne out. The CPU minutes of a whole CI run are therefore
    close to the work itself, and runs put side by side gain nothing once the 8
    processors are full.
 
@@ -1326,13 +1326,27 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
       * - ``make test`` beside the sign-off in ``.ci/run``
         - the tests ended within the first 10 minutes of the sign-off, which saves their
           7 minutes of wall time
+      * - Strobe delay runs at ss 105 °C and ff -40 °C, step limits of 0.5 to 4 ps and
+          reltol 1e-3 and 1e-4 (note 13.8)
+        - no setting cheaper than 2 ps keeps the delays and steps of a 1 ps reference
+      * - Strobe delay sweep in three workers (note 13.8)
+        - the same table in half the wall time of a point and the same CPU, so the lane
+          runs queued behind the strobe points start sooner
+      * - Lane transient tolerances (note 13.9)
+        - at most a sixth fewer Newton iterations, about 3 minutes of CI, with a node
+          tolerance of 1 mV; not kept
+      * - Block tables of the model runs at 9 dB taken from the lane runs of the same
+          corner, which are equal byte for byte
+        - about 25 CPU minutes, but a bench run would then take another run's results,
+          and every bench run must start from the sources; not built into the tree
 
    A lane run simulates 187 UI of 2,090 transistors, and ngspice counts about 80% of
    its CPU as the loading of the devices into the matrix. A strobe point runs 128
-   delay-line transients of about 1 ns at a 2 ps step. CI within 60 minutes needs about a fifth of the benches' work
-   removed: fewer transistors or simulated UI in the lane, or fewer delay-line
-   transients in the strobe bench. Neither was done, because the lane's devices are the
-   design's own and the strobe rows judge every code.
+   delay-line transients of about 1 ns at a 2 ps step. CI within 60 minutes needs about
+   a fifth of the benches' work removed: fewer transistors or simulated UI in the lane,
+   or fewer delay-line transients in the strobe bench. Neither was done, because the
+   lane's devices are the design's own and the strobe rows judge every code, so the
+   bound stays open in ``signoff/pending``.
 
 13.8 Step limit of the delay sweep
    The delay sweep of the ``strobe`` bench runs each of its 128 codes as one transient
