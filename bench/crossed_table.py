@@ -134,7 +134,8 @@ class Run:
             shown = [f"{name} {value}" for name, value in self.figures] if self.figures \
                 else ["no figures"] + reason(self.folder)
         else:
-            shown = [f"{about}: {worst} {unit} ({status})".replace(" ()", "").replace("  ", " ")
+            shown = [f"{about}: {' '.join(part for part in (worst, unit) if part)} ({status})"
+                     if worst else f"{about}: {status}"
                      for about, worst, unit, status in self.rows] or reason(self.folder)
         return shown
 

@@ -79,6 +79,13 @@ class CrossedTable(unittest.TestCase):
             self.assertEqual(failed, 1)
             self.assertIn("fail (exit 1)", text)
 
+    def test_row_without_a_value(self):
+        self.folders.run("ff_hot_low", "driver", exit=1,
+                         table=HEADER + row("ZQ range", "", "", "not measured"))
+        text, failed = self.render("ff_hot_low-driver")
+        self.assertEqual(failed, 1)
+        self.assertIn("ZQ range: not measured", text)
+
     def test_unmet_row_with_exit_zero_fails(self):
         self.folders.run("ff_hot_low", "driver",
                          table=HEADER + row("Impedance", "57.2", "ohm", "not met on the schematic"))
