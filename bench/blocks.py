@@ -1072,20 +1072,21 @@ def strobe_deck(corner, receiver, slicer_offsets, wave_points, static_level, vre
     lines += ["Xsrx    dqs_t dqs_c iref sout soutb vdd 0 strobe_rx "
               f"vos={receiver:.6g}",
               "Xdiv    sout soutb ph0 ph1 ph2 ph3 vdd 0 div2",
+              "Xtree   ph0 ph1 ph2 ph3 sck0 sck1 sck2 sck3 vdd 0 phase_tree",
               f"Vdq     dq_src 0 {static_level:.6g}",
               f"Rdq     dq_src dq_rx {FAR_OHM:g}",
               f"Cdq     dq_rx 0 {PAD_CAP:g}",
               f"Vvref   vref_src 0 {vref:.6g}",
               f"Rvref   vref_src vref {dac_ohm:.6g}",
               f"Cvref   vref 0 {DECOUPLE:g}"]
-    # Slicers, capture and ph1 retiming, loading the phases as in the lane
+    # Slicers, capture and retiming on the tree's leaf, as in the lane
     for phase in range(4):
-        lines += [f"Xsl{phase}    dq_rx vref ph{phase} q{phase} qb{phase} vdd 0 strongarm "
+        lines += [f"Xsl{phase}    dq_rx vref sck{phase} q{phase} qb{phase} vdd 0 strongarm "
                   f"vos={slicer_offsets[(0, phase)]:.6g}",
-                  f"Xcap{phase}   0 vdd ph{(phase + 2) % 4} q{phase} cap{phase} "
+                  f"Xcap{phase}   0 vdd sck{(phase + 2) % 4} q{phase} cap{phase} "
                   "DFFHQNx1_ASAP7_75t_L",
                   f"Ccap{phase}   cap{phase} 0 {{wire_cap}}"]
-    lines += [f"Xret{phase}   0 vdd ph1 cap{phase} rx{phase} DFFHQNx1_ASAP7_75t_L"
+    lines += [f"Xret{phase}   0 vdd sck1 cap{phase} rx{phase} DFFHQNx1_ASAP7_75t_L"
               for phase in range(3)]
     lines += ["Xret3   0 vdd cap3 rx3 INVx1_ASAP7_75t_L"]
     lines += [f"Crx{phase}    rx{phase} 0 {{wire_cap}}" for phase in range(4)]
@@ -1093,7 +1094,8 @@ def strobe_deck(corner, receiver, slicer_offsets, wave_points, static_level, vre
     text += ".options klu abstol=1e-10\n" + "\n".join(lines) + "\n"
     text += f".ic v(vref)={vref:.6g}\n"
     text += f".tran {STEP_MARK} {STROBE_SPAN:.6g} 0 {STEP_MARK} uic\n"
-    text += wave_control(wave, [f"v(ph{phase})" for phase in range(4)] + ["v(dqs_t)", "v(dqs_c)"])
+    text += wave_control(wave, [f"v({name}{phase})" for name in ("ph", "sck") for phase in range(4)]
+                         + ["v(dqs_t)", "v(dqs_c)"])
     return text + ".end\n"
 
 
@@ -1113,6 +1115,61 @@ def phase_instants(time, phases, level, window_start, start):
     return instants
 
 
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no {name} in the strobe run's waveform")
+    return columns[name]
+
+
+def edge_times(time, values, vdd, window_start, rising):
+    """10 to 90% times of every whole edge of one direction that starts after window_start."""
+    first, last = (0.1 * vdd, 0.9 * vdd) if rising else (0.9 * vdd, 0.1 * vdd)
+    starts = [edge for edge in sim.crossings(time, values, first, rising) if edge >= window_start]
+    ends = sim.crossings(time, values, last, rising)
+    durations = []
+    for index, start in enumerate(starts):
+        end = next((moment for moment in ends if moment > start), None)
+        if end is None:
+            break
+        if index + 1 < len(starts) and starts[index + 1] < end:
+            raise MeasureError("an edge turns back before it reaches 90%")
+        durations.append(end - start)
+    if not durations:
+        raise MeasureError(f"no whole {'rising' if rising else 'falling'} edge in the window")
+    return durations
+
+
+# The delay runs from each rising divider output to the next rising leaf
+# of the same phase. A leaf of the wrong polarity rises more than half a
+# cycle later, which is taken as a fault and not as a long delay.
+def tree_timing(columns, vdd, window_start):
+    time = column(columns, "time")
+    delays, rises, falls = [], [], []
+    for phase in range(4):
+        source = column(columns, f"v(ph{phase})")
+        leaf = column(columns, f"v(sck{phase})")
+        inputs = [edge for edge in sim.crossings(time, source, vdd / 2, True)
+                  if edge >= window_start]
+        outputs = sim.crossings(time, leaf, vdd / 2, True)
+        measured = []
+        for moment in inputs:
+            following = next((edge for edge in outputs if edge > moment), None)
+            if following is not None:
+                measured.append(following - moment)
+        if not measured:
+            raise MeasureError(f"sck{phase} never rises after ph{phase} in the window")
+        if max(measured) > CYCLE / 2:
+            raise MeasureError(f"sck{phase} rises {max(measured) * 1e12:.1f} ps after ph{phase}, "
+                               "more than half a cycle")
+        delays.append(max(measured))
+        rises.append(max(edge_times(time, leaf, vdd, window_start, True)))
+        falls.append(max(edge_times(time, leaf, vdd, window_start, False)))
+    return {"delays": delays, "delay": max(delays), "rise": max(rises), "fall": max(falls),
+            "edge": max(max(rises), max(falls))}
+
+
+# The slicers and flip-flops of DQ 0 sit on the phase tree's leaf, so the
+# phase instants are taken there.
 def strobe_phases(ledger, corner, receiver, slicer_offsets, grid, step, low, high, lags,
                   vref, dac_ohm):
     start = 0.0
@@ -1123,9 +1180,10 @@ def strobe_phases(ledger, corner, receiver, slicer_offsets, grid, step, low, hig
                      strobe_deck(corner, receiver, slicer_offsets, points, high, vref, dac_ohm,
                                  wave), FINE_STEPS)
     columns = sim.read_columns(wave)
-    phases = [columns[f"v(ph{phase})"] for phase in range(4)]
-    return phase_instants(columns["time"], phases, corner.vdd / 2,
-                          STROBE_SPAN - STROBE_WINDOW, start)
+    leaves = [column(columns, f"v(sck{phase})") for phase in range(4)]
+    instants = phase_instants(columns["time"], leaves, corner.vdd / 2,
+                              STROBE_SPAN - STROBE_WINDOW, start)
+    return instants, tree_timing(columns, corner.vdd, STROBE_SPAN - STROBE_WINDOW)
 
 
 # ----------------------------------------------------------------------
@@ -1235,7 +1293,7 @@ def run(corner, folder, workers=WORKERS):
                              pulse["grid"], step, pulse["low"], pulse["high"], lags, middle,
                              dac_ohm)
         trips, aperture = slicers.result()
-        phases = strobe.result()
+        phases, tree = strobe.result()
 
     slicer_rows = [(dq, slicer, trips[(dq, slicer)],
                     (phases[slicer] + aperture[(dq, slicer)]) % CYCLE)
@@ -1271,6 +1329,12 @@ def run(corner, folder, workers=WORKERS):
         summary[f"strobe_lag_{side}_{'rise' if rising else 'fall'}_s"] = lag
     for phase, instant in enumerate(phases):
         summary[f"phase{phase}_s"] = instant
+    for phase, delay in enumerate(tree["delays"]):
+        summary[f"phase_tree_delay{phase}_s"] = delay
+    summary["phase_tree_delay_s"] = tree["delay"]
+    summary["phase_tree_rise_s"] = tree["rise"]
+    summary["phase_tree_fall_s"] = tree["fall"]
+    summary["phase_tree_edge_s"] = tree["edge"]
     for family, limit in sorted(ledger.limits.items()):
         summary[f"step_{family}_s"] = limit
     for name, seconds in sorted(ledger.cpu.items()):
@@ -1400,6 +1464,51 @@ def self_test():
     check("phases", all(abs(value - (30e-12 + k * UI)) < 2e-12 for k, value in enumerate(found)))
     expect_error("dead phase", lambda: phase_instants(time, phases[:3] + [[0.0] * 3000],
                                                       0.35, 1000e-12, 0.0))
+
+    # Tree delay and leaf edge on trapezoid clocks of known edges
+    time = [index * 0.5e-12 for index in range(6000)]
+
+    def trapezoid(moment, delay, rise, fall):
+        position = (moment - delay) % CYCLE
+        if position < rise:
+            return 0.7 * position / rise
+        if position < CYCLE / 2:
+            return 0.7
+        if position < CYCLE / 2 + fall:
+            return 0.7 * (1 - (position - CYCLE / 2) / fall)
+        return 0.0
+
+    def tree_columns(delays, rise, fall, invert=False):
+        columns = {"time": time}
+        for phase in range(4):
+            start = 20e-12 + phase * UI
+            columns[f"v(ph{phase})"] = [trapezoid(moment, start, 5e-12, 5e-12) for moment in time]
+            leaf = [trapezoid(moment, start + delays[phase], rise, fall) for moment in time]
+            columns[f"v(sck{phase})"] = [0.7 - value for value in leaf] if invert else leaf
+        return columns
+
+    # A ramp of 30 ps has a 10 to 90% time of 24 ps, and its 50% point is
+    # 15 ps after its start.
+    for rise, fall in ((30e-12, 20e-12), (20e-12, 30e-12)):
+        found = tree_timing(tree_columns([80e-12, 80e-12, 95e-12, 80e-12], rise, fall),
+                            0.7, 1000e-12)
+        check(f"leaf edge {rise:g} {fall:g}", abs(found["edge"] - 24e-12) < 0.5e-12
+              and abs(found["rise"] - 0.8 * rise) < 0.5e-12
+              and abs(found["fall"] - 0.8 * fall) < 0.5e-12)
+        check(f"worst tree delay {rise:g}", abs(found["delay"] - (95e-12 + rise / 2 - 2.5e-12))
+              < 0.5e-12 and abs(found["delays"][0] - (80e-12 + rise / 2 - 2.5e-12)) < 0.5e-12)
+    found = tree_timing(tree_columns([60e-12, 110e-12, 60e-12, 60e-12], 25e-12, 25e-12),
+                        0.7, 1000e-12)
+    check("worst delay on ph1", abs(found["delay"] - 120e-12) < 0.5e-12
+          and found["delays"].index(found["delay"]) == 1)
+    expect_error("inverted leaf", lambda: tree_timing(
+        tree_columns([80e-12] * 4, 25e-12, 25e-12, invert=True), 0.7, 1000e-12))
+    columns = tree_columns([80e-12] * 4, 25e-12, 25e-12)
+    del columns["v(sck2)"]
+    expect_error("missing leaf", lambda: tree_timing(columns, 0.7, 1000e-12))
+    columns = tree_columns([80e-12] * 4, 25e-12, 25e-12)
+    columns["v(sck3)"] = [0.0] * len(time)
+    expect_error("dead leaf", lambda: tree_timing(columns, 0.7, 1000e-12))
 
     # Decisions
     check("decision high", decision(0.69, 0.7, "test") == 1)

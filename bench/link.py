@@ -126,11 +126,17 @@ def block_runs(corner, tables):
     return summary
 
 
+def print_tree(summary):
+    sim.figure("phase_tree_delay_ps", summary["phase_tree_delay_s"] * 1e12)
+    sim.figure("phase_tree_edge_ps", summary["phase_tree_edge_s"] * 1e12)
+
+
 def run_model(corner):
     tables = corner.path("blocks")
     summary = block_runs(corner, tables)
     figures = model(corner, tables)
     print_model(figures)
+    print_tree(summary)
     sim.figure("blocks_cpu_s", summary["cpu_s"])
     sim.figure("blocks_wall_s", summary["wall_s"])
     sim.figure("bench_cpu_s", child_cpu())
@@ -176,6 +182,7 @@ def run_lane(corner):
         sim.figure(f"{name}_code", value)
     sim.figure("training_clocks", figures["training_clocks"])
     sim.figure("train_flags", figures["train_flags"])
+    print_tree(summary)
     sim.figure("blocks_cpu_s", summary["cpu_s"])
     sim.figure("blocks_wall_s", summary["wall_s"])
     sim.figure("bench_cpu_s", child_cpu())

@@ -42,7 +42,7 @@ Nkeep2bp  q2b    q2     vdd    vdd  pmos_lvt l=20n nfin=1   $ matches Nkeep1p
 
 Nb0an     m0     q1     vss    vss  nmos_lvt l=20n nfin=2   $ light load on the latch
 Nb0ap     m0     q1     vdd    vdd  pmos_lvt l=20n nfin=2   $ as Nb0an
-Nb0bn     ph0    m0     vss    vss  nmos_lvt l=20n nfin=4   $ slicer clock and capture flop
+Nb0bn     ph0    m0     vss    vss  nmos_lvt l=20n nfin=4   $ the tree's 16-fin root, sharp edge
 Nb0bp     ph0    m0     vdd    vdd  pmos_lvt l=20n nfin=4   $ as Nb0bn
 Nb1an     m1     q2     vss    vss  nmos_lvt l=20n nfin=2   $ matches Nb0an
 Nb1ap     m1     q2     vdd    vdd  pmos_lvt l=20n nfin=2   $ matches Nb0ap

@@ -147,6 +147,15 @@ Cpadcr  dqs_c_rx vss 200f
 Xodtt   pu0 pu1 pu2 pu3 pu4 pu5 dqs_t_rx vdd_stb vss odt
 Xodtc   pu0 pu1 pu2 pu3 pu4 pu5 dqs_c_rx vdd_stb vss odt
 Xsrx    dqs_t_rx dqs_c_rx iref sout soutb vdd_stb vss strobe_rx vos={vos_strobe}
-Xdiv    sout soutb ph0 ph1 ph2 ph3 vdd_stb vss div2
+Xdiv    sout soutb dph0 dph1 dph2 dph3 vdd_stb vss div2
+
+* ----------------------------------------------------------------------
+* Phase tree
+* ----------------------------------------------------------------------
+* ph0 to ph3 are the tree's leaf at this DQ, which clocks its slicers,
+* capture and retiming and gives the logic clk_rx (ph3). The tree is on
+* the strobe supply because the byte's eight DQ share it.
+
+Xtree   dph0 dph1 dph2 dph3 ph0 ph1 ph2 ph3 vdd_stb vss phase_tree
 
 .ends lane
