@@ -48,10 +48,10 @@ Cr0c      wr0b   vss    {wire_cap*50*0.176/0.15}
 Cr0d      gr0    vss    {wire_cap*25*0.176/0.15}
 
 * Group centres
-Ngl0n     hl0    gl0    vss    vss  nmos_lvt l=20n nfin=24           $ 17.6 fF of wire and two pair inputs
-Ngl0p     hl0    gl0    vdd    vdd  pmos_lvt l=20n nfin=24           $ as Ngl0n
-Ngr0n     hr0    gr0    vss    vss  nmos_lvt l=20n nfin=24           $ matches Ngl0n
-Ngr0p     hr0    gr0    vdd    vdd  pmos_lvt l=20n nfin=24           $ matches Ngl0p
+Ngl0n     hl0    gl0    vss    vss  nmos_lvt l=20n nfin=32           $ 17.6 fF of wire and two pair inputs
+Ngl0p     hl0    gl0    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Ngl0n
+Ngr0n     hr0    gr0    vss    vss  nmos_lvt l=20n nfin=32           $ matches Ngl0n
+Ngr0p     hr0    gr0    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Ngl0p
 
 * 50 um to each pair
 Rpa0a     hl0    wpa0   {297.5*res_scale}
@@ -71,12 +71,12 @@ Cpc0b     wpc0   vss    {wire_cap*2*25*0.176/0.15}
 Cpc0c     pc0    vss    {wire_cap*2*12.5*0.176/0.15}
 
 * Pair centres
-Npa0n     oa0    pa0    vss    vss  nmos_lvt l=20n nfin=24           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
-Npa0p     oa0    pa0    vdd    vdd  pmos_lvt l=20n nfin=32           $ wider, the rising edge is slower at ss
-Npb0n     ob0    pb0    vss    vss  nmos_lvt l=20n nfin=24           $ matches Npa0n
-Npb0p     ob0    pb0    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Npa0p
-Npc0n     oc0    pc0    vss    vss  nmos_lvt l=20n nfin=24 m=2       $ both pairs of the far group
-Npc0p     oc0    pc0    vdd    vdd  pmos_lvt l=20n nfin=32 m=2       $ as Npc0n
+Npa0n     oa0    pa0    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
+Npa0p     oa0    pa0    vdd    vdd  pmos_lvt l=20n nfin=40           $ wider, the rising edge is slower at ss
+Npb0n     ob0    pb0    vss    vss  nmos_lvt l=20n nfin=32           $ matches Npa0n
+Npb0p     ob0    pb0    vdd    vdd  pmos_lvt l=20n nfin=40           $ matches Npa0p
+Npc0n     oc0    pc0    vss    vss  nmos_lvt l=20n nfin=32 m=2       $ both pairs of the far group
+Npc0p     oc0    pc0    vdd    vdd  pmos_lvt l=20n nfin=40 m=2       $ as Npc0n
 
 * 25 um to each DQ
 Rsa0      oa0    sck0   {297.5*res_scale}
@@ -161,10 +161,10 @@ Cr1c      wr1b   vss    {wire_cap*50*0.176/0.15}
 Cr1d      gr1    vss    {wire_cap*25*0.176/0.15}
 
 * Group centres
-Ngl1n     hl1    gl1    vss    vss  nmos_lvt l=20n nfin=24           $ 17.6 fF of wire and two pair inputs
-Ngl1p     hl1    gl1    vdd    vdd  pmos_lvt l=20n nfin=24           $ as Ngl1n
-Ngr1n     hr1    gr1    vss    vss  nmos_lvt l=20n nfin=24           $ matches Ngl1n
-Ngr1p     hr1    gr1    vdd    vdd  pmos_lvt l=20n nfin=24           $ matches Ngl1p
+Ngl1n     hl1    gl1    vss    vss  nmos_lvt l=20n nfin=32           $ 17.6 fF of wire and two pair inputs
+Ngl1p     hl1    gl1    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Ngl1n
+Ngr1n     hr1    gr1    vss    vss  nmos_lvt l=20n nfin=32           $ matches Ngl1n
+Ngr1p     hr1    gr1    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Ngl1p
 
 * 50 um to each pair
 Rpa1a     hl1    wpa1   {297.5*res_scale}
@@ -184,12 +184,12 @@ Cpc1b     wpc1   vss    {wire_cap*2*25*0.176/0.15}
 Cpc1c     pc1    vss    {wire_cap*2*12.5*0.176/0.15}
 
 * Pair centres
-Npa1n     oa1    pa1    vss    vss  nmos_lvt l=20n nfin=24           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
-Npa1p     oa1    pa1    vdd    vdd  pmos_lvt l=20n nfin=32           $ wider, the rising edge is slower at ss
-Npb1n     ob1    pb1    vss    vss  nmos_lvt l=20n nfin=24           $ matches Npa1n
-Npb1p     ob1    pb1    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Npa1p
-Npc1n     oc1    pc1    vss    vss  nmos_lvt l=20n nfin=24 m=2       $ both pairs of the far group
-Npc1p     oc1    pc1    vdd    vdd  pmos_lvt l=20n nfin=32 m=2       $ as Npc1n
+Npa1n     oa1    pa1    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
+Npa1p     oa1    pa1    vdd    vdd  pmos_lvt l=20n nfin=40           $ wider, the rising edge is slower at ss
+Npb1n     ob1    pb1    vss    vss  nmos_lvt l=20n nfin=32           $ matches Npa1n
+Npb1p     ob1    pb1    vdd    vdd  pmos_lvt l=20n nfin=40           $ matches Npa1p
+Npc1n     oc1    pc1    vss    vss  nmos_lvt l=20n nfin=32 m=2       $ both pairs of the far group
+Npc1p     oc1    pc1    vdd    vdd  pmos_lvt l=20n nfin=40 m=2       $ as Npc1n
 
 * 25 um to each DQ
 Rsa1      oa1    sck1   {297.5*res_scale}
@@ -268,10 +268,10 @@ Cr2c      wr2b   vss    {wire_cap*50*0.176/0.15}
 Cr2d      gr2    vss    {wire_cap*25*0.176/0.15}
 
 * Group centres
-Ngl2n     hl2    gl2    vss    vss  nmos_lvt l=20n nfin=24           $ 17.6 fF of wire and two pair inputs
-Ngl2p     hl2    gl2    vdd    vdd  pmos_lvt l=20n nfin=24           $ as Ngl2n
-Ngr2n     hr2    gr2    vss    vss  nmos_lvt l=20n nfin=24           $ matches Ngl2n
-Ngr2p     hr2    gr2    vdd    vdd  pmos_lvt l=20n nfin=24           $ matches Ngl2p
+Ngl2n     hl2    gl2    vss    vss  nmos_lvt l=20n nfin=32           $ 17.6 fF of wire and two pair inputs
+Ngl2p     hl2    gl2    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Ngl2n
+Ngr2n     hr2    gr2    vss    vss  nmos_lvt l=20n nfin=32           $ matches Ngl2n
+Ngr2p     hr2    gr2    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Ngl2p
 
 * 50 um to each pair
 Rpa2a     hl2    wpa2   {297.5*res_scale}
@@ -291,12 +291,12 @@ Cpc2b     wpc2   vss    {wire_cap*2*25*0.176/0.15}
 Cpc2c     pc2    vss    {wire_cap*2*12.5*0.176/0.15}
 
 * Pair centres
-Npa2n     oa2    pa2    vss    vss  nmos_lvt l=20n nfin=24           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
-Npa2p     oa2    pa2    vdd    vdd  pmos_lvt l=20n nfin=32           $ wider, the rising edge is slower at ss
-Npb2n     ob2    pb2    vss    vss  nmos_lvt l=20n nfin=24           $ matches Npa2n
-Npb2p     ob2    pb2    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Npa2p
-Npc2n     oc2    pc2    vss    vss  nmos_lvt l=20n nfin=24 m=2       $ both pairs of the far group
-Npc2p     oc2    pc2    vdd    vdd  pmos_lvt l=20n nfin=32 m=2       $ as Npc2n
+Npa2n     oa2    pa2    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
+Npa2p     oa2    pa2    vdd    vdd  pmos_lvt l=20n nfin=40           $ wider, the rising edge is slower at ss
+Npb2n     ob2    pb2    vss    vss  nmos_lvt l=20n nfin=32           $ matches Npa2n
+Npb2p     ob2    pb2    vdd    vdd  pmos_lvt l=20n nfin=40           $ matches Npa2p
+Npc2n     oc2    pc2    vss    vss  nmos_lvt l=20n nfin=32 m=2       $ both pairs of the far group
+Npc2p     oc2    pc2    vdd    vdd  pmos_lvt l=20n nfin=40 m=2       $ as Npc2n
 
 * 25 um to each DQ
 Rsa2      oa2    sck2   {297.5*res_scale}
@@ -381,10 +381,10 @@ Cr3c      wr3b   vss    {wire_cap*50*0.176/0.15}
 Cr3d      gr3    vss    {wire_cap*25*0.176/0.15}
 
 * Group centres
-Ngl3n     hl3    gl3    vss    vss  nmos_lvt l=20n nfin=24           $ 17.6 fF of wire and two pair inputs
-Ngl3p     hl3    gl3    vdd    vdd  pmos_lvt l=20n nfin=24           $ as Ngl3n
-Ngr3n     hr3    gr3    vss    vss  nmos_lvt l=20n nfin=24           $ matches Ngl3n
-Ngr3p     hr3    gr3    vdd    vdd  pmos_lvt l=20n nfin=24           $ matches Ngl3p
+Ngl3n     hl3    gl3    vss    vss  nmos_lvt l=20n nfin=32           $ 17.6 fF of wire and two pair inputs
+Ngl3p     hl3    gl3    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Ngl3n
+Ngr3n     hr3    gr3    vss    vss  nmos_lvt l=20n nfin=32           $ matches Ngl3n
+Ngr3p     hr3    gr3    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Ngl3p
 
 * 50 um to each pair
 Rpa3a     hl3    wpa3   {297.5*res_scale}
@@ -404,12 +404,12 @@ Cpc3b     wpc3   vss    {wire_cap*2*25*0.176/0.15}
 Cpc3c     pc3    vss    {wire_cap*2*12.5*0.176/0.15}
 
 * Pair centres
-Npa3n     oa3    pa3    vss    vss  nmos_lvt l=20n nfin=24           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
-Npa3p     oa3    pa3    vdd    vdd  pmos_lvt l=20n nfin=32           $ wider, the rising edge is slower at ss
-Npb3n     ob3    pb3    vss    vss  nmos_lvt l=20n nfin=24           $ matches Npa3n
-Npb3p     ob3    pb3    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Npa3p
-Npc3n     oc3    pc3    vss    vss  nmos_lvt l=20n nfin=24 m=2       $ both pairs of the far group
-Npc3p     oc3    pc3    vdd    vdd  pmos_lvt l=20n nfin=32 m=2       $ as Npc3n
+Npa3n     oa3    pa3    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
+Npa3p     oa3    pa3    vdd    vdd  pmos_lvt l=20n nfin=40           $ wider, the rising edge is slower at ss
+Npb3n     ob3    pb3    vss    vss  nmos_lvt l=20n nfin=32           $ matches Npa3n
+Npb3p     ob3    pb3    vdd    vdd  pmos_lvt l=20n nfin=40           $ matches Npa3p
+Npc3n     oc3    pc3    vss    vss  nmos_lvt l=20n nfin=32 m=2       $ both pairs of the far group
+Npc3p     oc3    pc3    vdd    vdd  pmos_lvt l=20n nfin=40 m=2       $ as Npc3n
 
 * 25 um to each DQ
 Rsa3      oa3    sck3   {297.5*res_scale}
