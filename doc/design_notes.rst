@@ -2365,3 +2365,247 @@ flow's defaults.
    ``flow/config.mk`` takes the M2 adjustment of t13 (``flow/global_route.tcl``,
    sourced before global routing). It cut the router by 11 CPU minutes in t13 and left
    the slow corner's setup slack at 12.2 ps against 4.5 ps.
+
+16 Phase tree
+=============
+
+The divider's four phases reach the eight DQ of the byte through ``phase_tree``, a
+one-dimensional H-tree of equal wire on M6 (150 µm from the root to each group of four
+DQ, 50 µm to each pair and 25 µm to each DQ, 700 µm a phase). Each segment is an RC
+ladder of π sections of 50 µm or less at 11.9 Ω and 0.176 fF a µm. The wire
+capacitance scales with ``wire_cap`` / 0.15 fF, the wire resistance with
+``res_scale``, and every repeater output carries ``{wire_cap}``. Each phase passes
+four inverters, so the leaf has the divider's polarity. The repeaters and their loads
+are given in the following table (loads at ``wire_cap`` = 0.15 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Place
+     - NMOS, PMOS fins
+     - Drives
+   * - root
+     - divider
+     - 8, 8
+     - two side drivers (16 fins on the divider, against 18 before)
+   * - side driver
+     - divider, one a side
+     - 32, 32
+     - 150 µm (26.4 fF) and one group input
+   * - group
+     - centre of four DQ
+     - 32, 32
+     - two 50 µm branches (17.6 fF) and two pair inputs
+   * - pair
+     - centre of two DQ
+     - 32, 40
+     - two 25 µm branches (8.8 fF) and two DQ clock inputs
+
+The DQ under test (DQ 0) has its whole branch, and its leaf is ``sck0`` to ``sck3``.
+Branches that no output follows are merged by symmetry, with the resistance divided
+and the capacitance and device multiplier raised, and the other seven DQ end in
+replica clock inputs built with a multiplier on the devices: a slicer's clocked gates
+(8 NMOS and 6 PMOS fins) and four flip-flop clock inverters, each loaded by the gates
+of the flip-flop's inner clock. The tree is placed on the strobe supply in the lane, so
+its energy is shared by the eight DQ with the rest of the strobe path.
+
+Every leaf carries one slicer clock and four flip-flop clock inputs. On ph1 they are
+the capture flip-flop of slicer 3 and the three retiming flip-flops of note 14.1. On
+ph0, ph2 and ph3 three replicas in the tree stand for the retiming flip-flops. The
+replica's inverter has 4 fins a side, twice the kit cell's, because at 2 fins ph1 was
+still 0.5 ps later than the other phases at ss. The divider's output inverters were
+left at 4 fins, because the tree's root is a lighter load than the slicer and
+flip-flops they drove before.
+
+The block runs and the lane clock DQ 0's slicers, capture and retiming flip-flops from
+the leaf, and the logic's ``clk_rx`` (ph3) and the retimed bits are both taken there,
+so the receive boundary of note 14 keeps its relative timing. The phase instants of the
+strobe-path block run (``phase0_s`` to ``phase3_s``) are now those of the leaf, and
+the run adds the tree delay (rising divider output to rising leaf at VDD/2, the worst
+phase) and the leaf edge (10 to 90%, the worst phase and edge) to the summary as
+``phase_tree_delay_s`` and ``phase_tree_edge_s``. The model and lane benches print them
+as ``phase_tree_delay_ps`` and ``phase_tree_edge_ps``, and the row ``phase_tree_edge``
+holds the leaf edge at ss to 30 ps.
+
+16.1 Runs with the tree
+   The model bench was run on the schematic (transistors, model on transistor block
+   runs) at each corner by ``signoff sim signoff/huadq.toml model --corner C --at
+   channel_loss_db=9.0 --out build/runs/model_C`` on commits cafc03a (ss) and 333a0e3
+   (tt and ff), which differ only in the fault patch of note 16.4, and compared with
+   the CI run of commit 4d8dd51 in the following table. The leaf edge before the tree is
+   the divider's own output edge in the same block run, whose worst case was ph1 with
+   its three retiming flip-flops. The phase spread is the largest less the smallest of
+   the four gaps ph0 to ph1, ph1 to ph2, ph2 to ph3 and ph3 to ph0 at the slicers.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Tree delay (ps)
+        - Leaf edge, before and after (ps)
+        - Phase spread, before and after (ps)
+        - Timing margin, before and after (UI)
+        - Voltage margin, before and after (mV)
+        - Training clocks, before and after
+        - Strobe delay code, before and after
+      * - tt
+        - 75.2
+        - 19.7, 16.5
+        - 6.4, 0.9
+        - 0.584, 0.583
+        - 50.9, 51.1
+        - 1830, 1830
+        - 23, 42
+      * - ss
+        - 96.4
+        - 27.8, 22.8
+        - 10.1, 2.3
+        - 0.568, 0.569
+        - 51.1, 52.2
+        - 1830, 1830
+        - 29, 38
+      * - ff
+        - 58.8
+        - 14.6, 12.7
+        - 4.4, 0.2
+        - 0.559, 0.559
+        - 43.9, 44.4
+        - 1830, 1830
+        - 57, 28
+
+   The four tree delays of a corner agree within 0.01 ps, and ph1 no longer lags.
+   The gaps left are 126.0 and 123.8 ps at ss, alternating between the phases that the
+   divider's two latches launch, so they come from the divider and the strobe receiver
+   and not from the loads. The strobe training absorbs the tree's latency with the delay
+   code, and every run trained with no flag.
+
+   The lane was run on the schematic at tt by ``signoff sim signoff/huadq.toml lane
+   --corner tt --at wire_cap=1.5e-16 --out build/runs/lane_tt`` on commit cafc03a, with
+   the model's codes. Its figures are given beside those of the CI run of commit
+   4d8dd51 in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - Bit errors (clk_rx 1 UI early, late)
+        - 0 (0, 0)
+        - 0 (0, 0)
+      * - Eye height (mV), width (UI)
+        - 97.3, 0.930
+        - 97.3, 0.934
+      * - Energy (pJ/bit)
+        - 0.474
+        - 0.488
+      * - Strobe supply share (pJ/bit)
+        - 0.098
+        - 0.112
+      * - Model height, width error (%)
+        - 0.07, 0.42
+        - 0.02, 0.84
+      * - Model phase, worst slicer (UI)
+        - 0.062, 0.080
+        - 0.066, 0.068
+      * - Slicer clock instants (UI, folded)
+        - 0.727 to 0.754
+        - 0.736 to 0.741
+      * - Latency (bits)
+        - 20
+        - 21
+      * - Bench CPU, wall (min)
+        - 32.5, 33.4
+        - 29.3, 26.1
+
+   The lane at ss (``signoff sim signoff/huadq.toml lane --corner ss --at
+   wire_cap=1.5e-16 --out build/runs/lane_ss`` on commit 333a0e3) is compared in the
+   same way in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - Bit errors (clk_rx 1 UI early, late)
+        - 0 (0, 0)
+        - 0 (0, 0)
+      * - Eye height (mV), width (UI)
+        - 96.6, 0.918
+        - 96.5, 0.918
+      * - Energy (pJ/bit)
+        - 0.440
+        - 0.453
+      * - Strobe supply share (pJ/bit)
+        - 0.091
+        - 0.104
+      * - Model height, width error (%)
+        - 1.87, 0
+        - 1.88, 0
+      * - Model phase, worst slicer (UI)
+        - 0.035, 0.063
+        - 0.061, 0.065
+      * - Slicer clock instants (UI, folded)
+        - 0.916 to 0.959
+        - 0.951 to 0.961
+      * - Latency (bits)
+        - 21
+        - 20
+      * - Bench CPU, wall (min)
+        - 30.9, 31.1
+        - 29.0, 27.0
+
+   The tree adds 0.013 to 0.014 pJ/bit to the strobe supply's share, which is the
+   byte's tree divided among its eight DQ. The mean phase error of the model
+   (``model_phase``) grew from 0.035 to 0.061 UI at ss and from 0.062 to 0.066 UI at tt,
+   while the worst slicer's fell at tt. The slicer decks of the block runs still clock
+   each slicer through a kit inverter from a 20 ps ramp, while the leaf edge is now 23
+   ps at ss against the divider's 14 ps (28 ps on ph1) before, and the aperture depends
+   on the clock edge. That is the likely cause, but no slicer deck with the leaf's edge has been
+   run.
+
+   The model's capture timing is unchanged in form. ``clk_rx`` and the retimed bits
+   both come from the leaf in the lane, and the model takes ph1 and ph3 from the same
+   leaf instants of the block run, so the relative timing of note 14 holds, as the
+   early and late reads of the lane show. The phase error of ``bench/link.py`` compares
+   the lane's leaf instants with the block run's leaf instants plus the apertures, which
+   the slicer decks still measure against their own clock crossing.
+
+16.2 Leaf edge of the first sizing
+   The first tree had repeaters of 8, 16, 12 and 12 fins (root, side, group, pair, n
+   and p together), sized for the gate loads alone. In a scratch copy of the strobe
+   block run at ss (the deck of the CI run of commit 4d8dd51 with the tree added, run
+   by ngspice alone) its leaf edge was 89 ps and its delay 211 ps. The 150 µm segment
+   (1.8 kΩ and 26.4 fF) left an edge of 130 ps at the side driver and 150 ps at the far
+   end, and each later stage passed on most of it. The side drivers were widened to 32
+   fins a side so that the far end is set mostly by the wire, and the group and pair
+   repeaters to 32 fins (pair PMOS 40, because the rising edge is the slower one at
+   ss) so that each sharpens its input. The same scratch deck then gave 22.8 ps, as did
+   the model run at ss.
+
+16.3 Replica of a flip-flop clock input
+   With replica clock inverters of the kit flip-flop's size (2 fins a side) on ph0, ph2
+   and ph3, the scratch deck at ss (group and pair repeaters then 24 fins a side) still
+   gave ph1 a delay 0.5 ps longer and an edge 1.5 ps slower than the other phases, most
+   likely because the kit cell's clock pin carries its own wiring and the Miller charge
+   of its inner clock. At 4 fins a side the delays matched within 0.1 ps and the edges
+   within 0.4 ps, and the replicas of the other seven DQ use the same size.
+
+16.4 Fault patch after a comment change
+   The divider's output inverter changed only its comment, to name the tree's root as
+   its load. The fault patch ``wide_phase_buffer`` holds that line as context and no
+   longer applied. Its context line was brought up to date and the patch is otherwise
+   unchanged. The fault's run was not repeated with the tree.
+
+16.5 Doubled wire load
+   With every wire load doubled the tree's wire is 246 fF a phase, and the model bench
+   at ss (``signoff sim signoff/huadq.toml model --corner ss --at channel_loss_db=9.0
+   --at wire_cap=3e-16 -j 1 --out build/runs/model_ss_wire2x`` on commit 333a0e3, model
+   on transistor block runs) gave a tree delay of 155.9 ps and a leaf edge of 36.0 ps,
+   over the 30 ps that the leaf edge is held to at the nominal load. The far end of
+   each 150 µm segment then sets the edge, with an RC of about 110 ps at ss. The
+   margins held (0.573 UI and 51.7 mV) and training took 1830 clocks with no flag. Neither a repeater
+   inside the 150 µm segments nor wider group and pair repeaters was tried at the
+   doubled load, and the wire-load table has not been rerun with the tree.
