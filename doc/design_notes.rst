@@ -2557,14 +2557,14 @@ holds the leaf edge at ss to 30 ps.
         - 30.9, 31.1
         - 29.0, 27.0
 
-   The tree adds 0.013 to 0.014 pJ/bit to the strobe supply's share, which is the
-   byte's tree divided among its eight DQ. The mean phase error of the model
-   (``model_phase``) grew from 0.035 to 0.061 UI at ss and from 0.062 to 0.066 UI at tt,
-   while the worst slicer's fell at tt. The slicer decks of the block runs still clock
-   each slicer through a kit inverter from a 20 ps ramp, while the leaf edge is now 23
-   ps at ss against the divider's 14 ps (28 ps on ph1) before, and the aperture depends
-   on the clock edge. That is the likely cause, but no slicer deck with the leaf's edge has been
-   run.
+   The tree adds 0.013 to 0.014 pJ/bit to the strobe supply's share, which is the byte's
+   tree divided among its eight DQ. The mean phase error of the model (``model_phase``)
+   grew from 0.035 to 0.061 UI at ss and from 0.062 to 0.066 UI at tt, while the worst
+   slicer's fell at tt. The slicer decks of the block runs still clock each slicer
+   through a kit inverter from a 20 ps ramp, while the leaf edge is now 23 ps at ss
+   against the divider's 14 ps (28 ps on ph1) before, and the aperture depends on the
+   clock edge. That is the likely cause, but no slicer deck with the leaf's edge has
+   been run.
 
    The model's capture timing is unchanged in form. ``clk_rx`` and the retimed bits
    both come from the leaf in the lane, and the model takes ph1 and ph3 from the same
@@ -2606,6 +2606,7 @@ holds the leaf edge at ss to 30 ps.
    on transistor block runs) gave a tree delay of 155.9 ps and a leaf edge of 36.0 ps,
    over the 30 ps that the leaf edge is held to at the nominal load. The far end of
    each 150 µm segment then sets the edge, with an RC of about 110 ps at ss. The
-   margins held (0.573 UI and 51.7 mV) and training took 1830 clocks with no flag. Neither a repeater
-   inside the 150 µm segments nor wider group and pair repeaters was tried at the
-   doubled load, and the wire-load table has not been rerun with the tree.
+   margins held (0.573 UI and 51.7 mV) and training took 1830 clocks with no flag.
+   Neither a repeater inside the 150 µm segments nor wider group and pair repeaters was
+   tried at the doubled load, and the wire-load table has not been rerun with the tree.
+
