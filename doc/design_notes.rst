@@ -2557,8 +2557,8 @@ holds the leaf edge at ss to 30 ps.
         - 30.9, 31.1
         - 29.0, 27.0
 
-   The tree adds 0.013 to 0.014 pJ/bit to the strobe supply's share, which is the byte's
-   tree divided among its eight DQ. The mean phase error of the model (``model_phase``)
+   The tree adds 0.013 to 0.014 pJ/bit to the strobe supply's share, which holds the
+   byte's tree and its replica clock inputs divided among the eight DQ. The mean phase error of the model (``model_phase``)
    grew from 0.035 to 0.061 UI at ss and from 0.062 to 0.066 UI at tt, while the worst
    slicer's fell at tt. The slicer decks of the block runs still clock each slicer
    through a kit inverter from a 20 ps ramp, while the leaf edge is now 23 ps at ss
