@@ -225,7 +225,6 @@ Nfc1p     fc1    dc1    vdd    vdd  pmos_lvt l=20n nfin=4 m=16       $ as Nfa0p,
 Nkc1n     vss    fc1    vss    vss  nmos_lvt l=20n nfin=6 m=16       $ as Nka0n, four DQ
 Nkc1p     vdd    fc1    vdd    vdd  pmos_lvt l=20n nfin=4 m=16       $ as Nka0p, four DQ
 
-
 * Local wire
 Cwra1     ra1    vss    {wire_cap}
 Cwrl1     rl1    vss    {wire_cap}
