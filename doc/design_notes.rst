@@ -2573,6 +2573,10 @@ holds the leaf edge at ss to 30 ps.
    the lane's leaf instants with the block run's leaf instants plus the apertures, which
    the slicer decks still measure against their own clock crossing.
 
+   The committed block tables of the logic bench were regenerated with the tree by
+   ``make block-tables`` (the same three model runs, on commit 333a0e3, with the same
+   figures as above), and ``make test`` then passed all 177 tests with no listed miss.
+
 16.2 Leaf edge of the first sizing
    The first tree had repeaters of 8, 16, 12 and 12 fins (root, side, group, pair, n
    and p together), sized for the gate loads alone. In a scratch copy of the strobe
