@@ -801,9 +801,10 @@ def delay_deck(corner, wave):
         lines += split_lines(index)
 
         # The kit buffer's operating point does not converge at every
-        # corner, so the line and split start settled for a low input.
+        # corner, so the line and split start settled for a low input,
+        # every one of its 33 stage nodes included.
         settings += [f"v(xline{index}.x{stage})={vdd if stage % 2 == 0 else 0:g}"
-                     for stage in range(17)]
+                     for stage in range(33)]
         settings += [f"v(xline{index}.dlb{bit})={0 if code >> bit & 1 else vdd:g}"
                      for bit in range(7)]
         settings += [f"v(out{index})=0", f"v(sbar{index})={vdd:g}", f"v(spass{index})=0",
