@@ -410,6 +410,41 @@ Each note gives a design failure met while building the slice, its cause and its
    ``strobe_step_wire2x`` in ``signoff/pending`` holds the step with doubled wire loads
    open until the change is brought back with those runs.
 
+5.10 Drawn-capacitor unit brought back
+   The unit of 5.9 is in the line again (commit 5576bf2, the ``dly_line.sp`` of
+   commit f2c47b6). The first model run with it at ss stopped with
+   "the delay table is not monotonic". The block run that measures the line at nine
+   codes started only the first 17 of its 33 stage nodes settled, and with the larger
+   units of the new line the stages left at zero gave the output one edge at start-up
+   for codes 0 to 64. The second pulse was then matched with the first, and those
+   codes read 250 ps, one pulse period, long (441 ps at code 0 against 195.7 ps in
+   the strobe bench at ss 105 °C, 5.9). Every one of the 33 stage nodes now starts settled (commit
+   258d126).
+
+   The runs of the following table used ``signoff sim signoff/huadq.toml BENCH`` with
+   the arguments given, on the branch with both changes (transistors, schematic
+   netlists). The CI run of commit 4d8dd51 gives the figures before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Figures
+        - Before
+      * - ``strobe --corner ss --at wire_cap=3e-16 --at temp=105``
+        - largest step 4.77 ps, range 546.3 ps, code 0 215.7 ps, no reversal
+        - 5.73 ps (5.9)
+      * - ``strobe --corner ss --at wire_cap=3e-16 --at temp=-40``
+        - largest step 4.19 ps, range 477.8 ps, code 0 188.7 ps, no reversal
+        - 5.08 ps (5.9)
+      * - ``model --corner ss --at channel_loss_db=9.0``
+        - timing margin 0.582 UI, voltage margin 51.8 mV, 1,830 clocks, delay code 39
+        - 0.568 UI, 51.1 mV, 1,830 clocks, code 29
+
+   Both strobe points meet ``strobe_step`` with every wire load doubled, so
+   ``strobe_step_wire2x`` is met. The delay figures at the nominal load are those of
+   5.9, because the line and the strobe bench's delay deck are the same.
+
 6 Serialiser
 ============
 
