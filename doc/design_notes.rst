@@ -948,6 +948,25 @@ Each note gives a design failure met while building the slice, its cause and its
    ss and 213.9 mV at ff), 14 mV above its limit, and highest with res_scale 1.2 at
    0.735 V (280.1 mV).
 
+11.5 Capture start at ff with res_scale 1.2
+   ``make crossed-corners`` runs each block's shortest bench at the four crossings of
+   11.1 and the lane at ss with res_scale 0.8, and writes ``doc/crossed_corners.rst``
+   with ``bench/crossed_table.py``. Its driver, ``ser4to1`` and ``capture`` runs were
+   made at commit a583022 (``make -j3 -k crossed-corners`` with those eleven runs in
+   ``CROSS_PLAN``, transistors). Nine passed. At ff 105 °C and 0.665 V the driver exited
+   1 only because the ZQ range rows have no value there (11.4). At ff -40 °C with
+   res_scale 1.2 the ``capture`` bench stopped in its slicer deck: the 100 ns transient
+   that finds its operating point stopped with its time step too small at the DAC's
+   bottom tap (``xdac.tap0``), where the same run at commit 537e5cd had passed (11.1).
+   The retiming flip-flops of note 14.1 were added to the deck since then.
+
+   The same deck starts at res_scale 1.0 and 0.8 at ff -40 °C. ``.nodeset`` levels for
+   the DAC's nodes and ``rshunt=1e9`` did not start it at 1.2, and of five other
+   settings of the operating-point transient only a 200 ps step did. With that step the
+   ss point with res_scale 0.8 gave its figures to within 0.0001 ps and 0.00001 mV, but
+   the tt point then stopped in the same way, so the step was not kept. The failure is
+   listed in ``signoff/pending`` as part of ``crossed_corners``.
+
 12 Faults
 =========
 

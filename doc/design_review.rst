@@ -392,9 +392,14 @@ The following table gives the findings.
        larger a load than the divider drives today. The block runs and the lane drive the
        DQ under test through its own branch, and the other seven branches end in grouped
        loads equal to their clock inputs.
-     - Not built. The cell stands in ``signoff/pending`` as ``phase_tree``. Its test is
-       the strobe-path block run printing the tree delay and the leaf edge at each
-       corner, with ``model_phase``, the margins and ``energy`` rerun on it.
+     - Built: ``spice/phase_tree.sp``, listed in the ``model`` and ``lane`` benches.
+       The strobe-path block run prints ``phase_tree_delay_ps`` and
+       ``phase_tree_edge_ps``, and the project row ``phase_tree_edge`` holds the leaf
+       edge to 30 ps at ss. Model runs at tt, ss and ff (commits cafc03a and 333a0e3)
+       gave tree delays of 75.2, 96.4 and 58.8 ps and leaf edges of 16.5, 22.8 and
+       12.7 ps, with the margins and training of the rows met, and the lane at tt gave
+       0.488 pJ/bit (design note 16). The whole sign-off with the tree is the CI run
+       that the README names.
    * - L13
      - The capture flip-flops of slicers 0 to 3 ran on ph2, ph3, ph0 and ph1, and
        ``des4to16`` took all four on ``clk_rx`` = ph1, the edge that launches slicer 3's
@@ -432,8 +437,10 @@ The following table gives the findings.
      - the doubled-wire-load rows and table
      - The tree's wire capacitance scales with ``{wire_cap}``/0.15 fF, and the
        repeaters' local nets carry ``{wire_cap}``.
-     - Not built, with the tree (``phase_tree`` in ``signoff/pending``). Its run is the
-       wire-load table rerun with the tree.
+     - Built in the cell. The model at ss with every wire load doubled (commit 333a0e3)
+       gave a leaf edge of 36.0 ps, over the 30 ps of the nominal load, and the
+       wire-load table has not been rerun with the tree, so ``phase_tree_wire_cap``
+       stays in ``signoff/pending``.
    * - L16
      - A clean-clone CI of the tree before the flow took 35 minutes on 8 cores, about 190
        CPU minutes, and 67 to 101 minutes when other runs shared the machine. A flow
