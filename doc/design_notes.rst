@@ -445,6 +445,13 @@ Each note gives a design failure met while building the slice, its cause and its
    ``strobe_step_wire2x`` is met. The delay figures at the nominal load are those of
    5.9, because the line and the strobe bench's delay deck are the same.
 
+   With the phase tree of section 16 as well, ``make block-tables`` at commit d189564
+   (``signoff sim signoff/huadq.toml model --corner C --at channel_loss_db=9.0`` at tt,
+   ss and ff) trained in 1,830 clocks at every corner to delay codes 51, 47 and 38, and
+   gave timing margins of 0.583, 0.598 and 0.540 UI and voltage margins of 50.8, 52.4
+   and 33.4 mV. The voltage margin at ff fell from 44.4 mV with the tree alone
+   (16.1), and the rows hold both margins at ss only.
+
 6 Serialiser
 ============
 
@@ -3473,7 +3480,11 @@ holds the leaf edge at ss to 30 ps.
    The divider's output inverter changed only its comment, to name the tree's root as
    its load. The fault patch ``wide_phase_buffer`` holds that line as context and no
    longer applied. Its context line was brought up to date and the patch is otherwise
-   unchanged. The fault's run was not repeated with the tree.
+   unchanged. Its model run at ss, with the tree and the delay unit of 5.10 (the patch
+   applied to a copy of commit d189564, ``signoff sim signoff/huadq.toml model --corner
+   ss --at channel_loss_db=9.0 -j 1``), gave a timing margin of 0.242 UI, under the
+   0.25 UI of ``margin_time``, so the fault is still caught, with less room than the
+   0.215 UI of note 12.2. It trained in 1,830 clocks with no flag.
 
 16.5 Doubled wire load
    With every wire load doubled the tree's wire is 246 fF a phase, and the model bench
