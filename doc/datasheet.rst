@@ -80,7 +80,8 @@ The cells are given in the following table.
    * - dly_line
      - in out dl0..dl6 vdd vss
      - 32-stage switched-load delay line, 128 codes, each stage carrying q or q+1 unit
-       loads so that no code can reverse
+       loads so that no code can reverse; a unit is a 6-fin transmission gate and a
+       drawn 0.54 fF capacitor, so wire is a small share of it
    * - strobe_rx
      - dqs_t dqs_c iref out outb vdd vss
      - NMOS pair biased from the reference current, AC-coupled into self-biased inverters,
@@ -88,6 +89,12 @@ The cells are given in the following table.
    * - div2
      - ck ckb ph0..ph3 vdd vss
      - two latches on ck and ckb giving four 2 GHz phases one UI apart
+   * - phase_tree
+     - ph0..ph3 sck0..sck3 vdd vss
+     - one-dimensional H-tree of equal M6 wire (150, 50 and 25 µm) with repeaters at the
+       root and at the group and pair centres, from the divider to the eight DQ; DQ 0
+       has its whole branch, the other seven end in replicas of their clock inputs, and
+       every leaf carries equal loads
 
 3 Driver
 ========
@@ -364,7 +371,8 @@ The lane carries PRBS-7 through every block of the data path as transistors: kit
 flip-flops on ck0 feed the serialiser, which drives the twelve-leg driver, a 200 fF pad,
 the 9 dB channel, a 200 fF pad, the ODT and four StrongARM slicers against the Vref DAC.
 The strobe path has its own serialiser, the delay line, two drivers, two channels, two
-ODTs, the receiver and the divider that clocks the slicers. Each slicer and the receiver
+ODTs, the receiver, the divider and the phase tree, whose DQ 0 leaf clocks the slicers,
+the capture and retiming flip-flops and the logic's ``clk_rx``. Each slicer and the receiver
 carry a fixed-seed threshold offset of sigma 10 mV, the same draws as DQ 0 and the
 receiver of the block runs. The codes come from training: the ``lane`` bench runs the
 block runs of its corner, trains the logic on the link model, and simulates the lane at
@@ -443,8 +451,10 @@ given in the following table.
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
 Driver and ODT legs with the same connections are simulated as one instance with a
-multiplier passed to every device (design note 7.6), so the deck holds 2,110 FinFETs
-with the 32-stage delay line, against 5,568 with every leg drawn. The lane's step is
+multiplier passed to every device (design note 7.6), and the phase tree's merged
+branches and replica loads likewise, so the deck holds 2,360 FinFET instances with the
+32-stage delay line and the phase tree, where drawing every leg alone would add some
+3,500. The lane's step is
 held to 3 ps at tt and ss and to 2 ps at ff (design note 7.4). The eye of the ss lane at
 its trained codes follows.
 
@@ -1062,7 +1072,8 @@ the last lines of its log, and a corner that was not run is shown as such.
 The table was made by ``make wire-loads``, with the strobe, model and lane runs on
 commit 535414b and the driver runs on commit 040d3a8, which shares the ZQ replica
 sweep of the block runs with the driver bench (design note 7.7). Each row names its
-run's commit.
+run's commit. The table predates the phase tree and the drawn-capacitor delay unit and
+has not been rerun with them (``wire_load_table`` in ``signoff/pending``).
 
 .. include:: wire_loads.rst
 
@@ -1071,8 +1082,9 @@ from the model's voltage margin, and the lane makes no error in 132 bits at eith
 load at any corner. The strobe delay line moves the most, because the loads that its
 codes switch are largely wire loads themselves (``spice/dly_line.sp``), so its steps
 and its range grow by 34 to 41%. At ss its largest step reaches 5.08 ps at -40 °C and
-5.73 ps at 105 °C, past the 5 ps of the step row, which is therefore not held with
-doubled wire loads (design note 5.9). Training follows the longer line, and the model's
+5.73 ps at 105 °C in the table, past the 5 ps of the step row. With the drawn-capacitor
+unit now in the line the step with doubled wire loads is 4.19 and 4.77 ps at ss -40
+and 105 °C (``strobe`` bench runs of design note 5.10), so the row holds. Training follows the longer line, and the model's
 timing margin moves by less than 0.01 UI. The driver's impedance falls by about 0.1 ohm,
 and the swing, de-emphasis and training time do not move. The energy at tt rises by
 1.5%.
@@ -1234,30 +1246,28 @@ their reasons. They and the other open points are given in the following table.
    * - Item
      - State
      - Reason
-   * - Phase tree of the byte (review L12 and L15)
-     - not built
-     - every block run and the lane drive one DQ's clock loads from the divider
-   * - Phase load balance
-     - ph1 is 2.0 to 3.9 ps late against the other phases
-     - the three retiming flip-flops load ph1 only (design note 14.1). Equal loads on
-       every phase come with the phase tree
-   * - Strobe step with doubled wire loads
-     - 5.73 ps at ss 105 °C against at most 5 ps
-     - each delay unit is mostly wire load. A unit set by a drawn capacitor gives
-       4.77 ps (design note 5.9) and waits for the block tables, the lane and the
-       wire-load table to be rerun with it
+   * - Phase tree leaf edge with doubled wire loads (review L15)
+     - 36.0 ps at ss, model bench at 0.3 fF on commit 333a0e3
+     - the far end of each 150 µm segment sets the edge. The leaf edge is held to 30 ps
+       at the nominal load (design note 16.5)
+   * - Wire-load table (section 11)
+     - from commit 535414b
+     - ``make wire-loads`` has not been rerun with the phase tree and the drawn-capacitor
+       delay unit
    * - Crossed corners
-     - runs outside CI (design note 11)
-     - not yet one make target rerun on the final tree
+     - ``make crossed-corners`` built, not run whole on the final tree
+     - the capture bench finds no operating point at ff -40 °C with res_scale 1.2, and
+       the ZQ range rows have no value at ff 105 °C and 0.665 V (design notes 11.4 and
+       11.5)
    * - Flow time
      - 22.2 minutes for the flow bench alone on 8 cores, against an aim of 12
      - the router's first two passes cost 75 CPU minutes in the CI run of commit
        4d8dd51, and over 65 under every setting tried (design note 15.11)
    * - CI wall time
      - 78 minutes on a clean clone of commit 4d8dd51 (532 CPU minutes)
-     - CI aims at 30 minutes and is bounded at 60 here. With all 8 processors busy the
-       runs take about twice their CPU time on a quiet machine, and the work of the
-       benches alone fills the 8 processors for about 63 minutes (design note 13.7)
+     - CI aims at 30 minutes and is bounded at 60 here. The work of the benches alone
+       fills the 8 processors for about 63 minutes, and no setting tried cuts it by the
+       fifth that the bound needs (design notes 13.7 to 13.9)
    * - A false path over the 16:4 load
      - not caught
      - it leaves no endpoint unconstrained in OpenSTA, so neither the period rows nor

@@ -9,7 +9,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
  2 Gb/s    ck0..ck3     ▲ pu, pd, dm                               └─► strongarm x4 ─► q0..q3
                         │                                                ▲      ▲ vref_dac
  ZQ 600 ohm ─► zq_replica + strongarm (two-polarity search)             │      │
- 1010 ─► ser4to1 ─► dly_line ─► drv x2 ─► pads ─► channel x2 ─► pads ─► odt x2, strobe_rx ─► div2 ─► ph0..ph3
+ 1010 ─► ser4to1 ─► dly_line ─► drv x2 ─► pads ─► channel x2 ─► pads ─► odt x2, strobe_rx ─► div2 ─► phase_tree ─► ph0..ph3 of 8 DQ
 
  word[15:0] ─► huadq_logic: ser16to4 ─► d0..d3            q0..q3 ─► des4to16 ─► FIFO ─► word_align ─► prbs check
                zq_cal, train_seq, regs ─► pu, pd, dm, dl, v (per DQ) ◄── zq comparator, checker results
@@ -78,7 +78,7 @@ A `ber_log10` of -300 is the floor of the calculation: the trained point lies so
 
 ## Sign-off
 
-The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 4d8dd51 ended SIGNOFF PASS, so every row, check and fault that the configuration holds was met. Parts of the specification that are not built yet (the byte's phase tree, the strobe step with doubled wire loads, the crossed corners) stand in `signoff/pending` with their reasons, and no release run (`signoff run signoff/huadq.toml --release`) was made while they stand open.
+The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 4d8dd51 ended SIGNOFF PASS, so every row, check and fault that the configuration holds was met. Parts of the specification that are not met or not rerun yet (the phase tree's leaf edge with doubled wire loads, the wire-load table, the crossed corners, the flow's time and CI's time) stand in `signoff/pending` with their reasons, and no release run (`signoff run signoff/huadq.toml --release`) was made while they stand open.
 
 ## Layout of the repository
 
