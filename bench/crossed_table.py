@@ -9,6 +9,10 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import wire_table
+
 RUN_KEYS = ["point", "bench", "arguments", "commit", "command", "exit", "user_s", "system_s"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 REASON_LINES = 3
@@ -29,42 +33,18 @@ POINTS = {
 
 _figure = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
-
-class TableError(RuntimeError):
-    pass
+# The run folders are written as those of make wire-loads are.
+TableError = wire_table.TableError
+read_lines = wire_table.read_lines
+number     = wire_table.parse_number
 
 
 # ----------------------------------------------------------------------
 # Run folder
 # ----------------------------------------------------------------------
 
-def read_lines(path):
-    if not os.path.isfile(path):
-        raise TableError(f"{path} is missing")
-    with open(path, errors="replace") as handle:
-        return [line.rstrip("\n") for line in handle]
-
-
-def number(text, where):
-    try:
-        return float(text)
-    except ValueError:
-        raise TableError(f"{where}: '{text}' is not a number") from None
-
-
 def read_run_info(path):
-    info = {}
-    for index, line in enumerate(read_lines(path), 1):
-        key, equals, value = line.partition(" = ")
-        if not equals or key not in RUN_KEYS or key in info:
-            raise TableError(f"{path}:{index}: unexpected line '{line}'")
-        info[key] = value.strip()
-    missing = [key for key in RUN_KEYS if key not in info]
-    if missing:
-        raise TableError(f"{path}: no {', '.join(missing)}")
-    for key in ("exit", "user_s", "system_s"):
-        number(info[key], f"{path} {key}")
-    return info
+    return wire_table.read_run_info(path, RUN_KEYS)
 
 
 def read_rows(path):

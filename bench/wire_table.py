@@ -158,14 +158,14 @@ def same_load(first, second):
     return abs(first - second) <= 1e-3 * abs(second)
 
 
-def read_run_info(path):
+def read_run_info(path, keys=RUN_KEYS):
     info = {}
     for number, line in enumerate(read_lines(path), 1):
         key, equals, value = line.partition(" = ")
-        if not equals or key not in RUN_KEYS or key in info:
+        if not equals or key not in keys or key in info:
             raise TableError(f"{path}:{number}: unexpected line '{line}'")
         info[key] = value.strip()
-    missing = [key for key in RUN_KEYS if key not in info]
+    missing = [key for key in keys if key not in info]
     if missing:
         raise TableError(f"{path}: no {', '.join(missing)}")
     for key in ("exit", "user_s", "system_s"):
