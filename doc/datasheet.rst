@@ -167,9 +167,9 @@ driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200
 idle run holds both inputs of two receivers, at plus and minus ``offset_sigma``, at VDDQ
 through 25 ohm for 9 ns and counts the edges of each receiver and its divider after the
 first nanosecond. The latch run ramps the receiver input in steps from idle and finds
-the input at which the held level first flips. The results of ``signoff sim
-signoff/huadq.toml strobe --corner C --at wire_cap=1.5e-16 -j 1`` on commit 535414b
-(transistors, runs of ``make wire-loads``) are given in the following table.
+the input at which the held level first flips. The results of
+the ``strobe`` bench in the clean-clone CI run of commit 8625400 (``make ci-time``,
+transistors) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -191,44 +191,44 @@ signoff/huadq.toml strobe --corner C --at wire_cap=1.5e-16 -j 1`` on commit 5354
      - 0
      - 0
    * - Largest step (ps)
-     - 2.85
-     - 3.20
-     - 3.54
-     - 4.08
-     - 2.37
-     - 2.64
+     - 2.98
+     - 3.47
+     - 3.67
+     - 4.32
+     - 2.58
+     - 2.95
      - at most 5 at ss
    * - Smallest step (ps)
-     - 2.20
-     - 2.55
-     - 2.78
-     - 3.26
-     - 1.76
-     - 2.06
+     - 2.09
+     - 2.40
+     - 2.64
+     - 3.10
+     - 1.60
+     - 1.91
      -
    * - Range (ps)
-     - 328.1
-     - 376.2
-     - 418.6
-     - 479.9
-     - 266.2
-     - 304.7
+     - 327.8
+     - 376.3
+     - 418.1
+     - 479.7
+     - 265.9
+     - 304.8
      - at least 125 at ff, 250 by the project row
    * - Code 0 delay (ps)
-     - 161.1
-     - 183.9
-     - 201.4
-     - 230.1
-     - 132.6
-     - 150.9
+     - 138.9
+     - 158.8
+     - 170.9
+     - 195.7
+     - 116.5
+     - 132.5
      -
    * - Phase spacing error of div2 (ps)
-     - 0.08
-     - 0.03
-     - 0.04
-     - 0.07
-     - 0.09
-     - 0.06
+     - 2.56
+     - 3.10
+     - 3.09
+     - 3.98
+     - 2.18
+     - 2.52
      -
    * - Receiver duty-cycle error (ps)
      - 0.14
@@ -264,9 +264,30 @@ signoff/huadq.toml strobe --corner C --at wire_cap=1.5e-16 -j 1`` on commit 5354
      -
 
 The range at ff is more than 2 UI, so a whole passing window lies inside the range at
-every strobe-to-data skew. With every wire load doubled the largest step at ss grows to
-5.08 and 5.73 ps at -40 and 105 °C, past the 5 ps of the step row (section 11 and
-design note 5.9).
+every strobe-to-data skew. With every wire load doubled the largest step at ss is 4.19
+and 4.77 ps at -40 and 105 °C (design note 5.10). The receiver and divider runs of this
+bench load the divider as before the phase tree, with one DQ's slicer and flip-flop
+clocks. The tree's own figures, from the strobe-path block runs of the ``model`` bench
+in the same CI run, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Tree delay, divider output to leaf (ps)
+     - 75.2
+     - 96.4
+     - 58.8
+     -
+   * - Leaf edge, 10 to 90%, worst phase and edge (ps)
+     - 16.5
+     - 22.8
+     - 12.6
+     - at most 30 at ss by the project row ``phase_tree_edge``
 
 5 Serialiser and slicer capture
 ===============================
@@ -380,10 +401,10 @@ the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run si
 187 UI (24 UI of lead-in) and compares 132 bits, each slicer output captured 2 UI after its decision,
 retimed onto ph1 by kit flip-flops and read on every ph3 edge as the logic's ``clk_rx``
 takes it, and the
-model writes its own noiseless slicer input over the same bits. The results of
-``signoff sim signoff/huadq.toml lane --corner C --at wire_cap=1.5e-16 -j 1`` on commit
-535414b (transistors, and model for the agreement rows, runs of ``make wire-loads``) are
-given in the following table.
+model writes its own noiseless slicer input over the same bits. The results of the
+``lane`` bench at 0.15 fF in the clean-clone CI run of commit 8625400 (``make
+ci-time``, transistors, and model for the agreement rows) are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -404,49 +425,49 @@ given in the following table.
      - 132
      - at least 127
    * - Eye height at the slicer input (mV)
-     - 97.3
-     - 96.6
-     - 93.1
+     - 97.2
+     - 96.5
+     - 86.3
      - at least 60 at ss
    * - Eye width at the slicer input (UI)
-     - 0.930
+     - 0.934
      - 0.918
-     - 0.938
+     - 0.906
      - at least 0.50 at ss
    * - Model eye height and width (mV, UI)
      - 97.3, 0.926
      - 98.4, 0.918
-     - 90.3, 0.930
+     - 84.0, 0.906
      -
    * - Model eye height and width error (%)
-     - 0.1, 0.4
-     - 1.8, 0.0
-     - 3.0, 0.8
+     - 0.1, 0.8
+     - 1.9, 0.0
+     - 2.6, 0.0
      - at most 20
    * - Trained instant from the eye centre, mean and worst slicer (UI)
-     - 0.056, 0.058
-     - 0.028, 0.033
-     - 0.021, 0.022
+     - 0.069, 0.071
+     - 0.047, 0.053
+     - 0.062, 0.063
      - mean at most 0.10
    * - Codes pu, pd, dm, dl, Vref
-     - 26, 26, 3, 23, 31
-     - 42, 40, 3, 29, 27
-     - 11, 11, 3, 56, 36
+     - 26, 26, 3, 51, 31
+     - 42, 40, 3, 47, 28
+     - 11, 11, 2, 38, 35
      -
    * - Training, word clocks
-     - 1,766
-     - 1,766
-     - 1,766
+     - 1,830
+     - 1,830
+     - 1,830
      - at most 4,096
    * - Main run CPU (s), and CPU s a simulated UI
-     - 1,432, 7.3
-     - 1,401, 7.2
-     - 1,919, 9.8
+     - 1,759, 9.4
+     - 1,608, 8.6
+     - 2,097, 11.2
      -
    * - Whole bench CPU, block runs and model included (min)
-     - 32.1
-     - 31.9
-     - 40.4
+     - 32.2
+     - 30.2
+     - 38.6
      -
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
@@ -476,33 +497,33 @@ runs are given in the following table, in pJ/bit.
      - ss 105 °C
      - ff -40 °C
    * - Driver and its pre-drivers
-     - 0.141
-     - 0.129
-     - 0.153
+     - 0.145
+     - 0.133
+     - 0.151
    * - ODT
      - 0.216
      - 0.204
-     - 0.215
+     - 0.214
    * - Slicers, Vref DAC and capture flip-flops
-     - 0.008
-     - 0.006
      - 0.010
+     - 0.008
+     - 0.012
    * - Serialiser and its clock buffers
      - 0.005
-     - 0.004
+     - 0.005
      - 0.006
-   * - Strobe path (serialiser, delay line, drivers, ODT, receiver, divider), one eighth
-     - 0.098
-     - 0.091
-     - 0.102
+   * - Strobe path (serialiser, delay line, drivers, ODT, receiver, divider, phase tree), one eighth
+     - 0.114
+     - 0.105
+     - 0.120
    * - Total (limit at most 1.2 at tt)
-     - 0.468
-     - 0.435
-     - 0.485
+     - 0.490
+     - 0.455
+     - 0.503
 
 Most of the energy is the DC current of the low level through driver and ODT, which
-flows only while the line is low. With every wire load doubled the total at tt rises to
-0.475 pJ/bit (section 11).
+flows only while the line is low. The phase tree adds about 0.013 pJ/bit to the strobe
+path's share (design note 16.1).
 
 8 Logic
 =======
@@ -532,17 +553,17 @@ first bit in time on the line.
    * - clk_word
      - in
      - 1
-     - 
+     -
      - 500 MHz word clock
    * - clk_tx
      - in
      - 1
-     - 
+     -
      - 2 GHz ck0
    * - clk_rx
      - in
      - 1
-     - 
+     -
      - 2 GHz ph3 from the strobe divider
    * - rst_n
      - in
@@ -657,7 +678,7 @@ read as 0.
    * - 0x00
      - CONTROL
      - W
-     - 
+     -
      - [0] start training, [1] clear error counts
    * - 0x01
      - PRBS
@@ -667,7 +688,7 @@ read as 0.
    * - 0x02
      - STATUS
      - R
-     - 
+     -
      - [0] train_done, [5:1] train_flags, [11:8] sequencer phase, [12] RX FIFO locked
    * - 0x03
      - TRAIN_CLOCKS
@@ -792,15 +813,15 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
      - 200
      - align_timeout
    * - Total, counted from the reset release
-     - 
+     -
      - 1,829
-     - 
-     - 
+     -
+     -
    * - Each Vref retry
      - DAC jump and one strobe sweep
      - 220
      - 320
-     - 
+     -
 
 8.4 Verification
 ----------------
@@ -945,10 +966,11 @@ four slicers, at its own threshold and its own instant, is at or below 1e-12. Th
 estimate comes from a statistical eye of each slicer over random data of every cursor
 of the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter.
 The error rate is an estimate from the model, not a count: no low error rate is shown
-by a simulation of this length. The results of ``build/bin/huadq_model --blocks
-tests/cases/blocks/CORNER --noise-rms 0.002 --jitter-rms 1e-12 --seed 7 --dm auto`` on
-the tables of commit ec8b93b (model, on block runs of the 32-stage delay line) are given in
-the following table.
+by a simulation of this length. The results of the ``model`` bench at 9 dB in
+the clean-clone CI run of commit 8625400 (``make ci-time``, model, on transistor block
+runs with the phase tree and the drawn-capacitor delay unit) are given in the following table. The committed block tables
+of ``tests/cases/blocks`` (``make block-tables`` at commit d189564) give the same
+training and margins.
 
 .. list-table::
    :header-rows: 1
@@ -959,9 +981,9 @@ the following table.
      - ff
      - Limit
    * - Training, word clocks
-     - 1,766
-     - 1,766
-     - 1,766
+     - 1,830
+     - 1,830
+     - 1,830
      - at most 4,096
    * - Flags
      - 0
@@ -971,22 +993,22 @@ the following table.
    * - De-emphasis chosen
      - 3
      - 3
-     - 3
+     - 2
      -
-   * - Codes pu, pd, dl, Vref of DQ 0
-     - 26, 26, 23, 31
-     - 42, 40, 29, 27
-     - 11, 11, 56, 36
+   * - Codes pu, pd, dl of the byte
+     - 26, 26, 51
+     - 42, 40, 47
+     - 11, 11, 38
      -
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.584 (DQ 4)
-     - 0.568 (DQ 3)
-     - 0.560 (DQ 4)
+     - 0.583 (DQ 1)
+     - 0.598 (DQ 1)
+     - 0.540 (DQ 7)
      - at least 0.25 at ss
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 51.5 (DQ 3)
-     - 51.1 (DQ 4)
-     - 44.5 (DQ 3)
+     - 50.8 (DQ 3)
+     - 52.4 (DQ 3)
+     - 33.4 (DQ 3)
      - at least 12 at ss
    * - Error rate at the trained point, log10
      - below -300
@@ -998,10 +1020,15 @@ the following table.
      - 8,192, 0
      - 8,192, 0
      -
+   * - Phase tree delay and leaf edge (ps)
+     - 75.2, 16.5
+     - 96.4, 22.8
+     - 58.8, 12.6
+     - edge at most 30 at ss by the project row ``phase_tree_edge``
 
-The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench runs of
-``make wire-loads`` on commit 535414b at the nominal wire load (model, block runs at
-12 dB on transistors) gave the figures of the following table.
+The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench runs at
+12 dB in the same CI run (model, block runs at 12 dB on transistors) gave the figures of
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1012,40 +1039,40 @@ The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench runs
      - ff
      - Limit
    * - Error rate at the trained point, log10
-     - -33.0
-     - -29.6
-     - -16.7
+     - below -300
+     - -27.0
+     - -17.6
      - at most -12 (stretch)
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.412
-     - 0.404
-     - 0.260
+     - 0.427
+     - 0.390
+     - 0.289
      -
    * - Voltage margin at 1e-12, worst DQ (mV)
+     - 19.1
      - 18.1
-     - 18.5
-     - 14.4
+     - 14.2
      -
    * - Strobe delay code
-     - 22
-     - 29
-     - 58
+     - 51
+     - 12
+     - 38
      -
    * - Training, word clocks
-     - 1,767
-     - 1,767
-     - 1,767
+     - 1,830
+     - 1,831
+     - 1,831
      - at most 4,096
    * - DQ bits simulated
-     - 1,439,744
-     - 1,439,744
-     - 1,496,064
+     - 1,472,000
+     - 1,335,810
+     - 1,556,990
      -
 
 At 9 dB the error rate at the trained point lies below the floor of the calculation (1e-300),
-because the trained point sits well inside both windows. Each run simulated 1.43 million
-DQ bits, at about one million bits a CPU second (``make model-speed``), some seven
-million times the transistor lane's rate. The training trace and the bathtub curves at
+because the trained point sits well inside both windows. Each run simulated 1.34 to
+1.56 million DQ bits, at about one million bits a CPU second (``make model-speed``),
+some seven million times the transistor lane's rate. The training trace and the bathtub curves at
 ss follow.
 
 .. image:: img/training_ss.png
@@ -1137,7 +1164,9 @@ every boundary path. The ``flow`` bench (``bench/flow.py``) runs the flow and th
 ``6_final.odb`` with its extracted ``6_final.spef`` in one OpenSTA session a corner,
 each with that corner's Liberty only. It fails on a missing or unparsed report, and on a
 warning while the SDC is read. The figures of the flow bench in the clean-clone CI run
-of commit 4d8dd51 (``make ci-time``, routed logic) are given in the following table.
+of commit 8625400 (``make ci-time``, routed logic) are given in the following table. The
+logic and the flow settings are those of commit 4d8dd51, whose CI run gave the same
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -1167,9 +1196,10 @@ of commit 4d8dd51 (``make ci-time``, routed logic) are given in the following ta
      - 0
      - 0 (project row)
 
-The flow took 31.0 minutes of wall time and 107.2 CPU minutes in that run, beside the
-lane and model benches (synthesis 2.2, floorplan 0.9, placement 4.9, clock tree 0.8,
-global route 1.2, detailed route 19.5, finish 1.6). With nothing else on the machine,
+The flow took 23.4 minutes of wall time and 89.2 CPU minutes in that run, 75.0 of them
+in detailed routing, beside the last lane runs. In the CI run of commit 4d8dd51 it took
+31.0 minutes and 107.2 CPU minutes (synthesis 2.2, floorplan 0.9, placement 4.9, clock
+tree 0.8, global route 1.2, detailed route 19.5, finish 1.6). With nothing else on the machine,
 ``signoff sim signoff/huadq.toml flow`` on commit 4d8dd51 ran the flow in 22.2 minutes
 on 8 cores, against an aim of 12 (design note 15.11). The logic maps to 13,366 kit cells, 2,911 of
 them flip-flops, of which 1,019 have a reset (``tests/rtl/synth.sh``).
@@ -1207,10 +1237,10 @@ the following table, with the row's figure in the copy and in the clean tree.
    * - ``wide_phase_buffer``
      - PMOS of the ph1 and ph3 phase buffers of ``div2`` drawn with 15 fins for 2
      - ``margin_time``
-     - 0.215 UI at ss
-     - 0.568 UI
-     - faults check of ``signoff run --only faults`` on commit 77efc6c (faulted), and
-       the CI run of commit 9bfecdb (clean), model on transistor block runs
+     - 0.242 UI at ss
+     - 0.598 UI
+     - faults check and ``model`` bench of the clean-clone CI run of commit 8625400,
+       model on transistor block runs
    * - ``zq_mean_stale_trip``
      - ZQ mean taken from the swapped trip register before its nonblocking write lands
      - ``logic_bench``
@@ -1227,8 +1257,9 @@ the following table, with the row's figure in the copy and in the clean tree.
 
 A second whole flow does not fit in CI, so the layout fault is caught by an own command
 on the flow's early stages, which passes on the clean tree and fails on the patched copy.
-In the clean-clone CI run of commit 4d8dd51 (``make ci-time``) the faults check caught
-all 4 faults in 5.2 minutes. In the CI run of commit 9bfecdb it caught 3 of them:
+In the clean-clone CI run of commit 8625400 (``make ci-time``) the faults check caught
+all 4 faults in 6.5 minutes. With the phase tree the faulted timing margin is 0.242 UI,
+closer to the 0.25 UI of the row than the 0.215 UI without it (design note 16.4). In the CI run of commit 9bfecdb it caught 3 of them:
 ``wide_phase_buffer`` then drew 20 fins, and with the captures
 retimed on ph1 its late ph1 and ph3 stopped training at ss (``train_flags`` 2 after 768
 word clocks), so the ``model`` bench gave no ``margin_time`` figure, which counts as no
@@ -1264,7 +1295,7 @@ their reasons. They and the other open points are given in the following table.
      - the router's first two passes cost 75 CPU minutes in the CI run of commit
        4d8dd51, and over 65 under every setting tried (design note 15.11)
    * - CI wall time
-     - 78 minutes on a clean clone of commit 4d8dd51 (532 CPU minutes)
+     - 73 minutes on a clean clone of commit 8625400 (489 CPU minutes)
      - CI aims at 30 minutes and is bounded at 60 here. The work of the benches alone
        fills the 8 processors for about 63 minutes, and no setting tried cuts it by the
        fifth that the bound needs (design notes 13.7 to 13.9)

@@ -17,43 +17,44 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 4d8dd51 (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes). The strobe step with doubled wire loads is from the runs of `make wire-loads` on commit 535414b (`signoff sim signoff/huadq.toml BENCH --corner C --at wire_cap=W -j 1`).
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 8625400 (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes). The strobe step with doubled wire loads is from `signoff sim signoff/huadq.toml strobe --corner ss --at wire_cap=3e-16 --at temp=T -j 1` at -40 and 105 °C on commit 5576bf2, whose delay line and strobe bench are those of 8625400.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Pull-up impedance, dm 0 to 3 (ohm) | 48.9 to 49.2 | 49.2 to 49.7 | 48.8 to 49.6 | 45 to 55 | transistors, bench `driver` |
-| Pull-down impedance, dm 0 to 3 (ohm) | 48.9 to 49.3 | 49.1 to 49.9 | 49.1 to 49.9 | 45 to 55 | transistors, bench `driver` |
+| Pull-up impedance, dm 0 to 3 (ohm) | 48.9 to 49.2 | 49.2 to 49.7 | 49.0 to 49.6 | 45 to 55 | transistors, bench `driver` |
+| Pull-down impedance, dm 0 to 3 (ohm) | 48.9 to 49.3 | 49.1 to 49.9 | 49.1 to 49.8 | 45 to 55 | transistors, bench `driver` |
 | DC swing at the ODT (mV) | 250.9 to 252.2 | 253.1 to 255.2 | 235.1 to 237.2 | 200 to 300 | transistors, bench `driver` |
 | De-emphasis dm 1, 2, 3 (dB) | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | largest at least 5.5, step at most 3.0 | transistors, bench `driver` |
-| Strobe delay range (ps) | 328.1 to 376.2 | 418.6 to 479.9 | 266.2 to 304.7 | at least 125 at ff (250 by a project row) | transistors, bench `strobe` |
-| Largest strobe delay step (ps) | 2.85 to 3.20 | 3.54 to 4.08 | 2.37 to 2.64 | at most 5 at ss | transistors, bench `strobe` |
+| Strobe delay range (ps) | 327.8 to 376.3 | 418.1 to 479.7 | 265.9 to 304.8 | at least 125 at ff (250 by a project row) | transistors, bench `strobe` |
+| Largest strobe delay step (ps) | 2.98 to 3.47 | 3.67 to 4.32 | 2.58 to 2.95 | at most 5 at ss | transistors, bench `strobe` |
 | Strobe receiver edges with an idle strobe | 0 | 0 | 0 | 0 | transistors, bench `strobe` |
 | Strobe latch input from idle to its nearer trip (mV) | 178.9 to 229.1 | 168.2 to 225.3 | 186.0 to 233.7 | at least 55 (project row) | transistors, bench `strobe` |
+| Phase tree delay and leaf edge (ps) | 75.2, 16.5 | 96.4, 22.8 | 58.8, 12.6 | edge at most 30 at ss (project row) | transistors, bench `model` (block runs) |
 | Training, word clocks | 1,830 | 1,830 | 1,830 | at most 4,096 | model, bench `model` |
-| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.568 | 0.559 | at least 0.25 at ss | model, bench `model` |
-| Voltage margin at 1e-12, worst DQ (mV) | 50.9 | 51.1 | 43.9 | at least 12 at ss | model, bench `model` |
-| Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -23.7 | -18.2 | at most -12 | model, bench `model` |
+| Timing margin at 1e-12, worst DQ (UI) | 0.583 | 0.598 | 0.540 | at least 0.25 at ss | model, bench `model` |
+| Voltage margin at 1e-12, worst DQ (mV) | 50.8 | 52.4 | 33.4 | at least 12 at ss | model, bench `model` |
+| Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -27.0 | -17.6 | at most -12 | model, bench `model` |
 | Logic bench failures, of 89 cases | 0 | | | 0 | logic on the model, bench `logic` |
 | Lane bit errors, of 132 compared (also read 1 UI early and late) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 | transistors, bench `lane` |
-| Lane eye at the slicer input (mV, UI) | 97.3, 0.930 | 96.6, 0.918 | 93.1, 0.941 | 60, 0.50 at ss | transistors, bench `lane` |
-| Lane energy (pJ/bit) | 0.474 | 0.440 | 0.492 | at most 1.2 at tt | transistors, bench `lane` |
-| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.9, 0.0 | 3.0, 1.2 | at most 20 | model and transistors, bench `lane` |
-| Trained instant from the lane eye centre, mean and worst slicer (UI) | 0.062, 0.080 | 0.035, 0.063 | 0.041, 0.054 | mean at most 0.10 | model and transistors, bench `lane` |
-| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 23, 30 | 42, 40, 3, 29, 28 | 11, 11, 3, 57, 36 | | model, bench `lane` |
-| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 97.0, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
-| Largest strobe delay step with doubled wire loads (ps) | 3.91 to 4.43 | 5.08 to 5.73 | 3.18 to 3.54 | at most 5 at ss | transistors, bench `strobe` at `wire_cap=3e-16` (not met) |
+| Lane eye at the slicer input (mV, UI) | 97.2, 0.934 | 96.5, 0.918 | 86.3, 0.906 | 60, 0.50 at ss | transistors, bench `lane` |
+| Lane energy (pJ/bit) | 0.490 | 0.455 | 0.503 | at most 1.2 at tt | transistors, bench `lane` |
+| Model against lane, eye height and width (%) | 0.1, 0.8 | 1.9, 0.0 | 2.6, 0.0 | at most 20 | model and transistors, bench `lane` |
+| Trained instant from the lane eye centre, mean and worst slicer (UI) | 0.069, 0.071 | 0.047, 0.053 | 0.062, 0.063 | mean at most 0.10 | model and transistors, bench `lane` |
+| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 51, 31 | 42, 40, 3, 47, 28 | 11, 11, 2, 38, 35 | | model, bench `lane` |
+| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.8, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
+| Largest strobe delay step with doubled wire loads (ps) | not run | 4.19 to 4.77 | not run | at most 5 at ss | transistors, bench `strobe` at `wire_cap=3e-16` on commit 5576bf2 (design note 5.10) |
 | Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0122, 0.0177, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
 | Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | `signoff run`, faults check |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.44 million simulated DQ bits a run. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 4d8dd51 (`make ci-time`, CI=true, nothing else on the machine) took 78 minutes of wall time and 532 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 177 passed and 0 failed, 38 of 38 items of the specification passed in 71.2 minutes, and the faults check caught 4 of 4 in 5.2 minutes. CI aims at 30 minutes and is bounded at 60, which is not met: with all 8 processors busy the runs take about twice their CPU time on a quiet machine, and the benches' work alone fills the 8 processors for 63 minutes (`doc/design_notes.rst`, note 13.7). Each bench's CPU in that run is given in the following table (`make ci-time`).
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.34 to 1.56 million simulated DQ bits a run. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 8625400 (`make ci-time`, CI=true, nothing else on the machine) took 73 minutes of wall time and 489 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 178 passed and 0 failed, 39 of 39 items of the specification passed in 65.4 minutes, and the faults check caught 4 of 4 in 6.5 minutes. CI aims at 30 minutes and is bounded at 60, which is not met: the benches' work alone fills the 8 processors for about an hour, and no setting tried cuts the fifth of it that the bound needs (`doc/design_notes.rst`, notes 13.7 to 13.9). Each bench's CPU in that run is given in the following table (`make ci-time`).
 
 | Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| lane | 6 | 201.6 | 228.4 | 45.2 |
-| strobe | 6 | 108.9 | 121.0 | 21.6 |
-| flow | 1 | 107.2 (from the flow's stage logs) | 31.0 (flow stages) | 31.0 |
-| model | 6 | 57.8 | 46.2 | 9.8 |
-| driver | 9 | 29.6 | 33.7 | 4.4 |
+| lane | 6 | 198.8 | 226.8 | 42.5 |
+| strobe | 6 | 88.8 | 86.1 | 15.2 |
+| flow | 1 | 89.2 (from the flow's stage logs) | 23.4 (flow stages) | 23.4 |
+| model | 6 | 60.1 | 45.2 | 8.0 |
+| driver | 9 | 23.1 | 31.7 | 6.8 |
 | logic | 1 | not printed | | |
 
 The flow bench prints its stage times but not its CPU, which is summed here from the `Elapsed time` lines of its stage logs, and the logic bench prints neither. More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
@@ -78,7 +79,7 @@ A `ber_log10` of -300 is the floor of the calculation: the trained point lies so
 
 ## Sign-off
 
-The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 4d8dd51 ended SIGNOFF PASS, so every row, check and fault that the configuration holds was met. Parts of the specification that are not met or not rerun yet (the phase tree's leaf edge with doubled wire loads, the wire-load table, the crossed corners, the flow's time and CI's time) stand in `signoff/pending` with their reasons, and no release run (`signoff run signoff/huadq.toml --release`) was made while they stand open.
+The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 8625400 ended SIGNOFF PASS, so every row, check and fault that the configuration holds was met. Parts of the specification that are not met or not rerun yet (the phase tree's leaf edge with doubled wire loads, the wire-load table, the crossed corners, the flow's time and CI's time) stand in `signoff/pending` with their reasons, and no release run (`signoff run signoff/huadq.toml --release`) was made while they stand open.
 
 ## Layout of the repository
 
