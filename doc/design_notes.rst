@@ -1409,6 +1409,13 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    lane's devices are the design's own and the strobe rows judge every code, so the
    bound stays open in ``signoff/pending``.
 
+   The clean-clone CI run of commit 8625400 (``make ci-time``), with the phase tree, the
+   drawn-capacitor delay unit and the strobe sweep in three workers, took 73 minutes of
+   wall time and 489 CPU minutes and ended SIGNOFF PASS. The strobe points took 88.8 CPU
+   minutes and at most 15.2 minutes each, so the lanes started sooner, the lanes 198.8,
+   the model 60.1, the driver 23.1 and the flow 89.2 (from its stage logs, 23.4 minutes
+   at the end, beside the last lanes). The sign-off took 65.4 minutes and the faults 6.5.
+
 13.8 Step limit of the delay sweep
    The delay sweep of the ``strobe`` bench runs each of its 128 codes as one transient
    of ``bench/strobe_delay.sp`` at a step limit of 2 ps and ``reltol=1e-4``. A trial

@@ -457,7 +457,8 @@ The following table gives the findings.
        about 2 minutes, and ``make ci-time`` on a clean clone (README). The 12-minute
        flow was not reached: the flow bench alone took 22.2 minutes on 8 cores at commit
        4d8dd51, after the router trials of note 15.11. CI took 78 minutes on a clean
-       clone of that commit, over its bound of 60 (note 13.7).
+       clone of that commit and 73 minutes on one of commit 8625400, with the phase tree
+       and the strobe sweep in three workers, over its bound of 60 (notes 13.7 to 13.9).
    * - L17
      - The flow bench times the routed design against the project's own SDC, so a slip
        that loosens it (a period written in ns in the ps SDC, or a false path over the
