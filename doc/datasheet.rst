@@ -477,7 +477,7 @@ branches and replica loads likewise, so the deck holds 2,360 FinFET instances wi
 32-stage delay line and the phase tree, where drawing every leg alone would add some
 3,500. The lane's step is
 held to 3 ps at tt and ss and to 2 ps at ff (design note 7.4). The eye of the ss lane at
-its trained codes follows.
+its trained codes in the same CI run follows (``plots/eye.py`` on that run's folder).
 
 .. image:: img/eye_ss.png
 
@@ -1073,7 +1073,7 @@ At 9 dB the error rate at the trained point lies below the floor of the calculat
 because the trained point sits well inside both windows. Each run simulated 1.34 to
 1.56 million DQ bits, at about one million bits a CPU second (``make model-speed``),
 some seven million times the transistor lane's rate. The training trace and the bathtub curves at
-ss follow.
+ss follow (``make plots-model`` on the committed ss block tables of commit 8625400).
 
 .. image:: img/training_ss.png
 
