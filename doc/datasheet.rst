@@ -265,9 +265,9 @@ transistors) are given in the following table.
 
 The range at ff is more than 2 UI, so a whole passing window lies inside the range at
 every strobe-to-data skew. With every wire load doubled the largest step at ss is 4.19
-and 4.77 ps at -40 and 105 °C (design note 5.10). The receiver and divider runs of this
-bench load the divider as before the phase tree, with one DQ's slicer and flip-flop
-clocks. The tree's own figures, from the strobe-path block runs of the ``model`` bench
+and 4.77 ps at -40 and 105 °C (design note 5.10). The receiver and idle runs of this
+bench load the divider as before the phase tree, with one DQ's flip-flop clocks
+(``strobe_bench_tree`` in ``signoff/pending``). The tree's own figures, from the strobe-path block runs of the ``model`` bench
 in the same CI run, are given in the following table.
 
 .. list-table::
