@@ -314,3 +314,45 @@ flow-check:
 plot-routed:
 	$(PYTHON_EXE) plots/routed.py --gds $(FLOW_RUN)/flow/results/asap7/huadq_logic/base/6_final.gds \
 	    --out doc/img/routed_logic.png
+
+# ----------------------------------------------------------------------
+# Drift with temperature
+# ----------------------------------------------------------------------
+# The model bench runs at both temperature ends of the slow and fast
+# corners, and the link is trained on one end's block tables and judged
+# on the other's, before and after the re-centre command, both ways.
+# Each run keeps its folder and its run.txt, and a failed run still
+# writes run.txt with its exit status. Runs are kept between calls, so
+# a change to the model reuses them: make drift-clean before running on
+# another tree.
+
+DRIFT_RUNS    := build/drift
+DRIFT_TABLE   := doc/drift.rst
+DRIFT_CORNERS := ss ff
+DRIFT_ENDS    := cold hot
+
+DRIFT_TEMP_cold := -40
+DRIFT_TEMP_hot  := 105
+
+.PHONY: drift drift-runs drift-clean
+
+drift-runs: $(foreach corner,$(DRIFT_CORNERS),$(foreach end,$(DRIFT_ENDS), \
+              $(DRIFT_RUNS)/$(corner)_$(end)/run.txt))
+
+# One model bench at a time: each one holds three ngspice workers.
+$(DRIFT_RUNS)/%/run.txt: | tools
+	mkdir -p $(DRIFT_RUNS)
+	set -- $(subst _, ,$*); \
+	  command="signoff sim $(CONFIG) model --corner $$1 --at temp=$(DRIFT_TEMP_$(word 2,$(subst _, ,$*))) -j 1 --out $(DRIFT_RUNS)/$*"; \
+	  commit=$$(git describe --always --dirty); \
+	  /usr/bin/time -f "user_s = %U\nsystem_s = %S" -o $(DRIFT_RUNS)/$*.cpu \
+	    $$command > $(DRIFT_RUNS)/$*.log 2>&1; \
+	  status=$$?; \
+	  mkdir -p $(DRIFT_RUNS)/$* && mv $(DRIFT_RUNS)/$*.log $(DRIFT_RUNS)/$*/console.log && \
+	  { echo "corner = $$1"; echo "end = $$2"; echo "temp_c = $(DRIFT_TEMP_$(word 2,$(subst _, ,$*)))"; \
+	    echo "commit = $$commit"; echo "command = $$command"; echo "exit = $$status"; \
+	    grep ' = ' $(DRIFT_RUNS)/$*.cpu; } > $@.part && \
+	  rm -f $(DRIFT_RUNS)/$*.cpu && mv $@.part $@
+
+drift-clean:
+	rm -rf $(DRIFT_RUNS)
