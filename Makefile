@@ -343,7 +343,7 @@ drift-runs: $(foreach corner,$(DRIFT_CORNERS),$(foreach end,$(DRIFT_ENDS), \
 $(DRIFT_RUNS)/%/run.txt: | tools
 	mkdir -p $(DRIFT_RUNS)
 	set -- $(subst _, ,$*); \
-	  command="signoff sim $(CONFIG) model --corner $$1 --at temp=$(DRIFT_TEMP_$(word 2,$(subst _, ,$*))) -j 1 --out $(DRIFT_RUNS)/$*"; \
+	  command="signoff sim $(CONFIG) model --corner $$1 --at temp=$(DRIFT_TEMP_$(word 2,$(subst _, ,$*))) --at channel_loss_db=9.0 -j 1 --out $(DRIFT_RUNS)/$*"; \
 	  commit=$$(git describe --always --dirty); \
 	  /usr/bin/time -f "user_s = %U\nsystem_s = %S" -o $(DRIFT_RUNS)/$*.cpu \
 	    $$command > $(DRIFT_RUNS)/$*.log 2>&1; \

@@ -455,9 +455,10 @@ def dq_state(ledger, corner, channel_file, codes, high):
     dump = corner.path(name + ".txt")
     text = sim.preamble(corner, f"huadq DQ DC state, long run of {'ones' if high else 'zeros'}",
                         INCLUDES)
-    # With main high no current flows anywhere and the nodes between off
-    # devices float, so at -40 C the ones state needs the 1 Gohm shunts.
-    text += f".include {channel_file}\n.options klu{' rshunt=1e9' if high else ''}\n"
+    # The nodes between off devices float at -40 C, with main high at ff
+    # and with main low at ss, so both states take the 1 Gohm shunts of
+    # the transient that starts from them.
+    text += f".include {channel_file}\n.options klu rshunt=1e9\n"
     text += "\n".join([f"Vdd     vdd 0 {vdd:g}",
                        f"Vmain   main 0 {main:g}",
                        f"Xdrv    main 0 0 0 {pu} {pd} dq_tx vdd 0 drv",
