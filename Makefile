@@ -336,8 +336,26 @@ DRIFT_TEMP_hot  := 105
 
 .PHONY: drift drift-runs drift-clean
 
+DRIFT_WAYS    := $(foreach corner,$(DRIFT_CORNERS),$(corner)_hot-$(corner)_cold $(corner)_cold-$(corner)_hot)
+
 drift-runs: $(foreach corner,$(DRIFT_CORNERS),$(foreach end,$(DRIFT_ENDS), \
               $(DRIFT_RUNS)/$(corner)_$(end)/run.txt))
+
+# Each way trains on its first run's tables and judges on the second's,
+# with the options of the model bench. Its figures go to WAY.txt under a
+# comment with the command and commit.
+drift: drift-runs $(BIN)/huadq_drift
+	for way in $(DRIFT_WAYS); do \
+	  set -- $$(echo $$way | tr '-' ' '); \
+	  train=$$(ls -d $(DRIFT_RUNS)/$$1/spec/model/*/blocks 2>/dev/null | head -n 1); \
+	  judge=$$(ls -d $(DRIFT_RUNS)/$$2/spec/model/*/blocks 2>/dev/null | head -n 1); \
+	  test -n "$$train" -a -n "$$judge" || \
+	    { echo "drift: no block tables for $$way, see $(DRIFT_RUNS)/*/console.log" >&2; exit 1; }; \
+	  command="$(BIN)/huadq_drift --train $$train --judge $$judge $(MODEL_OPTIONS)"; \
+	  { echo "# command = $$command"; echo "# commit = $$(git describe --always --dirty)"; \
+	    $$command; } > $(DRIFT_RUNS)/$$way.txt || exit 1; \
+	done
+	python3 bench/drift_table.py --runs $(DRIFT_RUNS) --ways "$(DRIFT_WAYS)" --out $(DRIFT_TABLE)
 
 # One model bench at a time: each one holds three ngspice workers.
 $(DRIFT_RUNS)/%/run.txt: | tools

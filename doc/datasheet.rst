@@ -679,7 +679,7 @@ read as 0.
      - CONTROL
      - W
      -
-     - [0] start training, [1] clear error counts
+     - [0] start training, [1] clear error counts, [2] re-centre the strobe delay
    * - 0x01
      - PRBS
      - RW
@@ -694,7 +694,7 @@ read as 0.
      - TRAIN_CLOCKS
      - R
      - 0
-     - training_clocks, word clocks from the reset release (or the start write) to train_done, saturating
+     - training_clocks, word clocks from the reset release (or the start or re-centre write) to train_done, saturating
    * - 0x04
      - PU
      - RW
@@ -739,7 +739,7 @@ read as 0.
      - WINDOW
      - R
      - 0
-     - [6:0] left and [14:8] right delay edge of the last strobe sweep
+     - [6:0] left and [14:8] right delay edge of the last strobe sweep or re-centre
    * - 0x14
      - ZQ_TRIPS
      - R
@@ -822,6 +822,26 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
      - 220
      - 320
      -
+   * - Re-centre command, after training
+     - as the strobe sweep, nearest window at the trained Vrefs
+     - 262
+     - 320
+     - strobe_timeout
+
+A write of CONTROL bit 2 after training has completed with no flag starts the re-centre
+command, which the controller issues after a temperature swing (section 10.1). It reruns
+the strobe sweep at the trained Vrefs and sets the delay to the centre of the window
+found, while bit slip and word delay stay as trained. The coarse sweep takes the passing
+run nearest the old code and not the longest one, because the kept slip belongs to the
+old window. This holds while the strobe has moved by less than half a UI against the data
+since the code was set. Beyond that the command takes the window one UI away with no flag
+and every word moves by one bit, which the PRBS-7 checker does not see. ``train_done`` is
+low while the command runs, TRAIN_CLOCKS counts its word clocks from the write, and the
+error counts restart as after training. A sweep with no passing code, a time-out or a
+stopped strobe restores the old code and raises its flag. The command is ignored before
+training completes and while a flag is set, so a failed command is followed by a whole
+training. The 262 word clocks are those of the logic bench case ``recentre_drift_ss``
+(``build/bin/logic_bench --tables tests/cases/blocks --case recentre_drift_ss``, model).
 
 8.4 Verification
 ----------------

@@ -51,6 +51,7 @@ module huadq_logic (
     // ------------------------------------------------------------------
 
     logic                  train_start;
+    logic                  recentre_start;
     logic                  prbs_select;
     logic [5:0]            vref_start;
     logic [3:0]            rx_latency;
@@ -96,6 +97,7 @@ module huadq_logic (
         .reg_wdata       (reg_wdata),
         .reg_rdata       (reg_rdata),
         .train_start     (train_start),
+        .recentre_start  (recentre_start),
         .prbs_15         (prbs_select),
         .vref_start      (vref_start),
         .rx_latency      (rx_latency),
@@ -149,6 +151,7 @@ module huadq_logic (
         .clk             (clk_word),
         .rst_n           (word_rst_n),
         .start           (train_start),
+        .recentre_start  (recentre_start),
         .vref_start      (vref_start),
         .rx_latency      (rx_latency),
         .dac_wait_step   (dac_wait_step),

@@ -18,6 +18,7 @@ module regs #(
 
     // Settings
     output logic                  train_start,
+    output logic                  recentre_start,
     output logic                  prbs_15,
     output logic [5:0]            vref_start,
     output logic [3:0]            rx_latency,
@@ -91,6 +92,7 @@ module regs #(
         if (!rst_n) begin
             started       <= 1'b0;
             train_start   <= 1'b0;
+            recentre_start <= 1'b0;
             clear_errors  <= 1'b0;
             prbs_15       <= 1'b0;
             vref_start    <= 6'd31;
@@ -109,9 +111,10 @@ module regs #(
                 vref_value[lane] <= '0;
         end else begin
             // Training starts once after reset and on every start write
-            started      <= 1'b1;
-            train_start  <= !started || (reg_write && reg_addr == CONTROL && reg_wdata[0]);
-            clear_errors <= reg_write && reg_addr == CONTROL && reg_wdata[1];
+            started        <= 1'b1;
+            train_start    <= !started || (reg_write && reg_addr == CONTROL && reg_wdata[0]);
+            clear_errors   <= reg_write && reg_addr == CONTROL && reg_wdata[1];
+            recentre_start <= reg_write && reg_addr == CONTROL && reg_wdata[2];
 
             if (reg_write)
                 case (reg_addr)

@@ -8,6 +8,7 @@ module train_seq #(
     input  logic                  clk,
     input  logic                  rst_n,
     input  logic                  start,
+    input  logic                  recentre_start,
 
     // Settings
     input  logic [5:0]            vref_start,
@@ -190,6 +191,33 @@ module train_seq #(
         else if (book_push && state == FINE)  fine_pass <= {&pass_now, fine_pass[5:1]};
 
     // ------------------------------------------------------------------
+    // Re-centre command
+    // ------------------------------------------------------------------
+    // The command's coarse sweep takes the run nearest the code it
+    // started from, not the longest, because the slip and word delay it
+    // keeps belong to that window. A window one UI away is taken instead
+    // once the strobe has moved by about half a UI against the data.
+
+    logic       recentre_command;
+    logic [6:0] recentre_origin;
+    logic       nearest_found;
+    logic [4:0] nearest_first;
+    logic [4:0] nearest_final;
+
+    nearest_run #(.WIDTH(5), .FRACTION(2)) origin_run (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .clear       (sweep_clear),
+        .push        (book_push && state == COARSE),
+        .pass        (&pass_now),
+        .last        (book_last),
+        .target      (recentre_origin),
+        .found       (nearest_found),
+        .first_index (nearest_first),
+        .last_index  (nearest_final)
+    );
+
+    // ------------------------------------------------------------------
     // Window arithmetic
     // ------------------------------------------------------------------
 
@@ -205,7 +233,10 @@ module train_seq #(
     assign coarse_found = strobe_any_length != '0;
 
     always_comb begin
-        if (strobe_inside_length != '0) begin
+        if (recentre_command && nearest_found) begin
+            coarse_first = nearest_first;
+            coarse_final = nearest_final;
+        end else if (strobe_inside_length != '0) begin
             coarse_first = strobe_inside_start[4:0];
             coarse_final = 5'(strobe_inside_start + strobe_inside_length - 7'd1);
         end else begin
@@ -346,6 +377,8 @@ module train_seq #(
             phase_clocks    <= '0;
             attempt         <= '0;
             recentre        <= 1'b0;
+            recentre_command <= 1'b0;
+            recentre_origin <= '0;
             sweep_vref      <= 6'd31;
             found           <= '0;
             slip_trial      <= '0;
@@ -388,6 +421,7 @@ module train_seq #(
                 // The first start counts on from the reset release
                 if (state != IDLE) training_clocks <= '0;
                 issuing         <= 1'b0;
+                recentre_command <= 1'b0;
                 align_pattern   <= 1'b0;
                 slip            <= '0;
                 delay           <= '0;
@@ -444,8 +478,9 @@ module train_seq #(
                         window_left  <= edge_left;
                         window_right <= edge_right;
                         dl_code      <= 7'(edge_sum >> 1);
-                        if (!recentre) start_sweep(VREF, 7'd64);
-                        else           start_align();
+                        if (recentre_command) end_command();
+                        else if (!recentre)   start_sweep(VREF, 7'd64);
+                        else                  start_align();
                     end
 
                     // All 64 Vref codes on every DQ
@@ -515,7 +550,7 @@ module train_seq #(
                         done  <= 1'b1;
                     end
 
-                    DONE: ;
+                    DONE: if (recentre_start && flags == '0) start_command();
 
                     default: state <= IDLE;
                 endcase
@@ -558,7 +593,9 @@ module train_seq #(
     endtask
 
     task automatic no_window();
-        if (recentre) begin
+        if (recentre_command) begin
+            finish(STROBE_TIMEOUT);
+        end else if (recentre) begin
             flags <= flags | STROBE_TIMEOUT;
             start_align();
         end else if (attempt != 2'd2) begin
@@ -585,11 +622,31 @@ module train_seq #(
         found         <= '0;
     endtask
 
+    // The sweep runs at the trained Vrefs with the slip and word delay
+    // left as they are, and the clock count starts again for it
+    task automatic start_command();
+        recentre_command <= 1'b1;
+        recentre_origin  <= dl_code;
+        done             <= 1'b0;
+        training_clocks  <= '0;
+        start_sweep(COARSE, 7'd32);
+    endtask
+
+    task automatic end_command();
+        recentre_command <= 1'b0;
+        state            <= DONE;
+        done             <= 1'b1;
+    endtask
+
     task automatic finish(input logic [4:0] flag);
         flags       <= flags | flag;
         issuing     <= 1'b0;
         state       <= DONE;
         done        <= 1'b1;
+        if (recentre_command) begin
+            recentre_command <= 1'b0;
+            dl_code          <= recentre_origin;
+        end
     endtask
 
 endmodule

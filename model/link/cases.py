@@ -62,10 +62,11 @@ def write(path, lines):
     path.write_text(HEADER + "".join(line + "\n" for line in lines))
 
 
-def write_tables(folder, pulse, swing, slicers, vref, delay, zq_offset=0.004, aperture=40e-12):
+def write_tables(folder, pulse, swing, slicers, vref, delay, zq_offset=0.004, aperture=40e-12,
+                 temp_c=25):
     folder.mkdir(parents=True, exist_ok=True)
     summary = {
-        "vdd_v": 0.7, "temp_c": 25, "ui_s": UI, "channel_loss_db": 9.0,
+        "vdd_v": 0.7, "temp_c": temp_c, "ui_s": UI, "channel_loss_db": 9.0,
         "flight_time_s": FLIGHT, "high_v": LOW + swing, "low_v": LOW,
         "dac_tau_s": 4e-9, "zq_ref_v": 0.35, "zq_offset_v": zq_offset,
         "zq_pu_code": 36, "strobe_offset_v": 0.0, "cpu_s": 0.0,
@@ -114,17 +115,33 @@ EYE_SLICERS = {
 }
 
 
-def eye_tables(folder, order):
+def eye_tables(folder, order, temp_c=25, strobe_shift=(0.0,) * 4, pulse_shift=0.0, turns=0):
     slicers = []
     for dq in range(8):
         source = order.get(dq, dq)
         entries = EYE_SLICERS.get(source, [(0.0, 0.0)] * 4)
         for s, (offset, error) in enumerate(entries):
-            instant = ((FLIGHT / UI + 0.75 + s + error) % 4) * UI
+            instant = ((FLIGHT / UI + 0.75 + s + error + 2 * turns) % 4) * UI
+            instant = (instant + strobe_shift[s]) % (4 * UI)
             slicers.append((dq, s, offset, instant))
-    write_tables(folder, trapezoid, EYE_HEIGHT, slicers,
+    write_tables(folder, lambda t: trapezoid(t - pulse_shift), EYE_HEIGHT, slicers,
                  vref=lambda code: LOW + 0.002 * code,
-                 delay=lambda code: 60e-12 + 2e-12 * code)
+                 delay=lambda code: 60e-12 + 2e-12 * code, temp_c=temp_c)
+
+
+# Drift between -40 and 105 C. The strobe is 85 ps later at 105 C in
+# the uniform pair. In the other pairs one slicer moves 25 ps and the
+# rest 10 ps while the pulse moves 2 ps, and one copy carries the
+# divider's other state, two UI away.
+def drift_tables(root):
+    eye_tables(root / "drift_cold", {}, temp_c=-40)
+    eye_tables(root / "drift_hot", {}, temp_c=105, strobe_shift=(85e-12,) * 4)
+    eye_tables(root / "drift_hot_a", {}, temp_c=105, strobe_shift=(10e-12, 10e-12, 10e-12, 25e-12),
+               pulse_shift=2e-12)
+    eye_tables(root / "drift_hot_b", {}, temp_c=105, strobe_shift=(25e-12, 10e-12, 10e-12, 10e-12),
+               pulse_shift=2e-12)
+    eye_tables(root / "drift_hot_turned", {}, temp_c=105,
+               strobe_shift=(10e-12, 10e-12, 10e-12, 25e-12), pulse_shift=2e-12, turns=1)
 
 
 def broken_tables(root):
@@ -172,6 +189,7 @@ def main():
     known_tables(root / "known")
     eye_tables(root / "eye_a", {})
     eye_tables(root / "eye_b", {0: 1, 1: 0})
+    drift_tables(root)
     broken_tables(root)
     (root / "wave.bits").write_text("1011\n")
 

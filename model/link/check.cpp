@@ -2,6 +2,7 @@
 // check.cpp : link_check, known-answer probes of the model library
 // ======================================================================
 
+#include "drift.h"
 #include "link.h"
 
 #include <cmath>
@@ -22,7 +23,10 @@ const char* usage =
     "       link_check crosscheck --blocks DIR --clocks N [--dm K]\n"
     "                          [--noise-rms V] [--jitter-rms S]\n"
     "       link_check capture --blocks DIR [--latency S] [--divider 0|1]\n"
-    "       link_check tables  --blocks DIR\n";
+    "       link_check tables  --blocks DIR\n"
+    "       link_check drift   --from DIR --to DIR --dl N\n"
+    "       link_check swing   --from DIR --to DIR --dl N --vref N\n"
+    "       link_check framing --blocks DIR --edges N --move S --bits N [--slicer-bits N]\n";
 
 class Arguments {
 public:
@@ -200,6 +204,61 @@ void tables(const Arguments& arguments)
     figure("delay_range_s", tables.delay_shift(delay_codes - 1));
 }
 
+// Drift between two tables at one delay code, in the frame of the first
+void drift(const Arguments& arguments)
+{
+    Tables from = Tables::read(arguments.text("from"));
+    Tables to = in_divider_frame(Tables::read(arguments.text("to")), from);
+    Drift result = measure_drift(from, to, static_cast<int>(arguments.number("dl")));
+    double kelvin = result.kelvin();
+    double ends[2] = {result.least_relative_s() / kelvin, result.most_relative_s() / kelvin};
+    figure("dq_shift_ps", result.dq_shift_s * 1e12);
+    for (int s = 0; s < slicer_count; s++)
+        figure("strobe_shift_ps_s" + std::to_string(s), result.strobe_shift_s[0][s] * 1e12);
+    figure("relative_shift_ps", result.mean_relative_s() * 1e12);
+    figure("drift_ps_per_k", result.mean_relative_s() / kelvin * 1e12);
+    figure("drift_least_ps_per_k", std::min(ends[0], ends[1]) * 1e12);
+    figure("drift_most_ps_per_k", std::max(ends[0], ends[1]) * 1e12);
+}
+
+// Swing that a point of the first tables survives, noiseless
+void swing(const Arguments& arguments)
+{
+    Tables from = Tables::read(arguments.text("from"));
+    Tables to = in_divider_frame(Tables::read(arguments.text("to")), from);
+    Point point;
+    point.dl = static_cast<int>(arguments.number("dl"));
+    point.vref.fill(static_cast<int>(arguments.number("vref")));
+    Knobs knobs;
+    Swing result = surviving_swing(from, knobs, point, measure_drift(from, to, point.dl));
+    figure("swing_k", result.kelvin);
+    figure("swing_reached", result.reached);
+}
+
+// Two captures of DQ 0's slicers on the staircase, deciding bits 10 to
+// 13 and then, `edges` clk_rx edges later, moved by `move` with their
+// read and by `bits` UI more. One slicer can be given bits of its own.
+void framing(const Arguments& arguments)
+{
+    Tables tables = Tables::read(arguments.text("blocks"));
+    const double ui = tables.summary.ui_s;
+    long edges = static_cast<long>(arguments.number("edges"));
+    double move = arguments.number("move");
+    double bits = arguments.number("bits");
+
+    CaptureTiming before, after;
+    before.read_s = 16.0 * ui;
+    after.read_s = before.read_s + 4.0 * ui * edges + move;
+    for (int s = 0; s < slicer_count; s++) {
+        before.decision_s[s] = (10.0 + s + 4.5) * ui;
+        after.decision_s[s] = before.decision_s[s] + 4.0 * ui * edges + move + bits * ui;
+    }
+    after.decision_s[1] += (arguments.number("slicer-bits", bits) - bits) * ui;
+
+    StatisticalEye eye(Pulse(tables), 0, 0.0, 0.0);
+    figure("framing_shift_bits", framing_shift(ui, eye, before, eye, after));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -221,6 +280,12 @@ int main(int argc, char** argv)
             capture(arguments);
         else if (probe == "tables")
             tables(arguments);
+        else if (probe == "drift")
+            drift(arguments);
+        else if (probe == "swing")
+            swing(arguments);
+        else if (probe == "framing")
+            framing(arguments);
         else
             throw Error("unknown probe '" + probe + "'");
     } catch (const std::exception& error) {

@@ -92,18 +92,7 @@ struct Link::State {
             applied_vref[dq] = reset_vref_start;
         }
         enable_history.push_back({-1.0, false});
-
-        // Time of each de-emphasis setting's largest cursor
-        for (int dm = 0; dm < dm_settings; dm++) {
-            double best = -1e9;
-            for (double t = pulse.first_s(); t < pulse.last_s() + ui; t += ui / 64) {
-                double value = pulse.q(dm, t);
-                if (value > best) {
-                    best = value;
-                    peak[dm] = t;
-                }
-            }
-        }
+        find_peaks();
 
         logic->clk_word = 0;
         logic->clk_tx = 0;
@@ -115,6 +104,40 @@ struct Link::State {
         logic->rx_bits = 0;
         logic->zq_decision = 0;
         logic->eval();
+    }
+
+    // Time of each de-emphasis setting's largest cursor
+    void find_peaks()
+    {
+        for (int dm = 0; dm < dm_settings; dm++) {
+            double best = -1e9;
+            for (double t = pulse.first_s(); t < pulse.last_s() + ui; t += ui / 64) {
+                double value = pulse.q(dm, t);
+                if (value > best) {
+                    best = value;
+                    peak[dm] = t;
+                }
+            }
+        }
+    }
+
+    // Each DAC heads for its code's level in the new table from where it
+    // stands, with the new time constant
+    void swap_tables(const Tables& next)
+    {
+        if (next.summary.ui_s != tables.summary.ui_s)
+            throw Error(next.folder + ": UI differs from the running tables'");
+        tables = in_divider_frame(next, tables);
+        pulse = Pulse(tables, knobs.pulse_scale, knobs.skew_s);
+        flight = tables.summary.flight_time_s;
+        find_peaks();
+
+        double now = word_start(word_clock);
+        double tau = knobs.dac_tau_s ? *knobs.dac_tau_s : tables.summary.dac_tau_s;
+        for (int dq = 0; dq < dq_count; dq++) {
+            dacs[dq] = VrefDac(tau, dacs[dq].level(now));
+            dacs[dq].set(now, tables.vref_v[applied_vref[dq]]);
+        }
     }
 
     double word_start(long clock) const { return knobs.word_phase_s + clock * word_period_s; }
@@ -501,6 +524,8 @@ void Link::set_noise(double noise_rms_v, double jitter_rms_s)
     state_->knobs.noise_rms_v = noise_rms_v;
     state_->knobs.jitter_rms_s = jitter_rms_s;
 }
+
+void Link::set_tables(const Tables& tables) { state_->swap_tables(tables); }
 
 long long Link::decided_bits() const { return state_->decided; }
 long long Link::bit_errors() const { return state_->errors; }

@@ -78,6 +78,13 @@ struct Tables {
     double delay_shift(int code) const { return delay_s[code] - delay_s[0]; }
 };
 
+// Each block run starts the divider afresh, so the tables of another
+// temperature can hold the divider's other state, every phase two UI
+// away. Silicon keeps its state through a temperature swing, so every
+// phase and slicer instant is taken to within one UI of the reference's
+// by whole steps of two UI.
+Tables in_divider_frame(const Tables& tables, const Tables& reference);
+
 // ======================================================================
 // Knobs
 // ======================================================================
@@ -305,6 +312,12 @@ public:
 
     // noise and jitter from now on, for a run after a quiet training
     void set_noise(double noise_rms_v, double jitter_rms_s);
+
+    // Tables of another temperature from now on, as a swing acts on a
+    // running link: pulse, offsets, Vref levels, DAC time constant and
+    // every instant of the strobe path change at once, in the divider
+    // state already running, while the bits in flight and the codes stay
+    void set_tables(const Tables& tables);
 
     // slicer decisions against the bit of their largest cursor, counted
     // in the model itself

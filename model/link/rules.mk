@@ -15,10 +15,10 @@ LINK_LIBS       := $(LINK_BUILD)/liblink.a $(VERILATED_DIR)/Vhuadq_logic__ALL.a 
                    $(VERILATED_DIR)/libverilated.a
 LINK_LDFLAGS    := -pthread -latomic
 
-LINK_PLAIN      := tables pulse eye
+LINK_PLAIN      := tables pulse eye drift
 LINK_OBJECTS    := $(addprefix $(LINK_BUILD)/,$(addsuffix .o,$(LINK_PLAIN) link))
 
-TOOLS += $(BIN)/huadq_model $(BIN)/link_check
+TOOLS += $(BIN)/huadq_model $(BIN)/link_check $(BIN)/huadq_drift
 
 # ----------------------------------------------------------------------
 # Verilated logic
@@ -57,6 +57,8 @@ $(LINK_BUILD)/link.o: $(LINK_DIR)/link.cpp $(LINK_DIR)/link.h \
 	$(CXX) $(CXXFLAGS) -isystem $(VERILATED_DIR) -isystem $(VERILATOR_ROOT)/include \
 	    -isystem $(VERILATOR_ROOT)/include/vltstd -c -o $@ $<
 
+$(LINK_BUILD)/drift.o: $(LINK_DIR)/drift.h
+
 $(LINK_BUILD)/liblink.a: $(LINK_OBJECTS)
 	rm -f $@
 	ar rcs $@ $^
@@ -64,7 +66,10 @@ $(LINK_BUILD)/liblink.a: $(LINK_OBJECTS)
 $(BIN)/huadq_model: $(LINK_DIR)/main.cpp $(LINK_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(LINK_INCLUDE) -o $@ $< $(LINK_LIBS) $(LINK_LDFLAGS)
 
-$(BIN)/link_check: $(LINK_DIR)/check.cpp $(LINK_LIBS) | $(BIN)
+$(BIN)/link_check: $(LINK_DIR)/check.cpp $(LINK_DIR)/drift.h $(LINK_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(LINK_INCLUDE) -o $@ $< $(LINK_LIBS) $(LINK_LDFLAGS)
+
+$(BIN)/huadq_drift: $(LINK_DIR)/drift_main.cpp $(LINK_DIR)/drift.h $(LINK_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(LINK_INCLUDE) -o $@ $< $(LINK_LIBS) $(LINK_LDFLAGS)
 
 # ----------------------------------------------------------------------
@@ -88,6 +93,8 @@ LINK_TESTS := \
     eye_noiseless eye_offset_sign eye_noise eye_jitter eye_ber worst_order_a worst_order_b \
     crosscheck_noise crosscheck_jitter \
     capture_timing table_missing table_garbled table_short table_order table_no_summary_value \
-    table_no_phase table_no_folder model_run wave_writer
+    table_no_phase table_no_folder model_run wave_writer \
+    drift_known drift_order drift_divider drift_refused swing_known swing_order framing_known \
+    drift_run drift_run_turned drift_run_far
 
 TESTS += $(foreach name,$(LINK_TESTS),'bash $(LINK_DIR)/tests.sh $(name)')

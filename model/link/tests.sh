@@ -233,6 +233,84 @@ wave_writer)
              END { if (!found) exit 1 }' "$scratch/wave.txt" || { echo "FAIL: waveform"; exit 1; }
     ;;
 
+# Drift tables: the trapezoid eye at -40 C, and at 105 C with the strobe
+# 10 ps later on slicers 0 to 2 and 25 ps on slicer 3 (slicer 0 in the
+# b copy) while the pulse moves 2 ps. Relative shifts of 8 and 23 ps over
+# 145 K are 0.0552 and 0.1586 ps/K, 0.0810 ps/K on the mean.
+drift_known)
+    run "$scratch/out" "$bin/link_check" drift --from "$cases/drift_cold" --to "$cases/drift_hot_a" --dl 0 &&
+        figures "$scratch/out" dq_shift_ps=2:0.01 strobe_shift_ps_s0=10:0.01 strobe_shift_ps_s3=25:0.01 \
+            relative_shift_ps=11.75:0.01 drift_ps_per_k=0.08103:0.0001 \
+            drift_least_ps_per_k=0.05517:0.0001 drift_most_ps_per_k=0.15862:0.0001
+    ;;
+drift_order)
+    run "$scratch/out" "$bin/link_check" drift --from "$cases/drift_hot_b" --to "$cases/drift_cold" --dl 0 &&
+        figures "$scratch/out" dq_shift_ps=-2:0.01 strobe_shift_ps_s0=-25:0.01 strobe_shift_ps_s3=-10:0.01 \
+            drift_ps_per_k=0.08103:0.0001 drift_least_ps_per_k=0.05517:0.0001 drift_most_ps_per_k=0.15862:0.0001
+    ;;
+
+# The same 105 C tables with the divider's other state, two UI away
+drift_divider)
+    run "$scratch/out" "$bin/link_check" drift --from "$cases/drift_cold" --to "$cases/drift_hot_turned" --dl 0 &&
+        figures "$scratch/out" strobe_shift_ps_s0=10:0.01 strobe_shift_ps_s3=25:0.01 drift_ps_per_k=0.08103:0.0001
+    ;;
+drift_refused)
+    refused "summary.txt: cannot be read" "$bin/link_check" drift --from "$cases/drift_cold" --to "$cases/none" --dl 0 &&
+    refused "'0.5x3' is not a finite number" "$bin/link_check" drift --from "$cases/drift_cold" --to "$cases/bad_garbled" --dl 0 &&
+    refused "are at the same temperature" "$bin/link_check" drift --from "$cases/drift_cold" --to "$cases/drift_cold" --dl 0 &&
+    refused "summary.txt: cannot be read" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/none" &&
+    refused "are at the same temperature" "$bin/huadq_drift" --train "$cases/eye_a" --judge "$cases/eye_b"
+    ;;
+
+# The strobe 85 ps later at 105 C. Noiseless, DQ 1 leaves its window
+# 0.35 UI (43.75 ps) later or 0.30 UI (37.5 ps) earlier, so the point
+# survives 74.6 K of warming from -40 C, and at code 20 of the 105 C
+# tables (the same place in the next bit) 64.0 K of cooling. The eye's
+# grid of 1/256 UI is 0.83 K here.
+swing_known)
+    run "$scratch/out" "$bin/link_check" swing --from "$cases/drift_cold" --to "$cases/drift_hot" --dl 0 --vref 50 &&
+        figures "$scratch/out" swing_k=74.63:1.0 swing_reached=1
+    ;;
+swing_order)
+    run "$scratch/out" "$bin/link_check" swing --from "$cases/drift_hot" --to "$cases/drift_cold" --dl 20 --vref 50 &&
+        figures "$scratch/out" swing_k=63.97:1.0 swing_reached=1
+    ;;
+
+# Staircase captures N edges apart, moved with their read by S and by a
+# number of whole bits more
+framing_known)
+    for point in 3:40e-12:0:0 3:40e-12:1:1 3:-40e-12:-1:-1 100:0:0:0; do
+        IFS=: read -r edges move bits expected <<< "$point"
+        run "$scratch/out" "$bin/link_check" framing --blocks "$cases/known" --edges "$edges" --move "$move" \
+            --bits "$bits" && figures "$scratch/out" framing_shift_bits="$expected" || exit 1
+    done
+    refused "moved by different bits" "$bin/link_check" framing --blocks "$cases/known" --edges 3 --move 0 \
+        --bits 0 --slicer-bits 1
+    ;;
+
+# Trained at -40 C and re-centred on the 105 C tables: within half a UI
+# the command keeps the words framed, and at 0.68 UI it takes the
+# window one UI away with no flag and no word error.
+drift_run)
+    run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot_a" \
+            --noise-rms 2e-3 --jitter-rms 1e-12 &&
+        figures "$scratch/out" train_flags=0 recentre_flags=0 alignment_kept=1 framing_shift_bits=0 \
+            word_errors_after=0 drift_ps_per_k=0.08103:0.0001 &&
+        awk '/^margin_ui_after = / { exit !($3 > 0.3) }' "$scratch/out" || { echo "FAIL: margin_ui_after"; exit 1; }
+    ;;
+# The 105 C tables with the divider's other state must be run in the
+# state already running, or every word moves by two bits
+drift_run_turned)
+    run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot_turned" \
+            --noise-rms 2e-3 --jitter-rms 1e-12 &&
+        figures "$scratch/out" recentre_flags=0 framing_shift_bits=0 word_errors_after=0
+    ;;
+drift_run_far)
+    run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot" \
+            --noise-rms 2e-3 --jitter-rms 1e-12 &&
+        figures "$scratch/out" recentre_flags=0 framing_shift_bits=1 word_errors_after=0
+    ;;
+
 *)
     echo "unknown case '${1:-}'"
     exit 1

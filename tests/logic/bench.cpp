@@ -106,5 +106,6 @@ int main(int argc, char **argv)
     std::printf("training_clocks_nominal = %ld\n", figures.training_clocks_nominal);
     std::printf("training_clocks_retry = %ld\n", figures.training_clocks_retry);
     std::printf("training_clocks_two_windows = %ld\n", figures.training_clocks_two_windows);
+    std::printf("recentre_clocks = %ld\n", figures.recentre_clocks);
     return 0;
 }

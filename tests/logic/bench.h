@@ -30,6 +30,7 @@ struct Figures {
     long training_clocks_nominal = -1;
     long training_clocks_retry = -1;
     long training_clocks_two_windows = -1;
+    long recentre_clocks = -1;
 };
 
 struct Case {

@@ -10,6 +10,7 @@
 #include <tuple>
 
 #include "bench.h"
+#include "drift.h"
 #include "eye_check.h"
 #include "link.h"
 
@@ -525,6 +526,124 @@ Outcome dac_settling(Figures &figures)
     return pass();
 }
 
+
+// ----------------------------------------------------------------------
+// Re-centre command
+// ----------------------------------------------------------------------
+// The strobe path of the ss tables (105 C) moves 48 ps earlier, as the
+// delay line alone does at code 47 when the slice cools to -40 C. Every
+// phase edge and slicer instant moves while the line keeps its slope,
+// so the command must find the same window 48 ps further up the line.
+
+constexpr int    REG_TRAIN_CLOCKS = 0x03;
+constexpr int    CONTROL_RECENTRE = 0x0004;
+constexpr double COOLING_SHIFT_S  = -48e-12;
+constexpr double MARGIN_LIMIT_UI  = 0.25;
+constexpr long   COMMAND_LIMIT    = 1024;
+constexpr long   SETTLE_CLOCKS    = 64;
+
+Tables strobe_moved(const Tables &base, double shift_s)
+{
+    Tables tables = base;
+    const double cycle = 4.0 * UI_S;
+    auto moved = [&](double time) {
+        double value = std::fmod(time + shift_s, cycle);
+        return value < 0.0 ? value + cycle : value;
+    };
+    for (double &phase : tables.summary.phase_s) phase = moved(phase);
+    for (auto &dq : tables.slicers)
+        for (auto &slicer : dq) slicer.instant_s = moved(slicer.instant_s);
+    return tables;
+}
+
+// Delay code that makes up a shift of the strobe path from code `from`
+int code_after_shift(const Tables &tables, int from, double shift_s)
+{
+    int best = 0;
+    for (int code = 1; code < delay_codes; ++code)
+        if (std::fabs(tables.delay_s[code] - tables.delay_s[from] + shift_s) <
+            std::fabs(tables.delay_s[best] - tables.delay_s[from] + shift_s))
+            best = code;
+    return best;
+}
+
+std::array<int, dq_count> read_alignment(Link &link)
+{
+    std::array<int, dq_count> words{};
+    for (int dq = 0; dq < dq_count; ++dq) words[dq] = link.read_register(REG_ALIGN + dq);
+    return words;
+}
+
+// Margins at 1e-12 with the corner's noise and jitter
+Margins noisy_margins(const Tables &tables, const Codes &codes)
+{
+    Knobs knobs;
+    knobs.noise_rms_v = 2e-3;
+    knobs.jitter_rms_s = 1e-12;
+    Point point;
+    point.dm = codes.dm;
+    point.dl = codes.dl;
+    point.vref = codes.vref;
+    return estimate_margins(tables, knobs, point);
+}
+
+Outcome recentre_after_drift(Figures &figures, bool command)
+{
+    const Tables &tables = corner(figures, "ss");
+    Knobs knobs = quiet_knobs(figures);
+    Link link(tables, knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (!fault.empty()) return fail(fault);
+
+    link.clock(SETTLE_CLOCKS);
+    std::array<int, dq_count> aligned = read_alignment(link);
+    CaptureTiming framed = link.last_capture();
+    Tables moved = strobe_moved(tables, COOLING_SHIFT_S);
+    link.set_tables(moved);
+    link.clock(SETTLE_CLOCKS);
+
+    // Without the command the case must bite
+    if (!command) {
+        double margin = noisy_margins(moved, result.codes).margin_ui;
+        auto errors = count_errors(link, 128);
+        long total = 0;
+        for (int count : errors) total += count;
+        if (total == 0 && margin >= MARGIN_LIMIT_UI)
+            return fail(text("no word error and %.3f UI of margin after the shift", margin));
+        return pass();
+    }
+
+    link.write_register(REG_CONTROL, CONTROL_RECENTRE);
+    long issued = link.clocks();
+    while (link.train_done() && link.clocks() < issued + 8) link.clock();
+    if (link.train_done()) return fail("train_done stayed high after the command");
+    while (!link.train_done() && link.clocks() < issued + COMMAND_LIMIT) link.clock();
+    if (!link.train_done()) return fail(text("command not done after %ld clocks", COMMAND_LIMIT));
+    if (link.train_flags()) return fail("flags " + flag_names(link.train_flags()));
+    figures.recentre_clocks = link.read_register(REG_TRAIN_CLOCKS);
+
+    Codes codes = link.codes();
+    int expected = code_after_shift(moved, result.codes.dl, COOLING_SHIFT_S);
+    if (std::abs(codes.dl - expected) > 2)
+        return fail(text("dl %d after the command, %d before, %d makes up the shift", codes.dl,
+                         result.codes.dl, expected));
+    if (read_alignment(link) != aligned) return fail("slip or word delay changed");
+
+    StatisticalEye before_eye(Pulse(tables), codes.dm, 0.0, 0.0);
+    StatisticalEye after_eye(Pulse(moved), codes.dm, 0.0, 0.0);
+    int framing = framing_shift(UI_S, before_eye, framed, after_eye, link.last_capture());
+    if (framing) return fail(text("words moved by %d bits against the kept slip", framing));
+
+    // Counting restarts when the command completes, as after training
+    link.clock(FLUSH_CLOCKS + 128);
+    fault = error_fault(read_errors(link));
+    if (!fault.empty()) return fail(fault + " after the command");
+    double margin = noisy_margins(moved, codes).margin_ui;
+    if (margin < MARGIN_LIMIT_UI) return fail(text("%.3f UI of margin after the command", margin));
+    return pass();
+}
+
 }
 
 // ----------------------------------------------------------------------
@@ -599,4 +718,8 @@ void add_link_cases(std::vector<Case> &cases)
 
     cases.push_back({"prbs_switch", prbs_switch});
     cases.push_back({"dac_settling", dac_settling});
+
+    // L19 strobe drift and the re-centre command
+    cases.push_back({"recentre_drift_ss", [](Figures &f) { return recentre_after_drift(f, true); }});
+    cases.push_back({"drift_ss_bites", [](Figures &f) { return recentre_after_drift(f, false); }});
 }

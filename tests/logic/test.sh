@@ -8,7 +8,7 @@ cd "$(dirname "$0")/../.."
 
 bench=build/bin/logic_bench
 tables=tests/cases/logic/synthetic
-figures="failures zq_timeout_flagged training_clocks_nominal training_clocks_retry training_clocks_two_windows"
+figures="failures zq_timeout_flagged training_clocks_nominal training_clocks_retry training_clocks_two_windows recentre_clocks"
 
 case "$1" in
 

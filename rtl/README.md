@@ -27,6 +27,7 @@ The modules are listed in the following table, one module a file.
 | zq_cal | word | pull-up then pull-down code, two searches a code |
 | train_seq | word | ZQ, strobe sweep, Vref sweep, strobe re-centre, alignment, time-outs |
 | longest_run | word | longest run of passing codes in a sweep, streamed |
+| nearest_run | word | passing run of a sweep nearest a given code, streamed |
 | regs | word | register port, overrides, error counts |
 | reset_sync | any | asynchronous assert, synchronised release |
 
@@ -36,7 +37,8 @@ The ports of `huadq_logic`, its registers and the word clocks of each training p
 given as tables in the datasheet, sections 8.1 to 8.3.
 
 Training starts by itself one word clock after the reset release and again on every
-write of CONTROL with bit 0 set. An override of PU or PD holds the driver code except
+write of CONTROL with bit 0 set. A write of CONTROL with bit 2 set starts the re-centre
+command of section 3. An override of PU or PD holds the driver code except
 while the ZQ search runs, so the trip codes remain readable. Overrides of DL and VREF
 hold during the sweeps too. The error counts start 31 word clocks after `train_done`
 rises, because the change from the alignment pattern back to PRBS-7 is still in the
@@ -67,6 +69,22 @@ all zeros and with `strobe_timeout` otherwise. The Vref sweep books each DQ on i
 and sets each DQ to the midpoint of its own longest run. A DQ without a passing Vref
 keeps the start code and raises `vref_timeout`. The re-centre follows the strobe sweep
 rule, and if it finds no window the earlier delay is kept with `strobe_timeout`.
+
+The re-centre command reruns the strobe sweep of training (coarse, then fine at the two
+edges) at the trained Vrefs and sets the delay to the centre of the window found. It is
+taken only in the DONE state with no flag set, and is ignored otherwise. Bit slip and word
+delay are left as trained, so the command must find the window in which the old code was
+set, since the window one UI away would move every word by one bit against the kept
+slip. The coarse sweep therefore takes the passing run nearest the old code (0 when the
+code lies inside the run, the distance to the nearer end otherwise, the earlier run on a
+tie), not the longest one. This follows the old window while the strobe has moved by
+less than half a UI against the data since the code was set, less the coarse step of 4
+codes at the worst. Beyond that the command takes the window one UI away with no flag,
+which no checker sees, because the PRBS-7 check is blind to a slip. `train_done` is low
+while the command runs, STATUS shows the sweep's phase, TRAIN_CLOCKS restarts from 0 at
+the command and stops when it completes, and the error counts restart 31 word clocks
+after `train_done` rises, as after training. A sweep that finds no passing code, a strobe
+time-out or a stopped strobe restores the old code and raises its flag.
 
 For alignment the generator switches to PRBS-15, whose period leaves a single match in
 the 12 word latencies searched (2 to 13 word clocks). Every slip is compared against the
@@ -117,22 +135,28 @@ The tests of `tests/rtl/` run under `make test` and are listed in the following 
 | bench.sh serdes | Icarus | round trip at 16 RX and 6 TX phases, RX clock swept 3.8 UI and jumped, no word mixed, lost or repeated, FIFO entry age at read |
 | bench.sh train | Icarus | whole training through a behavioural loopback: delay within 0.1 UI of a bit centre with four or two windows in range, Vref exactly at each DQ's window centre with an instant DAC and with a 5.4 ns DAC, both retries, every DQ returning the same sent word, flags for a missing ZQ resistor, a stopped strobe and no window |
 
+The re-centre command is checked on the link model by the logic bench (`recentre_drift_ss`
+and `drift_ss_bites` in `tests/logic/README.md`) and by `huadq_drift` (`model/link`).
+
 The RTL simulation cannot see a read that comes too close to a FIFO write, so the
 serdes bench records the age of every entry at its read and requires half a word of
 margin to the write and to the next overwrite.
 
 ## 7 Synthesis
 
-The logic maps to 15,161 ASAP7 LVT cells (2,973 flip-flops, 2,092 um2) at the top. The
-modules, mapped alone with their default parameters, are given in the following table.
+The logic maps to 13,669 ASAP7 LVT cells (2,949 flip-flops, 1,914 um2) at the top, by
+`bash tests/rtl/synth.sh` with the re-centre command (303 cells and 38 flip-flops more
+than without it). The modules, mapped alone with their default parameters by `bash
+tests/rtl/synth.sh MODULE` in the same tree, are given in the following table.
 
 | Module | Cells | Flip-flops |
 |---|---|---|
-| ser16to4 | 400 | 134 |
-| des4to16 | 2,922 | 755 |
-| word_align | 3,067 | 768 |
-| prbs | 986 | 168 |
-| zq_cal | 404 | 58 |
-| train_seq (with nine longest_run) | 6,760 | 942 |
+| ser16to4 | 496 | 134 |
+| des4to16 | 3,077 | 755 |
+| word_align | 2,636 | 768 |
+| prbs | 942 | 168 |
+| zq_cal | 409 | 58 |
+| train_seq (with nine longest_run and one nearest_run) | 5,098 | 917 |
 | longest_run | 233 | 49 |
-| regs | 1,407 | 253 |
+| nearest_run | 208 | 29 |
+| regs | 1,413 | 254 |

@@ -177,7 +177,48 @@ A bench builds a `Link` from `Tables` and `Knobs`, and calls `train()` or steps 
 
 A bench may edit the tables before it builds a `Link`, for example a delay table with two windows or one cut by a range end. `Link::on_clock` is called after every word clock. `set_noise()` changes noise and jitter after a quiet training, and `bit_errors()` counts decisions against the bit of their largest cursor inside the model.
 
-## 8 Tests
+`set_tables()` puts the tables of another temperature in force between two word clocks, as a swing acts on a running link. The pulse, the slicer offsets and instants, the phase edges, the flight time and the Vref levels change at once, and each DAC heads for its code's new level from where it stands, with the new time constant. The bits in flight, the codes and the logic's state stay. The new phases and instants are first taken into the divider state already running (`in_divider_frame`): each is moved by whole steps of two UI to within one UI of the running tables' own, because each block run starts the divider afresh and may hold its other state, while silicon keeps its state through a swing.
+
+## 8 Drift between temperature ends
+
+`huadq_drift` trains the byte on the tables of one temperature end, as `huadq_model` does (each de-emphasis setting, the best score among the settings that train with no flag), and judges the trained point on the tables of the other end. It then puts those tables in force on the running link with `set_tables()` and issues the re-centre command (CONTROL bit 2).
+
+```
+huadq_drift --train DIR --judge DIR [--noise-rms V] [--jitter-rms S] [--seed N] [--dm auto|0|1|2|3]
+```
+
+A slicer's sampling instant in the data frame at delay code dl, and the drift of the strobe path against the DQ path from the trained tables (A) to the judged ones (B), are
+
+    t(dl)          = instant_s + delay(dl) - delay(0)
+    strobe shift   = t_B(dl) - t_A(dl), folded into one UI either way by steps of two UI
+    dq shift       = centre_B - centre_A
+    relative shift = strobe shift - dq shift
+    drift          = relative shift / (temp_B - temp_A)
+
+where the centre is the midpoint of the two times at which the pulse table crosses half its peak. A positive relative shift samples later in the eye. The swing that the trained point survives moves every instant of A linearly in temperature by its relative shift, on A's statistical eye, thresholds and offsets, each slicer keeping the bit it decides at the point, as the margin scan does. The swing is the temperature step at which the first slicer errs above 1e-12, where `margin_ui` falls to 0, found in steps of 1/256 UI on the fastest slicer and then by halving. A point that survives twice the step between the ends is reported with `swing_reached = 0`.
+
+The kept slip holds only while every clk_rx edge reads the bits it read before. `framing_shift` compares the last word captured before the swing with the last one after the command: n edges later, every slicer must decide a bit 4n further on, the bit of its largest cursor. It gives the bits by which the words have moved against the kept slip, and fails when the four slicers disagree. The PRBS-7 checker cannot see such a move.
+
+The figures are listed in the following table.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `train_temp_c`, `judge_temp_c` | °C | temperatures of the two table sets |
+| `training_clocks`, `train_flags`, `dm_code` | | training on the first tables |
+| `margin_ui_trained`, `margin_mv_trained` | UI, mV | margins at 1e-12 at the trained point on the first tables |
+| `dl_code_before`, `margin_ui_before`, `margin_mv_before` | , UI, mV | trained delay, and margins at that point on the second tables |
+| `word_errors_before` | | words in error over 1024 word clocks on the running link after the swing |
+| `recentre_flags`, `recentre_clocks` | | flags and TRAIN_CLOCKS after the command |
+| `dl_code_after`, `margin_ui_after`, `margin_mv_after` | , UI, mV | delay after the command, and margins there on the second tables |
+| `alignment_kept`, `framing_shift_bits` | | 1 when the ALIGN registers are unchanged, and the bits the words moved |
+| `word_errors_after`, `checked_words` | | words in error over 1024 word clocks after the command, and words checked |
+| `dq_shift_ps`, `strobe_shift_ps`, `relative_shift_ps` | ps | mean shifts of the 32 slicers |
+| `drift_ps_per_k`, `drift_least_ps_per_k`, `drift_most_ps_per_k` | ps/K | mean, least and most of the 32 slicers |
+| `swing_k`, `swing_reached` | K | swing the trained point survives at 1e-12 |
+
+A missing or garbled table, two table sets at one temperature, or no setting that trains ends the command with exit status 1 and no figure. `make drift` runs it both ways at ss and ff on the tables of model bench runs at -40 and 105 °C and writes `doc/drift.rst`.
+
+## 9 Tests
 
 The test tables in `tests/cases/link/` are written by `cases.py` (`make link-cases`). `make test` runs each case of `tests.sh`, which are listed in the following table.
 
@@ -195,7 +236,14 @@ The test tables in `tests/cases/link/` are written by `cases.py` (`make link-cas
 | `table_*` | missing, garbled, short, out of order tables, missing value (`dac_tau_s`, `phase1_s`) | exit 1 naming the fault |
 | `model_run` | staircase tables through the logic | trained with no flag, every figure printed |
 | `wave_writer` | bits 1011 | header, 2501 rows, 634 mV on bit 3 |
+| `drift_known`, `drift_order` | trapezoid eye at -40 and 105 °C, strobe 10 ps later on three slicers and 25 ps on the fourth, pulse 2 ps later, both ways | shifts of 2, 10 and 25 ps, drift 0.0810 ps/K, least 0.0552 and most 0.1586 ps/K in either order |
+| `drift_divider` | the 105 °C tables with the divider's other state | the same figures |
+| `drift_refused` | missing, garbled and same-temperature tables | exit 1 naming the fault |
+| `swing_known`, `swing_order` | strobe 85 ps later at 105 °C, noiseless | 74.6 K of warming from code 0, 64.0 K of cooling from code 20, within 1 K |
+| `framing_known` | staircase captures 3 and 100 edges apart, moved 40 ps and by whole bits | 0, 1 and -1 bits, and a failure when one slicer moves alone |
+| `drift_run`, `drift_run_turned` | `huadq_drift` from -40 to 105 °C with the 10 to 25 ps shifts, also with the divider's other state | command with no flag, words framed as before, no word error, margin over 0.3 UI |
+| `drift_run_far` | `huadq_drift` with the 85 ps (0.68 UI) shift | command with no flag and no word error, words moved by one bit |
 
-## 9 What the model leaves out
+## 10 What the model leaves out
 
-The model leaves out the following. The step-1 ZQ table is taken at the summary's `zq_pu_code`, and a different pull-up code does not move it. The pulse is the same on every DQ, so crosstalk and DQ-to-DQ channel differences other than the skew knobs are absent. Slicer decisions have no metastability, no aperture beyond the instant, and no hysteresis or memory. The retimed bits change exactly on the ph1 edge, with no clock-to-output delay of the flip-flops. The strobe has no jitter of its own beyond the per-decision jitter, and its delay line switches without settling. Supply noise is not modelled. The driver's codes `pu_code` and `pd_code` do not change the pulse, whose swing is that of the block runs.
+The model leaves out the following. The step-1 ZQ table is taken at the summary's `zq_pu_code`, and a different pull-up code does not move it. The pulse is the same on every DQ, so crosstalk and DQ-to-DQ channel differences other than the skew knobs are absent. Slicer decisions have no metastability, no aperture beyond the instant, and no hysteresis or memory. The retimed bits change exactly on the ph1 edge, with no clock-to-output delay of the flip-flops. The strobe has no jitter of its own beyond the per-decision jitter, and its delay line switches without settling. Supply noise is not modelled. The driver's codes `pu_code` and `pd_code` do not change the pulse, whose swing is that of the block runs. Each table set is one temperature, and a swing is applied at once by `set_tables()`. Between the two ends only the surviving swing is estimated, by moving the instants linearly in temperature on the first end's eye, so the eye's own change with temperature is left out there.
