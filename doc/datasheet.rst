@@ -878,6 +878,12 @@ cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4 and L13 of
      - 0
      - 0
 
+Two cases of review L19 came after that run: ``recentre_drift_ss`` (the re-centre command
+after the strobe path moves 48 ps at ss) and ``drift_ss_bites`` (the same move with no
+command). With them the bench has 91 cases, and all pass on the committed tables at
+commit 7888300 (``build/bin/logic_bench --tables tests/cases/blocks``, logic on the
+model).
+
 The logic must train from any power-up state once reset is applied, so ``make test``
 also runs the whole bench with Verilator's random initial values at seeds 11 and 12
 (``--random-init``), and every case passes there too (design note 15.10). Verilator
@@ -1098,6 +1104,92 @@ ss follow (``make plots-model`` on the committed ss block tables of commit 86254
 .. image:: img/training_ss.png
 
 .. image:: img/bathtub_ss.png
+
+10.1 Drift with temperature
+---------------------------
+
+Only the strobe passes the delay line, the strobe receiver, the divider and the phase
+tree, so after training the sampling instant moves against the data as the temperature
+changes. The drift is measured between the block tables of the model bench at -40 and
+105 °C, as the shift of each slicer's sampling instant at the trained delay code less
+the shift of the DQ pulse's centre at half height (``model/link/README.md`` section 8).
+A positive drift samples later in the eye as the slice warms. The link is trained on the
+tables of one end, judged at 1e-12 at its trained point on those of the other end, and
+judged again after the re-centre command of section 8.3, issued on the running link with
+the other end's tables in force. The swing that the trained point survives at 1e-12 moves
+every sampling instant linearly in temperature by its measured shift until the first
+slicer errs above 1e-12, where the timing margin falls to 0. The results of ``make
+drift`` at commit 7888300 (model, with 2 mV rms of noise and 1 ps rms of jitter, on
+transistor block runs of ``signoff sim signoff/huadq.toml model --corner C --at temp=T
+--at channel_loss_db=9.0`` at commit fa28dbd) are given in the following table. Every
+figure of each case is in ``doc/drift.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, trained at 105 °C
+     - ss, trained at -40 °C
+     - ff, trained at 105 °C
+     - ff, trained at -40 °C
+   * - Strobe path and DQ path shift to the other end (ps)
+     - -76.4, -15.6
+     - 66.7, 15.6
+     - -59.8, -10.2
+     - 49.0, 10.2
+   * - Drift against the DQ path at the trained code (ps/K)
+     - 0.419
+     - 0.352
+     - 0.342
+     - 0.268
+   * - Swing survived at 1e-12 (K)
+     - 88.5 of cooling
+     - 108.0 of warming
+     - 98.8 of cooling
+     - 140.2 of warming
+   * - Delay code, trained and after the command
+     - 47, 65
+     - 27, 20
+     - 73, 96
+     - 38, 22
+   * - Timing margin at the trained point, trained and at the other end (UI)
+     - 0.598, 0
+     - 0.594, 0
+     - 0.531, 0
+     - 0.540, 0
+   * - Timing margin after the command (UI)
+     - 0.597
+     - 0.568
+     - 0.521
+     - 0.546
+   * - Voltage margin after the command (mV)
+     - 52.4
+     - 25.8
+     - 44.6
+     - 34.6
+   * - Command flags and word clocks
+     - 0, 262
+     - 0, 262
+     - 0, 262
+     - 0, 262
+   * - Words in error over 1024 word clocks, before and after the command
+     - 8,197, 0
+     - 821, 0
+     - 520, 0
+     - 0, 0
+
+The drift of the 32 slicers lies within 0.004 ps/K of the mean in every case, so the
+phases move together. In each case the trained point leaves its 1e-12 window before the
+other end is reached, and the command brings the timing margin back to within 0.03 UI of
+the trained figure with the words framed as trained, which ``framing_shift`` checks
+against the bits each slicer decides. The voltage margin after the command at ss
+trained cold is 25.8 mV against 52.5 mV at training, because the command keeps the Vrefs
+trained at -40 °C. At ss trained hot the strobe moves 60.7 ps against the data over the
+range, 1.8 ps short of the half UI beyond which the command takes the window one UI away
+with no flag (section 8.3). At 0.419 ps/K the half UI is reached after about 149 K, so
+the controller must issue the command well within the swing survived. The words in error before the command come from the bit-by-bit run of the link
+model after the tables were swapped, and none is counted at ff trained cold, where the
+trained point lies just outside its 1e-12 window.
 
 11 Wire loads doubled
 =====================
@@ -1323,5 +1415,10 @@ their reasons. They and the other open points are given in the following table.
      - not caught
      - it leaves no endpoint unconstrained in OpenSTA, so neither the period rows nor
        ``make flow-check`` see it
+   * - Re-centre after a swing of half a UI (review L19)
+     - 60.7 ps of drift over -40 to 105 °C at ss, against a limit of 62.5 ps
+     - the command cannot tell the old window from the one a UI away once the strobe has
+       moved half a UI, and neither the logic nor the PRBS-7 checker flags the slipped
+       words (section 10.1)
 
 The serialiser points of section 5 were not rerun on the mended benches.

@@ -3504,3 +3504,56 @@ holds the leaf edge at ss to 30 ps.
    Neither a repeater inside the 150 µm segments nor wider group and pair repeaters was
    tried at the doubled load, and the wire-load table has not been rerun with the tree.
 
+
+18 Drift and the re-centre command
+==================================
+
+Only the strobe passes the delay line, the receiver, the divider and the phase tree, so
+the trained point moves against the data with temperature. The model bench was run at
+both temperature ends of ss and ff by ``make drift-runs`` (``signoff sim
+signoff/huadq.toml model --corner C --at temp=T --at channel_loss_db=9.0 -j 1 --out
+build/drift/C_END``, transistor block runs, commit fa28dbd), and ``make drift`` (model,
+commit 7888300) trained the link on one end's tables, swapped in the other end's with
+``Link::set_tables`` and issued the re-centre command (CONTROL bit 2). The command reruns
+the strobe sweep of training at the trained Vrefs, takes the coarse run nearest the old
+code and keeps the slip and word delay. Its figures are in datasheet section 10.1 and
+``doc/drift.rst``.
+
+18.1 No operating point at ss -40 °C
+   The first drift run at ss -40 °C (commit a9d3014) stopped in the DQ DC state of a
+   long run of zeros (``blk_dq_zeros``): gmin and source stepping failed and the
+   operating point ended with a time step too small at node ``xdrv.mainb``. Nodes
+   between off devices float at -40 °C, which note 8.3 met with main high at ff. Both
+   states now take the 1 Gohm shunts of the transient that starts from them. At ss
+   105 °C and ff -40 °C the runs of commit fa28dbd then gave the codes and margins of the
+   committed tables (ss: code 47, 0.598 UI, 52.4 mV; ff: code 38, 0.540 UI, 33.4 mV),
+   with ``low_v`` lower by under 0.4 uV.
+
+18.2 Longest window after a swing
+   Trained on its own tables, ss at -40 °C chose code 27 and at 105 °C code 47. After the
+   swing from 105 to -40 °C the strobe samples 60.7 ps earlier against the data, and the
+   command moved the code from 47 to 65, while the window at code 27 lies one UI away.
+   A command that took the longest run, as training does, could take that window, and
+   every word would then be one bit off the kept slip. The command's coarse sweep takes
+   the run nearest the old code instead (``nearest_run``), which is right while the
+   strobe has moved by less than half a UI (62.5 ps). The ss swing of the whole range
+   comes within 1.8 ps of that limit.
+
+18.3 Checker blind to a slipped word
+   ``huadq_drift`` on the trapezoid tables with the strobe moved 0.68 UI (the test
+   ``drift_run_far``) re-centred with no flag and counted no word error after the
+   command, although the window taken was the one a UI away. The self-synchronising
+   PRBS-7 checker accepts a stream slipped by a bit. The model now compares the bits
+   that each slicer decides before the swing and after the command, edge for edge
+   (``framing_shift``), which gave 1 bit there and 0 in the four runs of ``make drift``.
+   The logic itself has no such check, so a swing of more than half a UI since the
+   last training or command needs a whole training.
+
+18.4 Divider state of the block tables
+   Each block run starts the divider afresh, so the tables of two temperatures can hold
+   its two states, every phase two UI apart. A trial build that swapped such tables in
+   as read moved every word by two bits against the kept slip (``framing_shift`` of -2
+   with the test tables ``drift_hot_turned``). ``set_tables`` now takes the new phases and instants to
+   within one UI of the running ones by steps of two UI, as silicon keeps its divider
+   state through a swing. The ss and ff tables of ``make drift`` hold the same state at
+   both ends.
