@@ -293,23 +293,25 @@ crossed-clean:
 # ----------------------------------------------------------------------
 # OpenROAD flow of the logic
 # ----------------------------------------------------------------------
-# make flow routes huadq_logic on every core and prints the stage times
-# and the timed figures. flow-check stops after synthesis and reads the
-# SDC on the netlist, which is enough to catch a slip in the periods or
-# an unconstrained endpoint within a few minutes.
+# make flow routes huadq_logic on every core (or FLOW_CORES) and prints
+# the stage times and the timed figures. flow-check stops after synthesis
+# and reads the SDC on the netlist, which is enough to catch a slip in the
+# periods, an unconstrained endpoint or a crossing's bound within a few
+# minutes.
 
 FLOW_RUN   := build/flow/make
 FLOW_CHECK := build/flow/check
+FLOW_CORES ?= $(shell nproc)
 
 .PHONY: flow flow-check plot-routed
 
 flow:
 	rm -rf $(FLOW_RUN)
-	python3 bench/flow.py --work $(FLOW_RUN) --cores $$(nproc)
+	python3 bench/flow.py --work $(FLOW_RUN) --cores $(FLOW_CORES)
 
 flow-check:
 	rm -rf $(FLOW_CHECK)
-	python3 bench/flow.py --early --work $(FLOW_CHECK) --cores $$(nproc)
+	python3 bench/flow.py --early --work $(FLOW_CHECK) --cores $(FLOW_CORES)
 
 plot-routed:
 	$(PYTHON_EXE) plots/routed.py --gds $(FLOW_RUN)/flow/results/asap7/huadq_logic/base/6_final.gds \

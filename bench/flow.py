@@ -23,8 +23,13 @@ CORNERS  = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 CLOCKS   = ("clk_word", "clk_tx", "clk_rx")
 PERIODS  = {"clk_word": 2000.0, "clk_tx": 500.0, "clk_rx": 500.0}
 
+# Bounded crossings and their bounds in the SDC, in ps
+CROSSINGS = {"word_tx": 500.0, "fifo_entries": 1500.0, "gray_pointer": 500.0, "reset": 500.0}
+
 CORNER_FIGURES = tuple(f"{clock}_period_ps" for clock in CLOCKS) + \
+                 tuple(f"crossing_{name}_paths" for name in CROSSINGS) + \
                  ("unconstrained_endpoints", "endpoints", "setup_slack_ps", "hold_slack_ps", "time_done")
+BOUND_FIGURES  = tuple(f"crossing_{name}_bound_ps" for name in CROSSINGS)
 
 STAGES = (("synthesis", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"),
           ("global_route", "5_1_"), ("detailed_route", "5_2_"), ("finish", ("5_3_", "6_")))
@@ -66,12 +71,20 @@ def corner(text):
     warnings = sdc_warnings(text)
     if warnings:
         raise FlowError("the SDC was read with warnings: " + "; ".join(warnings))
-    found = figures(text, CORNER_FIGURES)
+    found = figures(text, CORNER_FIGURES + BOUND_FIGURES)
     missing = [name for name in CORNER_FIGURES if name not in found]
     if missing:
         raise FlowError("timing log without " + ", ".join(missing))
     if found["endpoints"] <= 0:
         raise FlowError("no timing endpoints")
+
+    # A false path over a crossing leaves it with no timed path
+    for name in CROSSINGS:
+        if found[f"crossing_{name}_paths"] <= 0:
+            raise FlowError(f"crossing {name} has no timed path")
+        if f"crossing_{name}_bound_ps" not in found:
+            raise FlowError(f"timing log without crossing_{name}_bound_ps")
+
     for name in ("setup_slack_ps", "hold_slack_ps"):
         if abs(found[name]) > 1e9:
             raise FlowError(f"{name} is infinite, so nothing was timed")
@@ -92,6 +105,12 @@ def worst(corners):
         if len(periods) != 1:
             raise FlowError(f"{clock} is timed at different periods: {sorted(periods)}")
         result[f"{clock}_period_ps"] = periods.pop()
+    for name in CROSSINGS:
+        bounds = {found[f"crossing_{name}_bound_ps"] for found in corners.values()}
+        if len(bounds) != 1:
+            raise FlowError(f"crossing {name} is timed at different bounds: {sorted(bounds)}")
+        result[f"crossing_{name}_bound_ps"] = bounds.pop()
+        result[f"crossing_{name}_paths"] = min(found[f"crossing_{name}_paths"] for found in corners.values())
     for name, found in sorted(corners.items()):
         result[f"setup_slack_{name}_ns"] = found["setup_slack_ps"] / 1000
         result[f"hold_slack_{name}_ns"] = found["hold_slack_ps"] / 1000
@@ -204,18 +223,25 @@ def routed(work, cores, rerun=True):
 
 
 def early(work, cores):
-    """Synthesis and the SDC on its netlist, held to the specified periods."""
+    """Synthesis and the SDC on its netlist, held to the specified periods and bounds."""
     status = orfs(work, ["synth"], cores, "synth.log")
     if status != 0:
         raise FlowError(f"synthesis stopped with status {status}, see {work}/synth.log")
     corners = {name: time_corner(work, name, os.path.join(RESULTS, "1_synth.odb"), None)
                for name in CORNERS}
     result = {name: value for name, value in worst(corners).items() if "slack" not in name}
+    return result, unheld(result)
+
+
+def unheld(result):
+    """Early check figures off the specified periods and the SDC's bounds."""
     wrong = [f"{clock} period {result[f'{clock}_period_ps']:g} ps, not {period:g}"
              for clock, period in PERIODS.items() if result[f"{clock}_period_ps"] != period]
     if result["unconstrained_endpoints"] != 0:
         wrong.append(f"{result['unconstrained_endpoints']:g} unconstrained endpoints")
-    return result, wrong
+    wrong += [f"crossing {name} bound {result[f'crossing_{name}_bound_ps']:g} ps, not {bound:g}"
+              for name, bound in CROSSINGS.items() if result[f"crossing_{name}_bound_ps"] != bound]
+    return wrong
 
 
 def main():

@@ -24,10 +24,15 @@ set_timing_derate -late  1.05
 set_max_delay 500 -ignore_clock_latency -from [get_clocks clk_word] -to [get_clocks clk_tx]
 set_false_path -hold -from [get_clocks clk_word] -to [get_clocks clk_tx]
 
-# A FIFO entry is read one to two word clocks after it is written. The
-# Gray pointer is held to one ck0 cycle so that it is never seen before
-# its entry settles.
-set_max_delay 2000 -ignore_clock_latency -from [get_clocks clk_rx] -to [get_clocks clk_word]
+# An entry is read at least 2000 ps after its write when the read pointer
+# locks. The read then runs free while the strobe sweep moves clk_rx up to
+# 480 ps later at ss, which leaves 1520 ps, so the entries get 1500 ps.
+#
+# A late Gray pointer only makes the read lock later, because the read
+# stays two entries behind the pointer it sees. The pointer is bounded so
+# that the skew between its two bits stays far inside the 2000 ps between
+# steps, and the synchroniser never sees both bits change at once.
+set_max_delay 1500 -ignore_clock_latency -from [get_clocks clk_rx] -to [get_clocks clk_word]
 set_max_delay 500  -ignore_clock_latency -from [get_clocks clk_rx] -to [get_pins -hierarchical *gray_meta*/D]
 set_false_path -hold -from [get_clocks clk_rx] -to [get_clocks clk_word]
 

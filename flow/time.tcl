@@ -43,6 +43,49 @@ if {[regexp {There (?:are|is) (\d+) unconstrained endpoint} $report -> count]} {
 }
 puts "endpoints = [llength [sta::endpoints]]"
 
+# Crossings
+# Each bounded crossing prints its count of timed paths, one an endpoint,
+# and the bound of its worst path. A false path over a crossing leaves
+# it no timed path, so its bound is not printed and bench/flow.py stops.
+# The ends of one search are freed by the next, so each is read at once.
+proc crossing {name from to {skip {}}} {
+    set ends {}
+    foreach end [find_timing_paths -from $from -to $to -path_delay max \
+                     -group_path_count 1000000 -endpoint_path_count 1 -unique_paths_to_endpoint] {
+        if {[get_full_name [$end pin]] ni $skip} {
+            lappend ends $end
+        }
+    }
+    puts "crossing_${name}_paths = [llength $ends]"
+    if {[llength $ends] == 0} {
+        return
+    }
+
+    set worst [lindex $ends 0]
+    foreach end $ends {
+        if {[$end slack] < [$worst slack]} {
+            set worst $end
+        }
+    }
+
+    # A max-delay end is required at its bound less the setup or
+    # recovery margin, with the clock latency ignored
+    if {[$worst is_path_delay]} {
+        set bound [expr {([$worst data_required_time] + [$worst margin]) * 1e12}]
+        puts [format "crossing_%s_bound_ps = %.3f" $name $bound]
+    } else {
+        puts "crossing_${name}_bound_ps = none"
+    }
+}
+
+set gray_pins [get_pins -hierarchical *gray_meta*/D]
+set gray_names [lmap pin $gray_pins {get_full_name $pin}]
+
+crossing word_tx      [all_registers -clock clk_word -clock_pins] [get_clocks clk_tx]
+crossing fifo_entries [get_clocks clk_rx] [get_clocks clk_word] $gray_names
+crossing gray_pointer [get_clocks clk_rx] $gray_pins
+crossing reset        [get_ports rst_n] [get_clocks {clk_tx clk_rx}]
+
 # Slack
 puts [format "setup_slack_ps = %.3f" [expr {[sta::worst_slack_cmd max] * 1e12}]]
 puts [format "hold_slack_ps = %.3f" [expr {[sta::worst_slack_cmd min] * 1e12}]]

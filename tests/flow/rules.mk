@@ -3,4 +3,5 @@
 # ======================================================================
 
 TESTS += "python3 tests/flow/test_flow.py" \
-         "make -s flow-check"
+         "make -s flow-check" \
+         "bash tests/flow/false_path.sh"

@@ -52,6 +52,44 @@ class Corner(unittest.TestCase):
             flow.corner(text)
 
 
+class Crossings(unittest.TestCase):
+
+    def test_known_bounds(self):
+        found = flow.corner(case("time_slow.log"))
+        self.assertEqual(found["crossing_word_tx_bound_ps"], 500.0)
+        self.assertEqual(found["crossing_fifo_entries_bound_ps"], 1500.0)
+        self.assertEqual(found["crossing_gray_pointer_bound_ps"], 500.0)
+        self.assertEqual(found["crossing_reset_bound_ps"], 500.0)
+        self.assertEqual(found["crossing_word_tx_paths"], 17)
+        self.assertEqual(found["crossing_fifo_entries_paths"], 128)
+
+    def test_false_path_fails(self):
+        with self.assertRaisesRegex(flow.FlowError, "word_tx has no timed path"):
+            flow.corner(case("time_no_crossing.log"))
+
+    def test_missing_bound_fails(self):
+        text = case("time_slow.log").replace("crossing_gray_pointer_bound_ps = 500.000\n", "")
+        with self.assertRaisesRegex(flow.FlowError, "crossing_gray_pointer_bound_ps"):
+            flow.corner(text)
+
+    def test_missing_count_fails(self):
+        text = case("time_slow.log").replace("crossing_reset_paths = 4\n", "")
+        with self.assertRaisesRegex(flow.FlowError, "crossing_reset_paths"):
+            flow.corner(text)
+
+    def test_bound_of_no_max_delay_fails(self):
+        text = case("time_slow.log").replace("crossing_fifo_entries_bound_ps = 1500.000",
+                                             "crossing_fifo_entries_bound_ps = none")
+        with self.assertRaisesRegex(flow.FlowError, "unparsed.*fifo_entries"):
+            flow.corner(text)
+
+    def test_garbled_bound_fails(self):
+        text = case("time_slow.log").replace("crossing_word_tx_bound_ps = 500.000",
+                                             "crossing_word_tx_bound_ps = 0.5ns")
+        with self.assertRaisesRegex(flow.FlowError, "0.5ns"):
+            flow.corner(text)
+
+
 class Worst(unittest.TestCase):
 
     def setUp(self):
@@ -66,6 +104,14 @@ class Worst(unittest.TestCase):
             self.assertAlmostEqual(result["hold_slack_ns"], 0.0126)
             self.assertEqual(result["unconstrained_endpoints"], 2)
             self.assertEqual(result["clk_tx_period_ps"], 500.0)
+            self.assertEqual(result["crossing_fifo_entries_bound_ps"], 1500.0)
+            self.assertEqual(result["crossing_word_tx_paths"], 16)
+            self.assertEqual(result["crossing_reset_paths"], 4)
+
+    def test_bounds_must_agree(self):
+        other = dict(self.fast, crossing_word_tx_bound_ps=2000.0)
+        with self.assertRaisesRegex(flow.FlowError, "word_tx"):
+            flow.worst({"slow": self.slow, "fast": other})
 
     def test_periods_must_agree(self):
         other = dict(self.fast, clk_rx_period_ps=0.5)
@@ -75,6 +121,28 @@ class Worst(unittest.TestCase):
     def test_no_corner_fails(self):
         with self.assertRaises(flow.FlowError):
             flow.worst({})
+
+
+class Early(unittest.TestCase):
+
+    def setUp(self):
+        self.result = flow.worst({"slow": flow.corner(case("time_slow.log")),
+                                  "fast": flow.corner(case("time_slow.log"))})
+
+    def test_clean_passes(self):
+        self.assertEqual(flow.unheld(self.result), [])
+
+    def test_loose_entries_fail(self):
+        result = dict(self.result, crossing_fifo_entries_bound_ps=2000.0)
+        self.assertEqual(flow.unheld(result), ["crossing fifo_entries bound 2000 ps, not 1500"])
+
+    def test_tight_gray_pointer_fails(self):
+        result = dict(self.result, crossing_gray_pointer_bound_ps=250.0)
+        self.assertEqual(flow.unheld(result), ["crossing gray_pointer bound 250 ps, not 500"])
+
+    def test_period_in_ns_fails(self):
+        result = dict(self.result, clk_rx_period_ps=0.5)
+        self.assertEqual(flow.unheld(result), ["clk_rx period 0.5 ps, not 500"])
 
 
 class Route(unittest.TestCase):
