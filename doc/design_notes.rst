@@ -3252,6 +3252,132 @@ flow's defaults.
    sourced before global routing). It cut the router by 11 CPU minutes in t13 and left
    the slow corner's setup slack at 12.2 ps against 4.5 ps.
 
+15.12 Crossing bounds
+   A false path written over a crossing, such as the 16:4 load, leaves no endpoint
+   unconstrained in OpenSTA (note 15.6), so the period and endpoint rows passed with the
+   crossing untimed. The bench now times each bounded crossing on its own, and the FIFO
+   entries are bounded by 1500 ps instead of 2000 ps.
+
+   When the read pointer of ``des4to16`` locks, each entry is read 2000 to 4000 ps after
+   its write, plus the delay of the Gray pointer into its synchroniser. The read then
+   runs free, and the strobe sweep moves ``clk_rx`` up to 480 ps later at ss, so an
+   entry can be read 1520 ps after its write. An entry path of 1.6 to 2.0 ns passed the
+   old bound and would be read before it settled. A late Gray pointer only makes every
+   read later by as much, because the read stays two entries behind the pointer it has
+   seen, and at 500 ps the latest read (4500 ps after the write) is still far ahead of
+   the entry's next write 8000 ps after it. The pointer's bound holds the skew
+   between its two bits far inside the 2000 ps between pointer steps, so the
+   synchroniser never sees both bits change in one sample. The SDC's comments now say
+   so, in place of "never seen before its entry settles".
+
+   ``flow/time.tcl`` searches each crossing with ``find_timing_paths``, one path an
+   endpoint, and prints the count of timed paths and the bound of the worst one as
+   ``crossing_NAME_paths`` and ``crossing_NAME_bound_ps``. With
+   ``-ignore_clock_latency`` a max-delay end is required at its bound less the
+   endpoint's setup or recovery time, so the bound is the required time plus that
+   margin. The crossings are given in the following table, with their counts on the
+   synthesised logic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Name
+        - Searched from, to
+        - Bound (ps)
+        - Paths
+      * - ``word_tx``
+        - registers on ``clk_word``, ``clk_tx``
+        - 500
+        - 17
+      * - ``fifo_entries``
+        - ``clk_rx``, ``clk_word`` without the Gray synchroniser
+        - 1500
+        - 128
+      * - ``gray_pointer``
+        - ``clk_rx``, the ``gray_meta`` inputs
+        - 500
+        - 2
+      * - ``reset``
+        - ``rst_n``, ``clk_tx`` and ``clk_rx``
+        - 500
+        - 4
+
+   ``rst_n`` is an input on the word clock, so ``word_tx`` starts at the registers to
+   leave it to ``reset``. The 17 paths of ``word_tx`` are the 16 bits of the test
+   pattern's word, which synthesis shares between the eight DQ, and the toggle. A
+   crossing with no timed path prints no bound, and ``bench/flow.py`` fails on it with
+   ``crossing NAME has no timed path``. A worst path that is not a max-delay end prints
+   ``none``, which fails as an unparsed figure, and the bounds must agree at both
+   corners. The project rows ``flow_word_tx_bound``, ``flow_fifo_entries_bound``,
+   ``flow_gray_pointer_bound`` and ``flow_reset_bound`` hold the routed figures to the
+   SDC's bounds, and the early check compares its own figures with the same bounds. The
+   bound of the worst path alone does not show a false path over part of a crossing
+   while another of its paths keeps the bound. The path count then falls, but no row
+   holds it.
+
+   The early check was run as ``make flow-check FLOW_CORES=2`` in copies of commit
+   3893718 (``git archive``), clean and with each slip applied. The results are given in
+   the following table (synthesised logic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Copy
+        - Printed
+        - Exit
+      * - clean
+        - periods 2000, 500, 500 ps, 0 unconstrained endpoints, bounds 500, 1500, 500,
+          500 ps over 17, 128, 2 and 4 paths
+        - 0
+      * - ``tests/cases/flow/false_path_word_tx.patch``
+        - ``error: crossing word_tx has no timed path``
+        - 2
+      * - ``tests/faults/flow_rx_period_ns.patch``
+        - ``flow-check: clk_rx period 0.5 ps, not 500``, every bound as on the clean copy
+        - 2
+      * - entries at ``set_max_delay 2000``
+        - ``flow-check: crossing fifo_entries bound 2000 ps, not 1500``
+        - 2
+
+   The exit is that of make, and the bench itself returned 1. Each took 40 to 49 s of
+   wall time. ``tests/flow/false_path.sh`` runs the early check on a copy with the false
+   path in the test suite (about 40 s) and passes only when it fails on ``word_tx``.
+
+   The whole bench then ran once as ``python3 bench/flow.py --work build/flow/full
+   --cores 2`` on commit 3893718, beside other work at load averages of 2 to 4. Its
+   figures are given in the following table (routed logic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Value
+      * - Setup slack, slow and fast (ns)
+        - 0.0122, 0.0912
+      * - Hold slack, fast and slow (ns)
+        - 0.0177, 0.0367
+      * - Route violations (after passes 0 to 3)
+        - 0 (2,478, 184, 52, 0)
+      * - Unconstrained endpoints
+        - 0
+      * - Periods of ``clk_word``, ``clk_tx``, ``clk_rx`` (ps)
+        - 2000, 500, 500
+      * - Bounds of ``word_tx``, ``fifo_entries``, ``gray_pointer``, ``reset`` (ps)
+        - 500, 1500, 500, 500
+      * - Paths of the same
+        - 17, 128, 2, 4
+      * - Router, CPU and wall minutes
+        - 39.0, 20.2
+      * - Whole bench, CPU and wall minutes (``/usr/bin/time``)
+        - 44.5, 24.8
+
+   The router left the same violations after each pass as t13 in note 15.11, and the
+   slack is that of t13 to 0.1 ps, as the new bound limits no path. ``report_checks`` on
+   the same ``6_final.odb`` and ``6_final.spef`` at the slow corner gave the worst entry
+   path 180.8 ps, 1305.9 ps inside its bound, and the worst Gray pointer path 130.4 ps.
+   The router took 39.0 CPU minutes for the passes that took 86.0 in t13, and the cause
+   of the difference was not looked into.
+
 16 Phase tree
 =============
 
