@@ -1250,11 +1250,13 @@ derate on early and late paths. Its constraints are given in the following table
      - max delay 500, hold cut
      - the word is loaded 0.5 to 1.5 ns into its word clock
    * - ``clk_rx`` to ``clk_word`` (FIFO entries)
-     - max delay 2000, hold cut
-     - an entry is read one to two word clocks after it is written
+     - max delay 1500, hold cut
+     - the strobe sweep moves ``clk_rx`` later by up to 480 ps at ss after the read
+       pointer locks, so an entry can be read 1520 ps after its write
    * - ``clk_rx`` to the Gray pointer synchroniser
      - max delay 500, hold cut
-     - the pointer is never seen before its entry settles
+     - keeps the skew of the pointer's bits far inside the 2000 ps between its steps; a
+       late pointer only delays the read, which stays two entries behind
    * - ``rst_n`` into the ``clk_tx`` and ``clk_rx`` synchronisers
      - max delay 500, hold cut
      - the release is synchronised in each domain
@@ -1275,7 +1277,11 @@ After the clock tree the clocks are propagated, so the logic's own clock latency
 every boundary path. The ``flow`` bench (``bench/flow.py``) runs the flow and then times
 ``6_final.odb`` with its extracted ``6_final.spef`` in one OpenSTA session a corner,
 each with that corner's Liberty only. It fails on a missing or unparsed report, and on a
-warning while the SDC is read. The figures of the flow bench in the clean-clone CI run
+warning while the SDC is read. For each bounded crossing it also prints the bound of the
+worst path as timed and the count of timed paths, and a crossing with no timed path (a
+false path written over it) fails the bench. Project rows hold the four bounds to 500,
+1500, 500 and 500 ps, and ``make flow-check`` reads the same figures on the synthesised
+netlist (design note 15.12). The figures of the flow bench in the clean-clone CI run
 of commit 8625400 (``make ci-time``, routed logic) are given in the following table. The
 logic and the flow settings are those of commit 4d8dd51, whose CI run gave the same
 figures.
