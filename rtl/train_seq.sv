@@ -48,11 +48,17 @@ module train_seq #(
     // Constants
     // ------------------------------------------------------------------
 
+    // A delay code acts only on strobe edges that enter the line after
+    // it, which reach the slicers up to 4.7 ns later (ss, 12 dB channel,
+    // code 127). The first word booked to a code is decided at least
+    // (DL_GUARD + rx_latency) x 2 ns - 14.6 ns after the write, so 5
+    // clocks leave 0.7 ns over that latency at the default rx_latency.
+    // With both retries the time-outs sum to 4,072 word clocks.
     localparam int          CHECK_WORDS   = 4;
-    localparam logic [4:0]  DL_GUARD      = 5'd2;
+    localparam logic [4:0]  DL_GUARD      = 5'd5;
     localparam logic [10:0] RX_LIMIT      = 11'd64;
-    localparam logic [10:0] STROBE_LIMIT  = 11'd320;
-    localparam logic [10:0] VREF_LIMIT    = 11'd1280;
+    localparam logic [10:0] STROBE_LIMIT  = 11'd416;
+    localparam logic [10:0] VREF_LIMIT    = 11'd1120;
     localparam logic [10:0] ALIGN_LIMIT   = 11'd200;
     localparam logic [5:0]  RETRY_STEP    = 6'd6;
     localparam int          FLUSH_CLOCKS  = 32;

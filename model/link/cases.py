@@ -69,6 +69,8 @@ def write_tables(folder, pulse, swing, slicers, vref, delay, zq_offset=0.004, ap
         "flight_time_s": FLIGHT, "high_v": LOW + swing, "low_v": LOW,
         "dac_tau_s": 4e-9, "zq_ref_v": 0.35, "zq_offset_v": zq_offset,
         "zq_pu_code": 36, "strobe_offset_v": 0.0, "cpu_s": 0.0,
+        "strobe_lag_t_rise_s": 72e-12, "strobe_lag_c_fall_s": 72e-12,
+        "phase_tree_delay_s": 80e-12,
     }
     # Phase edges a fixed aperture ahead of DQ 0's slicer instants
     instants = {s: instant for dq, s, _, instant in slicers if dq == 0}
@@ -158,6 +160,16 @@ def broken_tables(root):
     lines = (folder / "summary.txt").read_text().splitlines()
     (folder / "summary.txt").write_text(
         "\n".join(line for line in lines if not line.startswith("dac_tau_s")) + "\n")
+
+    folder = copy("bad_tree")
+    lines = (folder / "summary.txt").read_text().splitlines()
+    (folder / "summary.txt").write_text(
+        "\n".join(line for line in lines if not line.startswith("phase_tree_delay_s")) + "\n")
+
+    folder = copy("bad_step")
+    lines = (folder / "pulse.txt").read_text().splitlines()
+    (folder / "pulse.txt").write_text("\n".join(
+        line if line.startswith("#") else line.split()[0] + " 0.000000000e+00" for line in lines) + "\n")
 
     folder = copy("bad_phase")
     lines = (folder / "summary.txt").read_text().splitlines()

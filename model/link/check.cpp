@@ -21,8 +21,9 @@ const char* usage =
     "                          [--noise-rms V] [--jitter-rms S]\n"
     "       link_check crosscheck --blocks DIR --clocks N [--dm K]\n"
     "                          [--noise-rms V] [--jitter-rms S]\n"
-    "       link_check capture --blocks DIR [--latency S] [--divider 0|1]\n"
-    "       link_check tables  --blocks DIR\n";
+    "       link_check capture --blocks DIR [--latency S] [--divider 0|1] [--odd-late S]\n"
+    "       link_check tables  --blocks DIR\n"
+    "       link_check latency --blocks DIR\n";
 
 class Arguments {
 public:
@@ -165,10 +166,18 @@ void crosscheck(const Arguments& arguments)
 
 // Receive boundary after a quiet training: the last word's clk_rx and
 // decision instants against the ph1 edge that retimed it, and the words
-// in error over 64 clocks
+// in error over 64 clocks. --odd-late moves ph1 and ph3, and with them
+// the instants of slicers 1 and 3, later against ph0 and ph2.
 void capture(const Arguments& arguments)
 {
     Tables tables = Tables::read(arguments.text("blocks"));
+    double late = arguments.number("odd-late", 0.0);
+    double cycle = 4.0 * tables.summary.ui_s;
+    for (int phase : {1, 3}) {
+        tables.summary.phase_s[phase] = std::fmod(tables.summary.phase_s[phase] + late + cycle, cycle);
+        for (auto& dq : tables.slicers)
+            dq[phase].instant_s = std::fmod(dq[phase].instant_s + late + cycle, cycle);
+    }
     Knobs knobs;
     knobs.rx_latency_s = arguments.number("latency", 0.0);
     knobs.divider_state = static_cast<int>(arguments.number("divider", 0.0));
@@ -191,6 +200,11 @@ void capture(const Arguments& arguments)
     figure("read_after_retime_ui", (timing.read_s - timing.retime_s) / ui);
     for (int s = 0; s < slicer_count; s++)
         figure("decision_ui_s" + std::to_string(s), (timing.decision_s[s] - timing.retime_s) / ui);
+}
+
+void latency(const Arguments& arguments)
+{
+    figure("strobe_latency_ps", 1e12 * strobe_latency(Tables::read(arguments.text("blocks"))));
 }
 
 void tables(const Arguments& arguments)
@@ -221,6 +235,8 @@ int main(int argc, char** argv)
             capture(arguments);
         else if (probe == "tables")
             tables(arguments);
+        else if (probe == "latency")
+            latency(arguments);
         else
             throw Error("unknown probe '" + probe + "'");
     } catch (const std::exception& error) {

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <ctime>
+#include <limits>
 #include <random>
 
 #include "Vhuadq_logic.h"
@@ -36,7 +37,56 @@ struct Event {
     Edge edge;
 };
 
+// A phase edge at the slicers, and the moment its strobe edge left the
+// serialiser and entered the delay line
+struct PhaseEdge {
+    double time;
+    double launch;
+};
+
+constexpr double never = std::numeric_limits<double>::infinity();
+
 }  // namespace
+
+// ======================================================================
+// Strobe path latency
+// ======================================================================
+// phase_s is the leaf's rising edge folded into 4 UI of the pulse frame,
+// in which strobe edge k leaves the serialiser at k UI as DQ bit k does.
+// ph0 follows a rising DQS_t edge (even k) by
+//   strobe_lag            line at code 0 and the split
+//   + far-end crossing    half swing of the step response, flight included
+//   + receiver + divider  not in the tables, under 2 UI
+//   + phase_tree_delay_s
+// so the folded edge is unfolded to the first place above the known part.
+// A code adds its delay_s less delay_s[0].
+
+double strobe_latency(const Tables& tables)
+{
+    const Summary& summary = tables.summary;
+    const double ui = summary.ui_s;
+    Pulse pulse(tables);
+    double half = 0.5 * (summary.high_v - summary.low_v);
+    double crossing = never;
+    double before = 0.0;
+    for (double t = pulse.first_s(); t <= pulse.last_s(); t += 1e-12) {
+        double step = 0.0;
+        for (double back = t; back > pulse.first_s(); back -= ui)
+            step += pulse.p(back);
+        if (step >= half) {
+            crossing = t - 1e-12 * (step - half) / (step - before);
+            break;
+        }
+        before = step;
+    }
+    if (crossing == never)
+        throw Error(tables.folder + ": the pulse's step never reaches half the swing");
+
+    double lag = 0.5 * (summary.strobe_lag_t_rise_s + summary.strobe_lag_c_fall_s);
+    double known = lag + crossing + summary.phase_tree_delay_s;
+    double rest = summary.phase_s[0] - known;
+    return known + rest - 2.0 * ui * std::floor(rest / (2.0 * ui));
+}
 
 // ======================================================================
 // State
@@ -47,7 +97,6 @@ struct Link::State {
     Knobs knobs;
     Pulse pulse;
     double ui;
-    double flight;
 
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vhuadq_logic> logic;
@@ -66,7 +115,12 @@ struct Link::State {
     uint32_t slicer_outputs = 0;
     CaptureTiming timing;
     std::vector<std::pair<double, bool>> enable_history;
+    std::vector<std::pair<double, int>> code_history;
     int applied_vref[dq_count];
+
+    double latency = 0.0;
+    double shift_low = 0.0;
+    double shift_high = 0.0;
 
     double cpu_s = 0.0;
     long long decided = 0;
@@ -75,7 +129,7 @@ struct Link::State {
 
     State(const Tables& tables_, const Knobs& knobs_)
         : tables(tables_), knobs(knobs_), pulse(tables_, knobs_.pulse_scale, knobs_.skew_s),
-          ui(tables_.summary.ui_s), flight(tables_.summary.flight_time_s),
+          ui(tables_.summary.ui_s),
           context(std::make_unique<VerilatedContext>()), random(knobs_.seed)
     {
         context->commandArgs(0, static_cast<const char**>(nullptr));
@@ -91,7 +145,15 @@ struct Link::State {
             dacs[dq] = VrefDac(tau, tables.vref_v[reset_vref_start]);
             applied_vref[dq] = reset_vref_start;
         }
-        enable_history.push_back({-1.0, false});
+        enable_history.push_back({-never, false});
+
+        latency = knobs.strobe_latency_s ? *knobs.strobe_latency_s : strobe_latency(tables);
+        if (!std::isfinite(latency) || latency < 0.0)
+            throw Error("strobe latency must be finite and not negative");
+        for (int code = 0; code < delay_codes; code++) {
+            shift_low = std::min(shift_low, tables.delay_shift(code));
+            shift_high = std::max(shift_high, tables.delay_shift(code));
+        }
 
         // Time of each de-emphasis setting's largest cursor
         for (int dm = 0; dm < dm_settings; dm++) {
@@ -115,6 +177,7 @@ struct Link::State {
         logic->rx_bits = 0;
         logic->zq_decision = 0;
         logic->eval();
+        code_history.push_back({-never, logic->dl_code});
     }
 
     double word_start(long clock) const { return knobs.word_phase_s + clock * word_period_s; }
@@ -127,14 +190,14 @@ struct Link::State {
                clock < knobs.reset_clock + knobs.reset_length;
     }
 
-    bool strobe_running(double time) const
+    // An edge runs when dqs_enable was high for the word that launched it
+    bool strobe_running(double time, double launch) const
     {
         if (knobs.strobe_stop_clock >= 0 && time >= word_start(knobs.strobe_stop_clock))
             return false;
-        double launched = time - flight;
         bool enabled = false;
         for (const auto& [at, value] : enable_history) {
-            if (at > launched)
+            if (at > launch)
                 break;
             enabled = value;
         }
@@ -150,10 +213,64 @@ struct Link::State {
     // against the word clock while the data are sampled at the same
     // place in the eye.
 
-    double phase_edge(int phase) const
+    void note_code(double time)
     {
-        int dl = logic->dl_code;
-        return tables.summary.phase_s[phase] + tables.delay_shift(dl) + 2.0 * ui * divider;
+        int code = logic->dl_code;
+        if (code != code_history.back().second)
+            code_history.push_back({time, code});
+    }
+
+    int code_at(double time) const
+    {
+        auto later = std::upper_bound(code_history.begin(), code_history.end(), time,
+                                      [](double moment, const std::pair<double, int>& entry) {
+                                          return moment < entry.first;
+                                      });
+        return std::prev(later)->second;
+    }
+
+    double phase_origin(int phase) const
+    {
+        return tables.summary.phase_s[phase] + 2.0 * ui * divider;
+    }
+
+    // Edge n of a phase leaves the serialiser the code-0 latency before
+    // its code-0 place, and takes the delay code in force at that moment
+    PhaseEdge phase_edge(int phase, long n) const
+    {
+        double nominal = phase_origin(phase) + n * 4.0 * ui;
+        double launch = nominal - latency;
+        return {nominal + tables.delay_shift(code_at(launch)), launch};
+    }
+
+    // A code step moves the edges, so the neighbours of the code-0 place
+    // are tried over the line's whole range
+    PhaseEdge edge_after(int phase, double after) const
+    {
+        const double period = 4.0 * ui;
+        long first = static_cast<long>(std::floor((after - shift_high - phase_origin(phase)) / period));
+        long last = static_cast<long>(std::floor((after - shift_low - phase_origin(phase)) / period));
+        PhaseEdge found{never, 0.0};
+        for (long n = first - 1; n <= last + 1; n++) {
+            PhaseEdge edge = phase_edge(phase, n);
+            if (edge.time > after && edge.time < found.time)
+                found = edge;
+        }
+        return found;
+    }
+
+    PhaseEdge edge_at_or_before(int phase, double time) const
+    {
+        const double period = 4.0 * ui;
+        long first = static_cast<long>(std::floor((time - shift_high - phase_origin(phase)) / period));
+        long last = static_cast<long>(std::floor((time - shift_low - phase_origin(phase)) / period));
+        PhaseEdge found{-never, 0.0};
+        for (long n = first - 1; n <= last + 1; n++) {
+            PhaseEdge edge = phase_edge(phase, n);
+            if (edge.time <= time && edge.time > found.time)
+                found = edge;
+        }
+        return found;
     }
 
     // Slicer instant less its own phase edge, within two UI either way
@@ -162,18 +279,6 @@ struct Link::State {
         double period = 4.0 * ui;
         double span = tables.slicers[dq][slicer].instant_s - tables.summary.phase_s[slicer];
         return span - period * std::floor(span / period + 0.5);
-    }
-
-    double rx_phase() const
-    {
-        return phase_edge(3) + knobs.rx_latency_s + knobs.rx_phase_s;
-    }
-
-    // First edge of a period-spaced train strictly after `after`
-    static double next_after(double phase, double period, double after)
-    {
-        double count = std::floor((after - phase) / period) + 1.0;
-        return phase + count * period;
     }
 
     int threshold_code(int dq) const
@@ -186,29 +291,31 @@ struct Link::State {
     // on ph1, so the word is the one retimed on the last ph1 edge. Slicer
     // s was captured on ph(s+2), 3 - s UI before that edge, from its own
     // decision 2 UI earlier again, so the four bits are in time order,
-    // slicer 0 first. Every edge is looked for in a window that puts its
-    // nominal place 2 UI or half a UI from the window's ends.
+    // slicer 0 first. Each capture edge is the last one at or before
+    // retime - (1 - s) UI, which while the code stands still is the one
+    // edge in (retime - (5 - s) UI, retime - (1 - s) UI], its nominal
+    // place 2 UI from either end. The decision edge is found in the same
+    // way 2 UI before its capture.
     void capture(double time)
     {
-        const double period = 4.0 * ui;
         int dm = logic->dm_code;
         double read = time - knobs.rx_phase_s;
-        double retime = next_after(phase_edge(1), period, read - period);
-        std::array<double, slicer_count> clock_edge{};
+        PhaseEdge retime = edge_at_or_before(1, read);
+        std::array<PhaseEdge, slicer_count> clock_edge{};
         for (int s = 0; s < slicer_count; s++) {
-            double captured = next_after(phase_edge((s + 2) % 4), period, retime - 3.5 * ui);
-            clock_edge[s] = next_after(phase_edge(s), period, captured - period);
+            PhaseEdge captured = edge_at_or_before((s + 2) % 4, retime.time - (1 - s) * ui);
+            clock_edge[s] = edge_at_or_before(s, captured.time);
         }
         timing.read_s = read;
-        timing.retime_s = retime;
+        timing.retime_s = retime.time;
         for (int s = 0; s < slicer_count; s++)
-            timing.decision_s[s] = clock_edge[s] + aperture(0, s);
+            timing.decision_s[s] = clock_edge[s].time + aperture(0, s);
 
         for (int dq = 0; dq < dq_count; dq++)
             for (int s = 0; s < slicer_count; s++) {
-                double signal_time = clock_edge[s] + aperture(dq, s);
+                double signal_time = clock_edge[s].time + aperture(dq, s);
                 double event_time = signal_time + knobs.rx_phase_s;
-                if (!strobe_running(event_time))
+                if (!strobe_running(event_time, clock_edge[s].launch))
                     continue;
 
                 double jitter = knobs.jitter_rms_s > 0.0 ? knobs.jitter_rms_s * normal(random) : 0.0;
@@ -289,12 +396,12 @@ struct Link::State {
         size_t next = 0;
         double time = start;
         for (;;) {
-            double rx_time = next_rx_edge(time);
-            bool rx_first = rx_time < end &&
-                            (next >= events.size() || rx_time < events[next].time - time_tolerance_s);
+            PhaseEdge rx = next_rx_edge(time);
+            bool rx_first = rx.time < end &&
+                            (next >= events.size() || rx.time < events[next].time - time_tolerance_s);
             if (rx_first) {
-                time = rx_time;
-                rx_edge(rx_time);
+                time = rx.time;
+                rx_edge(rx);
                 continue;
             }
             if (next >= events.size())
@@ -315,6 +422,7 @@ struct Link::State {
                 next++;
             }
             logic->eval();
+            note_code(time);
 
             if (tx_rose)
                 launch(time);
@@ -326,16 +434,20 @@ struct Link::State {
         cpu_s += static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC;
     }
 
-    double next_rx_edge(double time) const
+    // clk_rx is ph3 plus the logic's own clock latency
+    PhaseEdge next_rx_edge(double time) const
     {
         if (rx_high)
-            return last_rx_rise + 2.0 * ui;
+            return {last_rx_rise + 2.0 * ui, 0.0};
         double after = last_rx_rise < -0.5 ? time : std::max(time, last_rx_rise + 2.5 * ui);
-        return next_after(rx_phase(), 4.0 * ui, after - time_tolerance_s);
+        double offset = knobs.rx_latency_s + knobs.rx_phase_s;
+        PhaseEdge edge = edge_after(3, after - time_tolerance_s - offset);
+        edge.time += offset;
+        return edge;
     }
 
     // A stopped strobe skips the rising edge and keeps clk_rx low
-    void rx_edge(double time)
+    void rx_edge(const PhaseEdge& edge)
     {
         if (rx_high) {
             logic->clk_rx = 0;
@@ -343,8 +455,9 @@ struct Link::State {
             rx_high = false;
             return;
         }
+        double time = edge.time;
         last_rx_rise = time;
-        if (!strobe_running(time))
+        if (!strobe_running(time, edge.launch))
             return;
         capture(time);
         logic->rx_bits = slicer_outputs;
@@ -368,7 +481,7 @@ struct Link::State {
         }
         bool enable = logic->dqs_enable;
         if (enable != enable_history.back().second)
-            enable_history.push_back({time, enable});
+            enable_history.push_back({time + 4.0 * ui, enable});
         tx_clock++;
     }
 
@@ -451,6 +564,7 @@ bool Link::dqs_enable() const { return state_->logic->dqs_enable; }
 uint32_t Link::tx_bits() const { return state_->logic->tx_bits; }
 uint32_t Link::rx_bits() const { return state_->logic->rx_bits; }
 int Link::divider_state() const { return state_->divider; }
+double Link::strobe_latency_s() const { return state_->latency; }
 CaptureTiming Link::last_capture() const { return state_->timing; }
 
 TrainResult Link::train(long limit)

@@ -41,19 +41,22 @@ constexpr double target_ber     = 1e-12;
 // crosses) before it builds a Link from them.
 
 struct Summary {
-    double vdd_v           = 0.0;
-    double temp_c          = 0.0;
-    double ui_s            = 0.0;
-    double channel_loss_db = 0.0;
-    double flight_time_s   = 0.0;
-    double high_v          = 0.0;
-    double low_v           = 0.0;
-    double dac_tau_s       = 0.0;
-    double zq_ref_v        = 0.0;
-    double zq_offset_v     = 0.0;
-    int    zq_pu_code      = 0;
-    double strobe_offset_v = 0.0;
-    double cpu_s           = 0.0;
+    double vdd_v               = 0.0;
+    double temp_c              = 0.0;
+    double ui_s                = 0.0;
+    double channel_loss_db     = 0.0;
+    double flight_time_s       = 0.0;
+    double high_v              = 0.0;
+    double low_v               = 0.0;
+    double dac_tau_s           = 0.0;
+    double zq_ref_v            = 0.0;
+    double zq_offset_v         = 0.0;
+    int    zq_pu_code          = 0;
+    double strobe_offset_v     = 0.0;
+    double strobe_lag_t_rise_s = 0.0;
+    double strobe_lag_c_fall_s = 0.0;
+    double phase_tree_delay_s  = 0.0;
+    double cpu_s               = 0.0;
     std::array<double, 4> phase_s{};
     std::map<std::string, double> values;
 };
@@ -77,6 +80,10 @@ struct Tables {
 
     double delay_shift(int code) const { return delay_s[code] - delay_s[0]; }
 };
+
+// Time from a strobe edge leaving the serialiser at delay code 0 to its
+// phase edge at the slicers
+double strobe_latency(const Tables& tables);
 
 // ======================================================================
 // Knobs
@@ -105,6 +112,9 @@ struct Knobs {
 
     // Vref DAC settling, 0 for an instant DAC
     std::optional<double> dac_tau_s;
+
+    // strobe path latency at delay code 0, replacing the tables' own
+    std::optional<double> strobe_latency_s;
 
     // divider start state, -1 draws it from the seed
     int divider_state = -1;
@@ -295,6 +305,7 @@ public:
     uint32_t tx_bits() const;
     uint32_t rx_bits() const;
     int divider_state() const;
+    double strobe_latency_s() const;
     CaptureTiming last_capture() const;
 
     // from reset to train_done or the clock limit

@@ -21,6 +21,7 @@ namespace {
 const char* usage =
     "usage: huadq_model --blocks DIR [--noise-rms V] [--jitter-rms S] [--seed N]\n"
     "                   [--dm auto|0|1|2|3] [--skew S] [--zq-offset V] [--rx-latency S]\n"
+    "                   [--strobe-latency S]\n"
     "                   [--wave-bits FILE --wave-out FILE]\n"
     "                   [--trace FILE] [--bathtub FILE]\n";
 
@@ -45,7 +46,7 @@ std::map<std::string, std::string> parse(int argc, char** argv)
 {
     static const std::vector<std::string> known = {
         "blocks", "noise-rms", "jitter-rms", "seed", "dm", "skew", "zq-offset",
-        "wave-bits", "wave-out", "trace", "bathtub", "rx-latency"};
+        "wave-bits", "wave-out", "trace", "bathtub", "rx-latency", "strobe-latency"};
     std::map<std::string, std::string> options;
     for (int i = 1; i < argc; i++) {
         std::string word = argv[i];
@@ -618,6 +619,10 @@ int main(int argc, char** argv)
         knobs.rx_latency_s = get("rx-latency", 0.0);
         if (options.count("zq-offset"))
             knobs.zq_offset_v = number("zq-offset", options["zq-offset"]);
+        if (options.count("strobe-latency"))
+            knobs.strobe_latency_s = number("strobe-latency", options["strobe-latency"]);
+        if (knobs.strobe_latency_s && *knobs.strobe_latency_s < 0)
+            throw Error("--strobe-latency must not be negative");
         double seed = get("seed", 1.0);
         if (seed < 0 || seed != std::floor(seed))
             throw Error("--seed must be a whole number");
@@ -733,6 +738,8 @@ int main(int argc, char** argv)
                 out.value("window_mv" + name, slicer.window_v * 1e3);
             }
         }
+        out.value("strobe_latency_ps",
+                  1e12 * (knobs.strobe_latency_s ? *knobs.strobe_latency_s : strobe_latency(tables)));
         out.count("bits_simulated", bits);
         out.value("bits_per_cpu_s", cpu_s > 0.0 ? bits / cpu_s : 0.0);
         return out.finite() ? 0 : 1;

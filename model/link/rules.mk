@@ -87,7 +87,8 @@ LINK_TESTS := \
     case_files superposition dac_settling \
     eye_noiseless eye_offset_sign eye_noise eye_jitter eye_ber worst_order_a worst_order_b \
     crosscheck_noise crosscheck_jitter \
-    capture_timing table_missing table_garbled table_short table_order table_no_summary_value \
-    table_no_phase table_no_folder model_run wave_writer
+    capture_timing capture_timing_odd_late table_missing table_garbled table_short table_order table_no_summary_value \
+    table_no_phase table_no_tree_delay table_no_step table_no_folder strobe_latency_known \
+    model_run wave_writer
 
 TESTS += $(foreach name,$(LINK_TESTS),'bash $(LINK_DIR)/tests.sh $(name)')

@@ -142,24 +142,31 @@ Summary read_summary(const std::string& path)
             throw Error(path + ": no value of " + name);
         return found->second;
     };
-    summary.vdd_v           = need("vdd_v");
-    summary.temp_c          = need("temp_c");
-    summary.ui_s            = need("ui_s");
-    summary.channel_loss_db = need("channel_loss_db");
-    summary.flight_time_s   = need("flight_time_s");
-    summary.high_v          = need("high_v");
-    summary.low_v           = need("low_v");
-    summary.dac_tau_s       = need("dac_tau_s");
-    summary.zq_ref_v        = need("zq_ref_v");
-    summary.zq_offset_v     = need("zq_offset_v");
-    summary.strobe_offset_v = need("strobe_offset_v");
-    summary.cpu_s           = need("cpu_s");
-    double pu_code          = need("zq_pu_code");
+    summary.vdd_v               = need("vdd_v");
+    summary.temp_c              = need("temp_c");
+    summary.ui_s                = need("ui_s");
+    summary.channel_loss_db     = need("channel_loss_db");
+    summary.flight_time_s       = need("flight_time_s");
+    summary.high_v              = need("high_v");
+    summary.low_v               = need("low_v");
+    summary.dac_tau_s           = need("dac_tau_s");
+    summary.zq_ref_v            = need("zq_ref_v");
+    summary.zq_offset_v         = need("zq_offset_v");
+    summary.strobe_offset_v     = need("strobe_offset_v");
+    summary.cpu_s               = need("cpu_s");
+    double pu_code              = need("zq_pu_code");
     for (int phase = 0; phase < 4; phase++)
         summary.phase_s[phase] = need(("phase" + std::to_string(phase) + "_s").c_str());
+    summary.strobe_lag_t_rise_s = need("strobe_lag_t_rise_s");
+    summary.strobe_lag_c_fall_s = need("strobe_lag_c_fall_s");
+    summary.phase_tree_delay_s  = need("phase_tree_delay_s");
 
     if (summary.ui_s <= 0.0 || summary.flight_time_s < 0.0 || summary.dac_tau_s < 0.0)
         throw Error(path + ": ui_s, flight_time_s or dac_tau_s out of range");
+    if (summary.strobe_lag_t_rise_s < 0.0 || summary.strobe_lag_c_fall_s < 0.0 ||
+        summary.phase_tree_delay_s < 0.0)
+        throw Error(path + ": strobe_lag_t_rise_s, strobe_lag_c_fall_s or phase_tree_delay_s "
+                    "negative");
     if (summary.high_v <= summary.low_v)
         throw Error(path + ": high_v must lie above low_v");
     if (pu_code != std::floor(pu_code) || pu_code < 0 || pu_code >= zq_codes)

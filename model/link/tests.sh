@@ -188,6 +188,18 @@ capture_timing)
     done
     ;;
 
+# ph1 and ph3, with slicers 1 and 3, 70 ps (0.56 UI) late against ph0
+# and ph2. Slicer 0's capture edge (ph2) then sits 3.56 UI before the
+# retiming ph1 edge, and slicers 0 and 2 decide 0.56 UI earlier against
+# it, so the four decisions stay in slicer order.
+capture_timing_odd_late)
+    run "$scratch/out" "$bin/link_check" capture --blocks "$cases/known" --odd-late 70e-12 &&
+        figures "$scratch/out" train_done=1 train_flags=0 word_errors=0 \
+            read_after_retime_ui=1.992:0.001 \
+            decision_ui_s0=-5.252:0.001 decision_ui_s1=-3.680:0.001 \
+            decision_ui_s2=-3.268:0.001 decision_ui_s3=-1.688:0.001
+    ;;
+
 table_missing)
     refused "zq.txt: cannot be read" "$bin/huadq_model" --blocks "$cases/bad_missing"
     ;;
@@ -206,8 +218,23 @@ table_no_summary_value)
 table_no_phase)
     refused "no value of phase1_s" "$bin/huadq_model" --blocks "$cases/bad_phase"
     ;;
+table_no_tree_delay)
+    refused "no value of phase_tree_delay_s" "$bin/huadq_model" --blocks "$cases/bad_tree"
+    ;;
+table_no_step)
+    refused "the pulse's step never reaches half the swing" "$bin/huadq_model" --blocks "$cases/bad_step"
+    ;;
 table_no_folder)
     refused "summary.txt: cannot be read" "$bin/huadq_model" --blocks "$cases/none"
+    ;;
+
+# Staircase step: -0.004 + 0.385 (x - 3.8) - 0.020 (x - 4.0) reaches half
+# of the 194 mV swing at x = 4.06575 UI (508.22 ps). With the 72 ps lag
+# and the 80 ps tree that is 660.22 ps, and ph0 at 335 ps unfolds in
+# steps of 2 UI to 835 ps, which leaves 174.78 ps to receiver and divider.
+strobe_latency_known)
+    run "$scratch/out" "$bin/link_check" latency --blocks "$cases/known" &&
+        figures "$scratch/out" strobe_latency_ps=835.0:0.05
     ;;
 
 # Training through the Verilated logic on the staircase tables

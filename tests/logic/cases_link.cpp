@@ -23,6 +23,7 @@ namespace {
 
 constexpr int REG_CONTROL    = 0x00;
 constexpr int REG_PRBS       = 0x01;
+constexpr int REG_DL         = 0x07;
 constexpr int REG_VREF       = 0x08;
 constexpr int REG_VREF_START = 0x10;
 constexpr int REG_ALIGN      = 0x18;
@@ -34,6 +35,7 @@ constexpr int OVERRIDE             = 0x8000;
 
 constexpr long   CLOCK_LIMIT = 8192;
 constexpr double UI_S        = 125e-12;
+constexpr double WORD_S      = 2e-9;
 
 // ----------------------------------------------------------------------
 // Tables and training
@@ -500,6 +502,54 @@ Outcome prbs_switch(Figures &figures)
     return pass();
 }
 
+// The strobe path's latency from 0 to 2.5 word clocks. Each code of the
+// reference sweep is held until its edges, the receive pipeline and the
+// checker's history have passed, and then checked over 32 words, in
+// which every slicer meets every bit of the PRBS-7 period, so the
+// reference window does not depend on where its words fall in the
+// sequence.
+constexpr long REFERENCE_SETTLE_CLOCKS = 24;
+constexpr long REFERENCE_CHECK_CLOCKS  = 32;
+
+std::vector<bool> reference_map(Link &link)
+{
+    std::vector<bool> map(delay_codes);
+    for (int code = 0; code < delay_codes; ++code) {
+        link.write_register(REG_DL, OVERRIDE | code);
+        link.clock(REFERENCE_SETTLE_CLOCKS);
+        link.write_register(REG_CONTROL, CONTROL_CLEAR_ERRORS);
+        link.clock(REFERENCE_CHECK_CLOCKS);
+        auto errors = read_errors(link);
+        map[code] = std::all_of(errors.begin(), errors.end(), [](int count) { return count == 0; });
+    }
+    link.write_register(REG_DL, 0);
+    return map;
+}
+
+Outcome strobe_latency(Figures &figures, int eighths)
+{
+    const Tables &tables = corner(figures, "ss");
+    Knobs knobs = quiet_knobs(figures);
+    knobs.strobe_latency_s = eighths * WORD_S / 8.0;
+    Link link(tables, knobs);
+    TrainResult result = link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(result);
+    if (!fault.empty()) return fail(fault);
+
+    // The whole window nearest the trained code
+    int dl = result.codes.dl;
+    double centre = -1.0;
+    for (const Run &run : passing_runs(reference_map(link))) {
+        if (run.first == 0 || run.last == delay_codes - 1) continue;
+        double middle = 0.5 * (run.first + run.last);
+        if (centre < 0.0 || std::fabs(middle - dl) < std::fabs(centre - dl)) centre = middle;
+    }
+    if (centre < 0.0) return fail(text("no whole window in the reference sweep, dl %d", dl));
+    if (std::fabs(dl - centre) > 1.0)
+        return fail(text("dl %d, reference window centre %.1f", dl, centre));
+    return pass();
+}
+
 Outcome dac_settling(Figures &figures)
 {
     const Tables &tables = corner(figures, "ss");
@@ -599,4 +649,9 @@ void add_link_cases(std::vector<Case> &cases)
 
     cases.push_back({"prbs_switch", prbs_switch});
     cases.push_back({"dac_settling", dac_settling});
+
+    // L18 strobe latency in eighths of a word clock
+    for (int eighths = 0; eighths <= 20; ++eighths)
+        cases.push_back({text("strobe_latency_%d_8", eighths),
+                         [=](Figures &f) { return strobe_latency(f, eighths); }});
 }

@@ -93,6 +93,7 @@ LoopbackSettings ss_settings(const Figures &figures)
     LoopbackSettings settings;
     settings.random_init_seed = figures.random_init_seed;
     settings.flight_ps = tables.summary.flight_time_s * 1e12;
+    settings.strobe_latency_ps = huadq::strobe_latency(tables) * 1e12;
     settings.delay_ps.clear();
     for (double delay : tables.delay_s) settings.delay_ps.push_back(delay * 1e12);
     for (int step = 0; step < 2; ++step)

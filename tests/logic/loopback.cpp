@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 
 #include "Vhuadq_logic.h"
 #include "verilated.h"
@@ -48,11 +49,10 @@ Loopback::Loopback(const LoopbackSettings &link_settings)
 
     next_word_ps = settings.word_phase_ps;
     next_tx_ps = settings.tx_phase_ps;
-    applied_shift_ps = rx_shift_ps();
-    next_rx_ps = settings.rx_phase_ps + settings.rx_latency_ps + applied_shift_ps;
+    codes.push_back({-std::numeric_limits<double>::infinity(), top->dl_code & 127});
+    rx_index = static_cast<long>(std::ceil(-(settings.rx_phase_ps + settings.rx_latency_ps) / FAST_PERIOD_PS));
     while (next_word_ps < 0) next_word_ps += WORD_PERIOD_PS;
     while (next_tx_ps < 0) next_tx_ps += FAST_PERIOD_PS;
-    while (next_rx_ps < 0) next_rx_ps += FAST_PERIOD_PS;
 }
 
 Loopback::~Loopback()
@@ -68,6 +68,7 @@ void Loopback::assert_reset()
 {
     top->rst_n = 0;
     top->eval();
+    note_code();
     enable_ps = -1.0;
 }
 
@@ -75,6 +76,7 @@ void Loopback::release_reset()
 {
     top->rst_n = 1;
     top->eval();
+    note_code();
     word_count = 0;
 }
 
@@ -105,7 +107,7 @@ uint16_t Loopback::read_register(int address)
 void Loopback::follow_strobe()
 {
     following = true;
-    follow_origin_ps = applied_shift_ps;
+    follow_origin_ps = edge_shift_ps;
 }
 
 // ----------------------------------------------------------------------
@@ -122,15 +124,35 @@ int Loopback::run_word_clocks(int count, bool stop_on_done)
     return static_cast<int>(count - (target - word_count));
 }
 
-double Loopback::rx_shift_ps() const
+void Loopback::note_code()
 {
-    return settings.delay_ps.at(top->dl_code & 127) - settings.delay_ps.front();
+    int code = top->dl_code & 127;
+    if (code != codes.back().second) codes.push_back({now_ps, code});
+}
+
+// Rising clk_rx edge of ph3 edge `index`, with the code in force when its
+// strobe edge left the serialiser
+double Loopback::rx_rise_ps(long index, double &shift_ps) const
+{
+    double nominal = settings.rx_phase_ps + index * FAST_PERIOD_PS;
+    double launch = nominal - settings.strobe_latency_ps;
+    auto later = std::upper_bound(codes.begin(), codes.end(), launch,
+                                  [](double moment, const std::pair<double, int> &entry) {
+                                      return moment < entry.first;
+                                  });
+    int code = std::prev(later)->second;
+    shift_ps = settings.delay_ps.at(code) - settings.delay_ps.front();
+    return nominal + shift_ps + settings.rx_latency_ps;
 }
 
 // Edges that fall together are applied before one eval, so every
-// register samples the values from before the edge.
+// register samples the values from before the edge. A code written now
+// can move a rising edge not yet taken, so that edge is placed again on
+// every step, never before the present.
 void Loopback::step_to_next_edge()
 {
+    double shift = 0.0;
+    double next_rx_ps = rx_high ? rx_fall_ps : std::max(now_ps, rx_rise_ps(rx_index, shift));
     double next = std::min({next_word_ps, next_tx_ps, next_rx_ps});
     now_ps = next;
 
@@ -145,24 +167,23 @@ void Loopback::step_to_next_edge()
     // dqs_enable, so the receive side starts at a phase of its own.
     bool strobe_here = enable_ps >= 0.0 && now_ps >= enable_ps + settings.rx_start_ps;
     if (rx && !rx_high && !strobe_here) {
-        next_rx_ps += FAST_PERIOD_PS;
+        ++rx_index;
         rx = false;
     }
     bool rx_rises = rx && !rx_high;
 
-    if (rx_rises) rx_edge();
+    if (rx_rises) {
+        edge_shift_ps = shift;
+        rx_edge();
+        ++rx_index;
+        rx_fall_ps = now_ps + FAST_PERIOD_PS / 2;
+    }
 
     if (word) { word_high = !word_high; top->clk_word = word_high; next_word_ps += WORD_PERIOD_PS / 2; }
     if (tx)   { tx_high = !tx_high;     top->clk_tx = tx_high;     next_tx_ps += FAST_PERIOD_PS / 2; }
-    if (rx) {
-        rx_high = !rx_high;
-        top->clk_rx = rx_high;
-        top->eval();
-        double shift = rx_shift_ps();
-        next_rx_ps += FAST_PERIOD_PS / 2 + (shift - applied_shift_ps);
-        applied_shift_ps = shift;
-    }
+    if (rx)   { rx_high = !rx_high;     top->clk_rx = rx_high; }
     top->eval();
+    note_code();
 
     if (tx_rises) tx_edge();
     if (word_rises) word_edge();
@@ -221,7 +242,7 @@ int Loopback::sample(int dq, double instant_ps) const
     if (vref < settings.vref_pass_low) return 1;
 
     instant_ps -= settings.dq_flight_ps[dq];
-    if (following) instant_ps -= applied_shift_ps - follow_origin_ps;
+    if (following) instant_ps -= edge_shift_ps - follow_origin_ps;
 
     for (auto launch = launches.rbegin(); launch != launches.rend(); ++launch) {
         if (instant_ps < launch->start_ps) continue;

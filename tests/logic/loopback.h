@@ -18,6 +18,9 @@ class VerilatedContext;
 // ----------------------------------------------------------------------
 // Times are in picoseconds. The RX clock moves with the strobe delay
 // code, as the delayed strobe moves the slicer clocks and ph3 together.
+// A code acts on the ph3 edges whose strobe edge left the serialiser
+// after the code was written, strobe_latency_ps before their place at
+// code 0.
 
 struct LoopbackSettings {
     double ui_ps          = 125.0;
@@ -26,6 +29,7 @@ struct LoopbackSettings {
     double rx_phase_ps    = 0.0;       // ph3 rising edge at delay code 0
     double rx_latency_ps  = 0.0;       // clk_rx after ph3, the logic's own clock latency
     double rx_start_ps    = 0.0;       // strobe arrival after dqs_enable, clk_rx idle before
+    double strobe_latency_ps = 0.0;    // strobe path from the serialiser to ph3 at code 0
     double flight_ps      = 2500.0;
     double dq_flight_ps[8] = {};      // extra flight of each DQ
     std::vector<double> delay_ps;      // strobe delay against code, 128 entries
@@ -85,7 +89,8 @@ private:
     void tx_edge();
     void rx_edge();
     int  sample(int dq, double instant_ps) const;
-    double rx_shift_ps() const;
+    void note_code();
+    double rx_rise_ps(long index, double &shift_ps) const;
 
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vhuadq_logic> top;
@@ -93,8 +98,9 @@ private:
     double now_ps = 0.0;
     double next_word_ps = 0.0;
     double next_tx_ps = 0.0;
-    double next_rx_ps = 0.0;
-    double applied_shift_ps = 0.0;
+    long   rx_index = 0;
+    double rx_fall_ps = 0.0;
+    double edge_shift_ps = 0.0;
     bool   following = false;
     double enable_ps = -1.0;
     double follow_origin_ps = 0.0;
@@ -105,4 +111,7 @@ private:
     struct Launch { double start_ps; uint32_t bits; };
     std::deque<Launch> launches;
     std::deque<uint8_t> sent[8];
+
+    // delay codes with the time each was written
+    std::vector<std::pair<double, int>> codes;
 };

@@ -86,6 +86,9 @@ def write_set(folder, corner, eye_scale=1.0, dl_range=None, zq_resistor="nominal
         f"zq_pu_code      = {spec['pu_code']}",
         f"strobe_offset_v = 0.0",
         f"cpu_s           = 0.0",
+        f"strobe_lag_t_rise_s = {spec['dl_first'] + 12e-12:.6e}",
+        f"strobe_lag_c_fall_s = {spec['dl_first'] + 12e-12:.6e}",
+        f"phase_tree_delay_s  = 8.0e-11",
     ]
     for phase in range(4):
         edge = (spec["instant"] + phase * UI - APERTURE) % (4 * UI)

@@ -44,18 +44,29 @@ receive path until then.
 
 ## 3 Training sequence
 
-The sequencer runs its phases in order, each with its own time-out. With both retries and every phase at its time-out, training ends within 3,960 word
-clocks. A time-out ends training with `train_done` and its flag, except a ZQ time-out,
+The sequencer runs its phases in order, each with its own time-out. The time-outs are
+512 word clocks a ZQ step, 64 for the RX start, 416 for each strobe sweep (the first,
+two Vref retries and the re-centre), 1,120 for the Vref sweep and 200 for the
+alignment, 4,072 in all, so training with both retries ends within 4,096 word clocks.
+A time-out ends training with `train_done` and its flag, except a ZQ time-out,
 after which the step keeps code 31 and training goes on.
 
 A code passes when every checked word of every DQ is free of errors. Each code is held
-for a guard time and then four checked words. The guard is 2 word clocks for a delay
+for a guard time and then four checked words. The guard is 5 word clocks for a delay
 code, DAC_WAIT[4:0] for a one-code Vref step, and DAC_WAIT[12:8] for the first code of a
 coarse or Vref sweep, since both follow a Vref jump. The sweep is pipelined. A tag
 travels with each word clock of the sweep and reaches the checker RX_LATENCY word
-clocks later, together with the words sliced under that code. The first word affected
-by a delay change reaches the checker 6 word clocks after the change, so the default of
-5 books the four checked words with one word of margin at either end.
+clocks later, together with the words sliced under that code.
+
+A delay code acts only on strobe edges that enter the line after it is written, and
+those reach the slicers after the line, the channel's flight, the receiver, the divider
+and the phase tree. The link model gives 3.1 to 3.8 ns on the 9 dB channel (ff code 0
+to ss code 127), and the 12 dB channel adds about 0.85 ns of flight. A word reaches the
+checker 9.9 to 13.8 ns after its slicers decide, depending on where the FIFO read falls
+against the word clock, and its check also reads the last 7 bits of the word before, so
+the first word booked to a code, (5 + RX_LATENCY) word clocks after the write, is
+decided at least 20 - 13.75 - 0.875 = 5.4 ns after it. The last booked word is decided
+before the next code is written, whatever the latency.
 
 The coarse sweep visits every fourth delay code. The longest run of passing codes with
 a failing code on both sides is chosen, or the longest run of all if every run touches

@@ -10,7 +10,7 @@ All times are in the pulse frame of the block tables, in which bit n of a DQ is 
 |---|---|---|
 | `clk_tx` | 500 ps | t = 4m UI. The word on `tx_bits` after edge m is launched as bits 4(m+1) to 4(m+1)+3, bit 4i of the word first |
 | `clk_word` | 2 ns | t = k·2 ns plus the word phase knob |
-| `clk_rx` | 500 ps | at the ph3 edge (`phase3_s` of the summary) plus the RX latency knob, shifted by the strobe delay, the divider state and the RX phase knob |
+| `clk_rx` | 500 ps | at the ph3 edge (`phase3_s` of the summary) plus the RX latency knob, shifted by the strobe delay in force when the edge entered the line (section 2.3), the divider state and the RX phase knob |
 
 Edges that fall together are applied before one evaluation of the logic. Reset is changed in the middle of a word clock, away from every edge. Reset is low from the first evaluation, and the logic is Verilated with `--x-initial-edge`, so every asynchronous reset acts at that evaluation as it would on silicon, including those of the receive side, whose clock stops during reset. Every register starts at zero, or random with the knob `random_init_seed`.
 
@@ -29,14 +29,25 @@ Every cursor inside the table's span is summed. A change of `dm_code` applies to
 
 Slicer s of DQ i samples every 4 UI at its own instant and decides 1 when v is above its own threshold.
 
-    instant   = instant_s + delay(dl_code) - delay(0) + 2 UI · divider + jitter
+    instant   = instant_s + delay(dl) - delay(0) + 2 UI · divider + jitter
     threshold = vref_dac(t) + offset_v + noise
 
-The divider state is drawn from the seed, so slicer 0 sees bit 0 or bit 2. Jitter and noise are seeded Gaussian draws, one each a decision. No decision is taken while the strobe is stopped or while `dqs_enable` was low one flight time earlier, and the slicer then holds its last output.
+Here dl is the delay code that was in force when the strobe edge of that clock entered the delay line (section 2.3). The divider state is drawn from the seed, so slicer 0 sees bit 0 or bit 2. Jitter and noise are seeded Gaussian draws, one each a decision. No decision is taken while the strobe is stopped or when `dqs_enable` was low for the word that launched the strobe edge of its clock, and the slicer then holds its last output.
 
-### 2.3 Capture
+### 2.3 Strobe latency and capture
 
-Each slicer is captured by its own flip-flop on ph(s+2), 2 UI after its decision, and slicers 0 to 2 are then retimed onto ph1 beside slicer 3, so the four bits of a DQ change together on ph1 and hold until the next ph1 edge. The phase edges are the summary's `phase0_s` to `phase3_s`, moved with the slicer instants by the strobe delay and the divider state, and each slicer decides at its phase edge plus its own aperture (its instant less its phase edge). At a `clk_rx` edge the logic reads the word retimed on the last ph1 edge, whose slicer s decided (5 - s) UI before that edge. The four bits are then in time order with slicer 0 first. With `clk_rx` on ph3 the word stands still 2 UI either side of the edge, so the RX latency knob (`rx_latency_s`, the logic's own clock latency) changes nothing between -2 and +2 UI, and beyond that reads the word one cycle earlier or later. Every edge is looked for in a window that puts its nominal place at least half a UI from the window's ends, so the strobe sweep and the RX phase knob never make a decision land twice or not at all.
+A delay code is written at the transmitter on a word clock edge and acts only on strobe edges that enter the line after it. Each edge reaches the slicers a latency later, which is taken from the tables:
+
+    latency(dl) = L0 + delay(dl) - delay(0)
+    L0          = strobe lag + step crossing + receiver and divider + phase_tree_delay_s
+
+The strobe lag is the mean of `strobe_lag_t_rise_s` and `strobe_lag_c_fall_s` (line at code 0 and split), and the step crossing is the time at which the step response built from the pulse table reaches half of `high_v - low_v`, the flight included. The summary's `phase0_s` is ph0's rising edge at the leaf, folded into 4 UI of the pulse frame in which strobe edge k leaves the serialiser at k UI, and ph0 follows the rising DQS_t edges (even k). L0 is therefore `phase0_s` unfolded in steps of 2 UI to the first value above the three known terms, which leaves the receiver and divider under 2 UI. The committed tables give L0 = 3.203, 3.319 and 3.120 ns at tt, ss and ff, with 40.7, 56.6 and 27.2 ps left to the receiver and divider. The knob `strobe_latency_s` replaces L0.
+
+The model keeps every code that the logic writes with its time. Edge n of phase p has its place at code 0 at `phase_s[p] + 2 UI · divider + 4n UI`, entered the line L0 earlier, and is moved by the delay shift of the code in force at that moment. The clocks of the slicers, the capture and retiming flip-flops and `clk_rx` all follow these edges. The strobe enable is taken at the same moment, from the word that launched the edge (4 UI after its `clk_tx` edge, as the data).
+
+Each slicer is captured by its own flip-flop on ph(s+2), 2 UI after its decision, and slicers 0 to 2 are then retimed onto ph1 beside slicer 3, so the four bits of a DQ change together on ph1 and hold until the next ph1 edge. Each slicer decides at its phase edge plus its own aperture (its instant less its phase edge). At a `clk_rx` edge the logic reads the word retimed on the last ph1 edge, whose slicer s decided (5 - s) UI before that edge. The four bits are then in time order with slicer 0 first. With `clk_rx` on ph3 the word stands still 2 UI either side of the edge, so the RX latency knob (`rx_latency_s`, the logic's own clock latency) changes nothing between -2 and +2 UI, and beyond that reads the word one cycle earlier or later.
+
+The capture edge of slicer s is the last ph(s+2) edge at or before `retime - (1 - s) UI`. While the code stands still that is the one edge in the window `(retime - (5 - s) UI, retime - (1 - s) UI]`, whose nominal place (3 - s UI before the retiming edge) lies 2 UI from either end, so a phase error of up to 2 UI between the phases moves no bit to another cycle. The decision edge is found in the same way, the last ph s edge at or before the capture edge. Only while a code change moves an edge by more than 2 UI can a window hold two edges or none.
 
 ### 2.4 Vref DAC
 
@@ -98,6 +109,7 @@ The options are listed in the following table.
 | `--skew` | 0 | extra channel delay of the data against the strobe, s |
 | `--zq-offset` | summary's | ZQ comparator offset, replacing `zq_offset_v` |
 | `--rx-latency` | 0 | `clk_rx` after ph3, s (the knob `rx_latency_s`) |
+| `--strobe-latency` | tables' | strobe path latency at code 0, s (the knob `strobe_latency_s`) |
 | `--wave-bits`, `--wave-out` | | bit file in, waveform table out |
 | `--trace` | | training trace of DQ 0 at the chosen setting (section 5.1) |
 | `--bathtub` | | bathtub curves at the chosen point (section 5.2) |
@@ -120,6 +132,7 @@ The figures are printed as `name = number` lines and are listed in the following
 | `window_ui_dqI`, `window_mv_dqI` | UI, mV | windows of each DQ |
 | `offset_mv_dqI_sS`, `threshold_mv_dqI_sS` | mV | offset and absolute threshold of each slicer |
 | `window_ui_dqI_sS`, `window_mv_dqI_sS` | UI, mV | windows of each slicer alone |
+| `strobe_latency_ps` | ps | strobe path latency at code 0 in use, L0 of section 2.3 |
 | `bits_simulated`, `bits_per_cpu_s` | | DQ bits sent in all runs, and per CPU second of the bit-by-bit runs |
 
 A wrong option or table ends the command with exit status 1, a message on stderr and no figure. A figure that is not finite is printed with the others, and the exit status is then 1 as well.
@@ -151,7 +164,7 @@ Neither file changes a printed figure, and the bits of the replay are not counte
 
 ## 6 Tables
 
-The reader refuses a missing file, a field that is not a finite number, a row with the wrong number of columns, a table with the wrong number of rows, a code, DQ, slicer or step out of order, a pulse time that does not increase or steps by more than 1 ps, a pulse span short of -1 UI to flight time + 12 UI, a delay that decreases, a slicer instant outside [0, 4 UI) and a summary without one of its values. Every message names the file and line.
+The reader refuses a missing file, a field that is not a finite number, a row with the wrong number of columns, a table with the wrong number of rows, a code, DQ, slicer or step out of order, a pulse time that does not increase or steps by more than 1 ps, a pulse span short of -1 UI to flight time + 12 UI, a delay that decreases, a slicer instant outside [0, 4 UI) and a summary without one of its values, `strobe_lag_t_rise_s`, `strobe_lag_c_fall_s` and `phase_tree_delay_s` included. Every message names the file and line. A pulse whose step never reaches half the swing gives no strobe latency and ends the run with an error.
 
 ## 7 Library
 
@@ -169,6 +182,7 @@ A bench builds a `Link` from `Tables` and `Knobs`, and calls `train()` or steps 
 | `divider_state` | seeded | 0 or 1 |
 | `rx_phase_s` | 0 | whole receive side (decisions and `clk_rx`) against the word clock |
 | `rx_latency_s` | 0 | `clk_rx` alone against ph3, the logic's own clock latency |
+| `strobe_latency_s` | tables' | strobe path latency at code 0 (section 2.3) |
 | `word_phase_s` | 0 | `clk_word` against `clk_tx` |
 | `strobe_stop_clock` | never | `clk_rx` held low from this word clock on |
 | `reset_clock`, `reset_length` | never, 4 | reset asserted again at a word clock, for a number of clocks |
@@ -192,10 +206,12 @@ The test tables in `tests/cases/link/` are written by `cases.py` (`make link-cas
 | `worst_order_a`, `worst_order_b` | DQ 0 and 1 exchanged | same margins, worst DQ 1 then 0 |
 | `crosscheck_noise`, `crosscheck_jitter` | bit-by-bit run at an error rate near 1e-2 | bit errors within 10% and 15% of the statistical rate |
 | `capture_timing` | staircase tables, phase edges 40 ps ahead of DQ 0's instants, RX latency 0, ±125 ps and 312.5 ps | trained with no word error, `clk_rx` 1.992, 2.992, 0.992 and 0.492 UI after the retiming ph1 edge, decisions 4.692, 3.680, 2.708 and 1.688 UI before it |
-| `table_*` | missing, garbled, short, out of order tables, missing value (`dac_tau_s`, `phase1_s`) | exit 1 naming the fault |
+| `capture_timing_odd_late` | the same, ph1 and ph3 with slicers 1 and 3 moved 70 ps late | trained with no flag and no word error, decisions 5.252, 3.680, 3.268 and 1.688 UI before the retiming edge, in slicer order |
+| `strobe_latency_known` | staircase tables, lag 72 ps, tree 80 ps, ph0 at 335 ps | L0 = 835.0 ps (step crossing 4.06575 UI) |
+| `table_*` | missing, garbled, short, out of order tables, missing value (`dac_tau_s`, `phase1_s`, `phase_tree_delay_s`), a pulse of zeros | exit 1 naming the fault |
 | `model_run` | staircase tables through the logic | trained with no flag, every figure printed |
 | `wave_writer` | bits 1011 | header, 2501 rows, 634 mV on bit 3 |
 
 ## 9 What the model leaves out
 
-The model leaves out the following. The step-1 ZQ table is taken at the summary's `zq_pu_code`, and a different pull-up code does not move it. The pulse is the same on every DQ, so crosstalk and DQ-to-DQ channel differences other than the skew knobs are absent. Slicer decisions have no metastability, no aperture beyond the instant, and no hysteresis or memory. The retimed bits change exactly on the ph1 edge, with no clock-to-output delay of the flip-flops. The strobe has no jitter of its own beyond the per-decision jitter, and its delay line switches without settling. Supply noise is not modelled. The driver's codes `pu_code` and `pd_code` do not change the pulse, whose swing is that of the block runs.
+The model leaves out the following. The step-1 ZQ table is taken at the summary's `zq_pu_code`, and a different pull-up code does not move it. The pulse is the same on every DQ, so crosstalk and DQ-to-DQ channel differences other than the skew knobs are absent. Slicer decisions have no metastability, no aperture beyond the instant, and no hysteresis or memory. The retimed bits change exactly on the ph1 edge, with no clock-to-output delay of the flip-flops and no setup check, so the model takes the earlier capture for a phase lag of up to 2 UI while the retiming flip-flops take it up to about 150 ps. The strobe has no jitter of its own beyond the per-decision jitter, and its delay line switches without settling: an edge takes the code in force when it entered the line, while in silicon a code change also acts on the edges inside the line. The strobe latency is the same on every phase and both edges, taken from ph0 and the rising crossing. Supply noise is not modelled. The driver's codes `pu_code` and `pd_code` do not change the pulse, whose swing is that of the block runs.

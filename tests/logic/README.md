@@ -6,7 +6,7 @@
 build/bin/logic_bench --tables tests/cases/blocks
 ```
 
-where the folder holds the block tables of the `tt`, `ss` and `ff` corners. `--case NAME` runs one case, and `--random-init SEED` starts every variable of the Verilated logic at a random value drawn from SEED (a positive integer) instead of zero, as flip-flops power up on silicon. `make test` runs the whole bench in that way at seeds 11 and 12, and every case must pass. Most cases train on the link model of `model/link` with the tables as read, or with one table or knob changed in memory. The serialiser and FIFO cases run on an ideal digital loopback (`loopback.cpp`) in which the bench owns every clock edge and every slicer decision.
+where the folder holds the block tables of the `tt`, `ss` and `ff` corners. `--case NAME` runs one case, and `--random-init SEED` starts every variable of the Verilated logic at a random value drawn from SEED (a positive integer) instead of zero, as flip-flops power up on silicon. `make test` runs the whole bench in that way at seeds 11 and 12, and every case must pass. Most cases train on the link model of `model/link` with the tables as read, or with one table or knob changed in memory. The serialiser and FIFO cases run on an ideal digital loopback (`loopback.cpp`) in which the bench owns every clock edge and every slicer decision. In both, a delay code acts on the strobe edges that enter the line after it is written, which reach the slicers and `clk_rx` the strobe path's latency later. The link model takes that latency from the tables (`model/link/README.md`, section 2.3), and the loopback from its setting `strobe_latency_ps`, which the cases at ss set to the ss tables' latency.
 
 ## 1 Output
 
@@ -46,12 +46,15 @@ Training passes when `train_done` is set with no flag within 4096 word clocks. T
 | `reset_at_N`               | reset at word clock N                                        | trains again to the codes of an undisturbed run                   |
 | `prbs_switch`              | PRBS-7 to 15 and back, twice                                 | no word error in 128 clocks after each switch                     |
 | `dac_settling`             | ss, slowest measured DAC time constant against an instant DAC | same Vref and delay codes                                         |
+| `strobe_latency_K_8`       | ss, strobe path latency K/8 word clock (K = 0 to 20, 0 to 5 ns at code 0) | trains, delay within one code of the centre of the reference window |
 | `ser16to4_phases`          | loopback, word clock at 80 phases against ck0                | every DQ carries one unbroken PRBS-7 stream                       |
 | `fifo_delay_sweep_ss`      | loopback, strobe arriving at 8 times over the word, data following the strobe | no word error while the delay walks over the ss range and back |
 | `loopback_word_skew_*`     | loopback, DQ flight times spread over 21 UI                  | as `word_skew_*`                                                  |
 | `rx_clock_quarter_*`       | loopback at ss, `clk_rx` 125 ps before or after ph3 while the retimed bits change on ph1 | trains with no flag, no word error in 256 clocks |
 
 The window and Vref centres come from a noiseless PRBS-7 eye of each slicer built from the pulse table (`eye_check.cpp`). A code passes there when every slicer's threshold lies between the highest zero and the lowest one at its instant, which is the rule the sweeps apply with the checker.
+
+The reference window of `strobe_latency_K_8` is measured on the trained link itself. At the trained Vrefs every delay code is set through the DL override, held 24 word clocks so that its strobe edges, the receive pipeline and the checker's history have passed, and checked over 32 words, in which every slicer meets every bit of the PRBS-7 period. The window is the whole run of passing codes nearest the trained code, and its centre may fall on a half code.
 
 ## 3 Limits
 
