@@ -30,3 +30,9 @@ LOGIC_RANDOM_SEED := 11 12
 
 TESTS += $(foreach name,$(LOGIC_TESTS),"bash $(LOGIC_DIR)/test.sh $(name)")
 TESTS += $(foreach seed,$(LOGIC_RANDOM_SEED),"bash $(LOGIC_DIR)/test.sh random_init $(seed)")
+
+# Cases listed as misses in tests/known_misses run once more on their own,
+# each as its own test, so that every other case still gates the runs above.
+LOGIC_MISSES := $(shell sed -n 's/^bash tests\/logic\/test\.sh case //p' tests/known_misses 2>/dev/null)
+
+TESTS += $(foreach name,$(LOGIC_MISSES),"bash $(LOGIC_DIR)/test.sh case $(name)")

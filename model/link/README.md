@@ -41,7 +41,7 @@ A delay code is written at the transmitter on a word clock edge and acts only on
     latency(dl) = L0 + delay(dl) - delay(0)
     L0          = strobe lag + step crossing + receiver and divider + phase_tree_delay_s
 
-The strobe lag is the mean of `strobe_lag_t_rise_s` and `strobe_lag_c_fall_s` (line at code 0 and split), and the step crossing is the time at which the step response built from the pulse table reaches half of `high_v - low_v`, the flight included. The summary's `phase0_s` is ph0's rising edge at the leaf, folded into 4 UI of the pulse frame in which strobe edge k leaves the serialiser at k UI, and ph0 follows the rising DQS_t edges (even k). L0 is therefore `phase0_s` unfolded in steps of 2 UI to the first value above the three known terms, which leaves the receiver and divider under 2 UI. The committed tables give L0 = 3.203, 3.319 and 3.120 ns at tt, ss and ff, with 40.7, 56.6 and 27.2 ps left to the receiver and divider. The knob `strobe_latency_s` replaces L0.
+The strobe lag is the mean of `strobe_lag_t_rise_s` and `strobe_lag_c_fall_s` (line at code 0 and split), and the step crossing is the time at which the step response built from the pulse table reaches half of `high_v - low_v`, the flight included. The summary's `phase0_s` is ph0's rising edge at the leaf, folded into 4 UI of the pulse frame in which strobe edge k leaves the serialiser at k UI, and ph0 follows the rising DQS_t edges (even k). L0 is therefore `phase0_s` unfolded in steps of 2 UI to the first value above the three known terms, which leaves the receiver and divider under 2 UI. The committed tables give L0 = 3.203, 3.319 and 3.120 ns at tt, ss and ff, with 35.6, 54.4 and 22.1 ps left to the receiver and divider. The knob `strobe_latency_s` replaces L0.
 
 The model keeps every code that the logic writes with its time. Edge n of phase p has its place at code 0 at `phase_s[p] + 2 UI · divider + 4n UI`, entered the line L0 earlier, and is moved by the delay shift of the code in force at that moment. The clocks of the slicers, the capture and retiming flip-flops and `clk_rx` all follow these edges. The strobe enable is taken at the same moment, from the word that launched the edge (4 UI after its `clk_tx` edge, as the data).
 

@@ -6,7 +6,7 @@
 build/bin/logic_bench --tables tests/cases/blocks
 ```
 
-where the folder holds the block tables of the `tt`, `ss` and `ff` corners. `--case NAME` runs one case, and `--random-init SEED` starts every variable of the Verilated logic at a random value drawn from SEED (a positive integer) instead of zero, as flip-flops power up on silicon. `make test` runs the whole bench in that way at seeds 11 and 12, and every case must pass. Most cases train on the link model of `model/link` with the tables as read, or with one table or knob changed in memory. The serialiser and FIFO cases run on an ideal digital loopback (`loopback.cpp`) in which the bench owns every clock edge and every slicer decision. In both, a delay code acts on the strobe edges that enter the line after it is written, which reach the slicers and `clk_rx` the strobe path's latency later. The link model takes that latency from the tables (`model/link/README.md`, section 2.3), and the loopback from its setting `strobe_latency_ps`, which the cases at ss set to the ss tables' latency.
+where the folder holds the block tables of the `tt`, `ss` and `ff` corners. `--case NAME` runs one case, and `--random-init SEED` starts every variable of the Verilated logic at a random value drawn from SEED (a positive integer) instead of zero, as flip-flops power up on silicon. `make test` runs the whole bench in that way at seeds 11 and 12, and every case must pass except those listed as misses in `tests/known_misses`, which `make test` runs again one by one (`bash tests/logic/test.sh case NAME`) and reports as listed misses. Most cases train on the link model of `model/link` with the tables as read, or with one table or knob changed in memory. The serialiser and FIFO cases run on an ideal digital loopback (`loopback.cpp`) in which the bench owns every clock edge and every slicer decision. In both, a delay code acts on the strobe edges that enter the line after it is written, which reach the slicers and `clk_rx` the strobe path's latency later. The link model takes that latency from the tables (`model/link/README.md`, section 2.3), and the loopback from its setting `strobe_latency_ps`, which the cases at ss set to the ss tables' latency.
 
 ## 1 Output
 
