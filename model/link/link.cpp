@@ -199,7 +199,6 @@ struct Link::State {
             throw Error(next.folder + ": UI differs from the running tables'");
         tables = in_divider_frame(next, tables);
         pulse = Pulse(tables, knobs.pulse_scale, knobs.skew_s);
-        flight = tables.summary.flight_time_s;
         find_peaks();
         find_latency();
 
