@@ -50,16 +50,17 @@ module train_seq #(
     // ------------------------------------------------------------------
 
     // A delay code acts only on strobe edges that enter the line after
-    // it, which reach the slicers up to 4.7 ns later (ss, 12 dB channel,
-    // code 127). The first word booked to a code is decided at least
-    // (DL_GUARD + rx_latency) x 2 ns - 14.6 ns after the write, so 5
-    // clocks leave 0.7 ns over that latency at the default rx_latency.
-    // With both retries the time-outs sum to 4,072 word clocks.
+    // it, which reach the slicers 3.1 to 4.7 ns later. The guard of 2
+    // word clocks books part of each code's first word under the code
+    // before it. A guard of 5 covers the latency but lets the four-word
+    // check pass codes at the ragged edge of the ss window, which trains
+    // up to 2 codes off the centre, so the guard stays at 2 until the
+    // fine sweep checks a whole PRBS-7 period at each code.
     localparam int          CHECK_WORDS   = 4;
-    localparam logic [4:0]  DL_GUARD      = 5'd5;
+    localparam logic [4:0]  DL_GUARD      = 5'd2;
     localparam logic [10:0] RX_LIMIT      = 11'd64;
-    localparam logic [10:0] STROBE_LIMIT  = 11'd416;
-    localparam logic [10:0] VREF_LIMIT    = 11'd1120;
+    localparam logic [10:0] STROBE_LIMIT  = 11'd320;
+    localparam logic [10:0] VREF_LIMIT    = 11'd1280;
     localparam logic [10:0] ALIGN_LIMIT   = 11'd200;
     localparam logic [5:0]  RETRY_STEP    = 6'd6;
     localparam int          FLUSH_CLOCKS  = 32;
@@ -236,7 +237,9 @@ module train_seq #(
     logic [6:0] edge_right;
     logic [7:0] edge_sum;
 
-    assign coarse_found = strobe_any_length != '0;
+    // A run of one coarse code is no window, because four words can pass
+    // one code at a Vref where the eye is closed
+    assign coarse_found = strobe_any_length > 7'd1;
 
     always_comb begin
         if (recentre_command && nearest_found) begin
