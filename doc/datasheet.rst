@@ -878,11 +878,13 @@ cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4 and L13 of
      - 0
      - 0
 
-Two cases of review L19 came after that run: ``recentre_drift_ss`` (the re-centre command
-after the strobe path moves 48 ps at ss) and ``drift_ss_bites`` (the same move with no
-command). With them the bench has 91 cases, and all pass on the committed tables at
-commit 7888300 (``build/bin/logic_bench --tables tests/cases/blocks``, logic on the
-model).
+Cases of reviews L18 and L19 came after that run: ``strobe_latency_K_8`` (the strobe
+path's latency from 0 to 2.5 word clocks in eighths at ss, the trained code within one
+code of the centre of a settled reference window), ``recentre_drift_ss`` (the re-centre
+command after the strobe path moves 48 ps at ss) and ``drift_ss_bites`` (the same move
+with no command). With them the bench has 112 cases, and all pass on the committed
+tables at commit 8288d88 (``build/bin/logic_bench --tables tests/cases/blocks``, logic
+on the model, 1,837 word clocks at tt and 2,048 with one retry).
 
 The logic must train from any power-up state once reset is applied, so ``make test``
 also runs the whole bench with Verilator's random initial values at seeds 11 and 12
@@ -1119,7 +1121,7 @@ judged again after the re-centre command of section 8.3, issued on the running l
 the other end's tables in force. The swing that the trained point survives at 1e-12 moves
 every sampling instant linearly in temperature by its measured shift until the first
 slicer errs above 1e-12, where the timing margin falls to 0. The results of ``make
-drift`` at commit 7888300 (model, with 2 mV rms of noise and 1 ps rms of jitter, on
+drift`` at commit 8288d88 (model, with 2 mV rms of noise and 1 ps rms of jitter, on
 transistor block runs of ``signoff sim signoff/huadq.toml model --corner C --at temp=T
 --at channel_loss_db=9.0`` at commit fa28dbd) are given in the following table. Every
 figure of each case is in ``doc/drift.rst``.
@@ -1133,63 +1135,70 @@ figure of each case is in ``doc/drift.rst``.
      - ff, trained at 105 °C
      - ff, trained at -40 °C
    * - Strobe path and DQ path shift to the other end (ps)
-     - -76.4, -15.6
-     - 66.7, 15.6
-     - -59.8, -10.2
-     - 49.0, 10.2
+     - -92.7, -15.6
+     - 67.2, 15.6
+     - -44.8, -10.2
+     - 48.7, 10.2
    * - Drift against the DQ path at the trained code (ps/K)
-     - 0.419
-     - 0.352
-     - 0.342
-     - 0.268
+     - 0.532
+     - 0.355
+     - 0.238
+     - 0.266
    * - Swing survived at 1e-12 (K)
-     - 88.5 of cooling
-     - 108.0 of warming
-     - 98.8 of cooling
-     - 140.2 of warming
+     - 76.4 of cooling
+     - 98.4 of warming
+     - the whole 145 of cooling
+     - 133.0 of warming
    * - Delay code, trained and after the command
-     - 47, 65
-     - 27, 20
-     - 73, 96
-     - 38, 22
+     - 81, 66
+     - 28, 13
+     - 24, 40
+     - 37, 20
    * - Timing margin at the trained point, trained and at the other end (UI)
-     - 0.598, 0
+     - 0.568, 0
      - 0.594, 0
-     - 0.531, 0
-     - 0.540, 0
+     - 0.526, 0.533
+     - 0.561, 0
    * - Timing margin after the command (UI)
-     - 0.597
-     - 0.568
-     - 0.521
-     - 0.546
+     - 0.595
+     - 0.569
+     - 0.533
+     - 0.570
    * - Voltage margin after the command (mV)
+     - 52.0
      - 52.4
-     - 25.8
-     - 44.6
-     - 34.6
+     - 35.1
+     - 45.2
    * - Command flags and word clocks
      - 0, 262
      - 0, 262
      - 0, 262
      - 0, 262
+   * - Words moved by the command (bits)
+     - -1
+     - 0
+     - 0
+     - 0
    * - Words in error over 1024 word clocks, before and after the command
-     - 8,197, 0
-     - 821, 0
-     - 520, 0
+     - 1,338, 0
+     - 3,341, 0
+     - 0, 0
      - 0, 0
 
-The drift of the 32 slicers lies within 0.004 ps/K of the mean in every case, so the
-phases move together. In each case the trained point leaves its 1e-12 window before the
-other end is reached, and the command brings the timing margin back to within 0.03 UI of
-the trained figure with the words framed as trained, which ``framing_shift`` checks
-against the bits each slicer decides. The voltage margin after the command at ss
-trained cold is 25.8 mV against 52.5 mV at training, because the command keeps the Vrefs
-trained at -40 °C. At ss trained hot the strobe moves 60.7 ps against the data over the
-range, 1.8 ps short of the half UI beyond which the command takes the window one UI away
-with no flag (section 8.3). At 0.419 ps/K the half UI is reached after about 149 K, so
-the controller must issue the command well within the swing survived. The words in error before the command come from the bit-by-bit run of the link
-model after the tables were swapped, and none is counted at ff trained cold, where the
-trained point lies just outside its 1e-12 window.
+The drift of the 32 slicers lies within a few thousandths of a ps/K of the mean, so the
+phases move together. The drift grows with the trained code, because the line's delay
+a code changes with temperature. In three of the four cases the trained point leaves its
+1e-12 window before the other end is reached, and the command brings the timing margin
+back to within 0.03 UI of the trained figure with the words framed as trained, which
+``framing_shift`` checks against the bits each slicer decides. At ss trained hot,
+training took the window at code 81, one UI later than the window at code 47, and over
+the range the strobe moves 77.1 ps against the data, past the half UI (62.5 ps) within
+which the command takes the trained window. The command then took code 66 with no flag,
+and every word moved by one bit, which the PRBS-7 checker does not see. Until the
+command checks the framing, the controller must issue it before the strobe has moved
+half a UI since the code was set, which at 0.532 ps/K is about 117 K at ss, or retrain
+(``recentre_framing`` in ``signoff/pending``). The words in error before the command
+come from the bit-by-bit run of the link model after the tables were swapped.
 
 11 Wire loads doubled
 =====================

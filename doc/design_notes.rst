@@ -1073,8 +1073,15 @@ Each note gives a design failure met while building the slice, its cause and its
 
    At 20 fins training ends with no flag and ``margin_time`` falls 0.144 UI under its
    0.25 UI, against 0.034 UI at 15 fins, so the patch again draws the two PMOS with 20
-   fins. Only the patch changed, and no part of the design. The faults check of a whole
-   run has not been rerun with it.
+   fins. Only the patch changed, and no part of the design.
+
+   With the guard back at 2 (note 17.5), a clone of commit 8288d88 with the 20-fin
+   patch applied ran ``signoff sim signoff/huadq.toml model --corner ss`` (model on
+   transistor block runs): at 9 dB training ended with no flag in 1,831 clocks and
+   ``margin_time`` was 0.073 UI and ``margin_voltage`` 9.1 mV, so the fault is caught.
+   At 12 dB training ended with ``train_flags`` 2 and that point gave no figure. The
+   clean tree on the same commit gave 0.568 UI. The faults check of a whole run is the
+   CI run that the README names.
 
 13 CI cost
 ==========
@@ -3679,10 +3686,10 @@ holds the leaf edge at ss to 30 ps.
 The strobe delay code is written at the transmitter on a word clock edge and acts only
 on strobe edges that enter the line after it. Each edge reaches the slicers after the
 line, the channel's flight, the strobe receiver, the divider and the phase tree. The
-link model and the loopback of the logic bench apply each code after that latency, the
-sequencer holds each delay code for a guard of 5 word clocks (``DL_GUARD``) before its
-first checked word, and the model looks for each capture edge in a window centred on
-its nominal place. The latency at code 0 (L0) comes from the block tables as the strobe lag (line
+link model and the loopback of the logic bench apply each code after that latency, and
+the model looks for each capture edge in a window centred on its nominal place. The
+sequencer's guard before the first checked word of a code (``DL_GUARD``) stays at 2
+word clocks, which does not cover the latency (note 17.5). The latency at code 0 (L0) comes from the block tables as the strobe lag (line
 at code 0 and split), the time at which the step response built from the pulse table
 reaches half the swing (flight included), the receiver and divider, and the tree delay.
 The summary's ``phase0_s`` is ph0's leaf edge folded into 4 UI of the pulse frame, in
@@ -3941,6 +3948,65 @@ half-swing crossing of the DQ step stands in for the receiver's switching point 
    the decisions 5.252, 3.680, 3.268 and 1.688 UI before the retiming edge, in slicer
    order. With the old window in a scratch build the same case ended with
    ``train_flags`` 2, 429 word errors and slicer 0 at 1.252 UI before the edge.
+
+
+17.5 Guard kept at 2 word clocks
+   With the guard at 5 (commit 88a1269) nine cases of the logic bench failed: eight
+   latency points (note 17.3) and ``vref_start_low_ss``, so the ``logic_bench`` row
+   would have failed. Scratch builds of the merged tree (commit b0bca1c with the guard,
+   the fine check and the coarse rule changed as the table gives, ``build/bin/logic_bench
+   --tables tests/cases/blocks``, logic on the model) decided the fix. They are given in
+   the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Guard
+        - Fine check (words)
+        - Coarse window
+        - Failing cases
+        - Training clocks
+      * - 5
+        - 4
+        - any run
+        - 9 (latency 3/8 to 10/8, ``vref_start_low_ss``)
+        - 2,059
+      * - 5
+        - 32
+        - at least 2 codes
+        - 1 (``recentre_drift_ss``, 0.236 UI after the command)
+        - 2,395
+      * - 2
+        - 4
+        - any run
+        - 1 (``vref_start_low_ss``, no retry)
+        - 1,837
+      * - 2
+        - 4
+        - at least 2 codes
+        - 0
+        - 1,837
+
+   ``vref_start_low_ss`` failed with the guard at 2 too once the model applied the
+   latency: at start code 18 one coarse code passed its four words, though the eye is
+   closed there, so no retry was made. A passing run of one coarse code no longer counts
+   as a window, and the case retries again (2,048 word clocks). The 32-word fine check
+   passed every latency point, but it needs a strobe time-out of about 560 word clocks,
+   over the 4,096 that the time-outs may sum to with the ZQ time-out of 512 a step, and
+   it left the re-centre case under 0.25 UI. The guard therefore stays at 2, and each
+   code's first checked word is still partly sliced under the code before it in
+   silicon, which the model now shows. All 21 latency points pass there. A guard that
+   covers the latency waits for a fine check over a whole PRBS-7 period and a new split
+   of the time-outs, and the row ``delay_guard`` stays in ``signoff/pending``.
+
+   The merged tree at commit 8288d88 gives the following figures (``make train
+   TRAIN_CORNER=C``, model on the committed block tables): tt code 52, 0.584 UI,
+   49.1 mV; ss code 81, 0.568 UI, 50.0 mV; ff code 37, 0.561 UI, 44.6 mV, each in 1,831
+   word clocks with no flag and de-emphasis 3. At ss training now takes the window one
+   UI later than code 47, because the longest run wins by one code. ``signoff sim
+   signoff/huadq.toml model --corner ss`` on the same commit (model on transistor block
+   runs) met every row: 0.568 UI, 50.0 mV, 1,831 clocks, and at 12 dB code 47, 0.391 UI
+   and a ``ber_log10`` of -36.5.
 
 
 18 Drift and the re-centre command

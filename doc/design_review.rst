@@ -472,5 +472,112 @@ The following table gives the findings.
        ``flow_rx_period_ns`` (the ``clk_rx`` period written as 0.5), caught by ``make
        flow-check``, which synthesises the logic, reads the SDC and stops on a period
        other than the specified one or on an unconstrained endpoint. A false path over the
-       16:4 load leaves no endpoint unconstrained in OpenSTA, so neither check catches
-       that slip.
+       16:4 load leaves no endpoint unconstrained in OpenSTA, so neither check caught
+       that slip. That open part is built in section 8.
+
+8 Findings of the review of the built design
+============================================
+
+The landed tree with the phase tree, the retimed capture and the flow was rerun whole on
+a clean clone and read against the specification and the plan. One fresh reviewer then
+worked cases through the training, the model and the flow with the figures of the
+committed block tables and the datasheet. Each finding was checked against the code
+before it was taken. The following table gives the findings, and the open part of L17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L18
+     - A delay code written at a word clock reaches the slicers after the line, the
+       channel's flight and the tree, about 3.0 ns at ss on the 9 dB channel (1.5 word
+       clocks). The sweep booked the first word of each code 2 word clocks after the
+       write, so in silicon that word was sliced mostly under the code before it, and
+       each window edge was found a step late on one side. The model and the logic
+       bench's loopback applied the code at the slicers at once, so neither saw it.
+     - misleads the trained point
+     - The model and the loopback apply each delay code at the slicers after the strobe
+       path's latency taken from the tables (strobe lag, flight, receiver and divider,
+       tree: 3.20, 3.32 and 3.12 ns at code 0 at tt, ss and ff on 9 dB, 4.17 ns at ss on
+       12 dB). The guard that covers that latency is not built: at 5 word clocks the
+       four-word check passes codes at the ragged edge of the ss window, and the fine
+       check over a whole PRBS-7 period that would cure it needs a strobe time-out over
+       the 4,096-clock sum. The guard stays at 2, and a passing run of one coarse code no
+       longer counts as a window.
+     - Built in the model and the logic bench, open in the sequencer: the ``logic`` bench
+       cases ``strobe_latency_0_8`` to ``strobe_latency_20_8`` (latency 0 to 2.5 word
+       clocks at ss, trained code within one code of the centre of a reference window
+       checked over 32 settled words) all pass at commit 8288d88, and the model's test
+       ``strobe_latency_known``. With the guard at 5, eight of them failed (design notes
+       17.3 and 17.5). ``delay_guard`` stays in ``signoff/pending``.
+   * - L19
+     - The strobe passes the delay line, the receiver, the divider and the tree, and the
+       DQ passes none of them, so the trained point moves against the data with
+       temperature. At ss the strobe path moves 92.7 ps and the DQ path 15.6 ps between
+       105 and -40 °C at code 81, 77.1 ps (0.62 UI) in all, while the 1e-12 window is
+       about 0.6 UI wide. A slice trained hot and then cooled samples outside its own
+       1e-12 window.
+     - breaks the lane after a temperature swing
+     - The datasheet gives the drift in ps a kelvin and the swing that the trained point
+       survives at 1e-12. A re-centre command (CONTROL bit 2) reruns the strobe sweep at
+       the trained Vrefs with the slip and word delay kept, and takes the passing window
+       nearest the old code, because the kept slip belongs to it.
+     - Built: ``make drift`` trains the model on the tables of one temperature end of ss
+       and ff and judges it on the other's, both ways. At commit 8288d88 the timing
+       margin at the trained point falls to 0 in three of the four cases and is 0.533 to
+       0.595 UI after the command (``doc/drift.rst``, datasheet section 10.1, design note
+       18). The ``logic`` bench cases ``recentre_drift_ss`` (the strobe moved 48 ps,
+       then the command, no word error after it and the alignment kept) and
+       ``drift_ss_bites`` (the same move with no command, word errors counted). The
+       nearest window is the trained one only while the strobe has moved less than half
+       a UI. At ss trained at 105 °C on code 81 the strobe moves 77.1 ps against the data
+       down to -40 °C, and the command took the window one UI away with no flag, so
+       ``recentre_framing`` stays in ``signoff/pending``.
+   * - L20
+     - The model looked for slicer 0's capture edge (ph2) after ``retime - 3.5 UI``, and
+       at ss that edge sits 61.6 ps inside the window. With ph1 and ph3 more than 61.6 ps
+       behind ph2 the model took the next cycle's edge and training ended with a strobe
+       time-out, while the retiming flip-flop on ph1 still takes the earlier capture up
+       to about 150 ps of lag. The 20-fin wide phase buffer of design note 12.2 met this.
+     - misleads the fault's calibration and a diagnosis
+     - Each capture edge is looked for in a window centred on its nominal place,
+       ``(retime - (5 - s) UI, retime - (1 - s) UI]``.
+     - Built: the model's test ``capture_timing_odd_late`` moves ph1 and ph3 70 ps late
+       and trains with no flag and no word error, the decisions in slicer order (design
+       note 17.4). The 20-fin copy of the wide phase buffer fault now trains at ss and
+       gives 0.073 UI against the 0.25 UI of ``margin_time`` (model bench at commit
+       8288d88), so the fault patch is back at 20 fins (design note 12.2).
+   * - L21
+     - The FIFO entries were bounded by 2000 ps. The read pointer locks and then runs
+       free, and the strobe sweep afterwards moves ``clk_rx`` later by up to 480 ps at
+       ss, so an entry can be read 1520 ps after its write, and an entry path of 1.6 to
+       2.0 ns would pass ``flow_setup`` and fail in silicon.
+     - misleads ``flow_setup``
+     - ``set_max_delay 1500`` on the entries, with the reason in the SDC. The Gray
+       pointer's comment gives its own reason: its bound keeps the skew of its bits far
+       inside the 2000 ps between steps, and a late pointer only delays the read, which
+       stays two entries behind.
+     - Built: the ``flow`` bench prints ``crossing_fifo_entries_bound_ps``, held to 1500
+       by the project row ``flow_fifo_entries_bound``; the flow bench at commit 3893718
+       timed 128 entry paths against 1500 ps, the worst 180.8 ps at ss (routed logic,
+       design note 15.12). ``make flow-check`` with the entries set back to 2000 fails.
+   * - L17, open part
+     - A false path written over the 16:4 load left no endpoint unconstrained in
+       OpenSTA, so neither the period rows nor the early check caught it.
+     - the flow rows can't catch that slip
+     - The flow bench prints, for each bounded crossing, the bound of its worst path as
+       timed and its count of timed paths, and a crossing with no timed path fails the
+       bench. The early check reads the same figures.
+     - Built: project rows ``flow_word_tx_bound``, ``flow_fifo_entries_bound``,
+       ``flow_gray_pointer_bound`` and ``flow_reset_bound`` (500, 1500, 500 and 500 ps).
+       ``tests/flow/false_path.sh`` in ``make test`` applies
+       ``tests/cases/flow/false_path_word_tx.patch`` (a false path over the 16:4 load)
+       to a copy: ``make flow-check`` fails there with "crossing word_tx has no timed
+       path" and passes on the clean SDC. A false path over part of a crossing while
+       another of its paths keeps the bound is not caught, because no row holds the path
+       counts.

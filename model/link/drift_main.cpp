@@ -3,6 +3,7 @@
 // ======================================================================
 
 #include "drift.h"
+#include "options.h"
 
 #include <cmath>
 #include <cstdio>
@@ -36,15 +37,6 @@ constexpr long command_limit  = 2048;
 constexpr long settle_clocks  = 64;
 constexpr long count_start    = 32;
 constexpr long check_clocks   = 1024;
-
-double number(const std::string& name, const std::string& text)
-{
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || !std::isfinite(value))
-        throw Error("--" + name + " '" + text + "' is not a number");
-    return value;
-}
 
 std::map<std::string, std::string> parse(int argc, char** argv)
 {
@@ -110,25 +102,8 @@ int main(int argc, char** argv)
     std::vector<int> settings;
     try {
         options = parse(argc, argv);
-        auto get = [&](const char* name, double fallback) {
-            return options.count(name) ? number(name, options[name]) : fallback;
-        };
-        knobs.noise_rms_v = get("noise-rms", 0.0);
-        knobs.jitter_rms_s = get("jitter-rms", 0.0);
-        double seed = get("seed", 1.0);
-        if (seed < 0 || seed != std::floor(seed))
-            throw Error("--seed must be a whole number");
-        knobs.seed = static_cast<uint64_t>(seed);
-        if (knobs.noise_rms_v < 0 || knobs.jitter_rms_s < 0)
-            throw Error("noise and jitter must not be negative");
-
-        std::string dm = options.count("dm") ? options["dm"] : "auto";
-        if (dm == "auto")
-            settings = {0, 1, 2, 3};
-        else if (dm.size() == 1 && dm[0] >= '0' && dm[0] <= '3')
-            settings = {dm[0] - '0'};
-        else
-            throw Error("--dm must be auto, 0, 1, 2 or 3");
+        noise_options(options, knobs);
+        settings = dm_options(options);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "huadq_drift: error: %s\n%s", error.what(), usage);
         return 1;

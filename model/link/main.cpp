@@ -3,6 +3,7 @@
 // ======================================================================
 
 #include "link.h"
+#include "options.h"
 
 #include <algorithm>
 #include <cmath>
@@ -32,15 +33,6 @@ constexpr double margin_limit_v  = 12e-3;
 
 constexpr long training_limit = 16384;
 constexpr long check_clocks   = 1024;
-
-double number(const std::string& name, const std::string& text)
-{
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || !std::isfinite(value))
-        throw Error("--" + name + " '" + text + "' is not a number");
-    return value;
-}
 
 std::map<std::string, std::string> parse(int argc, char** argv)
 {
@@ -611,32 +603,18 @@ int main(int argc, char** argv)
         options = parse(argc, argv);
 
         auto get = [&](const char* name, double fallback) {
-            return options.count(name) ? number(name, options[name]) : fallback;
+            return options.count(name) ? number_option(name, options[name]) : fallback;
         };
-        knobs.noise_rms_v = get("noise-rms", 0.0);
-        knobs.jitter_rms_s = get("jitter-rms", 0.0);
+        noise_options(options, knobs);
         knobs.skew_s = get("skew", 0.0);
         knobs.rx_latency_s = get("rx-latency", 0.0);
         if (options.count("zq-offset"))
-            knobs.zq_offset_v = number("zq-offset", options["zq-offset"]);
+            knobs.zq_offset_v = number_option("zq-offset", options["zq-offset"]);
         if (options.count("strobe-latency"))
-            knobs.strobe_latency_s = number("strobe-latency", options["strobe-latency"]);
+            knobs.strobe_latency_s = number_option("strobe-latency", options["strobe-latency"]);
         if (knobs.strobe_latency_s && *knobs.strobe_latency_s < 0)
             throw Error("--strobe-latency must not be negative");
-        double seed = get("seed", 1.0);
-        if (seed < 0 || seed != std::floor(seed))
-            throw Error("--seed must be a whole number");
-        knobs.seed = static_cast<uint64_t>(seed);
-        if (knobs.noise_rms_v < 0 || knobs.jitter_rms_s < 0)
-            throw Error("noise and jitter must not be negative");
-
-        std::string dm = options.count("dm") ? options["dm"] : "auto";
-        if (dm == "auto")
-            settings = {0, 1, 2, 3};
-        else if (dm.size() == 1 && dm[0] >= '0' && dm[0] <= '3')
-            settings = {dm[0] - '0'};
-        else
-            throw Error("--dm must be auto, 0, 1, 2 or 3");
+        settings = dm_options(options);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "huadq_model: error: %s\n%s", error.what(), usage);
         return 1;

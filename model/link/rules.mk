@@ -63,13 +63,13 @@ $(LINK_BUILD)/liblink.a: $(LINK_OBJECTS)
 	rm -f $@
 	ar rcs $@ $^
 
-$(BIN)/huadq_model: $(LINK_DIR)/main.cpp $(LINK_LIBS) | $(BIN)
+$(BIN)/huadq_model: $(LINK_DIR)/main.cpp $(LINK_DIR)/options.h $(LINK_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(LINK_INCLUDE) -o $@ $< $(LINK_LIBS) $(LINK_LDFLAGS)
 
 $(BIN)/link_check: $(LINK_DIR)/check.cpp $(LINK_DIR)/drift.h $(LINK_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(LINK_INCLUDE) -o $@ $< $(LINK_LIBS) $(LINK_LDFLAGS)
 
-$(BIN)/huadq_drift: $(LINK_DIR)/drift_main.cpp $(LINK_DIR)/drift.h $(LINK_LIBS) | $(BIN)
+$(BIN)/huadq_drift: $(LINK_DIR)/drift_main.cpp $(LINK_DIR)/drift.h $(LINK_DIR)/options.h $(LINK_LIBS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(LINK_INCLUDE) -o $@ $< $(LINK_LIBS) $(LINK_LDFLAGS)
 
 # ----------------------------------------------------------------------
