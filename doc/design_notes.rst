@@ -4006,7 +4006,12 @@ half-swing crossing of the DQ step stands in for the receiver's switching point 
    UI later than code 47, because the longest run wins by one code. ``signoff sim
    signoff/huadq.toml model --corner ss`` on the same commit (model on transistor block
    runs) met every row: 0.568 UI, 50.0 mV, 1,831 clocks, and at 12 dB code 47, 0.391 UI
-   and a ``ber_log10`` of -36.5.
+   and a ``ber_log10`` of -36.5. ``signoff sim signoff/huadq.toml lane --corner C`` on
+   the same commit (transistors at the model's codes) met every row at tt, ss and ff
+   with 0 errors in 132 bits at both wire loads, but the trained instant now lies 0.093,
+   0.089 and 0.030 UI from the lane's eye centre at tt, ss and ff, against 0.069, 0.047
+   and 0.062 before the model applied the latency, and against 0.10 for ``model_phase``.
+   That is the offset that a guard covering the latency is meant to remove.
 
 
 18 Drift and the re-centre command
