@@ -1418,20 +1418,25 @@ their reasons. They and the other open points are given in the following table.
        the ZQ range rows have no value at ff 105 °C and 0.665 V (design notes 11.4 and
        11.5)
    * - Flow time
-     - 22.2 minutes for the flow bench alone on 8 cores, against an aim of 12
-     - the router's first two passes cost 75 CPU minutes in the CI run of commit
-       4d8dd51, and over 65 under every setting tried (design note 15.11)
+     - out of reach: 22.2 minutes for the flow bench alone on 8 cores (commit 4d8dd51),
+       against an aim of 12
+     - the router's first two passes cost over 65 CPU minutes under every setting tried
+       (design notes 15.1, 15.8 and 15.11)
    * - CI wall time
-     - 73 minutes on a clean clone of commit 8625400 (489 CPU minutes)
-     - CI aims at 30 minutes and is bounded at 60 here. The work of the benches alone
-       fills the 8 processors for about 63 minutes, and no setting tried cuts it by the
-       fifth that the bound needs (design notes 13.7 to 13.9)
-   * - A false path over the 16:4 load
-     - not caught
-     - it leaves no endpoint unconstrained in OpenSTA, so neither the period rows nor
-       ``make flow-check`` see it
+     - out of reach: 73 minutes on a clean clone of commit 8625400 (489 CPU minutes),
+       against an aim of 30 and a bound of 60
+     - every locked row together needs about 460 CPU minutes of benches, over an hour of
+       wall time on 8 cores however the runs are packed (design notes 13.7 to 13.10).
+       CI stays inside its 120-minute limit
+   * - Delay guard (review L18)
+     - 2 word clocks, against a latency of 3.1 to 4.7 ns
+     - a guard of 5 lets the four-word check pass codes at the ragged edge of the ss
+       window, and a fine check over a whole PRBS-7 period needs more word clocks than
+       the time-outs may sum to. The lane's trained instant lies 0.093 UI (tt) from the
+       eye centre, against 0.10 (design note 17.5)
    * - Re-centre after a swing of half a UI (review L19)
-     - 60.7 ps of drift over -40 to 105 °C at ss, against a limit of 62.5 ps
+     - 77.1 ps of drift over -40 to 105 °C at ss trained hot on code 81, against a limit
+       of 62.5 ps, and the words moved by one bit (``make drift``, commit 8288d88)
      - the command cannot tell the old window from the one a UI away once the strobe has
        moved half a UI, and neither the logic nor the PRBS-7 checker flags the slipped
        words (section 10.1)

@@ -3427,6 +3427,32 @@ flow's defaults.
    The router took 39.0 CPU minutes for the passes that took 86.0 in t13, and the cause
    of the difference was not looked into.
 
+15.13 FIFO write selects
+   The clean-clone CI run of commit 982b687 (``make ci-time``) failed ``flow_setup`` at
+   -9.8 ps at the slow corner, the first failure of that row. The logic then held the
+   re-centre command (303 more cells), and the placement moved. The worst path ran
+   inside ``clk_rx`` from the FIFO's ``count`` through the decode of the write entry
+   (half adder, OR3) and a chain of six buffers to the enables of 128 entry flip-flops:
+   594.8 ps against 585.1 ps (``report_checks`` on that run's ``6_final.odb`` and
+   ``6_final.spef``, routed logic). The repair at the clock tree stage stopped at
+   -19.1 ps on 190 such endpoints, because it builds the enable net of 128 flip-flops
+   spread over the core as a chain of buffers.
+
+   A first fix loaded the slot and entry selects into flip-flops a clock ahead, so the
+   decode left the path. The flow bench on it (``signoff sim signoff/huadq.toml flow``,
+   routed logic) still gave -3.9 ps: the enable of one entry, now straight from its
+   flip-flop, ran through ten buffers to the last of its 128 loads. Each nibble now goes
+   straight into its place in the entry being filled, under a select of its own that is
+   a flip-flop loaded a clock ahead, so 16 selects each drive 32 enables, and the 96
+   flip-flops of the partial words are gone. The first nibble of an entry is written
+   1.5 ns before the last, while the read stays two entries behind and meets each entry
+   1.5 to 4.5 ns after its last nibble, 6.5 ns before the entry is filled again. The
+   ``logic`` bench on the committed tables printed the same lines before and after
+   both changes. The flow bench on the nibble selects (``signoff sim
+   signoff/huadq.toml flow``, commit 3a0f5c1, routed logic) gave a setup slack of
+   +55.3 ps at the slow corner and +91.2 ps at the fast one, hold slack +18.7 ps (fast),
+   0 route violations and every crossing timed at its bound.
+
 16 Phase tree
 =============
 

@@ -20,32 +20,42 @@ module des4to16 #(
     // ------------------------------------------------------------------
 
     logic [1:0]           count;
-    logic [12*LANES-1:0]  partial;
+    logic [15:0]          write_select;
     logic [16*LANES-1:0]  entry [4];
     logic [1:0]           write_pointer;
     logic [1:0]           write_gray;
+    logic [1:0]           next_count;
+    logic [1:0]           next_pointer;
 
-    // No reset on the partial words and entries, because the read pointer
-    // locks only after three entries are written and then trails the writes
+    // Each nibble goes straight into its place in the entry being filled.
+    // The read stays two entries behind, so it never meets a part-filled
+    // entry. No reset on the entries, because the read pointer locks only
+    // after three entries are written and then trails the writes.
     always_ff @(posedge clk_rx)
-        for (int lane = 0; lane < LANES; lane++)
-            case (count)
-                2'd0: partial[12*lane +: 4] <= rx_bits[4*lane +: 4];
-                2'd1: partial[12*lane + 4 +: 4] <= rx_bits[4*lane +: 4];
-                2'd2: partial[12*lane + 8 +: 4] <= rx_bits[4*lane +: 4];
-                default: entry[write_pointer][16*lane +: 16] <= {rx_bits[4*lane +: 4], partial[12*lane +: 12]};
-            endcase
+        for (int index = 0; index < 4; index++)
+            for (int nibble = 0; nibble < 4; nibble++)
+                if (write_select[4*index + nibble])
+                    for (int lane = 0; lane < LANES; lane++)
+                        entry[index][16*lane + 4*nibble +: 4] <= rx_bits[4*lane +: 4];
+
+    // The select of every entry nibble is a flip-flop loaded a clock
+    // ahead, because one decoded select of a whole entry drove 128
+    // enables and missed the 2 GHz cycle at ss.
+    assign next_count   = count + 2'd1;
+    assign next_pointer = (count == 2'd3) ? write_pointer + 2'd1 : write_pointer;
 
     always_ff @(posedge clk_rx or negedge rx_rst_n)
         if (!rx_rst_n) begin
             count         <= '0;
+            write_select  <= 16'd1;
             write_pointer <= '0;
             write_gray    <= '0;
         end else begin
-            count <= count + 2'd1;
+            count        <= next_count;
+            write_select <= 16'd1 << {next_pointer, next_count};
             if (count == 2'd3) begin
-                write_pointer <= write_pointer + 2'd1;
-                write_gray    <= (write_pointer + 2'd1) ^ ((write_pointer + 2'd1) >> 1);
+                write_pointer <= next_pointer;
+                write_gray    <= next_pointer ^ (next_pointer >> 1);
             end
         end
 

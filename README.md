@@ -1,6 +1,6 @@
 # huadq
 
-huadq is a DDR5-style write data slice for the memory controller of an accelerator SoC. It carries one DQ bit and its forwarded differential strobe at 8 Gb/s (UI = 125 ps), from a 16-bit word at 500 MHz through a memory-down board channel to DRAM-side StrongARM samplers and back. It is built at transistor level on ASAP7 low-threshold FinFETs from one 0.7 V supply, is simulated in ngspice, and is a pre-layout design on predictive models. It trains itself: word-clock logic in SystemVerilog calibrates ZQ and searches the strobe delay and each DQ's Vref, and a bit-by-bit C++ link model around the Verilated logic, fed by transistor block runs at the same corner, gives the codes that the transistor lane then uses.
+huadq is a DDR5-style write data slice for the memory controller of an accelerator SoC. It carries one DQ bit and its forwarded differential strobe at 8 Gb/s (UI = 125 ps), from a 16-bit word at 500 MHz through a memory-down board channel to DRAM-side StrongARM samplers and back. It is built at transistor level on ASAP7 low-threshold FinFETs from one 0.7 V supply, is simulated in ngspice, and is a pre-layout design on predictive models. It trains itself: word-clock logic in SystemVerilog calibrates ZQ and searches the strobe delay and each DQ's Vref, and a bit-by-bit C++ link model around the Verilated logic, fed by transistor block runs at the same corner, gives the codes that the transistor lane then uses. After a temperature swing the controller restores the trained point with a re-centre command, which reruns the strobe sweep at the trained Vrefs and keeps the word alignment.
 
 The driver is a reduced-swing voltage-mode driver with an extra current path, after Song, Kim and Jeong, "A Reduced-Swing Voltage-Mode Driver for Low-Power Multi-Gb/s Transmitters", section III. Twelve equal legs of 70 ohm in all switch the pad to either rail, and a shunt R_B of 175 ohm to VDDQ sits beside them, so the driver is 50 ohm in both states and swings 250 mV into a 50 ohm ODT to VDDQ. De-emphasis moves one, two or three legs to the inverted one-UI-late data, which gives 1.6, 3.5 and 6.0 dB at unchanged impedance.
 
@@ -17,7 +17,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 8625400 (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes). The strobe step with doubled wire loads is from `signoff sim signoff/huadq.toml strobe --corner ss --at wire_cap=3e-16 --at temp=T -j 1` at -40 and 105 °C on commit 5576bf2, whose delay line and strobe bench are those of 8625400.
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit @CICOMMIT@ (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -30,34 +30,30 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Strobe receiver edges with an idle strobe | 0 | 0 | 0 | 0 | transistors, bench `strobe` |
 | Strobe latch input from idle to its nearer trip (mV) | 178.9 to 229.1 | 168.2 to 225.3 | 186.0 to 233.7 | at least 55 (project row) | transistors, bench `strobe` |
 | Phase tree delay and leaf edge (ps) | 75.2, 16.5 | 96.4, 22.8 | 58.8, 12.6 | edge at most 30 at ss (project row) | transistors, bench `model` (block runs) |
-| Training, word clocks | 1,830 | 1,830 | 1,830 | at most 4,096 | model, bench `model` |
-| Timing margin at 1e-12, worst DQ (UI) | 0.583 | 0.598 | 0.540 | at least 0.25 at ss | model, bench `model` |
-| Voltage margin at 1e-12, worst DQ (mV) | 50.8 | 52.4 | 33.4 | at least 12 at ss | model, bench `model` |
-| Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -27.0 | -17.6 | at most -12 | model, bench `model` |
-| Logic bench failures, of 89 cases | 0 | | | 0 | logic on the model, bench `logic` |
+| Strobe path latency at delay code 0 (ns) | 3.20 | 3.32 | 3.12 | | transistors (block runs), as the model applies it, bench `model` |
+| Training, word clocks | 1,831 | 1,831 | 1,831 | at most 4,096 | model, bench `model` |
+| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.568 | 0.561 | at least 0.25 at ss | model, bench `model` |
+| Voltage margin at 1e-12, worst DQ (mV) | 49.1 | 50.0 | 44.6 | at least 12 at ss | model, bench `model` |
+| Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -36.5 | -21.9 | at most -12 | model, bench `model` |
+| Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.355 to 0.532 | 0.238 to 0.266 | | model on transistor block runs, `make drift` at commit 8288d88 |
+| Temperature swing the trained point survives at 1e-12 (K) | | 76.4 (cooling), 98.4 (warming) | 145 (cooling), 133.0 (warming) | | the same |
+| Timing margin after the re-centre command at the other end (UI) | | 0.595, 0.569 | 0.533, 0.570 | | the same |
+| Logic bench failures, of 112 cases | 0 | | | 0 | logic on the model, bench `logic` |
 | Lane bit errors, of 132 compared (also read 1 UI early and late) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 | transistors, bench `lane` |
-| Lane eye at the slicer input (mV, UI) | 97.2, 0.934 | 96.5, 0.918 | 86.3, 0.906 | 60, 0.50 at ss | transistors, bench `lane` |
-| Lane energy (pJ/bit) | 0.490 | 0.455 | 0.503 | at most 1.2 at tt | transistors, bench `lane` |
-| Model against lane, eye height and width (%) | 0.1, 0.8 | 1.9, 0.0 | 2.6, 0.0 | at most 20 | model and transistors, bench `lane` |
-| Trained instant from the lane eye centre, mean and worst slicer (UI) | 0.069, 0.071 | 0.047, 0.053 | 0.062, 0.063 | mean at most 0.10 | model and transistors, bench `lane` |
-| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 51, 31 | 42, 40, 3, 47, 28 | 11, 11, 2, 38, 35 | | model, bench `lane` |
-| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.8, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
-| Largest strobe delay step with doubled wire loads (ps) | not run | 4.19 to 4.77 | not run | at most 5 at ss | transistors, bench `strobe` at `wire_cap=3e-16` on commit 5576bf2 (design note 5.10) |
-| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0122, 0.0177, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
-| Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | `signoff run`, faults check |
+| Lane eye at the slicer input (mV, UI) | 97.2, 0.930 | 96.5, 0.918 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
+| Lane energy (pJ/bit) | 0.490 | 0.456 | 0.510 | at most 1.2 at tt | transistors, bench `lane` |
+| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.9, 0.0 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
+| Trained instant from the lane eye centre, mean of the slicers (UI) | 0.093 | 0.089 | 0.030 | at most 0.10 | model and transistors, bench `lane` |
+| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 52, 31 | 42, 40, 3, 81, 28 | 11, 11, 3, 37, 36 | | model, bench `lane` |
+| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.9, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
+| Phase tree leaf edge with doubled wire loads (ps) | 25.6 | 36.0 | 19.0 | 30 at ss (not met, in `signoff/pending`) | transistors, bench `lane` at `wire_cap=3e-16` (block runs) |
+| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | @FLOWROW@ | | | at least 0, 0, and 0 | routed logic, bench `flow` |
+| Routed logic: bound of the worst timed path of the word, FIFO entry, Gray pointer and reset crossings (ps) | 500, 1500, 500, 500 | | | the SDC's own bounds (project rows) | routed logic, bench `flow` |
+| Faults caught (two circuit, one logic, one layout) | @FAULTS@ | | | all | `signoff run`, faults check |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.34 to 1.56 million simulated DQ bits a run. The link model simulates about one million DQ bits a CPU second (`make model-speed`). The whole `.ci/run` on a clean clone of commit 8625400 (`make ci-time`, CI=true, nothing else on the machine) took 73 minutes of wall time and 489 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 178 passed and 0 failed, 39 of 39 items of the specification passed in 65.4 minutes, and the faults check caught 4 of 4 in 6.5 minutes. CI aims at 30 minutes and is bounded at 60, which is not met: the benches' work alone fills the 8 processors for about an hour, and no setting tried cuts the fifth of it that the bound needs (`doc/design_notes.rst`, notes 13.7 to 13.9). Each bench's CPU in that run is given in the following table (`make ci-time`).
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.34 to 1.56 million simulated DQ bits a run. The link model simulates about 1.5 million DQ bits a CPU second. @CIPARA@
 
-| Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
-|---|---|---|---|---|
-| lane | 6 | 198.8 | 226.8 | 42.5 |
-| strobe | 6 | 88.8 | 86.1 | 15.2 |
-| flow | 1 | 89.2 (from the flow's stage logs) | 23.4 (flow stages) | 23.4 |
-| model | 6 | 60.1 | 45.2 | 8.0 |
-| driver | 9 | 23.1 | 31.7 | 6.8 |
-| logic | 1 | not printed | | |
-
-The flow bench prints its stage times but not its CPU, which is summed here from the `Elapsed time` lines of its stage logs, and the logic bench prints neither. More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
+The trained instant sits 0.09 UI from the lane's eye centre at tt and ss because the sequencer books each delay code's first word 2 word clocks after the write, before the code has reached the slicers (3.1 to 4.7 ns), and the model now applies each code after that latency. A guard that covers it made the four-word checks pass codes at the ragged edge of the ss window, so it is not built yet (`delay_guard` in `signoff/pending`, design note 17.5). The re-centre command holds the word alignment only while the strobe has moved less than half a UI since the code was set, which the ss corner trained hot on code 81 exceeds over the whole range (`recentre_framing`, datasheet section 10.1). More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 

@@ -10,7 +10,7 @@ and each DQ has its own self-synchronising checker. Control state (state machine
 counters, pointers, flags, codes, the PRBS state and the register block) has an
 asynchronous reset, and the release of `rst_n` is synchronised by two flip-flops in each
 clock domain. The data pipelines that flush before they are read have no reset, so they
-map to the kit's plain flip-flop with no tied set. These are the partial words, FIFO
+map to the kit's plain flip-flop with no tied set. These are the FIFO
 entries and read word of `des4to16`, every word of `word_align`, the shift register of
 `ser16to4`, the checker histories of `prbs` and the sent words and first matches of the
 alignment search.
@@ -113,8 +113,10 @@ synchroniser, which puts the load between 0.5 ns and 1.5 ns into the 2 ns word a
 phase of the word clock against ck0. The four bits of a DQ leave on the load edge and the
 three edges after it.
 
-`des4to16` assembles four captures of `rx_bits` into a 16-bit word for each DQ and
-writes it into a 4-entry FIFO with a Gray-coded write pointer. The word clock
+`des4to16` writes four captures of `rx_bits` nibble by nibble into the entry being
+filled of a 4-entry FIFO, 16 bits for each DQ, with a Gray-coded write pointer. Each
+nibble of each entry has its own select, a flip-flop loaded a clock ahead, so no select
+drives more than 32 enables. The word clock
 synchronises that pointer with two flip-flops and sets its read pointer once from it,
 which reads the word written between one and two word clocks earlier at any RX phase.
 The read pointer then steps every word clock. The FIFO thus tolerates the 3.8 UI that
