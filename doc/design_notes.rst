@@ -3449,7 +3449,7 @@ flow's defaults.
    1.5 to 4.5 ns after its last nibble, 6.5 ns before the entry is filled again. The
    ``logic`` bench on the committed tables printed the same lines before and after
    both changes. The flow bench on the nibble selects (``signoff sim
-   signoff/huadq.toml flow``, commit 3a0f5c1, routed logic) gave a setup slack of
+   signoff/huadq.toml flow`` on the RTL of commit de53ba3, routed logic) gave a setup slack of
    +55.3 ps at the slow corner and +91.2 ps at the fast one, hold slack +18.7 ps (fast),
    0 route violations and every crossing timed at its bound.
 
