@@ -402,7 +402,7 @@ the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run si
 retimed onto ph1 by kit flip-flops and read on every ph3 edge as the logic's ``clk_rx``
 takes it, and the
 model writes its own noiseless slicer input over the same bits. The results of the
-``lane`` bench at 0.15 fF in the clean-clone CI run of commit 8625400 (``make
+``lane`` bench at 0.15 fF in the clean-clone CI run of commit 312c796 (``make
 ci-time``, transistors, and model for the agreement rows) are given in the following
 table.
 
@@ -427,47 +427,47 @@ table.
    * - Eye height at the slicer input (mV)
      - 97.2
      - 96.5
-     - 86.3
+     - 93.0
      - at least 60 at ss
    * - Eye width at the slicer input (UI)
-     - 0.934
+     - 0.930
      - 0.918
-     - 0.906
+     - 0.938
      - at least 0.50 at ss
    * - Model eye height and width (mV, UI)
      - 97.3, 0.926
      - 98.4, 0.918
-     - 84.0, 0.906
+     - 90.3, 0.930
      -
    * - Model eye height and width error (%)
-     - 0.1, 0.8
+     - 0.1, 0.4
      - 1.9, 0.0
-     - 2.6, 0.0
+     - 3.0, 0.8
      - at most 20
    * - Trained instant from the eye centre, mean and worst slicer (UI)
-     - 0.069, 0.071
-     - 0.047, 0.053
-     - 0.062, 0.063
+     - 0.093, 0.095
+     - 0.089, 0.094
+     - 0.030, 0.032
      - mean at most 0.10
    * - Codes pu, pd, dm, dl, Vref
-     - 26, 26, 3, 51, 31
-     - 42, 40, 3, 47, 28
-     - 11, 11, 2, 38, 35
+     - 26, 26, 3, 52, 31
+     - 42, 40, 3, 81, 28
+     - 11, 11, 3, 37, 36
      -
    * - Training, word clocks
-     - 1,830
-     - 1,830
-     - 1,830
+     - 1,831
+     - 1,831
+     - 1,831
      - at most 4,096
    * - Main run CPU (s), and CPU s a simulated UI
-     - 1,759, 9.4
-     - 1,608, 8.6
-     - 2,097, 11.2
+     - 189, 1.0
+     - 172, 0.9
+     - 196, 1.0
      -
    * - Whole bench CPU, block runs and model included (min)
-     - 32.2
-     - 30.2
-     - 38.6
+     - 4.2
+     - 4.0
+     - 4.6
      -
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
@@ -995,10 +995,10 @@ estimate comes from a statistical eye of each slicer over random data of every c
 of the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter.
 The error rate is an estimate from the model, not a count: no low error rate is shown
 by a simulation of this length. The results of the ``model`` bench at 9 dB in
-the clean-clone CI run of commit 8625400 (``make ci-time``, model, on transistor block
+the clean-clone CI run of commit 312c796 (``make ci-time``, model, on transistor block
 runs with the phase tree and the drawn-capacitor delay unit) are given in the following table. The committed block tables
 of ``tests/cases/blocks`` (``make block-tables`` at commit d189564) give the same
-training and margins.
+codes and training, and margins within 0.001 UI and 0.1 mV (``make train``).
 
 .. list-table::
    :header-rows: 1
@@ -1009,9 +1009,9 @@ training and margins.
      - ff
      - Limit
    * - Training, word clocks
-     - 1,830
-     - 1,830
-     - 1,830
+     - 1,831
+     - 1,831
+     - 1,831
      - at most 4,096
    * - Flags
      - 0
@@ -1021,22 +1021,22 @@ training and margins.
    * - De-emphasis chosen
      - 3
      - 3
-     - 2
+     - 3
      -
    * - Codes pu, pd, dl of the byte
-     - 26, 26, 51
-     - 42, 40, 47
-     - 11, 11, 38
+     - 26, 26, 52
+     - 42, 40, 81
+     - 11, 11, 37
      -
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.583 (DQ 1)
-     - 0.598 (DQ 1)
-     - 0.540 (DQ 7)
+     - 0.584 (DQ 4)
+     - 0.568 (DQ 3)
+     - 0.561 (DQ 1)
      - at least 0.25 at ss
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 50.8 (DQ 3)
-     - 52.4 (DQ 3)
-     - 33.4 (DQ 3)
+     - 49.1 (DQ 3)
+     - 50.0 (DQ 3)
+     - 44.6 (DQ 3)
      - at least 12 at ss
    * - Error rate at the trained point, log10
      - below -300
@@ -1068,31 +1068,31 @@ the following table.
      - Limit
    * - Error rate at the trained point, log10
      - below -300
-     - -27.0
-     - -17.6
+     - -36.5
+     - -21.9
      - at most -12 (stretch)
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.427
-     - 0.390
-     - 0.289
+     - 0.412
+     - 0.391
+     - 0.370
      -
    * - Voltage margin at 1e-12, worst DQ (mV)
      - 19.1
-     - 18.1
+     - 19.1
      - 14.2
      -
    * - Strobe delay code
      - 51
-     - 12
+     - 47
      - 38
      -
    * - Training, word clocks
-     - 1,830
+     - 1,831
      - 1,831
      - 1,831
      - at most 4,096
    * - DQ bits simulated
-     - 1,472,000
+     - 1,472,510
      - 1,335,810
      - 1,556,990
      -
@@ -1101,7 +1101,9 @@ At 9 dB the error rate at the trained point lies below the floor of the calculat
 because the trained point sits well inside both windows. Each run simulated 1.34 to
 1.56 million DQ bits, at about one million bits a CPU second (``make model-speed``),
 some seven million times the transistor lane's rate. The training trace and the bathtub curves at
-ss follow (``make plots-model`` on the committed ss block tables of commit 8625400).
+ss follow (``make plots-model`` on the committed ss block tables at commit 8625400,
+before the model applied the strobe path's latency, so they show the trained point at
+code 47 and not 81).
 
 .. image:: img/training_ss.png
 
@@ -1291,9 +1293,7 @@ worst path as timed and the count of timed paths, and a crossing with no timed p
 false path written over it) fails the bench. Project rows hold the four bounds to 500,
 1500, 500 and 500 ps, and ``make flow-check`` reads the same figures on the synthesised
 netlist (design note 15.12). The figures of the flow bench in the clean-clone CI run
-of commit 8625400 (``make ci-time``, routed logic) are given in the following table. The
-logic and the flow settings are those of commit 4d8dd51, whose CI run gave the same
-figures.
+of commit 312c796 (``make ci-time``, routed logic) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1303,12 +1303,12 @@ figures.
      - Fast
      - Limit
    * - Setup slack (ns)
-     - 0.0122
+     - 0.0553
      - 0.0912
      - at least 0
    * - Hold slack (ns)
-     - 0.0367
-     - 0.0177
+     - 0.0366
+     - 0.0187
      - at least 0
    * - Router violations
      - 0
@@ -1322,14 +1322,21 @@ figures.
      - 0
      - 0
      - 0 (project row)
+   * - Bound of the worst timed path, word, FIFO entries, Gray pointer, reset (ps)
+     - 500, 1500, 500, 500
+     - 500, 1500, 500, 500
+     - the same (project rows)
+   * - Timed paths of the same crossings
+     - 17, 128, 2, 4
+     - 17, 128, 2, 4
+     -
 
-The flow took 23.4 minutes of wall time and 89.2 CPU minutes in that run, 75.0 of them
-in detailed routing, beside the last lane runs. In the CI run of commit 4d8dd51 it took
-31.0 minutes and 107.2 CPU minutes (synthesis 2.2, floorplan 0.9, placement 4.9, clock
-tree 0.8, global route 1.2, detailed route 19.5, finish 1.6). With nothing else on the machine,
-``signoff sim signoff/huadq.toml flow`` on commit 4d8dd51 ran the flow in 22.2 minutes
-on 8 cores, against an aim of 12 (design note 15.11). The logic maps to 13,366 kit cells, 2,911 of
-them flip-flops, of which 1,019 have a reset (``tests/rtl/synth.sh``).
+The flow took 8.8 minutes of wall time in that run (synthesis 0.5, floorplan 0.3,
+placement 1.0, clock tree 0.3, global route 0.5, detailed route 5.5, finish 0.8),
+within the aim of 12 minutes on this machine (design note 13.10). The run of commit
+982b687 before it failed ``flow_setup`` at -9.8 ps on the FIFO's write enables, which
+design note 15.13 mends. The routed logic plot below is still from the CI run of commit
+4d8dd51, before the re-centre command and the FIFO's nibble selects.
 
 The flow's ``make lvs`` fails as installed, so no LVS of the routed logic is claimed.
 The routed logic follows (``plots/routed.py``, as ``make plot-routed`` runs it, drawn
@@ -1362,11 +1369,11 @@ the following table, with the row's figure in the copy and in the clean tree.
      - 0
      - ``signoff sim`` of ``driver`` at ss 105 °C, commit fb4ab30 (transistors)
    * - ``wide_phase_buffer``
-     - PMOS of the ph1 and ph3 phase buffers of ``div2`` drawn with 15 fins for 2
+     - PMOS of the ph1 and ph3 phase buffers of ``div2`` drawn with 20 fins for 2
      - ``margin_time``
-     - 0.242 UI at ss
-     - 0.598 UI
-     - faults check and ``model`` bench of the clean-clone CI run of commit 8625400,
+     - 0.073 UI at ss
+     - 0.568 UI
+     - faults check and ``model`` bench of the clean-clone CI run of commit 312c796,
        model on transistor block runs
    * - ``zq_mean_stale_trip``
      - ZQ mean taken from the swapped trip register before its nonblocking write lands
@@ -1384,13 +1391,12 @@ the following table, with the row's figure in the copy and in the clean tree.
 
 A second whole flow does not fit in CI, so the layout fault is caught by an own command
 on the flow's early stages, which passes on the clean tree and fails on the patched copy.
-In the clean-clone CI run of commit 8625400 (``make ci-time``) the faults check caught
-all 4 faults in 6.5 minutes. With the phase tree the faulted timing margin is 0.242 UI,
-closer to the 0.25 UI of the row than the 0.215 UI without it (design note 16.4). In the CI run of commit 9bfecdb it caught 3 of them:
-``wide_phase_buffer`` then drew 20 fins, and with the captures
-retimed on ph1 its late ph1 and ph3 stopped training at ss (``train_flags`` 2 after 768
-word clocks), so the ``model`` bench gave no ``margin_time`` figure, which counts as no
-catch. At 15 fins training ends and the margin falls to 0.215 UI (design note 12.2).
+In the clean-clone CI run of commit 312c796 (``make ci-time``) the faults check caught
+all 4 faults in 1.2 minutes. The wide phase buffer is drawn with 20 fins again since the
+model looks for each capture edge in a window centred on its nominal place (review L20):
+at that size training completes at ss and the timing margin falls to 0.073 UI. Before,
+the 20-fin copy stopped training at ss through the model's capture window, which counted
+as no catch, and the patch drew 15 fins (design note 12.2).
 
 14 Open items
 =============
@@ -1417,17 +1423,6 @@ their reasons. They and the other open points are given in the following table.
      - the capture bench finds no operating point at ff -40 °C with res_scale 1.2, and
        the ZQ range rows have no value at ff 105 °C and 0.665 V (design notes 11.4 and
        11.5)
-   * - Flow time
-     - out of reach: 22.2 minutes for the flow bench alone on 8 cores (commit 4d8dd51),
-       against an aim of 12
-     - the router's first two passes cost over 65 CPU minutes under every setting tried
-       (design notes 15.1, 15.8 and 15.11)
-   * - CI wall time
-     - out of reach: 73 minutes on a clean clone of commit 8625400 (489 CPU minutes),
-       against an aim of 30 and a bound of 60
-     - every locked row together needs about 460 CPU minutes of benches, over an hour of
-       wall time on 8 cores however the runs are packed (design notes 13.7 to 13.10).
-       CI stays inside its 120-minute limit
    * - Delay guard (review L18)
      - 2 word clocks, against a latency of 3.1 to 4.7 ns
      - a guard of 5 lets the four-word check pass codes at the ragged edge of the ss

@@ -2265,6 +2265,55 @@ decks differ by up to 12% between such runs, and the committed tt block tables r
    options is about a sixth, so the lane's share of CI falls only with fewer devices
    or fewer simulated UI.
 
+13.10 CI time on this machine
+   Two clean-clone CI runs were made by ``make ci-time`` with nothing else on the
+   machine. The one of commit 982b687 took 25 minutes of wall time and 147 CPU minutes,
+   and the one of commit 312c796 took 18 minutes and 102 CPU minutes, with every bench
+   that the run of commit 8625400 had (73 minutes, 489 CPU minutes). The runs did the
+   same work: the lanes still simulate 187.4 UI, but a lane's transient took 172 to
+   196 CPU seconds against 1,608 to 2,097, and the flow took 8.8 minutes of wall time
+   against 23.4. The bench CPU of the 312c796 run is given in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU minutes
+        - Wall minutes
+        - Longest run (minutes)
+      * - lane
+        - 6
+        - 24.2
+        - 28.0
+        - 5.3
+      * - strobe
+        - 6
+        - 14.8
+        - 14.2
+        - 2.5
+      * - model
+        - 6
+        - 7.7
+        - 6.4
+        - 1.2
+      * - driver
+        - 9
+        - 4.6
+        - 6.7
+        - 1.6
+      * - flow
+        - 1
+        - not printed
+        - 8.8 (flow stages)
+        - 8.8
+
+   So the aims of 30 minutes for CI and 12 for the flow are met on this machine. The
+   cause of the lower CPU was not traced: the sources of the benches and the number of
+   UI and devices simulated did not change between the runs. The figures hold for this
+   machine only, and a machine of 2 cores would take about 51 minutes of wall time for
+   the same 102 CPU minutes.
+
 14 Receive boundary
 ===================
 

@@ -459,6 +459,8 @@ The following table gives the findings.
        4d8dd51, after the router trials of note 15.11. CI took 78 minutes on a clean
        clone of that commit and 73 minutes on one of commit 8625400, with the phase tree
        and the strobe sweep in three workers, over its bound of 60 (notes 13.7 to 13.9).
+       The clean-clone CI of commit 312c796 took 18 minutes and 102 CPU minutes, with the
+       flow at 8.8, on this machine (note 13.10), so both aims are met there.
    * - L17
      - The flow bench times the routed design against the project's own SDC, so a slip
        that loosens it (a period written in ns in the ps SDC, or a false path over the

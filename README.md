@@ -17,7 +17,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit @CICOMMIT@ (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 312c796 (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -47,11 +47,20 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 52, 31 | 42, 40, 3, 81, 28 | 11, 11, 3, 37, 36 | | model, bench `lane` |
 | Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.9, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
 | Phase tree leaf edge with doubled wire loads (ps) | 25.6 | 36.0 | 19.0 | 30 at ss (not met, in `signoff/pending`) | transistors, bench `lane` at `wire_cap=3e-16` (block runs) |
-| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | @FLOWROW@ | | | at least 0, 0, and 0 | routed logic, bench `flow` |
+| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0553, 0.0187, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
 | Routed logic: bound of the worst timed path of the word, FIFO entry, Gray pointer and reset crossings (ps) | 500, 1500, 500, 500 | | | the SDC's own bounds (project rows) | routed logic, bench `flow` |
-| Faults caught (two circuit, one logic, one layout) | @FAULTS@ | | | all | `signoff run`, faults check |
+| Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | `signoff run`, faults check |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.34 to 1.56 million simulated DQ bits a run. The link model simulates about 1.5 million DQ bits a CPU second. @CIPARA@
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.34 to 1.56 million simulated DQ bits a run. The link model simulates about 1.5 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit 312c796 (`make ci-time`, CI=true, nothing else on the machine) took 18 minutes of wall time and 102 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 194 passed and 0 failed, 43 of 43 items of the specification passed in 15.8 minutes, and the faults check caught 4 of 4 in 1.2 minutes (the wide phase buffer at 0.073 UI of `margin_time`). The flow took 8.8 minutes of it. The run of commit 982b687 before it failed `flow_setup` at -9.8 ps, which design note 15.13 mends. These times are this machine's: the same benches took 73 minutes and 489 CPU minutes in an earlier run (design note 13.10). Each bench's CPU in the run of commit 312c796 is given in the following table (`make ci-time`).
+
+| Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
+|---|---|---|---|---|
+| lane | 6 | 24.2 | 28.0 | 5.3 |
+| strobe | 6 | 14.8 | 14.2 | 2.5 |
+| model | 6 | 7.7 | 6.4 | 1.2 |
+| driver | 9 | 4.6 | 6.7 | 1.6 |
+| flow | 1 | not printed | 8.8 (flow stages) | 8.8 |
+| logic | 1 | not printed | | |
 
 The trained instant sits 0.09 UI from the lane's eye centre at tt and ss because the sequencer books each delay code's first word 2 word clocks after the write, before the code has reached the slicers (3.1 to 4.7 ns), and the model now applies each code after that latency. A guard that covers it made the four-word checks pass codes at the ragged edge of the ss window, so it is not built yet (`delay_guard` in `signoff/pending`, design note 17.5). The re-centre command holds the word alignment only while the strobe has moved less than half a UI since the code was set, which the ss corner trained hot on code 81 exceeds over the whole range (`recentre_framing`, datasheet section 10.1). More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
 
@@ -71,11 +80,11 @@ To run the tests:
 make test
 ```
 
-A `ber_log10` of -300 is the floor of the calculation: the trained point lies so far inside both windows that the estimate is lower still. The transistor lane at tt, with its block runs and training on the model, is a longer job of about 32 CPU minutes (`make lane`).
+A `ber_log10` of -300 is the floor of the calculation: the trained point lies so far inside both windows that the estimate is lower still. The transistor lane at tt, with its block runs and training on the model, is a longer job of about 6 CPU minutes at both wire loads on a quiet machine (`make lane`; the lane bench's six runs took 36.6 CPU minutes in the CI run of commit 982b687). `make drift` runs the model bench at both temperature ends of ss and ff and writes the drift table `doc/drift.rst`.
 
 ## Sign-off
 
-The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 8625400 ended SIGNOFF PASS, so every row, check and fault that the configuration holds was met. Parts of the specification that are not met or not rerun yet (the phase tree's leaf edge with doubled wire loads, the wire-load table, the crossed corners, the flow's time and CI's time) stand in `signoff/pending` with their reasons, and no release run (`signoff run signoff/huadq.toml --release`) was made while they stand open.
+The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The CI run of commit 312c796 ended SIGNOFF PASS, so every row, check and fault that the configuration holds was met. Parts of the specification and the plan that are not met or not rerun yet (the delay guard, the re-centre command's reach, the phase tree's leaf edge with doubled wire loads, the wire-load table, the crossed corners and the strobe bench's loads) stand in `signoff/pending` with their reasons, and no release run (`signoff run signoff/huadq.toml --release`) was made while they stand open.
 
 ## Layout of the repository
 
