@@ -4,9 +4,12 @@
 # ======================================================================
 
 import argparse
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from wire_table import TableError, parse_number, read_lines
 
 RUN_KEYS = ["corner", "end", "temp_c", "commit", "command", "exit", "user_s", "system_s"]
 HEADER_KEYS = ["command", "commit"]
@@ -20,30 +23,9 @@ FIGURES = ["train_temp_c", "judge_temp_c", "dm_code", "margin_ui_trained", "marg
            "swing_reached"]
 
 
-class TableError(RuntimeError):
-    pass
-
-
 # ----------------------------------------------------------------------
 # Readers
 # ----------------------------------------------------------------------
-
-def read_lines(path):
-    if not os.path.exists(path):
-        raise TableError(f"{path} is missing")
-    with open(path, errors="replace") as handle:
-        return [line.rstrip("\n") for line in handle]
-
-
-def parse_number(text, where):
-    try:
-        number = float(text)
-    except ValueError:
-        raise TableError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(number):
-        raise TableError(f"{where}: '{text}' is not finite")
-    return number
-
 
 def read_pairs(path, lines, keys=None):
     pairs = {}
