@@ -51,7 +51,7 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Routed logic: bound of the worst timed path of the word, FIFO entry, Gray pointer and reset crossings (ps) | 500, 1500, 500, 500 | | | the SDC's own bounds (project rows) | routed logic, bench `flow` |
 | Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | `signoff run`, faults check |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.34 to 1.56 million simulated DQ bits a run. The link model simulates about 1.5 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit 312c796 (`make ci-time`, CI=true, nothing else on the machine) took 18 minutes of wall time and 102 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 194 passed and 0 failed, 43 of 43 items of the specification passed in 15.8 minutes, and the faults check caught 4 of 4 in 1.2 minutes (the wide phase buffer at 0.073 UI of `margin_time`). The flow took 8.8 minutes of it. The run of commit 982b687 before it failed `flow_setup` at -9.8 ps, which design note 15.13 mends. These times are this machine's: the same benches took 73 minutes and 489 CPU minutes in an earlier run (design note 13.10). Each bench's CPU in the run of commit 312c796 is given in the following table (`make ci-time`).
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.34 to 1.56 million simulated DQ bits a run. The link model simulates about 1.5 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit 312c796 (`make ci-time`, CI=true, nothing else on the machine) took 18 minutes of wall time and 102 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 194 passed and 0 failed, 43 of 43 items of the specification passed in 15.8 minutes, and the faults check caught 4 of 4 in 1.2 minutes (the wide phase buffer at 0.073 UI of `margin_time`). The flow took 8.8 minutes of it. The run of commit 982b687 before it failed `flow_setup` at -9.8 ps, which design note 15.13 mends. A last run on commit 6be6dd2, which changes only documents, the pending list and the drift table's readers, took 17 minutes and 101 CPU minutes and ended SIGNOFF PASS with the same figures (194 tests passed, 43 of 43 items, 4 of 4 faults). These times are this machine's: the same benches took 73 minutes and 489 CPU minutes in an earlier run (design note 13.10). Each bench's CPU in the run of commit 312c796 is given in the following table (`make ci-time`).
 
 | Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
 |---|---|---|---|---|
