@@ -1429,6 +1429,10 @@ their reasons. They and the other open points are given in the following table.
        window, and a fine check over a whole PRBS-7 period needs more word clocks than
        the time-outs may sum to. The lane's trained instant lies 0.093 UI (tt) from the
        eye centre, against 0.10 (design note 17.5)
+   * - False path over part of a crossing (review L17)
+     - not caught
+     - the flow bench prints each crossing's path count (17, 128, 2 and 4), but no row
+       holds the counts, so a crossing keeps its bound while some of its paths are cut
    * - Re-centre after a swing of half a UI (review L19)
      - 77.1 ps of drift over -40 to 105 °C at ss trained hot on code 81, against a limit
        of 62.5 ps, and the words moved by one bit (``make drift``, commit 8288d88)

@@ -4121,7 +4121,17 @@ code and keeps the slip and word delay. Its figures are in datasheet section 10.
    every word would then be one bit off the kept slip. The command's coarse sweep takes
    the run nearest the old code instead (``nearest_run``), which is right while the
    strobe has moved by less than half a UI (62.5 ps). The ss swing of the whole range
-   comes within 1.8 ps of that limit.
+   came within 1.8 ps of that limit at code 47 (commit 7888300).
+
+   After the model applied the strobe path's latency (note 17), ss training at 105 °C
+   took the window at code 81, one UI later, and ``make drift`` at commit 8288d88 (model
+   on the transistor block runs of commit fa28dbd) failed there. Down to -40 °C the
+   strobe moves 92.7 ps and the DQ path 15.6 ps, 77.1 ps against the data, so the
+   nearest run was the one a UI away: the command took code 66 with no flag and
+   ``framing_shift`` gave -1 bit. The drift grows with the code, because the line's
+   delay a code changes with temperature. Neither a check of the framing after the
+   command nor a training that prefers the earliest whole window is built, so
+   ``recentre_framing`` stays in ``signoff/pending``.
 
 18.3 Checker blind to a slipped word
    ``huadq_drift`` on the trapezoid tables with the strobe moved 0.68 UI (the test
