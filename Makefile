@@ -296,8 +296,8 @@ crossed-clean:
 # make flow routes huadq_logic on every core (or FLOW_CORES) and prints
 # the stage times and the timed figures. flow-check stops after synthesis
 # and reads the SDC on the netlist, which is enough to catch a slip in the
-# periods, an unconstrained endpoint or a crossing's bound within a few
-# minutes.
+# periods, an unconstrained endpoint, or a crossing's bound or count of
+# timed paths within a few minutes.
 
 FLOW_RUN   := build/flow/make
 FLOW_CHECK := build/flow/check

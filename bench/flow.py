@@ -26,6 +26,19 @@ PERIODS  = {"clk_word": 2000.0, "clk_tx": 500.0, "clk_rx": 500.0}
 # Bounded crossings and their bounds in the SDC, in ps
 CROSSINGS = {"word_tx": 500.0, "fifo_entries": 1500.0, "gray_pointer": 500.0, "reset": 500.0}
 
+# Timed paths of each crossing, one an endpoint
+#
+# The eight DQ load one pattern word, so synthesis merges their copies of
+# the 16:4 stage into one. Bits 0 to 3 go straight to tx_bits, and the
+# shift register keeps bits 4 to 15 only, as its bits 0 to 3 are never
+# read. The word_tx count is therefore that of synthesis, not of the RTL.
+PATHS = {
+    "word_tx":      17,     # 4 tx_bits and 12 shift flip-flops of the word, and toggle_sync[0]
+    "fifo_entries": 128,    # raw_word, 16 flip-flops a DQ, each reading one of four entries
+    "gray_pointer": 2,      # gray_meta, one flip-flop a pointer bit
+    "reset":        4,      # both flip-flops of the clk_tx and clk_rx reset synchronisers
+}
+
 CORNER_FIGURES = tuple(f"{clock}_period_ps" for clock in CLOCKS) + \
                  tuple(f"crossing_{name}_paths" for name in CROSSINGS) + \
                  ("unconstrained_endpoints", "endpoints", "setup_slack_ps", "hold_slack_ps", "time_done")
@@ -223,7 +236,7 @@ def routed(work, cores, rerun=True):
 
 
 def early(work, cores):
-    """Synthesis and the SDC on its netlist, held to the specified periods and bounds."""
+    """Synthesis and the SDC on its netlist, held to the specified periods, bounds and counts."""
     status = orfs(work, ["synth"], cores, "synth.log")
     if status != 0:
         raise FlowError(f"synthesis stopped with status {status}, see {work}/synth.log")
@@ -234,13 +247,17 @@ def early(work, cores):
 
 
 def unheld(result):
-    """Early check figures off the specified periods and the SDC's bounds."""
+    """Early check figures off the specified periods, the SDC's bounds and the path counts."""
     wrong = [f"{clock} period {result[f'{clock}_period_ps']:g} ps, not {period:g}"
              for clock, period in PERIODS.items() if result[f"{clock}_period_ps"] != period]
     if result["unconstrained_endpoints"] != 0:
         wrong.append(f"{result['unconstrained_endpoints']:g} unconstrained endpoints")
     wrong += [f"crossing {name} bound {result[f'crossing_{name}_bound_ps']:g} ps, not {bound:g}"
               for name, bound in CROSSINGS.items() if result[f"crossing_{name}_bound_ps"] != bound]
+
+    # A false path over part of a crossing leaves its bound on the other paths
+    wrong += [f"crossing {name} {result[f'crossing_{name}_paths']:g} paths, not {paths}"
+              for name, paths in PATHS.items() if result[f"crossing_{name}_paths"] != paths]
     return wrong
 
 

@@ -144,6 +144,27 @@ class Early(unittest.TestCase):
         result = dict(self.result, clk_rx_period_ps=0.5)
         self.assertEqual(flow.unheld(result), ["clk_rx period 0.5 ps, not 500"])
 
+    def test_one_dq_of_entries_cut_fails(self):
+        result = dict(self.result, crossing_fifo_entries_paths=112)
+        self.assertEqual(flow.unheld(result), ["crossing fifo_entries 112 paths, not 128"])
+
+    def test_one_gray_bit_cut_fails(self):
+        result = dict(self.result, crossing_gray_pointer_paths=1)
+        self.assertEqual(flow.unheld(result), ["crossing gray_pointer 1 paths, not 2"])
+
+    def test_unmerged_word_fails(self):
+        result = dict(self.result, crossing_word_tx_paths=129)
+        self.assertEqual(flow.unheld(result), ["crossing word_tx 129 paths, not 17"])
+
+    def test_fewer_paths_at_one_corner_fails(self):
+        fast = dict(flow.corner(case("time_fast.log")), unconstrained_endpoints=0)
+        for corners in ({"slow": flow.corner(case("time_slow.log")), "fast": fast},
+                        {"fast": fast, "slow": flow.corner(case("time_slow.log"))}):
+            self.assertEqual(flow.unheld(flow.worst(corners)), ["crossing word_tx 16 paths, not 17"])
+
+    def test_every_crossing_has_a_count(self):
+        self.assertEqual(sorted(flow.PATHS), sorted(flow.CROSSINGS))
+
 
 class Route(unittest.TestCase):
 
