@@ -1291,8 +1291,10 @@ each with that corner's Liberty only. It fails on a missing or unparsed report, 
 warning while the SDC is read. For each bounded crossing it also prints the bound of the
 worst path as timed and the count of timed paths, and a crossing with no timed path (a
 false path written over it) fails the bench. Project rows hold the four bounds to 500,
-1500, 500 and 500 ps, and ``make flow-check`` reads the same figures on the synthesised
-netlist (design note 15.12). The figures of the flow bench in the clean-clone CI run
+1500, 500 and 500 ps and the counts of timed paths to 17, 128, 2 and 4, because a false
+path over part of a crossing leaves its bound on the other paths and only the count
+falls. ``make flow-check`` holds the same figures on the synthesised netlist (design
+note 15.12). The figures of the flow bench in the clean-clone CI run
 of commit 312c796 (``make ci-time``, routed logic) are given in the following table.
 
 .. list-table::
@@ -1329,7 +1331,7 @@ of commit 312c796 (``make ci-time``, routed logic) are given in the following ta
    * - Timed paths of the same crossings
      - 17, 128, 2, 4
      - 17, 128, 2, 4
-     -
+     - the same (project rows)
 
 The flow took 8.8 minutes of wall time in that run (synthesis 0.5, floorplan 0.3,
 placement 1.0, clock tree 0.3, global route 0.5, detailed route 5.5, finish 0.8),
@@ -1429,10 +1431,6 @@ their reasons. They and the other open points are given in the following table.
        window, and a fine check over a whole PRBS-7 period needs more word clocks than
        the time-outs may sum to. The lane's trained instant lies 0.093 UI (tt) from the
        eye centre, against 0.10 (design note 17.5)
-   * - False path over part of a crossing (review L17)
-     - not caught
-     - the flow bench prints each crossing's path count (17, 128, 2 and 4), but no row
-       holds the counts, so a crossing keeps its bound while some of its paths are cut
    * - Re-centre after a swing of half a UI (review L19)
      - 77.1 ps of drift over -40 to 105 °C at ss trained hot on code 81, against a limit
        of 62.5 ps, and the words moved by one bit (``make drift``, commit 8288d88)

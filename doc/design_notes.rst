@@ -3401,17 +3401,27 @@ flow's defaults.
         - 4
 
    ``rst_n`` is an input on the word clock, so ``word_tx`` starts at the registers to
-   leave it to ``reset``. The 17 paths of ``word_tx`` are the 16 bits of the test
-   pattern's word, which synthesis shares between the eight DQ, and the toggle. A
-   crossing with no timed path prints no bound, and ``bench/flow.py`` fails on it with
-   ``crossing NAME has no timed path``. A worst path that is not a max-delay end prints
-   ``none``, which fails as an unparsed figure, and the bounds must agree at both
-   corners. The project rows ``flow_word_tx_bound``, ``flow_fifo_entries_bound``,
+   leave it to ``reset``. A crossing with no timed path prints no bound, and
+   ``bench/flow.py`` fails on it with ``crossing NAME has no timed path``. A worst path
+   that is not a max-delay end prints ``none``, which fails as an unparsed figure, and
+   the bounds must agree at both corners. The project rows ``flow_word_tx_bound``, ``flow_fifo_entries_bound``,
    ``flow_gray_pointer_bound`` and ``flow_reset_bound`` hold the routed figures to the
    SDC's bounds, and the early check compares its own figures with the same bounds. The
    bound of the worst path alone does not show a false path over part of a crossing
-   while another of its paths keeps the bound. The path count then falls, but no row
-   holds it.
+   while another of its paths keeps the bound, so the early check and the project rows
+   ``flow_word_tx_paths``, ``flow_fifo_entries_paths``, ``flow_gray_pointer_paths`` and
+   ``flow_reset_paths`` also hold each count to its expected value (``PATHS`` in
+   ``bench/flow.py``).
+
+   Each count is one path an endpoint, so it is the number of flip-flops that the
+   crossing reaches. For ``word_tx`` these are the 4 ``tx_bits`` and 12 shift
+   flip-flops of the word and ``toggle_sync[0]``. The RTL holds 8 copies of the first
+   two, and the count of 17 is known from synthesis only, because synthesis merges the
+   eight DQ that load the same word and drops the shift bits 0 to 3, which nothing
+   reads. The 128 of ``fifo_entries`` are the ``raw_word`` flip-flops, 16 a DQ, each
+   reading one of four entries. The 2 of ``gray_pointer`` are the ``gray_meta`` bits,
+   and the 4 of ``reset`` are both flip-flops of the ``clk_tx`` and ``clk_rx`` reset
+   synchronisers.
 
    The early check was run as ``make flow-check FLOW_CORES=2`` in copies of commit
    3893718 (``git archive``), clean and with each slip applied. The results are given in
@@ -3440,6 +3450,42 @@ flow's defaults.
    The exit is that of make, and the bench itself returned 1. Each took 40 to 49 s of
    wall time. ``tests/flow/false_path.sh`` runs the early check on a copy with the false
    path in the test suite (about 40 s) and passes only when it fails on ``word_tx``.
+
+   The copy ``tests/cases/flow/false_path_fifo_entries_dq0.patch`` cuts the entries of
+   DQ 0 into their 16 ``raw_word`` flip-flops, while the other seven DQ keep the bound.
+   ``python3 bench/flow.py --early`` was run on it in a copy of commit 6e87de2 and, in
+   ``tests/flow/false_path.sh``, on the tree of commit 4ffb392. The clean check was
+   ``make flow-check FLOW_CORES=2`` on the same tree. The results are given in the
+   following table (synthesised logic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Copy
+        - Commit
+        - Printed
+        - Exit
+      * - ``false_path_fifo_entries_dq0.patch``
+        - 6e87de2
+        - every bound as on the clean copy, 112 entry paths
+        - 0
+      * - ``false_path_fifo_entries_dq0.patch``
+        - 4ffb392
+        - ``flow-check: crossing fifo_entries 112 paths, not 128``
+        - 1
+      * - clean
+        - 4ffb392
+        - bounds 500, 1500, 500, 500 ps over 17, 128, 2 and 4 paths
+        - 0
+
+   Both planted copies now run in ``tests/flow/false_path.sh`` (about 75 s), which
+   passes only when the second fails on the ``fifo_entries`` count alone. The flow bench
+   on commit 4ffb392 (``NUM_CORES=2 signoff sim signoff/huadq.toml flow --corner tt
+   --out /tmp/paths_flow -j 2``, routed logic) gave 17, 128, 2 and 4 paths at both
+   corners, and every flow row was met, the four count rows among them. Setup slack
+   was +55.3 ps (slow), hold slack +18.7 ps (fast), and the router left 0 violations.
+   The bench took 20.4 minutes of wall time (16.7 of them in the detailed router) and
+   36.5 CPU minutes on 2 cores.
 
    The whole bench then ran once as ``python3 bench/flow.py --work build/flow/full
    --cores 2`` on commit 3893718, beside other work at load averages of 2 to 4. Its

@@ -580,6 +580,11 @@ before it was taken. The following table gives the findings, and the open part o
        ``tests/flow/false_path.sh`` in ``make test`` applies
        ``tests/cases/flow/false_path_word_tx.patch`` (a false path over the 16:4 load)
        to a copy: ``make flow-check`` fails there with "crossing word_tx has no timed
-       path" and passes on the clean SDC. A false path over part of a crossing while
-       another of its paths keeps the bound is not caught, because no row holds the path
-       counts.
+       path" and passes on the clean SDC. A false path over part of a crossing keeps
+       the bound on its other paths, so project rows ``flow_word_tx_paths``,
+       ``flow_fifo_entries_paths``, ``flow_gray_pointer_paths`` and
+       ``flow_reset_paths`` hold the path counts to 17, 128, 2 and 4, and the early
+       check holds the same counts. The same test applies
+       ``tests/cases/flow/false_path_fifo_entries_dq0.patch`` (the entries of DQ 0 cut),
+       on which the early check fails with "crossing fifo_entries 112 paths, not 128"
+       alone (design note 15.12).
