@@ -50,20 +50,31 @@ module train_seq #(
     // ------------------------------------------------------------------
 
     // A delay code acts only on strobe edges that enter the line after
-    // it, which reach the slicers 3.1 to 4.7 ns later. The guard of 2
-    // word clocks books part of each code's first word under the code
-    // before it. A guard of 5 covers the latency but lets the four-word
-    // check pass codes at the ragged edge of the ss window, which trains
-    // up to 2 codes off the centre, so the guard stays at 2 until the
-    // fine sweep checks a whole PRBS-7 period at each code.
+    // it, which reach the slicers up to 4.7 ns later on the 12 dB
+    // channel. The guard of 5 word clocks covers 5.4 ns before the first
+    // booked decision.
+    //
+    // Four words show each slicer only 16 of the 127 bits of PRBS-7, so
+    // they pass codes at the ragged edge of a window. The fine steps at
+    // the edges are checked over 32 words, in which every slicer meets
+    // the whole period.
     localparam int          CHECK_WORDS   = 4;
-    localparam logic [4:0]  DL_GUARD      = 5'd2;
+    localparam int          FINE_WORDS    = 32;
+    localparam logic [4:0]  DL_GUARD      = 5'd5;
+    //
+    // Time-outs cover DAC_WAIT up to 31 and 13, RX_LATENCY up to 15 and
+    // a slew over the whole line. With ZQ's 256 a step they sum to 4,040
+    // word clocks over the longest sequence, which has four coarse and
+    // two fine strobe sweeps.
     localparam logic [10:0] RX_LIMIT      = 11'd64;
-    localparam logic [10:0] STROBE_LIMIT  = 11'd320;
-    localparam logic [10:0] VREF_LIMIT    = 11'd1280;
+    localparam logic [10:0] COARSE_LIMIT  = 11'd352;
+    localparam logic [10:0] FINE_LIMIT    = 11'd336;
+    localparam logic [10:0] VREF_LIMIT    = 11'd1184;
     localparam logic [10:0] ALIGN_LIMIT   = 11'd200;
     localparam logic [5:0]  RETRY_STEP    = 6'd6;
     localparam int          FLUSH_CLOCKS  = 32;
+    localparam int          FRAME_SETTLE  = 24;
+    localparam int          FRAME_CLOCKS  = 16;
     localparam int          HISTORY       = 14;
     localparam int          NEAREST       = 2;       // shortest word latency searched
 
@@ -86,7 +97,9 @@ module train_seq #(
         ALIGN_FLUSH  = 4'd9,
         ALIGN_SEARCH = 4'd10,
         EQUALISE     = 4'd11,
-        DONE         = 4'd12
+        DONE         = 4'd12,
+        VREF_FINE    = 4'd13,
+        FRAME        = 4'd14
     } state_t;
 
     state_t state;
@@ -95,9 +108,10 @@ module train_seq #(
     // ------------------------------------------------------------------
     // Sweep codes
     // ------------------------------------------------------------------
-    // A sweep holds each code for a guard time and then four checked
+    // A sweep holds each code for a guard time and then its checked
     // words. The first code of a coarse or Vref sweep gets the long DAC
-    // wait, because either begins just after a jump of Vref.
+    // wait, because either begins just after a jump of Vref, and so do
+    // both sides of the Vref fine sweep.
 
     logic       issuing;
     logic [6:0] step;
@@ -107,15 +121,25 @@ module train_seq #(
     logic       tag_valid;
     logic       tag_push;
     logic       tag_last;
+    logic       fine_step;
+    logic [5:0] check_words;
+
+    assign fine_step = state == FINE || state == VREF_FINE;
 
     always_comb begin
-        if (step == '0 && state != FINE) guard = {1'b0, dac_wait_jump};
-        else if (state == VREF)          guard = {1'b0, dac_wait_step};
-        else                             guard = {1'b0, DL_GUARD};
+        if (state == VREF_FINE)
+            guard = (step == 7'd0 || step == 7'd8) ? {1'b0, dac_wait_jump} : {1'b0, dac_wait_step};
+        else if (step == '0 && state != FINE)
+            guard = (dac_wait_jump > DL_GUARD) ? {1'b0, dac_wait_jump} : {1'b0, DL_GUARD};
+        else if (state == VREF)
+            guard = {1'b0, dac_wait_step} + {2'b0, dac_wait_step[4:1]};
+        else
+            guard = {1'b0, DL_GUARD};
     end
 
+    assign check_words = fine_step ? 6'(FINE_WORDS) : 6'(CHECK_WORDS);
     assign tag_valid = issuing && hold >= guard;
-    assign tag_push  = issuing && hold == guard + 6'(CHECK_WORDS - 1);
+    assign tag_push  = issuing && hold == guard + check_words - 6'd1;
     assign tag_last  = tag_push && step == steps - 7'd1;
 
     // ------------------------------------------------------------------
@@ -161,7 +185,8 @@ module train_seq #(
     logic [6:0]       strobe_inside_length;
     logic [7*LANES-1:0] vref_start_code;
     logic [7*LANES-1:0] vref_length;
-    logic [5:0]       fine_pass;
+    logic [7:0]       fine_pass;
+    logic [15:0]      vref_fine_pass [LANES];
 
     longest_run #(.WIDTH(7)) strobe_run (
         .clk           (clk),
@@ -194,8 +219,16 @@ module train_seq #(
     end
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                           fine_pass <= '0;
-        else if (book_push && state == FINE)  fine_pass <= {&pass_now, fine_pass[5:1]};
+        if (!rst_n) begin
+            fine_pass <= '0;
+            for (int lane = 0; lane < LANES; lane++)
+                vref_fine_pass[lane] <= '0;
+        end else if (book_push) begin
+            if (state == FINE) fine_pass <= {&pass_now, fine_pass[7:1]};
+            if (state == VREF_FINE)
+                for (int lane = 0; lane < LANES; lane++)
+                    vref_fine_pass[lane] <= {pass_now[lane], vref_fine_pass[lane][15:1]};
+        end
 
     // ------------------------------------------------------------------
     // Re-centre command
@@ -231,8 +264,6 @@ module train_seq #(
     logic       coarse_found;
     logic [4:0] coarse_first;
     logic [4:0] coarse_final;
-    logic [6:0] fine_base_left;
-    logic [6:0] fine_base_right;
     logic [6:0] edge_left;
     logic [6:0] edge_right;
     logic [7:0] edge_sum;
@@ -254,30 +285,76 @@ module train_seq #(
         end
     end
 
-    assign fine_base_left  = {coarse_first, 2'b00} - 7'd3;
-    assign fine_base_right = {coarse_final, 2'b00} + 7'd1;
+    // The fine steps check the codes first-3 to first, then final to
+    // final+3, of a coarse run. A coarse end that fails its long check
+    // moves that edge one code inside it. Codes below 0 do not exist, so
+    // a run from code 0 keeps its left edge.
+    function automatic logic [6:0] fine_code(input logic [6:0] first, input logic [6:0] final_code,
+                                             input logic [6:0] index);
+        if (index < 7'd4) return (first == '0) ? 7'd0 : first - 7'd3 + index;
+        return final_code + index - 7'd4;
+    endfunction
 
-    // Fine codes below code 0 do not exist, so they count as failing
-    always_comb begin
-        edge_left = {coarse_first, 2'b00};
-        if (coarse_first != '0 && fine_pass[2]) begin
-            edge_left = edge_left - 7'd1;
-            if (fine_pass[1]) begin
-                edge_left = edge_left - 7'd1;
-                if (fine_pass[0]) edge_left = edge_left - 7'd1;
-            end
-        end
-        edge_right = {coarse_final, 2'b00};
-        if (fine_pass[3]) begin
-            edge_right = edge_right + 7'd1;
-            if (fine_pass[4]) begin
-                edge_right = edge_right + 7'd1;
-                if (fine_pass[5]) edge_right = edge_right + 7'd1;
-            end
-        end
-    end
+    function automatic logic [6:0] fine_left(input logic [6:0] first, input logic [3:0] passes);
+        if (!passes[3])  return first + 7'd1;
+        if (first == '0) return first;
+        if (!passes[2])  return first;
+        if (!passes[1])  return first - 7'd1;
+        if (!passes[0])  return first - 7'd2;
+        return first - 7'd3;
+    endfunction
 
-    assign edge_sum = {1'b0, edge_left} + {1'b0, edge_right};
+    function automatic logic [6:0] fine_right(input logic [6:0] final_code, input logic [3:0] passes);
+        if (!passes[0]) return (final_code == '0) ? 7'd0 : final_code - 7'd1;
+        if (!passes[1]) return final_code;
+        if (!passes[2]) return final_code + 7'd1;
+        if (!passes[3]) return final_code + 7'd2;
+        return final_code + 7'd3;
+    endfunction
+
+    assign edge_left  = fine_left({coarse_first, 2'b00}, fine_pass[3:0]);
+    assign edge_right = fine_right({coarse_final, 2'b00}, fine_pass[7:4]);
+    assign edge_sum   = {1'b0, edge_left} + {1'b0, edge_right};
+
+    // Vref runs of every fourth code, then each DQ's own fine codes. Four
+    // words pass Vref codes up to five codes outside the long check's
+    // window, so each end of the coarse run is walked over eight codes,
+    // from 3 outside to 4 inside, and the edge is the first code to pass
+    // from outside. A walk with no pass puts the edge one code past it.
+    logic [6:0] vref_first  [LANES];
+    logic [6:0] vref_final  [LANES];
+    logic [5:0] vref_centre [LANES];
+
+    function automatic logic [6:0] vref_walk(input logic [6:0] first, input logic [6:0] final_code,
+                                             input logic [6:0] index);
+        logic [7:0] code;
+
+        if (index < 7'd8) code = {1'b0, first} + 8'(index) - 8'd3;
+        else              code = {1'b0, final_code} + 8'(index) - 8'd12;
+        if (code[7])           return '0;
+        if (code > 8'd63)      return 7'd63;
+        return code[6:0];
+    endfunction
+
+    always_comb
+        for (int lane = 0; lane < LANES; lane++) begin
+            logic [6:0] left;
+            logic [6:0] right;
+            logic [7:0] sum;
+
+            vref_first[lane] = {vref_start_code[7*lane +: 5], 2'b00};
+            vref_final[lane] = {5'(vref_start_code[7*lane +: 7] + vref_length[7*lane +: 7] - 7'd1), 2'b00};
+
+            left = vref_first[lane] + 7'd5;
+            for (int index = 7; index >= 0; index--)
+                if (vref_fine_pass[lane][index]) left = vref_walk(vref_first[lane], vref_final[lane], 7'(index));
+            right = (vref_final[lane] > 7'd5) ? vref_final[lane] - 7'd5 : 7'd0;
+            for (int index = 8; index < 16; index++)
+                if (vref_fine_pass[lane][index]) right = vref_walk(vref_first[lane], vref_final[lane], 7'(index));
+
+            sum = {1'b0, left} + {1'b0, right};
+            vref_centre[lane] = (sum > 8'd126) ? 6'd63 : 6'(sum >> 1);
+        end
 
     // ------------------------------------------------------------------
     // Alignment search
@@ -358,8 +435,11 @@ module train_seq #(
     // ------------------------------------------------------------------
 
     logic [10:0] phase_clocks;
+    logic [6:0]  dl_target;
     logic [1:0]  attempt;
     logic        recentre;
+    logic        framed;
+    logic        vref_walked;
     logic [5:0]  sweep_vref;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -371,6 +451,7 @@ module train_seq #(
             zq_start        <= 1'b0;
             dqs_enable      <= 1'b0;
             dl_code         <= '0;
+            dl_target       <= '0;
             vref_code       <= {LANES{6'd31}};
             slip            <= '0;
             delay           <= '0;
@@ -386,6 +467,8 @@ module train_seq #(
             phase_clocks    <= '0;
             attempt         <= '0;
             recentre        <= 1'b0;
+            framed          <= 1'b0;
+            vref_walked     <= 1'b0;
             recentre_command <= 1'b0;
             recentre_origin <= '0;
             sweep_vref      <= 6'd31;
@@ -404,7 +487,9 @@ module train_seq #(
             if (!done && training_clocks != 16'hFFFF)
                 training_clocks <= training_clocks + 16'd1;
 
-            // Code steps of a running sweep
+            if (dl_code != dl_target) dl_code <= slew(dl_code, dl_target);
+
+            // Code steps of a running sweep, held while the code slews
             if (issuing) begin
                 if (tag_push) begin
                     hold <= '0;
@@ -414,7 +499,7 @@ module train_seq #(
                         step <= step + 7'd1;
                         sweep_code(step + 7'd1);
                     end
-                end else begin
+                end else if (dl_code == dl_target) begin
                     hold <= hold + 6'd1;
                 end
             end
@@ -463,21 +548,21 @@ module train_seq #(
                     COARSE:
                         if (!rx_active) begin
                             finish(STROBE_STOPPED);
-                        end else if (phase_clocks >= STROBE_LIMIT) begin
+                        end else if (phase_clocks >= COARSE_LIMIT) begin
                             finish(STROBE_TIMEOUT);
                         end else if (book_last) begin
                             state <= PICK;
                         end
 
                     PICK:
-                        if (coarse_found) start_sweep(FINE, 7'd6);
+                        if (coarse_found) start_sweep(FINE, 7'd8);
                         else              no_window();
 
                     // Code by code at both edges
                     FINE:
                         if (!rx_active) begin
                             finish(STROBE_STOPPED);
-                        end else if (phase_clocks >= STROBE_LIMIT) begin
+                        end else if (phase_clocks >= FINE_LIMIT) begin
                             finish(STROBE_TIMEOUT);
                         end else if (book_last) begin
                             state <= CENTRE;
@@ -486,14 +571,15 @@ module train_seq #(
                     CENTRE: begin
                         window_left  <= edge_left;
                         window_right <= edge_right;
-                        dl_code      <= 7'(edge_sum >> 1);
-                        if (recentre_command) end_command();
-                        else if (!recentre)   start_sweep(VREF, 7'd64);
+                        set_code(7'(edge_sum >> 1));
+                        if (recentre_command) start_frame();
+                        else if (!recentre)   start_sweep(VREF, 7'd16);
                         else                  start_align();
                     end
 
-                    // All 64 Vref codes on every DQ
-                    VREF:
+                    // Every fourth Vref code on every DQ, then each DQ's
+                    // three codes outside both ends of its longest run
+                    VREF, VREF_FINE:
                         if (!rx_active) begin
                             finish(STROBE_STOPPED);
                         end else if (phase_clocks >= VREF_LIMIT) begin
@@ -502,15 +588,17 @@ module train_seq #(
                             state <= VREF_PICK;
                         end
 
-                    VREF_PICK: begin
+                    // The runs take the last coarse code a clock after it
+                    VREF_PICK: if (!vref_walked) begin
+                        vref_walked <= 1'b1;
+                        start_sweep(VREF_FINE, 7'd16);
+                    end else begin
                         for (int lane = 0; lane < LANES; lane++)
                             if (vref_length[7*lane +: 7] == '0) begin
                                 flags                  <= flags | VREF_TIMEOUT;
                                 vref_code[6*lane +: 6] <= sweep_vref;
                             end else begin
-                                vref_code[6*lane +: 6] <= 6'(({1'b0, vref_start_code[7*lane +: 7]}
-                                                            + {1'b0, vref_length[7*lane +: 7]} - 8'd1
-                                                            + {1'b0, vref_start_code[7*lane +: 7]}) >> 1);
+                                vref_code[6*lane +: 6] <= vref_centre[lane];
                             end
                         recentre <= 1'b1;
                         start_sweep(COARSE, 7'd32);
@@ -547,9 +635,29 @@ module train_seq #(
                         if (phase_clocks >= ALIGN_LIMIT) finish(ALIGN_TIMEOUT);
                     end
 
+                    // Each DQ's word against the sent word at its own
+                    // latency, four times, by the search's comparators.
+                    // A strobe moved by more than half a UI since the
+                    // alignment leaves the command in the window one UI
+                    // away, which only a new alignment can frame.
+                    FRAME:
+                        if (!rx_active) begin
+                            finish(STROBE_STOPPED);
+                        end else if (phase_clocks >= 11'(FRAME_SETTLE + FRAME_CLOCKS)) begin
+                            if (framed) end_command();
+                            else        start_align();
+                        end else if (phase_clocks >= 11'(FRAME_SETTLE)) begin
+                            slip_clock <= slip_clock + 3'd1;
+                            for (int lane = 0; lane < LANES; lane++)
+                                if (found_words[lane][3:2] == search_group &&
+                                    !match_now[lane][found_words[lane][1:0]])
+                                    framed <= 1'b0;
+                        end
+
                     // Common word latency over the byte
                     EQUALISE: begin
-                        align_pattern <= 1'b0;
+                        recentre_command <= 1'b0;
+                        align_pattern    <= 1'b0;
                         for (int lane = 0; lane < LANES; lane++) begin
                             slip[4*lane +: 4]  <= found_slip[lane];
                             delay[2*lane +: 2] <= 2'(latest_words - found_words[lane]);
@@ -570,14 +678,34 @@ module train_seq #(
     // Helpers
     // ------------------------------------------------------------------
 
+    // The delay code moves by at most 8 codes (about 30 ps) a word clock.
+    // A jump of more than a UI makes the line's output skip strobe edges,
+    // which moves the divider and the FIFO's nibble count, so every word
+    // would be framed afresh.
+    localparam logic [6:0] SLEW_CODES = 7'd8;
+
+    function automatic logic [6:0] slew(input logic [6:0] from, input logic [6:0] to);
+        if ({1'b0, to} > {1'b0, from} + {1'b0, SLEW_CODES}) return from + SLEW_CODES;
+        if ({1'b0, from} > {1'b0, to} + {1'b0, SLEW_CODES}) return from - SLEW_CODES;
+        return to;
+    endfunction
+
+    task automatic set_code(input logic [6:0] code);
+        dl_target <= code;
+        dl_code   <= slew(dl_code, code);
+    endtask
+
     task automatic sweep_code(input logic [6:0] index);
         case (state)
-            COARSE: dl_code <= {index[4:0], 2'b00};
+            COARSE: set_code({index[4:0], 2'b00});
             FINE: begin
-                if (index < 7'd3) dl_code <= (coarse_first == '0) ? 7'd0 : fine_base_left + index;
-                else              dl_code <= fine_base_right + index - 7'd3;
+                set_code(fine_code({coarse_first, 2'b00}, {coarse_final, 2'b00}, index));
             end
-            VREF: vref_code <= {LANES{index[5:0]}};
+            VREF: vref_code <= {LANES{index[3:0], 2'b00}};
+            VREF_FINE:
+                for (int lane = 0; lane < LANES; lane++)
+                    vref_code[6*lane +: 6] <= (vref_length[7*lane +: 7] == '0)
+                                              ? sweep_vref : 6'(vref_walk(vref_first[lane], vref_final[lane], index));
             default: ;
         endcase
     endtask
@@ -588,17 +716,24 @@ module train_seq #(
         step        <= '0;
         steps       <= count;
         hold        <= '0;
-        sweep_clear <= sweep != FINE;
+        sweep_clear <= sweep != FINE && sweep != VREF_FINE;
         if (sweep == COARSE) begin
             phase_clocks <= '0;
-            dl_code      <= '0;
+            set_code('0);
         end
         if (sweep == VREF) begin
+            vref_walked  <= 1'b0;
             phase_clocks <= '0;
             vref_code    <= '0;
         end
-        if (sweep == FINE)
-            dl_code <= (coarse_first == '0) ? 7'd0 : fine_base_left;
+        if (sweep == FINE) begin
+            phase_clocks <= '0;
+            set_code(fine_code({coarse_first, 2'b00}, {coarse_final, 2'b00}, 7'd0));
+        end
+        if (sweep == VREF_FINE)
+            for (int lane = 0; lane < LANES; lane++)
+                vref_code[6*lane +: 6] <= (vref_length[7*lane +: 7] == '0)
+                                          ? sweep_vref : 6'(vref_walk(vref_first[lane], vref_final[lane], 7'd0));
     endtask
 
     task automatic no_window();
@@ -635,10 +770,17 @@ module train_seq #(
     // left as they are, and the clock count starts again for it
     task automatic start_command();
         recentre_command <= 1'b1;
-        recentre_origin  <= dl_code;
+        recentre_origin  <= dl_target;
         done             <= 1'b0;
         training_clocks  <= '0;
         start_sweep(COARSE, 7'd32);
+    endtask
+
+    task automatic start_frame();
+        state        <= FRAME;
+        phase_clocks <= '0;
+        slip_clock   <= '0;
+        framed       <= 1'b1;
     endtask
 
     task automatic end_command();
@@ -654,7 +796,7 @@ module train_seq #(
         done        <= 1'b1;
         if (recentre_command) begin
             recentre_command <= 1'b0;
-            dl_code          <= recentre_origin;
+            set_code(recentre_origin);
         end
     endtask
 

@@ -3,7 +3,7 @@
 // ======================================================================
 
 module zq_cal #(
-    parameter int STEP_LIMIT = 512
+    parameter int STEP_LIMIT = 256
 ) (
     input  logic       clk,
     input  logic       rst_n,

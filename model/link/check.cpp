@@ -27,7 +27,8 @@ const char* usage =
     "       link_check latency --blocks DIR\n"
     "       link_check drift   --from DIR --to DIR --dl N\n"
     "       link_check swing   --from DIR --to DIR --dl N --vref N\n"
-    "       link_check framing --blocks DIR --edges N --move S --bits N [--slicer-bits N]\n";
+    "       link_check framing --blocks DIR --edges N --move S --bits N [--slicer-bits N]\n"
+    "       link_check delivered --framing N --before A,A,... --after A,A,...\n";
 
 class Arguments {
 public:
@@ -273,6 +274,36 @@ void framing(const Arguments& arguments)
     figure("framing_shift_bits", framing_shift(ui, eye, before, eye, after));
 }
 
+// Eight ALIGN register values, separated by commas
+std::array<int, dq_count> align_list(const Arguments& arguments, const std::string& name)
+{
+    std::array<int, dq_count> values{};
+    std::string text = arguments.text(name) + ",";
+    size_t start = 0;
+    for (int dq = 0; dq < dq_count; dq++) {
+        size_t comma = text.find(',', start);
+        if (comma == std::string::npos)
+            throw Error("--" + name + " needs " + std::to_string(dq_count) + " values");
+        std::string item = text.substr(start, comma - start);
+        char* end = nullptr;
+        long value = std::strtol(item.c_str(), &end, 0);
+        if (item.empty() || *end != '\0' || value < 0 || value > 0x3F)
+            throw Error("--" + name + " value '" + item + "' is no ALIGN register");
+        values[dq] = static_cast<int>(value);
+        start = comma + 1;
+    }
+    if (start != text.size())
+        throw Error("--" + name + " has more than " + std::to_string(dq_count) + " values");
+    return values;
+}
+
+void delivered(const Arguments& arguments)
+{
+    int framing = static_cast<int>(arguments.number("framing"));
+    figure("word_shift_bits", delivered_shift(framing, align_list(arguments, "before"),
+                                              align_list(arguments, "after")));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -302,6 +333,8 @@ int main(int argc, char** argv)
             swing(arguments);
         else if (probe == "framing")
             framing(arguments);
+        else if (probe == "delivered")
+            delivered(arguments);
         else
             throw Error("unknown probe '" + probe + "'");
     } catch (const std::exception& error) {

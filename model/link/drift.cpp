@@ -160,6 +160,22 @@ int framing_shift(double ui, const StatisticalEye& before_eye, const CaptureTimi
     return static_cast<int>(shift);
 }
 
+int delivered_shift(int framing, const std::array<int, dq_count>& before,
+                    const std::array<int, dq_count>& after)
+{
+    auto slip  = [](int align) { return align & 0xF; };
+    auto delay = [](int align) { return (align >> 4) & 0x3; };
+
+    int shift = 0;
+    for (int dq = 0; dq < dq_count; dq++) {
+        int moved = framing + slip(after[dq]) - slip(before[dq]) - 16 * (delay(after[dq]) - delay(before[dq]));
+        if (dq > 0 && moved != shift)
+            throw Error("the DQ of the byte delivered words moved by different bits");
+        shift = moved;
+    }
+    return shift;
+}
+
 // ======================================================================
 // Surviving swing
 // ======================================================================

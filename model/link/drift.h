@@ -51,6 +51,17 @@ Drift measure_drift(const Tables& from, const Tables& to, int dl);
 int framing_shift(double ui, const StatisticalEye& before_eye, const CaptureTiming& before,
                   const StatisticalEye& after_eye, const CaptureTiming& after);
 
+// The logic frames its words again after a command that finds them
+// moved. Each DQ's ALIGN register holds the slip (bits 3:0, later in
+// time) and the word delay (bits 5:4), so the words it delivers move by
+//   framing + (slip_after - slip_before) - 16 (delay_after - delay_before)
+// bits, which must be the same on every DQ. The result is 0 when the
+// words are framed as before and a multiple of 16 when every DQ moved
+// by the same whole words.
+
+int delivered_shift(int framing, const std::array<int, dq_count>& before,
+                    const std::array<int, dq_count>& after);
+
 // ======================================================================
 // Surviving swing
 // ======================================================================

@@ -174,13 +174,15 @@ int main(int argc, char** argv)
         long command_clocks = link.read_register(register_training_clocks);
         Point after_point = run.point;
         after_point.dl = link.codes().dl;
-        bool kept = alignment(link) == aligned;
+        std::array<int, dq_count> realigned = alignment(link);
+        bool kept = realigned == aligned;
         link.clock(count_start + check_clocks);
         long errors_after = word_errors(link);
         const double ui = trained.summary.ui_s;
         StatisticalEye trained_eye(Pulse(trained, knobs.pulse_scale, knobs.skew_s), run.point.dm, 0.0, 0.0);
         StatisticalEye judged_eye(Pulse(judged, knobs.pulse_scale, knobs.skew_s), run.point.dm, 0.0, 0.0);
         int framing = framing_shift(ui, trained_eye, framed, judged_eye, link.last_capture());
+        int delivered = delivered_shift(framing, aligned, realigned);
         Margins after = estimate_margins(judged, knobs, after_point);
 
         // Figures
@@ -201,6 +203,7 @@ int main(int argc, char** argv)
         print("dl_code_after", after_point.dl);
         print("alignment_kept", kept);
         print("framing_shift_bits", framing);
+        print("word_shift_bits", delivered);
         print("margin_ui_after", after.margin_ui);
         print("margin_mv_after", after.margin_v * 1e3);
         print("word_errors_after", errors_after);

@@ -95,7 +95,7 @@ LINK_TESTS := \
     capture_timing capture_timing_odd_late table_missing table_garbled table_short table_order table_no_summary_value \
     table_no_phase table_no_tree_delay table_no_step table_no_folder strobe_latency_known \
     model_run wave_writer \
-    drift_known drift_order drift_divider drift_refused swing_known swing_order framing_known \
+    drift_known drift_order drift_divider drift_refused swing_known swing_order framing_known delivered_known \
     drift_run drift_run_turned drift_run_far
 
 TESTS += $(foreach name,$(LINK_TESTS),'bash $(LINK_DIR)/tests.sh $(name)')

@@ -315,14 +315,35 @@ framing_known)
         --bits 0 --slicer-bits 1
     ;;
 
+# Slip and word delay that make up a framing shift, a wrap of the slip
+# into the word delay, a shift of one whole word, and lanes that differ
+delivered_known)
+    same=0x08,0x08,0x08,0x08,0x08,0x08,0x08,0x08
+    for point in "1:0x07:0" "-1:0x09:0" "1:0x09:2" "0:0x18:-16" "2:0x06:0"; do
+        IFS=: read -r framing slip expected <<< "$point"
+        after=$(printf '%s,' $slip $slip $slip $slip $slip $slip $slip $slip)
+        run "$scratch/out" "$bin/link_check" delivered --framing "$framing" --before "$same" \
+            --after "${after%,}" && figures "$scratch/out" word_shift_bits="$expected" || exit 1
+    done
+    run "$scratch/out" "$bin/link_check" delivered --framing 1 --before 0x00,0,0,0,0,0,0,0 \
+        --after 0x1F,0x1F,0x1F,0x1F,0x1F,0x1F,0x1F,0x1F && figures "$scratch/out" word_shift_bits=0 || exit 1
+    refused "different bits" "$bin/link_check" delivered --framing 1 --before "$same" \
+        --after 0x07,0x07,0x07,0x07,0x07,0x07,0x07,0x08 || exit 1
+    refused "different bits" "$bin/link_check" delivered --framing 1 --before "$same" \
+        --after 0x08,0x07,0x07,0x07,0x07,0x07,0x07,0x07 || exit 1
+    refused "needs 8 values" "$bin/link_check" delivered --framing 0 --before "$same" --after 0x08,0x08 || exit 1
+    refused "no ALIGN register" "$bin/link_check" delivered --framing 0 --before "$same" \
+        --after 0x08,0x08,0x08,0x08,0x08,0x08,0x08,0x48
+    ;;
+
 # Trained at -40 C and re-centred on the 105 C tables: within half a UI
 # the command keeps the words framed, and at 0.68 UI it takes the
-# window one UI away with no flag and no word error.
+# window one UI away, finds the words moved and aligns them again.
 drift_run)
     run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot_a" \
             --noise-rms 2e-3 --jitter-rms 1e-12 &&
         figures "$scratch/out" train_flags=0 recentre_flags=0 alignment_kept=1 framing_shift_bits=0 \
-            word_errors_after=0 drift_ps_per_k=0.08103:0.0001 &&
+            word_shift_bits=0 word_errors_after=0 drift_ps_per_k=0.08103:0.0001 &&
         awk '/^margin_ui_after = / { exit !($3 > 0.3) }' "$scratch/out" || { echo "FAIL: margin_ui_after"; exit 1; }
     ;;
 # The 105 C tables with the divider's other state must be run in the
@@ -330,12 +351,13 @@ drift_run)
 drift_run_turned)
     run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot_turned" \
             --noise-rms 2e-3 --jitter-rms 1e-12 &&
-        figures "$scratch/out" recentre_flags=0 framing_shift_bits=0 word_errors_after=0
+        figures "$scratch/out" recentre_flags=0 framing_shift_bits=0 word_shift_bits=0 word_errors_after=0
     ;;
 drift_run_far)
     run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot" \
             --noise-rms 2e-3 --jitter-rms 1e-12 &&
-        figures "$scratch/out" recentre_flags=0 framing_shift_bits=1 word_errors_after=0
+        figures "$scratch/out" recentre_flags=0 alignment_kept=0 framing_shift_bits=1 word_shift_bits=0 \
+            word_errors_after=0
     ;;
 
 *)

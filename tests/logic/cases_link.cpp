@@ -584,10 +584,13 @@ Outcome dac_settling(Figures &figures)
 // delay line alone does at code 47 when the slice cools to -40 C. Every
 // phase edge and slicer instant moves while the line keeps its slope,
 // so the command must find the same window 48 ps further up the line.
+// Moved 80 ps, past half a UI, the nearest window is the one a UI away,
+// and the command must frame the words again by its own check.
 
 constexpr int    REG_TRAIN_CLOCKS = 0x03;
 constexpr int    CONTROL_RECENTRE = 0x0004;
 constexpr double COOLING_SHIFT_S  = -48e-12;
+constexpr double FAR_SHIFT_S      = -80e-12;
 constexpr double MARGIN_LIMIT_UI  = 0.25;
 constexpr long   COMMAND_LIMIT    = 1024;
 constexpr long   SETTLE_CLOCKS    = 64;
@@ -637,8 +640,9 @@ Margins noisy_margins(const Tables &tables, const Codes &codes)
     return estimate_margins(tables, knobs, point);
 }
 
-Outcome recentre_after_drift(Figures &figures, bool command)
+Outcome recentre_after_drift(Figures &figures, bool command, double shift_s)
 {
+    const bool far = std::fabs(shift_s) > 0.5 * UI_S;
     const Tables &tables = corner(figures, "ss");
     Knobs knobs = quiet_knobs(figures);
     Link link(tables, knobs);
@@ -649,7 +653,7 @@ Outcome recentre_after_drift(Figures &figures, bool command)
     link.clock(SETTLE_CLOCKS);
     std::array<int, dq_count> aligned = read_alignment(link);
     CaptureTiming framed = link.last_capture();
-    Tables moved = strobe_moved(tables, COOLING_SHIFT_S);
+    Tables moved = strobe_moved(tables, shift_s);
     link.set_tables(moved);
     link.clock(SETTLE_CLOCKS);
 
@@ -671,19 +675,24 @@ Outcome recentre_after_drift(Figures &figures, bool command)
     while (!link.train_done() && link.clocks() < issued + COMMAND_LIMIT) link.clock();
     if (!link.train_done()) return fail(text("command not done after %ld clocks", COMMAND_LIMIT));
     if (link.train_flags()) return fail("flags " + flag_names(link.train_flags()));
-    figures.recentre_clocks = link.read_register(REG_TRAIN_CLOCKS);
+    if (!far) figures.recentre_clocks = link.read_register(REG_TRAIN_CLOCKS);
 
     Codes codes = link.codes();
-    int expected = code_after_shift(moved, result.codes.dl, COOLING_SHIFT_S);
-    if (std::abs(codes.dl - expected) > 2)
-        return fail(text("dl %d after the command, %d before, %d makes up the shift", codes.dl,
-                         result.codes.dl, expected));
-    if (read_alignment(link) != aligned) return fail("slip or word delay changed");
+    std::array<int, dq_count> realigned = read_alignment(link);
+    if (!far) {
+        int expected = code_after_shift(moved, result.codes.dl, shift_s);
+        if (std::abs(codes.dl - expected) > 2)
+            return fail(text("dl %d after the command, %d before, %d makes up the shift", codes.dl,
+                             result.codes.dl, expected));
+        if (realigned != aligned) return fail("slip or word delay changed");
+    }
 
     StatisticalEye before_eye(Pulse(tables), codes.dm, 0.0, 0.0);
     StatisticalEye after_eye(Pulse(moved), codes.dm, 0.0, 0.0);
     int framing = framing_shift(UI_S, before_eye, framed, after_eye, link.last_capture());
-    if (framing) return fail(text("words moved by %d bits against the kept slip", framing));
+    if (far && !framing) return fail("the command found the window it left, not the one a UI away");
+    int delivered = delivered_shift(framing, aligned, realigned);
+    if (delivered) return fail(text("words moved by %d bits after the command", delivered));
 
     // Counting restarts when the command completes, as after training
     link.clock(FLUSH_CLOCKS + 128);
@@ -775,6 +784,7 @@ void add_link_cases(std::vector<Case> &cases)
                          [=](Figures &f) { return strobe_latency(f, eighths); }});
 
     // L19 strobe drift and the re-centre command
-    cases.push_back({"recentre_drift_ss", [](Figures &f) { return recentre_after_drift(f, true); }});
-    cases.push_back({"drift_ss_bites", [](Figures &f) { return recentre_after_drift(f, false); }});
+    cases.push_back({"recentre_drift_ss", [](Figures &f) { return recentre_after_drift(f, true, COOLING_SHIFT_S); }});
+    cases.push_back({"drift_ss_bites", [](Figures &f) { return recentre_after_drift(f, false, COOLING_SHIFT_S); }});
+    cases.push_back({"recentre_far_ss", [](Figures &f) { return recentre_after_drift(f, true, FAR_SHIFT_S); }});
 }

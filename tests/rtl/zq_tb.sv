@@ -114,7 +114,7 @@ module zq_tb;
             calibrate(28.2, 33.8, 0.0, kind);
             $display("fault %0d: timeout %b pu %0d pd %0d in %0d clocks", kind, timeout, pu_code, pd_code, clocks);
             check(timeout, $sformatf("fault %0d without timeout", kind));
-            check(clocks >= 512 && clocks <= 600, $sformatf("fault %0d ended after %0d clocks", kind, clocks));
+            check(clocks >= 256 && clocks <= 344, $sformatf("fault %0d ended after %0d clocks", kind, clocks));
             check(pd_code >= 33 && pd_code <= 35, "pull-down code lost after a pull-up timeout");
         end
 
