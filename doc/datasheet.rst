@@ -764,15 +764,22 @@ bit 0. ZQ comes first: each code is found by two searches, with the comparator i
 normal and swapped, each six decisions of successive approximation and two that confirm
 the trip, and the mean of the two trip codes is taken rounded down (design note 9.4).
 With PRBS-7 on all eight DQ the strobe delay is then swept at the Vref start code, every
-fourth code and then code by code at the two edges, and set to the centre of the
-longest run of passing codes whose edges both lie inside the range. If no code passes,
-the sweep is repeated 6 Vref codes above and then 6 below. The 64 Vref codes of every DQ
-are swept at that delay, each DQ taking the centre of its own longest run, the delay is
-re-centred, and last each word is aligned by bit slip and word delay. The sweeps are
-pipelined, and each checked word is booked to its code by the receive latency. Each
-phase has its own time-out, and with both retries the time-outs sum to at most 3,960
-word clocks. The phases are given in the following table, with the word clocks measured
-in the Icarus training bench (``tests/rtl/bench.sh train``) with the default registers.
+fourth code, and set to the centre of the longest run of passing codes whose edges both
+lie inside the range. The end codes of that run and the three beyond each are then
+checked one by one to find its edges. If no code passes, the sweep is repeated 6 Vref
+codes above and then 6 below. The Vref of every DQ is swept every fourth code at that
+delay, and each DQ then walks eight codes at each end of its own longest run and takes
+the centre of the two edges. The delay is re-centred at the chosen Vrefs, and last each
+word is aligned by bit slip and word delay. A coarse code passes when four words of
+every DQ are free of errors, and a fine code when 32 words are, in which every slicer
+meets the whole PRBS-7 period. The sweeps are pipelined, and each checked word is booked
+to its code by the receive latency, after a guard of 5 word clocks that covers the
+strobe path's latency of up to 4.7 ns (design notes 17.1 and 17.6). The delay code moves
+by at most 8 codes a word clock, because a line whose delay falls by more than a UI at
+once can skip strobe edges (design note 18.5). Each phase has its own time-out, and
+with both retries the time-outs sum to at most 4,040 word clocks. The phases are given
+in the following table, with the word clocks measured in the Icarus training bench
+(``tests/rtl/bench.sh train``, commit bd8d31f) with the default registers.
 
 .. list-table::
    :header-rows: 1
@@ -785,7 +792,7 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
    * - ZQ
      - pull-up then pull-down, two searches of eight decisions each
      - 98
-     - 512 a step
+     - 256 a step
      - zq_timeout
    * - RX start
      - strobe enabled, FIFO pointer locked
@@ -793,19 +800,19 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
      - 64
      - strobe_stopped
    * - Strobe sweep
-     - 32 coarse codes, then 3 fine codes at each edge
-     - 262
-     - 320
+     - 32 coarse codes, then 4 fine codes at each edge
+     - 312, 316
+     - 352, 336
      - strobe_timeout
    * - Vref sweep
-     - 64 codes on every DQ at once
-     - 1,042
-     - 1,280
+     - 16 coarse codes on every DQ at once, then 8 codes at each edge of each DQ
+     - 364, 733
+     - 1,184
      - vref_timeout
    * - Strobe re-centre
      - as the strobe sweep, at the chosen Vrefs
-     - 262
-     - 320
+     - 313, 316
+     - 352, 336
      - strobe_timeout
    * - Alignment
      - PRBS-15 flush, 16 slips of four latencies a word clock, word delay equalised
@@ -814,18 +821,18 @@ in the Icarus training bench (``tests/rtl/bench.sh train``) with the default reg
      - align_timeout
    * - Total, counted from the reset release
      -
-     - 1,829
+     - 2,622
      -
      -
    * - Each Vref retry
-     - DAC jump and one strobe sweep
-     - 220
-     - 320
+     - DAC jump and one coarse strobe sweep
+     - 313
+     - 352
      -
    * - Re-centre command, after training
-     - as the strobe sweep, nearest window at the trained Vrefs
-     - 262
-     - 320
+     - as the strobe sweep, nearest window at the trained Vrefs, then a framing check
+     - 672
+     - 352, 336
      - strobe_timeout
 
 A write of CONTROL bit 2 after training has completed with no flag starts the re-centre
@@ -833,15 +840,18 @@ command, which the controller issues after a temperature swing (section 10.1). I
 the strobe sweep at the trained Vrefs and sets the delay to the centre of the window
 found, while bit slip and word delay stay as trained. The coarse sweep takes the passing
 run nearest the old code and not the longest one, because the kept slip belongs to the
-old window. This holds while the strobe has moved by less than half a UI against the data
-since the code was set. Beyond that the command takes the window one UI away with no flag
-and every word moves by one bit, which the PRBS-7 checker does not see. ``train_done`` is
-low while the command runs, TRAIN_CLOCKS counts its word clocks from the write, and the
-error counts restart as after training. A sweep with no passing code, a time-out or a
-stopped strobe restores the old code and raises its flag. The command is ignored before
-training completes and while a flag is set, so a failed command is followed by a whole
-training. The 262 word clocks are those of the logic bench case ``recentre_drift_ss``
-(``build/bin/logic_bench --tables tests/cases/blocks --case recentre_drift_ss``, model).
+old window. This holds while the strobe has moved by less than half a UI against the
+data since the code was set. Beyond that the command takes the window one UI away, so
+it then waits 24 word clocks and compares each DQ's word with the sent word at that
+DQ's trained latency for 16 word clocks. If any DQ differs, it runs the alignment of
+training before it completes (835 word clocks in the model test ``drift_run_far``).
+``train_done`` is low while the command runs, TRAIN_CLOCKS counts its word clocks from
+the write, and the error counts restart as after training. A sweep with no passing code,
+a time-out or a stopped strobe restores the old code and raises its flag. The command is
+ignored before training completes and while a flag is set, so a failed command is
+followed by a whole training. The 672 word clocks are those of the logic bench case
+``recentre_drift_ss`` (``build/bin/logic_bench --tables tests/cases/blocks --case
+recentre_drift_ss``, model, commit bd8d31f).
 
 8.4 Verification
 ----------------
@@ -881,10 +891,11 @@ cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4 and L13 of
 Cases of reviews L18 and L19 came after that run: ``strobe_latency_K_8`` (the strobe
 path's latency from 0 to 2.5 word clocks in eighths at ss, the trained code within one
 code of the centre of a settled reference window), ``recentre_drift_ss`` (the re-centre
-command after the strobe path moves 48 ps at ss) and ``drift_ss_bites`` (the same move
-with no command). With them the bench has 112 cases, and all pass on the committed
-tables at commit 8288d88 (``build/bin/logic_bench --tables tests/cases/blocks``, logic
-on the model, 1,837 word clocks at tt and 2,048 with one retry).
+command after the strobe path moves 48 ps at ss), ``drift_ss_bites`` (the same move
+with no command) and ``recentre_far_ss`` (80 ps, past half a UI, where the command must
+align the words again). With them the bench has 113 cases, and all pass on the
+committed tables at commit bd8d31f (``build/bin/logic_bench --tables tests/cases/blocks``,
+logic on the model, 2,630 word clocks at tt and 2,950 with one retry).
 
 The logic must train from any power-up state once reset is applied, so ``make test``
 also runs the whole bench with Verilator's random initial values at seeds 11 and 12
@@ -1123,7 +1134,7 @@ judged again after the re-centre command of section 8.3, issued on the running l
 the other end's tables in force. The swing that the trained point survives at 1e-12 moves
 every sampling instant linearly in temperature by its measured shift until the first
 slicer errs above 1e-12, where the timing margin falls to 0. The results of ``make
-drift`` at commit 8288d88 (model, with 2 mV rms of noise and 1 ps rms of jitter, on
+drift`` at commit bd8d31f (model, with 2 mV rms of noise and 1 ps rms of jitter, on
 transistor block runs of ``signoff sim signoff/huadq.toml model --corner C --at temp=T
 --at channel_loss_db=9.0`` at commit fa28dbd) are given in the following table. Every
 figure of each case is in ``doc/drift.rst``.
@@ -1137,70 +1148,67 @@ figure of each case is in ``doc/drift.rst``.
      - ff, trained at 105 °C
      - ff, trained at -40 °C
    * - Strobe path and DQ path shift to the other end (ps)
-     - -92.7, -15.6
-     - 67.2, 15.6
-     - -44.8, -10.2
-     - 48.7, 10.2
+     - -60.9, -15.6
+     - 66.7, 15.6
+     - -59.4, -10.2
+     - 48.4, 10.2
    * - Drift against the DQ path at the trained code (ps/K)
-     - 0.532
-     - 0.355
-     - 0.238
-     - 0.266
+     - 0.312
+     - 0.352
+     - 0.340
+     - 0.264
    * - Swing survived at 1e-12 (K)
-     - 76.4 of cooling
-     - 98.4 of warming
-     - the whole 145 of cooling
-     - 133.0 of warming
+     - 117.9 of cooling
+     - 108.0 of warming
+     - 98.7 of cooling
+     - 141.9 of warming
    * - Delay code, trained and after the command
-     - 81, 66
-     - 28, 13
-     - 24, 40
-     - 37, 20
+     - 15, 28
+     - 27, 13
+     - 72, 96
+     - 36, 21
    * - Timing margin at the trained point, trained and at the other end (UI)
-     - 0.568, 0
+     - 0.573, 0
      - 0.594, 0
-     - 0.526, 0.533
-     - 0.561, 0
+     - 0.569, 0
+     - 0.571, 0
    * - Timing margin after the command (UI)
-     - 0.595
+     - 0.555
      - 0.569
-     - 0.533
-     - 0.570
+     - 0.559
+     - 0.571
    * - Voltage margin after the command (mV)
-     - 52.0
+     - 40.1
      - 52.4
-     - 35.1
-     - 45.2
+     - 44.6
+     - 44.7
    * - Command flags and word clocks
-     - 0, 262
-     - 0, 262
-     - 0, 262
-     - 0, 262
-   * - Words moved by the command (bits)
-     - -1
-     - 0
-     - 0
-     - 0
-   * - Words in error over 1024 word clocks, before and after the command
-     - 1,338, 0
-     - 3,341, 0
+     - 0, 673
+     - 0, 676
+     - 0, 674
+     - 0, 679
+   * - Words moved by the command at the slicers and as delivered (bits)
      - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Words in error over 1024 word clocks, before and after the command
+     - 0, 0
+     - 651, 0
+     - 1,756, 0
      - 0, 0
 
 The drift of the 32 slicers lies within a few thousandths of a ps/K of the mean, so the
 phases move together. The drift grows with the trained code, because the line's delay
-a code changes with temperature. In three of the four cases the trained point leaves its
-1e-12 window before the other end is reached, and the command brings the timing margin
-back to within 0.03 UI of the trained figure with the words framed as trained, which
-``framing_shift`` checks against the bits each slicer decides. At ss trained hot,
-training took the window at code 81, one UI later than the window at code 47, and over
-the range the strobe moves 77.1 ps against the data, past the half UI (62.5 ps) within
-which the command takes the trained window. The command then took code 66 with no flag,
-and every word moved by one bit, which the PRBS-7 checker does not see. Until the
-command checks the framing, the controller must issue it before the strobe has moved
-half a UI since the code was set, which at 0.532 ps/K is about 117 K at ss, or retrain
-(``recentre_framing`` in ``signoff/pending``). The words in error before the command
-come from the bit-by-bit run of the link model after the tables were swapped.
+a code changes with temperature. In every case the trained point leaves its 1e-12 window
+before the other end is reached, and the command brings the timing margin back to within
+0.03 UI of the trained figure with the words framed as trained. A strobe moved by more
+than half a UI (62.5 ps) against the data since the code was set leaves the command in
+the window one UI away. The command then finds each DQ's word off the sent word at its
+trained latency and aligns the words again before it completes, in 835 word clocks in
+the model test ``drift_run_far`` (design note 18.6). The words in error before the
+command come from the bit-by-bit run of the link model after the tables were swapped.
+No run of the whole range at ss or ff moved the strobe by half a UI at commit bd8d31f.
 
 11 Wire loads doubled
 =====================
@@ -1425,17 +1433,8 @@ their reasons. They and the other open points are given in the following table.
      - the capture bench finds no operating point at ff -40 °C with res_scale 1.2, and
        the ZQ range rows have no value at ff 105 °C and 0.665 V (design notes 11.4 and
        11.5)
-   * - Delay guard (review L18)
-     - 2 word clocks, against a latency of 3.1 to 4.7 ns
-     - a guard of 5 lets the four-word check pass codes at the ragged edge of the ss
-       window, and a fine check over a whole PRBS-7 period needs more word clocks than
-       the time-outs may sum to. The lane's trained instant lies 0.093 UI (tt) from the
-       eye centre, against 0.10 (design note 17.5)
-   * - Re-centre after a swing of half a UI (review L19)
-     - 77.1 ps of drift over -40 to 105 °C at ss trained hot on code 81, against a limit
-       of 62.5 ps, and the words moved by one bit (``make drift``, commit 8288d88)
-     - the command cannot tell the old window from the one a UI away once the strobe has
-       moved half a UI, and neither the logic nor the PRBS-7 checker flags the slipped
-       words (section 10.1)
+   * - Strobe bench through the tree (review L15)
+     - receiver and idle runs load the divider with one DQ's clocks
+     - their phase-spacing and duty figures are not the byte's yet (design note 16.1)
 
 The serialiser points of section 5 were not rerun on the mended benches.

@@ -3809,8 +3809,8 @@ on strobe edges that enter the line after it. Each edge reaches the slicers afte
 line, the channel's flight, the strobe receiver, the divider and the phase tree. The
 link model and the loopback of the logic bench apply each code after that latency, and
 the model looks for each capture edge in a window centred on its nominal place. The
-sequencer's guard before the first checked word of a code (``DL_GUARD``) stays at 2
-word clocks, which does not cover the latency (note 17.5). The latency at code 0 (L0) comes from the block tables as the strobe lag (line
+sequencer's guard before the first checked word of a code (``DL_GUARD``) is 5 word
+clocks, and the fine steps are checked over 32 words (note 17.6). The latency at code 0 (L0) comes from the block tables as the strobe lag (line
 at code 0 and split), the time at which the step response built from the pulse table
 reaches half the swing (flight included), the receiver and divider, and the tree delay.
 The summary's ``phase0_s`` is ph0's leaf edge folded into 4 UI of the pulse frame, in
@@ -4134,6 +4134,62 @@ half-swing crossing of the DQ step stands in for the receiver's switching point 
    and 0.062 before the model applied the latency, and against 0.10 for ``model_phase``.
    That is the offset that a guard covering the latency is meant to remove.
 
+17.6 Guard of 5 and the long fine checks
+   With the guard at 5 the four-word check found the ragged edges of the windows (note
+   17.3), so the fine steps must check a whole PRBS-7 period at each slicer. The logic
+   bench (``build/bin/logic_bench --tables tests/cases/blocks``, logic on the model) was
+   run on scratch builds of commit 16b9c7f with the changes of the following table,
+   each row adding to the one above. The failing case ``recentre_drift_ss`` needs 0.25 UI
+   at the trained Vrefs after the command, and its margin depends only on them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Failing cases
+        - Cause
+      * - Guard 5, the 3 fine codes outside each coarse end checked over 32 words
+        - ``recentre_drift_ss`` (0.236 UI)
+        - DQ 1's Vref 2 codes above its best, the four-word Vref sweep
+      * - Vref swept every fourth code, then 3 codes outside each end over 32 words
+        - ``recentre_drift_ss`` (0.221 UI), ``dac_settling``
+        - a coarse end passed by four words but failing the long check is taken as the
+          edge
+      * - The coarse end codes rechecked over 32 words, the edge one code inside when
+          one fails
+        - ``dac_settling`` (DQ 4's Vref 29 against 28 with an instant DAC)
+        - a four-code Vref step settled 0.05 code short of a one-code step
+      * - The coarse Vref steps wait DAC_WAIT[4:0] and half as long again
+        - ``recentre_drift_ss`` (0.236 UI)
+        - DQ 3's coarse run 16 to 40 against the long check's 21 to 38, so its edges
+          lay 5 and 2 codes inside the coarse ends
+      * - Each DQ walks eight Vref codes at each end, 3 outside to 4 inside, and takes
+          the first to pass from outside
+        - none
+        -
+
+   The last row was kept. The fine strobe steps check the coarse end codes and the 3
+   outside them, and the Vref steps walk 8 codes at each end of each DQ's coarse run,
+   all over 32 words. The ZQ step's time-out fell from 512 to 256 word clocks (a step
+   takes 49), so the time-outs sum to 4,040 word clocks: 2 x 256 (ZQ) + 64 + 4 x 352
+   (coarse strobe sweeps) + 2 x 336 (fine) + 1,184 (Vref) + 200, each covering
+   DAC_WAIT up to 31 and 13, RX_LATENCY up to 15 and a slew over the whole line (note
+   18.5). The guard covers 5.375 ns, 0.73 ns over the 4.65 ns of ss at code 127 on the
+   12 dB channel with the FIFO read late (note 17.1).
+
+   On commit bd8d31f the logic bench passed all 113 cases, with 2,630 word clocks of
+   training at tt and 2,950 with one Vref retry. The Icarus training bench gives 2,622
+   word clocks, 3,278 with two retries (``bash tests/rtl/bench.sh train
+   +vref_shift=-16``), and ``make test`` passed 195 tests on the same change over commit
+   6e87de2. ``make train TRAIN_CORNER=C``
+   (model on the committed tables) gives tt code 50, 0.584 UI, 51.3 mV, de-emphasis 3;
+   ss code 15, 0.573 UI, 41.2 mV, de-emphasis 2; ff code 36, 0.571 UI, 44.2 mV,
+   de-emphasis 3; each in 2,629 or 2,630 word clocks with no flag. ``signoff sim
+   signoff/huadq.toml lane --corner C`` on the same commit (transistors at the model's
+   codes) met every row at tt, ss and ff, with the trained instant 0.047, 0.004 and
+   0.014 UI from the lane's eye centre, against 0.093, 0.089 and 0.030 UI with the
+   guard at 2. ``delay_guard`` left ``signoff/pending``.
+
 
 18 Drift and the re-centre command
 ==================================
@@ -4175,9 +4231,8 @@ code and keeps the slip and word delay. Its figures are in datasheet section 10.
    strobe moves 92.7 ps and the DQ path 15.6 ps, 77.1 ps against the data, so the
    nearest run was the one a UI away: the command took code 66 with no flag and
    ``framing_shift`` gave -1 bit. The drift grows with the code, because the line's
-   delay a code changes with temperature. Neither a check of the framing after the
-   command nor a training that prefers the earliest whole window is built, so
-   ``recentre_framing`` stays in ``signoff/pending``.
+   delay a code changes with temperature. The command now checks the framing and aligns
+   again when the words have moved (note 18.6).
 
 18.3 Checker blind to a slipped word
    ``huadq_drift`` on the trapezoid tables with the strobe moved 0.68 UI (the test
@@ -4186,8 +4241,9 @@ code and keeps the slip and word delay. Its figures are in datasheet section 10.
    PRBS-7 checker accepts a stream slipped by a bit. The model now compares the bits
    that each slicer decides before the swing and after the command, edge for edge
    (``framing_shift``), which gave 1 bit there and 0 in the four runs of ``make drift``.
-   The logic itself has no such check, so a swing of more than half a UI since the
-   last training or command needs a whole training.
+   The logic checks the framing itself since note 18.6, and the model adds the change
+   of slip and word delay to ``framing_shift`` to give the shift of the delivered words
+   (``word_shift_bits``).
 
 18.4 Divider state of the block tables
    Each block run starts the divider afresh, so the tables of two temperatures can hold
@@ -4197,3 +4253,32 @@ code and keeps the slip and word delay. Its figures are in datasheet section 10.
    within one UI of the running ones by steps of two UI, as silicon keeps its divider
    state through a swing. The ss and ff tables of ``make drift`` hold the same state at
    both ends.
+
+18.5 Nibble slip in the command's sweeps
+   With the framing check of note 18.6 in a scratch build of commit 16b9c7f, the
+   command of ``recentre_drift_ss`` found every DQ's word 4 bits off the sent word, even
+   with the strobe not moved at all. The command's sweeps jump the delay code from the
+   trained code to 0 and from the last coarse code, 124, down to the fine codes, which
+   moves the strobe edges by up to 3 UI at once. A line whose delay falls by more than a
+   UI skips strobe edges, so the divider and the FIFO's nibble count lose their place,
+   and the model's capture windows then hold two edges or none (model README, section
+   2.3). Training never saw it, because its alignment comes after the sweeps. The
+   sequencer now moves ``dl_code`` by at most 8 codes (about 30 ps) a word clock toward
+   the code it sets, and a sweep's guard starts when the code has arrived. On commit
+   bd8d31f the command keeps the framing, and ``recentre_drift_ss`` passes in 672 word
+   clocks.
+
+18.6 Framing check of the command
+   After its sweeps the command waits 24 word clocks and then compares each DQ's
+   slipped word with the sent word at that DQ's trained latency for 16 word clocks,
+   on the comparators of the alignment search. If any DQ differs, the command runs the
+   alignment of training (PRBS-15 flush, slip search, equalised word delay) before
+   ``train_done`` rises. The logic bench case ``recentre_far_ss`` moves the strobe 80 ps
+   at ss, past half a UI: the command took the window a UI away, aligned again, and the
+   delivered words moved by 0 bits (``delivered_shift``, tested by ``bash
+   model/link/tests.sh delivered_known``). The model test ``drift_run_far`` (0.68 UI)
+   gives a framing shift of 1 bit at the slicers, 0 as delivered, and 835 word clocks
+   for the command. ``make drift`` on commit bd8d31f (model on the transistor block runs
+   of commit fa28dbd) trained ss at 105 °C on code 15, and every way kept the framing
+   with no flag, 0.555 to 0.571 UI after the command. ``recentre_framing`` left
+   ``signoff/pending``.

@@ -506,17 +506,16 @@ before it was taken. The following table gives the findings, and the open part o
      - The model and the loopback apply each delay code at the slicers after the strobe
        path's latency taken from the tables (strobe lag, flight, receiver and divider,
        tree: 3.20, 3.32 and 3.12 ns at code 0 at tt, ss and ff on 9 dB, 4.17 ns at ss on
-       12 dB). The guard that covers that latency is not built: at 5 word clocks the
-       four-word check passes codes at the ragged edge of the ss window, and the fine
-       check over a whole PRBS-7 period that would cure it needs a strobe time-out over
-       the 4,096-clock sum. The guard stays at 2, and a passing run of one coarse code no
-       longer counts as a window.
-     - Built in the model and the logic bench, open in the sequencer: the ``logic`` bench
-       cases ``strobe_latency_0_8`` to ``strobe_latency_20_8`` (latency 0 to 2.5 word
-       clocks at ss, trained code within one code of the centre of a reference window
-       checked over 32 settled words) all pass at commit 8288d88, and the model's test
-       ``strobe_latency_known``. With the guard at 5, eight of them failed (design notes
-       17.3 and 17.5). ``delay_guard`` stays in ``signoff/pending``.
+       12 dB). The guard is 5 word clocks (5.375 ns). The fine steps check every code over
+       32 words, a whole PRBS-7 period at each slicer, because four words pass codes at
+       the ragged edges of a window, and the Vref sweep walks 8 codes at each end of each
+       DQ's coarse run. The time-outs sum to 4,040 word clocks with both retries.
+     - Built: the ``logic`` bench cases ``strobe_latency_0_8`` to
+       ``strobe_latency_20_8`` (latency 0 to 2.5 word clocks at ss, trained code within
+       one code of the centre of a reference window checked over 32 settled words) and
+       the other 92 cases pass at commit bd8d31f, with 2,630 word clocks of training at
+       tt, and the model's test ``strobe_latency_known``. The lane at ss puts the trained
+       instant 0.004 UI from its eye centre (design notes 17.3, 17.5 and 17.6).
    * - L19
      - The strobe passes the delay line, the receiver, the divider and the tree, and the
        DQ passes none of them, so the trained point moves against the data with
@@ -528,18 +527,18 @@ before it was taken. The following table gives the findings, and the open part o
      - The datasheet gives the drift in ps a kelvin and the swing that the trained point
        survives at 1e-12. A re-centre command (CONTROL bit 2) reruns the strobe sweep at
        the trained Vrefs with the slip and word delay kept, and takes the passing window
-       nearest the old code, because the kept slip belongs to it.
+       nearest the old code, because the kept slip belongs to it. It then compares each
+       DQ's word with the sent word at its trained latency and aligns again when they
+       differ, which a move of more than half a UI makes them do.
      - Built: ``make drift`` trains the model on the tables of one temperature end of ss
-       and ff and judges it on the other's, both ways. At commit 8288d88 the timing
-       margin at the trained point falls to 0 in three of the four cases and is 0.533 to
-       0.595 UI after the command (``doc/drift.rst``, datasheet section 10.1, design note
-       18). The ``logic`` bench cases ``recentre_drift_ss`` (the strobe moved 48 ps,
-       then the command, no word error after it and the alignment kept) and
-       ``drift_ss_bites`` (the same move with no command, word errors counted). The
-       nearest window is the trained one only while the strobe has moved less than half
-       a UI. At ss trained at 105 °C on code 81 the strobe moves 77.1 ps against the data
-       down to -40 °C, and the command took the window one UI away with no flag, so
-       ``recentre_framing`` stays in ``signoff/pending``.
+       and ff and judges it on the other's, both ways. At commit bd8d31f the timing
+       margin at the trained point falls to 0 in all four cases and is 0.555 to 0.571 UI
+       after the command, with the words framed as before (``doc/drift.rst``, datasheet
+       section 10.1, design note 18). The ``logic`` bench cases ``recentre_drift_ss``
+       (the strobe moved 48 ps, then the command, no word error after it and the
+       alignment kept), ``drift_ss_bites`` (the same move with no command, word errors
+       counted) and ``recentre_far_ss`` (80 ps, the window a UI away, aligned again and
+       the delivered words unmoved) pass (design notes 18.5 and 18.6).
    * - L20
      - The model looked for slicer 0's capture edge (ph2) after ``retime - 3.5 UI``, and
        at ss that edge sits 61.6 ps inside the window. With ph1 and ph3 more than 61.6 ps

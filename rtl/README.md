@@ -47,18 +47,36 @@ receive path until then.
 ## 3 Training sequence
 
 The sequencer runs its phases in order, each with its own time-out. The time-outs are
-512 word clocks a ZQ step, 64 for the RX start, 416 for each strobe sweep (the first,
-two Vref retries and the re-centre), 1,120 for the Vref sweep and 200 for the
-alignment, 4,072 in all, so training with both retries ends within 4,096 word clocks.
-A time-out ends training with `train_done` and its flag, except a ZQ time-out,
-after which the step keeps code 31 and training goes on.
+given in the following table. They cover DAC_WAIT up to 31 and 13, RX_LATENCY up to 15
+and a slew over the whole delay line, and over the longest sequence (both Vref retries)
+they sum to 4,040, so training ends within 4,096 word clocks. A time-out ends training
+with `train_done` and its flag, except a ZQ time-out, after which the step keeps code 31
+and training goes on.
+
+| Phase | Time-out (word clocks) | Runs in the longest sequence |
+|---|---|---|
+| ZQ step | 256 | 2 |
+| RX start | 64 | 1 |
+| Coarse strobe sweep | 352 | 4 (first, two retries, re-centre) |
+| Fine strobe steps | 336 | 2 |
+| Vref sweep, coarse and fine | 1,184 | 1 |
+| Alignment | 200 | 1 |
 
 A code passes when every checked word of every DQ is free of errors. Each code is held
-for a guard time and then four checked words. The guard is 5 word clocks for a delay
-code, DAC_WAIT[4:0] for a one-code Vref step, and DAC_WAIT[12:8] for the first code of a
-coarse or Vref sweep, since both follow a Vref jump. The sweep is pipelined. A tag
-travels with each word clock of the sweep and reaches the checker RX_LATENCY word
-clocks later, together with the words sliced under that code.
+for a guard time and then its checked words: four in the coarse sweeps and 32 in the
+fine steps, in which every slicer meets the whole PRBS-7 period. Four words show each
+slicer only 16 of the 127 bits and pass codes at the ragged edges of a window. The guard
+is 5 word clocks for a delay code, DAC_WAIT[4:0] for a one-code Vref step and half as
+long again for a coarse Vref step of 4 codes, and DAC_WAIT[12:8] for the first code of a
+coarse or Vref sweep and for the first code of each end of the Vref walk, since these
+follow a Vref jump. The sweep is pipelined. A tag travels with each word clock of the
+sweep and reaches the checker RX_LATENCY word clocks later, together with the words
+sliced under that code.
+
+The delay code moves by at most 8 codes (about 30 ps) a word clock toward the code that
+the sequencer sets, and a sweep's guard starts when it has arrived. A line whose delay
+falls by more than a UI at once can skip strobe edges, which moves the divider and the
+FIFO's nibble count, and the sweeps jump by up to 124 codes.
 
 A delay code acts only on strobe edges that enter the line after it is written, and
 those reach the slicers after the line, the channel's flight, the receiver, the divider
@@ -72,13 +90,18 @@ before the next code is written, whatever the latency.
 
 The coarse sweep visits every fourth delay code. The longest run of passing codes with
 a failing code on both sides is chosen, or the longest run of all if every run touches
-an end of the range. Three codes beyond each end of that run are then swept one by one,
-and the delay is set to the midpoint of the two edges found. If no coarse code passes,
+an end of the range, and a run of one coarse code is no window. Each end code of that
+run and the three codes beyond it are then checked one by one, and the delay is set to
+the midpoint of the two edges found. An end code that fails the 32 words puts the edge
+one code inside it. If no coarse code passes,
 the sweep is repeated with Vref 6 codes above the start code and then 6 codes below it.
 After the third failure, training ends with `strobe_stopped` if every checked word was
-all zeros and with `strobe_timeout` otherwise. The Vref sweep books each DQ on its own
-and sets each DQ to the midpoint of its own longest run. A DQ without a passing Vref
-keeps the start code and raises `vref_timeout`. The re-centre follows the strobe sweep
+all zeros and with `strobe_timeout` otherwise. The Vref sweep visits every fourth code and books each DQ
+on its own. Each DQ then walks eight codes at each end of its own longest run, from 3
+outside to 4 inside, and takes the first code to pass from outside as the edge, or the
+code past the walk when none passes, because four words pass Vref codes up to five codes
+beyond the edges of the 32-word check. Each DQ is set to the midpoint of its two edges.
+A DQ without a passing Vref keeps the start code and raises `vref_timeout`. The re-centre follows the strobe sweep
 rule, and if it finds no window the earlier delay is kept with `strobe_timeout`.
 
 The re-centre command reruns the strobe sweep of training (coarse, then fine at the two
@@ -90,8 +113,11 @@ slip. The coarse sweep therefore takes the passing run nearest the old code (0 w
 code lies inside the run, the distance to the nearer end otherwise, the earlier run on a
 tie), not the longest one. This follows the old window while the strobe has moved by
 less than half a UI against the data since the code was set, less the coarse step of 4
-codes at the worst. Beyond that the command takes the window one UI away with no flag,
-which no checker sees, because the PRBS-7 check is blind to a slip. `train_done` is low
+codes at the worst. Beyond that the command takes the window one UI away, which the
+self-synchronising PRBS-7 check cannot see. After its sweeps the command therefore waits
+24 word clocks and compares each DQ's slipped word with the sent word at that DQ's
+trained latency for 16 word clocks, on the comparators of the alignment search. When any
+DQ differs it runs the alignment of training before it completes. `train_done` is low
 while the command runs, STATUS shows the sweep's phase, TRAIN_CLOCKS restarts from 0 at
 the command and stops when it completes, and the error counts restart 31 word clocks
 after `train_done` rises, as after training. A sweep that finds no passing code, a strobe
@@ -148,8 +174,9 @@ The tests of `tests/rtl/` run under `make test` and are listed in the following 
 | bench.sh serdes | Icarus | round trip at 16 RX and 6 TX phases, RX clock swept 3.8 UI and jumped, no word mixed, lost or repeated, FIFO entry age at read |
 | bench.sh train | Icarus | whole training through a behavioural loopback: delay within 0.1 UI of a bit centre with four or two windows in range, Vref exactly at each DQ's window centre with an instant DAC and with a 5.4 ns DAC, both retries, every DQ returning the same sent word, flags for a missing ZQ resistor, a stopped strobe and no window |
 
-The re-centre command is checked on the link model by the logic bench (`recentre_drift_ss`
-and `drift_ss_bites` in `tests/logic/README.md`) and by `huadq_drift` (`model/link`).
+The re-centre command is checked on the link model by the logic bench (`recentre_drift_ss`,
+`drift_ss_bites` and `recentre_far_ss` in `tests/logic/README.md`) and by `huadq_drift`
+(`model/link`).
 
 The RTL simulation cannot see a read that comes too close to a FIFO write, so the
 serdes bench records the age of every entry at its read and requires half a word of
@@ -157,10 +184,13 @@ margin to the write and to the next overwrite.
 
 ## 7 Synthesis
 
-The logic maps to 13,669 ASAP7 LVT cells (2,949 flip-flops, 1,914 um2) at the top, by
-`bash tests/rtl/synth.sh` with the re-centre command (303 cells and 38 flip-flops more
-than without it). The modules, mapped alone with their default parameters by `bash
-tests/rtl/synth.sh MODULE` in the same tree, are given in the following table.
+The logic maps to 15,442 ASAP7 LVT cells (2,984 flip-flops, 2,100 um2) at the top, by
+`bash tests/rtl/synth.sh` at commit bd8d31f. The Vref walk of every DQ, the long fine
+checks, the slew and the command's framing check added 1,773 cells and 35 flip-flops to
+the 13,669 and 2,949 before them. The modules, mapped alone with their default
+parameters by `bash tests/rtl/synth.sh MODULE` in the same tree, are given in the
+following table. The rows of `train_seq` and `zq_cal` are from commit bd8d31f, the
+others from the commit of the figures before it, whose sources they share.
 
 | Module | Cells | Flip-flops |
 |---|---|---|
@@ -168,8 +198,8 @@ tests/rtl/synth.sh MODULE` in the same tree, are given in the following table.
 | des4to16 | 3,077 | 755 |
 | word_align | 2,636 | 768 |
 | prbs | 942 | 168 |
-| zq_cal | 409 | 58 |
-| train_seq (with nine longest_run and one nearest_run) | 5,098 | 917 |
+| zq_cal | 406 | 58 |
+| train_seq (with nine longest_run and one nearest_run) | 7,735 | 1,032 |
 | longest_run | 233 | 49 |
 | nearest_run | 208 | 29 |
 | regs | 1,413 | 254 |
