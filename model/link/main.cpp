@@ -154,11 +154,15 @@ constexpr int register_wait_clocks     = 4;
 constexpr int phase_coarse = 3;
 constexpr int phase_fine   = 5;
 constexpr int phase_vref   = 7;
+constexpr int phase_walk   = 13;
 
 constexpr int  coarse_codes        = 32;
-constexpr int  fine_codes          = 6;
-constexpr int  vref_sweep_codes    = 64;
+constexpr int  fine_codes          = 8;
+constexpr int  vref_coarse_codes   = 16;
+constexpr int  vref_walk_codes     = 16;
 constexpr int  checked_words       = 4;
+constexpr int  fine_words          = 32;
+constexpr int  least_hold_clocks   = 5;
 constexpr long count_start_clocks  = 32;
 constexpr long recheck_wait_clocks = 24;
 
@@ -205,51 +209,72 @@ std::vector<Check> sweep_checks(Link& link, int dm, TrainResult& result)
     result.codes = link.codes();
     result.training_clocks = link.read_register(register_training_clocks);
 
-    // One check a code held in a sweep
+    // One check a code held in a sweep. The delay code slews by 8 codes
+    // a word clock to a far code, so a code held for less than the guard
+    // is one it passed through.
     std::vector<Check> checks;
+    std::vector<long> held_clocks;
     bool vref_swept = false;
     int previous = -1;
     size_t fine_start = 0;
+    auto close_fine = [&]() {
+        // The fine codes below code 0 are all held at 0, so the four
+        // checks of the left end show as one code
+        if (checks.size() - fine_start == fine_codes - 3 && checks[fine_start].dl == 0)
+            checks.insert(checks.begin() + fine_start, 3, checks[fine_start]);
+    };
     for (const Sample& sample : samples) {
-        // The fine codes below code 0 are all held at 0, so three
-        // checks in a row show as one code
-        if (previous == phase_fine && sample.phase != phase_fine &&
-            checks.size() - fine_start == fine_codes - 2 && checks[fine_start].dl == 0)
-            checks.insert(checks.begin() + fine_start, 2, checks[fine_start]);
-
         bool sweep = sample.phase == phase_coarse || sample.phase == phase_fine ||
-                     sample.phase == phase_vref;
+                     sample.phase == phase_vref || sample.phase == phase_walk;
         if (sweep) {
             vref_swept = vref_swept || sample.phase == phase_vref;
-            bool held = sample.phase == previous && sample.dl == checks.back().dl &&
+            bool held = sample.phase == previous && !checks.empty() && sample.dl == checks.back().dl &&
                         sample.vref == checks.back().vref;
-            if (!held) {
+            if (held) {
+                held_clocks.back()++;
+            } else {
+                if (!checks.empty() && held_clocks.back() < least_hold_clocks) {
+                    checks.pop_back();
+                    held_clocks.pop_back();
+                }
+                if (previous == phase_fine && sample.phase != phase_fine)
+                    close_fine();
                 if (sample.phase == phase_fine && previous != phase_fine)
                     fine_start = checks.size();
                 Check check;
-                check.phase = sample.phase == phase_vref ? "vref" : vref_swept ? "recentre" : "strobe";
+                check.phase = (sample.phase == phase_vref || sample.phase == phase_walk) ? "vref"
+                              : vref_swept ? "recentre" : "strobe";
                 check.sweep = sample.phase;
                 check.dl = sample.dl;
                 check.vref = sample.vref;
                 checks.push_back(check);
+                held_clocks.push_back(1);
             }
+        } else if (previous == phase_fine) {
+            if (!checks.empty() && held_clocks.back() < least_hold_clocks) {
+                checks.pop_back();
+                held_clocks.pop_back();
+            }
+            close_fine();
         }
         previous = sample.phase;
     }
     return checks;
 }
 
-// Words in error on every DQ over exactly four word clocks. A read takes
-// a word clock, so each count is read at the start and at the end of its
-// own window, four DQ at a time.
-std::array<long, dq_count> window_errors(Link& link)
+// Words in error on every DQ over exactly `words` word clocks. A read
+// takes a word clock, so each count is read at the start and at the end
+// of its own window, four DQ at a time.
+std::array<long, dq_count> window_errors(Link& link, int words)
 {
+    constexpr int group_size = 4;
     std::array<long, dq_count> errors{};
-    for (int group = 0; group < dq_count; group += checked_words) {
-        std::array<long, checked_words> before{};
-        for (int i = 0; i < checked_words; i++)
+    for (int group = 0; group < dq_count; group += group_size) {
+        std::array<long, group_size> before{};
+        for (int i = 0; i < group_size; i++)
             before[i] = link.read_register(register_errors + group + i);
-        for (int i = 0; i < checked_words; i++)
+        link.clock(words - group_size);
+        for (int i = 0; i < group_size; i++)
             errors[group + i] = link.read_register(register_errors + group + i) - before[i];
     }
     return errors;
@@ -275,7 +300,8 @@ void recheck(Link& link, std::vector<Check>& checks)
         vref = check.vref;
 
         link.clock(recheck_wait_clocks);
-        check.errors = window_errors(link);
+        bool fine = check.sweep == phase_fine || check.sweep == phase_walk;
+        check.errors = window_errors(link, fine ? fine_words : checked_words);
         bool byte = std::all_of(check.errors.begin(), check.errors.end(),
                                 [](long errors) { return errors == 0; });
         bool own = check.phase == "vref" || check.phase == "trained";
@@ -327,24 +353,20 @@ int strobe_centre(const std::vector<bool>& coarse, const std::vector<bool>& fine
     int first = inside ? runs.inside_start : runs.any_start;
     int last = first + (inside ? runs.inside_length : runs.any_length) - 1;
 
+    // Codes first-3 to first, then last to last+3; a failing end code
+    // puts the edge one code inside it
     int left = 4 * first;
-    if (first != 0 && fine[2]) {
-        left--;
-        if (fine[1]) {
+    if (!fine[3])
+        left++;
+    else if (first != 0)
+        for (int step = 2; step >= 0 && fine[step]; step--)
             left--;
-            if (fine[0])
-                left--;
-        }
-    }
     int right = 4 * last;
-    if (fine[3]) {
-        right++;
-        if (fine[4]) {
+    if (!fine[4])
+        right = std::max(right - 1, 0);
+    else
+        for (int step = 5; step <= 7 && fine[step]; step++)
             right++;
-            if (fine[5])
-                right++;
-        }
-    }
     return (left + right) / 2;
 }
 
@@ -366,19 +388,33 @@ int strobe_centre(const std::vector<Check>& checks, const std::string& phase)
     return strobe_centre(coarse, fine);
 }
 
-// Vref code of DQ 0 after the Vref sweep, -1 when it is incomplete
+// Vref code of DQ 0 after the Vref sweep, -1 when it is incomplete. DQ 0
+// walks eight codes at each end of its coarse run, 3 outside to 4
+// inside, and the first code to pass from outside is the edge.
 int vref_centre(const std::vector<Check>& checks)
 {
-    std::vector<bool> passes;
+    std::vector<bool> coarse, walk;
     for (const Check& check : checks)
         if (check.phase == "vref")
-            passes.push_back(check.pass);
-    if (passes.size() != vref_sweep_codes)
+            (check.sweep == phase_vref ? coarse : walk).push_back(check.pass);
+    if (coarse.size() != vref_coarse_codes || walk.size() != vref_walk_codes)
         return -1;
-    PassRuns runs = longest_runs(passes);
+    PassRuns runs = longest_runs(coarse);
     if (runs.any_length == 0)
         return -1;
-    return (2 * runs.any_start + runs.any_length - 1) / 2;
+    int first = 4 * runs.any_start;
+    int last = 4 * (runs.any_start + runs.any_length - 1);
+    auto code = [](int value) { return std::clamp(value, 0, 63); };
+
+    int left = first + 5;
+    for (int step = 7; step >= 0; step--)
+        if (walk[step])
+            left = code(first - 3 + step);
+    int right = std::max(last - 5, 0);
+    for (int step = 8; step < 16; step++)
+        if (walk[step])
+            right = code(last - 12 + step);
+    return std::min((left + right) / 2, 63);
 }
 
 void write_trace(const std::string& path, const std::string& header,
@@ -399,8 +435,9 @@ void write_trace(const std::string& path, const std::string& header,
     file << "# training trace of DQ 0\n" << header
          << "# Pairs in the order the sequencer checked them. Each pair was judged\n"
          << "# again after training by the logic's error counts over four words,\n"
-         << "# on DQ 0 alone in the Vref sweep and on all eight DQ otherwise, so a\n"
-         << "# code at a window edge can differ from the sequencer's own decision.\n"
+         << "# 32 for the fine steps, on DQ 0 alone in the Vref sweep and on all\n"
+         << "# eight DQ otherwise, so a code at a window edge can differ from the\n"
+         << "# sequencer's own decision.\n"
          << "# A code of -1 below means that the sweep was incomplete or found no window.\n"
          << "# logic_strobe_dl     = " << logic_strobe_dl << "\n"
          << "# recheck_strobe_dl   = " << strobe_centre(checks, "strobe") << "\n"
