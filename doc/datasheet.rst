@@ -402,9 +402,10 @@ the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run si
 retimed onto ph1 by kit flip-flops and read on every ph3 edge as the logic's ``clk_rx``
 takes it, and the
 model writes its own noiseless slicer input over the same bits. The results of the
-``lane`` bench at 0.15 fF in the clean-clone CI run of commit 312c796 (``make
+``lane`` bench at 0.15 fF in the clean-clone CI run of commit ef158ab (``make
 ci-time``, transistors, and model for the agreement rows) are given in the following
-table.
+table. The CPU rows are from the run of commit 312c796, on a machine with nothing else
+running, because other work ran beside the run of ef158ab.
 
 .. list-table::
    :header-rows: 1
@@ -425,46 +426,46 @@ table.
      - 132
      - at least 127
    * - Eye height at the slicer input (mV)
-     - 97.2
-     - 96.5
+     - 97.1
+     - 89.0
      - 93.0
      - at least 60 at ss
    * - Eye width at the slicer input (UI)
      - 0.930
-     - 0.918
+     - 0.895
      - 0.938
      - at least 0.50 at ss
    * - Model eye height and width (mV, UI)
      - 97.3, 0.926
-     - 98.4, 0.918
+     - 90.5, 0.898
      - 90.3, 0.930
      -
    * - Model eye height and width error (%)
      - 0.1, 0.4
-     - 1.9, 0.0
+     - 1.7, 0.4
      - 3.0, 0.8
      - at most 20
    * - Trained instant from the eye centre, mean and worst slicer (UI)
-     - 0.093, 0.095
-     - 0.089, 0.094
-     - 0.030, 0.032
+     - 0.047, 0.048
+     - 0.004, 0.012
+     - 0.014, 0.016
      - mean at most 0.10
    * - Codes pu, pd, dm, dl, Vref
-     - 26, 26, 3, 52, 31
-     - 42, 40, 3, 81, 28
-     - 11, 11, 3, 37, 36
+     - 26, 26, 3, 50, 31
+     - 42, 40, 2, 15, 28
+     - 11, 11, 3, 36, 36
      -
    * - Training, word clocks
-     - 1,831
-     - 1,831
-     - 1,831
+     - 2,629
+     - 2,629
+     - 2,630
      - at most 4,096
-   * - Main run CPU (s), and CPU s a simulated UI
+   * - Main run CPU (s), and CPU s a simulated UI (commit 312c796)
      - 189, 1.0
      - 172, 0.9
      - 196, 1.0
      -
-   * - Whole bench CPU, block runs and model included (min)
+   * - Whole bench CPU, block runs and model included (min, commit 312c796)
      - 4.2
      - 4.0
      - 4.6
@@ -1006,10 +1007,11 @@ estimate comes from a statistical eye of each slicer over random data of every c
 of the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter.
 The error rate is an estimate from the model, not a count: no low error rate is shown
 by a simulation of this length. The results of the ``model`` bench at 9 dB in
-the clean-clone CI run of commit 312c796 (``make ci-time``, model, on transistor block
-runs with the phase tree and the drawn-capacitor delay unit) are given in the following table. The committed block tables
-of ``tests/cases/blocks`` (``make block-tables`` at commit d189564) give the same
-codes and training, and margins within 0.001 UI and 0.1 mV (``make train``).
+the clean-clone CI run of commit ef158ab (``make ci-time``, model, on transistor block
+runs with the phase tree and the drawn-capacitor delay unit) are given in the following
+table. The committed block tables of ``tests/cases/blocks`` (``make block-tables`` at
+commit d189564) give the same codes and training, and margins within 0.001 UI and 0.1
+mV (``make train`` at commit bd8d31f).
 
 .. list-table::
    :header-rows: 1
@@ -1020,9 +1022,9 @@ codes and training, and margins within 0.001 UI and 0.1 mV (``make train``).
      - ff
      - Limit
    * - Training, word clocks
-     - 1,831
-     - 1,831
-     - 1,831
+     - 2,629
+     - 2,629
+     - 2,630
      - at most 4,096
    * - Flags
      - 0
@@ -1031,23 +1033,23 @@ codes and training, and margins within 0.001 UI and 0.1 mV (``make train``).
      -
    * - De-emphasis chosen
      - 3
-     - 3
+     - 2
      - 3
      -
    * - Codes pu, pd, dl of the byte
-     - 26, 26, 52
-     - 42, 40, 81
-     - 11, 11, 37
+     - 26, 26, 50
+     - 42, 40, 15
+     - 11, 11, 36
      -
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.584 (DQ 4)
-     - 0.568 (DQ 3)
-     - 0.561 (DQ 1)
+     - 0.583 (DQ 4)
+     - 0.573 (DQ 3)
+     - 0.571 (DQ 3)
      - at least 0.25 at ss
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 49.1 (DQ 3)
-     - 50.0 (DQ 3)
-     - 44.6 (DQ 3)
+     - 51.3 (DQ 3)
+     - 41.2 (DQ 3)
+     - 44.2 (DQ 3)
      - at least 12 at ss
    * - Error rate at the trained point, log10
      - below -300
@@ -1078,43 +1080,44 @@ the following table.
      - ff
      - Limit
    * - Error rate at the trained point, log10
-     - below -300
-     - -36.5
-     - -21.9
+     - -38.3
+     - -36.4
+     - -17.6
      - at most -12 (stretch)
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.412
+     - 0.414
      - 0.391
-     - 0.370
+     - 0.288
      -
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 19.1
+     - 18.6
      - 19.1
      - 14.2
      -
    * - Strobe delay code
-     - 51
-     - 47
+     - 50
+     - 13
      - 38
      -
    * - Training, word clocks
-     - 1,831
-     - 1,831
-     - 1,831
+     - 2,627
+     - 2,629
+     - 2,625
      - at most 4,096
    * - DQ bits simulated
-     - 1,472,510
-     - 1,335,810
-     - 1,556,990
+     - 1,878,530
+     - 1,681,020
+     - 1,764,610
      -
 
 At 9 dB the error rate at the trained point lies below the floor of the calculation (1e-300),
-because the trained point sits well inside both windows. Each run simulated 1.34 to
-1.56 million DQ bits, at about one million bits a CPU second (``make model-speed``),
+because the trained point sits well inside both windows. Each run simulated 1.68 to
+1.88 million DQ bits, at about one million bits a CPU second (``make model-speed``),
 some seven million times the transistor lane's rate. The training trace and the bathtub curves at
-ss follow (``make plots-model`` on the committed ss block tables at commit 8625400,
-before the model applied the strobe path's latency, so they show the trained point at
-code 47 and not 81).
+ss follow (``make plots-model`` on the committed ss block tables at commit 824f86d,
+model). The trace shows each check as the sequencer made it, judged again after training
+by the logic's error counts over the same number of words, and the coarse rechecks of
+four words can pass or fail a code at a window's edge differently.
 
 .. image:: img/training_ss.png
 

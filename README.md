@@ -1,6 +1,6 @@
 # huadq
 
-huadq is a DDR5-style write data slice for the memory controller of an accelerator SoC. It carries one DQ bit and its forwarded differential strobe at 8 Gb/s (UI = 125 ps), from a 16-bit word at 500 MHz through a memory-down board channel to DRAM-side StrongARM samplers and back. It is built at transistor level on ASAP7 low-threshold FinFETs from one 0.7 V supply, is simulated in ngspice, and is a pre-layout design on predictive models. It trains itself: word-clock logic in SystemVerilog calibrates ZQ and searches the strobe delay and each DQ's Vref, and a bit-by-bit C++ link model around the Verilated logic, fed by transistor block runs at the same corner, gives the codes that the transistor lane then uses. After a temperature swing the controller restores the trained point with a re-centre command, which reruns the strobe sweep at the trained Vrefs and keeps the word alignment.
+huadq is a DDR5-style write data slice for the memory controller of an accelerator SoC. It carries one DQ bit and its forwarded differential strobe at 8 Gb/s (UI = 125 ps), from a 16-bit word at 500 MHz through a memory-down board channel to DRAM-side StrongARM samplers and back. It is built at transistor level on ASAP7 low-threshold FinFETs from one 0.7 V supply, is simulated in ngspice, and is a pre-layout design on predictive models. It trains itself: word-clock logic in SystemVerilog calibrates ZQ and searches the strobe delay and each DQ's Vref, and a bit-by-bit C++ link model around the Verilated logic, fed by transistor block runs at the same corner, gives the codes that the transistor lane then uses. After a temperature swing the controller restores the trained point with a re-centre command, which reruns the strobe sweep at the trained Vrefs, keeps the word alignment and checks the words' framing.
 
 The driver is a reduced-swing voltage-mode driver with an extra current path, after Song, Kim and Jeong, "A Reduced-Swing Voltage-Mode Driver for Low-Power Multi-Gb/s Transmitters", section III. Twelve equal legs of 70 ohm in all switch the pad to either rail, and a shunt R_B of 175 ohm to VDDQ sits beside them, so the driver is 50 ohm in both states and swings 250 mV into a 50 ohm ODT to VDDQ. De-emphasis moves one, two or three legs to the inverted one-UI-late data, which gives 1.6, 3.5 and 6.0 dB at unchanged impedance.
 
@@ -17,12 +17,12 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit 312c796 (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit ef158ab (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Pull-up impedance, dm 0 to 3 (ohm) | 48.9 to 49.2 | 49.2 to 49.7 | 49.0 to 49.6 | 45 to 55 | transistors, bench `driver` |
-| Pull-down impedance, dm 0 to 3 (ohm) | 48.9 to 49.3 | 49.1 to 49.9 | 49.1 to 49.8 | 45 to 55 | transistors, bench `driver` |
+| Pull-up impedance, dm 0 to 3 (ohm) | 48.9 to 49.2 | 49.2 to 49.7 | 48.8 to 49.6 | 45 to 55 | transistors, bench `driver` |
+| Pull-down impedance, dm 0 to 3 (ohm) | 48.9 to 49.3 | 49.1 to 49.9 | 49.1 to 49.9 | 45 to 55 | transistors, bench `driver` |
 | DC swing at the ODT (mV) | 250.9 to 252.2 | 253.1 to 255.2 | 235.1 to 237.2 | 200 to 300 | transistors, bench `driver` |
 | De-emphasis dm 1, 2, 3 (dB) | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | 1.58, 3.52, 6.02 | largest at least 5.5, step at most 3.0 | transistors, bench `driver` |
 | Strobe delay range (ps) | 327.8 to 376.3 | 418.1 to 479.7 | 265.9 to 304.8 | at least 125 at ff (250 by a project row) | transistors, bench `strobe` |
@@ -31,27 +31,28 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Strobe latch input from idle to its nearer trip (mV) | 178.9 to 229.1 | 168.2 to 225.3 | 186.0 to 233.7 | at least 55 (project row) | transistors, bench `strobe` |
 | Phase tree delay and leaf edge (ps) | 75.2, 16.5 | 96.4, 22.8 | 58.8, 12.6 | edge at most 30 at ss (project row) | transistors, bench `model` (block runs) |
 | Strobe path latency at delay code 0 (ns) | 3.20 | 3.32 | 3.12 | | transistors (block runs), as the model applies it, bench `model` |
-| Training, word clocks | 1,831 | 1,831 | 1,831 | at most 4,096 | model, bench `model` |
-| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.568 | 0.561 | at least 0.25 at ss | model, bench `model` |
-| Voltage margin at 1e-12, worst DQ (mV) | 49.1 | 50.0 | 44.6 | at least 12 at ss | model, bench `model` |
-| Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -36.5 | -21.9 | at most -12 | model, bench `model` |
-| Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.355 to 0.532 | 0.238 to 0.266 | | model on transistor block runs, `make drift` at commit 8288d88 |
-| Temperature swing the trained point survives at 1e-12 (K) | | 76.4 (cooling), 98.4 (warming) | 145 (cooling), 133.0 (warming) | | the same |
-| Timing margin after the re-centre command at the other end (UI) | | 0.595, 0.569 | 0.533, 0.570 | | the same |
-| Logic bench failures, of 112 cases | 0 | | | 0 | logic on the model, bench `logic` |
+| Training, word clocks | 2,629 | 2,629 | 2,630 | at most 4,096 | model, bench `model` |
+| Timing margin at 1e-12, worst DQ (UI) | 0.583 | 0.573 | 0.571 | at least 0.25 at ss | model, bench `model` |
+| Voltage margin at 1e-12, worst DQ (mV) | 51.3 | 41.2 | 44.2 | at least 12 at ss | model, bench `model` |
+| Error rate at 12 dB channel loss, log10 (stretch) | -38.3 | -36.4 | -17.6 | at most -12 | model, bench `model` |
+| Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.312 to 0.352 | 0.264 to 0.340 | | model on transistor block runs, `make drift` at commit bd8d31f |
+| Temperature swing the trained point survives at 1e-12 (K) | | 117.9 (cooling), 108.0 (warming) | 98.7 (cooling), 141.9 (warming) | | the same |
+| Timing margin after the re-centre command at the other end (UI) | | 0.555, 0.569 | 0.559, 0.571 | | the same |
+| Logic bench failures, of 113 cases | 0 | | | 0 | logic on the model, bench `logic` |
 | Lane bit errors, of 132 compared (also read 1 UI early and late) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 | transistors, bench `lane` |
-| Lane eye at the slicer input (mV, UI) | 97.2, 0.930 | 96.5, 0.918 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
-| Lane energy (pJ/bit) | 0.490 | 0.456 | 0.510 | at most 1.2 at tt | transistors, bench `lane` |
-| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.9, 0.0 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
-| Trained instant from the lane eye centre, mean of the slicers (UI) | 0.093 | 0.089 | 0.030 | at most 0.10 | model and transistors, bench `lane` |
-| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 52, 31 | 42, 40, 3, 81, 28 | 11, 11, 3, 37, 36 | | model, bench `lane` |
-| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.9, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
+| Lane eye at the slicer input (mV, UI) | 97.1, 0.930 | 89.0, 0.895 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
+| Lane energy (pJ/bit) | 0.490 | 0.446 | 0.510 | at most 1.2 at tt | transistors, bench `lane` |
+| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.7, 0.4 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
+| Trained instant from the lane eye centre, mean of the slicers (UI) | 0.047 | 0.004 | 0.014 | at most 0.10 | model and transistors, bench `lane` |
+| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 50, 31 | 42, 40, 2, 15, 28 | 11, 11, 3, 36, 36 | | model, bench `lane` |
+| Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.8, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
 | Phase tree leaf edge with doubled wire loads (ps) | 25.6 | 36.0 | 19.0 | 30 at ss (not met, in `signoff/pending`) | transistors, bench `lane` at `wire_cap=3e-16` (block runs) |
-| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0553, 0.0187, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
+| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0366, 0.0173, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
 | Routed logic: bound of the worst timed path of the word, FIFO entry, Gray pointer and reset crossings (ps) | 500, 1500, 500, 500 | | | the SDC's own bounds (project rows) | routed logic, bench `flow` |
+| Routed logic: timed paths of the same crossings | 17, 128, 2, 4 | | | the counts derived in `bench/flow.py` (project rows) | routed logic, bench `flow` |
 | Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | `signoff run`, faults check |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.34 to 1.56 million simulated DQ bits a run. The link model simulates about 1.5 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit 312c796 (`make ci-time`, CI=true, nothing else on the machine) took 18 minutes of wall time and 102 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 194 passed and 0 failed, 43 of 43 items of the specification passed in 15.8 minutes, and the faults check caught 4 of 4 in 1.2 minutes (the wide phase buffer at 0.073 UI of `margin_time`). The flow took 8.8 minutes of it. The run of commit 982b687 before it failed `flow_setup` at -9.8 ps, which design note 15.13 mends. A last run on commit 6be6dd2, which changes only documents, the pending list and the drift table's readers, took 17 minutes and 101 CPU minutes and ended SIGNOFF PASS with the same figures (194 tests passed, 43 of 43 items, 4 of 4 faults). These times are this machine's: the same benches took 73 minutes and 489 CPU minutes in an earlier run (design note 13.10). Each bench's CPU in the run of commit 312c796 is given in the following table (`make ci-time`).
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.68 to 1.88 million simulated DQ bits a run. The link model simulates about 1.5 to 2.4 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit ef158ab (`make ci-time`, CI=true) took 31 minutes of wall time and 119 CPU minutes on 8 cores while three other simulation jobs of 2 cores each ran beside it, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 195 passed and 0 failed, 47 of 47 items of the specification passed in 28.2 minutes, and the faults check caught 4 of 4 in 2.1 minutes (the wide phase buffer at 0.106 UI of `margin_time`). The flow took 13.8 minutes of it. On a machine with nothing else running, the clean-clone run of commit 312c796 took 18 minutes of wall time and 102 CPU minutes (SIGNOFF PASS, 194 tests, 43 of 43 items, 4 of 4 faults), and the same benches took 73 minutes and 489 CPU minutes in an earlier run (design note 13.10). Each bench's CPU in the run of commit 312c796 is given in the following table (`make ci-time`).
 
 | Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
 |---|---|---|---|---|
@@ -62,7 +63,7 @@ A lane of 132 bits proves no low error rate, and the model's error rate is an es
 | flow | 1 | not printed | 8.8 (flow stages) | 8.8 |
 | logic | 1 | not printed | | |
 
-The trained instant sits 0.09 UI from the lane's eye centre at tt and ss because the sequencer books each delay code's first word 2 word clocks after the write, before the code has reached the slicers (3.1 to 4.7 ns), and the model now applies each code after that latency. A guard that covers it made the four-word checks pass codes at the ragged edge of the ss window, so it is not built yet (`delay_guard` in `signoff/pending`, design note 17.5). The re-centre command holds the word alignment only while the strobe has moved less than half a UI since the code was set, which the ss corner trained hot on code 81 exceeds over the whole range (`recentre_framing`, datasheet section 10.1). More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
+The sequencer waits 5 word clocks after each delay code before the first checked word, which covers the strobe path's latency of up to 4.7 ns, and checks each fine code over 32 words, a whole PRBS-7 period at every slicer, so the trained instant lies within 0.05 UI of the lane's eye centre at every corner (design note 17.6). After a swing that moves the strobe past half a UI, the re-centre command finds the words moved and aligns them again (design note 18.6). More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
