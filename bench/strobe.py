@@ -183,18 +183,34 @@ def write_table(path, rows):
 
 
 # ----------------------------------------------------------------------
-# Receiver and divider
+# Receiver, divider and phase tree
 # ----------------------------------------------------------------------
+
+# The byte's slicers are clocked from the phase tree's leaf (sck0 to
+# sck3), so the phase spacing is taken there. The divider's own spacing
+# and the receiver's duty cycle are kept beside it.
+def receiver_errors(columns, level, start):
+    """Duty-cycle and phase-spacing errors of the receiver, divider and leaf."""
+    names = ["time", "v(ck)", "v(ckb)"] + [f"v({node}{phase})" for node in ("ph", "sck")
+                                            for phase in range(4)]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError("receiver waveform has no column " + ", ".join(missing))
+    time = columns["time"]
+    divider = [columns[f"v(ph{phase})"] for phase in range(4)]
+    leaf = [columns[f"v(sck{phase})"] for phase in range(4)]
+    return {"rx_duty_error": max(duty_error(time, columns[name], level, CLOCK, start)
+                                 for name in ("v(ck)", "v(ckb)")),
+            "divider_phase_error": phase_error(time, divider, level, start, UI),
+            "phase_error": phase_error(time, leaf, level, start, UI),
+            "leaf_duty_error": max(duty_error(time, values, level, 2 * CLOCK, start)
+                                   for values in leaf)}
+
 
 def receiver_figures(corner):
     sim.run_deck(corner, "rx_div2", "strobe_receiver.sp", {}, outputs=["strobe_receiver.txt"])
     columns = sim.read_wave(corner.path("strobe_receiver.txt"))
-    time, level, start = columns["time"], corner.vdd / 2, RX_STOP - RX_WINDOW
-    duty = max(duty_error(time, columns[name], level, CLOCK, start)
-               for name in ("v(ck)", "v(ckb)"))
-    phases = [columns[f"v(ph{phase})"] for phase in range(4)]
-    return {"phase_error": phase_error(time, phases, level, start, UI),
-            "rx_duty_error": duty}
+    return receiver_errors(columns, corner.vdd / 2, RX_STOP - RX_WINDOW)
 
 
 # ----------------------------------------------------------------------
@@ -445,6 +461,41 @@ def self_test():
     expect_error("dead phase", lambda: phase_error(time, ideal[:3] + [[0.0] * len(time)],
                                                    0.5, 0, UI))
 
+    # Receiver, divider and leaf
+    def square(offset, high, length):
+        return [1.0 if ((moment - offset) % length) < high else 0.0 for moment in time]
+
+    even = [square(offset, 250e-12, 500e-12) for offset in (10e-12, 135e-12, 260e-12, 385e-12)]
+    late = [square(offset, width, 500e-12) for offset, width in
+            ((70e-12, 250e-12), (201e-12, 250e-12), (320e-12, 243e-12), (445e-12, 250e-12))]
+
+    def receiver(high, low, divider, leaf):
+        columns = {"time": time, "v(ck)": square(0, high, period),
+                   "v(ckb)": square(high, low, period)}
+        columns.update({f"v(ph{index})": values for index, values in enumerate(divider)})
+        columns.update({f"v(sck{index})": values for index, values in enumerate(leaf)})
+        return columns
+
+    errors = receiver_errors(receiver(128e-12, 119e-12, even, late), 0.5, 0)
+    check("receiver duty", abs(errors["rx_duty_error"] - 6e-12) < 2e-12)
+    check("leaf spacing", abs(errors["phase_error"] - 6e-12) < 2e-12)
+    check("divider spacing", errors["divider_phase_error"] < 2e-12)
+    check("leaf duty", abs(errors["leaf_duty_error"] - 7e-12) < 2e-12)
+    errors = receiver_errors(receiver(119e-12, 128e-12, late, even), 0.5, 0)
+    check("receiver duty, ckb long", abs(errors["rx_duty_error"] - 6e-12) < 2e-12)
+    check("leaf spacing, divider skewed", errors["phase_error"] < 2e-12)
+    check("divider spacing, divider skewed",
+          abs(errors["divider_phase_error"] - 6e-12) < 2e-12)
+    check("leaf duty, divider skewed", errors["leaf_duty_error"] < 2e-12)
+    columns = receiver(128e-12, 119e-12, even, late)
+    del columns["v(sck2)"]
+    expect_error("receiver, no leaf column", lambda: receiver_errors(columns, 0.5, 0))
+    columns = receiver(128e-12, 119e-12, even, late)
+    columns["v(sck3)"] = columns["v(sck3)"][:-9]
+    expect_error("receiver, garbled leaf", lambda: receiver_errors(columns, 0.5, 0))
+    columns = receiver(128e-12, 119e-12, even, even[:3] + [[0.0] * len(time)])
+    expect_error("receiver, dead leaf", lambda: receiver_errors(columns, 0.5, 0))
+
     # Idle edge count
     square = [1.0 if (moment % period) < 125e-12 else 0.0 for moment in time]
     check("idle edges of a clock", edge_count(time, square, 0.5, 1e-9, 0.3) == 8)
@@ -563,7 +614,9 @@ def bench(corner):
             "delay_code0_ps": figures["delay_code0"] * 1e12,
             "delay_step_min_ps": figures["delay_step_min"] * 1e12,
             "phase_error_ps": figures["phase_error"] * 1e12,
+            "divider_phase_error_ps": figures["divider_phase_error"] * 1e12,
             "rx_duty_error_ps": figures["rx_duty_error"] * 1e12,
+            "leaf_duty_error_ps": figures["leaf_duty_error"] * 1e12,
             "rx_idle_edges": figures["rx_idle_edges"],
             "rx_latch_trip_up_mv": figures["rx_latch_trip_up"] * 1e3,
             "rx_latch_trip_down_mv": figures["rx_latch_trip_down"] * 1e3,

@@ -1,6 +1,6 @@
-* huadq strobe receiver and divider
+* huadq strobe receiver, divider and phase tree
 * ======================================================================
-* strobe_receiver.sp : strobe receiver and divider on a running strobe
+* strobe_receiver.sp : strobe receiver to the phase tree's leaf
 * ======================================================================
 
 .include strobe_receiver.param
@@ -33,36 +33,53 @@ Cpadt    dqs_t   0       {pad_cap}
 Cpadc    dqs_c   0       {pad_cap}
 
 * ----------------------------------------------------------------------
-* Receiver, divider and slicer clock loads
+* Receiver, divider and phase tree
 * ----------------------------------------------------------------------
+* sck0 to sck3 are the leaf of DQ 0. The tree holds the other seven DQ's
+* clock inputs as replicas, as in the lane.
 
 Xrx      dqs_t dqs_c iref ck ckb vdd 0 strobe_rx
 Xdiv     ck ckb ph0 ph1 ph2 ph3 vdd 0 div2
+Xtree    ph0 ph1 ph2 ph3 sck0 sck1 sck2 sck3 vdd 0 phase_tree
 
-Xslicer0 0 vdd ph0 clk0      INVx2_ASAP7_75t_L
-Xflop0   0 vdd ph0 0 q0      DFFHQNx1_ASAP7_75t_L
-Cclk0    clk0    0       {wire_cap}
-Cq0      q0      0       {wire_cap}
-Xslicer1 0 vdd ph1 clk1      INVx2_ASAP7_75t_L
-Xflop1   0 vdd ph1 0 q1      DFFHQNx1_ASAP7_75t_L
-Cclk1    clk1    0       {wire_cap}
-Cq1      q1      0       {wire_cap}
-Xslicer2 0 vdd ph2 clk2      INVx2_ASAP7_75t_L
-Xflop2   0 vdd ph2 0 q2      DFFHQNx1_ASAP7_75t_L
-Cclk2    clk2    0       {wire_cap}
-Cq2      q2      0       {wire_cap}
-Xslicer3 0 vdd ph3 clk3      INVx2_ASAP7_75t_L
-Xflop3   0 vdd ph3 0 q3      DFFHQNx1_ASAP7_75t_L
-Cclk3    clk3    0       {wire_cap}
-Cq3      q3      0       {wire_cap}
+* ----------------------------------------------------------------------
+* DQ 0 on the leaf
+* ----------------------------------------------------------------------
+* DQ rests at VDDQ through the ODT, and Vref comes through the DAC's
+* output resistance at mid code (tt) onto its decoupling capacitor.
 
-* ph1 also clocks the retiming flip-flops of slicers 0 to 2
-Xretime0 0 vdd ph1 0 r0      DFFHQNx1_ASAP7_75t_L
-Xretime1 0 vdd ph1 0 r1      DFFHQNx1_ASAP7_75t_L
-Xretime2 0 vdd ph1 0 r2      DFFHQNx1_ASAP7_75t_L
-Cr0      r0      0       {wire_cap}
-Cr1      r1      0       {wire_cap}
-Cr2      r2      0       {wire_cap}
+.param vref       = 0.575
+.param vref_ohm   = 9.3k
+.param decouple   = 500f
+
+Rdq      vdd     dq_rx   {source_ohm*res_scale}
+Cpaddq   dq_rx   0       {pad_cap}
+Vvref    vref_src 0      {vref}
+Rvref    vref_src vref   {vref_ohm*res_scale}
+Cvref    vref    0       {decouple}
+
+Xslicer0 dq_rx vref sck0 q0 qb0 vdd 0 strongarm
+Xslicer1 dq_rx vref sck1 q1 qb1 vdd 0 strongarm
+Xslicer2 dq_rx vref sck2 q2 qb2 vdd 0 strongarm
+Xslicer3 dq_rx vref sck3 q3 qb3 vdd 0 strongarm
+
+Xcap0    0 vdd sck2 q0 cap0  DFFHQNx1_ASAP7_75t_L
+Xcap1    0 vdd sck3 q1 cap1  DFFHQNx1_ASAP7_75t_L
+Xcap2    0 vdd sck0 q2 cap2  DFFHQNx1_ASAP7_75t_L
+Xcap3    0 vdd sck1 q3 cap3  DFFHQNx1_ASAP7_75t_L
+Ccap0    cap0    0       {wire_cap}
+Ccap1    cap1    0       {wire_cap}
+Ccap2    cap2    0       {wire_cap}
+Ccap3    cap3    0       {wire_cap}
+
+Xret0    0 vdd sck1 cap0 rx0 DFFHQNx1_ASAP7_75t_L
+Xret1    0 vdd sck1 cap1 rx1 DFFHQNx1_ASAP7_75t_L
+Xret2    0 vdd sck1 cap2 rx2 DFFHQNx1_ASAP7_75t_L
+Xret3    0 vdd cap3 rx3      INVx1_ASAP7_75t_L
+Crx0     rx0     0       {wire_cap}
+Crx1     rx1     0       {wire_cap}
+Crx2     rx2     0       {wire_cap}
+Crx3     rx3     0       {wire_cap}
 
 * ----------------------------------------------------------------------
 * Transient
@@ -74,7 +91,7 @@ Cr2      r2      0       {wire_cap}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata strobe_receiver.txt v(ck) v(ckb) v(ph0) v(ph1) v(ph2) v(ph3)
+wrdata strobe_receiver.txt v(ck) v(ckb) v(ph0) v(ph1) v(ph2) v(ph3) v(sck0) v(sck1) v(sck2) v(sck3)
 .endc
 
 .end
