@@ -163,7 +163,10 @@ at each end.
 
 The delay line is measured on all 128 codes with a 125 ps pulse of a 1010 train, loaded
 by two inverters standing in for the two strobe drivers. The receiver and divider are
-driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF. An
+driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF, and
+the divider drives the phase tree, with DQ 0's slicers and flip-flops on its leaf and the
+other seven DQ as the tree's replica clock inputs. The phase spacing is measured at the
+leaf. An
 idle run holds both inputs of two receivers, at plus and minus ``offset_sigma``, at VDDQ
 through 25 ohm for 9 ns and counts the edges of each receiver and its divider after the
 first nanosecond. The latch run ramps the receiver input in steps from idle and finds
@@ -222,21 +225,37 @@ transistors) are given in the following table.
      - 116.5
      - 132.5
      -
-   * - Phase spacing error of div2 (ps)
-     - 2.56
-     - 3.10
-     - 3.09
-     - 3.98
-     - 2.18
-     - 2.52
+   * - Phase spacing error at the leaf (ps, commit f86a1f5)
+     - 0.05
+     - 0.08
+     - 0.02
+     - 0.01
+     - 0.08
+     - 0.10
      -
-   * - Receiver duty-cycle error (ps)
-     - 0.14
-     - 0.87
-     - 0.61
-     - 0.98
-     - 0.60
-     - 0.56
+   * - Phase spacing error of div2 (ps, commit f86a1f5)
+     - 0.02
+     - 0.03
+     - 0.01
+     - 0.01
+     - 0.00
+     - 0.00
+     -
+   * - Receiver duty-cycle error (ps, commit f86a1f5)
+     - 0.06
+     - 0.84
+     - 0.66
+     - 0.96
+     - 0.58
+     - 0.50
+     -
+   * - Leaf duty-cycle error (ps, commit f86a1f5)
+     - 5.45
+     - 6.34
+     - 6.86
+     - 8.25
+     - 4.57
+     - 5.27
      -
    * - Edges with an idle strobe
      - 0
@@ -265,9 +284,11 @@ transistors) are given in the following table.
 
 The range at ff is more than 2 UI, so a whole passing window lies inside the range at
 every strobe-to-data skew. With every wire load doubled the largest step at ss is 4.19
-and 4.77 ps at -40 and 105 °C (design note 5.10). The receiver and idle runs of this
-bench load the divider as before the phase tree, with one DQ's flip-flop clocks
-(``strobe_bench_tree`` in ``signoff/pending``). The tree's own figures, from the strobe-path block runs of the ``model`` bench
+and 4.77 ps at -40 and 105 °C (design note 5.10). The rows marked with commit f86a1f5
+come from ``signoff sim signoff/huadq.toml strobe --corner C -j 2`` on that commit
+(transistors), after the receiver and idle runs were given the phase tree and the byte's
+clock loads (design note 16.6). Every leaf is high for 4.6 to 8.3 ps less than half the
+2 GHz period, which no row reads. The tree's own figures, from the strobe-path block runs of the ``model`` bench
 in the same CI run, are given in the following table.
 
 .. list-table::
@@ -1436,8 +1457,4 @@ their reasons. They and the other open points are given in the following table.
      - the capture bench finds no operating point at ff -40 °C with res_scale 1.2, and
        the ZQ range rows have no value at ff 105 °C and 0.665 V (design notes 11.4 and
        11.5)
-   * - Strobe bench through the tree (review L15)
-     - receiver and idle runs load the divider with one DQ's clocks
-     - their phase-spacing and duty figures are not the byte's yet (design note 16.1)
-
 The serialiser points of section 5 were not rerun on the mended benches.

@@ -3801,6 +3801,89 @@ holds the leaf edge at ss to 30 ps.
    tried at the doubled load, and the wire-load table has not been rerun with the tree.
 
 
+16.6 Strobe bench through the tree
+   The receiver and idle runs of the ``strobe`` bench loaded the divider with one DQ's
+   clock inputs, a kit inverter for each slicer and seven kit flip-flops, so ph1 carried
+   the three retiming flip-flops and no tree stood between the divider and the slicers.
+   Its phase-spacing figure was therefore the divider's under an uneven load, and not the
+   byte's. Both runs now drive ``phase_tree`` from the divider. DQ 0's four slicers, four
+   capture flip-flops, three retiming flip-flops and the retiming inverter are placed on
+   the leaf (``sck0`` to ``sck3``) as in the lane, and the other seven DQ are the tree's
+   own replica clock inputs. DQ rests at VDDQ through 25 Ω and 200 fF. Vref reaches the
+   slicers through 9.3 kΩ onto 500 fF, which is the DAC's output resistance at mid code
+   at tt (the 4.67 ns mid-range step of the committed tt block tables over its 500 fF).
+   The idle run gives each of its two receivers its own tree and DQ 0 loads.
+
+   ``phase_error_ps`` is now taken at the leaf, where the slicers are clocked. The bench
+   also prints the divider's own spacing as ``divider_phase_error_ps`` and the largest
+   distance of a leaf high time from 250 ps as ``leaf_duty_error_ps``. ``rx_duty_error_ps``
+   is still taken at the receiver outputs, and ``rx_idle_edges`` still counts the
+   receiver and divider outputs, as the row ``strobe_idle`` reads it. The self-test
+   covers the new column choice with a skewed leaf against an even divider and the
+   reverse, a long ck and a long ckb, and a missing, short or dead leaf column.
+
+   The bench was run on the schematic (transistors) by ``signoff sim
+   signoff/huadq.toml strobe --corner C -j 2 --out DIR`` for tt, ss and ff, on commit
+   ef158ab before and on commit f86a1f5 after. Its receiver-run figures are given in the
+   following table, in ps. Before the change the spacing was taken at the divider
+   outputs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Phase spacing, before and after
+        - Divider spacing, after
+        - Receiver duty, before and after
+        - Leaf duty, after
+      * - tt -40 °C
+        - 2.56, 0.05
+        - 0.02
+        - 0.14, 0.06
+        - 5.45
+      * - tt 105 °C
+        - 3.10, 0.08
+        - 0.03
+        - 0.87, 0.84
+        - 6.34
+      * - ss -40 °C
+        - 3.09, 0.02
+        - 0.01
+        - 0.61, 0.66
+        - 6.86
+      * - ss 105 °C
+        - 3.98, 0.01
+        - 0.01
+        - 0.98, 0.96
+        - 8.25
+      * - ff -40 °C
+        - 2.18, 0.08
+        - 0.00
+        - 0.60, 0.58
+        - 4.57
+      * - ff 105 °C
+        - 2.52, 0.10
+        - 0.00
+        - 0.56, 0.50
+        - 5.27
+
+   The spacing error before came from ph1's three retiming flip-flops. Each phase now
+   drives an equal tree root, and the leaf loads are matched (note 16.3), so the spacing
+   at the leaf is 0.1 ps or less at every point. The receiver run has no receiver offset,
+   so the alternating gaps of note 16.1 are not in these figures. Every leaf is high for
+   4.6 to 8.3 ps less than half the 2 GHz period. The divider's outputs are high for
+   236.8 to 242.4 ps at VDD/2, and the tree's four inverters give back 3.0 to 4.9 ps of
+   it. No row reads the duty cycle of a phase.
+
+   Every row of the bench was met at both temperatures of each corner before and after,
+   and ``rx_idle_edges`` stayed 0. The delay, latch and idle figures are unchanged. The
+   receiver run took 2.8 to 3.4 CPU s before and 4.8 to 5.5 CPU s after, and the idle
+   run 8.3 to 10.3 CPU s before and 13.2 to 14.3 CPU s after, from a rerun of each deck
+   by ngspice in the run folders of the six points. The bench printed
+   ``bench_cpu_s`` of 133 to 145 s before and 139 to 171 s after, on a shared machine,
+   where the delay sweep takes most of it.
+
+
 17 Strobe path latency and capture windows
 ===========================================
 
