@@ -3,6 +3,9 @@
 * ======================================================================
 * Each phase passes an H-tree of equal wire on M6: 150 um from the root
 * to each group of four DQ, 50 um to each pair and 25 um to each DQ.
+* Two repeaters split each 150 um segment into lengths of 50 um, because
+* with doubled wire loads the far end of the whole segment took a 160 ps
+* edge at ss. The six inverters of a phase keep the divider's polarity.
 * sck0 to sck3 are the leaf of DQ 0. Branches that no output follows are
 * merged by symmetry (resistance divided, capacitance and device count
 * multiplied), and the other seven DQ end in replicas of their clock
@@ -26,32 +29,44 @@
 * Root
 Nra0n     ra0    ph0    vss    vss  nmos_lvt l=20n nfin=8            $ 16 fins on the divider, under its old 17
 Nra0p     ra0    ph0    vdd    vdd  pmos_lvt l=20n nfin=8            $ as Nra0n
-Nrl0n     rl0    ra0    vss    vss  nmos_lvt l=20n nfin=32           $ 26.4 fF of wire and a group input
+Nrl0n     rl0    ra0    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF of wire and a repeater input
 Nrl0p     rl0    ra0    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nrl0n
 Nrr0n     rr0    ra0    vss    vss  nmos_lvt l=20n nfin=32           $ matches Nrl0n
 Nrr0p     rr0    ra0    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Nrl0p
 
-* 150 um to each group
+* 150 um to each group, repeated every 50 um
 Rl0a      rl0    wl0a   {595*res_scale}
-Rl0b      wl0a   wl0b   {595*res_scale}
-Rl0c      wl0b   gl0    {595*res_scale}
 Cl0a      rl0    vss    {wire_cap*25*0.176/0.15}
-Cl0b      wl0a   vss    {wire_cap*50*0.176/0.15}
-Cl0c      wl0b   vss    {wire_cap*50*0.176/0.15}
-Cl0d      gl0    vss    {wire_cap*25*0.176/0.15}
+Cl0b      wl0a   vss    {wire_cap*25*0.176/0.15}
+Nml0an    ml0a   wl0a   vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF of wire and the next repeater
+Nml0ap    ml0a   wl0a   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nml0an
+Rl0b      ml0a   wl0b   {595*res_scale}
+Cl0c      ml0a   vss    {wire_cap*25*0.176/0.15}
+Cl0d      wl0b   vss    {wire_cap*25*0.176/0.15}
+Nml0bn    ml0b   wl0b   vss    vss  nmos_lvt l=20n nfin=32           $ as Nml0an
+Nml0bp    ml0b   wl0b   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nml0ap
+Rl0c      ml0b   gl0    {595*res_scale}
+Cl0e      ml0b   vss    {wire_cap*25*0.176/0.15}
+Cl0f      gl0    vss    {wire_cap*25*0.176/0.15}
 Rr0a      rr0    wr0a   {595*res_scale}
-Rr0b      wr0a   wr0b   {595*res_scale}
-Rr0c      wr0b   gr0    {595*res_scale}
 Cr0a      rr0    vss    {wire_cap*25*0.176/0.15}
-Cr0b      wr0a   vss    {wire_cap*50*0.176/0.15}
-Cr0c      wr0b   vss    {wire_cap*50*0.176/0.15}
-Cr0d      gr0    vss    {wire_cap*25*0.176/0.15}
+Cr0b      wr0a   vss    {wire_cap*25*0.176/0.15}
+Nmr0an    mr0a   wr0a   vss    vss  nmos_lvt l=20n nfin=32           $ matches Nml0an
+Nmr0ap    mr0a   wr0a   vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Nml0ap
+Rr0b      mr0a   wr0b   {595*res_scale}
+Cr0c      mr0a   vss    {wire_cap*25*0.176/0.15}
+Cr0d      wr0b   vss    {wire_cap*25*0.176/0.15}
+Nmr0bn    mr0b   wr0b   vss    vss  nmos_lvt l=20n nfin=32           $ as Nmr0an
+Nmr0bp    mr0b   wr0b   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nmr0ap
+Rr0c      mr0b   gr0    {595*res_scale}
+Cr0e      mr0b   vss    {wire_cap*25*0.176/0.15}
+Cr0f      gr0    vss    {wire_cap*25*0.176/0.15}
 
 * Group centres
-Ngl0n     hl0    gl0    vss    vss  nmos_lvt l=20n nfin=32           $ 17.6 fF of wire and two pair inputs
-Ngl0p     hl0    gl0    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Ngl0n
-Ngr0n     hr0    gr0    vss    vss  nmos_lvt l=20n nfin=32           $ matches Ngl0n
-Ngr0p     hr0    gr0    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Ngl0p
+Ngl0n     hl0    gl0    vss    vss  nmos_lvt l=20n nfin=48           $ 17.6 fF of wire and two 112-fin pair inputs
+Ngl0p     hl0    gl0    vdd    vdd  pmos_lvt l=20n nfin=48           $ as Ngl0n
+Ngr0n     hr0    gr0    vss    vss  nmos_lvt l=20n nfin=48           $ matches Ngl0n
+Ngr0p     hr0    gr0    vdd    vdd  pmos_lvt l=20n nfin=48           $ matches Ngl0p
 
 * 50 um to each pair
 Rpa0a     hl0    wpa0   {297.5*res_scale}
@@ -71,12 +86,12 @@ Cpc0b     wpc0   vss    {wire_cap*2*25*0.176/0.15}
 Cpc0c     pc0    vss    {wire_cap*2*12.5*0.176/0.15}
 
 * Pair centres
-Npa0n     oa0    pa0    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
-Npa0p     oa0    pa0    vdd    vdd  pmos_lvt l=20n nfin=40           $ wider, the rising edge is slower at ss
-Npb0n     ob0    pb0    vss    vss  nmos_lvt l=20n nfin=32           $ matches Npa0n
-Npb0p     ob0    pb0    vdd    vdd  pmos_lvt l=20n nfin=40           $ matches Npa0p
-Npc0n     oc0    pc0    vss    vss  nmos_lvt l=20n nfin=32 m=2       $ both pairs of the far group
-Npc0p     oc0    pc0    vdd    vdd  pmos_lvt l=20n nfin=40 m=2       $ as Npc0n
+Npa0n     oa0    pa0    vss    vss  nmos_lvt l=20n nfin=48           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss with doubled wire
+Npa0p     oa0    pa0    vdd    vdd  pmos_lvt l=20n nfin=64           $ wider, the rising edge is slower at ss
+Npb0n     ob0    pb0    vss    vss  nmos_lvt l=20n nfin=48           $ matches Npa0n
+Npb0p     ob0    pb0    vdd    vdd  pmos_lvt l=20n nfin=64           $ matches Npa0p
+Npc0n     oc0    pc0    vss    vss  nmos_lvt l=20n nfin=48 m=2       $ both pairs of the far group
+Npc0p     oc0    pc0    vdd    vdd  pmos_lvt l=20n nfin=64 m=2       $ as Npc0n
 
 * 25 um to each DQ
 Rsa0      oa0    sck0   {297.5*res_scale}
@@ -122,6 +137,10 @@ Nke0p     vdd    e0     vdd    vdd  pmos_lvt l=20n nfin=4 m=3        $ as Nka0p
 Cwra0     ra0    vss    {wire_cap}
 Cwrl0     rl0    vss    {wire_cap}
 Cwrr0     rr0    vss    {wire_cap}
+Cwml0a    ml0a   vss    {wire_cap}
+Cwml0b    ml0b   vss    {wire_cap}
+Cwmr0a    mr0a   vss    {wire_cap}
+Cwmr0b    mr0b   vss    {wire_cap}
 Cwhl0     hl0    vss    {wire_cap}
 Cwhr0     hr0    vss    {wire_cap}
 Cwoa0     oa0    vss    {wire_cap}
@@ -139,32 +158,44 @@ Cwe0      e0     vss    {wire_cap*3}
 * Root
 Nra1n     ra1    ph1    vss    vss  nmos_lvt l=20n nfin=8            $ 16 fins on the divider, under its old 17
 Nra1p     ra1    ph1    vdd    vdd  pmos_lvt l=20n nfin=8            $ as Nra1n
-Nrl1n     rl1    ra1    vss    vss  nmos_lvt l=20n nfin=32           $ 26.4 fF of wire and a group input
+Nrl1n     rl1    ra1    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF of wire and a repeater input
 Nrl1p     rl1    ra1    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nrl1n
 Nrr1n     rr1    ra1    vss    vss  nmos_lvt l=20n nfin=32           $ matches Nrl1n
 Nrr1p     rr1    ra1    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Nrl1p
 
-* 150 um to each group
+* 150 um to each group, repeated every 50 um
 Rl1a      rl1    wl1a   {595*res_scale}
-Rl1b      wl1a   wl1b   {595*res_scale}
-Rl1c      wl1b   gl1    {595*res_scale}
 Cl1a      rl1    vss    {wire_cap*25*0.176/0.15}
-Cl1b      wl1a   vss    {wire_cap*50*0.176/0.15}
-Cl1c      wl1b   vss    {wire_cap*50*0.176/0.15}
-Cl1d      gl1    vss    {wire_cap*25*0.176/0.15}
+Cl1b      wl1a   vss    {wire_cap*25*0.176/0.15}
+Nml1an    ml1a   wl1a   vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF of wire and the next repeater
+Nml1ap    ml1a   wl1a   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nml1an
+Rl1b      ml1a   wl1b   {595*res_scale}
+Cl1c      ml1a   vss    {wire_cap*25*0.176/0.15}
+Cl1d      wl1b   vss    {wire_cap*25*0.176/0.15}
+Nml1bn    ml1b   wl1b   vss    vss  nmos_lvt l=20n nfin=32           $ as Nml1an
+Nml1bp    ml1b   wl1b   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nml1ap
+Rl1c      ml1b   gl1    {595*res_scale}
+Cl1e      ml1b   vss    {wire_cap*25*0.176/0.15}
+Cl1f      gl1    vss    {wire_cap*25*0.176/0.15}
 Rr1a      rr1    wr1a   {595*res_scale}
-Rr1b      wr1a   wr1b   {595*res_scale}
-Rr1c      wr1b   gr1    {595*res_scale}
 Cr1a      rr1    vss    {wire_cap*25*0.176/0.15}
-Cr1b      wr1a   vss    {wire_cap*50*0.176/0.15}
-Cr1c      wr1b   vss    {wire_cap*50*0.176/0.15}
-Cr1d      gr1    vss    {wire_cap*25*0.176/0.15}
+Cr1b      wr1a   vss    {wire_cap*25*0.176/0.15}
+Nmr1an    mr1a   wr1a   vss    vss  nmos_lvt l=20n nfin=32           $ matches Nml1an
+Nmr1ap    mr1a   wr1a   vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Nml1ap
+Rr1b      mr1a   wr1b   {595*res_scale}
+Cr1c      mr1a   vss    {wire_cap*25*0.176/0.15}
+Cr1d      wr1b   vss    {wire_cap*25*0.176/0.15}
+Nmr1bn    mr1b   wr1b   vss    vss  nmos_lvt l=20n nfin=32           $ as Nmr1an
+Nmr1bp    mr1b   wr1b   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nmr1ap
+Rr1c      mr1b   gr1    {595*res_scale}
+Cr1e      mr1b   vss    {wire_cap*25*0.176/0.15}
+Cr1f      gr1    vss    {wire_cap*25*0.176/0.15}
 
 * Group centres
-Ngl1n     hl1    gl1    vss    vss  nmos_lvt l=20n nfin=32           $ 17.6 fF of wire and two pair inputs
-Ngl1p     hl1    gl1    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Ngl1n
-Ngr1n     hr1    gr1    vss    vss  nmos_lvt l=20n nfin=32           $ matches Ngl1n
-Ngr1p     hr1    gr1    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Ngl1p
+Ngl1n     hl1    gl1    vss    vss  nmos_lvt l=20n nfin=48           $ 17.6 fF of wire and two 112-fin pair inputs
+Ngl1p     hl1    gl1    vdd    vdd  pmos_lvt l=20n nfin=48           $ as Ngl1n
+Ngr1n     hr1    gr1    vss    vss  nmos_lvt l=20n nfin=48           $ matches Ngl1n
+Ngr1p     hr1    gr1    vdd    vdd  pmos_lvt l=20n nfin=48           $ matches Ngl1p
 
 * 50 um to each pair
 Rpa1a     hl1    wpa1   {297.5*res_scale}
@@ -184,12 +215,12 @@ Cpc1b     wpc1   vss    {wire_cap*2*25*0.176/0.15}
 Cpc1c     pc1    vss    {wire_cap*2*12.5*0.176/0.15}
 
 * Pair centres
-Npa1n     oa1    pa1    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
-Npa1p     oa1    pa1    vdd    vdd  pmos_lvt l=20n nfin=40           $ wider, the rising edge is slower at ss
-Npb1n     ob1    pb1    vss    vss  nmos_lvt l=20n nfin=32           $ matches Npa1n
-Npb1p     ob1    pb1    vdd    vdd  pmos_lvt l=20n nfin=40           $ matches Npa1p
-Npc1n     oc1    pc1    vss    vss  nmos_lvt l=20n nfin=32 m=2       $ both pairs of the far group
-Npc1p     oc1    pc1    vdd    vdd  pmos_lvt l=20n nfin=40 m=2       $ as Npc1n
+Npa1n     oa1    pa1    vss    vss  nmos_lvt l=20n nfin=48           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss with doubled wire
+Npa1p     oa1    pa1    vdd    vdd  pmos_lvt l=20n nfin=64           $ wider, the rising edge is slower at ss
+Npb1n     ob1    pb1    vss    vss  nmos_lvt l=20n nfin=48           $ matches Npa1n
+Npb1p     ob1    pb1    vdd    vdd  pmos_lvt l=20n nfin=64           $ matches Npa1p
+Npc1n     oc1    pc1    vss    vss  nmos_lvt l=20n nfin=48 m=2       $ both pairs of the far group
+Npc1p     oc1    pc1    vdd    vdd  pmos_lvt l=20n nfin=64 m=2       $ as Npc1n
 
 * 25 um to each DQ
 Rsa1      oa1    sck1   {297.5*res_scale}
@@ -229,6 +260,10 @@ Nkc1p     vdd    fc1    vdd    vdd  pmos_lvt l=20n nfin=4 m=16       $ as Nka0p,
 Cwra1     ra1    vss    {wire_cap}
 Cwrl1     rl1    vss    {wire_cap}
 Cwrr1     rr1    vss    {wire_cap}
+Cwml1a    ml1a   vss    {wire_cap}
+Cwml1b    ml1b   vss    {wire_cap}
+Cwmr1a    mr1a   vss    {wire_cap}
+Cwmr1b    mr1b   vss    {wire_cap}
 Cwhl1     hl1    vss    {wire_cap}
 Cwhr1     hr1    vss    {wire_cap}
 Cwoa1     oa1    vss    {wire_cap}
@@ -245,32 +280,44 @@ Cwfc1     fc1    vss    {wire_cap*16}
 * Root
 Nra2n     ra2    ph2    vss    vss  nmos_lvt l=20n nfin=8            $ 16 fins on the divider, under its old 17
 Nra2p     ra2    ph2    vdd    vdd  pmos_lvt l=20n nfin=8            $ as Nra2n
-Nrl2n     rl2    ra2    vss    vss  nmos_lvt l=20n nfin=32           $ 26.4 fF of wire and a group input
+Nrl2n     rl2    ra2    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF of wire and a repeater input
 Nrl2p     rl2    ra2    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nrl2n
 Nrr2n     rr2    ra2    vss    vss  nmos_lvt l=20n nfin=32           $ matches Nrl2n
 Nrr2p     rr2    ra2    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Nrl2p
 
-* 150 um to each group
+* 150 um to each group, repeated every 50 um
 Rl2a      rl2    wl2a   {595*res_scale}
-Rl2b      wl2a   wl2b   {595*res_scale}
-Rl2c      wl2b   gl2    {595*res_scale}
 Cl2a      rl2    vss    {wire_cap*25*0.176/0.15}
-Cl2b      wl2a   vss    {wire_cap*50*0.176/0.15}
-Cl2c      wl2b   vss    {wire_cap*50*0.176/0.15}
-Cl2d      gl2    vss    {wire_cap*25*0.176/0.15}
+Cl2b      wl2a   vss    {wire_cap*25*0.176/0.15}
+Nml2an    ml2a   wl2a   vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF of wire and the next repeater
+Nml2ap    ml2a   wl2a   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nml2an
+Rl2b      ml2a   wl2b   {595*res_scale}
+Cl2c      ml2a   vss    {wire_cap*25*0.176/0.15}
+Cl2d      wl2b   vss    {wire_cap*25*0.176/0.15}
+Nml2bn    ml2b   wl2b   vss    vss  nmos_lvt l=20n nfin=32           $ as Nml2an
+Nml2bp    ml2b   wl2b   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nml2ap
+Rl2c      ml2b   gl2    {595*res_scale}
+Cl2e      ml2b   vss    {wire_cap*25*0.176/0.15}
+Cl2f      gl2    vss    {wire_cap*25*0.176/0.15}
 Rr2a      rr2    wr2a   {595*res_scale}
-Rr2b      wr2a   wr2b   {595*res_scale}
-Rr2c      wr2b   gr2    {595*res_scale}
 Cr2a      rr2    vss    {wire_cap*25*0.176/0.15}
-Cr2b      wr2a   vss    {wire_cap*50*0.176/0.15}
-Cr2c      wr2b   vss    {wire_cap*50*0.176/0.15}
-Cr2d      gr2    vss    {wire_cap*25*0.176/0.15}
+Cr2b      wr2a   vss    {wire_cap*25*0.176/0.15}
+Nmr2an    mr2a   wr2a   vss    vss  nmos_lvt l=20n nfin=32           $ matches Nml2an
+Nmr2ap    mr2a   wr2a   vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Nml2ap
+Rr2b      mr2a   wr2b   {595*res_scale}
+Cr2c      mr2a   vss    {wire_cap*25*0.176/0.15}
+Cr2d      wr2b   vss    {wire_cap*25*0.176/0.15}
+Nmr2bn    mr2b   wr2b   vss    vss  nmos_lvt l=20n nfin=32           $ as Nmr2an
+Nmr2bp    mr2b   wr2b   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nmr2ap
+Rr2c      mr2b   gr2    {595*res_scale}
+Cr2e      mr2b   vss    {wire_cap*25*0.176/0.15}
+Cr2f      gr2    vss    {wire_cap*25*0.176/0.15}
 
 * Group centres
-Ngl2n     hl2    gl2    vss    vss  nmos_lvt l=20n nfin=32           $ 17.6 fF of wire and two pair inputs
-Ngl2p     hl2    gl2    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Ngl2n
-Ngr2n     hr2    gr2    vss    vss  nmos_lvt l=20n nfin=32           $ matches Ngl2n
-Ngr2p     hr2    gr2    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Ngl2p
+Ngl2n     hl2    gl2    vss    vss  nmos_lvt l=20n nfin=48           $ 17.6 fF of wire and two 112-fin pair inputs
+Ngl2p     hl2    gl2    vdd    vdd  pmos_lvt l=20n nfin=48           $ as Ngl2n
+Ngr2n     hr2    gr2    vss    vss  nmos_lvt l=20n nfin=48           $ matches Ngl2n
+Ngr2p     hr2    gr2    vdd    vdd  pmos_lvt l=20n nfin=48           $ matches Ngl2p
 
 * 50 um to each pair
 Rpa2a     hl2    wpa2   {297.5*res_scale}
@@ -290,12 +337,12 @@ Cpc2b     wpc2   vss    {wire_cap*2*25*0.176/0.15}
 Cpc2c     pc2    vss    {wire_cap*2*12.5*0.176/0.15}
 
 * Pair centres
-Npa2n     oa2    pa2    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
-Npa2p     oa2    pa2    vdd    vdd  pmos_lvt l=20n nfin=40           $ wider, the rising edge is slower at ss
-Npb2n     ob2    pb2    vss    vss  nmos_lvt l=20n nfin=32           $ matches Npa2n
-Npb2p     ob2    pb2    vdd    vdd  pmos_lvt l=20n nfin=40           $ matches Npa2p
-Npc2n     oc2    pc2    vss    vss  nmos_lvt l=20n nfin=32 m=2       $ both pairs of the far group
-Npc2p     oc2    pc2    vdd    vdd  pmos_lvt l=20n nfin=40 m=2       $ as Npc2n
+Npa2n     oa2    pa2    vss    vss  nmos_lvt l=20n nfin=48           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss with doubled wire
+Npa2p     oa2    pa2    vdd    vdd  pmos_lvt l=20n nfin=64           $ wider, the rising edge is slower at ss
+Npb2n     ob2    pb2    vss    vss  nmos_lvt l=20n nfin=48           $ matches Npa2n
+Npb2p     ob2    pb2    vdd    vdd  pmos_lvt l=20n nfin=64           $ matches Npa2p
+Npc2n     oc2    pc2    vss    vss  nmos_lvt l=20n nfin=48 m=2       $ both pairs of the far group
+Npc2p     oc2    pc2    vdd    vdd  pmos_lvt l=20n nfin=64 m=2       $ as Npc2n
 
 * 25 um to each DQ
 Rsa2      oa2    sck2   {297.5*res_scale}
@@ -341,6 +388,10 @@ Nke2p     vdd    e2     vdd    vdd  pmos_lvt l=20n nfin=4 m=3        $ as Nka2p
 Cwra2     ra2    vss    {wire_cap}
 Cwrl2     rl2    vss    {wire_cap}
 Cwrr2     rr2    vss    {wire_cap}
+Cwml2a    ml2a   vss    {wire_cap}
+Cwml2b    ml2b   vss    {wire_cap}
+Cwmr2a    mr2a   vss    {wire_cap}
+Cwmr2b    mr2b   vss    {wire_cap}
 Cwhl2     hl2    vss    {wire_cap}
 Cwhr2     hr2    vss    {wire_cap}
 Cwoa2     oa2    vss    {wire_cap}
@@ -358,32 +409,44 @@ Cwe2      e2     vss    {wire_cap*3}
 * Root
 Nra3n     ra3    ph3    vss    vss  nmos_lvt l=20n nfin=8            $ 16 fins on the divider, under its old 17
 Nra3p     ra3    ph3    vdd    vdd  pmos_lvt l=20n nfin=8            $ as Nra3n
-Nrl3n     rl3    ra3    vss    vss  nmos_lvt l=20n nfin=32           $ 26.4 fF of wire and a group input
+Nrl3n     rl3    ra3    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF of wire and a repeater input
 Nrl3p     rl3    ra3    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nrl3n
 Nrr3n     rr3    ra3    vss    vss  nmos_lvt l=20n nfin=32           $ matches Nrl3n
 Nrr3p     rr3    ra3    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Nrl3p
 
-* 150 um to each group
+* 150 um to each group, repeated every 50 um
 Rl3a      rl3    wl3a   {595*res_scale}
-Rl3b      wl3a   wl3b   {595*res_scale}
-Rl3c      wl3b   gl3    {595*res_scale}
 Cl3a      rl3    vss    {wire_cap*25*0.176/0.15}
-Cl3b      wl3a   vss    {wire_cap*50*0.176/0.15}
-Cl3c      wl3b   vss    {wire_cap*50*0.176/0.15}
-Cl3d      gl3    vss    {wire_cap*25*0.176/0.15}
+Cl3b      wl3a   vss    {wire_cap*25*0.176/0.15}
+Nml3an    ml3a   wl3a   vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF of wire and the next repeater
+Nml3ap    ml3a   wl3a   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nml3an
+Rl3b      ml3a   wl3b   {595*res_scale}
+Cl3c      ml3a   vss    {wire_cap*25*0.176/0.15}
+Cl3d      wl3b   vss    {wire_cap*25*0.176/0.15}
+Nml3bn    ml3b   wl3b   vss    vss  nmos_lvt l=20n nfin=32           $ as Nml3an
+Nml3bp    ml3b   wl3b   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nml3ap
+Rl3c      ml3b   gl3    {595*res_scale}
+Cl3e      ml3b   vss    {wire_cap*25*0.176/0.15}
+Cl3f      gl3    vss    {wire_cap*25*0.176/0.15}
 Rr3a      rr3    wr3a   {595*res_scale}
-Rr3b      wr3a   wr3b   {595*res_scale}
-Rr3c      wr3b   gr3    {595*res_scale}
 Cr3a      rr3    vss    {wire_cap*25*0.176/0.15}
-Cr3b      wr3a   vss    {wire_cap*50*0.176/0.15}
-Cr3c      wr3b   vss    {wire_cap*50*0.176/0.15}
-Cr3d      gr3    vss    {wire_cap*25*0.176/0.15}
+Cr3b      wr3a   vss    {wire_cap*25*0.176/0.15}
+Nmr3an    mr3a   wr3a   vss    vss  nmos_lvt l=20n nfin=32           $ matches Nml3an
+Nmr3ap    mr3a   wr3a   vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Nml3ap
+Rr3b      mr3a   wr3b   {595*res_scale}
+Cr3c      mr3a   vss    {wire_cap*25*0.176/0.15}
+Cr3d      wr3b   vss    {wire_cap*25*0.176/0.15}
+Nmr3bn    mr3b   wr3b   vss    vss  nmos_lvt l=20n nfin=32           $ as Nmr3an
+Nmr3bp    mr3b   wr3b   vdd    vdd  pmos_lvt l=20n nfin=32           $ as Nmr3ap
+Rr3c      mr3b   gr3    {595*res_scale}
+Cr3e      mr3b   vss    {wire_cap*25*0.176/0.15}
+Cr3f      gr3    vss    {wire_cap*25*0.176/0.15}
 
 * Group centres
-Ngl3n     hl3    gl3    vss    vss  nmos_lvt l=20n nfin=32           $ 17.6 fF of wire and two pair inputs
-Ngl3p     hl3    gl3    vdd    vdd  pmos_lvt l=20n nfin=32           $ as Ngl3n
-Ngr3n     hr3    gr3    vss    vss  nmos_lvt l=20n nfin=32           $ matches Ngl3n
-Ngr3p     hr3    gr3    vdd    vdd  pmos_lvt l=20n nfin=32           $ matches Ngl3p
+Ngl3n     hl3    gl3    vss    vss  nmos_lvt l=20n nfin=48           $ 17.6 fF of wire and two 112-fin pair inputs
+Ngl3p     hl3    gl3    vdd    vdd  pmos_lvt l=20n nfin=48           $ as Ngl3n
+Ngr3n     hr3    gr3    vss    vss  nmos_lvt l=20n nfin=48           $ matches Ngl3n
+Ngr3p     hr3    gr3    vdd    vdd  pmos_lvt l=20n nfin=48           $ matches Ngl3p
 
 * 50 um to each pair
 Rpa3a     hl3    wpa3   {297.5*res_scale}
@@ -403,12 +466,12 @@ Cpc3b     wpc3   vss    {wire_cap*2*25*0.176/0.15}
 Cpc3c     pc3    vss    {wire_cap*2*12.5*0.176/0.15}
 
 * Pair centres
-Npa3n     oa3    pa3    vss    vss  nmos_lvt l=20n nfin=32           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss
-Npa3p     oa3    pa3    vdd    vdd  pmos_lvt l=20n nfin=40           $ wider, the rising edge is slower at ss
-Npb3n     ob3    pb3    vss    vss  nmos_lvt l=20n nfin=32           $ matches Npa3n
-Npb3p     ob3    pb3    vdd    vdd  pmos_lvt l=20n nfin=40           $ matches Npa3p
-Npc3n     oc3    pc3    vss    vss  nmos_lvt l=20n nfin=32 m=2       $ both pairs of the far group
-Npc3p     oc3    pc3    vdd    vdd  pmos_lvt l=20n nfin=40 m=2       $ as Npc3n
+Npa3n     oa3    pa3    vss    vss  nmos_lvt l=20n nfin=48           $ 8.8 fF and two DQ, leaf edge under 30 ps at ss with doubled wire
+Npa3p     oa3    pa3    vdd    vdd  pmos_lvt l=20n nfin=64           $ wider, the rising edge is slower at ss
+Npb3n     ob3    pb3    vss    vss  nmos_lvt l=20n nfin=48           $ matches Npa3n
+Npb3p     ob3    pb3    vdd    vdd  pmos_lvt l=20n nfin=64           $ matches Npa3p
+Npc3n     oc3    pc3    vss    vss  nmos_lvt l=20n nfin=48 m=2       $ both pairs of the far group
+Npc3p     oc3    pc3    vdd    vdd  pmos_lvt l=20n nfin=64 m=2       $ as Npc3n
 
 * 25 um to each DQ
 Rsa3      oa3    sck3   {297.5*res_scale}
@@ -454,6 +517,10 @@ Nke3p     vdd    e3     vdd    vdd  pmos_lvt l=20n nfin=4 m=3        $ as Nka3p
 Cwra3     ra3    vss    {wire_cap}
 Cwrl3     rl3    vss    {wire_cap}
 Cwrr3     rr3    vss    {wire_cap}
+Cwml3a    ml3a   vss    {wire_cap}
+Cwml3b    ml3b   vss    {wire_cap}
+Cwmr3a    mr3a   vss    {wire_cap}
+Cwmr3b    mr3b   vss    {wire_cap}
 Cwhl3     hl3    vss    {wire_cap}
 Cwhr3     hr3    vss    {wire_cap}
 Cwoa3     oa3    vss    {wire_cap}
