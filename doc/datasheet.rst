@@ -92,9 +92,9 @@ The cells are given in the following table.
    * - phase_tree
      - ph0..ph3 sck0..sck3 vdd vss
      - one-dimensional H-tree of equal M6 wire (150, 50 and 25 µm) with repeaters at the
-       root and at the group and pair centres, from the divider to the eight DQ; DQ 0
-       has its whole branch, the other seven end in replicas of their clock inputs, and
-       every leaf carries equal loads
+       root, every 50 µm along the 150 µm segments and at the group and pair centres,
+       from the divider to the eight DQ; DQ 0 has its whole branch, the other seven end
+       in replicas of their clock inputs, and every leaf carries equal loads
 
 3 Driver
 ========
@@ -288,8 +288,10 @@ and 4.77 ps at -40 and 105 °C (design note 5.10). The rows marked with commit f
 come from ``signoff sim signoff/huadq.toml strobe --corner C -j 2`` on that commit
 (transistors), after the receiver and idle runs were given the phase tree and the byte's
 clock loads (design note 16.6). Every leaf is high for 4.6 to 8.3 ps less than half the
-2 GHz period, which no row reads. The tree's own figures, from the strobe-path block runs of the ``model`` bench
-in the same CI run, are given in the following table.
+2 GHz period, which no row reads. The tree's figures, from the strobe-path block runs of
+the ``model`` bench on commit aed054f (``signoff sim signoff/huadq.toml model --corner C
+--at channel_loss_db=9.0 [--at wire_cap=3e-16] -j 2``, transistors), are given in the
+following table at both wire loads (design note 16.7).
 
 .. list-table::
    :header-rows: 1
@@ -299,16 +301,26 @@ in the same CI run, are given in the following table.
      - ss
      - ff
      - Limit
-   * - Tree delay, divider output to leaf (ps)
-     - 75.2
-     - 96.4
-     - 58.8
+   * - Tree delay, divider output to leaf, 0.15 fF (ps)
+     - 64.8
+     - 83.1
+     - 51.2
      -
-   * - Leaf edge, 10 to 90%, worst phase and edge (ps)
-     - 16.5
-     - 22.8
-     - 12.6
+   * - Tree delay, divider output to leaf, 0.3 fF (ps)
+     - 94.5
+     - 123.4
+     - 72.8
+     -
+   * - Leaf edge, 10 to 90%, worst phase and edge, 0.15 fF (ps)
+     - 12.5
+     - 16.7
+     - 9.8
      - at most 30 at ss by the project row ``phase_tree_edge``
+   * - Leaf edge, 10 to 90%, worst phase and edge, 0.3 fF (ps)
+     - 18.2
+     - 24.6
+     - 13.8
+     - at most 30 at ss by the project row ``phase_tree_edge_wire2x``
 
 5 Serialiser and slicer capture
 ===============================
@@ -1444,10 +1456,6 @@ their reasons. They and the other open points are given in the following table.
    * - Item
      - State
      - Reason
-   * - Phase tree leaf edge with doubled wire loads (review L15)
-     - 36.0 ps at ss, model bench at 0.3 fF on commit 333a0e3
-     - the far end of each 150 µm segment sets the edge. The leaf edge is held to 30 ps
-       at the nominal load (design note 16.5)
    * - Wire-load table (section 11)
      - from commit 535414b
      - ``make wire-loads`` has not been rerun with the phase tree and the drawn-capacitor

@@ -3557,8 +3557,9 @@ DQ, 50 µm to each pair and 25 µm to each DQ, 700 µm a phase). Each segment is
 ladder of π sections of 50 µm or less at 11.9 Ω and 0.176 fF a µm. The wire
 capacitance scales with ``wire_cap`` / 0.15 fF, the wire resistance with
 ``res_scale``, and every repeater output carries ``{wire_cap}``. Each phase passes
-four inverters, so the leaf has the divider's polarity. The repeaters and their loads
-are given in the following table (loads at ``wire_cap`` = 0.15 fF).
+six inverters, so the leaf has the divider's polarity. The repeaters and their loads,
+with the sizes of note 16.7, are given in the following table (loads at ``wire_cap`` =
+0.15 fF).
 
 .. list-table::
    :header-rows: 1
@@ -3574,14 +3575,18 @@ are given in the following table (loads at ``wire_cap`` = 0.15 fF).
    * - side driver
      - divider, one a side
      - 32, 32
-     - 150 µm (26.4 fF) and one group input
+     - 50 µm (8.8 fF) and one segment repeater
+   * - segment repeater
+     - 50 and 100 µm along each 150 µm segment
+     - 32, 32
+     - 50 µm (8.8 fF) and the next repeater
    * - group
      - centre of four DQ
-     - 32, 32
+     - 48, 48
      - two 50 µm branches (17.6 fF) and two pair inputs
    * - pair
      - centre of two DQ
-     - 32, 40
+     - 48, 64
      - two 25 µm branches (8.8 fF) and two DQ clock inputs
 
 The DQ under test (DQ 0) has its whole branch, and its leaf is ``sck0`` to ``sck3``.
@@ -3797,8 +3802,7 @@ holds the leaf edge at ss to 30 ps.
    over the 30 ps that the leaf edge is held to at the nominal load. The far end of
    each 150 µm segment then sets the edge, with an RC of about 110 ps at ss. The
    margins held (0.573 UI and 51.7 mV) and training took 1830 clocks with no flag.
-   Neither a repeater inside the 150 µm segments nor wider group and pair repeaters was
-   tried at the doubled load, and the wire-load table has not been rerun with the tree.
+   Note 16.7 mends it with repeaters inside the segments.
 
 
 16.6 Strobe bench through the tree
@@ -3882,6 +3886,126 @@ holds the leaf edge at ss to 30 ps.
    by ngspice in the run folders of the six points. The bench printed
    ``bench_cpu_s`` of 133 to 145 s before and 139 to 171 s after, on a shared machine,
    where the delay sweep takes most of it.
+
+
+16.7 Repeaters along the 150 µm segments
+   With every wire load doubled the leaf edge at ss was 36.0 ps against its 30 ps
+   (note 16.5). Each 150 µm segment is 2.1 kΩ at ss and 52.8 fF at 0.3 fF, and its far
+   end rose in 160 ps, an edge set by the wire (note 16.2), so the group repeater started
+   from a slow edge that the group and pair stages could not sharpen. Two repeaters of 32
+   fins a side now split each segment into three lengths of 50 µm, so each phase passes
+   six inverters and the leaf keeps the divider's polarity. The group repeaters were
+   widened to 48 fins a side and the pair repeaters to 48 and 64 fins, because the
+   group and pair stages then set the edge. The root (8 fins a side, the divider's
+   load) and the side drivers (32) are unchanged, and so are the replica clock inputs
+   of DQ 1 to 7.
+
+   The sizes were chosen on a scratch copy of the strobe-path block deck of the model
+   run at ss with doubled loads on commit ef158ab, run by ngspice alone with the tree
+   changed (transistors). Its deciding rows are given in the following table. The far
+   end is the rising 10 to 90% edge at the group repeater's input.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Tree
+        - Far end (ps)
+        - Leaf edge, rise and fall (ps)
+        - Tree delay (ps)
+      * - before (no repeater in the segment, group 32, pair 32 and 40)
+        - 160.6
+        - 36.0, 35.4
+        - 155.9
+      * - repeaters every 50 µm, group 32, pair 32 and 40
+        - 39.6
+        - 32.9, 32.0
+        - 131.3
+      * - repeaters every 50 µm, group 48, pair 40 and 48
+        - 44.9
+        - 28.1, 26.4
+        - 124.7
+      * - repeaters every 50 µm, group 48, pair 48 and 64 (taken)
+        - 44.8
+        - 24.6, 24.6
+        - 123.4
+
+   Side and segment repeaters of 24 fins left the leaf edge at 28.3 ps and the delay
+   at 133.5 ps with the third sizing, so they were kept at 32.
+
+   The model bench was then run on the schematic (transistors, model on transistor
+   block runs) by ``signoff sim signoff/huadq.toml model --corner C --at
+   channel_loss_db=9.0 [--at wire_cap=3e-16] -j 2`` on the tree of commit aed054f and
+   on commit ef158ab for the figures before. Its figures are given in the following
+   table. The phase spread is the largest less the smallest of the four gaps between
+   the leaf phases.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, wire load
+        - Tree delay, before and after (ps)
+        - Leaf edge, before and after (ps)
+        - Phase spread, before and after (ps)
+        - Timing margin, before and after (UI)
+        - Voltage margin, before and after (mV)
+        - Training clocks, before and after
+      * - ss, 0.3 fF
+        - 155.9, 123.4
+        - 36.0, 24.6
+        - 2.0, 2.0
+        - 0.601, 0.573
+        - 51.0, 51.0
+        - 2627, 2628
+      * - ss, 0.15 fF
+        - 96.4, 83.1
+        - 22.8, 16.7
+        - 2.0, 2.0
+        - 0.573, 0.573
+        - 41.2, 40.8
+        - 2629, 2624
+      * - tt, 0.15 fF
+        - 75.2, 64.8
+        - 16.5, 12.5
+        - 0.8, 0.8
+        - 0.583, 0.584
+        - 51.3, 51.5
+        - 2629, 2627
+      * - ff, 0.15 fF
+        - 58.8, 51.2
+        - 12.6, 9.8
+        - 0.2, 0.2
+        - 0.571, 0.571
+        - 44.2, 44.5
+        - 2630, 2630
+
+   Every run trained with no flag. The four phase delays of a run agree within 0.17 ps.
+   At ss with doubled loads the trained strobe code moved from 16 to 24 and the timing
+   margin fell from 0.601 to 0.573 UI, the same margin as at the nominal load, while the
+   leaf's phase spread stayed at 2.0 ps. The same model runs at tt and ff with doubled
+   loads (commit aed054f) gave a tree delay of 94.5 and 72.8 ps and a leaf edge of 18.2
+   and 13.8 ps.
+
+   The lane at ss (``signoff sim signoff/huadq.toml lane --corner ss -j 2`` on commit
+   aed054f, transistors) ran at both loads with no bit error. At 0.15 fF it gave an eye
+   of 88.9 mV and 0.895 UI and a model phase error of 0.014 UI, and at 0.3 fF an eye of
+   96.4 mV and 0.922 UI, a model phase error of 0.034 UI and a leaf edge of 24.6 ps. The
+   lane at tt (``signoff sim signoff/huadq.toml lane --corner tt --at wire_cap=1.5e-16
+   -j 1``, transistors) gave 0.493 pJ/bit on commit aed054f against 0.490 pJ/bit on
+   commit ef158ab, and the strobe supply's share rose from 0.114 to 0.116 pJ/bit. Its
+   model phase error rose from 0.047 to 0.055 UI.
+
+   The fault patch ``wide_phase_buffer`` changes only ``spice/div2.sp`` and still
+   applies. On a copy of commit aed054f with the patch applied, the model run at ss
+   (``signoff sim signoff/huadq.toml model --corner ss --at channel_loss_db=9.0 -j 2``)
+   gave a timing margin of 0.108 UI and a voltage margin of 6.6 mV, so ``margin_time``
+   still catches it, and it trained in 2,623 clocks with no flag. ``make test`` on
+   commit aed054f passed all 195 tests with no listed miss.
+
+   The project row ``phase_tree_edge_wire2x`` holds the lane's leaf edge at ss with
+   every wire load doubled to 30 ps. It reads the lane's own block runs at that load,
+   which the eye rows of the doubled load already need, so it adds no run. The block
+   tables of the logic bench and the wire-load table were not regenerated with this
+   tree.
 
 
 17 Strobe path latency and capture windows
