@@ -240,6 +240,22 @@ module train_seq #(
 
     logic       recentre_command;
     logic [6:0] recentre_origin;
+    logic [6:0] command_code;
+    logic       mirrored;
+    logic [6:0] mirror_code;
+
+    // The window a strobe left after moving d past half a UI lies as far
+    // beyond the old code as the one taken lies before it, less 2d - UI,
+    // so the run nearest the mirrored code is the old window up to about
+    // three quarters of a UI of movement
+    always_comb begin
+        logic [8:0] twice;
+
+        twice = {2'b00, command_code} + {2'b00, command_code};
+        if (twice < {2'b00, dl_target})               mirror_code = '0;
+        else if (twice - {2'b00, dl_target} > 9'd127) mirror_code = 7'd127;
+        else                                          mirror_code = 7'(twice - {2'b00, dl_target});
+    end
     logic       nearest_found;
     logic [4:0] nearest_first;
     logic [4:0] nearest_final;
@@ -376,6 +392,8 @@ module train_seq #(
     logic [3:0]                  slip_trial;
     logic [2:0]                  slip_clock;
     logic [3:0]                  latest_words;
+    logic [3:0]                  common_words;
+    logic [3:0]                  equal_words;
     logic                        delays_fit;
 
     // Clocks 0 and 1 of a slip let the new slip through, then each group
@@ -414,8 +432,11 @@ module train_seq #(
                                                                            : earliest[2*node + 1];
             end
 
+        // The command aligns again at the common latency of training, so
+        // the delivered words keep their place
         latest_words = latest[0];
-        delays_fit   = &found && (latest[0] - earliest[0] <= 4'd3);
+        equal_words  = recentre_command ? common_words : latest[0];
+        delays_fit   = &found && latest[0] <= equal_words && (equal_words - earliest[0] <= 4'd3);
     end
 
     // No reset on the sent words and first matches, because the PRBS-15
@@ -471,10 +492,13 @@ module train_seq #(
             vref_walked     <= 1'b0;
             recentre_command <= 1'b0;
             recentre_origin <= '0;
+            command_code    <= '0;
+            mirrored        <= 1'b0;
             sweep_vref      <= 6'd31;
             found           <= '0;
             slip_trial      <= '0;
             slip_clock      <= '0;
+            common_words    <= '0;
             for (int lane = 0; lane < LANES; lane++) begin
                 found_slip[lane]  <= '0;
                 found_words[lane] <= '0;
@@ -644,8 +668,9 @@ module train_seq #(
                         if (!rx_active) begin
                             finish(STROBE_STOPPED);
                         end else if (phase_clocks >= 11'(FRAME_SETTLE + FRAME_CLOCKS)) begin
-                            if (framed) end_command();
-                            else        start_align();
+                            if (framed)         end_command();
+                            else if (!mirrored) start_mirror();
+                            else                start_align();
                         end else if (phase_clocks >= 11'(FRAME_SETTLE)) begin
                             slip_clock <= slip_clock + 3'd1;
                             for (int lane = 0; lane < LANES; lane++)
@@ -660,9 +685,10 @@ module train_seq #(
                         align_pattern    <= 1'b0;
                         for (int lane = 0; lane < LANES; lane++) begin
                             slip[4*lane +: 4]  <= found_slip[lane];
-                            delay[2*lane +: 2] <= 2'(latest_words - found_words[lane]);
+                            delay[2*lane +: 2] <= 2'(equal_words - found_words[lane]);
                         end
                         if (!delays_fit) flags <= flags | ALIGN_TIMEOUT;
+                        if (!recentre_command) common_words <= latest_words;
                         state <= DONE;
                         done  <= 1'b1;
                     end
@@ -771,6 +797,8 @@ module train_seq #(
     task automatic start_command();
         recentre_command <= 1'b1;
         recentre_origin  <= dl_target;
+        command_code     <= dl_target;
+        mirrored         <= 1'b0;
         done             <= 1'b0;
         training_clocks  <= '0;
         start_sweep(COARSE, 7'd32);
@@ -796,8 +824,16 @@ module train_seq #(
         done        <= 1'b1;
         if (recentre_command) begin
             recentre_command <= 1'b0;
-            set_code(recentre_origin);
+            set_code(command_code);
         end
+    endtask
+
+    // A second sweep for the run nearest the mirrored code, whose framing
+    // is checked in turn before the words are aligned again
+    task automatic start_mirror();
+        mirrored        <= 1'b1;
+        recentre_origin <= mirror_code;
+        start_sweep(COARSE, 7'd32);
     endtask
 
 endmodule

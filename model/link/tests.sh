@@ -337,8 +337,9 @@ delivered_known)
     ;;
 
 # Trained at -40 C and re-centred on the 105 C tables: within half a UI
-# the command keeps the words framed, and at 0.68 UI it takes the
-# window one UI away, finds the words moved and aligns them again.
+# the command keeps the words framed, and at 0.68 UI the nearest window
+# is the one a UI away, whose words the command finds moved, so it
+# sweeps again for the window nearest the mirrored code.
 drift_run)
     run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot_a" \
             --noise-rms 2e-3 --jitter-rms 1e-12 &&
@@ -356,7 +357,7 @@ drift_run_turned)
 drift_run_far)
     run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot" \
             --noise-rms 2e-3 --jitter-rms 1e-12 &&
-        figures "$scratch/out" recentre_flags=0 alignment_kept=0 framing_shift_bits=1 word_shift_bits=0 \
+        figures "$scratch/out" recentre_flags=0 alignment_kept=1 framing_shift_bits=0 word_shift_bits=0 \
             word_errors_after=0
     ;;
 
