@@ -875,10 +875,14 @@ the strobe sweep at the trained Vrefs and sets the delay to the centre of the wi
 found, while bit slip and word delay stay as trained. The coarse sweep takes the passing
 run nearest the old code and not the longest one, because the kept slip belongs to the
 old window. This holds while the strobe has moved by less than half a UI against the
-data since the code was set. Beyond that the command takes the window one UI away, so
-it then waits 24 word clocks and compares each DQ's word with the sent word at that
-DQ's trained latency for 16 word clocks. If any DQ differs, it runs the alignment of
-training before it completes (835 word clocks in the model test ``drift_run_far``).
+data since the code was set. Beyond that the nearest window is the one a UI away, so
+the command then waits 24 word clocks and compares each DQ's word with the sent word at
+that DQ's trained latency for 16 word clocks. If any DQ differs, it sweeps again for the
+window nearest the old code mirrored about the one taken, which is the old window for a
+move of up to about three quarters of a UI (1,357 word clocks in the model test
+``drift_run_far``), and checks again. Only if that misses too does it align the words
+anew at the common word latency of training, with ``align_timeout`` when a DQ's word
+delay cannot make it up (design note 18.6).
 ``train_done`` is low while the command runs, TRAIN_CLOCKS counts its word clocks from
 the write, and the error counts restart as after training. A sweep with no passing code,
 a time-out or a stopped strobe restores the old code and raises its flag. The command is
@@ -1241,8 +1245,8 @@ before the other end is reached, and the command brings the timing margin back t
 0.03 UI of the trained figure with the words framed as trained. A strobe moved by more
 than half a UI (62.5 ps) against the data since the code was set leaves the command in
 the window one UI away. The command then finds each DQ's word off the sent word at its
-trained latency and aligns the words again before it completes, in 835 word clocks in
-the model test ``drift_run_far`` (design note 18.6). The words in error before the
+trained latency and sweeps again for the old window, in 1,357 word clocks in the model
+test ``drift_run_far`` (design note 18.6). The words in error before the
 command come from the bit-by-bit run of the link model after the tables were swapped.
 No run of the whole range at ss or ff moved the strobe by half a UI at commit bd8d31f.
 

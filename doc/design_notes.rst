@@ -4478,14 +4478,27 @@ code and keeps the slip and word delay. Its figures are in datasheet section 10.
 18.6 Framing check of the command
    After its sweeps the command waits 24 word clocks and then compares each DQ's
    slipped word with the sent word at that DQ's trained latency for 16 word clocks,
-   on the comparators of the alignment search. If any DQ differs, the command runs the
-   alignment of training (PRBS-15 flush, slip search, equalised word delay) before
-   ``train_done`` rises. The logic bench case ``recentre_far_ss`` moves the strobe 80 ps
-   at ss, past half a UI: the command took the window a UI away, aligned again, and the
-   delivered words moved by 0 bits (``delivered_shift``, tested by ``bash
-   model/link/tests.sh delivered_known``). The model test ``drift_run_far`` (0.68 UI)
-   gives a framing shift of 1 bit at the slicers, 0 as delivered, and 835 word clocks
-   for the command. ``make drift`` on commit bd8d31f (model on the transistor block runs
-   of commit fa28dbd) trained ss at 105 °C on code 15, and every way kept the framing
-   with no flag, 0.555 to 0.571 UI after the command. ``recentre_framing`` left
+   on the comparators of the alignment search. A first build ran the alignment of
+   training when any DQ differed. The logic bench case ``recentre_far_ss`` moves the
+   strobe 80 ps at ss, past half a UI: the command took the window a UI away and aligned
+   again, and on the committed tables of commit 01e70e0 (``make block-tables``, the
+   repeated tree) the delivered words then moved by 16 bits, because the equalised word
+   latency grew by one word. Kept at the common latency of training, the alignment could
+   not fit one DQ's word delay and ended with ``align_timeout``.
+
+   When the framing misses, the command now sweeps again for the passing run nearest
+   the old code mirrored about the window it took. A strobe moved by d past half a UI
+   took the window that lies UI - d before the old code, and the old window lies d
+   beyond it, so the mirrored code is nearer the old window while d is under about
+   three quarters of a UI. The framing is then checked again, and only when it misses
+   again are the words aligned anew, at the common latency of training, with
+   ``align_timeout`` if a DQ's word delay cannot make it up. On commit 625981d the case
+   passes with the strobe moved 80, 100 and 110 ps (scratch builds for the last two) on
+   the tables of commit 01e70e0 and on those before, the delivered words unmoved
+   (``delivered_shift``, tested by ``bash model/link/tests.sh delivered_known``). The
+   model test ``drift_run_far`` (0.68 UI) took the old window back at code 21 with the
+   alignment kept, in 1,357 word clocks against 672 for a command within half a UI.
+   ``make drift`` on commit bd8d31f (model on the transistor block runs of commit
+   fa28dbd) trained ss at 105 °C on code 15, and every way kept the framing with no
+   flag, 0.555 to 0.571 UI after the command. ``recentre_framing`` left
    ``signoff/pending``.

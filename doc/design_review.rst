@@ -528,8 +528,9 @@ before it was taken. The following table gives the findings, and the open part o
        survives at 1e-12. A re-centre command (CONTROL bit 2) reruns the strobe sweep at
        the trained Vrefs with the slip and word delay kept, and takes the passing window
        nearest the old code, because the kept slip belongs to it. It then compares each
-       DQ's word with the sent word at its trained latency and aligns again when they
-       differ, which a move of more than half a UI makes them do.
+       DQ's word with the sent word at its trained latency. A move of more than half a UI
+       makes them differ, and the command then sweeps again for the window nearest the
+       old code mirrored about the one taken, and aligns anew only if that misses too.
      - Built: ``make drift`` trains the model on the tables of one temperature end of ss
        and ff and judges it on the other's, both ways. At commit bd8d31f the timing
        margin at the trained point falls to 0 in all four cases and is 0.555 to 0.571 UI
@@ -537,8 +538,9 @@ before it was taken. The following table gives the findings, and the open part o
        section 10.1, design note 18). The ``logic`` bench cases ``recentre_drift_ss``
        (the strobe moved 48 ps, then the command, no word error after it and the
        alignment kept), ``drift_ss_bites`` (the same move with no command, word errors
-       counted) and ``recentre_far_ss`` (80 ps, the window a UI away, aligned again and
-       the delivered words unmoved) pass (design notes 18.5 and 18.6).
+       counted) and ``recentre_far_ss`` (80 ps, past half a UI, where the command's framing
+       check sends it back to the old window and the delivered words stay unmoved) pass
+       (design notes 18.5 and 18.6).
    * - L20
      - The model looked for slicer 0's capture edge (ph2) after ``retime - 3.5 UI``, and
        at ss that edge sits 61.6 ps inside the window. With ph1 and ph3 more than 61.6 ps

@@ -117,7 +117,12 @@ codes at the worst. Beyond that the command takes the window one UI away, which 
 self-synchronising PRBS-7 check cannot see. After its sweeps the command therefore waits
 24 word clocks and compares each DQ's slipped word with the sent word at that DQ's
 trained latency for 16 word clocks, on the comparators of the alignment search. When any
-DQ differs it runs the alignment of training before it completes. `train_done` is low
+DQ differs, the strobe has moved past half a UI and the run taken is the one a UI away,
+so the command sweeps again for the run nearest the old code mirrored about the one
+taken, which is the old window for a move of up to about three quarters of a UI, and
+checks the framing again. If that misses too, it runs the alignment of training at the
+common word latency of training, with `align_timeout` when a DQ's word delay cannot make
+it up. `train_done` is low
 while the command runs, STATUS shows the sweep's phase, TRAIN_CLOCKS restarts from 0 at
 the command and stops when it completes, and the error counts restart 31 word clocks
 after `train_done` rises, as after training. A sweep that finds no passing code, a strobe

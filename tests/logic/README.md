@@ -54,7 +54,7 @@ Training passes when `train_done` is set with no flag within 4096 word clocks. T
 | `rx_clock_quarter_*`       | loopback at ss, `clk_rx` 125 ps before or after ph3 while the retimed bits change on ph1 | trains with no flag, no word error in 256 clocks |
 | `recentre_drift_ss`        | ss trained, then every phase edge and slicer instant 48 ps earlier (`Link::set_tables`), as the delay line at code 47 moves from 105 to -40 C, and the re-centre command (CONTROL bit 2) | command done with no flag, delay within 2 codes of the code that makes up 48 ps, slip and word delay unchanged, words framed as before (`framing_shift` and `delivered_shift`), error counts 0 over 128 clocks after it without a clear, timing margin at 1e-12 (2 mV, 1 ps) at least 0.25 UI |
 | `drift_ss_bites`           | the same shift with no command                               | word errors in 128 clocks, or a timing margin at 1e-12 under 0.25 UI |
-| `recentre_far_ss`          | as `recentre_drift_ss` with the strobe 80 ps earlier, past half a UI | command done with no flag, the window one UI away taken (`framing_shift` not 0), the delivered words unmoved once slip and word delay are counted (`delivered_shift`), error counts 0 over 128 clocks after it, timing margin at 1e-12 at least 0.25 UI |
+| `recentre_far_ss`          | as `recentre_drift_ss` with the strobe 80 ps earlier, past half a UI | command done with no flag within 2,048 word clocks, the delivered words unmoved once the framing shift at the slicers and any change of slip and word delay are counted (`delivered_shift`), error counts 0 over 128 clocks after it, timing margin at 1e-12 at least 0.25 UI |
 
 The window and Vref centres come from a noiseless PRBS-7 eye of each slicer built from the pulse table (`eye_check.cpp`). A code passes there when every slicer's threshold lies between the highest zero and the lowest one at its instant, which is the rule the sweeps apply with the checker.
 
