@@ -1174,10 +1174,10 @@ judged again after the re-centre command of section 8.3, issued on the running l
 the other end's tables in force. The swing that the trained point survives at 1e-12 moves
 every sampling instant linearly in temperature by its measured shift until the first
 slicer errs above 1e-12, where the timing margin falls to 0. The results of ``make
-drift`` at commit bd8d31f (model, with 2 mV rms of noise and 1 ps rms of jitter, on
+drift`` at commit 34242d7 (model, with 2 mV rms of noise and 1 ps rms of jitter, on
 transistor block runs of ``signoff sim signoff/huadq.toml model --corner C --at temp=T
---at channel_loss_db=9.0`` at commit fa28dbd) are given in the following table. Every
-figure of each case is in ``doc/drift.rst``.
+--at channel_loss_db=9.0`` at the same commit, with the repeated phase tree) are given in
+the following table. Every figure of each case is in ``doc/drift.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -1188,44 +1188,44 @@ figure of each case is in ``doc/drift.rst``.
      - ff, trained at 105 °C
      - ff, trained at -40 °C
    * - Strobe path and DQ path shift to the other end (ps)
-     - -60.9, -15.6
-     - 66.7, 15.6
-     - -59.4, -10.2
-     - 48.4, 10.2
+     - -79.6, -15.6
+     - 88.2, 15.6
+     - -44.7, -10.2
+     - 49.9, 10.2
    * - Drift against the DQ path at the trained code (ps/K)
-     - 0.312
-     - 0.352
-     - 0.340
-     - 0.264
+     - 0.441
+     - 0.501
+     - 0.238
+     - 0.274
    * - Swing survived at 1e-12 (K)
-     - 117.9 of cooling
-     - 108.0 of warming
-     - 98.7 of cooling
-     - 141.9 of warming
+     - 80.4 of cooling
+     - 71.1 of warming
+     - 143.7 of cooling
+     - 133.8 of warming
    * - Delay code, trained and after the command
-     - 15, 28
-     - 27, 13
-     - 72, 96
-     - 36, 21
+     - 52, 71
+     - 70, 50
+     - 23, 40
+     - 40, 22
    * - Timing margin at the trained point, trained and at the other end (UI)
      - 0.573, 0
      - 0.594, 0
-     - 0.569, 0
+     - 0.568, 0
      - 0.571, 0
    * - Timing margin after the command (UI)
-     - 0.555
-     - 0.569
+     - 0.554
+     - 0.568
      - 0.559
      - 0.571
    * - Voltage margin after the command (mV)
-     - 40.1
-     - 52.4
-     - 44.6
-     - 44.7
+     - 41.4
+     - 51.5
+     - 44.5
+     - 43.9
    * - Command flags and word clocks
      - 0, 673
+     - 0, 1,350
      - 0, 676
-     - 0, 674
      - 0, 679
    * - Words moved by the command at the slicers and as delivered (bits)
      - 0, 0
@@ -1233,22 +1233,22 @@ figure of each case is in ``doc/drift.rst``.
      - 0, 0
      - 0, 0
    * - Words in error over 1024 word clocks, before and after the command
+     - 8,210, 0
+     - 1,509, 0
      - 0, 0
-     - 651, 0
-     - 1,756, 0
      - 0, 0
 
 The drift of the 32 slicers lies within a few thousandths of a ps/K of the mean, so the
 phases move together. The drift grows with the trained code, because the line's delay
 a code changes with temperature. In every case the trained point leaves its 1e-12 window
 before the other end is reached, and the command brings the timing margin back to within
-0.03 UI of the trained figure with the words framed as trained. A strobe moved by more
-than half a UI (62.5 ps) against the data since the code was set leaves the command in
-the window one UI away. The command then finds each DQ's word off the sent word at its
-trained latency and sweeps again for the old window, in 1,357 word clocks in the model
-test ``drift_run_far`` (design note 18.6). The words in error before the
-command come from the bit-by-bit run of the link model after the tables were swapped.
-No run of the whole range at ss or ff moved the strobe by half a UI at commit bd8d31f.
+0.03 UI of the trained figure with the words framed as trained. At ss trained at -40 °C
+on code 70 the strobe moves 72.6 ps against the data up to 105 °C, past half a UI
+(62.5 ps), so the nearest window was the one a UI away. The command found each DQ's word
+off the sent word at its trained latency, swept again about the mirrored code, took the
+old window back and kept the alignment, in 1,350 word clocks (design note 18.6). The
+words in error before the command come from the bit-by-bit run of the link model after
+the tables were swapped.
 
 11 Wire loads doubled
 =====================

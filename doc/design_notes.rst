@@ -4498,7 +4498,10 @@ code and keeps the slip and word delay. Its figures are in datasheet section 10.
    (``delivered_shift``, tested by ``bash model/link/tests.sh delivered_known``). The
    model test ``drift_run_far`` (0.68 UI) took the old window back at code 21 with the
    alignment kept, in 1,357 word clocks against 672 for a command within half a UI.
-   ``make drift`` on commit bd8d31f (model on the transistor block runs of commit
-   fa28dbd) trained ss at 105 °C on code 15, and every way kept the framing with no
-   flag, 0.555 to 0.571 UI after the command. ``recentre_framing`` left
+   ``make drift`` on commit 34242d7 (model on transistor block runs of the same commit,
+   with the repeated tree of note 16.7) trained ss at -40 °C on code 70, and at 105 °C
+   the strobe had moved 72.6 ps against the data. The command found the words moved,
+   swept again about the mirrored code and took the old window back with the alignment
+   kept, in 1,350 word clocks. Every way ended with no flag, the words framed as trained
+   and 0.554 to 0.571 UI after the command. ``recentre_framing`` left
    ``signoff/pending``.

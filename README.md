@@ -35,9 +35,9 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Timing margin at 1e-12, worst DQ (UI) | 0.583 | 0.573 | 0.571 | at least 0.25 at ss | model, bench `model` |
 | Voltage margin at 1e-12, worst DQ (mV) | 51.3 | 41.2 | 44.2 | at least 12 at ss | model, bench `model` |
 | Error rate at 12 dB channel loss, log10 (stretch) | -38.3 | -36.4 | -17.6 | at most -12 | model, bench `model` |
-| Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.312 to 0.352 | 0.264 to 0.340 | | model on transistor block runs, `make drift` at commit bd8d31f |
-| Temperature swing the trained point survives at 1e-12 (K) | | 117.9 (cooling), 108.0 (warming) | 98.7 (cooling), 141.9 (warming) | | the same |
-| Timing margin after the re-centre command at the other end (UI) | | 0.555, 0.569 | 0.559, 0.571 | | the same |
+| Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.441 to 0.501 | 0.238 to 0.274 | | model on transistor block runs, `make drift` at commit 34242d7 |
+| Temperature swing the trained point survives at 1e-12 (K) | | 80.4 (cooling), 71.1 (warming) | 143.7 (cooling), 133.8 (warming) | | the same |
+| Timing margin after the re-centre command at the other end (UI) | | 0.554, 0.568 | 0.559, 0.571 | | the same |
 | Logic bench failures, of 113 cases | 0 | | | 0 | logic on the model, bench `logic` |
 | Lane bit errors, of 132 compared (also read 1 UI early and late) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 | transistors, bench `lane` |
 | Lane eye at the slicer input (mV, UI) | 97.1, 0.930 | 89.0, 0.895 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
