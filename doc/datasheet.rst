@@ -1267,25 +1267,26 @@ upper limit as its greatest. The impedances and the swing are given as their who
 range, with the change of each end. A run that gave no value is shown as failed, with
 the last lines of its log, and a corner that was not run is shown as such.
 
-The table was made by ``make wire-loads``, with the strobe, model and lane runs on
-commit 535414b and the driver runs on commit 040d3a8, which shares the ZQ replica
-sweep of the block runs with the driver bench (design note 7.7). Each row names its
-run's commit. The table predates the phase tree and the drawn-capacitor delay unit and
-has not been rerun with them (``wire_load_table`` in ``signoff/pending``).
+The table was made by ``make wire-loads`` on the repeated phase tree of design note
+16.7: the model, strobe and lane runs on commit 01e70e0 (the lane at ff on commit
+0cb0e26, which changes only the logic's re-centre command), and the driver runs on
+commit 39a1778, whose driver bench is the same. Each row names its run's commit.
 
 .. include:: wire_loads.rst
 
-Doubling every wire load takes at most 0.5 mV from the lane's eye height and 1.7 mV
-from the model's voltage margin, and the lane makes no error in 132 bits at either
-load at any corner. The strobe delay line moves the most, because the loads that its
-codes switch are largely wire loads themselves (``spice/dly_line.sp``), so its steps
-and its range grow by 34 to 41%. At ss its largest step reaches 5.08 ps at -40 °C and
-5.73 ps at 105 °C in the table, past the 5 ps of the step row. With the drawn-capacitor
-unit now in the line the step with doubled wire loads is 4.19 and 4.77 ps at ss -40
-and 105 °C (``strobe`` bench runs of design note 5.10), so the row holds. Training follows the longer line, and the model's
-timing margin moves by less than 0.01 UI. The driver's impedance falls by about 0.1 ohm,
-and the swing, de-emphasis and training time do not move. The energy at tt rises by
-1.5%.
+Doubling every wire load takes at most 0.4 mV from the lane's eye height and 0.5 mV
+from the model's voltage margin at tt and ff, and the lane makes no error in 132 bits at
+either load at any corner. At ss the doubled load trained with de-emphasis 3 where the
+nominal load took 2, whose scores lie close together, so its eye height and voltage
+margin are 7.5 mV and 10.2 mV higher. The strobe delay line moves the most, because the
+loads that its codes switch are largely wire loads themselves (``spice/dly_line.sp``),
+so its range grows by 12 to 14% and its largest step at ss reaches 4.77 ps, inside the
+5 ps of the step row. The model's timing margin moves by at most 0.006 UI, and the
+trained instant stays within 0.05 UI of the lane's eye centre. The driver's impedance
+falls by about 0.1 ohm, and the swing, de-emphasis and training time do not move. The
+energy at tt rises by 3%, from 0.493 to 0.508 pJ/bit. The phase tree's leaf edge at ss
+is held to 30 ps at the doubled load by the project row ``phase_tree_edge_wire2x`` (24.6
+ps, design note 16.7).
 
 12 Routed logic
 ===============
@@ -1460,10 +1461,6 @@ their reasons. They and the other open points are given in the following table.
    * - Item
      - State
      - Reason
-   * - Wire-load table (section 11)
-     - from commit 535414b
-     - ``make wire-loads`` has not been rerun with the phase tree and the drawn-capacitor
-       delay unit
    * - Crossed corners
      - ``make crossed-corners`` built, not run whole on the final tree
      - the capture bench finds no operating point at ff -40 °C with res_scale 1.2, and
