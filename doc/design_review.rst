@@ -395,11 +395,12 @@ The following table gives the findings.
      - Built: ``spice/phase_tree.sp``, listed in the ``model`` and ``lane`` benches.
        The strobe-path block run prints ``phase_tree_delay_ps`` and
        ``phase_tree_edge_ps``, and the project row ``phase_tree_edge`` holds the leaf
-       edge to 30 ps at ss. Model runs at tt, ss and ff (commits cafc03a and 333a0e3)
-       gave tree delays of 75.2, 96.4 and 58.8 ps and leaf edges of 16.5, 22.8 and
-       12.7 ps, with the margins and training of the rows met, and the lane at tt gave
-       0.488 pJ/bit (design note 16). The whole sign-off with the tree is the CI run
-       that the README names.
+       edge to 30 ps at ss. With the repeaters of design note 16.7 the model runs at
+       tt, ss and ff (commit aed054f) gave tree delays of 64.8, 83.1 and 51.2 ps and
+       leaf edges of 12.5, 16.7 and 9.8 ps, with the margins and training of the rows
+       met, and the lane at tt gave 0.493 pJ/bit. The strobe bench's receiver and idle
+       runs drive the tree with the byte's clock loads (design note 16.6). The whole
+       sign-off with the tree is the CI run that the README names.
    * - L13
      - The capture flip-flops of slicers 0 to 3 ran on ph2, ph3, ph0 and ph1, and
        ``des4to16`` took all four on ``clk_rx`` = ph1, the edge that launches slicer 3's
@@ -437,10 +438,12 @@ The following table gives the findings.
      - the doubled-wire-load rows and table
      - The tree's wire capacitance scales with ``{wire_cap}``/0.15 fF, and the
        repeaters' local nets carry ``{wire_cap}``.
-     - Built in the cell. The model at ss with every wire load doubled (commit 333a0e3)
-       gave a leaf edge of 36.0 ps, over the 30 ps of the nominal load, and the
-       wire-load table has not been rerun with the tree, so ``phase_tree_wire_cap``
-       stays in ``signoff/pending``.
+     - Built: with repeaters every 50 µm along the 150 µm segments the model at ss
+       with every wire load doubled (commit aed054f) gave a leaf edge of 24.6 ps
+       against 36.0 ps before, and the project row ``phase_tree_edge_wire2x`` holds the
+       lane's doubled-load leaf edge at ss to 30 ps (design note 16.7). ``make
+       wire-loads`` was rerun on the repeated tree (commits 01e70e0, 0cb0e26 and
+       39a1778, ``doc/wire_loads.rst``, datasheet section 11).
    * - L16
      - A clean-clone CI of the tree before the flow took 35 minutes on 8 cores, about 190
        CPU minutes, and 67 to 101 minutes when other runs shared the machine. A flow
