@@ -4,6 +4,7 @@
 
 import contextlib
 import io
+import math
 import os
 import re
 import sys
@@ -15,7 +16,7 @@ import blocks
 import prbs
 import sim
 
-SLICERS       = sim.deck_params("capture_slicers.sp")
+SLICERS       = sim.deck_params("capture_circuit.sp")
 OFFSET        = sim.deck_params("capture_offset.sp")
 
 UI            = SLICERS["ui"]
@@ -150,6 +151,78 @@ def run_dac(corner):
 
 
 # ----------------------------------------------------------------------
+# Start state
+# ----------------------------------------------------------------------
+# capture_start.sp settles the circuit from zero up to its first clock
+# edge. Its last point presets the capture run's operating point, with
+# the DAC at its ladder levels and vref at the level of the DAC run.
+# ngspice cannot preset the models' internal nodes (named with #).
+
+START_NODES = ("pad", "ph0", "ph1", "ph2", "ph3", "q0", "qn0", "rx0", "xdac.tap0")
+
+
+def read_raw(path):
+    """Node voltages at the last point of an ASCII raw file from ngspice."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} was not written")
+    with open(path) as handle:
+        head, found_values, values = handle.read().partition("\nValues:\n")
+    head, found_variables, listing = head.partition("\nVariables:\n")
+    if not found_values or not found_variables:
+        raise BenchError(f"{path}: no list of variables and values")
+    fields = dict((key.strip(), value.strip()) for key, _, value in
+                  (line.partition(":") for line in head.splitlines()))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: no count of variables and points") from None
+    if fields.get("Flags") != "real":
+        raise BenchError(f"{path}: not a real listing")
+    variables = [line.split() for line in listing.splitlines()]
+    if [row[:1] for row in variables] != [[str(index)] for index in range(count)] \
+            or any(len(row) != 3 for row in variables):
+        raise BenchError(f"{path}: garbled list of {count} variables")
+    words = values.split()
+    if points < 1 or len(words) != points * (count + 1) or words[-count - 1] != str(points - 1):
+        raise BenchError(f"{path}: {len(words)} words, expected {points} points of {count} values")
+    voltages = {}
+    for (_, name, kind), word in zip(variables, words[-count:]):
+        if kind != "voltage" or "#" in name:
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{path}: {name} reads '{word}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {name} reads '{word}'")
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        voltages[name] = value
+    missing = [node for node in START_NODES if node not in voltages]
+    if missing:
+        raise BenchError(f"{path}: no level of {', '.join(missing)}")
+    return voltages
+
+
+def start_state(corner, source, vref):
+    """.nodeset levels of the capture run."""
+    sim.run_deck(corner, "capture_start", "capture_start.sp", {"code": CODE_MID}, [source],
+                 outputs=["capture_start.raw"])
+    return start_levels(read_raw(corner.path("capture_start.raw")), corner.vdd, vref)
+
+
+def start_levels(state, vdd, vref):
+    clocked = [name for name in ("ph0", "ph1", "ph2", "ph3") if state[name] > 0.1 * vdd]
+    if clocked:
+        raise BenchError(f"{', '.join(clocked)} high before the first clock edge")
+    levels = dict(state)
+    levels.update(blocks.dac_nodes(vdd, CODE_MID, "xdac")[0])
+    levels["vref"] = vref
+    return [f"v({name})={value:.6g}" for name, value in sorted(levels.items())]
+
+
+# ----------------------------------------------------------------------
 # Four-slicer capture
 # ----------------------------------------------------------------------
 
@@ -161,9 +234,11 @@ def run_capture(corner, vref):
         raise BenchError("two slicers get the same bits, so the bit order is not checked")
     centre = start + BUFFER_DELAY
     points = prbs.pwl(bits, centre - UI / 2, UI, DATA_EDGE, vref + OVERDRIVE, vref - OVERDRIVE)
+    source = f"Vpad pad_source 0 PWL({points})"
+    settings = start_state(corner, source, vref)
     stop = start + (BITS + 6) * UI
     sim.run_deck(corner, "capture", "capture_slicers.sp", {"code": CODE_MID, "stop": stop},
-                 [f"Vpad pad_source 0 PWL({points})"], outputs=["capture_slicers.txt"])
+                 [source] + blocks.wrapped(".nodeset", settings), outputs=["capture_slicers.txt"])
 
     wave = sim.read_wave(corner.path("capture_slicers.txt"))
     times = wave["time"]
@@ -254,6 +329,22 @@ def run_offset(corner, vref):
 # Self-test of the helpers
 # ----------------------------------------------------------------------
 
+def raw_listing(names, points):
+    """ASCII raw text of ngspice with a time column, for the self-test."""
+    kinds = ["current" if name.startswith("i(") else "voltage" for name in names]
+    lines = ["Title: * test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(points)}", "Variables:",
+             "\t0\ttime\ttime"]
+    lines += [f"\t{index}\t{name}\t{kind}"
+              for index, (name, kind) in enumerate(zip(names, kinds), start=1)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{index * 1e-12:.15e}")
+        lines += [f"\t{value}" for value in values]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
 def self_test():
     test = sim.SelfTest()
     check, raises = test.check, test.expect_error
@@ -318,6 +409,43 @@ def self_test():
             handle.write("\n".join(listing + ["v(vref7) = nan"]) + "\n")
         raises("garbled level", lambda: read_levels(path, 16))
         raises("missing listing", lambda: read_levels(os.path.join(folder, "none.txt"), 16))
+
+    # Start state from a raw listing
+    names = ["v(pad)", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(q0)", "v(qn0)", "v(rx0)",
+             "v(xdac.tap0)", "v(n.xslicer0.ninp#di)", "i(vdd)"]
+    first = [0.59, 0.01, 0.0, 0.0, 0.0, 0.0, 0.7, 0.0, 0.3, 0.2, -1e-4]
+    last = [0.588, 2e-6, 1e-6, 0.0, 0.0, 1e-7, 0.69999, 1e-8, 0.4899, 0.25, -1.2e-4]
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "start.raw")
+
+        def write(listing):
+            with open(path, "w") as handle:
+                handle.write(listing)
+
+        good = raw_listing(names, [first, last])
+        write(good)
+        state = read_raw(path)
+        check("raw listing gives the last point", abs(state["pad"] - 0.588) < 1e-12
+              and abs(state["xdac.tap0"] - 0.4899) < 1e-12 and state["qn0"] == 0.69999)
+        check("internal nodes and currents are left out",
+              not any("#" in name or name.startswith("i(") for name in state))
+        write(good.replace("No. Points: 2", "No. Points: 3"))
+        raises("raw listing with a point missing", lambda: read_raw(path))
+        write(raw_listing(names, [first, last[:5] + ["nan"] + last[6:]]))
+        raises("raw listing with nan", lambda: read_raw(path))
+        write(raw_listing(names[1:], [first[1:], last[1:]]))
+        raises("raw listing without pad", lambda: read_raw(path))
+        write(good.replace("Flags: real", "Flags: complex"))
+        raises("complex raw listing", lambda: read_raw(path))
+        write(good.replace("\tv(ph1)\tvoltage", "\tv(ph1)"))
+        raises("garbled list of variables", lambda: read_raw(path))
+        raises("missing raw listing", lambda: read_raw(os.path.join(folder, "none.raw")))
+
+    levels = start_levels(state, 0.7, 0.5789)
+    check("vref starts at the DAC run's level", "v(vref)=0.5789" in levels)
+    check("DAC taps start on the ladder", "v(xdac.tap0)=0.49" in levels and "v(xdac.tap32)=0.578889" in levels)
+    check("other nodes start from the start run", "v(qn0)=0.69999" in levels)
+    raises("a clock high at the start fails", lambda: start_levels(dict(state, ph2=0.4), 0.7, 0.5789))
 
     # Exit status on capture errors and DAC reversals
     capture = {"errors": 0, "bits": BITS, "delay": 40e-12, "overdrive": 1.6e-3,
