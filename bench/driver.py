@@ -16,7 +16,6 @@ OPTIONS = ".options abstol=1e-10\n"
 
 FORCE_LIMIT = 2e-3
 CHECK_OFFSET = 0.030
-CHECK_POINTS = {("ss", 105.0), ("ff", -40.0)}
 
 
 def bus(prefix, width=6):
@@ -208,9 +207,10 @@ def leg_resistance(corner, pu, pd, side, level):
 def main():
     try:
         corner = sim.Corner()
+        # The range check runs at every point, because signoff sim judges
+        # both range rows at whatever corner and point it runs the bench.
         vos = zq.comparator_offset(corner)
-        checked = (corner.name, corner.temp) in CHECK_POINTS
-        offsets = [CHECK_OFFSET, -CHECK_OFFSET] if checked else []
+        offsets = [CHECK_OFFSET, -CHECK_OFFSET]
         (pu, pd, pu_trips, pd_trips), outside, messages = zq.calibrate_checked(corner, vos, offsets)
         for message in messages:
             print(f"note: {message}", file=sys.stderr)
@@ -246,8 +246,7 @@ def main():
     sim.figure("leg_pullup_slope_ohm", pullup[1])
     sim.figure("leg_pulldown_chord_ohm", pulldown[0])
     sim.figure("leg_pulldown_slope_ohm", pulldown[1])
-    if checked:
-        sim.figure("zq_trips_outside_range", outside)
+    sim.figure("zq_trips_outside_range", outside)
     sim.figure("bench_cpu_s", sim.child_cpu())
     sim.figure("bench_wall_s", sim.bench_wall())
 

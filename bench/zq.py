@@ -31,8 +31,15 @@ def comparator_offset(corner):
     return random.Random(COMPARATOR_SEED).gauss(0.0, corner.param("offset_sigma"))
 
 
+# zq_search exit status of a trip below code 0 and of one past code 63
+BELOW_RANGE = 3
+TIMED_OUT = 4
+
+
 class SearchError(sim.SimError):
-    pass
+    def __init__(self, message, status):
+        super().__init__(message)
+        self.status = status
 
 
 # ----------------------------------------------------------------------
@@ -289,7 +296,7 @@ def search(table):
     result = subprocess.run([SEARCH, table], stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
-        raise SearchError(f"{table}: {result.stdout.strip()}")
+        raise SearchError(f"{table}: {result.stdout.strip()}", result.returncode)
     values = sim.measures(result.stdout, ["trip_normal", "trip_swapped", "code"])
     return (int(values["trip_normal"]), int(values["trip_swapped"])), int(values["code"])
 
@@ -303,10 +310,13 @@ def _step(corner, step, differences, trips, index):
     return write_table(corner.path(name), decisions(step, differences, trips))
 
 
+# A table that zq_search cannot read is a failed check, not a trip outside.
 def _outside(table):
     try:
         search(table)
     except SearchError as error:
+        if error.status not in (BELOW_RANGE, TIMED_OUT):
+            raise sim.SimError(f"range check: {error}") from None
         failed = [line for line in str(error).splitlines() if "search" in line]
         return max(1, len(failed)), str(error)
     return 0, ""

@@ -5,6 +5,7 @@
 
 import os
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
 
@@ -84,5 +85,33 @@ check("pd starts normal 0, swapped 1", rows[0] == (0, 1))
 check("pd trips at 28 and 26", trips_of(rows) == (28, 26))
 rows = zq.decisions("pd", falling, (-2.5e-3, 4.5e-3))
 check("pd with trips in the other order at 35 and 33", trips_of(rows) == (35, 33))
+
+
+# ----------------------------------------------------------------------
+# Trips outside the code range
+# ----------------------------------------------------------------------
+# Each search that trips at code 0 or never trips counts once, and a
+# table that zq_search cannot read fails the check.
+
+def table_of(normal_trip, swapped_trip):
+    return [(int(normal_trip is not None and code >= normal_trip),
+             int(swapped_trip is None or code < swapped_trip)) for code in range(zq.CODES)]
+
+
+with tempfile.TemporaryDirectory() as folder:
+    def outside(name, rows):
+        return zq._outside(zq.write_table(os.path.join(folder, name), rows))[0]
+
+    check("trips at 20 and 40 are inside", outside("inside", table_of(20, 40)) == 0)
+    check("normal never trips counts 1", outside("normal_late", table_of(None, 40)) == 1)
+    check("swapped never trips counts 1", outside("swapped_late", table_of(20, None)) == 1)
+    check("neither trips counts 2", outside("both_late", table_of(None, None)) == 2)
+    check("normal at code 0 counts 1", outside("normal_early", table_of(0, 40)) == 1)
+    check("both at code 0 count 2", outside("both_early", table_of(0, 0)) == 2)
+    garbled = os.path.join(folder, "garbled")
+    with open(garbled, "w") as handle:
+        handle.write("# code normal swapped\n0 2 1\n")
+    fails("a garbled table fails the range check", lambda: zq._outside(garbled))
+    fails("a missing table fails the range check", lambda: zq._outside(os.path.join(folder, "none")))
 
 sys.exit(1 if failures else 0)

@@ -51,6 +51,8 @@ No figure is printed when a search fails. The exit status gives the cause, as sh
 
 A missing or shorted ZQ resistor gives status 3 or 4.
 
+At every point it runs, the driver bench also builds the decision tables of both steps from the comparator's trip points with offsets of +30 and -30 mV, on the same sweeps. It prints the count of searches on these tables that end with status 3 or 4 as `zq_trips_outside_range`, and any other status fails the bench.
+
 ## 6 Tests
 
 `make test` runs every case in `tests/cases/zq/` through `model/zq/test_zq_search.sh`. Each `CASE.table` has a `CASE.expected` that holds either the three printed lines or `exit N`. The cases with a known answer are listed in the following table. The garbled cases (`bad_decision`, `missing_row`, `swapped_rows`, `short_row`, `fraction`, `empty`, `no_such_file`) must exit with status 2.
@@ -67,7 +69,7 @@ A missing or shorted ZQ resistor gives status 3 or 4.
 | `swapped_never_trips` | swapped never trips     | status 4            |
 | `below_range`         | normal trips at 0       | status 3            |
 
-The trip point and the decision tables are checked by `model/zq/test_zq_tables.py`. Trips of +1.2 mV and -3.1 mV must read as the 0.5 mV midpoints beside them, a staircase that never trips, falls or changes twice must fail, and sweeps of 1 mV a code with trips of 4.5 and -2.5 mV in both orders must give known trip codes in both steps.
+The trip point and the decision tables are checked by `model/zq/test_zq_tables.py`. Trips of +1.2 mV and -3.1 mV must read as the 0.5 mV midpoints beside them, a staircase that never trips, falls or changes twice must fail, and sweeps of 1 mV a code with trips of 4.5 and -2.5 mV in both orders must give known trip codes in both steps. Tables with a search that never trips or trips at code 0 must count 1 for each such search and 0 when both trip inside, and a garbled or missing table must fail the count.
 
 The slot of the replica sweep is checked by `model/zq/test_zq_sweep.py`. A code settling with a time constant of 16.4 ps must give a 250 ps slot in either sign, one of 32.8 ps must give 450 ps on either of two moving codes, and a ringing code must double the slot. Missing, garbled or infinite reads must fail. With a stand-in for ngspice, a settled sweep must run once, a sweep that settles at 250 ps twice, and one that never settles exactly three times before it fails.
 
