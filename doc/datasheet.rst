@@ -147,16 +147,17 @@ mean of the two trip codes rounded down (design note 9.4).
      - 11 to 12, 10 to 11
      -
    * - ZQ trip codes outside 0..63 at ±30 mV offset
-     - not run
+     - 0 (commit 8a60606)
      - 0 (at 105 °C)
      - 0 (at -40 °C)
      - 0
 
 The chord resistance of a calibrated leg at VDDQ/2 and its slope at the low level agree
 within 0.5%, so the fingers' switches keep the leg linear. With comparator offsets of
-plus and minus 30 mV every trip code stays inside 0..63 at ss 105 °C and ff -40 °C, held
-by the project rows ``zq_range_ss`` and ``zq_range_ff``, with a few codes of range left
-at each end.
+plus and minus 30 mV every trip code stays inside 0..63 at every point the driver bench
+runs, and the rows ``zq_range_ss`` and ``zq_range_ff`` hold it at ss 105 °C and ff
+-40 °C. The nearest trips to the ends of the range are code 2 at ff 105 °C and 0.665 V
+and code 55 at ff -40 °C with res_scale 1.2 (design note 11.7).
 
 4 Strobe path
 =============
@@ -337,7 +338,9 @@ the retimed capture (commit 345fe58) the ``capture`` bench at ss -40 °C gave 0 
 the tree of commit 386c4a9 are given in the following table. The two benches have since
 moved their decks into ``bench/`` and gained the start mends of design notes 11.2 and
 11.3, and these points have not been run again on them. Their self-tests run in ``make
-test``.
+test``. The capture run's operating point is a 100 ns transient that starts from the circuit's
+own state, the last point of a 250 ps run from zero that ends before the first clock
+edge, with the Vref DAC preset to its levels (design note 11.6).
 
 .. list-table::
    :header-rows: 1

@@ -974,6 +974,164 @@ Each note gives a design failure met while building the slice, its cause and its
    the tt point then stopped in the same way, so the step was not kept. The failure is
    listed in ``signoff/pending`` as part of ``crossed_corners``.
 
+
+11.6 Capture operating point from the settled circuit
+   At commit ef158ab the crossed-corner run of ``capture`` at ff -40 °C with res_scale 1.2
+   (the ``CROSS_PLAN`` rule, ``signoff sim signoff/huadq.toml capture --corner ff --at
+   temp=-40 --at res_scale=1.2 -j 1``, transistors) exited 1 after 10 CPU s. The 100 ns
+   transient that finds the operating point of ``capture_slicers.sp`` stopped with its
+   time step too small, and every node in the listing was NaN. The node it names
+   (``xdac.tap0``) is only the first unknown of the deck, so it does not place the fault.
+
+   That transient starts every node at zero under the full supply, so the kit cells and
+   slicers all switch within its first tens of picoseconds, at a step limit of 50 ps.
+   Run as a plain transient from zero with the same limit, the deck stopped 11 ps in,
+   during that switching, and no step down to 6e-23 s gave a converged point again.
+   Whether a start from zero fails depends on small details rather than on the corner.
+   The operating point alone was run outside ``signoff`` on copies of the deck at the
+   eight points of ``make capture`` and ``make crossed-corners``, each with the data
+   source held 2 mV below and 2 mV above the ideal mid-code level, on the tree of
+   ef158ab (transistors). The failures of these 16 starts are given in the following
+   table. KLU failed 3 of 16 at 50 ps and Gear 1 of 16, so neither was kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step limit (ps)
+        - From zero
+        - From the settled state
+      * - 10
+        - 2 of 16
+        - 0 of 16
+      * - 20
+        - 2 of 16
+        - 0 of 16
+      * - 50
+        - 4 of 16
+        - 0 of 16
+      * - 200
+        - 3 of 16
+        - 0 of 16
+
+   ``bench/capture_start.sp`` now runs the circuit from zero (``uic``) for 250 ps at the
+   capture run's own 1 ps step limit, which ends 50 ps before the first clock edge. The
+   bench reads its last point from an ASCII raw file and presets the capture run with it
+   by ``.nodeset``, with the DAC taps and tree at their ladder levels and vref at the
+   level of the DAC run. The models' internal nodes (named with ``#``) are left out
+   because ngspice cannot preset them. The 100 ns transient is kept and now starts from
+   this state. Where plain Newton also converged from it (the five points above -40 °C)
+   the two gave the same vref to 0.1 µV. The circuit moved into
+   ``bench/capture_circuit.sp``, which both decks include.
+
+   A plain operating point from the same presets converged at -40 °C only with 1 Gohm
+   shunts, which moved vref by 0.6 mV at tt. Starting the capture run itself from
+   ``.ic`` levels with ``uic`` let vref fall 17 mV before the first clock edge, because
+   the models' internal nodes start at zero and draw their charge through the tree.
+   Neither was kept.
+
+   The runs with ``signoff sim signoff/huadq.toml capture -j 1`` and the arguments given
+   (schematic, transistors) are given in the following table. The ff run is the
+   ``CROSS_PLAN`` rule (``make CROSS_RUNS=DIR DIR/ff_res_high-capture/run.txt``). The CPU
+   is the user time of the whole command.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Arguments
+        - Commit
+        - Figures
+        - CPU (s)
+      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - ef158ab
+        - none, the operating-point transient stopped
+        - 9.7
+      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - 8a60606
+        - 0 errors in 40, clock to q 30.976 ps, overdrive 1.539 mV, kickback 0.491 mV,
+          trip shift 9.729 mV, Vref 514.49 to 698.25 mV, largest step 2.917 mV, no
+          reversal
+        - 29.3
+      * - ``--corner tt``
+        - ef158ab
+        - 0 errors in 40, clock to q 40.863 ps, overdrive 1.62077 mV, kickback
+          0.395471 mV, trip shift 9.736 mV, Vref 490.00 to 665.00 mV, largest step
+          2.778 mV, no reversal
+        - 28.6
+      * - ``--corner tt``
+        - 8a60606
+        - as ef158ab, with overdrive 1.62078 mV and kickback 0.395469 mV
+        - 33.1
+
+   The three other crossings were run by the same rule at ef158ab and 8a60606. At ff
+   105 °C and 0.665 V every figure is unchanged. At ss with res_scale 0.8 the overdrive
+   moved from 1.6840 to 1.6841 mV and the kickback from 0.33139 to 0.33129 mV. At ss
+   -40 °C the clock to q moved from 48.482 to 48.480 ps, the overdrive from 1.6819 to
+   1.6832 mV and the kickback from 0.32048 to 0.31918 mV. All three give 0 errors in 40.
+   The ss 105 °C, ff -40 °C and ff 105 °C points of ``make capture`` were not run.
+
+11.7 ZQ range at every driver point
+   At commit ef158ab, ``signoff sim signoff/huadq.toml driver --corner ff --at temp=105
+   --at vdd=0.665 -j 1`` exited 1 with the rows ``zq_range_ss`` and ``zq_range_ff`` not
+   measured, and so did the run with ``--corner tt``, which judged them at 105 °C and
+   -40 °C. The bench checked the range with comparator offsets of plus and minus 30 mV
+   only at ss 105 °C and ff -40 °C, the points of the two rows in a whole ``signoff
+   run``. ``signoff sim`` judges both rows at whatever corner and point it runs the
+   bench.
+
+   The range is now checked at every point the driver bench runs. This adds two
+   comparator runs of about 2.2 CPU s each to a point. A check table that ``zq_search``
+   cannot read (exit status 2) now fails the bench. It used to count as one trip
+   outside the range.
+
+   The runs with ``signoff sim signoff/huadq.toml driver -j 1`` and the arguments given
+   (schematic, transistors) are given in the following table. The check trip codes are
+   those that ``zq_search`` gives on the run's own tables at +30 and -30 mV. The CPU is
+   the user time of the whole command.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Arguments
+        - Commit
+        - Trips outside 0..63
+        - Check trip codes, pull-up and pull-down
+        - CPU (s)
+      * - ``--corner ff --at temp=105 --at vdd=0.665``
+        - ef158ab
+        - not measured
+        -
+        - 20.4
+      * - ``--corner ff --at temp=105 --at vdd=0.665``
+        - 8a60606
+        - 0
+        - 2 to 24, 5 to 19
+        - 25.0
+      * - ``--corner tt``
+        - ef158ab
+        - not measured
+        -
+        - 96.8
+      * - ``--corner tt``
+        - 8a60606
+        - 0 at -40, 25 and 105 °C
+        - 14 to 41, 17 to 36
+        - 100.5
+      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
+        - 8a60606
+        - 0
+        - 26 to 55, 29 to 50
+        - 27.5
+      * - ``--corner ss --at temp=105 --at res_scale=0.8``
+        - 8a60606
+        - 0
+        - 4 to 27, 6 to 20
+        - 53.2
+
+   Every other figure of these runs equals that of ef158ab. The two locked points of the
+   rows, ss 105 °C and ff -40 °C, were not run again, and the fault ``zq_replica_shunt``
+   was not run.
+
+
 12 Faults
 =========
 
