@@ -1291,6 +1291,19 @@ energy at tt rises by 3%, from 0.493 to 0.508 pJ/bit. The phase tree's leaf edge
 is held to 30 ps at the doubled load by the project row ``phase_tree_edge_wire2x`` (24.6
 ps, design note 16.7).
 
+11.1 Crossed corners
+--------------------
+
+The locked corners pair process, supply, resistors and temperature one way. Each block's
+shortest bench was also run once where the specification's ranges cross: ss at -40 °C,
+ff at 105 °C and 0.665 V, ff at -40 °C with resistors 20% high, and ss at 105 °C with
+resistors 20% low, where the lane also runs. ``make crossed-corners`` ran the 16 runs on
+commits 9ac97e8 and bdcac73 (transistors), after the capture bench's start and the ZQ
+range check were mended (design notes 11.6 and 11.7), and every run met every row of its
+bench. Every figure is given in the following table.
+
+.. include:: crossed_corners.rst
+
 12 Routed logic
 ===============
 
@@ -1455,18 +1468,6 @@ as no catch, and the patch drew 15 fins (design note 12.2).
 14 Open items
 =============
 
-The rows and parts that are not met or not built stand in ``signoff/pending`` with
-their reasons. They and the other open points are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - State
-     - Reason
-   * - Crossed corners
-     - ``make crossed-corners`` built, not run whole on the final tree
-     - the capture bench finds no operating point at ff -40 °C with res_scale 1.2, and
-       the ZQ range rows have no value at ff 105 °C and 0.665 V (design notes 11.4 and
-       11.5)
-The serialiser points of section 5 were not rerun on the mended benches.
+No row or part of the specification stands in ``signoff/pending``. The serialiser
+points of section 5 were not rerun on the mended benches, and the release run of
+``signoff run signoff/huadq.toml --release`` has not been made.
