@@ -240,6 +240,7 @@ module train_seq #(
 
     logic       recentre_command;
     logic [6:0] recentre_origin;
+    logic [6:0] dl_target;
     logic [6:0] command_code;
     logic       mirrored;
     logic [6:0] mirror_code;
@@ -456,7 +457,6 @@ module train_seq #(
     // ------------------------------------------------------------------
 
     logic [10:0] phase_clocks;
-    logic [6:0]  dl_target;
     logic [1:0]  attempt;
     logic        recentre;
     logic        framed;
