@@ -189,13 +189,13 @@ margin to the write and to the next overwrite.
 
 ## 7 Synthesis
 
-The logic maps to 15,442 ASAP7 LVT cells (2,984 flip-flops, 2,100 um2) at the top, by
-`bash tests/rtl/synth.sh` at commit bd8d31f. The Vref walk of every DQ, the long fine
-checks, the slew and the command's framing check added 1,773 cells and 35 flip-flops to
-the 13,669 and 2,949 before them. The modules, mapped alone with their default
-parameters by `bash tests/rtl/synth.sh MODULE` in the same tree, are given in the
-following table. The rows of `train_seq` and `zq_cal` are from commit bd8d31f, the
-others from the commit of the figures before it, whose sources they share.
+The logic maps to 15,721 ASAP7 LVT cells (2,996 flip-flops, 2,129 um2) at the top, by
+`bash tests/rtl/synth.sh` at commit c3b2cfc. The Vref walk of every DQ, the long fine
+checks, the slew and the command's framing check and second sweep added 2,052 cells and
+47 flip-flops to the 13,669 and 2,949 before them. The modules, mapped alone with their
+default parameters by `bash tests/rtl/synth.sh MODULE`, are given in the following
+table. The row of `train_seq` is from commit c3b2cfc and that of `zq_cal` from commit
+bd8d31f. The other modules' sources have not changed since their rows were made.
 
 | Module | Cells | Flip-flops |
 |---|---|---|
@@ -204,7 +204,7 @@ others from the commit of the figures before it, whose sources they share.
 | word_align | 2,636 | 768 |
 | prbs | 942 | 168 |
 | zq_cal | 406 | 58 |
-| train_seq (with nine longest_run and one nearest_run) | 7,735 | 1,032 |
+| train_seq (with nine longest_run and one nearest_run) | 7,955 | 1,044 |
 | longest_run | 233 | 49 |
 | nearest_run | 208 | 29 |
 | regs | 1,413 | 254 |
