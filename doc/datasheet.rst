@@ -438,10 +438,9 @@ the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run si
 retimed onto ph1 by kit flip-flops and read on every ph3 edge as the logic's ``clk_rx``
 takes it, and the
 model writes its own noiseless slicer input over the same bits. The results of the
-``lane`` bench at 0.15 fF in the clean-clone CI run of commit ef158ab (``make
+``lane`` bench at 0.15 fF in the clean-clone CI run of commit f7b62ca (``make
 ci-time``, transistors, and model for the agreement rows) are given in the following
-table. The CPU rows are from the run of commit 312c796, on a machine with nothing else
-running, because other work ran beside the run of ef158ab.
+table.
 
 .. list-table::
    :header-rows: 1
@@ -462,12 +461,12 @@ running, because other work ran beside the run of ef158ab.
      - 132
      - at least 127
    * - Eye height at the slicer input (mV)
-     - 97.1
-     - 89.0
+     - 97.2
+     - 88.9
      - 93.0
      - at least 60 at ss
    * - Eye width at the slicer input (UI)
-     - 0.930
+     - 0.934
      - 0.895
      - 0.938
      - at least 0.50 at ss
@@ -477,34 +476,34 @@ running, because other work ran beside the run of ef158ab.
      - 90.3, 0.930
      -
    * - Model eye height and width error (%)
-     - 0.1, 0.4
-     - 1.7, 0.4
+     - 0.1, 0.8
+     - 1.8, 0.4
      - 3.0, 0.8
      - at most 20
    * - Trained instant from the eye centre, mean and worst slicer (UI)
-     - 0.047, 0.048
-     - 0.004, 0.012
-     - 0.014, 0.016
+     - 0.055, 0.057
+     - 0.014, 0.020
+     - 0.022, 0.023
      - mean at most 0.10
    * - Codes pu, pd, dm, dl, Vref
-     - 26, 26, 3, 50, 31
-     - 42, 40, 2, 15, 28
-     - 11, 11, 3, 36, 36
+     - 26, 26, 3, 54, 31
+     - 42, 40, 2, 52, 28
+     - 11, 11, 3, 40, 36
      -
    * - Training, word clocks
-     - 2,629
-     - 2,629
+     - 2,627
+     - 2,624
      - 2,630
      - at most 4,096
-   * - Main run CPU (s), and CPU s a simulated UI (commit 312c796)
-     - 189, 1.0
-     - 172, 0.9
-     - 196, 1.0
+   * - Main run CPU (s), and CPU s a simulated UI
+     - 207, 1.1
+     - 203, 1.1
+     - 219, 1.2
      -
-   * - Whole bench CPU, block runs and model included (min, commit 312c796)
+   * - Whole bench CPU, block runs and model included (min)
      - 4.2
-     - 4.0
-     - 4.6
+     - 4.1
+     - 4.8
      -
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
@@ -898,11 +897,12 @@ recentre_drift_ss``, model, commit bd8d31f).
 ----------------
 
 The ``logic`` bench (``bash bench/logic.sh``) runs ``build/bin/logic_bench`` on the
-block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 89
+block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 113
 cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4 and L13 of
 ``doc/design_review.rst``, and each is listed with its pass rule in
-``tests/logic/README.md``. Its figures in the clean-clone CI run of commit 4d8dd51
-(``make ci-time``, logic on the model) are given in the following table.
+``tests/logic/README.md``. Its figures in the clean-clone CI run of commit f7b62ca
+(``make ci-time``, logic on the model, on the block tables of commit 01e70e0) are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -911,32 +911,33 @@ cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4 and L13 of
      - Value
      - Limit
    * - Failed cases
-     - 0 of 89
+     - 0 of 113
      - 0
    * - Missing ZQ resistor ends in ``zq_timeout``
      - 1
      - 1
    * - Training at tt, word clocks
-     - 1,836
+     - 2,630
      - at most 4,096
    * - Training with one Vref retry, word clocks
-     - 2,047
+     - 2,948
      - at most 4,096
    * - Training with two windows in the delay range, word clocks
-     - 1,836
+     - 2,633
      - at most 4,096
+   * - Re-centre command after a move of 48 ps at ss, word clocks
+     - 671
+     -
    * - Outputs unknown after reset in Icarus
      - 0
      - 0
 
-Cases of reviews L18 and L19 came after that run: ``strobe_latency_K_8`` (the strobe
+Cases of reviews L18 and L19 are among them: ``strobe_latency_K_8`` (the strobe
 path's latency from 0 to 2.5 word clocks in eighths at ss, the trained code within one
 code of the centre of a settled reference window), ``recentre_drift_ss`` (the re-centre
 command after the strobe path moves 48 ps at ss), ``drift_ss_bites`` (the same move
 with no command) and ``recentre_far_ss`` (80 ps, past half a UI, where the command must
-align the words again). With them the bench has 113 cases, and all pass on the
-committed tables at commit bd8d31f (``build/bin/logic_bench --tables tests/cases/blocks``,
-logic on the model, 2,630 word clocks at tt and 2,950 with one retry).
+keep the words framed).
 
 The logic must train from any power-up state once reset is applied, so ``make test``
 also runs the whole bench with Verilator's random initial values at seeds 11 and 12
@@ -1047,11 +1048,11 @@ estimate comes from a statistical eye of each slicer over random data of every c
 of the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter.
 The error rate is an estimate from the model, not a count: no low error rate is shown
 by a simulation of this length. The results of the ``model`` bench at 9 dB in
-the clean-clone CI run of commit ef158ab (``make ci-time``, model, on transistor block
-runs with the phase tree and the drawn-capacitor delay unit) are given in the following
-table. The committed block tables of ``tests/cases/blocks`` (``make block-tables`` at
-commit d189564) give the same codes and training, and margins within 0.001 UI and 0.1
-mV (``make train`` at commit bd8d31f).
+the clean-clone CI run of commit f7b62ca (``make ci-time``, model, on transistor block
+runs with the repeated phase tree and the drawn-capacitor delay unit) are given in the
+following table. The committed block tables of ``tests/cases/blocks`` (``make
+block-tables`` at commit 01e70e0) give the same codes, training clocks and margins
+(``make train``).
 
 .. list-table::
    :header-rows: 1
@@ -1062,8 +1063,8 @@ mV (``make train`` at commit bd8d31f).
      - ff
      - Limit
    * - Training, word clocks
-     - 2,629
-     - 2,629
+     - 2,627
+     - 2,624
      - 2,630
      - at most 4,096
    * - Flags
@@ -1077,19 +1078,19 @@ mV (``make train`` at commit bd8d31f).
      - 3
      -
    * - Codes pu, pd, dl of the byte
-     - 26, 26, 50
-     - 42, 40, 15
-     - 11, 11, 36
+     - 26, 26, 54
+     - 42, 40, 52
+     - 11, 11, 40
      -
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.583 (DQ 4)
+     - 0.584 (DQ 4)
      - 0.573 (DQ 3)
      - 0.571 (DQ 3)
      - at least 0.25 at ss
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 51.3 (DQ 3)
-     - 41.2 (DQ 3)
-     - 44.2 (DQ 3)
+     - 51.5 (DQ 3)
+     - 40.8 (DQ 3)
+     - 44.5 (DQ 3)
      - at least 12 at ss
    * - Error rate at the trained point, log10
      - below -300
@@ -1102,9 +1103,9 @@ mV (``make train`` at commit bd8d31f).
      - 8,192, 0
      -
    * - Phase tree delay and leaf edge (ps)
-     - 75.2, 16.5
-     - 96.4, 22.8
-     - 58.8, 12.6
+     - 64.8, 12.5
+     - 83.1, 16.7
+     - 51.2, 9.8
      - edge at most 30 at ss by the project row ``phase_tree_edge``
 
 The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench runs at
@@ -1120,34 +1121,34 @@ the following table.
      - ff
      - Limit
    * - Error rate at the trained point, log10
-     - -38.3
-     - -36.4
-     - -17.6
+     - below -300
+     - -28.8
+     - -22.1
      - at most -12 (stretch)
    * - Timing margin at 1e-12, worst DQ (UI)
      - 0.414
-     - 0.391
-     - 0.288
+     - 0.390
+     - 0.370
      -
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 18.6
-     - 19.1
-     - 14.2
+     - 18.8
+     - 18.4
+     - 14.4
      -
    * - Strobe delay code
-     - 50
-     - 13
-     - 38
+     - 54
+     - 16
+     - 42
      -
    * - Training, word clocks
      - 2,627
      - 2,629
-     - 2,625
+     - 2,626
      - at most 4,096
    * - DQ bits simulated
-     - 1,878,530
-     - 1,681,020
-     - 1,764,610
+     - 1,877,630
+     - 1,680,640
+     - 1,763,840
      -
 
 At 9 dB the error rate at the trained point lies below the floor of the calculation (1e-300),
@@ -1360,7 +1361,7 @@ false path written over it) fails the bench. Project rows hold the four bounds t
 path over part of a crossing leaves its bound on the other paths and only the count
 falls. ``make flow-check`` holds the same figures on the synthesised netlist (design
 note 15.12). The figures of the flow bench in the clean-clone CI run
-of commit 312c796 (``make ci-time``, routed logic) are given in the following table.
+of commit f7b62ca (``make ci-time``, routed logic) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1370,11 +1371,11 @@ of commit 312c796 (``make ci-time``, routed logic) are given in the following ta
      - Fast
      - Limit
    * - Setup slack (ns)
-     - 0.0553
-     - 0.0912
+     - 0.0286
+     - 0.0845
      - at least 0
    * - Hold slack (ns)
-     - 0.0366
+     - 0.0344
      - 0.0187
      - at least 0
    * - Router violations
@@ -1398,11 +1399,12 @@ of commit 312c796 (``make ci-time``, routed logic) are given in the following ta
      - 17, 128, 2, 4
      - the same (project rows)
 
-The flow took 8.8 minutes of wall time in that run (synthesis 0.5, floorplan 0.3,
-placement 1.0, clock tree 0.3, global route 0.5, detailed route 5.5, finish 0.8),
-within the aim of 12 minutes on this machine (design note 13.10). The run of commit
-982b687 before it failed ``flow_setup`` at -9.8 ps on the FIFO's write enables, which
-design note 15.13 mends. The routed logic plot below is still from the CI run of commit
+The flow took 10.0 minutes of wall time in that run (synthesis 0.7, floorplan 0.3,
+placement 1.1, clock tree 0.3, global route 0.5, detailed route 5.9, finish 1.1),
+within the aim of 12 minutes on this machine (design note 13.10). The logic there
+carries the training of design note 17.6 and the re-centre command of note 18.6, 15,721
+cells by ``bash tests/rtl/synth.sh``. The run of commit 982b687 failed ``flow_setup`` at
+-9.8 ps on the FIFO's write enables, which design note 15.13 mends. The routed logic plot below is still from the CI run of commit
 4d8dd51, before the re-centre command and the FIFO's nibble selects.
 
 The flow's ``make lvs`` fails as installed, so no LVS of the routed logic is claimed.
@@ -1438,9 +1440,9 @@ the following table, with the row's figure in the copy and in the clean tree.
    * - ``wide_phase_buffer``
      - PMOS of the ph1 and ph3 phase buffers of ``div2`` drawn with 20 fins for 2
      - ``margin_time``
-     - 0.073 UI at ss
-     - 0.568 UI
-     - faults check and ``model`` bench of the clean-clone CI run of commit 312c796,
+     - 0.108 UI at ss
+     - 0.573 UI
+     - faults check and ``model`` bench of the clean-clone CI run of commit f7b62ca,
        model on transistor block runs
    * - ``zq_mean_stale_trip``
      - ZQ mean taken from the swapped trip register before its nonblocking write lands
@@ -1458,10 +1460,10 @@ the following table, with the row's figure in the copy and in the clean tree.
 
 A second whole flow does not fit in CI, so the layout fault is caught by an own command
 on the flow's early stages, which passes on the clean tree and fails on the patched copy.
-In the clean-clone CI run of commit 312c796 (``make ci-time``) the faults check caught
-all 4 faults in 1.2 minutes. The wide phase buffer is drawn with 20 fins again since the
+In the clean-clone CI run of commit f7b62ca (``make ci-time``) the faults check caught
+all 4 faults in 2.1 minutes. The wide phase buffer is drawn with 20 fins again since the
 model looks for each capture edge in a window centred on its nominal place (review L20):
-at that size training completes at ss and the timing margin falls to 0.073 UI. Before,
+at that size training completes at ss and the timing margin falls to 0.108 UI. Before,
 the 20-fin copy stopped training at ss through the model's capture window, which counted
 as no catch, and the patch drew 15 fins (design note 12.2).
 

@@ -17,7 +17,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit ef158ab (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
+The figures below come from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic, as the last column says. No analog layout exists, so no analog figure is from an extracted layout. Unless a row says otherwise, the figures are from the clean-clone CI run of commit f7b62ca (`make ci-time`, which runs `.ci/run` and so `signoff run signoff/huadq.toml`): driver figures as ranges over -40, 25 and 105 °C, strobe figures as ranges over -40 and 105 °C, lane figures from whole lane benches (block runs, training on the model, then the transistor lane at the trained codes).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -29,41 +29,42 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Largest strobe delay step (ps) | 2.98 to 3.47 | 3.67 to 4.32 | 2.58 to 2.95 | at most 5 at ss | transistors, bench `strobe` |
 | Strobe receiver edges with an idle strobe | 0 | 0 | 0 | 0 | transistors, bench `strobe` |
 | Strobe latch input from idle to its nearer trip (mV) | 178.9 to 229.1 | 168.2 to 225.3 | 186.0 to 233.7 | at least 55 (project row) | transistors, bench `strobe` |
-| Phase tree delay and leaf edge (ps) | 75.2, 16.5 | 96.4, 22.8 | 58.8, 12.6 | edge at most 30 at ss (project row) | transistors, bench `model` (block runs) |
-| Strobe path latency at delay code 0 (ns) | 3.20 | 3.32 | 3.12 | | transistors (block runs), as the model applies it, bench `model` |
-| Training, word clocks | 2,629 | 2,629 | 2,630 | at most 4,096 | model, bench `model` |
-| Timing margin at 1e-12, worst DQ (UI) | 0.583 | 0.573 | 0.571 | at least 0.25 at ss | model, bench `model` |
-| Voltage margin at 1e-12, worst DQ (mV) | 51.3 | 41.2 | 44.2 | at least 12 at ss | model, bench `model` |
-| Error rate at 12 dB channel loss, log10 (stretch) | -38.3 | -36.4 | -17.6 | at most -12 | model, bench `model` |
+| Phase tree delay and leaf edge (ps) | 64.8, 12.5 | 83.1, 16.7 | 51.2, 9.8 | edge at most 30 at ss (project row) | transistors, bench `model` (block runs) |
+| Strobe path latency at delay code 0 (ns) | 3.19 | 3.31 | 3.11 | | transistors (block runs), as the model applies it, bench `model` |
+| Training, word clocks | 2,627 | 2,624 | 2,630 | at most 4,096 | model, bench `model` |
+| Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.573 | 0.571 | at least 0.25 at ss | model, bench `model` |
+| Voltage margin at 1e-12, worst DQ (mV) | 51.5 | 40.8 | 44.5 | at least 12 at ss | model, bench `model` |
+| Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -28.8 | -22.1 | at most -12 | model, bench `model` |
 | Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.441 to 0.501 | 0.238 to 0.274 | | model on transistor block runs, `make drift` at commit 34242d7 |
 | Temperature swing the trained point survives at 1e-12 (K) | | 80.4 (cooling), 71.1 (warming) | 143.7 (cooling), 133.8 (warming) | | the same |
 | Timing margin after the re-centre command at the other end (UI) | | 0.554, 0.568 | 0.559, 0.571 | | the same |
 | Logic bench failures, of 113 cases | 0 | | | 0 | logic on the model, bench `logic` |
 | Lane bit errors, of 132 compared (also read 1 UI early and late) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 | transistors, bench `lane` |
-| Lane eye at the slicer input (mV, UI) | 97.1, 0.930 | 89.0, 0.895 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
-| Lane energy (pJ/bit) | 0.490 | 0.446 | 0.510 | at most 1.2 at tt | transistors, bench `lane` |
-| Model against lane, eye height and width (%) | 0.1, 0.4 | 1.7, 0.4 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
-| Trained instant from the lane eye centre, mean of the slicers (UI) | 0.047 | 0.004 | 0.014 | at most 0.10 | model and transistors, bench `lane` |
-| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 50, 31 | 42, 40, 2, 15, 28 | 11, 11, 3, 36, 36 | | model, bench `lane` |
+| Lane eye at the slicer input (mV, UI) | 97.2, 0.934 | 88.9, 0.895 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
+| Lane energy (pJ/bit) | 0.493 | 0.449 | 0.513 | at most 1.2 at tt | transistors, bench `lane` |
+| Model against lane, eye height and width (%) | 0.1, 0.8 | 1.8, 0.4 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
+| Trained instant from the lane eye centre, mean of the slicers (UI) | 0.055 | 0.014 | 0.022 | at most 0.10 | model and transistors, bench `lane` |
+| Codes pu, pd, dm, dl, Vref of DQ 0 | 26, 26, 3, 54, 31 | 42, 40, 2, 52, 28 | 11, 11, 3, 40, 36 | | model, bench `lane` |
 | Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.8, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
-| Phase tree leaf edge with doubled wire loads (ps) | 25.6 | 36.0 | 19.0 | 30 at ss (not met, in `signoff/pending`) | transistors, bench `lane` at `wire_cap=3e-16` (block runs) |
-| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0366, 0.0173, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
+| Phase tree leaf edge with doubled wire loads (ps) | 18.2 | 24.6 | 13.8 | 30 at ss (project row) | transistors, bench `lane` at `wire_cap=3e-16` (block runs) |
+| Routed logic: worst setup and hold slack of the slow and fast corners (ns), violations | 0.0286, 0.0187, 0 | | | at least 0, 0, and 0 | routed logic, bench `flow` |
 | Routed logic: bound of the worst timed path of the word, FIFO entry, Gray pointer and reset crossings (ps) | 500, 1500, 500, 500 | | | the SDC's own bounds (project rows) | routed logic, bench `flow` |
 | Routed logic: timed paths of the same crossings | 17, 128, 2, 4 | | | the counts derived in `bench/flow.py` (project rows) | routed logic, bench `flow` |
 | Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | `signoff run`, faults check |
+| Crossed corners: runs of each block's shortest bench that met every row | 16 of 16 | | | all | transistors, `make crossed-corners` on commits 9ac97e8 and bdcac73 |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.68 to 1.88 million simulated DQ bits a run. The link model simulates about 1.5 to 2.4 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit ef158ab (`make ci-time`, CI=true) took 31 minutes of wall time and 119 CPU minutes on 8 cores while three other simulation jobs of 2 cores each ran beside it, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 195 passed and 0 failed, 47 of 47 items of the specification passed in 28.2 minutes, and the faults check caught 4 of 4 in 2.1 minutes (the wide phase buffer at 0.106 UI of `margin_time`). The flow took 13.8 minutes of it. On a machine with nothing else running, the clean-clone run of commit 312c796 took 18 minutes of wall time and 102 CPU minutes (SIGNOFF PASS, 194 tests, 43 of 43 items, 4 of 4 faults), and the same benches took 73 minutes and 489 CPU minutes in an earlier run (design note 13.10). Each bench's CPU in the run of commit 312c796 is given in the following table (`make ci-time`).
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.68 to 1.88 million simulated DQ bits a run. The link model simulates about 1.5 to 2.4 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit f7b62ca (`make ci-time`, CI=true, nothing else on the machine) took 21 minutes of wall time and 116 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 195 passed and 0 failed, 48 of 48 items of the specification passed in 18.1 minutes, and the faults check caught 4 of 4 in 2.1 minutes (the wide phase buffer at 0.108 UI of `margin_time`). The flow took 10.0 minutes of it. An earlier run on commit ef158ab, with three simulation jobs beside it, took 31 minutes and ended SIGNOFF PASS, and the same benches took 73 minutes and 489 CPU minutes in a run long before (design note 13.10). Each bench's CPU in the run of commit f7b62ca is given in the following table (`make ci-time`).
 
 | Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| lane | 6 | 24.2 | 28.0 | 5.3 |
-| strobe | 6 | 14.8 | 14.2 | 2.5 |
-| model | 6 | 7.7 | 6.4 | 1.2 |
-| driver | 9 | 4.6 | 6.7 | 1.6 |
-| flow | 1 | not printed | 8.8 (flow stages) | 8.8 |
+| lane | 6 | 25.5 | 29.1 | 5.7 |
+| strobe | 6 | 17.8 | 17.8 | 3.1 |
+| model | 6 | 8.3 | 7.0 | 1.4 |
+| driver | 9 | 6.5 | 8.8 | 2.0 |
+| flow | 1 | not printed | 10.0 (flow stages) | 10.0 |
 | logic | 1 | not printed | | |
 
-The sequencer waits 5 word clocks after each delay code before the first checked word, which covers the strobe path's latency of up to 4.7 ns, and checks each fine code over 32 words, a whole PRBS-7 period at every slicer, so the trained instant lies within 0.05 UI of the lane's eye centre at every corner (design note 17.6). After a swing that moves the strobe past half a UI, the re-centre command finds the words moved and aligns them again (design note 18.6). More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
+The sequencer waits 5 word clocks after each delay code before the first checked word, which covers the strobe path's latency of up to 4.7 ns, and checks each fine code over 32 words, a whole PRBS-7 period at every slicer, so the trained instant lies within 0.06 UI of the lane's eye centre at every corner (design note 17.6). After a swing that moves the strobe past half a UI, the re-centre command finds the words moved and aligns them again (design note 18.6). More detail is in `doc/datasheet.rst`. The rows and parts still open are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
