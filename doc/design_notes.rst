@@ -4166,6 +4166,17 @@ holds the leaf edge at ss to 30 ps.
    tree.
 
 
+16.8 Tables rerun on the repeated tree
+   ``make block-tables`` on commit 01e70e0 (transistor block runs) rewrote the committed
+   tables of ``tests/cases/blocks`` with the tree of note 16.7. ``make train
+   TRAIN_CORNER=C`` on them (model) gives tt code 54, 0.584 UI and 51.5 mV; ss code 52,
+   0.573 UI and 40.8 mV with de-emphasis 2; ff code 40, 0.571 UI and 44.5 mV; each in
+   2,624 to 2,630 word clocks with no flag. The ss window moved from code 15 to code 52,
+   because the longest coarse run changed with the tree's delay. On the new tables the
+   logic bench case ``recentre_far_ss`` failed once, which note 18.6 mends. ``make
+   wire-loads``, ``make crossed-corners`` and ``make drift`` were then run on the same
+   tree (datasheet sections 10.1, 11 and 11.1).
+
 17 Strobe path latency and capture windows
 ===========================================
 
