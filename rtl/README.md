@@ -161,7 +161,7 @@ A search is six decisions of successive approximation to the largest code that h
 tripped, followed by two decisions that confirm a trip between that code and the next.
 The step takes the mean of the two trip codes rounded down, because the node bends with code, so the plain mean lies above the offset-free code. A search whose trip lies outside
 codes 1 to 63, as with a missing or shorted ZQ resistor, is repeated until the step has
-run 512 word clocks and then sets `zq_timeout`. A decision takes three word clocks: the
+run 256 word clocks and then sets `zq_timeout`. A decision takes three word clocks: the
 code is applied, `zq_strobe` is high for one clock, and `zq_decision` is read in the
 next.
 

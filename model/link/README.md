@@ -141,7 +141,7 @@ A wrong option or table ends the command with exit status 1, a message on stderr
 
 The sequencer keeps its pass decisions inside the logic, so the trace is rebuilt from what the logic shows. The chosen setting is trained a second time with the same seed, which repeats the first training exactly, and STATUS (address 0x02) is read on every word clock of it. Its phase field names the sweep (3 coarse, 5 fine, 7 Vref) one word clock late, and `dl_code` and `vref_code` give the codes. A checked pair starts at every change of code or sweep. The three fine codes below code 0 are all held at 0, so a fine sweep that shows four codes from code 0 on gets its first pair three times. The replay must end with the codes and training clocks of the chosen run, or the command fails.
 
-After training, the pairs are set again in order through the DL and VREF overrides (addresses 0x07 to 0x0F). After 24 word clocks at each pair, the logic's error counts (0x20 to 0x27) are read at the start and at the end of a window of four words on every DQ. A pair passes as the sequencer books it, with no word in error on DQ 0 in the Vref sweep and on all eight DQ in the strobe sweeps. Note that the pass marks are therefore a second draw of noise, jitter and data pattern at the same codes and not the sequencer's own decisions, so a code at the edge of a window can differ. To show how close they come, the logic's rules for the longest run and the fine edges are applied to the re-checked passes, and the codes they give are written beside those the logic chose.
+After training, the pairs are set again in order through the DL and VREF overrides (addresses 0x07 to 0x0F). After 24 word clocks at each pair, the logic's error counts (0x20 to 0x27) are read at the start and at the end of a window of four words on every DQ, or 32 words for the fine strobe steps and the Vref walk, as the sequencer checks them. Codes that the delay line only slews through for less than 5 word clocks are left out. A pair passes as the sequencer books it, with no word in error on DQ 0 in the Vref sweep and on all eight DQ in the strobe sweeps. Note that the pass marks are therefore a second draw of noise, jitter and data pattern at the same codes and not the sequencer's own decisions, so a code at the edge of a window can differ. To show how close they come, the logic's rules for the longest run and the fine edges are applied to the re-checked passes, and the codes they give are written beside those the logic chose.
 
 The trace holds the columns and comment values of the following table.
 
