@@ -338,6 +338,7 @@ module train_seq #(
     // window, so each end of the coarse run is walked over eight codes,
     // from 3 outside to 4 inside, and the edge is the first code to pass
     // from outside. A walk with no pass puts the edge one code past it.
+    logic [5:0] sweep_vref;
     logic [6:0] vref_first  [LANES];
     logic [6:0] vref_final  [LANES];
     logic [5:0] vref_centre [LANES];
@@ -351,6 +352,12 @@ module train_seq #(
         if (code[7])           return '0;
         if (code > 8'd63)      return 7'd63;
         return code[6:0];
+    endfunction
+
+    // A DQ with no coarse run holds the start code through the walk
+    function automatic logic [5:0] walk_code(input int lane, input logic [6:0] index);
+        if (vref_length[7*lane +: 7] == '0) return sweep_vref;
+        return 6'(vref_walk(vref_first[lane], vref_final[lane], index));
     endfunction
 
     always_comb
@@ -461,7 +468,6 @@ module train_seq #(
     logic        recentre;
     logic        framed;
     logic        vref_walked;
-    logic [5:0]  sweep_vref;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -602,7 +608,7 @@ module train_seq #(
                     end
 
                     // Every fourth Vref code on every DQ, then each DQ's
-                    // three codes outside both ends of its longest run
+                    // walk of eight codes at both ends of its longest run
                     VREF, VREF_FINE:
                         if (!rx_active) begin
                             finish(STROBE_STOPPED);
@@ -663,7 +669,8 @@ module train_seq #(
                     // latency, four times, by the search's comparators.
                     // A strobe moved by more than half a UI since the
                     // alignment leaves the command in the window one UI
-                    // away, which only a new alignment can frame.
+                    // away, so a miss sends it back about the mirrored
+                    // code, and a second miss to a new alignment.
                     FRAME:
                         if (!rx_active) begin
                             finish(STROBE_STOPPED);
@@ -730,8 +737,7 @@ module train_seq #(
             VREF: vref_code <= {LANES{index[3:0], 2'b00}};
             VREF_FINE:
                 for (int lane = 0; lane < LANES; lane++)
-                    vref_code[6*lane +: 6] <= (vref_length[7*lane +: 7] == '0)
-                                              ? sweep_vref : 6'(vref_walk(vref_first[lane], vref_final[lane], index));
+                    vref_code[6*lane +: 6] <= walk_code(lane, index);
             default: ;
         endcase
     endtask
@@ -758,8 +764,7 @@ module train_seq #(
         end
         if (sweep == VREF_FINE)
             for (int lane = 0; lane < LANES; lane++)
-                vref_code[6*lane +: 6] <= (vref_length[7*lane +: 7] == '0)
-                                          ? sweep_vref : 6'(vref_walk(vref_first[lane], vref_final[lane], 7'd0));
+                vref_code[6*lane +: 6] <= walk_code(lane, 7'd0);
     endtask
 
     task automatic no_window();
