@@ -53,7 +53,7 @@ The figures below come from the transistors (schematic netlists with 0.15 fF of 
 | Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | `signoff run`, faults check |
 | Crossed corners: runs of each block's shortest bench that met every row | 16 of 16 | | | all | transistors, `make crossed-corners` on commits 9ac97e8 and bdcac73 |
 
-A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.68 to 1.88 million simulated DQ bits a run. The link model simulates about 1.5 to 2.4 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit f7b62ca (`make ci-time`, CI=true, nothing else on the machine) took 21 minutes of wall time and 116 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 195 passed and 0 failed, 48 of 48 items of the specification passed in 18.1 minutes, and the faults check caught 4 of 4 in 2.1 minutes (the wide phase buffer at 0.108 UI of `margin_time`). The flow took 10.0 minutes of it. An earlier run on commit ef158ab, with three simulation jobs beside it, took 31 minutes and ended SIGNOFF PASS, and the same benches took 73 minutes and 489 CPU minutes in a run long before (design note 13.10). Each bench's CPU in the run of commit f7b62ca is given in the following table (`make ci-time`).
+A lane of 132 bits proves no low error rate, and the model's error rate is an estimate from its statistical eye with 2 mV rms noise and 1 ps rms jitter over 1.68 to 1.88 million simulated DQ bits a run. The link model simulates about 1.5 to 2.4 million DQ bits a CPU second. The whole `.ci/run` on a clean clone of commit f7b62ca (`make ci-time`, CI=true, nothing else on the machine) took 21 minutes of wall time and 116 CPU minutes on 8 cores, and its last line was SIGNOFF PASS: `make test`, run beside the sign-off, 195 passed and 0 failed, 48 of 48 items of the specification passed in 18.1 minutes, and the faults check caught 4 of 4 in 2.1 minutes (the wide phase buffer at 0.108 UI of `margin_time`). The flow took 10.0 minutes of it. A last clean-clone run on commit 814d2eb, whose logic differs only by a helper function in `train_seq` with the same behaviour, took 23 minutes of wall time and 127 CPU minutes and ended SIGNOFF PASS (195 tests, 48 of 48 items, 4 of 4 faults). An earlier run on commit ef158ab, with three simulation jobs beside it, took 31 minutes and ended SIGNOFF PASS, and the same benches took 73 minutes and 489 CPU minutes in a run long before (design note 13.10). Each bench's CPU in the run of commit f7b62ca is given in the following table (`make ci-time`).
 
 | Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
 |---|---|---|---|---|
