@@ -62,29 +62,29 @@ Each note gives a design failure met while building the slice, its cause and its
 
 3.4 Cost of the ZQ transient
    Stepping 64 codes with the comparator clocked once per code took 5 to 12 CPU minutes
-   a step at ff -40 °C, which the driver and lane benches pay at every corner. The codes
-   now come from sweeps of the replica alone and the comparator's own trip point in each
-   input order, measured once by a 0.5 mV staircase, and the two-polarity search runs on
-   those decisions. A point of the driver bench takes 4 to 5 CPU minutes instead of 12
-   to 25. An operating point of the replica at each code needed gmin and source stepping
-   and 2.3 s a code, so the codes are stepped in one transient, 200 ps each, which
-   settles to under 1 uV.
+   a step at ff -40 °C, which the driver and lane benches paid at every corner. The codes
+   now come from sweeps of the replica alone, and the two-polarity search runs on the
+   comparator's own trip point in each input order, measured once by a 0.5 mV
+   staircase. A point of the driver bench then took 4 to 5 CPU minutes instead of 12 to
+   25. The codes are stepped in one transient, 200 ps each, which settles to under
+   1 uV, because an operating point of the replica at each code needed gmin and source
+   stepping and 2.3 s a code.
 
 3.5 ZQ range at both ends
    With comparator offsets of plus and minus 30 mV the pull-up trip codes span 28 to 61
    at ss 105 °C and 3 to 15 at ff -40 °C, so both ends of the 6-bit range are within a
    few codes. Moving the range would not help. A wider range needs a seventh code bit or
    a weaker base finger with binary fingers spanning about 1.3 times more conductance,
-   which changes ``drv_leg``, ``odt_leg`` and the port table, so it is left for a later
-   change.
+   which changes ``drv_leg``, ``odt_leg`` and the port table. The range was kept, and
+   the driver bench checks it at every point it runs (11.7).
 
 3.6 Leg operating point at ff 105 °C
    In the clean-clone run of commit 2baaa11 the pull-up leg's DC sweep at ff 105 °C
    (pull-up code 12) started from an operating point that needed source stepping, and
-   the log check stopped the driver bench. Reversing every
-   pull-up sweep broke tt and ss -40 °C instead. A sweep whose operating point fails
-   gmin stepping is now run once more from the other end, which converges at ff 105 °C
-   and gives the same chord current within 1e-5.
+   the log check stopped the driver bench. Reversing every pull-up sweep broke tt and
+   ss -40 °C instead. A sweep whose operating point fails gmin stepping is now run once
+   more from the other end, which converges at ff 105 °C and gives the same chord
+   current within 1e-5.
 
 4 Receiver
 ==========
@@ -135,8 +135,8 @@ Each note gives a design failure met while building the slice, its cause and its
    the gates, and each 200 kohm bias resistor pulled its gate across until the latch
    flipped back. The latch now sits one stage later, outside the bias loops, so an idle
    strobe leaves both sides at the inverters' threshold and the latch holds the last
-   level. The idle run of the ``strobe`` bench counts no edge at any corner. With 4-fin
-   output pull-ups the latch made ck and ckb overlap by 1 to 2 ps, so they have 2 fins.
+   level. The idle run of the ``strobe`` bench counts no edge at any corner. The latch's
+   output pull-ups have 2 fins, because with 4 fins ck and ckb overlapped by 1 to 2 ps.
 
 5.6 Idle level after power-up
    The latch holds the level of the last strobe edge. Its state after power-up is not
@@ -148,202 +148,82 @@ Each note gives a design failure met while building the slice, its cause and its
 
 5.7 Swallowed pulse with doubled wire loads
    With every wire load doubled, the 16-stage delay line at ss 105 °C lost the 125 ps
-   pulse at the top of its range. The pulse left the line 127 ps wide at code 0, 114 ps
-   at code 80 and 108 ps at code 96, with the delay at code 96 grown to 936 ps, and it
-   died inside the line at codes 112 and 127. In a 4 ns rerun of the same deck with the
-   stage nodes saved, stage 12 at code 112 still swung from 0.16 to 0.67 V and stage 16
-   stayed within 3 mV of the supply. A stage carried up to eight units, each a
-   transmission gate with 0.08 fF and one wire load, and with doubled loads at ss its
-   time constant came close to the 125 ps half period, so every stage narrowed the
-   pulse and cut its swing. The delay run of the block tables stopped, and neither the
-   ``model`` nor the ``lane`` bench ran at ss with doubled wire loads. These figures
-   are from the schematic, in ``signoff sim signoff/huadq.toml model --corner ss --at
-   wire_cap=3e-16`` on commit 2bd56c7.
+   pulse at the top of its range. The pulse left the line 108 ps wide at code 96 and
+   died inside it at codes 112 and 127, so the delay run of the block tables stopped
+   and neither the ``model`` nor the ``lane`` bench ran at ss with doubled wire loads.
+   A stage carried up to eight units, each a transmission gate with 0.08 fF and one
+   wire load. With doubled loads at ss its time constant came close to the 125 ps half
+   period, so every stage narrowed the pulse and cut its swing. The run was ``signoff
+   sim signoff/huadq.toml model --corner ss --at wire_cap=3e-16`` on commit 2bd56c7
+   (schematic).
 
    The same 127 units are now spread over 32 loaded stages. Bits 0 to 4 put one unit
    on 1, 2, 4, 8 and 16 stages, and bits 5 and 6 put one and two units on every stage.
    Every stage still carries the same number of units or one more for every code, and
    no stage carries more than four units, which halves its time constant at the top
-   code. The unit step and the range stay close to those of the 16-stage line, while
-   the 16 added stages lengthen the delay at code 0 by 46 to 77 ps. The line holds 272
-   FinFETs (662 fins) against 176 (598 fins), so the lane deck gains 96 FinFETs.
+   code. The line grows from 176 to 272 FinFETs. The delay benches set initial levels
+   on the stage nodes x0 to x16 only, so x17 to x32 start at their settled levels
+   through ``ic`` on their wire loads. Left at zero, they lifted the output of a code 0
+   run at ss 105 °C to 0.329 V at the start, 4 mV under the threshold.
 
-   The delay benches set initial levels on the stage nodes x0 to x16 only. The later
-   nodes x17 to x32 therefore start at their settled levels through ``ic`` on their
-   wire loads. Left at zero, they lifted the output of a code 0 run at ss 105 °C to
-   0.329 V at the start, 4 mV under the threshold, against 0.20 V with the levels set.
-
-   The delay figures of the ``strobe`` bench's sweep of all 128 codes (transistors) on
-   commit 40f08ae are given in the following table, with the 16-stage line's figures
-   (commit f946b4d) in parentheses. The narrowest output pulse is the width of the
-   second pulse at VDD/2.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Point
-        - Reversals
-        - Largest step (ps)
-        - Range (ps)
-        - Code 0 delay (ps)
-        - Narrowest pulse (ps)
-      * - ss -40 °C
-        - 0 (0)
-        - 3.54 (3.52)
-        - 418.6 (420.3)
-        - 201.4 (133.9)
-        - 125.2
-      * - ss 105 °C
-        - 0 (0)
-        - 4.08 (4.05)
-        - 479.9 (474.3)
-        - 230.1 (152.8)
-        - 125.8
-      * - ss 105 °C, doubled wire loads
-        - 0 (lost at code 112)
-        - 5.73
-        - 676.7
-        - 285.7
-        - 125.4 (108 at code 96)
-      * - ff -40 °C
-        - 0 (0)
-        - 2.37 (2.32)
-        - 266.2 (268.6)
-        - 132.7 (87.1)
-        - 124.7
-      * - ff 105 °C
-        - 0 (0)
-        - 2.64 (2.66)
-        - 304.7 (306.2)
-        - 150.9 (99.1)
-        - 124.9
-      * - tt 25 °C
-        - 0
-        - 3.09
-        - 353.1
-        - 173.3
-        - 125.0
-
-   With doubled wire loads the largest step grows to 5.73 ps, because every unit
-   carries its own wire load. The step row is held at the nominal wire load.
-
-   Each code's run costs about 1.7 times the CPU of the 16-stage line (28.0 against
-   16.5 s for code 100 at ss 105 °C). On the shared machine the whole ``strobe`` bench
-   at ss 105 °C, at ss 105 °C with doubled wire loads and at ff -40 °C stopped at its
-   20-minute limit (``minutes`` in ``signoff/huadq.toml``) after 14.8 CPU minutes. Only
-   the ff -40 °C run finished its sweep and its receiver run. The other figures above
-   come from the bench's own sweep (``delay_rows`` and ``delay_figures`` of
-   ``bench/strobe.py``) run alone with the corner's header and cells, at 11 to 16 CPU
-   minutes a point. The receiver and idle runs do not involve the line and were not
-   repeated.
-
-   With doubled wire loads the model now trains at ss. ``signoff sim
-   signoff/huadq.toml model --corner ss --at wire_cap=3e-16`` on commit 40f08ae
-   (model, block runs on transistors) gives 1,766 word clocks of training, no train
-   flag, strobe delay code 76, and a worst-DQ margin of 0.566 UI and 50.8 mV at 9 dB
-   (0.396 UI and 18.3 mV at 12 dB).
-
-   The committed block tables were regenerated by ``make block-tables`` on the same
-   commit. At nominal wire loads and 9 dB the model trains to strobe delay codes 23, 29
-   and 56 at tt, ss and ff in 1,766 word clocks with no train flag, and the worst-DQ
-   margins are 0.584, 0.568 and 0.560 UI and 51.5, 51.1 and 44.5 mV. The ``lane`` bench
-   was not run on this line.
+   The following figures are from commit 40f08ae, before note 5.9 changed the unit. The
+   ``strobe`` bench's sweep of all 128 codes (transistors) at ss 105 °C with doubled
+   wire loads gave no reversal, a narrowest output pulse of 125.4 ps at VDD/2, a range
+   of 676.7 ps and a largest step of 5.73 ps, which is over the 5 ps of
+   ``strobe_step`` (note 5.9). The whole bench stopped at its 20-minute limit at the ss
+   points on the shared machine, so the ss figures come from the bench's own sweep
+   (``delay_rows`` and ``delay_figures`` of ``bench/strobe.py``) run alone. ``signoff
+   sim signoff/huadq.toml model --corner ss --at wire_cap=3e-16`` (model, block runs on
+   transistors) trained in 1,766 word clocks with no train flag, to strobe delay code
+   76, with a worst-DQ margin of 0.566 UI and 50.8 mV at 9 dB. The ``lane`` bench was
+   not run on this line.
 
 5.8 Latch trip points
-   A DC sweep of the latch input, run by hand in ngspice, stopped at the trip points.
-   The Newton step onto the other branch diverged to NaN node voltages, and gmin
-   stepping, source stepping and the transient operating point failed after it at tt
-   25 °C, at both ss points and at ff 105 °C. A transient staircase at a 50 ps step
-   limit stopped with a time step too small where the latch began to flip, and its
-   operating point warned of a singular matrix at tt -40 °C. The ``strobe`` bench now
-   steps the gate of the yn inverter through 8 kohm from vdd to 0 and back in 1 mV
-   steps, each held for 0.5 ns, and samples the settled level at the end of each step.
-   It starts from zero with ``uic`` and holds the first level for 10 ns, at a 5 ps step
-   limit (2 ps, then 1 ps, if that stops). Where the DC sweep did converge (tt 105 °C,
-   tt -40 °C and ff -40 °C), its trip points agree with the staircase within about 2 mV.
-   With 1 Gohm shunts that sweep reported a singular matrix on an off keeper's internal
-   node, so the latch deck uses 100 Mohm.
+   A DC sweep of the latch input, run by hand in ngspice, stopped at the trip points at
+   tt 25 °C, at both ss points and at ff 105 °C. The Newton step onto the other branch
+   diverged to NaN node voltages, and gmin stepping, source stepping and the transient
+   operating point failed after it. A transient staircase at a 50 ps step limit also
+   stopped with a time step too small where the latch began to flip.
 
-   The following table gives the trip points as v(yn) - v(yp), with yp at its idle
-   level. The hold figure is the nearer trip point's distance from idle. The resolution
-   is one gate step at the latch input, 1 to 16 mV.
+   The ``strobe`` bench now steps the gate of the yn inverter through 8 kohm from vdd to
+   0 and back in 1 mV steps, each held for 0.5 ns, and samples the settled level at the
+   end of each step. It starts from zero with ``uic``, holds the first level for 10 ns,
+   and runs at a 5 ps step limit (2 ps, then 1 ps, if that stops). Where the DC sweep
+   did converge (tt 105 °C, tt -40 °C and ff -40 °C), the two agree within about 2 mV.
+   The latch deck uses 100 Mohm shunts, because with 1 Gohm the sweep reported a
+   singular matrix on an off keeper's internal node.
 
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - Trip up (mV)
-        - Trip down (mV)
-        - Hysteresis (mV)
-        - Hold (mV)
-      * - tt 105 °C
-        - 178.9
-        - -274.6
-        - 453.5
-        - 178.9
-      * - tt -40 °C
-        - 229.1
-        - -302.2
-        - 531.2
-        - 229.1
-      * - ss 105 °C
-        - 168.2
-        - -291.7
-        - 459.9
-        - 168.2
-      * - ss -40 °C
-        - 225.3
-        - -315.0
-        - 540.3
-        - 225.3
-      * - ff 105 °C
-        - 186.0
-        - -256.0
-        - 442.0
-        - 186.0
-      * - ff -40 °C
-        - 233.7
-        - -286.3
-        - 520.1
-        - 233.7
-
-   kT/C noise of 7.5 mV rms on each latch input at 105 °C gives 10.6 mV rms in
-   v(yn) - v(yp). The smallest hold, 168 mV at ss 105 °C, is 16 times that, so the
-   latch holds its level through a long idle and the receiver needs no change. The
-   figures are from the schematic (transistors), in the runs ``signoff sim
-   signoff/huadq.toml strobe --corner tt -j 1`` (105 and -40 °C) and ``signoff sim
-   signoff/huadq.toml strobe --corner C --at temp=T -j 1`` for ss and ff, at commit
-   15f8d5d.
+   The trip points are read as v(yn) - v(yp) with yp at its idle level, to one gate
+   step at the latch input (1 to 16 mV). The hold is the nearer trip point's distance
+   from idle. Over the six points the hysteresis is 442.0 mV (ff 105 °C) to 540.3 mV
+   (ss -40 °C), and the hold is 168.2 mV (ss 105 °C) to 233.7 mV (ff -40 °C). kT/C
+   noise of 7.5 mV rms on each latch input at 105 °C gives 10.6 mV rms in
+   v(yn) - v(yp), and the smallest hold is 16 times that, so the latch holds its level
+   through a long idle and the receiver needs no change. The figures are from the
+   schematic (transistors), in ``signoff sim signoff/huadq.toml strobe --corner tt
+   -j 1`` (105 and -40 °C) and ``signoff sim signoff/huadq.toml strobe --corner C --at
+   temp=T -j 1`` for ss and ff, at commit 15f8d5d.
 
 5.9 Step with doubled wire loads, attempt 1
    With every wire load doubled (``wire_cap`` = 0.3 fF) as a stand-in for layout, the
    largest delay step on commit 535414b rose from 3.54 to 5.08 ps at ss -40 °C and from
-   4.08 to 5.73 ps at ss 105 °C, over the 5 ps of ``strobe_step``. A unit was a 2-fin
-   transmission gate, a 0.08 fF capacitor and one wire load, and the wire load was
-   about 40 % of the unit load. The step therefore grew by about 1.40 when the wire
-   load doubled.
+   4.08 to 5.73 ps at ss 105 °C, over the 5 ps of ``strobe_step``. The wire load was
+   about 40 % of a unit's load (a 2-fin transmission gate, 0.08 fF and one wire load).
+   With a wire share f the step at doubled loads is about (1 + f) times the nominal
+   step. The ss 105 °C step is about 0.0153 of the ff -40 °C range (4.08/266), so
+   holding the step under 5 ps while that range stays at 250 ps or more needs 1 + f of
+   at most 5 / (250 × 0.0153) = 1.30.
 
-   The ratio of the ss 105 °C step to the ff -40 °C range is set by the shape of the
-   line, at about 4.08/266 = 0.0153. If the wire load is a share f of the unit load,
-   the step at doubled loads is about (1 + f) times the nominal step. Holding it under
-   5 ps while the ff range stays at 250 ps or more at the nominal load needs 1 + f of
-   at most 5 / (250 × 0.0153) = 1.30, and f of about 0.2 or less leaves margin.
+   The attempt set the unit by a drawn capacitor. A unit became a 6-fin transmission
+   gate and a 0.54 fF capacitor with the same single wire load, and the stage
+   inverters went from 2 to 6 fins. The wire share fell to about 13 %, and the line
+   went from 662 to 1,934 fins on the same 272 FinFETs. The stages, the spread of the
+   codes and every wire load were unchanged.
 
-   The unit is now set by a drawn capacitor. It is a 6-fin transmission gate and a
-   0.54 fF capacitor with the same single wire load, and a 2-unit cell has 12 fins and
-   1.08 fF. The stage inverters go from 2 to 6 fins, so the load per fin of drive and
-   the nominal step stay close to before. Taking the former transmission gate as the
-   rest of the former unit load, the wire share falls to about 13 %. The 32 stages, the
-   spread of the codes, the input and output stages, the code complements and every
-   wire load are unchanged. The stage polarities are unchanged too, so the ``ic``
-   levels of x17 to x32 still match. The line keeps 272 FinFETs and goes from 662 to
-   1,934 fins.
-
-   The following table gives the delay figures of the ``strobe`` bench's sweep of all
-   128 codes (transistors) on commit f2c47b6, with those of commit 535414b in
-   parentheses. The runs were ``signoff sim signoff/huadq.toml strobe --corner ss --at
-   wire_cap=3e-16 -j 2``, ``signoff sim signoff/huadq.toml strobe --corner ff -j 2`` and
-   ``signoff sim signoff/huadq.toml strobe --corner ss -j 2``.
+   The following table gives the ``strobe`` bench's sweep of all 128 codes
+   (transistors) on commit f2c47b6, with commit 535414b in parentheses. The runs were
+   ``signoff sim signoff/huadq.toml strobe --corner ss --at wire_cap=3e-16 -j 2`` and
+   the same command without ``--at`` at ss and at ff.
 
    .. list-table::
       :header-rows: 1
@@ -352,78 +232,40 @@ Each note gives a design failure met while building the slice, its cause and its
         - Reversals
         - Largest step (ps)
         - Range (ps)
-        - Code 0 delay (ps)
       * - ss -40 °C, doubled wire loads
         - 0 (0)
         - 4.19 (5.08)
         - 477.8 (595.9)
-        - 188.7 (250.8)
       * - ss 105 °C, doubled wire loads
         - 0 (0)
         - 4.77 (5.73)
         - 546.3 (676.7)
-        - 215.7 (285.7)
-      * - ss -40 °C
-        - 0 (0)
-        - 3.67 (3.54)
-        - 418.1 (418.6)
-        - 170.9 (201.4)
-      * - ss 105 °C
-        - 0 (0)
-        - 4.33 (4.08)
-        - 479.8 (479.9)
-        - 195.7 (230.1)
       * - ff -40 °C
         - 0 (0)
         - 2.58 (2.37)
         - 265.9 (266.2)
-        - 116.5 (132.7)
-      * - ff 105 °C
-        - 0 (0)
-        - 2.95 (2.64)
-        - 304.8 (304.7)
-        - 132.5 (150.9)
 
-   The attempt meets. The largest step with doubled wire loads is 4.77 ps at ss 105 °C
-   against at most 5 ps, and the range at the nominal load is 265.9 ps at ff -40 °C
-   against at least 250 ps. No code reverses at any point. The receiver, divider, idle
-   and latch figures of these runs equal those of the same corners before the change,
-   because none of those decks contains the line. The steps are less even than before
-   (the smallest is 1.60 ps at ff -40 °C, against a largest of 2.58 ps), and the
-   largest now falls where bit 4 switches in (code 15 to 16). Doubling the wire
-   loads now lengthens the range by 1.14 at both ss points and the largest step by
-   1.10 and 1.14, which puts the wire share of a unit at about 14 %. At the nominal
-   load the largest step at ss rose from 3.54 to 3.67 ps at -40 °C and from 4.08 to
-   4.33 ps at 105 °C. The delay at code 0 fell by 16 to 34 ps at the nominal load and
-   by 62 to 70 ps with doubled loads.
-
-   Each point of the ``strobe`` bench took about 19 CPU minutes at ss with doubled
-   wire loads and 16 at ss and ff, with two runs in parallel. The loaded stages
-   switch up to about three times the capacitance of the former ones, which raises
-   the strobe path's share of the energy per bit. The ``lane`` bench was not run, so
-   the energy figure is not known for this line. The committed block tables still
-   hold the former line, because ``make block-tables`` was not run on this commit.
-
-   The change was taken back out of the tree in commit 57ee7ab, because the
-   block tables, the ``model`` and ``lane`` benches and the strobe, model and lane rows
-   of the wire-load table have not been run with it. The project row
-   ``strobe_step_wire2x`` in ``signoff/pending`` holds the step with doubled wire loads
-   open until the change is brought back with those runs.
+   The attempt meets both limits, and no code reverses at any point. The steps are
+   less even than before (1.60 to 2.58 ps at ff -40 °C), and the largest now falls where
+   bit 4 switches in (code 15 to 16). The loaded stages switch up to about three times
+   the former capacitance, and the energy per bit of this line was not known because
+   the ``lane`` bench was not run. The change was taken back out in commit 57ee7ab,
+   because the block tables, the ``model`` and ``lane`` benches and the strobe, model
+   and lane rows of the wire-load table had not been run with it. The row
+   ``strobe_step_wire2x`` in ``signoff/pending`` held the step open until note 5.10.
 
 5.10 Drawn-capacitor unit brought back
-   The unit of 5.9 is in the line again (commit 5576bf2, the ``dly_line.sp`` of
-   commit f2c47b6). The first model run with it at ss stopped with
-   "the delay table is not monotonic". The block run that measures the line at nine
-   codes started only the first 17 of its 33 stage nodes settled, and with the larger
-   units of the new line the stages left at zero gave the output one edge at start-up
-   for codes 0 to 64. The second pulse was then matched with the first, and those
-   codes read 250 ps, one pulse period, long (441 ps at code 0 against 195.7 ps in
-   the strobe bench at ss 105 °C, 5.9). Every one of the 33 stage nodes now starts settled (commit
-   258d126).
+   The unit of 5.9 is in the line again (commit 5576bf2, the ``dly_line.sp`` of commit
+   f2c47b6). The first model run with it at ss stopped with "the delay table is not
+   monotonic". The block run that measures the line at nine codes started only the
+   first 17 of its 33 stage nodes settled. With the larger units the stages left at
+   zero gave the output one edge at start-up for codes 0 to 64, the second pulse was
+   matched with the first, and those codes read one pulse period (250 ps) long. Every
+   one of the 33 stage nodes now starts settled (commit 258d126).
 
-   The runs of the following table used ``signoff sim signoff/huadq.toml BENCH`` with
+   The following table gives the runs of ``signoff sim signoff/huadq.toml BENCH`` with
    the arguments given, on the branch with both changes (transistors, schematic
-   netlists). The CI run of commit 4d8dd51 gives the figures before.
+   netlists). The figures before are from the CI run of commit 4d8dd51.
 
    .. list-table::
       :header-rows: 1
@@ -442,15 +284,14 @@ Each note gives a design failure met while building the slice, its cause and its
         - 0.568 UI, 51.1 mV, 1,830 clocks, code 29
 
    Both strobe points meet ``strobe_step`` with every wire load doubled, so
-   ``strobe_step_wire2x`` is met. The delay figures at the nominal load are those of
-   5.9, because the line and the strobe bench's delay deck are the same.
+   ``strobe_step_wire2x`` is met.
 
    With the phase tree of section 16 as well, ``make block-tables`` at commit d189564
    (``signoff sim signoff/huadq.toml model --corner C --at channel_loss_db=9.0`` at tt,
    ss and ff) trained in 1,830 clocks at every corner to delay codes 51, 47 and 38, and
    gave timing margins of 0.583, 0.598 and 0.540 UI and voltage margins of 50.8, 52.4
-   and 33.4 mV. The voltage margin at ff fell from 44.4 mV with the tree alone
-   (16.1), and the rows hold both margins at ss only.
+   and 33.4 mV. The voltage margin at ff fell from 44.4 mV with the tree alone (16.1),
+   and the rows hold both margins at ss only.
 
 6 Serialiser
 ============
@@ -465,15 +306,14 @@ Each note gives a design failure met while building the slice, its cause and its
 ======
 
 7.1 Cost of a transistor lane
-   The plan assumed one CPU second a simulated bit. The first whole lane cost about 25 CPU
-   seconds a UI, because each BSIM-CMG evaluation takes about 11 us and the 72 driver
+   The plan assumed one CPU second a simulated bit, but the first whole lane cost about
+   25 CPU seconds a UI. Each BSIM-CMG evaluation takes about 11 us, and the 72 driver
    and ODT legs held 6,192 of about 7,500 devices, at 3.5 to 5 Newton iterations a 2 ps
    step. The ODT legs were reduced to the leg's finger bank held high (``odt_leg``),
-   which draws the same current within 1e-6 and removes 2,160 devices, and ``abstol`` was
-   lowered to 1e-10, which cuts the kit flip-flops' Newton iterations. Together these
-   gave 1.7 times, and a 3 ps maximum step 1.3 times more. The main run at tt now costs
-   14.0 CPU seconds a UI, and a whole lane run with its pre-run about 66 CPU minutes. The
-   driver leg's per-finger gates remain the largest cost.
+   which draws the same current within 1e-6 and removes 2,160 devices, and ``abstol``
+   was lowered to 1e-10, which cuts the kit flip-flops' Newton iterations. Together
+   these gave 1.7 times, and a 3 ps maximum step 1.3 times more. The main run at tt
+   then cost 14.0 CPU seconds a UI, and the leg groups of 7.6 later brought it to 6.1.
 
 7.2 Lane operating point
    The whole lane's operating point fails in gmin and source stepping. The lane starts
@@ -487,31 +327,30 @@ Each note gives a design failure met while building the slice, its cause and its
 
 7.4 Lane start at ff -40 °C
    At ff -40 °C the lane stopped with a time step too small within 0.3 ns of the start,
-   after 14 or 15 rejected steps at one time point. Removing any one of four parts of
-   the lane, or changing the supply ramp, the reference source or the Newton settings,
-   only moved the failure in time, while the same deck at a 2 ps or 1 ps limit took no
-   rejected step. Just before the stop the trapezoidal rule rang point to point on the
-   stiffest nodes (the driver's ``postb`` swung above the supply), the mark of a step far
-   longer than a node's own time constant at the fast corner and -40 °C. The lane's
-   step is now held to 2 ps at the fast corner (3 ps at tt and ss), and the whole
-   ff -40 °C lane gives 0
-   errors in 132 bits. Gear integration at 3 ps only delayed the stop to 0.93 ns.
+   after 14 or 15 rejected steps at one time point. Just before the stop the trapezoidal
+   rule rang point to point on the stiffest nodes (the driver's ``postb`` swung above
+   the supply), the mark of a step far longer than a node's own time constant at the
+   fast corner and -40 °C. Removing any one of four parts of the lane, or changing the
+   supply ramp, the reference source or the Newton settings, only moved the failure in
+   time, and Gear integration at 3 ps only delayed the stop to 0.93 ns. The same deck at
+   a 2 ps or 1 ps limit took no rejected step. The lane's step is now held to 2 ps at
+   the fast corner (3 ps at tt and ss), and the whole ff -40 °C lane gives 0 errors in
+   132 bits.
 
 7.5 ZQ sweep settling with doubled wire loads
    With every wire load doubled, the pull-down sweep of the block runs at ss failed its
    own settling check. Code 4 was still moving by 0.057 mV at the end of its 200 ps
    slot against a limit of 0.05 mV, and codes 8, 16 and 32 by up to 0.089 mV. At each
    code edge where a larger finger takes over from smaller ones, mid overshoots by
-   several millivolts and then settles as one exponential. Its time constant grows
-   with the wire load and is 16.4 ps with doubled loads, while the slot was fixed at
-   200 ps. The sweep now runs from its own deck (``bench/zq_sweep.sp``) and reads each
-   code three times. A sweep with a code still moving is run again, at most three
-   times in all, with a slot long enough by that code's own time constant for half
-   the limit. The limit is unchanged. The pull-down sweep at ss with doubled loads now
-   runs again at 250 ps and settles to 0.015 mV, with the same codes as at nominal
-   loads (pull-up 42, pull-down 40). The figures are from the schematic, in
-   ``signoff sim signoff/huadq.toml model --corner ss --at wire_cap=3e-16`` on commits
-   537e5cd (the failure) and 2bd56c7.
+   several millivolts and then settles as one exponential, whose time constant grows
+   with the wire load to 16.4 ps, while the slot was fixed. The sweep now runs from its
+   own deck (``bench/zq_sweep.sp``) and reads each code three times. A sweep with a code
+   still moving is run again, at most three times in all, with a slot long enough by
+   that code's own time constant for half the limit. The limit is unchanged. The
+   pull-down sweep at ss with doubled loads then runs again at 250 ps and settles to
+   0.015 mV, with the same codes as at nominal loads (pull-up 42, pull-down 40). The
+   figures are from the schematic, in ``signoff sim signoff/huadq.toml model --corner
+   ss --at wire_cap=3e-16`` on commits 537e5cd (the failure) and 2bd56c7.
 
 7.6 Leg groups
    Legs with the same connections are one instance with ``mult`` passed to ``m=`` on
@@ -526,54 +365,19 @@ Each note gives a design failure met while building the slice, its cause and its
 
 7.7 ZQ sweep of the driver bench
    The driver bench still calibrated with its own replica sweep in ``bench/zq.py``, an
-   inline deck with a fixed 200 ps slot and no second run, while the block runs used
-   the sweep of 7.5. With every wire load doubled it failed at ss -40 °C, because code 8
-   of the pull-down sweep at pull-up code 41 still moved by 0.057 mV against the limit
-   of 0.05 mV. The old sweep is removed, and the driver bench and the block runs now
-   call one sweep in ``bench/zq.py`` on ``bench/zq_sweep.sp``. The limit is unchanged.
+   inline deck with a fixed 200 ps slot and no second run. With every wire load doubled
+   it failed at ss -40 °C, because code 8 of the pull-down sweep at pull-up code 41
+   still moved by 0.057 mV against the limit of 0.05 mV. The old sweep is removed, and
+   the driver bench and the block runs now call the one sweep of 7.5 in ``bench/zq.py``
+   on ``bench/zq_sweep.sp``. The limit is unchanged.
 
-   The following table gives the driver bench's pull-down sweep at ss with doubled
-   wire loads. The pull-up sweep settled in its first 200 ps slot at every temperature,
-   to 0.015 mV or less.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Temperature
-        - Worst code
-        - Move in 200 ps (mV)
-        - Time constant (ps)
-        - Slot chosen (ps)
-        - Move in 250 ps (mV)
-        - Codes (pu, pd)
-      * - -40 °C
-        - 8
-        - 0.057
-        - 15.9
-        - 250
-        - 0.009
-        - 41, 40
-      * - 25 °C
-        - 8
-        - 0.067
-        - 16.0
-        - 250
-        - 0.011
-        - 41, 39
-      * - 105 °C
-        - 16
-        - 0.089
-        - 16.4
-        - 250
-        - 0.015
-        - 42, 40
-
-   With doubled loads the driver then gives 49.08 to 49.62 ohm in pull-up, 48.99 to
-   49.78 ohm in pull-down and a swing of 253.1 to 255.2 mV. At nominal loads every sweep
-   settles in 200 ps, and the ss figures equal those of the datasheet to their printed
-   precision. The figures are from the schematic, in ``signoff sim signoff/huadq.toml
-   driver --corner ss --at wire_cap=3e-16`` on commits 535414b (the failure) and
-   57b4703, and in the same command without ``--at`` on 57b4703.
+   At ss with doubled loads the pull-down sweep now takes a 250 ps slot at every
+   temperature. The slowest code is 16 at 105 °C, with a time constant of 16.4 ps, and
+   it settles to 0.015 mV. The driver then gives 49.08 to 49.62 ohm in pull-up, 48.99
+   to 49.78 ohm in pull-down and a swing of 253.1 to 255.2 mV. At nominal loads every
+   sweep settles in 200 ps. The figures are from the schematic, in ``signoff sim
+   signoff/huadq.toml driver --corner ss --at wire_cap=3e-16`` on commits 535414b (the
+   failure) and 57b4703, and in the same command without ``--at`` on 57b4703.
 
 7.8 Driver levels with doubled wire loads
    Once its ZQ sweep settled, the driver bench stopped at ss 105 °C with doubled wire
@@ -681,16 +485,15 @@ Each note gives a design failure met while building the slice, its cause and its
    The wait after a jump must leave under 0.5 LSB after the largest jump of training,
    63 codes. At 8.03 ns the jump wait of 17 word clocks (34 ns) left 0.91 LSB. The jump
    wait is now 24 word clocks (DAC_WAIT resets to 0x180C), which leaves 0.16 LSB, and
-   the one-code wait of 12 word clocks leaves 0.05 LSB after a step. Each of the three
-   jumps of a training without retries takes 7 word clocks more, and the Icarus training
+   the one-code wait of 12 word clocks leaves 0.05 LSB after a step. The Icarus training
    bench (``bash tests/rtl/bench.sh train +expect_flags=0``) gives 1,765 word clocks in
-   all, against 1,744 before. The time-outs count the waits
-   inside their phases, so their sum does not change. The block tables give the
-   slowest step as ``dac_tau_s``, which the model applies to every code change, and
-   each step as its own figure (``dac_tau_0_1_s`` and so on). The slicer decks keep the
-   output resistance of the middle step, because they hold Vref near code 32. The
-   figures are from the schematic, in ``make block-tables`` (``signoff sim
-   signoff/huadq.toml model --corner C --at channel_loss_db=9.0``) on commit 861b2d5.
+   all, against 1,744 before. The time-outs count the waits inside their phases, so
+   their sum does not change. The block tables give the slowest step as ``dac_tau_s``,
+   which the model applies to every code change, and each step as its own figure
+   (``dac_tau_0_1_s`` and so on). The slicer decks keep the output resistance of the
+   middle step, because they hold Vref near code 32. The figures are from the
+   schematic, in ``make block-tables`` (``signoff sim signoff/huadq.toml model --corner
+   C --at channel_loss_db=9.0``) on commit 861b2d5.
 
 10 Link model
 =============
@@ -709,30 +512,25 @@ Each note gives a design failure met while building the slice, its cause and its
    A per-DQ skew first moved the sampling instants, which wrap every 4 UI, so a skew of
    17 UI came back as one bit. The skew now delays the data.
 
-
 11 Crossed corners
 ==================
 
 11.1 Runs at the crossings
    The locked corners pair the slow process with the low supply and high resistors and
-   the fast process with the high supply and low resistors, at 105 °C and -40 °C unless a
-   row sweeps the temperature. The shortest bench of each block was also run
-   where the specification's ranges cross: ss at -40 °C, ff at 105 °C and 0.665 V, ff
-   with res_scale 1.2 and ss with res_scale 0.8, each otherwise at its corner's own
-   values. The ``driver`` and ``strobe`` rows already run ss at -40 °C through their
-   temperatures, so those two benches were not run there again, and their figures stand
-   in sections 3 and 4 of the datasheet. The ``ser4to1`` and ``capture`` benches have no
-   rows. At commit 537e5cd neither exited non-zero on a bit error, so their runs were
-   judged on zero errors read from the output, and ``capture`` failed itself below 1 mV of
-   overdrive. Since commit b546a54 both print their figures and then exit 1 on any bit
-   error, and ``capture`` also on a DAC reversal, so ``make serialiser`` and ``make
-   capture`` stop on a failed block. Every run is ``signoff sim signoff/huadq.toml BENCH
-   -j 1`` with the arguments of the table, on the tree of commit 537e5cd (schematic,
-   transistors). A run costs about 2.5 to 3 CPU minutes for ``driver``, 4 to 5 for
-   ``capture`` and ``ser4to1`` and 8 to 10 for ``strobe``.
+   the fast process with the high supply and low resistors. The shortest bench of each
+   block was also run where the specification's ranges cross: ss at -40 °C, ff at
+   105 °C and 0.665 V, ff with res_scale 1.2 and ss with res_scale 0.8, each otherwise
+   at its corner's own values. The ``driver`` and ``strobe`` rows already run ss at
+   -40 °C through their temperatures, so those two benches were not run there again.
+   Every run was ``signoff sim signoff/huadq.toml BENCH -j 1`` with the arguments of
+   the table, on the tree of commit 537e5cd (schematic, transistors). At that commit
+   ``ser4to1`` and ``capture`` did not exit non-zero on a bit error, so they were
+   judged on the errors read from the output. Since commit b546a54 both exit 1 on any
+   bit error, and ``capture`` also on a DAC reversal.
 
-   The figures of each run against the limits of its rows are given in the following
-   table.
+   The three runs that did not pass cleanly are given in the following table, and
+   every other run met every limit of its rows. The crossed-corner figures of later
+   commits are in section 11.1 of the datasheet.
 
    .. list-table::
       :header-rows: 1
@@ -740,506 +538,289 @@ Each note gives a design failure met while building the slice, its cause and its
       * - Point
         - Bench
         - Arguments
-        - Figures (limit)
         - Result
-      * - ss -40 °C
-        - ser4to1
-        - ``--corner ss --at temp=-40``
-        - 0 errors in 128, clock to ``main`` 32.50 ps, edge 3.34 ps
-        - pass
-      * - ss -40 °C
-        - capture
-        - ``--corner ss --at temp=-40``
-        - 0 errors in 40, overdrive 1.68 mV (at least 1), clock to q 48.25 ps, trip shift
-          10.24 mV, Vref 465.5 to 631.8 mV with no reversal
-        - pass
       * - ff 105 °C 0.665 V
         - driver
         - ``--corner ff --at temp=105 --at vdd=0.665``
-        - impedance 49.13 to 49.55 ohm (45 to 55), swing 213.9 mV (200 to 300),
-          de-emphasis 6.01 dB (at least 5.5), step 2.50 dB (at most 3.0), ZQ range not
-          measured (note 11.4)
-        - pass, exit 1 on the ZQ range rows
-      * - ff 105 °C 0.665 V
-        - strobe
-        - ``--corner ff --at temp=105 --at vdd=0.665``
-        - range 336.8 ps (at least 250), step 2.91 ps (at most 5), 0 reversals (0), 0 idle
-          edges (0)
-        - pass
-      * - ff 105 °C 0.665 V
-        - ser4to1
-        - ``--corner ff --at temp=105 --at vdd=0.665``
-        - 0 errors in 128, clock to ``main`` 28.13 ps, edge 3.34 ps
-        - pass
-      * - ff 105 °C 0.665 V
-        - capture
-        - ``--corner ff --at temp=105 --at vdd=0.665``
-        - 0 errors in 40, overdrive 1.60 mV (at least 1), clock to q 40.18 ps, trip shift
-          9.74 mV, Vref 465.5 to 631.6 mV with no reversal
-        - pass
-      * - ff res_scale 1.2
-        - driver
-        - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - impedance 49.23 to 49.44 ohm (45 to 55), swing 280.1 mV (200 to 300),
-          de-emphasis 6.02 dB (at least 5.5), step 2.50 dB (at most 3.0), 0 ZQ trips
-          outside 0..63 (0), codes 39 and 38
-        - pass
-      * - ff res_scale 1.2
-        - strobe
-        - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - range 268.6 ps (at least 250), step 2.32 ps (at most 5), 0 reversals (0), 0 idle
-          edges (0)
-        - pass
+        - every figure within its limit, swing 213.9 mV (200 to 300), ZQ range not
+          measured and exit 1 on its rows (note 11.4)
       * - ff res_scale 1.2
         - ser4to1
         - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - none, ngspice stopped at 44.3 ps (note 11.2)
-        - fail
-      * - ff res_scale 1.2
-        - capture
-        - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - 0 errors in 40, overdrive 1.54 mV (at least 1), clock to q 30.92 ps, trip shift
-          9.73 mV, Vref 514.5 to 698.3 mV with no reversal
-        - pass
-      * - ss res_scale 0.8
-        - driver
-        - ``--corner ss --at temp=105 --at res_scale=0.8``
-        - impedance 49.35 to 49.88 ohm (45 to 55), swing 213.5 mV (200 to 300),
-          de-emphasis 6.01 dB (at least 5.5), step 2.50 dB (at most 3.0), 0 ZQ trips
-          outside 0..63 (0), codes 14 and 12
-        - pass
-      * - ss res_scale 0.8
-        - strobe
-        - ``--corner ss --at temp=105 --at res_scale=0.8``
-        - range 474.3 ps (at least 250), step 4.05 ps (at most 5), 0 reversals (0), 0 idle
-          edges (0)
-        - pass
-      * - ss res_scale 0.8
-        - ser4to1
-        - ``--corner ss --at temp=105 --at res_scale=0.8``
-        - 0 errors in 128, clock to ``main`` 39.49 ps, edge 4.21 ps
-        - pass
+        - no figure, ngspice stopped at 44.3 ps (note 11.2)
       * - ss res_scale 0.8
         - capture
         - ``--corner ss --at temp=105 --at res_scale=0.8``
-        - none, DAC operating point rejected at code 27 (note 11.3)
-        - fail
-
-   The ss -40 °C figures of ``ser4to1`` and ``capture`` agree with the datasheet's
-   section 5 to the digits given there. The strobe delay line holds no resistor, so its
-   delay figures with res_scale 1.2 at ff equal those of ff -40 °C in section 4.
+        - no figure, DAC operating point rejected at code 27 (note 11.3)
 
 11.2 Serialiser start at ff with res_scale 1.2
-   At ff -40 °C with res_scale 1.2 the ``ser4to1`` deck stopped 44.3 ps after its ``uic``
-   start with a time step too small (reported on ``xck0.n_m0_g``), on commit 537e5cd and
-   again on cacb8e1, and the bench gave no figure. Every node started from zero, and the
-   stop fell on the start-up of the driver that loads the serialiser. The code finger
-   node ``xdrv.xlegs.fn5`` rose from 0.675 V to 0.762 V, above the 0.735 V supply, and
-   fell to 0.347 V one 2 ps step later, which is the trapezoidal ringing of note 7.4. Its
-   DC level with ``main`` low is 21 mV.
+   At ff -40 °C with res_scale 1.2 the ``ser4to1`` deck stopped 44.3 ps after its
+   ``uic`` start with a time step too small (reported on ``xck0.n_m0_g``), on commit
+   537e5cd and again on cacb8e1 after 16 CPU s. The stop fell on the start-up of the
+   driver that loads the serialiser. Its code finger node ``xdrv.xlegs.fn5`` rose from
+   0.675 V to 0.762 V, above the 0.735 V supply, and fell to 0.347 V one 2 ps step
+   later, which is the trapezoidal ringing of note 7.4.
 
-   The driver and ODT now start from their DC state with ``main`` and ``post`` low. An
-   operating point of ``bench/ser4to1_state.sp`` gives it, and the transient starts from
-   it by ``.ic``, with the serialiser latches holding 0 as in note 8.1. The operating
-   point needs every node preset by ``.nodeset`` and the 1 Gohm shunts, because without
-   the shunts it failed gmin and source stepping at this point. It costs under a second.
-   The kit buffers and flip-flops still start from zero and settle within 20 ps, inside
-   the first word, which is not checked.
+   The driver and ODT now start by ``.ic`` from their DC state with ``main`` and
+   ``post`` low, given by an operating point of ``bench/ser4to1_state.sp``, and the
+   serialiser latches hold 0 as in note 8.1. That operating point needs every node
+   preset by ``.nodeset`` and the 1 Gohm shunts, without which it failed gmin and
+   source stepping here. The kit buffers and flip-flops still start from zero and
+   settle within 20 ps, inside the first word, which is not checked. With that start
+   the trapezoidal run still stopped at 6.66 ns, on ``xdrv.mainb`` at a data edge. A
+   retiming run that stops with a time step too small is therefore repeated with Gear
+   integration (``.options method=gear`` in ``ser4to1_retime.param``), and the bench
+   reports the repeat on its error output.
 
-   The preset start passed the first transitions, but the trapezoidal run still stopped
-   at 6.66 ns, on ``xdrv.mainb`` at a data edge. A retiming run that stops with a time
-   step too small is therefore repeated with Gear integration (``.options method=gear``
-   in ``ser4to1_retime.param``), and the bench reports the repeat on its error output.
-   The runs with ``signoff sim signoff/huadq.toml ser4to1 -j 1`` and the arguments given
-   (schematic, transistors) are given in the following table. The tt run needed no
-   repeat and gives the figures of cacb8e1 to 0.005 ps.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Arguments
-        - Commit
-        - Errors (of 128)
-        - Clock to ``main`` (ps)
-        - Edge (ps)
-        - CPU (s)
-      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - cacb8e1
-        - none, stopped at 44.3 ps
-        -
-        -
-        - 16
-      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - 2aea91f
-        - 0
-        - 21.19
-        - 2.94
-        - 1,227
-      * - ``--corner tt``
-        - cacb8e1
-        - 0
-        - 28.41
-        - 3.234
-        - 200
-      * - ``--corner tt``
-        - 2aea91f
-        - 0
-        - 28.41
-        - 3.239
-        - 238
-
-   At ff -40 °C with res_scale 1.2 the figures agree with the 21.15 ps and 2.98 ps of the
-   Gear run from zero outside ``signoff``. The 1,227 CPU s hold about 650 s of the
-   stopped trapezoidal run and about 580 s of the Gear run. The five ``make serialiser``
-   points have not been run again on 2aea91f.
+   On commit 2aea91f, ``signoff sim signoff/huadq.toml ser4to1 --corner ff --at
+   temp=-40 --at res_scale=1.2 -j 1`` (schematic, transistors) gives 0 errors in 128,
+   21.19 ps from clock to ``main`` and a 2.94 ps edge. A Gear run from zero outside
+   ``signoff`` gave 21.15 ps and 2.98 ps. The run's 1,227 CPU s hold about 650 s of the
+   stopped trapezoidal run and about 580 s of the Gear run. With ``--corner tt`` the
+   run needed no repeat and gives the figures of cacb8e1 to 0.005 ps. The five ``make
+   serialiser`` points have not been run again on 2aea91f.
 
 11.3 Vref DAC operating point at ss with res_scale 0.8
    The ``capture`` bench took the DAC levels from 64 plain operating points, one a code,
-   and every one of them needed dynamic gmin stepping. At ss 105 °C with res_scale 0.8
-   code 27 failed dynamic and true gmin stepping and converged only by source stepping,
-   and the bench's log check stopped on the warning before the capture and trip runs.
+   and every one needed dynamic gmin stepping. At ss 105 °C with res_scale 0.8 code 27
+   converged only by source stepping, and the bench's log check stopped on the warning
+   before the capture and trip runs.
 
    ``bench/capture_dac.sp`` now holds eight DACs, each with its own four slicer loads,
    and runs once for each eighth of the codes. ``capture_dac.param`` presets every tree
    node to the tap it reaches and every slicer to its reset state by ``.nodeset``, as
-   ``dac_levels`` of ``bench/blocks.py`` does (note 8.3). No code needs any stepping at
-   either corner below, and the 64 levels cost 18 CPU s at tt and at ss with res_scale
-   0.8. The relaxed ``abstol`` of the old deck was dropped, and the tt levels move by at
-   most 0.64 uV. Code 27 at ss with res_scale 0.8 gives 536.797 mV, the level that
-   source stepping found.
+   ``dac_levels`` of ``bench/blocks.py`` does (note 8.3). No code then needs any
+   stepping at tt or at ss with res_scale 0.8, and the 64 levels cost 18 CPU s. Code 27
+   at ss with res_scale 0.8 gives 536.797 mV, the level that source stepping found. The
+   relaxed ``abstol`` of the old deck was dropped, which moves the tt levels by at most
+   0.64 uV.
 
-   The runs with ``signoff sim signoff/huadq.toml capture -j 1`` and the arguments given
-   (schematic, transistors) are given in the following table.
+   The following table gives the runs of ``signoff sim signoff/huadq.toml capture
+   --corner ss --at res_scale=0.8 -j 1`` (schematic, transistors).
 
    .. list-table::
       :header-rows: 1
 
-      * - Arguments
-        - Commit
+      * - Commit
         - Figures
         - CPU (s)
-      * - ``--corner ss --at res_scale=0.8``
-        - cacb8e1
+      * - cacb8e1
         - none, DAC operating point rejected at code 27
         - 85
-      * - ``--corner ss --at res_scale=0.8``
-        - b546a54
+      * - b546a54
         - 0 errors in 40, clock to q 54.81 ps, overdrive 1.68 mV, kickback 0.33 mV, trip
           shift 10.25 mV, Vref 465.5 to 631.6 mV, largest step 2.64 mV, no reversal
         - 271
-      * - ``--corner tt``
-        - cacb8e1
-        - 0 errors in 40, clock to q 40.78 ps, overdrive 1.62 mV, kickback 0.395 mV, trip
-          shift 9.74 mV, Vref 490.0 to 665.0 mV, largest step 2.7785 mV, no reversal
-        - 229
-      * - ``--corner tt``
-        - b546a54
-        - 0 errors in 40, clock to q 40.78 ps, overdrive 1.62 mV, kickback 0.395 mV, trip
-          shift 9.74 mV, Vref 490.0 to 665.0 mV, largest step 2.7780 mV, no reversal
-        - 160
 
-   At ss with res_scale 0.8 the figures equal those that the bench's own functions gave
-   outside ``signoff`` on the source-stepped table. The five ``make capture`` points have
-   not been run again on b546a54.
+   These figures equal those that the bench's own functions gave outside ``signoff`` on
+   the source-stepped table. With ``--corner tt`` only the largest DAC step moved, from
+   2.7785 to 2.7780 mV. The five ``make capture`` points have not been run again on
+   b546a54.
 
 11.4 ZQ range and swing at the crossings
-   The driver bench checks the ZQ range with comparator offsets of plus and minus 30 mV
-   only at ss 105 °C and ff -40 °C. At ff 105 °C and 0.665 V the rows ``zq_range_ss``
-   and ``zq_range_ff`` therefore got no value, and ``signoff sim`` exited 1 on them
-   alone. ``calibrate_checked`` of ``bench/zq.py``, run at that point outside
-   ``signoff``, gives pull-up trip codes 2 to 24 and pull-down trip codes 5 to 19. They
-   are inside 0..63, but one code nearer the bottom than the 3 given for ff -40 °C in
-   note 3.5.
-   With res_scale 1.2 at ff the pull-up trips span 26 to 55, and with res_scale 0.8 at ss
-   4 to 27. The swing is lowest where res_scale 0.8 meets the 0.665 V supply (213.5 mV at
-   ss and 213.9 mV at ff), 14 mV above its limit, and highest with res_scale 1.2 at
-   0.735 V (280.1 mV).
+   In the runs of 11.1 (commit 537e5cd) the driver bench checked the ZQ range with
+   comparator offsets of plus and minus 30 mV only at ss 105 °C and ff -40 °C. At ff
+   105 °C and 0.665 V the rows ``zq_range_ss`` and ``zq_range_ff`` therefore got no
+   value, and ``signoff sim`` exited 1 on them alone. Note 11.7 later made the bench
+   check the range at every point. ``calibrate_checked`` of ``bench/zq.py``, run at that
+   point outside ``signoff``, gives pull-up trip codes 2 to 24 and pull-down trip codes
+   5 to 19. They are inside 0..63, but one code nearer the bottom than the 3 given for
+   ff -40 °C in note 3.5. With res_scale 1.2 at ff the pull-up trips span 26 to 55, and
+   with res_scale 0.8 at ss 4 to 27. The swing is lowest where res_scale 0.8 meets the
+   0.665 V supply (213.5 mV at ss and 213.9 mV at ff), 14 mV above its limit, and
+   highest with res_scale 1.2 at 0.735 V (280.1 mV).
 
 11.5 Capture start at ff with res_scale 1.2
    ``make crossed-corners`` runs each block's shortest bench at the four crossings of
    11.1 and the lane at ss with res_scale 0.8, and writes ``doc/crossed_corners.rst``
-   with ``bench/crossed_table.py``. Its driver, ``ser4to1`` and ``capture`` runs were
-   made at commit a583022 (``make -j3 -k crossed-corners`` with those eleven runs in
-   ``CROSS_PLAN``, transistors). Nine passed. At ff 105 °C and 0.665 V the driver exited
-   1 only because the ZQ range rows have no value there (11.4). At ff -40 °C with
-   res_scale 1.2 the ``capture`` bench stopped in its slicer deck: the 100 ns transient
-   that finds its operating point stopped with its time step too small at the DAC's
-   bottom tap (``xdac.tap0``), where the same run at commit 537e5cd had passed (11.1).
-   The retiming flip-flops of note 14.1 were added to the deck since then.
+   with ``bench/crossed_table.py``. At commit a583022 (``make -j3 -k crossed-corners``
+   with the driver, ``ser4to1`` and ``capture`` runs in ``CROSS_PLAN``, transistors)
+   the ``capture`` bench at ff -40 °C with res_scale 1.2 stopped in its slicer deck.
+   The 100 ns transient that finds its operating point stopped with its time step too
+   small at the DAC's bottom tap (``xdac.tap0``). The same run had passed at commit
+   537e5cd (11.1), before the retiming flip-flops of note 14.1 were added to the deck.
 
    The same deck starts at res_scale 1.0 and 0.8 at ff -40 °C. ``.nodeset`` levels for
    the DAC's nodes and ``rshunt=1e9`` did not start it at 1.2, and of five other
-   settings of the operating-point transient only a 200 ps step did. With that step the
-   ss point with res_scale 0.8 gave its figures to within 0.0001 ps and 0.00001 mV, but
-   the tt point then stopped in the same way, so the step was not kept. The failure is
-   listed in ``signoff/pending`` as part of ``crossed_corners``.
-
+   settings of the operating-point transient only a 200 ps step did. That step kept the
+   figures of the ss point with res_scale 0.8 to within 0.0001 ps and 0.00001 mV, but
+   the tt point then stopped in the same way, so it was not kept. The failure stood in
+   ``signoff/pending`` as part of ``crossed_corners`` until note 11.6.
 
 11.6 Capture operating point from the settled circuit
-   At commit ef158ab the crossed-corner run of ``capture`` at ff -40 °C with res_scale 1.2
-   (the ``CROSS_PLAN`` rule, ``signoff sim signoff/huadq.toml capture --corner ff --at
-   temp=-40 --at res_scale=1.2 -j 1``, transistors) exited 1 after 10 CPU s. The 100 ns
-   transient that finds the operating point of ``capture_slicers.sp`` stopped with its
-   time step too small, and every node in the listing was NaN. The node it names
-   (``xdac.tap0``) is only the first unknown of the deck, so it does not place the fault.
+   At commit ef158ab the crossed-corner run of ``capture`` at ff -40 °C with res_scale
+   1.2 exited 1 after 10 CPU s, because the 100 ns transient that finds the operating
+   point of ``capture_slicers.sp`` stopped with its time step too small. Every node in
+   the listing was NaN, and the node it names (``xdac.tap0``) is only the first unknown
+   of the deck.
 
    That transient starts every node at zero under the full supply, so the kit cells and
    slicers all switch within its first tens of picoseconds, at a step limit of 50 ps.
-   Run as a plain transient from zero with the same limit, the deck stopped 11 ps in,
-   during that switching, and no step down to 6e-23 s gave a converged point again.
-   Whether a start from zero fails depends on small details rather than on the corner.
-   The operating point alone was run outside ``signoff`` on copies of the deck at the
-   eight points of ``make capture`` and ``make crossed-corners``, each with the data
-   source held 2 mV below and 2 mV above the ideal mid-code level, on the tree of
-   ef158ab (transistors). The failures of these 16 starts are given in the following
-   table. KLU failed 3 of 16 at 50 ps and Gear 1 of 16, so neither was kept.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Step limit (ps)
-        - From zero
-        - From the settled state
-      * - 10
-        - 2 of 16
-        - 0 of 16
-      * - 20
-        - 2 of 16
-        - 0 of 16
-      * - 50
-        - 4 of 16
-        - 0 of 16
-      * - 200
-        - 3 of 16
-        - 0 of 16
+   Whether such a start fails depends on small details rather than on the corner. The
+   operating point alone was run outside ``signoff`` on copies of the deck at the eight
+   points of ``make capture`` and ``make crossed-corners``, each with the data source
+   held 2 mV below and 2 mV above the ideal mid-code level, on the tree of ef158ab
+   (transistors). From zero, 4 of these 16 starts failed at the 50 ps limit and 2 or 3
+   at limits of 10, 20 and 200 ps, while from the settled state none failed. KLU failed
+   3 of 16 at 50 ps and Gear 1 of 16, so neither was kept.
 
    ``bench/capture_start.sp`` now runs the circuit from zero (``uic``) for 250 ps at the
-   capture run's own 1 ps step limit, which ends 50 ps before the first clock edge. The
-   bench reads its last point from an ASCII raw file and presets the capture run with it
-   by ``.nodeset``, with the DAC taps and tree at their ladder levels and vref at the
-   level of the DAC run. The models' internal nodes (named with ``#``) are left out
-   because ngspice cannot preset them. The 100 ns transient is kept and now starts from
-   this state. Where plain Newton also converged from it (the five points above -40 °C)
-   the two gave the same vref to 0.1 µV. The circuit moved into
-   ``bench/capture_circuit.sp``, which both decks include.
+   capture run's own 1 ps step limit, which ends 50 ps before the first clock edge. Its
+   last point, read from an ASCII raw file, presets the 100 ns transient by
+   ``.nodeset``, with the DAC taps and tree at their ladder levels and vref at the level
+   of the DAC run. The models' internal nodes (named with ``#``) are left out because
+   ngspice cannot preset them. Where plain Newton also converged from this state (the
+   five points above -40 °C) the two gave the same vref to 0.1 µV. The circuit moved
+   into ``bench/capture_circuit.sp``, which both decks include.
 
-   A plain operating point from the same presets converged at -40 °C only with 1 Gohm
-   shunts, which moved vref by 0.6 mV at tt. Starting the capture run itself from
-   ``.ic`` levels with ``uic`` let vref fall 17 mV before the first clock edge, because
-   the models' internal nodes start at zero and draw their charge through the tree.
-   Neither was kept.
+   A plain operating point from the same presets was not kept, because it converged at
+   -40 °C only with 1 Gohm shunts, which moved vref by 0.6 mV at tt. Starting the
+   capture run itself from ``.ic`` levels with ``uic`` let vref fall 17 mV before the
+   first clock edge, because the models' internal nodes start at zero and draw their
+   charge through the tree.
 
-   The runs with ``signoff sim signoff/huadq.toml capture -j 1`` and the arguments given
-   (schematic, transistors) are given in the following table. The ff run is the
-   ``CROSS_PLAN`` rule (``make CROSS_RUNS=DIR DIR/ff_res_high-capture/run.txt``). The CPU
-   is the user time of the whole command.
+   The following table gives the runs of ``signoff sim signoff/huadq.toml capture
+   --corner ff --at temp=-40 --at res_scale=1.2 -j 1`` (schematic, transistors), the
+   ``CROSS_PLAN`` rule (``make CROSS_RUNS=DIR DIR/ff_res_high-capture/run.txt``). The
+   CPU is the user time of the whole command.
 
    .. list-table::
       :header-rows: 1
 
-      * - Arguments
-        - Commit
+      * - Commit
         - Figures
         - CPU (s)
-      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - ef158ab
+      * - ef158ab
         - none, the operating-point transient stopped
         - 9.7
-      * - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - 8a60606
+      * - 8a60606
         - 0 errors in 40, clock to q 30.976 ps, overdrive 1.539 mV, kickback 0.491 mV,
           trip shift 9.729 mV, Vref 514.49 to 698.25 mV, largest step 2.917 mV, no
           reversal
         - 29.3
-      * - ``--corner tt``
-        - ef158ab
-        - 0 errors in 40, clock to q 40.863 ps, overdrive 1.62077 mV, kickback
-          0.395471 mV, trip shift 9.736 mV, Vref 490.00 to 665.00 mV, largest step
-          2.778 mV, no reversal
-        - 28.6
-      * - ``--corner tt``
-        - 8a60606
-        - as ef158ab, with overdrive 1.62078 mV and kickback 0.395469 mV
-        - 33.1
 
-   The three other crossings were run by the same rule at ef158ab and 8a60606. At ff
-   105 °C and 0.665 V every figure is unchanged. At ss with res_scale 0.8 the overdrive
-   moved from 1.6840 to 1.6841 mV and the kickback from 0.33139 to 0.33129 mV. At ss
-   -40 °C the clock to q moved from 48.482 to 48.480 ps, the overdrive from 1.6819 to
-   1.6832 mV and the kickback from 0.32048 to 0.31918 mV. All three give 0 errors in 40.
-   The ss 105 °C, ff -40 °C and ff 105 °C points of ``make capture`` were not run.
+   The tt point (``--corner tt``) and the three other crossings, by the same rule, were
+   run on both commits and gave 0 errors in 40 each time. At ff 105 °C and 0.665 V no
+   figure changed. The largest changes were at ss -40 °C, where the clock to q moved
+   from 48.482 to 48.480 ps, the overdrive from 1.6819 to 1.6832 mV and the kickback
+   from 0.32048 to 0.31918 mV. The ss 105 °C, ff -40 °C and ff 105 °C points of ``make
+   capture`` were not run.
 
 11.7 ZQ range at every driver point
    At commit ef158ab, ``signoff sim signoff/huadq.toml driver --corner ff --at temp=105
    --at vdd=0.665 -j 1`` exited 1 with the rows ``zq_range_ss`` and ``zq_range_ff`` not
-   measured, and so did the run with ``--corner tt``, which judged them at 105 °C and
-   -40 °C. The bench checked the range with comparator offsets of plus and minus 30 mV
-   only at ss 105 °C and ff -40 °C, the points of the two rows in a whole ``signoff
-   run``. ``signoff sim`` judges both rows at whatever corner and point it runs the
-   bench.
+   measured, and so did the run with ``--corner tt``. The bench checked the range with
+   comparator offsets of plus and minus 30 mV only at ss 105 °C and ff -40 °C, the
+   points of the two rows in a whole ``signoff run``, while ``signoff sim`` judges both
+   rows at whatever point it runs the bench. The range is now checked at every point the
+   driver bench runs, at two comparator runs of about 2.2 CPU s each. A check table that
+   ``zq_search`` cannot read (exit status 2) now fails the bench, where it used to count
+   as one trip outside the range.
 
-   The range is now checked at every point the driver bench runs. This adds two
-   comparator runs of about 2.2 CPU s each to a point. A check table that ``zq_search``
-   cannot read (exit status 2) now fails the bench. It used to count as one trip
-   outside the range.
-
-   The runs with ``signoff sim signoff/huadq.toml driver -j 1`` and the arguments given
-   (schematic, transistors) are given in the following table. The check trip codes are
-   those that ``zq_search`` gives on the run's own tables at +30 and -30 mV. The CPU is
-   the user time of the whole command.
+   The following table gives the runs of ``signoff sim signoff/huadq.toml driver -j 1``
+   with the arguments given on commit 8a60606 (schematic, transistors). The check trip
+   codes are those that ``zq_search`` gives on the run's own tables at +30 and -30 mV.
 
    .. list-table::
       :header-rows: 1
 
       * - Arguments
-        - Commit
         - Trips outside 0..63
         - Check trip codes, pull-up and pull-down
-        - CPU (s)
       * - ``--corner ff --at temp=105 --at vdd=0.665``
-        - ef158ab
-        - not measured
-        -
-        - 20.4
-      * - ``--corner ff --at temp=105 --at vdd=0.665``
-        - 8a60606
         - 0
         - 2 to 24, 5 to 19
-        - 25.0
       * - ``--corner tt``
-        - ef158ab
-        - not measured
-        -
-        - 96.8
-      * - ``--corner tt``
-        - 8a60606
         - 0 at -40, 25 and 105 °C
         - 14 to 41, 17 to 36
-        - 100.5
       * - ``--corner ff --at temp=-40 --at res_scale=1.2``
-        - 8a60606
         - 0
         - 26 to 55, 29 to 50
-        - 27.5
       * - ``--corner ss --at temp=105 --at res_scale=0.8``
-        - 8a60606
         - 0
         - 4 to 27, 6 to 20
-        - 53.2
 
    Every other figure of these runs equals that of ef158ab. The two locked points of the
    rows, ss 105 °C and ff -40 °C, were not run again, and the fault ``zq_replica_shunt``
    was not run.
-
 
 12 Faults
 =========
 
 12.1 Clean run of the faults check
    In ``signoff run signoff/huadq.toml --only faults -j 2`` at commit fb4ab30 both
-   patched copies failed their rows on the schematic: ``zq_range_ss`` gave 2 with the
-   replica shunt fault (0 clean, ``signoff sim`` of ``driver`` at ss 105 °C) and
-   ``logic_bench`` gave 13 failed cases with the stale trip fault (0 clean). The check
-   still ended in error, because with ``--only faults`` it starts its own clean
-   reference run with an empty ``--items=``, which simulates every row of the
-   specification on one core and had not finished at the 60 minute time-out. When the
-   ``spec`` check runs in the same call, as in a whole run, no clean reference run is
-   started: ``--only spec,faults`` on a copy holding only the ``logic`` bench and the
-   stale trip fault listed the fault as caught in 136 s. Faults are therefore judged
-   in whole runs only. The wide phase buffer fault met the same time-out under
-   ``--only faults`` at commit d6e5c19, while its own copy failed ``margin_time`` with
-   0.109 UI at ss (0.588 UI clean, ``signoff sim signoff/huadq.toml model --corner ss``,
-   model on schematic block runs).
+   patched copies failed their rows on the schematic, ``zq_range_ss`` with 2 (replica
+   shunt fault) and ``logic_bench`` with 13 failed cases (stale trip fault), against 0
+   clean. The check still ended in error, because with ``--only faults`` it starts its
+   own clean reference run with an empty ``--items=``, which simulates every row of the
+   specification on one core and had not finished at the 60 minute time-out. No clean
+   reference run is started when the ``spec`` check runs in the same call, and ``--only
+   spec,faults`` on a copy holding only the ``logic`` bench and the stale trip fault
+   listed the fault as caught in 136 s. Faults are therefore judged in whole runs only.
+   The wide phase buffer fault met the same time-out at commit d6e5c19, while its own
+   copy failed ``margin_time`` with 0.109 UI at ss (0.588 UI clean, ``signoff sim
+   signoff/huadq.toml model --corner ss``, model on schematic block runs).
 
 12.2 Wide phase buffer after the retimed capture
    In the clean-clone CI run of commit 9bfecdb the faults check did not catch
    ``wide_phase_buffer``. Its copy of the ``model`` bench at ss stopped training with
-   ``train_flags`` 2 after 768 word clocks and 7,816 word errors, and the bench exits
-   with an error when training ends with a flag, so ``margin_time`` gave no figure, which
-   is no catch. Before the captures were retimed on ph1 the same fault trained and gave
-   0.109 UI. A likely cause, not yet run alone, is that the late ph1 now also clocks the
-   retiming of every slicer, so the fault moves the whole word. The fault's
-   severity is to be set again, on a model run at ss, so that training ends and the
-   margin falls under its row. Until then the item stands in ``signoff/pending``.
+   ``train_flags`` 2 after 768 word clocks and 7,816 word errors. The bench exits with
+   an error when training ends with a flag, so ``margin_time`` gave no figure, which is
+   no catch. Before the captures were retimed on ph1 the same
+   fault trained and gave 0.109 UI (12.1).
 
-   Patched copies of commit 0d2a238 with other widths of the two PMOS were run with
-   ``signoff sim signoff/huadq.toml model --corner ss`` (model on transistor block
-   runs). They give the following figures, against 0.568 UI clean.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - PMOS fins
-        - Training
-        - ``margin_time`` (UI)
-      * - 6
-        - done, no flag
-        - 0.468
-      * - 10
-        - done, no flag
-        - 0.354
-      * - 20 (the patch)
-        - ``train_flags`` 2
-        - none
-      * - 15
-        - done, no flag
-        - 0.215
-
-   At 15 fins training ends and ``margin_time`` falls under its 0.25 UI, so the patch
-   now draws the two PMOS with 15 fins. With it, ``signoff run signoff/huadq.toml
-   --only faults`` on commit 77efc6c ran the fault's copy of the ``model`` bench at ss,
-   which trained in 1,830 word clocks with no flag and failed ``margin_time`` at
-   0.215 UI, so the fault is caught. The other three faults and the clean copy were not
-   run to their end in that check.
+   The patch was first made milder. Copies of commit 0d2a238 with other widths of the
+   two PMOS were run with ``signoff sim signoff/huadq.toml model --corner ss`` (model on
+   transistor block runs), against 0.568 UI clean. At 6 and 10 fins training ended but
+   ``margin_time`` stayed above its 0.25 UI (0.468 and 0.354 UI). At 15 fins training
+   ended with no flag and ``margin_time`` fell to 0.215 UI, so the patch drew 15 fins.
+   ``signoff run signoff/huadq.toml --only faults`` on commit 77efc6c then caught the
+   fault, with 1,830 word clocks of training and 0.215 UI. The other three faults and
+   the clean copy were not run to their end in that check.
 
    The flag 2 at 20 fins came from the model's capture window and not from the logic.
    At 20 fins ph1 and ph3 lag ph2 by 63.6 ps at ss, more than the 61.6 ps by which the
    old window held slicer 0's capture edge, so the model took the next cycle's ph2 edge
    (note 17.4). With the window centred and the delay latency of note 17, the clean
-   branch and copies with the committed 15-fin patch and a 20-fin copy of it (kept under
-   ``build/faults``) were run by ``signoff sim signoff/huadq.toml model --corner ss
-   --out DIR``, each copy a clone of commit 88a1269 with the patch applied (model on
-   transistor block runs). They give the following figures.
+   branch and clones of commit 88a1269 with the patch at 15 and 20 fins (the 20-fin copy
+   kept under ``build/faults``) were run by ``signoff sim signoff/huadq.toml model
+   --corner ss --out DIR`` (model on transistor block runs). Each trained in 2,053
+   clocks with no flag and gave the figures of the following table.
 
    .. list-table::
       :header-rows: 1
 
       * - PMOS fins
         - ph1 and ph3 late (ps)
-        - Training
         - ``margin_time`` (UI)
         - ``margin_voltage`` (mV)
         - 12 dB: ``margin_time`` (UI), ``ber_12db``
       * - 2 (clean)
         - 0.9
-        - done, no flag, 2,053 clocks
         - 0.563
         - 52.4
         - 0.404, -36.6
       * - 15
         - 46.7
-        - done, no flag, 2,053 clocks
         - 0.216
         - 17.7
         - 0.095, -14.0
       * - 20
         - 63.6
-        - done, no flag, 2,053 clocks
         - 0.106
         - 11.9
         - 0, -2.7
 
-   At 20 fins training ends with no flag and ``margin_time`` falls 0.144 UI under its
-   0.25 UI, against 0.034 UI at 15 fins, so the patch again draws the two PMOS with 20
-   fins. Only the patch changed, and no part of the design.
+   At 20 fins ``margin_time`` falls 0.144 UI under its 0.25 UI, against 0.034 UI at 15
+   fins, so the patch again draws the two PMOS with 20 fins. Only the patch changed, and
+   no part of the design.
 
    With the guard back at 2 (note 17.5), a clone of commit 8288d88 with the 20-fin
-   patch applied ran ``signoff sim signoff/huadq.toml model --corner ss`` (model on
-   transistor block runs): at 9 dB training ended with no flag in 1,831 clocks and
-   ``margin_time`` was 0.073 UI and ``margin_voltage`` 9.1 mV, so the fault is caught.
-   At 12 dB training ended with ``train_flags`` 2 and that point gave no figure. The
-   clean tree on the same commit gave 0.568 UI. The faults check of a whole run is the
-   CI run that the README names.
+   patch ran ``signoff sim signoff/huadq.toml model --corner ss`` (model on transistor
+   block runs). At 9 dB training ended with no flag in 1,831 clocks, and ``margin_time``
+   was 0.073 UI and ``margin_voltage`` 9.1 mV, so the fault is caught. At 12 dB training
+   ended with ``train_flags`` 2 and gave no figure. The clean tree on the same commit
+   gave 0.568 UI. The faults check of a whole run is the CI run that the README names.
 
 13 CI cost
 ==========
