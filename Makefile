@@ -89,13 +89,19 @@ capture: tools
 # ----------------------------------------------------------------------
 # They need matplotlib. The eye is drawn from a finished lane run folder
 # at ss (signoff sim $(CONFIG) lane --corner ss --at wire_cap=1.5e-16).
+# Every plot prints a line naming its run. Set the label on the command
+# line when the plot is drawn from another tree's run folder, since the
+# default names the commit of this tree.
 
-LANE_RUN := build/signoff/huadq.sim.lane/spec/lane/ss_wire_cap_1.5e-16
+LANE_RUN    ?= build/signoff/huadq.sim.lane/spec/lane/ss_wire_cap_1.5e-16
+PLOT_COMMIT ?= $(shell git describe --always --dirty)
+CHANNEL_RUN ?= make plots, commit $(PLOT_COMMIT), channel model and ngspice .ac
+EYE_RUN     ?= signoff sim lane at ss and wire_cap 1.5e-16, commit $(PLOT_COMMIT), schematic (transistors)
 
 plots: tools
 	$(BIN)/channel_gen --params model/channel/board.params --loss-db 9.0 --out build/plots/channel
-	python3 plots/channel_loss.py build/plots/channel
-	python3 plots/eye.py $(LANE_RUN)
+	python3 plots/channel_loss.py build/plots/channel --run "$(CHANNEL_RUN)"
+	python3 plots/eye.py $(LANE_RUN) --run "$(EYE_RUN)"
 
 clean:
 	rm -rf build
@@ -137,6 +143,7 @@ block-tables: tools
 
 MODEL_OPTIONS   := --noise-rms 0.002 --jitter-rms 1e-12 --seed 7 --dm auto
 MODEL_PLOTS     := build/plots
+MODEL_RUN       ?= make plots-model, commit $(PLOT_COMMIT), model
 LANE_CPU_PER_UI ?= 6.08
 TRAIN_CORNER    ?= tt
 TRAIN_FIGURES   := training_clocks train_done train_flags margin_ui margin_mv ber_log10 \
@@ -162,8 +169,10 @@ plots-model: $(BIN)/huadq_model
 	$(BIN)/huadq_model --blocks tests/cases/blocks/ss $(MODEL_OPTIONS) \
 	    --trace $(MODEL_PLOTS)/training_ss.txt --bathtub $(MODEL_PLOTS)/bathtub_ss.txt \
 	    > $(MODEL_PLOTS)/model_ss.txt
-	python3 plots/training.py $(MODEL_PLOTS)/training_ss.txt --out doc/img/training_ss.png
-	python3 plots/bathtub.py $(MODEL_PLOTS)/bathtub_ss.txt --out doc/img/bathtub_ss.png
+	python3 plots/training.py $(MODEL_PLOTS)/training_ss.txt --out doc/img/training_ss.png \
+	    --run "$(MODEL_RUN)"
+	python3 plots/bathtub.py $(MODEL_PLOTS)/bathtub_ss.txt --out doc/img/bathtub_ss.png \
+	    --run "$(MODEL_RUN)"
 
 model-speed: $(BIN)/huadq_model
 	mkdir -p build
@@ -302,6 +311,8 @@ crossed-clean:
 FLOW_RUN   := build/flow/make
 FLOW_CHECK := build/flow/check
 FLOW_CORES ?= $(shell nproc)
+ROUTED_GDS ?= $(FLOW_RUN)/flow/results/asap7/huadq_logic/base/6_final.gds
+ROUTED_RUN ?= make flow, commit $(PLOT_COMMIT), routed logic
 
 .PHONY: flow flow-check plot-routed
 
@@ -313,8 +324,9 @@ flow-check:
 	rm -rf $(FLOW_CHECK)
 	python3 bench/flow.py --early --work $(FLOW_CHECK) --cores $(FLOW_CORES)
 
+# The plot needs the klayout module and matplotlib in $(PYTHON_EXE).
 plot-routed:
-	$(PYTHON_EXE) plots/routed.py --gds $(FLOW_RUN)/flow/results/asap7/huadq_logic/base/6_final.gds \
+	$(PYTHON_EXE) plots/routed.py --gds $(ROUTED_GDS) --run "$(ROUTED_RUN)" \
 	    --out doc/img/routed_logic.png
 
 # ----------------------------------------------------------------------

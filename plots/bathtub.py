@@ -99,6 +99,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bathtub", help="bathtub file written by huadq_model --bathtub")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "img", "bathtub_ss.png"))
+    parser.add_argument("--run", required=True, help="label of the run, printed under the plot")
     options = parser.parse_args()
 
     run, time, voltage = read_bathtub(options.bathtub)
@@ -119,9 +120,9 @@ def main():
             f"noise {float(run['noise_rms_v']) * 1e3:g} mV rms, "
             f"jitter {float(run['jitter_rms_s']) * 1e12:g} ps rms, "
             f"de-emphasis {run['dm_code']}.\nStatistical eye, windows at 1e-12 (dotted line) "
-            "for the worst DQ in time and in voltage.")
+            f"for the worst DQ in time and in voltage.\n{options.run}")
     figure.text(0.01, 0.01, note, fontsize=7, color="dimgray")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(options.out)
 
 

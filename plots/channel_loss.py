@@ -89,6 +89,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the channel's analytic and ladder |S21|.")
     parser.add_argument("folder", help="output folder of channel_gen")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "img", "channel_loss.png"))
+    parser.add_argument("--run", required=True, help="label of the run, printed under the plot")
     args = parser.parse_args()
 
     for name in ("channel.sp", "channel_s21.txt", "channel.info"):
@@ -114,7 +115,8 @@ def main():
     axes.set_xlim(0.01, 20)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
-    figure.tight_layout()
+    figure.text(0.01, 0.01, args.run, fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
 
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     figure.savefig(args.out)

@@ -4,6 +4,7 @@
 # ======================================================================
 
 import argparse
+import io
 import os
 import sys
 
@@ -11,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from PIL import Image
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
@@ -30,14 +32,15 @@ def flight_time(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="folder of a lane run (its SIGNOFF_DIR)")
+    parser.add_argument("folder", help="folder of a lane run (its SIGNOFF_DIR)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "img", "eye_ss.png"))
     parser.add_argument("--title", default="Slicer input, ss 105 °C, PRBS-7, trained codes")
+    parser.add_argument("--run", required=True, help="label of the run, printed under the plot")
     options = parser.parse_args()
 
-    wave = os.path.join(options.run, "lane.txt")
-    bits = os.path.join(options.run, "lane_bits.txt")
-    flight = flight_time(options.run)
+    wave = os.path.join(options.folder, "lane.txt")
+    bits = os.path.join(options.folder, "lane_bits.txt")
+    flight = flight_time(options.folder)
     window = (lane.arrival_time(flight) + lane.LEAD_BITS * lane.UI,
               lane.arrival_time(flight) + (lane.LEAD_BITS + lane.COMPARED_BITS) * lane.UI)
     figures = lane.eye(wave, "v(dq_rx)", bits, window, lane.lag_range(flight))
@@ -62,8 +65,15 @@ def main():
     axes.set_title(f"{options.title}: height {figures['eye_height_mv']:.1f} mV, "
                    f"width {figures['eye_width_ui']:.2f} UI, {int(figures['eye_bits'])} bits")
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(options.out)
+    figure.text(0.01, 0.01, options.run, fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+
+    # The overlaid traces give thousands of shades, so a palette of 64
+    # colours is used to keep the PNG small.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    picture = Image.open(buffer).convert("RGB").quantize(colors=64)
+    picture.save(options.out, optimize=True)
 
 
 if __name__ == "__main__":

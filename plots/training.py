@@ -70,6 +70,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("trace", help="trace file written by huadq_model --trace")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "img", "training_ss.png"))
+    parser.add_argument("--run", required=True, help="label of the run, printed under the plot")
     options = parser.parse_args()
 
     values, rows = read_trace(options.trace)
@@ -111,8 +112,8 @@ def main():
     axes.set_title(f"Training trace of DQ 0, {corner}")
     axes.grid(alpha=0.3)
     figure.text(0.01, 0.01, note + ".\nStrobe sweeps are judged on all eight DQ, "
-                "the Vref sweep on DQ 0 alone.", fontsize=7, color="dimgray")
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+                f"the Vref sweep on DQ 0 alone.\n{options.run}", fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(options.out)
 
 
