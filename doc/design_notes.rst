@@ -1527,9 +1527,8 @@ flow's defaults.
    The setup miss is the ``des4to16`` write enable, from ``count`` through a chain of
    buffers to the 128 bits of an entry on ``clk_rx`` (``entry[248]``), which the clock
    tree database had given 1.0 ps with placement parasitics. The plot
-   ``doc/img/routed_logic.png`` was first drawn from this run's ``6_final.gds`` by
-   ``plots/routed.py``, and the present plot is from the CI run of commit 4d8dd51. The
-   routed runs after the cut of note 15.8 failed instead at the path of note 15.9, and
+   ``doc/img/routed_logic.png`` was first drawn from this run's ``6_final.gds``, and the
+   present plot is from the release run of commit 93d37aa. The routed runs after the cut of note 15.8 failed instead at the path of note 15.9, and
    the write enables failed again at commit 982b687 (note 15.13).
 
 15.8 Cells cut at their cause

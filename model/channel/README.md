@@ -85,4 +85,4 @@ The segment delay and the loss target factor were set on these runs. At 3 dB and
 
 ## 6 Plot
 
-`plots/channel_loss.py DIR` runs an ngspice `.ac` on DIR/channel.sp and draws the ladder and analytic \|S21\| into `doc/img/channel_loss.png`.
+`plots/channel_loss.py DIR --run LABEL` runs an ngspice `.ac` on DIR/channel.sp and draws the ladder and analytic \|S21\| into `doc/img/channel_loss.png`, with LABEL naming the run under the plot. `make plots` passes the commit as the label.
