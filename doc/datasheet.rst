@@ -6,41 +6,87 @@ huadq write data slice
 =============
 
 huadq carries one DQ bit and its forwarded differential strobe at 8 Gb/s (UI = 125 ps)
-from the memory controller to DRAM-side samplers. It is built at transistor level on
-ASAP7 low-threshold FinFETs from one supply, VDD = VDDQ = 0.70 V within 5%, over -40 to
-105 °C. The design is pre-layout on predictive models, so every figure here is from the
-schematic netlists with 0.15 fF of estimated wire load on every driven net.
+from the memory controller of an accelerator SoC to DRAM-side samplers, and returns each
+16-bit word at 500 MHz. It is built at transistor level on ASAP7 low-threshold FinFETs
+from one supply, VDD = VDDQ = 0.70 V within 5%, over -40 to 105 °C, and is a pre-layout
+design on predictive models. Word-clock logic in SystemVerilog calibrates the driver and
+trains the strobe delay and each DQ's Vref. A bit-by-bit C++ link model around the
+Verilated logic trains a byte of eight DQ on parameters from transistor block runs at
+the same corner, and the transistor lane then runs at the codes that it found.
 
 The driver is a reduced-swing voltage-mode driver with an extra current path (Song, Kim
 and Jeong, "A Reduced-Swing Voltage-Mode Driver for Low-Power Multi-Gb/s Transmitters",
 section III). Twelve legs of 840 ohm switch the pad to either rail and a shunt R_B of
 175 ohm holds it towards VDDQ, so the output is 50 ohm in both states and the swing into
 a 50 ohm termination to VDDQ is VDDQ·(R_B∥R_L)/(R_A + R_B∥R_L) = 250 mV. The current
-flows only while the line is low, which is where the energy per bit is saved. De-emphasis
-moves k = 1, 2 or 3 legs to the inverted one-UI-late data, giving 20·log10(12/(12-2k)) =
-1.6, 3.5 and 6.0 dB with the impedance unchanged.
+flows only while the line is low, which is where the energy per bit is saved.
+De-emphasis moves k = 1, 2 or 3 legs to the inverted one-UI-late data, giving
+20·log10(12/(12-2k)) = 1.6, 3.5 and 6.0 dB with the impedance unchanged.
+
+The strobe is a 1010 pattern from a second serialiser. It passes a switched-load delay
+line of 128 codes, and then a driver, a channel and an ODT for each of its two wires. At
+the DRAM side a strobe receiver and a divide-by-two give four 2 GHz phases one UI apart.
+A repeated H-tree carries each phase to the eight DQ of the byte through the same wire
+and the same repeaters, so the tree adds one delay for the byte, which the strobe
+training absorbs, and no skew between DQ. Each DQ has four untrimmed StrongARM slicers,
+one on each phase, against its own resistor-ladder Vref DAC. Each decision is captured
+by a kit flip-flop two phases later and retimed onto ph1, and the logic reads the four
+bits of a DQ on ph3 as ``clk_rx``, 2 UI from either edge.
 
 The blocks of the slice and the word-clock logic are connected as in the following
-diagram. The strobe path has its own serialiser and the delay line, and then a driver,
-a channel and an ODT for each of its two wires.
+diagram.
 
 ::
 
     d0..d3 ─► ser4to1 ─► drv (12 legs + R_B) ─► pad ─► channel ─► pad ─┬─► odt ─► VDDQ
     2 Gb/s    ck0..ck3     ▲ pu, pd, dm                               └─► strongarm x4 ─► q0..q3
-                           │                                                ▲      ▲ vref_dac
+                           │                                     sck0..sck3 ▲      ▲ vref_dac
     ZQ 600 ohm ─► zq_replica + strongarm (two-polarity search)             │      │
-    1010 ─► ser4to1 ─► dly_line ─► drv x2 ─► pads ─► channel x2 ─► pads ─► odt x2, strobe_rx ─► div2 ─► ph0..ph3
+    1010 ─► ser4to1 ─► dly_line ─► drv x2 ─► pads ─► channel x2 ─► pads ─► odt x2, strobe_rx ─► div2 ─► phase_tree ─► 8 DQ
 
     word[15:0] ─► huadq_logic: ser16to4 ─► d0..d3            q0..q3 ─► des4to16 ─► FIFO ─► word_align ─► prbs check
                   zq_cal, train_seq, regs ─► pu, pd, dm, dl, v (per DQ) ◄── zq comparator, checker results
 
-2 Blocks
-========
+The phase tree carries each phase from the divider to the eight DQ as in the following
+diagram. Its wire is on M6, and each leaf gives its DQ the four slicer clocks sck0 to
+sck3.
 
-Each block is a hand-written subcircuit in ``spice/``. The leaf cells are listed to the
-sign-off command, and ``drv``, ``odt`` and the lane top are included by the benches.
-The cells are given in the following table.
+::
+
+    div2 ─► ph0..ph3, each phase alike
+      │
+      root ─┬─► side ── 150 µm, two repeaters ──► group ─┬─ 50 µm ─► pair ─┬─ 25 µm ─► DQ 0
+            │                                            │                 └─ 25 µm ─► DQ 1
+            │                                            └─ 50 µm ─► pair ─┬─ 25 µm ─► DQ 2
+            │                                                              └─ 25 µm ─► DQ 3
+            └─► side ── 150 µm, two repeaters ──► group ─┬─ 50 µm ─► pair ─┬─ 25 µm ─► DQ 4
+                                                         │                 └─ 25 µm ─► DQ 5
+                                                         └─ 50 µm ─► pair ─┬─ 25 µm ─► DQ 6
+                                                                           └─ 25 µm ─► DQ 7
+
+The root has 8 fins a side, the side drivers and the two repeaters that split each 150
+µm segment into lengths of 50 µm have 32, the group repeaters 48, and the pair repeaters
+48 NMOS and 64 PMOS fins. Each phase passes six inverters, so the leaf keeps the
+divider's polarity (design note 16).
+
+No analog block is drawn on ASAP7, so every transistor figure in this datasheet is from
+the schematic netlists with 0.15 fF of estimated wire load on every driven net (0.30 fF
+in section 11), and none is from an extracted layout. Each figure says whether it comes
+from the transistors, the link model or the routed logic, and names its run. Unless a
+table names another run, the figures of the sign-off benches come from the release run
+of commit 93d37aa, ``signoff run signoff/huadq.toml --release``, which is called the
+release run below. Its last line was SIGNOFF PASS, with 48 of 48 items of the
+specification and 4 of 4 faults passed.
+
+2 Ports
+=======
+
+2.1 Analog cells
+----------------
+
+Each transistor cell is a hand-written subcircuit in ``spice/``. The leaf cells are
+listed to the sign-off command, and ``drv``, ``odt`` and the lane top are included by
+the benches. The cells and their ports are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +98,7 @@ The cells are given in the following table.
    * - ser4to1
      - d0..d3 ck0..ck3 main post vdd vss
      - samples the four 2 Gb/s inputs on ck2, re-latches each on the phase before its
-       window, and merges them on quarter-rate windows; ``post`` is ``main`` one UI later
+       window, and merges them on quarter-rate windows. ``post`` is ``main`` one UI later
    * - drv_leg
      - main postb sel pu0..pu5 pd0..pd5 pad vdd vss
      - one of twelve legs: data select, pre-driver, base finger and six binary-weighted
@@ -60,7 +106,7 @@ The cells are given in the following table.
    * - drv
      - main post dm0 dm1 pu0..pu5 pd0..pd5 pad vdd vss
      - twelve legs, R_B and the de-emphasis decode (legs 3 to 11 as one instance with
-       ``mult=9``); ``drv_strobe`` is the same without de-emphasis, for the strobe
+       ``mult=9``), and ``drv_strobe`` is the same without de-emphasis, for the strobe
    * - odt_leg
      - pu0..pu5 pad vdd vss
      - the leg's finger bank held high, without data select and pre-driver
@@ -80,7 +126,7 @@ The cells are given in the following table.
    * - dly_line
      - in out dl0..dl6 vdd vss
      - 32-stage switched-load delay line, 128 codes, each stage carrying q or q+1 unit
-       loads so that no code can reverse; a unit is a 6-fin transmission gate and a
+       loads so that no code can reverse. A unit is a 6-fin transmission gate and a
        drawn 0.54 fF capacitor, so wire is a small share of it
    * - strobe_rx
      - dqs_t dqs_c iref out outb vdd vss
@@ -93,490 +139,20 @@ The cells are given in the following table.
      - ph0..ph3 sck0..sck3 vdd vss
      - one-dimensional H-tree of equal M6 wire (150, 50 and 25 µm) with repeaters at the
        root, every 50 µm along the 150 µm segments and at the group and pair centres,
-       from the divider to the eight DQ; DQ 0 has its whole branch, the other seven end
-       in replicas of their clock inputs, and every leaf carries equal loads
+       from the divider to the eight DQ. DQ 0 has its whole branch and the other seven end
+       in replicas of their clock inputs. Every leaf carries equal loads
 
-3 Driver
-========
-
-The driver bench calibrates the codes at its own corner with the ZQ replica and the
-comparator's own fixed-seed offset, then measures the driver with the ODT in place. The
-impedance is ΔV/ΔI of the driver's own current through a 0 V source between driver and
-pad, over ±1 mA about each state's level, at every de-emphasis setting. The results of
-``signoff sim signoff/huadq.toml driver --corner C --at wire_cap=1.5e-16 -j 1`` on
-commit 040d3a8 (transistors, runs of ``make wire-loads``) are given in the following
-table, as ranges over -40, 25 and 105 °C. The ZQ code is the
-mean of the two trip codes rounded down (design note 9.4).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Pull-up impedance, dm 0 to 3 (ohm)
-     - 48.87 to 49.25
-     - 49.20 to 49.74
-     - 48.85 to 49.57
-     - 45 to 55
-   * - Pull-down impedance, dm 0 to 3 (ohm)
-     - 48.89 to 49.33
-     - 49.10 to 49.88
-     - 49.15 to 49.89
-     - 45 to 55
-   * - DC swing at the ODT (mV)
-     - 250.9 to 252.2
-     - 253.1 to 255.2
-     - 235.1 to 237.2
-     - 200 to 300
-   * - De-emphasis, dm 1, 2, 3 (dB)
-     - 1.58, 3.52, 6.02
-     - 1.58, 3.52, 6.02
-     - 1.58, 3.52, 6.02
-     - largest at least 5.5
-   * - Largest de-emphasis step (dB)
-     - 2.50
-     - 2.50
-     - 2.50
-     - at most 3.0
-   * - Pull-up and pull-down codes
-     - 26 to 27, 25 to 26
-     - 41 to 42, 39 to 40
-     - 11 to 12, 10 to 11
-     -
-   * - ZQ trip codes outside 0..63 at ±30 mV offset
-     - 0 (commit 8a60606)
-     - 0 (at 105 °C)
-     - 0 (at -40 °C)
-     - 0
-
-The chord resistance of a calibrated leg at VDDQ/2 and its slope at the low level agree
-within 0.5%, so the fingers' switches keep the leg linear. With comparator offsets of
-plus and minus 30 mV every trip code stays inside 0..63 at every point the driver bench
-runs, and the rows ``zq_range_ss`` and ``zq_range_ff`` hold it at ss 105 °C and ff
--40 °C. The nearest trips to the ends of the range are code 2 at ff 105 °C and 0.665 V
-and code 55 at ff -40 °C with res_scale 1.2 (design note 11.7).
-
-4 Strobe path
-=============
-
-The delay line is measured on all 128 codes with a 125 ps pulse of a 1010 train, loaded
-by two inverters standing in for the two strobe drivers. The receiver and divider are
-driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF, and
-the divider drives the phase tree, with DQ 0's slicers and flip-flops on its leaf and the
-other seven DQ as the tree's replica clock inputs. The phase spacing is measured at the
-leaf. An
-idle run holds both inputs of two receivers, at plus and minus ``offset_sigma``, at VDDQ
-through 25 ohm for 9 ns and counts the edges of each receiver and its divider after the
-first nanosecond. The latch run ramps the receiver input in steps from idle and finds
-the input at which the held level first flips. The results of
-the ``strobe`` bench in the clean-clone CI run of commit 8625400 (``make ci-time``,
-transistors) are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt -40 °C
-     - tt 105 °C
-     - ss -40 °C
-     - ss 105 °C
-     - ff -40 °C
-     - ff 105 °C
-     - Limit
-   * - Reversals
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Largest step (ps)
-     - 2.98
-     - 3.47
-     - 3.67
-     - 4.32
-     - 2.58
-     - 2.95
-     - at most 5 at ss
-   * - Smallest step (ps)
-     - 2.09
-     - 2.40
-     - 2.64
-     - 3.10
-     - 1.60
-     - 1.91
-     -
-   * - Range (ps)
-     - 327.8
-     - 376.3
-     - 418.1
-     - 479.7
-     - 265.9
-     - 304.8
-     - at least 125 at ff, 250 by the project row
-   * - Code 0 delay (ps)
-     - 138.9
-     - 158.8
-     - 170.9
-     - 195.7
-     - 116.5
-     - 132.5
-     -
-   * - Phase spacing error at the leaf (ps, commit f86a1f5)
-     - 0.05
-     - 0.08
-     - 0.02
-     - 0.01
-     - 0.08
-     - 0.10
-     -
-   * - Phase spacing error of div2 (ps, commit f86a1f5)
-     - 0.02
-     - 0.03
-     - 0.01
-     - 0.01
-     - 0.00
-     - 0.00
-     -
-   * - Receiver duty-cycle error (ps, commit f86a1f5)
-     - 0.06
-     - 0.84
-     - 0.66
-     - 0.96
-     - 0.58
-     - 0.50
-     -
-   * - Leaf duty-cycle error (ps, commit f86a1f5)
-     - 5.45
-     - 6.34
-     - 6.86
-     - 8.25
-     - 4.57
-     - 5.27
-     -
-   * - Edges with an idle strobe
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0 by the project row ``strobe_idle``
-   * - Latch input from idle to its nearer trip (mV)
-     - 229.1
-     - 178.9
-     - 225.3
-     - 168.2
-     - 233.7
-     - 186.0
-     - at least 55 by the project row ``strobe_latch_hold``
-   * - Latch hysteresis (mV)
-     - 531.2
-     - 453.5
-     - 540.3
-     - 459.9
-     - 520.1
-     - 442.0
-     -
-
-The range at ff is more than 2 UI, so a whole passing window lies inside the range at
-every strobe-to-data skew. With every wire load doubled the largest step at ss is 4.19
-and 4.77 ps at -40 and 105 °C (design note 5.10). The rows marked with commit f86a1f5
-come from ``signoff sim signoff/huadq.toml strobe --corner C -j 2`` on that commit
-(transistors), after the receiver and idle runs were given the phase tree and the byte's
-clock loads (design note 16.6). Every leaf is high for 4.6 to 8.3 ps less than half the
-2 GHz period, which no row reads. The tree's figures, from the strobe-path block runs of
-the ``model`` bench on commit aed054f (``signoff sim signoff/huadq.toml model --corner C
---at channel_loss_db=9.0 [--at wire_cap=3e-16] -j 2``, transistors), are given in the
-following table at both wire loads (design note 16.7).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Tree delay, divider output to leaf, 0.15 fF (ps)
-     - 64.8
-     - 83.1
-     - 51.2
-     -
-   * - Tree delay, divider output to leaf, 0.3 fF (ps)
-     - 94.5
-     - 123.4
-     - 72.8
-     -
-   * - Leaf edge, 10 to 90%, worst phase and edge, 0.15 fF (ps)
-     - 12.5
-     - 16.7
-     - 9.8
-     - at most 30 at ss by the project row ``phase_tree_edge``
-   * - Leaf edge, 10 to 90%, worst phase and edge, 0.3 fF (ps)
-     - 18.2
-     - 24.6
-     - 13.8
-     - at most 30 at ss by the project row ``phase_tree_edge_wire2x``
-
-5 Serialiser and slicer capture
-===============================
-
-The serialiser bench drives d0..d3 from kit flip-flops on ck0 with PRBS-7 and loads
-``main`` and ``post`` with a real driver and ODT. It checks both outputs at the centre of
-64 windows. The capture bench clocks four slicers on four phases one UI apart, drives
-their input at ±2 mV about a Vref from the DAC through 25 ohm and 200 fF, and captures
-each slicer in a kit flip-flop 2 UI after its decision. The captures of slicers 0 to 2
-are retimed onto ph1 beside slicer 3's, and the word is read on ph3, as in the lane. On
-the retimed capture (commit 345fe58) the ``capture`` bench at ss -40 °C gave 0 errors in
-40 bits at 1.68 mV of overdrive, with 48.5 ps from clock to decision. The results of benches
-``ser4to1`` and ``capture`` (transistors, ``make serialiser`` and ``make capture``) on
-the tree of commit 386c4a9 are given in the following table. The two benches have since
-moved their decks into ``bench/`` and gained the start mends of design notes 11.2 and
-11.3, and these points have not been run again on them. Their self-tests run in ``make
-test``. The capture run's operating point is a 100 ns transient that starts from the circuit's
-own state, the last point of a 250 ps run from zero that ends before the first clock
-edge, with the Vref DAC preset to its levels (design note 11.6).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt 25 °C
-     - ss -40 °C
-     - ss 105 °C
-     - ff -40 °C
-     - ff 105 °C
-   * - Serialiser errors, main and post (of 128)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Clock to ``main`` (ps)
-     - 28.4
-     - 32.5
-     - 39.5
-     - 21.1
-     - 25.2
-   * - Capture errors at 2 mV overdrive (of 40)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Slicer clock to q at 2 mV (ps)
-     - 40.8
-     - 48.3
-     - 54.8
-     - 30.9
-     - 36.4
-   * - Trip shift for vos = 10 mV (mV)
-     - 9.74
-     - 10.24
-     - 10.24
-     - 9.74
-     - 9.74
-
-The Vref DAC spans 490.0 to 665.0 mV at tt with a largest step of 2.78 mV and no
-reversal. Slicer kickback moves Vref by at most 0.5 mV at the sampling instants.
-
-6 Channel
-=========
-
-The channel is the project's own model of a memory-down path: controller package, 50 ohm
-stripline and DRAM package, with 9.0 dB of loss at 4 GHz between 50 ohm ports. A 200 fF
-pad and ESD capacitance is placed at each end by the lane. The stripline is an RLGC
-ladder whose length is solved from the loss. No compliance with a standard is claimed.
-The figures of the channel tests (``make test``) are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - 9 dB
-     - 12 dB
-   * - Stripline length (mm)
-     - 378.9
-     - 506.6
-   * - Flight time (ns)
-     - 2.554
-     - 3.400
-   * - Ladder segments
-     - 170
-     - 226
-   * - Ladder loss at 4 GHz (dB)
-     - 8.97
-     - 11.94
-   * - Largest ``.ac`` error to 12 GHz (dB)
-     - 0.13
-     - 0.17
-   * - Pulse response rms error (% of peak)
-     - 1.11
-     - 1.38
-
-.. image:: img/channel_loss.png
-
-7 Transistor lane
-=================
-
-The lane carries PRBS-7 through every block of the data path as transistors: kit
-flip-flops on ck0 feed the serialiser, which drives the twelve-leg driver, a 200 fF pad,
-the 9 dB channel, a 200 fF pad, the ODT and four StrongARM slicers against the Vref DAC.
-The strobe path has its own serialiser, the delay line, two drivers, two channels, two
-ODTs, the receiver, the divider and the phase tree, whose DQ 0 leaf clocks the slicers,
-the capture and retiming flip-flops and the logic's ``clk_rx``. Each slicer and the receiver
-carry a fixed-seed threshold offset of sigma 10 mV, the same draws as DQ 0 and the
-receiver of the block runs. The codes come from training: the ``lane`` bench runs the
-block runs of its corner, trains the logic on the link model, and simulates the lane at
-the model's ZQ codes, de-emphasis, strobe delay and DQ 0's Vref. The main run simulates
-187 UI (24 UI of lead-in) and compares 132 bits, each slicer output captured 2 UI after its decision,
-retimed onto ph1 by kit flip-flops and read on every ph3 edge as the logic's ``clk_rx``
-takes it, and the
-model writes its own noiseless slicer input over the same bits. The results of the
-``lane`` bench at 0.15 fF in the clean-clone CI run of commit f7b62ca (``make
-ci-time``, transistors, and model for the agreement rows) are given in the following
-table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt 25 °C
-     - ss 105 °C
-     - ff -40 °C
-     - Limit
-   * - Bit errors
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Bits compared
-     - 132
-     - 132
-     - 132
-     - at least 127
-   * - Eye height at the slicer input (mV)
-     - 97.2
-     - 88.9
-     - 93.0
-     - at least 60 at ss
-   * - Eye width at the slicer input (UI)
-     - 0.934
-     - 0.895
-     - 0.938
-     - at least 0.50 at ss
-   * - Model eye height and width (mV, UI)
-     - 97.3, 0.926
-     - 90.5, 0.898
-     - 90.3, 0.930
-     -
-   * - Model eye height and width error (%)
-     - 0.1, 0.8
-     - 1.8, 0.4
-     - 3.0, 0.8
-     - at most 20
-   * - Trained instant from the eye centre, mean and worst slicer (UI)
-     - 0.055, 0.057
-     - 0.014, 0.020
-     - 0.022, 0.023
-     - mean at most 0.10
-   * - Codes pu, pd, dm, dl, Vref
-     - 26, 26, 3, 54, 31
-     - 42, 40, 2, 52, 28
-     - 11, 11, 3, 40, 36
-     -
-   * - Training, word clocks
-     - 2,627
-     - 2,624
-     - 2,630
-     - at most 4,096
-   * - Main run CPU (s), and CPU s a simulated UI
-     - 207, 1.1
-     - 203, 1.1
-     - 219, 1.2
-     -
-   * - Whole bench CPU, block runs and model included (min)
-     - 4.2
-     - 4.1
-     - 4.8
-     -
-
-A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
-Driver and ODT legs with the same connections are simulated as one instance with a
-multiplier passed to every device (design note 7.6), and the phase tree's merged
-branches and replica loads likewise, so the deck holds 2,360 FinFET instances with the
-32-stage delay line and the phase tree, where drawing every leg alone would add some
-3,500. The lane's step is
-held to 3 ps at tt and ss and to 2 ps at ff (design note 7.4). The eye of the ss lane at
-its trained codes in the same CI run follows (``plots/eye.py`` on that run's folder).
-
-.. image:: img/eye_ss.png
-
-7.1 Energy
-----------
-
-The energy per bit is the charge drawn from each supply source of the lane over the
-compared bits, times its voltage, divided by the bits. The strobe path is shared by the
-eight DQ of a byte, so its share is one eighth of its own draw. The figures of the same
-runs are given in the following table, in pJ/bit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Supply
-     - tt 25 °C
-     - ss 105 °C
-     - ff -40 °C
-   * - Driver and its pre-drivers
-     - 0.145
-     - 0.133
-     - 0.151
-   * - ODT
-     - 0.216
-     - 0.204
-     - 0.214
-   * - Slicers, Vref DAC and capture flip-flops
-     - 0.010
-     - 0.008
-     - 0.012
-   * - Serialiser and its clock buffers
-     - 0.005
-     - 0.005
-     - 0.006
-   * - Strobe path (serialiser, delay line, drivers, ODT, receiver, divider, phase tree), one eighth
-     - 0.114
-     - 0.105
-     - 0.120
-   * - Total (limit at most 1.2 at tt)
-     - 0.490
-     - 0.455
-     - 0.503
-
-Most of the energy is the DC current of the low level through driver and ODT, which
-flows only while the line is low. The phase tree adds about 0.013 pJ/bit to the strobe
-path's share (design note 16.1).
-
-8 Logic
-=======
-
-The word-clock logic (``rtl/``, synthesisable SystemVerilog) serialises, receives and
-trains one byte of eight DQ. Only ``ser16to4`` and ``des4to16`` run on the 2 GHz clocks,
-and every other module runs on the 500 MHz word clock. One PRBS generator drives all
-eight DQ and each DQ has its own self-synchronising checker, in which a word of all
-zeros or all ones counts as an error. ``des4to16`` writes a 4-entry FIFO with Gray
-pointers that the word clock reads two entries behind, so every RX clock phase that the
-strobe sweep gives is safe.
-
-8.1 Ports
+2.2 Logic
 ---------
 
-The ports of ``huadq_logic`` are given in the following table. Bit 0 of a word is the
-first bit in time on the line.
+The word-clock logic ``huadq_logic`` (``rtl/``, synthesisable SystemVerilog) serialises,
+receives and trains one byte of eight DQ. Only ``ser16to4`` and ``des4to16`` run on the
+2 GHz clocks, and every other module runs on the 500 MHz word clock. One PRBS generator
+drives all eight DQ, and each DQ has its own self-synchronising checker, in which a word
+of all zeros or all ones counts as an error. ``des4to16`` writes a 4-entry FIFO with
+Gray pointers that the word clock reads two entries behind, so every RX clock phase that
+the strobe sweep gives is safe. The ports are given in the following table. Bit 0 of a
+word is the first bit in time on the line.
 
 .. list-table::
    :header-rows: 1
@@ -697,11 +273,492 @@ first bit in time on the line.
      - word
      - [0] zq_timeout, [1] strobe_timeout, [2] vref_timeout, [3] align_timeout, [4] strobe_stopped
 
-8.2 Registers
+3 Driver
+========
+
+The driver bench calibrates the codes at its own corner with the ZQ replica and the
+comparator's own fixed-seed offset, then measures the driver with the ODT in place. The
+impedance is ΔV/ΔI of the driver's own current through a 0 V source between driver and
+pad, over ±1 mA about each state's level, at every de-emphasis setting. The ZQ code is
+the mean of the two trip codes rounded down (design note 9.4). The results of the
+``driver`` bench in the release run (transistors) are given in the following table, as
+ranges over -40, 25 and 105 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Pull-up impedance, dm 0 to 3 (ohm)
+     - 48.87 to 49.25
+     - 49.20 to 49.74
+     - 48.85 to 49.57
+     - 45 to 55
+   * - Pull-down impedance, dm 0 to 3 (ohm)
+     - 48.89 to 49.33
+     - 49.10 to 49.88
+     - 49.15 to 49.89
+     - 45 to 55
+   * - DC swing at the ODT (mV)
+     - 250.9 to 252.2
+     - 253.1 to 255.2
+     - 235.1 to 237.2
+     - 200 to 300
+   * - De-emphasis, dm 1, 2, 3 (dB)
+     - 1.58, 3.52, 6.02
+     - 1.58, 3.52, 6.02
+     - 1.58, 3.52, 6.02
+     - largest at least 5.5
+   * - Largest de-emphasis step (dB)
+     - 2.50
+     - 2.50
+     - 2.50
+     - at most 3.0
+   * - Pull-up and pull-down codes
+     - 26 to 27, 25 to 26
+     - 41 to 42, 39 to 40
+     - 11 to 12, 10 to 11
+     -
+   * - ZQ trip codes outside 0..63 at ±30 mV offset
+     - 0
+     - 0
+     - 0
+     - 0 at ss 105 °C and ff -40 °C (project rows ``zq_range_ss`` and ``zq_range_ff``)
+
+The chord resistance of a calibrated leg at VDDQ/2 and its slope at the driver's own
+level agree within 1.1% at every point (1.07% for the pull-up leg at ff 105 °C), so the
+fingers' switches keep the leg linear. With comparator offsets of plus and minus 30 mV
+every trip code stays inside 0..63 at every point that the driver bench runs. At the
+crossed corners the trips nearest the ends of the range are code 2 at ff 105 °C and
+0.665 V and code 55 at ff -40 °C with res_scale 1.2 (``signoff sim signoff/huadq.toml
+driver`` at those points on commit 8a60606, transistors, design note 11.7).
+
+4 Strobe path
+=============
+
+The delay line is measured on all 128 codes with a 125 ps pulse of a 1010 train, loaded
+by two inverters standing in for the two strobe drivers. The receiver and divider are
+driven by a 4 GHz differential clock of 100 mV at 0.575 V through 25 ohm and 200 fF, and
+the divider drives the phase tree, with DQ 0's slicers and flip-flops on its leaf and
+the other seven DQ as the tree's replica clock inputs. The phase spacing is measured on
+the rising edges at the leaf. An idle run holds both inputs of two receivers, at plus
+and minus ``offset_sigma``, at VDDQ through 25 ohm for 9 ns and counts the edges of each
+receiver and its divider after the first nanosecond. The latch run ramps the receiver
+input in steps from idle and finds the input at which the held level first flips. The
+results of the ``strobe`` bench in the release run (transistors) are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt -40 °C
+     - tt 105 °C
+     - ss -40 °C
+     - ss 105 °C
+     - ff -40 °C
+     - ff 105 °C
+     - Limit
+   * - Reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest step (ps)
+     - 2.98
+     - 3.47
+     - 3.67
+     - 4.32
+     - 2.58
+     - 2.95
+     - at most 5 at ss
+   * - Smallest step (ps)
+     - 2.09
+     - 2.40
+     - 2.64
+     - 3.10
+     - 1.60
+     - 1.91
+     -
+   * - Range (ps)
+     - 327.8
+     - 376.3
+     - 418.1
+     - 479.7
+     - 265.9
+     - 304.8
+     - at least 125 at ff, 250 by the project row ``strobe_range_2ui``
+   * - Code 0 delay (ps)
+     - 138.9
+     - 158.8
+     - 170.9
+     - 195.7
+     - 116.5
+     - 132.5
+     -
+   * - Phase spacing error at the leaf (ps)
+     - 0.07
+     - 0.06
+     - 0.10
+     - 0.03
+     - 0.06
+     - 0.10
+     -
+   * - Phase spacing error of div2 (ps)
+     - 0.04
+     - 0.03
+     - 0.07
+     - 0.01
+     - 0.00
+     - 0.07
+     -
+   * - Receiver duty-cycle error (ps)
+     - 0.20
+     - 0.87
+     - 0.67
+     - 0.96
+     - 0.61
+     - 0.60
+     -
+   * - Leaf duty-cycle error (ps)
+     - 6.95
+     - 6.80
+     - 8.33
+     - 8.05
+     - 5.90
+     - 5.95
+     -
+   * - Edges with an idle strobe
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 by the project row ``strobe_idle``
+   * - Latch input from idle to its nearer trip (mV)
+     - 229.1
+     - 178.9
+     - 225.3
+     - 168.2
+     - 233.7
+     - 186.0
+     - at least 55 by the project row ``strobe_latch_hold``
+   * - Latch hysteresis (mV)
+     - 531.2
+     - 453.5
+     - 540.3
+     - 459.9
+     - 520.1
+     - 442.0
+     -
+
+The range at ff is more than 2 UI, so a whole passing window lies inside the range at
+every strobe-to-data skew. The leaf's duty-cycle error is discussed in section 14.3. The
+tree's figures, from the strobe-path block runs of the ``model`` bench on commit aed054f
+(``signoff sim signoff/huadq.toml model --corner C --at channel_loss_db=9.0 [--at
+wire_cap=3e-16] -j 2``, transistors), are given in the following table at both wire
+loads (design note 16.7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Tree delay, divider output to leaf, 0.15 fF (ps)
+     - 64.8
+     - 83.1
+     - 51.2
+     -
+   * - Tree delay, divider output to leaf, 0.3 fF (ps)
+     - 94.5
+     - 123.4
+     - 72.8
+     -
+   * - Leaf edge, 10 to 90%, worst phase and edge, 0.15 fF (ps)
+     - 12.5
+     - 16.7
+     - 9.8
+     - at most 30 at ss by the project row ``phase_tree_edge``
+   * - Leaf edge, 10 to 90%, worst phase and edge, 0.3 fF (ps)
+     - 18.2
+     - 24.6
+     - 13.8
+     - at most 30 at ss by the project row ``phase_tree_edge_wire2x``
+
+The release run gives the same twelve figures, from the block runs of its ``model``
+bench at 0.15 fF and of its ``lane`` bench at 0.30 fF (transistors).
+
+5 Serialiser and slicer capture
+===============================
+
+The serialiser bench drives d0..d3 from kit flip-flops on ck0 with PRBS-7 and loads
+``main`` and ``post`` with a real driver and ODT. It checks both outputs at the centre of
+64 windows. The capture bench clocks four slicers on four phases one UI apart, drives
+their input at ±2 mV about a Vref from the DAC through 25 ohm and 200 fF, and captures
+each slicer in a kit flip-flop 2 UI after its decision. The captures of slicers 0 to 2
+are retimed onto ph1 beside slicer 3's, and the word is read on ph3, as in the lane. On
+the retimed capture (commit 345fe58) the ``capture`` bench at ss -40 °C gave 0 errors in
+40 bits at 1.68 mV of overdrive, with 48.5 ps from clock to decision. The results of benches
+``ser4to1`` and ``capture`` (transistors, ``make serialiser`` and ``make capture``) on
+the tree of commit 386c4a9 are given in the following table. The two benches have since
+moved their decks into ``bench/`` and gained the start mends of design notes 11.2 and
+11.3, and these points have not been run again on them. Their self-tests run in ``make
+test``. The capture run's operating point is a 100 ns transient that starts from the circuit's
+own state, the last point of a 250 ps run from zero that ends before the first clock
+edge, with the Vref DAC preset to its levels (design note 11.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 °C
+     - ss -40 °C
+     - ss 105 °C
+     - ff -40 °C
+     - ff 105 °C
+   * - Serialiser errors, main and post (of 128)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Clock to ``main`` (ps)
+     - 28.4
+     - 32.5
+     - 39.5
+     - 21.1
+     - 25.2
+   * - Capture errors at 2 mV overdrive (of 40)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Slicer clock to q at 2 mV (ps)
+     - 40.8
+     - 48.3
+     - 54.8
+     - 30.9
+     - 36.4
+   * - Trip shift for vos = 10 mV (mV)
+     - 9.74
+     - 10.24
+     - 10.24
+     - 9.74
+     - 9.74
+
+The Vref DAC spans 490.0 to 665.0 mV at tt with a largest step of 2.78 mV and no
+reversal. Slicer kickback moves Vref by at most 0.5 mV at the sampling instants.
+
+6 Channel
+=========
+
+The channel is the project's own model of a memory-down path: controller package, 50 ohm
+stripline and DRAM package, with 9.0 dB of loss at 4 GHz between 50 ohm ports. A 200 fF
+pad and ESD capacitance is placed at each end by the lane. The stripline is an RLGC
+ladder with skin and dielectric branches, whose length is solved from the loss. No
+compliance with a standard is claimed. The figures of the channel tests of ``make test``
+(ngspice on the ladder, channel generator of commit ed94f8f, which is unchanged since)
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 9 dB
+     - 12 dB
+   * - Stripline length (mm)
+     - 378.9
+     - 506.6
+   * - Flight time (ns)
+     - 2.554
+     - 3.400
+   * - Ladder segments
+     - 170
+     - 226
+   * - Ladder loss at 4 GHz (dB)
+     - 8.97
+     - 11.94
+   * - Largest ``.ac`` error to 12 GHz (dB)
+     - 0.13
+     - 0.17
+   * - Pulse response rms error (% of peak)
+     - 1.11
+     - 1.38
+
+The ladder's ``.ac`` response and the analytic S21 follow (``plots/channel_loss.py`` as
+``make plots`` runs it, commit ed94f8f).
+
+.. image:: img/channel_loss.png
+
+7 Transistor lane
+=================
+
+The lane carries PRBS-7 through every block of the data path as transistors. Kit
+flip-flops on ck0 feed the serialiser, which drives the twelve-leg driver, a 200 fF pad,
+the 9 dB channel, a 200 fF pad, the ODT and four StrongARM slicers against the Vref DAC.
+The strobe path has its own serialiser, the delay line, two drivers, two channels, two
+ODTs, the receiver, the divider and the phase tree, whose DQ 0 leaf clocks the slicers,
+the capture and retiming flip-flops and the logic's ``clk_rx``. Each slicer and the
+receiver carry a fixed-seed threshold offset of sigma 10 mV, the same draws as DQ 0 and
+the receiver of the block runs. The ``lane`` bench runs the block runs of its corner,
+trains the logic on the link model, and simulates the lane at the model's ZQ codes,
+de-emphasis, strobe delay and DQ 0's Vref. The main run simulates 187 UI (24 UI of
+lead-in) and compares 132 bits, each captured 2 UI after its decision, retimed onto ph1
+and read on every ph3 edge as the logic's ``clk_rx`` takes it. The same bits are also
+read with ``clk_rx`` one UI early and one UI late. The model writes its own noiseless
+slicer input over the same bits. The results of the ``lane`` bench at 0.15 fF in the
+release run (transistors, and the model for the agreement rows) are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 °C
+     - ss 105 °C
+     - ff -40 °C
+     - Limit
+   * - Bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bits compared
+     - 132
+     - 132
+     - 132
+     - at least 127
+   * - Bit errors with ``clk_rx`` one UI early and late
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+   * - Eye height at the slicer input (mV)
+     - 97.2
+     - 88.9
+     - 93.0
+     - at least 60 at ss
+   * - Eye width at the slicer input (UI)
+     - 0.934
+     - 0.895
+     - 0.938
+     - at least 0.50 at ss
+   * - Model eye height and width (mV, UI)
+     - 97.3, 0.926
+     - 90.5, 0.898
+     - 90.3, 0.930
+     -
+   * - Model eye height and width error (%)
+     - 0.1, 0.8
+     - 1.8, 0.4
+     - 3.0, 0.8
+     - at most 20
+   * - Trained instant from the eye centre, mean and worst slicer (UI)
+     - 0.055, 0.057
+     - 0.014, 0.020
+     - 0.022, 0.023
+     - mean at most 0.10
+   * - Codes pu, pd, dm, dl, Vref
+     - 26, 26, 3, 54, 31
+     - 42, 40, 2, 52, 28
+     - 11, 11, 3, 40, 36
+     -
+   * - Training, word clocks
+     - 2,627
+     - 2,624
+     - 2,630
+     - at most 4,096
+   * - Main run CPU (s), and CPU s a simulated UI
+     - 1858, 9.9
+     - 1698, 9.1
+     - 2003, 10.7
+     -
+   * - Whole bench CPU, block runs and model included (min)
+     - 35.0
+     - 33.7
+     - 40.3
+     -
+
+The CPU figures are those of the release run on a machine shared with other work. The
+same main runs took 203 to 219 CPU s in the clean-clone CI run of commit f7b62ca (``make
+ci-time``), and the spread is discussed in section 14.1.
+
+A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
+Driver and ODT legs with the same connections are simulated as one instance with a
+multiplier passed to every device (design note 7.6), and the phase tree's merged
+branches and replica loads likewise, so the deck holds 2,360 FinFET instances with the
+32-stage delay line and the phase tree. The lane's step is held to 3 ps at tt and ss and
+to 2 ps at ff (design note 7.4). The eye of the ss lane at its trained codes follows. It
+is drawn by ``plots/eye.py`` from the lane folder of the release run at ss
+(transistors).
+
+.. figure:: img/eye_ss.png
+
+   Eye at the slicer input of the ss lane, release run of commit 93d37aa (transistors).
+
+7.1 Energy
+----------
+
+The energy per bit is the charge drawn from each supply source of the lane over the
+compared bits, times its voltage, divided by the bits. The strobe path is shared by the
+eight DQ of a byte, so its share is one eighth of its own draw. The figures of the lane
+runs of the release run (transistors) are given in the following table, in pJ/bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt 25 °C
+     - ss 105 °C
+     - ff -40 °C
+   * - Driver and its pre-drivers
+     - 0.145
+     - 0.126
+     - 0.157
+   * - ODT
+     - 0.216
+     - 0.203
+     - 0.215
+   * - Slicers, Vref DAC and capture flip-flops
+     - 0.010
+     - 0.008
+     - 0.012
+   * - Serialiser and its clock buffers
+     - 0.005
+     - 0.005
+     - 0.006
+   * - Strobe path (serialiser, delay line, drivers, ODT, receiver, divider, phase tree), one eighth
+     - 0.116
+     - 0.108
+     - 0.123
+   * - Total (limit at most 1.2 at tt)
+     - 0.493
+     - 0.449
+     - 0.513
+
+Most of the energy is the DC current of the low level through driver and ODT, which
+flows only while the line is low. The phase tree adds about 0.013 pJ/bit to the strobe
+path's share (design note 16.1).
+
+8 Training and registers
+========================
+
+8.1 Registers
 -------------
 
-The registers are 16 bits wide and are given in the following table. Bits not named
-read as 0.
+The registers of ``huadq_logic`` are 16 bits wide and are given in the following table.
+Bits not named read as 0.
 
 .. list-table::
    :header-rows: 1
@@ -792,11 +849,11 @@ read as 0.
      - 0
      - words in error on DQ 0 to 7 after training, saturating
 
-8.3 Training sequence
+8.2 Training sequence
 ---------------------
 
 Training starts one word clock after the reset release and again on a write of CONTROL
-bit 0. ZQ comes first: each code is found by two searches, with the comparator inputs
+bit 0. ZQ comes first. Each code is found by two searches, with the comparator inputs
 normal and swapped, each six decisions of successive approximation and two that confirm
 the trip, and the mean of the two trip codes is taken rounded down (design note 9.4).
 With PRBS-7 on all eight DQ the strobe delay is then swept at the Vref start code, every
@@ -806,16 +863,18 @@ checked one by one to find its edges. If no code passes, the sweep is repeated 6
 codes above and then 6 below. The Vref of every DQ is swept every fourth code at that
 delay, and each DQ then walks eight codes at each end of its own longest run and takes
 the centre of the two edges. The delay is re-centred at the chosen Vrefs, and last each
-word is aligned by bit slip and word delay. A coarse code passes when four words of
-every DQ are free of errors, and a fine code when 32 words are, in which every slicer
-meets the whole PRBS-7 period. The sweeps are pipelined, and each checked word is booked
-to its code by the receive latency, after a guard of 5 word clocks that covers the
-strobe path's latency of up to 4.7 ns (design notes 17.1 and 17.6). The delay code moves
-by at most 8 codes a word clock, because a line whose delay falls by more than a UI at
-once can skip strobe edges (design note 18.5). Each phase has its own time-out, and
-with both retries the time-outs sum to at most 4,040 word clocks. The phases are given
-in the following table, with the word clocks measured in the Icarus training bench
-(``tests/rtl/bench.sh train``, commit bd8d31f) with the default registers.
+word is aligned by bit slip and word delay.
+
+A coarse code passes when four words of every DQ are free of errors, and a fine code
+when 32 words are, in which every slicer meets the whole PRBS-7 period. The sweeps are
+pipelined, and each checked word is booked to its code by the receive latency, after a
+guard of 5 word clocks that covers the strobe path's latency of up to 4.7 ns (design
+notes 17.1 and 17.6). The delay code moves by at most 8 codes a word clock, because a
+line whose delay falls by more than a UI at once can skip strobe edges (design note
+18.5). Each phase has its own time-out, and with both retries the time-outs sum to at
+most 4,040 word clocks. The phases are given in the following table, with the word
+clocks measured in the Icarus training bench (``bash tests/rtl/bench.sh train``, commit
+bd8d31f, logic in RTL simulation) with the default registers.
 
 .. list-table::
    :header-rows: 1
@@ -865,11 +924,9 @@ in the following table, with the word clocks measured in the Icarus training ben
      - 313
      - 352
      -
-   * - Re-centre command, after training
-     - as the strobe sweep, nearest window at the trained Vrefs, then a framing check
-     - 672
-     - 352, 336
-     - strobe_timeout
+
+8.3 Re-centre command
+---------------------
 
 A write of CONTROL bit 2 after training has completed with no flag starts the re-centre
 command, which the controller issues after a temperature swing (section 10.1). It reruns
@@ -877,32 +934,57 @@ the strobe sweep at the trained Vrefs and sets the delay to the centre of the wi
 found, while bit slip and word delay stay as trained. The coarse sweep takes the passing
 run nearest the old code and not the longest one, because the kept slip belongs to the
 old window. This holds while the strobe has moved by less than half a UI against the
-data since the code was set. Beyond that the nearest window is the one a UI away, so
-the command then waits 24 word clocks and compares each DQ's word with the sent word at
-that DQ's trained latency for 16 word clocks. If any DQ differs, it sweeps again for the
+data since the code was set.
+
+Beyond half a UI the nearest window is the one a UI away. After its sweeps the command
+therefore waits 24 word clocks and compares each DQ's word with the sent word at that
+DQ's trained latency for 16 word clocks. If any DQ differs, it sweeps again for the
 window nearest the old code mirrored about the one taken, which is the old window for a
-move of up to about three quarters of a UI (1,357 word clocks in the model test
-``drift_run_far``), and checks again. Only if that misses too does it align the words
-anew at the common word latency of training, with ``align_timeout`` when a DQ's word
-delay cannot make it up (design note 18.6).
+move of up to about three quarters of a UI, and checks again. Only if that misses too
+does it align the words anew at the common word latency of training, with
+``align_timeout`` when a DQ's word delay cannot make it up (design note 18.6).
+
 ``train_done`` is low while the command runs, TRAIN_CLOCKS counts its word clocks from
 the write, and the error counts restart as after training. A sweep with no passing code,
 a time-out or a stopped strobe restores the old code and raises its flag. The command is
 ignored before training completes and while a flag is set, so a failed command is
-followed by a whole training. The 672 word clocks are those of the logic bench case
-``recentre_drift_ss`` (``build/bin/logic_bench --tables tests/cases/blocks --case
-recentre_drift_ss``, model, commit bd8d31f).
+followed by a whole training. Its time-outs are those of the strobe sweep (352 word
+clocks coarse and 336 fine). The word clocks that it took are given in the following
+table (logic on the model).
 
-8.4 Verification
-----------------
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Strobe move against the data
+     - Word clocks
+     - Run
+   * - ``recentre_drift_ss`` of the logic bench
+     - 48 ps at ss
+     - 671
+     - ``logic`` bench of the release run
+   * - ``make drift``, the other three cases of section 10.1
+     - 34.5 to 63.9 ps
+     - 673 to 679
+     - ``make drift``, commit 34242d7
+   * - ``make drift``, ss trained at -40 °C and judged at 105 °C
+     - 72.6 ps, past half a UI
+     - 1,350
+     - ``make drift``, commit 34242d7
+   * - ``drift_run_far`` of the link model tests
+     - 0.68 UI
+     - 1,357
+     - ``bash model/link/tests.sh drift_run_far``, commit 625981d
+
+8.4 Logic bench
+---------------
 
 The ``logic`` bench (``bash bench/logic.sh``) runs ``build/bin/logic_bench`` on the
 block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 113
-cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4 and L13 of
-``doc/design_review.rst``, and each is listed with its pass rule in
-``tests/logic/README.md``. Its figures in the clean-clone CI run of commit f7b62ca
-(``make ci-time``, logic on the model, on the block tables of commit 01e70e0) are given
-in the following table.
+cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4, L13, L18 and L19 of
+the design review, and each is listed with its pass rule in ``tests/logic/README.md``.
+Its figures in the release run (logic on the model, on the block tables of ``make
+block-tables`` at commit 01e70e0) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -932,19 +1014,18 @@ in the following table.
      - 0
      - 0
 
-Cases of reviews L18 and L19 are among them: ``strobe_latency_K_8`` (the strobe
-path's latency from 0 to 2.5 word clocks in eighths at ss, the trained code within one
-code of the centre of a settled reference window), ``recentre_drift_ss`` (the re-centre
-command after the strobe path moves 48 ps at ss), ``drift_ss_bites`` (the same move
-with no command) and ``recentre_far_ss`` (80 ps, past half a UI, where the command must
-keep the words framed).
+The cases of reviews L18 and L19 include ``strobe_latency_K_8`` (the strobe path's
+latency from 0 to 2.5 word clocks in eighths at ss, the trained code within one code of
+the centre of a settled reference window), ``recentre_drift_ss`` (the re-centre command
+after the strobe path moves 48 ps at ss), ``drift_ss_bites`` (the same move with no
+command) and ``recentre_far_ss`` (80 ps, past half a UI, where the command must keep the
+words framed).
 
 The logic must train from any power-up state once reset is applied, so ``make test``
 also runs the whole bench with Verilator's random initial values at seeds 11 and 12
-(``--random-init``), and every case passes there too (design note 15.10). Verilator
-lints the logic with ``-Wall`` and no warning, and Yosys reads it with ``read_slang``
-and maps it to the kit's LVT cells (13,366 cells with 2,911 flip-flops), both under
-``make test``. The routed logic is described in section 12.
+(``--random-init``, design note 15.10). Verilator lints the logic with ``-Wall``, and
+Yosys reads it with ``read_slang`` and maps it to the kit's LVT cells, both under ``make
+test``. The cell count and the routed logic are given in section 12.
 
 9 Link model
 ============
@@ -957,16 +1038,19 @@ instant, the measured strobe path latency plus its own aperture, moved by the de
 table, and compares against its DQ's Vref level plus its own measured offset. Seeded
 Gaussian noise and jitter are added, the divider starts in either state, the Vref DAC
 settles with its measured time constant after every code change, and the ZQ comparator
-answers from the replica tables. The model trains at each de-emphasis setting and keeps
+answers from the replica tables. Each delay code reaches the slicers after the strobe
+path's latency, as in silicon. The model trains at each de-emphasis setting and keeps
 the one with the best margin.
 
 9.1 Parameters at each corner
 -----------------------------
 
 The block runs of ``bench/blocks.py`` (transistors) give the model its parameters. The
-tables committed in ``tests/cases/blocks`` come from ``make block-tables``, which runs
-``signoff sim signoff/huadq.toml model`` at each corner with the nominal channel. Their
-main figures are given in the following table.
+``model`` and ``lane`` benches make them afresh at every corner. The tables committed in
+``tests/cases/blocks``, which the logic bench and ``make train`` read, come from ``make
+block-tables`` at commit 01e70e0, which runs ``signoff sim signoff/huadq.toml model`` at
+each corner with the nominal channel. Their main figures, read from the committed
+``summary.txt`` and ``slicers.txt`` of each corner, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1004,9 +1088,9 @@ main figures are given in the following table.
      - 11.0
      - 11.0
    * - Delay at code 0 and range (ps)
-     - 361, 355
-     - 398, 474
-     - 335, 268
+     - 396.1, 352.5
+     - 441.4, 479.1
+     - 364.2, 265.4
    * - Slicer offsets, 32 slicers (mV)
      - -18.9 to 6.0
      - -18.7 to 6.3
@@ -1015,18 +1099,19 @@ main figures are given in the following table.
      - 1.7 to 1.7
      - 3.2 to 3.2
      - 1.9 to 1.9
-   * - Vref DAC time constant (ns)
-     - 4.67
-     - 6.82
-     - 3.27
+   * - Vref DAC time constant, code 32 to 33 and slowest step (ns)
+     - 4.67, 5.72
+     - 6.82, 8.03
+     - 3.27, 4.03
    * - CPU of the block runs (s)
-     - 364
-     - 402
-     - 475
+     - 100
+     - 114
+     - 102
 
 The pulse table ends 15 UI after the flight time, where the skin-effect tail still
 carries under 1 mV a UI, so the model's long runs of ones sit about 12 mV below the high
-level (design note 8.5). The apertures are found with rising DQ edges only.
+level (design note 8.5). The apertures are found with rising DQ edges only, and the
+model applies the slowest DAC step to every Vref change (design note 9.6).
 
 9.2 Agreement with the transistors
 ----------------------------------
@@ -1038,21 +1123,19 @@ lane's sampling instant is taken from its phase crossings plus the apertures of 
 block run, and its distance from the transistor eye's centre is ``model_phase``. The
 figures are in section 7.
 
-10 Margins
-==========
+10 Margins and error rates
+==========================
 
 Margin is the width and height of the passing window through the trained point at an
 error rate of 1e-12, for the worst DQ of the byte. A point passes when each of the DQ's
 four slicers, at its own threshold and its own instant, is at or below 1e-12. The
-estimate comes from a statistical eye of each slicer over random data of every cursor
-of the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter.
-The error rate is an estimate from the model, not a count: no low error rate is shown
-by a simulation of this length. The results of the ``model`` bench at 9 dB in
-the clean-clone CI run of commit f7b62ca (``make ci-time``, model, on transistor block
-runs with the repeated phase tree and the drawn-capacitor delay unit) are given in the
-following table. The committed block tables of ``tests/cases/blocks`` (``make
-block-tables`` at commit 01e70e0) give the same codes, training clocks and margins
-(``make train``).
+estimate comes from a statistical eye of each slicer over random data of every cursor of
+the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter
+(``noise_rms`` and ``jitter_rms``) and the untrimmed slicer offsets of the block runs.
+Every error rate here is an estimate from the model and not a count, because no
+simulation of this length shows a low error rate. The results of the ``model`` bench at
+9 dB in the release run (model, on the transistor block runs of each corner) are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1102,14 +1185,33 @@ block-tables`` at commit 01e70e0) give the same codes, training clocks and margi
      - 8,192, 0
      - 8,192, 0
      -
+   * - DQ bits simulated
+     - 1,878,780
+     - 1,879,940
+     - 1,880,830
+     -
+   * - Strobe path latency at delay code 0 (ns)
+     - 3.19
+     - 3.31
+     - 3.11
+     -
    * - Phase tree delay and leaf edge (ps)
      - 64.8, 12.5
      - 83.1, 16.7
      - 51.2, 9.8
      - edge at most 30 at ss by the project row ``phase_tree_edge``
 
-The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench runs at
-12 dB in the same CI run (model, block runs at 12 dB on transistors) gave the figures of
+At 9 dB the error rate at the trained point lies below the floor of the calculation
+(1e-300), because the trained point sits well inside both windows. On the committed
+block tables (``make block-tables`` at commit 01e70e0) ``make train`` gives the same
+codes, training clocks and margins (design note 16.8). Each run of the model bench
+simulated 1.68 to 1.88 million DQ bits, at 0.9 to 1.5 million bits a CPU second on the
+loaded machine of the release run. A count over that many bits shows no rate below about
+1e-6, so every rate at 1e-12 in this section is the model's estimate with the noise and
+jitter given above.
+
+The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench runs at 12
+dB in the release run (model, block runs at 12 dB on transistors) gave the figures of
 the following table.
 
 .. list-table::
@@ -1135,10 +1237,10 @@ the following table.
      - 18.4
      - 14.4
      -
-   * - Strobe delay code
-     - 54
-     - 16
-     - 42
+   * - De-emphasis chosen, strobe delay code
+     - 3, 54
+     - 3, 16
+     - 3, 42
      -
    * - Training, word clocks
      - 2,627
@@ -1151,18 +1253,21 @@ the following table.
      - 1,763,840
      -
 
-At 9 dB the error rate at the trained point lies below the floor of the calculation (1e-300),
-because the trained point sits well inside both windows. Each run simulated 1.68 to
-1.88 million DQ bits, at about one million bits a CPU second (``make model-speed``),
-some seven million times the transistor lane's rate. The training trace and the bathtub curves at
-ss follow (``make plots-model`` on the committed ss block tables at commit 824f86d,
-model). The trace shows each check as the sequencer made it, judged again after training
-by the logic's error counts over the same number of words, and the coarse rechecks of
-four words can pass or fail a code at a window's edge differently.
+The training trace and the bathtub curves at ss follow. They are drawn by ``make
+plots-model`` at commit 93d37aa on the committed ss block tables (model). The trace
+shows each check as the sequencer made it, beside a recheck after training by the
+logic's error counts over the same number of words (four, or 32 for the fine strobe
+steps and the Vref walk). The recheck is a second draw of noise, jitter and data at the
+same codes, so a code at the edge of a window can differ.
 
-.. image:: img/training_ss.png
+.. figure:: img/training_ss.png
 
-.. image:: img/bathtub_ss.png
+   Training trace at ss, ``make plots-model`` at commit 93d37aa (model).
+
+.. figure:: img/bathtub_ss.png
+
+   Bathtub curves at ss through the trained point, ``make plots-model`` at commit
+   93d37aa (model).
 
 10.1 Drift with temperature
 ---------------------------
@@ -1175,13 +1280,13 @@ the shift of the DQ pulse's centre at half height (``model/link/README.md`` sect
 A positive drift samples later in the eye as the slice warms. The link is trained on the
 tables of one end, judged at 1e-12 at its trained point on those of the other end, and
 judged again after the re-centre command of section 8.3, issued on the running link with
-the other end's tables in force. The swing that the trained point survives at 1e-12 moves
-every sampling instant linearly in temperature by its measured shift until the first
-slicer errs above 1e-12, where the timing margin falls to 0. The results of ``make
+the other end's tables in force. The swing that the trained point survives at 1e-12
+moves every sampling instant linearly in temperature by its measured shift until the
+first slicer errs above 1e-12, where the timing margin falls to 0. The results of ``make
 drift`` at commit 34242d7 (model, with 2 mV rms of noise and 1 ps rms of jitter, on
 transistor block runs of ``signoff sim signoff/huadq.toml model --corner C --at temp=T
---at channel_loss_db=9.0`` at the same commit, with the repeated phase tree) are given in
-the following table. Every figure of each case is in ``doc/drift.rst``.
+--at channel_loss_db=9.0`` at the same commit) are given in the following table. Every
+figure of each case is in ``doc/drift.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -1243,54 +1348,111 @@ the following table. Every figure of each case is in ``doc/drift.rst``.
      - 0, 0
 
 The drift of the 32 slicers lies within a few thousandths of a ps/K of the mean, so the
-phases move together. The drift grows with the trained code, because the line's delay
-a code changes with temperature. In every case the trained point leaves its 1e-12 window
+phases move together. The drift grows with the trained code, because the line's delay a
+code changes with temperature. In every case the trained point leaves its 1e-12 window
 before the other end is reached, and the command brings the timing margin back to within
 0.03 UI of the trained figure with the words framed as trained. At ss trained at -40 °C
-on code 70 the strobe moves 72.6 ps against the data up to 105 °C, past half a UI
-(62.5 ps), so the nearest window was the one a UI away. The command found each DQ's word
-off the sent word at its trained latency, swept again about the mirrored code, took the
-old window back and kept the alignment, in 1,350 word clocks (design note 18.6). The
-words in error before the command come from the bit-by-bit run of the link model after
-the tables were swapped.
+on code 70 the strobe moves 72.6 ps against the data up to 105 °C, past half a UI (62.5
+ps), so the nearest window was the one a UI away. The command found each DQ's word off
+the sent word at its trained latency, swept again about the mirrored code, took the old
+window back and kept the alignment, in 1,350 word clocks (design note 18.6). The words
+in error before the command come from the bit-by-bit run of the link model after the
+tables were swapped.
 
 11 Wire loads doubled
 =====================
 
 No block of the slice is drawn on ASAP7, so layout is stood in for by doubling the
 estimated wire load on every driven net, from 0.15 fF to 0.30 fF (corner parameter
-``wire_cap``). ``make wire-loads`` runs the benches ``driver``, ``strobe``, ``model`` and
-``lane`` at each corner and both loads, each as ``signoff sim signoff/huadq.toml BENCH
---corner C --at wire_cap=W -j 1`` in its own folder under ``build/wire``, and
-``bench/wire_table.py`` writes the table from their ``spec/values.csv``. The corners can
-be narrowed with ``WIRE_CORNERS`` (``make -j2 wire-loads WIRE_CORNERS=tt``). The model rows
-come from the link model trained on block runs made at the same load, and the agreement
-rows set it against the transistor lane of the same run. A figure with a lower limit is
-given as its least value over the temperatures and settings of the run, and one with an
-upper limit as its greatest. The impedances and the swing are given as their whole
-range, with the change of each end. A run that gave no value is shown as failed, with
-the last lines of its log, and a corner that was not run is shown as such.
-
-The table was made by ``make wire-loads`` on the repeated phase tree of design note
-16.7: the model, strobe and lane runs on commit 01e70e0 (the lane at ff on commit
-0cb0e26, which changes only the logic's re-centre command), and the driver runs on
-commit 39a1778, whose driver bench is the same. Each row names its run's commit.
+``wire_cap``). ``make wire-loads`` runs the benches ``driver``, ``strobe``, ``model``
+and ``lane`` at each corner and both loads, each as ``signoff sim signoff/huadq.toml
+BENCH --corner C --at wire_cap=W -j 1``, and ``bench/wire_table.py`` writes the table.
+The model rows come from the link model trained on block runs made at the same load, and
+the agreement rows set it against the transistor lane of the same run. A figure with a
+lower limit is given as its least value over the temperatures and settings of the run,
+and one with an upper limit as its greatest. The impedances and the swing are given as
+their whole range, with the change of each end. The table was made by ``make
+wire-loads`` on the repeated phase tree: the model, strobe and lane runs on commit
+01e70e0 (the lane at ff on commit 0cb0e26, which changes only the logic's re-centre
+command), and the driver runs on commit 39a1778, whose driver bench is the same. Each
+row names its run's commit.
 
 .. include:: wire_loads.rst
 
-Doubling every wire load takes at most 0.4 mV from the lane's eye height and 0.5 mV
-from the model's voltage margin at tt and ff, and the lane makes no error in 132 bits at
+Doubling every wire load takes at most 0.4 mV from the lane's eye height and 0.5 mV from
+the model's voltage margin at tt and ff, and the lane makes no error in 132 bits at
 either load at any corner. At ss the doubled load trained with de-emphasis 3 where the
 nominal load took 2, whose scores lie close together, so its eye height and voltage
 margin are 7.5 mV and 10.2 mV higher. The strobe delay line moves the most, because the
 loads that its codes switch are largely wire loads themselves (``spice/dly_line.sp``),
-so its range grows by 12 to 14% and its largest step at ss reaches 4.77 ps, inside the
-5 ps of the step row. The model's timing margin moves by at most 0.006 UI, and the
-trained instant stays within 0.05 UI of the lane's eye centre. The driver's impedance
-falls by about 0.1 ohm, and the swing, de-emphasis and training time do not move. The
-energy at tt rises by 3%, from 0.493 to 0.508 pJ/bit. The phase tree's leaf edge at ss
-is held to 30 ps at the doubled load by the project row ``phase_tree_edge_wire2x`` (24.6
-ps, design note 16.7).
+so its range grows by 12 to 14% and its largest step at ss reaches 4.77 ps, inside the 5
+ps of the step row. The model's timing margin moves by at most 0.006 UI, and the trained
+instant stays within 0.05 UI of the lane's eye centre. The driver's impedance falls by
+about 0.1 ohm, and the swing, de-emphasis and training time do not move. The energy at
+tt rises by 3%, from 0.493 to 0.508 pJ/bit.
+
+The release run also runs the lane at 0.30 fF at every corner for the rows of the
+doubled load. Its figures (transistors, and the model for the agreement rows) are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 0.30 fF
+     - tt 25 °C
+     - ss 105 °C
+     - ff -40 °C
+     - Limit
+   * - Bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bits compared
+     - 132
+     - 132
+     - 132
+     - at least 127
+   * - Bit errors with ``clk_rx`` one UI early and late
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+   * - Eye height at the slicer input (mV)
+     - 96.8
+     - 96.4
+     - 92.6
+     - at least 60 at ss
+   * - Eye width at the slicer input (UI)
+     - 0.934
+     - 0.922
+     - 0.938
+     - at least 0.50 at ss
+   * - Model eye height and width (mV, UI)
+     - 96.9, 0.922
+     - 97.6, 0.926
+     - 90.0, 0.926
+     -
+   * - Model eye height and width error (%)
+     - 0.1, 1.3
+     - 1.2, 0.4
+     - 2.8, 1.2
+     - at most 20
+   * - Trained instant from the eye centre, mean and worst slicer (UI)
+     - 0.049, 0.051
+     - 0.034, 0.038
+     - 0.017, 0.019
+     - mean at most 0.10
+   * - Phase tree leaf edge (ps)
+     - 18.2
+     - 24.6
+     - 13.8
+     - at most 30 at ss by the project row ``phase_tree_edge_wire2x``
+   * - Energy (pJ/bit)
+     - 0.508
+     - 0.470
+     - 0.531
+     -
 
 11.1 Crossed corners
 --------------------
@@ -1332,7 +1494,7 @@ derate on early and late paths. Its constraints are given in the following table
        pointer locks, so an entry can be read 1520 ps after its write
    * - ``clk_rx`` to the Gray pointer synchroniser
      - max delay 500, hold cut
-     - keeps the skew of the pointer's bits far inside the 2000 ps between its steps; a
+     - keeps the skew of the pointer's bits far inside the 2000 ps between its steps, and a
        late pointer only delays the read, which stays two entries behind
    * - ``rst_n`` into the ``clk_tx`` and ``clk_rx`` synchronisers
      - max delay 500, hold cut
@@ -1360,66 +1522,59 @@ false path written over it) fails the bench. Project rows hold the four bounds t
 1500, 500 and 500 ps and the counts of timed paths to 17, 128, 2 and 4, because a false
 path over part of a crossing leaves its bound on the other paths and only the count
 falls. ``make flow-check`` holds the same figures on the synthesised netlist (design
-note 15.12). The figures of the flow bench in the clean-clone CI run
-of commit f7b62ca (``make ci-time``, routed logic) are given in the following table.
+note 15.12). The figures of the ``flow`` bench in the release run (routed logic) are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Slow
-     - Fast
+     - Value
      - Limit
-   * - Setup slack (ns)
-     - 0.0286
-     - 0.0845
+   * - Setup slack, slow and fast (ns)
+     - 0.0541, 0.0922
      - at least 0
-   * - Hold slack (ns)
-     - 0.0344
-     - 0.0187
+   * - Hold slack, slow and fast (ns)
+     - 0.0343, 0.0176
      - at least 0
    * - Router violations
      - 0
-     -
      - 0
    * - Clock periods as timed, ``clk_word``, ``clk_tx``, ``clk_rx`` (ps)
      - 2000, 500, 500
-     - 2000, 500, 500
      - 2000, 500, 500 (project rows)
-   * - Unconstrained endpoints
-     - 0
+   * - Unconstrained endpoints, worse corner
      - 0
      - 0 (project row)
    * - Bound of the worst timed path, word, FIFO entries, Gray pointer, reset (ps)
      - 500, 1500, 500, 500
-     - 500, 1500, 500, 500
-     - the same (project rows)
-   * - Timed paths of the same crossings
+     - 500, 1500, 500, 500 (project rows)
+   * - Timed paths of the same crossings, fewer of the two corners
      - 17, 128, 2, 4
-     - 17, 128, 2, 4
-     - the same (project rows)
+     - 17, 128, 2, 4 (project rows)
 
-The flow took 10.0 minutes of wall time in that run (synthesis 0.7, floorplan 0.3,
-placement 1.1, clock tree 0.3, global route 0.5, detailed route 5.9, finish 1.1),
-within the aim of 12 minutes on this machine (design note 13.10). The logic there
-carries the training of design note 17.6 and the re-centre command of note 18.6, 15,721
-cells by ``bash tests/rtl/synth.sh``. The run of commit 982b687 failed ``flow_setup`` at
--9.8 ps on the FIFO's write enables, which design note 15.13 mends. The routed logic plot below is still from the CI run of commit
-4d8dd51, before the re-centre command and the FIFO's nibble selects.
+The flow took 23.2 minutes of wall time in the release run (synthesis 1.6, floorplan
+0.7, placement 3.1, clock tree 0.6, global route 1.2, detailed route 14.5, finish 1.6),
+while the lanes ran beside it, against the aim of 12 minutes of the plan (section 14.2).
+The logic carries the training of design note 17.6 and the re-centre command of note
+18.6. ``bash tests/rtl/synth.sh`` maps it to 15,678 cells at commit 814d2eb, whose logic
+is that of the release run. The flow's ``make lvs`` fails as installed, so no LVS of the
+routed logic is claimed. The routed logic follows.
 
-The flow's ``make lvs`` fails as installed, so no LVS of the routed logic is claimed.
-The routed logic follows (``plots/routed.py``, as ``make plot-routed`` runs it, drawn
-from ``6_final.gds`` of the CI run of commit 4d8dd51).
+.. figure:: img/routed_logic.png
 
-.. image:: img/routed_logic.png
+   Routed logic, drawn by ``plots/routed.py`` (``make plot-routed``) from the
+   ``6_final.gds`` of the release run of commit 93d37aa (routed logic).
 
 13 Faults
 =========
 
 Each fault is a slip that a designer could make, kept as a patch under ``tests/faults``
-whose first lines say that it is a deliberate test bug. ``signoff run`` plants each in
-a copy of the project, reruns the row named in ``signoff/huadq.toml``, and lists the
-fault as caught only if that row turns from passing to failing. The faults are given in
+whose first lines say that it is a deliberate test bug. ``signoff run`` plants each in a
+copy of the project, reruns the row named in ``signoff/huadq.toml``, and lists the fault
+as caught only if that row turns from passing to failing. A second whole flow does not
+fit in CI, so the layout fault is caught by an own command on the flow's early stages,
+which passes on the clean tree and fails on the patched copy. The faults are given in
 the following table, with the row's figure in the copy and in the clean tree.
 
 .. list-table::
@@ -1436,40 +1591,178 @@ the following table, with the row's figure in the copy and in the clean tree.
      - ``zq_range_ss``
      - 2 trip codes outside 0..63
      - 0
-     - ``signoff sim`` of ``driver`` at ss 105 °C, commit fb4ab30 (transistors)
+     - faults check and ``driver`` bench at ss 105 °C of the release run (transistors)
    * - ``wide_phase_buffer``
      - PMOS of the ph1 and ph3 phase buffers of ``div2`` drawn with 20 fins for 2
      - ``margin_time``
      - 0.108 UI at ss
      - 0.573 UI
-     - faults check and ``model`` bench of the clean-clone CI run of commit f7b62ca,
-       model on transistor block runs
+     - faults check and ``model`` bench of the release run (model on transistor block runs)
    * - ``zq_mean_stale_trip``
      - ZQ mean taken from the swapped trip register before its nonblocking write lands
      - ``logic_bench``
      - 13 failed cases
      - 0
-     - ``bash bench/logic.sh``, commit fb4ab30 (logic on the model)
+     - faults check and ``logic`` bench of the release run (logic on the model)
    * - ``flow_rx_period_ns``
      - ``clk_rx`` period written as 0.5, as if in ns, in the ps SDC
      - own check ``make flow-check`` (synthesis and the SDC read on its netlist)
      - ``clk_rx`` period 0.5 ps, not 500
      - 500 ps
-     - ``make flow-check`` on commit b32ffb2 and on a patched copy (routed logic's
-       synthesis)
+     - ``make flow-check`` on the clean and the patched copy in the faults check of the release run (synthesised logic)
 
-A second whole flow does not fit in CI, so the layout fault is caught by an own command
-on the flow's early stages, which passes on the clean tree and fails on the patched copy.
-In the clean-clone CI run of commit f7b62ca (``make ci-time``) the faults check caught
-all 4 faults in 2.1 minutes. The wide phase buffer is drawn with 20 fins again since the
-model looks for each capture edge in a window centred on its nominal place (review L20):
-at that size training completes at ss and the timing margin falls to 0.108 UI. Before,
-the 20-fin copy stopped training at ss through the model's capture window, which counted
-as no catch, and the patch drew 15 fins (design note 12.2).
+The faults check of the release run caught all 4 faults in 4.1 minutes, and its texts
+are those of the Faulted column. With the 20-fin phase buffer the model still trains at
+ss, so the fault is caught by its margin and not by a training flag (design note 12.2).
 
-14 Open items
-=============
+14 Limitations and departures from the plan
+===========================================
 
-No row or part of the specification stands in ``signoff/pending``. The serialiser
-points of section 5 were not rerun on the mended benches, and the release run of
-``signoff run signoff/huadq.toml --release`` has not been made.
+14.1 Not met or not claimed
+---------------------------
+
+Every row of the specification and every project row was met in the release run, and
+``signoff/pending`` holds no row. The stretch row at 12 dB is met at every corner as an
+estimate of the model (section 10). The parts of the work that this datasheet does not
+claim are given in the following table with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Reason
+   * - Layout, DRC, LVS and extraction of the analog blocks
+     - No analog block is drawn on ASAP7. The slice is signed off as a configuration of
+       kind models on its schematics, and the doubled wire loads of section 11 stand in
+       for layout.
+   * - LVS of the routed logic
+     - The flow's ``make lvs`` fails as installed, so no LVS figure is claimed.
+   * - A low error rate in simulation
+     - The transistor lane compares 132 bits and its devices are noiseless in a
+       transient. Every rate at 1e-12 is an estimate of the link model with 2 mV rms of
+       noise and 1 ps rms of jitter over the bits given in section 10.
+   * - Serialiser and capture points of section 5
+     - They come from commits 386c4a9 and 345fe58 and have not been run again on the
+       benches as they now stand. No row reads the ``ser4to1`` and ``capture`` benches,
+       so the release run does not run them.
+   * - Slicer apertures with the leaf's clock edge
+     - The slicer decks of the block runs clock each slicer through a kit inverter from a
+       20 ps ramp, while the leaf edge at ss is 16.7 ps, and the apertures are found with
+       rising DQ edges only. No slicer deck with the leaf's edge has been run (design
+       note 16.1).
+   * - CI within 30 minutes, the specification's aim
+     - Met on a quiet machine. The clean-clone CI runs of commits f7b62ca and 814d2eb
+       (``make ci-time``, nothing else on the machine) took 21 and 23 minutes of wall
+       time. Not met under load. The release run alone took 78 minutes of wall time
+       and 541 CPU minutes on a machine shared with other work, and its lane
+       transients took 1,698 to 2,003 CPU s against 203 to 219 in the CI run of commit
+       f7b62ca for the same decks. The same spread was seen between earlier runs, and its
+       cause was not traced (design note 13.10).
+   * - Read direction and DQ-to-DQ crosstalk
+     - The specification leaves both for later. The link model has no crosstalk term.
+   * - Compliance with a memory standard
+     - The channels are the project's own models, and no compliance is claimed.
+
+14.2 Departures from the plan's budgets
+---------------------------------------
+
+The design departs from the budgets of the plan where the measured blocks or the logic
+bench asked for more time or a tighter check. Every departure keeps training within the
+4,096 word clocks of the specification. The departures are given in the following table
+with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 44
+
+   * - Item
+     - Plan
+     - Design
+     - Reason
+   * - Re-centre command
+     - about 210 word clocks
+     - 671 word clocks for a move within half a UI, 1,350 past it (section 8.3)
+     - Each fine code is checked over 32 words after a guard of 5 word clocks, so a
+       whole strobe sweep takes 312 word clocks coarse and 316 fine. The framing check
+       adds 24 and 16 word clocks, and a move past half a UI adds a second sweep about
+       the mirrored code (design notes 17.6 and 18.6).
+   * - Fine check of a code
+     - four words
+     - 32 words for the fine strobe steps and the Vref walk, four for the coarse codes
+     - Four words show each slicer only 16 of the 127 bits of PRBS-7, and once the guard
+       covered the strobe path's latency they passed codes at the ragged edges of a
+       window (design notes 17.3 and 17.6).
+   * - ZQ step time-out
+     - 512 word clocks
+     - 256 word clocks (a step takes 49)
+     - The 32-word checks need fine strobe time-outs of 336 word clocks, and the
+       time-outs of the longest sequence must still sum to under 4,096. They now sum to
+       4,040 (design note 17.6).
+   * - Guard before the first checked word of a delay code
+     - the strobe path's latency, about 3.0 ns at ss (1.5 word clocks)
+     - 5 word clocks (5.375 ns)
+     - The latency is 3.1 to 3.8 ns on the 9 dB channel and up to 4.65 ns on the 12 dB
+       channel with the FIFO read late (design notes 17.1 and 17.6).
+   * - Vref DAC waits
+     - 5 word clocks after a one-code step and about 17 after a jump, for a time constant
+       of 5.4 ns at ss
+     - 12 and 24 word clocks (DAC_WAIT resets to 0x180C)
+     - The block runs gave 6.8 ns at ss for the middle step and 8.03 ns for the step
+       from code 0 to 1. A wait of 5 word clocks left the ``dac_settling`` case one code
+       off, and a jump wait of 17 word clocks left 0.91 LSB after a 63-code jump
+       (design notes 9.5 and 9.6).
+   * - Training
+     - about 1,160 word clocks without retries, 230 for each Vref retry
+     - 2,622 word clocks and 313 for each retry (Icarus training bench, section 8.2),
+       2,624 to 2,630 on the model in the release run
+     - The longer checks, guard and waits above, and the Vref walk of eight codes at each
+       end of each DQ's run (design note 17.6).
+   * - Phase tree
+     - repeaters at the root and the group and pair centres, about 100 ps at ss
+     - two more repeaters inside each 150 µm segment, 83.1 ps at ss
+     - With every wire load doubled the first tree's leaf edge was 36.0 ps at ss, over
+       the 30 ps that the plan holds it to (design notes 16.5 and 16.7).
+   * - ZQ mean
+     - the rounded mean of the two trip codes
+     - the mean rounded down
+     - The replica node bends with code, so the plain mean lies above the offset-free
+       code, and at ss with 30 mV of comparator offset it failed the ``zq_offset_ss``
+       cases (design note 9.4).
+   * - CI and flow wall time
+     - about 60 minutes for CI, and 23 for the flow against an aim of 12
+     - 21 and 23 minutes for CI on a quiet machine, with 10.0 for the flow in the first,
+       and 78 and 23.2 minutes in the release run under load (section 14.1)
+     - The two CI runs cost far less CPU than the plan's measured figures, and the release
+       run about as much as them. The cause was not traced (design note 13.10).
+   * - Logic size
+     - about 15,200 cells
+     - 15,678 cells (``bash tests/rtl/synth.sh``, commit 814d2eb)
+     - The Vref walk of every DQ, the long fine checks, the delay slew and the command's
+       framing check and second sweep (``rtl/README.md`` section 7).
+
+The design is ahead of the plan's other budgets. The timing and voltage margins at ss
+are 0.573 UI (71.6 ps) and 40.8 mV in the release run (model), against the plan's 34 ps
+(0.27 UI) and 20 mV, and the energy at tt is 0.493 pJ/bit (transistors) against 0.86.
+The design notes do not break these differences down.
+
+14.3 Leaf high time of the phase tree
+-------------------------------------
+
+Every leaf of the phase tree is high for 5.9 to 8.3 ps less than half the 2 GHz period
+in the release run (``leaf_duty_error_ps`` of the ``strobe`` bench, transistors), and no
+row reads it. The divider's outputs are already high for only 236.8 to 242.4 ps at VDD/2
+(design note 16.6), so the shortfall starts in the divider. On the tree of commit
+f86a1f5, before the repeaters inside the 150 µm segments, the leaf figure was 4.6 to 8.3
+ps.
+
+The shortfall moves no sampling instant. Every slicer decides on the rising edge of its
+own phase, and the capture and retiming flip-flops and ``clk_rx`` take rising edges too,
+so the instants follow the rising-edge spacing, which is at most 0.10 ps at the leaf
+(section 4). The model likewise takes only the rising leaf instants of its block runs,
+so the margins of section 10 do not depend on it. The high time is the slicer's
+evaluation phase, and at 241.7 ps or more it is over four times the slowest
+clock-to-decision of section 5 (54.8 ps at 2 mV of overdrive). The output SR latch holds
+each decision through the precharge, which is longer by the same amount. Nothing on the
+leaf uses the falling edge of a phase, which is where the shortfall would act as a
+timing error.
