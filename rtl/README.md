@@ -4,7 +4,7 @@
 
 The logic serialises, receives and trains one byte of eight DQ. It runs on three clocks
 of one source: the 500 MHz word clock, the 2 GHz transmit clock `clk_tx` (ck0) and the
-2 GHz receive clock `clk_rx` (ph1 of the strobe divider). Only the two serial stages run
+2 GHz receive clock `clk_rx` (ph3 of DQ 0's phase-tree leaf). Only the two serial stages run
 on the 2 GHz clocks. A single PRBS generator drives the same sequence on all eight DQ,
 and each DQ has its own self-synchronising checker. Control state (state machines,
 counters, pointers, flags, codes, the PRBS state and the register block) has an
@@ -34,7 +34,7 @@ The modules are listed in the following table, one module a file.
 ## 2 Ports and registers
 
 The ports of `huadq_logic`, its registers and the word clocks of each training phase are
-given as tables in the datasheet, sections 8.1 to 8.3.
+given as tables in the datasheet, sections 2.2, 8.1 and 8.2, and the re-centre command in section 8.3.
 
 Training starts by itself one word clock after the reset release and again on every
 write of CONTROL with bit 0 set. A write of CONTROL with bit 2 set starts the re-centre
