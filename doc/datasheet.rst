@@ -504,18 +504,17 @@ bench at 0.15 fF and of its ``lane`` bench at 0.30 fF (transistors).
 The serialiser bench drives d0..d3 from kit flip-flops on ck0 with PRBS-7 and loads
 ``main`` and ``post`` with a real driver and ODT. It checks both outputs at the centre of
 64 windows. The capture bench clocks four slicers on four phases one UI apart, drives
-their input at ±2 mV about a Vref from the DAC through 25 ohm and 200 fF, and captures
-each slicer in a kit flip-flop 2 UI after its decision. The captures of slicers 0 to 2
-are retimed onto ph1 beside slicer 3's, and the word is read on ph3, as in the lane. On
-the retimed capture (commit 345fe58) the ``capture`` bench at ss -40 °C gave 0 errors in
-40 bits at 1.68 mV of overdrive, with 48.5 ps from clock to decision. The results of benches
-``ser4to1`` and ``capture`` (transistors, ``make serialiser`` and ``make capture``) on
-the tree of commit 386c4a9 are given in the following table. The two benches have since
-moved their decks into ``bench/`` and gained the start mends of design notes 11.2 and
-11.3, and these points have not been run again on them. Their self-tests run in ``make
-test``. The capture run's operating point is a 100 ns transient that starts from the circuit's
-own state, the last point of a 250 ps run from zero that ends before the first clock
-edge, with the Vref DAC preset to its levels (design note 11.6).
+their input at about ±2 mV about a Vref from the DAC through 25 ohm and 200 fF, and
+captures each slicer in a kit flip-flop 2 UI after its decision. The captures of slicers
+0 to 2 are retimed onto ph1 beside slicer 3's, and the word is read on ph3, as in the
+lane. The capture run's operating point is a 100 ns transient that starts from the
+circuit's own state, the last point of a 250 ps run from zero that ends before the first
+clock edge, with the Vref DAC preset to its levels (design note 11.6). No row of the
+specification reads these two benches, so the release run does not run them. They were
+run at both temperature ends of ss and ff on commit 93d37aa, the design of the release
+run, each point as ``signoff sim signoff/huadq.toml BENCH --corner C [--at temp=T] -j 1``
+in its own clone (the points of ``make serialiser`` and ``make capture``, transistors).
+Their results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -538,27 +537,71 @@ edge, with the Vref DAC preset to its levels (design note 11.6).
      - 39.5
      - 21.1
      - 25.2
-   * - Capture errors at 2 mV overdrive (of 40)
+   * - Edge of ``main`` (ps)
+     - 3.24
+     - 3.34
+     - 4.22
+     - 2.71
+     - 3.25
+   * - Capture errors (of 40)
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - Slicer clock to q at 2 mV (ps)
-     - 40.8
-     - 48.3
-     - 54.8
-     - 30.9
+   * - Least overdrive of a captured bit (mV)
+     - 1.62
+     - 1.68
+     - 1.68
+     - 1.54
+     - 1.54
+   * - Slicer clock to decision (ps)
+     - 40.9
+     - 48.5
+     - 54.9
+     - 31.0
      - 36.4
+   * - Slicer trip without offset (mV)
+     - 0.29
+     - -0.19
+     - -0.21
+     - 0.26
+     - 0.24
    * - Trip shift for vos = 10 mV (mV)
      - 9.74
      - 10.24
      - 10.24
      - 9.74
      - 9.74
+   * - Vref DAC span (mV)
+     - 490.0 to 665.0
+     - 465.5 to 631.7
+     - 465.5 to 631.6
+     - 514.5 to 698.2
+     - 514.5 to 698.1
+   * - Largest Vref DAC step (mV), reversals
+     - 2.78, 0
+     - 2.64, 0
+     - 2.64, 0
+     - 2.92, 0
+     - 2.92, 0
+   * - Vref kickback at the sampling instants (mV)
+     - 0.40
+     - 0.32
+     - 0.33
+     - 0.49
+     - 0.50
+   * - CPU of the point (s)
+     - 288, 318
+     - 274, 336
+     - 329, 346
+     - 284, 257
+     - 218, 231
 
-The Vref DAC spans 490.0 to 665.0 mV at tt with a largest step of 2.78 mV and no
-reversal. Slicer kickback moves Vref by at most 0.5 mV at the sampling instants.
+The CPU row gives the serialiser point and then the capture point. The clock-to-output
+and clock-to-decision figures agree within 0.2 ps with the runs of commit 386c4a9, made
+before the benches gained the start mends of design notes 11.2, 11.3 and 11.6. The DAC
+spans 70 to 95% of each corner's VDDQ.
 
 6 Channel
 =========
@@ -1642,10 +1685,6 @@ claim are given in the following table with their reasons.
      - The transistor lane compares 132 bits and its devices are noiseless in a
        transient. Every rate at 1e-12 is an estimate of the link model with 2 mV rms of
        noise and 1 ps rms of jitter over the bits given in section 10.
-   * - Serialiser and capture points of section 5
-     - They come from commits 386c4a9 and 345fe58 and have not been run again on the
-       benches as they now stand. No row reads the ``ser4to1`` and ``capture`` benches,
-       so the release run does not run them.
    * - Slicer apertures with the leaf's clock edge
      - The slicer decks of the block runs clock each slicer through a kit inverter from a
        20 ps ramp, while the leaf edge at ss is 16.7 ps, and the apertures are found with
