@@ -1509,6 +1509,7 @@ range check were mended (design notes 11.6 and 11.7), and every run met every ro
 bench. Every figure is given in the following table.
 
 .. include:: crossed_corners.rst
+   :start-after: ===============
 
 12 Routed logic
 ===============
