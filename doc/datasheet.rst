@@ -733,9 +733,10 @@ following table.
      - 40.3
      -
 
-The CPU figures are those of the release run on a machine shared with other work. The
-same main runs took 203 to 219 CPU s in the clean-clone CI run of commit f7b62ca (``make
-ci-time``), and the spread is discussed in section 14.1.
+The CPU figures are those of the release run, whose own benches filled the 8 cores. Run
+alone on the machine (``make lane-cpu`` on commit c78564f), the tt lane took 949 CPU s
+for its main run and 21.8 CPU minutes for the whole bench. The same main runs took 203 to
+219 CPU s in the clean-clone CI run of commit f7b62ca (design note 13.11).
 
 A run of 132 bits shows no low error rate, and the devices are noiseless in a transient.
 Driver and ODT legs with the same connections are simulated as one instance with a
@@ -1248,8 +1249,8 @@ At 9 dB the error rate at the trained point lies below the floor of the calculat
 (1e-300), because the trained point sits well inside both windows. On the committed
 block tables (``make block-tables`` at commit 01e70e0) ``make train`` gives the same
 codes, training clocks and margins (design note 16.8). Each run of the model bench
-simulated 1.68 to 1.88 million DQ bits, at 0.9 to 1.5 million bits a CPU second on the
-loaded machine of the release run. A count over that many bits shows no rate below about
+simulated 1.68 to 1.88 million DQ bits, at 0.9 to 1.5 million bits a CPU second in the
+release run. A count over that many bits shows no rate below about
 1e-6, so every rate at 1e-12 in this section is the model's estimate with the noise and
 jitter given above.
 
@@ -1691,14 +1692,14 @@ claim are given in the following table with their reasons.
        20 ps ramp, while the leaf edge at ss is 16.7 ps, and the apertures are found with
        rising DQ edges only. No slicer deck with the leaf's edge has been run (design
        note 16.1).
-   * - CI within 30 minutes, the specification's aim
-     - Met on a quiet machine. The clean-clone CI runs of commits f7b62ca and 814d2eb
-       (``make ci-time``, nothing else on the machine) took 21 and 23 minutes of wall
-       time. Not met under load. The release run alone took 78 minutes of wall time
-       and 541 CPU minutes on a machine shared with other work, and its lane
-       transients took 1,698 to 2,003 CPU s against 203 to 219 in the CI run of commit
-       f7b62ca for the same decks. The same spread was seen between earlier runs, and its
-       cause was not traced (design note 13.10).
+   * - CI within 30 minutes, the aim of the project
+     - Not met on the machine of the release. The clean-clone CI run of commit 14439de
+       (``make ci-time``, nothing else on the machine) took 72 minutes of wall time and
+       510 CPU minutes, inside the hard limit of 120 minutes, and the release run 78
+       minutes. The clean-clone CI runs of commits f7b62ca and 814d2eb, with the same
+       design and decks, took 21 and 23 minutes, because a lane transient then took
+       about 207 CPU s against 1,277 to 2,003. The cause was not traced (design notes
+       13.10 and 13.11).
    * - Read direction and DQ-to-DQ crosstalk
      - The specification leaves both for later. The link model has no crosstalk term.
    * - Compliance with a memory standard
@@ -1771,10 +1772,12 @@ with their reasons.
        cases (design note 9.4).
    * - CI and flow wall time
      - about 60 minutes for CI, and 23 for the flow against an aim of 12
-     - 21 and 23 minutes for CI on a quiet machine, with 10.0 for the flow in the first,
-       and 78 and 23.2 minutes in the release run under load (section 14.1)
-     - The two CI runs cost far less CPU than the plan's measured figures, and the release
-       run about as much as them. The cause was not traced (design note 13.10).
+     - 72 minutes for CI with 23.0 for the flow (commit 14439de), and 78 and 23.2 in the
+       release run. 21 and 23 minutes for CI with 10.0 and 10.3 for the flow in the runs of
+       commits f7b62ca and 814d2eb (section 14.1)
+     - The lane transients took six to nine times the CPU of the earlier runs on the
+       same decks, and the flow more than twice the wall time. The cause was not traced
+       (design notes 13.10 and 13.11).
    * - Logic size
      - about 15,200 cells
      - 15,678 cells (``bash tests/rtl/synth.sh``, commit 814d2eb)

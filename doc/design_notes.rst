@@ -1272,6 +1272,24 @@ the same decks differ by up to 12% between such runs.
    time for the same 102 CPU minutes. The later clean-clone runs are given in the
    README.
 
+13.11 Lane transient on the machine of the release
+   The clean-clone CI run of commit 14439de (``make ci-time``, nothing else on the
+   machine) took 72 minutes of wall time and 510 CPU minutes, and the release run of
+   commit 93d37aa 78 minutes and 541 CPU minutes. The CI runs of commits f7b62ca and
+   814d2eb, on the same design and decks, took 21 and 23 minutes and 116 and 127 CPU
+   minutes, so the run no longer meets the aim of 30 minutes, though it stays inside the
+   limit of 120. The two new runs gave equal figures (the same ``spec/values.csv``). The
+   lanes cost most of the rise. Their main runs, 187.4 UI each, took 1,277 to 1,946 CPU
+   s in the CI run and 1,698 to 2,003 in the release run, against 203 to 219 in the run
+   of commit f7b62ca. Of the 1,858 s of the release run's tt transient, ngspice gave
+   1,512 s to loading the matrix, which is the device evaluation, over 41,919
+   iterations. Run alone on the machine (``make lane-cpu`` on commit c78564f), the same
+   transient took 949 CPU s, 780 s of them loading, so about half of the rise comes with
+   the full machine and the rest with the machine itself. The flow took 23.0 minutes
+   against 10.0, most of it in detailed routing (14.9 against 5.9). As in 13.10, the
+   cause was not traced. The lane's 90-minute bound holds the longest run (41.1
+   minutes) with room, and the bounds of the other benches hold theirs too.
+
 14 Receive boundary
 ===================
 
