@@ -882,7 +882,7 @@ the same decks differ by up to 12% between such runs.
    .. list-table::
       :header-rows: 1
 
-      * - Lead (UI)
+      * - Lead-in (UI)
         - Eye height (mV)
         - Eye width (UI)
         - Model height error (%)
