@@ -120,6 +120,8 @@ class Ledger:
                 log = self.run(name, deck.replace(STEP_MARK, f"{steps[level]:g}"))
                 self.limits[family] = steps[level]
                 return log
+            except sim.AccountError:
+                raise
             except sim.SimError:
                 log = self.corner.path(name + ".log")
                 stopped = os.path.isfile(log) and "timestep too small" in open(log).read().lower()
@@ -222,7 +224,7 @@ def pwl_text(points):
 
 def wave_control(path, vectors):
     return (".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-            f"wrdata {path} {' '.join(vectors)}\n.endc\n")
+            f"wrdata {path} {' '.join(vectors)}\nrusage all\n.endc\n")
 
 
 def ladder_level(vdd, code):
@@ -428,7 +430,7 @@ def line_state(ledger, corner, channel_file):
             + f".include {channel_file}\n"
             f"Vlow   low 0 {low:.6g}\nRdrv   low dq_tx 50\nXch    dq_tx dq_rx channel\n"
             f"Rodt   dq_rx vdd 50\nVdd    vdd 0 {vdd:g}\n"
-            f".control\nop\nprint all > {dump}\n.endc\n.end\n")
+            f".control\nop\nprint all > {dump}\nrusage all\n.endc\n.end\n")
     ledger.run("blk_channel_dc", deck)
     return read_state(dump, ("xch.",))[0]
 
@@ -468,7 +470,7 @@ def dq_state(ledger, corner, channel_file, codes, high):
                        f"Xodt    {pu} dq_rx vdd 0 odt"]) + "\n"
     settings = [f"v({node})={value:.6g}" for node, value in sorted(guess.items())]
     text += "\n".join(wrapped(".nodeset", settings)) + "\n"
-    text += f".control\nop\nprint all > {dump}\n.endc\n.end\n"
+    text += f".control\nop\nprint all > {dump}\nrusage all\n.endc\n.end\n"
     ledger.run(name, text)
     return read_state(dump, ("xch.", "xdrv.", "xodt."))
 
@@ -684,7 +686,7 @@ def dac_levels(ledger, corner):
         text += ".options klu\n" + "\n".join(lines) + "\n"
         text += "\n".join(wrapped(".nodeset", settings)) + "\n"
         text += ".control\nop\n" + "".join(f"print v(vref{code})\n" for code in codes)
-        text += ".endc\n.end\n"
+        text += "rusage all\n.endc\n.end\n"
         log = ledger.run(f"blk_dac_dc_{first}", text)
         values = {}
         for line in log.splitlines():

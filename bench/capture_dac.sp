@@ -50,6 +50,7 @@ Xload7   vref7 vdd 0 loaded_dac code={first+7}
 set numdgt=10
 op
 print v(vref0) v(vref1) v(vref2) v(vref3) v(vref4) v(vref5) v(vref6) v(vref7) > capture_dac.txt
+rusage all
 .endc
 
 .end

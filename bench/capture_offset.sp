@@ -59,6 +59,7 @@ set wr_singlescale
 set wr_vecnames
 tran $&step $&stop 0 $&step
 wrdata capture_offset.txt v(clk) v(ref) v(in_plain) v(in_shifted) v(q_plain) v(q_shifted)
+rusage all
 .endc
 
 .end

@@ -33,6 +33,7 @@ set wr_vecnames
 optran 0 0 0 50p 100n 0
 tran $&step $&stop 0 $&step
 wrdata capture_slicers.txt v(pad) v(vref) v(ph0) v(ph1) v(ph2) v(ph3) v(q0) v(q1) v(q2) v(q3) v(qn0) v(qn1) v(qn2) v(qn3) v(rx0) v(rx1) v(rx2) v(rx3)
+rusage all
 .endc
 
 .end

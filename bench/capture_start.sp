@@ -26,6 +26,7 @@
 tran $&step $&settle $&kept $&step uic
 set filetype=ascii
 write capture_start.raw
+rusage all
 .endc
 
 .end

@@ -75,7 +75,7 @@ def driver_deck(corner, pu, pd, dm, main, post, wave=None, settle=SETTLE):
               f".meas tran settled FIND v(pad) AT={settle - 50e-12:g}"]
     if wave:
         lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-                  f"wrdata {wave} i(vforce) v(pad) i(vsense)", ".endc"]
+                  f"wrdata {wave} i(vforce) v(pad) i(vsense)", "rusage all", ".endc"]
     lines += [".end"]
     title = f"driver dm={dm} main={main} post={post}"
     return sim.preamble(corner, title, INCLUDES) + OPTIONS + "\n".join(lines) + "\n"

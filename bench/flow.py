@@ -288,6 +288,9 @@ def main():
 
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+    # No ngspice run, so no device evaluation
+    print("work_gdev = 0\nwork_longest_gdev = 0\nwork_runs = 0\nwork_unread_runs = 0")
     for problem in wrong:
         print(f"flow-check: {problem}", file=sys.stderr)
     return 1 if wrong else 0

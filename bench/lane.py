@@ -246,7 +246,7 @@ def deck(corner, title, channel_file, body, stop, wave, vectors):
     text += f".tran {step:g} {stop:.6g} 0 {step:g} uic\n"
     text += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     text += f"wrdata {wave} " + " ".join(vectors) + "\n"
-    text += "rusage everything\n.endc\n.end\n"
+    text += "rusage all\n.endc\n.end\n"
     return text
 
 

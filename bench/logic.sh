@@ -34,3 +34,6 @@ grep -Eq '^reset_unknown_outputs = [0-9]+' "$log" || {
     exit 1
 }
 rm -f "$log"
+
+# No ngspice run, so no device evaluation
+printf 'work_gdev = 0\nwork_longest_gdev = 0\nwork_runs = 0\nwork_unread_runs = 0\n'

@@ -74,6 +74,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata ser4to1_retime.txt v(ck0) v(ck1) v(ck2) v(ck3) v(main) v(post)
+rusage all
 .endc
 
 .end

@@ -19,6 +19,7 @@ Vpost   post 0 0
 .control
 op
 print all > ser4to1_state.txt
+rusage all
 .endc
 
 .end

@@ -2,6 +2,7 @@
 # sim.py : ngspice runs for the command benches
 # ======================================================================
 
+import atexit
 import os
 import re
 import resource
@@ -29,6 +30,9 @@ def fail(message):
 # Corner from signoff
 # ----------------------------------------------------------------------
 
+_work_printed_at_exit = []
+
+
 class Corner:
     def __init__(self):
         required = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
@@ -43,6 +47,11 @@ class Corner:
         self.process = os.environ.get("SIGNOFF_PROCESS", self.name)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
+        # The work is printed however the bench ends, so a failed or
+        # faulted run still counts in the sign-off's total.
+        if not _work_printed_at_exit:
+            atexit.register(print_work)
+            _work_printed_at_exit.append(True)
         self.params = {}
         for key in ("RES_SCALE", "WIRE_CAP", "CHANNEL_LOSS_DB", "OFFSET_SIGMA",
                     "JITTER_RMS", "NOISE_RMS"):
@@ -70,8 +79,9 @@ def preamble(corner, title, includes=()):
         lines.append(f".include {os.path.join(ROOT, name)}")
     lines += [".control",
               f"pre_osdi {OSDI}",
+              "inventory",
               ".endc",
-              ".options num_threads=1"]
+              ".options acct num_threads=1"]
     return "\n".join(lines) + "\n"
 
 
@@ -125,6 +135,91 @@ def _ngspice(deck_path, folder):
     return output, process.returncode
 
 
+# ----------------------------------------------------------------------
+# Work of the ngspice runs
+# ----------------------------------------------------------------------
+# A run's work is its BSIM-CMG instances, from the inventory that the
+# preamble asks for, times its Newton iterations, from ngspice's own
+# accounting (.options acct in batch decks, rusage in .control decks).
+# Both counts are read from the log, and the last iteration count wins,
+# because it is cumulative over the analyses of one circuit.
+
+class AccountError(SimError):
+    pass
+
+
+_iterations = re.compile(r"^Total iterations\s*=\s*(\d+)\s*$", re.MULTILINE)
+_inventory_entry = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*:\s*(\d+)\s*$")
+
+FINFET_MODEL = "bsimcmg_va"
+
+
+def finfet_instances(log):
+    """BSIM-CMG instances in the circuit inventory of an ngspice log."""
+    lines = log.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.strip() == "Circuit Inventory"]
+    if len(heads) != 1:
+        raise AccountError(f"{len(heads)} circuit inventories in the log, expected 1")
+    counts = {}
+    for line in lines[heads[0] + 1:]:
+        if not line.strip():
+            if counts:
+                break
+            continue
+        match = _inventory_entry.match(line)
+        if not match:
+            raise AccountError(f"unreadable inventory line '{line.strip()}'")
+        counts[match.group(1)] = int(match.group(2))
+    if not counts:
+        raise AccountError("empty circuit inventory")
+    return counts.get(FINFET_MODEL, 0)
+
+
+def newton_iterations(log):
+    """Total Newton iterations of the last accounting in an ngspice log."""
+    found = _iterations.findall(log)
+    if not found:
+        raise AccountError("no 'Total iterations' in the log")
+    return int(found[-1])
+
+
+class Work:
+    """Device evaluations of every ngspice run of this bench process."""
+
+    def __init__(self):
+        self.runs = []
+        self.unread = []
+        self.lock = threading.Lock()
+
+    def add(self, name, log):
+        try:
+            instances, iterations = finfet_instances(log), newton_iterations(log)
+        except AccountError:
+            with self.lock:
+                self.unread.append(name)
+            raise
+        with self.lock:
+            self.runs.append((name, instances, iterations))
+        return instances * iterations
+
+    def figures(self):
+        with self.lock:
+            work = [instances * iterations for _, instances, iterations in self.runs]
+            return {"work_gdev": sum(work) / 1e9,
+                    "work_longest_gdev": max(work, default=0) / 1e9,
+                    "work_runs": len(work),
+                    "work_unread_runs": len(self.unread)}
+
+
+WORK = Work()
+
+
+def print_work():
+    for name, value in WORK.figures().items():
+        figure(name, value)
+    sys.stdout.flush()
+
+
 def run(corner, name, deck, timeout_steps=None):
     deck_path = corner.path(name + ".sp")
     with open(deck_path, "w") as handle:
@@ -138,6 +233,10 @@ def run_file(name, deck_path, folder, log_path):
     output, status = _ngspice(deck_path, folder)
     with open(log_path, "w") as handle:
         handle.write(output)
+    try:
+        WORK.add(name, output)
+    except AccountError as error:
+        raise AccountError(f"{name}: {error}, see {log_path}") from None
     if status != 0:
         raise SimError(f"{name}: ngspice exit {status}, see {log_path}")
     for line in output.splitlines():
@@ -191,7 +290,9 @@ def write_params(corner, deck, params, lines=()):
             f".include {corner.netlist}",
             ".control",
             f"pre_osdi {OSDI}",
-            ".endc"]
+            "inventory",
+            ".endc",
+            ".options acct"]
     text += [f".param {name:<{width}} = {value:.6g}" for name, value in params.items()]
     text += list(lines)
     with open(corner.path(stem + ".param"), "w") as handle:

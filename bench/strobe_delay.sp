@@ -77,6 +77,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata strobe_delay.txt v(in) v(out)
+rusage all
 .endc
 
 .end

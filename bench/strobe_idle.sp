@@ -115,6 +115,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata strobe_idle.txt v(ck_pos) v(ckb_pos) v(ph0_pos) v(ph1_pos) v(ph2_pos) v(ph3_pos) v(ck_neg) v(ckb_neg) v(ph0_neg) v(ph1_neg) v(ph2_neg) v(ph3_neg)
+rusage all
 .endc
 
 .end

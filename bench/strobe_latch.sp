@@ -60,6 +60,7 @@ linearize v(xrx.yn) v(xrx.yp) v(ck)
 set wr_singlescale
 set wr_vecnames
 wrdata strobe_latch.txt v(xrx.yn) v(xrx.yp) v(ck)
+rusage all
 .endc
 
 .end

@@ -92,6 +92,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata strobe_receiver.txt v(ck) v(ckb) v(ph0) v(ph1) v(ph2) v(ph3) v(sck0) v(sck1) v(sck2) v(sck3)
+rusage all
 .endc
 
 .end

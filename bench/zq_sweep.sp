@@ -98,6 +98,7 @@ while code < 64
   meas tran mid_f$&code FIND v(mid) AT=$&final
   let code = code + 1
 end
+rusage all
 .endc
 
 .end
