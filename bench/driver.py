@@ -70,12 +70,17 @@ def driver_deck(corner, pu, pd, dm, main, post, wave=None, settle=SETTLE):
     else:
         lines.append("Iforce 0 force 0")
     lines += [".options klu",
-              f".tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g} uic",
-              f".meas tran level FIND v(pad) AT={settle:g}",
-              f".meas tran settled FIND v(pad) AT={settle - 50e-12:g}"]
+              f".tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g} uic"]
+    measures = [f"meas tran level FIND v(pad) AT={settle:g}",
+                f"meas tran settled FIND v(pad) AT={settle - 50e-12:g}"]
+
+    # A deck with .meas lines and a run in .control is simulated twice in
+    # batch mode, so the wave decks measure from .control.
     if wave:
-        lines += [".control", "run", "set wr_singlescale", "set wr_vecnames",
+        lines += [".control", "run", *measures, "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {wave} i(vforce) v(pad) i(vsense)", "rusage all", ".endc"]
+    else:
+        lines += ["." + measure for measure in measures]
     lines += [".end"]
     title = f"driver dm={dm} main={main} post={post}"
     return sim.preamble(corner, title, INCLUDES) + OPTIONS + "\n".join(lines) + "\n"
