@@ -256,8 +256,10 @@ wire-clean:
 # ----------------------------------------------------------------------
 # The locked corners pair process, supply, resistors and temperature one
 # way. Each block's shortest bench also runs once where the ranges cross,
-# outside CI. The lane runs where the driver's swing is lowest. Runs are
-# kept between calls: make crossed-clean before running on another tree.
+# outside CI. The lane runs where the driver's swing is lowest, at the
+# single wire load only, so its doubled-load rows are not applicable there.
+# Runs are kept between calls: make crossed-clean before running on
+# another tree.
 
 CROSS_RUNS  := build/crossed
 CROSS_TABLE := doc/crossed_corners.rst
@@ -277,7 +279,8 @@ CROSS_PLAN := ss_cold-ser4to1 ss_cold-capture ss_cold-strobe \
 .PHONY: crossed-corners crossed-clean
 
 crossed-corners: $(foreach run,$(CROSS_PLAN),$(CROSS_RUNS)/$(run)/run.txt)
-	python3 bench/crossed_table.py --runs $(CROSS_RUNS) --plan "$(CROSS_PLAN)" --out $(CROSS_TABLE)
+	python3 bench/crossed_table.py --config $(CONFIG) --runs $(CROSS_RUNS) --plan "$(CROSS_PLAN)" \
+	    --out $(CROSS_TABLE)
 
 # A failed run still writes run.txt with its exit status, so the table
 # records it. make -j N holds N runs at once.
