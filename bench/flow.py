@@ -24,7 +24,7 @@ CLOCKS   = ("clk_word", "clk_tx", "clk_rx")
 PERIODS  = {"clk_word": 2000.0, "clk_tx": 500.0, "clk_rx": 500.0}
 
 # Bounded crossings and their bounds in the SDC, in ps
-CROSSINGS = {"word_tx": 500.0, "fifo_entries": 1500.0, "gray_pointer": 500.0, "reset": 500.0}
+CROSSINGS = {"word_tx": 500.0, "fifo_entries": 1400.0, "gray_pointer": 500.0, "reset": 500.0}
 
 # Timed paths of each crossing, one an endpoint
 #

@@ -25,14 +25,15 @@ set_max_delay 500 -ignore_clock_latency -from [get_clocks clk_word] -to [get_clo
 set_false_path -hold -from [get_clocks clk_word] -to [get_clocks clk_tx]
 
 # An entry is read at least 2000 ps after its write when the read pointer
-# locks. The read then runs free while the strobe sweep moves clk_rx up to
-# 480 ps later at ss, which leaves 1520 ps, so the entries get 1500 ps.
+# locks. The read then runs free, and a re-centre over the whole line after
+# a temperature swing moves clk_rx up to 530 ps later at ss (code 0 to 127),
+# which leaves about 1470 ps, so the entries get 1400 ps.
 #
 # A late Gray pointer only makes the read lock later, because the read
 # stays two entries behind the pointer it sees. The pointer is bounded so
 # that the skew between its two bits stays far inside the 2000 ps between
 # steps, and the synchroniser never sees both bits change at once.
-set_max_delay 1500 -ignore_clock_latency -from [get_clocks clk_rx] -to [get_clocks clk_word]
+set_max_delay 1400 -ignore_clock_latency -from [get_clocks clk_rx] -to [get_clocks clk_word]
 set_max_delay 500  -ignore_clock_latency -from [get_clocks clk_rx] -to [get_pins -hierarchical *gray_meta*/D]
 set_false_path -hold -from [get_clocks clk_rx] -to [get_clocks clk_word]
 

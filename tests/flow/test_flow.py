@@ -57,7 +57,7 @@ class Crossings(unittest.TestCase):
     def test_known_bounds(self):
         found = flow.corner(case("time_slow.log"))
         self.assertEqual(found["crossing_word_tx_bound_ps"], 500.0)
-        self.assertEqual(found["crossing_fifo_entries_bound_ps"], 1500.0)
+        self.assertEqual(found["crossing_fifo_entries_bound_ps"], 1400.0)
         self.assertEqual(found["crossing_gray_pointer_bound_ps"], 500.0)
         self.assertEqual(found["crossing_reset_bound_ps"], 500.0)
         self.assertEqual(found["crossing_word_tx_paths"], 17)
@@ -78,7 +78,7 @@ class Crossings(unittest.TestCase):
             flow.corner(text)
 
     def test_bound_of_no_max_delay_fails(self):
-        text = case("time_slow.log").replace("crossing_fifo_entries_bound_ps = 1500.000",
+        text = case("time_slow.log").replace("crossing_fifo_entries_bound_ps = 1400.000",
                                              "crossing_fifo_entries_bound_ps = none")
         with self.assertRaisesRegex(flow.FlowError, "unparsed.*fifo_entries"):
             flow.corner(text)
@@ -104,7 +104,7 @@ class Worst(unittest.TestCase):
             self.assertAlmostEqual(result["hold_slack_ns"], 0.0126)
             self.assertEqual(result["unconstrained_endpoints"], 2)
             self.assertEqual(result["clk_tx_period_ps"], 500.0)
-            self.assertEqual(result["crossing_fifo_entries_bound_ps"], 1500.0)
+            self.assertEqual(result["crossing_fifo_entries_bound_ps"], 1400.0)
             self.assertEqual(result["crossing_word_tx_paths"], 16)
             self.assertEqual(result["crossing_reset_paths"], 4)
 
@@ -134,7 +134,11 @@ class Early(unittest.TestCase):
 
     def test_loose_entries_fail(self):
         result = dict(self.result, crossing_fifo_entries_bound_ps=2000.0)
-        self.assertEqual(flow.unheld(result), ["crossing fifo_entries bound 2000 ps, not 1500"])
+        self.assertEqual(flow.unheld(result), ["crossing fifo_entries bound 2000 ps, not 1400"])
+
+    def test_entries_at_the_sweep_only_bound_fail(self):
+        result = dict(self.result, crossing_fifo_entries_bound_ps=1500.0)
+        self.assertEqual(flow.unheld(result), ["crossing fifo_entries bound 1500 ps, not 1400"])
 
     def test_tight_gray_pointer_fails(self):
         result = dict(self.result, crossing_gray_pointer_bound_ps=250.0)
