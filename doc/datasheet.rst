@@ -1504,10 +1504,23 @@ in the following table.
 The locked corners pair process, supply, resistors and temperature one way. Each block's
 shortest bench was also run once where the specification's ranges cross: ss at -40 °C,
 ff at 105 °C and 0.665 V, ff at -40 °C with resistors 20% high, and ss at 105 °C with
-resistors 20% low, where the lane also runs. ``make crossed-corners`` ran the 16 runs on
-commits 9ac97e8 and bdcac73 (transistors), after the capture bench's start and the ZQ
-range check were mended (design notes 11.6 and 11.7), and every run met every row of its
-bench. Every figure is given in the following table.
+resistors 20% low, where the lane also runs at the single wire load (``wire_cap`` =
+1.5e-16). ``make crossed-corners`` ran the 16 runs on commits 9ac97e8 and bdcac73
+(transistors), after the capture bench's start and the ZQ range check were mended
+(design notes 11.6 and 11.7). Every run passed, and each met every row that applies at
+its point.
+
+A row applies where its corners and its own values (``at``) include the run's corner
+and the values that the run sets. The 16 rows that do not apply are named in the table,
+and no figure is claimed for them. These are the lane's doubled-wire-load rows
+(``lane_errors_wire2x``, ``eye_height_wire2x``, ``eye_width_wire2x`` and
+``phase_tree_edge_wire2x``), which no run at the single load simulates, its typical
+rows ``lane_errors_tt`` and ``energy``, the fast-corner rows ``strobe_range`` and
+``strobe_range_2ui`` at ss, ``strobe_step`` at ff, ``zq_range_ss`` away from ss at
+105 °C, and ``zq_range_ff`` away from ff at -40 °C. The table was re-derived with these
+rules by ``bench/crossed_table.py`` on commit 5f8ef15 from the arguments, figures and
+CPU times that it recorded for these runs, and no run was repeated. Every figure is
+given in the following table.
 
 .. include:: crossed_corners.rst
    :start-after: ===============
@@ -1534,9 +1547,10 @@ derate on early and late paths. Its constraints are given in the following table
      - max delay 500, hold cut
      - the word is loaded 0.5 to 1.5 ns into its word clock
    * - ``clk_rx`` to ``clk_word`` (FIFO entries)
-     - max delay 1500, hold cut
-     - the strobe sweep moves ``clk_rx`` later by up to 480 ps at ss after the read
-       pointer locks, so an entry can be read 1520 ps after its write
+     - max delay 1400, hold cut
+     - a re-centre over the whole line moves ``clk_rx`` later by up to 530 ps at ss
+       after the read pointer locks, so an entry can be read about 1470 ps after its
+       write
    * - ``clk_rx`` to the Gray pointer synchroniser
      - max delay 500, hold cut
      - keeps the skew of the pointer's bits far inside the 2000 ps between its steps, and a
@@ -1564,11 +1578,12 @@ each with that corner's Liberty only. It fails on a missing or unparsed report, 
 warning while the SDC is read. For each bounded crossing it also prints the bound of the
 worst path as timed and the count of timed paths, and a crossing with no timed path (a
 false path written over it) fails the bench. Project rows hold the four bounds to 500,
-1500, 500 and 500 ps and the counts of timed paths to 17, 128, 2 and 4, because a false
+1400, 500 and 500 ps and the counts of timed paths to 17, 128, 2 and 4, because a false
 path over part of a crossing leaves its bound on the other paths and only the count
 falls. ``make flow-check`` holds the same figures on the synthesised netlist (design
 note 15.12). The figures of the ``flow`` bench in the release run (routed logic) are
-given in the following table.
+given in the following table. That run timed the FIFO entries against the earlier
+bound of 1500 ps, and the limit column gives the present bound of 1400 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1593,7 +1608,7 @@ given in the following table.
      - 0 (project row)
    * - Bound of the worst timed path, word, FIFO entries, Gray pointer, reset (ps)
      - 500, 1500, 500, 500
-     - 500, 1500, 500, 500 (project rows)
+     - 500, 1400, 500, 500 (project rows)
    * - Timed paths of the same crossings, fewer of the two corners
      - 17, 128, 2, 4
      - 17, 128, 2, 4 (project rows)
