@@ -744,6 +744,54 @@ Each note gives a design failure met while building the slice, its cause and its
    rows, ss 105 °C and ff -40 °C, were not run again, and the fault ``zq_replica_shunt``
    was not run.
 
+11.8 Rows that apply at a crossed point
+   The lane run of ``make crossed-corners`` at ss with res_scale 0.8 ran at ``wire_cap``
+   = 1.5e-16 alone, yet the table printed its doubled-wire-load rows (eye height
+   81.084 mV, eye width 0.906 UI, leaf edge 14.99 ps) and the typical energy row
+   (0.399 pJ/bit, taken at ss) as met. With ``--corner`` and ``--at``, ``signoff sim``
+   judges every row of the bench at the given point in place of the row's own corners
+   and values, so those figures were those of the single-load run at ss.
+
+   ``bench/crossed_table.py`` now reads each row's corners and ``at`` values from the
+   sign-off configuration (``--config``) and the run's corner and set values from its
+   recorded arguments. A row is shown only where its corners include the run's corner
+   and its ``at`` lists include every value that the run sets. The others are named as
+   not applicable, with where they hold, and do not count in the run's result. A shown
+   row whose ``at`` sets ``wire_cap`` must name one of its own loads in the Where column
+   of ``spec/table.md``, or the generator stops with exit 2, because none of the row's
+   figures shows the load. A table row that the configuration does not know, a row of
+   the configuration missing from the table, arguments that are not one corner and one
+   value a name, and a Where at another corner or value also stop it.
+
+   The committed table was re-derived by the new generator on commit 5f8ef15 from the
+   arguments, figures and CPU times that it recorded for the 16 runs on commits 9ac97e8
+   and bdcac73 (transistors), and no run was repeated. Every run still passes, and 16
+   rows are named as not applicable, as given in the following table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Rows not applicable
+      * - ``lane`` at ss, res_scale 0.8, ``wire_cap`` 1.5e-16
+        - ``lane_errors_wire2x``, ``eye_height_wire2x``, ``eye_width_wire2x``,
+          ``phase_tree_edge_wire2x`` (``wire_cap`` 3e-16 only), ``lane_errors_tt``,
+          ``energy`` (tt only)
+      * - ``strobe`` at ss -40 °C and at ss with res_scale 0.8
+        - ``strobe_range``, ``strobe_range_2ui`` (ff only)
+      * - ``strobe`` at ff 105 °C 0.665 V and at ff with res_scale 1.2
+        - ``strobe_step`` (ss only)
+      * - ``driver`` at ff 105 °C 0.665 V
+        - ``zq_range_ss`` (ss only), ``zq_range_ff`` (-40 °C only)
+      * - ``driver`` at ff with res_scale 1.2
+        - ``zq_range_ss`` (ss only)
+      * - ``driver`` at ss with res_scale 0.8
+        - ``zq_range_ff`` (ff only)
+
+   ``python3 tests/crossed/test_crossed_table.py`` (31 tests) holds the lane's point
+   against the project's configuration to the seven rows shown and the six named, and
+   refuses a doubled-load row judged at 1.5e-16, whether the run set no load or 3e-16.
+
 12 Faults
 =========
 
@@ -1868,6 +1916,24 @@ flow's defaults.
    flow bench on the nibble selects (``signoff sim signoff/huadq.toml flow`` on the RTL
    of commit de53ba3, routed logic) gave a setup slack of +55.3 ps at the slow corner,
    hold slack +18.7 ps (fast), 0 route violations and every crossing timed at its bound.
+
+15.14 FIFO entries after a re-centre
+   The bound of 1500 ps on the FIFO entries (note 15.12) allowed only for the strobe
+   sweep, which moves ``clk_rx`` up to 480 ps later at ss after the read pointer locks.
+   A re-centre over the whole line after a temperature swing (trained cold at code 0,
+   hot at code 124 to 127 at ss) moves it 520 to 530 ps, so an entry is read about
+   1470 ps after its write, and an entry path just under 1500 ps would pass
+   ``flow_setup`` and be read before it settled.
+
+   The entries are now bounded by 1400 ps in ``flow/constraint.sdc``, with the reason in
+   its comment. ``CROSSINGS`` in ``bench/flow.py``, the project row
+   ``flow_fifo_entries_bound`` (min and max 1400), the report excerpts of
+   ``tests/cases/flow`` and both planted-bug patches follow, and a new test holds the
+   early check to fail on the old 1500 ps. ``make flow-check FLOW_CORES=1`` on the tree
+   of commit f3632b3 printed ``crossing_fifo_entries_bound_ps = 1400`` over 128 paths,
+   every other bound and count unchanged and 0 unconstrained endpoints (synthesised
+   logic, exit 0, 58 CPU s). The worst entry path was 180.8 ps at ss in the flow bench
+   of commit 3893718 (routed logic). No routed run at 1400 ps has been made yet.
 
 16 Phase tree
 =============
