@@ -1,5 +1,5 @@
 // ======================================================================
-// nearest_run.sv : passing run of a sweep nearest a target code
+// nearest_run.sv : bounded passing run of a sweep nearest a target
 // ======================================================================
 
 module nearest_run #(
@@ -11,7 +11,6 @@ module nearest_run #(
     input  logic                      clear,
     input  logic                      push,
     input  logic                      pass,
-    input  logic                      last,
     input  logic [WIDTH+FRACTION-1:0] target,
     output logic                      found,
     output logic [WIDTH-1:0]          first_index,
@@ -29,13 +28,15 @@ module nearest_run #(
     logic [WIDTH+FRACTION-1:0] gap;
     logic [WIDTH+FRACTION-1:0] distance;
 
-    // Run as it stands after this push
+    // A run closes at its first failing code. It is taken only when a
+    // failing code lies before it too and it holds more than one index,
+    // so a run cut by a range end or a lone pass at a ragged edge is not.
     assign start   = open ? run_first : index;
-    assign stop    = pass ? index : index - 1'b1;
-    assign closing = push && (open || pass) && (!pass || last);
+    assign stop    = index - 1'b1;
+    assign closing = push && open && !pass && run_first != '0 && stop != run_first;
 
     // Distance in target units, 0 when the target lies inside the run
-    assign low  = {start, FRACTION'(0)};
+    assign low  = {run_first, FRACTION'(0)};
     assign high = {stop, FRACTION'(0)};
     always_comb begin
         if (target < low)       gap = low - target;
@@ -67,7 +68,7 @@ module nearest_run #(
             open      <= pass;
             if (closing && (!found || gap < distance)) begin
                 found       <= 1'b1;
-                first_index <= start;
+                first_index <= run_first;
                 last_index  <= stop;
                 distance    <= gap;
             end

@@ -236,7 +236,9 @@ module train_seq #(
     // The command's coarse sweep takes the run nearest the code it
     // started from, not the longest, because the slip and word delay it
     // keeps belong to that window. A window one UI away is taken instead
-    // once the strobe has moved by about half a UI against the data.
+    // once the strobe has moved by about half a UI against the data, and
+    // also when the old window is cut by a range end, because only whole
+    // runs count.
 
     logic       recentre_command;
     logic [6:0] recentre_origin;
@@ -267,7 +269,6 @@ module train_seq #(
         .clear       (sweep_clear),
         .push        (book_push && state == COARSE),
         .pass        (&pass_now),
-        .last        (book_last),
         .target      (recentre_origin),
         .found       (nearest_found),
         .first_index (nearest_first),
@@ -287,13 +288,13 @@ module train_seq #(
 
     // A run of one coarse code is no window, because four words can pass
     // one code at a Vref where the eye is closed
-    assign coarse_found = strobe_any_length > 7'd1;
+    assign coarse_found = recentre_command ? nearest_found : strobe_any_length > 7'd1;
 
     always_comb begin
-        if (recentre_command && nearest_found) begin
+        if (recentre_command) begin
             coarse_first = nearest_first;
             coarse_final = nearest_final;
-        end else if (strobe_inside_length != '0) begin
+        end else if (strobe_inside_length > 7'd1) begin
             coarse_first = strobe_inside_start[4:0];
             coarse_final = 5'(strobe_inside_start + strobe_inside_length - 7'd1);
         end else begin

@@ -98,6 +98,7 @@ int main(int argc, char **argv)
             std::printf("case %s FAIL %s\n", item.name.c_str(), outcome.reason.c_str());
             ++failures;
         }
+        if (!outcome.detail.empty()) std::printf("    %s\n", outcome.detail.c_str());
         std::fflush(stdout);
     }
 

@@ -15,13 +15,15 @@
 // Outcomes and figures
 // ----------------------------------------------------------------------
 
+// The detail, when not empty, is printed indented under the case line
 struct Outcome {
     bool pass = false;
     std::string reason;
+    std::string detail;
 };
 
-inline Outcome pass() { return {true, ""}; }
-inline Outcome fail(const std::string &reason) { return {false, reason}; }
+inline Outcome pass() { return {true, "", ""}; }
+inline Outcome fail(const std::string &reason) { return {false, reason, ""}; }
 
 struct Figures {
     std::string tables;

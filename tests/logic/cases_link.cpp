@@ -7,6 +7,7 @@
 #include <cstdarg>
 #include <cstdio>
 #include <map>
+#include <memory>
 #include <tuple>
 
 #include "bench.h"
@@ -148,22 +149,28 @@ Knobs quiet_knobs(const Figures &figures)
 // The chosen delay code must sit within 0.1 UI of the centre of a
 // passing window whose two edges both lie inside the range.
 
-std::string window_fault(const Tables &tables, const Knobs &knobs, const Codes &codes)
+// Distance in UI from the trained code to the nearest centre of a whole
+// window, negative when there is none
+double centre_distance_ui(const Tables &tables, const Knobs &knobs, const Codes &codes)
 {
     PassMap map(tables, knobs, codes.dm);
-    auto runs = passing_runs(map.delay_map(codes.vref));
     double chosen = tables.delay_s[codes.dl];
-    double nearest = 1e9;
-    int whole = 0;
-    for (const Run &run : runs) {
+    double nearest = -1.0;
+    for (const Run &run : passing_runs(map.delay_map(codes.vref))) {
         if (run.first == 0 || run.last == delay_codes - 1) continue;
-        ++whole;
         double centre = 0.5 * (tables.delay_s[run.first] + tables.delay_s[run.last]);
-        nearest = std::min(nearest, std::fabs(chosen - centre));
+        double distance = std::fabs(chosen - centre) / UI_S;
+        if (nearest < 0.0 || distance < nearest) nearest = distance;
     }
-    if (!whole) return text("no whole window at the trained Vrefs (%zu runs)", runs.size());
-    if (nearest > 0.1 * UI_S)
-        return text("dl %d is %.3f UI from the nearest window centre", codes.dl, nearest / UI_S);
+    return nearest;
+}
+
+std::string window_fault(const Tables &tables, const Knobs &knobs, const Codes &codes)
+{
+    double nearest = centre_distance_ui(tables, knobs, codes);
+    if (nearest < 0.0) return "no whole window at the trained Vrefs";
+    if (nearest > 0.1)
+        return text("dl %d is %.3f UI from the nearest window centre", codes.dl, nearest);
     return "";
 }
 
@@ -640,6 +647,18 @@ Margins noisy_margins(const Tables &tables, const Codes &codes)
     return estimate_margins(tables, knobs, point);
 }
 
+// Empty when the command ran and train_done rose again within the limit
+std::string command_fault(Link &link)
+{
+    link.write_register(REG_CONTROL, CONTROL_RECENTRE);
+    long issued = link.clocks();
+    while (link.train_done() && link.clocks() < issued + 8) link.clock();
+    if (link.train_done()) return "train_done stayed high after the command";
+    while (!link.train_done() && link.clocks() < issued + COMMAND_LIMIT) link.clock();
+    if (!link.train_done()) return text("command not done after %ld clocks", COMMAND_LIMIT);
+    return "";
+}
+
 Outcome recentre_after_drift(Figures &figures, bool command, double shift_s)
 {
     const bool far = std::fabs(shift_s) > 0.5 * UI_S;
@@ -668,12 +687,8 @@ Outcome recentre_after_drift(Figures &figures, bool command, double shift_s)
         return pass();
     }
 
-    link.write_register(REG_CONTROL, CONTROL_RECENTRE);
-    long issued = link.clocks();
-    while (link.train_done() && link.clocks() < issued + 8) link.clock();
-    if (link.train_done()) return fail("train_done stayed high after the command");
-    while (!link.train_done() && link.clocks() < issued + COMMAND_LIMIT) link.clock();
-    if (!link.train_done()) return fail(text("command not done after %ld clocks", COMMAND_LIMIT));
+    fault = command_fault(link);
+    if (!fault.empty()) return fail(fault);
     if (link.train_flags()) return fail("flags " + flag_names(link.train_flags()));
     if (!far) figures.recentre_clocks = link.read_register(REG_TRAIN_CLOCKS);
 
@@ -699,6 +714,173 @@ Outcome recentre_after_drift(Figures &figures, bool command, double shift_s)
     if (!fault.empty()) return fail(fault + " after the command");
     double margin = noisy_margins(moved, codes).margin_ui;
     if (margin < MARGIN_LIMIT_UI) return fail(text("%.3f UI of margin after the command", margin));
+    return pass();
+}
+
+// ----------------------------------------------------------------------
+// Re-centre command at a range end
+// ----------------------------------------------------------------------
+// The delay line alone moves 48 ps at code 47 between 105 and -40 C at
+// ss, and its move at another code is taken in proportion to its delay
+// there. The strobe of the tables is first moved in steps of 4 ps until
+// training lands near one end of the line, and then by the line's move
+// at the trained code, earlier on cooling and later on warming, which
+// cuts the old window at that end.
+
+constexpr double LINE_SHIFT_S    = 48e-12;
+constexpr int    LINE_SHIFT_CODE = 47;
+constexpr double PLACING_STEP_S  = 4e-12;
+constexpr int    PLACING_STEPS   = 32;
+constexpr double FRESH_MARGIN_UI = 0.03;
+constexpr int    COARSE_STEP     = 4;
+
+// A line of 1.2 UI holds one window of about 0.6 UI, which the move cuts
+constexpr double NO_WINDOW_SPAN_UI = 1.2;
+
+enum class Change { cooling, warming };
+
+double line_shift(const Tables &tables, int code, Change change)
+{
+    double shift = LINE_SHIFT_S * tables.delay_s[code] / tables.delay_s[LINE_SHIFT_CODE];
+    return change == Change::cooling ? -shift : shift;
+}
+
+// Windows the coarse sweep can take at the trained Vrefs: a failing
+// coarse code on both sides and at least two coarse codes inside
+int sweep_windows(const Tables &tables, const Knobs &knobs, const Codes &codes)
+{
+    const int last_coarse = (delay_codes - 1) / COARSE_STEP * COARSE_STEP;
+    PassMap map(tables, knobs, codes.dm);
+    int count = 0;
+    for (const Run &run : passing_runs(map.delay_map(codes.vref))) {
+        int inside = run.last / COARSE_STEP - (run.first + COARSE_STEP - 1) / COARSE_STEP + 1;
+        if (run.first > 0 && run.last < last_coarse && inside >= 2) ++count;
+    }
+    return count;
+}
+
+struct Placed {
+    std::unique_ptr<Link> link;
+    TrainResult result;
+    double offset_s = 0.0;
+};
+
+// First strobe move from 0 in steps of 4 ps whose training ends with no
+// flag at a code that `wanted` accepts, or no link
+Placed place_training(const Tables &base, const Knobs &knobs, const std::function<bool(int)> &wanted)
+{
+    for (int step = 0; step < PLACING_STEPS; ++step) {
+        Placed placed;
+        placed.offset_s = step * PLACING_STEP_S;
+        placed.link = std::make_unique<Link>(strobe_moved(base, placed.offset_s), knobs);
+        placed.result = placed.link->train(CLOCK_LIMIT);
+        if (training_fault(placed.result).empty() && wanted(placed.result.codes.dl)) return placed;
+    }
+    return {};
+}
+
+// With `cut_only` the move must leave no window to take, so only the
+// flag passes
+Outcome recentre_at_end(Figures &figures, const Tables &base, Change change,
+                        const std::function<bool(int)> &wanted, bool cut_only)
+{
+    Knobs knobs = quiet_knobs(figures);
+    Placed placed = place_training(base, knobs, wanted);
+    if (!placed.link) return fail("no strobe move of 0 to 124 ps trains at the wanted code");
+    Link &link = *placed.link;
+    const Codes trained = placed.result.codes;
+
+    double shift = line_shift(base, trained.dl, change);
+    Tables judged = strobe_moved(base, placed.offset_s + shift);
+    Link fresh_link(judged, knobs);
+    TrainResult fresh = fresh_link.train(CLOCK_LIMIT);
+    std::string fault = training_fault(fresh);
+    if (!fault.empty()) return fail("fresh training: " + fault);
+    double fresh_margin = noisy_margins(judged, fresh.codes).margin_ui;
+    int windows = sweep_windows(judged, knobs, trained);
+    if (cut_only && windows) return fail(text("the move leaves %d windows to take", windows));
+
+    link.clock(SETTLE_CLOCKS);
+    std::array<int, dq_count> aligned = read_alignment(link);
+    CaptureTiming framed = link.last_capture();
+    link.set_tables(judged);
+    link.clock(SETTLE_CLOCKS);
+    fault = command_fault(link);
+    if (!fault.empty()) return fail(fault);
+
+    // A command that gives up slews back to the old code after train_done
+    int flags = link.train_flags();
+    long clocks = link.read_register(REG_TRAIN_CLOCKS);
+    if (flags) link.clock(SETTLE_CLOCKS);
+    Codes codes = link.codes();
+    Outcome outcome;
+    auto off_centre = [&](const Codes &point) {
+        double distance = centre_distance_ui(judged, knobs, point);
+        return distance < 0.0 ? std::string("no whole window") : text("%.3f UI from a centre", distance);
+    };
+    outcome.detail = text("strobe %+.0f ps, trained dl %d, moved %+.1f ps, %d windows to take, command dl %d "
+                          "(%s) flags %s in %ld clocks, fresh dl %d (%s)",
+                          1e12 * placed.offset_s, trained.dl, 1e12 * shift, windows, codes.dl,
+                          off_centre(codes).c_str(), flag_names(flags).c_str(), clocks, fresh.codes.dl,
+                          off_centre(fresh.codes).c_str());
+
+    // With no window to take the old code is kept under strobe_timeout
+    if (flags) {
+        if (windows) fault = "flags " + flag_names(flags) + text(" with %d windows to take", windows);
+        else if (flags != FLAG_STROBE_TIMEOUT) fault = "flags " + flag_names(flags);
+        else if (codes.dl != trained.dl) fault = text("dl %d after the command, trained %d", codes.dl, trained.dl);
+        outcome.pass = fault.empty();
+        outcome.reason = fault;
+        return outcome;
+    }
+    if (!windows) {
+        outcome.reason = "no flag, although no window is left to take";
+        return outcome;
+    }
+
+    fault = window_fault(judged, knobs, codes);
+    if (fault.empty()) {
+        StatisticalEye before_eye(Pulse(base), codes.dm, 0.0, 0.0);
+        StatisticalEye after_eye(Pulse(judged), codes.dm, 0.0, 0.0);
+        int framing = framing_shift(UI_S, before_eye, framed, after_eye, link.last_capture());
+        int delivered = delivered_shift(framing, aligned, read_alignment(link));
+        if (delivered) fault = text("words moved by %d bits after the command", delivered);
+    }
+    if (fault.empty()) {
+        link.clock(FLUSH_CLOCKS + 128);
+        fault = error_fault(read_errors(link));
+        if (!fault.empty()) fault += " after the command";
+    }
+    double margin = noisy_margins(judged, codes).margin_ui;
+    outcome.detail += text(", timing margin %.3f UI, fresh %.3f UI", margin, fresh_margin);
+    if (fault.empty() && margin < fresh_margin - FRESH_MARGIN_UI)
+        fault = text("%.3f UI of margin against %.3f UI from a fresh training", margin, fresh_margin);
+    outcome.pass = fault.empty();
+    outcome.reason = fault;
+    return outcome;
+}
+
+// Training on the short line with the strobe moved over two UI, where
+// the coarse sweep can pass one code alone at a ragged edge while every
+// whole run is cut by a range end
+constexpr double SHORT_LINE_STEP_S = 8e-12;
+constexpr int    SHORT_LINE_STEPS  = 15;
+
+Outcome short_line(Figures &figures)
+{
+    const Tables base = delay_span(corner(figures, "ss"), NO_WINDOW_SPAN_UI);
+    Knobs knobs = quiet_knobs(figures);
+    for (int step = -SHORT_LINE_STEPS; step <= SHORT_LINE_STEPS; ++step) {
+        double shift = step * SHORT_LINE_STEP_S;
+        Tables tables = strobe_moved(base, shift);
+        Link link(tables, knobs);
+        TrainResult result = link.train(CLOCK_LIMIT);
+        std::string fault = training_fault(result);
+        const Codes &codes = result.codes;
+        if (fault.empty() && !PassMap(tables, knobs, codes.dm).delay_map(codes.vref)[codes.dl])
+            fault = text("dl %d fails at the trained Vrefs", codes.dl);
+        if (!fault.empty()) return fail(text("strobe %+.0f ps: ", 1e12 * shift) + fault);
+    }
     return pass();
 }
 
@@ -786,4 +968,17 @@ void add_link_cases(std::vector<Case> &cases)
     cases.push_back({"recentre_drift_ss", [](Figures &f) { return recentre_after_drift(f, true, COOLING_SHIFT_S); }});
     cases.push_back({"drift_ss_bites", [](Figures &f) { return recentre_after_drift(f, false, COOLING_SHIFT_S); }});
     cases.push_back({"recentre_far_ss", [](Figures &f) { return recentre_after_drift(f, true, FAR_SHIFT_S); }});
+
+    // L22 the re-centre command at a range end
+    cases.push_back({"recentre_top_cooled_ss", [](Figures &f) {
+        return recentre_at_end(f, corner(f, "ss"), Change::cooling, [](int dl) { return dl >= 100; }, false);
+    }});
+    cases.push_back({"recentre_bottom_warmed_ss", [](Figures &f) {
+        return recentre_at_end(f, corner(f, "ss"), Change::warming, [](int dl) { return dl <= 20; }, false);
+    }});
+    cases.push_back({"window_short_ss", short_line});
+    cases.push_back({"recentre_no_window_ss", [](Figures &f) {
+        return recentre_at_end(f, delay_span(corner(f, "ss"), NO_WINDOW_SPAN_UI), Change::cooling,
+                               [](int dl) { return dl >= 48 && dl <= 80; }, true);
+    }});
 }
