@@ -27,7 +27,7 @@ The modules are listed in the following table, one module a file.
 | zq_cal | word | pull-up then pull-down code, two searches a code |
 | train_seq | word | ZQ, strobe sweep, Vref sweep, strobe re-centre, alignment, time-outs |
 | longest_run | word | longest run of passing codes in a sweep, streamed |
-| nearest_run | word | passing run of a sweep nearest a given code, streamed |
+| nearest_run | word | passing run of a sweep nearest a given code, with a failing code on both sides and more than one code, streamed |
 | regs | word | register port, overrides, error counts |
 | reset_sync | any | asynchronous assert, synchronised release |
 
@@ -89,12 +89,13 @@ decided at least 20 - 13.75 - 0.875 = 5.4 ns after it. The last booked word is d
 before the next code is written, whatever the latency.
 
 The coarse sweep visits every fourth delay code. The longest run of passing codes with
-a failing code on both sides is chosen, or the longest run of all if every run touches
-an end of the range, and a run of one coarse code is no window. Each end code of that
-run and the three codes beyond it are then checked one by one, and the delay is set to
-the midpoint of the two edges found. An end code that fails the 32 words puts the edge
-one code inside it. If no coarse code passes,
-the sweep is repeated with Vref 6 codes above the start code and then 6 codes below it.
+a failing code on both sides and more than one coarse code is chosen, or else the longest
+run of all, and a run of one coarse code is no window. A lone coarse code can pass at the
+ragged edge of a window, because four words show each slicer only part of the period.
+Each end code of the run chosen and the three codes beyond it are then checked one by
+one, and the delay is set to the midpoint of the two edges found. An end code that fails
+the 32 words puts the edge one code inside it. If no coarse code passes, the sweep is
+repeated with Vref 6 codes above the start code and then 6 codes below it.
 After the third failure, training ends with `strobe_stopped` if every checked word was
 all zeros and with `strobe_timeout` otherwise. The Vref sweep visits every fourth code and books each DQ
 on its own. Each DQ then walks eight codes at each end of its own longest run, from 3
@@ -111,7 +112,10 @@ delay are left as trained, so the command must find the window in which the old 
 set, since the window one UI away would move every word by one bit against the kept
 slip. The coarse sweep therefore takes the passing run nearest the old code (0 when the
 code lies inside the run, the distance to the nearer end otherwise, the earlier run on a
-tie), not the longest one. This follows the old window while the strobe has moved by
+tie), not the longest one. Only runs with a failing code on both sides and more than one
+coarse code count. A window cut by a range end is never taken, because its centre lies
+off the true one, and if no run counts the command restores the old code with
+`strobe_timeout`. This follows the old window while the strobe has moved by
 less than half a UI against the data since the code was set, less the coarse step of 4
 codes at the worst. Beyond that the command takes the window one UI away, which the
 self-synchronising PRBS-7 check cannot see. After its sweeps the command therefore waits
@@ -122,7 +126,8 @@ so the command sweeps again for the run nearest the old code mirrored about the 
 taken, which is the old window for a move of up to about three quarters of a UI, and
 checks the framing again. If that misses too, it runs the alignment of training at the
 common word latency of training, with `align_timeout` when a DQ's word delay cannot make
-it up. `train_done` is low
+it up. An old window that a range end has cut takes the same path, since the nearest
+whole window is then the one a UI away, and so does its mirrored sweep. `train_done` is low
 while the command runs, STATUS shows the sweep's phase, TRAIN_CLOCKS restarts from 0 at
 the command and stops when it completes, and the error counts restart 31 word clocks
 after `train_done` rises, as after training. A sweep that finds no passing code, a strobe
@@ -180,7 +185,8 @@ The tests of `tests/rtl/` run under `make test` and are listed in the following 
 | bench.sh train | Icarus | whole training through a behavioural loopback: delay within 0.1 UI of a bit centre with four or two windows in range, Vref exactly at each DQ's window centre with an instant DAC and with a 5.4 ns DAC, both retries, every DQ returning the same sent word, flags for a missing ZQ resistor, a stopped strobe and no window |
 
 The re-centre command is checked on the link model by the logic bench (`recentre_drift_ss`,
-`drift_ss_bites` and `recentre_far_ss` in `tests/logic/README.md`) and by `huadq_drift`
+`drift_ss_bites`, `recentre_far_ss`, `recentre_top_cooled_ss`, `recentre_bottom_warmed_ss`
+and `recentre_no_window_ss` in `tests/logic/README.md`) and by `huadq_drift`
 (`model/link`).
 
 The RTL simulation cannot see a read that comes too close to a FIFO write, so the
@@ -189,13 +195,15 @@ margin to the write and to the next overwrite.
 
 ## 7 Synthesis
 
-The logic maps to 15,721 ASAP7 LVT cells (2,996 flip-flops, 2,129 um2) at the top, by
-`bash tests/rtl/synth.sh` at commit c3b2cfc. The Vref walk of every DQ, the long fine
-checks, the slew and the command's framing check and second sweep added 2,052 cells and
-47 flip-flops to the 13,669 and 2,949 before them. The modules, mapped alone with their
+The logic maps to 15,667 ASAP7 LVT cells (2,996 flip-flops, 2,118 um2) at the top, by
+`bash tests/rtl/synth.sh` at commit aafb179, against 15,678 for commit 47f4e09 with the
+same tools. At commit c3b2cfc the Vref walk of every DQ, the long fine checks, the slew
+and the command's framing check and second sweep had added 2,052 cells and 47
+flip-flops to the 13,669 and 2,949 before them. The modules, mapped alone with their
 default parameters by `bash tests/rtl/synth.sh MODULE`, are given in the following
-table. The row of `train_seq` is from commit c3b2cfc and that of `zq_cal` from commit
-bd8d31f. The other modules' sources have not changed since their rows were made.
+table. The rows of `train_seq` and `nearest_run` are from commit aafb179 and that of
+`zq_cal` from commit bd8d31f. The other modules' sources have not changed since their
+rows were made.
 
 | Module | Cells | Flip-flops |
 |---|---|---|
@@ -204,7 +212,7 @@ bd8d31f. The other modules' sources have not changed since their rows were made.
 | word_align | 2,636 | 768 |
 | prbs | 942 | 168 |
 | zq_cal | 406 | 58 |
-| train_seq (with nine longest_run and one nearest_run) | 7,955 | 1,044 |
+| train_seq (with nine longest_run and one nearest_run) | 7,859 | 1,044 |
 | longest_run | 233 | 49 |
-| nearest_run | 208 | 29 |
+| nearest_run | 184 | 29 |
 | regs | 1,413 | 254 |
