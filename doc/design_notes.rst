@@ -2669,3 +2669,118 @@ code and keeps the slip and word delay. Its figures are in datasheet section 10.
    kept, in 1,350 word clocks. Every way ended with no flag, the words framed as trained
    and 0.554 to 0.571 UI after the command. ``recentre_framing`` left
    ``signoff/pending``.
+
+18.7 Re-centre at a range end
+   At ss a slice trained near the top of the line and then cooled needs its new centre
+   past code 127. The logic bench case ``recentre_top_cooled_ss`` moves the strobe of
+   the ss tables 44 ps later, so that training takes the window at code 106 (a coarse
+   run of 5 codes in the window at 98 to 116, against 4 in those at 33 to 51 and 66 to
+   83), and then 65.7 ps earlier, the
+   delay line's own move on cooling (48 ps at code 47, in proportion to the line's
+   delay at code 106). The old window is then cut at code 127. With the logic of commit
+   47f4e09 the command swept, took the whole window one UI earlier, found the words
+   moved, swept again about the mirrored code and took the cut run. Its fine edges gave
+   code 121, 0.91 UI from the centre of any whole window, and the framing check passed,
+   because the cut run is the old window, so the command ended with no flag. Warmed at
+   the bottom of the line (``recentre_bottom_warmed_ss``, trained at code 19 and moved
+   39.9 ps later), it took the run cut at code 0 and ended on code 9 with no flag.
+
+   The command's ``nearest_run`` had neither of training's guards. A run closed by the
+   last code of the sweep or starting at code 0 counted, and so did a run of one coarse
+   code. Now a run counts only when a failing coarse code lies on both sides of it and
+   it holds more than one coarse code. A cut old window sends the command to the whole
+   window one UI away, the framing check misses, the mirrored sweep finds the same
+   window, and the words are aligned anew at the common latency of training. A sweep
+   with no run that counts restores the old code with ``strobe_timeout``. The restored
+   code reaches the line at 8 codes a word clock, after ``train_done`` has risen.
+
+   The case ``recentre_no_window_ss`` (a line of 1.2 UI, trained at code 59 and moved
+   49.4 ps earlier) showed the training's own guard to be incomplete. Fresh training on
+   the moved tables ended with no flag at code 64, which fails at the trained Vrefs. Its
+   coarse sweep passed code 64 alone at the ragged edge of the window at 71 to 127, and
+   a bounded run of one coarse code was taken before the longer cut run. Training now
+   takes its bounded run only when it holds more than one coarse code, and the case
+   ``window_short_ss`` trains that line with the strobe moved from -120 to +120 ps in
+   steps of 8 ps. With the logic of commit 47f4e09 the case failed first at -56 ps with
+   ``vref_timeout``, and a scratch sweep in steps of 2 ps ended at -66, -48 and +72 ps
+   on the failing codes 80, 64 and 76 with no flag, where the new logic has none. Every
+   other case passes as before, and over 63 strobe moves of the ss tables from -124 to
+   +124 ps training took the same delay code, flags and word clocks before and after.
+
+   The deciding runs were ``build/bin/logic_bench --tables tests/cases/blocks --case
+   NAME`` on commit aafb179 (logic on the model) and on the same bench with the logic of
+   commit 47f4e09. The line's move at code 47 was also set to 64 and 80 ps in scratch
+   builds, because the whole strobe path moves more than the line (63.9 ps against the
+   data at code 52 in ``doc/drift.rst``). The rows are given in the following table.
+   The timing margin is the width of the 1e-12 window through the point (review L23),
+   which is 0.295 UI in every row with no flag but one, so the code's distance from the
+   centre of the nearest whole window tells the rows apart.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Move at code 47 (ps)
+        - Trained code, move (ps)
+        - Code after the command, commit 47f4e09
+        - Code after the command, commit aafb179
+        - Fresh training
+      * - ``recentre_top_cooled_ss``
+        - 48
+        - 106, -65.7
+        - 121, 0.912 UI off, 1,343 clocks
+        - 91, 0.015 UI off, 1,510 clocks
+        - 25, 0.017 UI off
+      * - ``recentre_top_cooled_ss``
+        - 64
+        - 106, -87.7
+        - 124, 0.835 UI off, timing margin 0
+        - 97, 0.001 UI off, 1,509 clocks
+        - 31, 0.021 UI off
+      * - ``recentre_top_cooled_ss``
+        - 80
+        - 106, -109.6
+        - 103, 0.000 UI off, 1,507 clocks
+        - 103, 0.000 UI off, 1,507 clocks
+        - 37, 0.018 UI off
+      * - ``recentre_bottom_warmed_ss``
+        - 48
+        - 19, +39.9
+        - 9, 0.993 UI off, 674 clocks
+        - 43, 0.000 UI off, 1,505 clocks
+        - 42, 0.031 UI off
+      * - ``recentre_bottom_warmed_ss``
+        - 64
+        - 19, +53.2
+        - 7, 0.930 UI off, 674 clocks
+        - 39, 0.002 UI off, 1,504 clocks
+        - 39, 0.002 UI off
+      * - ``recentre_bottom_warmed_ss``
+        - 80
+        - 19, +66.5
+        - 5, 0.884 UI off, 1,347 clocks
+        - 35, 0.020 UI off, 1,506 clocks
+        - 35, 0.020 UI off
+      * - ``recentre_no_window_ss``
+        - 48
+        - 59, -49.4
+        - 98, no flag
+        - 59 kept, ``strobe_timeout`` in 320 clocks
+        - 64 (failing) before, 99 after
+      * - ``recentre_no_window_ss``
+        - 64
+        - 59, -65.8
+        - 106, no flag
+        - 59 kept, ``strobe_timeout`` in 320 clocks
+        - 80 before, 19 after
+      * - ``recentre_no_window_ss``
+        - 80
+        - 59, -82.3
+        - 113, no flag
+        - 59 kept, ``strobe_timeout`` in 320 clocks
+        - 26
+
+   The whole bench passes on commit aafb179, 117 cases with the figures unchanged
+   (2,630 word clocks of training at tt, 2,948 with a retry, 2,633 with two windows and
+   671 for ``recentre_drift_ss``), and so do ``make test``'s runs of it at seeds 11 and
+   12. ``bash tests/rtl/synth.sh`` maps the logic to 15,667 cells against 15,678 before.
