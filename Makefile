@@ -146,7 +146,7 @@ MODEL_PLOTS     := build/plots
 MODEL_RUN       ?= make plots-model, commit $(PLOT_COMMIT), model
 LANE_CPU_PER_UI ?= 6.08
 TRAIN_CORNER    ?= tt
-TRAIN_FIGURES   := training_clocks train_done train_flags margin_ui margin_mv ber_log10 \
+TRAIN_FIGURES   := training_clocks train_done train_flags margin_ui margin_mv window_ui window_mv ber_log10 \
                    worst_dq_time worst_dq_voltage pu_code pd_code dm_code dl_code \
                    $(foreach dq,0 1 2 3 4 5 6 7,vref_code_dq$(dq)) bits_simulated
 

@@ -15,9 +15,12 @@ RUN_KEYS = ["corner", "end", "temp_c", "commit", "command", "exit", "user_s", "s
 HEADER_KEYS = ["command", "commit"]
 
 FIGURES = ["train_temp_c", "judge_temp_c", "dm_code", "margin_ui_trained", "margin_mv_trained",
-           "dl_code_before", "margin_ui_before", "margin_mv_before", "word_errors_before",
-           "recentre_flags", "recentre_clocks", "dl_code_after", "alignment_kept",
-           "framing_shift_bits", "word_shift_bits", "margin_ui_after", "margin_mv_after", "word_errors_after",
+           "window_ui_trained", "window_mv_trained", "dl_code_before", "margin_ui_before",
+           "margin_mv_before", "word_errors_before", "recentre_flags", "recentre_clocks",
+           "dl_code_after", "alignment_kept", "framing_shift_bits", "word_shift_bits",
+           "margin_ui_after", "margin_mv_after", "window_ui_after", "window_mv_after",
+           "word_errors_after", "train_done_fresh", "train_flags_fresh", "dl_code_fresh",
+           "margin_ui_fresh", "margin_mv_fresh", "window_ui_fresh", "window_mv_fresh",
            "checked_words", "dq_shift_ps", "strobe_shift_ps", "relative_shift_ps",
            "drift_ps_per_k", "drift_least_ps_per_k", "drift_most_ps_per_k", "swing_k",
            "swing_reached"]
@@ -98,8 +101,17 @@ def parse_ways(text):
 # Table
 # ----------------------------------------------------------------------
 
-def pair(first, second, digits):
-    return f"{first:.{digits}f}, {second:.{digits}f}"
+def joined(values, digits):
+    return ", ".join(f"{value:.{digits}f}" for value in values)
+
+
+# A fresh training that ends with a flag is shown with it, at the best
+# point the model found
+def fresh_code(values):
+    code = f"{values['dl_code_fresh']:.0f}"
+    if values["train_done_fresh"] != 1 or values["train_flags_fresh"] != 0:
+        code += f" (not trained, flags {values['train_flags_fresh']:.0f})"
+    return code
 
 
 def list_table(widths, header, rows):
@@ -111,7 +123,7 @@ def list_table(widths, header, rows):
 
 
 def render(runs, ways):
-    margins, drifts, summary = [], [], []
+    margins, windows, drifts, summary = [], [], [], []
     run_commits, run_commands, tool_commits, noises = set(), [], set(), set()
     for way, corner, train_end, judge_end in ways:
         for end in (train_end, judge_end):
@@ -126,13 +138,16 @@ def render(runs, ways):
         trained = f"{values['train_temp_c']:.0f}"
         judged = f"{values['judge_temp_c']:.0f}"
         margins.append([corner, trained, judged, f"{values['dm_code']:.0f}",
-                        f"{values['dl_code_before']:.0f}, {values['dl_code_after']:.0f}",
+                        f"{values['dl_code_before']:.0f}, {values['dl_code_after']:.0f}, {fresh_code(values)}",
                         f"{values['margin_ui_trained']:.3f}",
-                        pair(values["margin_ui_before"], values["margin_ui_after"], 3),
-                        pair(values["margin_mv_before"], values["margin_mv_after"], 1),
+                        joined([values[f"margin_ui_{when}"] for when in ("before", "after", "fresh")], 3),
+                        joined([values[f"margin_mv_{when}"] for when in ("before", "after", "fresh")], 1),
                         f"{values['recentre_flags']:.0f}, {values['recentre_clocks']:.0f}",
                         f"{values['framing_shift_bits']:.0f}, {values['word_shift_bits']:.0f}",
                         f"{values['word_errors_before']:.0f}, {values['word_errors_after']:.0f}"])
+        windows.append([corner, trained, judged,
+                        joined([values[f"window_ui_{when}"] for when in ("trained", "after", "fresh")], 3),
+                        joined([values[f"window_mv_{when}"] for when in ("trained", "after", "fresh")], 1)])
         swing = f"{values['swing_k']:.1f}" if values["swing_reached"] else f"more than {values['swing_k']:.0f}"
         drifts.append([corner, trained, judged, f"{values['dl_code_before']:.0f}",
                        f"{values['strobe_shift_ps']:.1f}", f"{values['dq_shift_ps']:.1f}",
@@ -140,9 +155,12 @@ def render(runs, ways):
                        f"{values['drift_ps_per_k']:.3f} ({values['drift_least_ps_per_k']:.3f} to "
                        f"{values['drift_most_ps_per_k']:.3f})", swing])
         summary.append(f"{corner} trained at {trained} C, judged at {judged} C: "
-                       f"margin_ui {values['margin_ui_before']:.3f} -> {values['margin_ui_after']:.3f}, "
-                       f"margin_mv {values['margin_mv_before']:.1f} -> {values['margin_mv_after']:.1f}, "
-                       f"dl_code {values['dl_code_before']:.0f} -> {values['dl_code_after']:.0f}, "
+                       f"margin_ui {values['margin_ui_before']:.3f} -> {values['margin_ui_after']:.3f} "
+                       f"(fresh {values['margin_ui_fresh']:.3f}), "
+                       f"margin_mv {values['margin_mv_before']:.1f} -> {values['margin_mv_after']:.1f} "
+                       f"(fresh {values['margin_mv_fresh']:.1f}), "
+                       f"dl_code {values['dl_code_before']:.0f} -> {values['dl_code_after']:.0f} "
+                       f"(fresh {fresh_code(values)}), "
                        f"flags {values['recentre_flags']:.0f}, words moved {values['framing_shift_bits']:.0f} bits "
                        f"at the slicers and {values['word_shift_bits']:.0f} as delivered")
 
@@ -156,13 +174,21 @@ def render(runs, ways):
     lines += ["",
               "Training, the judgement at 1e-12 and the re-centre command ran on the link model "
               f"(``huadq_drift``) at commit {', '.join(sorted(tool_commits))}, with {noise * 1e3:g} mV "
-              f"rms of noise and {jitter * 1e12:g} ps rms of jitter. The margins at the trained point on the tables of "
-              "the other end (before) and after the command are given in the following table.", ""]
-    lines += list_table([7, 8, 8, 6, 9, 9, 12, 12, 9, 8, 10],
-                        ["Corner", "Trained at (°C)", "Judged at (°C)", "dm", "dl before, after",
-                         "Timing margin trained (UI)", "Timing margin before, after (UI)",
-                         "Voltage margin before, after (mV)", "Command flags, clocks",
+              f"rms of noise and {jitter * 1e12:g} ps rms of jitter. Each margin is twice the distance "
+              "from the point to the nearer 1e-12 edge of its window, for the worst DQ. The margins at "
+              "the trained point on the tables of the other end (before), after the command, and after "
+              "a fresh training on the tables of the other end at the same de-emphasis (fresh) are "
+              "given in the following table.", ""]
+    lines += list_table([7, 8, 8, 5, 10, 9, 12, 12, 9, 8, 10],
+                        ["Corner", "Trained at (°C)", "Judged at (°C)", "dm", "dl before, after, fresh",
+                         "Timing margin trained (UI)", "Timing margin before, after, fresh (UI)",
+                         "Voltage margin before, after, fresh (mV)", "Command flags, clocks",
                          "Words moved at the slicers, as delivered (bits)", "Word errors before, after"], margins)
+    lines += ["", "The windows through the same points, the narrowest DQ's width along the Vref and "
+              "height along the delay, are given in the following table.", ""]
+    lines += list_table([7, 8, 8, 14, 14],
+                        ["Corner", "Trained at (°C)", "Judged at (°C)", "Timing window trained, after, fresh (UI)",
+                         "Voltage window trained, after, fresh (mV)"], windows)
     lines += ["", "The shifts from the trained end to the other end at the trained code, the drift "
               "of the strobe path against the DQ path (mean of the 32 slicers, with the least and "
               "the most) and the swing that the trained point survives at 1e-12 are given in the "

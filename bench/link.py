@@ -19,7 +19,7 @@ UI    = sim.UI
 MODEL = os.path.join(sim.ROOT, "build", "bin", "huadq_model")
 SEED  = 7
 
-MODEL_FIGURES = ("training_clocks", "margin_ui", "margin_mv", "ber_log10", "pu_code",
+MODEL_FIGURES = ("training_clocks", "margin_ui", "margin_mv", "window_ui", "window_mv", "ber_log10", "pu_code",
                  "pd_code", "dm_code", "dl_code", "vref_code_dq0", "train_done",
                  "train_flags", "bits_per_cpu_s")
 

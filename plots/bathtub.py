@@ -55,8 +55,8 @@ def read_bathtub(path):
     if time["header"] != ["offset_ui", "log10_worst", "log10_mean"] or \
        voltage["header"] != ["offset_mv", "log10_worst", "log10_mean"]:
         sys.exit(f"{path}: unexpected table headers")
-    for scan, names in ((time, ("dq", "vref_code", "left_ui", "right_ui", "margin_ui")),
-                        (voltage, ("dq", "dl_code", "left_mv", "right_mv", "margin_mv"))):
+    for scan, names in ((time, ("dq", "vref_code", "left_ui", "right_ui", "window_ui", "margin_ui")),
+                        (voltage, ("dq", "dl_code", "left_mv", "right_mv", "window_mv", "margin_mv"))):
         missing = [name for name in names if name not in scan["values"]]
         if missing or not scan["rows"]:
             sys.exit(f"{path}: scan without {', '.join(missing) or 'rows'}")
@@ -75,17 +75,23 @@ def draw(axes, scan, unit, span, title):
               label="mean of four")
     axes.axhline(TARGET_LOG10, color="black", linewidth=0.8, linestyle=":")
 
-    # Window at 1e-12
+    # Window at 1e-12, and the margin about the point
     left = float(scan["values"][f"left_{unit}"])
     right = float(scan["values"][f"right_{unit}"])
+    window = float(scan["values"][f"window_{unit}"])
     margin = float(scan["values"][f"margin_{unit}"])
     for edge in (left, right):
         axes.axvline(edge, color="tab:red", linewidth=0.8)
+    axes.axvline(0.0, color="black", linewidth=0.6, linestyle="--")
     axes.annotate("", xy=(left, TARGET_LOG10 + 1.2), xytext=(right, TARGET_LOG10 + 1.2),
                   arrowprops={"arrowstyle": "<->", "color": "tab:red"})
-    text = f"{margin:.3f} UI" if unit == "ui" else f"{margin:.1f} mV"
-    axes.text(right + 0.04 * span, TARGET_LOG10 + 1.2, text, color="tab:red", ha="left",
-              va="center", fontsize=9)
+    axes.annotate("", xy=(-margin / 2, TARGET_LOG10 - 1.2), xytext=(margin / 2, TARGET_LOG10 - 1.2),
+                  arrowprops={"arrowstyle": "<->", "color": "tab:green"})
+    digits, name = (3, "UI") if unit == "ui" else (1, "mV")
+    axes.text(0.0, TARGET_LOG10 + 2.0, f"window {window:.{digits}f} {name}", color="tab:red",
+              ha="center", va="center", fontsize=9, backgroundcolor="white")
+    axes.text(0.0, TARGET_LOG10 - 2.0, f"margin {margin:.{digits}f} {name}", color="tab:green",
+              ha="center", va="center", fontsize=9, backgroundcolor="white")
 
     axes.set_xlim(-span, span)
     axes.set_ylim(LOWEST_LOG10, 0.5)
@@ -120,7 +126,7 @@ def main():
             f"noise {float(run['noise_rms_v']) * 1e3:g} mV rms, "
             f"jitter {float(run['jitter_rms_s']) * 1e12:g} ps rms, "
             f"de-emphasis {run['dm_code']}.\nStatistical eye, windows at 1e-12 (dotted line) "
-            f"for the worst DQ in time and in voltage.\n{options.run}")
+            f"and margins about the trained point (dashed) for the worst DQ.\n{options.run}")
     figure.text(0.01, 0.01, note, fontsize=7, color="dimgray")
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(options.out)

@@ -110,25 +110,31 @@ def known_tables(folder):
 
 
 # Offsets and instant errors (in UI) of the eye cases. DQ 1 holds the
-# narrowest window in time and in volts.
+# narrowest window in time and in volts, and its nearer edges lie early
+# and low. In the mirrored set they lie late and high, on other slicers.
 EYE_SLICERS = {
     0: [(0.020, 0.0), (-0.010, 0.0), (0.0, 0.0), (0.005, 0.0)],
     1: [(0.0, 0.0), (0.0, 0.15), (0.0, 0.0), (-0.040, -0.10)],
 }
+MIRRORED_SLICERS = {
+    0: EYE_SLICERS[0],
+    1: [(0.040, 0.10), (0.0, 0.0), (0.0, -0.15), (0.0, 0.0)],
+}
 
 
-def eye_tables(folder, order, temp_c=25, strobe_shift=(0.0,) * 4, pulse_shift=0.0, turns=0):
+def eye_tables(folder, order, temp_c=25, strobe_shift=(0.0,) * 4, pulse_shift=0.0, turns=0,
+               table=EYE_SLICERS, delay_step=2e-12):
     slicers = []
     for dq in range(8):
         source = order.get(dq, dq)
-        entries = EYE_SLICERS.get(source, [(0.0, 0.0)] * 4)
+        entries = table.get(source, [(0.0, 0.0)] * 4)
         for s, (offset, error) in enumerate(entries):
             instant = ((FLIGHT / UI + 0.75 + s + error + 2 * turns) % 4) * UI
             instant = (instant + strobe_shift[s]) % (4 * UI)
             slicers.append((dq, s, offset, instant))
     write_tables(folder, lambda t: trapezoid(t - pulse_shift), EYE_HEIGHT, slicers,
                  vref=lambda code: LOW + 0.002 * code,
-                 delay=lambda code: 60e-12 + 2e-12 * code, temp_c=temp_c)
+                 delay=lambda code: 60e-12 + delay_step * code, temp_c=temp_c)
 
 
 # Drift between -40 and 105 C. The strobe is 85 ps later at 105 C in
@@ -201,6 +207,8 @@ def main():
     known_tables(root / "known")
     eye_tables(root / "eye_a", {})
     eye_tables(root / "eye_b", {0: 1, 1: 0})
+    eye_tables(root / "eye_mirrored", {}, table=MIRRORED_SLICERS)
+    eye_tables(root / "eye_plain", {}, table={}, delay_step=0.5e-12)
     drift_tables(root)
     broken_tables(root)
     (root / "wave.bits").write_text("1011\n")

@@ -115,19 +115,26 @@ void margins(const Arguments& arguments)
 
     figure("margin_ui", result.margin_ui);
     figure("margin_mv", result.margin_v * 1e3);
+    figure("window_ui", result.window_ui);
+    figure("window_mv", result.window_v * 1e3);
     figure("ber_log10", result.ber_log10);
     figure("worst_dq_time", result.worst_dq_time);
     figure("worst_dq_voltage", result.worst_dq_voltage);
     figure("worst_dq_ber", result.worst_dq_ber);
     for (int dq = 0; dq < dq_count; dq++) {
         std::string suffix = "_dq" + std::to_string(dq);
-        figure("window_ui" + suffix, result.window_ui[dq]);
-        figure("window_mv" + suffix, result.window_v[dq] * 1e3);
+        figure("margin_ui" + suffix, result.dq_margin_ui[dq]);
+        figure("margin_mv" + suffix, result.dq_margin_v[dq] * 1e3);
+        figure("window_ui" + suffix, result.dq_window_ui[dq]);
+        figure("window_mv" + suffix, result.dq_window_v[dq] * 1e3);
         for (int s = 0; s < slicer_count; s++) {
+            const SlicerFigures& slicer = result.slicers[dq][s];
             std::string name = suffix + "_s" + std::to_string(s);
-            figure("threshold_mv" + name, result.slicers[dq][s].threshold_v * 1e3);
-            figure("window_ui" + name, result.slicers[dq][s].window_ui);
-            figure("window_mv" + name, result.slicers[dq][s].window_v * 1e3);
+            figure("threshold_mv" + name, slicer.threshold_v * 1e3);
+            figure("margin_ui" + name, slicer.margin_ui);
+            figure("margin_mv" + name, slicer.margin_v * 1e3);
+            figure("window_ui" + name, slicer.window_ui);
+            figure("window_mv" + name, slicer.window_v * 1e3);
         }
     }
 }

@@ -185,6 +185,20 @@ int main(int argc, char** argv)
         int delivered = delivered_shift(framing, aligned, realigned);
         Margins after = estimate_margins(judged, knobs, after_point);
 
+        // Fresh training on the judged tables at the same de-emphasis,
+        // the figure the command is measured against
+        Knobs fresh_setting = knobs;
+        fresh_setting.dm_code = run.point.dm;
+        Link fresh_link(judged, fresh_setting);
+        TrainResult fresh = fresh_link.train(training_limit);
+        bool fresh_trained = fresh.done && fresh.flags == 0;
+        Point fresh_point = fresh_trained ? run.point : best_point(judged, knobs, run.point.dm);
+        if (fresh_trained) {
+            fresh_point.dl = fresh.codes.dl;
+            fresh_point.vref = fresh.codes.vref;
+        }
+        Margins renewed = estimate_margins(judged, knobs, fresh_point);
+
         // Figures
         const double kelvin = drift.kelvin();
         print("train_temp_c", trained.summary.temp_c);
@@ -194,9 +208,13 @@ int main(int argc, char** argv)
         print("dm_code", run.point.dm);
         print("margin_ui_trained", run.margins.margin_ui);
         print("margin_mv_trained", run.margins.margin_v * 1e3);
+        print("window_ui_trained", run.margins.window_ui);
+        print("window_mv_trained", run.margins.window_v * 1e3);
         print("dl_code_before", run.point.dl);
         print("margin_ui_before", before.margin_ui);
         print("margin_mv_before", before.margin_v * 1e3);
+        print("window_ui_before", before.window_ui);
+        print("window_mv_before", before.window_v * 1e3);
         print("word_errors_before", errors_before);
         print("recentre_flags", command_flags);
         print("recentre_clocks", command_clocks);
@@ -206,7 +224,16 @@ int main(int argc, char** argv)
         print("word_shift_bits", delivered);
         print("margin_ui_after", after.margin_ui);
         print("margin_mv_after", after.margin_v * 1e3);
+        print("window_ui_after", after.window_ui);
+        print("window_mv_after", after.window_v * 1e3);
         print("word_errors_after", errors_after);
+        print("train_done_fresh", fresh.done);
+        print("train_flags_fresh", fresh.flags);
+        print("dl_code_fresh", fresh_point.dl);
+        print("margin_ui_fresh", renewed.margin_ui);
+        print("margin_mv_fresh", renewed.margin_v * 1e3);
+        print("window_ui_fresh", renewed.window_ui);
+        print("window_mv_fresh", renewed.window_v * 1e3);
         print("checked_words", check_clocks * dq_count);
         print("dq_shift_ps", drift.dq_shift_s * 1e12);
         print("strobe_shift_ps", (drift.mean_relative_s() + drift.dq_shift_s) * 1e12);

@@ -47,13 +47,21 @@ double edge(double pass_at, double pass_error, double fail_at, double fail_error
 
 // Passing run through zero of a scan, in the scan's unit. The scan
 // steps outward from zero in both directions until it fails or reaches
-// the limit.
+// the limit. A point that fails itself has no run.
+struct Span {
+    double low  = 0.0;
+    double high = 0.0;
+
+    double width() const { return high - low; }
+    double margin() const { return 2.0 * std::max(0.0, std::min(-low, high)); }
+};
+
 template <typename Error>
-double window(const Error& error, double step, double limit)
+Span window(const Error& error, double step, double limit)
 {
     double at_zero = error(0.0);
     if (at_zero > target_ber)
-        return 0.0;
+        return Span{};
 
     double ends[2];
     for (int side = 0; side < 2; side++) {
@@ -70,7 +78,7 @@ double window(const Error& error, double step, double limit)
             last_error = value;
         }
     }
-    return ends[1] - ends[0];
+    return Span{ends[0], ends[1]};
 }
 
 }  // namespace
@@ -301,6 +309,14 @@ double slicer_threshold(const Tables& tables, const Knobs& knobs, int dq, int sl
 
 Margins estimate_margins(const Tables& tables, const Knobs& knobs, const Point& point)
 {
+    if (point.dl < 0 || point.dl >= delay_codes)
+        throw Error("delay code " + std::to_string(point.dl) + " out of range");
+    for (int code : point.vref)
+        if (code < 0 || code >= vref_codes)
+            throw Error("Vref code " + std::to_string(code) + " out of range");
+    if (point.dm < 0 || point.dm >= dm_settings)
+        throw Error("de-emphasis setting " + std::to_string(point.dm) + " out of range");
+
     Pulse pulse(tables, knobs.pulse_scale, knobs.skew_s);
     StatisticalEye eye(pulse, point.dm, knobs.noise_rms_v, knobs.jitter_rms_s);
     const double ui = tables.summary.ui_s;
@@ -309,6 +325,8 @@ Margins estimate_margins(const Tables& tables, const Knobs& knobs, const Point& 
     Margins margins;
     margins.margin_ui = 1e9;
     margins.margin_v = 1e9;
+    margins.window_ui = 1e9;
+    margins.window_v = 1e9;
     double worst_ber = -1.0;
 
     for (int dq = 0; dq < dq_count; dq++) {
@@ -324,12 +342,16 @@ Margins estimate_margins(const Tables& tables, const Knobs& knobs, const Point& 
             figures.ber = eye.error(times[s], thresholds[s]);
             ber_sum += figures.ber;
 
-            figures.window_ui = window([&](double shift) {
+            Span time = window([&](double shift) {
                 return eye.error(times[s] + shift, thresholds[s]);
-            }, time_step, scan_limit_ui * ui) / ui;
-            figures.window_v = window([&](double shift) {
+            }, time_step, scan_limit_ui * ui);
+            Span voltage = window([&](double shift) {
                 return eye.error(times[s], thresholds[s] + shift);
             }, coarse_step_v, scan_limit_v);
+            figures.margin_ui = time.margin() / ui;
+            figures.window_ui = time.width() / ui;
+            figures.margin_v = voltage.margin();
+            figures.window_v = voltage.width();
         }
 
         auto worst_in_time = [&](double shift) {
@@ -344,18 +366,24 @@ Margins estimate_margins(const Tables& tables, const Knobs& knobs, const Point& 
                 worst = std::max(worst, eye.error(times[s], thresholds[s] + shift));
             return worst;
         };
-        margins.window_ui[dq] = window(worst_in_time, time_step, scan_limit_ui * ui) / ui;
-        margins.window_v[dq] = window(worst_in_voltage, coarse_step_v, scan_limit_v);
+        Span time = window(worst_in_time, time_step, scan_limit_ui * ui);
+        Span voltage = window(worst_in_voltage, coarse_step_v, scan_limit_v);
+        margins.dq_margin_ui[dq] = time.margin() / ui;
+        margins.dq_window_ui[dq] = time.width() / ui;
+        margins.dq_margin_v[dq] = voltage.margin();
+        margins.dq_window_v[dq] = voltage.width();
         margins.ber[dq] = ber_sum / slicer_count;
 
-        if (margins.window_ui[dq] < margins.margin_ui) {
-            margins.margin_ui = margins.window_ui[dq];
+        if (margins.dq_margin_ui[dq] < margins.margin_ui) {
+            margins.margin_ui = margins.dq_margin_ui[dq];
             margins.worst_dq_time = dq;
         }
-        if (margins.window_v[dq] < margins.margin_v) {
-            margins.margin_v = margins.window_v[dq];
+        if (margins.dq_margin_v[dq] < margins.margin_v) {
+            margins.margin_v = margins.dq_margin_v[dq];
             margins.worst_dq_voltage = dq;
         }
+        margins.window_ui = std::min(margins.window_ui, margins.dq_window_ui[dq]);
+        margins.window_v = std::min(margins.window_v, margins.dq_window_v[dq]);
         if (margins.ber[dq] > worst_ber) {
             worst_ber = margins.ber[dq];
             margins.worst_dq_ber = dq;

@@ -211,10 +211,15 @@ struct Point {
     std::array<int, dq_count> vref{};
 };
 
+// A margin is twice the distance from the point to the nearer 1e-12
+// edge of its window, so a point off centre reads less than the window
+// it sits in, and a point outside its window reads 0.
 struct SlicerFigures {
     double offset_v    = 0.0;
     double threshold_v = 0.0;
     double instant_s   = 0.0;
+    double margin_ui   = 0.0;
+    double margin_v    = 0.0;
     double window_ui   = 0.0;
     double window_v    = 0.0;
     double ber         = 0.0;
@@ -223,12 +228,16 @@ struct SlicerFigures {
 struct Margins {
     double margin_ui = 0.0;
     double margin_v  = 0.0;
+    double window_ui = 0.0;
+    double window_v  = 0.0;
     double ber_log10 = 0.0;
     int worst_dq_time    = 0;
     int worst_dq_voltage = 0;
     int worst_dq_ber     = 0;
-    std::array<double, dq_count> window_ui{};
-    std::array<double, dq_count> window_v{};
+    std::array<double, dq_count> dq_margin_ui{};
+    std::array<double, dq_count> dq_margin_v{};
+    std::array<double, dq_count> dq_window_ui{};
+    std::array<double, dq_count> dq_window_v{};
     std::array<double, dq_count> ber{};
     std::array<std::array<SlicerFigures, slicer_count>, dq_count> slicers{};
 };

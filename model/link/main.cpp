@@ -482,7 +482,7 @@ void trace(const std::string& path, const std::string& header, const Tables& tab
 // Bathtub curves
 // ======================================================================
 // The scans use the steps and limits of the margin scans, so that their
-// windows must come out as the printed margins.
+// windows and margins must come out as the printed ones.
 
 constexpr int    bathtub_steps_per_ui = 256;
 constexpr double bathtub_step_v       = 0.1e-3;
@@ -587,12 +587,20 @@ void bathtub(const std::string& path, const std::string& header, const Tables& t
     Scan voltage_scan = scan_offsets(eye, times, thresholds, bathtub_step_v,
                         std::lround(bathtub_limit_v / bathtub_step_v), false);
 
+    auto margin_of = [](const Scan& scan) {
+        return 2.0 * std::max(0.0, std::min(-scan.left, scan.right));
+    };
     double window_ui = (time_scan.right - time_scan.left) / ui;
     double window_v = voltage_scan.right - voltage_scan.left;
-    if (std::fabs(window_ui - margins.margin_ui) > 1e-6 ||
-        std::fabs(window_v - margins.margin_v) > 1e-9)
+    double margin_ui = margin_of(time_scan) / ui;
+    double margin_v = margin_of(voltage_scan);
+    if (std::fabs(window_ui - margins.dq_window_ui[time_dq]) > 1e-6 ||
+        std::fabs(window_v - margins.dq_window_v[voltage_dq]) > 1e-9)
         throw Error("bathtub: windows of " + std::to_string(window_ui) + " UI and " +
-                    std::to_string(window_v * 1e3) + " mV differ from the margins");
+                    std::to_string(window_v * 1e3) + " mV differ from the printed windows");
+    if (std::fabs(margin_ui - margins.margin_ui) > 1e-6 || std::fabs(margin_v - margins.margin_v) > 1e-9)
+        throw Error("bathtub: margins of " + std::to_string(margin_ui) + " UI and " +
+                    std::to_string(margin_v * 1e3) + " mV differ from the printed margins");
 
     std::ofstream file = open_output(path);
     char line[160];
@@ -602,9 +610,9 @@ void bathtub(const std::string& path, const std::string& header, const Tables& t
          << "\n# time scan at the trained Vref, all four instants moved together\n";
     std::snprintf(line, sizeof line,
                   "# dq        = %d\n# dl_code   = %d\n# vref_code = %d\n"
-                  "# left_ui   = %.6f\n# right_ui  = %.6f\n# margin_ui = %.6f\n",
+                  "# left_ui   = %.6f\n# right_ui  = %.6f\n# window_ui = %.6f\n# margin_ui = %.6f\n",
                   time_dq, point.dl, point.vref[time_dq], time_scan.left / ui, time_scan.right / ui,
-                  margins.margin_ui);
+                  window_ui, margins.margin_ui);
     file << line << "offset_ui log10_worst log10_mean\n";
     for (size_t i = 0; i < time_scan.offsets.size(); i++) {
         std::snprintf(line, sizeof line, "%.8f %.4f %.4f\n", time_scan.offsets[i] / ui,
@@ -615,9 +623,9 @@ void bathtub(const std::string& path, const std::string& header, const Tables& t
     file << "\n# voltage scan at the trained delay, all four thresholds moved together\n";
     std::snprintf(line, sizeof line,
                   "# dq        = %d\n# dl_code   = %d\n# vref_code = %d\n"
-                  "# left_mv   = %.4f\n# right_mv  = %.4f\n# margin_mv = %.4f\n",
+                  "# left_mv   = %.4f\n# right_mv  = %.4f\n# window_mv = %.4f\n# margin_mv = %.4f\n",
                   voltage_dq, point.dl, point.vref[voltage_dq], voltage_scan.left * 1e3,
-                  voltage_scan.right * 1e3, margins.margin_v * 1e3);
+                  voltage_scan.right * 1e3, window_v * 1e3, margins.margin_v * 1e3);
     file << line << "offset_mv log10_worst log10_mean\n";
     for (size_t i = 0; i < voltage_scan.offsets.size(); i++) {
         std::snprintf(line, sizeof line, "%.2f %.4f %.4f\n", voltage_scan.offsets[i] * 1e3,
@@ -729,6 +737,8 @@ int main(int argc, char** argv)
         out.count("word_errors", run.word_errors);
         out.value("margin_ui", margins.margin_ui);
         out.value("margin_mv", margins.margin_v * 1e3);
+        out.value("window_ui", margins.window_ui);
+        out.value("window_mv", margins.window_v * 1e3);
         out.value("ber_log10", margins.ber_log10);
         out.count("worst_dq_time", margins.worst_dq_time);
         out.count("worst_dq_voltage", margins.worst_dq_voltage);
@@ -742,13 +752,17 @@ int main(int argc, char** argv)
             out.value("score_dm" + std::to_string(other.dm), other.score);
         for (int dq = 0; dq < dq_count; dq++) {
             std::string suffix = "_dq" + std::to_string(dq);
-            out.value("window_ui" + suffix, margins.window_ui[dq]);
-            out.value("window_mv" + suffix, margins.window_v[dq] * 1e3);
+            out.value("margin_ui" + suffix, margins.dq_margin_ui[dq]);
+            out.value("margin_mv" + suffix, margins.dq_margin_v[dq] * 1e3);
+            out.value("window_ui" + suffix, margins.dq_window_ui[dq]);
+            out.value("window_mv" + suffix, margins.dq_window_v[dq] * 1e3);
             for (int s = 0; s < slicer_count; s++) {
                 const SlicerFigures& slicer = margins.slicers[dq][s];
                 std::string name = suffix + "_s" + std::to_string(s);
                 out.value("offset_mv" + name, slicer.offset_v * 1e3);
                 out.value("threshold_mv" + name, slicer.threshold_v * 1e3);
+                out.value("margin_ui" + name, slicer.margin_ui);
+                out.value("margin_mv" + name, slicer.margin_v * 1e3);
                 out.value("window_ui" + name, slicer.window_ui);
                 out.value("window_mv" + name, slicer.window_v * 1e3);
             }

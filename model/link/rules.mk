@@ -91,6 +91,8 @@ link-cases:
 LINK_TESTS := \
     case_files superposition dac_settling \
     eye_noiseless eye_offset_sign eye_noise eye_jitter eye_ber worst_order_a worst_order_b \
+    margin_centre margin_off_centre margin_near_edge margin_voltage_off_centre margin_outside \
+    slicer_order_a slicer_order_b margin_refused \
     crosscheck_noise crosscheck_jitter \
     capture_timing capture_timing_odd_late table_missing table_garbled table_short table_order table_no_summary_value \
     table_no_phase table_no_tree_delay table_no_step table_no_folder strobe_latency_known \

@@ -75,7 +75,7 @@ refused() {
 }
 
 margins() {
-    run "$scratch/out" "$bin/link_check" margins --blocks "$cases/$1" --dl 0 --vref "${vref:-50}" "${@:2}"
+    run "$scratch/out" "$bin/link_check" margins --blocks "$cases/$1" --dl "${dl:-0}" --vref "${vref:-50}" "${@:2}"
 }
 
 # ----------------------------------------------------------------------
@@ -85,9 +85,10 @@ margins() {
 # centre (vref code 50) unless a slicer's instant is moved. A slicer d
 # off centre sees 1 - |d| / 200 mV UI and the full 200 mV. DQ 1 has a
 # slicer 0.15 UI late and one 40 mV low and 0.10 UI early, so its
-# window is (0.5 - 0.15) + (0.4 - 0.10) = 0.65 UI and 160 mV.
-# Q^-1(2e-12) = 6.937, so 2 mV of noise takes 27.75 mV and 2 ps of
-# jitter 27.75 ps (0.222 UI) off a window.
+# window is (0.5 - 0.15) + (0.4 - 0.10) = 0.65 UI and 160 mV, and its
+# nearer edges 0.30 UI early and 60 mV low give margins of 0.60 UI and
+# 120 mV. Q^-1(2e-12) = 6.937, so 2 mV of noise takes 27.75 mV and 2 ps
+# of jitter 27.75 ps (0.222 UI) off a window and off a margin.
 
 case "${1:-}" in
 case_files)
@@ -139,12 +140,12 @@ eye_offset_sign)
     ;;
 eye_noise)
     margins eye_a --noise-rms 2e-3 && figures "$scratch/out" \
-        window_mv_dq0_s0=172.25:0.5 window_mv_dq2=172.25:0.5 margin_mv=132.25:0.5
+        window_mv_dq0_s0=172.25:0.5 window_mv_dq2=172.25:0.5 window_mv=132.25:0.5 margin_mv=92.25:0.5
     ;;
 eye_jitter)
     margins eye_a --jitter-rms 2e-12 && figures "$scratch/out" \
-        window_ui_dq2_s0=0.778:0.01 window_ui_dq0_s0=0.678:0.01 margin_ui=0.428:0.01 \
-        window_mv_dq2=200:0.5
+        window_ui_dq2_s0=0.778:0.01 window_ui_dq0_s0=0.678:0.01 window_ui=0.428:0.01 \
+        margin_ui=0.378:0.01 window_mv_dq2=200:0.5
     ;;
 
 # 20 mV of noise: a slicer d off centre errs at (Q((100 + d)/20) +
@@ -157,11 +158,67 @@ eye_ber)
 # The same DQ in the other place must give the same margins
 worst_order_a)
     margins eye_a && figures "$scratch/out" \
-        margin_ui=0.65:0.01 margin_mv=160:0.5 worst_dq_time=1 worst_dq_voltage=1
+        margin_ui=0.60:0.01 margin_mv=120:0.5 window_ui=0.65:0.01 window_mv=160:0.5 \
+        worst_dq_time=1 worst_dq_voltage=1
     ;;
 worst_order_b)
     margins eye_b && figures "$scratch/out" \
-        margin_ui=0.65:0.01 margin_mv=160:0.5 worst_dq_time=0 worst_dq_voltage=0
+        margin_ui=0.60:0.01 margin_mv=120:0.5 window_ui=0.65:0.01 window_mv=160:0.5 \
+        worst_dq_time=0 worst_dq_voltage=0
+    ;;
+
+# Plain tables: every slicer at the centre of a 1 UI, 200 mV window and
+# 0.5 ps a delay code. Code 50 puts the point 0.2 UI late, at 0.3 of the
+# window, and code 123 puts it 61.5 ps late, 1 ps inside the edge. The
+# eye is interpolated on a grid of 1/256 UI, so an edge reads up to two
+# grid steps (1 ps) inside its true place.
+margin_centre)
+    margins eye_plain && figures "$scratch/out" \
+        margin_ui=1.0:0.01 window_ui=1.0:0.01 margin_mv=200:0.5 window_mv=200:0.5
+    ;;
+margin_off_centre)
+    dl=50 margins eye_plain && figures "$scratch/out" \
+        margin_ui=0.6:0.015 window_ui=1.0:0.01 margin_ui_dq5_s2=0.6:0.015
+    ;;
+margin_near_edge)
+    dl=123 margins eye_plain && figures "$scratch/out" \
+        margin_ui=0.016:0.005 window_ui=1.0:0.01
+    ;;
+# Vref 26 mV above centre leaves 74 mV to the upper edge
+margin_voltage_off_centre)
+    vref=63 margins eye_plain && figures "$scratch/out" \
+        margin_mv=148:0.5 window_mv=200:0.5 margin_ui=0.87:0.01
+    ;;
+# On the edge, and under 20 mV of noise, the point itself fails
+margin_outside)
+    dl=125 margins eye_plain && figures "$scratch/out" \
+        margin_ui=0 margin_mv=0 window_ui=0 window_mv=0 &&
+    margins eye_plain --noise-rms 20e-3 && figures "$scratch/out" \
+        margin_ui=0 margin_mv=0 window_ui=0 window_mv=0
+    ;;
+
+# DQ 1's nearer edges early and low on slicer 3, then late and high on
+# slicer 0, with the wider slicer on the other side
+slicer_order_a)
+    margins eye_a && figures "$scratch/out" \
+        margin_ui_dq1_s3=0.60:0.01 margin_ui_dq1_s1=0.70:0.01 margin_mv_dq1_s3=120:0.5 \
+        margin_ui=0.60:0.01 margin_mv=120:0.5 worst_dq_time=1 worst_dq_voltage=1
+    ;;
+slicer_order_b)
+    margins eye_mirrored && figures "$scratch/out" \
+        margin_ui_dq1_s0=0.60:0.01 margin_ui_dq1_s2=0.70:0.01 margin_mv_dq1_s0=120:0.5 \
+        margin_ui=0.60:0.01 margin_mv=120:0.5 window_ui=0.65:0.01 window_mv=160:0.5 \
+        worst_dq_time=1 worst_dq_voltage=1
+    ;;
+
+margin_refused)
+    refused "summary.txt: cannot be read" "$bin/link_check" margins --blocks "$cases/none" --dl 0 --vref 50 &&
+    refused "'0.5x3' is not a finite number" "$bin/link_check" margins --blocks "$cases/bad_garbled" \
+        --dl 0 --vref 50 &&
+    refused "--dl '5o' is not a number" "$bin/link_check" margins --blocks "$cases/eye_plain" --dl 5o --vref 50 &&
+    refused "--vref is required" "$bin/link_check" margins --blocks "$cases/eye_plain" --dl 0 &&
+    refused "delay code 128 out of range" "$bin/link_check" margins --blocks "$cases/eye_plain" --dl 128 --vref 50 &&
+    refused "Vref code -1 out of range" "$bin/link_check" margins --blocks "$cases/eye_plain" --dl 0 --vref -1
     ;;
 
 # The bit-by-bit run must err at the rate of the statistical eye, with
@@ -241,7 +298,7 @@ strobe_latency_known)
 model_run)
     run "$scratch/out" "$bin/huadq_model" --blocks "$cases/known" --noise-rms 2e-3 --jitter-rms 1e-12 &&
         figures "$scratch/out" train_done=1 train_flags=0 trained_point=1 &&
-        for name in training_clocks margin_ui margin_mv ber_log10 pu_code pd_code dm_code dl_code \
+        for name in training_clocks margin_ui margin_mv window_ui window_mv ber_log10 pu_code pd_code dm_code dl_code \
                     vref_code_dq0 vref_code_dq7 offset_mv_dq7_s3 threshold_mv_dq7_s3 \
                     window_ui_dq7_s3 window_mv_dq7_s3 bits_per_cpu_s; do
             [ "$(grep -c "^$name = " "$scratch/out")" -eq 1 ] || { echo "FAIL: no $name"; exit 1; }
@@ -344,8 +401,10 @@ drift_run)
     run "$scratch/out" "$bin/huadq_drift" --train "$cases/drift_cold" --judge "$cases/drift_hot_a" \
             --noise-rms 2e-3 --jitter-rms 1e-12 &&
         figures "$scratch/out" train_flags=0 recentre_flags=0 alignment_kept=1 framing_shift_bits=0 \
-            word_shift_bits=0 word_errors_after=0 drift_ps_per_k=0.08103:0.0001 &&
-        awk '/^margin_ui_after = / { exit !($3 > 0.3) }' "$scratch/out" || { echo "FAIL: margin_ui_after"; exit 1; }
+            word_shift_bits=0 word_errors_after=0 drift_ps_per_k=0.08103:0.0001 \
+            train_done_fresh=1 train_flags_fresh=0 &&
+        awk '/^margin_ui_(after|fresh) = / { found++; if ($3 <= 0.3) exit 1 } END { exit found != 2 }' \
+            "$scratch/out" || { echo "FAIL: margin_ui_after or margin_ui_fresh"; exit 1; }
     ;;
 # The 105 C tables with the divider's other state must be run in the
 # state already running, or every word moves by two bits

@@ -19,7 +19,9 @@ COMMAND = "huadq_drift --train a --judge b --noise-rms 0.002 --jitter-rms 1e-12 
 def figures(**changes):
     values = {name: 1.0 for name in drift_table.FIGURES}
     values.update(train_temp_c=105, judge_temp_c=-40, dl_code_before=47, dl_code_after=65,
-                  margin_ui_before=0.0, margin_ui_after=0.597, swing_k=88.5, swing_reached=1)
+                  margin_ui_before=0.0, margin_ui_after=0.597, margin_ui_fresh=0.612,
+                  window_ui_after=0.655, window_ui_fresh=0.628, train_done_fresh=1,
+                  train_flags_fresh=0, dl_code_fresh=66, swing_k=88.5, swing_reached=1)
     values.update(changes)
     return values
 
@@ -59,12 +61,26 @@ class DriftTable(unittest.TestCase):
     def test_table(self):
         self.folders.way("ss_hot-ss_cold", figures())
         text, summary = self.render()
-        self.assertIn("47, 65", text)
-        self.assertIn("0.000, 0.597", text)
+        self.assertIn("47, 65, 66", text)
+        self.assertIn("0.000, 0.597, 0.612", text)
+        self.assertIn("1.000, 0.655, 0.628", text)
         self.assertIn("88.5", text)
         self.assertIn("2 mV rms of noise and 1 ps rms of jitter", text)
         self.assertIn("commit abc1234", text)
         self.assertIn("dl_code 47 -> 65", summary[0])
+
+    def test_fresh_training_flagged(self):
+        self.folders.way("ss_hot-ss_cold", figures(train_flags_fresh=4))
+        text, summary = self.render()
+        self.assertIn("66 (not trained, flags 4)", text)
+        self.assertIn("fresh 66 (not trained, flags 4)", summary[0])
+
+    def test_missing_fresh_figure_fails(self):
+        values = figures()
+        del values["margin_ui_fresh"]
+        self.folders.way("ss_hot-ss_cold", values)
+        with self.assertRaisesRegex(drift_table.TableError, "no margin_ui_fresh"):
+            self.render()
 
     def test_swing_not_reached(self):
         self.folders.way("ss_hot-ss_cold", figures(swing_k=290, swing_reached=0))

@@ -659,12 +659,13 @@ Outcome recentre_after_drift(Figures &figures, bool command, double shift_s)
 
     // Without the command the case must bite
     if (!command) {
-        double margin = noisy_margins(moved, result.codes).margin_ui;
+        Margins margins = noisy_margins(moved, result.codes);
         auto errors = count_errors(link, 128);
         long total = 0;
         for (int count : errors) total += count;
-        if (total == 0 && margin >= MARGIN_LIMIT_UI)
-            return fail(text("no word error and %.3f UI of margin after the shift", margin));
+        if (total == 0 && margins.margin_ui >= MARGIN_LIMIT_UI)
+            return fail(text("no word error and %.3f UI of margin in a window of %.3f UI after the shift",
+                             margins.margin_ui, margins.window_ui));
         return pass();
     }
 
@@ -697,8 +698,10 @@ Outcome recentre_after_drift(Figures &figures, bool command, double shift_s)
     link.clock(FLUSH_CLOCKS + 128);
     fault = error_fault(read_errors(link));
     if (!fault.empty()) return fail(fault + " after the command");
-    double margin = noisy_margins(moved, codes).margin_ui;
-    if (margin < MARGIN_LIMIT_UI) return fail(text("%.3f UI of margin after the command", margin));
+    Margins margins = noisy_margins(moved, codes);
+    if (margins.margin_ui < MARGIN_LIMIT_UI)
+        return fail(text("%.3f UI of margin in a window of %.3f UI after the command", margins.margin_ui,
+                         margins.window_ui));
     return pass();
 }
 

@@ -77,16 +77,18 @@ The statistical eye holds, for every instant on a grid of 1/256 UI, the distribu
 
 Jitter moves the instant of the whole waveform, so the error probability with jitter is P averaged over a Gaussian of instants (±8.5 sigma, in bins of the grid).
 
-A point passes when each of a DQ's four slicers, at its own threshold and its own instant, errs with probability 1e-12 or less. The figures are defined as follows.
+A point passes when each of a DQ's four slicers, at its own threshold and its own instant, errs with probability 1e-12 or less. The window in time is the passing run through the trained point with all four instants moved together at the trained Vref, and the window in volts the passing run with all four thresholds moved together at the trained delay. A margin is twice the distance from the trained point to the nearer edge of its window, so it equals the window only for a point at the window's centre. For a DQ this is the smallest margin of its four slicers. The figures are defined as follows.
 
 | Figure | Definition |
 |---|---|
-| `margin_ui` | passing window in time through the trained point, all four instants moved together at the trained Vref, worst DQ |
-| `margin_mv` | passing window in volts through the trained point, all four thresholds moved together at the trained delay, worst DQ |
+| `margin_ui` | timing margin, worst DQ |
+| `margin_mv` | voltage margin, worst DQ |
+| `window_ui`, `window_mv` | width of the narrowest DQ window in time, and height of the narrowest in volts |
 | `ber_log10` | log10 of the mean error probability of the four slicers at the trained point, worst DQ, floored at -300 |
-| `window_ui_dqI_sS`, `window_mv_dqI_sS` | the same windows for one slicer alone |
+| `margin_ui_dqI`, `margin_mv_dqI`, `window_ui_dqI`, `window_mv_dqI` | the same for one DQ |
+| `margin_ui_dqI_sS`, `margin_mv_dqI_sS`, `window_ui_dqI_sS`, `window_mv_dqI_sS` | the same for one slicer alone |
 
-A window edge is placed where log10 of the error probability crosses -12 between the last passing and the first failing step. Where the passing step has no error at all (a noiseless eye) the edge is placed halfway between them. A trained point that fails gives windows of 0. The scans stop at ±2 UI and ±400 mV.
+A window edge is placed where log10 of the error probability crosses -12 between the last passing and the first failing step. Where the passing step has no error at all (a noiseless eye) the edge is placed halfway between them. The eye is interpolated between points of its 1/256 UI grid, so in a noiseless eye an edge reads up to two grid steps inside its true place. A trained point that fails gives windows and margins of 0, never a negative margin. The scans stop at ±2 UI and ±400 mV.
 
 ## 5 Command
 
@@ -125,13 +127,14 @@ The figures are printed as `name = number` lines and are listed in the following
 | `trained_point` | | 1 when the margins are at the trained point, 0 at the best point found |
 | `checked_words`, `word_errors` | | words checked by the logic after training, and words in error |
 | `margin_ui`, `margin_mv`, `ber_log10` | UI, mV | section 4 |
+| `window_ui`, `window_mv` | UI, mV | narrowest DQ window, section 4 |
 | `worst_dq_time`, `worst_dq_voltage` | | DQ of the two margins |
 | `pu_code`, `pd_code`, `dm_code`, `dl_code` | | codes of the chosen setting |
 | `vref_code_dq0` to `vref_code_dq7` | | Vref codes of the chosen point |
 | `score_dm0` to `score_dm3` | | score of each setting tried |
-| `window_ui_dqI`, `window_mv_dqI` | UI, mV | windows of each DQ |
+| `margin_ui_dqI`, `margin_mv_dqI`, `window_ui_dqI`, `window_mv_dqI` | UI, mV | margins and windows of each DQ |
 | `offset_mv_dqI_sS`, `threshold_mv_dqI_sS` | mV | offset and absolute threshold of each slicer |
-| `window_ui_dqI_sS`, `window_mv_dqI_sS` | UI, mV | windows of each slicer alone |
+| `margin_ui_dqI_sS`, `margin_mv_dqI_sS`, `window_ui_dqI_sS`, `window_mv_dqI_sS` | UI, mV | margins and windows of each slicer alone |
 | `strobe_latency_ps` | ps | strobe path latency at code 0 in use, L0 of section 2.3 |
 | `bits_simulated`, `bits_per_cpu_s` | | DQ bits sent in all runs, and per CPU second of the bit-by-bit runs |
 
@@ -158,7 +161,7 @@ Comment lines of the form `# name = value` give these codes and the run (`blocks
 
 ### 5.2 Bathtub curves
 
-The bathtub file holds two tables from the statistical eye of section 4 at the chosen point, each under its own header. The time table moves all four instants of the DQ of `margin_ui` (`worst_dq_time`) together at the trained Vref, in steps of 1/256 UI out to 2 UI. The voltage table moves all four thresholds of the DQ of `margin_mv` (`worst_dq_voltage`) together at the trained delay, in steps of 0.1 mV out to 400 mV. A row gives the offset (`offset_ui` or `offset_mv`) and log10 of the error probability of the worst of the four slicers and of their mean, floored at -300. The window edges at 1e-12 are placed as in section 4 and written as comments (`left_ui`, `right_ui`, `left_mv`, `right_mv`). Their widths must equal `margin_ui` and `margin_mv` within 1e-6 UI and 1e-6 mV, or the command fails.
+The bathtub file holds two tables from the statistical eye of section 4 at the chosen point, each under its own header. The time table moves all four instants of the DQ of `margin_ui` (`worst_dq_time`) together at the trained Vref, in steps of 1/256 UI out to 2 UI. The voltage table moves all four thresholds of the DQ of `margin_mv` (`worst_dq_voltage`) together at the trained delay, in steps of 0.1 mV out to 400 mV. A row gives the offset (`offset_ui` or `offset_mv`) and log10 of the error probability of the worst of the four slicers and of their mean, floored at -300. The window edges at 1e-12 are placed as in section 4 and written as comments (`left_ui`, `right_ui`, `left_mv`, `right_mv`) beside the window and the margin of each scan. The widths must equal the printed windows of their DQ, and twice the nearer edge must equal `margin_ui` and `margin_mv`, within 1e-6 UI and 1e-6 mV, or the command fails.
 
 Neither file changes a printed figure, and the bits of the replay are not counted in `bits_per_cpu_s`. `make plots-model` writes both at ss and draws them into `doc/img/training_ss.png` and `doc/img/bathtub_ss.png`.
 
@@ -220,10 +223,13 @@ The figures are listed in the following table.
 | `train_temp_c`, `judge_temp_c` | °C | temperatures of the two table sets |
 | `training_clocks`, `train_flags`, `dm_code` | | training on the first tables |
 | `margin_ui_trained`, `margin_mv_trained` | UI, mV | margins at 1e-12 at the trained point on the first tables |
+| `window_ui_trained`, `window_mv_trained` | UI, mV | narrowest DQ windows there, and `window_ui_before`, `_after` and `_fresh` likewise at the points below |
 | `dl_code_before`, `margin_ui_before`, `margin_mv_before` | , UI, mV | trained delay, and margins at that point on the second tables |
 | `word_errors_before` | | words in error over 1024 word clocks on the running link after the swing |
 | `recentre_flags`, `recentre_clocks` | | flags and TRAIN_CLOCKS after the command |
 | `dl_code_after`, `margin_ui_after`, `margin_mv_after` | , UI, mV | delay after the command, and margins there on the second tables |
+| `train_done_fresh`, `train_flags_fresh` | | a fresh training on the second tables at the same de-emphasis |
+| `dl_code_fresh`, `margin_ui_fresh`, `margin_mv_fresh` | , UI, mV | its delay and margins, at the best point found when it ends with a flag |
 | `alignment_kept`, `framing_shift_bits` | | 1 when the ALIGN registers are unchanged, and the bits the words moved |
 | `word_errors_after`, `checked_words` | | words in error over 1024 word clocks after the command, and words checked |
 | `dq_shift_ps`, `strobe_shift_ps`, `relative_shift_ps` | ps | mean shifts of the 32 slicers |
@@ -242,9 +248,14 @@ The test tables in `tests/cases/link/` are written by `cases.py` (`make link-cas
 | `dac_settling` | 500 to 600 mV, tau 5.4 ns, a second step at tau | 563.212, 586.466, 554.860 mV, and instant at tau 0 |
 | `eye_noiseless` | 200 mV eye with 0.5 UI edges, offsets and instant errors | windows 1 - abs(d)/200 mV UI, DQ 1 at 0.65 UI and 160 mV |
 | `eye_offset_sign` | the same, Vref 10 mV above centre | 0.85 UI for +20 mV, 0.925 UI for +5 mV |
-| `eye_noise`, `eye_jitter` | 2 mV rms, 2 ps rms | 27.75 mV or 0.222 UI off a window |
+| `eye_noise`, `eye_jitter` | 2 mV rms, 2 ps rms | 27.75 mV or 0.222 UI off a window and off a margin |
 | `eye_ber` | 20 mV rms | `ber_log10` = -3.772 on DQ 1 |
-| `worst_order_a`, `worst_order_b` | DQ 0 and 1 exchanged | same margins, worst DQ 1 then 0 |
+| `worst_order_a`, `worst_order_b` | DQ 0 and 1 exchanged | margins 0.60 UI and 120 mV in windows of 0.65 UI and 160 mV, worst DQ 1 then 0 |
+| `margin_centre`, `margin_off_centre`, `margin_near_edge` | ideal slicers in a 1 UI eye, the point at the centre, at 0.3 of the window and 1 ps inside its edge | margins of 1.0, 0.6 and 0.016 UI in a window of 1.0 UI |
+| `margin_voltage_off_centre` | the same, Vref 26 mV above centre | 148 mV in a window of 200 mV |
+| `margin_outside` | the point on the edge, and under 20 mV rms of noise | margins and windows of 0 |
+| `slicer_order_a`, `slicer_order_b` | DQ 1's nearer edges early and low on slicer 3, then late and high on slicer 0 | 0.60 UI and 120 mV from the nearer slicer, 0.70 UI on the other, in either order |
+| `margin_refused` | missing and garbled tables, a garbled or missing code, codes out of range | exit 1 naming the fault |
 | `crosscheck_noise`, `crosscheck_jitter` | bit-by-bit run at an error rate near 1e-2 | bit errors within 10% and 15% of the statistical rate |
 | `capture_timing` | staircase tables, phase edges 40 ps ahead of DQ 0's instants, RX latency 0, ±125 ps and 312.5 ps | trained with no word error, `clk_rx` 1.992, 2.992, 0.992 and 0.492 UI after the retiming ph1 edge, decisions 4.692, 3.680, 2.708 and 1.688 UI before it |
 | `capture_timing_odd_late` | the same, ph1 and ph3 with slicers 1 and 3 moved 70 ps late | trained with no flag and no word error, decisions 5.252, 3.680, 3.268 and 1.688 UI before the retiming edge, in slicer order |
@@ -257,7 +268,7 @@ The test tables in `tests/cases/link/` are written by `cases.py` (`make link-cas
 | `drift_refused` | missing, garbled and same-temperature tables | exit 1 naming the fault |
 | `swing_known`, `swing_order` | strobe 85 ps later at 105 °C, noiseless | 74.6 K of warming from code 0, 64.0 K of cooling from code 20, within 1 K |
 | `framing_known` | staircase captures 3 and 100 edges apart, moved 40 ps and by whole bits | 0, 1 and -1 bits, and a failure when one slicer moves alone |
-| `drift_run`, `drift_run_turned` | `huadq_drift` from -40 to 105 °C with the 10 to 25 ps shifts, also with the divider's other state | command with no flag, words framed as before, no word error, margin over 0.3 UI |
+| `drift_run`, `drift_run_turned` | `huadq_drift` from -40 to 105 °C with the 10 to 25 ps shifts, also with the divider's other state | command with no flag, words framed as before, no word error, margin over 0.3 UI after the command and after the fresh training |
 | `drift_run_far` | `huadq_drift` with the 85 ps (0.68 UI) shift | command with no flag and no word error, words moved by one bit |
 
 ## 10 What the model leaves out
