@@ -1170,16 +1170,26 @@ figures are in section 7.
 10 Margins and error rates
 ==========================
 
-Margin is the width and height of the passing window through the trained point at an
-error rate of 1e-12, for the worst DQ of the byte. A point passes when each of the DQ's
-four slicers, at its own threshold and its own instant, is at or below 1e-12. The
-estimate comes from a statistical eye of each slicer over random data of every cursor of
-the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter
-(``noise_rms`` and ``jitter_rms``) and the untrimmed slicer offsets of the block runs.
-Every error rate here is an estimate from the model and not a count, because no
-simulation of this length shows a low error rate. The results of the ``model`` bench at
-9 dB in the release run (model, on the transistor block runs of each corner) are given
-in the following table.
+The timing margin is twice the distance from the trained sampling instant to the nearer
+edge of its passing window at an error rate of 1e-12, taken along the trained Vref. The
+voltage margin is twice the distance from the trained Vref to the nearer edge of its
+window along the trained delay. A point passes when each of the DQ's four slicers, at its
+own threshold and its own instant, is at or below 1e-12, so a DQ's margin is the smallest
+of its four slicers', and the byte's is that of the worst DQ. A margin equals the width
+or height of its window only for a point at the window's centre, and a point outside its
+window has a margin of 0. The narrowest DQ window of the byte is given beside the
+margins. The estimate comes from a statistical eye of each slicer over random data of
+every cursor of the pulse table, with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian
+jitter (``noise_rms`` and ``jitter_rms``) and the untrimmed slicer offsets of the block
+runs. Every error rate here is an estimate from the model and not a count, because no
+simulation of this length shows a low error rate.
+
+The results of the ``model`` bench at 9 dB (model, on the transistor block runs of each
+corner) are given in the following table. The margin and window rows come from runs at
+commit 414c6d5: ``signoff sim signoff/huadq.toml model --corner tt`` and ``--corner ss``,
+and at ff the run of ``make -j1 drift`` at -40 °C (``--corner ff --at temp=-40 --at
+channel_loss_db=9.0``). The other rows are those of the release run, which these runs
+repeat.
 
 .. list-table::
    :header-rows: 1
@@ -1210,15 +1220,20 @@ in the following table.
      - 11, 11, 40
      -
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.584 (DQ 4)
-     - 0.573 (DQ 3)
-     - 0.571 (DQ 3)
+     - 0.576 (DQ 4)
+     - 0.570 (DQ 3)
+     - 0.549 (DQ 3)
      - at least 0.25 at ss
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 51.5 (DQ 3)
-     - 40.8 (DQ 3)
-     - 44.5 (DQ 3)
+     - 48.4 (DQ 4)
+     - 39.0 (DQ 3)
+     - 42.6 (DQ 3)
      - at least 12 at ss
+   * - Narrowest window at 1e-12, width (UI) and height (mV)
+     - 0.584, 51.5
+     - 0.573, 40.8
+     - 0.571, 44.5
+     -
    * - Error rate at the trained point, log10
      - below -300
      - below -300
@@ -1246,17 +1261,22 @@ in the following table.
      - edge at most 30 at ss by the project row ``phase_tree_edge``
 
 At 9 dB the error rate at the trained point lies below the floor of the calculation
-(1e-300), because the trained point sits well inside both windows. On the committed
-block tables (``make block-tables`` at commit 01e70e0) ``make train`` gives the same
-codes, training clocks and margins (design note 16.8). Each run of the model bench
-simulated 1.68 to 1.88 million DQ bits, at 0.9 to 1.5 million bits a CPU second in the
-release run. A count over that many bits shows no rate below about
-1e-6, so every rate at 1e-12 in this section is the model's estimate with the noise and
-jitter given above.
+(1e-300), because the trained point sits well inside both windows. Every DQ's trained
+point lies within 0.011 UI and 1.8 mV of the centres of its own windows, so the worst
+DQ's margins are 0.003 to 0.022 UI and 1.9 to 3.6 mV below its windows. At tt the worst
+DQ in volts (DQ 4) is not the DQ of the narrowest window (DQ 3). On the committed block
+tables (``make block-tables`` at commit 01e70e0) ``make train`` gives the same codes,
+training clocks and margins (design note 16.8). Each run of the model bench simulated
+1.68 to 1.88 million DQ bits, at 0.9 to 1.5 million bits a CPU second in the release
+run. A count over that many bits shows no rate below about 1e-6, so every rate at 1e-12
+in this section is the model's estimate with the noise and jitter given above.
 
 The stretch row lengthens the channel to 12 dB of loss. The ``model`` bench runs at 12
-dB in the release run (model, block runs at 12 dB on transistors) gave the figures of
-the following table.
+dB (model, block runs at 12 dB on transistors) gave the figures of the following table.
+The margin and window rows come from runs at commit 414c6d5 (``signoff sim
+signoff/huadq.toml model --corner tt`` and ``--corner ss``, and ``--corner ff --at
+channel_loss_db=12.0``), and the other rows from the release run, which these runs
+repeat.
 
 .. list-table::
    :header-rows: 1
@@ -1272,14 +1292,19 @@ the following table.
      - -22.1
      - at most -12 (stretch)
    * - Timing margin at 1e-12, worst DQ (UI)
-     - 0.414
-     - 0.390
-     - 0.370
+     - 0.368
+     - 0.326
+     - 0.333
      -
    * - Voltage margin at 1e-12, worst DQ (mV)
-     - 18.8
-     - 18.4
-     - 14.4
+     - 15.7
+     - 13.8
+     - 11.4
+     -
+   * - Narrowest window at 1e-12, width (UI) and height (mV)
+     - 0.414, 18.8
+     - 0.390, 18.4
+     - 0.370, 14.4
      -
    * - De-emphasis chosen, strobe delay code
      - 3, 54
@@ -1297,21 +1322,26 @@ the following table.
      - 1,763,840
      -
 
+At 12 dB every DQ's trained point lies within 0.034 UI and 3.2 mV of the centres of its
+own windows, and the voltage margin at ff is 11.4 mV. No row reads it, since the margin
+rows apply at ss and the 12 dB row reads only the error rate.
+
 The training trace and the bathtub curves at ss follow. They are drawn by ``make
-plots-model`` at commit 93d37aa on the committed ss block tables (model). The trace
+plots-model`` at commit aa13bc0 on the committed ss block tables (model). The trace
 shows each check as the sequencer made it, beside a recheck after training by the
 logic's error counts over the same number of words (four, or 32 for the fine strobe
 steps and the Vref walk). The recheck is a second draw of noise, jitter and data at the
-same codes, so a code at the edge of a window can differ.
+same codes, so a code at the edge of a window can differ. The bathtub curves mark the
+window at 1e-12 and the margin about the trained point.
 
 .. figure:: img/training_ss.png
 
-   Training trace at ss, ``make plots-model`` at commit 93d37aa (model).
+   Training trace at ss, ``make plots-model`` at commit aa13bc0 (model).
 
 .. figure:: img/bathtub_ss.png
 
    Bathtub curves at ss through the trained point, ``make plots-model`` at commit
-   93d37aa (model).
+   aa13bc0 (model).
 
 10.1 Drift with temperature
 ---------------------------
@@ -1324,13 +1354,15 @@ the shift of the DQ pulse's centre at half height (``model/link/README.md`` sect
 A positive drift samples later in the eye as the slice warms. The link is trained on the
 tables of one end, judged at 1e-12 at its trained point on those of the other end, and
 judged again after the re-centre command of section 8.3, issued on the running link with
-the other end's tables in force. The swing that the trained point survives at 1e-12
-moves every sampling instant linearly in temperature by its measured shift until the
-first slicer errs above 1e-12, where the timing margin falls to 0. The results of ``make
-drift`` at commit 34242d7 (model, with 2 mV rms of noise and 1 ps rms of jitter, on
-transistor block runs of ``signoff sim signoff/huadq.toml model --corner C --at temp=T
---at channel_loss_db=9.0`` at the same commit) are given in the following table. Every
-figure of each case is in ``doc/drift.rst``.
+the other end's tables in force. For comparison the link is also trained afresh on the
+other end's tables at the same de-emphasis, which the command keeps. The swing that the
+trained point survives at 1e-12 moves every sampling instant linearly in temperature by
+its measured shift until the first slicer errs above 1e-12, where the timing margin
+falls to 0. The results of ``make -j1 drift`` at commit 414c6d5 (model, with 2 mV rms of
+noise and 1 ps rms of jitter, on transistor block runs of ``signoff sim
+signoff/huadq.toml model --corner C --at temp=T --at channel_loss_db=9.0`` at the same
+commit) are given in the following table. Every figure of each case is in
+``doc/drift.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -1355,26 +1387,31 @@ figure of each case is in ``doc/drift.rst``.
      - 71.1 of warming
      - 143.7 of cooling
      - 133.8 of warming
-   * - Delay code, trained and after the command
-     - 52, 71
-     - 70, 50
-     - 23, 40
-     - 40, 22
+   * - Delay code, trained, after the command and after a fresh training
+     - 52, 71, 33
+     - 70, 50, 16
+     - 23, 40, 40
+     - 40, 22, 23
    * - Timing margin at the trained point, trained and at the other end (UI)
-     - 0.573, 0
-     - 0.594, 0
-     - 0.568, 0
-     - 0.571, 0
-   * - Timing margin after the command (UI)
-     - 0.554
-     - 0.568
-     - 0.559
-     - 0.571
-   * - Voltage margin after the command (mV)
-     - 41.4
-     - 51.5
-     - 44.5
-     - 43.9
+     - 0.570, 0
+     - 0.572, 0
+     - 0.540, 0
+     - 0.549, 0
+   * - Timing margin after the command and after a fresh training (UI)
+     - 0.530, 0.537
+     - 0.546, 0.533
+     - 0.538, 0.549
+     - 0.506, 0.540
+   * - Voltage margin after the command and after a fresh training (mV)
+     - 36.6, 39.7
+     - 47.1, 46.6
+     - 41.2, 42.6
+     - 40.6, 42.8
+   * - Narrowest window in time after the command and after a fresh training (UI)
+     - 0.554, 0.574
+     - 0.568, 0.568
+     - 0.559, 0.571
+     - 0.571, 0.568
    * - Command flags and word clocks
      - 0, 673
      - 0, 1,350
@@ -1394,14 +1431,19 @@ figure of each case is in ``doc/drift.rst``.
 The drift of the 32 slicers lies within a few thousandths of a ps/K of the mean, so the
 phases move together. The drift grows with the trained code, because the line's delay a
 code changes with temperature. In every case the trained point leaves its 1e-12 window
-before the other end is reached, and the command brings the timing margin back to within
-0.03 UI of the trained figure with the words framed as trained. At ss trained at -40 °C
-on code 70 the strobe moves 72.6 ps against the data up to 105 °C, past half a UI (62.5
-ps), so the nearest window was the one a UI away. The command found each DQ's word off
-the sent word at its trained latency, swept again about the mirrored code, took the old
-window back and kept the alignment, in 1,350 word clocks (design note 18.6). The words
-in error before the command come from the bit-by-bit run of the link model after the
-tables were swapped.
+before the other end is reached. The command keeps the words framed as trained and
+leaves 0.506 to 0.546 UI of timing margin, within 0.034 UI of a fresh training at the
+other end and 0.002 to 0.043 UI under the trained figure. Its point is not always as
+well centred as a fresh training's (ff trained at -40 °C gives 0.506 UI where the
+narrowest window is 0.571 UI, against 0.540 UI after a fresh training), and not always
+worse (ss trained at -40 °C gives 0.546 UI against 0.533 UI). A fresh training at ss
+takes the longest passing run inside the range, about a UI earlier on the line than the
+command's. At ss trained at -40 °C on code 70 the strobe moves 72.6 ps against the data
+up to 105 °C, past half a UI (62.5 ps), so the nearest window was the one a UI away. The
+command found each DQ's word off the sent word at its trained latency, swept again about
+the mirrored code, took the old window back and kept the alignment, in 1,350 word clocks
+(design note 18.6). The words in error before the command come from the bit-by-bit run
+of the link model after the tables were swapped.
 
 11 Wire loads doubled
 =====================

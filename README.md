@@ -38,8 +38,9 @@ Unless a row says otherwise, every figure below comes from the release run of co
 | `phase_tree_edge_wire2x` | Leaf edge with doubled wire loads (ps) | 18.2 | 24.6 | 13.8 | at most 30 at ss (project row) | transistors, block runs of bench `lane` at `wire_cap=3e-16` |
 | | Strobe path latency at delay code 0 (ns) | 3.19 | 3.31 | 3.11 | | transistors (block runs), as the model applies it, bench `model` |
 | `training_time` | Training, reset to done (word clocks) | 2,627 | 2,624 | 2,630 | at most 4,096 | model, bench `model` |
-| `margin_time` | Timing margin at 1e-12, worst DQ (UI) | 0.584 | 0.573 | 0.571 | at least 0.25 at ss | model, bench `model` |
-| `margin_voltage` | Voltage margin at 1e-12, worst DQ (mV) | 51.5 | 40.8 | 44.5 | at least 12 at ss | model, bench `model` |
+| `margin_time` | Timing margin at 1e-12, twice the distance from the trained point to the nearer edge, worst DQ (UI) | 0.576 | 0.570 | 0.549 | at least 0.25 at ss | model, bench `model` at commit 414c6d5 (`signoff sim` at tt and ss, the -40 °C run of `make -j1 drift` at ff) |
+| `margin_voltage` | Voltage margin at 1e-12, in the same way (mV) | 48.4 | 39.0 | 42.6 | at least 12 at ss | the same |
+| | Narrowest window at 1e-12, width (UI) and height (mV) | 0.584, 51.5 | 0.573, 40.8 | 0.571, 44.5 | | the same |
 | `ber_12db` | Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -28.8 | -22.1 | at most -12 | model, bench `model` at `channel_loss_db=12.0` |
 | | DQ bits simulated a model run (millions) | 1.88 | 1.88 | 1.88 | | model, bench `model` |
 | `lane_errors_tt`, `lane_errors` | Lane bit errors | 0 | 0 | 0 | 0 | transistors, bench `lane` |
@@ -50,7 +51,7 @@ Unless a row says otherwise, every figure below comes from the release run of co
 | `model_eye_height`, `model_eye_width` | Model against lane, eye height and width (%) | 0.1, 0.8 | 1.8, 0.4 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
 | `model_phase` | Trained instant from the lane eye centre, mean of the slicers (UI) | 0.055 | 0.014 | 0.022 | at most 0.10 | model and transistors, bench `lane` |
 | | Codes pu, pd, dm, dl and DQ 0's Vref | 26, 26, 3, 54, 31 | 42, 40, 2, 52, 28 | 11, 11, 3, 40, 36 | | model, bench `lane` |
-| `logic_bench` | Logic bench failures, of 113 cases | 0 | | | 0 | logic on the model, bench `logic` |
+| `logic_bench` | Logic bench failures, of 113 cases | 2 | | | 0 | logic on the model, `signoff sim signoff/huadq.toml logic` at commit 414c6d5 (`recentre_drift_ss` and `recentre_far_ss`, listed in `tests/known_misses` and `signoff/pending`) |
 | `logic_zq_timeout` | Missing ZQ resistor ends in the time-out flag | 1 | | | 1 | logic on the model, bench `logic` |
 | `logic_reset` | Outputs unknown after reset in Icarus | 0 | | | 0 | logic, bench `logic` |
 | | Re-centre command after a move of 48 ps at ss (word clocks) | | 671 | | | logic on the model, bench `logic` |
@@ -61,12 +62,13 @@ Unless a row says otherwise, every figure below comes from the release run of co
 | `flow_*_bound` | Bound of the worst timed path of the word, FIFO entry, Gray pointer and reset crossings (ps) | 500, 1500, 500, 500 | | | the SDC's own bounds (project rows) | routed logic, bench `flow` |
 | `flow_*_paths` | Timed paths of the same crossings | 17, 128, 2, 4 | | | the counts derived in `bench/flow.py` (project rows) | routed logic, bench `flow` |
 | faults | Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | faults check of the release run |
-| | Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.441 to 0.501 | 0.238 to 0.274 | | model on transistor block runs, `make drift` at commit 34242d7 |
+| | Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.441 to 0.501 | 0.238 to 0.274 | | model on transistor block runs, `make -j1 drift` at commit 414c6d5 |
 | | Temperature swing the trained point survives at 1e-12 (K) | | 80.4 (cooling), 71.1 (warming) | 143.7 (cooling), 133.8 (warming) | | the same |
-| | Timing margin after the re-centre command at the other end (UI) | | 0.554, 0.568 | 0.559, 0.571 | | the same |
+| | Timing margin after the re-centre command at the other end (UI) | | 0.530, 0.546 | 0.538, 0.506 | | the same |
+| | Timing margin after a fresh training at the other end, same de-emphasis (UI) | | 0.537, 0.533 | 0.549, 0.540 | | the same |
 | | Crossed corners: runs of each block's shortest bench that met every row | 16 of 16 | | | all | transistors, `make crossed-corners` on commits 9ac97e8 and bdcac73 |
 
-A lane of 132 bits proves no low error rate. The model's error rate is an estimate from its statistical eye with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter, beside a bit-by-bit run of 1.68 to 1.88 million DQ bits a run, and a `ber_log10` of -300 is the floor of the calculation. Every figure of this table but the routed logic's slacks equals that of the clean-clone CI run of commit f7b62ca. The slacks moved with the restructured helper function of commit 814d2eb, whose CI run gave the release run's slacks (+54.1 ps of setup and +17.6 ps of hold). The datasheet, `doc/datasheet.rst`, gives every figure at each corner with its run.
+A lane of 132 bits proves no low error rate. The model's error rate is an estimate from its statistical eye with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter, beside a bit-by-bit run of 1.68 to 1.88 million DQ bits a run, and a `ber_log10` of -300 is the floor of the calculation. Every figure of this table but the routed logic's slacks and the rows of commit 414c6d5 equals that of the clean-clone CI run of commit f7b62ca. Commit 414c6d5 takes the margins from the trained point instead of the whole window through it, which can only lower them, and its runs repeat every other figure of the model bench. The slacks moved with the restructured helper function of commit 814d2eb, whose CI run gave the release run's slacks (+54.1 ps of setup and +17.6 ps of hold). The datasheet, `doc/datasheet.rst`, gives every figure at each corner with its run.
 
 The release run took 78 minutes of wall time on 8 cores, with the build, and 541 CPU minutes. The specification's 48 items passed in 72 minutes and the faults check caught 4 of 4 in 4 minutes. The transistor lane dominates it: each of its six runs took 32 to 40 CPU minutes.
 

@@ -56,6 +56,8 @@ Training passes when `train_done` is set with no flag within 4096 word clocks. T
 | `drift_ss_bites`           | the same shift with no command                               | word errors in 128 clocks, or a timing margin at 1e-12 under 0.25 UI |
 | `recentre_far_ss`          | as `recentre_drift_ss` with the strobe 80 ps earlier, past half a UI | command done with no flag within 2,048 word clocks, the delivered words unmoved once the framing shift at the slicers and any change of slip and word delay are counted (`delivered_shift`), error counts 0 over 128 clocks after it, timing margin at 1e-12 at least 0.25 UI |
 
+The timing margin of the re-centre cases is twice the distance from the point to the nearer 1e-12 edge of its window (`model/link/README.md` section 4), at the de-emphasis that the bench trains with, the logic's reset setting dm 0. At ss that window is 0.295 UI wide, and on commit 414c6d5 (`signoff sim signoff/huadq.toml logic`, logic on the model) `recentre_drift_ss` and `recentre_far_ss` read 0.211 and 0.244 UI, so both are listed in `tests/known_misses`.
+
 The window and Vref centres come from a noiseless PRBS-7 eye of each slicer built from the pulse table (`eye_check.cpp`). A code passes there when every slicer's threshold lies between the highest zero and the lowest one at its instant, which is the rule the sweeps apply with the checker.
 
 The reference window of `strobe_latency_K_8` is measured on the trained link itself. At the trained Vrefs every delay code is set through the DL override, held 24 word clocks so that its strobe edges, the receive pipeline and the checker's history have passed, and checked over 32 words, in which every slicer meets every bit of the PRBS-7 period. The window is the whole run of passing codes nearest the trained code, and its centre may fall on a half code.
