@@ -647,6 +647,66 @@ Margins noisy_margins(const Tables &tables, const Codes &codes)
     return estimate_margins(tables, knobs, point);
 }
 
+// ----------------------------------------------------------------------
+// De-emphasis choice
+// ----------------------------------------------------------------------
+// As huadq_model --dm auto chooses: one training at each setting, a
+// setting that does not train cleanly left out, and the one whose
+// smaller margin against its limit is largest kept.
+
+constexpr double MARGIN_LIMIT_V = 12e-3;
+
+struct DmChoice {
+    int dm = -1;
+    std::string fault;
+    std::array<Margins, dm_settings> margins{};
+    std::array<bool, dm_settings> trained{};
+};
+
+DmChoice choose_dm(const Tables &tables, const Knobs &knobs)
+{
+    DmChoice choice;
+    double best_score = 0.0;
+    for (int dm = 0; dm < dm_settings; ++dm) {
+        Knobs setting = knobs;
+        setting.dm_code = dm;
+        Link link(tables, setting);
+        TrainResult result = link.train(CLOCK_LIMIT);
+        if (!training_fault(result).empty()) continue;
+        if (result.codes.dm != dm) {
+            choice.fault = text("DM reads %d after a training at dm %d", result.codes.dm, dm);
+            return choice;
+        }
+
+        Margins margins = noisy_margins(tables, result.codes);
+        double score = std::min(margins.margin_ui / MARGIN_LIMIT_UI, margins.margin_v / MARGIN_LIMIT_V);
+        choice.margins[dm] = margins;
+        choice.trained[dm] = true;
+        if (choice.dm < 0 || score > best_score) {
+            choice.dm = dm;
+            best_score = score;
+        }
+    }
+    if (choice.dm < 0) choice.fault = "no de-emphasis setting trains cleanly";
+    return choice;
+}
+
+std::string choice_text(const DmChoice &choice)
+{
+    std::string timing, voltage;
+    for (int dm = 0; dm < dm_settings; ++dm) {
+        const char *separator = dm ? " " : "";
+        if (!choice.trained[dm]) {
+            timing += separator + std::string("-");
+            voltage += separator + std::string("-");
+            continue;
+        }
+        timing += separator + text("%.3f", choice.margins[dm].margin_ui);
+        voltage += separator + text("%.1f", 1e3 * choice.margins[dm].margin_v);
+    }
+    return text("dm %d chosen from %s UI and %s mV at dm 0 to 3", choice.dm, timing.c_str(), voltage.c_str());
+}
+
 // Empty when the command ran and train_done rose again within the limit
 std::string command_fault(Link &link)
 {
@@ -659,15 +719,31 @@ std::string command_fault(Link &link)
     return "";
 }
 
-Outcome recentre_after_drift(Figures &figures, bool command, double shift_s)
+// With `best_dm` the de-emphasis is chosen first and written before the
+// training, and the detail line gives the choice and the margins
+Outcome recentre_after_drift(Figures &figures, bool command, double shift_s, bool best_dm = false)
 {
     const bool far = std::fabs(shift_s) > 0.5 * UI_S;
     const Tables &tables = corner(figures, "ss");
     Knobs knobs = quiet_knobs(figures);
+    std::string detail;
+    auto finish = [&](Outcome outcome) {
+        outcome.detail = detail;
+        return outcome;
+    };
+
+    if (best_dm) {
+        DmChoice choice = choose_dm(tables, knobs);
+        if (!choice.fault.empty()) return fail(choice.fault);
+        knobs.dm_code = choice.dm;
+        detail = choice_text(choice);
+    }
+
     Link link(tables, knobs);
     TrainResult result = link.train(CLOCK_LIMIT);
     std::string fault = training_fault(result);
-    if (!fault.empty()) return fail(fault);
+    if (!fault.empty()) return finish(fail(fault));
+    if (best_dm) detail += text(", trained dl %d", result.codes.dl);
 
     link.clock(SETTLE_CLOCKS);
     std::array<int, dq_count> aligned = read_alignment(link);
@@ -682,42 +758,65 @@ Outcome recentre_after_drift(Figures &figures, bool command, double shift_s)
         auto errors = count_errors(link, 128);
         long total = 0;
         for (int count : errors) total += count;
+        if (best_dm)
+            detail += text(", %ld word errors and timing margin %.3f UI in a window of %.3f UI after the shift",
+                           total, margins.margin_ui, margins.window_ui);
         if (total == 0 && margins.margin_ui >= MARGIN_LIMIT_UI)
-            return fail(text("no word error and %.3f UI of margin in a window of %.3f UI after the shift",
-                             margins.margin_ui, margins.window_ui));
-        return pass();
+            return finish(fail(text("no word error and %.3f UI of margin in a window of %.3f UI after the shift",
+                                    margins.margin_ui, margins.window_ui)));
+        return finish(pass());
+    }
+
+    // Fresh training on the moved tables at the same setting, for the
+    // detail line alone
+    if (best_dm) {
+        Link fresh_link(moved, knobs);
+        TrainResult fresh = fresh_link.train(CLOCK_LIMIT);
+        std::string fresh_fault = training_fault(fresh);
+        if (fresh_fault.empty())
+            detail += text(", fresh dl %d with timing margin %.3f UI", fresh.codes.dl,
+                           noisy_margins(moved, fresh.codes).margin_ui);
+        else
+            detail += ", fresh training " + fresh_fault;
     }
 
     fault = command_fault(link);
-    if (!fault.empty()) return fail(fault);
-    if (link.train_flags()) return fail("flags " + flag_names(link.train_flags()));
-    if (!far) figures.recentre_clocks = link.read_register(REG_TRAIN_CLOCKS);
+    if (!fault.empty()) return finish(fail(fault));
+    if (link.train_flags()) return finish(fail("flags " + flag_names(link.train_flags())));
+    long command_clocks = -1;
+    if (!far) command_clocks = link.read_register(REG_TRAIN_CLOCKS);
+    if (!far && !best_dm) figures.recentre_clocks = command_clocks;
 
     Codes codes = link.codes();
+    Margins margins = noisy_margins(moved, codes);
+    if (best_dm) {
+        detail += text(", command dl %d", codes.dl);
+        if (!far) detail += text(" in %ld clocks", command_clocks);
+        detail += text(" with timing margin %.3f UI in a window of %.3f UI", margins.margin_ui, margins.window_ui);
+    }
     std::array<int, dq_count> realigned = read_alignment(link);
     if (!far) {
         int expected = code_after_shift(moved, result.codes.dl, shift_s);
         if (std::abs(codes.dl - expected) > 2)
-            return fail(text("dl %d after the command, %d before, %d makes up the shift", codes.dl,
-                             result.codes.dl, expected));
-        if (realigned != aligned) return fail("slip or word delay changed");
+            return finish(fail(text("dl %d after the command, %d before, %d makes up the shift", codes.dl,
+                                    result.codes.dl, expected)));
+        if (realigned != aligned) return finish(fail("slip or word delay changed"));
     }
 
     StatisticalEye before_eye(Pulse(tables), codes.dm, 0.0, 0.0);
     StatisticalEye after_eye(Pulse(moved), codes.dm, 0.0, 0.0);
     int framing = framing_shift(UI_S, before_eye, framed, after_eye, link.last_capture());
     int delivered = delivered_shift(framing, aligned, realigned);
-    if (delivered) return fail(text("words moved by %d bits after the command", delivered));
+    if (delivered) return finish(fail(text("words moved by %d bits after the command", delivered)));
 
     // Counting restarts when the command completes, as after training
     link.clock(FLUSH_CLOCKS + 128);
     fault = error_fault(read_errors(link));
-    if (!fault.empty()) return fail(fault + " after the command");
-    Margins margins = noisy_margins(moved, codes);
+    if (!fault.empty()) return finish(fail(fault + " after the command"));
     if (margins.margin_ui < MARGIN_LIMIT_UI)
-        return fail(text("%.3f UI of margin in a window of %.3f UI after the command", margins.margin_ui,
-                         margins.window_ui));
-    return pass();
+        return finish(fail(text("%.3f UI of margin in a window of %.3f UI after the command", margins.margin_ui,
+                                margins.window_ui)));
+    return finish(pass());
 }
 
 // ----------------------------------------------------------------------
@@ -971,6 +1070,14 @@ void add_link_cases(std::vector<Case> &cases)
     cases.push_back({"recentre_drift_ss", [](Figures &f) { return recentre_after_drift(f, true, COOLING_SHIFT_S); }});
     cases.push_back({"drift_ss_bites", [](Figures &f) { return recentre_after_drift(f, false, COOLING_SHIFT_S); }});
     cases.push_back({"recentre_far_ss", [](Figures &f) { return recentre_after_drift(f, true, FAR_SHIFT_S); }});
+
+    // the same drift at the de-emphasis chosen by training
+    cases.push_back({"recentre_drift_ss_best_dm",
+                     [](Figures &f) { return recentre_after_drift(f, true, COOLING_SHIFT_S, true); }});
+    cases.push_back({"drift_ss_bites_best_dm",
+                     [](Figures &f) { return recentre_after_drift(f, false, COOLING_SHIFT_S, true); }});
+    cases.push_back({"recentre_far_ss_best_dm",
+                     [](Figures &f) { return recentre_after_drift(f, true, FAR_SHIFT_S, true); }});
 
     // L22 the re-centre command at a range end
     cases.push_back({"recentre_top_cooled_ss", [](Figures &f) {
