@@ -10,7 +10,7 @@ where the folder holds the block tables of the `tt`, `ss` and `ff` corners. `--c
 
 ## 1 Output
 
-The bench prints one line for each case, `case NAME pass` or `case NAME FAIL reason`, and then the figures listed in the following table. The cases of the re-centre command at a range end print the codes and margins they decide on in an indented line under their own. It exits 0 whenever it ran. A case that cannot run, for example because a table is missing, is a failure.
+The bench prints one line for each case, `case NAME pass` or `case NAME FAIL reason`, and then the figures listed in the following table. The cases of the re-centre command at a range end, and those ending in `_best_dm`, print the codes and margins they decide on in an indented line under their own. It exits 0 whenever it ran. A case that cannot run, for example because a table is missing, is a failure.
 
 | Figure                        | Meaning                                                         |
 |-------------------------------|-----------------------------------------------------------------|
@@ -55,12 +55,16 @@ Training passes when `train_done` is set with no flag within 4096 word clocks. T
 | `recentre_drift_ss`        | ss trained, then every phase edge and slicer instant 48 ps earlier (`Link::set_tables`), as the delay line at code 47 moves from 105 to -40 C, and the re-centre command (CONTROL bit 2) | command done with no flag, delay within 2 codes of the code that makes up 48 ps, slip and word delay unchanged, words framed as before (`framing_shift` and `delivered_shift`), error counts 0 over 128 clocks after it without a clear, timing margin at 1e-12 (2 mV, 1 ps) at least 0.25 UI |
 | `drift_ss_bites`           | the same shift with no command                               | word errors in 128 clocks, or a timing margin at 1e-12 under 0.25 UI |
 | `recentre_far_ss`          | as `recentre_drift_ss` with the strobe 80 ps earlier, past half a UI | command done with no flag within 2,048 word clocks, the delivered words unmoved once the framing shift at the slicers and any change of slip and word delay are counted (`delivered_shift`), error counts 0 over 128 clocks after it, timing margin at 1e-12 at least 0.25 UI |
+| `recentre_drift_ss_best_dm`, `recentre_far_ss_best_dm` | as `recentre_drift_ss` and `recentre_far_ss`, at the de-emphasis chosen as `huadq_model --dm auto` chooses it, which is written to DM before training | as `recentre_drift_ss` and `recentre_far_ss` |
+| `drift_ss_bites_best_dm`   | as `drift_ss_bites` at the chosen de-emphasis                | as `drift_ss_bites`                                               |
 | `recentre_top_cooled_ss`   | ss, strobe moved later in steps of 4 ps until training lands at code 100 or above, then earlier by the line's move on cooling at the trained code (48 ps at code 47, in proportion to the line's delay), and the command | with a window the coarse sweep can take (a failing coarse code on both sides, two coarse codes inside): no flag within 2,048 word clocks, delay within 0.1 UI of the centre of a whole window, delivered words unmoved, error counts 0 over 128 clocks, timing margin at most 0.03 UI under that of a fresh training on the moved tables. With none: `strobe_timeout` alone and the trained code kept |
 | `recentre_bottom_warmed_ss` | as above, training at code 20 or below, then later by the line's move on warming | as above |
 | `recentre_no_window_ss`    | as `recentre_top_cooled_ss` on a delay range of 1.2 UI, training at codes 48 to 80, so the move cuts the only window | no window left to take, and the command ends with `strobe_timeout` alone and the trained code kept |
 | `window_short_ss`          | ss, delay range 1.2 UI, strobe moved from -120 to +120 ps in steps of 8 ps | trains with no flag at a code that passes at the trained Vrefs |
 
-The timing margin of the re-centre cases is twice the distance from the point to the nearer 1e-12 edge of its window (`model/link/README.md` section 4), at the de-emphasis that the bench trains with, the logic's reset setting dm 0. At ss that window is 0.295 UI wide, and on commit 414c6d5 (`signoff sim signoff/huadq.toml logic`, logic on the model) `recentre_drift_ss` and `recentre_far_ss` read 0.211 and 0.244 UI, so both are listed in `tests/known_misses`.
+The timing margin of the re-centre cases is twice the distance from the point to the nearer 1e-12 edge of its window (`model/link/README.md` section 4), at the de-emphasis that the case trains with. The cases without `_best_dm` train at the logic's reset setting dm 0. At ss that window is 0.295 UI wide, and on commit 414c6d5 (`signoff sim signoff/huadq.toml logic`, logic on the model) `recentre_drift_ss` and `recentre_far_ss` read 0.211 and 0.244 UI, so both are listed in `tests/known_misses`.
+
+The cases ending in `_best_dm` choose the de-emphasis first, as the product does. The ss tables are trained once at each setting 0 to 3, a setting that does not train cleanly is left out, and the setting is kept whose smaller margin against its limit (0.25 UI, 12 mV) is largest. On commit 3247c24 (`build/bin/logic_bench --tables tests/cases/blocks`, logic on the model) the choice is dm 2, and `recentre_drift_ss_best_dm` and `recentre_far_ss_best_dm` read 0.532 and 0.502 UI after the command (design note 10.4).
 
 The window and Vref centres come from a noiseless PRBS-7 eye of each slicer built from the pulse table (`eye_check.cpp`). A code passes there when every slicer's threshold lies between the highest zero and the lowest one at its instant, which is the rule the sweeps apply with the checker.
 
