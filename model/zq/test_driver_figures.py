@@ -86,7 +86,7 @@ class Stand:
 
 def deck_times(deck):
     reads = dict((name, float(at)) for name, at in
-                 re.findall(r"^\.meas tran (\w+) FIND v\(pad\) AT=(\S+)$", deck, re.M))
+                 re.findall(r"^\.?meas tran (\w+) FIND v\(pad\) AT=(\S+)$", deck, re.M))
     ramp = [float(value) for value in re.search(r"^Iforce 0 force PWL\((.*)\)$", deck, re.M)
             .group(1).split()[0::2]]
     return reads, ramp
