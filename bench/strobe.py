@@ -24,8 +24,8 @@ UI           = DELAY["ui"]
 LAUNCH       = DELAY["launch"]
 CODES        = 128
 PULSE        = 1                # the second pulse, after one whole 1010 period
-SLACK        = 80e-12
-FIRST_STOP   = 2.0e-9
+SLACK        = 10e-12
+FIRST_STOP   = 1.2e-9
 WORKERS      = 3                # delay sweep ranges side by side
 
 CLOCK        = 1 / RECEIVER["strobe_hz"]
