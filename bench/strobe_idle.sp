@@ -108,10 +108,19 @@ Crx3_neg      rx3_neg 0 {wire_cap}
 * Transient
 * ----------------------------------------------------------------------
 
-.tran {max_step} {stop} 0 {max_step} uic
+* The start-up runs at the 2 ps step, because longer steps there end in
+* a timestep too small at the phase tree. From 1 ns on, the truncation
+* error sets the step, up to stop/50, so an idle line costs few points
+* while any edge still forces short ones.
+
+.tran {max_step} {stop} uic
 
 .control
+stop when time > 1n
 run
+delete all
+set nostepsizelimit
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata strobe_idle.txt v(ck_pos) v(ckb_pos) v(ph0_pos) v(ph1_pos) v(ph2_pos) v(ph3_pos) v(ck_neg) v(ckb_neg) v(ph0_neg) v(ph1_neg) v(ph2_neg) v(ph3_neg)
