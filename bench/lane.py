@@ -235,11 +235,22 @@ def lane_line(codes, slicers, receiver):
 # fast corner at -40 C stopped with "timestep too small" within 0.3 ns of
 # the start, after a run of rejected steps, while 2 ps takes no rejected
 # step there. 3 ps runs 1.3 times faster and starts cleanly at typical.
+#
+# vntol of 1 mV ends the Newton loop an iteration sooner where a node
+# settles near ground. The iteration converges quadratically, so the
+# last one moved each node by far less than the tolerance, and no
+# truncation check uses vntol.
+#
+# minbreak as long as the step drops the breakpoints of the bench
+# sources. Each one cut the next step to a tenth and restarted it at
+# first order, which took a sixth of the time points. The ramps they
+# mark end at kit cell inputs. Without those short steps the strobe
+# phases come about 0.5 ps later at the 3 ps step.
 def deck(corner, title, channel_file, body, stop, wave, vectors):
     step = FAST_STEP if corner.process == "ff" else MAX_STEP
     text = sim.preamble(corner, title, INCLUDES)
     text += f".include {channel_file}\n"
-    text += ".options klu abstol=1e-10\n"
+    text += f".options klu abstol=1e-10 vntol=1e-3 minbreak={step:g}\n"
     text += f".temp {corner.temp:g}\n\n"
     text += "\n".join(body) + "\n\n"
     text += ".save " + " ".join(vectors) + "\n"

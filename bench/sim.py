@@ -68,6 +68,21 @@ class Corner:
 
 
 # ----------------------------------------------------------------------
+# Workers
+# ----------------------------------------------------------------------
+# A whole sign-off runs one bench run a core, so CI sets HUADQ_WORKERS
+# to 1 and every bench then runs its decks one at a time.
+
+def workers(default):
+    text = os.environ.get("HUADQ_WORKERS", "")
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise SimError(f"HUADQ_WORKERS is '{text}', not a count of 1 or more")
+    return int(text)
+
+
+# ----------------------------------------------------------------------
 # Deck preamble
 # ----------------------------------------------------------------------
 
