@@ -47,26 +47,32 @@ TABLE_CODES   = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 DELAY_PULSE   = 1                 # the second pulse, after one whole 1010 period
 DELAY_LAUNCH  = 60e-12
 DELAY_STOP    = 12 * UI
+DELAY_SPAN    = 10 * UI           # first stop of the longest code
+DELAY_TAIL    = 30e-12
 
 DAC_MID_STEP  = (32, 33)
 DAC_TAU_STEPS = ((0, 1), DAC_MID_STEP, (62, 63))
 DAC_LEAD      = 0.5e-9
 DAC_SPAN      = 15e-9
-DAC_STEPS     = (10e-12, 3e-12, 2e-12)
+DAC_STEPS     = (80e-12, 10e-12, 3e-12)
 
 TRIP_SPAN     = 20e-3             # either side of the seed offset
-TRIP_RUNS     = 9
+TRIP_GRID     = TRIP_SPAN / 256   # nine halvings of the whole range
 CLOCK_RISE    = 150e-12           # slicer clock edge in the short decks
 DECIDE        = 2 * UI            # the capture flip-flop samples two phases later
 APERTURE      = (-60e-12, 100e-12)
-APERTURE_RUNS = 9
+APERTURE_GRID = (APERTURE[1] - APERTURE[0]) / 512
+SEARCH_RUNS   = 24
 EDGE_LEAD     = 100e-12
 EDGE_TAIL     = 150e-12
 
 STROBE_SPAN   = 20 * UI
+STROBE_START  = 300e-12           # the divider has taken its state
 STROBE_WINDOW = 8 * UI
 STROBE_DRIFT  = 0.5e-12
 IREF          = 20e-6
+
+ZQ_NEAR_SPAN  = 2e-3
 
 TOOLS    = os.path.join(sim.ROOT, "build", "bin")
 INCLUDES = ("spice/drv.sp", "spice/odt.sp")
@@ -262,33 +268,80 @@ def mean_between(time, values, start, stop):
 # ----------------------------------------------------------------------
 
 class Search:
-    """Bisection for the value at which a decision turns from 0 to 1.
+    """Search for the value at which a decision turns from 0 to 1.
 
-    The decision must be 0 below the flip and 1 above it. Both ends of
-    the final bracket must have been seen, or the flip lay outside the
-    starting range and the search fails.
+    The decision must be 0 below the flip and 1 above it. Without a start
+    the search bisects the range. With one it walks out from the start in
+    strides of one, two, four and more times the resolution until the
+    decision turns, and then bisects that bracket. Both ends of the final
+    bracket must have been seen, or the flip lay outside the range and
+    the search fails.
     """
 
-    def __init__(self, low, high, label):
-        self.low, self.high, self.label = low, high, label
+    def __init__(self, low, high, resolution, label, start=None):
+        self.floor, self.ceiling = low, high
+        self.low, self.high = low, high
+        self.resolution, self.label = resolution, label
         self.seen_low = self.seen_high = False
-        self.settled = False
+        self.settled = self.outside = False
+        self.walking = start is not None
+        self.stride = resolution
+        self.next = (low + high) / 2 if start is None else min(max(start, low), high)
+        self.origin = self.next
 
     def probe(self):
-        return (self.low + self.high) / 2
+        return self.next
 
     # An output still unresolved at the capture time means the probe sits
     # on the flip itself, so the search ends there.
     def record(self, value, decision):
-        if self.settled:
+        if self.done():
             return
         if decision is None:
             self.low = self.high = value
             self.seen_low = self.seen_high = self.settled = True
-        elif decision:
+            return
+        if decision:
             self.high, self.seen_high = value, True
         else:
             self.low, self.seen_low = value, True
+        if self.seen_low and self.seen_high or not self.walking:
+            self.next = self.middle()
+            return
+
+        # A probe that lands off its aim, as a first trip probe does by the
+        # vref node's start-up drift, is repeated before the walk goes on.
+        if abs(value - self.next) > self.resolution / 4:
+            return
+
+        # Still on one side: step on from the last probe, so that every
+        # probe lies on the start's grid, and stop at the end of the range
+        if decision:
+            self.outside = self.next <= self.floor
+            self.next = max(self.floor, self.next - self.stride)
+        else:
+            self.outside = self.next >= self.ceiling
+            self.next = min(self.ceiling, self.next + self.stride)
+        self.stride *= 2
+
+    # A walk halves its bracket on the grid of its start where a grid point
+    # lies inside, so a bracket with an end off the grid comes back onto it.
+    def middle(self):
+        middle = (self.low + self.high) / 2
+        if not self.walking:
+            return middle
+        point = self.origin + round((middle - self.origin) / self.resolution) * self.resolution
+        return point if self.low < point < self.high else middle
+
+    # Trip brackets end on measured input differences, which may differ
+    # from the probes by microvolts, so a bracket a quarter wider than the
+    # resolution counts as closed.
+    def done(self):
+        if self.settled or self.outside:
+            return True
+        if not (self.seen_low or self.seen_high):
+            return False
+        return self.high - self.low <= 1.25 * self.resolution
 
     def result(self):
         if not (self.seen_low and self.seen_high):
@@ -334,30 +387,76 @@ def decision(value, vdd, label):
 # ZQ codes and replica table
 # ----------------------------------------------------------------------
 
+# The comparator trips within a millivolt of its own offset, so its
+# staircase first covers 2 mV either side of it on the driver bench's
+# 0.5 mV steps, and the whole staircase runs only if the trip lies outside.
 def zq_comparator(ledger, corner):
     vos = zq.comparator_offset(corner)
-    return vos, ledger.call("zq_trips", zq.comparator_trips, corner, [vos])[0]
+    try:
+        trips = ledger.call("zq_trips", zq.comparator_trips, corner, [vos], ZQ_NEAR_SPAN,
+                            "zq_trips_near")
+    except zq.OutsideError:
+        trips = ledger.call("zq_trips", zq.comparator_trips, corner, [vos])
+    return vos, trips[0]
+
+
+# The replica node at each code is a DC state, so it comes from one
+# operating point of 64 replicas, one a code, each behind its own ZQ
+# resistor. Every leg node is preset by .nodeset from its logic level,
+# because a replica started without them falls back to gmin stepping.
+
+def replica_levels(ledger, corner, step, held_code=0):
+    vdd = corner.vdd
+    node = "zq" if step == "pu" else "mid"
+    lines = [f"Vdd     vdd 0 {vdd:g}"]
+    settings = []
+    for code in range(zq.CODES):
+        pu, pd = (code, held_code) if step == "pu" else (held_code, code)
+        lines += [f"Xrep{code}  {rails(pu, 6)} {rails(pd, 6)} zq{code} mid{code} vdd 0 "
+                  "zq_replica",
+                  f"Rzq{code}   zq{code} 0 {zq.ZQ_RESISTOR:g}"]
+        prefix = f"xrep{code}"
+        legs = ((f"{prefix}.xzqleg", {"pu": pu, "pd": 0}, True),
+                (f"{prefix}.xmidpu", {"pu": pu, "pd": 0}, True),
+                (f"{prefix}.xmidpd", {"pu": 0, "pd": pd}, False))
+        for leg, codes, high in legs:
+            levels = leg_levels(leg, codes, vdd / 2, vdd, high)
+            settings += [f"v({name})={value:.6g}" for name, value in levels.items()]
+        settings += [f"v(zq{code})={vdd / 2:.6g}", f"v(mid{code})={vdd / 2:.6g}"]
+    name = f"blk_zq_{step}_levels"
+    text = sim.preamble(corner, f"huadq ZQ replica, {node} at every {step} code")
+    text += ".options klu\n" + "\n".join(lines) + "\n"
+    text += "\n".join(wrapped(".nodeset", settings)) + "\n"
+    text += ".control\nop\n" + "".join(f"print v({node}{code})\n" for code in range(zq.CODES))
+    text += "rusage all\n.endc\n.end\n"
+    log = ledger.run(name, text)
+    values = {}
+    for line in log.splitlines():
+        match = re.match(rf"^\s*v\({node}(\d+)\)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            values[int(match.group(1))] = float(match.group(2))
+    missing = [code for code in range(zq.CODES) if code not in values]
+    if missing:
+        raise sim.SimError(f"{name}: no {node} level for codes {missing}")
+    return [values[code] for code in range(zq.CODES)]
 
 
 # comparator gives (offset, trips) once its own run is done, so that the
-# pull-up sweep need not wait for it.
+# pull-up levels need not wait for it.
 def zq_tables(ledger, corner, comparator):
-    pu_nodes, pu_slot = zq.replica_sweep(corner, "blk_zq_pu_sweep", "pu",
-                                         run_file=ledger.run_file)
+    pu_nodes = replica_levels(ledger, corner, "pu")
     vos, trips = comparator()
     pu_sweep = zq.from_reference(corner, pu_nodes)
     pu = zq.search(zq.write_table(corner.path("blk_zq_pu.table"),
                                   zq.decisions("pu", pu_sweep, trips)))[1]
-    pd_nodes, pd_slot = zq.replica_sweep(corner, "blk_zq_pd_sweep", "pd", pu,
-                                         run_file=ledger.run_file)
+    pd_nodes = replica_levels(ledger, corner, "pd", pu)
     pd_sweep = zq.from_reference(corner, pd_nodes)
     pd = zq.search(zq.write_table(corner.path("blk_zq_pd.table"),
                                   zq.decisions("pd", pd_sweep, trips)))[1]
 
     rows = [(0, code, value) for code, value in enumerate(pu_nodes)]
     rows += [(1, code, value) for code, value in enumerate(pd_nodes)]
-    return {"pu": pu, "pd": pd, "vos": vos, "trips": trips, "rows": rows,
-            "slots": (pu_slot, pd_slot)}
+    return {"pu": pu, "pd": pd, "vos": vos, "trips": trips, "rows": rows}
 
 
 # ----------------------------------------------------------------------
@@ -706,7 +805,7 @@ def dac_levels(ledger, corner):
 # One DAC with four slicers on vref. The code steps in bit 0 alone, so a
 # single kit buffer drives the pin that moves and the others are static
 # register levels. The slicer clocks are held low so that the run can
-# take 10 ps steps while the output settles. The device nodes behind vref
+# take 80 ps steps while the output settles. The device nodes behind vref
 # start from zero and pull it about 10 mV low at first. That error decays
 # through the same RC as the step, so the sum is still one exponential
 # towards the new level and the fit is unchanged. The ladder's source
@@ -787,13 +886,13 @@ def split_lines(index):
         [f"C{node}{name} {node}{name} 0 {{wire_cap}}" for node in ("sbar", "spass", "strue", "scomp")]
 
 
-def delay_deck(corner, wave):
+def delay_deck(corner, wave, codes, stop):
     vdd = corner.vdd
     lines = ["Vdd     vdd 0 {:g}".format(vdd), "Vss     vss 0 0",
              f"Vsrc    src 0 PULSE(0 {vdd:g} {DELAY_LAUNCH:g} {EDGE:g} {EDGE:g} "
              f"{UI - EDGE:.6g} {2 * UI:.6g})"]
     settings = []
-    for index, code in enumerate(TABLE_CODES):
+    for index, code in enumerate(codes):
         lines += ["", f"* code {code}",
                   f"Xsrc{index}   0 vdd src in{index} BUFx2_ASAP7_75t_L",
                   f"Cin{index}    in{index} 0 {{wire_cap}}"]
@@ -814,13 +913,14 @@ def delay_deck(corner, wave):
                      f"v(strue{index})=0", f"v(scomp{index})={vdd:g}",
                      f"v(mbstrue{index})={vdd:g}", f"v(mfstrue{index})=0",
                      f"v(mbscomp{index})=0", f"v(mfscomp{index})={vdd:g}"]
-    vectors = [f"v(in{index})" for index in range(len(TABLE_CODES))]
-    vectors += [f"v(out{index})" for index in range(len(TABLE_CODES))]
+    vectors = [f"v(in{index})" for index in range(len(codes))]
+    vectors += [f"v(out{index})" for index in range(len(codes))]
     vectors += ["v(strue0)", "v(scomp0)"]
-    text = sim.preamble(corner, "huadq strobe delay line against code")
-    text += ".options klu rshunt=1e9 reltol=1e-4\n" + "\n".join(lines) + "\n"
+    title = ", ".join(str(code) for code in codes)
+    text = sim.preamble(corner, f"huadq strobe delay line at code {title}")
+    text += ".options klu rshunt=1e9\n" + "\n".join(lines) + "\n"
     text += "\n".join(wrapped(".ic", settings)) + "\n"
-    text += f".tran {STEP_MARK} {DELAY_LAUNCH + DELAY_STOP:.6g} 0 {STEP_MARK} uic\n"
+    text += f".tran {STEP_MARK} {stop:.6g} 0 {STEP_MARK} uic\n"
     text += wave_control(wave, vectors) + ".end\n"
     return text
 
@@ -837,20 +937,62 @@ def edge_delay(time, source, target, level, number, rising, same=True):
     return delay
 
 
-def delays(ledger, corner):
-    wave = corner.path("blk_delay.txt")
-    ledger.transient("delay", "blk_delay", delay_deck(corner, wave), FINE_STEPS)
-    columns = sim.read_columns(wave)
-    time, level = columns["time"], corner.vdd / 2
-    measured = []
-    for index, code in enumerate(TABLE_CODES):
-        source, line = columns[f"v(in{index})"], columns[f"v(out{index})"]
+def edge_time(time, values, level, number, rising):
+    edges = sim.crossings(time, values, level, rising)
+    if len(edges) <= number:
+        raise MeasureError(f"fewer than {number + 1} edges in a delay run")
+    return edges[number]
+
+
+# Each table code runs in its own deck, the longest first, and the deck
+# stops DELAY_TAIL after the last edge it is expected to measure. The
+# first expects it by DELAY_SPAN, and each later one where the last two
+# codes' edges point. A deck that misses an edge runs again to the last
+# edge of the code above it, since a line's delay never falls with code,
+# and then over the whole span.
+def delay_code(ledger, corner, code, stops):
+    name = f"blk_delay_{code}"
+    wave = corner.path(name + ".txt")
+    level = corner.vdd / 2
+    for attempt, stop in enumerate(stops):
+        ledger.transient("delay", name, delay_deck(corner, wave, (code,), stop), FINE_STEPS)
+        columns = sim.read_columns(wave)
+        time, line = columns["time"], columns["v(out0)"]
         try:
-            rise = edge_delay(time, source, line, level, DELAY_PULSE, True)
-            fall = edge_delay(time, source, line, level, DELAY_PULSE, False)
+            ends = [edge_time(time, line, level, DELAY_PULSE, rising) for rising in (True, False)]
+            if code == 0:
+                ends += [edge_time(time, columns[f"v({side}0)"], level, DELAY_PULSE, rising)
+                         for side in ("strue", "scomp") for rising in (True, False)]
+            return columns, max(ends)
         except MeasureError as error:
-            raise MeasureError(f"delay line at code {code}: {error}") from None
-        measured.append((code, (rise + fall) / 2))
+            if attempt + 1 == len(stops):
+                raise MeasureError(f"delay line at code {code}: {error}") from None
+            name = f"blk_delay_{code}_again{attempt + 1}"
+
+
+def delay_stops(ends, code):
+    """Stop times to try for code, from (code, last edge) of the longer codes run so far."""
+    whole = DELAY_LAUNCH + DELAY_STOP
+    if not ends:
+        return [DELAY_LAUNCH + DELAY_SPAN, whole]
+    if len(ends) == 1:
+        return [ends[-1][1] + DELAY_TAIL, whole]
+    (upper, upper_end), (lower, lower_end) = ends[-2:]
+    slope = (upper_end - lower_end) / (upper - lower)
+    return [lower_end - slope * (lower - code) + DELAY_TAIL, lower_end + DELAY_TAIL, whole]
+
+
+def delays(ledger, corner):
+    level = corner.vdd / 2
+    found, runs, ends = {}, {}, []
+    for code in sorted(TABLE_CODES, reverse=True):
+        runs[code], last = delay_code(ledger, corner, code, delay_stops(ends, code))
+        ends.append((code, last))
+        time, source, line = (runs[code][name] for name in ("time", "v(in0)", "v(out0)"))
+        rise = edge_delay(time, source, line, level, DELAY_PULSE, True)
+        fall = edge_delay(time, source, line, level, DELAY_PULSE, False)
+        found[code] = (rise + fall) / 2
+    measured = [(code, found[code]) for code in TABLE_CODES]
     table = []
     for code in range(128):
         for (low, low_delay), (high, high_delay) in zip(measured, measured[1:]):
@@ -863,7 +1005,8 @@ def delays(ledger, corner):
     # Extra delay of the strobe path over the DQ path at code 0, from the
     # line input to each driver input. strue has the polarity of the
     # line input and scomp the opposite one.
-    source = columns["v(in0)"]
+    columns = runs[0]
+    time, source = columns["time"], columns["v(in0)"]
     lags = {}
     for side, same in (("t", True), ("c", False)):
         target = columns[f"v(s{'true' if side == 't' else 'comp'}0)"]
@@ -933,28 +1076,67 @@ def slicer_keys():
     return [(dq, slicer) for dq in range(DQ_COUNT) for slicer in range(SLICERS)]
 
 
-def trip_points(ledger, corner, slicer_offsets, vref, dac_ohm):
-    keys = slicer_keys()
-    searches = [Search(slicer_offsets[key] - TRIP_SPAN, slicer_offsets[key] + TRIP_SPAN,
-                       f"trip of DQ {key[0]} slicer {key[1]}") for key in keys]
-    # The search runs on the measured input difference just ahead of the
-    # clock edge, so whatever vref has drifted by then is taken out.
-    drift = [0.0] * len(keys)
-    for run in range(TRIP_RUNS):
-        levels = [vref + search.probe() + shift for search, shift in zip(searches, drift)]
+# The slicers share only ideal sources, so a deck carries just the
+# slicers whose search is still open.
+def open_searches(searches, limit, what):
+    keys = [key for key, search in searches.items() if not search.done()]
+    if keys and limit <= 0:
+        raise MeasureError(f"{what}: {len(keys)} searches still open after {SEARCH_RUNS} runs")
+    return keys
+
+
+def trip_runs(ledger, corner, slicer_offsets, vref, dac_ohm, searches, drift, first):
+    """Runs of the trip decks until every search has closed."""
+    run = first
+    while True:
+        keys = open_searches(searches, SEARCH_RUNS - run, "trip points")
+        if not keys:
+            return run
+        levels = [vref + drift[key] + searches[key].probe() for key in keys]
         deck = slicer_deck(corner, f"huadq slicer trip points, step {run}", keys,
                            slicer_offsets, vref, dac_ohm, [f"{level:.7g}" for level in levels],
                            levels, CLOCK_RISE + DECIDE + 10e-12)
         log = ledger.transient("trip", f"blk_trip_{run}", deck)
         expected = [f"{kind}{index}" for kind in ("q", "vi", "vr") for index in range(len(keys))]
         values = sim.measures(log, expected)
-        for index, search in enumerate(searches):
+        for index, key in enumerate(keys):
             difference = values[f"vi{index}"] - values[f"vr{index}"]
-            drift[index] = vref - values[f"vr{index}"]
-            search.record(difference, decision(values[f"q{index}"], corner.vdd, search.label))
-    vref_nodes = [vref - shift for shift in drift]
-    return ({key: search.result() for key, search in zip(keys, searches)},
-            dict(zip(keys, vref_nodes)))
+            drift[key] = values[f"vr{index}"] - vref
+            searches[key].record(difference, decision(values[f"q{index}"], corner.vdd,
+                                                      searches[key].label))
+        run += 1
+
+
+# The search runs on the measured input difference just ahead of the
+# clock edge, and each input is set against the vref node of its own last
+# run, so whatever vref has drifted by then is taken out. The trip lies
+# near the slicer's own offset by design. The slicers of the lowest and
+# highest offset walk out from half a grid step below it, and the line
+# through their trips gives every other slicer a start half a grid step
+# below its own expected trip, so that most close with one probe on either
+# side of it. Their first inputs take the mean drift of the two.
+def trip_points(ledger, corner, slicer_offsets, vref, dac_ohm):
+    def search(key, start):
+        return Search(slicer_offsets[key] - TRIP_SPAN, slicer_offsets[key] + TRIP_SPAN,
+                      TRIP_GRID, f"trip of DQ {key[0]} slicer {key[1]}", start=start)
+
+    keys = slicer_keys()
+    leads = (min(keys, key=slicer_offsets.get), max(keys, key=slicer_offsets.get))
+    searches = {key: search(key, slicer_offsets[key] - TRIP_GRID / 2) for key in leads}
+    drift = {key: 0.0 for key in leads}
+    run = trip_runs(ledger, corner, slicer_offsets, vref, dac_ohm, searches, drift, 0)
+
+    low, high = ((slicer_offsets[key], searches[key].result()) for key in leads)
+    gain = (high[1] - low[1]) / (high[0] - low[0])
+    shift = sum(drift.values()) / len(drift)
+    for key in keys:
+        if key not in searches:
+            expected = low[1] + gain * (slicer_offsets[key] - low[0])
+            searches[key] = search(key, expected - TRIP_GRID / 2)
+            drift[key] = shift
+    trip_runs(ledger, corner, slicer_offsets, vref, dac_ohm, searches, drift, run)
+    return ({key: searches[key].result() for key in keys},
+            {key: vref + drift[key] for key in keys})
 
 
 # The far-end edge is the step response from the pulse run, scaled to
@@ -990,20 +1172,20 @@ def edge_shape(grid, step):
     return times, fractions
 
 
-def apertures(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_ohm, shape,
-              swing, rising=True):
-    keys = slicer_keys()
-    label = "rise" if rising else "fall"
-    searches = [Search(APERTURE[0], APERTURE[1], f"aperture of DQ {key[0]} slicer {key[1]}")
-                for key in keys]
-    clock_edges = None
+def aperture_runs(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_ohm, shape,
+                  swing, searches, clock_edges, label, first):
+    """Runs of the aperture decks until every search has closed."""
     stop = CLOCK_RISE + DECIDE + 10e-12
-    for run in range(APERTURE_RUNS):
-        probes = [search.probe() for search in searches]
+    run = first
+    while True:
+        keys = open_searches(searches, SEARCH_RUNS - run, "apertures")
+        if not keys:
+            return run
+        probes = [searches[key].probe() for key in keys]
         inputs, levels0 = [], []
-        for index, key in enumerate(keys):
+        for key, probe in zip(keys, probes):
             centre = vref_nodes[key] + trips[key]
-            points = edge_points(shape, centre, swing, CLOCK_RISE + probes[index], rising)
+            points = edge_points(shape, centre, swing, CLOCK_RISE + probe, True)
             inputs.append(f"PWL({pwl_text(points)})")
             levels0.append(points[0][1])
         deck = slicer_deck(corner, f"huadq slicer apertures, {label} step {run}", keys,
@@ -1011,17 +1193,35 @@ def apertures(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_ohm, 
         log = ledger.transient("aperture", f"blk_aperture_{label}_{run}", deck)
         expected = [f"{kind}{index}" for kind in ("q", "tc", "vr") for index in range(len(keys))]
         values = sim.measures(log, expected)
-        edges = [values[f"tc{index}"] for index in range(len(keys))]
-        if clock_edges is None:
-            clock_edges = edges
-        for index, search in enumerate(searches):
+        for index, (key, probe) in enumerate(zip(keys, probes)):
+            clock_edges.setdefault(key, values[f"tc{index}"])
             # A rising edge read as 1 came before the sampling instant, so
             # the search is told the edge was early.
-            sampled = decision(values[f"q{index}"], corner.vdd, search.label)
-            late = None if sampled is None else sampled != rising
-            search.record(probes[index], late)
-    return {key: CLOCK_RISE + search.result() - clock_edges[index]
-            for index, (key, search) in enumerate(zip(keys, searches))}
+            sampled = decision(values[f"q{index}"], corner.vdd, searches[key].label)
+            searches[key].record(probe, None if sampled is None else not sampled)
+        run += 1
+
+
+# Every input edge is centred on its slicer's own trip level, so the
+# slicers share one aperture within the resolution. The first slicer is
+# bisected over the whole range, and the others walk out from the low
+# end of its final bracket, which their first two probes then check.
+def apertures(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_ohm, shape, swing):
+    keys = slicer_keys()
+    label = "rise"
+    searches = {keys[0]: Search(APERTURE[0], APERTURE[1], APERTURE_GRID,
+                                f"aperture of DQ {keys[0][0]} slicer {keys[0][1]}")}
+    clock_edges = {}
+    run = aperture_runs(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_ohm,
+                        shape, swing, searches, clock_edges, label, 0)
+    lead = searches[keys[0]]
+    lead.result()
+    for key in keys[1:]:
+        searches[key] = Search(APERTURE[0], APERTURE[1], APERTURE_GRID,
+                               f"aperture of DQ {key[0]} slicer {key[1]}", start=lead.low)
+    aperture_runs(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_ohm, shape,
+                  swing, searches, clock_edges, label, run)
+    return {key: CLOCK_RISE + searches[key].result() - clock_edges[key] for key in keys}
 
 
 # ----------------------------------------------------------------------
@@ -1059,6 +1259,29 @@ def strobe_wave(grid, step, low, lags, side, start, span):
     return points
 
 
+# Every PWL corner is a time step breakpoint, after which the step is cut
+# to a tenth of the corner spacing, so the strobe run takes about 1 ps
+# steps. The divider takes its state from the first strobe edges, and
+# that state follows the time steps, so the corners stay in force up to
+# STROBE_START and again through the phase window. In between, a
+# behavioural source in series adds the rest of the strobe without
+# breakpoints, and the run takes its 2 ps steps.
+def strobe_source(name, points):
+    points = [(float(f"{moment:.6g}"), float(f"{value:.6g}")) for moment, value in points]
+    window = STROBE_SPAN - STROBE_WINDOW
+    first = max(point for point in points if point[0] <= STROBE_START)
+    last = min(point for point in points if point[0] >= window)
+    slope = (last[1] - first[1]) / (last[0] - first[0])
+    rest = [(moment, value - first[1] - slope * (moment - first[0]))
+            for moment, value in points if first[0] < moment < last[0]]
+    corners = [point for point in points if point[0] <= first[0] or point[0] >= last[0]]
+    words = [f"{moment:.6g},{value:.6g}," for moment, value in
+             [(0.0, 0.0), (first[0], 0.0)] + rest + [(last[0], 0.0)]]
+    words.append(f"{2 * STROBE_SPAN:.6g},0)")
+    return ([f"V{name}  {name}_pwl 0 PWL({pwl_text(corners)})"]
+            + wrapped(f"B{name}  {name}_src {name}_pwl V=pwl(time,", words))
+
+
 def strobe_deck(corner, receiver, slicer_offsets, wave_points, static_level, vref, dac_ohm,
                 wave):
     vdd = corner.vdd
@@ -1070,8 +1293,8 @@ def strobe_deck(corner, receiver, slicer_offsets, wave_points, static_level, vre
         shifted = [(max(0.0, moment - lead), value) for moment, value in wave_points[side]]
         cleaned = [shifted[0]] + [point for previous, point in zip(shifted, shifted[1:])
                                   if point[0] > previous[0]]
-        lines += [f"V{name}  {name}_src 0 PWL({pwl_text(cleaned)})",
-                  f"R{name}  {name}_src {name} {FAR_OHM:g}",
+        lines += strobe_source(name, cleaned)
+        lines += [f"R{name}  {name}_src {name} {FAR_OHM:g}",
                   f"C{name}  {name} 0 {PAD_CAP:g}"]
     lines += ["Xsrx    dqs_t dqs_c iref sout soutb vdd 0 strobe_rx "
               f"vos={receiver:.6g}",
@@ -1318,8 +1541,6 @@ def run(corner, folder, workers=WORKERS):
         "zq_pd_code": zq_result["pd"],
         "zq_trip_normal_v": zq_result["trips"][0],
         "zq_trip_swapped_v": zq_result["trips"][1],
-        "zq_pu_slot_s": zq_result["slots"][0],
-        "zq_pd_slot_s": zq_result["slots"][1],
         "strobe_offset_v": receiver,
         "pulse_peak_v": pulse["peak_v"],
         "pulse_peak_time_s": pulse["peak"],
@@ -1368,29 +1589,63 @@ def self_test():
             return
         failures.append(name)
 
-    # Bisection on a known threshold, both signs
+    def close(search, flip, limit=40):
+        probes = []
+        while not search.done() and len(probes) < limit:
+            probes.append(search.probe())
+            search.record(probes[-1], probes[-1] > flip)
+        return probes
+
+    # Bisection on a known threshold, both signs, in nine probes
     for threshold in (3.37e-3, -7.81e-3):
-        search = Search(-20e-3, 20e-3, "known threshold")
-        for _ in range(TRIP_RUNS):
-            probe = search.probe()
-            search.record(probe, probe > threshold)
-        check(f"bisection {threshold:g}", abs(search.result() - threshold) < 0.05e-3)
-    search = Search(-20e-3, 20e-3, "outside")
-    for _ in range(TRIP_RUNS):
-        search.record(search.probe(), True)
-    expect_error("flip below the range", search.result)
-    search = Search(-20e-3, 20e-3, "outside")
-    for _ in range(TRIP_RUNS):
-        search.record(search.probe(), False)
-    expect_error("flip above the range", search.result)
+        search = Search(-20e-3, 20e-3, TRIP_GRID, "known threshold")
+        count = len(close(search, threshold))
+        check(f"bisection {threshold:g}", abs(search.result() - threshold) < 0.05e-3
+              and count == 9)
+    for flip, side in ((-25e-3, "below"), (25e-3, "above")):
+        search = Search(-20e-3, 20e-3, TRIP_GRID, "outside")
+        close(search, flip)
+        expect_error(f"bisection, flip {side} the range", search.result)
+
+    # Walk from a start near the flip, on either side, and far from it
+    for start, threshold, most in ((0.0, 0.03e-3, 2), (0.0, -0.05e-3, 2), (1e-3, -12.3e-3, 20),
+                                   (-5e-3, 14.1e-3, 20)):
+        search = Search(start - 20e-3, start + 20e-3, TRIP_GRID, "walk", start=start)
+        count = len(close(search, threshold))
+        check(f"walk {start:g} to {threshold:g}", abs(search.result() - threshold)
+              <= TRIP_GRID / 2 + 1e-12 and count <= most)
+
+    # A first probe that lands off its aim is probed again, from either side
+    for miss, threshold in ((-0.19e-3, -0.004e-3), (0.23e-3, 0.05e-3)):
+        search = Search(-20e-3, 20e-3, TRIP_GRID, "missed aim", start=0.0)
+        count = 0
+        while not search.done() and count < 40:
+            value = search.probe() + (miss if count == 0 else 0.0)
+            search.record(value, value > threshold)
+            count += 1
+        check(f"missed aim {miss:g}", count == 3
+              and abs(search.result() - threshold) <= 0.625 * TRIP_GRID)
+
+    # A walk from the centre ends in the bracket that bisection finds
+    for threshold in (3.37e-3, -7.81e-3, 0.01e-3):
+        walk = Search(-20e-3, 20e-3, TRIP_GRID, "walk", start=0.0)
+        halves = Search(-20e-3, 20e-3, TRIP_GRID, "bisection")
+        close(walk, threshold)
+        close(halves, threshold)
+        check(f"walk on the bisection grid {threshold:g}",
+              abs(walk.result() - halves.result()) < 1e-12)
+
+    for flip, side in ((-21e-3, "below"), (23e-3, "above")):
+        search = Search(-20e-3, 20e-3, TRIP_GRID, "outside", start=0.0)
+        count = len(close(search, flip))
+        check(f"walk ends at the range, flip {side}", search.done() and count < 40)
+        expect_error(f"walk, flip {side} the range", search.result)
 
     # Flip-time finder on a sampler with a known aperture: a rising edge
     # that crosses before the instant reads 1.
     for instant in (17.3e-12, -8.6e-12):
-        search = Search(APERTURE[0], APERTURE[1], "known aperture")
-        for _ in range(APERTURE_RUNS):
-            probe = search.probe()
-            search.record(probe, not probe < instant)
+        search = Search(APERTURE[0], APERTURE[1], APERTURE_GRID, "known aperture")
+        close(search, instant)
         check(f"aperture {instant:g}", abs(search.result() - instant) < 0.5e-12)
 
     # Edge placement: the node crosses the centre at the asked time
@@ -1402,6 +1657,29 @@ def self_test():
           and abs(crossing[0] - (300e-12 - FAR_OHM * PAD_CAP)) < 1e-12)
     points = edge_points((times, fractions), 0.55, 0.2, 300e-12, False)
     check("falling edge", points[0][1] > 0.6 and points[-1][1] < 0.5)
+
+    # Strobe source split: the corners and the behavioural rest add up to
+    # the strobe, with no corner between the divider's start and the window
+    moments = [index * 6e-12 for index in range(int(STROBE_SPAN / 6e-12) + 1)]
+    strobe = [(moment, 0.57 + 0.05 * math.sin(2 * math.pi * moment / (2 * UI)))
+              for moment in moments]
+    lines = strobe_source("dqs_t", strobe)
+    corners = [float(word) for word in lines[0].split("PWL(")[1].rstrip(")").split()]
+    corners = list(zip(corners[0::2], corners[1::2]))
+    rest = " ".join(lines[1:]).split("pwl(time,")[1].replace("+", " ").rstrip(")")
+    rest = [float(word) for word in rest.replace(",", " ").split()]
+    rest = list(zip(rest[0::2], rest[1::2]))
+
+    def value_at(points, moment):
+        return interpolate([point[0] for point in points], [point[1] for point in points], moment)
+
+    check("strobe split adds up", all(
+        abs(value_at(corners, moment) + value_at(rest, moment) - value) < 2e-6
+        for moment, value in strobe))
+    check("no corner inside the split", not any(
+        STROBE_START < moment < STROBE_SPAN - STROBE_WINDOW - 6e-12 for moment, _ in corners))
+    check("rest is zero outside the split", all(
+        value_at(rest, moment) == 0.0 for moment in (0.0, 100e-12, STROBE_SPAN)))
 
     # Exponential fit with a known tau, rising and falling
     for tau, sign in ((4.2e-9, 1), (1.7e-9, -1)):
@@ -1450,6 +1728,14 @@ def self_test():
               for moment in time]
     check("delay rise", abs(edge_delay(time, source, target, 0.35, 1, True) - 60e-12) < 2e-12)
     check("delay fall", abs(edge_delay(time, source, target, 0.35, 1, False) - 65e-12) < 2e-12)
+
+    # Stops of the delay decks, longest code first
+    whole = DELAY_LAUNCH + DELAY_STOP
+    check("first delay stop", delay_stops([], 127) == [DELAY_LAUNCH + DELAY_SPAN, whole])
+    check("second delay stop", delay_stops([(127, 960e-12)], 112) == [990e-12, whole])
+    stops = delay_stops([(127, 960e-12), (112, 915e-12)], 96)
+    check("extrapolated delay stop", abs(stops[0] - 897e-12) < 1e-15
+          and abs(stops[1] - 945e-12) < 1e-15 and stops[2] == whole)
     expect_error("missing edge", lambda: edge_delay(time, source, [0.0] * 1000, 0.35, 0, True))
 
     # Phase crossings folded into one cycle
@@ -1519,11 +1805,11 @@ def self_test():
     check("decision low", decision(0.01, 0.7, "test") == 0)
     check("unresolved", decision(0.36, 0.7, "test") is None)
     expect_error("not a number", lambda: decision(float("nan"), 0.7, "test"))
-    search = Search(-20e-3, 20e-3, "unresolved")
+    search = Search(-20e-3, 20e-3, TRIP_GRID, "unresolved")
     search.record(search.probe(), 1)
     search.record(search.probe(), None)
     search.record(search.probe(), 0)
-    check("unresolved ends the search", abs(search.result() + 10e-3) < 1e-9)
+    check("unresolved ends the search", abs(search.result() + 10e-3) < 1e-9 and search.done())
 
     # Garbled wave file
     path = os.path.join(os.environ.get("TMPDIR", "/tmp"), f"blocks_self_test_{os.getpid()}.txt")

@@ -176,17 +176,17 @@ def from_reference(corner, nodes):
 # The staircase is centred on vos and moves while the clock is low, so
 # every level has half a period to settle before its decision.
 
-def _levels():
-    count = int(round(2 * STAIR_SPAN / STAIR_STEP)) + 1
-    return [-STAIR_SPAN + index * STAIR_STEP for index in range(count)]
+def _levels(span=STAIR_SPAN):
+    count = int(round(2 * span / STAIR_STEP)) + 1
+    return [-span + index * STAIR_STEP for index in range(count)]
 
 
 def _decision_time(index):
     return LEAD + index * PERIOD
 
 
-def _staircase(vdd, centre, sign):
-    levels = _levels()
+def _staircase(vdd, centre, sign, span):
+    levels = _levels(span)
     points = [(0.0, vdd / 2 + sign * (centre + levels[0]))]
     for index in range(1, len(levels)):
         change = _decision_time(index - 1) + PERIOD / 2
@@ -195,9 +195,9 @@ def _staircase(vdd, centre, sign):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def _trip_deck(corner, vos):
+def _trip_deck(corner, vos, span):
     vdd = corner.vdd
-    count = len(_levels())
+    count = len(_levels(span))
     stop = _decision_time(count - 1) + PERIOD
     lines = [f"Vdd vdd 0 {vdd}",
              f"Vckin ckin 0 PULSE(0 {vdd} {LEAD - PERIOD:.4g} 20p 20p {PERIOD / 2 - 20e-12:.4g} {PERIOD:.4g})",
@@ -206,7 +206,7 @@ def _trip_deck(corner, vos):
     for polarity, sign in (("n", 1), ("s", -1)):
         inp, inn = (f"node_{polarity}", f"half_{polarity}")[::sign]
         lines += ["",
-                  f"Vstair_{polarity} stair_{polarity} 0 PWL({_staircase(vdd, vos, sign)})",
+                  f"Vstair_{polarity} stair_{polarity} 0 PWL({_staircase(vdd, vos, sign, span)})",
                   f"Rstair_{polarity} stair_{polarity} node_{polarity} {NODE_SOURCE:g}",
                   f"Cnode_{polarity} node_{polarity} 0 {{wire_cap}}",
                   f"Rhalfhi_{polarity} vdd half_{polarity} {{10000*res_scale}}",
@@ -229,13 +229,17 @@ def _trip_deck(corner, vos):
     return "\n".join(lines) + "\n.end\n"
 
 
-def trip_point(decisions, centre, label):
+class OutsideError(sim.SimError):
+    pass
+
+
+def trip_point(decisions, centre, label, span=STAIR_SPAN):
     """Midpoint between the last 0 and the first 1 of a rising staircase."""
-    levels = _levels()
+    levels = _levels(span)
     if len(decisions) != len(levels):
         raise sim.SimError(f"{label}: {len(decisions)} decisions, expected {len(levels)}")
     if decisions[0] != 0 or decisions[-1] != 1:
-        raise sim.SimError(f"{label}: trip outside +-{STAIR_SPAN * 1e3:g} mV of {centre * 1e3:.2f} mV "
+        raise OutsideError(f"{label}: trip outside +-{span * 1e3:g} mV of {centre * 1e3:.2f} mV "
                            f"(first decision {decisions[0]}, last {decisions[-1]})")
     flips = sum(1 for low, high in zip(decisions, decisions[1:]) if low != high)
     if flips != 1:
@@ -244,18 +248,19 @@ def trip_point(decisions, centre, label):
     return centre + (levels[first - 1] + levels[first]) / 2
 
 
-def comparator_trips(corner, offsets):
+def comparator_trips(corner, offsets, span=STAIR_SPAN, name="zq_trips"):
     """(trip_normal, trip_swapped) in volts for each offset."""
-    count = len(_levels())
+    count = len(_levels(span))
     trips = []
     for index, vos in enumerate(offsets):
         deck = sim.preamble(corner, f"ZQ comparator trip points, vos {vos * 1e3:.2f} mV")
-        log = sim.run(corner, f"zq_trips_{index}", deck + _trip_deck(corner, vos))
+        log = sim.run(corner, f"{name}_{index}", deck + _trip_deck(corner, vos, span))
         values = sim.measures(log, [f"q{p}_{s}" for p in "ns" for s in range(count)])
         pair = []
         for polarity in "ns":
             decisions = [int(values[f"q{polarity}_{step}"] > corner.vdd / 2) for step in range(count)]
-            pair.append(trip_point(decisions, vos, f"comparator {polarity}, vos {vos * 1e3:.2f} mV"))
+            pair.append(trip_point(decisions, vos, f"comparator {polarity}, vos {vos * 1e3:.2f} mV",
+                                   span))
         trips.append(tuple(pair))
     return trips
 

@@ -57,6 +57,23 @@ wobble[count // 2 + 3] = 0
 fails("a second decision change fails", lambda: zq.trip_point(wobble, 0.0, "wobble"))
 fails("a short decision list fails", lambda: zq.trip_point(staircase(0.0)[:-1], 0.0, "short"))
 
+# Narrow staircase on the same grid
+near = zq._levels(2e-3)
+check("narrow staircase is 9 levels on the same grid", len(near) == 9
+      and all(abs(level - levels[12 + index]) < 1e-12 for index, level in enumerate(near)))
+for offset in (1.2e-3, -0.3e-3):
+    decisions = [int(level > offset) for level in near]
+    check(f"narrow and whole staircase agree at {offset * 1e3:g} mV",
+          abs(zq.trip_point(decisions, centre, "near", 2e-3)
+              - zq.trip_point(staircase(offset), centre, "whole")) < 1e-12)
+for offset, name in ((2.6e-3, "above"), (-2.2e-3, "below")):
+    decisions = [int(level > offset) for level in near]
+    try:
+        zq.trip_point(decisions, centre, "near", 2e-3)
+        check(f"a trip {name} the narrow staircase is outside", False)
+    except zq.OutsideError:
+        check(f"a trip {name} the narrow staircase is outside", True)
+
 
 # ----------------------------------------------------------------------
 # Decision tables
