@@ -73,6 +73,7 @@ STROBE_DRIFT  = 0.5e-12
 IREF          = 20e-6
 
 ZQ_NEAR_SPAN  = 2e-3
+OP_GROUP      = 8                 # the operating point's CPU grows much faster than its size
 
 TOOLS    = os.path.join(sim.ROOT, "build", "bin")
 INCLUDES = ("spice/drv.sp", "spice/odt.sp")
@@ -400,45 +401,49 @@ def zq_comparator(ledger, corner):
     return vos, trips[0]
 
 
-# The replica node at each code is a DC state, so it comes from one
-# operating point of 64 replicas, one a code, each behind its own ZQ
-# resistor. Every leg node is preset by .nodeset from its logic level,
-# because a replica started without them falls back to gmin stepping.
+# The replica node at each code is a DC state, so it comes from operating
+# points of replicas, one a code and each behind its own ZQ resistor,
+# OP_GROUP to a deck. Every leg node is preset by .nodeset from its logic
+# level, because a replica started without them falls back to gmin
+# stepping.
 
 def replica_levels(ledger, corner, step, held_code=0):
     vdd = corner.vdd
     node = "zq" if step == "pu" else "mid"
-    lines = [f"Vdd     vdd 0 {vdd:g}"]
-    settings = []
-    for code in range(zq.CODES):
-        pu, pd = (code, held_code) if step == "pu" else (held_code, code)
-        lines += [f"Xrep{code}  {rails(pu, 6)} {rails(pd, 6)} zq{code} mid{code} vdd 0 "
-                  "zq_replica",
-                  f"Rzq{code}   zq{code} 0 {zq.ZQ_RESISTOR:g}"]
-        prefix = f"xrep{code}"
-        legs = ((f"{prefix}.xzqleg", {"pu": pu, "pd": 0}, True),
-                (f"{prefix}.xmidpu", {"pu": pu, "pd": 0}, True),
-                (f"{prefix}.xmidpd", {"pu": 0, "pd": pd}, False))
-        for leg, codes, high in legs:
-            levels = leg_levels(leg, codes, vdd / 2, vdd, high)
-            settings += [f"v({name})={value:.6g}" for name, value in levels.items()]
-        settings += [f"v(zq{code})={vdd / 2:.6g}", f"v(mid{code})={vdd / 2:.6g}"]
-    name = f"blk_zq_{step}_levels"
-    text = sim.preamble(corner, f"huadq ZQ replica, {node} at every {step} code")
-    text += ".options klu\n" + "\n".join(lines) + "\n"
-    text += "\n".join(wrapped(".nodeset", settings)) + "\n"
-    text += ".control\nop\n" + "".join(f"print v({node}{code})\n" for code in range(zq.CODES))
-    text += "rusage all\n.endc\n.end\n"
-    log = ledger.run(name, text)
-    values = {}
-    for line in log.splitlines():
-        match = re.match(rf"^\s*v\({node}(\d+)\)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            values[int(match.group(1))] = float(match.group(2))
-    missing = [code for code in range(zq.CODES) if code not in values]
-    if missing:
-        raise sim.SimError(f"{name}: no {node} level for codes {missing}")
-    return [values[code] for code in range(zq.CODES)]
+    levels = {}
+    for first in range(0, zq.CODES, OP_GROUP):
+        codes = range(first, first + OP_GROUP)
+        lines = [f"Vdd     vdd 0 {vdd:g}"]
+        settings = []
+        for code in codes:
+            pu, pd = (code, held_code) if step == "pu" else (held_code, code)
+            lines += [f"Xrep{code}  {rails(pu, 6)} {rails(pd, 6)} zq{code} mid{code} vdd 0 "
+                      "zq_replica",
+                      f"Rzq{code}   zq{code} 0 {zq.ZQ_RESISTOR:g}"]
+            prefix = f"xrep{code}"
+            legs = ((f"{prefix}.xzqleg", {"pu": pu, "pd": 0}, True),
+                    (f"{prefix}.xmidpu", {"pu": pu, "pd": 0}, True),
+                    (f"{prefix}.xmidpd", {"pu": 0, "pd": pd}, False))
+            for leg, leg_codes, high in legs:
+                guess = leg_levels(leg, leg_codes, vdd / 2, vdd, high)
+                settings += [f"v({name})={value:.6g}" for name, value in guess.items()]
+            settings += [f"v(zq{code})={vdd / 2:.6g}", f"v(mid{code})={vdd / 2:.6g}"]
+        name = f"blk_zq_{step}_levels_{first}"
+        text = sim.preamble(corner, f"huadq ZQ replica, {node} at {step} codes {first} to "
+                            f"{first + OP_GROUP - 1}")
+        text += ".options klu\n" + "\n".join(lines) + "\n"
+        text += "\n".join(wrapped(".nodeset", settings)) + "\n"
+        text += ".control\nop\n" + "".join(f"print v({node}{code})\n" for code in codes)
+        text += "rusage all\n.endc\n.end\n"
+        log = ledger.run(name, text)
+        for line in log.splitlines():
+            match = re.match(rf"^\s*v\({node}(\d+)\)\s*=\s*([-+0-9.eE]+)", line)
+            if match:
+                levels[int(match.group(1))] = float(match.group(2))
+        missing = [code for code in codes if code not in levels]
+        if missing:
+            raise sim.SimError(f"{name}: no {node} level for codes {missing}")
+    return [levels[code] for code in range(zq.CODES)]
 
 
 # comparator gives (offset, trips) once its own run is done, so that the
@@ -749,10 +754,7 @@ def step_response(grid, pulse):
 # The levels come from operating points of the DAC with its switch tree.
 # The tree nodes are preset to the tap each one reaches, because without
 # that the operating point falls back to gmin stepping and costs about
-# two CPU seconds a code. Eight DACs a deck, since the operating point
-# grows much faster than the device count.
-
-DAC_GROUP = 8
+# two CPU seconds a code. Eight DACs a deck (OP_GROUP).
 
 
 def dac_nodes(vdd, code, prefix):
@@ -772,8 +774,8 @@ def dac_nodes(vdd, code, prefix):
 def dac_levels(ledger, corner):
     vdd = corner.vdd
     levels = []
-    for first in range(0, 64, DAC_GROUP):
-        codes = range(first, first + DAC_GROUP)
+    for first in range(0, 64, OP_GROUP):
+        codes = range(first, first + OP_GROUP)
         lines = [f"Vdd     vdd 0 {vdd:g}"]
         settings = []
         for code in codes:
