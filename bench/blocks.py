@@ -54,7 +54,7 @@ DAC_MID_STEP  = (32, 33)
 DAC_TAU_STEPS = ((0, 1), DAC_MID_STEP, (62, 63))
 DAC_LEAD      = 0.5e-9
 DAC_SPAN      = 15e-9
-DAC_STEPS     = (80e-12, 10e-12, 3e-12)
+DAC_STEPS     = (160e-12, 10e-12, 3e-12)
 
 TRIP_SPAN     = 20e-3             # either side of the seed offset
 TRIP_GRID     = TRIP_SPAN / 256   # nine halvings of the whole range
@@ -405,7 +405,9 @@ def zq_comparator(ledger, corner):
 # points of replicas, one a code and each behind its own ZQ resistor,
 # OP_GROUP to a deck. Every leg node is preset by .nodeset from its logic
 # level, because a replica started without them falls back to gmin
-# stepping.
+# stepping. The nodes between off devices float at -40 C and fail gmin
+# stepping too, so they take 1 Gohm shunts, as the DQ states do, which
+# move a replica node by under 1 uV.
 
 def replica_levels(ledger, corner, step, held_code=0):
     vdd = corner.vdd
@@ -431,7 +433,7 @@ def replica_levels(ledger, corner, step, held_code=0):
         name = f"blk_zq_{step}_levels_{first}"
         text = sim.preamble(corner, f"huadq ZQ replica, {node} at {step} codes {first} to "
                             f"{first + OP_GROUP - 1}")
-        text += ".options klu\n" + "\n".join(lines) + "\n"
+        text += ".options klu rshunt=1e9\n" + "\n".join(lines) + "\n"
         text += "\n".join(wrapped(".nodeset", settings)) + "\n"
         text += ".control\nop\n" + "".join(f"print v({node}{code})\n" for code in codes)
         text += "rusage all\n.endc\n.end\n"
@@ -807,7 +809,7 @@ def dac_levels(ledger, corner):
 # One DAC with four slicers on vref. The code steps in bit 0 alone, so a
 # single kit buffer drives the pin that moves and the others are static
 # register levels. The slicer clocks are held low so that the run can
-# take 80 ps steps while the output settles. The device nodes behind vref
+# take 160 ps steps while the output settles. The device nodes behind vref
 # start from zero and pull it about 10 mV low at first. That error decays
 # through the same RC as the step, so the sum is still one exponential
 # towards the new level and the fit is unchanged. The ladder's source
