@@ -1487,7 +1487,7 @@ def slicer_chain(ledger, corner, slicer_offsets, middle, dac_ohm, shape, swing):
     return trips, aperture
 
 
-def run(corner, folder, workers=WORKERS):
+def run(corner, folder, workers=None):
     ledger = Ledger(corner)
     slicer_offsets, receiver = offsets(corner)
     channel_file, flight = channel(corner)
@@ -1496,6 +1496,7 @@ def run(corner, folder, workers=WORKERS):
         folder = place(corner, name)
         return ledger.at(folder), folder
 
+    workers = workers or sim.workers(WORKERS)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # ZQ, DQ pulse, Vref DAC and delay line
         comparator = pool.submit(zq_comparator, *job("zq_comparator"))

@@ -160,8 +160,8 @@ def split_codes(codes, workers):
 # Each range runs its own stop-time chain in its own folder, so no two
 # ngspice runs share a param, log or waveform file. The first code of a
 # range starts from FIRST_STOP, as code 0 does.
-def delay_rows(corner, codes=range(CODES), workers=WORKERS):
-    ranges = split_codes(codes, workers)
+def delay_rows(corner, codes=range(CODES), workers=None):
+    ranges = split_codes(codes, workers or sim.workers(WORKERS))
 
     def chain(index, part):
         folder = copy.copy(corner)
