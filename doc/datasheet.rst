@@ -902,12 +902,12 @@ normal and swapped, each six decisions of successive approximation and two that 
 the trip, and the mean of the two trip codes is taken rounded down (design note 9.4).
 With PRBS-7 on all eight DQ the strobe delay is then swept at the Vref start code, every
 fourth code, and set to the centre of the longest run of passing codes whose edges both
-lie inside the range. The end codes of that run and the three beyond each are then
-checked one by one to find its edges. If no code passes, the sweep is repeated 6 Vref
-codes above and then 6 below. The Vref of every DQ is swept every fourth code at that
-delay, and each DQ then walks eight codes at each end of its own longest run and takes
-the centre of the two edges. The delay is re-centred at the chosen Vrefs, and last each
-word is aligned by bit slip and word delay.
+lie inside the range and which holds more than one coarse code. The end codes of that
+run and the three beyond each are then checked one by one to find its edges. If no code
+passes, the sweep is repeated 6 Vref codes above and then 6 below. The Vref of every DQ
+is swept every fourth code at that delay, and each DQ then walks eight codes at each end
+of its own longest run and takes the centre of the two edges. The delay is re-centred at
+the chosen Vrefs, and last each word is aligned by bit slip and word delay.
 
 A coarse code passes when four words of every DQ are free of errors, and a fine code
 when 32 words are, in which every slicer meets the whole PRBS-7 period. The sweeps are
@@ -977,8 +977,10 @@ command, which the controller issues after a temperature swing (section 10.1). I
 the strobe sweep at the trained Vrefs and sets the delay to the centre of the window
 found, while bit slip and word delay stay as trained. The coarse sweep takes the passing
 run nearest the old code and not the longest one, because the kept slip belongs to the
-old window. This holds while the strobe has moved by less than half a UI against the
-data since the code was set.
+old window. Only a run with a failing code on both sides and more than one coarse code
+counts, as in training, so an old window cut by a range end is never taken. This holds
+while the strobe has moved by less than half a UI against the data since the code was
+set.
 
 Beyond half a UI the nearest window is the one a UI away. After its sweeps the command
 therefore waits 24 word clocks and compares each DQ's word with the sent word at that
@@ -986,15 +988,18 @@ DQ's trained latency for 16 word clocks. If any DQ differs, it sweeps again for 
 window nearest the old code mirrored about the one taken, which is the old window for a
 move of up to about three quarters of a UI, and checks again. Only if that misses too
 does it align the words anew at the common word latency of training, with
-``align_timeout`` when a DQ's word delay cannot make it up (design note 18.6).
+``align_timeout`` when a DQ's word delay cannot make it up (design note 18.6). An old
+window cut by a range end takes the same path, because the nearest whole window is then
+the one a UI away (design note 18.7).
 
 ``train_done`` is low while the command runs, TRAIN_CLOCKS counts its word clocks from
-the write, and the error counts restart as after training. A sweep with no passing code,
-a time-out or a stopped strobe restores the old code and raises its flag. The command is
-ignored before training completes and while a flag is set, so a failed command is
-followed by a whole training. Its time-outs are those of the strobe sweep (352 word
-clocks coarse and 336 fine). The word clocks that it took are given in the following
-table (logic on the model).
+the write, and the error counts restart as after training. A sweep with no run that
+counts, a time-out or a stopped strobe restores the old code and raises its flag,
+``strobe_timeout`` for the sweep. The old code reaches the line at 8 codes a word clock
+after ``train_done`` has risen. The command is ignored before training completes and
+while a flag is set, so a failed command is followed by a whole training. Its time-outs
+are those of the strobe sweep (352 word clocks coarse and 336 fine). The word clocks
+that it took are given in the following table (logic on the model).
 
 .. list-table::
    :header-rows: 1
@@ -1019,16 +1024,29 @@ table (logic on the model).
      - 0.68 UI
      - 1,357
      - ``bash model/link/tests.sh drift_run_far``, commit 625981d
+   * - ``recentre_top_cooled_ss`` of the logic bench
+     - 65.7 ps at ss from code 106, the old window cut at code 127
+     - 1,510
+     - ``build/bin/logic_bench --tables tests/cases/blocks --case recentre_top_cooled_ss``,
+       commit aafb179
+   * - ``recentre_bottom_warmed_ss`` of the logic bench
+     - 39.9 ps at ss from code 19, the old window cut at code 0
+     - 1,505
+     - as above, ``--case recentre_bottom_warmed_ss``
+   * - ``recentre_no_window_ss`` of the logic bench
+     - 49.4 ps on a line of 1.2 UI, no whole window left, ends with ``strobe_timeout``
+     - 320
+     - as above, ``--case recentre_no_window_ss``
 
 8.4 Logic bench
 ---------------
 
 The ``logic`` bench (``bash bench/logic.sh``) runs ``build/bin/logic_bench`` on the
-block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 113
-cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4, L13, L18 and L19 of
-the design review, and each is listed with its pass rule in ``tests/logic/README.md``.
-Its figures in the release run (logic on the model, on the block tables of ``make
-block-tables`` at commit 01e70e0) are given in the following table.
+block tables committed in ``tests/cases/blocks`` and then the Icarus reset test. Its 120
+cases cover the findings R1, R2, R6, R8, R11, S1 to S3, S5, L3, L4, L13, L18, L19 and L22
+of the design review, and each is listed with its pass rule in ``tests/logic/README.md``.
+Its figures in the release run, which had 113 cases (logic on the model, on the block
+tables of ``make block-tables`` at commit 01e70e0), are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1058,12 +1076,27 @@ block-tables`` at commit 01e70e0) are given in the following table.
      - 0
      - 0
 
+With the cases of review L22 added, ``signoff sim signoff/huadq.toml logic --corner tt``
+on commit 469781b (logic on the model) failed 0 of 117 cases, with 2,630, 2,948, 2,633
+and 671 word clocks and no unknown output after reset. Since the margins are taken from
+the trained point, 2 of the 120 cases fail (``build/bin/logic_bench --tables
+tests/cases/blocks`` at commit 3247c24, logic on the model). ``recentre_drift_ss`` and
+``recentre_far_ss`` read 0.211 and 0.244 UI after the re-centre command against their
+0.25 UI. Both train at dm 0, and both are listed in ``tests/known_misses``. The three
+``_best_dm`` cases train at the de-emphasis chosen by training (dm 2) and pass, and the
+two re-centre cases among them read 0.532 and 0.502 UI (design note 10.4).
+
 The cases of reviews L18 and L19 include ``strobe_latency_K_8`` (the strobe path's
 latency from 0 to 2.5 word clocks in eighths at ss, the trained code within one code of
 the centre of a settled reference window), ``recentre_drift_ss`` (the re-centre command
 after the strobe path moves 48 ps at ss), ``drift_ss_bites`` (the same move with no
 command) and ``recentre_far_ss`` (80 ps, past half a UI, where the command must keep the
-words framed).
+words framed). The cases of review L22 are ``recentre_top_cooled_ss`` and
+``recentre_bottom_warmed_ss`` (training near the top or the bottom of the line at ss,
+then the strobe moved by the delay line's own move on cooling or warming, which cuts the
+old window), ``recentre_no_window_ss`` (no whole window left, where the command must end
+with ``strobe_timeout``) and ``window_short_ss`` (training on a line of 1.2 UI over 31
+strobe moves).
 
 The logic must train from any power-up state once reset is applied, so ``make test``
 also runs the whole bench with Verilator's random initial values at seeds 11 and 12
@@ -1697,9 +1730,11 @@ the following table, with the row's figure in the copy and in the clean tree.
    * - ``wide_phase_buffer``
      - PMOS of the ph1 and ph3 phase buffers of ``div2`` drawn with 20 fins for 2
      - ``margin_time``
-     - 0.108 UI at ss
-     - 0.573 UI
-     - faults check and ``model`` bench of the release run (model on transistor block runs)
+     - 0.038 UI at ss (window 0.108 UI)
+     - 0.570 UI
+     - ``signoff sim signoff/huadq.toml model --corner ss --at channel_loss_db=9.0`` with
+       the patch applied, and without it, at commit 414c6d5 (model on transistor block
+       runs)
    * - ``zq_mean_stale_trip``
      - ZQ mean taken from the swapped trip register before its nonblocking write lands
      - ``logic_bench``
@@ -1714,8 +1749,13 @@ the following table, with the row's figure in the copy and in the clean tree.
      - ``make flow-check`` on the clean and the patched copy in the faults check of the release run (synthesised logic)
 
 The faults check of the release run caught all 4 faults in 4.1 minutes, and its texts
-are those of the Faulted column. With the 20-fin phase buffer the model still trains at
-ss, so the fault is caught by its margin and not by a training flag (design note 12.2).
+are those of the Faulted column except for ``wide_phase_buffer``, whose figures are from
+the margin taken at the trained point (section 10). The faults check has not been run
+since. Because the clean tree now fails 2 cases of the logic bench (section 8.4),
+``zq_mean_stale_trip`` cannot show on ``logic_bench`` until that row passes, and the
+fault stands in ``signoff/pending``. With the 20-fin phase buffer the model still trains
+at ss, so the fault is caught by its margin and not by a training flag (design note
+12.2).
 
 14 Limitations and departures from the plan
 ===========================================
@@ -1723,10 +1763,13 @@ ss, so the fault is caught by its margin and not by a training flag (design note
 14.1 Not met or not claimed
 ---------------------------
 
-Every row of the specification and every project row was met in the release run, and
-``signoff/pending`` holds no row. The stretch row at 12 dB is met at every corner as an
-estimate of the model (section 10). The parts of the work that this datasheet does not
-claim are given in the following table with their reasons.
+Every row of the specification and every project row was met in the release run.
+``signoff/pending`` now holds the rows ``logic_bench`` (its two cases at dm 0, which
+fail since the margins are taken from the trained point), the fault
+``zq_mean_stale_trip`` behind it, ``work_budget``, ``ci_time``, ``flow_time``,
+``read_direction`` and ``crosstalk``. The stretch row at 12 dB is met at every corner as
+an estimate of the model (section 10). The parts of the work that this datasheet does
+not claim are given in the following table with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -1749,6 +1792,12 @@ claim are given in the following table with their reasons.
        20 ps ramp, while the leaf edge at ss is 16.7 ps, and the apertures are found with
        rising DQ edges only. No slicer deck with the leaf's edge has been run (design
        note 16.1).
+   * - Work of a whole sign-off at most half of W0
+     - Not met yet. W0 is 1.957 Gdev, the work of the whole ``signoff run`` of commit
+       4697687. The block runs, the lane transient and the strobe delay decks were cut
+       with every row, point and bit unchanged (design notes 13.12 to 13.14). The whole
+       sign-off of @CIRUN@ took W = @W@ Gdev. ``work_budget`` stands in
+       ``signoff/pending``.
    * - CI within 30 minutes, the aim of the project
      - Not met on the machine of the release. The clean-clone CI run of commit 14439de
        (``make ci-time``, nothing else on the machine) took 72 minutes of wall time and
@@ -1756,7 +1805,20 @@ claim are given in the following table with their reasons.
        minutes. The clean-clone CI runs of commits f7b62ca and 814d2eb, with the same
        design and decks, took 21 and 23 minutes, because a lane transient then took
        about 207 CPU s against 1,277 to 2,003. The cause was not traced (design notes
-       13.10 and 13.11).
+       13.10 and 13.11). The clean-clone CI of @CIRUN@ took
+       @CIWALL@ minutes. ``ci_time`` stands in ``signoff/pending``.
+   * - Logic bench cases at dm 0
+     - ``recentre_drift_ss`` and ``recentre_far_ss`` train at the logic's reset
+       de-emphasis and read 0.211 and 0.244 UI after the re-centre command, against
+       their 0.25 UI (section 8.4). They are listed misses, the row ``logic_bench`` is
+       pending and its verdict is OPEN. The same cases at dm 2 pass (design note 10.4).
+   * - Ideal code sources of the strobe delay deck
+     - The delay deck of the ``strobe`` bench drives the code bits from the ideal sources
+       ``Vdl0`` to ``Vdl6``. Through kit inverters the per-code steps move by up to 0.25
+       ps, and ``strobe_step`` reads 4.42 ps at ss 105 °C against its 5 ps and stays met
+       (commit 32d6bc2 on branch ``strobedeck``, transistors). The change adds about 9%
+       to the work of the delay sweep and is not taken, so the item is open (design note
+       13.14).
    * - Read direction and DQ-to-DQ crosstalk
      - The specification leaves both for later. The link model has no crosstalk term.
    * - Compliance with a memory standard
@@ -1831,7 +1893,8 @@ with their reasons.
      - about 60 minutes for CI, and 23 for the flow against an aim of 12
      - 72 minutes for CI with 23.0 for the flow (commit 14439de), and 78 and 23.2 in the
        release run. 21 and 23 minutes for CI with 10.0 and 10.3 for the flow in the runs of
-       commits f7b62ca and 814d2eb (section 14.1)
+       commits f7b62ca and 814d2eb, and @CIWALL@ minutes for CI in the clean-clone CI of
+       @CIRUN@ (section 14.1)
      - The lane transients took six to nine times the CPU of the earlier runs on the
        same decks, and the flow more than twice the wall time. The cause was not traced
        (design notes 13.10 and 13.11).
@@ -1842,8 +1905,9 @@ with their reasons.
        framing check and second sweep (``rtl/README.md`` section 7).
 
 The design is ahead of the plan's other budgets. The timing and voltage margins at ss
-are 0.573 UI (71.6 ps) and 40.8 mV in the release run (model), against the plan's 34 ps
-(0.27 UI) and 20 mV, and the energy at tt is 0.493 pJ/bit (transistors) against 0.86.
+are 0.570 UI (71.2 ps) and 39.0 mV at commit 414c6d5 (model, ``signoff sim
+signoff/huadq.toml model --corner ss``), against the plan's 34 ps (0.27 UI) and 20 mV,
+and the energy at tt is 0.493 pJ/bit (transistors) against 0.86.
 The design notes do not break these differences down.
 
 14.3 Leaf high time of the phase tree

@@ -512,6 +512,105 @@ Each note gives a design failure met while building the slice, its cause and its
    A per-DQ skew first moved the sampling instants, which wrap every 4 UI, so a skew of
    17 UI came back as one bit. The skew now delays the data.
 
+10.4 Margin from the trained point
+   ``margin_ui`` and ``margin_mv`` were first the width and height of the 1e-12 window
+   through the trained point, so a point on the edge of its window still read the whole
+   window. Trained at 105 °C, ff survives 143.7 K of cooling, and at -38.6 °C its worst
+   slicer sat on its 1e-12 edge while the margin still read about 0.57 UI.
+
+   Each margin is now twice the distance from the trained point to the nearer 1e-12 edge
+   of its window, along the trained Vref in time and along the trained delay in volts. It
+   is the smallest of a DQ's four slicers and the worst DQ of the byte, and 0 for a point
+   that fails. ``huadq_model`` and ``link_check margins`` print the narrowest DQ window
+   beside it (``window_ui``, ``window_mv``), both per DQ and per slicer, and
+   ``huadq_drift`` also trains afresh on the judged tables at the same de-emphasis
+   (``margin_ui_fresh``).
+
+   On a plain 1 UI eye with 0.5 ps a delay code the model's tests read 0.996 UI with the
+   point at the centre, 0.590 UI at 0.3 of the window and 0.012 UI 1 ps inside the edge.
+   The eye's grid of 1/256 UI can put an edge up to two steps inside its true place. The
+   model bench at commit 414c6d5 gives the figures in the following table
+   (``signoff sim signoff/huadq.toml model --corner tt`` and ``--corner ss``, and the ff
+   run at -40 °C of ``make -j1 drift``, model on transistor block runs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Timing margin (UI)
+        - Window width (UI)
+        - Voltage margin (mV)
+        - Window height (mV)
+      * - tt
+        - 0.576
+        - 0.584
+        - 48.4
+        - 51.5
+      * - ss
+        - 0.570
+        - 0.573
+        - 39.0
+        - 40.8
+      * - ff
+        - 0.549
+        - 0.571
+        - 42.6
+        - 44.5
+
+   After the re-centre command ``make -j1 drift`` gives 0.506 to 0.546 UI, within 0.034
+   UI of a fresh training at the other end (0.533 to 0.549 UI). With the fault
+   ``wide_phase_buffer`` applied, ``signoff sim signoff/huadq.toml model --corner ss --at
+   channel_loss_db=9.0`` reads 0.038 UI in a window of 0.108 UI and fails
+   ``margin_time``.
+
+   The logic bench trains at the logic's reset de-emphasis (dm 0), where the ss window is
+   0.295 UI wide and one delay step at ss (3.7 to 4.3 ps) off its centre costs 0.06 to
+   0.07 UI of margin. ``recentre_drift_ss`` and ``recentre_far_ss`` read 0.211 and 0.244
+   UI after the command against their 0.25 UI. A fresh training with ``huadq_model --dm
+   0`` on the committed ss tables at the same commit reads 0.190 UI in a window of 0.292
+   UI, so the command is not the cause. Both cases are listed misses, and
+   ``huadq:spec:logic_bench`` is in ``signoff/pending`` (``signoff sim
+   signoff/huadq.toml logic`` at commit 414c6d5, 2 failures).
+
+   The specification's margin holds at the best de-emphasis, which the product finds by
+   one training a setting. The cases ``recentre_drift_ss_best_dm``,
+   ``drift_ss_bites_best_dm`` and ``recentre_far_ss_best_dm`` choose it as ``huadq_model
+   --dm auto`` does, write DM before their own training and then run as the dm 0 cases.
+   The trainings on the ss tables at commit 3247c24 are given in the following table,
+   and dm 2 is kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - DM
+        - Timing margin (UI)
+        - Voltage margin (mV)
+      * - 0
+        - 0.231
+        - 11.6
+      * - 1
+        - 0.414
+        - 25.4
+      * - 2
+        - 0.552
+        - 38.5
+      * - 3
+        - 0.533
+        - 46.6
+
+   After the command ``recentre_drift_ss_best_dm`` reads 0.532 UI in a window of 0.573
+   UI at code 31, and ``recentre_far_ss_best_dm`` 0.502 UI in a window of 0.574 UI at
+   code 39. A fresh training at dm 2 on the moved tables lands on the same delay codes
+   and reads 0.513 and 0.502 UI, and both cases pass. Without the command the 48 ps
+   shift leaves the dm 2 point outside its 1e-12 window (0 UI), although the noiseless
+   link counts no word error in 128 clocks, so ``drift_ss_bites_best_dm`` bites on the
+   margin alone (``build/bin/logic_bench --tables tests/cases/blocks``, logic on the
+   model). With 2 mV and 1 ps in the link the model also keeps dm 2 on these tables at
+   the sign-off's seed, 0.570 UI at code 52 against 0.533 UI at dm 3 (``huadq_model
+   --blocks tests/cases/blocks/ss --noise-rms 0.002 --jitter-rms 1e-12 --seed 7 --dm
+   auto`` at commit 3247c24, model). Note that dm 2 and dm 3 are close. At seed 1 the
+   same command keeps dm 3, because its dm 2 training lands at code 51 with 0.468 UI.
+
 11 Crossed corners
 ==================
 
@@ -1337,6 +1436,229 @@ the same decks differ by up to 12% between such runs.
    against 10.0, most of it in detailed routing (14.9 against 5.9). As in 13.10, the
    cause was not traced. The lane's 90-minute bound holds the longest run (41.1
    minutes) with room, and the bounds of the other benches hold theirs too.
+
+13.13 Work of the block runs
+   The block runs of the ``model`` and ``lane`` benches cost 0.045 to 0.047 Gdev a
+   point. At tt (9 dB) their work lay in the delay line (22%), the pulse run (20%), the
+   ZQ replica sweeps (19%), the slicer searches (18%), the strobe run (9%) and the DAC
+   steps (8%). The runs were changed as follows.
+
+   * The replica node at each ZQ code is a DC state, so it is taken from operating
+     points of eight replicas a deck, with every leg node preset by ``.nodeset`` (16
+     iterations a deck), in place of the stepped transients. One deck of all 64
+     replicas took 50 to 100 CPU s in the matrix load, so a deck holds eight, as for
+     the DAC levels.
+   * The ZQ comparator's staircase first covers 2 mV either side of its offset on the
+     same 0.5 mV grid, and the whole staircase runs only if the trip lies outside.
+   * A slicer search carries only the slicers still open. The trip searches of the
+     slicers of lowest and highest offset walk out from their offsets. The line through
+     their trips places every other slicer's first two probes half a grid step either
+     side of its expected trip, and the start-up drift of the vref node is taken from
+     those two. The aperture of the first slicer is bisected as before, and every other
+     slicer checks that bracket with two probes of its own.
+   * The delay line runs one deck a table code, longest code first, at the default
+     reltol. Each deck stops 30 ps after its last measured edge as the codes above it
+     predict, and a deck that misses an edge runs again up to the edge of the code above.
+   * The DAC steps run at a step limit of 80 ps in place of 10 ps.
+   * Every PWL corner of the strobe is a breakpoint that cuts the next time step to a
+     tenth of the 6 ps corner spacing. The divider takes its state from the first edges
+     and that state follows the time steps, so the corners stay in force up to 300 ps
+     and through the phase window. Between them a behavioural source in series adds the
+     rest of the strobe without corners.
+
+   The old trip search set each input against the vref node with the sign of its drift
+   reversed, so the measured differences of later probes fell outside the bracket. The
+   final bracket of DQ 0 slicer 0 at tt 12 dB was -7.319 to -6.578 mV, 0.74 mV wide, and
+   is now -6.905 to -6.827 mV. Every trip moved by up to 0.12 mV, and that shift alone
+   moves the model's margins, as runs of ``huadq_model`` on the new tables with the old
+   ``slicers.txt`` show (margin within 3e-6 UI and 0.0003 mV of the old). At tt 12 dB
+   the trained Vref code of DQ 0 moved from 31 to 30, a near tie whose window is 27.01
+   mV at either code.
+
+   The deciding runs were ``signoff sim signoff/huadq.toml model -j 1 --corner C`` on
+   commit 4697687 (before) and abafb14 (after), schematic (transistors). The CPU of a
+   machine loaded by other runs moved by up to 40% between runs of the same deck, so the
+   work is the measure. Commit 431aa18, after those runs, gave the replica operating
+   points 1 Gohm shunts, because the nodes between off devices float at ff -40 °C and
+   failed gmin stepping, and raised the step limit of the DAC steps to 160 ps.
+
+13.14 Work of the strobe delay sweep
+   The ``strobe`` bench runs ``bench/strobe_delay.sp`` once for each of the 128 codes at
+   a step limit of 2 ps (note 13.8). Commit 879983e runs each deck at the default
+   ``reltol`` (1e-3 in place of 1e-4). The stop time still follows the last code but ends
+   30 ps after the last measured crossing in place of 100 ps, and the first code of a
+   range starts with a stop of 1.2 ns in place of 2 ns. A deck that ends too early runs
+   again with a longer stop. Together they take the mean Newton iterations of a deck at
+   ss 105 °C from 2,076 to 1,709. Commit 6023520 runs the idle strobe (``rx_idle``) at
+   the 2 ps step up to 1 ns and then resumes it without the limit, so the truncation
+   error sets the step, up to stop/50 (180 ps), over the rest of the 9 ns idle. The
+   latch run is unchanged.
+
+   The step limit was kept because the per-code steps depend on it. The trials of the
+   following table ran codes 0 to 4, 62 to 65 and 120 to 127 at ss 105 °C with ``ngspice
+   -b`` on copies of the deck (transistors). The difference is the largest change of a
+   rising or falling step (code n minus code n-1) against the deck of commit 4697687.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Gdev a code
+        - Largest step difference (ps)
+      * - 2 ps, reltol 1e-4 (commit 4697687)
+        - 0.000594
+        - 0
+      * - 2 ps, default reltol
+        - 0.000537
+        - +0.005
+      * - 2.5 ps, default reltol
+        - 0.000460
+        - -0.172
+      * - 4 ps, reltol 1e-4
+        - 0.000352
+        - -0.521
+      * - 5 ps, trtol 1
+        - 0.000318
+        - -1.048
+      * - 10 ps, trtol 1
+        - 0.000315
+        - -1.980
+      * - 1 ps, reltol 1e-4
+        - 0.000996
+        - -0.066
+
+   A fixed step makes its error nearly the same for every code, so the error cancels in
+   the steps, while a step set by the truncation error lands differently for each code.
+   A coarse step up to 300 ps followed by the 2 ps step (``stop when``, ``set
+   nostepsizelimit``, ``resume``) read the steps of codes 62 to 64 within 0.04 ps at
+   0.00041 Gdev a code, but ended in a timestep too small at the source buffer
+   (``xsrc.n_m0_g``) for codes 0 to 2 and 125 to 127, so it was not taken. At 1 ps the
+   steps differ from the 2 ps deck by up to 0.066 ps, more than the 0.03 ps in the
+   deck's comment. In the idle run a fixed limit of 20 or 50 ps from the start ends in a
+   timestep too small at 60 ps (node ``xtree_pos.ml0b``, ss 105 °C), which is why the
+   first nanosecond keeps the 2 ps step. The latch run ends in a timestep too small at
+   the first flip (193.5 ns) at limits of 10 and 20 ps, and it already takes two
+   iterations a point, so the default ``reltol`` leaves its 0.0070 Gdev as it is.
+
+   The runs before and after are given in the following table, from ``signoff sim
+   signoff/huadq.toml strobe -j 3 --corner C --at temp=T`` at commits 4697687 and
+   6023520 (transistors). The delay sweep is the sum of the 128 decks. The step
+   difference is the largest change of a rising, falling or mean step between
+   neighbouring codes, and the delay difference the largest change of one code's delay.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - work_gdev before, after
+        - Delay sweep (Gdev) before, after
+        - rx_idle (Gdev) before, after
+        - work_longest_gdev before, after
+        - Step difference (ps)
+        - Delay difference (ps)
+        - delay_step_ps before, after
+      * - ss -40 °C
+        - 0.0936, 0.0743
+        - 0.0730, 0.0618
+        - 0.0096, 0.0016
+        - 0.0096, 0.0070
+        - +0.005 (code 13)
+        - 0.005
+        - 3.673, 3.674
+      * - ss 105 °C
+        - 0.0964, 0.0748
+        - 0.0760, 0.0626
+        - 0.0096, 0.0015
+        - 0.0096, 0.0070
+        - +0.005 (code 4)
+        - 0.007
+        - 4.325, 4.325
+      * - ff -40 °C
+        - 0.0872, 0.0690
+        - 0.0652, 0.0551
+        - 0.0096, 0.0015
+        - 0.0096, 0.0077
+        - +0.006 (code 28)
+        - 0.007
+        - 2.579, 2.576
+      * - ff 105 °C
+        - 0.0886, 0.0700
+        - 0.0670, 0.0564
+        - 0.0095, 0.0015
+        - 0.0095, 0.0077
+        - -0.004 (code 14)
+        - 0.003
+        - 2.947, 2.948
+      * - tt -40 °C
+        - 0.0894, 0.0709
+        - 0.0681, 0.0577
+        - 0.0096, 0.0016
+        - 0.0096, 0.0074
+        - +0.009 (code 18)
+        - 0.010
+        - 2.979, 2.978
+      * - tt 105 °C
+        - 0.0916, 0.0720
+        - 0.0707, 0.0591
+        - 0.0096, 0.0015
+        - 0.0096, 0.0074
+        - +0.004 (code 30)
+        - 0.005
+        - 3.473, 3.472
+
+   The work of the bench falls by 21 to 22% at every point, and its longest run is now
+   the latch run in place of the idle run. ``delay_step_min_ps``, ``delay_range_ps`` and
+   ``delay_code0_ps`` move by at most 0.005 ps, ``delay_reversals`` and
+   ``rx_idle_edges`` stay 0, and the receiver and latch runs are unchanged. The idle deck
+   of commit 6023520 was also run alone with ``ngspice -b`` on the param files of the
+   before runs at tt, ss and ff, -40 and 105 °C. Its 12 outputs agree with theirs within
+   0.005 mV at every 5 ps.
+
+   A walk of the codes in one transient a range was tried and not taken (commits 849ec49,
+   09b2d78 and a7608d1 on branch ``strobecut``). It drove the codes through kit inverters
+   and changed a code once the last measured pulse had passed the stages that carry the
+   changed bits. It cut the bench's work by about a third (27 to 34% at five points,
+   0.0894 to 0.0587 Gdev at tt -40 °C), but moved single codes' delays by up to 0.53 ps
+   from the 128-deck figures, against a rule of 0.1 ps, and took ``strobe_step`` at ss
+   105 °C from 4.324 to 4.745 ps, 0.26 ps under its limit. Part of the move came from the
+   kit inverters, and the rest from the walk's history. Each code change kicks the stage
+   nodes and, through them, ``dlb5`` and ``dlb6``, which settle over a few hundred
+   picoseconds, and holds long enough to let them settle cost about as much work as the
+   128 runs.
+
+   Driving the code bits through kit inverters (``INVx2_ASAP7_75t_L``) in place of the
+   deck's ideal sources ``Vdl0`` to ``Vdl6`` moves the per-code steps by up to 0.25 ps
+   (commit 32d6bc2 on branch ``strobedeck``). The capacitive bounce of the code nodes of
+   bits 5 and 6 under the stage edges, which an ideal source holds still, is the cause,
+   and most steps that move by more than 0.1 ps are at carries into bits 3 to 6. The
+   figures are given in the following table, from the same command at commits 6023520
+   (ideal) and 32d6bc2 (inverters), transistors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - work_gdev ideal, inverters
+        - Largest step difference (ps)
+        - Steps over 0.1 ps
+        - Largest delay difference (ps)
+        - delay_step_ps ideal, inverters
+      * - ss 105 °C
+        - 0.0748, 0.0812
+        - +0.253 (code 64)
+        - 13
+        - 0.257
+        - 4.325, 4.421
+      * - ff -40 °C
+        - 0.0690, 0.0739
+        - +0.203 (code 32)
+        - 15
+        - 0.373
+        - 2.576, 2.681
+
+   The change is not taken, because its 28 FinFETs add about 9% to the work of the delay
+   sweep while ``strobe_step`` stays met at 4.42 ps at ss 105 °C. The ideal code sources
+   remain open (datasheet section 14.1).
 
 14 Receive boundary
 ===================
