@@ -54,7 +54,7 @@ DAC_MID_STEP  = (32, 33)
 DAC_TAU_STEPS = ((0, 1), DAC_MID_STEP, (62, 63))
 DAC_LEAD      = 0.5e-9
 DAC_SPAN      = 15e-9
-DAC_STEPS     = (160e-12, 10e-12, 3e-12)
+DAC_STEPS     = (80e-12, 10e-12, 3e-12)
 
 TRIP_SPAN     = 20e-3             # either side of the seed offset
 TRIP_GRID     = TRIP_SPAN / 256   # nine halvings of the whole range
@@ -809,7 +809,7 @@ def dac_levels(ledger, corner):
 # One DAC with four slicers on vref. The code steps in bit 0 alone, so a
 # single kit buffer drives the pin that moves and the others are static
 # register levels. The slicer clocks are held low so that the run can
-# take 160 ps steps while the output settles. The device nodes behind vref
+# take 80 ps steps while the output settles. The device nodes behind vref
 # start from zero and pull it about 10 mV low at first. That error decays
 # through the same RC as the step, so the sum is still one exponential
 # towards the new level and the fit is unchanged. The ladder's source
