@@ -1058,7 +1058,8 @@ def slicer_deck(corner, title, keys, slicer_offsets, vref, dac_ohm, inputs, leve
     read = CLOCK_RISE + DECIDE
     for index in range(len(keys)):
         text += f".meas tran q{index} FIND v(q{index}) AT={read:.6g}\n"
-        text += f".meas tran tc{index} WHEN v(clk{index})={vdd / 2:.6g} RISE=1\n"
+        text += (f".meas tran tc{index} WHEN v(clk{index})={vdd / 2:.6g} RISE=1 "
+                 f"TD={CLOCK_RISE - EDGE:.6g}\n")
         text += f".meas tran vi{index} FIND v(inp{index}) AT={CLOCK_RISE - 10e-12:.6g}\n"
         text += f".meas tran vr{index} FIND v(vref{index}) AT={CLOCK_RISE - 10e-12:.6g}\n"
     return text + ".end\n"
@@ -1176,6 +1177,15 @@ def edge_shape(grid, step):
     return times, fractions
 
 
+# The kit inverter on the clock can cross its midpoint for a moment at the
+# uic start, so its edge is looked for only from shortly before the clock
+# source falls, and an edge far from it fails the run.
+def clock_edge(moment, label):
+    if not CLOCK_RISE - EDGE < moment < CLOCK_RISE + 4 * EDGE:
+        raise MeasureError(f"{label}: slicer clock edge at {moment * 1e12:.2f} ps")
+    return moment
+
+
 def aperture_runs(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_ohm, shape,
                   swing, searches, clock_edges, label, first):
     """Runs of the aperture decks until every search has closed."""
@@ -1198,7 +1208,7 @@ def aperture_runs(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_o
         expected = [f"{kind}{index}" for kind in ("q", "tc", "vr") for index in range(len(keys))]
         values = sim.measures(log, expected)
         for index, (key, probe) in enumerate(zip(keys, probes)):
-            clock_edges.setdefault(key, values[f"tc{index}"])
+            clock_edges.setdefault(key, clock_edge(values[f"tc{index}"], searches[key].label))
             # A rising edge read as 1 came before the sampling instant, so
             # the search is told the edge was early.
             sampled = decision(values[f"q{index}"], corner.vdd, searches[key].label)
@@ -1803,6 +1813,11 @@ def self_test():
     columns = tree_columns([80e-12] * 4, 25e-12, 25e-12)
     columns["v(sck3)"] = [0.0] * len(time)
     expect_error("dead leaf", lambda: tree_timing(columns, 0.7, 1000e-12))
+
+    # Slicer clock edge
+    check("clock edge", clock_edge(CLOCK_RISE + 7e-12, "test") == CLOCK_RISE + 7e-12)
+    expect_error("clock edge at the start", lambda: clock_edge(1.7e-14, "test"))
+    expect_error("clock edge late", lambda: clock_edge(CLOCK_RISE + 200e-12, "test"))
 
     # Decisions
     check("decision high", decision(0.69, 0.7, "test") == 1)
