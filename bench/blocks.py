@@ -54,7 +54,7 @@ DAC_MID_STEP  = (32, 33)
 DAC_TAU_STEPS = ((0, 1), DAC_MID_STEP, (62, 63))
 DAC_LEAD      = 0.5e-9
 DAC_SPAN      = 15e-9
-DAC_STEPS     = (160e-12, 10e-12, 3e-12)
+DAC_STEPS     = (80e-12, 10e-12, 3e-12)
 
 TRIP_SPAN     = 20e-3             # either side of the seed offset
 TRIP_GRID     = TRIP_SPAN / 256   # nine halvings of the whole range
@@ -809,7 +809,7 @@ def dac_levels(ledger, corner):
 # One DAC with four slicers on vref. The code steps in bit 0 alone, so a
 # single kit buffer drives the pin that moves and the others are static
 # register levels. The slicer clocks are held low so that the run can
-# take 160 ps steps while the output settles. The device nodes behind vref
+# take 80 ps steps while the output settles. The device nodes behind vref
 # start from zero and pull it about 10 mV low at first. That error decays
 # through the same RC as the step, so the sum is still one exponential
 # towards the new level and the fit is unchanged. The ladder's source
@@ -1058,7 +1058,8 @@ def slicer_deck(corner, title, keys, slicer_offsets, vref, dac_ohm, inputs, leve
     read = CLOCK_RISE + DECIDE
     for index in range(len(keys)):
         text += f".meas tran q{index} FIND v(q{index}) AT={read:.6g}\n"
-        text += f".meas tran tc{index} WHEN v(clk{index})={vdd / 2:.6g} RISE=1\n"
+        text += (f".meas tran tc{index} WHEN v(clk{index})={vdd / 2:.6g} RISE=1 "
+                 f"TD={CLOCK_RISE - EDGE:.6g}\n")
         text += f".meas tran vi{index} FIND v(inp{index}) AT={CLOCK_RISE - 10e-12:.6g}\n"
         text += f".meas tran vr{index} FIND v(vref{index}) AT={CLOCK_RISE - 10e-12:.6g}\n"
     return text + ".end\n"
@@ -1176,6 +1177,15 @@ def edge_shape(grid, step):
     return times, fractions
 
 
+# The kit inverter on the clock can cross its midpoint for a moment at the
+# uic start, so its edge is looked for only from shortly before the clock
+# source falls, and an edge far from it fails the run.
+def clock_edge(moment, label):
+    if not CLOCK_RISE - EDGE < moment < CLOCK_RISE + 4 * EDGE:
+        raise MeasureError(f"{label}: slicer clock edge at {moment * 1e12:.2f} ps")
+    return moment
+
+
 def aperture_runs(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_ohm, shape,
                   swing, searches, clock_edges, label, first):
     """Runs of the aperture decks until every search has closed."""
@@ -1198,7 +1208,7 @@ def aperture_runs(ledger, corner, slicer_offsets, trips, vref_nodes, vref, dac_o
         expected = [f"{kind}{index}" for kind in ("q", "tc", "vr") for index in range(len(keys))]
         values = sim.measures(log, expected)
         for index, (key, probe) in enumerate(zip(keys, probes)):
-            clock_edges.setdefault(key, values[f"tc{index}"])
+            clock_edges.setdefault(key, clock_edge(values[f"tc{index}"], searches[key].label))
             # A rising edge read as 1 came before the sampling instant, so
             # the search is told the edge was early.
             sampled = decision(values[f"q{index}"], corner.vdd, searches[key].label)
@@ -1804,6 +1814,11 @@ def self_test():
     columns = tree_columns([80e-12] * 4, 25e-12, 25e-12)
     columns["v(sck3)"] = [0.0] * len(time)
     expect_error("dead leaf", lambda: tree_timing(columns, 0.7, 1000e-12))
+
+    # Slicer clock edge
+    check("clock edge", clock_edge(CLOCK_RISE + 7e-12, "test") == CLOCK_RISE + 7e-12)
+    expect_error("clock edge at the start", lambda: clock_edge(1.7e-14, "test"))
+    expect_error("clock edge late", lambda: clock_edge(CLOCK_RISE + 200e-12, "test"))
 
     # Decisions
     check("decision high", decision(0.69, 0.7, "test") == 1)
