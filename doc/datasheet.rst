@@ -1796,7 +1796,7 @@ not claim are given in the following table with their reasons.
      - Not met yet. W0 is 1.957 Gdev, the work of the whole ``signoff run`` of commit
        4697687. The block runs, the lane transient and the strobe delay decks were cut
        with every row, point and bit unchanged (design notes 13.12 to 13.14). The whole
-       sign-off of @CIRUN@ took W = @W@ Gdev. ``work_budget`` stands in
+       sign-off of commit d6f0772 (``make ci-time``) took W = 1.367 Gdev. ``work_budget`` stands in
        ``signoff/pending``.
    * - CI within 30 minutes, the aim of the project
      - Not met on the machine of the release. The clean-clone CI run of commit 14439de
@@ -1805,8 +1805,8 @@ not claim are given in the following table with their reasons.
        minutes. The clean-clone CI runs of commits f7b62ca and 814d2eb, with the same
        design and decks, took 21 and 23 minutes, because a lane transient then took
        about 207 CPU s against 1,277 to 2,003. The cause was not traced (design notes
-       13.10 and 13.11). The clean-clone CI of @CIRUN@ took
-       @CIWALL@ minutes. ``ci_time`` stands in ``signoff/pending``.
+       13.10 and 13.11). The clean-clone CI of commit d6f0772 (``make ci-time``) took
+       45 minutes. ``ci_time`` stands in ``signoff/pending``.
    * - Logic bench cases at dm 0
      - ``recentre_drift_ss`` and ``recentre_far_ss`` train at the logic's reset
        de-emphasis and read 0.211 and 0.244 UI after the re-centre command, against
@@ -1816,7 +1816,7 @@ not claim are given in the following table with their reasons.
      - The delay deck of the ``strobe`` bench drives the code bits from the ideal sources
        ``Vdl0`` to ``Vdl6``. Through kit inverters the per-code steps move by up to 0.25
        ps, and ``strobe_step`` reads 4.42 ps at ss 105 °C against its 5 ps and stays met
-       (commit 32d6bc2 on branch ``strobedeck``, transistors). The change adds about 9%
+       (a trial deck with kit inverters on the code pins, transistors). The change adds about 9%
        to the work of the delay sweep and is not taken, so the item is open (design note
        13.14).
    * - Read direction and DQ-to-DQ crosstalk
@@ -1893,8 +1893,8 @@ with their reasons.
      - about 60 minutes for CI, and 23 for the flow against an aim of 12
      - 72 minutes for CI with 23.0 for the flow (commit 14439de), and 78 and 23.2 in the
        release run. 21 and 23 minutes for CI with 10.0 and 10.3 for the flow in the runs of
-       commits f7b62ca and 814d2eb, and @CIWALL@ minutes for CI in the clean-clone CI of
-       @CIRUN@ (section 14.1)
+       commits f7b62ca and 814d2eb, and 45 minutes for CI in the clean-clone CI of
+       commit d6f0772 (``make ci-time``) (section 14.1)
      - The lane transients took six to nine times the CPU of the earlier runs on the
        same decks, and the flow more than twice the wall time. The cause was not traced
        (design notes 13.10 and 13.11).

@@ -1437,6 +1437,64 @@ the same decks differ by up to 12% between such runs.
    cause was not traced. The lane's 90-minute bound holds the longest run (41.1
    minutes) with room, and the bounds of the other benches hold theirs too.
 
+13.12 Work of the lane transient
+   The lane's main transient took 2,392 FinFETs times about 42,000 Newton iterations at
+   tt, about four iterations a time point. This ngspice has no predictor for the OSDI
+   models (``newtrunc`` changes nothing), BSIM-CMG has no limiting, and with four clock
+   phases, the strobe and the data in flight some node is in an edge at almost every
+   point. The 3 ps cap sets the points. Caps of 4 ps stopped with "timestep too small" at
+   1.28 ns on a static code node of the delay line, Gear at 4 and 5 ps stopped in the
+   start-up, and ``trtol`` of 1 and 2 with caps of 6 and 5 ps took more iterations. No
+   two FinFETs of the lane have the same terminals and size, so none were merged.
+
+   Two options were taken. ``vntol`` of 1 mV ends the Newton loop an iteration sooner
+   where a node settles near ground, and no truncation check uses it. ``minbreak`` equal
+   to the step drops the breakpoints of the bench sources' corners, each of which cut
+   the next step to a tenth and restarted it at first order, a sixth of the time points.
+   Without those short steps the strobe phases come 0.3 to 0.6 ps later at tt, inside the
+   2.9 ps by which the 3 ps step already lags a 2 ps step. The trial rows that decided
+   are given in the following table (``ngspice -b`` on the tt and ss lane decks of
+   ``signoff sim signoff/huadq.toml lane -j 1``, schematic, transistors). The trial's
+   other two changes, kit inverters in place of the PRBS flip-flops and a fixed divider
+   start, were not taken, because the serialiser must be fed by kit flip-flops (review
+   R3) and the lane does not force the divider's state.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Iterations, tt
+        - ``work_gdev``, tt
+        - Eye height (mV), tt
+        - Iterations, ss
+        - Eye height (mV), ss
+      * - commit 4697687
+        - 41,943
+        - 0.1003
+        - 97.174
+        - 38,640
+        - 88.911
+      * - ``vntol`` and ``minbreak``, with inverters in place of the flip-flops
+        - 33,268
+        - 0.0766
+        - 97.012
+        - 30,282
+        - 88.699
+      * - 2 ps cap, commit 4697687
+        - 51,451
+        - 0.1231
+        - 98.061
+        -
+        -
+
+   In the clean-clone CI run of commit d6f0772 (``make ci-time``) the lane transient
+   with the two options and the flip-flops took 0.0797 Gdev at tt and 0.0730 at ss,
+   against 0.100 and 0.092 in the run of W0, with 0 errors in 132 bits at every point,
+   the ss eye at 88.70 mV and 0.898 UI against 88.91 mV and 0.895 UI, and the tt energy
+   at 0.4929 pJ/bit against 0.4928 (transistors). ``itl4`` is not applied by this
+   build (``itl4=2`` gave the lane the iterations of the default), so note 13.9 does
+   not show that every point converged within four iterations.
+
 13.13 Work of the block runs
    The block runs of the ``model`` and ``lane`` benches cost 0.045 to 0.047 Gdev a
    point. At tt (9 dB) their work lay in the delay line (22%), the pulse run (20%), the
@@ -1481,6 +1539,58 @@ the same decks differ by up to 12% between such runs.
    work is the measure. Commit 431aa18, after those runs, gave the replica operating
    points 1 Gohm shunts, because the nodes between off devices float at ff -40 °C and
    failed gmin stepping, and raised the step limit of the DAC steps to 160 ps.
+
+   The work of each family at tt 9 dB before and after is given in the following table
+   (``signoff sim signoff/huadq.toml model -j 1 --corner tt`` at commits 4697687 and
+   545c80e, transistors). The pulse run is unchanged, because a 3 ps step limit moved its
+   table by 2.6 mV. The whole block runs fell by 51 to 57% at every corner and channel,
+   for example from 0.0448 to 0.0210 Gdev at ss 9 dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Family
+        - Before (Gdev)
+        - After (Gdev)
+      * - ZQ comparator
+        - 0.0016
+        - 0.0005
+      * - ZQ replica
+        - 0.0084
+        - 0.0005
+      * - Pulse run and DQ states
+        - 0.0090
+        - 0.0090
+      * - DAC levels and steps
+        - 0.0037
+        - 0.0007
+      * - Delay line
+        - 0.0097
+        - 0.0046
+      * - Slicer trips and apertures
+        - 0.0082
+        - 0.0020
+      * - Strobe run
+        - 0.0040
+        - 0.0032
+
+   The tables moved by at most 0.007 ps in delay and phase and 0.004% in the DAC's time
+   constant. The trips moved by up to 0.42 mV at ff and the instants by up to 0.66 ps at
+   ff 12 dB, because the old search was wrong, and the model's margin at ff 12 dB fell
+   from 0.370 to 0.278 UI (``ber_12db`` from -22.1 to -17.5, still met). At a 160 ps
+   limit the DAC steps moved the strobe run's Vref resistance by 1 ohm, which flipped the
+   divider's start state, so the limit stays at 80 ps. At ff a start-up glitch of the
+   slicer clock's kit inverter at 0.017 ps put the apertures 157 ps late, so the clock
+   edge is now looked for only from 130 ps on.
+
+   Three findings are open. The delay-line table pairs output edges with input edges by
+   index, and a start-up glitch of the line input makes code 0 read about 396 ps at tt
+   where the line's own delay is about 146 ps, so the table and the strobe lags carry
+   about 2 UI more than the line (``block_delay_pairing`` in ``signoff/pending``). The
+   divider's start state follows the rounding of a run, so any change of the numerics
+   can flip it, and the model's training is sensitive at ties. A large operating point
+   counts little work but costs much matrix load (one of 64 replicas counted 0.26 Mdev
+   and took about 100 CPU s), which is why the replicas run eight a deck.
 
 13.14 Work of the strobe delay sweep
    The ``strobe`` bench runs ``bench/strobe_delay.sp`` once for each of the 128 codes at
@@ -1614,8 +1724,8 @@ the same decks differ by up to 12% between such runs.
    before runs at tt, ss and ff, -40 and 105 °C. Its 12 outputs agree with theirs within
    0.005 mV at every 5 ps.
 
-   A walk of the codes in one transient a range was tried and not taken (commits 849ec49,
-   09b2d78 and a7608d1 on branch ``strobecut``). It drove the codes through kit inverters
+   A walk of the codes in one transient a range was tried and not taken (trial commits
+   849ec49, 09b2d78 and a7608d1, kept outside the main line). It drove the codes through kit inverters
    and changed a code once the last measured pulse had passed the stages that carry the
    changed bits. It cut the bench's work by about a third (27 to 34% at five points,
    0.0894 to 0.0587 Gdev at tt -40 °C), but moved single codes' delays by up to 0.53 ps
@@ -1623,16 +1733,16 @@ the same decks differ by up to 12% between such runs.
    105 °C from 4.324 to 4.745 ps, 0.26 ps under its limit. Part of the move came from the
    kit inverters, and the rest from the walk's history. Each code change kicks the stage
    nodes and, through them, ``dlb5`` and ``dlb6``, which settle over a few hundred
-   picoseconds, and holds long enough to let them settle cost about as much work as the
+   picoseconds, and holding long enough to let them settle cost about as much work as the
    128 runs.
 
    Driving the code bits through kit inverters (``INVx2_ASAP7_75t_L``) in place of the
    deck's ideal sources ``Vdl0`` to ``Vdl6`` moves the per-code steps by up to 0.25 ps
-   (commit 32d6bc2 on branch ``strobedeck``). The capacitive bounce of the code nodes of
+   (trial commit 32d6bc2, kept outside the main line). The capacitive bounce of the code nodes of
    bits 5 and 6 under the stage edges, which an ideal source holds still, is the cause,
    and most steps that move by more than 0.1 ps are at carries into bits 3 to 6. The
-   figures are given in the following table, from the same command at commits 6023520
-   (ideal) and 32d6bc2 (inverters), transistors.
+   figures are given in the following table, from the same command at commit 6023520
+   (ideal) and the trial commit 32d6bc2 (inverters), transistors.
 
    .. list-table::
       :header-rows: 1
@@ -1659,6 +1769,25 @@ the same decks differ by up to 12% between such runs.
    The change is not taken, because its 28 FinFETs add about 9% to the work of the delay
    sweep while ``strobe_step`` stays met at 4.42 ps at ss 105 °C. The ideal code sources
    remain open (datasheet section 14.1).
+
+13.15 Work counted in device evaluations
+   A time is no measure of the sign-off's cost (note 13.11), so every ngspice run now
+   reports its BSIM-CMG instances (``inventory`` after ``pre_osdi``) and its Newton
+   iterations (``.options acct`` in batch decks, ``rusage all`` at the end of every
+   ``.control`` block), and every bench prints their product summed over its runs
+   (``work_gdev``, in 10^9 device evaluations), its longest run and any run whose count
+   could not be read, which fails the bench. ``bench/ci_cost.py`` totals a whole
+   sign-off by bench. Reading the counts showed that the driver's wave decks, which held
+   ``.meas`` lines beside a ``run`` in ``.control``, were simulated twice in batch mode;
+   they now measure from ``.control``.
+
+   The work W0 of the released tree is 1.957 Gdev (whole ``signoff run -j 4`` of commit
+   4697687, the released tree with its work counted, SIGNOFF PASS), and the longest run
+   0.132 Gdev. By bench it was: lane 0.911 (block runs 0.046 and transient about 0.093
+   a run), strobe 0.547, model 0.274 and driver 0.162, with 0.063 in the faults. After
+   the cuts of notes 13.12 to 13.14 the clean-clone CI run of commit d6f0772 took 1.367
+   Gdev (0.699 of W0), with the longest run at 0.106 Gdev. The budget of half of
+   W0 is not met, and ``work_budget`` stands in ``signoff/pending`` with that figure.
 
 14 Receive boundary
 ===================

@@ -226,7 +226,12 @@ what was found.
        twelve), and the static strobe word comes from inverters, not flip-flops. The
        deck fell from 5,568 to 2,014 FinFETs. The codes come from training, so the
        pre-run is gone.
-     - Built: ``make lane-cpu`` at tt, and the ``.ci/run`` wall time in the README.
+     - Open (review L25): the bound of 7 CPU s a simulated UI held on one machine and
+       not on another. ``make lane-cpu`` gave 5.1 CPU s a UI at tt at commit c78564f, and
+       the lane transient took 207 CPU s in the clean-clone CI of commit f7b62ca against
+       1,277 to 2,003 in that of commit 14439de on the same deck. A time is no measure of
+       the cost, so the lane is now counted in device evaluations (``work_gdev``), and its
+       transient is cut with the rest of the sign-off (design notes 13.12 to 13.15).
    * - L3
      - ``vref_dac`` at ss settles with a time constant of about 5.4 ns, so a sweep that
        checks the next code at once reads the window edge at the previous threshold.
@@ -463,7 +468,12 @@ The following table gives the findings.
        clone of that commit and 73 minutes on one of commit 8625400, with the phase tree
        and the strobe sweep in three workers, over its bound of 60 (notes 13.7 to 13.9).
        The clean-clone CI of commit 312c796 took 18 minutes and 102 CPU minutes, with the
-       flow at 8.8, on this machine (note 13.10), so both aims are met there.
+       flow at 8.8, on this machine (note 13.10). Open (review L25): the clean-clone CI
+       of commit 14439de took 72 minutes with the flow at 23.0 on another machine, and
+       that of commit 47f4e09 33.6 minutes on a third, so neither the 60 minutes of this
+       row nor the aims of 30 minutes for CI and 12 for the flow hold on every machine.
+       ``ci_time`` and ``flow_time`` stand in ``signoff/pending`` with their best
+       figures.
    * - L17
      - The flow bench times the routed design against the project's own SDC, so a slip
        that loosens it (a period written in ns in the ps SDC, or a false path over the
@@ -592,3 +602,122 @@ before it was taken. The following table gives the findings, and the open part o
        ``tests/cases/flow/false_path_fifo_entries_dq0.patch`` (the entries of DQ 0 cut),
        on which the early check fails with "crossing fifo_entries 112 paths, not 128"
        alone (design note 15.12).
+
+9 Findings of the review of the released tree
+=============================================
+
+The released tree was read again against the specification, the plan and its own
+figures, with the read direction's plan beside it. Each finding was checked against the
+code or a run before it was taken. P1 to P4 belong to the read direction and to
+crosstalk, which are not built yet and stand in ``signoff/pending``. The following table
+gives the findings of the write slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L22
+     - The re-centre command picked its window with ``nearest_run``, which had neither of
+       training's guards (R2 and S1): a run cut by a range end counted, and so did a run
+       of one coarse code. At ss a slice trained near the top of the line (code 106) and
+       cooled needs its centre past code 127. The command took the whole window one UI
+       earlier, found the words moved, and on the mirrored sweep took the cut old window
+       at code 121, 0.91 UI from any whole window's centre. The framing check passed,
+       because it was the old window, so the command ended with no flag. The bench's
+       re-centre cases trained near code 50 and never reached a range end.
+     - the newest feature fails silently at a range end
+     - A run counts only with a failing coarse code on both sides and more than one
+       coarse code inside. A cut old window sends the command on to the mirror and
+       alignment path, and a sweep with no run that counts restores the old code with
+       ``strobe_timeout``. Training likewise takes a bounded run only when it holds more
+       than one coarse code, so a lone pass at a ragged edge no longer wins over a
+       longer cut run.
+     - Built: the ``logic`` bench cases ``recentre_top_cooled_ss`` (trained at code 106,
+       cooled by the line's move of 65.7 ps) and ``recentre_bottom_warmed_ss`` (code 19,
+       warmed by 39.9 ps) end with no flag within 0.015 UI of a whole window's centre,
+       with the delivered words unmoved and a timing margin within 0.03 UI of a fresh
+       training. ``recentre_no_window_ss`` (one window on a 1.2 UI line, cut by the move)
+       ends with ``strobe_timeout`` and the trained code kept, and ``window_short_ss``
+       trains that line at 31 strobe moves. All pass at commit aafb179 and fail with the
+       logic of commit 47f4e09 (design note 18.7).
+   * - L23
+     - The model's timing margin was the whole width of the 1e-12 window through the
+       trained point, whatever the point's place in it. Trained at 105 °C, ff survives
+       143.7 K of cooling, and at -38.6 °C its worst slicer sat on its 1e-12 edge while
+       the margin still read about 0.57 UI. A trained point off centre left
+       ``margin_time`` unmoved, and the datasheet's claim that the command restores the
+       margin within 0.03 UI could not be seen in that figure.
+     - misleads ``margin_time`` and the drift table
+     - The timing margin is twice the smaller distance from the trained point to a 1e-12
+       edge along the trained Vref, and the voltage margin twice the smaller distance from
+       the trained Vref to a 1e-12 edge along the trained delay, for each slicer and the
+       worst of the byte. A point outside its window reads 0. The window's width and
+       height are printed beside them (``window_ui``, ``window_mv``), and the drift tool
+       compares the command with a fresh training at the judged temperature.
+     - Built: the model's tests ``margin_centre``, ``margin_off_centre`` and
+       ``margin_near_edge`` (a 1 UI eye with the point at its centre, at 0.3 of the window
+       and 1 ps inside an edge: 0.996, 0.590 and 0.012 UI), ``margin_outside``,
+       ``slicer_order_a`` and ``slicer_order_b`` (unequal slicers in both orders) and
+       ``margin_refused``. At commit 414c6d5 the model bench at ss reads 0.570 UI and 39.0
+       mV in windows of 0.573 UI and 40.8 mV, and ``make -j1 drift`` gives 0.506 to 0.546
+       UI after the command against 0.533 to 0.549 UI after a fresh training (datasheet
+       section 10.1, design note 10.4). The fault ``wide_phase_buffer`` reads 0.038 UI.
+       The logic bench cases ``recentre_drift_ss`` and ``recentre_far_ss``, trained at dm
+       0, read 0.211 and 0.244 UI and are listed misses, so ``logic_bench`` stands in
+       ``signoff/pending``. At the de-emphasis chosen by training (dm 2) the cases
+       ``recentre_drift_ss_best_dm`` and ``recentre_far_ss_best_dm`` read 0.532 and 0.502
+       UI and pass (commit 3247c24).
+   * - L24
+     - The crossed-corner table's lane run at ss with resistors 20% low ran at
+       ``wire_cap`` = 1.5e-16, and the table printed its doubled-wire-load rows (eye
+       height 81.084 mV, width 0.906 UI, leaf edge 14.99 ps) and the typical energy row
+       (0.399 pJ/bit, taken at ss) as met. The datasheet then said that every run met
+       every row of its bench.
+     - claims coverage that was never simulated
+     - The table shows only the rows whose corners and ``at`` values apply at the run's
+       point, and names the others as not applicable. A shown doubled-load row must be
+       judged at its own ``wire_cap``, or the generator stops.
+     - Built: ``tests/crossed/test_crossed_table.py`` refuses a ``wire_cap`` row judged
+       at another ``wire_cap`` (exit 2 with the row named) and holds the lane's point to
+       7 rows shown and 6 named. The committed table was re-derived on commit 5f8ef15
+       from the figures of the runs on 9ac97e8 and bdcac73, with 16 rows not applicable
+       and every run passing (design note 11.8).
+   * - P5
+     - After a re-centre over the whole line (trained cold at code 0, hot at code 124 to
+       127 at ss) ``clk_rx`` has moved 520 to 530 ps since the FIFO locked, so an entry
+       is read about 1,470 ps after its write, under the 1,500 ps bound.
+     - misleads ``flow_setup`` (low)
+     - The entries are bounded by 1,400 ps, with the reason in the SDC.
+     - Built: ``flow_fifo_entries_bound`` and the flow bench's ``CROSSINGS`` hold 1,400
+       ps. ``make flow-check`` on the tree of commit f3632b3 printed 1400 ps over 128
+       entry paths (synthesised logic), and ``tests/flow/test_flow.py`` fails the early
+       check on 1500 (design note 15.14).
+   * - L25
+     - The clean-clone CI of the released tree took 72 minutes and 510 CPU minutes on one
+       machine, and 18 to 25 minutes and 102 to 147 CPU minutes on another, for the same
+       decks and bits, and ``ci_time`` and ``flow_time`` had left the pending list after
+       the faster run. L2's bound (7 CPU s a UI) and L16's (60 minutes) no longer hold.
+       The lane's main transient took 949 CPU s alone on the slow machine against about
+       200 on the fast one over the same iterations, so a time is no measure of the
+       design's cost, and on 2 cores the slow machine would need over 4 hours.
+     - every landing at risk on a small or slow machine
+     - The sign-off's cost is counted: every ngspice run prints its BSIM-CMG instances
+       (``inventory``) and Newton iterations (``.options acct`` or ``rusage``), every
+       bench prints its work ``work_gdev`` with its longest run, and a run whose count
+       can't be read fails its bench. The work is to be cut to half of W0 with every row,
+       point and bit unchanged, and ``ci_time`` and ``flow_time`` stand in the pending list
+       with their best figures until a clean-clone CI meets them.
+     - Built, and open in part: ``tests/cicost/test_work.py`` (a known ngspice log, a
+       garbled inventory, a missing count, both orders of the longest run) and
+       ``tests/cicost/test_ci_cost.py`` (a known sign-off, a garbled and a missing work
+       figure, an unread run, the budget and the 1/8 share). W0 is 1.957 Gdev (whole
+       ``signoff run`` of commit 4697687). The clean-clone CI of commit d6f0772 (``make
+       ci-time``) took W = 1.367 Gdev, 0.699 of W0, with the longest run at 0.106 Gdev
+       (0.078 of W) and every row but ``logic_bench`` met, in 45 minutes of wall time and
+       225 CPU minutes on 8 cores. ``work_budget``, ``ci_time`` and ``flow_time`` stand in
+       ``signoff/pending`` (design notes 13.12 to 13.15).

@@ -19,7 +19,7 @@ The driver is a reduced-swing voltage-mode driver with an extra current path, af
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from the release run of commit 93d37aa: `signoff run signoff/huadq.toml --release` on a clean clone, beside which only the datasheet's plot scripts and text work ran, whose last line was `SIGNOFF PASS huadq: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (48 of 48 items, 4 of 4 faults). The last column says whether a figure comes from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic. No analog block is drawn, so no analog figure is from an extracted layout. Driver figures are ranges over -40, 25 and 105 °C, strobe figures ranges over -40 and 105 °C, and lane and model figures are at tt 25 °C, ss 105 °C and ff -40 °C. The first column names the row of `signoff/huadq.limits.toml` (the specification) or of `signoff/huadq.toml` (project rows).
+Unless a row says otherwise, every figure below comes from the clean-clone CI run of commit d6f0772 (`make ci-time`, CI=true, an empty HOME, 8 cores), whose whole `signoff run` ended with the last line `SIGNOFF OPEN huadq (not signed off): 1 passed; open: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. 47 of its 48 items were met. The one open item, `logic_bench`, and the logic fault that can't show on it while it fails are in `signoff/pending` (two logic bench cases at dm 0, section Sign-off). The last column says whether a figure comes from the transistors (schematic netlists with 0.15 fF of wire load on every driven net, one ngspice thread a run), from the link model, or from the routed logic. No analog block is drawn, so no analog figure is from an extracted layout. Driver figures are ranges over -40, 25 and 105 °C, strobe figures ranges over -40 and 105 °C, and lane and model figures are at tt 25 °C, ss 105 °C and ff -40 °C. The first column names the row of `signoff/huadq.limits.toml` (the specification) or of `signoff/huadq.toml` (project rows).
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -38,50 +38,50 @@ Unless a row says otherwise, every figure below comes from the release run of co
 | `phase_tree_edge_wire2x` | Leaf edge with doubled wire loads (ps) | 18.2 | 24.6 | 13.8 | at most 30 at ss (project row) | transistors, block runs of bench `lane` at `wire_cap=3e-16` |
 | | Strobe path latency at delay code 0 (ns) | 3.19 | 3.31 | 3.11 | | transistors (block runs), as the model applies it, bench `model` |
 | `training_time` | Training, reset to done (word clocks) | 2,627 | 2,624 | 2,630 | at most 4,096 | model, bench `model` |
-| `margin_time` | Timing margin at 1e-12, twice the distance from the trained point to the nearer edge, worst DQ (UI) | 0.576 | 0.570 | 0.549 | at least 0.25 at ss | model, bench `model` at commit 414c6d5 (`signoff sim` at tt and ss, the -40 °C run of `make -j1 drift` at ff) |
-| `margin_voltage` | Voltage margin at 1e-12, in the same way (mV) | 48.4 | 39.0 | 42.6 | at least 12 at ss | the same |
-| | Narrowest window at 1e-12, width (UI) and height (mV) | 0.584, 51.5 | 0.573, 40.8 | 0.571, 44.5 | | the same |
-| `ber_12db` | Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -28.8 | -22.1 | at most -12 | model, bench `model` at `channel_loss_db=12.0` |
+| `margin_time` | Timing margin at 1e-12, twice the distance from the trained point to the nearer edge, worst DQ (UI) | 0.577 | 0.566 | 0.548 | at least 0.25 at ss | model, bench `model` |
+| `margin_voltage` | Voltage margin at 1e-12, in the same way (mV) | 48.6 | 39.0 | 42.1 | at least 12 at ss | model, bench `model` |
+| | Narrowest window at 1e-12, width (UI) and height (mV) | 0.585, 51.5 | 0.574, 40.7 | 0.566, 44.5 | | model, bench `model` |
+| `ber_12db` | Error rate at 12 dB channel loss, log10 (stretch) | -300.0 | -28.3 | -17.5 | at most -12 | model, bench `model` at `channel_loss_db=12.0` |
 | | DQ bits simulated a model run (millions) | 1.88 | 1.88 | 1.88 | | model, bench `model` |
 | `lane_errors_tt`, `lane_errors` | Lane bit errors | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | `lane_bits` | Lane bits compared | 132 | 132 | 132 | at least 127 | transistors, bench `lane` |
-| `eye_height`, `eye_width` | Lane eye at the slicer input (mV, UI) | 97.2, 0.934 | 88.9, 0.895 | 93.0, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
+| `eye_height`, `eye_width` | Lane eye at the slicer input (mV, UI) | 97.1, 0.934 | 88.7, 0.898 | 92.9, 0.938 | 60, 0.50 at ss | transistors, bench `lane` |
 | `energy` | Lane energy, strobe path shared by eight DQ (pJ/bit) | 0.493 | 0.449 | 0.513 | at most 1.2 at tt | transistors, bench `lane` |
-| `lane_errors_wire2x`, `eye_height_wire2x`, `eye_width_wire2x` | Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.8, 0.934 | 0, 96.4, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
-| `model_eye_height`, `model_eye_width` | Model against lane, eye height and width (%) | 0.1, 0.8 | 1.8, 0.4 | 3.0, 0.8 | at most 20 | model and transistors, bench `lane` |
-| `model_phase` | Trained instant from the lane eye centre, mean of the slicers (UI) | 0.055 | 0.014 | 0.022 | at most 0.10 | model and transistors, bench `lane` |
+| `lane_errors_wire2x`, `eye_height_wire2x`, `eye_width_wire2x` | Lane with doubled wire loads: errors, eye (mV, UI) | 0, 96.7, 0.930 | 0, 96.3, 0.922 | 0, 92.6, 0.938 | 0, and 60, 0.50 at ss | transistors, bench `lane` at `wire_cap=3e-16` |
+| `model_eye_height`, `model_eye_width` | Model against lane, eye height and width (%) | 0.2, 0.8 | 2.0, 0.0 | 2.9, 0.8 | at most 20 | model and transistors, bench `lane` |
+| `model_phase` | Trained instant from the lane eye centre, mean of the slicers (UI) | 0.059 | 0.014 | 0.024 | at most 0.10 | model and transistors, bench `lane` |
 | | Codes pu, pd, dm, dl and DQ 0's Vref | 26, 26, 3, 54, 31 | 42, 40, 2, 52, 28 | 11, 11, 3, 40, 36 | | model, bench `lane` |
-| `logic_bench` | Logic bench failures, of 113 cases | 2 | | | 0 | logic on the model, `signoff sim signoff/huadq.toml logic` at commit 414c6d5 (`recentre_drift_ss` and `recentre_far_ss`, listed in `tests/known_misses` and `signoff/pending`) |
+| `logic_bench` | Logic bench failures, of 120 cases | 2 | | | 0 | logic on the model, bench `logic` (`recentre_drift_ss` and `recentre_far_ss` at dm 0, listed in `tests/known_misses` and `signoff/pending`; their `_best_dm` twins at dm 2 pass) |
 | `logic_zq_timeout` | Missing ZQ resistor ends in the time-out flag | 1 | | | 1 | logic on the model, bench `logic` |
 | `logic_reset` | Outputs unknown after reset in Icarus | 0 | | | 0 | logic, bench `logic` |
 | | Re-centre command after a move of 48 ps at ss (word clocks) | | 671 | | | logic on the model, bench `logic` |
-| `flow_setup`, `flow_hold` | Worst setup and hold slack of the slow and fast corners (ns) | 0.0541, 0.0176 | | | at least 0 | routed logic, bench `flow` |
+| `flow_setup`, `flow_hold` | Worst setup and hold slack of the slow and fast corners (ns) | 0.0263, 0.0154 | | | at least 0 | routed logic, bench `flow` |
 | `flow_violations` | Router violations | 0 | | | 0 | routed logic, bench `flow` |
 | `flow_word_period`, `flow_tx_period`, `flow_rx_period` | Clock periods as timed (ps) | 2000, 500, 500 | | | the same (project rows) | routed logic, bench `flow` |
 | `flow_unconstrained` | Unconstrained endpoints | 0 | | | 0 (project row) | routed logic, bench `flow` |
-| `flow_*_bound` | Bound of the worst timed path of the word, FIFO entry, Gray pointer and reset crossings (ps) | 500, 1500, 500, 500 | | | the SDC's own bounds (project rows) | routed logic, bench `flow` |
+| `flow_*_bound` | Bound of the worst timed path of the word, FIFO entry, Gray pointer and reset crossings (ps) | 500, 1400, 500, 500 | | | the SDC's own bounds (project rows) | routed logic, bench `flow` |
 | `flow_*_paths` | Timed paths of the same crossings | 17, 128, 2, 4 | | | the counts derived in `bench/flow.py` (project rows) | routed logic, bench `flow` |
-| faults | Faults caught (two circuit, one logic, one layout) | 4 of 4 | | | all | faults check of the release run |
+| faults | Faults caught (two circuit, one logic, one layout) | 3 of 4 | | | all | faults check of the same run; `zq_mean_stale_trip` can't show while `logic_bench` fails, and stands in `signoff/pending` |
 | | Drift of the strobe against the DQ path over -40 to 105 °C at the trained code (ps/K) | | 0.441 to 0.501 | 0.238 to 0.274 | | model on transistor block runs, `make -j1 drift` at commit 414c6d5 |
 | | Temperature swing the trained point survives at 1e-12 (K) | | 80.4 (cooling), 71.1 (warming) | 143.7 (cooling), 133.8 (warming) | | the same |
 | | Timing margin after the re-centre command at the other end (UI) | | 0.530, 0.546 | 0.538, 0.506 | | the same |
 | | Timing margin after a fresh training at the other end, same de-emphasis (UI) | | 0.537, 0.533 | 0.549, 0.540 | | the same |
-| | Crossed corners: runs of each block's shortest bench that met every row | 16 of 16 | | | all | transistors, `make crossed-corners` on commits 9ac97e8 and bdcac73 |
+| | Crossed corners: runs of each block's shortest bench that met every row applying at their point | 16 of 16 | | | all | transistors, `make crossed-corners` on commits 9ac97e8 and bdcac73, table re-derived on commit 5f8ef15 with 16 rows not applicable |
 
-A lane of 132 bits proves no low error rate. The model's error rate is an estimate from its statistical eye with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter, beside a bit-by-bit run of 1.68 to 1.88 million DQ bits a run, and a `ber_log10` of -300 is the floor of the calculation. Every figure of this table but the routed logic's slacks and the rows of commit 414c6d5 equals that of the clean-clone CI run of commit f7b62ca. Commit 414c6d5 takes the margins from the trained point instead of the whole window through it, which can only lower them, and its runs repeat every other figure of the model bench. The slacks moved with the restructured helper function of commit 814d2eb, whose CI run gave the release run's slacks (+54.1 ps of setup and +17.6 ps of hold). The datasheet, `doc/datasheet.rst`, gives every figure at each corner with its run.
+A lane of 132 bits proves no low error rate. The model's error rate is an estimate from its statistical eye with 2 mV rms of Gaussian noise and 1 ps rms of Gaussian jitter, beside a bit-by-bit run of 1.88 million DQ bits a run, and a `ber_log10` of -300 is the floor of the calculation. The margins are twice the distance from the trained point to the nearer 1e-12 edge, with the narrowest window beside them. The datasheet, `doc/datasheet.rst`, gives every figure at each corner with its run.
 
-The release run took 78 minutes of wall time on 8 cores, with the build, and 541 CPU minutes. The specification's 48 items passed in 72 minutes and the faults check caught 4 of 4 in 4 minutes. The transistor lane dominates it: each of its six runs took 32 to 40 CPU minutes.
+The sign-off's cost is counted in device evaluations (BSIM-CMG instances times Newton iterations, from ngspice's own accounting), because its time depends on the machine. Every bench prints its work `work_gdev` in 10^9 evaluations, and `bench/ci_cost.py` totals a whole run by bench. The released tree's whole sign-off (`signoff run -j 4` of commit 4697687, SIGNOFF PASS) took W0 = 1.957 Gdev with its longest run at 0.132 Gdev. The clean-clone CI of commit d6f0772 took W = 1.367 Gdev, 0.699 of W0, with its longest run at 0.106 Gdev (0.078 of W), so the budget of half of W0 is not met yet and `work_budget` stands in `signoff/pending`. Its `.ci/run` took 45 minutes of wall time and 225 CPU minutes on 8 cores, over the aim of 30 minutes (`ci_time`, pending), with the flow at 16.4 minutes (`flow_time`, pending against 12), the specification's items at 42.5 minutes and the faults check at 2.0. `make test`, run beside the sign-off, passed 204 tests, failed none, and listed 2 misses. Each bench's work in that run is given in the following table (`make ci-time`, which prints it with `bench/ci_cost.py`).
 
-The whole `.ci/run` on a clean clone of commit 14439de (`make ci-time`, CI=true, an empty HOME, nothing else on the machine) took 72 minutes of wall time and 510 CPU minutes on 8 cores, inside CI's limit of 120 minutes but over its aim of 30, and its last line was `SIGNOFF PASS huadq: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. `make test`, run beside the sign-off, passed 195 tests and failed none, the 48 items of the specification passed in 66.9 minutes, the faults check caught 4 of 4 in 4.0 minutes, and the flow took 23.0 minutes. Every figure of its sign-off equals the release run's. The commits after 14439de change only documents. Earlier clean-clone runs of the same design, on commits f7b62ca and 814d2eb, took 21 and 23 minutes and 116 and 127 CPU minutes, mostly because a lane transient then took about 207 CPU seconds against 1,277 to 1,946 in the run of commit 14439de (design note 13.11). Each bench's CPU in the run of commit 14439de is given in the following table (`make ci-time`).
+| Bench | Runs (faults included) | W0 (Gdev) | W (Gdev) | Longest run (Gdev) | CPU minutes |
+|---|---|---|---|---|---|
+| lane | 6 | 0.911 | 0.630 | 0.106 | 86.3 |
+| strobe | 6 | 0.547 | 0.428 | 0.008 | 39.4 |
+| driver | 10 | 0.180 | 0.161 | 0.004 | 16.2 |
+| model | 7 | 0.319 | 0.147 | 0.011 | 18.9 |
+| flow, logic | 3 | 0 | 0 | | not printed |
+| Whole sign-off | | 1.957 | 1.367 | 0.106 | 225 (whole CI) |
 
-| Bench | Runs | CPU minutes | Wall minutes | Longest run (minutes) |
-|---|---|---|---|---|
-| lane | 6 | 194.0 | 219.4 | 41.1 |
-| strobe | 6 | 101.5 | 103.0 | 17.8 |
-| model | 6 | 57.4 | 42.5 | 8.1 |
-| driver | 9 | 28.0 | 37.6 | 9.5 |
-| flow | 1 | not printed | 23.0 (flow stages) | 23.0 |
-| logic | 1 | not printed | | |
+The CI ran one bench run a core (`signoff run -j 8`, `HUADQ_WORKERS=1`), so no more ngspice processes than cores ran at once. The ss lane's transient took about 620 CPU s inside that run and 548 CPU s run alone on the same deck afterwards, over the same 30,523 Newton iterations. Two commits after d6f0772 change the block runs (the Vref DAC steps back to an 80 ps step limit, and the slicer clock edge of the aperture runs looked for only after the start) and were not run in a whole CI before landing. The rest change documents and the pending list's reasons.
 
 ## Set-up
 
@@ -99,11 +99,11 @@ To run the tests:
 make test
 ```
 
-The transistor lane at tt, with its block runs and training on the model, is a longer job (`make lane`). Run alone on the machine (`make lane-cpu` on commit c78564f), it took 21.8 CPU minutes and 20 minutes of wall time with the build of the remaining tools: 355 CPU seconds of block runs on three workers and 949 CPU seconds, 5.1 a simulated UI, for the 187-UI transient. The same transient took 207 CPU seconds in the CI run of commit f7b62ca on the same deck, and design note 13.11 gives what is known of the difference. The longer sweeps are make targets whose results are in the datasheet: `make drift` (the drift table `doc/drift.rst`), `make wire-loads` (`doc/wire_loads.rst`), `make crossed-corners` (`doc/crossed_corners.rst`), `make block-tables` (the committed tables of `tests/cases/blocks`), and `make serialiser` and `make capture` (datasheet section 5).
+The transistor lane at tt, with its block runs and training on the model, is a longer job (`make lane`, about 0.10 Gdev of work and 14 CPU minutes in the clean-clone CI of commit d6f0772). The longer sweeps are make targets whose results are in the datasheet: `make drift` (the drift table `doc/drift.rst`), `make wire-loads` (`doc/wire_loads.rst`), `make crossed-corners` (`doc/crossed_corners.rst`), `make block-tables` (the committed tables of `tests/cases/blocks`), and `make serialiser` and `make capture` (datasheet section 5).
 
 ## Sign-off
 
-The project is judged by `signoff run signoff/huadq.toml`, which runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml` and the project rows of `signoff/huadq.toml`. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/pending` holds no row, so nothing of the specification is open. The release run, `signoff run signoff/huadq.toml --release` on a clean clone of commit 93d37aa, ended with the last line `SIGNOFF PASS huadq: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. No row is out of reach.
+The project is judged by `signoff run signoff/huadq.toml`, a tool that the project needs and does not contain. It runs the benches at the typical, slow and fast corners and holds every figure to the locked limits in `signoff/huadq.limits.toml` and the project rows of `signoff/huadq.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The clean-clone CI of commit d6f0772 ended with SIGNOFF OPEN, because `signoff/pending` holds the row `logic_bench` and the fault behind it: the logic bench cases `recentre_drift_ss` and `recentre_far_ss` train at the logic's reset de-emphasis (dm 0), where no delay code reaches the 0.25 UI that they hold the margin to now that it is taken from the trained point, and their twins at the de-emphasis chosen by training pass. The pending list also holds the work budget, the CI and flow time aims, the strobe deck's ideal code sources, a delay-table finding of the block runs, and the read direction and crosstalk, which are not built yet. The last release, `signoff run signoff/huadq.toml --release` on a clean clone of commit 93d37aa, ended with SIGNOFF PASS. No row is out of reach.
 
 ## Layout of the repository
 
