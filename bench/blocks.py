@@ -401,6 +401,19 @@ def zq_comparator(ledger, corner):
     return vos, trips[0]
 
 
+# Levels printed by the operating-point decks, one node a code
+def printed_levels(log, node, codes, name):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(rf"^\s*v\({node}(\d+)\)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            values[int(match.group(1))] = float(match.group(2))
+    missing = [code for code in codes if code not in values]
+    if missing:
+        raise sim.SimError(f"{name}: no {node} level for codes {missing}")
+    return [values[code] for code in codes]
+
+
 # The replica node at each code is a DC state, so it comes from operating
 # points of replicas, one a code and each behind its own ZQ resistor,
 # OP_GROUP to a deck. Every leg node is preset by .nodeset from its logic
@@ -437,14 +450,7 @@ def replica_levels(ledger, corner, step, held_code=0):
         text += "\n".join(wrapped(".nodeset", settings)) + "\n"
         text += ".control\nop\n" + "".join(f"print v({node}{code})\n" for code in codes)
         text += "rusage all\n.endc\n.end\n"
-        log = ledger.run(name, text)
-        for line in log.splitlines():
-            match = re.match(rf"^\s*v\({node}(\d+)\)\s*=\s*([-+0-9.eE]+)", line)
-            if match:
-                levels[int(match.group(1))] = float(match.group(2))
-        missing = [code for code in codes if code not in levels]
-        if missing:
-            raise sim.SimError(f"{name}: no {node} level for codes {missing}")
+        levels.update(zip(codes, printed_levels(ledger.run(name, text), node, codes, name)))
     return [levels[code] for code in range(zq.CODES)]
 
 
@@ -790,16 +796,8 @@ def dac_levels(ledger, corner):
         text += "\n".join(wrapped(".nodeset", settings)) + "\n"
         text += ".control\nop\n" + "".join(f"print v(vref{code})\n" for code in codes)
         text += "rusage all\n.endc\n.end\n"
-        log = ledger.run(f"blk_dac_dc_{first}", text)
-        values = {}
-        for line in log.splitlines():
-            match = re.match(r"^\s*v\(vref(\d+)\)\s*=\s*([-+0-9.eE]+)", line)
-            if match:
-                values[int(match.group(1))] = float(match.group(2))
-        missing = [code for code in codes if code not in values]
-        if missing:
-            raise sim.SimError(f"no DAC level for codes {missing}")
-        levels += [values[code] for code in codes]
+        name = f"blk_dac_dc_{first}"
+        levels += printed_levels(ledger.run(name, text), "vref", codes, name)
     reversals = sum(1 for low, high in zip(levels, levels[1:]) if high <= low)
     if reversals:
         raise MeasureError(f"the DAC levels fall {reversals} times with rising code")

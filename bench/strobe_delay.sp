@@ -9,7 +9,7 @@
 * KLU, because Sparse 1.3 spends half a minute on the operating point of
 * a single kit cell. The 1 Gohm shunts let the kit flip-flops settle at
 * ss and -40 C. At the 2 ps step each delay reads 1 to 2 ps longer than
-* at 1 ps, but the steps between codes agree within 0.03 ps. The step
+* at 1 ps, but the steps between codes agree within 0.07 ps. The step
 * is held fixed, because a step left to the truncation error moves the
 * steps between codes by up to 2 ps.
 .options klu rshunt=1e9
